@@ -1,0 +1,226 @@
+#!/usr/bin/env python3
+"""Larix lane bench: PRBS7 through the transmitter and the package channel in ngspice."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from larix import codes, measure, prbs, spice, waveform  # noqa: E402
+
+BIT_RATE = 16e9
+UI = 1 / BIT_RATE
+LANE_PERIOD = 8 * UI
+CLOCK_PERIOD = 2 * UI
+
+# Bench timing, all from the first rise of c0 at the bench's phase sources
+FIRST_PHASE = 200e-12
+LANE_LAUNCH = 250e-12
+CLOCK_DELAY = 0.0e-12
+
+LEAD_BITS = 48
+CHECKED_BITS = 127
+MAX_LATENCY = 40
+
+CMOS_EDGE = 20e-12
+CLOCK_EDGE = 15e-12
+CMOS_SOURCE_OHM = 100
+CLOCK_SOURCE_OHM = 50
+CODE_SOURCE_OHM = 1000
+CLOCK_SWING = 0.25
+REFERENCE_CURRENT = 100e-6
+
+SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out"]
+
+TOP = ROOT / "tx" / "larix_tx.sp"
+CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
+
+
+class Setup:
+    """Where the header and cells come from: signoff's files, or our own for a local run."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            self.header = Path(header).read_text()
+            self.cells = Path(netlist).read_text()
+        else:
+            self.header = spice.header_text(corner)
+            self.cells = "\n".join(path.read_text() for path in spice.cell_files())
+        entry = spice.corners()[corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+
+
+def pwl_bits(name, node, bits, start, period, edge, low, high):
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            t = start + index * period
+            points.append((t, level))
+            points.append((t + edge, target))
+            level = target
+    text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return f"V{name} {node} 0 pwl({text})\n"
+
+
+def lane_sources(bits, vdd):
+    lanes = prbs.lanes_from_serial(bits, 8)
+    text = ""
+    for index, lane in enumerate(lanes):
+        # The first value holds until the first launch, so the lane starts settled
+        text += pwl_bits(f"lane{index}", f"lane{index}_src", lane, FIRST_PHASE + LANE_LAUNCH, LANE_PERIOD,
+                         CMOS_EDGE, 0.0, vdd)
+        text += f"Rlane{index} lane{index}_src l{index} {CMOS_SOURCE_OHM}\n"
+    return text
+
+
+def phase_sources(vdd):
+    text = ""
+    for index, degrees in enumerate((0, 90, 180, 270)):
+        delay = FIRST_PHASE + index * LANE_PERIOD / 4 - CMOS_EDGE / 2
+        text += (f"Vphase{degrees} p{degrees}_src 0 pulse(0 {vdd} {delay * 1e12:.3f}p {CMOS_EDGE * 1e12:.1f}p "
+                 f"{CMOS_EDGE * 1e12:.1f}p {(LANE_PERIOD / 2 - CMOS_EDGE) * 1e12:.3f}p {LANE_PERIOD * 1e12:.1f}p)\n")
+        text += f"Rphase{degrees} p{degrees}_src p{degrees} {CMOS_SOURCE_OHM}\n"
+    return text
+
+
+def clock_sources(vdd):
+    high, low = vdd, vdd - CLOCK_SWING
+    delay = FIRST_PHASE + CLOCK_DELAY - CLOCK_EDGE / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    text = (f"Vckp ckp_src 0 pulse({low} {high} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
+            f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
+    text += (f"Vckn ckn_src 0 pulse({high} {low} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
+             f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
+    text += f"Rckp ckp_src ckinp {CLOCK_SOURCE_OHM}\nRckn ckn_src ckinn {CLOCK_SOURCE_OHM}\n"
+    return text
+
+
+def code_sources(settings, vdd):
+    text = ""
+    for node, bit in codes.code_nodes(settings):
+        text += f"Vcode_{node} {node}_src 0 {vdd if bit else 0}\nRcode_{node} {node}_src {node} {CODE_SOURCE_OHM}\n"
+    return text
+
+
+def lane_deck(setup, bits, settings, stop, wireload=1):
+    vdd = setup.vdd
+    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
+    # The reference current comes from the bias block's own supply, so energy counts it
+    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
+    ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
+    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
+    currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+    return f"""* Larix lane, PRBS7 through the package channel
+{setup.header}
+.param wireload={wireload}
+{setup.cells}
+.include {TOP}
+{''.join(f'.include {path}' + chr(10) for path in CHANNEL)}
+{supplies}{reference}
+{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
+Xtx {ports} larix_tx
+Xchannel padp padn farp farn 0 package_channel
+Xreceiver farp farn 0 receiver_input
+
+.control
+tran 1p {stop * 1e12:.1f}p 0 1p
+let vfar = v(farp) - v(farn)
+let vnear = v(padp) - v(padn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lane.dat vfar vnear v(padp) v(padn) {currents}
+echo "larix run complete"
+.endc
+.end
+"""
+
+
+def analyse(setup, bits, data):
+    time = data["time"]
+    vfar = data["vfar"]
+    first = FIRST_PHASE + LEAD_BITS * UI
+    sent = bits[LEAD_BITS:LEAD_BITS + CHECKED_BITS]
+    best = None
+    for phase in np.arange(64) / 64:
+        received = measure.recover_bits(time, vfar, UI, first + phase * UI, CHECKED_BITS + MAX_LATENCY)
+        latency, errors = measure.align(sent, received, MAX_LATENCY)
+        if best is None or errors < best[2]:
+            best = (phase, latency, errors)
+    phase, latency, errors = best
+    center = first + (latency + phase) * UI
+    result = measure.eye(time, vfar, UI, center, sent)
+    return {
+        "bit_errors": errors,
+        "bits_checked": CHECKED_BITS,
+        "latency_ui": latency + phase,
+        "center_s": center + result.best_phase * UI,
+        "eye_height_mv": result.height * 1e3,
+        "eye_width_ui": result.width,
+    }
+
+
+def energy(setup, data, window):
+    currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
+    volts = {name: setup.vdd for name in SUPPLIES}
+    return measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)
+
+
+def run_lane(setup, plot=None):
+    settings = codes.defaults()
+    total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
+    bits = prbs.prbs7(total)
+    stop = FIRST_PHASE + total * UI
+    deck = setup.folder / "lane.sp"
+    deck.write_text(lane_deck(setup, bits, settings, stop))
+    spice.run(deck, setup.folder)
+    names = ["vfar", "vnear", "v(padp)", "v(padn)"] + [f"i(vdd_{name})" for name in SUPPLIES]
+    data = waveform.read_wrdata(setup.folder / "lane.dat", names)
+    figures = analyse(setup, bits, data)
+    # One whole PRBS7 period as the transmitter sends it
+    start = FIRST_PHASE + LEAD_BITS * UI
+    per_block = energy(setup, data, (start, start + CHECKED_BITS * UI))
+    figures["energy_pj_per_bit"] = per_block.pop("total")
+    for name, value in per_block.items():
+        figures[f"energy_{name}_pj_per_bit"] = value
+    figures["pad_low_v"] = float(min(data["v(padp)"].min(), data["v(padn)"].min()))
+    if plot:
+        measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
+                         f"Far-end eye, lane bench at {setup.corner}, {CHECKED_BITS} PRBS7 bits")
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--plot", help="eye plot to write")
+    args = parser.parse_args(argv)
+    if not args.run:
+        parser.error("--run is needed outside signoff")
+    setup = Setup(args.corner, args.run)
+    try:
+        figures = run_lane(setup, args.plot)
+    except (spice.SimulationError, ValueError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

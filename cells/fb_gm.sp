@@ -1,0 +1,71 @@
+* RC-degenerated feedback transconductor with a 3-bit tail
+.param fin_area=7.3e-16 fin_perimeter=5.4e-8
+
+* The drain of the inp device is outp, so the cell inverts port to port. A code bit switches
+* the gates of its tail units between nbias and vss, and its complement does the same for
+* the matching dummy units, so no switch sits in the current path and the current into the
+* loads does not move with the code. The dummy quad carries no differential signal.
+.subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f
+
+* input pair
+Npp outp inp sp vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 5 uA a fin at code 7, 0.34 V gate-source
+Npn outn inn sn vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 5 uA a fin at code 7, 0.34 V gate-source
+
+* degeneration, zero between the second and third poles of the loop (fb1 29 GHz, fb2 39 GHz)
+Rdege sp sn {rdege*rfac}
+Cdege sp sn {cdege*cfac}
+
+* dummy quad
+Ndpp outp inp sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device, so sd tracks sp and sn
+Ndpn outn inp sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
+Ndnp outp inn sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
+Ndnn outn inn sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
+
+* signal tail units, 43 uA a side for the LSB
+Nt0p sp g0 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 8.6 uA a fin at 0.16 V
+Nt0n sn g0 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 8.6 uA a fin at 0.16 V
+Nt1p sp g1 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ two units
+Nt1n sn g1 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ two units
+Nt2p sp g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ four units
+Nt2n sn g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ four units
+
+* dummy tail units
+Nd0 sd h0 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ both sides of the LSB
+Nd1 sd h1 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ both sides of bit 1
+Nd2 sd h2 vss vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ both sides of bit 2
+
+* code inverters
+Ni0p b0n b0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+Ni0n b0n b0 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+Ni1p b1n b1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+Ni1n b1n b1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+Ni2p b2n b2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+Ni2n b2n b2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum
+
+* gate steering: transmission gate from nbias, pull-down when off
+Ns0n g0 b0 nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns0p g0 b0n nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns0d g0 b0n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh0n h0 b0n nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh0p h0 b0 nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh0d h0 b0 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns1n g1 b1 nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns1p g1 b1n nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns1d g1 b1n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh1n h1 b1n nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh1p h1 b1 nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh1d h1 b1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns2n g2 b2 nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns2p g2 b2n nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Ns2d g2 b2n vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh2n h2 b2n nbias vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh2p h2 b2 nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+Nh2d h2 b2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
+
+* wire
+Cwp outp vss {3f*cfac*wireload}
+Cwn outn vss {3f*cfac*wireload}
+Cwsp sp vss {0.15f*cfac*wireload}
+Cwsn sn vss {0.15f*cfac*wireload}
+Cwsd sd vss {0.15f*cfac*wireload}
+.ends fb_gm

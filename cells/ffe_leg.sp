@@ -1,0 +1,12 @@
+* Post-cursor pair on the pads, inverting so that it subtracts d[n-1]
+.subckt ffe_leg dp dn outp outn tail vdd vss
+.param fin_area=7.3e-16 fin_perimeter=5.4e-8
+
+* dp high pulls outp low
+Npost1 outp dp tail vss nmos_lvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ 2.25 mA at 0.42 V of gate drive, keeps the tail near 0.1 V
+Npost2 outn dn tail vss nmos_lvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ matches Npost1
+
+* wire loads
+Cwp outp vss {3f*cfac*wireload}
+Cwn outn vss {3f*cfac*wireload}
+.ends

@@ -1,0 +1,132 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it and who got only the requirements and
+the plan. Each finding below was worked through with numbers before the plan was changed, and
+no limit was eased. The last column names the run that covers the fix. Where that run is not
+built yet, it names the bench that will cover it, and the item stands on the pending list in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The FFE current summed onto the pads on top of the 9 mA main current. At ss with
+       code 7 the pulled pad fell to 0.215 V, too low for the CS-CG stack and its tail.
+     - eye and de-emphasis at ss
+     - ``tap_dac`` steers unit currents from the cscg tail to the ffe_leg tail, so the pads
+       carry 9 mA at every code.
+     - ``lane`` prints ``pad_low_v`` at each corner. The headroom at code 7 and the
+       de-emphasis rows come with the ``blocks`` bench (pending).
+   * - DR2
+     - An additive tap of 0.25·I gave 4.44 dB, under the 4.5 dB row before any edge loss.
+     - de-emphasis range
+     - With a constant total, de-emphasis is 20·log10(I/(I − 2·Ip)), 6.0 dB at code 7 in
+       eight equal steps.
+     - ``blocks`` bench, ``deemph_range`` and ``deemph_steps`` (pending).
+   * - DR3
+     - A 100-fin comparator pair has a 3σ offset of 12.7 mV, which moves R by 6.4 %.
+     - calibration offset
+     - 300 fins a device, latch adding under 1 mV, mirrors of 600 fins, 30 fixed seeds.
+     - ``mismatch`` bench, ``cal_offset`` and ``cal_offset_seeds`` (pending, with the
+       replica and comparator).
+   * - DR4
+     - At ff the 0.8 to 1.2 code range tops out at 49.4 Ω, so calibration fails.
+     - bring-up at ff
+     - A code range of 0.75 to 1.35 of nominal conductance with 4 codes spare at each end,
+       switch share 10 % at tt.
+     - ``blocks`` bench prints the calibrated code at each corner, and the logic bench tests
+       saturation and ``cal_fail`` (both pending).
+   * - DR5
+     - The return-loss budget sat exactly at 8 dB at tt and gave 7.75 dB at ss.
+     - return loss at ss
+     - 330 fF in all on each pad at ss with 51.5 Ω, 100 fF besides the pad at tt.
+     - ``blocks`` bench, ``return_loss`` at every corner and the doubled-load run (pending).
+   * - DR6
+     - A single pole at 8.8 GHz rises in exactly 25 ps, so the plan's bandwidth failed the
+       rise-time row.
+     - rise time
+     - 12.3 GHz overall and 16 GHz for the predriver, 18 ps at tt.
+     - ``blocks`` bench, ``rise_time`` at every corner (pending).
+   * - DR7
+     - Both 4:1 muxes share the 2 GHz phases, so E and O change together and had no margin
+       against the 8 GHz clock.
+     - eye width, PRBS at ss
+     - E and O are retimed by two CML latches, and the phases put their change a quarter
+       period from both clock edges.
+     - ``lane`` at every corner. The phase scan is a make target still to be written
+       (pending).
+   * - DR8
+     - The tap reached the pad 0.25 to 0.3 UI early, which cost about 1.3 dB of boost and
+       made an ideal-tap AMI model optimistic.
+     - eye at ss, AMI agreement
+     - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
+     - ``blocks`` bench prints the tap skew (pending), and the AMI agreement rows (pending).
+   * - DR9
+     - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
+     - model eye width
+     - Deterministic jitter and duty error within 24 ps at ss.
+     - ``eye_width`` from ``lane`` at ss, ``model_eye_width`` with the model (pending).
+   * - DR10
+     - The CS-CG midpoint sits near 0.23 V at ss, too low for an NMOS-input fb2.
+     - overshoot and rise at ss
+     - ``fb_shift`` lifts the midpoint by about 0.3 V into the same NMOS-input ``fb_gm``.
+     - ``blocks`` bench, fb2 headroom, ``overshoot`` and ``rise_time`` at ss (pending).
+   * - DR11
+     - The pad's Rout is the trimmed termination in parallel with the driver's drain
+       conductance, which the replica does not copy.
+     - Rout low
+     - cscg and ffe_leg output resistance above 2 kΩ a side.
+     - ``blocks`` bench, ``rout_low`` and ``rout_high`` at the pad with the driver biased
+       (pending).
+   * - DR12
+     - A PMOS-input fb2 left 80 to 108 mV for two saturated devices, and the fb codes moved
+       the DC current in the loads.
+     - overshoot and rise at high fb codes
+     - One NMOS-input ``fb_gm`` with the off units steered into a dummy pair.
+     - ``blocks`` bench, fb headroom at codes 0 and 7 (pending).
+   * - DR13
+     - With the trim residual the pulled pad is at 0.319 V at ss, and the steering switch
+       sits in series with every unit.
+     - de-emphasis, eye height at ss
+     - Unit source, switch, CS and CG fit under 0.319 V at ss. The far-end 100 Ω does not
+       move with ``rfac``.
+     - ``lane`` prints ``pad_low_v``. Stack headroom at codes 0 and 7 comes with the
+       ``blocks`` bench (pending).
+   * - DR14
+     - A 5-bit code stepped 1.4 to 2.4 % of R, so the comparator's 3σ moved the code by two
+       or three steps.
+     - calibration offset
+     - A 6-bit code over 0.75 to 1.35 of nominal conductance, step about 1 %.
+     - ``mismatch`` bench (pending).
+   * - DR15
+     - CMOS E and O cross at vdd/2, which starves the NMOS pair of the retiming latch.
+     - eye width at ss
+     - A ``cmos2cml`` converter in front of each retiming latch, counted in the energy.
+     - ``lane`` at ss, and the phase scan (pending).
+   * - DR16
+     - E and O changing in the middle of the high half would swap every pair of bits.
+     - PRBS at every corner
+     - E and O change in the middle of the low half, and the bit order is checked.
+     - ``lane`` compares every far-end bit with the bit sent, so a swapped pair fails it.
+   * - SR1
+     - Nothing timed the gearbox's lane edges against the mux4 phases, so the joined
+       transmitter could send bits in the wrong order while every row passed.
+     - bit order of the joined lane
+     - The mux4 window and its launch rule are stated in the design description, and the
+       lane bench drives the lanes at that launch time.
+     - ``lane`` at every corner. The gearbox and the flow's output delays take the same
+       window when the logic is built (pending).
+   * - SR2
+     - The IBIS buffer and the AMI filter would both apply the driver's response, which
+       doubles the edge and can scale the swing twice.
+     - AMI eye for board teams
+     - The AMI filter will carry only what the IBIS buffer lacks, with its gain defined to
+       match, and its agreement rows are measured with the IBIS buffer in the impulse.
+     - AMI model (pending).

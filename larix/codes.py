@@ -1,0 +1,29 @@
+"""Register codes that the lane runs with, and the top-level pins they drive."""
+
+WIDTHS = {"term": 6, "ffe": 3, "fb1": 3, "fb2": 3}
+PIN_PREFIX = {"term": "term_c", "ffe": "ffe_t", "fb1": "fb1_b", "fb2": "fb2_b"}
+
+# Register defaults until calibration and the model choose them
+DEFAULTS = {"term": 26, "ffe": 3, "fb1": 4, "fb2": 4}
+
+
+def defaults():
+    return dict(DEFAULTS)
+
+
+def check(settings):
+    for name, width in WIDTHS.items():
+        value = settings[name]
+        if not isinstance(value, int) or not 0 <= value < 2 ** width:
+            raise ValueError(f"{name} code {value!r} does not fit in {width} bits")
+
+
+def code_nodes(settings):
+    """Each code bit as (pin, bit), LSB first."""
+    check(settings)
+    return [(f"{PIN_PREFIX[name]}{bit}", (settings[name] >> bit) & 1)
+            for name, width in WIDTHS.items() for bit in range(width)]
+
+
+def top_ports():
+    return " ".join(f"{PIN_PREFIX[name]}{bit}" for name, width in WIDTHS.items() for bit in range(width))

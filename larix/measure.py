@@ -1,0 +1,400 @@
+"""Measurements on simulated waveforms: bits, eye, energy, step, return loss and FFE."""
+
+import math
+from typing import NamedTuple
+
+import numpy as np
+from numpy.lib.stride_tricks import sliding_window_view
+
+from larix.prbs import prbs_period
+from larix.waveform import check_trace
+
+
+class Alignment(NamedTuple):
+    latency: int
+    errors: int
+    checked: int
+
+
+class Eye(NamedTuple):
+    height: float
+    width: float
+    phase: float
+    left: float
+    right: float
+
+
+class ReturnLoss(NamedTuple):
+    db: float
+    freq: float
+
+
+def _positive(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not (math.isfinite(value) and value > 0):
+        raise ValueError(f"{name} must be positive and finite, got {value}")
+    return value
+
+
+def _finite(value, name):
+    try:
+        value = float(value)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} must be a number, got {value!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{name} must be finite, got {value}")
+    return value
+
+
+def _count(value, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or value <= 0:
+        raise ValueError(f"{name} must be a positive integer, got {value!r}")
+    return int(value)
+
+
+def _bits(bits, name):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty 1-D array of bits")
+    if not np.all((array == 0) | (array == 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.uint8)
+
+
+def _inside(time, first, last, what):
+    if first < time[0] or last > time[-1]:
+        raise ValueError(
+            f"{what} runs from {first:.6g} to {last:.6g} s, outside the waveform "
+            f"({time[0]:.6g} to {time[-1]:.6g} s)")
+
+
+def _window_mean(time, value, start, stop):
+    """Time-weighted mean of a piecewise-linear waveform from start to stop."""
+    if not stop > start:
+        raise ValueError(f"window {start:g} to {stop:g} s is empty")
+    _inside(time, start, stop, "window")
+    inner = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inner], [stop]))
+    values = np.interp(grid, time, value)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+# Bits
+
+def recover_bits(time, vdiff, ui, first_center, count):
+    """Slice vdiff at 0 V at first_center + k*ui for k below count (1 when above 0 V)."""
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    ui = _positive(ui, "ui")
+    first_center = _finite(first_center, "first_center")
+    count = _count(count, "count")
+
+    instants = first_center + ui * np.arange(count)
+    _inside(time, instants[0], instants[-1], "sampling")
+    return (np.interp(instants, time, vdiff) > 0).astype(np.uint8)
+
+
+def sampling_center(time, vdiff, ui, start, stop):
+    """First instant from start that lies half a UI from the mean 0 V crossing phase."""
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    ui = _positive(ui, "ui")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    _inside(time, start, stop, "window")
+
+    keep = (time >= start) & (time <= stop)
+    t, v = time[keep], vdiff[keep]
+    edges = np.flatnonzero((v[:-1] > 0) != (v[1:] > 0))
+    if edges.size < 4:
+        raise ValueError(f"only {edges.size} crossings of 0 V between {start:g} and {stop:g} s")
+    crossings = t[edges] - v[edges] * (t[edges + 1] - t[edges]) / (v[edges + 1] - v[edges])
+
+    # Circular mean, because the crossings straddle the UI boundary
+    angle = 2 * np.pi * (crossings - start) / ui
+    mean = math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)
+    offset = (mean + 0.5) % 1.0
+    if offset > 1 - 1e-9:
+        offset = 0.0
+    return start + offset * ui
+
+
+def compare_bits(sent, received):
+    """Errors and bits checked between two bit arrays of equal length."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    if sent.size != received.size:
+        raise ValueError(f"sent has {sent.size} bits and received {received.size}")
+    return int(np.count_nonzero(sent != received)), int(sent.size)
+
+
+def align(sent, received, max_latency):
+    """Latency (received[k + latency] is sent[k]) below max_latency with the fewest errors."""
+    sent = _bits(sent, "sent")
+    received = _bits(received, "received")
+    max_latency = _count(max_latency, "max_latency")
+
+    checked = min(sent.size, received.size - max_latency + 1)
+    if checked < 1:
+        raise ValueError(
+            f"{received.size} received bits are too few for latencies up to {max_latency - 1}")
+
+    # Refuse latencies that a repeating pattern cannot tell apart
+    period = prbs_period(sent)
+    if period is not None and max_latency >= period:
+        raise ValueError(
+            f"sent bits are a PRBS of period {period}, so max_latency must be below {period}")
+    for shift in range(1, min(max_latency, sent.size)):
+        if np.array_equal(sent[shift:], sent[:-shift]):
+            raise ValueError(
+                f"sent bits repeat every {shift} bits, below max_latency {max_latency}")
+
+    windows = sliding_window_view(received, checked)[:max_latency]
+    errors = np.count_nonzero(windows != sent[:checked], axis=1)
+    best = int(errors.min())
+    candidates = np.flatnonzero(errors == best)
+    if best == 0 and candidates.size > 1:
+        raise ValueError(f"latencies {candidates.tolist()} all match without error")
+    return Alignment(int(candidates[0]), best, int(checked))
+
+
+# Eye
+
+def _runs(flags):
+    """Start and end index (inclusive) of every run of True."""
+    padded = np.concatenate(([False], flags, [False])).astype(np.int8)
+    change = np.diff(padded)
+    return list(zip(np.flatnonzero(change == 1), np.flatnonzero(change == -1) - 1))
+
+
+def _crossing_fraction(before, after):
+    """Fraction of a step from before to after at which a linear segment crosses 0."""
+    return before / (before - after)
+
+
+def eye(time, vdiff, ui, first_center, bits, span=1.5, step=0.005, threshold=0.0):
+    """Eye height (V) at the best phase, width (UI) at the threshold and the best phase (UI)."""
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    ui = _positive(ui, "ui")
+    first_center = _finite(first_center, "first_center")
+    bits = _bits(bits, "bits")
+    span = _positive(span, "span")
+    step = _positive(step, "step")
+    threshold = _finite(threshold, "threshold")
+    if not 1.0 < span <= 2.0:
+        raise ValueError(f"span must be above 1 and at most 2 UI, got {span}")
+    if step > 0.05:
+        raise ValueError(f"phase step {step} UI is too coarse for a width")
+    ones = bits == 1
+    if ones.all() or not ones.any():
+        raise ValueError("bits hold only ones or only zeros, so there is no eye")
+
+    # Fold over the window, each sample classed by the bit of its own centre
+    half = span / 2
+    phases = np.linspace(-half, half, int(round(span / step)) + 1)
+    centres = first_center + ui * np.arange(bits.size)
+    _inside(time, centres[0] - half * ui, centres[-1] + half * ui, "eye window")
+    samples = np.interp(centres[None, :] + ui * phases[:, None], time, vdiff)
+    low_one = samples[:, ones].min(axis=1)
+    high_zero = samples[:, ~ones].max(axis=1)
+
+    # Best phase, taken mid-plateau when several phases tie
+    height = low_one - high_zero
+    peak = int(np.argmax(height))
+    level = height[peak] - 1e-9
+    for first, last in _runs(height >= level):
+        if first <= peak <= last:
+            best = 0.5 * (phases[first] + phases[last])
+            break
+
+    # Widest open run, edges interpolated to the threshold crossing
+    margin = np.minimum(low_one - threshold, threshold - high_zero)
+    runs = _runs(margin > 0)
+    width, left, right = 0.0, math.nan, math.nan
+    for first, last in runs:
+        if first == 0 or last == phases.size - 1:
+            raise ValueError(
+                "eye is open at the edge of its window, so first_center is off the eye centre "
+                f"(best phase {best:+.3f} UI)")
+        start = phases[first - 1] + _crossing_fraction(margin[first - 1], margin[first]) * \
+            (phases[first] - phases[first - 1])
+        stop = phases[last] + _crossing_fraction(margin[last], margin[last + 1]) * \
+            (phases[last + 1] - phases[last])
+        if stop - start > width:
+            width, left, right = stop - start, start, stop
+    return Eye(float(height[peak]), float(width), float(best), float(left), float(right))
+
+
+# Energy
+
+def energy_pj_per_bit(time, currents_by_block, volts_by_block, start, stop, bit_rate):
+    """Mean supply power from start to stop over the bit rate, in pJ/bit, by block and total.
+
+    Currents are ngspice supply currents, positive into the + terminal, so a supply that
+    delivers power reads negative and its power is -v*i.
+    """
+    time = np.asarray(time, dtype=float)
+    bit_rate = _positive(bit_rate, "bit_rate")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not currents_by_block:
+        raise ValueError("no blocks given")
+    if set(currents_by_block) != set(volts_by_block):
+        raise ValueError(
+            f"blocks differ between currents {sorted(currents_by_block)} "
+            f"and volts {sorted(volts_by_block)}")
+    if "total" in currents_by_block:
+        raise ValueError("'total' is reserved for the sum of the blocks")
+
+    result = {}
+    for block, current in currents_by_block.items():
+        time, current = check_trace(time, current, f"current of {block}")
+        volts = np.asarray(volts_by_block[block], dtype=float)
+        if volts.ndim == 0:
+            volts = np.full_like(current, float(volts))
+        time, volts = check_trace(time, volts, f"voltage of {block}")
+        power = _window_mean(time, -volts * current, start, stop)
+        if power <= 0:
+            raise ValueError(
+                f"block {block} draws {power:.4g} W: a supply that delivers power must read "
+                "a negative ngspice current")
+        result[block] = power / bit_rate * 1e12
+    result["total"] = sum(result.values())
+    return result
+
+
+# Step
+
+def _normalised_step(time, v, initial_window, final_window):
+    time, v = check_trace(time, v, "step")
+    span = time[-1] - time[0]
+    if initial_window is None:
+        initial_window = (time[0], time[0] + 0.1 * span)
+    if final_window is None:
+        final_window = (time[-1] - 0.1 * span, time[-1])
+    (a, b), (c, d) = initial_window, final_window
+    if not b <= c:
+        raise ValueError("initial window must end before the final window starts")
+    initial = _window_mean(time, v, a, b)
+    final = _window_mean(time, v, c, d)
+    swing = final - initial
+    if abs(swing) <= 1e-6 * np.max(np.abs(v)):
+        raise ValueError("initial and final levels are equal, there is no step")
+
+    # Both levels must be settled to within 5 % of the step
+    for (left, right), name in ((initial_window, "initial"), (final_window, "final")):
+        inside = (time >= left) & (time <= right)
+        if inside.any() and np.ptp(v[inside]) > 0.05 * abs(swing):
+            raise ValueError(f"{name} window is not settled to 5 % of the step")
+
+    after = time >= b
+    return time[after], (v[after] - initial) / swing
+
+
+def step_overshoot_pct(time, v, initial_window=None, final_window=None):
+    """Peak beyond the final level in % of the step, rising or falling.
+
+    Levels are time-weighted means over the windows, (start, stop) in seconds, by default
+    the first and last tenth of the record. The peak is searched from the end of the
+    initial window on.
+    """
+    _, level = _normalised_step(time, v, initial_window, final_window)
+    return float((level.max() - 1.0) * 100.0)
+
+
+def rise_time_20_80(time, v, initial_window=None, final_window=None):
+    """20-80 % transition time of a rising or falling step, windows as for the overshoot."""
+    t, level = _normalised_step(time, v, initial_window, final_window)
+    above = np.flatnonzero(level >= 0.8)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("step never crosses 80 % after the initial window")
+    high = above[0]
+    t80 = t[high - 1] + (0.8 - level[high - 1]) / (level[high] - level[high - 1]) * \
+        (t[high] - t[high - 1])
+    below = np.flatnonzero(level[:high] <= 0.2)
+    if below.size == 0:
+        raise ValueError("step starts above 20 % at the end of the initial window")
+    low = below[-1]
+    t20 = t[low] + (0.2 - level[low]) / (level[low + 1] - level[low]) * (t[low + 1] - t[low])
+    return float(t80 - t20)
+
+
+# Return loss and FFE
+
+def return_loss_db(freq, z_diff, z0=100.0, fmax=8e9):
+    """Worst -20*log10|gamma| of z_diff against z0 up to fmax, and its frequency."""
+    freq = np.asarray(freq, dtype=float)
+    z_diff = np.asarray(z_diff, dtype=complex)
+    z0 = _positive(z0, "z0")
+    fmax = _positive(fmax, "fmax")
+    if freq.ndim != 1 or freq.size == 0 or freq.shape != z_diff.shape:
+        raise ValueError("freq and z_diff must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(z_diff))):
+        raise ValueError("freq or z_diff holds NaN or an infinite value")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("freq must be positive and rising")
+    if freq[-1] < fmax * (1 - 1e-9):
+        raise ValueError(f"sweep ends at {freq[-1]:g} Hz, below fmax {fmax:g} Hz")
+
+    band = freq <= fmax * (1 + 1e-9)
+    gamma = np.abs((z_diff[band] - z0) / (z_diff[band] + z0))
+    with np.errstate(divide="ignore"):
+        loss = -20 * np.log10(gamma)
+    worst = int(np.argmin(loss))
+    return ReturnLoss(float(loss[worst]), float(freq[band][worst]))
+
+
+def deemphasis_db(transition_level, steady_level):
+    """De-emphasis 20*log10(transition/steady) of two levels of the same sign."""
+    transition_level = _finite(transition_level, "transition_level")
+    steady_level = _finite(steady_level, "steady_level")
+    if transition_level == 0 or steady_level == 0:
+        raise ValueError("levels must be non-zero")
+    if (transition_level > 0) != (steady_level > 0):
+        raise ValueError("transition and steady levels have opposite signs")
+    return 20 * math.log10(transition_level / steady_level)
+
+
+# Plot
+
+def plot_eye(time, vdiff, ui, first_center, path, title, count=None, result=None,
+             label="far-end differential (mV)"):
+    """Write a 6 x 4 inch PNG of the eye folded over 2 UI around each sampling instant."""
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    ui = _positive(ui, "ui")
+    first_center = _finite(first_center, "first_center")
+    if not title:
+        raise ValueError("an eye plot needs a title naming its run")
+    fitting = int(math.floor((time[-1] - ui - first_center) / ui)) + 1
+    count = fitting if count is None else _count(count, "count")
+    if count < 1:
+        raise ValueError("no UI fits in the waveform after first_center")
+    centres = first_center + ui * np.arange(count)
+    _inside(time, centres[0] - ui, centres[-1] + ui, "eye plot")
+
+    phases = np.linspace(-1.0, 1.0, 129)
+    traces = np.interp(centres[:, None] + ui * phases[None, :], time, vdiff) * 1e3
+
+    figure = Figure(figsize=(6, 4), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    axes.plot(phases, traces.T, color="tab:blue", linewidth=0.6, alpha=0.25)
+    axes.axhline(0.0, color="black", linewidth=0.5)
+    if result is not None:
+        axes.axvline(result.phase, color="tab:red", linewidth=0.8)
+        if result.width > 0:
+            axes.plot([result.left, result.right], [0, 0], color="tab:red", linewidth=2)
+        axes.text(0.02, 0.97, f"height {result.height * 1e3:.1f} mV, width {result.width:.3f} UI",
+                  transform=axes.transAxes, va="top", fontsize=8)
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel(f"time from sampling instant (UI), {count} UI folded")
+    axes.set_ylabel(label)
+    axes.set_title(title, fontsize=10)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+    return path

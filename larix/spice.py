@@ -1,0 +1,122 @@
+"""Writing and running ngspice decks for Larix on the ASAP7 models."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff" / "larix.limits.toml"
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+
+# Lines that void a run even though ngspice exits 0
+FATAL = re.compile(
+    r"(timestep too small|simulation\(s\) aborted|transient solution failed"
+    r"|singular matrix|error on line|unknown subckt|could not find|no such vector"
+    r"|fatal error|unknown model|meas\w* .* failed|no such variable|cannot open)",
+    re.IGNORECASE,
+)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def corners():
+    with open(LIMITS, "rb") as handle:
+        table = tomllib.load(handle)
+    return {entry["name"]: entry for entry in table["corner"]}
+
+
+def header_text(name):
+    entry = corners()[name]
+    model = PDK_ROOT / "asap7" / "models" / "ngspice" / f"7nm_{entry['process'].upper()}.pm"
+    lines = [
+        f"* {name}",
+        f".include {model}",
+        f".temp {entry['temp']}",
+        f".param vdd={entry['vdd']}",
+    ]
+    lines += [f".param {key}={value}" for key, value in entry["params"].items()]
+    return "\n".join(lines) + "\n"
+
+
+def cell_files():
+    return sorted((ROOT / "cells").glob("*.sp"))
+
+
+def write_spiceinit(folder):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
+
+
+def run(deck, folder, log_name=None):
+    """Run one deck in folder with one thread and fail on any sign of a void run."""
+    folder = Path(folder)
+    write_spiceinit(folder)
+    deck = Path(deck)
+    log = folder / (log_name or deck.with_suffix(".log").name)
+    with open(log, "w") as handle:
+        result = subprocess.run(
+            ["ngspice", "-b", str(deck.resolve())],
+            cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
+            env={**os.environ, "OMP_NUM_THREADS": "1"},
+        )
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
+    bad = FATAL.search(text)
+    if bad:
+        raise SimulationError(f"ngspice reported '{bad.group(0)}', see {log}")
+    if "larix run complete" not in text:
+        raise SimulationError(f"ngspice stopped before the end of the deck, see {log}")
+    return text
+
+
+def read_figures(text):
+    """name = number lines, as the decks print them."""
+    figures = {}
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE):
+        figures[match.group(1).lower()] = float(match.group(2))
+    return figures
+
+
+def standalone(deck, corner, folder, extra=()):
+    """A block deck with the corner header and every cell placed in front of it."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    body = Path(deck).read_text()
+    title, _, rest = body.partition("\n")
+    parts = [title, header_text(corner)]
+    parts += [f".include {path}" for path in cell_files()]
+    parts += [f".include {path}" for path in extra]
+    parts.append(rest)
+    target = folder / Path(deck).name
+    target.write_text("\n".join(parts))
+    return run(target, folder)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run a block deck at one corner")
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(corners()))
+    parser.add_argument("--run", required=True, help="run folder")
+    parser.add_argument("--include", action="append", default=[], help="more files, such as the top or the channel")
+    args = parser.parse_args(argv)
+    try:
+        text = standalone(args.deck, args.corner, args.run, [Path(p).resolve() for p in args.include])
+    except SimulationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in read_figures(text).items():
+        print(f"{name} = {value:g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("bench", ROOT / "benches" / "bench.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+
+def points(line):
+    body = re.search(r"pwl\((.*)\)", line).group(1).split()
+    return [(float(t.rstrip("p")), float(v)) for t, v in zip(body[::2], body[1::2])]
+
+
+def test_pwl_edges_land_on_bit_boundaries():
+    line = bench.pwl_bits("x", "x", [1, 0, 0, 1], 100e-12, 500e-12, 20e-12, 0.0, 0.7)
+    assert points(line) == [(0.0, 0.7), (600.0, 0.7), (620.0, 0.0), (1600.0, 0.0), (1620.0, 0.7)]
+
+
+def test_pwl_starts_low_for_a_zero():
+    line = bench.pwl_bits("x", "x", [0, 1], 0.0, 100e-12, 10e-12, 0.0, 0.7)
+    assert points(line)[0] == (0.0, 0.0)
+    assert points(line)[-1] == (110.0, 0.7)
+
+
+def test_phases_are_a_quarter_period_apart():
+    text = bench.phase_sources(0.7)
+    delays = [float(m) for m in re.findall(r"pulse\(0 0.7 ([0-9.]+)p", text)]
+    assert [round(b - a, 3) for a, b in zip(delays, delays[1:])] == [125.0, 125.0, 125.0]
+
+
+def test_code_pins_follow_the_codes():
+    from larix import codes
+    settings = codes.defaults()
+    settings["ffe"] = 5
+    text = bench.code_sources(settings, 0.7)
+    assert "Vcode_ffe_t0 ffe_t0_src 0 0.7" in text
+    assert "Vcode_ffe_t1 ffe_t1_src 0 0" in text
+    assert "Vcode_ffe_t2 ffe_t2_src 0 0.7" in text
+
+
+def test_a_code_too_wide_fails():
+    from larix import codes
+    settings = codes.defaults()
+    settings["ffe"] = 8
+    with pytest.raises(ValueError):
+        bench.code_sources(settings, 0.7)
