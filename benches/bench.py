@@ -21,7 +21,11 @@ CLOCK_PERIOD = 2 * UI
 # Bench timing, all from the first rise of c0 at the bench's phase sources
 FIRST_PHASE = 200e-12
 LANE_LAUNCH = 250e-12
-CLOCK_DELAY = 0.0e-12
+
+# E and O reach the retiming latches about 63 ps after a phase edge at tt, so a clock that
+# rises 90 ps after c0 puts their change in the middle of its low half. One value serves
+# every corner, as a fixed clock phase would on silicon.
+CLOCK_DELAY = 90e-12
 
 LEAD_BITS = 48
 CHECKED_BITS = 127
@@ -153,19 +157,32 @@ def analyse(setup, bits, data):
     vfar = data["vfar"]
     first = FIRST_PHASE + LEAD_BITS * UI
     sent = bits[LEAD_BITS:LEAD_BITS + CHECKED_BITS]
-    best = None
+
+    # latency scan over 64 phases a UI
+    offsets = []
     for phase in np.arange(64) / 64:
-        received = measure.recover_bits(time, vfar, UI, first + phase * UI, CHECKED_BITS + MAX_LATENCY)
-        latency, errors = measure.align(sent, received, MAX_LATENCY)
-        if best is None or errors < best[2]:
-            best = (phase, latency, errors)
-    phase, latency, errors = best
-    center = first + (latency + phase) * UI
+        received = measure.recover_bits(time, vfar, UI, first + phase * UI, CHECKED_BITS + MAX_LATENCY - 1)
+        found = measure.align(sent, received, MAX_LATENCY)
+        offsets.append((found.latency + phase, found.errors))
+    fewest = min(errors for _, errors in offsets)
+    passing = sorted(offset for offset, errors in offsets if errors == fewest)
+
+    # middle of the run of best phases that holds the most of them
+    runs = [[passing[0]]]
+    for offset in passing[1:]:
+        if offset - runs[-1][-1] <= 1.5 / 64:
+            runs[-1].append(offset)
+        else:
+            runs.append([offset])
+    run = max(runs, key=len)
+    middle = 0.5 * (run[0] + run[-1])
+    center = first + middle * UI
+
     result = measure.eye(time, vfar, UI, center, sent)
     return {
-        "bit_errors": errors,
-        "bits_checked": CHECKED_BITS,
-        "latency_ui": latency + phase,
+        "bit_errors": fewest,
+        "bits_checked": len(sent),
+        "latency_ui": middle,
         "center_s": center + result.best_phase * UI,
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width,
@@ -181,6 +198,7 @@ def energy(setup, data, window):
 def run_lane(setup, plot=None):
     settings = codes.defaults()
     total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
+    total += -total % 8
     bits = prbs.prbs7(total)
     stop = FIRST_PHASE + total * UI
     deck = setup.folder / "lane.sp"
@@ -198,7 +216,8 @@ def run_lane(setup, plot=None):
     figures["pad_low_v"] = float(min(data["v(padp)"].min(), data["v(padn)"].min()))
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
-                         f"Far-end eye, lane bench at {setup.corner}, {CHECKED_BITS} PRBS7 bits")
+                         f"Far-end eye, lane bench at {setup.corner}, {CHECKED_BITS} PRBS7 bits on transistors",
+                         count=CHECKED_BITS)
     return figures
 
 

@@ -4,15 +4,15 @@
 
 * input diode and copy into the pmos diode
 Nin iref iref vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 10 uA a fin from the 100 uA reference
-Ncopy pbias iref vss vss nmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter} $ one fin over 1:1 for its 0.12 V lower drain voltage
+Ncopy pbias iref vss vss nmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter} $ one fin over 1:1 for its 0.13 V lower drain voltage
 Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ pbias reference, 10 uA a fin
 
 * nbias diode fed from the pmos side
-Npcopy nbias pbias vdd vdd pmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter} $ one fin over 1:1 for its 0.1 V lower drain voltage
+Npcopy nbias pbias vdd vdd pmos_lvt l=20n nfin=11 asej={11*fin_area} adej={11*fin_area} psej={11*fin_perimeter} pdej={11*fin_perimeter} $ one fin over 1:1 for its 0.13 V lower drain voltage
 Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ nbias reference, 10 uA a fin
 
 * Tail drains kick nbias through their gate-drain overlap, so the net carries its own
-* decoupling capacitor. The 1 ns it adds to start-up is far inside the sequencer's bias wait.
+* decoupling capacitor. The few nanoseconds it adds to start-up are far inside the sequencer's bias wait.
 Cnbias nbias vss {1p*cfac}
 Cpbias pbias vdd {0.5p*cfac}
 

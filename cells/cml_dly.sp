@@ -1,30 +1,42 @@
-* Two CML buffers that delay the post-cursor data and lower its common mode
+* CML buffer chain that delays the post-cursor data and lowers its common mode
 .subckt cml_dly inp inn outp outn nbias vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * first buffer
-Nin1 mid1n inp tail1 vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ steers 0.4 mA fully on 0.25 V a side
-Nin2 mid1p inn tail1 vss nmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} $ matches Nin1
-Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=44 asej={44*fin_area} adej={44*fin_area} psej={44*fin_perimeter} pdej={44*fin_perimeter} $ 0.4 mA at about 0.2 V of drain
-Rshift1 vdd top1 {250*rfac}
-Rload1p top1 mid1p {550*rfac}
-Rload1n top1 mid1n {550*rfac}
+Npair1p s1n inp tail1 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ light load on the post mux, steers 0.2 mA on 0.25 V a side
+Npair1n s1p inn tail1 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ matches Npair1p
+Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_perimeter} pdej={15*fin_perimeter} $ 0.2 mA at about 0.27 V of drain
+Rshift1 vdd top1 {333*rfac}
+Rload1p top1 s1p {1667*rfac}
+Rload1n top1 s1n {1667*rfac}
 
 * second buffer
-Nout1 outn mid1p tail2 vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ steers 0.6 mA from a 0.6 V high level
-Nout2 outp mid1n tail2 vss nmos_lvt l=20n nfin=48 asej={48*fin_area} adej={48*fin_area} psej={48*fin_perimeter} pdej={48*fin_perimeter} $ matches Nout1
-Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=70 asej={70*fin_area} adej={70*fin_area} psej={70*fin_perimeter} pdej={70*fin_perimeter} $ 0.6 mA at about 0.15 V of drain
-Rshift2 vdd top2 {300*rfac}
-Rload2p top2 outp {370*rfac}
-Rload2n top2 outn {370*rfac}
+Npair2p s2n s1p tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ its gate loads the first buffer to set the delay
+Npair2n s2p s1n tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ matches Npair2p
+Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 0.25 mA at about 0.23 V of drain
+Rshift2 vdd top2 {450*rfac}
+Rload2p top2 s2p {1100*rfac}
+Rload2n top2 s2n {1100*rfac}
+
+* third buffer
+Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ its gate loads the second buffer to set the delay
+Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Npair3p
+Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.55 mA at about 0.17 V of drain
+Rshift3 vdd top3 {364*rfac}
+Rload3p top3 outp {330*rfac}
+Rload3n top3 outn {330*rfac}
 
 * wire loads
-Cwt1 top1 vss {0.15f*cfac*wireload}
-Cwm1p mid1p vss {0.15f*cfac*wireload}
-Cwm1n mid1n vss {0.15f*cfac*wireload}
-Cwl1 tail1 vss {0.15f*cfac*wireload}
-Cwt2 top2 vss {0.15f*cfac*wireload}
-Cwl2 tail2 vss {0.15f*cfac*wireload}
-Cwop outp vss {0.15f*cfac*wireload}
-Cwon outn vss {0.15f*cfac*wireload}
+Cwtop1 top1 vss {0.15f*cfac*wireload}
+Cwtail1 tail1 vss {0.15f*cfac*wireload}
+Cwtop2 top2 vss {0.15f*cfac*wireload}
+Cwtail2 tail2 vss {0.15f*cfac*wireload}
+Cwtop3 top3 vss {0.15f*cfac*wireload}
+Cwtail3 tail3 vss {0.15f*cfac*wireload}
+Cws1p s1p vss {0.15f*cfac*wireload}
+Cws1n s1n vss {0.15f*cfac*wireload}
+Cws2p s2p vss {0.15f*cfac*wireload}
+Cws2n s2n vss {0.15f*cfac*wireload}
+Cwoutp outp vss {0.15f*cfac*wireload}
+Cwoutn outn vss {0.15f*cfac*wireload}
 .ends

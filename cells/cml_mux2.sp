@@ -7,7 +7,7 @@ Rp vdd outp {330*rfac}
 Rn vdd outn {330*rfac}
 
 * data pairs
-Nap outn ap acommon vss nmos_slvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ same pair as the latch, so both paths see one delay
+Nap outn ap acommon vss nmos_slvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 13 uA a fin when on, so acommon stays near 0.3 V
 Nan outp an acommon vss nmos_slvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ matches Nap
 Nbp outn bp bcommon vss nmos_slvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ matches Nap
 Nbn outp bn bcommon vss nmos_slvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ matches Nap

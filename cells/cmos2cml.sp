@@ -9,7 +9,7 @@ Rn vdd outn {500*rfac}
 * input pair and tail
 Nip outn inp source vss nmos_slvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ keeps the source near 0.1 V while both inputs pass vdd/2
 Nin outp inn source vss nmos_slvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ matches Nip
-Ntail source nbias vss vss nmos_lvt l=20n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perimeter} pdej={50*fin_perimeter} $ 0.5 mA at about 0.35 V of drain
+Ntail source nbias vss vss nmos_lvt l=20n nfin=50 asej={50*fin_area} adej={50*fin_area} psej={50*fin_perimeter} pdej={50*fin_perimeter} $ 0.5 mA at about 0.3 V of drain
 
 * wire loads
 Cwop outp vss {0.15f*cfac*wireload}

@@ -2,7 +2,7 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * The CG gates sit at 0.8 vdd from a divider inside the cell, so the CG runs at low current
-* density with its drain-source voltage near 0.18 V. That gives the on side about four times
+* density with its drain-source voltage near 0.17 V. That gives the on side about 2.5 times
 * the output resistance it has with the gates at vdd.
 .subckt cscg inp inn midp midn outp outn tail vdd vss
 

@@ -30,9 +30,11 @@ Nt2p sp g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} 
 Nt2n sn g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ four units
 
 * dummy tail units
-Nd0 sd h0 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ both sides of the LSB
-Nd1 sd h1 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ both sides of bit 1
-Nd2 sd h2 vss vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ both sides of bit 2
+* The dummy tails sit about 0.13 V higher than the signal tails, and the short-channel
+* output conductance makes that worth 10 % of current, so each is 10 % smaller.
+Nd0 sd h0 vss vss nmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ both sides of the LSB, 10 % less for its higher drain voltage
+Nd1 sd h1 vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ both sides of bit 1, 10 % less
+Nd2 sd h2 vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ both sides of bit 2, 10 % less
 
 * code inverters
 Ni0p b0n b0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum

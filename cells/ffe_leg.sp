@@ -3,8 +3,8 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * dp high pulls outp low
-Npost1 outp dp tail vss nmos_lvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ 2.25 mA at 0.42 V of gate drive, keeps the tail near 0.1 V
-Npost2 outn dn tail vss nmos_lvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ matches Npost1
+Npost1 outp dp tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ 2.25 mA at 0.44 V of gate drive, saturated down to 0.32 V at the pad
+Npost2 outn dn tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ matches Npost1
 
 * wire loads
 Cwp outp vss {3f*cfac*wireload}

@@ -3,144 +3,197 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * Every lane is captured by a master-slave pair on the rise of c270, 125 ps before the rise
-* of c0, so the lanes need to be stable only around that one edge. Lanes 2 and 3 are then
-* moved on by one and two more latches, so that each lane changes well away from its own
-* output window. Every latch is a clocked inverter, so the polarity flips at each one.
+* of c0, so the lanes need to be stable only around that one edge. Lanes 2 and 3 then pass
+* one and two more latches, so that each lane changes at least 100 ps away from its own
+* output window. The latches are static because dynamic storage nodes left the operating
+* point without a solution. Each one is a clocked inverter, an output inverter and a
+* clocked feedback inverter, so it does not invert, and y is its inverted storage node.
 
 * lane 0 capture
-Nm0pd m0p d0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 250 ps to settle
-Nm0pc m0 c270 m0p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 250 ps to settle
-Nm0nc m0 c90 m0n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 250 ps to settle
-Nm0nd m0n d0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 250 ps to settle
-Ns0pd s0p m0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Ns0pc s0 c90 s0p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Ns0nc s0 c270 s0n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Ns0nd s0n m0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
+Nm0fpd m0fp d0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0fpc m0y c270 m0fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0fnc m0y c90 m0fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0fnd m0fn d0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0on m0 m0y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0op m0 m0y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0kpd m0kp m0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0kpc m0y c90 m0kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0knc m0y c270 m0kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Nm0knd m0kn m0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0fpd s0fp m0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0fpc s0y c90 s0fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0fnc s0y c270 s0fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0fnd s0fn m0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0on s0 s0y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0op s0 s0y vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives a selector, 3:2 against the nmos
+Ns0kpd s0kp s0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0kpc s0y c270 s0kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0knc s0y c90 s0kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
+Ns0knd s0kn s0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, every latch has at least 125 ps to settle
 
 * lane 1 capture
-Nm1pd m1p d1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm1pc m1 c270 m1p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm1nc m1 c90 m1n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm1nd m1n d1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns1pd s1p m1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns1pc s1 c90 s1p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns1nc s1 c270 s1n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns1nd s1n m1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1fpd m1fp d1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1fpc m1y c270 m1fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1fnc m1y c90 m1fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1fnd m1fn d1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1on m1 m1y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1op m1 m1y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1kpd m1kp m1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1kpc m1y c90 m1kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1knc m1y c270 m1kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm1knd m1kn m1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1fpd s1fp m1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1fpc s1y c90 s1fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1fnc s1y c270 s1fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1fnd s1fn m1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1on s1 s1y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1op s1 s1y vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives a selector, 3:2 against the nmos
+Ns1kpd s1kp s1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1kpc s1y c270 s1kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1knc s1y c90 s1kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns1knd s1kn s1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
 * lane 2 capture
-Nm2pd m2p d2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm2pc m2 c270 m2p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm2nc m2 c90 m2n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm2nd m2n d2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns2pd s2p m2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns2pc s2 c90 s2p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns2nc s2 c270 s2n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns2nd s2n m2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2fpd m2fp d2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2fpc m2y c270 m2fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2fnc m2y c90 m2fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2fnd m2fn d2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2on m2 m2y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2op m2 m2y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2kpd m2kp m2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2kpc m2y c90 m2kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2knc m2y c270 m2kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm2knd m2kn m2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2fpd s2fp m2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2fpc s2y c90 s2fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2fnc s2y c270 s2fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2fnd s2fn m2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2on s2 s2y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2op s2 s2y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2kpd s2kp s2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2kpc s2y c270 s2kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2knc s2y c90 s2kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns2knd s2kn s2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
 * lane 3 capture
-Nm3pd m3p d3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm3pc m3 c270 m3p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm3nc m3 c90 m3n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nm3nd m3n d3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns3pd s3p m3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns3pc s3 c90 s3p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns3nc s3 c270 s3n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Ns3nd s3n m3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3fpd m3fp d3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3fpc m3y c270 m3fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3fnc m3y c90 m3fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3fnd m3fn d3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3on m3 m3y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3op m3 m3y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3kpd m3kp m3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3kpc m3y c90 m3kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3knc m3y c270 m3kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nm3knd m3kn m3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3fpd s3fp m3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3fpc s3y c90 s3fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3fnc s3y c270 s3fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3fnd s3fn m3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3on s3 s3y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3op s3 s3y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3kpd s3kp s3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3kpc s3y c270 s3kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3knc s3y c90 s3kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Ns3knd s3kn s3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
 * lane 2 on to c0
-Nr2pd r2p s2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr2pc r2 c180 r2p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr2nc r2 c0 r2n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr2nd r2n s2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
+Nr2fpd r2fp s2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2fpc r2y c180 r2fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2fnc r2y c0 r2fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2fnd r2fn s2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2on r2 r2y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2op r2 r2y vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives a selector, 3:2 against the nmos
+Nr2kpd r2kp r2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2kpc r2y c0 r2kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2knc r2y c180 r2kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr2knd r2kn r2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
 * lane 3 on to c0 and c90
-Nr3pd r3p s3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr3pc r3 c180 r3p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr3nc r3 c0 r3n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nr3nd r3n s3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nt3pd t3p r3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nt3pc t3 c270 t3p vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nt3nc t3 c90 t3n vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
-Nt3nd t3n r3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ minimum, it has 125 ps to settle
+Nr3fpd r3fp s3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3fpc r3y c180 r3fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3fnc r3y c0 r3fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3fnd r3fn s3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3on r3 r3y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3op r3 r3y vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3kpd r3kp r3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3kpc r3y c0 r3kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3knc r3y c180 r3kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nr3knd r3kn r3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3fpd t3fp r3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3fpc t3y c270 t3fp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3fnc t3y c90 t3fn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3fnd t3fn r3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3on t3 t3y vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3op t3 t3y vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives a selector, 3:2 against the nmos
+Nt3kpd t3kp t3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3kpc t3y c90 t3kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3knc t3y c270 t3kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
+Nt3knd t3kn t3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
-* Each lane in both polarities. The selector for q takes the inverted lane and the one for
-* qb the true lane, because two inverters follow each selector.
-Nia0n a0 s0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static copy of the latch node, drives one selector
-Nia0p a0 s0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static copy of the latch node, drives one selector
-Nib0n b0 a0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ static copy of the latch node, drives one selector
-Nib0p b0 a0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static copy of the latch node, drives one selector
-Nia1n a1 s1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nia1p a1 s1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-Nib1n b1 a1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nib1p b1 a1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-Nia2n a2 r2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nia2p a2 r2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-Nib2n b2 a2 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nib2p b2 a2 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-Nia3n a3 t3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nia3p a3 t3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-Nib3n b3 a3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
-Nib3p b3 a3 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
-
-* Selectors. Branch k conducts while the phase k*90 and the one before it are both high, and
-* its clock devices sit next to the output node so the window edges come from the clocks alone.
+* Selectors. Branch k drives the node while phase k and the phase before it are both high.
+* The data devices sit next to the node and the clock devices under them. With the clock
+* devices next to the node instead, the stack of a branch whose lane had just changed kept
+* its old charge and shared it with the node, which moved the crossing by up to 8 ps.
+* The q selector takes the inverted lanes and the qb selector the true lanes, because two
+* inverters follow each selector.
 * xq branch 0
-Nsq0no xq c0 sq0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0nf sq0n1 c270 sq0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0nd sq0n2 a0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0po xq c180 sq0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
-Nsq0pf sq0p1 c90 sq0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
-Nsq0pd sq0p2 a0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
+Nsq0nd xq s0y sq0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
+Nsq0no sq0n1 c0 sq0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
+Nsq0nf sq0n2 c270 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
+Nsq0pd xq s0y sq0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
+Nsq0po sq0p1 c180 sq0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
+Nsq0pf sq0p2 c90 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
 * xq branch 1
-Nsq1no xq c90 sq1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1nf sq1n1 c0 sq1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1nd sq1n2 a1 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1po xq c270 sq1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq1pf sq1p1 c180 sq1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq1pd sq1p2 a1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq1nd xq s1y sq1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq1no sq1n1 c90 sq1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq1nf sq1n2 c0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq1pd xq s1y sq1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq1po sq1p1 c270 sq1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq1pf sq1p2 c180 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 * xq branch 2
-Nsq2no xq c180 sq2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2nf sq2n1 c90 sq2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2nd sq2n2 b2 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2po xq c0 sq2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq2pf sq2p1 c270 sq2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq2pd sq2p2 b2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq2nd xq r2y sq2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq2no sq2n1 c180 sq2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq2nf sq2n2 c90 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq2pd xq r2y sq2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq2po sq2p1 c0 sq2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq2pf sq2p2 c270 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 * xq branch 3
-Nsq3no xq c270 sq3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3nf sq3n1 c180 sq3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3nd sq3n2 a3 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3po xq c90 sq3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq3pf sq3p1 c0 sq3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq3pd sq3p2 a3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq3nd xq t3y sq3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq3no sq3n1 c270 sq3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq3nf sq3n2 c180 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq3pd xq t3y sq3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq3po sq3p1 c90 sq3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq3pf sq3p2 c0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 
 * xn branch 0
-Nsn0no xn c0 sn0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0nf sn0n1 c270 sn0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0nd sn0n2 b0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0po xn c180 sn0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn0pf sn0p1 c90 sn0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn0pd sn0p2 b0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn0nd xn s0 sn0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn0no sn0n1 c0 sn0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn0nf sn0n2 c270 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn0pd xn s0 sn0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn0po sn0p1 c180 sn0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn0pf sn0p2 c90 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 * xn branch 1
-Nsn1no xn c90 sn1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1nf sn1n1 c0 sn1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1nd sn1n2 b1 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1po xn c270 sn1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn1pf sn1p1 c180 sn1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn1pd sn1p2 b1 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn1nd xn s1 sn1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn1no sn1n1 c90 sn1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn1nf sn1n2 c0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn1pd xn s1 sn1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn1po sn1p1 c270 sn1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn1pf sn1p2 c180 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 * xn branch 2
-Nsn2no xn c180 sn2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2nf sn2n1 c90 sn2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2nd sn2n2 a2 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2po xn c0 sn2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn2pf sn2p1 c270 sn2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn2pd sn2p2 a2 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn2nd xn r2 sn2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn2no sn2n1 c180 sn2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn2nf sn2n2 c90 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn2pd xn r2 sn2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn2po sn2p1 c0 sn2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn2pf sn2p2 c270 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 * xn branch 3
-Nsn3no xn c270 sn3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3nf sn3n1 c180 sn3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3nd sn3n2 b3 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3po xn c90 sn3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn3pf sn3p1 c0 sn3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn3pd sn3p2 b3 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn3nd xn t3 sn3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn3no sn3n1 c270 sn3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn3nf sn3n2 c180 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn3pd xn t3 sn3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn3po sn3p1 c90 sn3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn3pf sn3p2 c0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
 
 * output buffers
 Nbq1n wq xq vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ fanout 3 into the output stage
@@ -152,57 +205,81 @@ Nbn1p wn xn vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} ps
 Nbn2n qb wn vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ same as q
 Nbn2p qb wn vdd vdd pmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ same as q
 
-* Clock load trim. The capture pairs load c90 and c270 more than c0 and c180, and a heavier
-* phase would come out of qbuf later and skew the windows, so these gates even out the fins.
-Ndum90p vdd c90 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ makes c90 5N 5P
-Ndum270n vss c270 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ makes c270 5N 5P
-Ndum0n vss c0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ makes c0 5N 5P
-Ndum0p vdd c0 vdd vdd pmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ makes c0 5N 5P
-Ndum180n vss c180 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ makes c180 5N 5P
-Ndum180p vdd c180 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ makes c180 5N 5P
+* Clock load trim. The capture pairs put 9N 9P fins of latch clock on c90 and c270 and the
+* later latches only 2N 2P on c0 and c180. A lighter phase would leave qbuf earlier and
+* skew the windows, so an idle inverter on each of c0 and c180 makes up the difference.
+Ntrim0n trim0 c0 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c0 level with c90
+Ntrim0p trim0 c0 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c0 level with c90
+Ntrim180n trim180 c180 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c180 level with c270
+Ntrim180p trim180 c180 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c180 level with c270
 
 * wire loads
-Cwm0p m0p vss {0.15f*cfac*wireload}
-Cwm0n m0n vss {0.15f*cfac*wireload}
+Cwm0fp m0fp vss {0.15f*cfac*wireload}
+Cwm0fn m0fn vss {0.15f*cfac*wireload}
+Cwm0y m0y vss {0.15f*cfac*wireload}
 Cwm0 m0 vss {0.15f*cfac*wireload}
-Cws0p s0p vss {0.15f*cfac*wireload}
-Cws0n s0n vss {0.15f*cfac*wireload}
-Cws0 s0 vss {0.15f*cfac*wireload}
-Cwm1p m1p vss {0.15f*cfac*wireload}
-Cwm1n m1n vss {0.15f*cfac*wireload}
+Cwm0kp m0kp vss {0.15f*cfac*wireload}
+Cwm0kn m0kn vss {0.15f*cfac*wireload}
+Cwm1fp m1fp vss {0.15f*cfac*wireload}
+Cwm1fn m1fn vss {0.15f*cfac*wireload}
+Cwm1y m1y vss {0.15f*cfac*wireload}
 Cwm1 m1 vss {0.15f*cfac*wireload}
-Cws1p s1p vss {0.15f*cfac*wireload}
-Cws1n s1n vss {0.15f*cfac*wireload}
-Cws1 s1 vss {0.15f*cfac*wireload}
-Cwm2p m2p vss {0.15f*cfac*wireload}
-Cwm2n m2n vss {0.15f*cfac*wireload}
+Cwm1kp m1kp vss {0.15f*cfac*wireload}
+Cwm1kn m1kn vss {0.15f*cfac*wireload}
+Cwm2fp m2fp vss {0.15f*cfac*wireload}
+Cwm2fn m2fn vss {0.15f*cfac*wireload}
+Cwm2y m2y vss {0.15f*cfac*wireload}
 Cwm2 m2 vss {0.15f*cfac*wireload}
-Cws2p s2p vss {0.15f*cfac*wireload}
-Cws2n s2n vss {0.15f*cfac*wireload}
-Cws2 s2 vss {0.15f*cfac*wireload}
-Cwm3p m3p vss {0.15f*cfac*wireload}
-Cwm3n m3n vss {0.15f*cfac*wireload}
+Cwm2kp m2kp vss {0.15f*cfac*wireload}
+Cwm2kn m2kn vss {0.15f*cfac*wireload}
+Cwm3fp m3fp vss {0.15f*cfac*wireload}
+Cwm3fn m3fn vss {0.15f*cfac*wireload}
+Cwm3y m3y vss {0.15f*cfac*wireload}
 Cwm3 m3 vss {0.15f*cfac*wireload}
-Cws3p s3p vss {0.15f*cfac*wireload}
-Cws3n s3n vss {0.15f*cfac*wireload}
+Cwm3kp m3kp vss {0.15f*cfac*wireload}
+Cwm3kn m3kn vss {0.15f*cfac*wireload}
+Cws0fp s0fp vss {0.15f*cfac*wireload}
+Cws0fn s0fn vss {0.15f*cfac*wireload}
+Cws0y s0y vss {0.15f*cfac*wireload}
+Cws0 s0 vss {0.15f*cfac*wireload}
+Cws0kp s0kp vss {0.15f*cfac*wireload}
+Cws0kn s0kn vss {0.15f*cfac*wireload}
+Cws1fp s1fp vss {0.15f*cfac*wireload}
+Cws1fn s1fn vss {0.15f*cfac*wireload}
+Cws1y s1y vss {0.15f*cfac*wireload}
+Cws1 s1 vss {0.15f*cfac*wireload}
+Cws1kp s1kp vss {0.15f*cfac*wireload}
+Cws1kn s1kn vss {0.15f*cfac*wireload}
+Cws2fp s2fp vss {0.15f*cfac*wireload}
+Cws2fn s2fn vss {0.15f*cfac*wireload}
+Cws2y s2y vss {0.15f*cfac*wireload}
+Cws2 s2 vss {0.15f*cfac*wireload}
+Cws2kp s2kp vss {0.15f*cfac*wireload}
+Cws2kn s2kn vss {0.15f*cfac*wireload}
+Cws3fp s3fp vss {0.15f*cfac*wireload}
+Cws3fn s3fn vss {0.15f*cfac*wireload}
+Cws3y s3y vss {0.15f*cfac*wireload}
 Cws3 s3 vss {0.15f*cfac*wireload}
-Cwr2p r2p vss {0.15f*cfac*wireload}
-Cwr2n r2n vss {0.15f*cfac*wireload}
+Cws3kp s3kp vss {0.15f*cfac*wireload}
+Cws3kn s3kn vss {0.15f*cfac*wireload}
+Cwr2fp r2fp vss {0.15f*cfac*wireload}
+Cwr2fn r2fn vss {0.15f*cfac*wireload}
+Cwr2y r2y vss {0.15f*cfac*wireload}
 Cwr2 r2 vss {0.15f*cfac*wireload}
-Cwr3p r3p vss {0.15f*cfac*wireload}
-Cwr3n r3n vss {0.15f*cfac*wireload}
+Cwr2kp r2kp vss {0.15f*cfac*wireload}
+Cwr2kn r2kn vss {0.15f*cfac*wireload}
+Cwr3fp r3fp vss {0.15f*cfac*wireload}
+Cwr3fn r3fn vss {0.15f*cfac*wireload}
+Cwr3y r3y vss {0.15f*cfac*wireload}
 Cwr3 r3 vss {0.15f*cfac*wireload}
-Cwt3p t3p vss {0.15f*cfac*wireload}
-Cwt3n t3n vss {0.15f*cfac*wireload}
+Cwr3kp r3kp vss {0.15f*cfac*wireload}
+Cwr3kn r3kn vss {0.15f*cfac*wireload}
+Cwt3fp t3fp vss {0.15f*cfac*wireload}
+Cwt3fn t3fn vss {0.15f*cfac*wireload}
+Cwt3y t3y vss {0.15f*cfac*wireload}
 Cwt3 t3 vss {0.15f*cfac*wireload}
-Cwa0 a0 vss {0.15f*cfac*wireload}
-Cwa1 a1 vss {0.15f*cfac*wireload}
-Cwa2 a2 vss {0.15f*cfac*wireload}
-Cwa3 a3 vss {0.15f*cfac*wireload}
-Cwb0 b0 vss {0.15f*cfac*wireload}
-Cwb1 b1 vss {0.15f*cfac*wireload}
-Cwb2 b2 vss {0.15f*cfac*wireload}
-Cwb3 b3 vss {0.15f*cfac*wireload}
+Cwt3kp t3kp vss {0.15f*cfac*wireload}
+Cwt3kn t3kn vss {0.15f*cfac*wireload}
 Cwsq0n1 sq0n1 vss {0.15f*cfac*wireload}
 Cwsq0n2 sq0n2 vss {0.15f*cfac*wireload}
 Cwsq0p1 sq0p1 vss {0.15f*cfac*wireload}
@@ -241,4 +318,6 @@ Cwwq wq vss {0.15f*cfac*wireload}
 Cwwn wn vss {0.15f*cfac*wireload}
 Cwq q vss {0.15f*cfac*wireload}
 Cwqb qb vss {0.15f*cfac*wireload}
+Cwtrim0 trim0 vss {0.15f*cfac*wireload}
+Cwtrim180 trim180 vss {0.15f*cfac*wireload}
 .ends

@@ -4,7 +4,11 @@ WIDTHS = {"term": 6, "ffe": 3, "fb1": 3, "fb2": 3}
 PIN_PREFIX = {"term": "term_c", "ffe": "ffe_t", "fb1": "fb1_b", "fb2": "fb2_b"}
 
 # Register defaults until calibration and the model choose them
-DEFAULTS = {"term": 26, "ffe": 3, "fb1": 4, "fb2": 4}
+DEFAULTS = {"term": 19, "ffe": 3, "fb1": 4, "fb2": 4}
+
+# The termination's segments switch with PMOS devices at vdd and the cell has no vss, so its
+# pins are driven low to turn a segment on.
+ACTIVE_LOW = {"term"}
 
 
 def defaults():
@@ -21,7 +25,7 @@ def check(settings):
 def code_nodes(settings):
     """Each code bit as (pin, bit), LSB first."""
     check(settings)
-    return [(f"{PIN_PREFIX[name]}{bit}", (settings[name] >> bit) & 1)
+    return [(f"{PIN_PREFIX[name]}{bit}", ((settings[name] >> bit) & 1) ^ (name in ACTIVE_LOW))
             for name, width in WIDTHS.items() for bit in range(width)]
 
 

@@ -13,13 +13,12 @@ from larix.waveform import check_trace
 class Alignment(NamedTuple):
     latency: int
     errors: int
-    checked: int
 
 
 class Eye(NamedTuple):
     height: float
     width: float
-    phase: float
+    best_phase: float
     left: float
     right: float
 
@@ -113,7 +112,10 @@ def sampling_center(time, vdiff, ui, start, stop):
 
     # Circular mean, because the crossings straddle the UI boundary
     angle = 2 * np.pi * (crossings - start) / ui
-    mean = math.atan2(np.sin(angle).mean(), np.cos(angle).mean()) / (2 * np.pi)
+    sine, cosine = np.sin(angle).mean(), np.cos(angle).mean()
+    if math.hypot(sine, cosine) < 0.5:
+        raise ValueError("0 V crossings spread over the whole UI, so there is no eye to centre")
+    mean = math.atan2(sine, cosine) / (2 * np.pi)
     offset = (mean + 0.5) % 1.0
     if offset > 1 - 1e-9:
         offset = 0.0
@@ -135,10 +137,11 @@ def align(sent, received, max_latency):
     received = _bits(received, "received")
     max_latency = _count(max_latency, "max_latency")
 
-    checked = min(sent.size, received.size - max_latency + 1)
-    if checked < 1:
+    # Every sent bit is checked at every latency, so the counts compare fairly
+    if received.size < sent.size + max_latency - 1:
         raise ValueError(
-            f"{received.size} received bits are too few for latencies up to {max_latency - 1}")
+            f"{received.size} received bits are too few to check {sent.size} sent bits at "
+            f"latencies up to {max_latency - 1}")
 
     # Refuse latencies that a repeating pattern cannot tell apart
     period = prbs_period(sent)
@@ -150,13 +153,13 @@ def align(sent, received, max_latency):
             raise ValueError(
                 f"sent bits repeat every {shift} bits, below max_latency {max_latency}")
 
-    windows = sliding_window_view(received, checked)[:max_latency]
-    errors = np.count_nonzero(windows != sent[:checked], axis=1)
+    windows = sliding_window_view(received, sent.size)[:max_latency]
+    errors = np.count_nonzero(windows != sent, axis=1)
     best = int(errors.min())
     candidates = np.flatnonzero(errors == best)
     if best == 0 and candidates.size > 1:
         raise ValueError(f"latencies {candidates.tolist()} all match without error")
-    return Alignment(int(candidates[0]), best, int(checked))
+    return Alignment(int(candidates[0]), best)
 
 
 # Eye
@@ -173,7 +176,7 @@ def _crossing_fraction(before, after):
     return before / (before - after)
 
 
-def eye(time, vdiff, ui, first_center, bits, span=1.5, step=0.005, threshold=0.0):
+def eye(time, vdiff, ui, first_center, bits, span=2.0, step=0.005, threshold=0.0):
     """Eye height (V) at the best phase, width (UI) at the threshold and the best phase (UI)."""
     time, vdiff = check_trace(time, vdiff, "vdiff")
     ui = _positive(ui, "ui")
@@ -190,7 +193,9 @@ def eye(time, vdiff, ui, first_center, bits, span=1.5, step=0.005, threshold=0.0
     if ones.all() or not ones.any():
         raise ValueError("bits hold only ones or only zeros, so there is no eye")
 
-    # Fold over the window, each sample classed by the bit of its own centre
+    # Fold without wrapping: phases run span/2 UI either side of each centre and every
+    # sample is classed by the bit of the centre it is taken from, so the waveform must
+    # reach span/2 UI past the first and last centres.
     half = span / 2
     phases = np.linspace(-half, half, int(round(span / step)) + 1)
     centres = first_center + ui * np.arange(bits.size)
@@ -229,11 +234,7 @@ def eye(time, vdiff, ui, first_center, bits, span=1.5, step=0.005, threshold=0.0
 # Energy
 
 def energy_pj_per_bit(time, currents_by_block, volts_by_block, start, stop, bit_rate):
-    """Mean supply power from start to stop over the bit rate, in pJ/bit, by block and total.
-
-    Currents are ngspice supply currents, positive into the + terminal, so a supply that
-    delivers power reads negative and its power is -v*i.
-    """
+    """Mean supply power from start to stop over the bit rate, in pJ/bit, by block and total."""
     time = np.asarray(time, dtype=float)
     bit_rate = _positive(bit_rate, "bit_rate")
     start = _finite(start, "start")
@@ -254,6 +255,9 @@ def energy_pj_per_bit(time, currents_by_block, volts_by_block, start, stop, bit_
         if volts.ndim == 0:
             volts = np.full_like(current, float(volts))
         time, volts = check_trace(time, volts, f"voltage of {block}")
+
+        # ngspice gives a source's current into its + terminal, so a supply that delivers
+        # power reads negative and the block draws -v*i. A positive mean means a sign slip.
         power = _window_mean(time, -volts * current, start, stop)
         if power <= 0:
             raise ValueError(
@@ -267,7 +271,10 @@ def energy_pj_per_bit(time, currents_by_block, volts_by_block, start, stop, bit_
 # Step
 
 def _normalised_step(time, v, initial_window, final_window):
+    """Step from the end of the initial window on, scaled to run from 0 to 1."""
     time, v = check_trace(time, v, "step")
+
+    # Levels are time-weighted means, by default over the first and last tenth
     span = time[-1] - time[0]
     if initial_window is None:
         initial_window = (time[0], time[0] + 0.1 * span)
@@ -293,12 +300,7 @@ def _normalised_step(time, v, initial_window, final_window):
 
 
 def step_overshoot_pct(time, v, initial_window=None, final_window=None):
-    """Peak beyond the final level in % of the step, rising or falling.
-
-    Levels are time-weighted means over the windows, (start, stop) in seconds, by default
-    the first and last tenth of the record. The peak is searched from the end of the
-    initial window on.
-    """
+    """Peak beyond the final level in % of the step, rising or falling, windows in seconds."""
     _, level = _normalised_step(time, v, initial_window, final_window)
     return float((level.max() - 1.0) * 100.0)
 
@@ -385,11 +387,12 @@ def plot_eye(time, vdiff, ui, first_center, path, title, count=None, result=None
     axes.plot(phases, traces.T, color="tab:blue", linewidth=0.6, alpha=0.25)
     axes.axhline(0.0, color="black", linewidth=0.5)
     if result is not None:
-        axes.axvline(result.phase, color="tab:red", linewidth=0.8)
+        axes.axvline(result.best_phase, color="tab:red", linewidth=0.8)
         if result.width > 0:
             axes.plot([result.left, result.right], [0, 0], color="tab:red", linewidth=2)
         axes.text(0.02, 0.97, f"height {result.height * 1e3:.1f} mV, width {result.width:.3f} UI",
-                  transform=axes.transAxes, va="top", fontsize=8)
+                  transform=axes.transAxes, va="top", fontsize=8,
+                  bbox=dict(facecolor="white", edgecolor="none", alpha=0.8))
     axes.set_xlim(-1, 1)
     axes.set_xlabel(f"time from sampling instant (UI), {count} UI folded")
     axes.set_ylabel(label)

@@ -1,10 +1,4 @@
-"""PRBS patterns and the lane order of the serializer.
-
-Bits are sent first to last, index 0 first. A PRBS register of n bits starts at the seed and
-sends its oldest bit, so the first n bits of a pattern are the seed, most significant bit
-first. Every later bit is a[k] = a[k - n + 1] xor a[k - n], which is the x^n + x^(n-1) + 1
-register (x^7 + x^6 + 1 for PRBS7, x^15 + x^14 + 1 for PRBS15).
-"""
+"""PRBS patterns and the lane order of the serializer."""
 
 import numpy as np
 
@@ -12,6 +6,9 @@ PRBS7_PERIOD = 127
 PRBS15_PERIOD = 32767
 
 
+# Bits are sent in index order. The register sends its oldest bit, so the first bits of a
+# pattern are the seed, most significant bit first, and every later bit is
+# a[k] = a[k - order + 1] xor a[k - order] (x^7 + x^6 + 1, x^15 + x^14 + 1).
 def _prbs(order, count, seed):
     if isinstance(count, bool) or not isinstance(count, (int, np.integer)) or count <= 0:
         raise ValueError(f"bit count must be a positive integer, got {count!r}")
@@ -45,13 +42,13 @@ def prbs_period(bits):
     bits = np.asarray(bits).astype(np.int64)
     if bits.size == 0 or np.all(bits == bits[0]):
         return None
-    for order in (7, 15):
+    for order, period in ((7, PRBS7_PERIOD), (15, PRBS15_PERIOD)):
         if bits.size < 2 * order + 2:
             continue
         for near in (1, order - 1):
             parity = bits[order:] ^ bits[order - near:-near] ^ bits[:-order]
             if np.all(parity == parity[0]):
-                return (1 << order) - 1
+                return period
     return None
 
 

@@ -48,3 +48,11 @@ def test_a_code_too_wide_fails():
     settings["ffe"] = 8
     with pytest.raises(ValueError):
         bench.code_sources(settings, 0.7)
+
+
+def test_termination_pins_are_active_low():
+    from larix import codes
+    settings = codes.defaults()
+    settings["term"] = 0b000101
+    pins = dict(codes.code_nodes(settings))
+    assert [pins[f"term_c{bit}"] for bit in range(6)] == [0, 1, 0, 1, 1, 1]

@@ -41,11 +41,12 @@ SKIP = 4
 def isi_case():
     """Rise 0.4 UI, rising edges 0.1 UI late, post-cursor 0.2: a known eye.
 
-    Latest left crossing of a one: pattern 001 at 0.1 + 0.2 * 0.4 / 2 = 0.14 UI past the
-    boundary. Earliest right crossing: pattern 010, where -2x + 2 * 0.2 * (x - 0.1) = 0
-    gives x = -0.025 UI. Zeros close later on both sides (0.04 and 0.125 UI). So the eye
-    spans -0.36 to +0.475 UI from the UI centre, 0.835 UI wide. Every trace is flat from
-    -0.2 to +0.3 UI, where the height is 2 * 0.2 V * (1 - 0.2) = 0.32 V.
+    The main edge moves 1 V/UI and the post-cursor edge 0.2 V/UI. The latest left
+    crossing of a one is pattern 001 at 0.1 + 0.04 = 0.14 UI past the boundary. The
+    earliest right crossing is pattern 010, where -x + 0.2 (x - 0.1) = 0 at x = -0.025 UI.
+    Zeros open at 0.04 UI and close at 0.125 UI, so the ones bind on both sides and the
+    eye spans -0.36 to +0.475 UI from the UI centre, 0.835 UI wide. Every trace is flat
+    from -0.2 to +0.3 UI, where the height is 2 * 0.2 V * (1 - 0.2) = 0.32 V.
     """
     time, v = nrz(BITS, rise=0.4, rising_delay=0.1, post=0.2)
     return time, v, (SKIP + 0.5) * UI, BITS[SKIP:-SKIP]
@@ -82,6 +83,15 @@ def test_sampling_center_wraps_around_the_boundary(start, expected):
     assert (first / UI - 5) == pytest.approx(expected, abs=0.003)
 
 
+def test_sampling_center_rejects_a_closed_eye():
+    time = np.arange(0, 140 * UI, STEP)
+    tone = np.sin(2 * np.pi * 0.37 * time / UI)
+    with pytest.raises(ValueError, match="spread"):
+        sampling_center(time, tone, UI, 5 * UI, 130 * UI)
+    with pytest.raises(ValueError, match="crossings"):
+        sampling_center(time, tone + 2, UI, 5 * UI, 130 * UI)
+
+
 def test_compare_bits():
     sent = prbs7(127)
     received = sent.copy()
@@ -111,22 +121,22 @@ def test_align_finds_latency_at_either_end(latency):
     sent = prbs7(127)
     received = delayed(prbs7(127 + 130), latency)
     result = align(sent, received, max_latency=126)
-    assert result == (latency, 0, 127)
+    assert result == (latency, 0)
 
 
 def test_align_counts_errors_and_never_matches_inverted():
     sent = prbs7(127)
     received = delayed(prbs7(300), 37)
     received[[40, 90, 150]] ^= 1
-    assert align(sent, received, 100) == (37, 3, 127)
+    assert align(sent, received, 100) == (37, 3)
 
     inverted = align(sent, 1 - delayed(prbs7(300), 37), 100)
-    assert inverted.errors > 0.4 * inverted.checked
+    assert inverted.errors > 0.4 * sent.size
 
 
 def test_align_reports_the_first_of_tied_latencies():
     sent = prbs7(127)
-    assert align(sent, np.zeros(300, dtype=np.uint8), 100) == (0, 64, 127)
+    assert align(sent, np.zeros(300, dtype=np.uint8), 100) == (0, 64)
 
 
 @pytest.mark.parametrize("max_latency", [127, 128, 200])
@@ -142,7 +152,7 @@ def test_align_refuses_repeating_patterns():
     with pytest.raises(ValueError, match="without error"):
         align(pattern, np.tile(pattern, 4), 30)
     with pytest.raises(ValueError, match="too few"):
-        align(prbs7(127), prbs7(9), 10)
+        align(prbs7(127), prbs7(135), 10)
 
 
 # Eye
@@ -154,7 +164,18 @@ def test_eye_of_known_isi():
     assert result.width == pytest.approx(0.835, abs=1e-3)
     assert result.left == pytest.approx(-0.36, abs=1e-3)
     assert result.right == pytest.approx(0.475, abs=1e-3)
-    assert result.phase == pytest.approx(0.05, abs=1e-3)
+    assert result.best_phase == pytest.approx(0.05, abs=1e-3)
+
+
+@pytest.mark.parametrize("offset", [-0.4, 0.3])
+def test_eye_from_an_offset_centre(offset):
+    # Any centre inside the open eye gives the same eye, its phases moved by the offset
+    time, v, first, bits = isi_case()
+    result = eye(time, v, UI, first + offset * UI, bits)
+    assert result.height == pytest.approx(0.32, abs=1e-6)
+    assert result.width == pytest.approx(0.835, abs=1e-3)
+    assert result.left == pytest.approx(-0.36 - offset, abs=1e-3)
+    assert result.best_phase == pytest.approx(0.05 - offset, abs=1e-3)
 
 
 def test_eye_mirrored_in_time():
@@ -165,7 +186,7 @@ def test_eye_mirrored_in_time():
     assert result.width == pytest.approx(0.835, abs=1e-3)
     assert result.left == pytest.approx(-0.475, abs=1e-3)
     assert result.right == pytest.approx(0.36, abs=1e-3)
-    assert result.phase == pytest.approx(-0.05, abs=1e-3)
+    assert result.best_phase == pytest.approx(-0.05, abs=1e-3)
 
 
 @pytest.mark.parametrize("delay", [-0.1, 0.1])
@@ -176,7 +197,7 @@ def test_eye_best_phase_either_side(delay):
     v = np.roll(v, shift)
     result = eye(time, v, UI, (SKIP + 0.5) * UI, BITS[SKIP:-SKIP])
     assert result.height == pytest.approx(0.4, abs=1e-6)
-    assert result.phase == pytest.approx(delay, abs=1e-6)
+    assert result.best_phase == pytest.approx(delay, abs=1e-6)
     assert result.width == pytest.approx(1.0, abs=1e-3)
     assert result.left == pytest.approx(delay - 0.5, abs=1e-3)
 
@@ -225,10 +246,25 @@ def test_eye_width_at_a_raised_threshold():
     assert result.height == pytest.approx(0.32, abs=1e-6)
 
 
+def test_eye_with_an_offset_waveform():
+    # +50 mV on every level is the threshold at -50 mV. In volts the main edge moves
+    # 1 V/UI and the post-cursor edge 0.2 V/UI. Ones: 001 rises through -50 mV at
+    # x = 0.09 UI and 010 falls through it where -0.8x - 0.02 = -0.05, x = 0.0375 UI.
+    # Zeros cross at 0.09 and 0.0625 UI, so the ones bind on both sides.
+    time, v, first, bits = isi_case()
+    result = eye(time, v + 0.05, UI, first, bits)
+    assert result.height == pytest.approx(0.32, abs=1e-6)
+    assert result.left == pytest.approx(-0.41, abs=1e-3)
+    assert result.right == pytest.approx(0.5375, abs=1e-3)
+    assert result.width == pytest.approx(0.9475, abs=1e-3)
+
+
 def test_eye_rejects_bad_input():
     time, v, first, bits = isi_case()
     with pytest.raises(ValueError, match="edge of its window"):
-        eye(time, v, UI, first + 0.45 * UI, bits)
+        eye(time, v, UI, first + 0.7 * UI, bits)
+    with pytest.raises(ValueError, match="edge of its window"):
+        eye(time, v, UI, first + 0.45 * UI, bits, span=1.5)
     with pytest.raises(ValueError, match="outside"):
         eye(time, v, UI, first - 4 * UI, bits)
     with pytest.raises(ValueError, match="only ones"):

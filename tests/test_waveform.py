@@ -93,6 +93,10 @@ def repeat_row(lines):
     lines[11] = lines[10]
 
 
+def spaced_name(lines):
+    lines[0] = lines[0].replace("v(out)", "v(out) * 2")
+
+
 def header_only(lines):
     del lines[1:]
 
@@ -110,6 +114,7 @@ def shift_second_scale(lines):
     (TRAN, swap_rows, "does not rise"),
     (TRAN, repeat_row, "does not rise"),
     (TRAN, header_only, "no data"),
+    (TRAN, spaced_name, "with spaces"),
     (PAIRS, shift_second_scale, "differs"),
 ])
 def test_garbled_files_fail(tmp_path, source, edit, message):

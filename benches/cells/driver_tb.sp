@@ -1,7 +1,7 @@
 driver testbench: gm1 to the pads, tap off
 .param wireload=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
-.param fb1code=4 fb2code=4 termcode=26
+.param fb1code=4 fb2code=4 termcode=19
 .param ui=62.5p
 
 * supplies, one a block
@@ -86,6 +86,8 @@ echo "cs_vds_v = $&cs_vds"
 echo "cg_vds_v = $&cg_vds"
 echo "mid_low_v = $&v(midp)"
 echo "shift_out_low_v = $&v(shp)"
+echo "mid_high_v = $&v(midn)"
+echo "shift_out_high_v = $&v(shn)"
 echo "gm1_out_low_v = $&v(a1p)"
 echo "gm1_out_high_v = $&v(a1n)"
 echo "gm2_out_low_v = $&v(a2p)"
@@ -293,17 +295,16 @@ foreach state 0 1
   let rl_min = vecmin(rl)
   let rp = 1/real(ypp[0])
   let rn = 1/real(ynn[0])
-  let cdiff = -imag(1/zdiff[79])/(2*pi*8e9)*1e15
+  let cside = 2*imag(1/zdiff[79])/(2*pi*8e9)*1e15
   if $state = 0
     echo "rout_p_low_ohm = $&rp"
     echo "rout_n_high_ohm = $&rn"
     echo "rl_min_low_db = $&rl_min"
-    echo "cdiff_8g_low_ff = $&cdiff"
+    echo "pad_side_cap_8g_ff = $&cside"
   else
     echo "rout_p_high_ohm = $&rp"
     echo "rout_n_low_ohm = $&rn"
     echo "rl_min_high_db = $&rl_min"
-    echo "cdiff_8g_high_ff = $&cdiff"
   end
 end
 

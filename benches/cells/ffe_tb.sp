@@ -1,7 +1,7 @@
 ffe tap path testbench
 .param wireload=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
-.param code0=0 code1=0 code2=0
+.param code0=1 code1=1 code2=1 flip=1
 .param fb1code=4 fb2code=4 termcode=26
 
 * supplies, one a block
@@ -52,18 +52,20 @@ Vmainn srcmainn 0 pwl(
 + 1715p {vdd} 1950p {vdd} 1965p {vdd-0.25} 2200p {vdd-0.25}
 + 2215p {vdd}
 + )
-Vpostp srcpostp 0 pwl(
+Vpostp srcpostp flipp pwl(
 + 0 {vdd-0.25} 700p {vdd-0.25} 715p {vdd} 1262.5p {vdd}
 + 1277.5p {vdd-0.25} 1512.5p {vdd-0.25} 1527.5p {vdd} 1762.5p {vdd}
 + 1777.5p {vdd-0.25} 2012.5p {vdd-0.25} 2027.5p {vdd} 2262.5p {vdd}
 + 2277.5p {vdd-0.25}
 + )
-Vpostn srcpostn 0 pwl(
+Vpostn srcpostn flipn pwl(
 + 0 {vdd} 700p {vdd} 715p {vdd-0.25} 1262.5p {vdd-0.25}
 + 1277.5p {vdd} 1512.5p {vdd} 1527.5p {vdd-0.25} 1762.5p {vdd-0.25}
 + 1777.5p {vdd} 2012.5p {vdd} 2027.5p {vdd-0.25} 2262.5p {vdd-0.25}
 + 2277.5p {vdd}
 + )
+Vflipp flipp 0 {0.25*flip}
+Vflipn flipn 0 {-0.25*flip}
 Rmainp srcmainp mainp 300
 Rmainn srcmainn mainn 300
 Rpostp srcpostp postp 300
@@ -76,12 +78,16 @@ Xgm3 a2p a2n a3p a3n nbias vdd_main 0 gm_stage pair=240 tail=282 load=167
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vdd_main 0 fb_gm
 Xshift midp midn shp shn pbias vdd_main 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vdd_main 0 fb_gm
-Xcscg a3p a3n midp midn padp padn maintail vdd_main 0 cscg
+Xcscg a3p a3n midp midn mainp_out mainn_out maintail vdd_main 0 cscg
+Vmainoutp mainp_out padp 0
+Vmainoutn mainn_out padn 0
 Vmaintail maintail mtail 0
 
 * post path
 Xdly postp postn dlyp dlyn nbias vdd_dly 0 cml_dly
-Xleg dlyp dlyn padp padn legtail vdd 0 ffe_leg
+Xleg dlyp dlyn legp legn legtail vdd 0 ffe_leg
+Vlegp legp padp 0
+Vlegn legn padn 0
 Vlegtail legtail ftail 0
 
 * tail DAC
@@ -94,12 +100,43 @@ Xtermn padn c0 c1 c2 c3 c4 c5 vdd_term term
 Cpadp padp 0 {200f*cfac}
 Cpadn padn 0 {200f*cfac}
 Rfar padp padn 100
+Iprobe 0 padp dc 0 ac 1
 
 .control
 set noaskquit
-let previous = -1
-let rising = 0
-let counting = 1
+
+* code 7, main low and post high: both legs pull padp, the lowest pad
+op
+let tail_drop = v(padp) - v(ftail)
+let leg_vgs = v(dlyp) - v(ftail)
+let unit_vds = v(xtap.unit7)
+let steer_vds = v(ftail) - v(xtap.unit7)
+echo "op_pad_low_v = $&v(padp)"
+echo "op_mtail_v = $&v(mtail)"
+echo "op_ftail_v = $&v(ftail)"
+echo "op_unit_vds_v = $&unit_vds"
+echo "op_steer_vds_v = $&steer_vds"
+echo "op_leg_vds_v = $&tail_drop"
+echo "op_leg_vgs_v = $&leg_vgs"
+echo "op_dly_high_v = $&v(dlyp)"
+echo "op_dly_low_v = $&v(dlyn)"
+ac lin 1 100meg 100meg
+let pad_rout = real(v(padp))
+let leg_rout = -real(v(padp)/i(vlegp))
+let cscg_rout = -real(v(padp)/i(vmainoutp))
+echo "pad_rout_ohm = $&pad_rout"
+echo "ffe_leg_rout_ohm = $&leg_rout"
+echo "cscg_rout_ohm = $&cscg_rout"
+let leg_tail_ohm = real(v(ftail)/i(vlegtail))
+let leg_tail_gain = real(v(ftail)/v(padp))
+echo "diag_leg_tail_ohm = $&leg_tail_ohm"
+echo "diag_leg_tail_gain = $&leg_tail_gain"
+alterparam flip = 0
+
+* every code: data, levels and currents
+set previous = -1
+set rising = 0
+set counting = 1
 foreach code 0 1 2 3 4 5 6 7
   let b0 = $code - 2*floor($code/2)
   let b1 = floor($code/2) - 2*floor($code/4)
@@ -113,7 +150,7 @@ foreach code 0 1 2 3 4 5 6 7
   let vmain = v(mainp) - v(mainn)
   let vpost = v(postp) - v(postn)
 
-  * transition and steady levels over four runs of four bits
+  * transition and steady bits over four runs of four
   let trans = 0
   let steady = 0
   foreach start 1.4e-9 1.65e-9 1.9e-9 2.15e-9
@@ -131,36 +168,39 @@ foreach code 0 1 2 3 4 5 6 7
   echo "transition_mv_code$code = $&trans_mv"
   echo "steady_mv_code$code = $&steady_mv"
   echo "deemph_db_code$code = $&deemph"
-  if counting = 1
-    if deemph > previous
-      let rising = rising + 1
+  if $counting = 1
+    if deemph > $previous
+      let next = $rising + 1
+      set rising = "$&next"
     else
-      let counting = 0
+      set counting = 0
     end
   end
-  let previous = deemph
+  set previous = "$&deemph"
 
-  * currents
+  * currents and tails
   meas tran itap avg i(vtapvss) from=100p to=2500p
   meas tran ileg avg i(vlegtail) from=100p to=2500p
   meas tran imain avg i(vmaintail) from=100p to=2500p
   meas tran idly avg i(vdlysup) from=100p to=2500p
+  meas tran mtail_avg avg v(mtail) from=100p to=2500p
+  meas tran ftail_avg avg v(ftail) from=100p to=2500p
   let itap_ma = 1000*itap
   let ileg_ma = 1000*ileg
   let imain_ma = 1000*imain
   let idly_ma = -1000*idly
+  let static_db = 20*log10(itap/(itap - 2*ileg))
   echo "tap_dac_ma_code$code = $&itap_ma"
   echo "ffe_leg_ma_code$code = $&ileg_ma"
   echo "main_tail_ma_code$code = $&imain_ma"
   echo "cml_dly_ma_code$code = $&idly_ma"
-  meas tran mtail_avg avg v(mtail) from=100p to=2500p
-  meas tran ftail_avg avg v(ftail) from=100p to=2500p
-  meas tran dlyp_max max v(dlyp) from=100p to=2500p
-  meas tran dlyp_min min v(dlyp) from=100p to=2500p
+  echo "deemph_static_db_code$code = $&static_db"
+  echo "mtail_v_code$code = $&mtail_avg"
+  echo "ftail_v_code$code = $&ftail_avg"
 end
-echo "deemph_monotonic_codes = $&rising"
+echo "deemph_monotonic_codes = $rising"
 
-* code 7 is the last run: headroom and skew
+* code 7 is the last run: lowest levels in transient
 let padlow = vecmin(v(padp))
 if vecmin(v(padn)) < padlow
   let padlow = vecmin(v(padn))
@@ -168,16 +208,12 @@ end
 let mtail_min = vecmin(v(mtail))
 let ftail_min = vecmin(v(ftail))
 let unit_min = vecmin(v(xtap.unit7))
-let legvds = vecmin(v(padp) - v(ftail))
-if vecmin(v(padn) - v(ftail)) < legvds
-  let legvds = vecmin(v(padn) - v(ftail))
-end
 echo "pad_min_v = $&padlow"
 echo "mtail_min_v = $&mtail_min"
 echo "ftail_min_v = $&ftail_min"
 echo "unit_drain_min_v = $&unit_min"
-echo "ffe_leg_vds_min_v = $&legvds"
 
+* tap skew: main steps at 200 ps, post at 700 ps, each timed at its own 50 % point
 meas tran vbefore find vd at=190p
 meas tran vmiddle find vd at=690p
 meas tran vafter find vd at=1190p

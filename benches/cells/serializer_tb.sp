@@ -1,7 +1,7 @@
 * serializer testbench: cmos2cml, retiming latches and both half-rate muxes
 .param wireload=1
 .param ck_first=100p lead=3
-.param placement=1p skew=0
+.param placement=2.5p skew=0
 .param data_delay={ck_first + lead*125p - 31.25p + placement + skew}
 
 * supplies, one per cell
@@ -64,48 +64,42 @@ Xop or_p or_n ck_n ck_p op_p op_n nbias vdd_op 0 cml_latch
 Xmain er_p er_n or_p or_n ck_p ck_n mo_p mo_n nbias vdd_main 0 cml_mux2
 Xpost op_p op_n ep_p ep_n ck_p ck_n po_p po_n nbias vdd_post 0 cml_mux2
 
-* Stand-ins for the gm1 and cml_dly input pairs: 16 slvt fins a side on a 0.8 mA tail
-.param fin_area=7.3e-16 fin_perimeter=5.4e-8
-Ngmp gm_on mo_p gm_tail 0 nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
-Ngmn gm_op mo_n gm_tail 0 nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
-Ngmt gm_tail nbias 0 0 nmos_lvt l=20n nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter}
-Rgmp vdd_load gm_on {300*rfac}
-Rgmn vdd_load gm_op {300*rfac}
-Cgmp mo_p 0 {0.15f*cfac*wireload}
-Cgmn mo_n 0 {0.15f*cfac*wireload}
-Ndlp dl_on po_p dl_tail 0 nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
-Ndln dl_op po_n dl_tail 0 nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter}
-Ndlt dl_tail nbias 0 0 nmos_lvt l=20n nfin=88 asej={88*fin_area} adej={88*fin_area} psej={88*fin_perimeter} pdej={88*fin_perimeter}
-Rdlp vdd_load dl_on {300*rfac}
-Rdln vdd_load dl_op {300*rfac}
-Cdlp po_p 0 {0.15f*cfac*wireload}
-Cdln po_n 0 {0.15f*cfac*wireload}
+* next stages: gm1 as the lane sizes it, and the tap's delay chain
+Xgm1 mo_p mo_n gm_p gm_n nbias vdd_load 0 gm_stage pair=48 tail=92 load=300
+Xdly po_p po_n dly_p dly_n nbias vdd_load 0 cml_dly
 
 .control
 set noaskquit
+
+* pattern and timing constants, kept in the const plot for every later run
 setplot const
 compose even values 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1
 compose odd values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0
 let pairs = 32
 let lead = 3
 let step = 0.5p
+
 tran 0.5p 4.6n 0 0.5p
 
-* delays and placement
+* delays and data placement
 let ck_in = v(ck_in_p) - v(ck_in_n)
 let ck_out = v(ck_p) - v(ck_n)
 let e_in = v(e_p) - v(e_n)
 let e_out = v(ec_p) - v(ec_n)
+let main_tran = v(mo_p) - v(mo_n)
 meas tran t_ck_in when ck_in=0 rise=1
 meas tran t_ck_out when ck_out=0 rise=1
 meas tran t_e_in when e_in=0 cross=1
 meas tran t_e_out when e_out=0 cross=1
+meas tran t_main_20 when main_tran=-0.15 rise=5
+meas tran t_main_80 when main_tran=0.15 rise=5
 let ckbuf_delay_ps = (t_ck_out - t_ck_in)*1e12
 let cmos2cml_delay_ps = (t_e_out - t_e_in)*1e12
 let data_phase_ps = (t_e_out - (t_ck_out + (4 + lead)*125p - 31.25p))*1e12
-print ckbuf_delay_ps cmos2cml_delay_ps data_phase_ps
+let main_rise_ps = (t_main_80 - t_main_20)*1e12
+print ckbuf_delay_ps cmos2cml_delay_ps data_phase_ps main_rise_ps
 
-* cell currents and tail drains over the pattern
+* cell currents
 meas tran i_bias avg i(vbias) from=0.5n to=4.5n
 meas tran i_iref avg i(vref) from=0.5n to=4.5n
 meas tran i_ckbuf avg i(vckbuf) from=0.5n to=4.5n
@@ -117,16 +111,6 @@ meas tran i_ep avg i(vep) from=0.5n to=4.5n
 meas tran i_op avg i(vop) from=0.5n to=4.5n
 meas tran i_main avg i(vmain) from=0.5n to=4.5n
 meas tran i_post avg i(vpost) from=0.5n to=4.5n
-meas tran nbias_v avg v(nbias) from=0.5n to=4.5n
-meas tran pbias_v avg v(pbias) from=0.5n to=4.5n
-meas tran tail_ckbuf_v avg v(xckbuf.source) from=0.5n to=4.5n
-meas tran tail_c2c_v avg v(xc2ce.source) from=0.5n to=4.5n
-meas tran tail_c2c_min_v min v(xc2ce.source) from=0.5n to=4.5n
-meas tran tail_er_v avg v(xer.tail) from=0.5n to=4.5n
-meas tran tail_main_v avg v(xmain.tail) from=0.5n to=4.5n
-meas tran tail_main_min_v min v(xmain.tail) from=0.5n to=4.5n
-meas tran ck_high_v max v(ck_p) from=0.5n to=4.5n
-meas tran ck_low_v min v(ck_p) from=0.5n to=4.5n
 let cell_bias_ma = -i_bias*1e3
 let cell_iref_ma = -i_iref*1e3
 let cell_ckbuf_ma = -i_ckbuf*1e3
@@ -138,10 +122,30 @@ let cell_latch_ep_ma = -i_ep*1e3
 let cell_latch_op_ma = -i_op*1e3
 let cell_mux_main_ma = -i_main*1e3
 let cell_mux_post_ma = -i_post*1e3
+let serializer_ma = cell_bias_ma + cell_iref_ma + cell_ckbuf_ma + cell_cmos2cml_e_ma + cell_cmos2cml_o_ma + cell_latch_er_ma + cell_latch_or_ma + cell_latch_ep_ma + cell_latch_op_ma + cell_mux_main_ma + cell_mux_post_ma
 print cell_bias_ma cell_iref_ma cell_ckbuf_ma cell_cmos2cml_e_ma cell_cmos2cml_o_ma
-print cell_latch_er_ma cell_latch_or_ma cell_latch_ep_ma cell_latch_op_ma cell_mux_main_ma cell_mux_post_ma
-print nbias_v pbias_v tail_ckbuf_v tail_c2c_v tail_c2c_min_v tail_er_v tail_main_v tail_main_min_v ck_high_v ck_low_v
+print cell_latch_er_ma cell_latch_or_ma cell_latch_ep_ma cell_latch_op_ma cell_mux_main_ma cell_mux_post_ma serializer_ma
+
+* headroom: bias, clock levels, tail and clock-pair drain voltages
+let main_clock_vds = v(xmain.acommon) - v(xmain.tail)
+let latch_clock_vds = v(xer.hold) - v(xer.tail)
+meas tran nbias_v avg v(nbias) from=0.5n to=4.5n
+meas tran pbias_v avg v(pbias) from=0.5n to=4.5n
+meas tran clock_high_v max v(ck_p) from=0.5n to=4.5n
+meas tran clock_low_v min v(ck_p) from=0.5n to=4.5n
+meas tran tail_ckbuf_min_v min v(xckbuf.source) from=0.5n to=4.5n
+meas tran tail_cmos2cml_v avg v(xc2ce.source) from=0.5n to=4.5n
+meas tran tail_cmos2cml_min_v min v(xc2ce.source) from=0.5n to=4.5n
+meas tran tail_latch_min_v min v(xer.tail) from=0.5n to=4.5n
+meas tran tail_mux_min_v min v(xmain.tail) from=0.5n to=4.5n
+meas tran clock_vds_latch_min_v min latch_clock_vds from=0.5n to=4.5n
+meas tran clock_vds_mux_min_v min main_clock_vds from=0.5n to=4.5n
+print nbias_v pbias_v clock_high_v clock_low_v tail_ckbuf_min_v tail_cmos2cml_v tail_cmos2cml_min_v
+print tail_latch_min_v tail_mux_min_v clock_vds_latch_min_v clock_vds_mux_min_v
 set t_ck = "$&t_ck_out"
+let t_data_ps = t_e_out*1e12
+set t_data = "$&t_data_ps"
+set data_phase = "$&data_phase_ps"
 
 * main output crossings against the clock
 linearize v(mo_p) v(mo_n) v(po_p) v(po_n)
@@ -190,10 +194,11 @@ while i lt n
 end
 let main_delay = sum_all/count
 let main_delay_ps = main_delay*1e12
+let post_delay_ps = post_sum/post_count*1e12
 let main_dj_ps = (phase_max - phase_min)*1e12
 let main_duty_ps = (sum_rise/n_rise - sum_fall/n_fall)*1e12
-let post_delay_ps = post_sum/post_count*1e12
-print main_delay_ps post_delay_ps main_dj_ps main_duty_ps
+let main_crossings = count
+print main_delay_ps post_delay_ps main_dj_ps main_duty_ps main_crossings
 set t_mux = "$&main_delay"
 
 * bit order and swing at the middle of each bit
@@ -207,12 +212,9 @@ let eye_min = 1
 let k = 0
 while k lt pairs
   let t_e = $t_ck + (k + lead)*125p + $t_mux + 31.25p
-  let t_o = t_e + 62.5p
   let i_e = floor(t_e/step + 0.5)
-  let i_o = floor(t_o/step + 0.5)
-  let got_e = main[i_e] gt 0
-  let got_o = main[i_o] gt 0
-  let errors = errors + (got_e ne even[k]) + (got_o ne odd[k])
+  let i_o = floor((t_e + 62.5p)/step + 0.5)
+  let errors = errors + ((main[i_e] gt 0) ne even[k]) + ((main[i_o] gt 0) ne odd[k])
   let checked = checked + 2
   let eye_min = eye_min*(eye_min lt abs(main[i_e])) + abs(main[i_e])*(abs(main[i_e]) le eye_min)
   let eye_min = eye_min*(eye_min lt abs(main[i_o])) + abs(main[i_o])*(abs(main[i_o]) le eye_min)
@@ -221,9 +223,7 @@ while k lt pairs
   let low_sum = low_sum + v(mo_p)[i_e]*(1 - even[k]) + v(mo_p)[i_o]*(1 - odd[k])
   let low_count = low_count + 2 - even[k] - odd[k]
   if k gt 0
-    let got_po = post[i_e] gt 0
-    let got_pe = post[i_o] gt 0
-    let errors = errors + (got_po ne odd[k-1]) + (got_pe ne even[k])
+    let errors = errors + ((post[i_e] gt 0) ne odd[k-1]) + ((post[i_o] gt 0) ne even[k])
     let checked = checked + 2
   end
   let k = k + 1
@@ -234,16 +234,22 @@ let main_swing_mv = (high_sum/high_count - low_sum/low_count)*1e3
 let main_eye_mv = eye_min*1e3
 print serializer_errors serializer_bits main_swing_mv main_eye_mv
 
-* timing window: move E and O away from the middle of the low half
+* Timing window. E and O move together away from the middle of the low half, and each
+* direction stops at its first error. The sweep assumes errors only grow with the shift.
 set late = 0
 set early = 0
 set late_open = 1
 set early_open = 1
-foreach shift 4 8 12 16 20 24 28 32 36 40 44 -4 -8 -12 -16 -20 -24 -28 -32 -36 -40 -44 -48 -52 -56 -60
+foreach shift 10 20 26 28 30 31 32 -10 -20 -26 -28 -30 -31 -32
   destroy all
-  alterparam skew = $shift.p
+  let skew_value = $shift*1e-12
+  alterparam skew = $&skew_value
   reset
   tran 0.5p 4.6n 0 0.5p
+  let e_out = v(ec_p) - v(ec_n)
+  meas tran t_moved when e_out=0 cross=1
+  let moved_ps = t_moved*1e12 - $t_data + $data_phase
+  set moved = "$&moved_ps"
   linearize v(mo_p) v(mo_n) v(po_p) v(po_n)
   let main = v(mo_p) - v(mo_n)
   let post = v(po_p) - v(po_n)
@@ -259,20 +265,20 @@ foreach shift 4 8 12 16 20 24 28 32 36 40 44 -4 -8 -12 -16 -20 -24 -28 -32 -36 -
     end
     let k = k + 1
   end
-  echo "skew $shift ps errors $&errors"
+  echo "E and O at $moved ps from the middle of the low half: $&errors errors"
   if $shift gt 0
     if errors gt 0
       set late_open = 0
     end
     if $late_open eq 1
-      set late = $shift
+      set late = "$moved"
     end
   else
     if errors gt 0
       set early_open = 0
     end
     if $early_open eq 1
-      set early = $shift
+      set early = "$moved"
     end
   end
 end
