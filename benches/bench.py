@@ -20,7 +20,9 @@ CLOCK_PERIOD = 2 * UI
 
 # Bench timing, all from the first rise of c0 at the bench's phase sources
 FIRST_PHASE = 200e-12
-LANE_LAUNCH = 250e-12
+
+# The lanes change at the rise of c90, in the middle of the mux4's launch window
+LANE_LAUNCH = 125e-12
 
 # E and O reach the retiming latches about 63 ps after a phase edge at tt, so a clock that
 # rises 90 ps after c0 puts their change in the middle of its low half. One value serves
@@ -90,11 +92,15 @@ def lane_sources(bits, vdd):
 
 
 def phase_sources(vdd):
+    """The four phases, each starting at the level it has in steady state, so the muxes start consistent."""
     text = ""
+    width = (LANE_PERIOD / 2 - CMOS_EDGE) * 1e12
     for index, degrees in enumerate((0, 90, 180, 270)):
-        delay = FIRST_PHASE + index * LANE_PERIOD / 4 - CMOS_EDGE / 2
-        text += (f"Vphase{degrees} p{degrees}_src 0 pulse(0 {vdd} {delay * 1e12:.3f}p {CMOS_EDGE * 1e12:.1f}p "
-                 f"{CMOS_EDGE * 1e12:.1f}p {(LANE_PERIOD / 2 - CMOS_EDGE) * 1e12:.3f}p {LANE_PERIOD * 1e12:.1f}p)\n")
+        rise = (FIRST_PHASE + index * LANE_PERIOD / 4 - CMOS_EDGE / 2) % LANE_PERIOD
+        fall = (rise + LANE_PERIOD / 2) % LANE_PERIOD
+        first, start, end = (rise, 0, vdd) if rise < fall else (fall, vdd, 0)
+        text += (f"Vphase{degrees} p{degrees}_src 0 pulse({start} {end} {first * 1e12:.3f}p {CMOS_EDGE * 1e12:.1f}p "
+                 f"{CMOS_EDGE * 1e12:.1f}p {width:.3f}p {LANE_PERIOD * 1e12:.1f}p)\n")
         text += f"Rphase{degrees} p{degrees}_src p{degrees} {CMOS_SOURCE_OHM}\n"
     return text
 
@@ -129,6 +135,9 @@ def lane_deck(setup, bits, settings, stop, wireload=1):
     return f"""* Larix lane, PRBS7 through the package channel
 {setup.header}
 .param wireload={wireload}
+* The operating point of the whole lane fails to converge at ff, although no node lacks a DC
+* path, so 1 Gohm to ground is added on every node. It leaks under 1 nA a node.
+.options rshunt=1e9
 {setup.cells}
 .include {TOP}
 {''.join(f'.include {path}' + chr(10) for path in CHANNEL)}
@@ -179,11 +188,13 @@ def analyse(setup, bits, data):
     center = first + middle * UI
 
     result = measure.eye(time, vfar, UI, center, sent)
+    if result.width > 0:
+        center += 0.5 * (result.left + result.right) * UI
     return {
         "bit_errors": fewest,
         "bits_checked": len(sent),
         "latency_ui": middle,
-        "center_s": center + result.best_phase * UI,
+        "center_s": center,
         "eye_height_mv": result.height * 1e3,
         "eye_width_ui": result.width,
     }
@@ -216,7 +227,7 @@ def run_lane(setup, plot=None):
     figures["pad_low_v"] = float(min(data["v(padp)"].min(), data["v(padn)"].min()))
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
-                         f"Far-end eye, lane bench at {setup.corner}, {CHECKED_BITS} PRBS7 bits on transistors",
+                         f"Far-end eye, benches/bench.py lane at {setup.corner}, {CHECKED_BITS} PRBS7 bits, transistors",
                          count=CHECKED_BITS)
     return figures
 

@@ -1,27 +1,31 @@
-* CML buffer chain that delays the post-cursor data and lowers its common mode
+* CML buffer chain that delays the post-cursor data for ffe_leg
+
+* Each buffer drops its output a little further below vdd through a shared shift resistor, so
+* the last one sits near 0.49 V high and holds the ffe_leg pair saturated with its tail near
+* 0.13 V. Each on-device keeps about 0.1 V across it at the low end of its swing at tt.
 .subckt cml_dly inp inn outp outn nbias vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
-* first buffer
-Npair1p s1n inp tail1 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ light load on the post mux, steers 0.2 mA on 0.25 V a side
-Npair1n s1p inn tail1 vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ matches Npair1p
-Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_perimeter} pdej={15*fin_perimeter} $ 0.2 mA at about 0.27 V of drain
+* first buffer, 0.65 V high, 0.25 V a side
+Npair1p s1n inp tail1 vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ light load on the post mux, fully steers 0.15 mA
+Npair1n s1p inn tail1 vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ matches Npair1p
+Ntail1 tail1 nbias vss vss nmos_lvt l=20n nfin=15 asej={15*fin_area} adej={15*fin_area} psej={15*fin_perimeter} pdej={15*fin_perimeter} $ 0.15 mA at 0.3 V of drain
 Rshift1 vdd top1 {333*rfac}
 Rload1p top1 s1p {1667*rfac}
 Rload1n top1 s1n {1667*rfac}
 
-* second buffer
-Npair2p s2n s1p tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ its gate loads the first buffer to set the delay
+* second buffer, 0.61 V high, 0.22 V a side
+Npair2p s2n s1p tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ its gate load on the first buffer sets part of the delay
 Npair2n s2p s1n tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ matches Npair2p
-Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 0.25 mA at about 0.23 V of drain
+Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 0.2 mA at 0.29 V of drain
 Rshift2 vdd top2 {450*rfac}
 Rload2p top2 s2p {1100*rfac}
 Rload2n top2 s2n {1100*rfac}
 
-* third buffer
-Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ its gate loads the second buffer to set the delay
+* third buffer, 0.49 V high, 0.18 V a side into the ffe_leg gates
+Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ its gate load on the second buffer sets part of the delay
 Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Npair3p
-Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.55 mA at about 0.17 V of drain
+Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.57 mA at 0.21 V of drain, low R for the 320-fin leg
 Rshift3 vdd top3 {364*rfac}
 Rload3p top3 outp {330*rfac}
 Rload3n top3 outn {330*rfac}

@@ -1,9 +1,13 @@
-* Post-cursor pair on the pads, inverting so that it subtracts d[n-1]
+* Post-cursor pair on the pads
+
+* The pair is inverting (dp high pulls outp low), so with the main path non-inverting from
+* the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.49 V, not
+* vdd, so the on-device stays saturated with the pad at its lowest.
 .subckt ffe_leg dp dn outp outn tail vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
-* dp high pulls outp low
-Npost1 outp dp tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ 2.25 mA at 0.44 V of gate drive, saturated down to 0.32 V at the pad
+* post-cursor pair
+Npost1 outp dp tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ 7 uA a fin at code 7, near subthreshold for 2.8 kOhm of output resistance
 Npost2 outn dn tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ matches Npost1
 
 * wire loads

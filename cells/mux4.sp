@@ -131,69 +131,71 @@ Nt3kpc t3y c90 t3kp vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area
 Nt3knc t3y c270 t3kn vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 Nt3knd t3kn t3 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as lane 0
 
-* Selectors. Branch k drives the node while phase k and the phase before it are both high.
-* The data devices sit next to the node and the clock devices under them. With the clock
-* devices next to the node instead, the stack of a branch whose lane had just changed kept
-* its old charge and shared it with the node, which moved the crossing by up to 8 ps.
-* The q selector takes the inverted lanes and the qb selector the true lanes, because two
-* inverters follow each selector.
+* Lane drivers. dq follows the lane and dn is its complement. Each selector gets its own
+* inverter on every lane, so both selectors are driven alike.
+Ndq0n dq0 s0y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives one pass-gate pair
+Ndq0p dq0 s0y vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3:2 balances rise and fall
+Ndn0n dn0 s0 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ drives one pass-gate pair
+Ndn0p dn0 s0 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3:2 balances rise and fall
+Ndq1n dq1 s1y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndq1p dq1 s1y vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+Ndn1n dn1 s1 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndn1p dn1 s1 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+Ndq2n dq2 r2y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndq2p dq2 r2y vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+Ndn2n dn2 r2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndn2p dn2 r2 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+Ndq3n dq3 t3y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndq3p dq3 t3y vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+Ndn3n dn3 t3 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as lane 0
+Ndn3p dn3 t3 vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as lane 0
+
+* Selectors. Branch k is two pass gates in series. The outer one opens with the phase before
+* k and the inner one with phase k, so the branch conducts while both are high. The node
+* between them is driven by the lane for 125 ps before the window, so no branch shares
+* stale charge with the output node. Tri-state branches with stacked devices did, and
+* moved the crossing by up to 11 ps with the lane history.
 * xq branch 0
-Nsq0nd xq s0y sq0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0no sq0n1 c0 sq0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0nf sq0n2 c270 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ three in series switch the node in about 20 ps
-Nsq0pd xq s0y sq0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
-Nsq0po sq0p1 c180 sq0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
-Nsq0pf sq0p2 c90 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 3:2 against the nmos stack
+Nsq0an sq0m c270 dq0 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ two pass gates in series move the node 15 ps after the clock
+Nsq0ap sq0m c90 dq0 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3:2 against the nmos
+Nsq0bn xq c0 sq0m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ two pass gates in series move the node 15 ps after the clock
+Nsq0bp xq c180 sq0m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ 3:2 against the nmos
 * xq branch 1
-Nsq1nd xq s1y sq1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1no sq1n1 c90 sq1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1nf sq1n2 c0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq1pd xq s1y sq1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq1po sq1p1 c270 sq1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq1pf sq1p2 c180 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq1an sq1m c0 dq1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq1ap sq1m c180 dq1 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq1bn xq c90 sq1m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq1bp xq c270 sq1m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 * xq branch 2
-Nsq2nd xq r2y sq2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2no sq2n1 c180 sq2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2nf sq2n2 c90 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq2pd xq r2y sq2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq2po sq2p1 c0 sq2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq2pf sq2p2 c270 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq2an sq2m c90 dq2 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq2ap sq2m c270 dq2 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq2bn xq c180 sq2m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq2bp xq c0 sq2m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 * xq branch 3
-Nsq3nd xq t3y sq3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3no sq3n1 c270 sq3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3nf sq3n2 c180 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsq3pd xq t3y sq3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq3po sq3p1 c90 sq3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsq3pf sq3p2 c0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsq3an sq3m c180 dq3 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq3ap sq3m c0 dq3 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsq3bn xq c270 sq3m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsq3bp xq c90 sq3m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 
 * xn branch 0
-Nsn0nd xn s0 sn0n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0no sn0n1 c0 sn0n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0nf sn0n2 c270 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn0pd xn s0 sn0p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn0po sn0p1 c180 sn0p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn0pf sn0p2 c90 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn0an sn0m c270 dn0 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn0ap sn0m c90 dn0 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn0bn xn c0 sn0m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn0bp xn c180 sn0m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 * xn branch 1
-Nsn1nd xn s1 sn1n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1no sn1n1 c90 sn1n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1nf sn1n2 c0 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn1pd xn s1 sn1p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn1po sn1p1 c270 sn1p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn1pf sn1p2 c180 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn1an sn1m c0 dn1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn1ap sn1m c180 dn1 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn1bn xn c90 sn1m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn1bp xn c270 sn1m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 * xn branch 2
-Nsn2nd xn r2 sn2n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2no sn2n1 c180 sn2n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2nf sn2n2 c90 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn2pd xn r2 sn2p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn2po sn2p1 c0 sn2p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn2pf sn2p2 c270 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn2an sn2m c90 dn2 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn2ap sn2m c270 dn2 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn2bn xn c180 sn2m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn2bp xn c0 sn2m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 * xn branch 3
-Nsn3nd xn t3 sn3n1 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3no sn3n1 c270 sn3n2 vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3nf sn3n2 c180 vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
-Nsn3pd xn t3 sn3p1 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn3po sn3p1 c90 sn3p2 vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
-Nsn3pf sn3p2 c0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as branch 0
+Nsn3an sn3m c180 dn3 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn3ap sn3m c0 dn3 vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
+Nsn3bn xn c270 sn3m vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as branch 0
+Nsn3bp xn c90 sn3m vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} $ as branch 0
 
 * output buffers
 Nbq1n wq xq vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ fanout 3 into the output stage
@@ -208,10 +210,11 @@ Nbn2p qb wn vdd vdd pmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} ps
 * Clock load trim. The capture pairs put 9N 9P fins of latch clock on c90 and c270 and the
 * later latches only 2N 2P on c0 and c180. A lighter phase would leave qbuf earlier and
 * skew the windows, so an idle inverter on each of c0 and c180 makes up the difference.
-Ntrim0n trim0 c0 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c0 level with c90
-Ntrim0p trim0 c0 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c0 level with c90
-Ntrim180n trim180 c180 vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c180 level with c270
-Ntrim180p trim180 c180 vdd vdd pmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ brings c180 level with c270
+* Its output swings against its gate, so 4N 4P fins are enough, set on the mux4 testbench.
+Ntrim0n trim0 c0 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ evens the c0 and c90 window edges
+Ntrim0p trim0 c0 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ evens the c0 and c90 window edges
+Ntrim180n trim180 c180 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ evens the c180 and c270 window edges
+Ntrim180p trim180 c180 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ evens the c180 and c270 window edges
 
 * wire loads
 Cwm0fp m0fp vss {0.15f*cfac*wireload}
@@ -280,38 +283,22 @@ Cwt3y t3y vss {0.15f*cfac*wireload}
 Cwt3 t3 vss {0.15f*cfac*wireload}
 Cwt3kp t3kp vss {0.15f*cfac*wireload}
 Cwt3kn t3kn vss {0.15f*cfac*wireload}
-Cwsq0n1 sq0n1 vss {0.15f*cfac*wireload}
-Cwsq0n2 sq0n2 vss {0.15f*cfac*wireload}
-Cwsq0p1 sq0p1 vss {0.15f*cfac*wireload}
-Cwsq0p2 sq0p2 vss {0.15f*cfac*wireload}
-Cwsq1n1 sq1n1 vss {0.15f*cfac*wireload}
-Cwsq1n2 sq1n2 vss {0.15f*cfac*wireload}
-Cwsq1p1 sq1p1 vss {0.15f*cfac*wireload}
-Cwsq1p2 sq1p2 vss {0.15f*cfac*wireload}
-Cwsq2n1 sq2n1 vss {0.15f*cfac*wireload}
-Cwsq2n2 sq2n2 vss {0.15f*cfac*wireload}
-Cwsq2p1 sq2p1 vss {0.15f*cfac*wireload}
-Cwsq2p2 sq2p2 vss {0.15f*cfac*wireload}
-Cwsq3n1 sq3n1 vss {0.15f*cfac*wireload}
-Cwsq3n2 sq3n2 vss {0.15f*cfac*wireload}
-Cwsq3p1 sq3p1 vss {0.15f*cfac*wireload}
-Cwsq3p2 sq3p2 vss {0.15f*cfac*wireload}
-Cwsn0n1 sn0n1 vss {0.15f*cfac*wireload}
-Cwsn0n2 sn0n2 vss {0.15f*cfac*wireload}
-Cwsn0p1 sn0p1 vss {0.15f*cfac*wireload}
-Cwsn0p2 sn0p2 vss {0.15f*cfac*wireload}
-Cwsn1n1 sn1n1 vss {0.15f*cfac*wireload}
-Cwsn1n2 sn1n2 vss {0.15f*cfac*wireload}
-Cwsn1p1 sn1p1 vss {0.15f*cfac*wireload}
-Cwsn1p2 sn1p2 vss {0.15f*cfac*wireload}
-Cwsn2n1 sn2n1 vss {0.15f*cfac*wireload}
-Cwsn2n2 sn2n2 vss {0.15f*cfac*wireload}
-Cwsn2p1 sn2p1 vss {0.15f*cfac*wireload}
-Cwsn2p2 sn2p2 vss {0.15f*cfac*wireload}
-Cwsn3n1 sn3n1 vss {0.15f*cfac*wireload}
-Cwsn3n2 sn3n2 vss {0.15f*cfac*wireload}
-Cwsn3p1 sn3p1 vss {0.15f*cfac*wireload}
-Cwsn3p2 sn3p2 vss {0.15f*cfac*wireload}
+Cwdq0 dq0 vss {0.15f*cfac*wireload}
+Cwdq1 dq1 vss {0.15f*cfac*wireload}
+Cwdq2 dq2 vss {0.15f*cfac*wireload}
+Cwdq3 dq3 vss {0.15f*cfac*wireload}
+Cwdn0 dn0 vss {0.15f*cfac*wireload}
+Cwdn1 dn1 vss {0.15f*cfac*wireload}
+Cwdn2 dn2 vss {0.15f*cfac*wireload}
+Cwdn3 dn3 vss {0.15f*cfac*wireload}
+Cwsq0m sq0m vss {0.15f*cfac*wireload}
+Cwsq1m sq1m vss {0.15f*cfac*wireload}
+Cwsq2m sq2m vss {0.15f*cfac*wireload}
+Cwsq3m sq3m vss {0.15f*cfac*wireload}
+Cwsn0m sn0m vss {0.15f*cfac*wireload}
+Cwsn1m sn1m vss {0.15f*cfac*wireload}
+Cwsn2m sn2m vss {0.15f*cfac*wireload}
+Cwsn3m sn3m vss {0.15f*cfac*wireload}
 Cwxq xq vss {0.15f*cfac*wireload}
 Cwxn xn vss {0.15f*cfac*wireload}
 Cwwq wq vss {0.15f*cfac*wireload}

@@ -47,7 +47,9 @@ Resistors are ideal and written ``{R*rfac}``, capacitors ``{C*cfac}``. Every net
 drives carries its wire load as a capacitor to ``vss``, written
 ``{0.15f*cfac*wireload}`` for a local net, ``{1f*cfac*wireload}`` for a clock net and
 ``{3f*cfac*wireload}`` for a driver or termination net. A cell loads its own internal nets
-and its outputs, never its inputs, so each net is loaded once. Decks set
+and the outputs it drives, never its inputs. Where two cells drive one net (a Gm stage's
+output and the feedback cell that injects into it, or the pads) each loads it, which errs on
+the heavy side. ``nbias`` and ``pbias`` span the lane, so they carry the 3 fF class. Decks set
 ``.param wireload=1``, and the doubled-load run sets it to 2.
 
 Signal levels
@@ -60,10 +62,33 @@ CMOS           rail to rail. The eight 2 Gb/s lanes, the four 2 GHz phases and t
                ``mux4`` outputs.
 CML            high at ``vdd``, low at ``vdd`` − 0.25 V, so 0.5 Vppd and a common mode of
                ``vdd`` − 0.125 V. Every CML output gives 0.20 to 0.30 V a side over corners and
-               every CML input works from 0.15 V a side. The 8 GHz clock uses the same levels.
+               every CML input works from 0.15 V a side. The 8 GHz clock enters ``cml_ckbuf``
+               at these levels and leaves it lower (0.61 V high and 0.35 V low at tt) to
+               leave the clock pairs of the latches enough drain voltage.
 Driver         the levels inside the Gm chain are the driver's own. The pads sit between
                ``vdd`` and ``vdd`` − 37.5 Ω × 9 mA.
 ============== ==================================================================================
+
+Codes
+-----
+
+Every code is a register value, LSB first on its pins, at CMOS levels.
+
+============ ====== ================ =============================================================
+Code         Bits   Lane default     Meaning
+============ ====== ================ =============================================================
+``term``     6      19               termination conductance, 0.75 to 1.35 of nominal in steps
+                                     of about 0.95 %. The pins are active low, because the
+                                     segments switch with PMOS devices at ``vdd`` and ``term``
+                                     has no ``vss``.
+``ffe``      3      3                units of 0.32 mA steered from the main tail to the tap
+``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
+``fb2``      3      4                tail of the second feedback cell
+============ ====== ================ =============================================================
+
+The lane uses these defaults until calibration and the model choose the codes.
+``tap_dac`` has a ``vdd`` pin besides the ports the architecture lists, for the inverters
+that make the complement of each code bit.
 
 Clocking and bit order
 ----------------------
@@ -76,6 +101,15 @@ The four 2 GHz phases ``c0``, ``c90``, ``c180`` and ``c270`` rise 125 ps apart. 
 sends ``d0`` from the rise of ``c0`` to the rise of ``c90``, then ``d1``, ``d2`` and ``d3``
 in the next three 125 ps windows. The even ``mux4`` carries serial bits 0, 2, 4 and 6 of each
 group of eight and the odd one bits 1, 3, 5 and 7, so the lane sends lane 0 first.
+
+All eight lanes change together. ``mux4`` captures them on the rise of ``c270`` through a
+master-slave pair and retimes lanes 2 and 3 once more, so no lane has to hold through its own
+output window. Lanes that change at T + δ, where T is a rise of ``c0`` at the phase pins of
+``qbuf``, go out from T + 500 ps with lane 0 first. At tt δ may lie anywhere from −127 ps to
++364 ps, except for a 9 ps gap around −132 ps where the capture edge falls. The gearbox must
+launch the lanes at the rise of ``c90`` (δ = 125 ps), which leaves about 245 ps on each side,
+and the lane bench drives them so. The phase-to-output delay of ``mux4`` is about 51 ps at tt,
+with the four windows within 0.5 ps of each other.
 
 E and O change together, and must change in the middle of the low half of ``ck`` at the
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high

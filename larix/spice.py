@@ -97,6 +97,8 @@ def standalone(deck, corner, folder, extra=()):
     parts += [f".include {path}" for path in extra]
     parts.append(rest)
     target = folder / Path(deck).name
+    if target.resolve() == Path(deck).resolve():
+        raise ValueError(f"{deck} lies in its own run folder and would be overwritten")
     target.write_text("\n".join(parts))
     return run(target, folder)
 

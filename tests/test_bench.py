@@ -26,10 +26,24 @@ def test_pwl_starts_low_for_a_zero():
     assert points(line)[-1] == (110.0, 0.7)
 
 
-def test_phases_are_a_quarter_period_apart():
-    text = bench.phase_sources(0.7)
-    delays = [float(m) for m in re.findall(r"pulse\(0 0.7 ([0-9.]+)p", text)]
-    assert [round(b - a, 3) for a, b in zip(delays, delays[1:])] == [125.0, 125.0, 125.0]
+def rises(text, period=500.0):
+    found = []
+    for start, end, delay, edge, _, width, _ in re.findall(
+            r"pulse\(([0-9.]+) ([0-9.]+) ([0-9.]+)p ([0-9.]+)p ([0-9.]+)p ([0-9.]+)p ([0-9.]+)p\)", text):
+        delay, edge, width = float(delay), float(edge), float(width)
+        rise = delay if float(end) > float(start) else delay + edge + width
+        found.append(round((rise + edge / 2) % period, 3))
+    return found
+
+
+def test_phases_rise_a_quarter_period_apart_after_the_first_c0():
+    first = bench.FIRST_PHASE * 1e12
+    assert rises(bench.phase_sources(0.7)) == [(first + k * 125.0) % 500.0 for k in range(4)]
+
+
+def test_phases_start_in_a_consistent_state():
+    starts = [float(s) for s in re.findall(r"pulse\(([0-9.]+) ", bench.phase_sources(0.7))]
+    assert starts[0] != starts[2] and starts[1] != starts[3]
 
 
 def test_code_pins_follow_the_codes():

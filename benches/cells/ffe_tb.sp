@@ -17,7 +17,7 @@ Nnref nbias nbias 0 0 nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_are
 Ipref pbias 0 100u
 Npref pbias pbias vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
 
-* FFE code
+* FFE code, 1 moves a unit to ftail
 Vcode0 srccode0 0 {code0*vdd}
 Vcode1 srccode1 0 {code1*vdd}
 Vcode2 srccode2 0 {code2*vdd}
@@ -64,6 +64,7 @@ Vpostn srcpostn flipn pwl(
 + 1777.5p {vdd} 2012.5p {vdd} 2027.5p {vdd-0.25} 2262.5p {vdd-0.25}
 + 2277.5p {vdd}
 + )
+* flip raises post for the DC and AC runs only
 Vflipp flipp 0 {0.25*flip}
 Vflipn flipn 0 {-0.25*flip}
 Rmainp srcmainp mainp 300
@@ -71,7 +72,7 @@ Rmainn srcmainn mainn 300
 Rpostp srcpostp postp 300
 Rpostn srcpostn postn 300
 
-* main path, instances as in the driver bench
+* main path, sizes as in the driver bench
 Xgm1 mainp mainn a1p a1n nbias vdd_main 0 gm_stage pair=48 tail=92 load=300
 Xgm2 a1p a1n a2p a2n nbias vdd_main 0 gm_stage pair=160 tail=188 load=190
 Xgm3 a2p a2n a3p a3n nbias vdd_main 0 gm_stage pair=240 tail=282 load=167
@@ -100,12 +101,14 @@ Xtermn padn c0 c1 c2 c3 c4 c5 vdd_term term
 Cpadp padp 0 {200f*cfac}
 Cpadn padn 0 {200f*cfac}
 Rfar padp padn 100
+
+* output resistance probe
 Iprobe 0 padp dc 0 ac 1
 
 .control
 set noaskquit
 
-* code 7, main low and post high: both legs pull padp, the lowest pad
+* DC and Rout at code 7 with main low and post high, so both legs pull padp
 op
 let tail_drop = v(padp) - v(ftail)
 let leg_vgs = v(dlyp) - v(ftail)
@@ -127,10 +130,6 @@ let cscg_rout = -real(v(padp)/i(vmainoutp))
 echo "pad_rout_ohm = $&pad_rout"
 echo "ffe_leg_rout_ohm = $&leg_rout"
 echo "cscg_rout_ohm = $&cscg_rout"
-let leg_tail_ohm = real(v(ftail)/i(vlegtail))
-let leg_tail_gain = real(v(ftail)/v(padp))
-echo "diag_leg_tail_ohm = $&leg_tail_ohm"
-echo "diag_leg_tail_gain = $&leg_tail_gain"
 alterparam flip = 0
 
 * every code: data, levels and currents

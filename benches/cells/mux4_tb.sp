@@ -11,8 +11,8 @@ Veven vdde 0 {vdd}
 Vodd vddo 0 {vdd}
 Vload vddl 0 {vdd}
 
-* 2 GHz phases, c0 first rising at 400 ps
-Vc0 c0s 0 pulse(0 {vdd} 390p 20p 20p 230p 500p)
+* 2 GHz phases, c0 rising at 400 ps and every 500 ps after
+Vc0 c0s 0 pulse({vdd} 0 140p 20p 20p 230p 500p)
 Vc90 c90s 0 pulse(0 {vdd} 15p 20p 20p 230p 500p)
 Vc180 c180s 0 pulse(0 {vdd} 140p 20p 20p 230p 500p)
 Vc270 c270s 0 pulse({vdd} 0 15p 20p 20p 230p 500p)
@@ -65,7 +65,7 @@ Xconvo qo qbo cpo cno nbias vddl 0 cmos2cml
 .control
 set noaskquit
 
-* 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 07 from all ones, serial bits 0 to 135
+* PRBS7 from all ones, serial bits 0 to 135
 setplot const
 compose prbs values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0 1 0 0 1 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0 1 1 1 1 1 1 1 0 0
 let tzero = 400e-12
@@ -80,13 +80,13 @@ let currents_ua = vector(3)
 * One run at the centre of the window for the figures, then bisections on each edge with
 * shorter runs. A lane edge that comes too early gets the group captured one cycle early,
 * and one that comes too late lets it slip a cycle, so both edges show as bit errors.
-let steps = 8
+let steps = 7
 let trials = 1 + 2*steps
 let trial = 0
-let early_fail = -300e-12
-let early_pass = 125e-12
-let late_pass = 125e-12
-let late_fail = 550e-12
+let early_fail = -250e-12
+let early_pass = 0
+let late_pass = 250e-12
+let late_fail = 500e-12
 
 while trial < trials
   setplot const
@@ -94,7 +94,7 @@ while trial < trials
     let delta_now = 125e-12
     let groups = 16
   else
-    let groups = 6
+    let groups = 4
     if trial <= steps
       let delta_now = (early_fail + early_pass)/2
     else
@@ -142,15 +142,33 @@ while trial < trials
 
     * phase rises at the qbuf inputs, as offsets from their nominal times
     let vhalf = mean(v(vddq))/2
-    meas tran rise0 when v(ci0)=$&vhalf rise=2
-    meas tran rise90 when v(ci90)=$&vhalf rise=2
-    meas tran rise180 when v(ci180)=$&vhalf rise=2
-    meas tran rise270 when v(ci270)=$&vhalf rise=2
+    let nominal = vector(4)
+    let nominal[0] = 900
+    let nominal[1] = 525
+    let nominal[2] = 650
+    let nominal[3] = 775
     let offset = vector(4)
-    let offset[0] = rise0 - 900e-12
-    let offset[1] = rise90 - 525e-12
-    let offset[2] = rise180 - 650e-12
-    let offset[3] = rise270 - 775e-12
+    let phase = 0
+    while phase < 4
+      if phase = 0
+        let clock = v(ci0)
+      end
+      if phase = 1
+        let clock = v(ci90)
+      end
+      if phase = 2
+        let clock = v(ci180)
+      end
+      if phase = 3
+        let clock = v(ci270)
+      end
+      let kk = nominal[phase] - 20
+      while clock[kk] < vhalf
+        let kk = kk + 1
+      end
+      let offset[phase] = (kk - 1 + (vhalf - clock[kk - 1])/(clock[kk] - clock[kk - 1]) - nominal[phase])*1e-12
+      let phase = phase + 1
+    end
 
     * q and qb crossing after every window start that carries a change
     let dsum = vector(8)*0
@@ -210,15 +228,15 @@ while trial < trials
     let const.risefall_ps = (rsum/rcount - fsum/fcount)*1e12
 
     * supply currents over the checked groups
-    let tfrom = const.tzero + 1000e-12
-    let tto = tfrom + 500e-12*const.groups
-    meas tran iqbuf avg i(vqbuf) from=$&tfrom to=$&tto
-    meas tran ieven avg i(veven) from=$&tfrom to=$&tto
-    meas tran iodd avg i(vodd) from=$&tfrom to=$&tto
+    let kfrom = floor((const.tzero + 1000e-12)/1e-12 + 0.5)
+    let kto = kfrom + 500*const.groups
+    let supply = i(vqbuf)
     let cur = vector(3)
-    let cur[0] = -iqbuf*1e6
-    let cur[1] = -ieven*1e6
-    let cur[2] = -iodd*1e6
+    let cur[0] = -mean(supply[kfrom, kto])*1e6
+    let supply = i(veven)
+    let cur[1] = -mean(supply[kfrom, kto])*1e6
+    let supply = i(vodd)
+    let cur[2] = -mean(supply[kfrom, kto])*1e6
     let const.currents_ua = cur
   else
     if const.trial <= const.steps

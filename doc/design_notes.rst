@@ -1,0 +1,77 @@
+Design notes
+============
+
+Each note is a failure met while designing, with its cause and the fix that was taken.
+
+Serializer
+----------
+
+**Pairs swapped in the first joined lane.** The first tt lane run had 30 errors, and every odd
+far-end bit carried the bit two places later. E and O reached the retiming latches about 63 ps
+after a phase edge, which with the clock in phase with ``c0`` is near the end of the high
+half, so the main mux sent each odd bit ahead of its even partner (the case of DR16). We now
+start the 8 GHz clock 90 ps after ``c0``, which puts the change in the middle of the low half.
+
+**Retiming latch drifting while holding.** The first ``cml_latch`` had a 40-fin hold pair,
+312 Ω loads and tail currents about 10 % low. Its loop gain while holding was about 0.9 and
+about 12 % of the clocked-off current leaked into the track pair, so ``Or`` drifted toward new
+data. An 80-fin hold pair, 330 Ω loads, corrected bias copies, a lower clock common mode and a
+96-fin clock pair fixed it.
+
+**Bias currents 10 % low.** With 1:1 copies in ``bias`` the lane's tails came out about 10 %
+low, because each copy sits about 0.13 V lower in drain voltage than its diode and the
+devices have about 2 V of Early voltage. The copies are now 11 fins against the 10-fin diodes.
+
+**Clock swing.** ``cml_ckbuf`` cannot pull its output much below its own source while its
+input high sits at ``vdd``, so a larger clock than the data swing was not possible. A shared
+20 Ω resistor above its loads lowers the clock common mode instead, to 0.61 V high and 0.35 V
+low at tt, which leaves the clock pair of each latch enough drain voltage.
+
+Driver
+------
+
+**Termination pulled the pads to 0.11 V.** The fixed segment of ``term`` first had a PMOS
+switch whose gate was tied to ``vdd``, because the cell has no ``vss``. The fixed part is now
+a plain resistor, and the code pins are active low.
+
+**Low output resistance of the CS-CG.** With the CG gates at ``vdd`` the driving side showed
+130 to 170 Ω, because the CG ran at a high current density with an intrinsic gain under 1.5.
+A 0.8·vdd gate bias and a 1200-fin CG raised it to about 440 Ω, still short of the 2 kΩ that
+DR11 asks for (see the pending list).
+
+**Feedback code moved the load current.** Dummy tails of the same size as the signal tails
+in ``fb_gm`` carried 9 % more current, because they sit at a higher drain voltage. gm1's
+common mode moved 7 mV with the code. Dummy tails 10 % smaller brought that to 2.4 mV.
+
+**Level shift starved.** ``fb_shift``'s current sources, sized at 10 µA a fin, gave 0.22 mA at
+their 0.10 to 0.15 V of source-drain voltage. 60 fins a side now give 0.36 mA.
+
+FFE path
+--------
+
+**FFE leg output resistance.** A 160-fin ``ffe_leg`` pair driven from 0.57 V sat near triode
+and showed 0.86 kΩ, under DR11's 2 kΩ. 320 fins driven from a 0.49 V gate level run near
+subthreshold and give 2.8 kΩ.
+
+**Tap early.** With two buffers ``cml_dly`` was 7.7 ps early, and the leg's Miller load from
+the pad slowed its last stage. Three buffers with a low-resistance last stage now give
+−1.2 ps of skew at tt, with the delay set by the next stage's gate load rather than by added
+capacitors. Stacking sink devices to stiffen the tails was tried and did not help below
+0.15 V of drain voltage.
+
+Channel and measurement
+-----------------------
+
+**Vector fit that did not roll off.** With a constant term allowed, the fit of the channel's
+S21 paired a spurious pole near −10⁵ GHz with a large constant. It fitted the data to 20 GHz
+but not beyond, and its pulse was 3.9 % off. We dropped the constant and raised the order to
+ten complex pairs, which brought the pulse error to 1.3 %.
+
+**Tolerances in seconds.** ``pytest.approx`` with a relative tolerance also applies an
+absolute tolerance of 1e-12, which is 1 ps against a 14 ps rise time, so a wrong 20 % level
+passed. Times are now compared in picoseconds.
+
+**ngspice traps.** A ``meas`` that never crosses keeps its old value, so the run checker now
+voids a run on any failed measure. In the control language ``>`` and ``<`` redirect to files,
+so comparisons must use ``gt`` and ``lt``. A vector made before ``linearize`` is gone after
+it, because ``linearize`` makes a new plot.

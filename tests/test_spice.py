@@ -1,0 +1,76 @@
+import pytest
+
+from larix import spice
+
+
+def write(tmp_path, body):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(body)
+    return deck
+
+
+def test_a_complete_run_gives_its_figures(tmp_path):
+    deck = write(tmp_path, """* divider
+V1 a 0 1
+R1 a b 1k
+R2 b 0 3k
+.control
+op
+let half = v(b)
+echo "divider = $&half"
+echo "larix run complete"
+.endc
+.end
+""")
+    figures = spice.read_figures(spice.run(deck, tmp_path))
+    assert figures["divider"] == pytest.approx(0.75)
+
+
+def test_a_deck_that_stops_short_fails(tmp_path):
+    deck = write(tmp_path, """* no end marker
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+.endc
+.end
+""")
+    with pytest.raises(spice.SimulationError, match="stopped before the end"):
+        spice.run(deck, tmp_path)
+
+
+def test_a_failed_measure_fails_even_with_the_end_marker(tmp_path):
+    deck = write(tmp_path, """* measure that never crosses
+V1 a 0 pulse(0 1 1n 1n 1n 5n 20n)
+R1 a 0 1k
+.control
+tran 0.1n 10n
+meas tran late when v(a)=2 rise=1
+echo "larix run complete"
+.endc
+.end
+""")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)
+
+
+def test_a_missing_subcircuit_fails(tmp_path):
+    deck = write(tmp_path, """* missing cell
+X1 a 0 nosuchcell
+V1 a 0 1
+.control
+op
+echo "larix run complete"
+.endc
+.end
+""")
+    with pytest.raises(spice.SimulationError):
+        spice.run(deck, tmp_path)
+
+
+def test_header_follows_the_corner():
+    text = spice.header_text("ss")
+    assert "7nm_SS.pm" in text
+    assert ".temp 105" in text
+    assert ".param vdd=0.665" in text
+    assert ".param rfac=1.15" in text
