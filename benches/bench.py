@@ -43,6 +43,9 @@ REFERENCE_CURRENT = 100e-6
 
 SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out"]
 
+# stack nodes under the pads (DR1, DR13)
+PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
+
 TOP = ROOT / "tx" / "larix_tx.sp"
 CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
 
@@ -154,7 +157,7 @@ let vnear = v(padp) - v(padn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat vfar vnear v(padp) v(padn) {currents}
+wrdata lane.dat vfar vnear v(padp) v(padn) {" ".join(PROBES)} {currents}
 echo "larix run complete"
 .endc
 .end
@@ -206,6 +209,23 @@ def energy(setup, data, window):
     return measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)
 
 
+def headroom(data, window):
+    """Lowest pad and the smallest voltage across each part of the stacks under it."""
+    inside = (data["time"] >= window[0]) & (data["time"] <= window[1])
+    pick = {name: data[name][inside] for name in ["v(padp)", "v(padn)"] + PROBES}
+    if not inside.any():
+        raise ValueError("no samples inside the headroom window")
+    tail = pick["v(xtx.mtail)"]
+    return {
+        "pad_low_v": float(min(pick["v(padp)"].min(), pick["v(padn)"].min())),
+        "main_tail_low_v": float(tail.min()),
+        "tap_tail_low_v": float(pick["v(xtx.ftail)"].min()),
+        "cs_vds_low_v": float(min((pick["v(xtx.midp)"] - tail).min(), (pick["v(xtx.midn)"] - tail).min())),
+        "cg_vds_low_v": float(min((pick["v(padp)"] - pick["v(xtx.midp)"]).min(),
+                                  (pick["v(padn)"] - pick["v(xtx.midn)"]).min())),
+    }
+
+
 def run_lane(setup, plot=None):
     settings = codes.defaults()
     total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
@@ -215,7 +235,7 @@ def run_lane(setup, plot=None):
     deck = setup.folder / "lane.sp"
     deck.write_text(lane_deck(setup, bits, settings, stop))
     spice.run(deck, setup.folder)
-    names = ["vfar", "vnear", "v(padp)", "v(padn)"] + [f"i(vdd_{name})" for name in SUPPLIES]
+    names = ["vfar", "vnear", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
     data = waveform.read_wrdata(setup.folder / "lane.dat", names)
     figures = analyse(setup, bits, data)
     # One whole PRBS7 period as the transmitter sends it
@@ -224,7 +244,7 @@ def run_lane(setup, plot=None):
     figures["energy_pj_per_bit"] = per_block.pop("total")
     for name, value in per_block.items():
         figures[f"energy_{name}_pj_per_bit"] = value
-    figures["pad_low_v"] = float(min(data["v(padp)"].min(), data["v(padn)"].min()))
+    figures.update(headroom(data, (start, start + CHECKED_BITS * UI)))
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
                          f"Far-end eye, benches/bench.py lane at {setup.corner}, {CHECKED_BITS} PRBS7 bits, transistors",

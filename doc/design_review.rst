@@ -22,8 +22,9 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - eye and de-emphasis at ss
      - ``tap_dac`` steers unit currents from the cscg tail to the ffe_leg tail, so the pads
        carry 9 mA at every code.
-     - ``lane`` prints ``pad_low_v`` at each corner. The headroom at code 7 and the
-       de-emphasis rows come with the ``blocks`` bench (pending).
+     - ``lane`` prints ``pad_low_v`` and the stack's headroom at the lane's FFE code at each
+       corner. The headroom at code 7 and the de-emphasis rows come with the ``blocks``
+       bench (pending). ``benches/cells/ffe_tb.sp`` at tt measured 9.00 mA at code 7.
    * - DR2
      - An additive tap of 0.25·I gave 4.44 dB, under the 4.5 dB row before any edge loss.
      - de-emphasis range
@@ -67,7 +68,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        made an ideal-tap AMI model optimistic.
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
-     - ``blocks`` bench prints the tap skew (pending), and the AMI agreement rows (pending).
+     - ``benches/cells/ffe_tb.sp`` at tt measured −1.2 ps. The ``blocks`` bench will print the
+       skew at every corner, and the AMI agreement rows follow (both pending).
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
      - model eye width
@@ -97,8 +99,9 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - de-emphasis, eye height at ss
      - Unit source, switch, CS and CG fit under 0.319 V at ss. The far-end 100 Ω does not
        move with ``rfac``.
-     - ``lane`` prints ``pad_low_v``. Stack headroom at codes 0 and 7 comes with the
-       ``blocks`` bench (pending).
+     - ``lane`` prints ``pad_low_v``, ``main_tail_low_v``, ``tap_tail_low_v``,
+       ``cs_vds_low_v`` and ``cg_vds_low_v`` at each corner. Headroom at codes 0 and 7 comes
+       with the ``blocks`` bench (pending).
    * - DR14
      - A 5-bit code stepped 1.4 to 2.4 % of R, so the comparator's 3σ moved the code by two
        or three steps.

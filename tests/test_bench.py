@@ -70,3 +70,32 @@ def test_termination_pins_are_active_low():
     settings["term"] = 0b000101
     pins = dict(codes.code_nodes(settings))
     assert [pins[f"term_c{bit}"] for bit in range(6)] == [0, 1, 0, 1, 1, 1]
+
+
+def test_headroom_takes_the_worst_side_inside_the_window():
+    import numpy as np
+    time = np.linspace(0, 10e-9, 11)
+    data = {
+        "time": time,
+        "v(padp)": np.full(11, 0.45), "v(padn)": np.full(11, 0.40),
+        "v(xtx.mtail)": np.full(11, 0.10), "v(xtx.ftail)": np.full(11, 0.12),
+        "v(xtx.midp)": np.full(11, 0.30), "v(xtx.midn)": np.full(11, 0.25),
+    }
+    data["v(padn)"][0] = 0.20  # outside the window, so never the worst
+    figures = bench.headroom(data, (1e-9, 9e-9))
+    assert figures["pad_low_v"] == pytest.approx(0.40)
+    assert figures["cs_vds_low_v"] == pytest.approx(0.15)
+    assert figures["cg_vds_low_v"] == pytest.approx(0.15)
+    assert figures["tap_tail_low_v"] == pytest.approx(0.12)
+    data["v(padp)"], data["v(padn)"] = data["v(padn)"], data["v(padp)"]
+    data["v(xtx.midp)"], data["v(xtx.midn)"] = data["v(xtx.midn)"], data["v(xtx.midp)"]
+    assert bench.headroom(data, (1e-9, 9e-9))["cs_vds_low_v"] == pytest.approx(0.15)
+
+
+def test_headroom_with_an_empty_window_fails():
+    import numpy as np
+    time = np.linspace(0, 1e-9, 5)
+    data = {name: np.zeros(5) for name in ["v(padp)", "v(padn)"] + bench.PROBES}
+    data["time"] = time
+    with pytest.raises(ValueError):
+        bench.headroom(data, (2e-9, 3e-9))

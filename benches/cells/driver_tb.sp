@@ -22,8 +22,10 @@ Ipref pbias 0 100u
 Npbias pbias pbias vbias vbias pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
 
 * main mux output: step at 100 ps, then 48 bits of PRBS7 from 600 ps, 300 ohm a side
+* stimulus written by benches/cells/stimulus.py, do not edit by hand
 Vsrcp srcp statep pwl(0p {vdd-0.25} 92.5p {vdd-0.25} 107.5p {vdd} 1030p {vdd} 1045p {vdd-0.25} 1405p {vdd-0.25} 1420p {vdd} 1467.5p {vdd} 1482.5p {vdd-0.25} 1780p {vdd-0.25} 1795p {vdd} 1905p {vdd} 1920p {vdd-0.25} 2155p {vdd-0.25} 2170p {vdd} 2217.5p {vdd} 2232.5p {vdd-0.25} 2280p {vdd-0.25} 2295p {vdd} 2342.5p {vdd} 2357.5p {vdd-0.25} 2530p {vdd-0.25} 2545p {vdd} 2780p {vdd} 2795p {vdd-0.25} 2905p {vdd-0.25} 2920p {vdd} 2967.5p {vdd} 2982.5p {vdd-0.25} 3155p {vdd-0.25} 3170p {vdd} 3217.5p {vdd} 3232.5p {vdd-0.25} 3280p {vdd-0.25} 3295p {vdd} 3405p {vdd} 3420p {vdd-0.25} 3530p {vdd-0.25} 3545p {vdd})
 Vsrcn srcn staten pwl(0p {vdd} 92.5p {vdd} 107.5p {vdd-0.25} 1030p {vdd-0.25} 1045p {vdd} 1405p {vdd} 1420p {vdd-0.25} 1467.5p {vdd-0.25} 1482.5p {vdd} 1780p {vdd} 1795p {vdd-0.25} 1905p {vdd-0.25} 1920p {vdd} 2155p {vdd} 2170p {vdd-0.25} 2217.5p {vdd-0.25} 2232.5p {vdd} 2280p {vdd} 2295p {vdd-0.25} 2342.5p {vdd-0.25} 2357.5p {vdd} 2530p {vdd} 2545p {vdd-0.25} 2780p {vdd-0.25} 2795p {vdd} 2905p {vdd} 2920p {vdd-0.25} 2967.5p {vdd-0.25} 2982.5p {vdd} 3155p {vdd} 3170p {vdd-0.25} 3217.5p {vdd-0.25} 3232.5p {vdd} 3280p {vdd} 3295p {vdd-0.25} 3405p {vdd-0.25} 3420p {vdd} 3530p {vdd} 3545p {vdd-0.25})
+* end of stimulus
 Vstatep statep 0 0
 Vstaten staten 0 0
 Rsrcp srcp inp 300

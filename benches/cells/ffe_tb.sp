@@ -40,6 +40,7 @@ Vc4 c4 0 {vdd*(1-(floor(termcode/16)-2*floor(termcode/32)))}
 Vc5 c5 0 {vdd*(1-(floor(termcode/32)-2*floor(termcode/64)))}
 
 * main and post data at the mux outputs, post one UI later
+* stimulus written by benches/cells/stimulus.py, do not edit by hand
 Vmainp srcmainp 0 pwl(
 + 0 {vdd-0.25} 200p {vdd-0.25} 215p {vdd} 1200p {vdd}
 + 1215p {vdd-0.25} 1450p {vdd-0.25} 1465p {vdd} 1700p {vdd}
@@ -64,6 +65,7 @@ Vpostn srcpostn flipn pwl(
 + 1777.5p {vdd} 2012.5p {vdd} 2027.5p {vdd-0.25} 2262.5p {vdd-0.25}
 + 2277.5p {vdd}
 + )
+* end of stimulus
 * flip raises post for the DC and AC runs only
 Vflipp flipp 0 {0.25*flip}
 Vflipn flipn 0 {-0.25*flip}

@@ -24,6 +24,7 @@ Rc270 c270s ci270 100
 * Lanes of serial PRBS7 as the gearbox splits it: lane j of the even mux carries bits
 * 8g+2j and lane j of the odd mux bits 8g+2j+1 of group g. Written for delta=0, then
 * shifted by td, so every edge sits at 400 ps + 500 ps * g + delta.
+* stimulus written by benches/cells/stimulus.py, do not edit by hand
 * e0 10001011001110101
 Ve0 e0s 0 pwl(0 {vdd} 590p {vdd} 610p 0 1090p 0 1110p 0 1590p 0 1610p 0 2090p 0 2110p {vdd} 2590p {vdd} 2610p 0 3090p 0 3110p {vdd} 3590p {vdd} 3610p {vdd} 4090p {vdd} 4110p 0 4590p 0 4610p 0 5090p 0 5110p {vdd} 5590p {vdd} 5610p {vdd} 6090p {vdd} 6110p {vdd} 6590p {vdd} 6610p 0 7090p 0 7110p {vdd} 7590p {vdd} 7610p 0 8090p 0 8110p {vdd}) td={delta+3e-10}
 * e1 10001001001101101
@@ -40,6 +41,7 @@ Vo1 o1s 0 pwl(0 {vdd} 590p {vdd} 610p 0 1090p 0 1110p {vdd} 1590p {vdd} 1610p {v
 Vo2 o2s 0 pwl(0 {vdd} 590p {vdd} 610p {vdd} 1090p {vdd} 1110p 0 1590p 0 1610p 0 2090p 0 2110p {vdd} 2590p {vdd} 2610p 0 3090p 0 3110p {vdd} 3590p {vdd} 3610p 0 4090p 0 4110p {vdd} 4590p {vdd} 4610p 0 5090p 0 5110p {vdd} 5590p {vdd} 5610p {vdd} 6090p {vdd} 6110p {vdd} 6590p {vdd} 6610p {vdd} 7090p {vdd} 7110p {vdd} 7590p {vdd} 7610p {vdd} 8090p {vdd} 8110p {vdd}) td={delta+3e-10}
 * o3 00010100011110010
 Vo3 o3s 0 pwl(0 0 590p 0 610p 0 1090p 0 1110p 0 1590p 0 1610p {vdd} 2090p {vdd} 2110p 0 2590p 0 2610p {vdd} 3090p {vdd} 3110p 0 3590p 0 3610p 0 4090p 0 4110p 0 4590p 0 4610p {vdd} 5090p {vdd} 5110p {vdd} 5590p {vdd} 5610p {vdd} 6090p {vdd} 6110p {vdd} 6590p {vdd} 6610p 0 7090p 0 7110p 0 7590p 0 7610p {vdd} 8090p {vdd} 8110p 0) td={delta+3e-10}
+* end of stimulus
 Re0 e0s e0 100
 Re1 e1s e1 100
 Re2 e2s e2 100

@@ -29,6 +29,7 @@ Rckp ckp_source ck_in_p 50
 Rckn ckn_source ck_in_n 50
 
 * E and O at 8 Gb/s, the even and odd bits of PRBS7 (seed all ones), through 100 ohm
+* stimulus written by benches/cells/stimulus.py, do not edit by hand
 Vdep ep_source 0 pwl(
 + 0 {vdd} 492.5p {vdd} 507.5p 0 1242.5p 0 1257.5p {vdd} 1367.5p {vdd} 1382.5p 0 1992.5p 0 2007.5p {vdd} 2242.5p {vdd} 2257.5p 0
 + 2742.5p 0 2757.5p {vdd} 2867.5p {vdd} 2882.5p 0 2992.5p 0 3007.5p {vdd} 3117.5p {vdd} 3132.5p 0 3492.5p 0 3507.5p {vdd}
@@ -47,6 +48,7 @@ Vdon on_source 0 pwl(
 + 1492.5p {vdd} 1507.5p 0 1742.5p 0 1757.5p {vdd} 1867.5p {vdd} 1882.5p 0 2117.5p 0 2132.5p {vdd} 2242.5p {vdd} 2257.5p 0 2367.5p 0 2382.5p {vdd}
 + 2492.5p {vdd} 2507.5p 0 2742.5p 0 2757.5p {vdd} 2867.5p {vdd} 2882.5p 0 3367.5p 0 3382.5p {vdd} 3492.5p {vdd} 3507.5p 0 3742.5p 0 3757.5p {vdd}
 + ) td={data_delay}
+* end of stimulus
 Rdep ep_source e_p 100
 Rden en_source e_n 100
 Rdop op_source o_p 100
