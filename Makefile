@@ -17,6 +17,7 @@ lane: setup
 		--plot doc/plots/eye_$(CORNER).png
 
 channel: setup
+	$(PYTHON) -m larix.channel check $(BUILD)/channel
 	$(PYTHON) -m larix.channel plot $(BUILD)/channel
 
 test: setup

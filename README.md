@@ -22,18 +22,26 @@ while designing.
 
 ## Results
 
-Figures from transistor schematics with their wire loads, at the codes below. The lane
-figures come from `signoff sim signoff/larix.toml lane --corner CORNER`, run once a corner on
-this design. Each is a transient of 127 PRBS7 bits after a 48-bit lead-in, so a bit count and
-not an error rate.
+Figures from transistor schematics with their wire loads, at the codes below, from the
+`signoff run signoff/larix.toml` that `.ci/run` made on a clean clone of commit 16b35bb. Each
+lane figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit
+count and not an error rate. The headroom figures are the lowest values over one PRBS7 period
+at the lane's FFE code.
 
 | Figure | tt | ss | ff | Limit |
 |---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 |
-| Far-end eye height (mVppd) | 208 | 138 | 247 | ≥ 100 at ss |
-| Far-end eye width (UI) | 0.92 | 0.89 | 0.93 | ≥ 0.55 at ss |
+| Far-end eye height (mVppd) | 205 | 136 | 243 | ≥ 100 at ss |
+| Far-end eye width (UI) | 0.91 | 0.89 | 0.91 | ≥ 0.55 at ss |
 | Energy, 4:1 muxes to pad (pJ/bit) | 1.09 | 0.81 | 1.35 | ≤ 2.0 at tt |
-| Lowest pad voltage (V) | 0.338 | 0.376 | | |
+| Lowest pad voltage (V) | 0.336 | 0.375 | 0.340 | |
+| Main tail node, lowest (V) | 0.095 | 0.089 | 0.124 | |
+| Tap tail node, lowest (V) | 0.131 | 0.128 | 0.165 | |
+| CS drain-source, lowest (V) | 0.074 | 0.092 | 0.062 | |
+| CG drain-source, lowest (V) | 0.119 | 0.168 | 0.113 | |
+
+The eye below was made by `make lane` on the same cells, and the channel's insertion loss by
+`make channel`, an ngspice `.ac` run of `benches/cells/channel_tb.sp` at tt.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
