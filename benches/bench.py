@@ -135,6 +135,7 @@ def lane_deck(setup, bits, settings, stop, wireload=1):
     ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+    includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
     return f"""* Larix lane, PRBS7 through the package channel
 {setup.header}
 .param wireload={wireload}
@@ -142,8 +143,7 @@ def lane_deck(setup, bits, settings, stop, wireload=1):
 * path, so 1 Gohm to ground is added on every node. It leaks under 1 nA a node.
 .options rshunt=1e9
 {setup.cells}
-.include {TOP}
-{''.join(f'.include {path}' + chr(10) for path in CHANNEL)}
+{includes}
 {supplies}{reference}
 {phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
 Xtx {ports} larix_tx
@@ -153,18 +153,17 @@ Xreceiver farp farn 0 receiver_input
 .control
 tran 1p {stop * 1e12:.1f}p 0 1p
 let vfar = v(farp) - v(farn)
-let vnear = v(padp) - v(padn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat vfar vnear v(padp) v(padn) {" ".join(PROBES)} {currents}
+wrdata lane.dat vfar v(padp) v(padn) {" ".join(PROBES)} {currents}
 echo "larix run complete"
 .endc
 .end
 """
 
 
-def analyse(setup, bits, data):
+def analyse(bits, data):
     time = data["time"]
     vfar = data["vfar"]
     first = FIRST_PHASE + LEAD_BITS * UI
@@ -235,9 +234,9 @@ def run_lane(setup, plot=None):
     deck = setup.folder / "lane.sp"
     deck.write_text(lane_deck(setup, bits, settings, stop))
     spice.run(deck, setup.folder)
-    names = ["vfar", "vnear", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
+    names = ["vfar", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
     data = waveform.read_wrdata(setup.folder / "lane.dat", names)
-    figures = analyse(setup, bits, data)
+    figures = analyse(bits, data)
     # One whole PRBS7 period as the transmitter sends it
     start = FIRST_PHASE + LEAD_BITS * UI
     per_block = energy(setup, data, (start, start + CHECKED_BITS * UI))

@@ -63,8 +63,9 @@ CMOS           rail to rail. The eight 2 Gb/s lanes, the four 2 GHz phases and t
 CML            high at ``vdd``, low at ``vdd`` − 0.25 V, so 0.5 Vppd and a common mode of
                ``vdd`` − 0.125 V. Every CML output gives 0.20 to 0.30 V a side over corners and
                every CML input works from 0.15 V a side. The 8 GHz clock enters ``cml_ckbuf``
-               at these levels and leaves it lower (0.61 V high and 0.35 V low at tt) to
-               leave the clock pairs of the latches enough drain voltage.
+               at these levels and leaves it lower (0.61 V high and 0.35 V low at tt in
+               ``benches/cells/serializer_tb.sp``) to leave the clock pairs of the latches
+               enough drain voltage.
 Driver         the levels inside the Gm chain are the driver's own. The pads sit between
                ``vdd`` and ``vdd`` − 37.5 Ω × 9 mA.
 ============== ==================================================================================
@@ -109,7 +110,8 @@ output window. Lanes that change at T + δ, where T is a rise of ``c0`` at the p
 +364 ps, except for a 9 ps gap around −132 ps where the capture edge falls. The gearbox must
 launch the lanes at the rise of ``c90`` (δ = 125 ps), which leaves about 245 ps on each side,
 and the lane bench drives them so. The phase-to-output delay of ``mux4`` is about 51 ps at tt,
-with the four windows within 0.5 ps of each other.
+with the four windows within 0.5 ps of each other. These timing figures come from
+``benches/cells/mux4_tb.sp`` at tt.
 
 E and O change together, and must change in the middle of the low half of ``ck`` at the
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high

@@ -1,10 +1,14 @@
 Design notes
 ============
 
-Each note is a failure met while designing, with its cause and the fix that was taken.
+Each note is a failure met while designing, with its cause and the fix that was taken. The
+figures in each section come from the block deck named at its head, run at tt, and the lane's
+from ``benches/bench.py lane`` at tt.
 
 Serializer
 ----------
+
+Block decks: ``benches/cells/serializer_tb.sp`` and ``benches/cells/mux4_tb.sp``.
 
 **Pairs swapped in the first joined lane.** The first tt lane run had 30 errors, and every odd
 far-end bit carried the bit two places later. E and O reached the retiming latches about 63 ps
@@ -30,6 +34,8 @@ low at tt, which leaves the clock pair of each latch enough drain voltage.
 Driver
 ------
 
+Block deck: ``benches/cells/driver_tb.sp``.
+
 **Termination pulled the pads to 0.11 V.** The fixed segment of ``term`` first had a PMOS
 switch whose gate was tied to ``vdd``, because the cell has no ``vss``. The fixed part is now
 a plain resistor, and the code pins are active low.
@@ -49,6 +55,8 @@ their 0.10 to 0.15 V of source-drain voltage. 60 fins a side now give 0.36 mA.
 FFE path
 --------
 
+Block deck: ``benches/cells/ffe_tb.sp``.
+
 **FFE leg output resistance.** A 160-fin ``ffe_leg`` pair driven from 0.57 V sat near triode
 and showed 0.86 kΩ, under DR11's 2 kΩ. 320 fins driven from a 0.49 V gate level run near
 subthreshold and give 2.8 kΩ.
@@ -61,6 +69,8 @@ capacitors. Stacking sink devices to stiffen the tails was tried and did not hel
 
 Channel and measurement
 -----------------------
+
+Block deck: ``benches/cells/channel_tb.sp``, with the fit checked by ``make channel``.
 
 **Vector fit that did not roll off.** With a constant term allowed, the fit of the channel's
 S21 paired a spurious pole near −10⁵ GHz with a large constant. It fitted the data to 20 GHz
