@@ -26,6 +26,27 @@ data. An 80-fin hold pair, 330 Ω loads, corrected bias copies, a lower clock co
 low, because each copy sits about 0.13 V lower in drain voltage than its diode and the
 devices have about 2 V of Early voltage. The copies are now 11 fins against the 10-fin diodes.
 
+**Dynamic latches in mux4.** The first ``mux4`` used C2MOS latches, whose storage nodes float
+while the clock is off, and the operating point had no solution ("timestep too small").
+Static latches with a clocked feedback inverter fixed it.
+
+**Dummy gate loads.** Devices added only as gate load, with drain, source and bulk tied
+together, gave a singular matrix in the BSIM-CMG model. Idle inverters on ``c0`` and ``c180``
+now even the phase loads, 4 fins each, because a 7-fin one overcompensated through its own
+Miller capacitance.
+
+**Selector charge sharing.** Tri-state selector branches with the clock devices next to the
+output moved the ``mux4`` output crossing by 11 ps peak to peak with lane history, because a
+branch whose lane had just changed kept stale charge on its inner node. Two pass gates in
+series, with the middle node driven by the lane for 125 ps before its window, brought it to
+0.4 ps.
+
+**Operating point of the whole lane at ff.** The lane's operating point failed at ff
+(gmin and source stepping both failed), first with all four phases starting low and then
+with them starting in a consistent state. No node of any cell lacks a DC path. We add 1 GΩ
+from every node to ground in the lane deck (``rshunt``), which converges in seconds and
+leaks under 1 nA a node.
+
 **Clock swing.** ``cml_ckbuf`` cannot pull its output much below its own source while its
 input high sits at ``vdd``, so a larger clock than the data swing was not possible. A shared
 20 Ω resistor above its loads lowers the clock common mode instead, to 0.61 V high and 0.35 V
