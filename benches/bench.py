@@ -50,25 +50,6 @@ TOP = ROOT / "tx" / "larix_tx.sp"
 CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
 
 
-class Setup:
-    """Where the header and cells come from: signoff's files, or our own for a local run."""
-
-    def __init__(self, corner, folder):
-        self.corner = corner
-        self.folder = Path(folder)
-        self.folder.mkdir(parents=True, exist_ok=True)
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if header and netlist:
-            self.header = Path(header).read_text()
-            self.cells = Path(netlist).read_text()
-        else:
-            self.header = spice.header_text(corner)
-            self.cells = "\n".join(path.read_text() for path in spice.cell_files())
-        entry = spice.corners()[corner]
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
-
-
 def pwl_bits(name, node, bits, start, period, edge, low, high):
     points = [(0.0, high if bits[0] else low)]
     level = points[0][1]
@@ -260,7 +241,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
-    setup = Setup(args.corner, args.run)
+    setup = spice.Setup(args.corner, args.run)
     try:
         figures = run_lane(setup, args.plot)
     except (spice.SimulationError, ValueError, KeyError) as error:

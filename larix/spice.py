@@ -49,6 +49,25 @@ def cell_files():
     return sorted((ROOT / "cells").glob("*.sp"))
 
 
+class Setup:
+    """Where the header and cells come from: signoff's files, or our own for a local run."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header = os.environ.get("SIGNOFF_HEADER")
+        netlist = os.environ.get("SIGNOFF_NETLIST")
+        if header and netlist:
+            self.header = Path(header).read_text()
+            self.cells = Path(netlist).read_text()
+        else:
+            self.header = header_text(corner)
+            self.cells = "\n".join(path.read_text() for path in cell_files())
+        entry = corners()[corner]
+        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+
+
 def write_spiceinit(folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
