@@ -4,6 +4,8 @@ from pathlib import Path
 
 import pytest
 
+from larix import lane
+
 ROOT = Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("bench", ROOT / "benches" / "bench.py")
 bench = importlib.util.module_from_spec(spec)
@@ -16,12 +18,12 @@ def points(line):
 
 
 def test_pwl_edges_land_on_bit_boundaries():
-    line = bench.pwl_bits("x", "x", [1, 0, 0, 1], 100e-12, 500e-12, 20e-12, 0.0, 0.7)
+    line = lane.pwl_bits("x", "x", [1, 0, 0, 1], 100e-12, 500e-12, 20e-12, 0.0, 0.7)
     assert points(line) == [(0.0, 0.7), (600.0, 0.7), (620.0, 0.0), (1600.0, 0.0), (1620.0, 0.7)]
 
 
 def test_pwl_starts_low_for_a_zero():
-    line = bench.pwl_bits("x", "x", [0, 1], 0.0, 100e-12, 10e-12, 0.0, 0.7)
+    line = lane.pwl_bits("x", "x", [0, 1], 0.0, 100e-12, 10e-12, 0.0, 0.7)
     assert points(line)[0] == (0.0, 0.0)
     assert points(line)[-1] == (110.0, 0.7)
 
@@ -37,12 +39,12 @@ def rises(text, period=500.0):
 
 
 def test_phases_rise_a_quarter_period_apart_after_the_first_c0():
-    first = bench.FIRST_PHASE * 1e12
-    assert rises(bench.phase_sources(0.7)) == [(first + k * 125.0) % 500.0 for k in range(4)]
+    first = lane.FIRST_PHASE * 1e12
+    assert rises(lane.phase_sources(0.7)) == [(first + k * 125.0) % 500.0 for k in range(4)]
 
 
 def test_phases_start_in_a_consistent_state():
-    starts = [float(s) for s in re.findall(r"pulse\(([0-9.]+) ", bench.phase_sources(0.7))]
+    starts = [float(s) for s in re.findall(r"pulse\(([0-9.]+) ", lane.phase_sources(0.7))]
     assert starts[0] != starts[2] and starts[1] != starts[3]
 
 
@@ -50,7 +52,7 @@ def test_code_pins_follow_the_codes():
     from larix import codes
     settings = codes.defaults()
     settings["ffe"] = 5
-    text = bench.code_sources(settings, 0.7)
+    text = lane.code_sources(settings, 0.7)
     assert "Vcode_ffe_t0 ffe_t0_src 0 0.7" in text
     assert "Vcode_ffe_t1 ffe_t1_src 0 0" in text
     assert "Vcode_ffe_t2 ffe_t2_src 0 0.7" in text
@@ -61,7 +63,7 @@ def test_a_code_too_wide_fails():
     settings = codes.defaults()
     settings["ffe"] = 8
     with pytest.raises(ValueError):
-        bench.code_sources(settings, 0.7)
+        lane.code_sources(settings, 0.7)
 
 
 def test_termination_pins_are_active_low():

@@ -1,0 +1,137 @@
+"""The lane deck: the transmitter with its phase, clock, lane and code sources, the channel and the receiver."""
+
+from pathlib import Path
+
+from larix import codes, prbs
+
+ROOT = Path(__file__).resolve().parent.parent
+
+BIT_RATE = 16e9
+UI = 1 / BIT_RATE
+LANE_PERIOD = 8 * UI
+CLOCK_PERIOD = 2 * UI
+
+# Bench timing, all from the first rise of c0 at the bench's phase sources
+FIRST_PHASE = 200e-12
+
+# The lanes change at the rise of c90, in the middle of the mux4's launch window
+LANE_LAUNCH = 125e-12
+
+# E and O reach the retiming latches about 63 ps after a phase edge at tt, so a clock that
+# rises 90 ps after c0 puts their change in the middle of its low half. One value serves
+# every corner, as a fixed clock phase would on silicon.
+CLOCK_DELAY = 90e-12
+
+LEAD_BITS = 48
+CHECKED_BITS = 127
+MAX_LATENCY = 40
+
+CMOS_EDGE = 20e-12
+CLOCK_EDGE = 15e-12
+CMOS_SOURCE_OHM = 100
+CLOCK_SOURCE_OHM = 50
+CODE_SOURCE_OHM = 1000
+CLOCK_SWING = 0.25
+REFERENCE_CURRENT = 100e-6
+
+SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out"]
+
+# stack nodes under the pads (DR1, DR13)
+PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
+
+TOP = ROOT / "tx" / "larix_tx.sp"
+CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
+
+
+def pwl_bits(name, node, bits, start, period, edge, low, high):
+    points = [(0.0, high if bits[0] else low)]
+    level = points[0][1]
+    for index, bit in enumerate(bits):
+        target = high if bit else low
+        if target != level:
+            t = start + index * period
+            points.append((t, level))
+            points.append((t + edge, target))
+            level = target
+    text = " ".join(f"{t * 1e12:.3f}p {v:.4f}" for t, v in points)
+    return f"V{name} {node} 0 pwl({text})\n"
+
+
+def lane_sources(bits, vdd):
+    lanes = prbs.lanes_from_serial(bits, 8)
+    text = ""
+    for index, lane in enumerate(lanes):
+        # The first value holds until the first launch, so the lane starts settled
+        text += pwl_bits(f"lane{index}", f"lane{index}_src", lane, FIRST_PHASE + LANE_LAUNCH, LANE_PERIOD,
+                         CMOS_EDGE, 0.0, vdd)
+        text += f"Rlane{index} lane{index}_src l{index} {CMOS_SOURCE_OHM}\n"
+    return text
+
+
+def phase_sources(vdd):
+    """The four phases, each starting at the level it has in steady state, so the muxes start consistent."""
+    text = ""
+    width = (LANE_PERIOD / 2 - CMOS_EDGE) * 1e12
+    for index, degrees in enumerate((0, 90, 180, 270)):
+        rise = (FIRST_PHASE + index * LANE_PERIOD / 4 - CMOS_EDGE / 2) % LANE_PERIOD
+        fall = (rise + LANE_PERIOD / 2) % LANE_PERIOD
+        first, start, end = (rise, 0, vdd) if rise < fall else (fall, vdd, 0)
+        text += (f"Vphase{degrees} p{degrees}_src 0 pulse({start} {end} {first * 1e12:.3f}p {CMOS_EDGE * 1e12:.1f}p "
+                 f"{CMOS_EDGE * 1e12:.1f}p {width:.3f}p {LANE_PERIOD * 1e12:.1f}p)\n")
+        text += f"Rphase{degrees} p{degrees}_src p{degrees} {CMOS_SOURCE_OHM}\n"
+    return text
+
+
+def clock_sources(vdd):
+    high, low = vdd, vdd - CLOCK_SWING
+    delay = FIRST_PHASE + CLOCK_DELAY - CLOCK_EDGE / 2
+    width = CLOCK_PERIOD / 2 - CLOCK_EDGE
+    text = (f"Vckp ckp_src 0 pulse({low} {high} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
+            f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
+    text += (f"Vckn ckn_src 0 pulse({high} {low} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
+             f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
+    text += f"Rckp ckp_src ckinp {CLOCK_SOURCE_OHM}\nRckn ckn_src ckinn {CLOCK_SOURCE_OHM}\n"
+    return text
+
+
+def code_sources(settings, vdd):
+    text = ""
+    for node, bit in codes.code_nodes(settings):
+        text += f"Vcode_{node} {node}_src 0 {vdd if bit else 0}\nRcode_{node} {node}_src {node} {CODE_SOURCE_OHM}\n"
+    return text
+
+
+def lane_deck(setup, bits, settings, stop, wireload=1):
+    vdd = setup.vdd
+    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
+    # The reference current comes from the bias block's own supply, so energy counts it
+    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
+    ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
+    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
+    currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+    includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
+    return f"""* Larix lane, PRBS7 through the package channel
+{setup.header}
+.param wireload={wireload}
+* The operating point of the whole lane fails to converge at ff, although no node lacks a DC
+* path, so 1 Gohm to ground is added on every node. It leaks under 1 nA a node.
+.options rshunt=1e9
+{setup.cells}
+{includes}
+{supplies}{reference}
+{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
+Xtx {ports} larix_tx
+Xchannel padp padn farp farn 0 package_channel
+Xreceiver farp farn 0 receiver_input
+
+.control
+tran 1p {stop * 1e12:.1f}p 0 1p
+let vfar = v(farp) - v(farn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata lane.dat vfar v(padp) v(padn) {" ".join(PROBES)} {currents}
+echo "larix run complete"
+.endc
+.end
+"""
