@@ -26,10 +26,21 @@ class SimulationError(RuntimeError):
     pass
 
 
+# Crossings of the specification's ranges that the locked corners do not sample. Benches take
+# them by name for runs outside the sign-off.
+CROSSINGS = [
+    {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"rfac": 1.15, "cfac": 1.10}},
+    {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 105, "params": {"rfac": 0.85, "cfac": 0.90}},
+    {"name": "ss_low_rc", "process": "ss", "vdd": 0.665, "temp": 105, "params": {"rfac": 0.85, "cfac": 0.90}},
+    {"name": "ff_high_rc", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"rfac": 1.15, "cfac": 1.10}},
+]
+
+
 def corners():
+    """The locked corners, then the crossings."""
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"]}
+    return {entry["name"]: entry for entry in table["corner"] + CROSSINGS}
 
 
 def header_text(name):
@@ -64,8 +75,8 @@ class Setup:
         else:
             self.header = header_text(corner)
             self.cells = "\n".join(path.read_text() for path in cell_files())
-        entry = corners()[corner]
-        self.vdd = float(os.environ.get("SIGNOFF_VDD", entry["vdd"]))
+        supply = os.environ.get("SIGNOFF_VDD")
+        self.vdd = float(supply if supply is not None else corners()[corner]["vdd"])
 
 
 def write_spiceinit(folder):
