@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: setup lane channel test signoff clean
+.PHONY: setup lane channel logic test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -19,6 +19,14 @@ lane: setup
 channel: setup
 	$(PYTHON) -m larix.channel check $(BUILD)/channel
 	$(PYTHON) -m larix.channel plot $(BUILD)/channel
+
+# synthesis must run clean with no latch, then the bench with the made-up comparator tables
+NO_LATCH := select -assert-none t:*latch* t:*LATCH* t:$$sr t:$$_SR_*
+
+logic: setup
+	mkdir -p $(BUILD)/logic
+	yosys -q -l $(BUILD)/logic/yosys.log -p 'read_slang rtl/*.sv; synth -top larix_top; check -assert; $(NO_LATCH)'
+	$(PYTHON) benches/logic.py --run $(BUILD)/logic/made_up --tables tests/cases/made_up_replica_tables.json
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -74,7 +74,7 @@ def write_tables(folder, given=None):
     if sorted(corners) != sorted(CORNERS):
         raise BenchError(f"comparator tables must cover {CORNERS}, got {sorted(corners)}")
     for corner, up in corners.items():
-        if len(up) != 64 or any(value not in (True, False) for value in up):
+        if len(up) != 64 or any(not isinstance(value, bool) for value in up):
             raise BenchError(f"comparator table of {corner} is not 64 bools")
     path = folder / "tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")

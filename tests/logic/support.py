@@ -29,7 +29,7 @@ def replica_tables():
     with open(path) as handle:
         corners = json.load(handle)["corners"]
     for corner, up in corners.items():
-        if len(up) != 64 or any(value not in (True, False) for value in up):
+        if len(up) != 64 or any(not isinstance(value, bool) for value in up):
             raise ValueError(f"table of {corner} is not 64 bools")
     return corners
 
