@@ -117,3 +117,189 @@ E and O change together, and must change in the middle of the low half of ``ck``
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
+
+Logic
+-----
+
+The lane logic is synthesisable SystemVerilog in ``rtl/``, one module a file, joined in
+``larix_top``. It runs on the 500 MHz word clock ``clk``, except for the lane side of the
+gearbox, which runs on ``c90``. Every flop has an asynchronous active-low reset ``rst_n``,
+which the host must release away from a rising edge of ``clk``.
+
+================== ===========================================================================
+Module             Job
+================== ===========================================================================
+``larix_pkg``      PRBS extension and bit counting shared by the source and the checker
+``larix_prbs_gen`` PRBS7 or PRBS15 source, 32 bits a word clock, with error insertion
+``larix_prbs_chk`` self-synchronising checker with lock and a 16-bit error count
+``larix_gearbox``  32 bits at 500 MHz to eight lanes at 2 GHz
+``larix_regs``     register bank on a small bus
+``larix_seq``      bring-up sequencer with a time-out on every wait
+``larix_cal``      6-bit termination search against the replica comparator
+``larix_top``      joins them
+================== ===========================================================================
+
+Ports of larix_top
+~~~~~~~~~~~~~~~~~~
+
+============== ========= ==== ==========================================================================
+Port           Direction Bits Meaning
+============== ========= ==== ==========================================================================
+``clk``        in        1    500 MHz word clock
+``c90``        in        1    2 GHz phase that clocks the lane register
+``rst_n``      in        1    asynchronous reset, active low
+``addr``       in        4    register address
+``wdata``      in        16   write data
+``write``      in        1    write strobe, taken on the rising edge of ``clk``
+``rdata``      out       16   read data, follows ``addr`` without a clock
+``bias_ready`` in        1    bias is up, synchronised inside
+``comp_up``    in        1    comparator answer, 1 asks for a higher code
+``comp_clk``   out       1    comparator clock, running only while calibration is busy
+``cal_code``   out       6    code for the replica
+``cal_fail``   out       1    calibration could not reach the reference
+``term``       out       6    termination code from the register (the cell's pins take its complement)
+``ffe``        out       3    FFE code
+``fb1``        out       3    feedback 1 code
+``fb2``        out       3    feedback 2 code
+``lanes``      out       8    lane j feeds input d(j/2), rounded down, of the even mux for even j
+                              and of the odd mux for odd j
+============== ========= ==== ==========================================================================
+
+Bit order and the gearbox
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Word bit 0 is the first bit on the line. Serial bit n goes to lane n mod 8, as
+``larix.prbs.lanes_from_serial`` splits it, so lane 0 carries word bits 0, 8, 16 and 24 in four
+lane-clock cycles, then bit 0 of the next word.
+
+The word side registers each word and flips a flag. The lane side copies the flag on every
+rising edge of ``c90`` and, one lane edge after it sees the flag change, takes the word and
+sends bits 7 to 0 first. The only path that crosses in one lane cycle is the flag itself. The
+held word is read a lane edge later, so the paths from the word register into the lane side
+are two-cycle paths on the lane clock and must be timed as such. Because the lane side aligns
+itself to the flag, it needs no reset relation between the two clocks.
+
+The lane register is clocked by ``c90``, so the lanes change 125 ps after a rise of ``c0``,
+which is inside the ``mux4`` window above (−127 to +364 ps at tt) with about 245 ps on each
+side.
+
+PRBS source and checker
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The source sends PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1), bit for bit the same as
+``larix.prbs.prbs7`` and ``larix.prbs.prbs15``. While it is disabled it holds the all-ones seed
+and sends zeros, so the first bits after enable are the seed. An error request flips bit 0 of
+the next word and nothing else, and the pattern runs on.
+
+The checker sits on the source's own word (a loopback inside the logic). Until it locks, it
+seeds its prediction from the last 7 or 15 bits of every word it receives, and it locks after
+four words in a row that match the prediction made from the word before. An all-zero word
+never counts towards lock. Once locked it runs on its own prediction, so one flipped bit on
+the line counts exactly once. Four words in a row with more than 8 wrong bits drop the lock.
+The error count saturates at 65535 and counts only while locked. The PRBS select should be
+changed with the data off, because a change while locked costs four words of errors before
+the checker seeds again.
+
+Register map
+~~~~~~~~~~~~
+
+Registers are 16 bits wide. Pulse bits last one word clock and read back as 0. Unmapped
+addresses read 0 and ignore writes.
+
+======= ============== ========= ============================================================
+Address Name           Reset     Fields
+======= ============== ========= ============================================================
+0x0     CONTROL        0x0000    bit 0 start (pulse), bit 1 PRBS15 select, bit 2 data on, bit 3
+                                 insert error (pulse), bit 4 clear error count (pulse)
+0x1     FEEDBACK       0x0044    bits 2:0 fb1, bits 6:4 fb2
+0x2     FFE            0x0003    bits 2:0 FFE code
+0x3     TERM           0x0020    bits 5:0 termination code (32), loaded by a successful
+                                 calibration, a bus write in the same clock wins
+0x4     STATUS         read only bits 2:0 sequencer state, bit 3 calibration busy, bits 6:4
+                                 status code, bit 8 cal_fail, bit 9 checker lock
+0x5     ERRORS         read only bits 15:0 error count
+0x6     CALIBRATION    read only bits 5:0 replica code, bits 14:8 comparator decisions taken
+======= ============== ========= ============================================================
+
+"Data on" sends the pattern whether or not the sequencer has reached it, which is useful when
+the lane is run without a bring-up.
+
+Bring-up sequence
+~~~~~~~~~~~~~~~~~
+
+A start pulse takes the sequencer from IDLE, RUN or FAIL through the states below. Every wait
+has its own time-out, counted in word clocks from the entry to the state and set by a parameter
+of ``larix_top``. A time-out or a failed calibration stops in FAIL with the data off, and its
+status code stays until the next start.
+
+======= ========= ================================== ============== ==========================
+State   Name      Waits for                          Time-out       Status code on failure
+======= ========= ================================== ============== ==========================
+0       IDLE      start
+1       BIAS      ``bias_ready``                     2000 (4 µs)    1, bias time-out
+2       CALIBRATE ``larix_cal`` done                 1024 (2.05 µs) 2, calibration time-out,
+                                                                    3, out of range
+3       LOCK      checker lock, with the data on     64 (128 ns)    4, lock time-out
+4       RUN       start (runs the bring-up again)
+5       FAIL      start
+======= ========= ================================== ============== ==========================
+
+Status code 0 means no failure. The longest search takes 33 steps of 8 word clocks, well inside
+its time-out.
+
+Calibration
+~~~~~~~~~~~
+
+``larix_cal`` starts from code 32 and clocks the comparator once a step of eight word clocks
+(16 ns). ``comp_clk`` is low for the first four word clocks of a step and high for the last
+four, so the comparator runs at 62.5 MHz. The replica code changes at the start of a step and
+has 8 ns to settle before the rising edge. The answer goes through a two-flop synchroniser and
+is read 4 ns after the edge, while ``comp_clk`` is still high, so the StrongARM's outputs need
+no latch behind them, but the answer must be valid within 4 ns of the edge less a flop set-up.
+
+Each answer moves the code by one toward it (1 raises the code). The first answer sets the
+direction and the search ends at the first answer that differs from it. For a table whose
+answer changes from 1 at code k to 0 at code k + 1, the result is k + 1 whichever way the
+search comes. It is the lowest code that does not ask for more. For example, a crossing
+between 39 and 40 ends on 40 after 9 decisions (32 to 40), and a crossing between 9 and 10
+ends on 10 after 24 decisions (32 down to 9). When the answer still asks to go on at code 63,
+or at code 0, the search stops there and raises ``cal_fail``. The termination register takes
+the result only when calibration succeeds, so a failure leaves it at its previous value.
+
+``larix.rtl.calibrate`` runs this module in Icarus with a harness (``rtl/sim/``) that models
+the comparator from a 64-entry table, and returns the code, ``cal_fail``, the number of
+decisions and the code and answer of each decision.
+
+Verification
+~~~~~~~~~~~~
+
+``benches/logic.py`` runs the cocotb testbenches in ``tests/logic/`` on Icarus and the reset
+test ``tests/logic/larix_reset_tb.sv``, and prints ``failures`` and ``tests``. The calibration
+and bring-up tests take their comparator tables from ``larix.calibration.replica_table`` at
+tt, ss and ff, or from a file given with ``--tables``. The reset test checks that every output
+of ``larix_top`` is 0 or 1 at both edges of ``clk`` and ``c90`` for 3000 word clocks from the
+first clock in reset, through a bring-up, the pattern and reads of every address.
+
+``make logic`` synthesises ``larix_top`` with Yosys (``read_slang``, ``synth``, no latch
+allowed) and runs the bench on made-up monotonic tables in
+``tests/cases/made_up_replica_tables.json``, which are not replica results.
+
+============== ===== ==========================================================================
+Testbench      Tests What they check
+============== ===== ==========================================================================
+``prbs_gen``   4     PRBS7 and PRBS15 against ``larix.prbs``, one flipped bit, restart from seed
+``prbs_chk``   5     errors counted exactly on both polynomials, no lock on zeros, noise or the
+                     wrong polynomial, lock lost and regained, clear
+``gearbox``    4     order against ``lanes_from_serial`` at two clock phases, lane 0 carries
+                     bits 0, 8, 16 and 24, lanes change only on the lane clock
+``regs``       5     reset values, write and read back, pulses, calibration load, status fields
+``seq``        7     bring-up order, each time-out and its status code, restart
+``cal``        12    replica table at each corner, the final-code rule, ``cal_fail`` at both
+                     ends, a slow comparator, 8 ns of settling before each comparator edge
+``top``        8     bring-up at each corner, unreachable reference, bias time-out, source
+                     against checker on both polynomials, PRBS7 on the lanes
+reset          1     no x or z on any output after reset
+============== ===== ==========================================================================
+
+With the made-up tables, ``make logic`` gave 46 tests and 0 failures. The bench has not yet
+been run on the replica's own tables.

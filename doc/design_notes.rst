@@ -106,3 +106,25 @@ passed. Times are now compared in picoseconds.
 voids a run on any failed measure. In the control language ``>`` and ``<`` redirect to files,
 so comparisons must use ``gt`` and ``lt``. A vector made before ``linearize`` is gone after
 it, because ``linearize`` makes a new plot.
+
+Logic
+-----
+
+Bench: ``benches/logic.py`` with the made-up tables of ``make logic``.
+
+**Gearbox crossing in 125 ps.** The first gearbox took the new word on the first ``c90`` edge
+after the word clock edge. With the word clock rising with ``c0`` that path is 125 ps long
+and carries the word mux into the lane register. The lane side now takes the word one lane
+edge after it sees the word flag change, so only the flag crosses in one lane cycle and the
+word paths have two lane cycles.
+
+**Calibration result hung on the direction.** The first search kept the code at which the
+answer reversed. A crossing between 39 and 40 ended on 40 coming up, but a crossing between 9
+and 10 ended on 9 coming down, so the same replica could give codes one step apart depending
+on the reset code. The search now steps back by one when it reverses on the way down, and it
+ends on the lowest code that does not ask for more in both directions.
+
+**Done pulse missed by the harness.** The first calibration harness looked at ``done`` right
+after the rising edge, in the same time step as the flop that drives it, and missed the
+one-clock pulse. The harness now waits for it on the falling edge of the word clock, where the
+testbenches also drive and sample.

@@ -42,8 +42,11 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - bring-up at ff
      - A code range of 0.75 to 1.35 of nominal conductance with 4 codes spare at each end,
        switch share 10 % at tt.
-     - ``blocks`` bench prints the calibrated code at each corner, and the logic bench tests
-       saturation and ``cal_fail`` (both pending).
+     - ``logic`` bench: ``cal.unreachable_reference_raises_cal_fail`` and
+       ``top.unreachable_reference_sets_cal_fail_and_status`` cover saturation at both ends,
+       ``cal_fail`` and its status code, and ``cal.replica_table`` and
+       ``top.bring_up_with_replica_table`` calibrate against the replica table of each corner.
+       The calibrated code printed by the ``blocks`` bench is pending.
    * - DR5
      - The return-loss budget sat exactly at 8 dB at tt and gave 7.75 dB at ss.
      - return loss at ss
@@ -117,15 +120,19 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - E and O changing in the middle of the high half would swap every pair of bits.
      - PRBS at every corner
      - E and O change in the middle of the low half, and the bit order is checked.
-     - ``lane`` compares every far-end bit with the bit sent, so a swapped pair fails it.
+     - ``lane`` compares every far-end bit with the bit sent, so a swapped pair fails it. On the
+       logic side ``gearbox.lane_order_matches_lanes_from_serial`` and
+       ``top.lanes_carry_prbs7_from_the_seed`` hold the lanes to ``larix.prbs.lanes_from_serial``.
    * - SR1
      - Nothing timed the gearbox's lane edges against the mux4 phases, so the joined
        transmitter could send bits in the wrong order while every row passed.
      - bit order of the joined lane
      - The mux4 window and its launch rule are stated in the design description, and the
        lane bench drives the lanes at that launch time.
-     - ``lane`` at every corner. The gearbox and the flow's output delays take the same
-       window when the logic is built (pending).
+     - ``lane`` at every corner. The gearbox's lane register runs on ``c90``, so the lanes
+       change 125 ps after ``c0``, and ``gearbox.lanes_change_on_lane_clock_only`` and
+       ``gearbox.lane_zero_carries_bits_0_8_16_24`` check its edge and order. The flow's output
+       delays are pending.
    * - SR2
      - The IBIS buffer and the AMI filter would both apply the driver's response, which
        doubles the edge and can scale the swing twice.
