@@ -1,10 +1,10 @@
 """larix_cal against comparator tables, with the comparator modelled on comp_clk."""
 
 import cocotb
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge
 from cocotb.utils import get_sim_time
 
-from support import RESET_CODE, expected_code, replica_tables, reset, start_clocks, value, wait_for
+from support import RESET_CODE, comparator, expected_code, replica_tables, reset, start_clocks, value, wait_for
 
 TABLES = replica_tables()
 
@@ -16,7 +16,7 @@ async def calibrate(dut, up, delay_ps=1000, restart=True):
         dut.comp_up.value = 0
         await start_clocks(dut)
         await reset(dut)
-    model = cocotb.start_soon(comparator(dut, up, delay_ps))
+    model = cocotb.start_soon(comparator(dut, up, dut.code, delay_ps))
     dut.start.value = 1
     await FallingEdge(dut.clk)
     dut.start.value = 0
@@ -25,17 +25,6 @@ async def calibrate(dut, up, delay_ps=1000, restart=True):
     dut.comp_up.value = 0
     assert clocks is not None, "calibration never finished"
     return value(dut.code), value(dut.cal_fail), value(dut.steps)
-
-
-async def comparator(dut, up, delay_ps):
-    while True:
-        await RisingEdge(dut.comp_clk)
-        answer = up[value(dut.code)]
-        await Timer(delay_ps, unit="ps")
-        dut.comp_up.value = int(answer)
-        await FallingEdge(dut.comp_clk)
-        await Timer(200, unit="ps")
-        dut.comp_up.value = 0
 
 
 @cocotb.test()
