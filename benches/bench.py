@@ -106,11 +106,15 @@ def run_lane(setup, plot=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane"])
+    parser.add_argument("bench", choices=["lane", "blocks"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="eye plot to write")
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once (blocks)")
     args = parser.parse_args(argv)
+    if args.bench == "blocks":
+        import blocks
+        return blocks.main(["--corner", args.corner, "--run", args.run or "", "--workers", str(args.workers)])
     if not args.run:
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run)

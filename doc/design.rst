@@ -117,3 +117,71 @@ E and O change together, and must change in the middle of the low half of ``ck``
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
+
+Blocks bench
+------------
+
+``benches/bench.py blocks`` measures the transmitter's block figures at one corner. It places
+the whole of ``tx/larix_tx.sp`` on the lane bench's sources (phases, 8 GHz clock, lanes and
+code pins) and loads each pad with its 200 fF × ``cfac`` and the receiving chip's floating
+100 Ω, with no channel. It first runs the calibration at the corner (replica table, then the
+RTL search from code 32) and uses the code found for every figure after it. When
+``cal_fail`` is raised, the code the search stopped at is used, so the rows that follow fail
+on their own figures. The feedback codes are the register defaults and the FFE code is the
+committed one in ``larix/ffe_code.toml``, except where a figure names its own code. The runs
+are four ngspice decks (step, code 7, operating points and the calibration's own), then the
+eight pulse runs of the model, one for each FFE code.
+
+=============================== ==========================================================================
+Figure                          Definition
+=============================== ==========================================================================
+``term_code``, ``cal_fail``     code the calibration ends on from ``reset_code`` (32), and its failure flag
+``overshoot_pct``               peak past the final level in % of the step, at the pad, FFE code 0. A
+                                rising and a falling step are each taken after 8 and 12 equal bits, with
+                                the levels averaged over the last 4 bits of each run. The worse of the
+                                two is printed.
+``rise_ps``                     20 to 80 % time of the same two steps, the slower of the two
+``rout_untrimmed_min_ohm``,     small-signal resistance into each pad at 100 MHz with the other pad at AC
+``rout_untrimmed_max_ohm``      ground, from an ``.ac`` current injected at each pad in turn, the
+                                floating 100 Ω taken out of the measured impedances. Term code 32.
+``rout_min_ohm``,               the same at the calibrated code
+``rout_max_ohm``
+``rl_min_db``                   worst −20·log10 \|Sdd11\| from 0.1 to 8 GHz of the driver with its pads at
+                                the calibrated code, mixed mode with 50 Ω a pad
+``deemph_code0_db`` to          20·log10 of the transition swing over the steady swing at the bit centre
+``deemph_code7_db``             on the pad of each pulse run. A transition bit follows at least 5 equal
+                                bits of the other value, and a steady bit at least 5 equal bits of its
+                                own. Each swing is the mean level of its ones less that of its zeros, so
+                                an offset cancels. The bit centres are half a UI after the mean 0 V
+                                crossing phase of the transitions.
+``deemph_range_db``             ``deemph_code7_db``
+``deemph_monotonic_codes``      codes from 0 up while each de-emphasis is strictly above the one before,
+                                code 0 counting as the first
+``tap_skew_ps``                 mean delay from each 0 V crossing of ``g3p − g3n`` (the gates of the
+                                cscg) to the crossing of ``tapp − tapn`` (the gates of ``ffe_leg``) one
+                                UI later, less one UI, at FFE code 7 over 40 PRBS7 bits. Positive means
+                                the tap is late. Limit ±6 ps.
+``pad_low_v``                   lowest of ``padp`` and ``padn`` over the same 40 bits at FFE code 7
+``main_tail_low_v``,            lowest ``mtail`` and ``ftail``
+``tap_tail_low_v``
+``cs_vds_low_v``                lowest ``midp − mtail`` and ``midn − mtail``
+``cg_vds_low_v``                lowest ``padp − midp`` and ``padn − midn``
+``fb1_vds_low_v``,              lowest drain-source voltage of the devices that carry the tail current of
+``fb2_vds_low_v``               ``fb1`` and ``fb2``, on both sides, from operating points at fb codes 0 (the
+                                dummy quad and its tails) and 7 (the input pair and its tails)
+``fb_shift_vds_low_v``          lowest source-drain voltage of the followers and current sources of
+                                ``fb_shift`` at the same operating points
+``model_eye_width_ui``,         the model's eye at 1e-12 at the committed FFE code, from the same pulse
+``model_eye_height_mv``         runs
+``model_choice``                the code the model chooses at this corner. At ss the bench fails when it
+                                differs from the committed code.
+=============================== ==========================================================================
+
+The operating points are taken with the clocks standing still. The latches that hold at that
+instant keep a state of either sign, and the operating point of the whole transmitter needs
+gmin stepping, which drops every nodeset, so the point lands in one data state whatever the
+lanes hold. Every cell is a mirror image from p to n, so the other data state is the same
+point with ``padp`` and ``padn`` swapped. The Rout and headroom figures take the extremes over
+both sides of the one point, which covers both data states for a symmetric netlist, and the
+return loss is the same in both states. A slip that breaks the symmetry of one side would not
+be seen in the state that is not simulated.

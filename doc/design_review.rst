@@ -22,15 +22,16 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - eye and de-emphasis at ss
      - ``tap_dac`` steers unit currents from the cscg tail to the ffe_leg tail, so the pads
        carry 9 mA at every code.
-     - ``lane`` prints ``pad_low_v`` and the stack's headroom at the lane's FFE code at each
-       corner. The headroom at code 7 and the de-emphasis rows come with the ``blocks``
-       bench (pending). ``benches/cells/ffe_tb.sp`` at tt measured 9.00 mA at code 7.
+     - ``blocks`` prints ``pad_low_v`` and the stack's headroom at FFE code 7 at each corner,
+       with ``deemph_range_db``. ``lane`` prints the same headroom at the lane's FFE code.
+       ``benches/cells/ffe_tb.sp`` at tt measured 9.00 mA at code 7.
    * - DR2
      - An additive tap of 0.25·I gave 4.44 dB, under the 4.5 dB row before any edge loss.
      - de-emphasis range
      - With a constant total, de-emphasis is 20·log10(I/(I − 2·Ip)), 6.0 dB at code 7 in
        eight equal steps.
-     - ``blocks`` bench, ``deemph_range`` and ``deemph_steps`` (pending).
+     - ``blocks``, ``deemph_range_db`` and ``deemph_monotonic_codes`` at every corner (rows
+       ``deemph_range`` and ``deemph_steps``).
    * - DR3
      - A 100-fin comparator pair has a 3σ offset of 12.7 mV, which moves R by 6.4 %.
      - calibration offset
@@ -42,19 +43,20 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - bring-up at ff
      - A code range of 0.75 to 1.35 of nominal conductance with 4 codes spare at each end,
        switch share 10 % at tt.
-     - ``blocks`` bench prints the calibrated code at each corner, and the logic bench tests
-       saturation and ``cal_fail`` (both pending).
+     - ``blocks`` prints ``term_code`` and ``cal_fail`` at each corner. The logic bench tests
+       saturation and ``cal_fail`` (pending).
    * - DR5
      - The return-loss budget sat exactly at 8 dB at tt and gave 7.75 dB at ss.
      - return loss at ss
      - 330 fF in all on each pad at ss with 51.5 Ω, 100 fF besides the pad at tt.
-     - ``blocks`` bench, ``return_loss`` at every corner and the doubled-load run (pending).
+     - ``blocks``, ``rl_min_db`` at the calibrated code at every corner (row ``return_loss``).
+       The doubled-load run is pending.
    * - DR6
      - A single pole at 8.8 GHz rises in exactly 25 ps, so the plan's bandwidth failed the
        rise-time row.
      - rise time
      - 12.3 GHz overall and 16 GHz for the predriver, 18 ps at tt.
-     - ``blocks`` bench, ``rise_time`` at every corner (pending).
+     - ``blocks``, ``rise_ps`` at every corner (row ``rise_time``).
    * - DR7
      - Both 4:1 muxes share the 2 GHz phases, so E and O change together and had no margin
        against the 8 GHz clock.
@@ -68,40 +70,42 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        made an ideal-tap AMI model optimistic.
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
-     - ``benches/cells/ffe_tb.sp`` at tt measured −1.2 ps. The ``blocks`` bench will print the
-       skew at every corner, and the AMI agreement rows follow (both pending).
+     - ``blocks`` prints ``tap_skew_ps`` at FFE code 7 at every corner, timed at the gates of
+       the output devices. The AMI agreement rows are pending.
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
      - model eye width
      - Deterministic jitter and duty error within 24 ps at ss.
-     - ``eye_width`` from ``lane`` at ss, ``model_eye_width`` with the model (pending).
+     - ``eye_width`` from ``lane`` at ss, ``model_eye_width_ui`` from ``blocks`` at ss once
+       the model is joined (pending).
    * - DR10
      - The CS-CG midpoint sits near 0.23 V at ss, too low for an NMOS-input fb2.
      - overshoot and rise at ss
      - ``fb_shift`` lifts the midpoint by about 0.3 V into the same NMOS-input ``fb_gm``.
-     - ``blocks`` bench, fb2 headroom, ``overshoot`` and ``rise_time`` at ss (pending).
+     - ``blocks``, ``fb_shift_vds_low_v`` and ``fb2_vds_low_v``, with ``overshoot_pct`` and
+       ``rise_ps`` at ss.
    * - DR11
      - The pad's Rout is the trimmed termination in parallel with the driver's drain
        conductance, which the replica does not copy.
      - Rout low
      - cscg and ffe_leg output resistance above 2 kΩ a side.
-     - ``blocks`` bench, ``rout_low`` and ``rout_high`` at the pad with the driver biased
-       (pending).
+     - ``blocks``, ``rout_min_ohm`` and ``rout_max_ohm`` at the pad with the driver biased,
+       both sides of one operating point (rows ``rout_low`` and ``rout_high``).
    * - DR12
      - A PMOS-input fb2 left 80 to 108 mV for two saturated devices, and the fb codes moved
        the DC current in the loads.
      - overshoot and rise at high fb codes
      - One NMOS-input ``fb_gm`` with the off units steered into a dummy pair.
-     - ``blocks`` bench, fb headroom at codes 0 and 7 (pending).
+     - ``blocks``, ``fb1_vds_low_v`` and ``fb2_vds_low_v`` over fb codes 0 and 7.
    * - DR13
      - With the trim residual the pulled pad is at 0.319 V at ss, and the steering switch
        sits in series with every unit.
      - de-emphasis, eye height at ss
      - Unit source, switch, CS and CG fit under 0.319 V at ss. The far-end 100 Ω does not
        move with ``rfac``.
-     - ``lane`` prints ``pad_low_v``, ``main_tail_low_v``, ``tap_tail_low_v``,
-       ``cs_vds_low_v`` and ``cg_vds_low_v`` at each corner. Headroom at codes 0 and 7 comes
-       with the ``blocks`` bench (pending).
+     - ``blocks`` prints ``pad_low_v``, ``main_tail_low_v``, ``tap_tail_low_v``,
+       ``cs_vds_low_v`` and ``cg_vds_low_v`` at FFE code 7 at each corner, and ``lane`` the
+       same at the lane's code. Code 0 is covered by neither bench yet.
    * - DR14
      - A 5-bit code stepped 1.4 to 2.4 % of R, so the comparator's 3σ moved the code by two
        or three steps.

@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: bits, eye, energy, step, return loss and FFE."""
+"""Measurements on simulated waveforms: bits, eye, energy, step, return loss, FFE, Rout, skew and headroom."""
 
 import math
 from typing import NamedTuple
@@ -356,6 +356,184 @@ def deemphasis_db(transition_level, steady_level):
     if (transition_level > 0) != (steady_level > 0):
         raise ValueError("transition and steady levels have opposite signs")
     return 20 * math.log10(transition_level / steady_level)
+
+
+# Pad impedance from current injection
+
+def _two_port(z):
+    z = np.asarray(z, dtype=complex)
+    if z.ndim != 3 or z.shape[0] == 0 or z.shape[1:] != (2, 2):
+        raise ValueError("z must hold one 2 x 2 matrix a frequency")
+    if not np.all(np.isfinite(z)):
+        raise ValueError("z holds NaN or an infinite value")
+    return z
+
+
+def driver_admittance(z, load_ohm=100.0):
+    """Y of the driver alone, from Z seen at its two pads with a floating load across them."""
+    z = _two_port(z)
+    load = 1 / _positive(load_ohm, "load_ohm")
+    try:
+        y = np.linalg.inv(z)
+    except np.linalg.LinAlgError:
+        raise ValueError("z is singular") from None
+    return y - load * np.array([[1, -1], [-1, 1]])
+
+
+def output_resistance(z, load_ohm=100.0):
+    """Resistance (p, n) into each pad at the first frequency, the other pad at AC ground."""
+    y = driver_admittance(z, load_ohm)[0]
+    sides = []
+    for side, name in enumerate("pn"):
+        conductance = y[side, side].real
+        if not conductance > 0:
+            raise ValueError(f"pad {name} shows {conductance:.4g} S, which is no resistance")
+        sides.append(float(1 / conductance))
+    return tuple(sides)
+
+
+def differential_impedance(z, load_ohm=100.0, port_ohm=50.0):
+    """Differential impedance of the driver alone that gives its mixed-mode Sdd11 at port_ohm a pad."""
+    y = driver_admittance(z, load_ohm)
+    port = _positive(port_ohm, "port_ohm")
+    identity = np.eye(2)
+    s = (identity - port * y) @ np.linalg.inv(identity + port * y)
+    sdd = (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]) / 2
+    return 2 * port * (1 + sdd) / (1 - sdd)
+
+
+# Bit timing, de-emphasis and skew
+
+class Deemphasis(NamedTuple):
+    db: float
+    transition_v: float
+    steady_v: float
+
+
+def _crossings(time, value, level=0.0):
+    """Times of every crossing of level, linearly interpolated, and their sense (+1 rising)."""
+    above = value > level
+    index = np.flatnonzero(above[:-1] != above[1:])
+    before, after = value[index] - level, value[index + 1] - level
+    times = time[index] + before / (before - after) * (time[index + 1] - time[index])
+    return times, np.where(above[index + 1], 1, -1)
+
+
+def bit_centres(time, vdiff, bits, ui):
+    """Centre of every bit of a run, from the 0 V crossings that match its transitions."""
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    bits = _bits(bits, "bits")
+    ui = _positive(ui, "ui")
+    changes = np.flatnonzero(np.diff(bits)) + 1
+    if changes.size < 2:
+        raise ValueError("bits hold fewer than two transitions")
+    senses = np.where(bits[changes] == 1, 1, -1)
+
+    # The run may start and end with crossings of its own (settling, a repeating tail), so
+    # every place where the transitions fit the crossings is tried, and exactly one must fit.
+    times, found = _crossings(time, vdiff)
+    fits = []
+    for offset in range(times.size - changes.size + 1):
+        if not np.array_equal(found[offset:offset + changes.size], senses):
+            continue
+        phase = times[offset:offset + changes.size] - changes * ui
+        if np.ptp(phase) < 0.25 * ui:
+            fits.append(float(np.mean(phase)))
+    if not fits:
+        raise ValueError("the 0 V crossings do not follow the transitions of the bits")
+    if len(fits) > 1:
+        raise ValueError(f"the transitions of the bits fit the crossings at {len(fits)} places")
+    return fits[0] + (np.arange(bits.size) + 0.5) * ui
+
+
+def deemphasis_of_bits(time, vdiff, bits, centres, run=5):
+    """Transition swing over steady swing at the bit centres, both after run equal bits."""
+    time, vdiff = check_trace(time, vdiff, "vdiff")
+    bits = _bits(bits, "bits")
+    centres = np.asarray(centres, dtype=float)
+    run = _count(run, "run")
+    if centres.shape != bits.shape or not np.all(np.isfinite(centres)):
+        raise ValueError("centres must give one finite time a bit")
+
+    # transition: the bit differs from run equal bits before it; steady: it matches them
+    levels = {(kind, bit): [] for kind in ("transition", "steady") for bit in (0, 1)}
+    for k in range(run, bits.size):
+        before = bits[k - run:k]
+        if np.all(before == before[0]):
+            kind = "steady" if bits[k] == before[0] else "transition"
+            levels[kind, int(bits[k])].append(centres[k])
+    for (kind, bit), instants in levels.items():
+        if not instants:
+            raise ValueError(f"no {kind} bit of {bit} after {run} equal bits")
+        _inside(time, min(instants), max(instants), f"{kind} bits of {bit}")
+    mean = {key: float(np.mean(np.interp(instants, time, vdiff))) for key, instants in levels.items()}
+
+    transition = mean["transition", 1] - mean["transition", 0]
+    steady = mean["steady", 1] - mean["steady", 0]
+    return Deemphasis(deemphasis_db(transition, steady), transition, steady)
+
+
+def monotonic_count(values):
+    """Leading values that each rise strictly above the one before, the first counting as one."""
+    values = [_finite(value, "value") for value in values]
+    if not values:
+        raise ValueError("no values given")
+    count = 1
+    for previous, value in zip(values, values[1:]):
+        if not value > previous:
+            break
+        count += 1
+    return count
+
+
+def tap_skew(time, main, tap, ui, start, stop):
+    """Mean delay from each main crossing to the tap's crossing one UI later, less the UI."""
+    time, main = check_trace(time, main, "main")
+    time, tap = check_trace(time, tap, "tap")
+    ui = _positive(ui, "ui")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    _inside(time, start, stop, "window")
+
+    main_times, main_senses = _crossings(time, main)
+    tap_times, tap_senses = _crossings(time, tap)
+    keep = (main_times >= start) & (main_times <= stop - 1.5 * ui)
+    if not keep.any():
+        raise ValueError(f"the main path does not cross 0 V between {start:g} and {stop:g} s")
+    delays = []
+    for instant, sense in zip(main_times[keep], main_senses[keep]):
+        near = (tap_senses == sense) & (np.abs(tap_times - instant - ui) < 0.5 * ui)
+        if np.count_nonzero(near) != 1:
+            raise ValueError(f"no single tap crossing of the same sense one UI after {instant:g} s")
+        delays.append(tap_times[near][0] - instant)
+    return float(np.mean(delays) - ui)
+
+
+# Headroom
+
+def lowest_drop(pairs, time=None, start=None, stop=None):
+    """Smallest high - low over named pairs, and its name; waveforms are cut to start..stop."""
+    if not pairs:
+        raise ValueError("no pairs given")
+    if time is not None:
+        time = np.asarray(time, dtype=float)
+        start = _finite(start, "start")
+        stop = _finite(stop, "stop")
+        if not stop > start:
+            raise ValueError(f"window {start:g} to {stop:g} s is empty")
+    worst, where = math.inf, None
+    for name, (high, low) in pairs.items():
+        drop = np.asarray(high, dtype=float) - np.asarray(low, dtype=float)
+        if time is not None:
+            time, drop = check_trace(time, np.broadcast_to(drop, time.shape), name)
+            _inside(time, start, stop, name)
+            drop = drop[(time >= start) & (time <= stop)]
+        if drop.size == 0 or not np.all(np.isfinite(drop)):
+            raise ValueError(f"{name} holds no finite value")
+        value = float(drop.min())
+        if value < worst:
+            worst, where = value, name
+    return worst, where
 
 
 # Plot

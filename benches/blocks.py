@@ -1,0 +1,334 @@
+#!/usr/bin/env python3
+"""Larix blocks bench: the transmitter's block figures at one corner, then the model."""
+
+import argparse
+import os
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from larix import codes, measure, prbs, spice, waveform  # noqa: E402
+from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, REFERENCE_CURRENT,  # noqa: E402
+                        SUPPLIES, TOP, UI, clock_sources, code_sources, lane_sources,
+                        phase_sources)
+
+FFE_CODE_FILE = ROOT / "larix" / "ffe_code.toml"
+RESET_CODE = 32
+FFE_CODES = range(8)
+STEADY_RUN = 5
+
+# step pattern: lead, a run of ones, a run of zeros
+LEAD_BITS = 8
+STEP_BITS = 12
+LEVEL_BITS = 4
+
+# PRBS stretch at code 7 for the skew and the headroom
+PRBS_BITS = 40
+
+# The first bit reaches the pads about 0.5 ns after its launch at tt, so runs end 16 UI
+# after the last launch to leave room for the slower corners.
+TAIL_BITS = 16
+
+PAD_PROBES = ["v(padp)", "v(padn)"]
+STACK_PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
+GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
+
+# The operating point lands in one data state whatever the lanes hold, because the mux4 and
+# CML latches that hold while the clocks stand still keep a state of either sign, and the gmin
+# stepping that the whole transmitter needs drops every nodeset. Each side is read in that
+# state, and the p/n mirror symmetry of every cell gives the other state (padp and padn swap).
+CLEAN_STATE_V = 0.05
+
+
+def ports():
+    text = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
+    return text + " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
+
+
+def deck(setup, title, bits, settings, control, extra=""):
+    """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
+    vdd = setup.vdd
+    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
+    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
+    includes = f".include {TOP}\n.include {CHANNEL[1]}\n"
+    return f"""* Larix blocks, {title}
+{setup.header}
+.param wireload=1
+* The same shunt as the lane deck, which does not converge at ff without it
+.options rshunt=1e9
+{setup.cells}
+{includes}
+{supplies}{reference}
+{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
+Xtx {ports()} larix_tx
+
+* pads and the receiving chip's input, no channel
+Cpadp padp 0 {{200f*cfac}}
+Cpadn padn 0 {{200f*cfac}}
+Xreceiver padp padn 0 receiver_input
+{extra}
+.control
+{control}
+echo "larix run complete"
+.endc
+.end
+"""
+
+
+def transient_deck(setup, title, bits, settings, stop, data, probes):
+    control = f"""tran 1p {stop * 1e12:.1f}p 0 1p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {data} {" ".join(probes)}"""
+    return deck(setup, title, bits, settings, control)
+
+
+def run_transient(setup, name, bits, settings, probes):
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = FIRST_PHASE + LANE_LAUNCH + (len(bits) + TAIL_BITS) * UI
+    path = folder / f"{name}.sp"
+    path.write_text(transient_deck(setup, name, bits, settings, stop, f"{name}.dat", probes))
+    spice.run(path, folder)
+    return waveform.read_wrdata(folder / f"{name}.dat", probes)
+
+
+def step(setup, settings):
+    """Worst overshoot and 20-80 % time of a rising and a falling step, tap off."""
+    bits = [0] * LEAD_BITS + [1] * STEP_BITS + [0] * STEP_BITS
+    data = run_transient(setup, "step", bits, dict(settings, ffe=0), PAD_PROBES)
+    time, pad = data["time"], data["v(padp)"] - data["v(padn)"]
+    centres = measure.bit_centres(time, pad, bits, UI)
+
+    overshoot, rise = [], []
+    for first in (LEAD_BITS, LEAD_BITS + STEP_BITS):
+        edge = centres[first] - UI / 2
+        before = (edge - LEVEL_BITS * UI, edge - UI / 2)
+        after = (edge + (STEP_BITS - LEVEL_BITS) * UI, edge + (STEP_BITS - 0.5) * UI)
+        keep = (time >= before[0] - UI) & (time <= after[1] + UI)
+        overshoot.append(measure.step_overshoot_pct(time[keep], pad[keep], before, after))
+        rise.append(measure.rise_time_20_80(time[keep], pad[keep], before, after) * 1e12)
+    return {
+        "overshoot_pct": max(overshoot),
+        "overshoot_rise_pct": overshoot[0],
+        "overshoot_fall_pct": overshoot[1],
+        "rise_ps": max(rise),
+        "rise_rising_ps": rise[0],
+        "rise_falling_ps": rise[1],
+    }
+
+
+def code7(setup, settings):
+    """Tap skew at the output gates and the stack headroom over a PRBS7 stretch at FFE code 7."""
+    bits = [0] * LEAD_BITS + [int(bit) for bit in prbs.prbs7(PRBS_BITS)]
+    data = run_transient(setup, "code7", bits, dict(settings, ffe=7), PAD_PROBES + STACK_PROBES + GATE_PROBES)
+    time = data["time"]
+    pad = data["v(padp)"] - data["v(padn)"]
+    centres = measure.bit_centres(time, pad, bits, UI)
+    start, stop = centres[LEAD_BITS] - UI / 2, centres[-1] + UI / 2
+
+    main = data["v(xtx.g3p)"] - data["v(xtx.g3n)"]
+    tap = data["v(xtx.tapp)"] - data["v(xtx.tapn)"]
+    figures = {"tap_skew_ps": measure.tap_skew(time, main, tap, UI, start - UI, stop) * 1e12}
+
+    padp, padn = data["v(padp)"], data["v(padn)"]
+    mtail, ftail = data["v(xtx.mtail)"], data["v(xtx.ftail)"]
+    midp, midn = data["v(xtx.midp)"], data["v(xtx.midn)"]
+    groups = {
+        "pad_low_v": {"padp": (padp, 0.0), "padn": (padn, 0.0)},
+        "main_tail_low_v": {"mtail": (mtail, 0.0)},
+        "tap_tail_low_v": {"ftail": (ftail, 0.0)},
+        "cs_vds_low_v": {"p": (midp, mtail), "n": (midn, mtail)},
+        "cg_vds_low_v": {"p": (padp, midp), "n": (padn, midn)},
+    }
+    for name, pairs in groups.items():
+        figures[name] = measure.lowest_drop(pairs, time, start, stop)[0]
+    return figures
+
+
+# Nodes read at the operating points of the feedback cells
+FEEDBACK_NODES = ["g1p", "g1n", "g2p", "g2n", "xfb1.sp", "xfb1.sn", "xfb1.sd", "xfb2.sp", "xfb2.sn", "xfb2.sd",
+                  "shiftp", "shiftn"]
+
+
+def operating_deck(setup, settings, term_codes, fb_codes):
+    """Rout and return loss at each term code, then the fb operating points, with the clocks standing still."""
+    vdd = setup.vdd
+    injection = "Iinjp 0 padp dc 0 ac 0\nIinjn 0 padn dc 0 ac 0\n"
+
+    def levels(changes, prefix):
+        chosen = dict(settings, **changes)
+        return "\n".join(f"alter vcode_{node} = {vdd * bit}" for node, bit in codes.code_nodes(chosen)
+                         if node.startswith(prefix))
+
+    lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7"]
+    for term in term_codes:
+        lines += [levels({"term": term}, "term"), "op",
+                  f'echo "term{term}_padp_v = $&v(padp)"', f'echo "term{term}_padn_v = $&v(padn)"']
+        for side in "pn":
+            other = "n" if side == "p" else "p"
+            lines += [f"alter @iinj{side}[acmag] = 1", f"alter @iinj{other}[acmag] = 0",
+                      "ac lin 80 0.1G 8G", f"wrdata ac_term{term}_{side}.dat v(padp) v(padn)"]
+    lines += [levels({"term": settings["term"]}, "term")]
+    for fb in fb_codes:
+        lines += [levels({"fb1": fb, "fb2": fb}, "fb"), "op"]
+        lines += [f'echo "fb{fb}_{node.replace(".", "_")}_v = $&v(xtx.{node})"' for node in FEEDBACK_NODES]
+    return deck(setup, "operating points", [0] * 8, settings, "\n".join(lines), extra=injection)
+
+
+def operating_points(setup, settings, term_codes, fb_codes):
+    folder = setup.folder / "operating"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "operating.sp"
+    path.write_text(operating_deck(setup, settings, term_codes, fb_codes))
+    figures = spice.read_figures(spice.run(path, folder))
+
+    result = {"rout": {}, "z": {}, "feedback": {}}
+    for term in term_codes:
+        padp, padn = figures[f"term{term}_padp_v"], figures[f"term{term}_padn_v"]
+        if abs(padp - padn) < CLEAN_STATE_V:
+            raise ValueError(f"the operating point at term code {term} holds no data state "
+                             f"(padp {padp:.3f} V, padn {padn:.3f} V)")
+        columns = {side: waveform.read_wrdata(folder / f"ac_term{term}_{side}.dat", ["v(padp)", "v(padn)"])
+                   for side in "pn"}
+        freq = columns["p"]["frequency"]
+        z = np.empty((freq.size, 2, 2), dtype=complex)
+        for column, side in enumerate("pn"):
+            z[:, 0, column] = columns[side]["v(padp)"]
+            z[:, 1, column] = columns[side]["v(padn)"]
+        result["rout"][term] = measure.output_resistance(z)
+        result["z"][term] = (freq, z)
+    for fb in fb_codes:
+        result["feedback"][fb] = {node: figures[f"fb{fb}_{node.replace('.', '_')}_v"] for node in FEEDBACK_NODES}
+    return result
+
+
+def feedback_headroom(by_code, vdd):
+    """Lowest drain-source voltage of the fb devices that carry current at each code, both sides."""
+    pairs = {"fb1": {}, "fb2": {}, "fb_shift": {}}
+    for fb, node in by_code.items():
+        for cell, outputs in (("fb1", ("g1p", "g1n")), ("fb2", ("g2p", "g2n"))):
+            tag = f"{cell}_code{fb}"
+            # code 0 sends the whole tail through the dummy quad, code 7 through the pair
+            if fb == 0:
+                pairs[cell][f"{tag}_dummy"] = (min(node[outputs[0]], node[outputs[1]]), node[f"x{cell}.sd"])
+                pairs[cell][f"{tag}_dummy_tail"] = (node[f"x{cell}.sd"], 0.0)
+            else:
+                for output, side in zip(outputs, "pn"):
+                    pairs[cell][f"{tag}_pair_{side}"] = (node[output], node[f"x{cell}.s{side}"])
+                    pairs[cell][f"{tag}_tail_{side}"] = (node[f"x{cell}.s{side}"], 0.0)
+        for side in "pn":
+            pairs["fb_shift"][f"follower_{side}_code{fb}"] = (node[f"shift{side}"], 0.0)
+            pairs["fb_shift"][f"source_{side}_code{fb}"] = (vdd, node[f"shift{side}"])
+    return {f"{cell}_vds_low_v": measure.lowest_drop(group)[0] for cell, group in pairs.items()}
+
+
+def deemphasis(pulses):
+    """De-emphasis of each FFE code on the pad waveforms of the model's pulse runs."""
+    figures = {}
+    for code in FFE_CODES:
+        pulse = pulses[code]
+        centres = measure.bit_centres(pulse.time, pulse.pad_v, pulse.bits, pulse.ui)
+        figures[f"deemph_code{code}_db"] = measure.deemphasis_of_bits(pulse.time, pulse.pad_v, pulse.bits,
+                                                                       centres, STEADY_RUN).db
+    figures["deemph_range_db"] = figures["deemph_code7_db"]
+    figures["deemph_monotonic_codes"] = measure.monotonic_count([figures[f"deemph_code{code}_db"]
+                                                                 for code in FFE_CODES])
+    return figures
+
+
+def committed_ffe():
+    with open(FFE_CODE_FILE, "rb") as handle:
+        code = tomllib.load(handle)["ffe"]
+    codes.check(dict(codes.defaults(), ffe=code))
+    return code
+
+
+def check_choice(corner, choice, committed):
+    """The FFE code is chosen on the model at ss, so there the choice must still be the committed code."""
+    if corner == "ss" and choice != committed:
+        return f"the model now chooses FFE code {choice} at ss, and larix/ffe_code.toml holds {committed}"
+    return None
+
+
+def run_blocks(setup, workers, figures):
+    from larix import calibration, model, rtl
+
+    settings = dict(codes.defaults(), ffe=committed_ffe())
+
+    # calibration at the corner
+    folder = setup.folder / "calibration"
+    table = calibration.replica_table(setup, folder)
+    found = rtl.calibrate(table.up, folder, reset_code=RESET_CODE)
+    settings["term"] = int(found.code)
+    figures.update(term_code=found.code, reset_code=RESET_CODE, cal_fail=int(bool(found.cal_fail)))
+
+    # block runs
+    terms = [RESET_CODE, settings["term"]] if settings["term"] != RESET_CODE else [RESET_CODE]
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = {
+            "step": pool.submit(step, setup, settings),
+            "code7": pool.submit(code7, setup, settings),
+            "operating": pool.submit(operating_points, setup, settings, terms, (0, 7)),
+        }
+        results = {name: job.result() for name, job in jobs.items()}
+    figures.update(results["step"])
+
+    # Rout of the pulled and the released side, before and after trim
+    points = results["operating"]
+    for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"])):
+        figures[f"{label}_min_ohm"] = min(points["rout"][term])
+        figures[f"{label}_max_ohm"] = max(points["rout"][term])
+    freq, z = points["z"][settings["term"]]
+    loss = measure.return_loss_db(freq, measure.differential_impedance(z))
+    figures.update(rl_min_db=loss.db, rl_worst_ghz=loss.freq / 1e9)
+
+    figures.update(results["code7"])
+    figures.update(feedback_headroom(points["feedback"], setup.vdd))
+
+    # FFE codes on the model's pulse runs, then the model on the same runs
+    pulses = model.run_pulses(setup, setup.folder / "pulses", settings, codes=FFE_CODES, workers=workers)
+    figures.update(deemphasis(pulses))
+    eyes = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
+    for name in ("model_eye_width_ui", "model_eye_height_mv", "model_choice"):
+        value = float(eyes[name])
+        if not np.isfinite(value):
+            raise ValueError(f"the model gives {name} = {value}")
+        figures[name] = value
+    figures["model_committed_code"] = settings["ffe"]
+    return check_choice(setup.corner, int(figures["model_choice"]), settings["ffe"])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once")
+    args = parser.parse_args(argv)
+    if not args.run:
+        parser.error("--run is needed outside signoff")
+    setup = spice.Setup(args.corner, args.run)
+    figures = {}
+    try:
+        problem = run_blocks(setup, args.workers, figures)
+    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+        problem = str(error)
+
+    # Figures found before a failure are printed too, to help find its cause
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

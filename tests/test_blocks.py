@@ -1,0 +1,295 @@
+import numpy as np
+import pytest
+
+from larix.measure import (bit_centres, deemphasis_of_bits, differential_impedance, lowest_drop,
+                           monotonic_count, output_resistance, return_loss_db, tap_skew)
+
+UI = 62.5e-12
+STEP = UI / 100
+
+
+def measured_z(y_driver, load_ohm=100.0):
+    """Z at the pads of a driver with admittance y_driver and a floating load across them."""
+    load = np.array([[1, -1], [-1, 1]]) / load_ohm
+    return np.linalg.inv(np.asarray(y_driver) + load)
+
+
+def sides(rp, rn, freq=None, cap=0.0, coupling=0.0):
+    """Each pad a resistor and a capacitor to ground, coupled by a conductance between them."""
+    freq = np.array([1e8]) if freq is None else freq
+    omega = 2j * np.pi * freq
+    y = np.zeros((freq.size, 2, 2), dtype=complex)
+    y[:, 0, 0] = 1 / rp + omega * cap + coupling
+    y[:, 1, 1] = 1 / rn + omega * cap + coupling
+    y[:, 0, 1] = y[:, 1, 0] = -coupling
+    return y
+
+
+def edges(bits, delay=0.0, rise=0.3, post=0.0, amplitude=0.2):
+    """NRZ of +-amplitude, edges of rise UI centred delay UI after each boundary, plus post times d[n-1]."""
+    levels = 2.0 * np.asarray(bits, dtype=float) - 1.0
+    time = np.arange(int(round((len(bits) + 2) * UI / STEP)) + 1) * STEP
+
+    def line(shift):
+        value = np.full(time.size, levels[0])
+        for k in range(1, len(levels)):
+            change = levels[k] - levels[k - 1]
+            if change:
+                centre = (k + shift) * UI + delay * UI
+                value += change * np.clip((time - centre) / (rise * UI) + 0.5, 0.0, 1.0)
+        return value
+
+    return time, amplitude * (line(0.0) + post * line(1.0))
+
+
+PATTERN = [0] * 8 + [1] * 7 + [0, 1, 1, 0, 0, 0] + [0] * 4 + [1, 0, 1] + [1] * 6 + [0] * 7
+
+
+# Rout and return loss
+
+@pytest.mark.parametrize("rp, rn", [(46.0, 54.0), (54.0, 46.0)])
+def test_output_resistance_of_each_side(rp, rn):
+    assert output_resistance(measured_z(sides(rp, rn))) == pytest.approx((rp, rn), rel=1e-9)
+
+
+def test_output_resistance_other_side_at_ground():
+    # 200 ohm between the pads inside the driver: each side then shows 50 || 200 = 40 ohm
+    assert output_resistance(measured_z(sides(50.0, 50.0, coupling=1 / 200))) == pytest.approx((40.0, 40.0))
+
+
+def test_output_resistance_with_another_load():
+    z = measured_z(sides(48.0, 52.0), load_ohm=150.0)
+    assert output_resistance(z, load_ohm=150.0) == pytest.approx((48.0, 52.0))
+    assert output_resistance(z, load_ohm=100.0)[0] != pytest.approx(48.0, rel=0.05)
+
+
+def test_differential_impedance_of_resistors_and_capacitors():
+    freq = np.linspace(0.1e9, 8e9, 80)
+    z = differential_impedance(measured_z(sides(50.0, 50.0, freq, cap=330e-15)))
+    expected = 2 / (1 / 50.0 + 2j * np.pi * freq * 330e-15)
+    assert z == pytest.approx(expected, rel=1e-9)
+    # 330 fF on 50 ohm: |gamma| = wRC/sqrt(4 + (wRC)^2), 8.33 dB at 8 GHz
+    loss = return_loss_db(freq, z)
+    wrc = 2 * np.pi * 8e9 * 50.0 * 330e-15
+    assert loss.db == pytest.approx(-20 * np.log10(wrc / np.sqrt(4 + wrc ** 2)), abs=1e-6)
+    assert loss.db == pytest.approx(8.33, abs=0.01)
+    assert loss.freq == pytest.approx(8e9)
+
+
+def test_differential_impedance_of_a_floating_resistor():
+    y = np.array([[[1, -1], [-1, 1]]]) / 200.0 + sides(1e9, 1e9)
+    assert differential_impedance(measured_z(y))[0] == pytest.approx(200.0, rel=1e-6)
+
+
+def test_differential_impedance_of_unequal_sides():
+    # no coupling between the sides, so the differential impedance is their sum
+    assert differential_impedance(measured_z(sides(40.0, 60.0)))[0].real == pytest.approx(100.0, rel=0.03)
+
+
+@pytest.mark.parametrize("z", [
+    np.zeros((1, 2, 3)),
+    np.zeros((0, 2, 2)),
+    np.full((1, 2, 2), np.nan),
+    np.zeros((1, 2, 2)),
+])
+def test_injection_rejects_bad_input(z):
+    with pytest.raises(ValueError):
+        output_resistance(z)
+
+
+def test_negative_conductance_is_no_resistance():
+    with pytest.raises(ValueError):
+        output_resistance(measured_z(sides(-80.0, 50.0)))
+
+
+# Bit timing and de-emphasis
+
+def test_bit_centres_follow_the_delay():
+    time, v = edges(PATTERN, delay=0.37)
+    centres = bit_centres(time, v, PATTERN, UI)
+    assert (centres[0] - 0.87 * UI) * 1e12 == pytest.approx(0.0, abs=0.01)
+    assert np.diff(centres) == pytest.approx(UI)
+
+
+def test_bit_centres_skip_crossings_before_the_run():
+    time, v = edges([1, 0] + PATTERN, delay=0.2)
+    centres = bit_centres(time, v, PATTERN, UI)
+    assert (centres[0] - 2.7 * UI) * 1e12 == pytest.approx(0.0, abs=0.01)
+
+
+def test_bit_centres_reject_inverted_or_periodic_runs():
+    time, v = edges(PATTERN)
+    with pytest.raises(ValueError):
+        bit_centres(time, -v, PATTERN, UI)
+    square = [0, 0, 1, 1] * 8
+    time, v = edges(square + [0, 0, 1, 1] * 2)
+    with pytest.raises(ValueError):
+        bit_centres(time, v, square, UI)
+
+
+@pytest.mark.parametrize("post, expected", [(-0.2, 20 * np.log10(1.2 / 0.8)), (-0.1, 20 * np.log10(1.1 / 0.9)),
+                                            (0.0, 0.0), (0.15, 20 * np.log10(0.85 / 1.15))])
+def test_deemphasis_of_a_known_tap(post, expected):
+    time, v = edges(PATTERN, delay=0.25, post=post)
+    result = deemphasis_of_bits(time, v, PATTERN, bit_centres(time, v, PATTERN, UI))
+    assert result.db == pytest.approx(expected, abs=1e-6)
+    assert result.transition_v == pytest.approx(0.4 * (1 - post))
+    assert result.steady_v == pytest.approx(0.4 * (1 + post))
+
+
+def test_deemphasis_cancels_an_offset():
+    time, v = edges(PATTERN, post=-0.2)
+    centres = bit_centres(time, v, PATTERN, UI)
+    assert deemphasis_of_bits(time, v + 0.03, PATTERN, centres).db == pytest.approx(20 * np.log10(1.5), abs=1e-6)
+
+
+def test_deemphasis_needs_long_runs_of_both_signs():
+    bits = [0] * 8 + [1] * 3 + [0] * 3 + [1] * 3
+    time, v = edges(bits)
+    centres = (np.arange(len(bits)) + 0.5) * UI
+    with pytest.raises(ValueError):
+        deemphasis_of_bits(time, v, bits, centres)
+
+
+def test_deemphasis_rejects_bad_input():
+    time, v = edges(PATTERN)
+    centres = (np.arange(len(PATTERN)) + 0.5) * UI
+    with pytest.raises(ValueError):
+        deemphasis_of_bits(time, v, PATTERN, centres[:-1])
+    with pytest.raises(ValueError):
+        deemphasis_of_bits(time, v, PATTERN, centres + 10 * UI)
+    with pytest.raises(ValueError):
+        deemphasis_of_bits(time, v, [2] * len(PATTERN), centres)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([0.0, 0.8, 1.6, 2.4, 3.2, 4.0, 5.0, 6.0], 8),
+    ([0.0, 0.8, 0.8, 2.4], 2),
+    ([0.0, -0.1, 1.0], 1),
+    ([0.5, 0.2, 0.1], 1),
+    ([0.0, 1.0, 2.0, 1.5, 3.0], 3),
+])
+def test_monotonic_count(values, expected):
+    assert monotonic_count(values) == expected
+
+
+@pytest.mark.parametrize("values", [[], [0.0, float("nan")], ["a"]])
+def test_monotonic_count_rejects_bad_input(values):
+    with pytest.raises(ValueError):
+        monotonic_count(values)
+
+
+# Tap skew
+
+@pytest.mark.parametrize("skew", [4.0, -3.0, 0.0, 5.5])
+def test_tap_skew_signed(skew):
+    bits = [0, 0] + [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0] + [0, 0]
+    time, main = edges(bits, delay=0.1)
+    _, tap = edges([0] + bits[:-1], delay=0.1 + skew * 1e-12 / UI)
+    found = tap_skew(time, main, tap, UI, 0.0, time[-1])
+    assert found * 1e12 == pytest.approx(skew, abs=0.01)
+
+
+def test_tap_skew_rejects_an_inverted_or_missing_tap():
+    bits = [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, main = edges(bits)
+    _, tap = edges([0] + bits[:-1])
+    with pytest.raises(ValueError):
+        tap_skew(time, main, -tap, UI, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        tap_skew(time, main, np.full(time.size, 0.1), UI, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        tap_skew(time, main, tap, UI, 0.0, 2 * time[-1])
+
+
+# Headroom
+
+def test_lowest_drop_takes_the_worst_pair_either_way():
+    time = np.linspace(0.0, 1e-9, 11)
+    high = np.full(11, 0.40)
+    low = np.full(11, 0.10)
+    low[4] = 0.25
+    first = {"a": (high, low), "b": (high - 0.05, 0.0)}
+    assert lowest_drop(first, time, 0.0, 1e-9) == (pytest.approx(0.15), "a")
+    second = {"a": (high, 0.3), "b": (high, low)}
+    assert lowest_drop(second, time, 0.0, 1e-9) == (pytest.approx(0.10), "a")
+    assert lowest_drop({"b": (high, low), "a": (high, 0.3)}, time, 0.0, 1e-9) == (pytest.approx(0.10), "a")
+
+
+def test_lowest_drop_keeps_to_its_window():
+    time = np.linspace(0.0, 1e-9, 11)
+    value = np.linspace(0.0, 0.5, 11)
+    assert lowest_drop({"x": (value, 0.0)}, time, 0.3e-9, 1e-9)[0] == pytest.approx(0.15)
+
+
+def test_lowest_drop_of_operating_points():
+    pairs = {"pair": (0.42, 0.21), "tail": (0.19, 0.0), "dummy": (0.45, 0.23)}
+    assert lowest_drop(pairs) == (pytest.approx(0.19), "tail")
+
+
+def test_lowest_drop_rejects_bad_input():
+    time = np.linspace(0.0, 1e-9, 11)
+    with pytest.raises(ValueError):
+        lowest_drop({})
+    with pytest.raises(ValueError):
+        lowest_drop({"x": (np.zeros(5), 0.0)}, time, 0.0, 1e-9)
+    with pytest.raises(ValueError):
+        lowest_drop({"x": (np.zeros(11), 0.0)}, time, 0.0, 2e-9)
+    with pytest.raises(ValueError):
+        lowest_drop({"x": (float("nan"), 0.0)})
+
+
+# Bench pieces
+
+def load_bench():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parent.parent / "benches" / "blocks.py"
+    spec = importlib.util.spec_from_file_location("blocks", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def feedback_point(**changes):
+    node = {"g1p": 0.58, "g1n": 0.37, "g2p": 0.60, "g2n": 0.35, "xfb1.sp": 0.23, "xfb1.sn": 0.13,
+            "xfb1.sd": 0.27, "xfb2.sp": 0.31, "xfb2.sn": 0.28, "xfb2.sd": 0.30, "shiftp": 0.62, "shiftn": 0.55}
+    node.update(changes)
+    return node
+
+
+def test_feedback_headroom_takes_the_devices_of_each_code():
+    blocks = load_bench()
+    found = blocks.feedback_headroom({0: feedback_point(), 7: feedback_point()}, 0.70)
+    # fb1: dummy 0.37 - 0.27 = 0.10 at code 0, tail n 0.13 at code 7
+    assert found["fb1_vds_low_v"] == pytest.approx(0.10)
+    # fb2: dummy 0.35 - 0.30 = 0.05 at code 0
+    assert found["fb2_vds_low_v"] == pytest.approx(0.05)
+    # fb_shift: source 0.70 - 0.62 = 0.08
+    assert found["fb_shift_vds_low_v"] == pytest.approx(0.08)
+
+
+def test_feedback_headroom_worst_in_either_code():
+    blocks = load_bench()
+    # the signal tails only count at code 7 and the dummy quad only at code 0
+    low_tail = {0: feedback_point(**{"xfb1.sn": 0.02}), 7: feedback_point()}
+    assert blocks.feedback_headroom(low_tail, 0.70)["fb1_vds_low_v"] == pytest.approx(0.10)
+    low_tail = {0: feedback_point(), 7: feedback_point(**{"xfb1.sn": 0.02})}
+    assert blocks.feedback_headroom(low_tail, 0.70)["fb1_vds_low_v"] == pytest.approx(0.02)
+    low_dummy = {0: feedback_point(**{"xfb2.sd": 0.34}), 7: feedback_point()}
+    assert blocks.feedback_headroom(low_dummy, 0.70)["fb2_vds_low_v"] == pytest.approx(0.01)
+
+
+def test_feedback_headroom_needs_every_node():
+    blocks = load_bench()
+    node = feedback_point()
+    del node["xfb2.sd"]
+    with pytest.raises(KeyError):
+        blocks.feedback_headroom({0: node, 7: feedback_point()}, 0.70)
+
+
+def test_model_choice_binds_at_ss_only():
+    blocks = load_bench()
+    assert blocks.check_choice("ss", 3, 3) is None
+    assert blocks.check_choice("tt", 5, 3) is None
+    assert "chooses FFE code 5" in blocks.check_choice("ss", 5, 3)
