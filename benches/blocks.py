@@ -318,7 +318,7 @@ def main(argv=None):
     figures = {}
     try:
         problem = run_blocks(setup, args.workers, figures)
-    except (spice.SimulationError, ValueError, KeyError, OSError) as error:
+    except (spice.SimulationError, ValueError, KeyError, OSError, ImportError) as error:
         problem = str(error)
 
     # Figures found before a failure are printed too, to help find its cause

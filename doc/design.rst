@@ -149,7 +149,8 @@ Figure                          Definition
 ``rl_min_db``                   worst −20·log10 \|Sdd11\| from 0.1 to 8 GHz of the driver with its pads at
                                 the calibrated code, mixed mode with 50 Ω a pad
 ``deemph_code0_db`` to          20·log10 of the transition swing over the steady swing at the bit centre
-``deemph_code7_db``             on the pad of each pulse run. A transition bit follows at least 5 equal
+``deemph_code7_db``             on the pad of each of the model's pulse runs, which load the pads with the
+                                100 Ω alone. A transition bit follows at least 5 equal
                                 bits of the other value, and a steady bit at least 5 equal bits of its
                                 own. Each swing is the mean level of its ones less that of its zeros, so
                                 an offset cancels. The bit centres are half a UI after the mean 0 V

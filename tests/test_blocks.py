@@ -111,6 +111,14 @@ def test_bit_centres_follow_the_delay():
     assert np.diff(centres) == pytest.approx(UI)
 
 
+def test_bit_centres_reject_a_wrong_ui():
+    time, v = edges(PATTERN, delay=0.37)
+    with pytest.raises(ValueError):
+        bit_centres(time, v, PATTERN, 2 * UI)
+    with pytest.raises(ValueError):
+        bit_centres(time, v, PATTERN, UI / 2)
+
+
 def test_bit_centres_skip_crossings_before_the_run():
     time, v = edges([1, 0] + PATTERN, delay=0.2)
     centres = bit_centres(time, v, PATTERN, UI)
