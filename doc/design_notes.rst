@@ -110,7 +110,11 @@ it, because ``linearize`` makes a new plot.
 Blocks bench
 ------------
 
-Bench: ``python3 benches/bench.py blocks --corner tt --run build/blocks/tt2 --workers 2``.
+Bench: ``python3 benches/bench.py blocks --corner tt --run build/blocks/NAME --workers 2``.
+These runs were made before the replica, the calibration logic and the model were joined, so
+the term code (25 at tt) came from a placeholder table of the ``term`` cell alone at 0.45 V
+against 50 Ω, searched in Python, and the pulse runs from a placeholder that writes the
+pattern of the model's runs with the bench's own deck.
 
 **Operating point in one data state.** The Rout, return loss and feedback headroom come from
 operating points of the whole transmitter with the clocks standing still. The first deck held
@@ -123,16 +127,17 @@ both sides of the one state that the operating point finds and take the other st
 p/n mirror symmetry of the cells. This is stated beside the figures in the design
 description, because a slip on one side alone would only be seen in one of the two states.
 
-**De-emphasis read through the channel.** With the pulse runs written by the lane deck,
-which loads the pads with the package channel, code 0 read −2.60 dB and code 7 3.74 dB at tt.
-The near-end voltage creeps up for several bits after each edge while the lossy trace
-charges, so a steady bit stands above a transition bit even with the tap off. Into the pads
-and the 100 Ω alone the same codes read −0.33 and 5.44 dB. The pulse runs that the bench
-measures must load the pads with the 100 Ω alone, which is also what the model convolves
-with its channel fit.
+**De-emphasis read through the channel.** With the pulse runs written by the lane deck
+(``larix.lane.lane_deck``), which loads the pads with the package channel, code 0 read
+−2.60 dB and code 7 3.74 dB at tt. The near-end voltage creeps up for several bits after
+each edge while the lossy trace charges, so a steady bit stands above a transition bit even
+with the tap off. Into the pads and the 100 Ω alone the same codes read −0.33 and 5.44 dB.
+The pulse runs that the bench measures must load the pads with the 100 Ω alone, which is
+also what the model convolves with its channel fit.
 
-**fb_shift current source in triode.** At every operating point at tt the current source of
-``fb_shift`` on the released side keeps 3.4 mV of source-drain voltage. The midpoint of the
-released side rises toward the CG gate bias less a threshold, and the follower lifts it to
-about ``vdd``, so that side of ``fb_shift`` stops working as a level shift after a long run.
-The figure stands as ``fb_shift_vds_low_v`` for the driver cells to mend.
+**fb_shift current source in triode.** At every operating point the current source of
+``fb_shift`` on the released side keeps 3.4 mV of source-drain voltage at tt and 11 mV at
+ss. The midpoint of the released side rises toward the CG gate bias less a threshold, and the
+follower lifts it to about ``vdd``, so that side of ``fb_shift`` stops working as a level
+shift after a long run. The figure stands as ``fb_shift_vds_low_v`` for the driver cells to
+mend.
