@@ -136,8 +136,8 @@ The pulse runs that the bench measures must load the pads with the 100 Ω alone,
 also what the model convolves with its channel fit.
 
 **fb_shift current source in triode.** At every operating point the current source of
-``fb_shift`` on the released side keeps 3.4 mV of source-drain voltage at tt and 11 mV at
-ss. The midpoint of the released side rises toward the CG gate bias less a threshold, and the
+``fb_shift`` on the released side keeps 3.4 mV of source-drain voltage at tt, 11 mV at ss
+and 1.5 mV at ff. The midpoint of the released side rises toward the CG gate bias less a threshold, and the
 follower lifts it to about ``vdd``, so that side of ``fb_shift`` stops working as a level
 shift after a long run. The figure stands as ``fb_shift_vds_low_v`` for the driver cells to
 mend.
