@@ -39,10 +39,11 @@ PAD_PROBES = ["v(padp)", "v(padn)"]
 STACK_PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
 GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
 
-# The operating point lands in one data state whatever the lanes hold, because the mux4 and
-# CML latches that hold while the clocks stand still keep a state of either sign, and the gmin
-# stepping that the whole transmitter needs drops every nodeset. Each side is read in that
-# state, and the p/n mirror symmetry of every cell gives the other state (padp and padn swap).
+# The operating point lands in one data state whatever the lanes hold, because the latches
+# that hold while the clocks stand still keep a state of either sign, and the gmin stepping
+# that the whole transmitter needs drops every nodeset. So the return loss and the feedback
+# headroom come from that one state, and Rout is read in a transient with the clocks running
+# and the lanes held, once in each data state.
 CLEAN_STATE_V = 0.05
 
 
@@ -153,13 +154,66 @@ def code7(setup, settings):
     return figures
 
 
+# Rout by injection: the lanes held, a small current into one pad and then the other, each
+# level averaged over one 8 GHz clock period so the clock's ripple on the pads cancels.
+INJECTION_A = 200e-6
+SETTLE_S = 2.0e-9
+WINDOW_S = 250e-12
+AVERAGE_S = 125e-12
+INJECTION_EDGE_S = 10e-12
+
+
+def injection_sources():
+    text = ""
+    for index, side in enumerate("pn"):
+        start = SETTLE_S + index * WINDOW_S
+        stop = start + WINDOW_S
+        points = [(0, 0), (start, 0), (start + INJECTION_EDGE_S, INJECTION_A), (stop, INJECTION_A),
+                  (stop + INJECTION_EDGE_S, 0)]
+        text += f"Iinj{side} 0 pad{side} pwl(" + " ".join(f"{t * 1e12:.1f}p {i:.6g}" for t, i in points) + ")\n"
+    return text
+
+
+def rout_held(setup, settings, term, state):
+    """Z at the two pads with the lanes held at one level, from the injected current steps."""
+    name = f"rout_term{term}_state{state}"
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    stop = SETTLE_S + 2 * WINDOW_S
+    control = f"""tran 1p {stop * 1e12:.1f}p 0 1p
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata {name}.dat {" ".join(PAD_PROBES)}"""
+    path = folder / f"{name}.sp"
+    bits = [state] * (int(stop / UI) + 8)
+    path.write_text(deck(setup, f"Rout at term code {term}, lanes held at {state}", bits,
+                         dict(settings, term=term), control, extra=injection_sources()))
+    spice.run(path, folder)
+    data = waveform.read_wrdata(folder / f"{name}.dat", PAD_PROBES)
+
+    def level(probe, end):
+        return measure.window_mean(data["time"], data[probe], end - AVERAGE_S, end)
+
+    base = {probe: level(probe, SETTLE_S) for probe in PAD_PROBES}
+    if (base["v(padp)"] - base["v(padn)"]) * (1 if state else -1) < CLEAN_STATE_V:
+        raise ValueError(f"{name}: the pads hold no clean data state "
+                         f"(padp {base['v(padp)']:.3f} V, padn {base['v(padn)']:.3f} V)")
+    z = np.empty((1, 2, 2))
+    for column in range(2):
+        end = SETTLE_S + (column + 1) * WINDOW_S
+        for row, probe in enumerate(PAD_PROBES):
+            z[0, row, column] = (level(probe, end) - base[probe]) / INJECTION_A
+    return measure.output_resistance(z)
+
+
 # Nodes read at the operating points of the feedback cells
 FEEDBACK_NODES = ["g1p", "g1n", "g2p", "g2n", "xfb1.sp", "xfb1.sn", "xfb1.sd", "xfb2.sp", "xfb2.sn", "xfb2.sd",
                   "shiftp", "shiftn"]
 
 
 def operating_deck(setup, settings, term_codes, fb_codes):
-    """Rout and return loss at each term code, then the fb operating points, with the clocks standing still."""
+    """Return loss at each term code, then the fb operating points, with the clocks standing still."""
     vdd = setup.vdd
     injection = "Iinjp 0 padp dc 0 ac 0\nIinjn 0 padn dc 0 ac 0\n"
 
@@ -190,7 +244,7 @@ def operating_points(setup, settings, term_codes, fb_codes):
     path.write_text(operating_deck(setup, settings, term_codes, fb_codes))
     figures = spice.read_figures(spice.run(path, folder))
 
-    result = {"rout": {}, "z": {}, "feedback": {}}
+    result = {"z": {}, "feedback": {}}
     for term in term_codes:
         padp, padn = figures[f"term{term}_padp_v"], figures[f"term{term}_padn_v"]
         if abs(padp - padn) < CLEAN_STATE_V:
@@ -203,7 +257,6 @@ def operating_points(setup, settings, term_codes, fb_codes):
         for column, side in enumerate("pn"):
             z[:, 0, column] = columns[side]["v(padp)"]
             z[:, 1, column] = columns[side]["v(padn)"]
-        result["rout"][term] = measure.output_resistance(z)
         result["z"][term] = (freq, z)
     for fb in fb_codes:
         result["feedback"][fb] = {node: figures[f"fb{fb}_{node.replace('.', '_')}_v"] for node in FEEDBACK_NODES}
@@ -271,21 +324,24 @@ def run_blocks(setup, workers, figures):
     figures.update(term_code=found.code, reset_code=RESET_CODE, cal_fail=int(bool(found.cal_fail)))
 
     # block runs
-    terms = [RESET_CODE, settings["term"]] if settings["term"] != RESET_CODE else [RESET_CODE]
+    held = [(label, term, state) for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"]))
+            for state in (0, 1)]
     with ThreadPoolExecutor(workers) as pool:
         jobs = {
             "step": pool.submit(step, setup, settings),
             "code7": pool.submit(code7, setup, settings),
-            "operating": pool.submit(operating_points, setup, settings, terms, (0, 7)),
+            "operating": pool.submit(operating_points, setup, settings, [settings["term"]], (0, 7)),
         }
+        jobs.update({case: pool.submit(rout_held, setup, settings, case[1], case[2]) for case in held})
         results = {name: job.result() for name, job in jobs.items()}
     figures.update(results["step"])
 
-    # Rout of the pulled and the released side, before and after trim
-    points = results["operating"]
+    # Rout of both sides in both data states, before and after trim
     for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"])):
-        figures[f"{label}_min_ohm"] = min(points["rout"][term])
-        figures[f"{label}_max_ohm"] = max(points["rout"][term])
+        sides = [value for case in held if case[:2] == (label, term) for value in results[case]]
+        figures[f"{label}_min_ohm"] = min(sides)
+        figures[f"{label}_max_ohm"] = max(sides)
+    points = results["operating"]
     freq, z = points["z"][settings["term"]]
     loss = measure.return_loss_db(freq, measure.differential_impedance(z))
     figures.update(rl_min_db=loss.db, rl_worst_ghz=loss.freq / 1e9)

@@ -70,7 +70,7 @@ def _inside(time, first, last, what):
             f"({time[0]:.6g} to {time[-1]:.6g} s)")
 
 
-def _window_mean(time, value, start, stop):
+def window_mean(time, value, start, stop):
     """Time-weighted mean of a piecewise-linear waveform from start to stop."""
     if not stop > start:
         raise ValueError(f"window {start:g} to {stop:g} s is empty")
@@ -258,7 +258,7 @@ def energy_pj_per_bit(time, currents_by_block, volts_by_block, start, stop, bit_
 
         # ngspice gives a source's current into its + terminal, so a supply that delivers
         # power reads negative and the block draws -v*i. A positive mean means a sign slip.
-        power = _window_mean(time, -volts * current, start, stop)
+        power = window_mean(time, -volts * current, start, stop)
         if power <= 0:
             raise ValueError(
                 f"block {block} draws {power:.4g} W: a supply that delivers power must read "
@@ -283,8 +283,8 @@ def _normalised_step(time, v, initial_window, final_window):
     (a, b), (c, d) = initial_window, final_window
     if not b <= c:
         raise ValueError("initial window must end before the final window starts")
-    initial = _window_mean(time, v, a, b)
-    final = _window_mean(time, v, c, d)
+    initial = window_mean(time, v, a, b)
+    final = window_mean(time, v, c, d)
     swing = final - initial
     if abs(swing) <= 1e-6 * np.max(np.abs(v)):
         raise ValueError("initial and final levels are equal, there is no step")
