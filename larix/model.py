@@ -1,0 +1,702 @@
+"""Statistical eye of the lane, from transistor pulse responses and the channel's vector fit."""
+
+import argparse
+import importlib.util
+import math
+import re
+import resource
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+from scipy.special import ndtri
+
+from larix import channel, codes, measure, prbs, spice, waveform
+from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, REFERENCE_CURRENT,
+                        SUPPLIES, TOP, UI, clock_sources, code_sources, lane_sources, phase_sources)
+
+ROOT = Path(__file__).resolve().parent.parent
+CODE_FILE = ROOT / "larix" / "ffe_code.toml"
+PLOT_FILE = ROOT / "doc" / "plots" / "bathtub_ss.png"
+COMMAND = "python3 -m larix.model choose"
+
+# Assumptions of the statistical eye
+JITTER_UI = 0.01
+NOISE_V = 1e-3
+TARGET_BER = 1e-12
+
+# Pulse extraction
+SAMPLES_PER_UI = 32
+PRE_CURSORS = 3
+CURSORS = 14
+REFERENCE_OHM = 100.0
+LEAD_WORDS = 1
+RUN_UI = 46
+LONGEST_LATENCY = 20
+
+# Far-end grid, fine enough that the jitter kernel spans several phases
+EYE_SAMPLES_PER_UI = 256
+FAR_CURSORS = 48
+FIT_FREQUENCIES = np.linspace(10e6, 40e9, 200)
+
+
+class Waveform(NamedTuple):
+    time: np.ndarray
+    value: np.ndarray
+
+
+@dataclass
+class PulseResponse:
+    """One transistor run at one FFE code and the single-bit responses taken from it.
+
+    A wave is modelled as offset + sum_k (bits[k] - 1/2) * response(t - bit_times[k]), so a
+    response is the full swing of one bit. ``response`` is the wave launched into the channel,
+    (v + 100 ohm * i) / 2 at the pads, and ``pad_response`` the pad voltage itself. Bit k
+    occupies bit_times[k] to bit_times[k] + ui at the pads.
+    """
+
+    code: int
+    ui: float
+    bits: np.ndarray
+    bit_times: np.ndarray
+    time: np.ndarray
+    pad_v: np.ndarray
+    far_v: np.ndarray
+    response_time: np.ndarray
+    response: np.ndarray
+    offset: float
+    pad_response: np.ndarray
+    pad_offset: float
+    residual_v: float
+
+
+class StatisticalEye(NamedTuple):
+    height: float
+    width: float
+    best_phase: float
+    left: float
+    right: float
+    phases: np.ndarray
+    bathtub: np.ndarray
+
+
+@dataclass
+class ModelResult:
+    corner: str
+    eyes: dict
+    choice: int
+    committed: int
+    model_eye_width_ui: float
+    model_eye_height_mv: float
+    pulses: dict
+    fit: channel.ChannelFit
+    cpu_s: float
+    widths: dict = field(init=False)
+    heights: dict = field(init=False)
+
+    def __post_init__(self):
+        self.widths = {code: eye.width for code, eye in self.eyes.items()}
+        self.heights = {code: eye.height * 1e3 for code, eye in self.eyes.items()}
+
+
+# Pattern
+
+def pulse_pattern():
+    """A PRBS7 word, then an isolated 1 and an isolated 0 between runs of six or more.
+
+    The lanes hold their last word after the pattern, so the stream goes on repeating 11101111
+    and the isolated 0 gets seven ones after it.
+    """
+    lead = prbs.prbs7(8 * LEAD_WORDS)
+    stretch = [0] * 6 + [1] + [0] * 6 + [1] * 6 + [0] + [1] * 4
+    return np.concatenate([lead, stretch]).astype(np.uint8)
+
+
+def extended_bit(bits, index):
+    """Bit at any index: before the first launch the lanes hold word 0, after the last they hold the last word."""
+    if index < 0:
+        return bits[index % 8]
+    if index >= bits.size:
+        return bits[bits.size - 8 + (index - bits.size) % 8]
+    return bits[index]
+
+
+def symbols(bits, first, count):
+    return np.array([extended_bit(bits, k) for k in range(first, first + count)], dtype=float) - 0.5
+
+
+# Deck
+
+def pulse_deck(setup, bits, settings, stop):
+    vdd = setup.vdd
+    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
+    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
+    ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
+    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
+    includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
+    return f"""* Larix pulse run, FFE code {settings['ffe']}
+{setup.header}
+.param wireload=1
+* As in the lane deck, 1 Gohm on every node lets the operating point converge at ff.
+.options rshunt=1e9
+{setup.cells}
+{includes}
+{supplies}{reference}
+{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
+Xtx {ports} larix_tx
+
+* pad currents into the channel
+Vsensep padp nearp 0
+Vsensen padn nearn 0
+Xchannel nearp nearn farp farn 0 package_channel
+Xreceiver farp farn 0 receiver_input
+
+.control
+tran 1p {stop * 1e12:.1f}p 0 1p
+let vpad = v(padp) - v(padn)
+let ipad = (i(vsensep) - i(vsensen)) / 2
+let vfar = v(farp) - v(farn)
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata pulse.dat vpad ipad vfar
+echo "larix run complete"
+.endc
+.end
+"""
+
+
+def cpu_seconds():
+    """CPU time of this process and of every ngspice run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+# Extraction
+
+def latency(time, wave, bits, first_bit, ui, longest=LONGEST_LATENCY):
+    """Delay from the bit clock to the wave, where the wave best matches the sent bits."""
+    per_ui = SAMPLES_PER_UI
+    count = int((time[-1] - first_bit) / ui) - longest
+    if count < 24:
+        raise ValueError(f"run of {count + longest} UI is too short to find a latency up to {longest} UI")
+    grid = first_bit + ui * np.arange((count + longest) * per_ui) / per_ui
+    sampled = np.interp(grid, time, wave)
+    sampled -= sampled.mean()
+    sent = np.repeat(symbols(bits, 0, count), per_ui)
+    score = [np.dot(sampled[shift:shift + sent.size], sent) for shift in range(longest * per_ui)]
+    best = int(np.argmax(score))
+    if score[best] <= 0:
+        raise ValueError("the wave does not follow the sent bits at any latency")
+    return best * ui / per_ui
+
+
+def single_bit_response(time, wave, bits, first_bit, ui, start, stop, window_start,
+                        cursors=CURSORS, per_ui=SAMPLES_PER_UI):
+    """Least-squares single-bit response of wave to bits sent at first_bit + k * ui.
+
+    wave(first_bit + window_start + (n + m / per_ui) * ui) = offset + sum_j a[n - j] * p[j, m]
+    with a = bit - 1/2, solved for each phase m over every UI from start to stop.
+    Returns (response time from the bit clock, response, offset, rms residual).
+    """
+    time, wave = waveform.check_trace(time, wave, "wave")
+    bits = np.asarray(bits)
+    first_row = int(math.ceil((start - first_bit - window_start) / ui))
+    last_row = int(math.floor((stop - first_bit - window_start) / ui)) - 1
+    rows = last_row - first_row + 1
+    if rows < 2 * (cursors + 1):
+        raise ValueError(f"{rows} UI of wave are too few to fit {cursors} cursors")
+    if first_bit + window_start + first_row * ui < time[0] or \
+            first_bit + window_start + (last_row + 1) * ui > time[-1]:
+        raise ValueError("fit window runs outside the wave")
+
+    # Toeplitz matrix of symbols, one row a UI, one column a cursor
+    matrix = np.empty((rows, cursors + 1))
+    for j in range(cursors):
+        matrix[:, j] = symbols(bits, first_row - j, rows)
+    matrix[:, cursors] = 1.0
+    if np.linalg.matrix_rank(matrix) < cursors + 1:
+        raise ValueError("the bits do not determine every cursor")
+
+    response = np.empty((cursors, per_ui))
+    offsets, residuals = [], []
+    for m in range(per_ui):
+        instants = first_bit + window_start + (first_row + np.arange(rows) + m / per_ui) * ui
+        samples = np.interp(instants, time, wave)
+        solution, *_ = np.linalg.lstsq(matrix, samples, rcond=None)
+        response[:, m] = solution[:cursors]
+        offsets.append(solution[cursors])
+        residuals.append(samples - matrix @ solution)
+    offset = float(np.mean(offsets))
+    residual = float(np.sqrt(np.mean(np.square(residuals))))
+    response_time = window_start + ui * np.arange(cursors * per_ui) / per_ui
+    return response_time, response.reshape(-1), offset, residual
+
+
+def step_response(response, per_ui):
+    """s(t) = sum over i >= 0 of p(t - i * ui)."""
+    step = np.array(response, dtype=float)
+    for shift in range(per_ui, step.size, per_ui):
+        step[shift:] += response[:-shift]
+    return step
+
+
+def half_step_time(response_time, response, per_ui):
+    """Time at which the single-bit step first reaches half its final value."""
+    step = step_response(response, per_ui)
+    final = step[-per_ui:].mean()
+    if not final > 0:
+        raise ValueError("the step response settles at or below zero, so the pulse is inverted or missing")
+    above = np.flatnonzero(step >= 0.5 * final)
+    if above.size == 0 or above[0] == 0:
+        raise ValueError("the step response starts above half its final value")
+    k = above[0]
+    fraction = (0.5 * final - step[k - 1]) / (step[k] - step[k - 1])
+    return float(response_time[k - 1] + fraction * (response_time[k] - response_time[k - 1]))
+
+
+def extract_pulse(code, bits, time, vpad, ipad, vfar, ui=UI, first_bit=FIRST_PHASE):
+    """Single-bit responses and bit timing of one pulse run."""
+    launched = 0.5 * (vpad + REFERENCE_OHM * ipad)  # incident wave into 100 ohm
+    delay = latency(time, vpad, bits, first_bit, ui)
+    window_start = max(0.0, delay - PRE_CURSORS * ui)
+
+    # Rows start when bit 0 reaches the pads, after the start-up of the clocks has passed
+    start = first_bit + delay
+    stop = time[-1]
+    response_time, response, offset, residual = single_bit_response(
+        time, launched, bits, first_bit, ui, start, stop, window_start)
+    _, pad_response, pad_offset, _ = single_bit_response(
+        time, vpad, bits, first_bit, ui, start, stop, window_start)
+
+    # Times from the start of each bit at the pads
+    begin = half_step_time(response_time, pad_response, SAMPLES_PER_UI)
+    bit_times = first_bit + begin + ui * np.arange(bits.size)
+    return PulseResponse(
+        code=code, ui=ui, bits=np.asarray(bits, dtype=np.uint8), bit_times=bit_times,
+        time=time, pad_v=vpad, far_v=vfar, response_time=response_time - begin, response=response,
+        offset=offset, pad_response=pad_response, pad_offset=pad_offset, residual_v=residual)
+
+
+# Transistor runs
+
+def run_pulse(setup, folder, settings, code):
+    folder = Path(folder)
+    settings = dict(settings, ffe=int(code))
+    codes.check(settings)
+    bits = pulse_pattern()
+    stop = FIRST_PHASE + RUN_UI * UI
+    deck = folder / "pulse.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_text(pulse_deck(setup, bits, settings, stop))
+    spice.run(deck, folder)
+    data = waveform.read_wrdata(folder / "pulse.dat", ["vpad", "ipad", "vfar"])
+    return extract_pulse(int(code), bits, data["time"], data["vpad"], data["ipad"], data["vfar"])
+
+
+def run_pulses(setup, folder, settings, codes=range(8), workers=4):
+    """One transistor run a code, each in its own folder, at most workers at once."""
+    folder = Path(folder)
+    codes = [int(code) for code in codes]
+    if not codes:
+        raise ValueError("no FFE codes to run")
+    if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
+        raise ValueError(f"workers must be a positive integer, got {workers!r}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {code: pool.submit(run_pulse, setup, folder / f"ffe{code}", settings, code) for code in codes}
+        return {code: job.result() for code, job in jobs.items()}
+
+
+# Channel
+
+def corner_cfac(setup):
+    match = re.search(r"^\s*\.param\b.*\bcfac\s*=\s*([-+0-9.eE]+)", setup.header, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise ValueError("the corner header sets no cfac")
+    return float(match.group(1))
+
+
+def channel_fit(cfac):
+    """Vector fit of the channel's SDD21 with its pads at the corner's capacitance."""
+    sdd21 = channel.sdd21_ladder(FIT_FREQUENCIES, pads=channel.PAD_CAPACITANCE * cfac)
+    return channel.fit_channel(FIT_FREQUENCIES, sdd21)
+
+
+def far_end(pulse, fit, per_ui=EYE_SAMPLES_PER_UI, cursors=FAR_CURSORS):
+    """Far-end single-bit response into 100 ohm, launched wave times SDD21, and the far-end offset."""
+    ui = pulse.ui
+    step = ui / per_ui
+    start = pulse.response_time[0]
+    length = cursors * per_ui
+
+    # Linear interpolation onto the fine grid, then the fit's response by FFT
+    fine = start + step * np.arange(length)
+    launched = np.interp(fine, pulse.response_time, pulse.response, right=0.0)
+    points = 1 << int(math.ceil(math.log2(8 * length)))
+    freq = np.fft.rfftfreq(points, step)
+    far = np.fft.irfft(np.fft.rfft(launched, points) * channel.evaluate_fit(fit, freq), points)[:length]
+    offset = pulse.offset * float(np.real(channel.evaluate_fit(fit, [0.0])[0]))
+    return Waveform(fine, far), offset
+
+
+# Statistical eye
+
+def characteristic_function(cursors, noise_v, freq):
+    """E[exp(-j 2 pi f x)] of x = sum_j a_j c_j + noise, a_j = +-1/2: prod_j cos(pi f c_j) * exp(-2 (pi f sigma)^2)."""
+    result = np.exp(-2 * (np.pi * freq * noise_v) ** 2) * np.ones((cursors.shape[0], 1))
+    for column in cursors.T:
+        result *= np.cos(np.pi * column[:, None] * freq[None, :])
+    return result
+
+
+def statistical_eye(far_pulse, ui, jitter_ui=JITTER_UI, noise_v=NOISE_V, ber=TARGET_BER, offset=0.0):
+    """Eye of far_pulse at the BER ber, with Gaussian jitter (UI rms) and noise (V rms).
+
+    BER(phase, v) = 1/2 P(sample of a 1 < v) + 1/2 P(sample of a 0 > v), and the jitter moves
+    the sampling instant of every cursor together. Phases are in UI from the pulse peak.
+    """
+    time, value = waveform.check_trace(far_pulse.time, far_pulse.value, "far-end pulse")
+    ui = measure._positive(ui, "ui")
+    noise_v = measure._positive(noise_v, "noise_v")
+    ber = measure._positive(ber, "ber")
+    offset = measure._finite(offset, "offset")
+    jitter_ui = measure._finite(jitter_ui, "jitter_ui")
+    if jitter_ui < 0 or ber >= 0.5:
+        raise ValueError("jitter must not be negative and the BER must be under 0.5")
+    step = time[1] - time[0]
+    per_ui = int(round(ui / step))
+    if per_ui < 16 or abs(per_ui * step - ui) > 1e-6 * ui or np.ptp(np.diff(time)) > 1e-6 * step:
+        raise ValueError("the far-end pulse must lie on a uniform grid of at least 16 samples a UI")
+    peak = int(np.argmax(value))
+    if not value[peak] > 0:
+        raise ValueError("the far-end pulse has no positive peak")
+
+    # Cursors at every phase within one UI of the peak and the jitter's reach beyond it
+    reach = int(math.ceil(9 * jitter_ui * per_ui))
+    shifts = np.arange(-per_ui - reach, per_ui + reach + 1)
+    before = (peak + per_ui + reach) // per_ui + 1
+    after = (value.size - peak + per_ui + reach) // per_ui + 1
+    padded = np.concatenate([np.zeros((before + 1) * per_ui), value, np.zeros((after + 1) * per_ui)])
+    index = (before + 1) * per_ui + peak + shifts[:, None] + per_ui * np.arange(-before, after + 1)[None, :]
+    samples = padded[index]
+    main = samples[:, before]
+    isi = np.delete(samples, before, axis=1)
+
+    # Distribution of ISI and noise from its characteristic function
+    dv = noise_v / 10
+    span = np.abs(isi).sum(axis=1).max() / 2 + 12 * noise_v
+    bins = 1 << int(math.ceil(math.log2(2 * span / dv)))
+    # bin i holds the mass from x[i] - dv/2 to x[i] + dv/2, so its CDF is placed at the upper end
+    x = dv * (np.arange(bins) - bins // 2) + dv / 2
+    freq = np.fft.fftfreq(bins, dv)
+    cdf = np.empty((shifts.size, bins))
+    for chunk in range(0, shifts.size, 64):
+        part = slice(chunk, chunk + 64)
+        spectrum = characteristic_function(isi[part], noise_v, freq)
+        pdf = np.fft.fftshift(np.real(np.fft.ifft(spectrum, axis=1)), axes=1)
+        cdf[part] = np.cumsum(np.clip(pdf, 0, None), axis=1)
+    cdf /= cdf[:, -1:]
+
+    # BER without jitter on a voltage grid, then mixed over the jitter
+    reach_v = main.max() / 2 + abs(offset) + span
+    volts = dv * np.arange(-int(reach_v / dv), int(reach_v / dv) + 1)
+    error = np.empty((shifts.size, volts.size))
+    for row in range(shifts.size):
+        ones = np.interp(volts - main[row] / 2 - offset, x, cdf[row], left=0.0, right=1.0)
+        zeros = np.interp(-volts - main[row] / 2 + offset, x, cdf[row], left=0.0, right=1.0)
+        error[row] = 0.5 * (ones + zeros)
+    weights = jitter_weights(jitter_ui * per_ui, reach)
+    mixed = np.zeros((2 * per_ui + 1, volts.size))
+    for k, weight in zip(range(-reach, reach + 1), weights):
+        mixed += weight * error[reach + k:reach + k + 2 * per_ui + 1]
+    phases = np.arange(-per_ui, per_ui + 1) / per_ui
+
+    # Height at the best phase, width at 0 V around it
+    heights = np.array([open_span(volts, row, ber)[0] for row in mixed])
+    best = middle_of_plateau(heights)
+    bathtub = np.array([np.interp(0.0, volts, row) for row in mixed])
+    width, left, right = open_span(phases, bathtub, ber, around=best)
+    if heights[best] > 0 and (left <= phases[0] or right >= phases[-1]):
+        raise ValueError("the eye reaches the edge of its 2 UI window")
+    return StatisticalEye(float(heights[best]), float(width), float(phases[best]), float(left), float(right),
+                          phases, bathtub)
+
+
+def jitter_weights(sigma, reach):
+    """Weights of phase shifts -reach..reach for Gaussian jitter of sigma samples, BER linear between phases."""
+    if sigma == 0:
+        weights = np.zeros(2 * reach + 1)
+        weights[reach] = 1.0
+        return weights
+    offsets = np.linspace(-reach, reach, 400 * reach + 1)
+    density = np.exp(-0.5 * (offsets / sigma) ** 2)
+    weights = np.zeros(2 * reach + 1)
+    lower = np.clip(np.floor(offsets).astype(int), -reach, reach - 1)
+    fraction = offsets - lower
+    np.add.at(weights, lower + reach, density * (1 - fraction))
+    np.add.at(weights, lower + reach + 1, density * fraction)
+    return weights / weights.sum()
+
+
+def middle_of_plateau(values, tolerance=1e-6):
+    """Index in the middle of the run of near-maximum values that holds the maximum."""
+    peak = int(np.argmax(values))
+    near = values >= values[peak] - tolerance
+    low, high = peak, peak
+    while low > 0 and near[low - 1]:
+        low -= 1
+    while high < values.size - 1 and near[high + 1]:
+        high += 1
+    return (low + high) // 2
+
+
+def open_span(axis, error, ber, around=None):
+    """Span of axis where error <= ber, in the run holding index around (else the lowest error).
+
+    Edges are interpolated in log10 of the error. Returns (span, start, stop), zero when closed.
+    """
+    error = np.asarray(error, dtype=float)
+    if around is None:
+        around = int(np.argmin(error))
+    if error[around] > ber:
+        return 0.0, math.nan, math.nan
+    closed = np.flatnonzero(error > ber)
+    lower, upper = closed[closed < around], closed[closed > around]
+    low = lower[-1] + 1 if lower.size else 0
+    high = upper[0] - 1 if upper.size else error.size - 1
+    logs = np.log10(np.clip(error, 1e-300, None))
+    target = math.log10(ber)
+
+    def edge(inside, outside):
+        if outside < 0 or outside >= error.size:
+            return axis[inside]
+        fraction = (target - logs[inside]) / (logs[outside] - logs[inside])
+        return axis[inside] + fraction * (axis[outside] - axis[inside])
+
+    start, stop = edge(low, low - 1), edge(high, high + 1)
+    return float(stop - start), float(start), float(stop)
+
+
+def rectangle_eye_known_answer(swing, jitter_ui=JITTER_UI, noise_v=NOISE_V, ber=TARGET_BER):
+    """Width and height of a 1 UI rectangular pulse without ISI: only jitter and noise close it.
+
+    An edge of the bathtub sits where 1/2 Q(x) = ber, because the neighbouring bit differs half
+    the time, and the level where 1/2 Q(x) = ber, because each level carries half the bits.
+    """
+    x = -ndtri(2 * ber)
+    return 1 - 2 * x * jitter_ui, swing - 2 * x * noise_v
+
+
+# Choice of the FFE code
+
+def choose_ffe(eyes):
+    """Widest eye at the BER, ties (to 1 mUI) to the larger height (to 0.1 mV), then to the lower code."""
+    if not eyes:
+        raise ValueError("no eyes to choose from")
+    for code, eye in eyes.items():
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 8:
+            raise ValueError(f"FFE code {code!r} is not 0 to 7")
+        if not (math.isfinite(eye.width) and math.isfinite(eye.height)) or eye.width < 0:
+            raise ValueError(f"eye of code {code} has no valid width and height")
+    return int(max(eyes, key=lambda code: (round(eyes[code].width, 3), round(eyes[code].height, 4), -code)))
+
+
+def read_code_file(path=CODE_FILE):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no FFE choice at {path}")
+    with open(path, "rb") as handle:
+        table = tomllib.load(handle)
+    code = table.get("ffe")
+    if isinstance(code, bool) or not isinstance(code, int) or not 0 <= code < 8:
+        raise ValueError(f"{path} holds no FFE code from 0 to 7")
+    return code
+
+
+def write_code_file(corner, eyes, code, path=CODE_FILE):
+    lines = [f"# Generated by {COMMAND} --corner {corner}; do not edit by hand.",
+             f'corner = "{corner}"', f"ffe = {code}", f"ber = {TARGET_BER:g}",
+             f"jitter_ui = {JITTER_UI:g}", f"noise_v = {NOISE_V:g}", "", "[width_ui]"]
+    lines += [f'"{k}" = {eyes[k].width:.4f}' for k in sorted(eyes)]
+    lines += ["", "[height_mv]"]
+    lines += [f'"{k}" = {eyes[k].height * 1e3:.2f}' for k in sorted(eyes)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+# Eye of the lane's own bits
+
+def lane_bits():
+    """The bits that the lane bench sends."""
+    total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
+    total += -total % 8
+    return prbs.prbs7(total)
+
+
+def prbs_eye(pulse, fit, bits, lead=LEAD_BITS, count=CHECKED_BITS):
+    """Far-end eye of bits by superposition, jitter and noise off, measured by measure.eye over bits lead to lead + count."""
+    bits = np.asarray(bits)
+    if bits.ndim != 1 or bits.size < lead + count + 4:
+        raise ValueError(f"{bits.size} bits are too few for a lead-in of {lead} and {count} checked bits")
+    far, offset = far_end(pulse, fit)
+    per_ui = EYE_SAMPLES_PER_UI
+    wave = np.full((bits.size + far.value.size // per_ui + 1) * per_ui, offset)
+    for k, bit in enumerate(bits):
+        wave[k * per_ui:k * per_ui + far.value.size] += (float(bit) - 0.5) * far.value
+    wave = wave[:bits.size * per_ui]
+    time = far.time[0] + pulse.ui * np.arange(wave.size) / per_ui
+    centre = far.time[int(np.argmax(far.value))] + lead * pulse.ui
+    sent = bits[lead:lead + count]
+    result = measure.eye(time, wave, pulse.ui, centre, sent)
+    if result.width > 0:
+        centre += 0.5 * (result.left + result.right) * pulse.ui
+        result = measure.eye(time, wave, pulse.ui, centre, sent)
+    return result, Waveform(time, wave), centre
+
+
+def superposed_far(pulse, fit):
+    """Far-end wave of the pulse run's own bits by superposition, at the run's time points."""
+    far, offset = far_end(pulse, fit)
+    wave = np.full(pulse.time.size, offset)
+    for k in range(-CURSORS - 8, pulse.bits.size + FAR_CURSORS):
+        start = pulse.bit_times[0] + k * pulse.ui
+        wave += (extended_bit(pulse.bits, k) - 0.5) * np.interp(pulse.time - start, far.time, far.value,
+                                                                 left=0.0, right=0.0)
+    return wave
+
+
+def lane_eye(lane_folder):
+    """Far-end eye height (mV) and width (UI) of a lane bench run, analysed by the lane bench itself."""
+    spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "bench.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    data = waveform.read_wrdata(Path(lane_folder) / "lane.dat", ["vfar"])
+    figures = bench.analyse(lane_bits(), data)
+    return figures["eye_height_mv"], figures["eye_width_ui"]
+
+
+def lane_agreement(setup, folder, settings, height_mv, width_ui, workers=1):
+    """Model eye of the lane's own bits at the lane's codes, against the transistor eye."""
+    code = settings["ffe"]
+    pulse = run_pulses(setup, folder, settings, [code], workers)[code]
+    fit = channel_fit(corner_cfac(setup))
+    result, _, _ = prbs_eye(pulse, fit, lane_bits())
+    late = pulse.time > pulse.bit_times[0] + 4 * pulse.ui
+    difference = superposed_far(pulse, fit)[late] - pulse.far_v[late]
+    return {
+        "model_height_mv": result.height * 1e3,
+        "model_width_ui": result.width,
+        "model_height_error_pct": error_pct(result.height * 1e3, height_mv),
+        "model_width_error_pct": error_pct(result.width, width_ui),
+        "pulse_residual_mv": pulse.residual_v * 1e3,
+        "far_superposition_rms_mv": float(np.sqrt(np.mean(difference ** 2))) * 1e3,
+    }
+
+
+def error_pct(model, transistor):
+    """|model - transistor| / transistor in %."""
+    transistor = measure._positive(transistor, "transistor figure")
+    return abs(measure._finite(model, "model figure") - transistor) / transistor * 100
+
+
+# Whole evaluation
+
+def evaluate(setup, folder, settings, workers=4, codes=range(8)):
+    started = cpu_seconds()
+    pulses = run_pulses(setup, folder, settings, codes, workers)
+    fit = channel_fit(corner_cfac(setup))
+    eyes = {}
+    for code, pulse in pulses.items():
+        far, offset = far_end(pulse, fit)
+        eyes[code] = statistical_eye(far, pulse.ui, offset=offset)
+    choice = choose_ffe(eyes)
+    committed = read_code_file() if CODE_FILE.is_file() else choice
+    if committed not in eyes:
+        raise ValueError(f"committed FFE code {committed} was not run")
+    cpu = cpu_seconds() - started
+    return ModelResult(setup.corner, eyes, choice, committed, eyes[committed].width,
+                       eyes[committed].height * 1e3, pulses, fit, cpu)
+
+
+def plot_bathtub(result, code, path, title):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    # The distributions come from an FFT, so rates under about 1e-15 are round-off
+    floor = 1e-15
+    eye = result.eyes[code]
+    figure = Figure(figsize=(6, 4), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    label = "other codes"
+    for other, other_eye in sorted(result.eyes.items()):
+        if other != code:
+            axes.semilogy(other_eye.phases - other_eye.best_phase, np.clip(other_eye.bathtub, floor, 1),
+                          color="grey", linewidth=0.5, alpha=0.6, label=label)
+            label = None
+    axes.semilogy(eye.phases - eye.best_phase, np.clip(eye.bathtub, floor, 1), color="tab:blue", linewidth=1.5,
+                  label=f"FFE code {code}, width {eye.width:.3f} UI, height {eye.height * 1e3:.1f} mV")
+    axes.axhline(TARGET_BER, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_ylim(floor, 1)
+    axes.set_xlim(-0.75, 0.75)
+    axes.set_xlabel("sampling phase from the eye centre (UI)")
+    axes.set_ylabel("BER at 0 V, model estimate")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    return Path(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="statistical-eye model of the lane")
+    commands = parser.add_subparsers(dest="command", required=True)
+    choose = commands.add_parser("choose", help="run the pulses, choose the FFE code and write it")
+    choose.add_argument("--corner", default="ss")
+    choose.add_argument("--run", required=True)
+    choose.add_argument("--workers", type=int, default=2)
+    choose.add_argument("--plot", help=f"bathtub plot to write, such as {PLOT_FILE.relative_to(ROOT)}")
+    agree = commands.add_parser("agree", help="model eye of the lane's bits against a lane bench run")
+    agree.add_argument("--corner", default="ss")
+    agree.add_argument("--run", required=True)
+    agree.add_argument("--lane", required=True, help="run folder of benches/bench.py lane at the same corner")
+    args = parser.parse_args(argv)
+
+    setup = spice.Setup(args.corner, args.run)
+    settings = codes.defaults()
+    try:
+        if args.command == "agree":
+            height_mv, width_ui = lane_eye(args.lane)
+            figures = {"lane_height_mv": height_mv, "lane_width_ui": width_ui}
+            figures.update(lane_agreement(setup, args.run, settings, height_mv, width_ui))
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
+        result = evaluate(setup, args.run, settings, args.workers)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    write_code_file(args.corner, result.eyes, result.choice)
+    for code in sorted(result.eyes):
+        print(f"width_ui_ffe{code} = {result.widths[code]:.4f}")
+        print(f"height_mv_ffe{code} = {result.heights[code]:.2f}")
+        print(f"residual_mv_ffe{code} = {result.pulses[code].residual_v * 1e3:.3f}")
+    print(f"ffe_choice = {result.choice}")
+    print(f"model_eye_width_ui = {result.model_eye_width_ui:.4f}")
+    print(f"model_eye_height_mv = {result.model_eye_height_mv:.2f}")
+    print(f"model_cpu_s = {result.cpu_s:.1f}")
+    if args.plot:
+        title = f"Bathtub at 1e-12, {COMMAND} --corner {args.corner} (model estimate)"
+        plot_bathtub(result, result.choice, args.plot, title)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
