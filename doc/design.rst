@@ -117,3 +117,129 @@ E and O change together, and must change in the middle of the low half of ``ck``
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
+
+Model
+-----
+
+The statistical-eye model in ``larix/model.py`` estimates the far-end eye at a BER of 1e-12
+and chooses the FFE code. It is built from transistor runs, one for each FFE code, at the
+corner being judged, so the real timing and shape of the tap come through.
+
+Each pulse run is the whole transmitter (``larix_tx`` with every block as transistors),
+driven by the lane deck's own phase, clock, lane and code sources through their source
+impedances, and loaded by the package channel and the receiver input exactly as in the lane.
+The lanes carry 32 bits: one PRBS7 word (``11111110``), then six zeros, an isolated 1, six
+zeros, six ones, an isolated 0 and four ones. After that the lanes hold their last word, so
+the isolated 0 has seven ones after it. The run stops 46 UI after the first phase edge.
+
+We define the pulse at the pads as the wave launched into the channel,
+a(t) = (v(t) + 100 Ω · i(t)) / 2, where v is the differential pad voltage and i the
+differential current into the channel (half of ``i(padp) − i(padn)``). Because the receiver
+input is 100 Ω, the far-end voltage is exactly this wave times the channel's SDD21, whatever
+the transmitter's own output impedance and capacitance. When the channel is matched, a(t)
+is the pad voltage.
+
+The single-bit response p is found by least squares over the known bits, separately for each
+of 32 phases a UI:
+
+   a(t_0 + (n + m/32) UI) = d + Σ_j (b_{n−j} − ½) · p_j(m)
+
+with a window of 3 UI before the main cursor and 11 after it. A response therefore has the
+full swing of one bit. The same fit is made of the pad voltage itself. Bit k starts at the
+pads at ``bit_times[k]``, where the single-bit step response (Σ of p over the cursors) first
+reaches half its final value. ``PulseResponse`` keeps the whole pad waveform ``pad_v``, the
+far-end waveform of the same run, the bits and their timing, so the de-emphasis can be
+measured from the transistor waveform directly.
+
+The far-end response is a(t) through the scikit-rf vector fit of SDD21, computed on a
+256-sample-a-UI grid over 48 UI. The fit is made at each corner on the ladder's SDD21 with both
+pads at 200 fF × ``cfac``, at 200 points from 10 MHz to 40 GHz, with the delay taken out and
+put back. Its pulse differs from the FFT of the ladder's own SDD21 by 0.25 % of the peak.
+Lengthening the far-end window to 128 UI moved the eye at ss by 0.001 UI and 0.4 mV.
+
+Statistical eye
+~~~~~~~~~~~~~~~
+
+At each phase the far-end pulse gives a main cursor h_0 and ISI cursors h_j. With equally
+likely independent bits the ISI and the noise have the characteristic function
+Π_j cos(π f h_j) · exp(−2 (π f σ_n)²), and its inverse FFT gives their distribution. The BER at
+a sampling phase and a threshold v is
+
+   BER = ½ P(h_0/2 + ISI + noise < v) + ½ P(−h_0/2 + ISI + noise > v)
+
+Random jitter moves the sampling instant of every cursor together, so the BER is averaged
+over Gaussian phase shifts. The eye height is the span of thresholds with a BER at or below
+1e-12 at the best phase, and the eye width is the span of phases at or below 1e-12 at 0 V.
+The bathtub is the BER at 0 V against phase.
+
+A rate from the model is an estimate. It assumes:
+
+- linear superposition of the single-bit response of each code,
+- 0.01 UI rms Gaussian random jitter on the sampling instant,
+- 1 mV rms Gaussian noise at the receiver input,
+- no crosstalk, and no duty-cycle error beyond what the pulse run carries.
+
+Because each level carries half the bits, the BER reaches 1e-12 where Q(x) = 2e-12, at
+x = 6.94 rather than 7.03. A clean 1 UI rectangular pulse of swing A without ISI therefore has
+a width of 1 − 2 · 6.94 · 0.01 = 0.861 UI and a height of A − 13.9 mV, which the tests check.
+BERs below about 1e-15 are round-off of the FFT.
+
+Choice of the FFE code
+~~~~~~~~~~~~~~~~~~~~~~
+
+The chosen code is the one with the widest eye at 1e-12, ties (within 1 mUI) going to the
+larger height and then to the lower code. ``python3 -m larix.model choose --corner ss --run DIR``
+runs the eight pulses at ss with two ngspice processes and writes ``larix/ffe_code.toml``,
+which holds the code and the widths and heights it was chosen from. ``evaluate`` gives the
+model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``) at any
+corner, so the model rows use the same tap as the transistor lane.
+
+The table comes from ``python3 -m larix.model choose --corner ss --run build/model/choose_ss3``
+on the cells of this branch, with the termination at code 19 and both feedback codes at 4.
+
+==== ==================== ====================
+FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
+==== ==================== ====================
+0    0.600                75.6
+1    0.655                89.9
+2    0.700                102.2
+3    0.733                111.8
+4    0.763                119.3
+5    0.769                117.3
+6    0.764                113.1
+7    0.759                108.9
+==== ==================== ====================
+
+Code 5 is chosen at ss, with a model eye of 0.769 UI and 117 mV at 1e-12. The whole
+evaluation took 752 CPU seconds, nearly all of it in the eight ngspice runs (about 90 CPU
+seconds each on a loaded machine), and the channel fit about 9 CPU seconds.
+
+.. image:: plots/bathtub_ss.png
+
+Agreement with the transistor lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m larix.model agree --corner C --run DIR --lane LANE`` runs the pulse at the lane's
+codes and superposes the same PRBS7 bits that ``benches/bench.py lane`` sends, with jitter and
+noise off. The lane bench's own analysis measures the transistor eye from ``LANE/lane.dat``, and
+``larix.measure.eye`` measures both eyes over the same 127 bits after the 48-bit lead-in. An
+agreement error is ``|model − transistor| / transistor × 100``.
+
+====== ============================== ============================ ================
+Corner Eye height, model / lane (mV)  Eye width, model / lane (UI) Error, h / w (%)
+====== ============================== ============================ ================
+tt     205.4 / 204.8                  0.899 / 0.905                0.3 / 0.7
+ss     135.3 / 136.4                  0.899 / 0.886                0.8 / 1.4
+====== ============================== ============================ ================
+
+These come from ``python3 -m larix.model agree --corner tt --run build/model/agree2_tt --lane
+build/model/lane_tt`` and the same at ss (``build/model/agree2_ss``), against ``python3 benches/bench.py lane --corner tt
+--run build/model/lane_tt`` and its ss twin, at FFE code 3. The least-squares residual of the
+pulse fit was 0.8 mV rms at tt and 2.5 mV rms at ss, where the driver is less linear. Within
+the pulse run itself, the far end superposed through the fit differs from the transistor far
+end by 0.4 mV rms at tt and 1.3 mV rms at ss. Waveforms built by superposition start from
+the operating point and carry 512 UI of the far-end pulse, because the trace's series
+resistance gives the channel a slow tail.
+
+The lane ran at FFE code 3, its register default. Once the lane runs at the chosen code 5 the
+comparison must be made again at that code.

@@ -106,3 +106,51 @@ passed. Times are now compared in picoseconds.
 voids a run on any failed measure. In the control language ``>`` and ``<`` redirect to files,
 so comparisons must use ``gt`` and ``lt``. A vector made before ``linearize`` is gone after
 it, because ``linearize`` makes a new plot.
+
+Model
+-----
+
+Runs: ``python3 -m larix.model choose`` and ``python3 -m larix.model agree``, at tt and ss.
+
+**Pulse runs too long.** The first pattern had three PRBS7 words of lead-in and a 40-bit
+stretch, and the run went 90 UI. A pulse run costs about 2 CPU seconds a UI on a loaded
+machine, so one code took over 100 CPU seconds. We now send one PRBS7 word and a 24-bit
+stretch and stop 46 UI after the first phase edge. The least-squares rows start as soon as
+bit 0 reaches the pads, and the lanes' held last word keeps the stream going to the end. A
+run still takes about 90 CPU seconds at ss, over the 60 seconds we aimed for.
+
+**Latency search ran off the end of the run.** The search for the delay from the bit clock to
+the pads first looked up to 40 UI, which needs a longer run than the pulse run. The pulse
+latency is about 10 UI at tt, so the search now stops at 20 UI.
+
+**Eye height short by the offset.** The voltage grid of the statistical eye first spanned only
+the ISI and the noise, so a pulse with an offset had its upper level cut off and its height
+came out 14 mV low in the offset test. The grid now spans half the main cursor, the offset,
+the ISI and 12 σ of noise.
+
+**Slow channel fit.** The vector fit searches the delay with about 40 fits, and at 400
+frequency points it took 23 to 51 CPU seconds. At 200 points from 10 MHz to 40 GHz it takes
+about 9 seconds, and its pulse is within 0.25 % of the ladder's.
+
+**Slow PRBS superposition.** Convolving a 57 000-sample impulse train with the far-end pulse
+took minutes under load. Adding one shifted pulse a bit takes under a second.
+
+**Known answer of the rectangle.** The first test expected 7.03 σ of closure on each side, as
+for a single tail at 1e-12. Each level carries only half the bits, and a jittered edge meets a
+different neighbour only half the time, so the model closes by Q⁻¹(2e-12) = 6.94 σ. The test
+now holds that figure.
+
+**Round-off floor.** The distributions come from an inverse FFT, so BERs under about 1e-15
+are round-off. The bathtub plot is clipped at 1e-15, four decades below the target.
+
+**Steady far-end shift.** Superposing the launched wave through the fit over a pulse run's own
+bits first gave a far end about 6 mV below the transistor far end, steadily, at tt (7.3 mV rms
+in all). The series resistance of the trace gives SDD21 a slow tail (0.957 at DC, 0.930 at
+30 MHz), so a 48 UI far-end pulse holds only 322 of its 334 mV·UI. The run starts from an
+operating point that has held a 1 for ever, and half the missing area is the 6 mV. The
+superposition now carries 512 UI of the pulse and starts from the operating point, and the
+difference fell to 0.4 mV rms at tt and 1.3 mV rms at ss. The statistical eye keeps 48 UI,
+because at 128 UI its eye at ss moved by only 0.001 UI and 0.4 mV. The least-squares offsets
+are no guide to this, because a 32-bit pattern with more ones than zeros lets the offset trade
+against the sum of the cursors (−11 mV at the pads, +10 mV at the far end, 0 mV for the
+launched wave).

@@ -68,13 +68,21 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        made an ideal-tap AMI model optimistic.
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
-     - ``benches/cells/ffe_tb.sp`` at tt measured −1.2 ps. The ``blocks`` bench will print the
-       skew at every corner, and the AMI agreement rows follow (both pending).
+     - ``benches/cells/ffe_tb.sp`` at tt measured −1.2 ps. The model takes a transistor pulse
+       for every FFE code, so the tap's real timing is in each model eye
+       (``python3 -m larix.model choose --corner ss --run build/model/choose_ss3``). The
+       model's lane eye agrees with the transistor eye within 0.8 % in height and 1.4 % in
+       width at ss and code 3 (``python3 -m larix.model agree --corner ss``). The ``blocks``
+       bench will print the skew at every corner, and the AMI agreement rows follow (both
+       pending).
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
      - model eye width
      - Deterministic jitter and duty error within 24 ps at ss.
-     - ``eye_width`` from ``lane`` at ss, ``model_eye_width`` with the model (pending).
+     - ``python3 -m larix.model choose --corner ss --run build/model/choose_ss3`` gives
+       0.769 UI at 1e-12 at the chosen code 5, and ``benches/bench.py lane --corner ss`` gives
+       an eye width of 0.886 UI at code 3. The ``model_eye_width`` row is printed by the
+       ``blocks`` bench (pending).
    * - DR10
      - The CS-CG midpoint sits near 0.23 V at ss, too low for an NMOS-input fb2.
      - overshoot and rise at ss

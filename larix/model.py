@@ -41,6 +41,11 @@ LONGEST_LATENCY = 20
 # Far-end grid, fine enough that the jitter kernel spans several phases
 EYE_SAMPLES_PER_UI = 256
 FAR_CURSORS = 48
+
+# The series resistance of the trace gives the channel a tail hundreds of UI long. It is
+# below the noise in the statistical eye, but a waveform that starts from the operating point
+# carries it.
+HISTORY_UI = 512
 FIT_FREQUENCIES = np.linspace(10e6, 40e9, 200)
 
 
@@ -117,7 +122,14 @@ def pulse_pattern():
 
 
 def extended_bit(bits, index):
-    """Bit at any index: before the first launch the lanes hold word 0, after the last they hold the last word."""
+    """Bit at any index, as the serializer sends it before and after the sent bits.
+
+    The lanes hold word 0 until the first launch and the serializer repeats it once the clocks
+    run, one word before bit 0. Before that the pads rest at the operating point, which holds
+    bit 0. After the last word the lanes hold it.
+    """
+    if index < -8:
+        return bits[0]
     if index < 0:
         return bits[index % 8]
     if index >= bits.size:
@@ -538,36 +550,45 @@ def lane_bits():
     return prbs.prbs7(total)
 
 
+def superpose(far, offset, ui, bits, count):
+    """offset + sum_k (b_k - 1/2) far(t - k ui) for k below count, from the operating point on.
+
+    Time is from the start of bit 0 at the pads.
+    """
+    step = far.time[1] - far.time[0]
+    per_ui = int(round(ui / step))
+    first = -HISTORY_UI
+    wave = np.full((count - first) * per_ui + far.value.size, offset)
+    for k in range(first, count):
+        start = (k - first) * per_ui
+        wave[start:start + far.value.size] += (extended_bit(bits, k) - 0.5) * far.value
+    keep = slice(HISTORY_UI * per_ui, (count - first) * per_ui)
+    time = far.time[0] + ui * (first + np.arange(wave.size) / per_ui)
+    return Waveform(time[keep], wave[keep])
+
+
 def prbs_eye(pulse, fit, bits, lead=LEAD_BITS, count=CHECKED_BITS):
     """Far-end eye of bits by superposition, jitter and noise off, measured by measure.eye over bits lead to lead + count."""
     bits = np.asarray(bits)
     if bits.ndim != 1 or bits.size < lead + count + 4:
         raise ValueError(f"{bits.size} bits are too few for a lead-in of {lead} and {count} checked bits")
-    far, offset = far_end(pulse, fit)
-    per_ui = EYE_SAMPLES_PER_UI
-    wave = np.full((bits.size + far.value.size // per_ui + 1) * per_ui, offset)
-    for k, bit in enumerate(bits):
-        wave[k * per_ui:k * per_ui + far.value.size] += (float(bit) - 0.5) * far.value
-    wave = wave[:bits.size * per_ui]
-    time = far.time[0] + pulse.ui * np.arange(wave.size) / per_ui
+    far, offset = far_end(pulse, fit, cursors=HISTORY_UI)
+    wave = superpose(far, offset, pulse.ui, bits, bits.size)
     centre = far.time[int(np.argmax(far.value))] + lead * pulse.ui
     sent = bits[lead:lead + count]
-    result = measure.eye(time, wave, pulse.ui, centre, sent)
+    result = measure.eye(wave.time, wave.value, pulse.ui, centre, sent)
     if result.width > 0:
         centre += 0.5 * (result.left + result.right) * pulse.ui
-        result = measure.eye(time, wave, pulse.ui, centre, sent)
-    return result, Waveform(time, wave), centre
+        result = measure.eye(wave.time, wave.value, pulse.ui, centre, sent)
+    return result, wave, centre
 
 
 def superposed_far(pulse, fit):
     """Far-end wave of the pulse run's own bits by superposition, at the run's time points."""
-    far, offset = far_end(pulse, fit)
-    wave = np.full(pulse.time.size, offset)
-    for k in range(-CURSORS - 8, pulse.bits.size + FAR_CURSORS):
-        start = pulse.bit_times[0] + k * pulse.ui
-        wave += (extended_bit(pulse.bits, k) - 0.5) * np.interp(pulse.time - start, far.time, far.value,
-                                                                 left=0.0, right=0.0)
-    return wave
+    far, offset = far_end(pulse, fit, cursors=HISTORY_UI)
+    count = int(math.ceil((pulse.time[-1] - pulse.bit_times[0]) / pulse.ui)) + 1
+    wave = superpose(far, offset, pulse.ui, pulse.bits, count)
+    return np.interp(pulse.time - pulse.bit_times[0], wave.time, wave.value)
 
 
 def lane_eye(lane_folder):

@@ -247,6 +247,27 @@ def test_prbs_eye_of_an_ideal_pulse():
     assert closed.height < 0.8 * result.height
 
 
+def test_bits_before_and_after_the_pattern():
+    bits = np.array([1, 1, 0, 1, 0, 0, 1, 0] * 2 + [0, 1, 1, 0, 0, 0, 1, 1], dtype=np.uint8)
+    assert [model.extended_bit(bits, k) for k in range(-8, 0)] == [1, 1, 0, 1, 0, 0, 1, 0]
+    assert all(model.extended_bit(bits, k) == 1 for k in (-9, -100))
+    assert [model.extended_bit(bits, k) for k in range(24, 32)] == [0, 1, 1, 0, 0, 0, 1, 1]
+
+
+def test_superposition_levels_and_history():
+    far = rectangles([0.2], lead=0, tail=0)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1] * 3, dtype=np.uint8)
+    wave = model.superpose(far, 0.01, UI, bits, bits.size)
+    centres = np.interp((np.arange(bits.size) + 0.5) * UI, wave.time, wave.value)
+    assert np.allclose(centres, np.where(bits == 1, 0.11, -0.09), atol=1e-9)
+    # A tail of 0.1 mV for 299 UI carries the operating point into bit 0. The word before bit 0
+    # holds four ones and four zeros, and the 291 bits before it rest at bit 0, a zero.
+    tail = model.Waveform(UI * np.arange(300 * PER_UI) / PER_UI,
+                          np.concatenate([np.full(PER_UI, 0.2), np.full(299 * PER_UI, 1e-4)]))
+    early = model.superpose(tail, 0.0, UI, bits, bits.size)
+    assert np.interp(0.5 * UI, early.time, early.value) == pytest.approx(-0.1 - 0.5 * 291e-4, abs=1e-6)
+
+
 def test_prbs_eye_refuses_short_bits():
     with pytest.raises(ValueError):
         model.prbs_eye(None, flat_fit(), np.zeros(10))
