@@ -200,19 +200,20 @@ on the cells of this branch, with the termination at code 19 and both feedback c
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.600                75.6
-1    0.655                89.9
-2    0.700                102.2
-3    0.733                111.8
-4    0.763                119.3
-5    0.769                117.3
-6    0.764                113.1
-7    0.759                108.9
+0    0.599                75.3
+1    0.655                89.7
+2    0.700                102.0
+3    0.736                111.9
+4    0.766                119.1
+5    0.773                117.0
+6    0.767                112.9
+7    0.762                108.8
 ==== ==================== ====================
 
-Code 5 is chosen at ss, with a model eye of 0.769 UI and 117 mV at 1e-12. The whole
-evaluation took 752 CPU seconds, nearly all of it in the eight ngspice runs (about 90 CPU
-seconds each on a loaded machine), and the channel fit about 9 CPU seconds.
+Code 5 is chosen at ss, with a model eye of 0.773 UI and 117 mV at 1e-12. The whole
+evaluation took 811 CPU seconds, nearly all of it in the eight ngspice runs (about 100 CPU
+seconds each while the machine was shared), and the channel fit about 9 CPU seconds. Codes 4
+to 7 lie within 0.011 UI of each other, so the choice can move when the driver changes.
 
 .. image:: plots/bathtub_ss.png
 

@@ -117,7 +117,8 @@ stretch, and the run went 90 UI. A pulse run costs about 2 CPU seconds a UI on a
 machine, so one code took over 100 CPU seconds. We now send one PRBS7 word and a 24-bit
 stretch and stop 46 UI after the first phase edge. The least-squares rows start as soon as
 bit 0 reaches the pads, and the lanes' held last word keeps the stream going to the end. A
-run still takes about 90 CPU seconds at ss, over the 60 seconds we aimed for.
+run still takes about 90 to 100 CPU seconds at ss on a shared machine, over the 60 seconds we
+aimed for.
 
 **Latency search ran off the end of the run.** The search for the delay from the bit clock to
 the pads first looked up to 40 UI, which needs a longer run than the pulse run. The pulse

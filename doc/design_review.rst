@@ -80,7 +80,7 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - model eye width
      - Deterministic jitter and duty error within 24 ps at ss.
      - ``python3 -m larix.model choose --corner ss --run build/model/choose_ss3`` gives
-       0.769 UI at 1e-12 at the chosen code 5, and ``benches/bench.py lane --corner ss`` gives
+       0.773 UI at 1e-12 at the chosen code 5, and ``benches/bench.py lane --corner ss`` gives
        an eye width of 0.886 UI at code 3. The ``model_eye_width`` row is printed by the
        ``blocks`` bench (pending).
    * - DR10
