@@ -4,7 +4,6 @@
 import argparse
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -18,7 +17,6 @@ from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, REFERENCE_CURRENT,  #
                         SUPPLIES, TOP, UI, clock_sources, code_sources, lane_sources,
                         phase_sources)
 
-FFE_CODE_FILE = ROOT / "larix" / "ffe_code.toml"
 RESET_CODE = 32
 FFE_CODES = range(8)
 STEADY_RUN = 5
@@ -284,24 +282,22 @@ def feedback_headroom(by_code, vdd):
 
 
 def deemphasis(pulses):
-    """De-emphasis of each FFE code on the pad waveforms of the model's pulse runs."""
+    """De-emphasis of each FFE code on the wave that the model's pulse runs launch into the channel.
+
+    The pad voltage itself creeps up for several bits after each edge while the lossy trace
+    charges, so it reads a steady bit higher than it is. The launched wave, (v + 100 ohm * i) / 2
+    at the pads, is the voltage that the driver gives into a matched 100 ohm load.
+    """
     figures = {}
     for code in FFE_CODES:
         pulse = pulses[code]
-        centres = measure.bit_centres(pulse.time, pulse.pad_v, pulse.bits, pulse.ui)
-        figures[f"deemph_code{code}_db"] = measure.deemphasis_of_bits(pulse.time, pulse.pad_v, pulse.bits,
+        centres = measure.bit_centres(pulse.time, pulse.launched_v, pulse.bits, pulse.ui)
+        figures[f"deemph_code{code}_db"] = measure.deemphasis_of_bits(pulse.time, pulse.launched_v, pulse.bits,
                                                                        centres, STEADY_RUN).db
     figures["deemph_range_db"] = figures["deemph_code7_db"]
     figures["deemph_monotonic_codes"] = measure.monotonic_count([figures[f"deemph_code{code}_db"]
                                                                  for code in FFE_CODES])
     return figures
-
-
-def committed_ffe():
-    with open(FFE_CODE_FILE, "rb") as handle:
-        code = tomllib.load(handle)["ffe"]
-    codes.check(dict(codes.defaults(), ffe=code))
-    return code
 
 
 def check_choice(corner, choice, committed):
@@ -314,7 +310,7 @@ def check_choice(corner, choice, committed):
 def run_blocks(setup, workers, figures):
     from larix import calibration, model, rtl
 
-    settings = dict(codes.defaults(), ffe=committed_ffe())
+    settings = dict(codes.defaults(), ffe=model.read_code_file())
 
     # calibration at the corner
     folder = setup.folder / "calibration"
@@ -352,14 +348,16 @@ def run_blocks(setup, workers, figures):
     # FFE codes on the model's pulse runs, then the model on the same runs
     pulses = model.run_pulses(setup, setup.folder / "pulses", settings, codes=FFE_CODES, workers=workers)
     figures.update(deemphasis(pulses))
-    eyes = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
-    for name in ("model_eye_width_ui", "model_eye_height_mv", "model_choice"):
-        value = float(eyes[name])
+    result = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
+    eye_figures = {"model_eye_width_ui": result.model_eye_width_ui, "model_eye_height_mv": result.model_eye_height_mv}
+    for name, value in eye_figures.items():
         if not np.isfinite(value):
             raise ValueError(f"the model gives {name} = {value}")
-        figures[name] = value
+    figures.update(eye_figures)
+    figures.update({f"model_width_code{code}_ui": width for code, width in sorted(result.widths.items())})
+    figures["model_choice"] = result.choice
     figures["model_committed_code"] = settings["ffe"]
-    return check_choice(setup.corner, int(figures["model_choice"]), settings["ffe"])
+    return check_choice(setup.corner, result.choice, settings["ffe"])
 
 
 def main(argv=None):

@@ -70,6 +70,7 @@ class PulseResponse:
     bit_times: np.ndarray
     time: np.ndarray
     pad_v: np.ndarray
+    launched_v: np.ndarray
     far_v: np.ndarray
     response_time: np.ndarray
     response: np.ndarray
@@ -291,7 +292,7 @@ def extract_pulse(code, bits, time, vpad, ipad, vfar, ui=UI, first_bit=FIRST_PHA
     bit_times = first_bit + begin + ui * np.arange(bits.size)
     return PulseResponse(
         code=code, ui=ui, bits=np.asarray(bits, dtype=np.uint8), bit_times=bit_times,
-        time=time, pad_v=vpad, far_v=vfar, response_time=response_time - begin, response=response,
+        time=time, pad_v=vpad, launched_v=launched, far_v=vfar, response_time=response_time - begin, response=response,
         offset=offset, pad_response=pad_response, pad_offset=pad_offset, residual_v=residual)
 
 
@@ -627,9 +628,11 @@ def error_pct(model, transistor):
 
 # Whole evaluation
 
-def evaluate(setup, folder, settings, workers=4, codes=range(8)):
+def evaluate(setup, folder, settings, workers=4, codes=range(8), pulses=None):
+    """Eyes of every code run, the choice, and the eye at the committed code. Pulses already run may be given."""
     started = cpu_seconds()
-    pulses = run_pulses(setup, folder, settings, codes, workers)
+    if pulses is None:
+        pulses = run_pulses(setup, folder, settings, codes, workers)
     fit = channel_fit(corner_cfac(setup))
     eyes = {}
     for code, pulse in pulses.items():

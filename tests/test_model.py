@@ -237,7 +237,7 @@ def test_prbs_eye_of_an_ideal_pulse():
     bits = model.lane_bits()
     pulse = model.PulseResponse(
         code=0, ui=UI, bits=bits, bit_times=UI * np.arange(bits.size), time=np.array([0.0, 1.0]),
-        pad_v=np.zeros(2), far_v=np.zeros(2), response_time=np.arange(4 * 32) * UI / 32 - UI,
+        pad_v=np.zeros(2), launched_v=np.zeros(2), far_v=np.zeros(2), response_time=np.arange(4 * 32) * UI / 32 - UI,
         response=np.concatenate([np.zeros(32), np.full(32, 0.2), np.zeros(64)]), offset=0.0,
         pad_response=np.zeros(128), pad_offset=0.0, residual_v=0.0)
     result, wave, _ = model.prbs_eye(pulse, flat_fit(), bits)
