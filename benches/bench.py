@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
 from larix.lane import (BIT_RATE, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, PROBES,  # noqa: E402
-                        SUPPLIES, UI, lane_deck)
+                        RETURNS, SUPPLIES, UI, lane_deck)
 
 
 def analyse(bits, data):
@@ -56,9 +56,26 @@ def analyse(bits, data):
 
 
 def energy(setup, data, window):
+    """Total from the supplies, and each block from its own ground return."""
     currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
     volts = {name: setup.vdd for name in SUPPLIES}
-    return measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)
+    total = measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)["total"]
+
+    # a return reads positive, so it is negated to read as a supply
+    returns = {name: -data[f"i(vss_{name})"] for name in SUPPLIES}
+    returns["out"] = returns["out"] - data["i(vss_dac)"]
+    by_block = measure.energy_pj_per_bit(data["time"], returns, volts, window[0], window[1], BIT_RATE)
+    by_block["returns_total"] = by_block.pop("total")
+    by_block["total"] = total
+    return by_block
+
+
+def mean_current_ma(data, name, window):
+    inside = (data["time"] >= window[0]) & (data["time"] <= window[1])
+    if not inside.any():
+        raise ValueError("no samples inside the current window")
+    time = data["time"][inside]
+    return float(np.trapezoid(data[name][inside], time) / (time[-1] - time[0]) * 1e3)
 
 
 def headroom(data, window):
@@ -88,6 +105,7 @@ def run_lane(setup, plot=None):
     deck.write_text(lane_deck(setup, bits, settings, stop))
     spice.run(deck, setup.folder)
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
+    names += [f"i(vss_{name})" for name in RETURNS]
     data = waveform.read_wrdata(setup.folder / "lane.dat", names)
     figures = analyse(bits, data)
     # One whole PRBS7 period as the transmitter sends it
@@ -96,6 +114,10 @@ def run_lane(setup, plot=None):
     figures["energy_pj_per_bit"] = per_block.pop("total")
     for name, value in per_block.items():
         figures[f"energy_{name}_pj_per_bit"] = value
+    window = (start, start + CHECKED_BITS * UI)
+    figures["pad_current_ma"] = mean_current_ma(data, "i(vss_dac)", window)
+    figures["predriver_current_ma"] = mean_current_ma(data, "i(vss_gm)", window)
+    figures["feedback_current_ma"] = mean_current_ma(data, "i(vss_fb)", window)
     figures.update(headroom(data, (start, start + CHECKED_BITS * UI)))
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,

@@ -36,6 +36,10 @@ REFERENCE_CURRENT = 100e-6
 
 SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out"]
 
+# Ground returns, one a block and one for tap_dac, whose current is the pad current. fb_gm
+# draws its tails through the gm_stage loads, so energy by block is taken from the returns.
+RETURNS = SUPPLIES + ["dac"]
+
 # stack nodes under the pads (DR1, DR13)
 PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
 
@@ -104,11 +108,14 @@ def code_sources(settings, vdd):
 def lane_deck(setup, bits, settings, stop, wireload=1):
     vdd = setup.vdd
     supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
+    supplies += "".join(f"Vss_{name} vss_{name} 0 0\n" for name in RETURNS)
     # The reference current comes from the bias block's own supply, so energy counts it
     reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
     ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
-    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
+    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
+    ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
+    currents += " " + " ".join(f"i(vss_{name})" for name in RETURNS)
     includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
     return f"""* Larix lane, PRBS7 through the package channel
 {setup.header}

@@ -101,3 +101,51 @@ def test_headroom_with_an_empty_window_fails():
     data["time"] = time
     with pytest.raises(ValueError):
         bench.headroom(data, (2e-9, 3e-9))
+
+
+class Flat:
+    vdd = 0.7
+
+
+def supply_data(draws_ma, returns_ma, samples=21):
+    """Flat supply and return currents in mA, as ngspice signs them."""
+    import numpy as np
+    time = np.linspace(0, 10e-9, samples)
+    data = {"time": time}
+    for name in lane.SUPPLIES:
+        data[f"i(vdd_{name})"] = np.full(samples, -draws_ma.get(name, 0.1) * 1e-3)
+    for name in lane.RETURNS:
+        data[f"i(vss_{name})"] = np.full(samples, returns_ma.get(name, 0.1) * 1e-3)
+    return data
+
+
+def test_energy_charges_each_block_with_its_own_return():
+    # the feedback draws 0.6 mA through the gm loads, so its supply reads nothing
+    data = supply_data({"gm": 5.4, "fb": 1e-6, "out": 9.0}, {"gm": 4.8, "fb": 0.6, "out": 0.07, "dac": 8.93})
+    figures = bench.energy(Flat, data, (1e-9, 9e-9))
+    per_ma = 0.7 / 16e9 * 1e12 * 1e-3
+    assert figures["fb"] == pytest.approx(0.6 * per_ma)
+    assert figures["gm"] == pytest.approx(4.8 * per_ma)
+    assert figures["out"] == pytest.approx(9.0 * per_ma)
+    assert figures["total"] == pytest.approx(figures["returns_total"])
+
+
+def test_energy_with_a_return_of_the_wrong_sign_fails():
+    data = supply_data({}, {"fb": -0.6})
+    with pytest.raises(ValueError):
+        bench.energy(Flat, data, (1e-9, 9e-9))
+
+
+def test_mean_current_over_the_window_only():
+    import numpy as np
+    data = supply_data({}, {"dac": 9.0})
+    data["i(vss_dac)"][0] = 1.0  # outside the window
+    data["i(vss_dac)"][10] += 2e-3
+    mean = bench.mean_current_ma(data, "i(vss_dac)", (0.75e-9, 9.25e-9))
+    assert mean == pytest.approx(9.0 + 2.0 * 0.5e-9 / 8e-9)
+    assert mean != pytest.approx(9.0)
+    with pytest.raises(ValueError):
+        bench.mean_current_ma(data, "i(vss_dac)", (20e-9, 30e-9))
+    with pytest.raises(KeyError):
+        bench.mean_current_ma(data, "i(vss_pad)", (1e-9, 9e-9))
+    assert np.isfinite(mean)

@@ -3,45 +3,49 @@
 + term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 ffe_t0 ffe_t1 ffe_t2
 + fb1_b0 fb1_b1 fb1_b2 fb2_b0 fb2_b1 fb2_b2 padp padn
 + vdd_bias vdd_qbuf vdd_mux4 vdd_cmos2cml vdd_ckbuf vdd_latch vdd_mux2 vdd_dly vdd_gm vdd_fb
-+ vdd_shift vdd_out vss
++ vdd_shift vdd_out
++ vss_bias vss_qbuf vss_mux4 vss_cmos2cml vss_ckbuf vss_latch vss_mux2 vss_dly vss_gm vss_fb
++ vss_shift vss_out vss_dac
 
 * bias
-Xbias iref nbias pbias vdd_bias vss bias
+* iref is also the gate of the tap_dac sinks. Every resistor-loaded stage takes nswing, and
+* the feedback cells take nbias and pbias.
+Xbias iref nbias pbias nswing vdd_bias vss_bias bias
 
 * quarter-rate CMOS muxes
-Xqbuf p0 p90 p180 p270 k0 k90 k180 k270 vdd_qbuf vss qbuf
-Xeven l0 l2 l4 l6 k0 k90 k180 k270 e eb vdd_mux4 vss mux4
-Xodd l1 l3 l5 l7 k0 k90 k180 k270 o ob vdd_mux4 vss mux4
-Xtoe e eb ep en nbias vdd_cmos2cml vss cmos2cml
-Xtoo o ob op on nbias vdd_cmos2cml vss cmos2cml
+Xqbuf p0 p90 p180 p270 k0 k90 k180 k270 vdd_qbuf vss_qbuf qbuf
+Xeven l0 l2 l4 l6 k0 k90 k180 k270 e eb vdd_mux4 vss_mux4 mux4
+Xodd l1 l3 l5 l7 k0 k90 k180 k270 o ob vdd_mux4 vss_mux4 mux4
+Xtoe e eb ep en nswing vdd_cmos2cml vss_cmos2cml cmos2cml
+Xtoo o ob op on nswing vdd_cmos2cml vss_cmos2cml cmos2cml
 
 * 8 GHz clock
-Xck ckinp ckinn ckp ckn nbias vdd_ckbuf vss cml_ckbuf
+Xck ckinp ckinn ckp ckn nswing vdd_ckbuf vss_ckbuf cml_ckbuf
 
 * Er is transparent on the low half and Or on the high half, so the main mux sends the
 * even bit of each pair first. E' and O' follow them as master-slave pairs for the tap.
-Xer ep en ckn ckp erp ern nbias vdd_latch vss cml_latch
-Xor op on ckp ckn orp orn nbias vdd_latch vss cml_latch
-Xe2 erp ern ckp ckn e2p e2n nbias vdd_latch vss cml_latch
-Xo2 orp orn ckn ckp o2p o2n nbias vdd_latch vss cml_latch
+Xer ep en ckn ckp erp ern nswing vdd_latch vss_latch cml_latch
+Xor op on ckp ckn orp orn nswing vdd_latch vss_latch cml_latch
+Xe2 erp ern ckp ckn e2p e2n nswing vdd_latch vss_latch cml_latch
+Xo2 orp orn ckn ckp o2p o2n nswing vdd_latch vss_latch cml_latch
 
 * half-rate muxes, main d[n] and post d[n-1]
-Xmain erp ern orp orn ckp ckn mainp mainn nbias vdd_mux2 vss cml_mux2
-Xpost o2p o2n e2p e2n ckp ckn postp postn nbias vdd_mux2 vss cml_mux2
+Xmain erp ern orp orn ckp ckn mainp mainn nswing vdd_mux2 vss_mux2 cml_mux2
+Xpost o2p o2n e2p e2n ckp ckn postp postn nswing vdd_mux2 vss_mux2 cml_mux2
 
 * predriver with both IFVF loops
-Xgm1 mainp mainn g1p g1n nbias vdd_gm vss gm_stage pair=48 tail=92 load=300
-Xgm2 g1p g1n g2p g2n nbias vdd_gm vss gm_stage pair=160 tail=188 load=190
-Xgm3 g2p g2n g3p g3n nbias vdd_gm vss gm_stage pair=240 tail=282 load=167
-Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss fb_gm
-Xshift midp midn shiftp shiftn pbias vdd_shift vss fb_shift
-Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss fb_gm cdege=10f
+Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=300
+Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=190
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=167
+Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm
+Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift
+Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f
 
 * main driver, tap and termination
-Xcscg g3p g3n midp midn padp padn mtail vdd_out vss cscg
-Xdly postp postn tapp tapn nbias vdd_dly vss cml_dly
-Xleg tapp tapn padp padn ftail vdd_out vss ffe_leg
-Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail nbias vdd_out vss tap_dac
+Xcscg g3p g3n midp midn padp padn mtail vdd_out vss_out cscg
+Xdly postp postn tapp tapn nswing vdd_dly vss_dly cml_dly
+Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg
+Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd_out vss_dac tap_dac
 Xtermp padp term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term
 Xtermn padn term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term
 .ends larix_tx

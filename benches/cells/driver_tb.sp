@@ -15,11 +15,9 @@ Vcscg vcscg 0 {vdd}
 Vterm vterm 0 {vdd}
 Vbias vbias 0 {vdd}
 
-* bias, 10 uA a fin
-Iref vbias nbias 100u
-Nbias nbias nbias 0 0 nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
-Ipref pbias 0 100u
-Npbias pbias pbias vbias vbias pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
+* bias cell, from the 100 uA reference
+Iref vbias iref 100u
+Xbias iref nbias pbias nswing vbias 0 bias
 
 * main mux output: step at 100 ps, then 48 bits of PRBS7 from 600 ps, 300 ohm a side
 * stimulus written by benches/cells/stimulus.py, do not edit by hand
@@ -48,18 +46,20 @@ Vc4 c4 0 {vdd*(1-(floor(termcode/16)-2*floor(termcode/32)))}
 Vc5 c5 0 {vdd*(1-(floor(termcode/32)-2*floor(termcode/64)))}
 
 * Gm chain, 0.8, 1.6 and 2.4 mA
-Xgm1 inp inn a1p a1n nbias vgm1 0 gm_stage pair=48 tail=92 load=300
-Xgm2 a1p a1n a2p a2n nbias vgm2 0 gm_stage pair=160 tail=188 load=190
-Xgm3 a2p a2n a3p a3n nbias vgm3 0 gm_stage pair=240 tail=282 load=167
+Xgm1 inp inn a1p a1n nswing vgm1 0 gm_stage pair=48 tail=92 load=300
+Xgm2 a1p a1n a2p a2n nswing vgm2 0 gm_stage pair=160 tail=188 load=190
+Xgm3 a2p a2n a3p a3n nswing vgm3 0 gm_stage pair=240 tail=282 load=167
 
 * feedback
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vfb1 0 fb_gm
 Xshift midp midn shp shn pbias vshift 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vfb2 0 fb_gm cdege=10f
 
-* main driver and its 9 mA tail, which tap_dac gives in the lane
+* main driver and its tail DAC at FFE code 0, every unit on the main tail
 Xcscg a3p a3n midp midn padp padn tail vcscg 0 cscg
-Nsink tail nbias 0 0 nmos_lvt l=20n nfin=1270 asej={1270*fin_area} adej={1270*fin_area} psej={1270*fin_perimeter} pdej={1270*fin_perimeter}
+Xdac tapoff tapoff tapoff tail tail iref vcscg dacret tap_dac
+Vtapoff tapoff 0 0
+Vdacret dacret 0 0
 
 * termination, pads, far end
 Xtermp padp c0 c1 c2 c3 c4 c5 vterm term
@@ -97,7 +97,7 @@ echo "gm2_out_high_v = $&v(a2n)"
 echo "gm3_out_low_v = $&v(a3p)"
 echo "gm3_out_high_v = $&v(a3n)"
 let pad_ma = -i(vterm)*1e3
-let sink_ma = @nsink[ids]*1e3
+let sink_ma = i(vdacret)*1e3
 let gm1_ma = @n.xgm1.ntail[ids]*1e3
 let gm2_ma = @n.xgm2.ntail[ids]*1e3
 let gm3_ma = @n.xgm3.ntail[ids]*1e3

@@ -58,9 +58,9 @@ Xodd o0 o1 o2 o3 co0 co90 co180 co270 qo qbo vddo 0 mux4
 
 * next stage, as in the lane
 Iref vddl iref 100u
-Xbias iref nbias pbias vddl 0 bias
-Xconve qe qbe cpe cne nbias vddl 0 cmos2cml
-Xconvo qo qbo cpo cno nbias vddl 0 cmos2cml
+Xbias iref nbias pbias nswing vddl 0 bias
+Xconve qe qbe cpe cne nswing vddl 0 cmos2cml
+Xconvo qo qbo cpo cno nswing vddl 0 cmos2cml
 
 .save v(qe) v(qbe) v(qo) v(qbo) v(ci0) v(ci90) v(ci180) v(ci270) v(vddq) i(vqbuf) i(veven) i(vodd)
 

@@ -55,20 +55,20 @@ Rdop op_source o_p 100
 Rdon on_source o_n 100
 
 * serializer
-Xbias iref nbias pbias vdd_bias 0 bias
-Xckbuf ck_in_p ck_in_n ck_p ck_n nbias vdd_ckbuf 0 cml_ckbuf
-Xc2ce e_p e_n ec_p ec_n nbias vdd_c2ce 0 cmos2cml
-Xc2co o_p o_n oc_p oc_n nbias vdd_c2co 0 cmos2cml
-Xer ec_p ec_n ck_n ck_p er_p er_n nbias vdd_er 0 cml_latch
-Xor oc_p oc_n ck_p ck_n or_p or_n nbias vdd_or 0 cml_latch
-Xep er_p er_n ck_p ck_n ep_p ep_n nbias vdd_ep 0 cml_latch
-Xop or_p or_n ck_n ck_p op_p op_n nbias vdd_op 0 cml_latch
-Xmain er_p er_n or_p or_n ck_p ck_n mo_p mo_n nbias vdd_main 0 cml_mux2
-Xpost op_p op_n ep_p ep_n ck_p ck_n po_p po_n nbias vdd_post 0 cml_mux2
+Xbias iref nbias pbias nswing vdd_bias 0 bias
+Xckbuf ck_in_p ck_in_n ck_p ck_n nswing vdd_ckbuf 0 cml_ckbuf
+Xc2ce e_p e_n ec_p ec_n nswing vdd_c2ce 0 cmos2cml
+Xc2co o_p o_n oc_p oc_n nswing vdd_c2co 0 cmos2cml
+Xer ec_p ec_n ck_n ck_p er_p er_n nswing vdd_er 0 cml_latch
+Xor oc_p oc_n ck_p ck_n or_p or_n nswing vdd_or 0 cml_latch
+Xep er_p er_n ck_p ck_n ep_p ep_n nswing vdd_ep 0 cml_latch
+Xop or_p or_n ck_n ck_p op_p op_n nswing vdd_op 0 cml_latch
+Xmain er_p er_n or_p or_n ck_p ck_n mo_p mo_n nswing vdd_main 0 cml_mux2
+Xpost op_p op_n ep_p ep_n ck_p ck_n po_p po_n nswing vdd_post 0 cml_mux2
 
 * next stages: gm1 as the lane sizes it, and the tap's delay chain
-Xgm1 mo_p mo_n gm_p gm_n nbias vdd_load 0 gm_stage pair=48 tail=92 load=300
-Xdly po_p po_n dly_p dly_n nbias vdd_load 0 cml_dly
+Xgm1 mo_p mo_n gm_p gm_n nswing vdd_load 0 gm_stage pair=48 tail=92 load=300
+Xdly po_p po_n dly_p dly_n nswing vdd_load 0 cml_dly
 
 .control
 set noaskquit
