@@ -7,7 +7,7 @@
 * iref is both its input and the gate of every tap_dac sink. The sink then sets its gate at
 * the drain voltage the real tails sit at, about 0.1 V at tt and under 0.05 V at ss.
 Nrcg iref cggate rmid vss nmos_lvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_perimeter} pdej={13*fin_perimeter} $ 1/90 of a cscg CG side
-Nrcs rmid csgate rtail vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 1/90 of a cscg CS side, held on
+Nrcs rmid csgate rtail vss nmos_rvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 1/90 of a cscg CS side, held on
 Nrsink rtail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 1/90 of the tap_dac sinks at code 0
 Rcgtop vdd cggate {20k*rfac}
 Rcgbottom cggate vss {80k*rfac}
@@ -18,7 +18,7 @@ Rcsbottom csgate vss {40k*rfac}
 * A plain copy of iref would sit 0.3 V higher in drain voltage than the replica sink and carry
 * 10 to 20 % more, so pbias is fed through the same stack.
 Nccg pbias cggate cmid vss nmos_lvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_perimeter} pdej={13*fin_perimeter} $ matches Nrcg
-Nccs cmid csgate ctail vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ matches Nrcs
+Nccs cmid csgate ctail vss nmos_rvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ matches Nrcs
 Ncsink ctail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ matches Nrsink
 Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ pbias reference, 10 uA a fin
 

@@ -7,8 +7,8 @@
 .subckt cscg inp inn midp midn outp outn tail vdd vss
 
 * common-source pair
-Ncsp midn inp tail vss nmos_lvt l=20n nfin=900 asej={900*fin_area} adej={900*fin_area} psej={900*fin_perimeter} pdej={900*fin_perimeter} $ lvt gives the tail 15 mV more than rvt, and the off gate sits 0.35 V lower
-Ncsn midp inn tail vss nmos_lvt l=20n nfin=900 asej={900*fin_area} adej={900*fin_area} psej={900*fin_perimeter} pdej={900*fin_perimeter} $ lvt gives the tail 15 mV more than rvt, and the off gate sits 0.35 V lower
+Ncsp midn inp tail vss nmos_rvt l=20n nfin=900 asej={900*fin_area} adej={900*fin_area} psej={900*fin_perimeter} pdej={900*fin_perimeter} $ 9 mA at 0.6 V gate drive; rvt keeps the off side shut
+Ncsn midp inn tail vss nmos_rvt l=20n nfin=900 asej={900*fin_area} adej={900*fin_area} psej={900*fin_perimeter} pdej={900*fin_perimeter} $ 9 mA at 0.6 V gate drive; rvt keeps the off side shut
 
 * common-gate pair
 Ncgp outp gate midp vss nmos_lvt l=20n nfin=1200 asej={1200*fin_area} adej={1200*fin_area} psej={1200*fin_perimeter} pdej={1200*fin_perimeter} $ 7.5 uA a fin, gain near 5 at 0.18 V, 42 fF on the pad

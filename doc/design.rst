@@ -11,22 +11,52 @@ Supplies and bias
 -----------------
 
 Every cell runs from one supply ``vdd`` (0.70 V at tt, 0.665 V at ss, 0.735 V at ff). In the
-lane deck each block has its own ``vdd`` source, so energy can be given block by block.
+lane deck each block has its own ``vdd`` source and its own ground return.
 
-The bench sources a 100 µA reference into ``iref`` of the ``bias`` cell. ``bias`` gives two
-gate voltages:
+The bench sources a 100 µA reference into ``iref`` of the ``bias`` cell, which gives four
+bias nets. Each block takes the one that matches what its current must hold:
 
-============ ================================================================================
-Net          Meaning
-============ ================================================================================
-``nbias``    gate of a diode-connected ``nmos_lvt`` carrying 10 µA a fin. An NMOS tail of N
-             fins on ``nbias`` carries about N × 10 µA, less its drain-voltage error.
-``pbias``    gate of a diode-connected ``pmos_lvt`` carrying 10 µA a fin, for PMOS sources.
-============ ================================================================================
+============ ====================================== ===========================================
+Net          What it is                             Blocks that take it
+============ ====================================== ===========================================
+``iref``     the reference node itself, which is    ``tap_dac``, so the cscg and ffe_leg tails
+             also the gate of the output sinks
+``nswing``   gate of a 10-fin ``nmos_lvt`` whose    ``cmos2cml``, ``cml_ckbuf``, ``cml_latch``,
+             current is 0.357·vdd over an on-die    ``cml_mux2``, ``cml_dly`` and ``gm_stage``
+             2.5 kΩ·rfac, 100 µA at tt
+``nbias``    gate of a diode-connected ``nmos_lvt`` ``fb_gm`` (and the error amplifier in
+             at 10 µA a fin                         ``bias``)
+``pbias``    gate of a diode-connected ``pmos_lvt`` ``fb_shift``
+             carrying the reference
+============ ====================================== ===========================================
+
+The output stage drives the calibrated 50 Ω, so its current sets the launched swing and must
+follow the external reference. The reference current flows down a 1:90 replica of the driver
+stack inside ``bias`` (a 13-fin CG with its gate at 0.8·vdd, a 10-fin ``nmos_rvt`` CS held on
+at 0.957·vdd and a 20-fin sink), and ``iref`` is both the top of that stack and the gate of
+every ``tap_dac`` sink. The sinks therefore get their gate at the drain voltage they really
+see, about 0.10 V at tt and under 0.05 V at ss, where a plain diode mirror at 0.4 V would
+carry 25 % too little. ``pbias`` is fed through a second copy of the same stack for the same
+reason, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
+
+A resistor-loaded stage must hold its swing (I·R) instead. Its load moves with ``rfac`` by
+±15 %, so its tail must move the other way. An error amplifier in ``bias`` holds 0.357·vdd
+across a 2.5 kΩ resistor of the same kind as the loads, and ``nswing`` is the gate of the
+device that carries that current. At tt ``nswing`` equals ``nbias``, so a tail sized on one
+is sized on the other. Every CML stage and the predriver take ``nswing``, and their swing then
+scales with vdd alone, by design. The price is that their currents move with the resistors:
+0.83 times the tt value at ss and 1.24 times at ff. The predriver follows ``nswing`` and not the reference, because its job is the gate
+swing of the CS pair. The feedback cells keep ``nbias``, because their codes are currents that
+set the loop gains.
 
 Tails sit at 0.10 to 0.15 V of drain voltage, well under the reference's own drain voltage,
 and ASAP7 devices have a low output resistance (about 2 V of Early voltage), so each tail is
 sized for its current at its real drain voltage rather than by the ratio alone.
+
+The lane deck gives each block its own ground return (``vss_NAME``, and ``vss_dac`` for
+``tap_dac``), and energy by block is vdd times the mean current of that return. Supply
+currents alone would charge the feedback to the Gm stages, because ``fb_gm`` draws its tails
+through their loads. The mean current of ``vss_dac`` is the pad current.
 
 Devices
 -------

@@ -87,6 +87,9 @@ echo "tail_vds_v = $&tail_vds"
 echo "cs_vds_v = $&cs_vds"
 echo "cg_vds_v = $&cg_vds"
 echo "mid_low_v = $&v(midp)"
+echo "iref_v = $&v(iref)"
+echo "replica_tail_v = $&v(xbias.rtail)"
+echo "replica_cs_gate_v = $&v(xbias.csgate)"
 echo "shift_out_low_v = $&v(shp)"
 echo "mid_high_v = $&v(midn)"
 echo "shift_out_high_v = $&v(shn)"

@@ -11,11 +11,10 @@ Vdlysup vdd_dly 0 {vdd}
 Vtapsup vdd_tap 0 {vdd}
 Vtermsup vdd_term 0 {vdd}
 
-* bias, 10 uA a fin
-Iref vdd nbias 100u
-Nnref nbias nbias 0 0 nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
-Ipref pbias 0 100u
-Npref pbias pbias vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
+* bias cell, from the 100 uA reference
+Vbiassup vdd_bias 0 {vdd}
+Iref vdd_bias iref 100u
+Xbias iref nbias pbias nswing vdd_bias 0 bias
 
 * FFE code, 1 moves a unit to ftail
 Vcode0 srccode0 0 {code0*vdd}
@@ -75,9 +74,9 @@ Rpostp srcpostp postp 300
 Rpostn srcpostn postn 300
 
 * main path, sizes as in the driver bench
-Xgm1 mainp mainn a1p a1n nbias vdd_main 0 gm_stage pair=48 tail=92 load=300
-Xgm2 a1p a1n a2p a2n nbias vdd_main 0 gm_stage pair=160 tail=188 load=190
-Xgm3 a2p a2n a3p a3n nbias vdd_main 0 gm_stage pair=240 tail=282 load=167
+Xgm1 mainp mainn a1p a1n nswing vdd_main 0 gm_stage pair=48 tail=92 load=300
+Xgm2 a1p a1n a2p a2n nswing vdd_main 0 gm_stage pair=160 tail=188 load=190
+Xgm3 a2p a2n a3p a3n nswing vdd_main 0 gm_stage pair=240 tail=282 load=167
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vdd_main 0 fb_gm
 Xshift midp midn shp shn pbias vdd_main 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vdd_main 0 fb_gm
@@ -87,14 +86,14 @@ Vmainoutn mainn_out padn 0
 Vmaintail maintail mtail 0
 
 * post path
-Xdly postp postn dlyp dlyn nbias vdd_dly 0 cml_dly
+Xdly postp postn dlyp dlyn nswing vdd_dly 0 cml_dly
 Xleg dlyp dlyn legp legn legtail vdd 0 ffe_leg
 Vlegp legp padp 0
 Vlegn legn padn 0
 Vlegtail legtail ftail 0
 
 * tail DAC
-Xtap t0 t1 t2 mtail ftail nbias vdd_tap tapvss tap_dac
+Xtap t0 t1 t2 mtail ftail iref vdd_tap tapvss tap_dac
 Vtapvss tapvss 0 0
 
 * termination, pads and far end
