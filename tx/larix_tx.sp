@@ -34,9 +34,9 @@ Xmain erp ern orp orn ckp ckn mainp mainn nswing vdd_mux2 vss_mux2 cml_mux2
 Xpost o2p o2n e2p e2n ckp ckn postp postn nswing vdd_mux2 vss_mux2 cml_mux2
 
 * predriver with both IFVF loops
-Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=300
-Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=190
-Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=167
+Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=375
+Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=238
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=209
 Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm
 Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift
 Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f

@@ -46,9 +46,9 @@ Vc4 c4 0 {vdd*(1-(floor(termcode/16)-2*floor(termcode/32)))}
 Vc5 c5 0 {vdd*(1-(floor(termcode/32)-2*floor(termcode/64)))}
 
 * Gm chain, 0.8, 1.6 and 2.4 mA
-Xgm1 inp inn a1p a1n nswing vgm1 0 gm_stage pair=48 tail=92 load=300
-Xgm2 a1p a1n a2p a2n nswing vgm2 0 gm_stage pair=160 tail=188 load=190
-Xgm3 a2p a2n a3p a3n nswing vgm3 0 gm_stage pair=240 tail=282 load=167
+Xgm1 inp inn a1p a1n nswing vgm1 0 gm_stage pair=48 tail=92 load=375
+Xgm2 a1p a1n a2p a2n nswing vgm2 0 gm_stage pair=160 tail=188 load=238
+Xgm3 a2p a2n a3p a3n nswing vgm3 0 gm_stage pair=240 tail=282 load=209
 
 * feedback
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vfb1 0 fb_gm

@@ -74,9 +74,9 @@ Rpostp srcpostp postp 300
 Rpostn srcpostn postn 300
 
 * main path, sizes as in the driver bench
-Xgm1 mainp mainn a1p a1n nswing vdd_main 0 gm_stage pair=48 tail=92 load=300
-Xgm2 a1p a1n a2p a2n nswing vdd_main 0 gm_stage pair=160 tail=188 load=190
-Xgm3 a2p a2n a3p a3n nswing vdd_main 0 gm_stage pair=240 tail=282 load=167
+Xgm1 mainp mainn a1p a1n nswing vdd_main 0 gm_stage pair=48 tail=92 load=375
+Xgm2 a1p a1n a2p a2n nswing vdd_main 0 gm_stage pair=160 tail=188 load=238
+Xgm3 a2p a2n a3p a3n nswing vdd_main 0 gm_stage pair=240 tail=282 load=209
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vdd_main 0 fb_gm
 Xshift midp midn shp shn pbias vdd_main 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vdd_main 0 fb_gm

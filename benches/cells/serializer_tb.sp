@@ -67,7 +67,7 @@ Xmain er_p er_n or_p or_n ck_p ck_n mo_p mo_n nswing vdd_main 0 cml_mux2
 Xpost op_p op_n ep_p ep_n ck_p ck_n po_p po_n nswing vdd_post 0 cml_mux2
 
 * next stages: gm1 as the lane sizes it, and the tap's delay chain
-Xgm1 mo_p mo_n gm_p gm_n nswing vdd_load 0 gm_stage pair=48 tail=92 load=300
+Xgm1 mo_p mo_n gm_p gm_n nswing vdd_load 0 gm_stage pair=48 tail=92 load=375
 Xdly po_p po_n dly_p dly_n nswing vdd_load 0 cml_dly
 
 .control
