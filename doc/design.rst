@@ -79,8 +79,8 @@ drives carries its wire load as a capacitor to ``vss``, written
 ``{3f*cfac*wireload}`` for a driver or termination net. A cell loads its own internal nets
 and the outputs it drives, never its inputs. Where two cells drive one net (a Gm stage's
 output and the feedback cell that injects into it, or the pads) each loads it, which errs on
-the heavy side. ``nbias`` and ``pbias`` span the lane, so they carry the 3 fF class. Decks set
-``.param wireload=1``, and the doubled-load run sets it to 2.
+the heavy side. ``iref``, ``nswing``, ``nbias`` and ``pbias`` span the lane, so they carry the
+3 fF class. Decks set ``.param wireload=1``, and the doubled-load run sets it to 2.
 
 Signal levels
 -------------

@@ -52,6 +52,47 @@ input high sits at ``vdd``, so a larger clock than the data swing was not possib
 20 Ω resistor above its loads lowers the clock common mode instead, to 0.61 V high and 0.35 V
 low at tt, which leaves the clock pair of each latch enough drain voltage.
 
+Bias
+----
+
+Block decks: ``benches/cells/stack_tb.sp`` (bias, cscg, tap_dac at code 0 and termination at
+code 19, with the CS gates held at the gm3 levels), ``benches/cells/driver_tb.sp`` and
+``benches/cells/ffe_tb.sp``.
+
+**Output current followed the corner.** The tap_dac sinks took ``nbias``, set by a diode at
+about 0.4 V of drain, while they sit at 0.09 V at ss and 0.06 V at ss_cold. The lane gave 6.55,
+8.97 and 11.15 mA at ss, tt and ff. The reference now flows down a 1:90 replica of the driver
+stack in ``bias``, and ``iref`` is the gate of the sinks, so they get the gate that carries the
+reference at their own drain voltage. ``stack_tb.sp`` gives 8.69 mA at tt, 8.48 at ss, 8.62
+at ff, 8.48 at ss_cold, 8.82 at ff_hot_low, 8.77 at ss_low_rc and 8.58 at ff_high_rc, with the
+replica's tail within 3 to 14 mV of the real one.
+
+**Replica starved at ss.** With a 10-fin replica sink (10 µA a fin) the stack could not carry
+100 µA at ss, and the reference node rose to 1.8 V in simulation, which a real source cannot
+follow. A 20-fin replica sink with tap_dac sinks of twice the size (about 5 µA a fin) brings
+it to 0.69 V at ss.
+
+**PMOS copy of pbias off by up to 27 %.** The first replica was fed from a PMOS copy of
+``pbias``. It carried 73 µA at ss and 103 µA at ff, because the NMOS copy that makes ``pbias``
+sat 0.13 to 0.2 V away from the input diode in drain voltage. The reference now enters the
+replica itself, and ``pbias`` comes through a second copy of the stack.
+
+**lvt CS pair leaked at ss.** An lvt CS pair lifted the tail by 15 mV, but at ss its off side
+(gate 0.37 V, tail 0.058 V) conducted enough to cut the step at the pads to 278 mVppd. The
+pair is rvt again.
+
+**Swing reference copy off by 16 %.** The first swing reference copied its V/R current
+through a PMOS mirror whose two sides sat 0.19 V apart in source-drain voltage, which cost
+16 % at ss_low_rc. The amplifier now drives the gate of a 10-fin NMOS directly, and
+``nswing`` is that gate.
+
+**Tap units on the higher tail carry more.** The tap_dac units sit in their knee, and at ss a
+unit steered to ``ftail`` carried up to twice the current of one on ``mtail``. The pad
+current at ss rose from 8.98 mA at code 0 to 11.18 mA at code 7. We lowered the ``cml_dly``
+output to 0.45 V high, which puts ``ftail`` near ``mtail`` around code 4, and scaled the
+sinks so that the lane's code 3 sits near 9 mA. The spread over the codes remains, and
+de-emphasis at code 7 fell from 5.6 to 4.9 dB at tt.
+
 Driver
 ------
 
@@ -72,6 +113,36 @@ common mode moved 7 mV with the code. Dummy tails 10 % smaller brought that to 2
 
 **Level shift starved.** ``fb_shift``'s current sources, sized at 10 µA a fin, gave 0.22 mA at
 their 0.10 to 0.15 V of source-drain voltage. 60 fins a side now give 0.36 mA.
+
+**Predriver gave way at ss_low_rc.** We probed every stage of the lane at ss_low_rc over 64
+PRBS7 bits (differential peak values below). Before the swing reference the CML stages gave
+0.16 to 0.19 V against 0.26 V at tt, and the Gm chain gave 0.065, 0.074 and 0.12 V against
+0.18, 0.22 and 0.36 V, so the CS pair never switched fully. The Gm chain was the stage that
+gave way, because each Gm stage works as a linear amplifier and its gain fell with both the
+load and the hot slow devices. With every resistor-loaded stage on ``nswing`` and the predriver
+loads a quarter higher (375, 238 and 209 Ω), the CML stages give 0.19 to 0.21 V and the Gm
+chain 0.08, 0.10 and 0.20 V there. In ``benches/cells/driver_tb.sp`` at ss_low_rc the step at
+the pads went from 274 to 348 mVppd, and rise at tt stayed at 13.1 ps. The CML tails still
+lose about 10 % against the swing reference at hot slow corners, because they sit at 0.15 to
+0.2 V of drain while its 10-fin device sits at 0.43 V.
+
+**Output resistance with the full current at ss.** Once the replica holds 9 mA at ss, the
+sinks sit near 0.04 V and the CS pair is in triode, so the stack has little resistance to
+multiply. ``stack_tb.sp`` puts the driving side's own output resistance at 449 Ω at tt,
+146 Ω at ss, 2590 Ω at ff, 225 Ω at ss_cold, 407 Ω at ff_hot_low, 343 Ω at ss_low_rc and
+1000 Ω at ff_high_rc. These attempts, each run in a copy of that deck with the change and
+earlier tap_dac sizes, did not reach DR11's 2 kΩ:
+
+#. CG gates at 0.75·vdd and 0.85·vdd instead of 0.8·vdd: 309 and 212 Ω at tt, 222 and 102 Ω
+   at ss with code 19. A higher gate steals the CG's drain voltage, a lower one the sinks'.
+#. A 1350-fin CS pair, and tap_dac sinks of twice the size: 288 and 260 Ω at tt, 112 and
+   116 Ω at ss with code 19. The sinks stay in triode below 0.06 V.
+#. A gain-boosted CG: PMOS followers pick the lower of the two midpoints, and one amplifier
+   holds it at the replica's midpoint by moving the shared CG gate. At 100 MHz it gave
+   2.5 kΩ at tt, 0.71 kΩ at ss and 10 kΩ at ff. Its five-transistor amplifier held the
+   midpoint 25 mV low, which cut the pad current to 7.9 mA at tt. It also needs ``nbias``,
+   ``pbias`` and the replica's midpoint as new ``cscg`` ports, and its effect on the edges was
+   not simulated, so it is not in the lane.
 
 FFE path
 --------

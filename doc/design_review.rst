@@ -5,7 +5,8 @@ The plan was read by reviewers who had no part in it and who got only the requir
 the plan. Each finding below was worked through with numbers before the plan was changed, and
 no limit was eased. The last column names the run that covers the fix. Where that run is not
 built yet, it names the bench that will cover it, and the item stands on the pending list in
-``signoff/pending``.
+``signoff/pending``. Rows LR1 to LR4 were found later, in runs of the first joined lane with
+``benches/bench.py lane``.
 
 .. list-table::
    :header-rows: 1
@@ -133,3 +134,39 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - The AMI filter will carry only what the IBIS buffer lacks, with its gain defined to
        match, and its agreement rows are measured with the IBIS buffer in the impulse.
      - AMI model (pending).
+   * - LR1
+     - The output stage carried 6.55 mA at ss, 8.97 mA at tt and 11.15 mA at ff, because the
+       tap_dac sinks took a diode-referenced gate while they sit in their knee at 0.06 to
+       0.09 V at ss.
+     - eye at ss, DR1, DR13
+     - The reference flows down a 1:90 replica of the driver stack in ``bias``, and its top
+       (``iref``) is the gate of the sinks. The CML stages and the predriver take ``nswing``
+       instead (see LR2).
+     - ``lane`` prints ``pad_current_ma`` at the lane's codes at every corner.
+   * - LR2
+     - At ss_low_rc the far-end eye was 48 mVppd and 0.71 UI. The predriver gave way first
+       (gm3 swing 0.12 V against 0.36 V at tt), and every CML stage lost about 30 % of its
+       swing.
+     - eye at the crossings
+     - Every resistor-loaded stage takes ``nswing``, whose current is 0.357·vdd over an on-die
+       resistor of the same kind as the loads, so I·R holds over the resistor spread. The
+       predriver loads are a quarter higher for gain at the hot slow corners.
+     - ``lane`` at ss_low_rc, run by hand outside the sign-off (a crossing, listed in the
+       design notes under "Crossed corners").
+   * - LR3
+     - The CS-CG output resistance is 0.4 to 0.9 kΩ against the 2 kΩ of DR11, and the sides
+       read 46.3 and 53.6 Ω at tt. Once the stack carries the full 9 mA at ss it falls to
+       146 Ω (``benches/cells/stack_tb.sp``).
+     - rout_low
+     - Not fixed. A gain-boosted CG was tried on a static deck (see the design notes), but it
+       needs new bias ports on ``cscg`` and was not carried into the lane.
+     - ``benches/cells/driver_tb.sp`` prints ``rout_*`` at each corner. The rows stay on the
+       pending list.
+   * - LR4
+     - ``fb_gm`` draws its tails through the ``gm_stage`` loads, so the feedback's energy
+       read as 0.0000015 pJ/bit and was charged to the Gm stages.
+     - datasheet energy by block
+     - Each block has its own ground return in the lane deck, and its energy is vdd times the
+       mean return current. The total still comes from the supplies.
+     - ``lane`` prints ``energy_NAME_pj_per_bit`` for every block and
+       ``energy_returns_total_pj_per_bit`` beside the total.
