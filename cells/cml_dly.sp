@@ -1,8 +1,8 @@
 * CML buffer chain that delays the post-cursor data for ffe_leg
 
 * Each buffer drops its output a little further below vdd through a shared shift resistor, so
-* the last one sits near 0.45 V high. That puts the ffe_leg tail at the cscg tail's voltage
-* near code 4, because a tap_dac unit in its knee carries more on whichever tail sits higher.
+* the last one sits near 0.49 V high and holds the ffe_leg pair saturated with its tail near
+* 0.13 V. Each on-device keeps about 0.1 V across it at the low end of its swing at tt.
 .subckt cml_dly inp inn outp outn nbias vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
@@ -22,11 +22,11 @@ Rshift2 vdd top2 {450*rfac}
 Rload2p top2 s2p {1100*rfac}
 Rload2n top2 s2n {1100*rfac}
 
-* third buffer, 0.45 V high, 0.18 V a side into the ffe_leg gates
+* third buffer, 0.49 V high, 0.18 V a side into the ffe_leg gates
 Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ its gate load on the second buffer sets part of the delay
 Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Npair3p
 Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.57 mA at 0.21 V of drain, low R for the 320-fin leg
-Rshift3 vdd top3 {440*rfac}
+Rshift3 vdd top3 {364*rfac}
 Rload3p top3 outp {330*rfac}
 Rload3n top3 outn {330*rfac}
 

@@ -1,7 +1,7 @@
 * Post-cursor pair on the pads
 
 * The pair is inverting (dp high pulls outp low), so with the main path non-inverting from
-* the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.45 V, not
+* the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.49 V, not
 * vdd, so the on-device stays saturated with the pad at its lowest.
 .subckt ffe_leg dp dn outp outn tail vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
