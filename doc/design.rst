@@ -97,10 +97,10 @@ CML            high at ``vdd``, low at ``vdd`` − 0.25 V, so 0.5 Vppd and a com
                ``benches/cells/serializer_tb.sp``) to leave the clock pairs of the latches
                enough drain voltage.
 Driver         the levels inside the Gm chain are the driver's own. The pads sit between
-               ``vdd`` and ``vdd`` − 37.5 Ω × 9 mA. The ``ffe_leg`` gates sit at 0.45 V high
-               (the ``cml_dly`` output), which puts ``ftail`` near ``mtail`` around FFE code 4.
-               A ``tap_dac`` unit in its knee carries more current on whichever tail sits
-               higher, so the pad current still rises by about 7 % from code 0 to code 7 at tt.
+               ``vdd`` and ``vdd`` − 37.5 Ω × 9 mA. The ``ffe_leg`` gates sit at 0.49 V high
+               (the ``cml_dly`` output). ``ftail`` then sits above ``mtail`` at the low codes,
+               and a ``tap_dac`` unit in its knee carries more current on the higher tail, so
+               the pad current rises with the FFE code (see ``benches/cells/ffe_tb.sp``).
 ============== ==================================================================================
 
 Codes

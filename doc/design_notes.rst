@@ -88,10 +88,12 @@ through a PMOS mirror whose two sides sat 0.19 V apart in source-drain voltage, 
 
 **Tap units on the higher tail carry more.** The tap_dac units sit in their knee, and at ss a
 unit steered to ``ftail`` carried up to twice the current of one on ``mtail``. The pad
-current at ss rose from 8.98 mA at code 0 to 11.18 mA at code 7. We lowered the ``cml_dly``
-output to 0.45 V high, which puts ``ftail`` near ``mtail`` around code 4, and scaled the
-sinks so that the lane's code 3 sits near 9 mA. The spread over the codes remains, and
-de-emphasis at code 7 fell from 5.6 to 4.9 dB at tt.
+current at ss rose from 8.98 mA at code 0 to 11.18 mA at code 7. Lowering the ``cml_dly``
+output from 0.49 to 0.45 V put ``ftail`` near ``mtail`` around code 4 and brought code 7 to
+10.69 mA, but with the predriver loads raised as well de-emphasis at code 7 fell to 4.24 dB at
+ss, under the 4.5 dB row, so the level is back at 0.49 V. The sinks are scaled so that the
+lane's code 3 sits near 9 mA. The spread over the codes remains: 8.18, 9.80 and 10.47 mA at
+codes 0, 3 and 7 at ss in ``ffe_tb.sp``.
 
 Driver
 ------

@@ -4,6 +4,10 @@ ffe tap path testbench
 .param code0=1 code1=1 code2=1 flip=1
 .param fb1code=4 fb2code=4 termcode=26
 
+* Gmin stepping at the start of a code's transient met a singular matrix at tt once the
+* predriver loads were raised, so every node gets 1 Gohm to ground as in the lane deck.
+.options rshunt=1e9
+
 * supplies, one a block
 Vsup vdd 0 {vdd}
 Vmainsup vdd_main 0 {vdd}
