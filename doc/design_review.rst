@@ -142,7 +142,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - The reference flows down a 1:90 replica of the driver stack in ``bias``, and its top
        (``iref``) is the gate of the sinks. The CML stages and the predriver take ``nswing``
        instead (see LR2).
-     - ``lane`` prints ``pad_current_ma`` at the lane's codes at every corner.
+     - ``lane`` prints ``pad_current_ma`` at the lane's codes at every corner: 8.99 mA at tt,
+       9.63 mA at ss and 8.71 mA at ff.
    * - LR2
      - At ss_low_rc the far-end eye was 48 mVppd and 0.71 UI. The predriver gave way first
        (gm3 swing 0.12 V against 0.36 V at tt), and every CML stage lost about 30 % of its
@@ -151,8 +152,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - Every resistor-loaded stage takes ``nswing``, whose current is 0.357·vdd over an on-die
        resistor of the same kind as the loads, so I·R holds over the resistor spread. The
        predriver loads are a quarter higher for gain at the hot slow corners.
-     - ``lane`` at ss_low_rc, run by hand outside the sign-off (a crossing, listed in the
-       design notes under "Crossed corners").
+     - ``lane`` at ss_low_rc, run by hand outside the sign-off: 99 mVppd and 0.72 UI, with
+       0 of 127 bits in error (design notes, "Crossed corners").
    * - LR3
      - The CS-CG output resistance is 0.4 to 0.9 kΩ against the 2 kΩ of DR11, and the sides
        read 46.3 and 53.6 Ω at tt. Once the stack carries the full 9 mA at ss it falls to

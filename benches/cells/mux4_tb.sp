@@ -1,6 +1,10 @@
 Larix mux4 testbench: qbuf and both mux4 on PRBS7 lanes, windows and lane timing
 .param wireload=1
 
+* The operating point failed at ss_cold (gmin and source stepping), so every node gets 1 Gohm
+* to ground as in the lane deck.
+.options rshunt=1e9
+
 * Every lane changes delta after a rise of c0 (50 % points at the sources), and the bench
 * moves delta to find the edges of the lane window.
 .param delta=1.25e-10
