@@ -321,32 +321,32 @@ loss rows below read the untrimmed code.
      - ``serializer_tb``
      - 0 of 126
      - 0 of 126
-     - not run
+     - 17 of 126
      - 0 of 126
    * - Main mux eye (mV)
      - ``serializer_tb``
      - 218
      - 175
-     - not run
+     - 45
      - 253
    * - E and O window, early and late (ps)
      - ``serializer_tb``
      - -31 and 30
      - -28 and 31
-     - not run
+     - none found
      - -32 and 28
    * - mux4 bits in error
      - ``mux4_tb``
-     - not run
-     - not run
-     - not run
-     - not run
+     - op failed
+     - 0 of 128
+     - 0 of 128
+     - op failed
    * - mux4 lane window (ps)
      - ``mux4_tb``
-     - not run
-     - not run
-     - not run
-     - not run
+     - op failed
+     - 490
+     - 484
+     - op failed
 
 All four lanes ran PRBS7 without an error. What misses, or stops working, at the crossings:
 
@@ -354,8 +354,9 @@ All four lanes ran PRBS7 without an error. What misses, or stops working, at the
   window found, while the lane at the same crossing (with the same cells) has no error. The
   clock buffer gives 0.59 V high and 0.38 V low there. The deck was not run at ss_low_rc
   before the bias change, so we do not know yet whether the change made it worse.
-* ``mux4_tb.sp`` at ss_cold: the operating point failed (gmin and source stepping) until the
-  deck got the lane's 1 GΩ shunt. The figures in the table come from the rerun with it.
+* ``mux4_tb.sp`` at ss_cold and ff_high_rc: the operating point failed (gmin and source
+  stepping, then "timestep too small"). The lane runs at both with its 1 GΩ shunt and no
+  error. The deck now carries the same shunt, but it has not been rerun at those crossings.
 * ``lane`` at ss_low_rc: 99 mVppd and 0.72 UI. The eye row binds at ss alone, but this crossing
   is the weakest. The pad current at FFE code 3 is 10.4 mA, 16 % over the 9 mA, from the tap
   units (see "Tap units on the higher tail carry more").
