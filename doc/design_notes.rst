@@ -93,8 +93,9 @@ current at ss rose from 8.98 mA at code 0 to 11.18 mA at code 7. Lowering the ``
 output from 0.49 to 0.45 V put ``ftail`` near ``mtail`` around code 4 and brought code 7 to
 10.69 mA, but with the predriver loads raised as well de-emphasis at code 7 fell to 4.24 dB at
 ss, under the 4.5 dB row, so the level is back at 0.49 V. The sinks are scaled so that the
-lane's code 3 sits near 9 mA. The spread over the codes remains: 8.18, 9.80 and 10.47 mA at
-codes 0, 3 and 7 at ss in ``ffe_tb.sp``.
+lane's code 3 sits near 9 mA. The spread over the codes remains. ``ffe_tb.sp`` gives 8.58,
+9.10 and 9.37 mA at codes 0, 3 and 7 at tt (5.65 dB at code 7), and 8.18, 9.80 and 10.47 mA
+at ss (5.11 dB). The ss run predates the deck's 1 GΩ shunt.
 
 Driver
 ------
@@ -188,9 +189,7 @@ The locked corners move process, supply, temperature and the passives together. 
 crossings named in ``CROSSINGS`` of ``larix/spice.py`` split them: ss_cold (ss, 0.665 V,
 -40 °C, R +15 %, C +10 %), ff_hot_low (ff, 0.665 V, 105 °C, R -15 %, C -10 %), ss_low_rc (ss,
 0.665 V, 105 °C, R -15 %, C -10 %) and ff_high_rc (ff, 0.735 V, -40 °C, R +15 %, C +10 %). Each
-block's shortest bench was run once at each crossing, outside the sign-off, with
-
-.. code-block:: none
+block's shortest bench was run once at each crossing, outside the sign-off, with::
 
    python3 -m larix.spice benches/cells/NAME.sp --corner CROSSING --run build/driver/RUN
    python3 benches/bench.py lane --corner CROSSING --run build/driver/RUN
