@@ -52,6 +52,51 @@ input high sits at ``vdd``, so a larger clock than the data swing was not possib
 20 Ω resistor above its loads lowers the clock common mode instead, to 0.61 V high and 0.35 V
 low at tt, which leaves the clock pair of each latch enough drain voltage.
 
+Bias
+----
+
+Block decks: ``benches/cells/stack_tb.sp`` (bias, cscg, tap_dac at code 0 and termination at
+code 19, with the CS gates held at the gm3 levels), ``benches/cells/driver_tb.sp`` and
+``benches/cells/ffe_tb.sp``.
+
+**Output current followed the corner.** The tap_dac sinks took ``nbias``, set by a diode at
+about 0.4 V of drain, while they sit at 0.09 V at ss and 0.06 V at ss_cold. The lane gave 6.55,
+8.97 and 11.15 mA at ss, tt and ff. The reference now flows down a 1:90 replica of the driver
+stack in ``bias``, and ``iref`` is the gate of the sinks, so they get the gate that carries the
+reference at their own drain voltage. ``stack_tb.sp`` gives 8.69 mA at tt, 8.48 at ss, 8.62
+at ff, 8.48 at ss_cold, 8.82 at ff_hot_low, 8.77 at ss_low_rc and 8.58 at ff_high_rc, with the
+replica's tail within 3 to 14 mV of the real one. The lane at FFE code 3 gives 8.99 mA at tt,
+9.63 mA at ss and 8.71 mA at ff, where the ss excess comes from the tap units (below).
+
+**Replica starved at ss.** With a 10-fin replica sink (10 µA a fin) the stack could not carry
+100 µA at ss, and the reference node rose to 1.8 V in simulation, which a real source cannot
+follow. A 20-fin replica sink with tap_dac sinks of twice the size (about 5 µA a fin) brings
+it to 0.69 V at ss.
+
+**PMOS copy of pbias off by up to 27 %.** The first replica was fed from a PMOS copy of
+``pbias``. It carried 73 µA at ss and 103 µA at ff, because the NMOS copy that makes ``pbias``
+sat 0.13 to 0.2 V away from the input diode in drain voltage. The reference now enters the
+replica itself, and ``pbias`` comes through a second copy of the stack.
+
+**lvt CS pair leaked at ss.** An lvt CS pair lifted the tail by 15 mV, but at ss its off side
+(gate 0.37 V, tail 0.058 V) conducted enough to cut the step at the pads to 278 mVppd. The
+pair is rvt again.
+
+**Swing reference copy off by 16 %.** The first swing reference copied its V/R current
+through a PMOS mirror whose two sides sat 0.19 V apart in source-drain voltage, which cost
+16 % at ss_low_rc. The amplifier now drives the gate of a 10-fin NMOS directly, and
+``nswing`` is that gate.
+
+**Tap units on the higher tail carry more.** The tap_dac units sit in their knee, and at ss a
+unit steered to ``ftail`` carried up to twice the current of one on ``mtail``. The pad
+current at ss rose from 8.98 mA at code 0 to 11.18 mA at code 7. Lowering the ``cml_dly``
+output from 0.49 to 0.45 V put ``ftail`` near ``mtail`` around code 4 and brought code 7 to
+10.69 mA, but with the predriver loads raised as well de-emphasis at code 7 fell to 4.24 dB at
+ss, under the 4.5 dB row, so the level is back at 0.49 V. The sinks are scaled so that the
+lane's code 3 sits near 9 mA. The spread over the codes remains. ``ffe_tb.sp`` gives 8.58,
+9.10 and 9.37 mA at codes 0, 3 and 7 at tt (5.65 dB at code 7), and 8.18, 9.80 and 10.47 mA
+at ss (5.11 dB). The ss run predates the deck's 1 GΩ shunt.
+
 Driver
 ------
 
@@ -72,6 +117,36 @@ common mode moved 7 mV with the code. Dummy tails 10 % smaller brought that to 2
 
 **Level shift starved.** ``fb_shift``'s current sources, sized at 10 µA a fin, gave 0.22 mA at
 their 0.10 to 0.15 V of source-drain voltage. 60 fins a side now give 0.36 mA.
+
+**Predriver gave way at ss_low_rc.** We probed every stage of the lane at ss_low_rc over 64
+PRBS7 bits (differential peak values below). Before the swing reference the CML stages gave
+0.16 to 0.19 V against 0.26 V at tt, and the Gm chain gave 0.065, 0.074 and 0.12 V against
+0.18, 0.22 and 0.36 V, so the CS pair never switched fully. The Gm chain was the stage that
+gave way, because each Gm stage works as a linear amplifier and its gain fell with both the
+load and the hot slow devices. With every resistor-loaded stage on ``nswing`` and the predriver
+loads a quarter higher (375, 238 and 209 Ω), the CML stages give 0.19 to 0.21 V and the Gm
+chain 0.08, 0.10 and 0.20 V there. In ``benches/cells/driver_tb.sp`` at ss_low_rc the step at
+the pads went from 274 to 348 mVppd, and rise at tt stayed at 13.1 ps. The CML tails still
+lose about 10 % against the swing reference at hot slow corners, because they sit at 0.15 to
+0.2 V of drain while its 10-fin device sits at 0.43 V.
+
+**Output resistance with the full current at ss.** Once the replica holds 9 mA at ss, the
+sinks sit near 0.04 V and the CS pair is in triode, so the stack has little resistance to
+multiply. ``stack_tb.sp`` puts the driving side's own output resistance at 449 Ω at tt,
+146 Ω at ss, 2590 Ω at ff, 225 Ω at ss_cold, 407 Ω at ff_hot_low, 343 Ω at ss_low_rc and
+1000 Ω at ff_high_rc. These attempts, each run in a copy of that deck with the change and
+earlier tap_dac sizes, did not reach DR11's 2 kΩ:
+
+#. CG gates at 0.75·vdd and 0.85·vdd instead of 0.8·vdd: 309 and 212 Ω at tt, 222 and 102 Ω
+   at ss with code 19. A higher gate steals the CG's drain voltage, a lower one the sinks'.
+#. A 1350-fin CS pair, and tap_dac sinks of twice the size: 288 and 260 Ω at tt, 112 and
+   116 Ω at ss with code 19. The sinks stay in triode below 0.06 V.
+#. A gain-boosted CG: PMOS followers pick the lower of the two midpoints, and one amplifier
+   holds it at the replica's midpoint by moving the shared CG gate. At 100 MHz it gave
+   2.5 kΩ at tt, 0.71 kΩ at ss and 10 kΩ at ff. Its five-transistor amplifier held the
+   midpoint 25 mV low, which cut the pad current to 7.9 mA at tt. It also needs ``nbias``,
+   ``pbias`` and the replica's midpoint as new ``cscg`` ports, and its effect on the edges was
+   not simulated, so it is not in the lane.
 
 FFE path
 --------
@@ -212,3 +287,184 @@ because at 128 UI its eye at ss moved by only 0.001 UI and 0.4 mV. The least-squ
 are no guide to this, because a 32-bit pattern with more ones than zeros lets the offset trade
 against the sum of the cursors (−11 mV at the pads, +10 mV at the far end, 0 mV for the
 launched wave).
+
+Crossed corners
+---------------
+
+The locked corners move process, supply, temperature and the passives together. The four
+crossings named in ``CROSSINGS`` of ``larix/spice.py`` split them: ss_cold (ss, 0.665 V,
+-40 °C, R +15 %, C +10 %), ff_hot_low (ff, 0.665 V, 105 °C, R -15 %, C -10 %), ss_low_rc (ss,
+0.665 V, 105 °C, R -15 %, C -10 %) and ff_high_rc (ff, 0.735 V, -40 °C, R +15 %, C +10 %). Each
+block's shortest bench was run once at each crossing, outside the sign-off, with::
+
+   python3 -m larix.spice benches/cells/NAME.sp --corner CROSSING --run build/driver/RUN
+   python3 benches/bench.py lane --corner CROSSING --run build/driver/RUN
+
+on the cells of this section's commit. Every run uses the lane's default codes (termination
+19, FFE 3, feedback 4 and 4), so the termination is not calibrated and the Rout and return
+loss rows below read the untrimmed code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 12 12 12
+
+   * - Figure
+     - Bench
+     - ss_cold
+     - ff_hot_low
+     - ss_low_rc
+     - ff_high_rc
+   * - PRBS7 bits in error, of 127
+     - ``lane``
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Far-end eye height (mVppd)
+     - ``lane``
+     - 235
+     - 186
+     - 99
+     - 208
+   * - Far-end eye width (UI)
+     - ``lane``
+     - 0.93
+     - 0.90
+     - 0.72
+     - 0.90
+   * - Pad current at FFE code 3 (mA)
+     - ``lane``
+     - 9.60
+     - 8.88
+     - 10.44
+     - 8.64
+   * - Lowest pad voltage (V)
+     - ``lane``
+     - 0.229
+     - 0.349
+     - 0.346
+     - 0.339
+   * - CG drain-source, lowest (V)
+     - ``lane``
+     - 0.091
+     - 0.124
+     - 0.169
+     - 0.095
+   * - Energy (pJ/bit)
+     - ``lane``
+     - 0.91
+     - 1.06
+     - 1.06
+     - 1.07
+   * - Rise time, 20-80 % (ps)
+     - ``driver_tb``
+     - 15.7
+     - 12.0
+     - 13.3
+     - 12.5
+   * - Overshoot (%)
+     - ``driver_tb``
+     - 0.02
+     - 0.00
+     - 0.00
+     - 0.01
+   * - Step at the pads (mVppd)
+     - ``driver_tb``
+     - 473
+     - 401
+     - 346
+     - 472
+   * - Rout, pulled side at code 19 (Ω)
+     - ``driver_tb``
+     - 47.4
+     - 41.9
+     - 42.0
+     - 58.0
+   * - Rout, other side at code 19 (Ω)
+     - ``driver_tb``
+     - 61.6
+     - 45.6
+     - 46.1
+     - 61.2
+   * - Return loss to 8 GHz at code 19 (dB)
+     - ``driver_tb``
+     - 8.72
+     - 10.21
+     - 10.49
+     - 7.93
+   * - Capacitance on each pad at 8 GHz (fF)
+     - ``driver_tb``
+     - 305
+     - 271
+     - 261
+     - 323
+   * - De-emphasis at code 7 (dB)
+     - ``ffe_tb``
+     - 4.97
+     - 5.54
+     - 5.57
+     - 5.96
+   * - Rising FFE codes, of 8
+     - ``ffe_tb``
+     - 8
+     - 8
+     - 8
+     - 8
+   * - Tap skew (ps)
+     - ``ffe_tb``
+     - -3.6
+     - -1.4
+     - -2.1
+     - -1.8
+   * - tap_dac current at codes 0 and 7 (mA)
+     - ``ffe_tb``
+     - 8.56 and 10.50
+     - 8.54 and 9.39
+     - 8.59 and 11.22
+     - 8.55 and 8.71
+   * - Serializer bits in error
+     - ``serializer_tb``
+     - 0 of 126
+     - 0 of 126
+     - 17 of 126
+     - 0 of 126
+   * - Main mux eye (mV)
+     - ``serializer_tb``
+     - 218
+     - 175
+     - 45
+     - 253
+   * - E and O window, early and late (ps)
+     - ``serializer_tb``
+     - -31 and 30
+     - -28 and 31
+     - none found
+     - -32 and 28
+   * - mux4 bits in error
+     - ``mux4_tb``
+     - op failed
+     - 0 of 128
+     - 0 of 128
+     - op failed
+   * - mux4 lane window (ps)
+     - ``mux4_tb``
+     - op failed
+     - 490
+     - 484
+     - op failed
+
+All four lanes ran PRBS7 without an error. What misses, or stops working, at the crossings:
+
+* ``serializer_tb.sp`` at ss_low_rc: 17 of 126 bits in error, a main mux eye of 45 mV and no
+  window found, while the lane at the same crossing (with the same cells) has no error. The
+  clock buffer gives 0.59 V high and 0.38 V low there. The deck was not run at ss_low_rc
+  before the bias change, so we do not know yet whether the change made it worse.
+* ``mux4_tb.sp`` at ss_cold and ff_high_rc: the operating point failed (gmin and source
+  stepping, then "timestep too small"). The lane runs at both with its 1 GΩ shunt and no
+  error. The deck now carries the same shunt, but it has not been rerun at those crossings.
+* ``lane`` at ss_low_rc: 99 mVppd and 0.72 UI. The eye row binds at ss alone, but this crossing
+  is the weakest. The pad current at FFE code 3 is 10.4 mA, 16 % over the 9 mA, from the tap
+  units (see "Tap units on the higher tail carry more").
+* ``driver_tb.sp`` at ff_high_rc: 7.93 dB of return loss with the untrimmed code 19, which puts
+  61 Ω on the pad. ff_hot_low reads 41.9 Ω on the pulled side for the same reason. Both move
+  with calibration, which the block decks do not run yet.
