@@ -13,9 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, REFERENCE_CURRENT,  # noqa: E402
-                        SUPPLIES, TOP, UI, clock_sources, code_sources, lane_sources,
-                        phase_sources)
+from larix.lane import CHANNEL, FIRST_PHASE, LANE_LAUNCH, TOP, UI, deck_head, transmitter  # noqa: E402
 
 RESET_CODE = 32
 FFE_CODES = range(8)
@@ -45,28 +43,10 @@ GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
 CLEAN_STATE_V = 0.05
 
 
-def ports():
-    text = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
-    return text + " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
-
-
 def deck(setup, title, bits, settings, control, extra=""):
     """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
-    vdd = setup.vdd
-    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
-    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
-    includes = f".include {TOP}\n.include {CHANNEL[1]}\n"
-    return f"""* Larix blocks, {title}
-{setup.header}
-.param wireload=1
-* The same shunt as the lane deck, which does not converge at ff without it
-.options rshunt=1e9
-{setup.cells}
-{includes}
-{supplies}{reference}
-{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
-Xtx {ports()} larix_tx
-
+    return f"""{deck_head(setup, f"Larix blocks, {title}", [TOP, CHANNEL[1]])}
+{transmitter(setup, bits, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}

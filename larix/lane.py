@@ -105,7 +105,21 @@ def code_sources(settings, vdd):
     return text
 
 
-def lane_deck(setup, bits, settings, stop, wireload=1):
+def deck_head(setup, title, includes, wireload=1):
+    """Title, corner header, the cells and the levels above them."""
+    files = "".join(f".include {path}\n" for path in includes)
+    return f"""* {title}
+{setup.header}
+.param wireload={wireload}
+* The operating point of the whole lane fails to converge at ff, although no node lacks a DC
+* path, so 1 Gohm to ground is added on every node. It leaks under 1 nA a node.
+.options rshunt=1e9
+{setup.cells}
+{files}"""
+
+
+def transmitter(setup, bits, settings):
+    """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
     supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
     supplies += "".join(f"Vss_{name} vss_{name} 0 0\n" for name in RETURNS)
@@ -114,21 +128,15 @@ def lane_deck(setup, bits, settings, stop, wireload=1):
     ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
     ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
+    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}"
+            f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx\n")
+
+
+def lane_deck(setup, bits, settings, stop, wireload=1):
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     currents += " " + " ".join(f"i(vss_{name})" for name in RETURNS)
-    includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
-    return f"""* Larix lane, PRBS7 through the package channel
-{setup.header}
-.param wireload={wireload}
-* The operating point of the whole lane fails to converge at ff, although no node lacks a DC
-* path, so 1 Gohm to ground is added on every node. It leaks under 1 nA a node.
-.options rshunt=1e9
-{setup.cells}
-{includes}
-{supplies}{reference}
-{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
-Xtx {ports} larix_tx
-Xchannel padp padn farp farn 0 package_channel
+    return f"""{deck_head(setup, "Larix lane, PRBS7 through the package channel", [TOP, *CHANNEL], wireload)}
+{transmitter(setup, bits, settings)}Xchannel padp padn farp farn 0 package_channel
 Xreceiver farp farn 0 receiver_input
 
 .control

@@ -16,8 +16,7 @@ import numpy as np
 from scipy.special import ndtri
 
 from larix import channel, codes, measure, prbs, spice, waveform
-from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, REFERENCE_CURRENT,
-                        SUPPLIES, TOP, UI, clock_sources, code_sources, lane_sources, phase_sources)
+from larix.lane import CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, TOP, UI, deck_head, transmitter
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "larix" / "ffe_code.toml"
@@ -145,23 +144,8 @@ def symbols(bits, first, count):
 # Deck
 
 def pulse_deck(setup, bits, settings, stop):
-    vdd = setup.vdd
-    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
-    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
-    ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
-    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES) + " 0"
-    includes = "".join(f".include {path}\n" for path in [TOP, *CHANNEL])
-    return f"""* Larix pulse run, FFE code {settings['ffe']}
-{setup.header}
-.param wireload=1
-* As in the lane deck, 1 Gohm on every node lets the operating point converge at ff.
-.options rshunt=1e9
-{setup.cells}
-{includes}
-{supplies}{reference}
-{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}{code_sources(settings, vdd)}
-Xtx {ports} larix_tx
-
+    return f"""{deck_head(setup, f"Larix pulse run, FFE code {settings['ffe']}", [TOP, *CHANNEL])}
+{transmitter(setup, bits, settings)}
 * pad currents into the channel
 Vsensep padp nearp 0
 Vsensen padn nearn 0
