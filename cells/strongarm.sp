@@ -11,9 +11,9 @@ Ninp p inp tail vss nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_ar
 Ninn q inn tail vss nmos_lvt l=20n nfin=400 asej={400*fin_area} adej={400*fin_area} psej={400*fin_perimeter} pdej={400*fin_perimeter} $ matched to Ninp
 
 * latch
-Nlatchnx x y p vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ its offset divides by the pair's gain before it turns on
-Nlatchny y x q vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ matched to Nlatchnx
-Nlatchpx x y vdd vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ regenerates only once x or y is far from vdd
+Nlatchnx x y p vss nmos_lvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter} $ 3 sigma here moves the trip 1.8 mV, so 2.5 mV for the pair
+Nlatchny y x q vss nmos_lvt l=20n nfin=256 asej={256*fin_area} adej={256*fin_area} psej={256*fin_perimeter} pdej={256*fin_perimeter} $ matched to Nlatchnx
+Nlatchpx x y vdd vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ turns on late, 0.3 mV at the input for 3 sigma
 Nlatchpy y x vdd vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ matched to Nlatchpx
 
 * precharge

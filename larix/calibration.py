@@ -157,19 +157,26 @@ def _pin_level(code, bit, vdd):
     return 0.0 if (code >> bit) & 1 else vdd
 
 
-def _nodesets(vdd):
-    """Starting guesses down the mirror stacks.
+def _nodesets(vdd, comparator):
+    """Starting guesses for the operating point.
 
     From all nodes at zero the operating point of the twelve-high stacks only converged by gmin
-    stepping, which now and then reported a singular matrix, so we start each stack node at its
-    share of the drain voltage.
+    stepping, which now and then reported a singular matrix on the first iterations, so every
+    stack node starts at its share of the drain voltage and the code pins at code 0.
     """
     top = vdd - 0.2
-    lines = [f".nodeset v(iref)={top:.3f} v(vref)={top:.3f} v(vrep)={top:.3f}"]
+    lines = [f".nodeset v(iref)={top:.3f} v(vref)={top:.3f} v(vrep)={top:.3f}",
+             ".nodeset " + " ".join(f"v({supply})={vdd}" for supply in ("vddrep", "vddref", "vddcmp", "vddbias"))]
+    lines.append(".nodeset " + " ".join(f"v(c{bit})={vdd} v(xreplica.s{bit})={top:.3f}" for bit in range(6)))
     for index in range(1, SINK_STACK):
         level = top * (SINK_STACK - index) / SINK_STACK
         lines.append(f".nodeset v(xreplica.d{index})={level:.3f} v(xreplica.m{index})={level:.3f} "
                      f"v(ref{index})={level:.3f}")
+    if comparator:
+        # precharged, with the SR latch holding a down decision
+        nodes = ["x", "y", "p", "q", "set"]
+        lines.append(".nodeset " + " ".join(f"v(xcomparator.{node})={vdd}" for node in nodes)
+                     + f" v(xcomparator.reset)=0 v(outp)=0 v(outn)={vdd}")
     return lines
 
 
@@ -181,6 +188,9 @@ def _circuit(setup, cells, offsets, comparator=True):
     return "\n".join([
         setup.header.rstrip(),
         ".param wireload=1",
+        # The first iterations met a zero pivot on a stack device's inner drain node at some
+        # seeds. A 1 Gohm shunt on every node removes it and leaks under 1 nA a node.
+        ".options rshunt=1e9",
         cells.rstrip(),
         "",
         "* supplies, one a part",
@@ -201,7 +211,7 @@ def _circuit(setup, cells, offsets, comparator=True):
         *reference,
         "",
         *(_comparator() if comparator else []),
-        *_nodesets(setup.vdd),
+        *_nodesets(setup.vdd, comparator),
         "",
     ]) + "\n"
 
@@ -264,8 +274,9 @@ def transient_deck(setup, cells, offsets=None, ceiling=50e-12):
     half = CLOCK_PERIOD / 2
     stop = CODES * CLOCK_PERIOD
     text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets)
-    # Trapezoidal integration rang on the latch nodes and stopped on a clock edge
-    text += ".options method=gear\n"
+    # Trapezoidal integration rang on the latch nodes. With gear and the default reltol the run
+    # still stopped on the clock edge of the code nearest the trip in about one seed of three.
+    text += ".options method=gear reltol=1e-4\n"
     # clk rises half a period after each code change and falls with the next one
     text += (f"Vclk clksrc 0 pulse(0 {vdd} {half * 1e9:.4f}n {CMOS_EDGE * 1e12:.1f}p {CMOS_EDGE * 1e12:.1f}p "
              f"{(half - CMOS_EDGE) * 1e9:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)\n"
