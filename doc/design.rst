@@ -117,3 +117,113 @@ E and O change together, and must change in the middle of the low half of ``ck``
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
+
+Calibration hardware
+--------------------
+
+The replica and the StrongARM comparator tell the calibration loop whether the termination
+sits above or below 50 Ω. Both are idle in mission mode, because the bench (and later the
+sequencer) only sources ``iref`` and clocks the comparator during calibration.
+
+``replica`` is one ``term`` side scaled 1:4. Every resistor is four times its ``term`` value
+and every PMOS switch has a quarter of the fins, so at the same drop the replica is exactly four
+pad sides in series resistance, and it follows process, temperature and ``rfac`` as ``term``
+does. Its code pins are active low, like ``term``'s. A sink mirrored from ``iref`` pulls 1 mA
+through it.
+
+The reference is not on the die. The bench places a 200 Ω precision resistor (four times
+50 Ω, which does not move with ``rfac``) from ``vdd`` to a 200 fF pad, and a copy of the sink,
+matched to the replica's and gated from the same ``iref`` net, pulls 1 mA through it. At the
+trip point both sides drop 200 mV, so the comparator's inputs sit at ``vdd`` − 0.2 V (0.465 V
+at ss, 0.535 V at ff).
+
+============ ============================================ =====================================
+Cell         Ports                                        Note
+============ ============================================ =====================================
+``replica``  ``vrep c0 c1 c2 c3 c4 c5 iref vdd vss``      ``iref`` is the mirror's diode node;
+                                                          100 µA in, 1 mA in the sink
+``strongarm`` ``inp inn clk outp outn vdd vss``           ``inp`` on the reference pad,
+                                                          ``inn`` on ``vrep``
+============ ============================================ =====================================
+
+Mirrors
+~~~~~~~
+
+The sink and its reference copy must match to 3 % at 3σ. With 30 mV/√nfin a single 600-fin
+device needs gm/Id ≤ 5 for that, which is 12.6 mA at tt, and at ss the gate could not reach
+it under 0.665 V. Each mirror device is therefore a stack of twelve 600-fin ``nmos_lvt``
+devices on one gate, which behaves as one long device with twelve times the area. The diode
+is the same stack with 60 fins a device, fed 100 µA from ``iref``. At 1 mA the stack runs at
+gm/Id of about 6.9 at tt, 5.5 at ss and 8.6 at ff, and its gate sits at 0.48 V at tt and
+0.52 V at ss. The diode's own mismatch moves both copies together and cancels at the trip.
+``iref`` carries 1 pF of decoupling because the sink's drain steps with every code.
+
+Comparator
+~~~~~~~~~~
+
+``strongarm`` evaluates while ``clk`` is high and precharges while it is low. A NAND SR latch
+holds the decision through the precharge half, and an inverter on each side drives the
+synchroniser's flop. ``outp`` high means that the reference drop is the smaller one, so the
+replica is still above 50 Ω a side and the loop must raise the code. We run it at 250 MHz,
+and the code changes at the falling edge, half a period before the next decision.
+
+=============================== ====== ================================================
+Devices                         Fins   Why
+=============================== ====== ================================================
+tail (``clk``)                  96     a switch, under 50 mV while the pair integrates
+input pair                      400    3σ offset 6.4 mV, 3.2 % of the 200 mV drop
+latch NMOS                      256    3σ moves the trip 1.8 mV a device
+latch PMOS                      32     0.3 mV at the input for 3σ
+precharge of x, y / of p, q     16 / 32
+SR latch NAND, PMOS / NMOS      4 / 8
+output inverters                4
+=============================== ====== ================================================
+
+Kickback from the input pair depends on what each input sees, so the replica's output carries
+200 fF (× ``cfac``) to match the reference pad. ``benches/cells/strongarm_tb.sp`` measures the
+offset with a 0.25 mV ramp and moves one device at a time by 3σ. At tt the latch NMOS pair adds
+2.5 mV and the latch PMOS and precharge pairs 0.3 mV each, so the latch adds about 0.5 mV to
+the pair's 6.4 mV.
+
+Replica table
+~~~~~~~~~~~~~
+
+``larix.calibration.replica_table`` runs two decks at a corner. A DC sweep of the register
+value, each code pin driven through 1 kΩ, gives ``difference_v`` (the reference drop minus the
+replica drop, the comparator's input) and the replica's resistance divided by four
+(``resistance_ohm``, one pad side at a 200 mV drop). A transient then steps the code once a
+250 MHz clock from 0 to 63 and reads ``outp`` and ``outn`` at 95 % of each period, which gives
+``up``. A table whose input does not rise with the code, whose resistance does not fall, or
+whose decisions are not up at low codes and down above one code raises an error.
+``benches/cells/replica_tb.sp`` holds the replica against a ``term`` side at the same 200 mV
+drop. At tt, ss and ff the two agree within 0.023 % at every code, so ``resistance_ohm`` is the
+termination's own large-signal resistance at that drop. Note that it is not the small-signal
+output resistance at the pad, which also holds the driver's drain conductance.
+
+Mismatch bench
+~~~~~~~~~~~~~~
+
+``benches/mismatch.py`` first makes the table without mismatch and runs the calibration search
+(``larix.rtl.calibrate`` from code 32) on it. It then repeats both for 30 fixed seeds. A seed
+writes ``delvtrand`` on every device of ``replica`` and ``strongarm`` and on the bench's copy of
+the sink, drawn from a normal distribution with σ = 30 mV/√nfin. In BSIM-CMG ``delvtrand`` is
+an instance parameter in volts, and a positive value lowers the threshold's magnitude by exactly
+that amount in NMOS and PMOS (checked by a one-device run in ``tests/test_calibration.py``).
+
+============================ =================================================================
+Figure                       Meaning
+============================ =================================================================
+``cal_shift_pct``            3 × rms over the seeds of the termination's shift, the no-mismatch
+                             resistance at the seed's code against that at the nominal code,
+                             so the code step is included
+``seeds``                    seeds run (30)
+``mirror_error_pct``         3 × rms of the sink-to-reference current ratio against the
+                             no-mismatch ratio, at the seed's code
+``offset_3sigma_mv``         3 × rms of the comparator's offset, read halfway between the two
+                             codes where its decision flips (within about ±1 mV)
+``cal_code``, ``cal_resistance_ohm``  the nominal calibrated code and its resistance a side
+``untrimmed_resistance_ohm`` resistance a side at the reset code 32
+============================ =================================================================
+
+The 3σ figures are taken about the no-mismatch value, so a common shift counts as well as the
+spread.

@@ -88,6 +88,42 @@ the pad slowed its last stage. Three buffers with a low-resistance last stage no
 capacitors. Stacking sink devices to stiffen the tails was tried and did not help below
 0.15 V of drain voltage.
 
+Calibration hardware
+--------------------
+
+Block decks: ``benches/cells/strongarm_tb.sp`` and the replica table of
+``benches/mismatch.py``, both at tt.
+
+**Mirror at gm/Id 5.** A single 600-fin sink at gm/Id 5 carries 12.6 mA at tt, which would
+make the replica smaller than a termination side, and with a stack of twelve at 2 mA the gate
+could not reach the current at ss under 0.665 V. We run 1 mA through stacks of twelve 600-fin
+devices, at gm/Id 6.9 at tt and 8.6 at ff. The stack averages twelve thresholds, so the
+current error stays well inside 3 % although gm/Id is above 5 at tt and ff.
+
+**Kickback offset of 26 mV.** The first transient tripped at code 42 instead of 27, where the
+comparator input was already +25 mV. The reference input had its 200 fF pad and the replica
+output only a few femtofarads, so the input pair's kickback pulled the replica side much
+further at every clock edge. A 200 fF capacitor on ``vrep`` inside the replica makes the
+kickback common mode, and the nominal trip now sits 1 to 2 mV from zero.
+
+**Latch offset.** With 32-fin latch NMOS devices a 3σ threshold shift in one of them moved the
+trip by 4.25 mV, because the input pair only builds about three times that voltage on p and q
+before the latch conducts. The pair of them added 6 mV at 3σ against the input pair's 6.4 mV.
+256 fins bring a device to 1.75 mV and the pair to 2.5 mV, which adds about 0.5 mV to the total.
+
+**Operating points of the stacks.** One ``op`` a code took gmin stepping every time, and now and
+then the first iterations reported a singular matrix on an inner node of a stack device. The
+sweep is now one DC run over the register value, which starts each code from the last one, with
+starting guesses down every stack, the supplies preset, and a 1 GΩ shunt on every node. The
+comparator is left out of the DC deck, because with ``clk`` low its tail floats and its SR latch
+holds either state, which tripled the time of each point.
+
+**Transient stopping on a clock edge.** With trapezoidal integration the latch nodes rang and
+the run stopped with "timestep too small", and with gear at the default reltol it still
+stopped on the clock edge of the code nearest the trip in about one seed of three, where the
+latch starts almost balanced. The transient now runs gear with reltol 1e-4, and a run that
+still stops is repeated with a step ceiling of 23 ps and then 11 ps before the table fails.
+
 Channel and measurement
 -----------------------
 

@@ -157,21 +157,33 @@ def _pin_level(code, bit, vdd):
     return 0.0 if (code >> bit) & 1 else vdd
 
 
-def _nodesets(vdd, comparator):
+def _replica_nodes():
+    nodes = ["iref", "vrep", "vref"] + [f"xreplica.s{bit}" for bit in range(6)]
+    for index in range(1, SINK_STACK):
+        nodes += [f"xreplica.d{index}", f"xreplica.m{index}", f"ref{index}"]
+    return nodes
+
+
+def _nodesets(vdd, comparator, start=None):
     """Starting guesses for the operating point.
 
     From all nodes at zero the operating point of the twelve-high stacks only converged by gmin
     stepping, which now and then reported a singular matrix on the first iterations, so every
-    stack node starts at its share of the drain voltage and the code pins at code 0.
+    stack node starts at its share of the drain voltage and the code pins at code 0. The
+    transient starts from the DC run's own values at code 0 instead, where they are given.
     """
     top = vdd - 0.2
-    lines = [f".nodeset v(iref)={top:.3f} v(vref)={top:.3f} v(vrep)={top:.3f}",
-             ".nodeset " + " ".join(f"v({supply})={vdd}" for supply in ("vddrep", "vddref", "vddcmp", "vddbias"))]
-    lines.append(".nodeset " + " ".join(f"v(c{bit})={vdd} v(xreplica.s{bit})={top:.3f}" for bit in range(6)))
-    for index in range(1, SINK_STACK):
-        level = top * (SINK_STACK - index) / SINK_STACK
-        lines.append(f".nodeset v(xreplica.d{index})={level:.3f} v(xreplica.m{index})={level:.3f} "
-                     f"v(ref{index})={level:.3f}")
+    lines = [".nodeset " + " ".join(f"v({supply})={vdd}" for supply in ("vddrep", "vddref", "vddcmp", "vddbias")),
+             ".nodeset " + " ".join(f"v(c{bit})={vdd}" for bit in range(6))]
+    if start:
+        lines += [f".nodeset v({node})={value:.6f}" for node, value in start.items()]
+    else:
+        lines.append(f".nodeset v(iref)={top:.3f} v(vref)={top:.3f} v(vrep)={top:.3f} "
+                     + " ".join(f"v(xreplica.s{bit})={top:.3f}" for bit in range(6)))
+        for index in range(1, SINK_STACK):
+            level = top * (SINK_STACK - index) / SINK_STACK
+            lines.append(f".nodeset v(xreplica.d{index})={level:.3f} v(xreplica.m{index})={level:.3f} "
+                         f"v(ref{index})={level:.3f}")
     if comparator:
         # precharged, with the SR latch holding a down decision
         nodes = ["x", "y", "p", "q", "set"]
@@ -180,7 +192,7 @@ def _nodesets(vdd, comparator):
     return lines
 
 
-def _circuit(setup, cells, offsets, comparator=True):
+def _circuit(setup, cells, offsets, comparator=True, start=None):
     reference = reference_copy()
     if offsets:
         reference = [line + f" delvtrand={offsets[('bench', line.split()[0])]:.6e}"
@@ -211,7 +223,7 @@ def _circuit(setup, cells, offsets, comparator=True):
         *reference,
         "",
         *(_comparator() if comparator else []),
-        *_nodesets(setup.vdd, comparator),
+        *_nodesets(setup.vdd, comparator, start),
         "",
     ]) + "\n"
 
@@ -255,6 +267,7 @@ def dc_deck(setup, cells, offsets=None):
              "set wr_vecnames\n"
              "set wr_singlescale\n"
              "wrdata replica_dc.dat difference replica reference drop v(c0) v(c5)\n"
+             "wrdata replica_nodes.dat " + " ".join(f"v({node})" for node in _replica_nodes()) + "\n"
              "echo \"larix run complete\"\n.endc\n.end\n")
     return text
 
@@ -269,14 +282,15 @@ def _code_pwl(bit, vdd):
     return " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points)
 
 
-def transient_deck(setup, cells, offsets=None, ceiling=50e-12):
+def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None):
     vdd = setup.vdd
     half = CLOCK_PERIOD / 2
     stop = CODES * CLOCK_PERIOD
-    text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets)
+    text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets, start=start)
     # Trapezoidal integration rang on the latch nodes. With gear and the default reltol the run
     # still stopped on the clock edge of the code nearest the trip in about one seed of three.
     text += ".options method=gear reltol=1e-4\n"
+
     # clk rises half a period after each code change and falls with the next one
     text += (f"Vclk clksrc 0 pulse(0 {vdd} {half * 1e9:.4f}n {CMOS_EDGE * 1e12:.1f}p {CMOS_EDGE * 1e12:.1f}p "
              f"{(half - CMOS_EDGE) * 1e9:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)\n"
@@ -316,25 +330,27 @@ def decisions(outp, outn, vdd):
     return up
 
 
-# BSIM-CMG now and then stops the transient with "timestep too small" on a clock edge, at a
-# seed and corner that look like any other. A smaller step ceiling moves the time points and
-# gets through, so we try the ceilings in turn and fail when all of them stop.
-CEILINGS = (50e-12, 23e-12, 11e-12)
+# BSIM-CMG now and then stops the transient with "timestep too small" on a clock edge, and the
+# gmin stepping of its operating point now and then reports a singular matrix, at a seed and
+# corner that look like any other. Each attempt starts from other values or steps on other
+# time points, and the table fails when all of them stop.
+ATTEMPTS = ((50e-12, "dc"), (23e-12, "dc"), (11e-12, "guess"))
 
 
-def _decisions_run(setup, cells, offsets, folder):
+def _decisions_run(setup, cells, offsets, folder, start):
     stops = []
-    for attempt, ceiling in enumerate(CEILINGS):
+    for attempt, (ceiling, begin) in enumerate(ATTEMPTS):
         tran = folder / f"replica_tran{attempt or ''}.sp"
-        tran.write_text(transient_deck(setup, cells, offsets, ceiling))
+        tran.write_text(transient_deck(setup, cells, offsets, ceiling, start if begin == "dc" else None))
         try:
             return spice.read_figures(spice.run(tran, folder))
         except spice.SimulationError as error:
             log = tran.with_suffix(".log")
-            if not log.is_file() or "timestep too small" not in log.read_text(errors="replace").lower():
+            text = log.read_text(errors="replace").lower() if log.is_file() else ""
+            if "timestep too small" not in text and "singular matrix" not in text:
                 raise
             stops.append(str(error))
-    raise spice.SimulationError("every step ceiling stopped: " + "; ".join(stops))
+    raise spice.SimulationError("every attempt stopped: " + "; ".join(stops))
 
 
 def replica_table(setup, folder, offsets=None):
@@ -352,7 +368,10 @@ def replica_table(setup, folder, offsets=None):
     difference, replica, reference, drop = (
         [float(value) for value in sweep[name]] for name in ("difference", "replica", "reference", "drop"))
 
-    figures = _decisions_run(setup, cells, offsets, folder)
+    nodes = _replica_nodes()
+    start = waveform.read_wrdata(folder / "replica_nodes.dat", [f"v({node})" for node in nodes])
+    start = {node: float(start[f"v({node})"][0]) for node in nodes}
+    figures = _decisions_run(setup, cells, offsets, folder, start)
     up = decisions(_series(figures, "outp"), _series(figures, "outn"), setup.vdd)
 
     table = ReplicaTable(
