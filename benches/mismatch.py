@@ -39,7 +39,7 @@ def run_mismatch(setup):
 
     # no mismatch
     nominal = calibration.replica_table(setup, folder / "nominal")
-    calibration.write_table(nominal, folder / "nominal" / "table.txt")
+    calibration.write_table(nominal, folder / "nominal" / "table.txt", f"benches/mismatch.py at {setup.corner}")
     code = search(nominal, folder / "nominal")
     resistance = nominal.resistance_ohm
 
@@ -48,7 +48,7 @@ def run_mismatch(setup):
         place = folder / f"seed{seed}"
         draw = calibration.draw_offsets(seed, setup.cells)
         table = calibration.replica_table(setup, place, draw)
-        calibration.write_table(table, place / "table.txt")
+        calibration.write_table(table, place / "table.txt", f"benches/mismatch.py at {setup.corner}, seed {seed}")
         found = search(table, place)
         codes.append(found)
         shifts.append(calibration.calibrated_shift(resistance, found, code))

@@ -192,3 +192,12 @@ def test_shift_of_the_calibrated_resistance():
     assert calibration.calibrated_shift(resistance, 27, 27) == 0.0
     with pytest.raises(ValueError):
         calibration.calibrated_shift(resistance, 64, 27)
+
+
+def test_the_typical_table_from_a_run():
+    typical = calibration.read_table(CASES / "replica_table_tt.txt")
+    # the comparator still asks for more at code 26 (+0.26 mV) and stops at code 27 (+2.16 mV)
+    assert calibration.trip_index(typical) == 27
+    assert calibration.comparator_offset_v(typical) == pytest.approx(1.2104e-3, abs=1e-6)
+    assert typical.resistance_ohm[27] == pytest.approx(49.457, abs=1e-3)
+    assert typical.replica_current_a[27] == pytest.approx(1.0029e-3, rel=1e-3)
