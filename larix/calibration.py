@@ -164,17 +164,17 @@ def _replica_nodes():
     return nodes
 
 
-def _nodesets(vdd, comparator, start=None):
+def _nodesets(vdd, comparator, start=None, pin_drop=0.005):
     """Starting guesses for the operating point.
 
     From all nodes at zero the operating point of the twelve-high stacks only converged by gmin
     stepping, which now and then reported a singular matrix on the first iterations, so every
-    stack node starts at its share of the drain voltage and the code pins at code 0. The
+    stack node starts at its share of the drain voltage and the code pins near code 0. The
     transient starts from the DC run's own values at code 0 instead, where they are given.
     """
     top = vdd - 0.2
     lines = [".nodeset " + " ".join(f"v({supply})={vdd}" for supply in ("vddrep", "vddref", "vddcmp", "vddbias")),
-             ".nodeset " + " ".join(f"v(c{bit})={vdd}" for bit in range(6))]
+             ".nodeset " + " ".join(f"v(c{bit})={vdd - pin_drop:.4f}" for bit in range(6))]
     if start:
         lines += [f".nodeset v({node})={value:.6f}" for node, value in start.items()]
     else:
@@ -192,7 +192,7 @@ def _nodesets(vdd, comparator, start=None):
     return lines
 
 
-def _circuit(setup, cells, offsets, comparator=True, start=None):
+def _circuit(setup, cells, offsets, comparator=True, start=None, pin_drop=0.005):
     reference = reference_copy()
     if offsets:
         reference = [line + f" delvtrand={offsets[('bench', line.split()[0])]:.6e}"
@@ -223,7 +223,7 @@ def _circuit(setup, cells, offsets, comparator=True, start=None):
         *reference,
         "",
         *(_comparator() if comparator else []),
-        *_nodesets(setup.vdd, comparator, start),
+        *_nodesets(setup.vdd, comparator, start, pin_drop),
         "",
     ]) + "\n"
 
@@ -244,12 +244,12 @@ def _comparator():
     ]
 
 
-def dc_deck(setup, cells, offsets=None):
+def dc_deck(setup, cells, offsets=None, pin_drop=0.005):
     vdd = setup.vdd
     # The comparator draws only gate current from its inputs, and with clk low its latch holds
     # either state and its tail floats, which tripled the time of every operating point. It is
     # left out here.
-    text = "* Replica and reference drops at every code\n" + _circuit(setup, cells, offsets, comparator=False)
+    text = "* Replica and reference drops at every code\n" + _circuit(setup, cells, offsets, comparator=False, pin_drop=pin_drop)
 
     # One sweep of the register value, each pin its bit through the logic's output resistance.
     # A separate operating point a code started from zero every time, and its gmin stepping
@@ -282,11 +282,11 @@ def _code_pwl(bit, vdd):
     return " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points)
 
 
-def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None):
+def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None, pin_drop=0.005):
     vdd = setup.vdd
     half = CLOCK_PERIOD / 2
     stop = CODES * CLOCK_PERIOD
-    text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets, start=start)
+    text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets, start=start, pin_drop=pin_drop)
     # Trapezoidal integration rang on the latch nodes. With gear and the default reltol the run
     # still stopped on the clock edge of the code nearest the trip in about one seed of three.
     text += ".options method=gear reltol=1e-4\n"
@@ -331,24 +331,44 @@ def decisions(outp, outn, vdd):
 
 
 # BSIM-CMG now and then stops the transient with "timestep too small" on a clock edge, and the
-# gmin stepping of its operating point now and then reports a singular matrix, at a seed and
-# corner that look like any other. Each attempt starts from other values or steps on other
-# time points, and the table fails when all of them stop.
-ATTEMPTS = ((50e-12, "dc"), (23e-12, "dc"), (11e-12, "guess"))
+# first iterations of an operating point now and then report a singular matrix on a code pin
+# or an inner node of a switch, at a seed and corner that look like any other. Each attempt
+# starts from other values or steps on other time points, and the table fails when all of
+# them stop. An attempt is (step ceiling, start of the stacks, code pins under the supply).
+ATTEMPTS = ((50e-12, "dc", 0.005), (23e-12, "dc", 0.0), (11e-12, "guess", 0.02))
+
+
+def _stopped(error, log):
+    text = log.read_text(errors="replace").lower() if log.is_file() else ""
+    if "timestep too small" not in text and "singular matrix" not in text:
+        raise error
+
+
+def _sweep_run(setup, cells, offsets, folder):
+    stops = []
+    for attempt, (_, _, pin_drop) in enumerate(ATTEMPTS):
+        deck = folder / f"replica_dc{attempt or ''}.sp"
+        for name in ("replica_dc.dat", "replica_nodes.dat"):
+            (folder / name).unlink(missing_ok=True)
+        deck.write_text(dc_deck(setup, cells, offsets, pin_drop))
+        try:
+            spice.run(deck, folder)
+            return
+        except spice.SimulationError as error:
+            _stopped(error, deck.with_suffix(".log"))
+            stops.append(str(error))
+    raise spice.SimulationError("every attempt stopped: " + "; ".join(stops))
 
 
 def _decisions_run(setup, cells, offsets, folder, start):
     stops = []
-    for attempt, (ceiling, begin) in enumerate(ATTEMPTS):
+    for attempt, (ceiling, begin, pin_drop) in enumerate(ATTEMPTS):
         tran = folder / f"replica_tran{attempt or ''}.sp"
-        tran.write_text(transient_deck(setup, cells, offsets, ceiling, start if begin == "dc" else None))
+        tran.write_text(transient_deck(setup, cells, offsets, ceiling, start if begin == "dc" else None, pin_drop))
         try:
             return spice.read_figures(spice.run(tran, folder))
         except spice.SimulationError as error:
-            log = tran.with_suffix(".log")
-            text = log.read_text(errors="replace").lower() if log.is_file() else ""
-            if "timestep too small" not in text and "singular matrix" not in text:
-                raise
+            _stopped(error, tran.with_suffix(".log"))
             stops.append(str(error))
     raise spice.SimulationError("every attempt stopped: " + "; ".join(stops))
 
@@ -359,9 +379,7 @@ def replica_table(setup, folder, offsets=None):
     folder.mkdir(parents=True, exist_ok=True)
     cells = apply_offsets(setup.cells, offsets) if offsets else setup.cells
 
-    dc = folder / "replica_dc.sp"
-    dc.write_text(dc_deck(setup, cells, offsets))
-    spice.run(dc, folder)
+    _sweep_run(setup, cells, offsets, folder)
     sweep = waveform.read_wrdata(folder / "replica_dc.dat", ["difference", "replica", "reference", "drop"])
     if not np.allclose(sweep["v-sweep"], np.arange(CODES)):
         raise spice.SimulationError(f"the sweep in {folder} does not hold codes 0 to {CODES - 1}")
