@@ -118,11 +118,22 @@ starting guesses down every stack, the supplies preset, and a 1 GΩ shunt on eve
 comparator is left out of the DC deck, because with ``clk`` low its tail floats and its SR latch
 holds either state, which tripled the time of each point.
 
+**Singular first iterations.** Even so, the first iteration of about one seed in ten at ss
+reported a singular matrix on a code pin, a switch's thermal node or the replica's supply
+branch, although gmin stepping then converged. No starting point we tried removed it for every
+seed (pins at the supply, 5 mV under it, a stronger pin driver). The sweep and the transient
+therefore each have three attempts with different starting values, and the table fails only
+when all three stop. The transient also starts from the DC run's own node values at code 0.
+
 **Transient stopping on a clock edge.** With trapezoidal integration the latch nodes rang and
 the run stopped with "timestep too small", and with gear at the default reltol it still
 stopped on the clock edge of the code nearest the trip in about one seed of three, where the
-latch starts almost balanced. The transient now runs gear with reltol 1e-4, and a run that
-still stops is repeated with a step ceiling of 23 ps and then 11 ps before the table fails.
+latch starts almost balanced. The transient now runs gear with reltol 1e-4, and the later
+attempts use step ceilings of 23 ps and 11 ps.
+
+**Run time.** A seed costs about 15 s of CPU (one DC sweep of 64 codes and a 256 ns transient
+of 69 devices), so the bench takes about 10 CPU minutes a corner with its 31 tables, more than
+we aimed for. The twelve-high mirror stacks are about half the devices.
 
 Channel and measurement
 -----------------------

@@ -35,15 +35,18 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - A 100-fin comparator pair has a 3σ offset of 12.7 mV, which moves R by 6.4 %.
      - calibration offset
      - 300 fins a device, latch adding under 1 mV, mirrors of 600 fins, 30 fixed seeds.
-     - ``mismatch`` bench, ``cal_offset`` and ``cal_offset_seeds`` (pending, with the
-       replica and comparator).
+     - ``mismatch`` bench at tt, ss and ff and at the four crossings of ``larix.spice``,
+       30 seeds each: ``cal_shift_pct`` 3.53 % at tt, 3.84 % at ss and 3.73 % at ff, with the
+       comparator's 3σ offset and the mirrors' 3σ error printed beside it. The latch's share
+       comes from ``benches/cells/strongarm_tb.sp`` at tt (about 0.5 mV).
    * - DR4
      - At ff the 0.8 to 1.2 code range tops out at 49.4 Ω, so calibration fails.
      - bring-up at ff
      - A code range of 0.75 to 1.35 of nominal conductance with 4 codes spare at each end,
        switch share 10 % at tt.
-     - ``blocks`` bench prints the calibrated code at each corner, and the logic bench tests
-       saturation and ``cal_fail`` (both pending).
+     - ``mismatch`` prints the calibrated code at each corner and the codes its seeds found:
+       27 at tt, 43 at ss and 11 at ff, with every seed between 9 and 47. The logic bench's
+       test of saturation and ``cal_fail`` is pending.
    * - DR5
      - The return-loss budget sat exactly at 8 dB at tt and gave 7.75 dB at ss.
      - return loss at ss
@@ -107,7 +110,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        or three steps.
      - calibration offset
      - A 6-bit code over 0.75 to 1.35 of nominal conductance, step about 1 %.
-     - ``mismatch`` bench (pending).
+     - ``mismatch`` bench at every corner. It runs the search on each seed's own table, so
+       ``cal_shift_pct`` holds the code step as well as the offset.
    * - DR15
      - CMOS E and O cross at vdd/2, which starves the NMOS pair of the retiming latch.
      - eye width at ss
