@@ -42,7 +42,7 @@ Nd11 d10 iref d11 vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_are
 Nd12 d11 iref vss vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ stacked with the one above for matching
 
 * sink, 1 mA for a 200 mV drop across 200 ohm
-Nm1 vrep iref m1 vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ gm/Id about 7 at tt, 3 sigma error near 1 %
+Nm1 vrep iref m1 vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ gm/Id 6.9 at tt, 3 sigma error 1.4 % against the reference copy
 Nm2 m1 iref m2 vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ stacked with the one above for matching
 Nm3 m2 iref m3 vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ stacked with the one above for matching
 Nm4 m3 iref m4 vss nmos_lvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ stacked with the one above for matching
