@@ -227,3 +227,84 @@ Figure                       Meaning
 
 The 3σ figures are taken about the no-mismatch value, so a common shift counts as well as the
 spread.
+
+Results
+~~~~~~~
+
+The table below comes from ``python3 benches/mismatch.py --corner NAME`` at each corner, the
+locked three and the crossings named in ``larix.spice``, with a local stand-in for
+``larix.rtl.calibrate`` that steps one code at a time from code 32 until the decision turns.
+The real RTL search is not in these figures yet. The tt run was made before the retries of
+the starting point were added, and ``signoff sim signoff/larix.toml mismatch --corner tt``
+with the final code gave the same no-mismatch table to eight digits (that run was stopped
+after its first two seeds). The calibrated resistance is large-signal at the 200 mV drop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss_cold
+     - ff_hot_low
+   * - Calibrated code (from 32)
+     - 27
+     - 43
+     - 11
+     - 42
+     - 11
+   * - Calibrated resistance a side (Ω)
+     - 49.46
+     - 49.80
+     - 49.53
+     - 49.72
+     - 49.66
+   * - Resistance at code 32 (Ω)
+     - 47.20
+     - 54.70
+     - 39.90
+     - 54.26
+     - 40.22
+   * - Codes the seeds found
+     - 25 to 30
+     - 41 to 47
+     - 9 to 14
+     - 40 to 45
+     - 9 to 14
+   * - ``cal_shift_pct`` (limit 5)
+     - 3.53
+     - 3.84
+     - 3.73
+     - 3.72
+     - 4.16
+   * - Largest shift of one seed (%)
+     - 2.79
+     - 3.16
+     - 3.32
+     - 2.45
+     - 3.24
+   * - ``offset_3sigma_mv``
+     - 6.92
+     - 6.69
+     - 6.61
+     - 6.49
+     - 7.74
+   * - Offset without mismatch (mV)
+     - 1.21
+     - -0.01
+     - 0.72
+     - 0.29
+     - 0.23
+   * - ``mirror_error_pct``
+     - 1.35
+     - 1.10
+     - 1.65
+     - 1.39
+     - 1.30
+   * - Sink current (mA)
+     - 1.003
+     - 0.999
+     - 1.006
+     - 1.000
+     - 1.003
