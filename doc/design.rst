@@ -248,63 +248,74 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - ff
      - ss_cold
      - ff_hot_low
+     - ss_low_rc
    * - Calibrated code (from 32)
      - 27
      - 43
      - 11
      - 42
      - 11
+     - 12
    * - Calibrated resistance a side (Ω)
      - 49.46
      - 49.80
      - 49.53
      - 49.72
      - 49.66
+     - 49.48
    * - Resistance at code 32 (Ω)
      - 47.20
      - 54.70
      - 39.90
      - 54.26
      - 40.22
+     - 40.87
    * - Codes the seeds found
      - 25 to 30
      - 41 to 47
      - 9 to 14
      - 40 to 45
      - 9 to 14
+     - 10 to 14
    * - ``cal_shift_pct`` (limit 5)
      - 3.53
      - 3.84
      - 3.73
      - 3.72
      - 4.16
+     - 3.16
    * - Largest shift of one seed (%)
      - 2.79
      - 3.16
      - 3.32
      - 2.45
      - 3.24
+     - 2.15
    * - ``offset_3sigma_mv``
      - 6.92
      - 6.69
      - 6.61
      - 6.49
      - 7.74
+     - 6.00
    * - Offset without mismatch (mV)
      - 1.21
      - -0.01
      - 0.72
      - 0.29
      - 0.23
+     - 1.01
    * - ``mirror_error_pct``
      - 1.35
      - 1.10
      - 1.65
      - 1.39
      - 1.30
+     - 1.10
    * - Sink current (mA)
      - 1.003
      - 0.999
      - 1.006
      - 1.000
      - 1.003
+     - 0.999
