@@ -163,6 +163,53 @@ the pad slowed its last stage. Three buffers with a low-resistance last stage no
 capacitors. Stacking sink devices to stiffen the tails was tried and did not help below
 0.15 V of drain voltage.
 
+Calibration hardware
+--------------------
+
+Block decks: ``benches/cells/strongarm_tb.sp`` and the replica table of
+``benches/mismatch.py``, both at tt.
+
+**Mirror at gm/Id 5.** A single 600-fin sink at gm/Id 5 carries 12.6 mA at tt, which would
+make the replica smaller than a termination side, and with a stack of twelve at 2 mA the gate
+could not reach the current at ss under 0.665 V. We run 1 mA through stacks of twelve 600-fin
+devices, at gm/Id 6.9 at tt and 8.6 at ff. The stack averages twelve thresholds, so the
+current error stays well inside 3 % although gm/Id is above 5 at tt and ff.
+
+**Kickback offset of 26 mV.** The first transient tripped at code 42 instead of 27, where the
+comparator input was already +25 mV. The reference input had its 200 fF pad and the replica
+output only a few femtofarads, so the input pair's kickback pulled the replica side much
+further at every clock edge. A 200 fF capacitor on ``vrep`` inside the replica makes the
+kickback common mode, and the nominal trip now sits 1 to 2 mV from zero.
+
+**Latch offset.** With 32-fin latch NMOS devices a 3σ threshold shift in one of them moved the
+trip by 4.25 mV, because the input pair only builds about three times that voltage on p and q
+before the latch conducts. The pair of them added 6 mV at 3σ against the input pair's 6.4 mV.
+256 fins bring a device to 1.75 mV and the pair to 2.5 mV, which adds about 0.5 mV to the total.
+
+**Operating points of the stacks.** One ``op`` a code took gmin stepping every time, and now and
+then the first iterations reported a singular matrix on an inner node of a stack device. The
+sweep is now one DC run over the register value, which starts each code from the last one, with
+starting guesses down every stack, the supplies preset, and a 1 GΩ shunt on every node. The
+comparator is left out of the DC deck, because with ``clk`` low its tail floats and its SR latch
+holds either state, which tripled the time of each point.
+
+**Singular first iterations.** Even so, the first iteration of about one seed in ten at ss
+reported a singular matrix on a code pin, a switch's thermal node or the replica's supply
+branch, although gmin stepping then converged. No starting point we tried removed it for every
+seed (pins at the supply, 5 mV under it, a stronger pin driver). The sweep and the transient
+therefore each have three attempts with different starting values, and the table fails only
+when all three stop. The transient also starts from the DC run's own node values at code 0.
+
+**Transient stopping on a clock edge.** With trapezoidal integration the latch nodes rang and
+the run stopped with "timestep too small", and with gear at the default reltol it still
+stopped on the clock edge of the code nearest the trip in about one seed of three, where the
+latch starts almost balanced. The transient now runs gear with reltol 1e-4, and the later
+attempts use step ceilings of 23 ps and 11 ps.
+
+**Run time.** A seed costs about 15 s of CPU (one DC sweep of 64 codes and a 256 ns transient
+of 69 devices), so the bench takes about 10 CPU minutes a corner with its 31 tables, more than
+we aimed for. The twelve-high mirror stacks are about half the devices.
+
 Channel and measurement
 -----------------------
 
