@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -95,15 +96,34 @@ def headroom(data, window):
     }
 
 
+def lane_codes(setup):
+    """The codes that the lane runs on: the calibration RTL's code on the replica at this corner,
+    the FFE code that the model chose at ss, and the register defaults of the feedback codes."""
+    from larix import calibration, model
+
+    _, found = calibration.calibrate(setup, setup.folder / "calibration")
+    settings = dict(codes.defaults(), term=found.code, ffe=model.read_code_file())
+    figures = {f"{name}_code": value for name, value in settings.items()}
+    figures["cal_fail"] = int(found.cal_fail)
+    return settings, figures
+
+
 def run_lane(setup, plot=None):
-    settings = codes.defaults()
+    from larix import model
+
+    settings, code_figures = lane_codes(setup)
     total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
     total += -total % 8
     bits = prbs.prbs7(total)
     stop = FIRST_PHASE + total * UI
     deck = setup.folder / "lane.sp"
     deck.write_text(lane_deck(setup, bits, settings, stop))
-    spice.run(deck, setup.folder)
+
+    # The model's pulse at the lane's codes runs beside the lane
+    with ThreadPoolExecutor(2) as pool:
+        pulse = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1)
+        pool.submit(spice.run, deck, setup.folder).result()
+        pulse = pulse.result()[settings["ffe"]]
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
     names += [f"i(vss_{name})" for name in RETURNS]
     data = waveform.read_wrdata(setup.folder / "lane.dat", names)
@@ -119,6 +139,9 @@ def run_lane(setup, plot=None):
     figures["predriver_current_ma"] = mean_current_ma(data, "i(vss_gm)", window)
     figures["feedback_current_ma"] = mean_current_ma(data, "i(vss_fb)", window)
     figures.update(headroom(data, (start, start + CHECKED_BITS * UI)))
+    figures.update(model.lane_agreement(setup, setup.folder / "model", settings, figures["eye_height_mv"],
+                                        figures["eye_width_ui"], pulse=pulse))
+    figures.update(code_figures)
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
                          f"Far-end eye, benches/bench.py lane at {setup.corner}, {CHECKED_BITS} PRBS7 bits, transistors",
@@ -142,7 +165,7 @@ def main(argv=None):
     setup = spice.Setup(args.corner, args.run)
     try:
         figures = run_lane(setup, args.plot)
-    except (spice.SimulationError, ValueError, KeyError) as error:
+    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -288,14 +288,12 @@ def check_choice(corner, choice, committed):
 
 
 def run_blocks(setup, workers, figures):
-    from larix import calibration, model, rtl
+    from larix import calibration, model
 
     settings = dict(codes.defaults(), ffe=model.read_code_file())
 
     # calibration at the corner
-    folder = setup.folder / "calibration"
-    table = calibration.replica_table(setup, folder)
-    found = rtl.calibrate(table.up, folder, reset_code=RESET_CODE)
+    _, found = calibration.calibrate(setup, setup.folder / "calibration", reset_code=RESET_CODE)
     settings["term"] = int(found.code)
     figures.update(term_code=found.code, reset_code=RESET_CODE, cal_fail=int(bool(found.cal_fail)))
 

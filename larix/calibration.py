@@ -405,6 +405,15 @@ def replica_table(setup, folder, offsets=None):
     return table
 
 
+def calibrate(setup, folder, reset_code=32):
+    """The replica table at the setup's corner, and the code that the calibration RTL finds on it."""
+    from larix import rtl
+
+    folder = Path(folder)
+    table = replica_table(setup, folder)
+    return table, rtl.calibrate(table.up, folder, reset_code=reset_code)
+
+
 # Checks and figures
 
 def check_table(table):

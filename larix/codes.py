@@ -3,8 +3,10 @@
 WIDTHS = {"term": 6, "ffe": 3, "fb1": 3, "fb2": 3}
 PIN_PREFIX = {"term": "term_c", "ffe": "ffe_t", "fb1": "fb1_b", "fb2": "fb2_b"}
 
-# Register defaults until calibration and the model choose them
-DEFAULTS = {"term": 19, "ffe": 3, "fb1": 4, "fb2": 4}
+# Reset values of the register block. The lane and the blocks bench replace term with the code
+# that calibration finds at their corner and ffe with the code that the model chose at ss, and
+# keep the feedback codes.
+DEFAULTS = {"term": 32, "ffe": 3, "fb1": 4, "fb2": 4}
 
 # The termination's segments switch with PMOS devices at vdd and the cell has no vss, so its
 # pins are driven low to turn a segment on.
