@@ -280,13 +280,6 @@ def deemphasis(pulses):
     return figures
 
 
-def check_choice(corner, choice, committed):
-    """The FFE code is chosen on the model at ss, so there the choice must still be the committed code."""
-    if corner == "ss" and choice != committed:
-        return f"the model now chooses FFE code {choice} at ss, and larix/ffe_code.toml holds {committed}"
-    return None
-
-
 def run_blocks(setup, workers, figures):
     from larix import calibration, model
 
@@ -335,7 +328,9 @@ def run_blocks(setup, workers, figures):
     figures.update({f"model_width_code{code}_ui": width for code, width in sorted(result.widths.items())})
     figures["model_choice"] = result.choice
     figures["model_committed_code"] = settings["ffe"]
-    return check_choice(setup.corner, result.choice, settings["ffe"])
+
+    # The code is chosen on the model at ss, where the project's row model_choice_held reads this
+    figures["model_choice_moved"] = int(result.choice != settings["ffe"])
 
 
 def main(argv=None):
@@ -347,10 +342,10 @@ def main(argv=None):
     if not args.run:
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run)
-    figures = {}
+    figures, problem = {}, None
     try:
-        problem = run_blocks(setup, args.workers, figures)
-    except (spice.SimulationError, ValueError, KeyError, OSError, ImportError) as error:
+        run_blocks(setup, args.workers, figures)
+    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         problem = str(error)
 
     # Figures found before a failure are printed too, to help find its cause

@@ -295,9 +295,3 @@ def test_feedback_headroom_needs_every_node():
     with pytest.raises(KeyError):
         blocks.feedback_headroom({0: node, 7: feedback_point()}, 0.70)
 
-
-def test_model_choice_binds_at_ss_only():
-    blocks = load_bench()
-    assert blocks.check_choice("ss", 3, 3) is None
-    assert blocks.check_choice("tt", 5, 3) is None
-    assert "chooses FFE code 5" in blocks.check_choice("ss", 5, 3)
