@@ -249,6 +249,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - ss_cold
      - ff_hot_low
      - ss_low_rc
+     - ff_high_rc
    * - Calibrated code (from 32)
      - 27
      - 43
@@ -256,6 +257,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 42
      - 11
      - 12
+     - 41
    * - Calibrated resistance a side (Ω)
      - 49.46
      - 49.80
@@ -263,6 +265,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 49.72
      - 49.66
      - 49.48
+     - 49.56
    * - Resistance at code 32 (Ω)
      - 47.20
      - 54.70
@@ -270,6 +273,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 54.26
      - 40.22
      - 40.87
+     - 53.73
    * - Codes the seeds found
      - 25 to 30
      - 41 to 47
@@ -277,6 +281,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 40 to 45
      - 9 to 14
      - 10 to 14
+     - 39 to 44
    * - ``cal_shift_pct`` (limit 5)
      - 3.53
      - 3.84
@@ -284,6 +289,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 3.72
      - 4.16
      - 3.16
+     - 3.59
    * - Largest shift of one seed (%)
      - 2.79
      - 3.16
@@ -291,6 +297,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 2.45
      - 3.24
      - 2.15
+     - 2.53
    * - ``offset_3sigma_mv``
      - 6.92
      - 6.69
@@ -298,6 +305,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 6.49
      - 7.74
      - 6.00
+     - 6.73
    * - Offset without mismatch (mV)
      - 1.21
      - -0.01
@@ -305,6 +313,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 0.29
      - 0.23
      - 1.01
+     - 0.92
    * - ``mirror_error_pct``
      - 1.35
      - 1.10
@@ -312,6 +321,7 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 1.39
      - 1.30
      - 1.10
+     - 1.65
    * - Sink current (mA)
      - 1.003
      - 0.999
@@ -319,3 +329,4 @@ after its first two seeds). The calibrated resistance is large-signal at the 200
      - 1.000
      - 1.003
      - 0.999
+     - 1.006

@@ -36,7 +36,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - calibration offset
      - 300 fins a device, latch adding under 1 mV, mirrors of 600 fins, 30 fixed seeds.
      - ``mismatch`` bench at tt, ss and ff and at the four crossings of ``larix.spice``,
-       30 seeds each: ``cal_shift_pct`` 3.53 % at tt, 3.84 % at ss and 3.73 % at ff, with the
+       30 seeds each: ``cal_shift_pct`` 3.53 % at tt, 3.84 % at ss, 3.73 % at ff and at most
+       4.16 % at the crossings (ff_hot_low), with the
        comparator's 3σ offset and the mirrors' 3σ error printed beside it. The latch's share
        comes from ``benches/cells/strongarm_tb.sp`` at tt (about 0.5 mV).
    * - DR4
