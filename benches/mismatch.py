@@ -4,6 +4,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,7 @@ def mirror_ratio(table, code):
     return table.replica_current_a[code] / table.reference_current_a[code]
 
 
-def run_mismatch(setup):
+def run_mismatch(setup, workers):
     folder = setup.folder
 
     # no mismatch
@@ -43,17 +44,19 @@ def run_mismatch(setup):
     code = search(nominal, folder / "nominal")
     resistance = nominal.resistance_ohm
 
-    shifts, offsets, mirrors, codes = [], [], [], []
-    for seed in SEEDS:
+    def one_seed(seed):
         place = folder / f"seed{seed}"
-        draw = calibration.draw_offsets(seed, setup.cells)
-        table = calibration.replica_table(setup, place, draw)
+        table = calibration.replica_table(setup, place, calibration.draw_offsets(seed, setup.cells))
         calibration.write_table(table, place / "table.txt", f"benches/mismatch.py at {setup.corner}, seed {seed}")
-        found = search(table, place)
-        codes.append(found)
-        shifts.append(calibration.calibrated_shift(resistance, found, code))
-        offsets.append(calibration.comparator_offset_v(table))
-        mirrors.append(mirror_ratio(table, found) / mirror_ratio(nominal, found) - 1.0)
+        return table, search(table, place)
+
+    with ThreadPoolExecutor(workers) as pool:
+        results = list(pool.map(one_seed, SEEDS))
+
+    codes = [found for _, found in results]
+    shifts = [calibration.calibrated_shift(resistance, found, code) for found in codes]
+    offsets = [calibration.comparator_offset_v(table) for table, _ in results]
+    mirrors = [mirror_ratio(table, found) / mirror_ratio(nominal, found) - 1.0 for table, found in results]
 
     return {
         "cal_shift_pct": 100 * calibration.three_sigma(shifts),
@@ -76,13 +79,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--workers", type=int, default=4, help="seeds run at once")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run)
     try:
-        figures = run_mismatch(setup)
-    except (spice.SimulationError, ValueError, KeyError, ImportError, CalibrationFailed) as error:
+        figures = run_mismatch(setup, args.workers)
+    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
