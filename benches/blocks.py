@@ -41,6 +41,7 @@ GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
 # headroom come from that one state, and Rout is read in a transient with the clocks running
 # and the lanes held, once in each data state.
 CLEAN_STATE_V = 0.05
+TILT_A = 20e-6
 
 
 def deck(setup, title, bits, settings, control, extra=""):
@@ -194,6 +195,10 @@ def operating_deck(setup, settings, term_codes, fb_codes):
     """Return loss at each term code, then the fb operating points, with the clocks standing still."""
     vdd = setup.vdd
     injection = "Iinjp 0 padp dc 0 ac 0\nIinjn 0 padn dc 0 ac 0\n"
+    # A holding latch with equal inputs has a balanced solution too, and the operating point
+    # can land on it. A small current into one output of each latch tips it into the zero
+    # state that the lanes hold, and moves that output by about 7 mV.
+    injection += "".join(f"Itilt_{latch} 0 xtx.{latch}n {TILT_A}\n" for latch in ("er", "or", "e2", "o2"))
 
     def levels(changes, prefix):
         chosen = dict(settings, **changes)
