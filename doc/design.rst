@@ -481,56 +481,44 @@ which holds the code and the widths and heights it was chosen from. ``evaluate``
 model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``) at any
 corner, so the model rows use the same tap as the transistor lane.
 
-The table comes from ``python3 -m larix.model choose --corner ss --run build/model/choose_ss3``
-on the cells of this branch, with the termination at code 19 and both feedback codes at 4.
+The table comes from ``python3 -m larix.model choose --corner ss --run build/choose_ss --workers 4
+--plot doc/plots/bathtub_ss.png`` on the joined cells, with the termination at code 43, which
+the calibration RTL found on the replica at ss, and both feedback codes at 4.
 
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.599                75.3
-1    0.655                89.7
-2    0.700                102.0
-3    0.736                111.9
-4    0.766                119.1
-5    0.773                117.0
-6    0.767                112.9
-7    0.762                108.8
+0    0.624                95.3
+1    0.715                129.1
+2    0.764                147.9
+3    0.773                148.4
+4    0.768                145.6
+5    0.765                143.1
+6    0.762                141.0
+7    0.759                138.7
 ==== ==================== ====================
 
-Code 5 is chosen at ss, with a model eye of 0.773 UI and 117 mV at 1e-12. The whole
-evaluation took 811 CPU seconds, nearly all of it in the eight ngspice runs (about 100 CPU
-seconds each while the machine was shared), and the channel fit about 9 CPU seconds. Codes 4
-to 7 lie within 0.011 UI of each other, so the choice can move when the driver changes.
+Code 3 is chosen at ss, with a model eye of 0.773 UI and 148 mV at 1e-12. The whole
+evaluation took 740 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie
+within 0.005 UI of each other, so the choice can move when the driver changes, and the
+``blocks`` bench at ss prints ``model_choice_moved`` for the project's row
+``model_choice_held``.
 
 .. image:: plots/bathtub_ss.png
 
 Agreement with the transistor lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 -m larix.model agree --corner C --run DIR --lane LANE`` runs the pulse at the lane's
-codes and superposes the same PRBS7 bits that ``benches/bench.py lane`` sends, with jitter and
-noise off. The lane bench's own analysis measures the transistor eye from ``LANE/lane.dat``, and
-``larix.measure.eye`` measures both eyes over the same 127 bits after the 48-bit lead-in. An
-agreement error is ``|model − transistor| / transistor × 100``.
+The lane bench runs the pulse at its own codes beside the transistor lane and superposes the
+same PRBS7 bits that the lane sends, with jitter and noise off. ``larix.measure.eye`` measures
+both eyes over the same 127 bits after the 48-bit lead-in. An agreement error is
+``|model − transistor| / transistor × 100``, printed as ``model_height_error_pct`` and
+``model_width_error_pct``. The figures of the sign-off run stand in the README.
 
-====== ============================== ============================ ================
-Corner Eye height, model / lane (mV)  Eye width, model / lane (UI) Error, h / w (%)
-====== ============================== ============================ ================
-tt     205.4 / 204.8                  0.899 / 0.905                0.3 / 0.7
-ss     135.3 / 136.4                  0.899 / 0.886                0.8 / 1.4
-====== ============================== ============================ ================
-
-These come from ``python3 -m larix.model agree --corner tt --run build/model/agree2_tt --lane
-build/model/lane_tt`` and the same at ss (``build/model/agree2_ss``), against ``python3 benches/bench.py lane --corner tt
---run build/model/lane_tt`` and its ss twin, at FFE code 3. The least-squares residual of the
-pulse fit was 0.8 mV rms at tt and 2.5 mV rms at ss, where the driver is less linear. Within
-the pulse run itself, the far end superposed through the fit differs from the transistor far
-end by 0.4 mV rms at tt and 1.3 mV rms at ss. Waveforms built by superposition start from
+Within a pulse run the far end superposed through the fit differs from the transistor far end
+by about 1 mV rms (``far_superposition_rms_mv``). Waveforms built by superposition start from
 the operating point and carry 512 UI of the far-end pulse, because the trace's series
 resistance gives the channel a slow tail.
-
-The lane ran at FFE code 3, its register default. Once the lane runs at the chosen code 5 the
-comparison must be made again at that code.
 
 Calibration hardware
 --------------------

@@ -260,36 +260,39 @@ the term code (25 at tt) came from a placeholder table of the ``term`` cell alon
 against 50 Ω, searched in Python, and the pulse runs from a placeholder that writes the
 pattern of the model's runs with the bench's own deck.
 
-**Operating point in one data state.** The Rout, return loss and feedback headroom come from
-operating points of the whole transmitter with the clocks standing still. The first deck held
-the lanes at all zeros and then all ones and set nodesets on the holding CML latches for each
-state. Both decks landed on the same state (``padp`` at 0.568 V and ``padn`` at 0.404 V at
-term code 32), because the operating point needs gmin stepping and that drops every nodeset,
-and the mux4 outputs sat at ``vdd`` whatever the lanes held. Nodesets on the mux4 outputs
-as well gave a singular-matrix warning in the nodeset pass, which voids the run. We now read
-both sides of the one state that the operating point finds and take the other state from the
-p/n mirror symmetry of the cells. This is stated beside the figures in the design
-description, because a slip on one side alone would only be seen in one of the two states.
+**Operating point in one data state.** The Rout, return loss and feedback headroom first came
+from operating points of the whole transmitter with the clocks standing still. The first deck
+held the lanes at all zeros and then all ones and set nodesets on the holding CML latches for
+each state. Both decks landed on the same state (``padp`` at 0.568 V and ``padn`` at 0.404 V
+at term code 32), because the operating point needs gmin stepping and that drops every
+nodeset. Nodesets on the mux4 outputs as well gave a singular-matrix warning in the nodeset
+pass, which voids the run. Once the driver took its bias from the replica of its stack, the
+same deck landed on the balanced solution of the holding latches instead (``padp`` 0.511 V,
+``padn`` 0.502 V at term code 27 at tt), which is no data state at all. Rout is now read in a
+transient with the clocks running and the lanes held at each level, from a 200 µA step
+injected into each pad in turn and averaged over one 8 GHz clock period. The operating points
+that remain (return loss and feedback headroom) carry 20 µA into one output of each holding
+latch, which tips it into the lanes' zero state and moves that output by about 7 mV.
 
 **De-emphasis read through the channel.** With the pulse runs written by the lane deck
 (``larix.lane.lane_deck``), which loads the pads with the package channel, code 0 read
 −2.60 dB and code 7 3.74 dB at tt. The near-end voltage creeps up for several bits after
 each edge while the lossy trace charges, so a steady bit stands above a transition bit even
 with the tap off. Into the pads and the 100 Ω alone the same codes read −0.33 and 5.44 dB.
-The pulse runs that the bench measures must load the pads with the 100 Ω alone, which is
-also what the model convolves with its channel fit.
+The model's pulse runs keep the channel on the pads, so the bench reads de-emphasis on the
+wave they launch into the channel, (v + 100 Ω·i)/2 at the pads, which is the voltage that the
+driver gives into a matched 100 Ω load.
 
 **fb_shift current source in triode.** At every operating point the current source of
 ``fb_shift`` on the released side keeps 3.4 mV of source-drain voltage at tt, 11 mV at ss
 and 1.5 mV at ff. The midpoint of the released side rises toward the CG gate bias less a threshold, and the
 follower lifts it to about ``vdd``, so that side of ``fb_shift`` stops working as a level
-shift after a long run. The figure stands as ``fb_shift_vds_low_v`` for the driver cells to
-mend.
+shift after a long run. The figure stands as ``fb_shift_vds_low_v`` and is not mended yet.
 
 Model
 -----
 
-Runs: ``python3 -m larix.model choose`` and ``python3 -m larix.model agree``, at tt and ss.
+Runs: ``python3 -m larix.model choose`` and the model's agreement check, at tt and ss.
 
 **Pulse runs too long.** The first pattern had three PRBS7 words of lead-in and a 40-bit
 stretch, and the run went 90 UI. A pulse run costs about 2 CPU seconds a UI on a loaded
