@@ -5,7 +5,6 @@ import argparse
 import json
 import os
 import re
-import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
@@ -14,6 +13,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TESTS = ROOT / "tests" / "logic"
 sys.path[:0] = [str(ROOT), str(TESTS)]
+
+from larix.rtl import tool  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 RESET_TEST = TESTS / "larix_reset_tb.sv"
@@ -42,13 +43,6 @@ def sources():
     return [package] + sorted(path for path in (ROOT / "rtl").glob("*.sv") if path != package)
 
 
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not on the PATH")
-    return path
-
-
 # Comparator tables
 
 def real_tables(folder):
@@ -56,11 +50,9 @@ def real_tables(folder):
 
     corners = {}
     for corner in CORNERS:
-        # A no-corner run may carry one corner's header in the environment, so each corner
-        # takes its own header here.
-        setup = spice.Setup(corner, folder / f"replica_{corner}")
-        setup.header = spice.header_text(corner)
-        setup.vdd = float(spice.corners()[corner]["vdd"])
+        # A no-corner run carries neither the cells nor the corner in its environment, so each
+        # corner takes the project's own header and cells.
+        setup = spice.Setup(corner, folder / f"replica_{corner}", from_signoff=False)
         corners[corner] = [bool(value) for value in calibration.replica_table(setup, setup.folder).up]
     return {"source": "larix.calibration.replica_table", "corners": corners}
 

@@ -63,19 +63,19 @@ def cell_files():
 class Setup:
     """Where the header and cells come from: signoff's files, or our own for a local run."""
 
-    def __init__(self, corner, folder):
+    def __init__(self, corner, folder, from_signoff=True):
         self.corner = corner
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
+        header = os.environ.get("SIGNOFF_HEADER") if from_signoff else None
+        netlist = os.environ.get("SIGNOFF_NETLIST") if from_signoff else None
         if header and netlist:
             self.header = Path(header).read_text()
             self.cells = Path(netlist).read_text()
         else:
             self.header = header_text(corner)
             self.cells = "\n".join(path.read_text() for path in cell_files())
-        supply = os.environ.get("SIGNOFF_VDD")
+        supply = os.environ.get("SIGNOFF_VDD") if from_signoff else None
         self.vdd = float(supply if supply is not None else corners()[corner]["vdd"])
 
 

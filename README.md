@@ -13,65 +13,106 @@ and Techniques, 2023, Section III.
                   └─ mux4 odd  ─ O ─ cmos2cml ─ Or (CK high) ─┤                   ↑fb1    ↑fb2 ─ fb_shift │ ↑term
                                                               └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ┘
 2 GHz phases ─ qbuf ─ mux4      8 GHz clock ─ cml_ckbuf ─ latches and muxes      tap_dac: FFE code steers tail current
+replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─ FFE code (larix/ffe_code.toml)
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_tx.sp`.
-`doc/design.rst` gives the conventions the cells share (bias, levels, codes, clocking),
-`doc/design_review.rst` the review of the plan and `doc/design_notes.rst` the failures met
-while designing.
+Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_tx.sp`. The
+logic is SystemVerilog in `rtl/`. `doc/design.rst` gives the conventions the cells share (bias,
+levels, codes, clocking), the logic, the model and the calibration hardware,
+`doc/design_review.rst` the review of the plan and of the first lane, and
+`doc/design_notes.rst` the failures met while designing.
 
 ## Results
 
-Figures from transistor schematics with their wire loads, at the codes below, from the
-`signoff run signoff/larix.toml` that `.ci/run` made on a clean clone of commit 16b35bb. Each
-lane figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit
-count and not an error rate. The headroom figures are the lowest values over one PRBS7 period
-at the lane's FFE code.
+Every figure below is from transistor schematics with their wire loads (single loads), except
+the model rows, which are estimates. They come from one `signoff run signoff/larix.toml` in
+the working tree at commit 9222dc9, whose benches ran the cells of this commit. Each lane
+figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count
+and not an error rate.
 
-| Figure | tt | ss | ff | Limit |
+The lane and the blocks bench train themselves before they measure. Each simulates the
+replica and the StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in
+Icarus) against the comparator's answers, and uses the code it finds. The FFE code is the
+one that the model chose at ss, kept in `larix/ffe_code.toml` with its generator. The
+feedback codes are the register defaults.
+
+| Code | tt | ss | ff | Where it comes from |
 |---|---|---|---|---|
-| PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 |
-| Far-end eye height (mVppd) | 205 | 136 | 243 | ≥ 100 at ss |
-| Far-end eye width (UI) | 0.91 | 0.89 | 0.91 | ≥ 0.55 at ss |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.09 | 0.81 | 1.35 | ≤ 2.0 at tt |
-| Lowest pad voltage (V) | 0.336 | 0.375 | 0.340 | |
-| Main tail node, lowest (V) | 0.095 | 0.089 | 0.124 | |
-| Tap tail node, lowest (V) | 0.131 | 0.128 | 0.165 | |
-| CS drain-source, lowest (V) | 0.074 | 0.092 | 0.062 | |
-| CG drain-source, lowest (V) | 0.119 | 0.168 | 0.113 | |
+| Termination, 6 bits | 27 | 43 | 11 | calibration RTL on the replica at the corner |
+| FFE, 3 bits | 3 | 3 | 3 | model at ss, `python3 -m larix.model choose --corner ss` |
+| Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
 
-The eye below was made by `make lane` on the same cells, and the channel's insertion loss by
-`make channel`, an ngspice `.ac` run of `benches/cells/channel_tb.sp` at tt.
+| Figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
+| Far-end eye height (mVppd) | 205 | 166 | 202 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.92 | 0.89 | 0.92 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.05 | 0.91 | 1.26 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Pad current at the lane's codes (mA) | 9.01 | 9.85 | 8.71 | 9.0 planned | lane |
+| Model eye height error (%) | 0.7 | 5.3 | 0.5 | ≤ 20 at ss | lane |
+| Model eye width error (%) | 2.1 | 3.5 | 1.7 | ≤ 20 at ss | lane |
+| Step overshoot, tap off (%) | 0.13 | 0.25 | 0.44 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 12.9 | 16.8 | 10.5 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 47.0 | **43.8** | 49.4 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 49.7 | 49.0 | 51.2 | ≤ 55 | blocks |
+| Rout at the reset code 32, lowest / highest (Ω) | 45.3 / 47.4 | 45.5 / 53.7 | 40.0 / 41.4 | 45 / 55 (stretch) | blocks |
+| Return loss to 8 GHz, worst (dB) | 9.29 | 8.99 | 9.58 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.78 | 6.27 | 6.13 | ≥ 4.5 | blocks |
+| FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
+| Tap skew (ps) | −0.49 | +0.50 | −1.15 | ±6 planned | blocks |
+| Model eye width at 1e-12, FFE code 3 (UI) | 0.767 | 0.773 | 0.771 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 3 (mV) | 179 | 148 | 176 | | blocks |
+| Calibrated R moved by the comparator's 3σ (%) | 3.53 | 3.84 | 3.73 | ≤ 5 | mismatch, 30 seeds |
+| Comparator input offset, 3σ (mV) | 6.9 | 6.7 | 6.6 | | mismatch |
+| Logic tests failing, of 46 | 0 | | | 0 | logic |
+
+The one row that is not met is `rout_low` at ss,
+where the driving side of the CS-CG stack carries the full 9 mA in 0.3 V and its sinks sit
+in triode. It stands on `signoff/pending` with its three recorded attempts.
+
+The model's eye rows are estimates. The model superposes the transistor single-bit response
+of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
+random jitter, 1 mV rms Gaussian noise and no crosstalk.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
+![Bathtub at ss](doc/plots/bathtub_ss.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 
-The rows that are not met yet, and the parts not built yet, stand in `signoff/pending`.
-
-## Codes
-
-| Code | Lane value | What it sets |
-|---|---|---|
-| Termination, 6 bits | 19 | about 50 Ω a side at tt, before calibration exists |
-| FFE, 3 bits | 3 | 0.96 mA of the 9 mA steered to the tap |
-| Feedback 1 and 2, 3 bits each | 4 and 4 | IFVF loop gains |
+The eye is made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
+--run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
+insertion loss by `make channel`. The rows that are not met yet, and the parts not built yet,
+stand in `signoff/pending`.
 
 ## Tools
 
-The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Python 3.11
-and the sign-off command `signoff`, which judges every row of the specification. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
-stands on the pending list.
+The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Python 3.11,
+Icarus Verilog (`iverilog`, `vvp`) and Yosys for the logic, and the sign-off command `signoff`,
+which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
-Two commands do all the set-up on a fresh machine:
+These commands do all the set-up on a fresh machine:
 
 ```
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
+make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
 make test     # pytest on the measurement code, then signoff run signoff/larix.toml
 ```
 
 `make channel` redraws the channel plot. CI runs `.ci/run`, which calls `make test` and
 prints `signoff/pending`.
+
+## Benches and faults
+
+| Bench | What it runs |
+|---|---|
+| `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block and the model's agreement |
+| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes, tap skew, headroom and the model |
+| `mismatch` | the calibration search on the replica and StrongARM over 30 fixed seeds of threshold mismatch |
+| `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
+
+Three planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
+reversed in `ffe_leg` (`model_eye_width`), two code bits crossed in `tap_dac`
+(`deemph_steps`) and the calibration stepping the wrong way (`logic_failures`).
 
 ## Layout of the repository
 
@@ -80,7 +121,8 @@ prints `signoff/pending`.
 | `cells/` | one leaf subcircuit a file |
 | `tx/` | the transmitter top |
 | `channel/` | the package trace (generated by `larix/channel.py`), pads and receiver input |
-| `benches/` | the lane bench and the block decks in `benches/cells/` |
-| `larix/` | measurement, PRBS, waveform reading, channel fit and ngspice running |
+| `rtl/` | the logic, one module a file, and the calibration harness in `rtl/sim/` |
+| `benches/` | the lane, blocks, mismatch and logic benches, and the block decks in `benches/cells/` |
+| `larix/` | measurement, PRBS, waveform reading, channel fit, calibration, the model and ngspice running |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | pytest tests and their cases |
+| `tests/` | pytest tests, the cocotb testbenches in `tests/logic/`, the planted faults in `tests/faults/` and the cases |
