@@ -79,21 +79,17 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        made an ideal-tap AMI model optimistic.
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
-     - ``benches/cells/ffe_tb.sp`` at tt measured −1.2 ps. The model takes a transistor pulse
-       for every FFE code, so the tap's real timing is in each model eye
-       (``python3 -m larix.model choose --corner ss --run build/model/choose_ss3``). The
-       model's lane eye agrees with the transistor eye within 0.8 % in height and 1.4 % in
-       width at ss and code 3 (``python3 -m larix.model agree --corner ss``). The ``blocks``
-       bench will print the skew at every corner, and the AMI agreement rows follow (both
-       pending).
+     - ``blocks`` prints ``tap_skew_ps`` at every corner: −0.49 ps at tt, +0.50 ps at ss and
+       −1.15 ps at ff in the sign-off run of the README. The model takes a transistor pulse for
+       every FFE code, so the tap's real timing is in each model eye, and ``lane`` prints the
+       model's agreement with the transistor eye (5.3 % in height and 3.5 % in width at ss).
+       The AMI agreement rows are pending.
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
      - model eye width
      - Deterministic jitter and duty error within 24 ps at ss.
-     - ``python3 -m larix.model choose --corner ss --run build/model/choose_ss3`` gives
-       0.773 UI at 1e-12 at the chosen code 5, and ``benches/bench.py lane --corner ss`` gives
-       an eye width of 0.886 UI at code 3. The ``model_eye_width`` row is printed by the
-       ``blocks`` bench (pending).
+     - ``blocks`` at ss gives a model eye of 0.773 UI at 1e-12 at the chosen code 3, and
+       ``lane`` at ss a transistor eye of 0.89 UI (sign-off run of the README).
    * - DR10
      - The CS-CG midpoint sits near 0.23 V at ss, too low for an NMOS-input fb2.
      - overshoot and rise at ss
@@ -106,7 +102,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - Rout low
      - cscg and ffe_leg output resistance above 2 kΩ a side.
      - ``blocks``, ``rout_min_ohm`` and ``rout_max_ohm`` at the pad with the driver biased,
-       both sides of one operating point (rows ``rout_low`` and ``rout_high``).
+       both sides in both data states, by current injection with the lanes held (rows
+       ``rout_low`` and ``rout_high``). Not met at ss (43.8 Ω), see LR3.
    * - DR12
      - A PMOS-input fb2 left 80 to 108 mV for two saturated devices, and the fb codes moved
        the DC current in the loads.
@@ -185,8 +182,9 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - rout_low
      - Not fixed. A gain-boosted CG was tried on a static deck (see the design notes), but it
        needs new bias ports on ``cscg`` and was not carried into the lane.
-     - ``benches/cells/driver_tb.sp`` prints ``rout_*`` at each corner. The rows stay on the
-       pending list.
+     - ``blocks`` prints ``rout_min_ohm`` after calibration at every corner: 47.0 Ω at tt,
+       43.8 Ω at ss and 49.4 Ω at ff (sign-off run of the README). ``rout_low`` stays on the
+       pending list with its three attempts.
    * - LR4
      - ``fb_gm`` draws its tails through the ``gm_stage`` loads, so the feedback's energy
        read as 0.0000015 pJ/bit and was charged to the Gm stages.
