@@ -25,8 +25,10 @@ levels, codes, clocking), the logic, the model and the calibration hardware,
 ## Results
 
 Every figure below is from transistor schematics with their wire loads (single loads), except
-the model rows, which are estimates. They come from one `signoff run signoff/larix.toml` in
-the working tree at commit 9222dc9, whose benches ran the cells of this commit. Each lane
+the model rows, which are estimates. They come from the `signoff run signoff/larix.toml` that
+`.ci/run` made on a clean clone of commit 7a921dd (32 min 38 s on 8 cores, SIGNOFF OPEN with
+only the rows of `signoff/pending` open). An earlier run of the same cells at commit 9222dc9
+gave the same figures. Each lane
 figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count
 and not an error rate.
 
