@@ -156,13 +156,16 @@ def main(argv=None):
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="eye plot to write")
     parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once (blocks)")
+    parser.add_argument("--wiring", type=float, default=spice.DRIVER_WIRING,
+                        help="scale of the driver and feedback cells' wire loads")
     args = parser.parse_args(argv)
     if args.bench == "blocks":
         import blocks
-        return blocks.main(["--corner", args.corner, "--run", args.run or "", "--workers", str(args.workers)])
+        return blocks.main(["--corner", args.corner, "--run", args.run or "", "--workers", str(args.workers),
+                            "--wiring", str(args.wiring)])
     if not args.run:
         parser.error("--run is needed outside signoff")
-    setup = spice.Setup(args.corner, args.run)
+    setup = spice.Setup(args.corner, args.run, wiring=args.wiring)
     try:
         figures = run_lane(setup, args.plot)
     except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:

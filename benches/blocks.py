@@ -343,10 +343,12 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--wiring", type=float, default=spice.DRIVER_WIRING,
+                        help="scale of the driver and feedback cells' wire loads")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
-    setup = spice.Setup(args.corner, args.run)
+    setup = spice.Setup(args.corner, args.run, wiring=args.wiring)
     figures, problem = {}, None
     try:
         run_blocks(setup, args.workers, figures)

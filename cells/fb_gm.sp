@@ -5,7 +5,7 @@
 * the gates of its tail units between nbias and vss, and its complement does the same for
 * the matching dummy units, so no switch sits in the current path and the current into the
 * loads does not move with the code. The dummy quad carries no differential signal.
-.subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f
+.subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f wiring=1
 
 * input pair
 Npp outp inp sp vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 5 uA a fin at code 7, 0.34 V gate-source
@@ -65,9 +65,9 @@ Nh2p h2 b2 nbias vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} p
 Nh2d h2 b2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static gate net, minimum
 
 * wire
-Cwp outp vss {3f*cfac*wireload}
-Cwn outn vss {3f*cfac*wireload}
-Cwsp sp vss {0.15f*cfac*wireload}
-Cwsn sn vss {0.15f*cfac*wireload}
-Cwsd sd vss {0.15f*cfac*wireload}
+Cwp outp vss {3f*cfac*wireload*wiring}
+Cwn outn vss {3f*cfac*wireload*wiring}
+Cwsp sp vss {0.15f*cfac*wireload*wiring}
+Cwsn sn vss {0.15f*cfac*wireload*wiring}
+Cwsd sd vss {0.15f*cfac*wireload*wiring}
 .ends fb_gm

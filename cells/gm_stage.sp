@@ -3,7 +3,7 @@
 
 * Sized per instance: pair fins, tail fins and load resistance. The tail is sized for its
 * current at its real drain voltage (about 0.15 V), not by the mirror ratio.
-.subckt gm_stage inp inn outp outn nbias vdd vss params: pair=48 tail=90 load=300
+.subckt gm_stage inp inn outp outn nbias vdd vss params: pair=48 tail=90 load=300 wiring=1
 
 * input pair
 Ninp outn inp source vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ near 8 uA a fin balanced, to keep the tail above 0.12 V
@@ -17,7 +17,7 @@ Rp vdd outp {load*rfac}
 Rn vdd outn {load*rfac}
 
 * wire
-Cwp outp vss {3f*cfac*wireload}
-Cwn outn vss {3f*cfac*wireload}
-Cws source vss {0.15f*cfac*wireload}
+Cwp outp vss {3f*cfac*wireload*wiring}
+Cwn outn vss {3f*cfac*wireload*wiring}
+Cws source vss {0.15f*cfac*wireload*wiring}
 .ends gm_stage

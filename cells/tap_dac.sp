@@ -2,7 +2,7 @@
 
 * The architecture gives no vdd port. One is added for the inverters that make the code
 * complements, so the cell still takes the plain 3-bit code (1 moves a unit to ftail).
-.subckt tap_dac t0 t1 t2 mtail ftail nbias vdd vss
+.subckt tap_dac t0 t1 t2 mtail ftail nbias vdd vss params: wiring=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * code complements
@@ -42,16 +42,16 @@ Nsteerf7 ftail t2 unit7 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={15
 Nsteerm7 mtail t2b unit7 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
 
 * wire loads
-Cwm mtail vss {3f*cfac*wireload}
-Cwf ftail vss {3f*cfac*wireload}
-Cwt0 t0b vss {0.15f*cfac*wireload}
-Cwt1 t1b vss {0.15f*cfac*wireload}
-Cwt2 t2b vss {0.15f*cfac*wireload}
-Cwu1 unit1 vss {0.15f*cfac*wireload}
-Cwu2 unit2 vss {0.15f*cfac*wireload}
-Cwu3 unit3 vss {0.15f*cfac*wireload}
-Cwu4 unit4 vss {0.15f*cfac*wireload}
-Cwu5 unit5 vss {0.15f*cfac*wireload}
-Cwu6 unit6 vss {0.15f*cfac*wireload}
-Cwu7 unit7 vss {0.15f*cfac*wireload}
+Cwm mtail vss {3f*cfac*wireload*wiring}
+Cwf ftail vss {3f*cfac*wireload*wiring}
+Cwt0 t0b vss {0.15f*cfac*wireload*wiring}
+Cwt1 t1b vss {0.15f*cfac*wireload*wiring}
+Cwt2 t2b vss {0.15f*cfac*wireload*wiring}
+Cwu1 unit1 vss {0.15f*cfac*wireload*wiring}
+Cwu2 unit2 vss {0.15f*cfac*wireload*wiring}
+Cwu3 unit3 vss {0.15f*cfac*wireload*wiring}
+Cwu4 unit4 vss {0.15f*cfac*wireload*wiring}
+Cwu5 unit5 vss {0.15f*cfac*wireload*wiring}
+Cwu6 unit6 vss {0.15f*cfac*wireload*wiring}
+Cwu7 unit7 vss {0.15f*cfac*wireload*wiring}
 .ends

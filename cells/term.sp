@@ -5,7 +5,7 @@
 * the segment at tt, so its capacitance sits on a node held by a few ohms and not on the pad.
 * There is no vss port, so the code drives the PMOS gates directly: a low bit turns its
 * segment on.
-.subckt term out c0 c1 c2 c3 c4 c5 vdd
+.subckt term out c0 c1 c2 c3 c4 c5 vdd params: wiring=1
 
 * fixed part, 0.75 of the nominal conductance, a resistor alone
 Rfix vdd out {66.667*rfac}
@@ -25,10 +25,10 @@ N5 s5 c5 vdd vdd pmos_lvt l=20n nfin=512 asej={512*fin_area} adej={512*fin_area}
 R5 s5 out {147.65625*rfac}
 
 * wire
-Cw0 s0 vdd {3f*cfac*wireload}
-Cw1 s1 vdd {3f*cfac*wireload}
-Cw2 s2 vdd {3f*cfac*wireload}
-Cw3 s3 vdd {3f*cfac*wireload}
-Cw4 s4 vdd {3f*cfac*wireload}
-Cw5 s5 vdd {3f*cfac*wireload}
+Cw0 s0 vdd {3f*cfac*wireload*wiring}
+Cw1 s1 vdd {3f*cfac*wireload*wiring}
+Cw2 s2 vdd {3f*cfac*wireload*wiring}
+Cw3 s3 vdd {3f*cfac*wireload*wiring}
+Cw4 s4 vdd {3f*cfac*wireload*wiring}
+Cw5 s5 vdd {3f*cfac*wireload*wiring}
 .ends term

@@ -129,7 +129,7 @@ def transmitter(setup, bits, settings):
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
     ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
     return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}"
-            f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx\n")
+            f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx wiring={setup.wiring}\n")
 
 
 def lane_deck(setup, bits, settings, stop, wireload=1):

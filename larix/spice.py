@@ -60,11 +60,17 @@ def cell_files():
     return sorted((ROOT / "cells").glob("*.sp"))
 
 
+# The sign-off runs the transmitter with every wire load of the driver and feedback cells
+# doubled, which stands in for extraction because no analog block is drawn.
+DRIVER_WIRING = 2
+
+
 class Setup:
     """Where the header and cells come from: signoff's files, or our own for a local run."""
 
-    def __init__(self, corner, folder, from_signoff=True):
+    def __init__(self, corner, folder, from_signoff=True, wiring=DRIVER_WIRING):
         self.corner = corner
+        self.wiring = wiring
         self.folder = Path(folder)
         self.folder.mkdir(parents=True, exist_ok=True)
         header = os.environ.get("SIGNOFF_HEADER") if from_signoff else None

@@ -327,5 +327,5 @@ def test_garbled_code_file_is_refused():
 
 def test_code_file_round_trip(tmp_path):
     eyes = {code: eye(0.4 + 0.01 * code, 0.1) for code in range(8)}
-    path = model.write_code_file("ss", eyes, 7, 40, tmp_path / "ffe.toml")
+    path = model.write_code_file("ss", eyes, 7, 40, 2, tmp_path / "ffe.toml")
     assert model.read_code_file(path) == 7

@@ -5,7 +5,10 @@
 + vdd_bias vdd_qbuf vdd_mux4 vdd_cmos2cml vdd_ckbuf vdd_latch vdd_mux2 vdd_dly vdd_gm vdd_fb
 + vdd_shift vdd_out
 + vss_bias vss_qbuf vss_mux4 vss_cmos2cml vss_ckbuf vss_latch vss_mux2 vss_dly vss_gm vss_fb
-+ vss_shift vss_out vss_dac
++ vss_shift vss_out vss_dac params: wiring=1
+
+* wiring=2 doubles every wire load of the driver and feedback cells, which stands in for
+* extraction because no analog block is drawn
 
 * bias
 * iref is also the gate of the tap_dac sinks. Every resistor-loaded stage takes nswing, and
@@ -34,18 +37,18 @@ Xmain erp ern orp orn ckp ckn mainp mainn nswing vdd_mux2 vss_mux2 cml_mux2
 Xpost o2p o2n e2p e2n ckp ckn postp postn nswing vdd_mux2 vss_mux2 cml_mux2
 
 * predriver with both IFVF loops
-Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=375
-Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=238
-Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=209
-Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm
-Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift
-Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f
+Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=375 wiring={wiring}
+Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=238 wiring={wiring}
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=209 wiring={wiring}
+Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm wiring={wiring}
+Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift wiring={wiring}
+Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f wiring={wiring}
 
 * main driver, tap and termination
-Xcscg g3p g3n midp midn padp padn mtail vdd_out vss_out cscg
+Xcscg g3p g3n midp midn padp padn mtail vdd_out vss_out cscg wiring={wiring}
 Xdly postp postn tapp tapn nswing vdd_dly vss_dly cml_dly
-Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg
-Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd_out vss_dac tap_dac
-Xtermp padp term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term
-Xtermn padn term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term
+Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg wiring={wiring}
+Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd_out vss_dac tap_dac wiring={wiring}
+Xtermp padp term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term wiring={wiring}
+Xtermn padn term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term wiring={wiring}
 .ends larix_tx
