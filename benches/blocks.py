@@ -298,7 +298,10 @@ def run_blocks(setup, workers, figures):
     # block runs
     held = [(label, term, state) for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"]))
             for state in (0, 1)]
+    # The model's pulse runs share one pool with the block runs, longest first
     with ThreadPoolExecutor(workers) as pool:
+        pulse_jobs = {code: pool.submit(model.run_pulse, setup, setup.folder / "pulses" / f"ffe{code}", settings, code)
+                      for code in FFE_CODES}
         jobs = {
             "step": pool.submit(step, setup, settings),
             "code7": pool.submit(code7, setup, settings),
@@ -306,6 +309,7 @@ def run_blocks(setup, workers, figures):
         }
         jobs.update({case: pool.submit(rout_held, setup, settings, case[1], case[2]) for case in held})
         results = {name: job.result() for name, job in jobs.items()}
+        pulses = {code: job.result() for code, job in pulse_jobs.items()}
     figures.update(results["step"])
 
     # Rout of both sides in both data states, before and after trim
@@ -322,7 +326,6 @@ def run_blocks(setup, workers, figures):
     figures.update(feedback_headroom(points["feedback"], setup.vdd))
 
     # FFE codes on the model's pulse runs, then the model on the same runs
-    pulses = model.run_pulses(setup, setup.folder / "pulses", settings, codes=FFE_CODES, workers=workers)
     figures.update(deemphasis(pulses))
     result = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
     eye_figures = {"model_eye_width_ui": result.model_eye_width_ui, "model_eye_height_mv": result.model_eye_height_mv}
@@ -342,7 +345,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=4, help="ngspice runs at once")
+    parser.add_argument("--workers", type=int, default=8, help="ngspice runs at once")
     parser.add_argument("--wiring", type=float, default=spice.DRIVER_WIRING,
                         help="scale of the driver and feedback cells' wire loads")
     args = parser.parse_args(argv)
