@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import CHANNEL, FIRST_PHASE, LANE_LAUNCH, TOP, UI, deck_head, transmitter  # noqa: E402
+from larix.lane import CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, TOP, UI, deck_head, transmitter  # noqa: E402
 
 RESET_CODE = 32
 FFE_CODES = range(8)
@@ -62,7 +62,7 @@ echo "larix run complete"
 
 
 def transient_deck(setup, title, bits, settings, stop, data, probes):
-    control = f"""tran 1p {stop * 1e12:.1f}p 0 1p
+    control = f"""tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
@@ -159,7 +159,7 @@ def rout_held(setup, settings, term, state):
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     stop = SETTLE_S + 2 * WINDOW_S
-    control = f"""tran 1p {stop * 1e12:.1f}p 0 1p
+    control = f"""tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -22,6 +22,11 @@ LANE_LAUNCH = 125e-12
 # every corner, as a fixed clock phase would on silicon.
 CLOCK_DELAY = 90e-12
 
+# The transient's largest time step. Against 1 ps, 2 ps moved a pulse run's far-end eye by
+# 0.2 mV, the step's rise time by 0.02 ps and de-emphasis by 0.003 dB at tt, and saves 40 % of
+# the run time.
+MAX_STEP = 2e-12
+
 LEAD_BITS = 48
 CHECKED_BITS = 127
 MAX_LATENCY = 40
@@ -140,7 +145,7 @@ def lane_deck(setup, bits, settings, stop, wireload=1):
 Xreceiver farp farn 0 receiver_input
 
 .control
-tran 1p {stop * 1e12:.1f}p 0 1p
+tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 let vfar = v(farp) - v(farn)
 set wr_singlescale
 set wr_vecnames

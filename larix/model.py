@@ -15,7 +15,8 @@ import numpy as np
 from scipy.special import ndtri
 
 from larix import channel, codes, measure, prbs, spice, waveform
-from larix.lane import CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, TOP, UI, deck_head, transmitter
+from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, TOP, UI, deck_head,
+                        transmitter)
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "larix" / "ffe_code.toml"
@@ -152,7 +153,7 @@ Xchannel nearp nearn farp farn 0 package_channel
 Xreceiver farp farn 0 receiver_input
 
 .control
-tran 1p {stop * 1e12:.1f}p 0 1p
+tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 let vpad = v(padp) - v(padn)
 let ipad = (i(vsensep) - i(vsensen)) / 2
 let vfar = v(farp) - v(farn)
