@@ -1,8 +1,9 @@
 PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
+WIRELOADS_RUN ?= $(BUILD)/wireloads
 
-.PHONY: setup lane channel logic test signoff clean
+.PHONY: setup lane channel logic wireloads test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -27,6 +28,10 @@ logic: setup
 	mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/yosys.log -p 'read_slang rtl/*.sv; synth -top larix_top; check -assert; $(NO_LATCH)'
 	$(PYTHON) benches/logic.py --run $(BUILD)/logic/made_up --tables tests/cases/made_up_replica_tables.json
+
+# lane and blocks at tt, ss and ff with single and doubled driver wire loads
+wireloads: setup
+	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
 
 test: setup
 	$(PYTHON) -m pytest -q tests

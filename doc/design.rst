@@ -82,6 +82,39 @@ output and the feedback cell that injects into it, or the pads) each loads it, w
 the heavy side. ``iref``, ``nswing``, ``nbias`` and ``pbias`` span the lane, so they carry the
 3 fF class. Decks set ``.param wireload=1``, and the doubled-load run sets it to 2.
 
+Wire loads
+~~~~~~~~~~
+
+No analog block is drawn, so we stand in for extraction by doubling every wire load of the
+driver and feedback cells: ``gm_stage``, ``fb_gm``, ``fb_shift``, ``cscg``, ``ffe_leg``,
+``tap_dac`` and ``term``. Each of them takes a subcircuit parameter ``wiring`` that multiplies
+its wire-load capacitors, and ``larix_tx`` hands its own ``wiring`` down to them. ``wireload``
+stays at 1 in every deck. The lane and blocks benches take ``--wiring``, which defaults to 2
+(``larix.spice.DRIVER_WIRING``), so every transistor figure of the sign-off is taken with the
+doubled loads. The other cells, the replica and the comparator keep their single loads.
+
+``make wireloads`` runs ``benches/wireloads.py``, which runs the lane and the blocks bench at
+tt, ss and ff, once with ``--wiring 1`` and once with ``--wiring 2``, each in its own folder
+under ``--run`` (``build/wireloads`` unless ``WIRELOADS_RUN`` is given). Two benches run at a
+time and the blocks bench gets two workers, so no more than four ngspice runs are under way.
+The script reads the ``name = value`` lines that each bench prints and writes
+``doc/wireloads.md``. For each figure and corner it gives the single and doubled figures, the
+shift, the specification's limit there and whether the doubled figure meets it, and it then
+lists the wall and CPU time of every bench run, ngspice included. A bench that fails, or
+prints a line that does not parse, becomes a row of its own with its reason. With
+``--table-only`` the script writes the table again from the ``runs.json`` that a run left in
+its folder.
+
+The table in ``doc/wireloads.md`` comes from one ``make wireloads`` on the cells of commit
+ba6d731. No row that holds with single loads fails with doubled loads. The doubled loads slow
+the step at the pads by 0.5 to 0.9 ps, take 0.24 to 0.31 dB off the return loss and 2 to 3 mV
+off the far-end eye, and move overshoot by 0.22 percentage points at most. The main path
+gains more delay than the tap, so the tap skew moves 1.4 to 2.5 ps earlier, to −2.6 ps at
+worst, which is still inside the ±6 ps skew budget. Rout does not move, so ``rout_low`` at ss misses with 43.8 Ω
+under both loads. At ss the model still chooses FFE code 3. The doubled loads cost no CPU time
+to speak of: a blocks bench took 11.7 to 13.1 CPU minutes and a lane 4.3 to 5.0 with either
+load, and the twelve runs took about 32 minutes of wall time on the shared machine.
+
 Signal levels
 -------------
 
