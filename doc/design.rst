@@ -82,14 +82,6 @@ output and the feedback cell that injects into it, or the pads) each loads it, w
 the heavy side. ``iref``, ``nswing``, ``nbias`` and ``pbias`` span the lane, so they carry the
 3 fF class. Decks set ``.param wireload=1``.
 
-No analog block is drawn, so we stand in for extraction by doubling every wire load of the
-driver and feedback cells (``gm_stage``, ``fb_gm``, ``fb_shift``, ``cscg``, ``ffe_leg``,
-``tap_dac`` and ``term``). Each of these cells takes a parameter ``wiring`` (default 1) that
-multiplies its wire loads and nothing else, and ``larix_tx`` passes its own ``wiring`` down to
-them. The lane, blocks and pulse decks place ``larix_tx`` with ``wiring=2``
-(``larix.spice.DRIVER_WIRING``), so every transmitter figure of the sign-off is from the
-schematic with the driver wire loads ×2. The benches take ``--wiring 1`` for the single loads.
-
 Wire loads
 ~~~~~~~~~~
 
