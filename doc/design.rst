@@ -379,9 +379,10 @@ code pins) and loads each pad with its 200 fF × ``cfac`` and the receiving chip
 RTL search from code 32) and uses the code found for every figure after it. When
 ``cal_fail`` is raised, the code the search stopped at is used, so the rows that follow fail
 on their own figures. The feedback codes are the register defaults and the FFE code is the
-committed one in ``larix/ffe_code.toml``, except where a figure names its own code. The runs
-are four ngspice decks (step, code 7, operating points and the calibration's own), then the
-eight pulse runs of the model, one for each FFE code.
+committed one in ``larix/ffe_code.toml``, except where a figure names its own code. After the
+calibration's own runs, eight block runs (step, code 7, operating points and four held-lane
+Rout runs) and the eight pulse runs of the model, one for each FFE code, share one pool of
+eight ngspice runs.
 
 =============================== ==========================================================================
 Figure                          Definition
@@ -392,16 +393,17 @@ Figure                          Definition
                                 the levels averaged over the last 4 bits of each run. The worse of the
                                 two is printed.
 ``rise_ps``                     20 to 80 % time of the same two steps, the slower of the two
-``rout_untrimmed_min_ohm``,     small-signal resistance into each pad at 100 MHz with the other pad at AC
-``rout_untrimmed_max_ohm``      ground, from an ``.ac`` current injected at each pad in turn, the
-                                floating 100 Ω taken out of the measured impedances. Term code 32.
+``rout_untrimmed_min_ohm``,     resistance into each pad with the lanes held in one data state and the
+``rout_untrimmed_max_ohm``      clocks running, from a 200 µA step injected at each pad in turn, each
+                                level averaged over one clock period, the floating 100 Ω taken out of
+                                the measured impedances. Both data states are run. Term code 32.
 ``rout_min_ohm``,               the same at the calibrated code
 ``rout_max_ohm``
 ``rl_min_db``                   worst −20·log10 \|Sdd11\| from 0.1 to 8 GHz of the driver with its pads at
                                 the calibrated code, mixed mode with 50 Ω a pad
 ``deemph_code0_db`` to          20·log10 of the transition swing over the steady swing at the bit centre
-``deemph_code7_db``             on the pad of each of the model's pulse runs, which load the pads with the
-                                100 Ω alone. A transition bit follows at least 5 equal
+``deemph_code7_db``             of the wave each of the model's pulse runs launches into the channel,
+                                (v + 100 Ω·i) / 2 at the pads. A transition bit follows at least 5 equal
                                 bits of the other value, and a steady bit at least 5 equal bits of its
                                 own. Each swing is the mean level of its ones less that of its zeros, so
                                 an offset cancels. The bit centres are half a UI after the mean 0 V
@@ -425,18 +427,17 @@ Figure                          Definition
                                 ``fb_shift`` at the same operating points
 ``model_eye_width_ui``,         the model's eye at 1e-12 at the committed FFE code, from the same pulse
 ``model_eye_height_mv``         runs
-``model_choice``                the code the model chooses at this corner. At ss the bench fails when it
-                                differs from the committed code.
+``model_choice``,               the code the model chooses at this corner, and 1 when it differs from the
+``model_choice_moved``          committed code. The row ``model_choice_held`` judges it at ss.
 =============================== ==========================================================================
 
 The operating points are taken with the clocks standing still. The latches that hold at that
 instant keep a state of either sign, and the operating point of the whole transmitter needs
-gmin stepping, which drops every nodeset, so the point lands in one data state whatever the
-lanes hold. Every cell is a mirror image from p to n, so the other data state is the same
-point with ``padp`` and ``padn`` swapped. The Rout and headroom figures take the extremes over
-both sides of the one point, which covers both data states for a symmetric netlist, and the
-return loss is the same in both states. A slip that breaks the symmetry of one side would not
-be seen in the state that is not simulated.
+gmin stepping, which drops every nodeset, so a 20 µA current into one output of each holding
+latch tips the point into the zero state. The return loss and the feedback headroom come from
+that one state. Every cell is a mirror image from p to n, so the other data state is the same
+point with ``padp`` and ``padn`` swapped. Rout is read in both data states from the held-lane
+transients, so a slip that breaks the symmetry of one side is seen there.
 
 Model
 -----
