@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: setup lane channel logic test signoff clean
+.PHONY: setup lane channel logic ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -28,7 +28,16 @@ logic: setup
 	yosys -q -l $(BUILD)/logic/yosys.log -p 'read_slang rtl/*.sv; synth -top larix_top; check -assert; $(NO_LATCH)'
 	$(PYTHON) benches/logic.py --run $(BUILD)/logic/made_up --tables tests/cases/made_up_replica_tables.json
 
-test: setup
+# IBIS-AMI library, built from the fitted tap header (python3 -m larix.ami fit writes it)
+CXX = g++
+AMI_LIBRARY = views/larix_tx_x86_64.so
+
+ami: $(AMI_LIBRARY)
+
+$(AMI_LIBRARY): views/ami/larix_tx_ami.cpp views/ami/larix_tx_taps.h
+	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ views/ami/larix_tx_ami.cpp
+
+test: setup ami
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/larix.toml
 

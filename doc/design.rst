@@ -520,6 +520,269 @@ by about 1 mV rms (``far_superposition_rms_mv``). Waveforms built by superpositi
 the operating point and carry 512 UI of the far-end pulse, because the trace's series
 resistance gives the channel a slow tail.
 
+AMI model
+---------
+
+Board and package teams get Larix as an IBIS buffer with an AMI library behind it. The buffer
+in ``views/larix.ibs`` carries the driver's own edge, swing and C_comp with the tap off (FFE
+code 0). The library ``views/larix_tx_x86_64.so`` adds only what the buffer lacks, the FFE tap
+of each code with its real timing and weight. Its filter at code k maps the launched code-0
+response onto the code-k one at the same corner,
+
+   g_k(t) = m_k · δ(t − τ_m) + c_k · δ(t − τ_t)
+
+so both weights are ratios to the code-0 swing that the buffer already gives, and the swing is
+never applied twice. At code 0 the filter is exactly δ(t), and the AMI model is then the IBIS
+buffer alone. In the plan the main leg carries I − Ip and the tap Ip, which would give
+m = 1 − Ip/I and c = −Ip/I: a transition keeps its full swing and a steady bit falls to
+1 − 2·Ip/I of it. The transistors do not follow that exactly, so the library carries the
+fitted weights and times.
+
+Fit
+~~~
+
+``python3 -m larix.ami fit --run DIR --workers 2`` works corner by corner at tt, ss and ff. It
+runs the calibration (``larix.calibration.calibrate``), then the eight pulse runs of
+``larix.model.run_pulses`` with the code found, the feedback register defaults and the driver
+wire loads doubled. Each code's launched single-bit response is placed on times from the bit
+clock, so that all codes share one origin, and the four numbers of g_k are fitted by least
+squares over its 14 UI. The weights enter linearly and are solved for each pair of delays,
+while the delays are found on a 0.25 ps grid and then refined. τ_m is held at or after the
+code-0 edge so that the filter is causal, and in every fit it lies within 0.2 ps of that edge.
+The command writes the generated header ``views/ami/larix_tx_taps.h`` and a record of every fit
+in ``views/ami/larix_tx_fit.toml`` (with its digest, which the header repeats), builds the
+library and checks the eye below. With ``--reuse`` it fits the pulse runs that an earlier call
+left in ``DIR`` without running ngspice again.
+
+The table comes from ``python3 -m larix.ami fit --run /work/runs/ami --workers 2``, which took
+8 minutes 43 seconds on two ngspice processes, with termination codes 27, 43 and 11 at tt, ss
+and ff. Tap times are from the code-0 edge, and one UI is 62.5 ps. The residual is the rms of
+what the fit leaves over the 14 UI. It is no larger than what the least-squares extraction of
+each pulse leaves by itself (0.85 to 1.03 mV at tt, 3.1 to 3.9 mV at ss and 0.61 to 0.84 mV at
+ff), so the two-impulse form takes in all that the pulse runs can tell apart.
+
+.. list-table::
+   :header-rows: 2
+
+   * - FFE
+     - tt
+     -
+     -
+     -
+     - ss
+     -
+     -
+     -
+     - ff
+     -
+     -
+     -
+   * - code
+     - m
+     - c
+     - τ_t (ps)
+     - res. (mV)
+     - m
+     - c
+     - τ_t (ps)
+     - res. (mV)
+     - m
+     - c
+     - τ_t (ps)
+     - res. (mV)
+   * - 1
+     - 0.977
+     - −0.048
+     - 55.9
+     - 0.53
+     - 0.992
+     - −0.124
+     - 56.8
+     - 0.90
+     - 0.965
+     - −0.041
+     - 56.8
+     - 0.47
+   * - 2
+     - 0.952
+     - −0.093
+     - 56.1
+     - 0.90
+     - 0.982
+     - −0.191
+     - 57.4
+     - 1.23
+     - 0.930
+     - −0.081
+     - 56.7
+     - 0.73
+   * - 3
+     - 0.926
+     - −0.135
+     - 56.5
+     - 1.02
+     - 0.971
+     - −0.232
+     - 57.8
+     - 1.38
+     - 0.894
+     - −0.120
+     - 56.7
+     - 0.93
+   * - 4
+     - 0.899
+     - −0.174
+     - 56.7
+     - 1.06
+     - 0.962
+     - −0.261
+     - 58.0
+     - 1.50
+     - 0.859
+     - −0.158
+     - 56.9
+     - 1.07
+   * - 5
+     - 0.870
+     - −0.210
+     - 57.0
+     - 1.05
+     - 0.953
+     - −0.281
+     - 58.2
+     - 1.59
+     - 0.822
+     - −0.195
+     - 57.0
+     - 1.18
+   * - 6
+     - 0.840
+     - −0.242
+     - 57.1
+     - 1.02
+     - 0.944
+     - −0.297
+     - 58.3
+     - 1.67
+     - 0.786
+     - −0.231
+     - 57.2
+     - 1.25
+   * - 7
+     - 0.808
+     - −0.272
+     - 57.3
+     - 1.01
+     - 0.936
+     - −0.309
+     - 58.4
+     - 1.73
+     - 0.749
+     - −0.266
+     - 57.3
+     - 1.32
+
+Two things stand out. The tap reaches the pads 4.1 to 6.6 ps before one UI at every corner,
+and a tap held at one UI costs about 2 % of eye width (table below). At ss the steps
+are far from equal. Code 1 takes 13 % off the steady level there (m + c = 0.869) against 7 % at
+tt, and a transition at code 7 is 25 % larger than at code 0 (m − c = 1.245), against 8 % at tt
+and 1 % at ff. This is the pad current rising with the code at ss (see "Tap units on the higher
+tail carry more" in the design notes).
+
+Corners
+~~~~~~~
+
+The spread over the corners is too large for one filter. The code-3 weights move by 0.077
+(main) and 0.113 (tap) from corner to corner, and one filter fitted over all three corners
+leaves up to 10.6 mV rms at ss. The library therefore carries each corner's own fit and takes
+the corner as a parameter of Format Corner, so that a tool picks it with the IBIS corner:
+typical is tt, minimum (slow) is ss and maximum (fast) is ff. The IBIS file must use the same
+mapping for its own typ, min and max columns.
+
+Parameters
+~~~~~~~~~~
+
+``views/larix_tx.ami`` has root ``larix_tx``, AMI_Version 7.1, Init_Returns_Impulse and
+GetWave_Exists both True, and Ignore_Bits 2, because the filter starts from a zero history.
+
+============ ===== ======= =================== ============================================
+Parameter    Usage Type    Format              Meaning
+============ ===== ======= =================== ============================================
+``ffe_code`` In    Integer Range 3, 0 to 7     FFE code, default 3, the code kept in
+                                               ``larix/ffe_code.toml``
+``corner``   In    String  Corner tt, ss, ff   which corner's fit to apply, by IBIS corner
+============ ===== ======= =================== ============================================
+
+A tool passes them as ``(larix_tx (ffe_code 3) (corner "ss"))``. Either may be left out (code 3,
+corner tt). AMI_Init returns 0 and says why in its message for a wrong root, an unknown
+parameter, a code outside 0 to 7 or not an integer, a corner other than tt, ss or ff, a
+parameter given twice, a malformed string, a bit time more than 1 % from 62.5 ps, or a sample
+interval outside 1/4096 UI to one UI.
+
+Library
+~~~~~~~
+
+``views/ami/larix_tx_ami.cpp`` is C++17 and includes the generated header. ``make ami`` builds
+it with g++ (``-O2 -fPIC -shared``) into ``views/larix_tx_x86_64.so``, which is not committed.
+AMI_Init resamples the filter to the tool's sample interval by splitting each impulse between
+its two neighbouring samples, which keeps both the sum of the weights and their first moment,
+so each impulse keeps its weight and its time at any sample interval. It then filters every
+row of the impulse matrix in place, the victim's and each aggressor's. AMI_GetWave applies the
+same filter and keeps the last samples across calls, so a wave cut into any chunks comes out
+as Init's filter would give it.
+
+Loading the model
+~~~~~~~~~~~~~~~~~
+
+A board team builds the library with ``make ami`` and points its tool at ``views/larix.ibs``,
+which names ``larix_tx_x86_64.so`` and ``larix_tx.ami`` beside it. In Python,
+``larix.ami.initialize`` loads it through pyibis-ami:
+
+.. code-block:: python
+
+   from larix import ami
+
+   model, filtered = ami.initialize(impulse, sample_interval, code=3, corner="ss")
+
+It reads ``views/larix_tx.ami`` with ``AMIParamConfigurator``, sets the IBIS corner, and calls
+AMI_Init through ``AMIModel``. Note that pyibis-ami drops the value that AMI_Init returns, so a
+refused model would go on with the impulse untouched. ``initialize`` keeps the return value and
+raises ``ValueError`` with the library's message instead.
+
+AMI eye
+~~~~~~~
+
+``larix.ami.ami_eye`` builds the far-end eye of the lane's own PRBS7 bits
+(``larix.model.lane_bits()``) from the IBIS buffer's far-end differential step through the
+channel and the step's steady low level. The step's derivative is the channel impulse that
+AMI_Init filters, on the model's own grid of 256 samples a UI. The filtered single-bit
+response is superposed over the bits with the mid level of the step, which the FFE does not
+move, and ``larix.measure.eye`` measures the 127 bits after the 48-bit lead-in, centred as
+``larix.model.prbs_eye`` centres the model eye. The step must run until it has settled, because
+the mid level is taken from its last sample.
+
+The IBIS buffer's own step is not joined yet, so the path was checked with a stand-in: the
+code-0 transistor pulse through the channel fit (``larix.model.far_end``, 512 UI) summed into a
+step. The AMI eye of that step at code 3 is compared with the model eye of the code-3 pulse
+itself, jitter and noise off. Both come from the same ``fit`` run as the table above. The other
+rows show what the model would miss with one filter for every corner, with the fitted weights
+but the tap at exactly one UI, or with the planned weights (1 − Ip/I, −Ip/I at one UI).
+
+============================== ======================= ======================= =======================
+Code 3                         tt                      ss                      ff
+============================== ======================= ======================= =======================
+Model eye, code-3 pulse        201.2 mV, 0.892 UI      174.4 mV, 0.926 UI      198.2 mV, 0.898 UI
+AMI eye, stand-in step         202.4 mV, 0.897 UI      172.4 mV, 0.917 UI      199.3 mV, 0.903 UI
+Error, height and width        0.6 %, 0.6 %            1.2 %, 1.0 %            0.6 %, 0.6 %
+One filter for all corners     3.2 %, 1.7 %            11.3 %, 4.2 %           8.5 %, 2.1 %
+Tap at exactly one UI          2.1 %, 2.0 %            0.2 %, 2.2 %            1.7 %, 1.8 %
+Planned weights                5.5 %, 0.3 %            19.0 %, 5.6 %           0.7 %, 1.0 %
+============================== ======================= ======================= =======================
+
+At code 0 the AMI eye is the model eye, which ``tests/test_ami.py`` checks on an ideal pulse.
+The AMI eye has not yet been compared with the transistor lane, which needs the IBIS step and
+the lane bench's AMI rows.
+
 Calibration hardware
 --------------------
 

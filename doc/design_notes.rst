@@ -338,6 +338,36 @@ are no guide to this, because a 32-bit pattern with more ones than zeros lets th
 against the sum of the cursors (−11 mV at the pads, +10 mV at the far end, 0 mV for the
 launched wave).
 
+AMI model
+---------
+
+Runs: ``python3 -m larix.ami fit --run /work/runs/ami --workers 2`` at tt, ss and ff.
+
+**One filter for every corner.** The first plan was one filter a code for all corners. The FFE
+steps are near equal at tt and ff, but at ss code 1 takes 13 % off the steady level and a
+transition at code 7 is 25 % above the code-0 swing, because the tap units carry more on the
+higher tail (see "Tap units on the higher tail carry more"). A filter fitted over the three
+corners left up to 10.6 mV rms at ss and moved the code-3 eye there by 11 % in height. The
+library now takes the corner as a parameter and carries each corner's own fit.
+
+**Tap early at the pads.** The fitted tap reaches the pads 4.1 to 6.6 ps before one UI, at
+every corner and code, while ``tap_skew_ps`` of the blocks bench read −1.15 to +0.50 ps in the
+sign-off run. That
+figure is taken at the gates of ``cscg`` and ``ffe_leg``, so it leaves out the CS-CG's own delay
+from its gate to the pad. An AMI tap at one UI would cost about 2 % of eye width, so the model
+carries the fitted time. The driver is unchanged.
+
+**FIR fitted the noise.** A free FIR on the pulses' 1/32 UI grid, from −0.125 to 1.5 UI, left
+0.05 mV rms on code 1 at tt, well under the 1 mV that the pulse extraction itself leaves, so it was
+fitting noise. A smoothness penalty spread the main impulse over six samples instead. A main
+and a tap impulse, each at a fractional time, leave about the extraction's own residual, and
+that is the form the model carries.
+
+**Delay search in seconds.** The first fit gave the delays to the solver in seconds. Its
+finite-difference step is relative to one unit, so it stepped by nanoseconds and stopped on a
+tap about 4 ps off the best one for code 1 at tt (0.94 mV rms left against 0.53 mV). The delays are now searched in ps
+on a 0.25 ps grid first and then refined.
+
 Crossed corners
 ---------------
 
