@@ -3,7 +3,7 @@ CORNER ?= tt
 BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
 
-.PHONY: setup lane channel logic wireloads test signoff clean
+.PHONY: setup lane channel logic wireloads ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -33,7 +33,16 @@ logic: setup
 wireloads: setup
 	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
 
-test: setup
+# IBIS-AMI library, built from the fitted tap header (python3 -m larix.ami fit writes it)
+CXX = g++
+AMI_LIBRARY = views/larix_tx_x86_64.so
+
+ami: $(AMI_LIBRARY)
+
+$(AMI_LIBRARY): views/ami/larix_tx_ami.cpp views/ami/larix_tx_taps.h
+	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ views/ami/larix_tx_ami.cpp
+
+test: setup ami
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/larix.toml
 
