@@ -520,6 +520,163 @@ by about 1 mV rms (``far_superposition_rms_mv``). Waveforms built by superpositi
 the operating point and carry 512 UI of the far-end pulse, because the trace's series
 resistance gives the channel a slow tail.
 
+IBIS view
+---------
+
+``views/larix.ibs`` describes the pad for board and package teams. It carries one component,
+``larix_tx``, whose pins ``padp`` and ``padn`` form a differential pair on one model,
+``larix_tx``. The tables come from the whole transistor transmitter in ngspice at tt, ss and
+ff, which fill the typ, min and max columns. Every run uses the driver wire loads doubled, the
+termination code that calibration finds at its corner, the FFE tap off (code 0) and both
+feedback codes at their register defaults (4). The file is made by ::
+
+   python3 -m larix.ibis write --run /work/runs/ibis/gen --workers 2
+
+and its first lines give that command, the corners, the codes, "schematic, driver wire loads
+x2" and a sha256 of ``cells/*.sp``, ``tx/larix_tx.sp`` and ``channel/*.sp``.
+``tests/test_ibis.py`` compares that digest with the sources, so a cell that changes after
+the file was made fails the tests until the file is made again.
+
+============================== ========================================================================
+Keyword                        What it holds
+============================== ========================================================================
+``[IBIS Ver]``                 5.1, which has ``[Algorithmic Model]`` (5.0 and later) and which
+                               pyibis-ami reads
+``[Component]``                ``padp`` (signal ``txp``) and ``padn`` (``txn``) on model ``larix_tx``,
+                               ``vdd`` as POWER and ``vss`` as GND
+``[Diff Pin]``                 ``padp`` with ``padn`` as its inverting pin
+``[Package]``                  zero, because the package trace belongs to the channel model
+``[Voltage Range]``            0.7, 0.665 and 0.735 V
+``[Temperature Range]``        25, 105 and −40 °C
+``C_comp``                     die capacitance at the pad, the 200 fF pad included
+``[Pulldown]``, ``[Pullup]``   the whole pad in each state, 61 points from −0.735 to 1.47 V
+``[Ramp]``                     20 to 80 % of the rising edge into 50 Ω to ground and of the falling
+                               edge into 50 Ω to Vcc
+``[Rising Waveform]``,         both edges into 50 Ω to ground and into 50 Ω to Vcc, 300 ps in 2 ps
+``[Falling Waveform]``         steps
+``[Algorithmic Model]``        ``Executable Linux_gcc_64 larix_tx_x86_64.so larix_tx.ami``
+============================== ========================================================================
+
+How the tables are meant
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The driver has no pull-up device of its own. The released pad is pulled up by its 50 Ω
+termination, and the pulled pad carries that termination and the output current. The tables
+therefore hold the whole pad in each state: ``[Pullup]`` is the current into the pin with the
+driver released (voltage column Vcc − Vpad) and ``[Pulldown]`` the current with the driver
+pulling. A simulator switches between them with its Ku and Kd factors, so each steady state
+gets the termination once. There are no clamp tables, because the termination and the
+junctions are already in both, and a clamp table would count them twice. Note that at ss the
+released pad still takes 0.58 mA at Vcc, because the output stage does not switch fully there.
+
+Below ground the output stage conducts backwards and pulls the other pad down with it, and
+above Vcc the junctions of the termination switches conduct. These parts of the tables matter
+only for reflections well outside the pad's working range.
+
+Each V-I table is a DC sweep of one pad in 5 mV steps with the driver held and the clocks
+standing still, the other pad left on its own termination. 50 µA into one output of each
+holding latch keeps the operating point in a data state, and the lower pad is taken as the
+pulled one. A frozen clock is not quite the running lane, because the retiming latch that is
+transparent then holds whatever bit its ``mux4`` landed on, and the main mux leaks a little of
+its unselected input. The generator therefore also holds each state for 10 ns with the clocks
+running (``padp`` at Vcc/2 when pulled and at 0.85·Vcc when released), and moves each table
+onto that hold, the difference scaled with the driver's tail current at each pad voltage. The
+move is under 5 µA at tt and ff and about 250 µA at ss. The file is written only when every
+V-t table starts and ends within 5 mV of the V-I crossing of its fixture, which checks the
+tables against clocked levels that the hold did not set. A transient sweep of the pad with
+the clocks running would be the direct way, but the pad current settles with a time constant
+of about 1.5 ns after every move of the pad, so neither steps nor ramps gave clean tables (see "IBIS view" in the design notes).
+
+The waveforms are ``padp`` with both pads in the same fixture, through 16 zeros, 16 ones and
+16 zeros. Time zero of each table lies 20 ps before the earliest 10 % crossing of either edge
+in either fixture, and the falling tables start exactly 16 UI after the rising ones, so a
+rising ``padp`` and a falling ``padn`` line up as they do on silicon. The pads carry some
+8 GHz clock ripple, which stays in the tables.
+
+C_comp comes from an AC run from 1 to 8 GHz with the clocks standing still and the operating
+point held in a data state by 50 µA into one output of each latch. The far-end 100 Ω holds
+the pads at their lane levels and is taken out of the 2 × 2 admittance afterwards. C_comp is
+the mean of the pulled and the released pad. Its min column is the ss corner, so, unlike the
+usual convention, it holds the largest value.
+
+Loading the file
+~~~~~~~~~~~~~~~~
+
+A board team keeps ``larix.ibs``, ``larix_tx_x86_64.so`` and ``larix_tx.ami`` in one folder
+and selects component ``larix_tx``, pin ``padp`` and model ``larix_tx``. The simulator drives
+``padn`` as the inverting pin, puts the package and board channel after both pads, and hands
+the impulse response to the AMI library. From Python:
+
+.. code-block:: python
+
+   from pyibisami.ibis.file import IBISModel
+
+   ibs = IBISModel("views/larix.ibs")
+   ibs.model.ccomp        # C_comp, typ, min and max
+   ibs.dll_path           # views/larix_tx_x86_64.so
+   ibs.ami_path           # views/larix_tx.ami
+
+pyibis-ami 10.1.0 reads the file without a warning. It rejects ``Linux_gcc_x86_64`` as a
+platform, because it takes the last field as the word size, so the file names
+``Linux_gcc_64``.
+
+The buffer in the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``larix.ibis.channel_step(path, column, setup, folder)`` reads the file and builds the IBIS
+buffer of one column in ngspice. Each pad is a B source,
+I = Ku(t)·Ipu(Vcc − V) + Kd(t)·Ipd(V), with the V-I tables as ``pwl()`` of the pad voltage,
+beside C_comp. Ku and Kd of each edge come from its two waveforms by the two-equation method,
+with the current into C_comp taken out of the fixture current first. ``padp`` follows the
+rising edge and ``padn`` the falling one into ``package_trace``, the far pads of 200 fF ×
+``cfac`` and ``receiver_input``, that is the lane's channel without its near pads, which
+C_comp carries. It returns the far-end differential step from the start of the edge tables,
+and the far-end level before it. Note that ``pwl()`` in a B source extends its end segments
+beyond the table.
+
+``python3 -m larix.ibis check --run DIR --workers 2`` puts the buffer of each column into
+both fixtures and compares it with its own V-t tables, and runs the channel step.
+
+Results
+~~~~~~~
+
+The figures below come from ``python3 -m larix.ibis write --run /work/runs/ibis/gen --workers 2``
+and ``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2``, which print them.
+Levels and swing into 100 Ω are where the two V-I tables meet a 100 Ω load across the pads.
+
+=========================================================== ============ ============ ============
+Figure                                                      typ (tt)     min (ss)     max (ff)
+=========================================================== ============ ============ ============
+Termination code                                            27           43           11
+C_comp (fF)                                                 305.6        315.0        301.5
+C of the pulled and the released pad (fF)                   315.0, 296.2 318.6, 311.3 313.0, 290.0
+High and low pad into 100 Ω across (V)                      0.593, 0.379 0.548, 0.372 0.628, 0.412
+Launched swing into 100 Ω (mVppd)                           430          353          431
+Rising edge into 50 Ω to ground, 20–80 % (ps)               15.7         17.9         15.1
+Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 13.0         17.5         9.6
+Ramp, rising and falling (V/ns)                             6.55, 10.07  4.45, 6.18   7.55, 13.58
+Clocked hold less DC sweep, pulled and released (µA)        4.5, −0.2    279, −240    0.3, 0.2
+V-t start and end levels against V-I crossings, worst (mV)  0.61         3.53         0.57
+Buffer against its own V-t tables, worst rms (mV)           0.33         0.24         0.54
+Buffer against its own V-t tables, worst point (mV)         2.79         1.69         5.07
+Buffer's steady levels against V-I crossings, worst (mV)    0.50         4.79         0.57
+Far-end step through the channel, swing (mVppd)             399          324          402
+Far-end step through the channel, 20–80 % (ps)              93.3         94.1         92.7
+=========================================================== ============ ============ ============
+
+The far-end step runs 4 ns after the edge, so its swing stops short of the channel's slow tail.
+The steps of the IBIS buffer have not yet been compared with the transistor lane through the
+same channel. The worst point of the buffer against its own tables lies on the steepest part
+of the fastest edge (the falling edge into Vcc at ff), where the 2 ps table steps are coarse.
+
+``tests/test_ibis.py`` holds the file to pyibis-ami's parser, to the sources' digest and to its
+own physics: monotonic V-I tables, C_comp above the pad and under the 330 fF budget at ss,
+the min column slowest and the max column fastest in both ramps, and every V-t table within
+5 mV of its V-I crossings. A test that typ lies between min and max in the V-I tables stands as
+a listed miss. Calibration trims the termination at every corner and each column has its own
+Vcc, so at one table voltage the corners do not bracket typ: from 0.22 to 1.25 V the typ
+current of ``[Pulldown]`` lies above both (at 0.514 V typ 5.01 mA, min 4.79 mA, max 4.24 mA).
+
 Calibration hardware
 --------------------
 

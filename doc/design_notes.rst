@@ -338,6 +338,48 @@ are no guide to this, because a 32-bit pattern with more ones than zeros lets th
 against the sum of the cursors (−11 mV at the pads, +10 mV at the far end, 0 mV for the
 launched wave).
 
+IBIS view
+---------
+
+Runs: ``python3 -m larix.ibis write`` and one-off probe decks beside it at tt, ss and ff, each
+with the calibrated code of its corner, FFE code 0 and the driver wire loads doubled.
+
+**Stepped V-I plateaus not settled.** The first V-I tables stepped ``padp`` through 400 ps
+plateaus from −Vcc upward with the clocks running and took the mean of the last clock period
+of each. A plateau then depended on the ones before it. Back at 0.35 V after the plateaus up
+to 2·Vcc, the pulled pad took 1.26 mA, rising to 1.38 mA within 1 ns, while a 15 ns hold at
+0.35 V settles on 1.524 mA with a time constant of about 1.5 ns. ``iref``, the gate of the
+``tap_dac`` sinks, which only the 100 µA reference holds, moved by 0.6 mV over the same
+settling, so we take it for the slow node that each step of the pad kicks. Averaging a rising and a falling ramp at 0.2 V/ns did
+not cancel the lag either: the pulled state read 222 µA above the hold at tt and 138 µA at ff.
+
+**Frozen clocks at ss.** DC sweeps with the clocks standing still agree with a 10 ns clocked
+hold within 5 µA at tt and 0.3 µA at ff, but at ss they were 280 µA off in the pulled state
+and 240 µA in the released one. With the clocks frozen, the retiming latch that is transparent
+(``Er``) follows a ``mux4`` output that holds whatever its latches landed on, here the
+opposite bit. The main mux's unselected pair leaks, so its output fell from 206 mV to 177 mV
+apart and the driver switched less fully. In operation both latches carry the same bit. The
+tables are therefore DC sweeps moved onto the clocked hold of each state, with the difference
+scaled by the tail current, and the generator checks them against the levels of its own
+clocked V-t runs in both fixtures. C_comp still comes from a frozen operating point, where the
+pads sit within 8 mV of their clocked levels at ss.
+
+**Latch tilt too small at ff and ss.** 20 µA into one output of each holding latch left the
+operating point balanced at ff (``padp`` 0.561 V, ``padn`` 0.534 V) and in the one state at
+ss. 50 µA gives a clean state at both, and either sign of it gives the mirror state. The
+sweeps and the admittance run take the lower pad as the pulled one whichever state they land
+in.
+
+**Susceptance of the pulled pad with open pads.** With the pads open the pulled pad sits at
+0.29 V at tt, in the knee of the output stack, and its susceptance over ω read 831 fF at
+0.1 GHz and 356 fF at 7.3 GHz. The admittance run now holds the pads at their lane levels with
+the far-end 100 Ω, takes it out of the admittance matrix, and fits from 1 GHz. The bias loop
+still adds susceptance below 1 GHz (580 fF at 0.1 GHz).
+
+**Platform field.** pyibis-ami 10.1.0 does not parse ``Linux_gcc_x86_64``, because it reads
+the last field of the platform as the word size (32 or 64). The file says ``Linux_gcc_64``,
+and the library keeps its name ``larix_tx_x86_64.so``.
+
 Crossed corners
 ---------------
 
