@@ -108,6 +108,26 @@ def lane_codes(setup):
     return settings, figures
 
 
+# IBIS columns of the locked corners
+IBIS_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
+
+
+def ami_agreement(setup, settings, height_mv, width_ui):
+    """Far-end eye of the lane's bits from the IBIS buffer's step through the channel and the AMI
+    filter at the lane's FFE code, against the transistor eye."""
+    from larix import ami, ibis, model
+
+    column = IBIS_COLUMNS[setup.corner]
+    found = ibis.channel_step(ibis.VIEW_FILE, column, setup, setup.folder / "ibis")
+    result, _, _ = ami.ami_eye(found.step.time, found.step.value, found.low_v, settings["ffe"], setup.corner)
+    return {
+        "ami_height_mv": result.height * 1e3,
+        "ami_width_ui": result.width,
+        "ami_height_error_pct": model.error_pct(result.height * 1e3, height_mv),
+        "ami_width_error_pct": model.error_pct(result.width, width_ui),
+    }
+
+
 def run_lane(setup, plot=None):
     from larix import model
 
@@ -141,6 +161,10 @@ def run_lane(setup, plot=None):
     figures.update(headroom(data, (start, start + CHECKED_BITS * UI)))
     figures.update(model.lane_agreement(setup, setup.folder / "model", settings, figures["eye_height_mv"],
                                         figures["eye_width_ui"], pulse=pulse))
+
+    # The views carry the locked corners alone, so a crossing has no AMI figures
+    if setup.corner in IBIS_COLUMNS:
+        figures.update(ami_agreement(setup, settings, figures["eye_height_mv"], figures["eye_width_ui"]))
     figures.update(code_figures)
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
