@@ -813,8 +813,14 @@ Planned weights                5.5 %, 0.3 %            19.0 %, 5.6 %           0
 ============================== ======================= ======================= =======================
 
 At code 0 the AMI eye is the model eye, which ``tests/test_ami.py`` checks on an ideal pulse.
-The AMI eye has not yet been compared with the transistor lane, which needs the IBIS step and
-the lane bench's AMI rows.
+The lane bench compares the AMI eye with the transistor lane at every locked corner. It puts
+the IBIS buffer of the corner's column into the channel (``larix.ibis.channel_step``), passes
+the derivative of its far-end step through AMI_Init at the lane's FFE code and corner, and
+measures the eye of the lane's own PRBS7 bits with the same code as the transistor eye. It
+prints ``ami_height_mv``, ``ami_width_ui`` and the two errors that the rows
+``ami_height_agreement`` and ``ami_width_agreement`` judge at ss. One ``signoff sim`` of the
+lane at ss (on commit 5e93ab3) gave 179.0 mVppd and 0.928 UI against the transistor's 164.0
+mVppd and 0.891 UI, errors of 9.1 % and 4.2 %.
 
 IBIS view
 ---------

@@ -586,7 +586,11 @@ All four lanes ran PRBS7 without an error. What misses, or stops working, at the
   error. The deck now carries the same shunt, but it has not been rerun at those crossings.
 * ``lane`` at ss_low_rc: 99 mVppd and 0.72 UI. The eye row binds at ss alone, but this crossing
   is the weakest. The pad current at FFE code 3 is 10.4 mA, 16 % over the 9 mA, from the tap
-  units (see "Tap units on the higher tail carry more").
+  units (see "Tap units on the higher tail carry more"). The lane now
+  calibrates itself and runs with the driver wire loads doubled. Run again that way
+  (``python3 benches/bench.py lane --corner ss_low_rc``, on the cells of commit 544a552), it
+  gives 100.5 mVppd and 0.733 UI with no error in 127 bits, at termination code 12 and FFE
+  code 3. That meets the slow corner's 100 mVppd, with half a millivolt to spare.
 * ``driver_tb.sp`` at ff_high_rc: 7.93 dB of return loss with the untrimmed code 19, which puts
   61 Ω on the pad. ff_hot_low reads 41.9 Ω on the pulled side for the same reason. Both move
   with calibration, which the block decks do not run yet.
