@@ -192,7 +192,7 @@ The lane logic is synthesisable SystemVerilog in ``rtl/``, one module a file, jo
 gearbox, which runs on ``c90``. Every flop has an asynchronous active-low reset ``rst_n``,
 which the host must release away from a rising edge of ``clk``.
 
-================== ====================================================================
+================== ===========================================================================
 Module             Job
 ================== ===========================================================================
 ``larix_pkg``      PRBS extension and bit counting shared by the source and the checker
@@ -739,6 +739,7 @@ Parameters
 ``views/larix_tx.ami`` has root ``larix_tx``, AMI_Version 7.1, Init_Returns_Impulse and
 GetWave_Exists both True, and Ignore_Bits 2, because the filter starts from a zero history.
 
+============ ===== ======= =================== ============================================
 Parameter    Usage Type    Format              Meaning
 ============ ===== ======= =================== ============================================
 ``ffe_code`` In    Integer Range 3, 0 to 7     FFE code, default 3, the code kept in
@@ -998,14 +999,14 @@ matched to the replica's and gated from the same ``iref`` net, pulls 1 mA throug
 trip point both sides drop 200 mV, so the comparator's inputs sit at ``vdd`` − 0.2 V (0.465 V
 at ss, 0.535 V at ff).
 
-============ ============================================ =====================================
-Cell         Ports                                        Note
-============ ============================================ =====================================
-``replica``  ``vrep c0 c1 c2 c3 c4 c5 iref vdd vss``      ``iref`` is the mirror's diode node;
-                                                          100 µA in, 1 mA in the sink
-``strongarm`` ``inp inn clk outp outn vdd vss``           ``inp`` on the reference pad,
-                                                          ``inn`` on ``vrep``
-============ ============================================ =====================================
+============= ============================================ =====================================
+Cell          Ports                                        Note
+============= ============================================ =====================================
+``replica``   ``vrep c0 c1 c2 c3 c4 c5 iref vdd vss``      ``iref`` is the mirror's diode node;
+                                                           100 µA in, 1 mA in the sink
+``strongarm`` ``inp inn clk outp outn vdd vss``            ``inp`` on the reference pad,
+                                                           ``inn`` on ``vrep``
+============= ============================================ =====================================
 
 Mirrors
 ~~~~~~~
@@ -1028,17 +1029,17 @@ synchroniser's flop. ``outp`` high means that the reference drop is the smaller 
 replica is still above 50 Ω a side and the loop must raise the code. We run it at 250 MHz,
 and the code changes at the falling edge, half a period before the next decision.
 
-=============================== ====== ================================================
-Devices                         Fins   Why
-=============================== ====== ================================================
-tail (``clk``)                  96     a switch, under 50 mV while the pair integrates
-input pair                      400    3σ offset 6.4 mV, 3.2 % of the 200 mV drop
-latch NMOS                      256    3σ moves the trip 1.8 mV a device
-latch PMOS                      32     0.3 mV at the input for 3σ
+=============================== ======= ================================================
+Devices                         Fins    Why
+=============================== ======= ================================================
+tail (``clk``)                  96      a switch, under 50 mV while the pair integrates
+input pair                      400     3σ offset 6.4 mV, 3.2 % of the 200 mV drop
+latch NMOS                      256     3σ moves the trip 1.8 mV a device
+latch PMOS                      32      0.3 mV at the input for 3σ
 precharge of x, y / of p, q     16 / 32
 SR latch NAND, PMOS / NMOS      4 / 8
 output inverters                4
-=============================== ====== ================================================
+=============================== ======= ================================================
 
 Kickback from the input pair depends on what each input sees, so the replica's output carries
 200 fF (× ``cfac``) to match the reference pad. ``benches/cells/strongarm_tb.sp`` measures the
@@ -1082,7 +1083,8 @@ Figure                       Meaning
                              no-mismatch ratio, at the seed's code
 ``offset_3sigma_mv``         3 × rms of the comparator's offset, read halfway between the two
                              codes where its decision flips (within about ±1 mV)
-``cal_code``, ``cal_resistance_ohm``  the nominal calibrated code and its resistance a side
+``cal_code``,                 the nominal calibrated code and its resistance a side
+``cal_resistance_ohm``
 ``untrimmed_resistance_ohm`` resistance a side at the reset code 32
 ============================ =================================================================
 
