@@ -13,7 +13,7 @@ $(BUILD)/setup.stamp: requirements.txt
 
 setup: $(BUILD)/setup.stamp
 
-lane: setup
+lane: setup ami
 	$(PYTHON) benches/bench.py lane --corner $(CORNER) --run $(BUILD)/lane/$(CORNER) \
 		--plot doc/plots/eye_$(CORNER).png
 

@@ -168,7 +168,8 @@ def run_lane(setup, plot=None):
     figures.update(code_figures)
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
-                         f"Far-end eye, benches/bench.py lane at {setup.corner}, {CHECKED_BITS} PRBS7 bits, transistors",
+                         f"Far-end eye, benches/bench.py lane at {setup.corner}\n{CHECKED_BITS} PRBS7 bits, schematic, "
+                         f"driver wire loads x{setup.wiring:g}",
                          count=CHECKED_BITS)
     return figures
 

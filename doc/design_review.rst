@@ -58,8 +58,10 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - The return-loss budget sat exactly at 8 dB at tt and gave 7.75 dB at ss.
      - return loss at ss
      - 330 fF in all on each pad at ss with 51.5 Ω, 100 fF besides the pad at tt.
-     - ``blocks``, ``rl_min_db`` at the calibrated code at every corner (row ``return_loss``).
-       The doubled-load run is pending.
+     - ``blocks``, ``rl_min_db`` at the calibrated code at every corner (row ``return_loss``),
+       with the driver wire loads doubled since the sign-off runs them that way: 9.04, 8.75 and
+       9.27 dB at tt, ss and ff in the sign-off run of the README. ``make wireloads`` records
+       the shift from single loads (0.24 to 0.31 dB).
    * - DR6
      - A single pole at 8.8 GHz rises in exactly 25 ps, so the plan's bandwidth failed the
        rise-time row.
@@ -79,10 +81,13 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        made an ideal-tap AMI model optimistic.
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
-     - ``blocks`` prints ``tap_skew_ps`` at every corner: −0.49 ps at tt, +0.50 ps at ss and
-       −1.15 ps at ff in the sign-off run of the README. The model takes a transistor pulse for
-       every FFE code, so the tap's real timing is in each model eye, and ``lane`` prints the
-       model's agreement with the transistor eye (5.3 % in height and 3.5 % in width at ss).
+     - ``blocks`` prints ``tap_skew_ps`` at every corner: −2.36 ps at tt, −1.92 ps at ss and
+       −2.50 ps at ff in the sign-off run of the README, with the driver wire loads doubled.
+       The model takes a transistor pulse for every FFE code, so the tap's real timing is in
+       each model eye, and ``lane`` prints the model's agreement with the transistor eye
+       (6.3 % in height and 3.9 % in width at ss). The AMI filter carries the tap time fitted
+       at the pads, 55.9 to 58.4 ps after the main edge, and ``lane`` prints the AMI
+       agreement (rows ``ami_height_agreement`` and ``ami_width_agreement``).
        The AMI agreement rows are pending.
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
@@ -154,7 +159,11 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - AMI eye for board teams
      - The AMI filter will carry only what the IBIS buffer lacks, with its gain defined to
        match, and its agreement rows are measured with the IBIS buffer in the impulse.
-     - AMI model (pending).
+     - The IBIS buffer holds the tap-off edge and swing, and the AMI filter maps the code-0
+       launched response onto each code's, so code 0 is the identity and the swing is applied
+       once. ``lane`` forms the AMI eye from the IBIS buffer's own step through the channel
+       (``larix.ibis.channel_step``) and prints its agreement with the transistor eye: 9.1 %
+       in height and 4.2 % in width at ss in the sign-off run of the README.
    * - LR1
      - The output stage carried 6.55 mA at ss, 8.97 mA at tt and 11.15 mA at ff, because the
        tap_dac sinks took a diode-referenced gate while they sit in their knee at 0.06 to

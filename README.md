@@ -24,11 +24,10 @@ levels, codes, clocking), the logic, the model and the calibration hardware,
 
 ## Results
 
-Every figure below is from transistor schematics with their wire loads (single loads), except
-the model rows, which are estimates. They come from the `signoff run signoff/larix.toml` that
-`.ci/run` made on a clean clone of commit 7a921dd (32 min 38 s on 8 cores, SIGNOFF OPEN with
-only the rows of `signoff/pending` open). An earlier run of the same cells at commit 9222dc9
-gave the same figures. Each lane
+Every figure below is from transistor schematics with the driver wire loads ×2, except the
+model rows, which are estimates. They come from the `signoff run signoff/larix.toml` that
+`.ci/run` made on a clean clone of commit 8f36a7c (16 min 44 s on 8 cores, SIGNOFF OPEN with
+only the rows of `signoff/pending` open, and the three planted faults caught). Each lane
 figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count
 and not an error rate.
 
@@ -47,23 +46,25 @@ feedback codes are the register defaults.
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 205 | 166 | 202 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.92 | 0.89 | 0.92 | ≥ 0.55 at ss | lane |
+| Far-end eye height (mVppd) | 201 | 164 | 198 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.91 | 0.89 | 0.91 | ≥ 0.55 at ss | lane |
 | Energy, 4:1 muxes to pad (pJ/bit) | 1.05 | 0.91 | 1.26 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Pad current at the lane's codes (mA) | 9.01 | 9.85 | 8.71 | 9.0 planned | lane |
-| Model eye height error (%) | 0.7 | 5.3 | 0.5 | ≤ 20 at ss | lane |
-| Model eye width error (%) | 2.1 | 3.5 | 1.7 | ≤ 20 at ss | lane |
-| Step overshoot, tap off (%) | 0.13 | 0.25 | 0.44 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 12.9 | 16.8 | 10.5 | ≤ 25 | blocks |
+| Pad current at the lane's codes (mA) | 9.01 | 9.86 | 8.70 | 9.0 planned | lane |
+| Model eye height error (%) | 0.2 | 6.3 | 0.2 | ≤ 20 at ss | lane |
+| Model eye width error (%) | 2.4 | 3.9 | 1.8 | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 202, 0.3 | 179, 9.1 | 196, 1.0 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.895, 2.1 | 0.928, 4.2 | 0.893, 2.3 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.06 | 0.49 | 0.38 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 13.5 | 17.8 | 11.1 | ≤ 25 | blocks |
 | Rout after calibration, lowest (Ω) | 47.0 | **43.8** | 49.4 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 49.7 | 49.0 | 51.2 | ≤ 55 | blocks |
+| Rout after calibration, highest (Ω) | 49.7 | 49.0 | 51.1 | ≤ 55 | blocks |
 | Rout at the reset code 32, lowest / highest (Ω) | 45.3 / 47.4 | 45.5 / 53.7 | 40.0 / 41.4 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 9.29 | 8.99 | 9.58 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.78 | 6.27 | 6.13 | ≥ 4.5 | blocks |
+| Return loss to 8 GHz, worst (dB) | 9.04 | 8.75 | 9.27 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.74 | 6.42 | 6.08 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Tap skew (ps) | −0.49 | +0.50 | −1.15 | ±6 planned | blocks |
-| Model eye width at 1e-12, FFE code 3 (UI) | 0.767 | 0.773 | 0.771 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 3 (mV) | 179 | 148 | 176 | | blocks |
+| Tap skew at the output gates (ps) | −2.36 | −1.92 | −2.50 | ±6 planned | blocks |
+| Model eye width at 1e-12, FFE code 3 (UI) | 0.759 | 0.776 | 0.765 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 3 (mV) | 176 | 147 | 173 | | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.53 | 3.84 | 3.73 | ≤ 5 | mismatch, 30 seeds |
 | Comparator input offset, 3σ (mV) | 6.9 | 6.7 | 6.6 | | mismatch |
 | Logic tests failing, of 46 | 0 | | | 0 | logic |
@@ -74,7 +75,9 @@ in triode. It stands on `signoff/pending` with its three recorded attempts.
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
-random jitter, 1 mV rms Gaussian noise and no crosstalk.
+random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of the same
+127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
+filter at FFE code 3, with jitter and noise off.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
