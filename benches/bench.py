@@ -108,16 +108,12 @@ def lane_codes(setup):
     return settings, figures
 
 
-# IBIS columns of the locked corners
-IBIS_COLUMNS = {"tt": "typ", "ss": "min", "ff": "max"}
-
-
 def ami_agreement(setup, settings, height_mv, width_ui):
     """Far-end eye of the lane's bits from the IBIS buffer's step through the channel and the AMI
     filter at the lane's FFE code, against the transistor eye."""
     from larix import ami, ibis, model
 
-    column = IBIS_COLUMNS[setup.corner]
+    column = ami.IBIS_CORNERS[setup.corner]
     found = ibis.channel_step(ibis.VIEW_FILE, column, setup, setup.folder / "ibis")
     result, _, _ = ami.ami_eye(found.step.time, found.step.value, found.low_v, settings["ffe"], setup.corner)
     return {
@@ -129,7 +125,7 @@ def ami_agreement(setup, settings, height_mv, width_ui):
 
 
 def run_lane(setup, plot=None):
-    from larix import model
+    from larix import ami, model
 
     settings, code_figures = lane_codes(setup)
     total = LEAD_BITS + CHECKED_BITS + MAX_LATENCY + 8
@@ -163,7 +159,7 @@ def run_lane(setup, plot=None):
                                         figures["eye_width_ui"], pulse=pulse))
 
     # The views carry the locked corners alone, so a crossing has no AMI figures
-    if setup.corner in IBIS_COLUMNS:
+    if setup.corner in ami.IBIS_CORNERS:
         figures.update(ami_agreement(setup, settings, figures["eye_height_mv"], figures["eye_width_ui"]))
     figures.update(code_figures)
     if plot:
