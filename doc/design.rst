@@ -515,26 +515,27 @@ which holds the code and the widths and heights it was chosen from. ``evaluate``
 model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``) at any
 corner, so the model rows use the same tap as the transistor lane.
 
-The table comes from ``python3 -m larix.model choose --corner ss --run build/choose_ss --workers 4
---plot doc/plots/bathtub_ss.png`` on the joined cells, with the termination at code 43, which
-the calibration RTL found on the replica at ss, and both feedback codes at 4.
+The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 4 --plot
+doc/plots/bathtub_ss.png`` on the cells of commit ba6d731, with the driver wire loads doubled,
+a 2 ps largest time step, the termination at code 43, which the calibration RTL found on the replica at ss, and both
+feedback codes at 4.
 
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.624                95.3
-1    0.715                129.1
-2    0.764                147.9
-3    0.773                148.4
-4    0.768                145.6
-5    0.765                143.1
-6    0.762                141.0
-7    0.759                138.7
+0    0.620                96.8
+1    0.709                130.3
+2    0.757                148.2
+3    0.776                147.0
+4    0.774                143.4
+5    0.771                140.6
+6    0.768                138.2
+7    0.766                136.2
 ==== ==================== ====================
 
-Code 3 is chosen at ss, with a model eye of 0.773 UI and 148 mV at 1e-12. The whole
-evaluation took 740 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie
-within 0.005 UI of each other, so the choice can move when the driver changes, and the
+Code 3 is chosen at ss, with a model eye of 0.776 UI and 147 mV at 1e-12. The whole
+evaluation took 336 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie
+within 0.002 UI of each other, so the choice can move when the driver changes, and the
 ``blocks`` bench at ss prints ``model_choice_moved`` for the project's row
 ``model_choice_held``.
 
