@@ -382,7 +382,10 @@ on their own figures. The feedback codes are the register defaults and the FFE c
 committed one in ``larix/ffe_code.toml``, except where a figure names its own code. After the
 calibration's own runs, eight block runs (step, code 7, operating points and four held-lane
 Rout runs) and the eight pulse runs of the model, one for each FFE code, share one pool of
-eight ngspice runs.
+eight ngspice runs. Every transistor transient of the benches takes a 2 ps largest time step
+(``larix.lane.MAX_STEP``). Against 1 ps on the same pulse run at tt it moved the far-end eye by
+0.2 mV, the step's rise time by 0.02 ps and de-emphasis by 0.003 dB, and it saves about 40 %
+of the run time.
 
 =============================== ==========================================================================
 Figure                          Definition
@@ -969,8 +972,8 @@ Far-end step through the channel, 20–80 % (ps)              93.3         94.1 
 =========================================================== ============ ============ ============
 
 The far-end step runs 4 ns after the edge, so its swing stops short of the channel's slow tail.
-The steps of the IBIS buffer have not yet been compared with the transistor lane through the
-same channel. The worst point of the buffer against its own tables lies on the steepest part
+The lane bench compares the eye that the buffer's step gives through the AMI filter with the
+transistor lane (see "AMI eye"). The worst point of the buffer against its own tables lies on the steepest part
 of the fastest edge (the falling edge into Vcc at ff), where the 2 ps table steps are coarse.
 
 ``tests/test_ibis.py`` holds the file to pyibis-ami's parser, to the sources' digest and to its
