@@ -27,7 +27,8 @@ levels, codes, clocking), the logic, the model and the calibration hardware,
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates. They come from the `signoff run signoff/larix.toml` that
 `.ci/run` made on a clean clone of commit 8f36a7c (16 min 44 s on 8 cores, SIGNOFF OPEN with
-only the rows of `signoff/pending` open, and the three planted faults caught). Each lane
+only the rows of `signoff/pending` open, and the three planted faults caught). The same run
+on a clean clone of commit a75a966 gave the same figures in 16 min 13 s. Each lane
 figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count
 and not an error rate.
 
