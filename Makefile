@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
+TRAINING_CORNER ?= tt
 
-.PHONY: setup lane channel logic wireloads ami test signoff clean
+.PHONY: setup lane channel logic training wireloads ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -28,6 +29,11 @@ logic: setup
 	mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/yosys.log -p 'read_slang rtl/*.sv; synth -top larix_top; check -assert; $(NO_LATCH)'
 	$(PYTHON) benches/logic.py --run $(BUILD)/logic/made_up --tables tests/cases/made_up_replica_tables.json
+
+# one bring-up of larix_top from the logic bench, on the replica's own comparator tables
+training: setup
+	$(PYTHON) benches/logic.py --run $(BUILD)/training --trace $(TRAINING_CORNER)
+	$(PYTHON) -m larix.training $(BUILD)/training/training.csv doc/plots/training.png
 
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup

@@ -17,6 +17,7 @@ sys.path[:0] = [str(ROOT), str(TESTS)]
 from larix.rtl import tool  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+TRACE_FILE = "training.csv"
 RESET_TEST = TESTS / "larix_reset_tb.sv"
 RESET_PASS = re.compile(r"reset test passed, (\d+) word clocks checked")
 RESET_FAIL = re.compile(r"reset test failed at \d+ ps: .+")
@@ -95,7 +96,7 @@ def read_results(path, bench):
     return results
 
 
-def run_cocotb(folder, tables):
+def run_cocotb(folder, tables, environment=None):
     from cocotb_tools.runner import get_runner
 
     tool("iverilog")
@@ -116,7 +117,7 @@ def run_cocotb(folder, tables):
         try:
             runner.test(test_module=module, hdl_toplevel=top, build_dir=build, test_dir=build,
                         results_xml=str(xml), seed=1, log_file=build / "test.log",
-                        extra_env={"LARIX_TABLES": str(tables)})
+                        extra_env={"LARIX_TABLES": str(tables), **(environment or {})})
         except (subprocess.CalledProcessError, SystemExit) as error:
             raise BenchError(f"{name}: simulation failed, see {build / 'test.log'}") from error
         results += read_results(xml, name)
@@ -155,6 +156,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--tables", help="comparator tables (JSON) in place of the replica runs")
+    parser.add_argument("--trace", choices=CORNERS,
+                        help=f"write the top bench's bring-up at this corner to {TRACE_FILE} in the run folder")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
@@ -163,7 +166,14 @@ def main(argv=None):
 
     try:
         tables, source = write_tables(folder, args.tables)
-        results = run_cocotb(folder, tables) + run_reset(folder)
+        environment = {}
+        if args.trace:
+            trace = folder / TRACE_FILE
+            trace.unlink(missing_ok=True)
+            environment = {"LARIX_TRACE": str(trace), "LARIX_TRACE_CORNER": args.trace, "LARIX_TABLE_SOURCE": source}
+        results = run_cocotb(folder, tables, environment) + run_reset(folder)
+        if args.trace and not trace.is_file():
+            raise BenchError(f"the bring-up at {args.trace} wrote no trace to {trace}")
     except Exception as error:  # noqa: BLE001 - every way the bench can't run ends here
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1

@@ -362,13 +362,40 @@ Testbench      Tests What they check
 ``seq``        7     bring-up order, each time-out and its status code, restart
 ``cal``        12    replica table at each corner, the final-code rule, ``cal_fail`` at both
                      ends, a slow comparator, 8 ns of settling before each comparator edge
-``top``        8     bring-up at each corner, unreachable reference, bias time-out, source
-                     against checker on both polynomials, PRBS7 on the lanes
+``top``        8     bring-up at each corner with the committed FFE code written first,
+                     unreachable reference, bias time-out, source against checker on both
+                     polynomials, PRBS7 on the lanes
 reset          1     no x or z on any output after reset
 ============== ===== ==========================================================================
 
-With the made-up tables, ``make logic`` gave 46 tests and 0 failures. The bench has not yet
-been run on the replica's own tables.
+With the made-up tables, ``make logic`` gave 46 tests and 0 failures. On the replica's own
+tables, ``signoff sim signoff/larix.toml logic`` on commit f32dbbe gave the same, with the
+comparator turning between codes 26 and 27 at tt, 42 and 43 at ss and 10 and 11 at ff.
+
+Training trace
+~~~~~~~~~~~~~~
+
+``python3 benches/logic.py --run DIR --trace CORNER`` runs the bench as usual and, in the
+bring-up test of ``top`` at that corner, writes ``larix_top``'s signals at every falling edge
+of ``clk`` to ``DIR/training.csv``. The trace holds the sequencer state and status code, the
+bus strobe and address, the comparator clock and answer, the answer that ``larix_cal`` acts on
+in the word clock where it decides, the replica and termination codes, the FFE code,
+``data_enable`` and the checker's lock. Its first lines name the corner, the source of the
+comparator tables and the test. The option prints nothing more and changes no test, and the
+bench fails when the trace was asked for and not written.
+
+``make training`` runs the bench on the replica's own tables with ``--trace tt``
+(``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m larix.training``
+into ``doc/plots/training.png``. The longest stretch in which no signal moves (the wait for
+``bias_ready``, which the testbench raises 100 word clocks after reset) is cut out of the time
+axis. In the committed plot, from ``make training`` with the RTL of commit f32dbbe, the
+host writes FFE code 3 in word clock 5 and starts in word clock 7. Calibration starts in word
+clock 106, takes 7 decisions from code 32 down to 26, where the comparator first asks for more,
+and ends on 27, which the termination register takes in word clock 164. The checker locks 6
+word clocks after the data is turned on, and the sequencer reaches RUN in word clock 171.
+
+.. image:: plots/training.png
+
 Blocks bench
 ------------
 

@@ -98,3 +98,28 @@ def test_missing_simulator_fails_the_bench(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert logic.main(["--run", str(tmp_path / "run"), "--tables", str(MADE_UP)]) == 1
     assert "iverilog is not on the PATH" in capsys.readouterr().err
+
+
+# Training trace
+
+def test_a_trace_that_was_not_written_fails_the_bench(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(logic, "run_cocotb", lambda folder, tables, environment: [("top.case", True)])
+    monkeypatch.setattr(logic, "run_reset", lambda folder: [("reset.outputs_known_after_reset", True)])
+    assert logic.main(["--run", str(tmp_path / "run"), "--tables", str(MADE_UP), "--trace", "ss"]) == 1
+    assert "wrote no trace" in capsys.readouterr().err
+
+
+def test_the_trace_is_asked_of_the_named_corner_with_the_table_source(tmp_path, monkeypatch, capsys):
+    asked = {}
+
+    def run_cocotb(folder, tables, environment):
+        asked.update(environment)
+        Path(environment["LARIX_TRACE"]).write_text("# corner: ff\n")
+        return [("top.case", True)]
+
+    monkeypatch.setattr(logic, "run_cocotb", run_cocotb)
+    monkeypatch.setattr(logic, "run_reset", lambda folder: [("reset.outputs_known_after_reset", True)])
+    assert logic.main(["--run", str(tmp_path / "run"), "--tables", str(MADE_UP), "--trace", "ff"]) == 0
+    assert asked["LARIX_TRACE_CORNER"] == "ff" and "made-up" in asked["LARIX_TABLE_SOURCE"]
+    assert Path(asked["LARIX_TRACE"]) == (tmp_path / "run" / "training.csv").resolve()
+    assert capsys.readouterr().out.splitlines()[-2:] == ["failures = 0", "tests = 2"]

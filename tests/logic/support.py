@@ -1,8 +1,10 @@
 """Clocks, reset, bus access and models shared by the logic testbenches."""
 
+import csv
 import json
 import os
 
+import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
@@ -117,3 +119,61 @@ async def wait_for(dut, condition, limit):
         if condition():
             return count
     return None
+
+
+# Training trace
+
+TRACE_COLUMNS = ["cycle", "rst_n", "state", "status_code", "bias_ready", "write", "addr", "cal_busy", "comp_clk",
+                 "comp_up", "decision", "cal_code", "cal_fail", "term", "ffe", "data_enable", "locked"]
+
+
+class Trace:
+    """larix_top's bring-up at every falling edge of the word clock, for the training plot.
+
+    decision is the synchronised comparator answer in the word clock where larix_cal acts on
+    it, and is left empty in every other word clock.
+    """
+
+    def __init__(self, dut, path, notes):
+        self.dut = dut
+        self.path = path
+        self.notes = notes
+        self.rows = []
+        self.task = cocotb.start_soon(self.record())
+
+    def sample(self):
+        dut = self.dut
+        deciding = value(dut.cal_busy) == 1 and value(dut.cal.phase) == 7
+        row = {name: value(getattr(dut, name)) for name in
+               ["rst_n", "bias_ready", "write", "addr", "cal_busy", "comp_clk", "comp_up", "cal_code", "cal_fail",
+                "term", "ffe", "data_enable", "locked", "status_code"]}
+        row.update(cycle=len(self.rows), state=value(dut.seq_state),
+                   decision=value(dut.cal.sync2) if deciding else "")
+        return row
+
+    async def record(self):
+        while True:
+            await FallingEdge(self.dut.clk)
+            self.rows.append(self.sample())
+
+    def write(self):
+        self.task.cancel()
+        with open(self.path, "w", newline="") as handle:
+            for key, text in self.notes.items():
+                handle.write(f"# {key}: {text}\n")
+            writer = csv.DictWriter(handle, TRACE_COLUMNS, lineterminator="\n")
+            writer.writeheader()
+            writer.writerows(self.rows)
+
+
+def trace_for(dut, corner):
+    """A Trace when benches/logic.py asked for one of this corner, else None."""
+    path = os.environ.get("LARIX_TRACE")
+    if not path or os.environ.get("LARIX_TRACE_CORNER") != corner:
+        return None
+    source = os.environ.get("LARIX_TABLE_SOURCE")
+    if not source:
+        raise RuntimeError("LARIX_TRACE is set without LARIX_TABLE_SOURCE")
+    notes = {"corner": corner, "tables": source,
+             "test": f"top.bring_up_with_replica_table/corner={corner}"}
+    return Trace(dut, path, notes)

@@ -5,11 +5,13 @@ import numpy as np
 from cocotb.triggers import FallingEdge
 
 from larix import prbs
-from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FAIL,
+from larix.model import read_code_file
+from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FAIL, FFE,
                      INSERT_ERROR, NO_ERROR, PRBS15, RESET_CODE, RUN, START, STATUS, TERM, Bus, comparator,
-                     expected_code, replica_tables, reset, start_clocks, value)
+                     expected_code, replica_tables, reset, start_clocks, trace_for, value)
 
 TABLES = replica_tables()
+FFE_CODE = read_code_file()
 
 
 async def started(dut, up=None, bias_after=100):
@@ -50,12 +52,20 @@ def fields(status):
 async def bring_up_with_replica_table(dut, corner):
     up = TABLES[corner]
     code, _ = expected_code(up)
-    bus = await started(dut, up)
-    await bus.write(CONTROL, START)
-    status = fields(await settle(bus, 3000))
-    assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"{corner}: {status}"
-    assert await bus.read(TERM) == code and value(dut.term) == code, f"{corner}: term {value(dut.term)}, expected {code}"
-    assert await bus.read(ERRORS) == 0
+    trace = trace_for(dut, corner)
+    try:
+        bus = await started(dut, up)
+        await bus.write(FFE, FFE_CODE)
+        await bus.write(CONTROL, START)
+        status = fields(await settle(bus, 3000))
+        assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"{corner}: {status}"
+        assert await bus.read(TERM) == code and value(dut.term) == code, \
+            f"{corner}: term {value(dut.term)}, expected {code}"
+        assert await bus.read(ERRORS) == 0
+        assert value(dut.ffe) == FFE_CODE, f"{corner}: ffe {value(dut.ffe)}, expected {FFE_CODE}"
+    finally:
+        if trace:
+            trace.write()
 
 
 @cocotb.test()

@@ -1,0 +1,83 @@
+from pathlib import Path
+
+import pytest
+
+from larix import training
+
+ROOT = Path(__file__).resolve().parent.parent
+CASE = ROOT / "tests" / "cases" / "training_trace.csv"
+
+
+def garbled(tmp_path, old, new, count=1):
+    path = tmp_path / "garbled.csv"
+    text = CASE.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, count))
+    return path
+
+
+# Reading the made-up trace
+
+def test_notes_and_length():
+    trace = training.read_trace(CASE)
+    assert trace.notes["corner"] == "tt" and "made-up" in trace.notes["tables"]
+    assert len(trace) == 30
+
+
+def test_decisions_carry_their_code_and_answer_in_order():
+    assert training.read_trace(CASE).decisions() == [(14, 32, True), (18, 33, True), (22, 34, False)]
+
+
+def test_state_entries_and_writes():
+    trace = training.read_trace(CASE)
+    assert trace.entries() == [(0, "IDLE"), (6, "BIAS"), (9, "CALIBRATE"), (23, "LOCK"), (27, "RUN")]
+    assert trace.writes(training.FFE) == [3]
+    assert trace.writes(training.CONTROL) == [5]
+
+
+def test_the_longest_quiet_stretch_is_cut_only_past_its_limit():
+    trace = training.read_trace(CASE)
+    assert training.quiet_stretch(trace) is None
+    assert training.quiet_stretch(trace, longest=3, margin=1) is None
+    assert training.quiet_stretch(trace, longest=2, margin=1) == (1, 2)
+
+
+def test_plot_is_written(tmp_path):
+    path = training.plot(training.read_trace(CASE), tmp_path / "training.png")
+    assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+
+
+# What the reader refuses
+
+def test_missing_trace_fails(tmp_path):
+    with pytest.raises(training.TraceError, match="no trace"):
+        training.read_trace(tmp_path / "absent.csv")
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("# corner: tt\n", "", "notes"),
+    ("# corner: tt", "# corner:", "unreadable note"),
+    ("cycle,rst_n,state", "cycle,state,rst_n", "header"),
+    ("\n14,1,2,", "\n14,1,x,", "not an integer"),
+    ("\n14,1,2,", "\n15,1,2,", "numbered"),
+    ("\n14,1,2,", "\n14,1,7,", "state"),
+    (",1,32,0,32,5,0,0\n", ",2,32,0,32,5,0,0\n", "decision"),
+    ("\n14,1,2,0,1,0,4,1,1,1,1,32,", "\n14,1,2,0,1,0,4,1,1,1,1,64,", "cal_code"),
+    ("\n14,1,2,0,1,0,4,1,1,1,1,32,0,32,5,0,0", "\n14,1,2,0,1,0,4,1,1,1,1,32,0,32,5,0", "fields"),
+    ("\n14,1,2,0,1,0,4,1,1,1,", "\n14,1,2,0,1,0,4,1,2,1,", "comp_clk"),
+])
+def test_garbled_trace_fails(tmp_path, old, new, message):
+    with pytest.raises(training.TraceError, match=message):
+        training.read_trace(garbled(tmp_path, old, new))
+
+
+def test_header_without_rows_fails(tmp_path):
+    path = tmp_path / "empty.csv"
+    path.write_text("".join(CASE.read_text().splitlines(keepends=True)[:4]))
+    with pytest.raises(training.TraceError, match="no word clock"):
+        training.read_trace(path)
+
+
+def test_command_line_reports_an_unreadable_trace(tmp_path, capsys):
+    assert training.main([str(tmp_path / "absent.csv"), str(tmp_path / "out.png")]) == 1
+    assert "no trace" in capsys.readouterr().err

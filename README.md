@@ -138,6 +138,7 @@ These commands do all the set-up on a fresh machine:
 ```
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
 make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
+make training # one bring-up from the logic bench on the replica's tables, plotted in doc/plots/training.png
 make ami      # the AMI library views/larix_tx_x86_64.so
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
