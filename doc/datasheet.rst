@@ -1,0 +1,346 @@
+Larix datasheet
+===============
+
+Larix is the line-side NRZ transmitter lane of a retimer. It takes a 32-bit word at 500 MHz,
+serialises it to 16 Gb/s and drives an optical module's modulator-driver chip over a package
+trace into a floating 100 Ω. The driver is a CS-CG stage with segmented back-termination,
+calibrated to 50 Ω a side, behind three Gm stages with interleaved frequency-variant feedback,
+and a one-post-cursor FFE leg sums into the pads. The lane is a schematic design on the ASAP7
+predictive FinFET models at 0.7 V ±5 % from −40 to 105 °C, with no layout of the analog
+blocks yet. Every transistor figure below is taken with the wire loads of the driver and
+feedback cells doubled in place of extraction. The lane ships with an IBIS view of its pads and
+an AMI model of its FFE.
+
+Block diagram
+-------------
+
+::
+
+   larix_top (RTL, 500 MHz word clock clk)
+     PRBS source ─ gearbox ─ lane register (c90) ─ lanes[7:0] ──────────────┐
+     registers ─ term, ffe, fb1, fb2 codes ─────────────────────────────────┤
+     sequencer ─ larix_cal ─ cal_code, comp_clk ─ replica, strongarm ─ comp_up
+                                                                            │
+   larix_tx (transistors)                                                   ▼
+     l0..l7 ─┬─ mux4 even ─ cmos2cml ─ Er latch ─┬─ cml_mux2 main ─ gm1 ─ gm2 ─ gm3 ─ cscg ─┬─ padp, padn
+             └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤                   ↑fb1   ↑fb2 ─ fb_shift │   term ×2
+                                                 └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ┘
+     p0..p270 ─ qbuf ─ mux4          ckinp, ckinn ─ cml_ckbuf ─ latches and 2:1 muxes
+     iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 9 mA between cscg and ffe_leg
+
+Normal operation
+----------------
+
+The host supplies each block's ``vdd`` pin, sources 100 µA into ``iref``, runs the four 2 GHz
+phases and the 8 GHz clock, and gives the logic its 500 MHz word clock ``clk`` and the 2 GHz
+phase ``c90``. It then releases ``rst_n`` away from a rising edge of ``clk``. The registers come
+out of reset with the lane's codes (FFE 3, both feedback codes 4, termination 32), so a host
+that keeps the chosen FFE code only writes ``START``. A host that needs another FFE or feedback
+code writes it before the start.
+
+The start pulse runs the bring-up sequence. The sequencer waits for ``bias_ready``, lets
+``larix_cal`` search the termination code against the replica and its comparator, loads the
+code into the ``TERM`` register, turns the data on and waits for the checker to lock on the
+pattern. ``STATUS`` then reads RUN (state 4). The replica and the comparator stop with the
+search (``comp_clk`` stays low), so they draw no current in mission mode.
+
+In this release the word comes from the PRBS7 or PRBS15 source of ``larix_top``, and its own
+checker watches the same word, so the lane carries a test pattern only. Word bit 0 is the first
+bit on the line. The gearbox sends serial bit n on lane n mod 8, and the two 4:1 muxes and the
+2:1 mux put the lanes back in order, so lane 0 goes out first.
+
+The FFE code steers unit currents from the main tail to the tap, so the pads carry 9 mA at every
+code and de-emphasis rises with the code to about 6 dB at code 7. The lane runs at code 3,
+which the statistical-eye model chose at ss. The feedback codes set the tail currents of the two
+feedback transconductors, and the lane runs at their reset value.
+
+Pins
+----
+
+Transmitter
+~~~~~~~~~~~
+
+The transistor part is the subcircuit ``larix_tx`` in ``tx/larix_tx.sp``. Its code pins are
+static CMOS levels, LSB first. ``vdd`` is 0.70 V at tt, 0.665 V at ss and 0.735 V at ff.
+
+=============================== ========= ============================ ==================================
+Pin                             Direction Level                        Meaning
+=============================== ========= ============================ ==================================
+``l0`` to ``l7``                in        CMOS                         the eight 2 Gb/s lanes from the
+                                                                       logic's ``lanes``, changing on
+                                                                       the rise of ``c90``
+``p0``, ``p90``, ``p180``,      in        CMOS                         the four 2 GHz phases, rising
+``p270``                                                               125 ps apart
+``ckinp``, ``ckinn``            in        CML, ``vdd`` and             8 GHz clock, differential
+                                          ``vdd`` − 0.25 V
+``iref``                        in        100 µA into the pin          bias reference, sourced from
+                                                                       ``vdd_bias``
+``term_c0`` to ``term_c5``      in        CMOS, active low             termination code, the complement
+                                                                       of the logic's ``term``
+``ffe_t0`` to ``ffe_t2``        in        CMOS                         FFE code
+``fb1_b0`` to ``fb1_b2``        in        CMOS                         feedback 1 code
+``fb2_b0`` to ``fb2_b2``        in        CMOS                         feedback 2 code
+``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 50 Ω to
+                                          ``vdd`` − 0.34 V             ``vdd_out`` a side after
+                                                                       calibration, 9 mA switched
+``vdd_bias`` ... ``vdd_out``    supply    ``vdd``                      one supply a block: ``bias``,
+(12 pins)                                                              ``qbuf``, ``mux4``, ``cmos2cml``,
+                                                                       ``ckbuf``, ``latch``, ``mux2``,
+                                                                       ``dly``, ``gm``, ``fb``,
+                                                                       ``shift``, ``out``
+``vss_bias`` ... ``vss_dac``    ground    0 V                          one ground return a block, the
+(13 pins)                                                              same names and ``vss_dac``, which
+                                                                       carries the pad current
+=============================== ========= ============================ ==================================
+
+``larix_tx`` takes one parameter, ``wiring``, which scales the wire loads of the driver and
+feedback cells. The sign-off runs it at 2.
+
+The calibration hardware sits beside ``larix_tx``. ``replica`` is a 1:4 copy of one termination
+side with a 1 mA sink mirrored from ``iref``, and its code pins are active low like ``term_c``.
+``strongarm`` compares the replica's drop with that of an off-die 200 Ω precision resistor from
+``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is the logic's
+``comp_clk`` and its ``outp`` goes to ``comp_up``.
+
+Logic
+~~~~~
+
+The logic is ``larix_top`` in ``rtl/larix_top.sv``. Every flop has the asynchronous reset
+``rst_n``, and the bus is sampled on the rising edge of ``clk``.
+
+============== ========= ===== ==============================================================
+Port           Direction Width Meaning
+============== ========= ===== ==============================================================
+``clk``        in        1     500 MHz word clock
+``c90``        in        1     2 GHz phase that clocks the lane register
+``rst_n``      in        1     asynchronous reset, active low, released away from a rising
+                               edge of ``clk``
+``addr``       in        4     register address
+``wdata``      in        16    write data
+``write``      in        1     write strobe
+``rdata``      out       16    read data of ``addr``, combinational
+``bias_ready`` in        1     the reference current is up, synchronised inside
+``comp_up``    in        1     comparator answer, 1 asks for a higher code
+``comp_clk``   out       1     comparator clock, 62.5 MHz while calibration runs, low
+                               otherwise
+``cal_code``   out       6     replica code
+``cal_fail``   out       1     the last calibration could not reach the reference
+``term``       out       6     termination code (``term_c`` takes its complement)
+``ffe``        out       3     FFE code
+``fb1``        out       3     feedback 1 code
+``fb2``        out       3     feedback 2 code
+``lanes``      out       8     lane j drives ``l``\ j of ``larix_tx``
+============== ========= ===== ==============================================================
+
+The time-outs and the start code of the search are parameters of ``larix_top``:
+``BIAS_TIMEOUT`` (2000), ``CAL_TIMEOUT`` (1024) and ``LOCK_TIMEOUT`` (64) word clocks, and
+``RESET_CODE`` (32).
+
+Registers
+---------
+
+Registers are 16 bits wide. Unmapped addresses and unlisted bits read 0, and writes to them are
+ignored. A pulse field lasts one word clock and reads 0. Note that a write to ``CONTROL`` sets
+``prbs15`` and ``data_on`` from the same word, so a pulse must carry the values that the host
+wants to keep in both.
+
+======= =========== ================ ===== ======= ====== =================================================
+Address Register    Field            Bits  Reset   Access Meaning
+======= =========== ================ ===== ======= ====== =================================================
+0x0     CONTROL     ``start``        0     0       W      starts the bring-up (pulse)
+0x0     CONTROL     ``prbs15``       1     0       RW     PRBS15 in place of PRBS7
+0x0     CONTROL     ``data_on``      2     0       RW     sends the pattern whatever the sequencer's state
+0x0     CONTROL     ``insert_error`` 3     0       W      flips bit 0 of the next word (pulse)
+0x0     CONTROL     ``clear_errors`` 4     0       W      clears the error count (pulse)
+0x1     FEEDBACK    ``fb1``          2:0   4       RW     feedback 1 code
+0x1     FEEDBACK    ``fb2``          6:4   4       RW     feedback 2 code
+0x2     FFE         ``ffe``          2:0   3       RW     FFE code
+0x3     TERM        ``term``         5:0   32      RW     termination code, loaded by a calibration that
+                                                          succeeds (a bus write in the same clock wins)
+0x4     STATUS      ``state``        2:0   0       R      sequencer state (0 IDLE, 1 BIAS, 2 CALIBRATE,
+                                                          3 LOCK, 4 RUN, 5 FAIL)
+0x4     STATUS      ``cal_busy``     3     0       R      calibration is running
+0x4     STATUS      ``status_code``  6:4   0       R      why the last bring-up failed, 0 for none
+0x4     STATUS      ``cal_fail``     8     0       R      the last calibration could not reach the
+                                                          reference
+0x4     STATUS      ``locked``       9     0       R      the checker is locked
+0x5     ERRORS      ``errors``       15:0  0       R      bits in error while locked, held at 65535
+0x6     CALIBRATION ``cal_code``     5:0   32      R      replica code
+0x6     CALIBRATION ``steps``        14:8  0       R      comparator decisions of the last search
+======= =========== ================ ===== ======= ====== =================================================
+
+The checker locks after four words in a row that match its prediction, and it drops the lock
+after four words in a row with more than 8 wrong bits. The PRBS select should be changed with the
+data off, because a change while locked costs four words of errors.
+
+Electrical characteristics
+--------------------------
+
+The figures are taken by the sign-off benches at three corners. Resistors and capacitors are
+ideal and move with the corner (``rfac``, ``cfac``).
+
+====== ======== =========== =========== ============
+Corner Supply   Temperature Resistors   Capacitors
+====== ======== =========== =========== ============
+tt     0.70 V   25 °C       nominal     nominal
+ss     0.665 V  105 °C      +15 %       +10 %
+ff     0.735 V  −40 °C      −15 %       −10 %
+====== ======== =========== =========== ============
+
+The lane bench calibrates at its corner and then sends PRBS7 through the transistor lane, the
+package trace and the receiver's 100 Ω. Its bit count is 127 bits after a 48-bit lead-in, so
+it shows that the lane works and is not an error rate. The eye is measured at the far-end
+pads over the same bits. The blocks bench measures the driver at the pads without the channel.
+The mismatch bench repeats the calibration search over 30 fixed seeds of threshold mismatch
+(30 mV/√nfin) on the replica and the comparator.
+
+The model rows are estimates. The model superposes the transistor single-bit response of each
+FFE code through a fit of the channel and assumes 0.01 UI rms Gaussian random jitter, 1 mV rms
+Gaussian noise and no crosstalk. The agreement rows compare the model eye, and the IBIS-AMI eye
+of the same bits, with the transistor eye at the same corner and codes, with jitter and noise
+off. An error is ``|model − transistor| / transistor × 100``.
+
+Energy is the mean supply power over the 127 checked bits divided by 16 Gb/s, with the
+calibration hardware idle. The energy of each block is ``vdd`` times the mean current of its own
+ground return, because the feedback transconductors draw their tails through the Gm stages'
+loads and the supply currents alone would charge them to the Gm stages. The energy row of the
+specification judges the total from the supplies.
+
+.. include:: datasheet_tables.rst
+
+In the clean-clone sign-off runs of commits 8f36a7c and a75a966 every row but one met its
+limit. The lowest Rout after calibration was 43.8 Ω at ss against 45 Ω. The driving side of the
+CS-CG stack carries the full 9 mA in 0.3 V there, so its sinks sit in triode. The row stands on
+the project's pending list with its three recorded attempts. The energy at tt was 1.05 pJ/bit,
+under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
+
+Bring-up
+--------
+
+A start pulse takes the sequencer from IDLE, RUN or FAIL through the states below. Each wait
+counts word clocks from the entry to its state. A time-out or a failed calibration stops in FAIL
+with the data off, and its status code stays in ``STATUS`` until the next start. The host polls
+``STATUS`` until the state reads RUN or FAIL.
+
+======= ========= ======================================== ============== ======================
+State   Name      Waits for                                Time-out       Status code on failure
+======= ========= ======================================== ============== ======================
+0       IDLE      a start
+1       BIAS      ``bias_ready``, through two flops        2000 (4 µs)    1, bias time-out
+2       CALIBRATE the end of the termination search        1024 (2.05 µs) 2, calibration
+                                                                          time-out, or 3, out of
+                                                                          range
+3       LOCK      the checker's lock, with the data on     64 (128 ns)    4, lock time-out
+4       RUN       a start, which runs the bring-up again
+5       FAIL      a start
+======= ========= ======================================== ============== ======================
+
+The search starts from code 32 and takes one comparator decision every 8 word clocks (16 ns).
+Each answer moves the code by one toward it, and the search ends at the first answer that
+differs from the first one, on the lowest code that does not ask for more. A search from 32
+takes at most 33 decisions (264 word clocks), well inside its time-out. The training trace
+under Plots shows one bring-up at tt. It reaches RUN 164 word clocks (328 ns) after the start
+pulse, and 97 of them pass before the testbench raises ``bias_ready``.
+
+============ ===================================== =================================================
+Status code  What failed                           What the host does
+============ ===================================== =================================================
+1            ``bias_ready`` did not come within    Check the supplies and the 100 µA into ``iref``,
+             2000 word clocks                      then start again. No search has run, and
+                                                   ``TERM`` keeps its value.
+2            the search did not end within 1024    The search cannot take this long when its clock
+             word clocks                           runs, so the logic is suspect. Reset the logic
+                                                   and start again. ``TERM`` keeps its value.
+3            the comparator still asked to go on   ``cal_fail`` is set and ``TERM`` keeps its value
+             at code 63 or at code 0               (32 after reset). Check the 200 Ω reference and
+                                                   ``iref``, then start again. The lane still runs
+                                                   at the code in ``TERM``, and its Rout at code 32
+                                                   is in the electrical table. The host can also
+                                                   write a known code to ``TERM``.
+4            the checker did not lock within 64    The pattern is looped back inside the logic, so
+             word clocks of the data going on      the logic is suspect. Make sure the PRBS select
+                                                   did not change during the bring-up, then start
+                                                   again.
+============ ===================================== =================================================
+
+Views
+-----
+
+``views/larix.ibs`` is an IBIS 5.1 file of the pad pair. Its typ, min and max columns come from
+ngspice runs of the transistor transmitter at tt, ss and ff, each at the termination code that
+calibration finds there, with the tap off and both feedback codes at 4. It holds the V-I tables
+of each pad with the driver held in each state, the V-t waveforms of both edges into 50 Ω to
+ground and to Vcc, C_comp with the 200 fF pad, and the differential pin pair ``padp`` and
+``padn``. Note that its min column holds the largest C_comp, because min is the ss corner.
+
+The AMI model adds the FFE tap that the IBIS buffer lacks, with the timing and weights fitted to
+the transistor pulses of each corner. Code 0 is the IBIS buffer alone, so the swing is never
+applied twice. ``make ami`` builds the library ``views/larix_tx_x86_64.so`` from its C++ source
+with g++. ``views/larix_tx.ami`` holds its parameters, and the first two bits out of the filter
+are not valid (``Ignore_Bits`` 2).
+
+============ ===== ======= =================== ===================================================
+Parameter    Usage Type    Values              Meaning
+============ ===== ======= =================== ===================================================
+``ffe_code`` In    Integer 0 to 7, default 3   FFE code, as in the ``FFE`` register
+``corner``   In    String  tt, ss, ff          whose fit to apply, tt for typ, ss for min and ff
+                                               for max
+============ ===== ======= =================== ===================================================
+
+A board team keeps ``larix.ibs``, ``larix_tx_x86_64.so`` and ``larix_tx.ami`` in one folder,
+loads ``larix.ibs`` in its channel tool and selects component ``larix_tx``, pin ``padp`` and
+model ``larix_tx``, with ``padn`` as the inverting pin. The tool passes the parameters as
+``(larix_tx (ffe_code 3) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
+Python, pyibis-ami 10.1.0 reads the file:
+
+.. code-block:: python
+
+   from pyibisami.ibis.file import IBISModel
+
+   ibs = IBISModel("views/larix.ibs")
+   ibs.dll_path   # views/larix_tx_x86_64.so
+   ibs.ami_path   # views/larix_tx.ami
+
+and ``larix.ami.initialize`` calls AMI_Init through pyibis-ami and raises ``ValueError`` with
+the library's message when it refuses a parameter:
+
+.. code-block:: python
+
+   from larix import ami
+
+   model, filtered = ami.initialize(impulse, sample_interval, code=3, corner="ss")
+
+Plots
+-----
+
+.. figure:: plots/channel_loss.png
+
+   Insertion loss of the package trace with and without its 200 fF pads, from ``make channel``
+   (ngspice AC of ``benches/cells/channel_tb.sp`` at tt), committed with 07cce1f.
+
+.. figure:: plots/eye_tt.png
+
+   Far-end eye at tt over 127 PRBS7 bits on the transistor lane with the driver wire loads
+   doubled, from ``make lane``, committed with 323c9be.
+
+.. figure:: plots/bathtub_ss.png
+
+   Model bathtub at ss, an estimate, with the chosen FFE code 3 against the other codes, from
+   ``python3 -m larix.model choose --corner ss --run build/choose_ss --workers 4 --plot
+   doc/plots/bathtub_ss.png`` on the cells of ba6d731.
+
+.. figure:: plots/training.png
+
+   One bring-up of ``larix_top`` at tt on the comparator table of the replica and StrongARM
+   simulated at tt, from ``make training`` with the RTL of f32dbbe.
+
+.. figure:: plots/layout.png
+
+   Layout of the logic from the OpenROAD flow.
+
+.. figure:: plots/phase_scan.png
+
+   Scan of the 2 GHz phases against the 8 GHz clock.
+
+The layout of the logic and the phase scan stand on the pending list (``flow_drc`` and
+``phase_scan``) until they are built, and their runs are then named with them.

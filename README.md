@@ -20,7 +20,8 @@ Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_
 logic is SystemVerilog in `rtl/`. `doc/design.rst` gives the conventions the cells share (bias,
 levels, codes, clocking), the logic, the model and the calibration hardware,
 `doc/design_review.rst` the review of the plan and of the first lane, and
-`doc/design_notes.rst` the failures met while designing.
+`doc/design_notes.rst` the failures met while designing. `doc/datasheet.rst` is the datasheet
+for users of the IP, and its tables are generated from a sign-off run by `doc/datasheet_tables.py`.
 
 ## Results
 
@@ -143,7 +144,11 @@ make ami      # the AMI library views/larix_tx_x86_64.so
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
 
-`make channel` redraws the channel plot and `make wireloads` the wire-load table. CI runs `.ci/run`, which calls `make test` and
+`make channel` redraws the channel plot and `make wireloads` the wire-load table.
+`python3 doc/datasheet_tables.py build/signoff/larix --commit HASH` writes the datasheet's
+tables, `doc/datasheet_tables.rst`, from the folder of a whole `signoff run` made on commit HASH.
+It reads the verdict from `report.json` and every figure from the bench logs under `spec/`, and it
+stops with a message when a bench, a corner or a figure is missing. CI runs `.ci/run`, which calls `make test` and
 prints `signoff/pending`.
 
 ## Benches and faults
