@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
+PHASESCAN_RUN ?= $(BUILD)/phasescan
 
-.PHONY: setup lane channel logic wireloads ami test signoff clean
+.PHONY: setup lane channel logic wireloads phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -32,6 +33,10 @@ logic: setup
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup
 	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
+
+# 8 GHz clock delay over one period at tt, ss and ff, four ngspice runs at once
+phasescan: setup
+	$(PYTHON) benches/phasescan.py --run $(PHASESCAN_RUN) --doc doc/phase_scan.md --plot doc/plots/phase_scan.png
 
 # IBIS-AMI library, built from the fitted tap header (python3 -m larix.ami fit writes it)
 CXX = g++

@@ -91,9 +91,9 @@ def phase_sources(vdd):
     return text
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, clock_delay=CLOCK_DELAY):
     high, low = vdd, vdd - CLOCK_SWING
-    delay = FIRST_PHASE + CLOCK_DELAY - CLOCK_EDGE / 2
+    delay = FIRST_PHASE + clock_delay - CLOCK_EDGE / 2
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     text = (f"Vckp ckp_src 0 pulse({low} {high} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
             f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
@@ -123,7 +123,7 @@ def deck_head(setup, title, includes, wireload=1):
 {files}"""
 
 
-def transmitter(setup, bits, settings):
+def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY):
     """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
     supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
@@ -133,7 +133,7 @@ def transmitter(setup, bits, settings):
     ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
     ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
-    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}"
+    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}{lane_sources(bits, vdd)}"
             f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx wiring={setup.wiring}\n")
 
 
