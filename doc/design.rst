@@ -184,6 +184,10 @@ inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or``
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
 
+Every bench starts ``ck`` 90 ps after ``c0`` (``larix.lane.CLOCK_DELAY``). Where E and O
+really change against ``ck`` at each corner, and how far the clock can move before a bit goes
+wrong, is measured by the phase scan (see "Phase scan").
+
 Logic
 -----
 
@@ -441,6 +445,63 @@ latch tips the point into the zero state. The return loss and the feedback headr
 that one state. Every cell is a mirror image from p to n, so the other data state is the same
 point with ``padp`` and ``padn`` swapped. Rout is read in both data states from the held-lane
 transients, so a slip that breaks the symmetry of one side is seen there.
+
+Phase scan
+----------
+
+``make phasescan`` runs ``benches/phasescan.py``, which moves the 8 GHz clock against the four
+2 GHz phases and records where the transmitter still sends the right bits (DR7, DR15). Each
+point is one transient of the whole transistor transmitter on the lane bench's sources, with
+each pad loaded as in the blocks bench (200 fF × ``cfac`` and the receiving chip's 100 Ω, no
+channel) and the driver wire loads doubled. Only the clock's delay after ``c0`` changes, through
+the ``clock_delay`` argument of ``larix.lane.transmitter``. We use the whole transmitter rather
+than a deck of the serializer alone because the lane's own deck writer then serves unchanged,
+so every serializer cell sees its lane loads, bias and supplies, and the bits are judged where
+they leave the chip. A point costs about 70 CPU seconds. The termination sits at the code that
+calibration found at each corner in the sign-off runs (27, 43 and 11 at tt, ss and ff), the FFE
+code at 3 and both feedback codes at 4.
+
+The lanes carry PRBS7. After a 24-bit lead-in, 64 bits are compared at the pads with those
+sent, 8 from each lane and 32 from each half of the clock, at the best of 64 sampling phases a
+UI and the best latency. A pair sent in the wrong order fails like any other wrong bit (DR16).
+The grid runs from 30 to 150 ps in 5 ps steps, one clock period centred on the lane's 90 ps.
+From 90 ps the scan walks each way to the first delay with a bit in error and halves the last
+5 ps step three times, so each edge is known to 0.625 ps. A margin is the distance from 90 ps to
+the first failing delay on that side. Each point also records the pad eye and the data offset,
+which is the mean time at which E and O cross at the inputs of the retiming latches, taken from
+the middle of the low half of ``ck`` at their clock pins.
+
+The table comes from ``python3 benches/phasescan.py --run /work/runs/phasescan/full`` on commit
+b4102ab, which ran 93 transients, four at a time, in 28.7 minutes of wall time and 111 CPU
+minutes. ``doc/phase_scan.md`` holds every point, and ``doc/plots/phase_scan.png`` plots them.
+
+====== ======================== =========== =========== ====================== ==================
+Corner No bit in error (ps)     Earlier     Later       Data offset at 90 ps   Pad eye at 90 ps
+                                margin (ps) margin (ps) (ps)
+====== ======================== =========== =========== ====================== ==================
+tt     49.4 to 110.0            41.3        20.6        −11.1                  341 mV, 0.986 UI
+ss     62.5 to 125.0            28.1        35.6        +4.9                   231 mV, 0.915 UI
+ff     38.8 to 99.4             51.9        10.0        −22.2                  336 mV, 0.993 UI
+====== ======================== =========== =========== ====================== ==================
+
+At every corner the range without a bit in error spans data offsets from about +30 ps to
+−31 ps, so the retiming latches take E and O to within about 2 ps of either clock edge.
+What one fixed clock phase cannot follow is the data path. E and O cross at the latches 41.0,
+52.5 and 68.9 ps after a phase edge at ff, tt and ss, while ``cml_ckbuf`` stays within 4.4 to
+5.2 ps. No corner holds the plan's ±31 ps on both sides. The later margin is 20.6 ps at tt and
+10.0 ps at ff, which is also under the ±15 ps that the plan gives ss. At ss itself both margins
+are above 15 ps.
+
+The three corners share the range from 62.5 to 99.4 ps, whose middle is near 81 ps. By the edges
+found here, a working point of 80 ps would leave 31.3 and 30.6 ps at tt, 18.1 ps earlier at ss
+and 20.0 ps later at ff, but that point has not been run. The lane bench keeps 90 ps.
+
+Near an edge the last delay without a bit in error can carry a nearly closed pad eye (0.19 UI at
+110 ps at tt, 0.04 UI at 125 ps at ss), because a latch that closes while its input moves passes
+the bit late. The margins above are therefore the outer limit. From 5 ps inside each edge
+inwards the pad eye width stays within 0.05 UI of its width at 90 ps.
+
+.. image:: plots/phase_scan.png
 
 Model
 -----

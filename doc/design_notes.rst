@@ -52,6 +52,16 @@ input high sits at ``vdd``, so a larger clock than the data swing was not possib
 20 Ω resistor above its loads lowers the clock common mode instead, to 0.61 V high and 0.35 V
 low at tt, which leaves the clock pair of each latch enough drain voltage.
 
+**Clock phase off the middle of the low half.** The phase scan (``make phasescan``, commit
+b4102ab) found the 90 ps clock delay late of the middle of the range without bit errors at tt
+and ff, with the first bit in error only 10.0 ps later at ff and 20.6 ps later at tt. E and O
+cross at the retiming latches' inputs 52.5 ps after a phase edge of the bench's sources at tt,
+not the 63 ps that the working point was set from, and the path through ``qbuf``, ``mux4`` and
+``cmos2cml`` moves from 41.0 ps at ff to 68.9 ps at ss while ``cml_ckbuf`` moves under 1 ps.
+The latches themselves are sound, since every corner passes up to about 2 ps from either clock
+edge. The working point has not been moved yet. The scan's edges put the middle of the range
+that all three corners share near 81 ps (see "Phase scan" in the design description).
+
 Bias
 ----
 

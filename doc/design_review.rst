@@ -74,8 +74,12 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - eye width, PRBS at ss
      - E and O are retimed by two CML latches, and the phases put their change a quarter
        period from both clock edges.
-     - ``lane`` at every corner. The phase scan is a make target still to be written
-       (pending).
+     - ``lane`` at every corner, and ``make phasescan``, which moves the clock over one period
+       at tt, ss and ff (design description, "Phase scan", run on commit b4102ab). From the
+       90 ps working point the first bit in error lies 41.3 ps earlier and 20.6 ps later at tt,
+       28.1 and 35.6 ps at ss, and 51.9 and 10.0 ps at ff. The plan's ±31 ps is not held at any
+       corner, and the later margin at ff is under the ±15 ps of ss as well. It stands on the
+       pending list as ``phase_margin``.
    * - DR8
      - The tap reached the pad 0.25 to 0.3 UI early, which cost about 1.3 dB of boost and
        made an ideal-tap AMI model optimistic.
@@ -135,7 +139,11 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - CMOS E and O cross at vdd/2, which starves the NMOS pair of the retiming latch.
      - eye width at ss
      - A ``cmos2cml`` converter in front of each retiming latch, counted in the energy.
-     - ``lane`` at ss, and the phase scan (pending).
+     - ``lane`` at ss, and ``make phasescan``: at ss no bit is in error from 62.5 to 125.0 ps,
+       28.1 ps before and 35.6 ps after the working point, which holds the ±15 ps that the plan
+       gives ss. The error-free range reaches data offsets of +32.4 and −30.1 ps from the middle
+       of the low half, so the latches behind ``cmos2cml`` take data to within about a
+       picosecond of either clock edge at ss.
    * - DR16
      - E and O changing in the middle of the high half would swap every pair of bits.
      - PRBS at every corner

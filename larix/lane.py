@@ -17,9 +17,9 @@ FIRST_PHASE = 200e-12
 # The lanes change at the rise of c90, in the middle of the mux4's launch window
 LANE_LAUNCH = 125e-12
 
-# E and O reach the retiming latches about 63 ps after a phase edge at tt, so a clock that
-# rises 90 ps after c0 puts their change in the middle of its low half. One value serves
-# every corner, as a fixed clock phase would on silicon.
+# One clock delay serves every corner, as a fixed clock phase would on silicon. E and O reach
+# the retiming latches 41 to 69 ps after a phase edge from ff to ss, so at 90 ps they change
+# 22 ps before the middle of the low half at ff and 5 ps after it at ss (make phasescan).
 CLOCK_DELAY = 90e-12
 
 # The transient's largest time step. Against 1 ps, 2 ps moved a pulse run's far-end eye by

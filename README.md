@@ -125,6 +125,16 @@ loads fails with doubled loads.
 | Rout after calibration, lowest (Ω) | 47.0 → 47.0 | 43.8 → 43.8 | 49.4 → 49.4 |
 | De-emphasis at FFE code 7 (dB) | 5.78 → 5.74 | 6.27 → 6.42 | 6.13 → 6.10 |
 
+## Clock phase
+
+The 8 GHz clock rises 90 ps after `c0` in every bench. `make phasescan` moves it over one clock
+period on the whole transistor transmitter and compares 64 PRBS7 bits at the pads at each
+delay. From 90 ps the first bit in error lies 41.3 ps earlier and 20.6 ps later at tt, 28.1 and
+35.6 ps at ss, and 51.9 and 10.0 ps at ff (run on commit b4102ab, 28.7 minutes on four ngspice
+runs). The plan's ±31 ps is not held, so `phase_margin` stands on `signoff/pending`.
+
+![Bit errors and pad eye against the clock delay](doc/plots/phase_scan.png)
+
 ## Tools
 
 The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Python 3.11
@@ -139,10 +149,12 @@ These commands do all the set-up on a fresh machine:
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
 make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
 make ami      # the AMI library views/larix_tx_x86_64.so
+make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 30 minutes
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
 
-`make channel` redraws the channel plot and `make wireloads` the wire-load table. CI runs `.ci/run`, which calls `make test` and
+`make channel` redraws the channel plot and `make wireloads` the wire-load table. `make phasescan` moves the 8 GHz clock over
+one period against the 2 GHz phases at tt, ss and ff and writes `doc/phase_scan.md` and its plot. CI runs `.ci/run`, which calls `make test` and
 prints `signoff/pending`.
 
 ## Benches and faults
