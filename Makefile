@@ -3,8 +3,9 @@ CORNER ?= tt
 BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
 TRAINING_CORNER ?= tt
+PHASESCAN_RUN ?= $(BUILD)/phasescan
 
-.PHONY: setup lane channel logic training wireloads ami test signoff clean
+.PHONY: setup lane channel logic training wireloads phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -38,6 +39,10 @@ training: setup
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup
 	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
+
+# 8 GHz clock delay over one period at tt, ss and ff, four ngspice runs at once
+phasescan: setup
+	$(PYTHON) benches/phasescan.py --run $(PHASESCAN_RUN) --doc doc/phase_scan.md --plot doc/plots/phase_scan.png
 
 # IBIS-AMI library, built from the fitted tap header (python3 -m larix.ami fit writes it)
 CXX = g++

@@ -17,9 +17,9 @@ FIRST_PHASE = 200e-12
 # The lanes change at the rise of c90, in the middle of the mux4's launch window
 LANE_LAUNCH = 125e-12
 
-# E and O reach the retiming latches about 63 ps after a phase edge at tt, so a clock that
-# rises 90 ps after c0 puts their change in the middle of its low half. One value serves
-# every corner, as a fixed clock phase would on silicon.
+# One clock delay serves every corner, as a fixed clock phase would on silicon. E and O reach
+# the retiming latches 41 to 69 ps after a phase edge from ff to ss, so at 90 ps they change
+# 22 ps before the middle of the low half at ff and 5 ps after it at ss (make phasescan).
 CLOCK_DELAY = 90e-12
 
 # The transient's largest time step. Against 1 ps, 2 ps moved a pulse run's far-end eye by
@@ -91,9 +91,9 @@ def phase_sources(vdd):
     return text
 
 
-def clock_sources(vdd):
+def clock_sources(vdd, clock_delay=CLOCK_DELAY):
     high, low = vdd, vdd - CLOCK_SWING
-    delay = FIRST_PHASE + CLOCK_DELAY - CLOCK_EDGE / 2
+    delay = FIRST_PHASE + clock_delay - CLOCK_EDGE / 2
     width = CLOCK_PERIOD / 2 - CLOCK_EDGE
     text = (f"Vckp ckp_src 0 pulse({low} {high} {delay * 1e12:.3f}p {CLOCK_EDGE * 1e12:.1f}p {CLOCK_EDGE * 1e12:.1f}p "
             f"{width * 1e12:.3f}p {CLOCK_PERIOD * 1e12:.1f}p)\n")
@@ -123,7 +123,7 @@ def deck_head(setup, title, includes, wireload=1):
 {files}"""
 
 
-def transmitter(setup, bits, settings):
+def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY):
     """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
     supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
@@ -133,7 +133,7 @@ def transmitter(setup, bits, settings):
     ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
     ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
-    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd)}{lane_sources(bits, vdd)}"
+    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}{lane_sources(bits, vdd)}"
             f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx wiring={setup.wiring}\n")
 
 
