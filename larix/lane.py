@@ -18,9 +18,10 @@ FIRST_PHASE = 200e-12
 LANE_LAUNCH = 125e-12
 
 # One clock delay serves every corner, as a fixed clock phase would on silicon. E and O reach
-# the retiming latches 41 to 69 ps after a phase edge from ff to ss, so at 90 ps they change
-# 22 ps before the middle of the low half at ff and 5 ps after it at ss (make phasescan).
-CLOCK_DELAY = 90e-12
+# the retiming latches 41 to 69 ps after a phase edge from ff to ss, and the delays that run
+# error-free at all three corners span 62.5 to 99.4 ps (make phasescan at 90 ps), so the clock
+# sits at their middle.
+CLOCK_DELAY = 81e-12
 
 # The transient's largest time step. Against 1 ps, 2 ps moved a pulse run's far-end eye by
 # 0.2 mV, the step's rise time by 0.02 ps and de-emphasis by 0.003 dB at tt, and saves 40 % of
