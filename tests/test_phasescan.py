@@ -80,10 +80,11 @@ def test_bisection_works_towards_earlier_delays():
 
 
 def test_summary_reads_refined_points():
-    points = [phasescan.Point("tt", delay, 0 if 70 <= delay <= 111.25 else 5, 64)
-              for delay in list(range(30, 151, 5)) + [111.25, 111.875]]
+    working = phasescan.WORKING_PS
+    points = [phasescan.Point("tt", delay, 0 if working - 20 <= delay <= working + 21.25 else 5, 64)
+              for delay in phasescan.GRID_PS + [working + 21.25, working + 21.875]]
     summary = phasescan.summarise(points, "tt")
-    assert (summary.late_pass_ps, summary.late_fail_ps) == (111.25, 111.875)
+    assert (summary.late_pass_ps, summary.late_fail_ps) == (working + 21.25, working + 21.875)
     assert summary.late_margin_ps == pytest.approx(21.875)
     assert summary.early_margin_ps == pytest.approx(25.0)
 
@@ -168,9 +169,10 @@ def test_grid_spans_one_clock_period_around_the_working_point():
 # Results
 
 def scanned():
-    points = [phasescan.Point("tt", delay, 0 if 70 <= delay <= 110 else 6, 64, eye_width_ui=0.98)
+    working = phasescan.WORKING_PS
+    points = [phasescan.Point("tt", delay, 0 if working - 20 <= delay <= working + 20 else 6, 64, eye_width_ui=0.98)
               for delay in phasescan.GRID_PS]
-    points.append(phasescan.Point("ss", 90.0, None, 64, reason="ngspice exited 1"))
+    points.append(phasescan.Point("ss", working, None, 64, reason="ngspice exited 1"))
     record = {"command": "python3 benches/phasescan.py --run x", "commit": "abc1234", "corners": ["tt", "ss"],
               "workers": 4, "run": "x", "wall_s": 60.0, "cpu_s": 240.0}
     return points, record
@@ -183,13 +185,15 @@ def test_document_names_its_generator_and_commit():
 
 def test_document_says_plainly_when_the_plan_is_missed():
     rows = [line for line in phasescan.document(*scanned()).splitlines() if line.startswith("| tt | 27 |")]
-    assert rows == ["| tt | 27 | 70.000 | 110.000 | 25.00 | 25.00 | **no** |  |  |"]
+    working = phasescan.WORKING_PS
+    assert rows == [f"| tt | 27 | {working - 20:.3f} | {working + 20:.3f} | 25.00 | 25.00 | **no** |  |  |"]
 
 
 def test_run_that_could_not_be_judged_stays_in_the_document():
     text = phasescan.document(*scanned())
     assert "| ss | 43 |  |  | none, the working point fails | none, the working point fails | **no** |" in text
-    assert "| 90.000 | grid |  |  |  |  |  | working point; not judged, ngspice exited 1 |" in text
+    assert (f"| {phasescan.WORKING_PS:.3f} | grid |  |  |  |  |  | working point; not judged, ngspice exited 1 |"
+            in text)
 
 
 def test_plot_is_written(tmp_path):
