@@ -2,8 +2,9 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
+FLOW_RUN ?= $(BUILD)/flow
 
-.PHONY: setup lane channel logic wireloads ami test signoff clean
+.PHONY: setup lane channel logic flow layout_plot wireloads ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -28,6 +29,17 @@ logic: setup
 	mkdir -p $(BUILD)/logic
 	yosys -q -l $(BUILD)/logic/yosys.log -p 'read_slang rtl/*.sv; synth -top larix_top; check -assert; $(NO_LATCH)'
 	$(PYTHON) benches/logic.py --run $(BUILD)/logic/made_up --tables tests/cases/made_up_replica_tables.json
+
+# larix_top through the stock OpenROAD flow on asap7, then its slacks at both corners and DRC
+flow:
+	$(PYTHON) benches/flow.py --run $(FLOW_RUN)
+
+# plot of the routed layout that make flow left, with the klayout module of the flow's Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout_plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/larix_top/base/6_final.gds \
+		doc/plots/layout.png
 
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup
