@@ -369,6 +369,148 @@ reset          1     no x or z on any output after reset
 
 With the made-up tables, ``make logic`` gave 46 tests and 0 failures. The bench has not yet
 been run on the replica's own tables.
+
+Layout of the logic
+-------------------
+
+``larix_top`` is laid out by the stock OpenROAD flow scripts on asap7 (``$FLOW_HOME``), with
+no step of our own between synthesis and the final GDS. ``flow/config.mk`` names the design
+and reads ``rtl/*.sv`` through the flow's slang frontend, so the package needs no conversion.
+``flow/run_flow.sh WORK`` runs the flow's ``finish`` target with ``WORK`` as its work folder
+(ORFS ``WORK_HOME``) on three cores, so nothing is written into the flow or the repository.
+``make flow`` runs the flow bench into ``build/flow``, and ``make layout_plot`` draws
+``doc/plots/layout.png`` from the final GDS that it left (``flow/plot_layout.py``, with the
+klayout module of ``$PYTHON_EXE``).
+
+.. image:: plots/layout.png
+   :width: 50 %
+
+Flow settings
+~~~~~~~~~~~~~
+
+================================== ======================== =================================================
+Setting                            Value                    Why
+================================== ======================== =================================================
+``CORNER``                         ``WC``                   synthesis maps on the slow library, where the
+                                                            flow's default is the fast one
+``CORNERS``                        ``slow fast``            the flow repairs both corners at once, with the
+                                                            WC and BC NLDM libraries of the platform
+``ABC_CLOCK_PERIOD_IN_PS``         500                      the SDC builds its periods from named values,
+                                                            which the flow's own scan of the SDC can't read
+``CORE_UTILIZATION``,              40 %, 0.55
+``PLACE_DENSITY``
+``BUFFER_PORTS_ARGS``              ``-inputs``              an output buffer would cost the lanes 30 ps at
+                                                            the slow corner (see the design notes)
+``SETUP_SLACK_MARGIN``,            20 ps, 20 ps             the repair aims past zero, because the slacks
+``HOLD_SLACK_MARGIN``                                       move when the extracted parasitics replace the
+                                                            estimates
+``SKIP_CTS_REPAIR_TIMING``,        1, ``flow/post_cts.tcl`` once the tree is built, the SDC is read again
+``POST_CTS_TCL``                                            (from ``LARIX_SDC``, because ``SDC_FILE`` is unset
+                                                            by then), then the timing is repaired and the
+                                                            cells are placed again
+``DETAILED_ROUTE_END_ITERATION``   20                       a count, never a time
+================================== ======================== =================================================
+
+Clocks and constraints
+~~~~~~~~~~~~~~~~~~~~~~
+
+``flow/larix_top.sdc`` is in ps and fF. The word clock ``clk`` has a 2000 ps period and the
+lane clock ``c90`` a quarter of it, 500 ps. Both rise at 0, so every fourth rise of ``c90``
+meets a rise of ``clk``. Each clock carries 20 ps of uncertainty for setup and 10 ps for hold,
+and cells and nets are derated by 5 %, early and late.
+
+The inputs are driven by a ``BUFx2_ASAP7_75t_R`` and the clocks by a ``BUFx4_ASAP7_75t_R``, and
+every output carries 2 fF, four kit buffer inputs, which covers a ``mux4`` data input and its
+wire. The word clock ports take 40 % of the word period as input delay and as output delay,
+counted from the mean clock arrival at our registers once the tree is built (``at_mean_arrival``
+of the sign-off command's ``sdc.tcl``), because the host's registers sit on the same word
+clock tree. The read-back path from ``addr`` to ``rdata`` therefore has 400 ps.
+
+The lanes are held to the ``mux4`` window of "Clocking and bit order". A lane may change from
+127 ps before to 364 ps after a rise of ``c0`` at tt, and ``c90`` rises 125 ps after ``c0``,
+so a change must lie between 252 ps before and 239 ps after the rise of ``c90`` at the port.
+The SDC derives both output delays from those values: 500 − (364 − 125) = 261 ps as the
+maximum and 125 + 127 = 252 ps as the minimum. They stay on the ``c90`` port and not on the
+tree, so the lane register's own clock tree delay counts against the window. Note that the
+window is a tt figure of ``mux4`` while the logic is timed at its own slow and fast corners.
+
+Two exceptions time the gearbox crossing as "Bit order and the gearbox" states it. Paths
+from ``held`` to the lane-side registers are two-cycle paths on ``c90`` (multicycle 2 for
+setup, 1 for hold). The flag ``toggle`` reaches ``seen`` at the lane edge after the word edge,
+because its hold check keeps it off the lane edge that coincides with the word edge, and the
+lane side reads ``held`` one lane edge later. ``rst_n`` is a false path to the asynchronous
+pins of the lane-side registers, which all reset to zero, so the lane edge on which each
+leaves reset does not matter. The other word clock paths into the lane side are the flag alone,
+timed in one lane cycle.
+
+The crossing has no synchroniser, so the host must deliver ``clk`` rising with a rise of
+``c90``. In the run below the flag's hold slack into ``seen`` is 37 ps at the fast corner and
+its setup slack 268 ps at the slow corner, so the rise of ``c90`` may lie from about 268 ps
+before to 37 ps after the rise of ``clk``. A word clock divided from ``c0`` is outside that
+range. With ``c90`` 125 ps after ``clk``, the flag meets the set-up time of the first lane edge by
+5.5 ps at the fast corner and misses it by 107 ps at the slow corner, so between the corners
+it would land on the edge. Both figures were read with ``report_checks``
+on the routed database of the run below, the second with ``c90`` moved to 125 ps in a copy of
+the SDC.
+
+Flow bench
+~~~~~~~~~~
+
+``benches/flow.py`` runs ``flow/run_flow.sh`` into ``$SIGNOFF_DIR`` (or ``--run DIR``) and then
+times the routed database at each Liberty corner in an OpenROAD session of its own
+(``flow/slack.tcl``): the corner's Liberty files alone, ``6_final.odb``, the committed SDC
+with the tree built, propagated clocks and the flow's extracted ``6_final.spef``. The flow's
+own sessions load both corners at once, where OpenSTA links the cells of the fast library to
+those of the slow one and warns that some XOR and half-adder arcs do not match (STA-1111).
+The bench judges none of their figures. The session fails when ``check_setup`` is not clean,
+and the bench fails when a net that reaches a load carries no extracted parasitics. The DRC
+figure is the number of markers in the router's ``5_route_drc.rpt``, which must equal the
+router's own last count in its log. A failed flow step, a missing report or corner and a line
+that does not parse end the bench with an error and no figures. ``--timing-only`` reads a
+flow already in the folder.
+
+======================================= ========================================================
+Figure                                  Meaning
+======================================= ========================================================
+``setup_slack_ns``, ``hold_slack_ns``   worst slack over the slow and fast corners
+``setup_slack_slow_ns`` and the others  the same at each corner
+``drc_violations``                      router DRC markers after detailed routing
+``cells``                               standard cells, without fill, decaps and taps
+``core_area_um2``                       core area
+``word_period_ns``, ``lane_period_ns``  the two clock periods as the SDC sets them
+``flow_wall_s``                         wall time of ``flow/run_flow.sh``
+======================================= ========================================================
+
+Results
+~~~~~~~
+
+The figures below come from ``signoff sim signoff/larix.toml flow`` on commit dfa9061, which
+ran the flow bench on three cores of the shared machine. The rows ``flow_setup_slack``,
+``flow_hold_slack`` and ``flow_drc`` were met. Every figure is from the routed layout with the
+flow's extracted parasitics.
+
+================================ ============== ==============
+Figure                           slow corner    fast corner
+================================ ============== ==============
+Worst setup slack (ns)           0.0156         0.1213
+Worst hold slack (ns)            0.0508         0.0211
+Router DRC markers               0
+Standard cells                   1775
+Core area (µm²)                  541.68
+================================ ============== ==============
+
+The flow itself took 305 s, and the bench with its two timing sessions 5 min 13 s.
+
+The worst setup path at the slow corner runs from the lane register to ``lanes[3]`` against
+the ``mux4`` window, and the worst hold path at the fast corner ends on the second flop of the
+``bias_ready`` synchroniser.
+The cell count holds 226 tie cells, one for the unused set input of each flop.
+
+The planted fault ``lane_window_from_word_clock`` takes the lanes' output delay from the word
+period, which moves the end of the window 1.5 ns before the lane edge. On a copy of commit
+dfa9061 with its patch applied, ``python3 benches/flow.py --run DIR`` gave a setup slack of
+−1.4847 ns at the slow corner and −1.3793 ns at the fast corner, so ``flow_setup_slack``
+fails. That run took 298 s in the flow and 5 min 5 s in all.
 Blocks bench
 ------------
 

@@ -251,6 +251,27 @@ after the rising edge, in the same time step as the flop that drives it, and mis
 one-clock pulse. The harness now waits for it on the falling edge of the word clock, where the
 testbenches also drive and sample.
 
+Layout of the logic
+-------------------
+
+Bench: ``benches/flow.py``, with the stock OpenROAD flow on asap7.
+
+**Lanes late at the slow corner.** The first routed run missed setup on the lanes by 4.4 ps
+at the slow corner. The flow had put an output buffer on every port, so each lane went from
+the ``c90`` tree (79 ps) through the reset flop (93 ps), the inverter after its ``QN`` and a
+``BUFx3`` (31 ps) into the 2 fF load, and the post-tree repair could only size gates and
+stopped at −9.6 ps. The flow now buffers the inputs alone, the lane's inverter drives its port,
+and the setup margin of the repair is 20 ps. The lanes then meet the window with 15.6 ps at
+the slow corner.
+
+**Gearbox flag at the wrong clock phase.** With the word clock rising with ``c0``, so that
+``c90`` rises 125 ps after it, the routed flag ``toggle`` meets the first lane edge by 5.5 ps at
+the fast corner and misses it by 107 ps at the slow corner. Between the corners it would land
+on the edge of ``seen``, which has no synchroniser behind it. The RTL tests pass at that phase
+because the RTL has no gate delays. The flow times the two clocks rising together, where the flag
+has 37 ps of hold slack and 268 ps of setup slack, and the design description now states the
+phase that the host must deliver.
+
 Blocks bench
 ------------
 

@@ -151,8 +151,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        lane bench drives the lanes at that launch time.
      - ``lane`` at every corner. The gearbox's lane register runs on ``c90``, so the lanes
        change 125 ps after ``c0``, and ``gearbox.lanes_change_on_lane_clock_only`` and
-       ``gearbox.lane_zero_carries_bits_0_8_16_24`` check its edge and order. The flow's output
-       delays are pending.
+       ``gearbox.lane_zero_carries_bits_0_8_16_24`` check its edge and order. ``flow`` holds the
+       routed lanes to the window with output delays on ``c90`` at its slow and fast corners.
    * - SR2
      - The IBIS buffer and the AMI filter would both apply the driver's response, which
        doubles the edge and can scale the swing twice.

@@ -1,6 +1,4 @@
-# Times the routed larix_top at one Liberty corner, with the flow's extracted parasitics.
-# The environment names the corner's Liberty files, the database, the SPEF, the SDC and the
-# report to write. The report is written last, so a session that stops early leaves none.
+# Times the routed larix_top at one Liberty corner, with the flow's extracted parasitics
 
 foreach name {LARIX_LIBERTY LARIX_ODB LARIX_SPEF LARIX_SDC LARIX_REPORT} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
@@ -55,6 +53,11 @@ proc in_ns {seconds} { format %.4f [expr {$seconds * 1e9}] }
 set setup [sta::worst_slack_cmd max]
 set hold [sta::worst_slack_cmd min]
 
+# OpenSTA gives a huge slack where nothing is timed, which must not pass
+foreach slack [list $setup $hold] {
+  if {abs($slack) > 1e-6} { error "no timed path at this corner (slack $slack s)" }
+}
+
 # cells without fill, decaps and taps
 set cells 0
 foreach instance [[ord::get_db_block] getInsts] {
@@ -64,6 +67,7 @@ set core [[ord::get_db_block] getCoreArea]
 set micron [[ord::get_db_block] getDbUnitsPerMicron]
 set core_area [expr {double([$core dx]) * [$core dy] / $micron / $micron}]
 
+# The report appears only whole, so a session that stops early leaves none
 set report [open $::env(LARIX_REPORT).part w]
 puts $report "setup_slack_ns = [in_ns $setup]"
 puts $report "hold_slack_ns = [in_ns $hold]"

@@ -83,10 +83,17 @@ filter at FFE code 3, with jitter and noise off.
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
+![Routed logic](doc/plots/layout.png)
+
+The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In
+`signoff sim signoff/larix.toml flow` on commit dfa9061 the routed layout had 15.6 ps of setup
+slack at the slow corner and 21.1 ps of hold slack at the fast corner, with the 5 % derate and
+the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
+constraints and figures. The flow takes about five minutes on three cores.
 
 The eye is made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
 --run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
-insertion loss by `make channel`. The rows that are not met yet, and the parts not built yet,
+insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
 stand in `signoff/pending`.
 
 ## Views for board teams
@@ -129,7 +136,8 @@ loads fails with doubled loads.
 
 The project needs ngspice 45 with OSDI, the ASAP7 models under `$PDK_ROOT/asap7`, Python 3.11
 with the packages of `requirements.txt` (pyibis-ami among them), g++ for the AMI library,
-Icarus Verilog (`iverilog`, `vvp`) and Yosys for the logic, and the sign-off command `signoff`,
+Icarus Verilog (`iverilog`, `vvp`) and Yosys for the logic, the OpenROAD flow scripts under
+`$FLOW_HOME` with OpenROAD and KLayout for its layout, and the sign-off command `signoff`,
 which judges every row of the specification. Only a run whose last line is SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that everything that failed stands on the pending list.
 
@@ -138,11 +146,13 @@ These commands do all the set-up on a fresh machine:
 ```
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
 make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
+make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
 make ami      # the AMI library views/larix_tx_x86_64.so
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
 
-`make channel` redraws the channel plot and `make wireloads` the wire-load table. CI runs `.ci/run`, which calls `make test` and
+`make channel` redraws the channel plot, `make wireloads` the wire-load table and `make layout_plot`
+the plot of the layout that `make flow` left. CI runs `.ci/run`, which calls `make test` and
 prints `signoff/pending`.
 
 ## Benches and faults
@@ -153,10 +163,12 @@ prints `signoff/pending`.
 | `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes, tap skew, headroom and the model |
 | `mismatch` | the calibration search on the replica and StrongARM over 30 fixed seeds of threshold mismatch |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
+| `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 
-Three planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
+Four planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
 reversed in `ffe_leg` (`model_eye_width`), two code bits crossed in `tap_dac`
-(`deemph_steps`) and the calibration stepping the wrong way (`logic_failures`).
+(`deemph_steps`), the calibration stepping the wrong way (`logic_failures`) and the lanes'
+output delay taken from the word clock's period (`flow_setup_slack`).
 
 ## Layout of the repository
 
