@@ -434,24 +434,25 @@ maximum and 125 + 127 = 252 ps as the minimum. They stay on the ``c90`` port and
 tree, so the lane register's own clock tree delay counts against the window. Note that the
 window is a tt figure of ``mux4`` while the logic is timed at its own slow and fast corners.
 
-Two exceptions time the gearbox crossing as "Bit order and the gearbox" states it. Paths
-from ``held`` to the lane-side registers are two-cycle paths on ``c90`` (multicycle 2 for
-setup, 1 for hold). The flag ``toggle`` reaches ``seen`` at the lane edge after the word edge,
-because its hold check keeps it off the lane edge that coincides with the word edge, and the
-lane side reads ``held`` one lane edge later. ``rst_n`` is a false path to the asynchronous
-pins of the lane-side registers, which all reset to zero, so the lane edge on which each
-leaves reset does not matter. The other word clock paths into the lane side are the flag alone,
-timed in one lane cycle.
+The gearbox crossing is timed as "Bit order and the gearbox" states it. Paths from ``held``
+to the lane-side registers are two-cycle paths on ``c90`` (multicycle 2 for setup, 1 for
+hold). The flag ``toggle`` reaches ``seen`` at the lane edge after the word edge, because its
+hold check keeps it off the lane edge that coincides with the word edge, and the lane side
+reads ``held`` one lane edge later. The flag is the only other path from the word side into
+the lane side, and it is timed in one lane cycle. The third exception is a false path from
+``rst_n`` to the asynchronous pins of the lane-side registers. They all reset to zero and the
+lane side aligns itself to the flag, so the lane edge on which each leaves reset does not
+matter.
 
 The crossing has no synchroniser, so the host must deliver ``clk`` rising with a rise of
 ``c90``. In the run below the flag's hold slack into ``seen`` is 37 ps at the fast corner and
 its setup slack 268 ps at the slow corner, so the rise of ``c90`` may lie from about 268 ps
 before to 37 ps after the rise of ``clk``. A word clock divided from ``c0`` is outside that
-range. With ``c90`` 125 ps after ``clk``, the flag meets the set-up time of the first lane edge by
-5.5 ps at the fast corner and misses it by 107 ps at the slow corner, so between the corners
-it would land on the edge. Both figures were read with ``report_checks``
-on the routed database of the run below, the second with ``c90`` moved to 125 ps in a copy of
-the SDC.
+range. With ``c90`` 125 ps after ``clk``, the flag meets the set-up time of the first lane
+edge by 5.5 ps at the fast corner and misses it by 107 ps at the slow corner, so between the
+corners it would land on the edge. Both figures were read with ``report_checks`` on the
+routed database of the run below, the second with ``c90`` moved to 125 ps in a copy of the
+SDC.
 
 Flow bench
 ~~~~~~~~~~
@@ -503,14 +504,15 @@ The flow itself took 305 s, and the bench with its two timing sessions 5 min 13 
 
 The worst setup path at the slow corner runs from the lane register to ``lanes[3]`` against
 the ``mux4`` window, and the worst hold path at the fast corner ends on the second flop of the
-``bias_ready`` synchroniser.
-The cell count holds 226 tie cells, one for the unused set input of each flop.
+``bias_ready`` synchroniser. The cell count holds 226 tie cells, one for the unused set input
+of each flop.
 
 The planted fault ``lane_window_from_word_clock`` takes the lanes' output delay from the word
-period, which moves the end of the window 1.5 ns before the lane edge. On a copy of commit
-dfa9061 with its patch applied, ``python3 benches/flow.py --run DIR`` gave a setup slack of
-−1.4847 ns at the slow corner and −1.3793 ns at the fast corner, so ``flow_setup_slack``
-fails. That run took 298 s in the flow and 5 min 5 s in all.
+period, which moves the end of the window 1.3 ns before the lane edge that launches them.
+On a copy of commit dfa9061 with its patch applied, ``python3 benches/flow.py --run DIR``
+gave a setup slack of −1.4847 ns at the slow corner and −1.3793 ns at the fast corner, so
+``flow_setup_slack`` fails. That run took 298 s in the flow and 5 min 5 s in all.
+
 Blocks bench
 ------------
 

@@ -29,8 +29,8 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2
 export PLACE_DENSITY = 0.55
 
-# The lanes reach mux4's data gates over a short wire. An output buffer would add 30 ps at
-# the slow corner to a path that has about 20 ps to spare, so only the inputs are buffered.
+# The lanes reach mux4's data gates over a short wire. An output buffer costs them 30 ps at
+# the slow corner, more than the mux4 window leaves, so only the inputs are buffered.
 export BUFFER_PORTS_ARGS = -inputs
 
 # timing repair, in ps
