@@ -4,8 +4,9 @@ BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
 TRAINING_CORNER ?= tt
 PHASESCAN_RUN ?= $(BUILD)/phasescan
+FLOW_RUN ?= $(BUILD)/flow
 
-.PHONY: setup lane channel logic training wireloads phasescan ami test signoff clean
+.PHONY: setup lane channel logic training flow layout_plot wireloads phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -35,6 +36,17 @@ logic: setup
 training: setup
 	$(PYTHON) benches/logic.py --run $(BUILD)/training --trace $(TRAINING_CORNER)
 	$(PYTHON) -m larix.training $(BUILD)/training/training.csv doc/plots/training.png
+
+# larix_top through the stock OpenROAD flow on asap7, then its slacks at both corners and DRC
+flow:
+	$(PYTHON) benches/flow.py --run $(FLOW_RUN)
+
+# plot of the routed layout that make flow left, with the klayout module of the flow's Python
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout_plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN)/results/asap7/larix_top/base/6_final.gds \
+		doc/plots/layout.png
 
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup
