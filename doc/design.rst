@@ -399,8 +399,6 @@ and ends on 27, which the termination register takes in word clock 164. The chec
 word clocks after the data is turned on, and the sequencer reaches RUN in word clock 171.
 
 .. image:: plots/training.png
-With the made-up tables, ``make logic`` gave 46 tests and 0 failures. The bench has not yet
-been run on the replica's own tables.
 
 Layout of the logic
 -------------------
