@@ -106,12 +106,17 @@ Logic
 ~~~~~
 
 The logic is ``larix_top`` in ``rtl/larix_top.sv``. Every flop has the asynchronous reset
-``rst_n``, and the bus is sampled on the rising edge of ``clk``.
+``rst_n``, and the bus is sampled on the rising edge of ``clk``. The gearbox passes its word
+flag from ``clk`` to ``c90`` without a synchroniser, so ``clk`` must be ``c90`` divided by four
+with the phase given below. The routed logic holds the flag's timing for ``c90`` rising from
+268 ps before to 37 ps after ``clk`` (design description, "Layout of the logic"), and a divider
+clocked by ``c90`` puts ``clk`` inside that range.
 
 ============== ========= ===== ==============================================================
 Port           Direction Width Meaning
 ============== ========= ===== ==============================================================
-``clk``        in        1     500 MHz word clock
+``clk``        in        1     500 MHz word clock, ``c90`` divided by four, rising 0 to
+                               250 ps after a rise of ``c90`` at the pins
 ``c90``        in        1     2 GHz phase that clocks the lane register
 ``rst_n``      in        1     asynchronous reset, active low, released away from a rising
                                edge of ``clk``

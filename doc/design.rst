@@ -477,8 +477,9 @@ matter.
 The crossing has no synchroniser, so the host must deliver ``clk`` rising with a rise of
 ``c90``. In the run below the flag's hold slack into ``seen`` is 37 ps at the fast corner and
 its setup slack 268 ps at the slow corner, so the rise of ``c90`` may lie from about 268 ps
-before to 37 ps after the rise of ``clk``. A word clock divided from ``c0`` is outside that
-range. With ``c90`` 125 ps after ``clk``, the flag meets the set-up time of the first lane
+before to 37 ps after the rise of ``clk``. We therefore require ``clk`` to be ``c90`` divided by
+four, by a divider clocked on ``c90``, which puts each rise of ``clk`` a divider delay after a
+rise of ``c90`` and inside that range. A word clock divided from ``c0`` is outside it. With ``c90`` 125 ps after ``clk``, the flag meets the set-up time of the first lane
 edge by 5.5 ps at the fast corner and misses it by 107 ps at the slow corner, so between the
 corners it would land on the edge. Both figures were read with ``report_checks`` on the
 routed database of the run below, the second with ``c90`` moved to 125 ps in a copy of the
