@@ -184,7 +184,7 @@ inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or``
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even
 bit of each pair goes out first.
 
-Every bench starts ``ck`` 90 ps after ``c0`` (``larix.lane.CLOCK_DELAY``). Where E and O
+Every bench starts ``ck`` 81 ps after ``c0`` (``larix.lane.CLOCK_DELAY``). Where E and O
 really change against ``ck`` at each corner, and how far the clock can move before a bit goes
 wrong, is measured by the phase scan (see "Phase scan").
 
@@ -635,42 +635,41 @@ code at 3 and both feedback codes at 4.
 The lanes carry PRBS7. After a 24-bit lead-in, 64 bits are compared at the pads with those
 sent, 8 from each lane and 32 from each half of the clock, at the best of 64 sampling phases a
 UI and the best latency. A pair sent in the wrong order fails like any other wrong bit (DR16).
-The grid runs from 30 to 150 ps in 5 ps steps, one clock period centred on the lane's 90 ps.
-From 90 ps the scan walks each way to the first delay with a bit in error and halves the last
-5 ps step three times, so each edge is known to 0.625 ps. A margin is the distance from 90 ps to
+The grid runs from 21 to 141 ps in 5 ps steps, one clock period centred on the lane's 81 ps.
+From 81 ps the scan walks each way to the first delay with a bit in error and halves the last
+5 ps step three times, so each edge is known to 0.625 ps. A margin is the distance from 81 ps to
 the first failing delay on that side. Each point also records the pad eye and the data offset,
 which is the mean time at which E and O cross at the inputs of the retiming latches, taken from
 the middle of the low half of ``ck`` at their clock pins.
 
-The table comes from ``python3 benches/phasescan.py --run /work/runs/phasescan/full`` on commit
-b4102ab, which ran 93 transients, four at a time, in 28.7 minutes of wall time and 111 CPU
+The first scan, on commit b4102ab with the clock at 90 ps, found that working point late. The
+three corners shared only 62.5 to 99.4 ps without a bit in error, and from 90 ps the first bit
+in error lay only 10.0 ps later at ff. We moved the clock to 81 ps, the middle of that shared
+range, and scanned again. The table comes from that second scan,
+``python3 benches/phasescan.py --run /work/runs/main/phasescan81 --workers 3`` on commit
+f7df778, which ran 93 transients, three at a time, in 42.0 minutes of wall time and 124 CPU
 minutes. ``doc/phase_scan.md`` holds every point, and ``doc/plots/phase_scan.png`` plots them.
 
 ====== ======================== =========== =========== ====================== ==================
-Corner No bit in error (ps)     Earlier     Later       Data offset at 90 ps   Pad eye at 90 ps
+Corner No bit in error (ps)     Earlier     Later       Data offset at 81 ps   Pad eye at 81 ps
                                 margin (ps) margin (ps) (ps)
 ====== ======================== =========== =========== ====================== ==================
-tt     49.4 to 110.0            41.3        20.6        −11.1                  341 mV, 0.986 UI
-ss     62.5 to 125.0            28.1        35.6        +4.9                   231 mV, 0.915 UI
-ff     38.8 to 99.4             51.9        10.0        −22.2                  336 mV, 0.993 UI
+tt     49.1 to 109.8            32.5        29.4        −2.1                   341 mV, 0.985 UI
+ss     62.3 to 124.8            19.4        44.4        +13.9                  231 mV, 0.926 UI
+ff     38.5 to 99.8             43.1        19.4        −13.0                  336 mV, 0.993 UI
 ====== ======================== =========== =========== ====================== ==================
 
 At every corner the range without a bit in error spans data offsets from about +30 ps to
 −31 ps, so the retiming latches take E and O to within about 2 ps of either clock edge.
 What one fixed clock phase cannot follow is the data path. E and O cross at the latches 41.0,
 52.5 and 68.9 ps after a phase edge at ff, tt and ss, while ``cml_ckbuf`` stays within 4.4 to
-5.2 ps. No corner holds the plan's ±31 ps on both sides. The later margin is 20.6 ps at tt and
-10.0 ps at ff, which is also under the ±15 ps that the plan gives ss. At ss itself both margins
-are above 15 ps.
+5.2 ps. That spread of 28 ps leaves about 19 ps on the short side at ss and ff whatever the
+clock's delay, so no corner but tt can hold the plan's ±31 ps, and tt misses it by 1.6 ps on the
+later side. Both margins at ss are above the ±15 ps that the plan gives ss.
 
-The three corners share the range from 62.5 to 99.4 ps, whose middle is near 81 ps. By the edges
-found here, a working point of 80 ps would leave 31.3 and 30.6 ps at tt, 18.1 ps earlier at ss
-and 20.0 ps later at ff, but that point has not been run. The lane bench keeps 90 ps.
-
-Near an edge the last delay without a bit in error can carry a nearly closed pad eye (0.19 UI at
-110 ps at tt, 0.04 UI at 125 ps at ss), because a latch that closes while its input moves passes
-the bit late. The margins above are therefore the outer limit. From 5 ps inside each edge
-inwards the pad eye width stays within 0.05 UI of its width at 90 ps.
+Near an edge the last delay without a bit in error can carry a nearly closed pad eye (0.33 UI at
+62.25 ps and 0.08 UI at 124.75 ps at ss, 0.14 UI at 99.75 ps at ff), because a latch that closes
+while its input moves passes the bit late. The margins above are therefore the outer limit.
 
 .. image:: plots/phase_scan.png
 

@@ -14,7 +14,7 @@ Block decks: ``benches/cells/serializer_tb.sp`` and ``benches/cells/mux4_tb.sp``
 far-end bit carried the bit two places later. E and O reached the retiming latches about 63 ps
 after a phase edge, which with the clock in phase with ``c0`` is near the end of the high
 half, so the main mux sent each odd bit ahead of its even partner (the case of DR16). We now
-start the 8 GHz clock 90 ps after ``c0``, which puts the change in the middle of the low half.
+start the 8 GHz clock after ``c0``, now by 81 ps (see the note on the clock phase below).
 
 **Retiming latch drifting while holding.** The first ``cml_latch`` had a 40-fin hold pair,
 312 Ω loads and tail currents about 10 % low. Its loop gain while holding was about 0.9 and
@@ -59,8 +59,9 @@ cross at the retiming latches' inputs 52.5 ps after a phase edge of the bench's 
 not the 63 ps that the working point was set from, and the path through ``qbuf``, ``mux4`` and
 ``cmos2cml`` moves from 41.0 ps at ff to 68.9 ps at ss while ``cml_ckbuf`` moves under 1 ps.
 The latches themselves are sound, since every corner passes up to about 2 ps from either clock
-edge. The working point has not been moved yet. The scan's edges put the middle of the range
-that all three corners share near 81 ps (see "Phase scan" in the design description).
+edge. We moved the clock to 81 ps, the middle of the range that all three corners share, and
+the scan on commit f7df778 gives at least 19.4 ps each way at every corner (see "Phase scan" in
+the design description).
 
 Bias
 ----

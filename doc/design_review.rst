@@ -75,11 +75,12 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - E and O are retimed by two CML latches, and the phases put their change a quarter
        period from both clock edges.
      - ``lane`` at every corner, and ``make phasescan``, which moves the clock over one period
-       at tt, ss and ff (design description, "Phase scan", run on commit b4102ab). From the
-       90 ps working point the first bit in error lies 41.3 ps earlier and 20.6 ps later at tt,
-       28.1 and 35.6 ps at ss, and 51.9 and 10.0 ps at ff. The plan's ±31 ps is not held at any
-       corner, and the later margin at ff is under the ±15 ps of ss as well. It stands on the
-       pending list as ``phase_margin``.
+       at tt, ss and ff (design description, "Phase scan", run on commit f7df778). From the
+       81 ps working point the first bit in error lies 32.5 ps earlier and 29.4 ps later at tt,
+       19.4 and 44.4 ps at ss, and 43.1 and 19.4 ps at ff. The data path through ``mux4`` and
+       ``cmos2cml`` moves 28 ps over the corners while the clock path does not, so the plan's
+       ±31 ps is not held at ss and ff, and tt misses it by 1.6 ps. It stands on the pending
+       list as ``phase_margin``.
    * - DR8
      - The tap reached the pad 0.25 to 0.3 UI early, which cost about 1.3 dB of boost and
        made an ideal-tap AMI model optimistic.
@@ -139,9 +140,9 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - CMOS E and O cross at vdd/2, which starves the NMOS pair of the retiming latch.
      - eye width at ss
      - A ``cmos2cml`` converter in front of each retiming latch, counted in the energy.
-     - ``lane`` at ss, and ``make phasescan``: at ss no bit is in error from 62.5 to 125.0 ps,
-       28.1 ps before and 35.6 ps after the working point, which holds the ±15 ps that the plan
-       gives ss. The error-free range reaches data offsets of +32.4 and −30.1 ps from the middle
+     - ``lane`` at ss, and ``make phasescan``: at ss no bit is in error from 62.25 to 124.75 ps,
+       19.4 ps before and 44.4 ps after the working point, which holds the ±15 ps that the plan
+       gives ss. The error-free range reaches data offsets of +32.7 and −29.8 ps from the middle
        of the low half, so the latches behind ``cmos2cml`` take data to within about a
        picosecond of either clock edge at ss.
    * - DR16

@@ -135,10 +135,10 @@ loads fails with doubled loads.
 
 ## Clock phase
 
-The 8 GHz clock rises 90 ps after `c0` in every bench. `make phasescan` moves it over one clock
+The 8 GHz clock rises 81 ps after `c0` in every bench. `make phasescan` moves it over one clock
 period on the whole transistor transmitter and compares 64 PRBS7 bits at the pads at each
-delay. From 90 ps the first bit in error lies 41.3 ps earlier and 20.6 ps later at tt, 28.1 and
-35.6 ps at ss, and 51.9 and 10.0 ps at ff (run on commit b4102ab, 28.7 minutes on four ngspice
+delay. From 81 ps the first bit in error lies 32.5 ps earlier and 29.4 ps later at tt, 19.4 and
+44.4 ps at ss, and 43.1 and 19.4 ps at ff (run on commit f7df778, 42.0 minutes on three ngspice
 runs). The plan's ±31 ps is not held, so `phase_margin` stands on `signoff/pending`.
 
 ![Bit errors and pad eye against the clock delay](doc/plots/phase_scan.png)
