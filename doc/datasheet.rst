@@ -341,11 +341,12 @@ Plots
 
 .. figure:: plots/layout.png
 
-   Layout of the logic from the OpenROAD flow.
+   Routed layout of ``larix_top`` from the stock OpenROAD flow on asap7, drawn by
+   ``make layout_plot`` from the final GDS of ``signoff sim signoff/larix.toml flow`` on
+   dfa9061.
 
 .. figure:: plots/phase_scan.png
 
-   Scan of the 2 GHz phases against the 8 GHz clock.
-
-The layout of the logic and the phase scan stand on the pending list (``flow_drc`` and
-``phase_scan``) until they are built, and their runs are then named with them.
+   Bits in error and pad eye width against the 8 GHz clock's delay after ``c0`` at tt, ss and
+   ff, from ``python3 benches/phasescan.py --run /work/runs/main/phasescan81 --workers 3`` on
+   f7df778, with the working point at 81 ps.
