@@ -4,7 +4,7 @@ Larix datasheet
 Larix is the line-side NRZ transmitter lane of a retimer. It takes a 32-bit word at 500 MHz,
 serialises it to 16 Gb/s and drives an optical module's modulator-driver chip over a package
 trace into a floating 100 Ω. The driver is a CS-CG stage with segmented back-termination,
-calibrated to 50 Ω a side, behind three Gm stages with interleaved frequency-variant feedback,
+calibrated to 53.6 Ω a side, behind three Gm stages with interleaved frequency-variant feedback,
 and a one-post-cursor FFE leg sums into the pads. The lane is a schematic design on the ASAP7
 predictive FinFET models at 0.7 V ±5 % from −40 to 105 °C, with no layout of the analog
 blocks yet. Every transistor figure below is taken with the wire loads of the driver and
@@ -80,7 +80,7 @@ Pin                             Direction Level                        Meaning
 ``ffe_t0`` to ``ffe_t2``        in        CMOS                         FFE code
 ``fb1_b0`` to ``fb1_b2``        in        CMOS                         feedback 1 code
 ``fb2_b0`` to ``fb2_b2``        in        CMOS                         feedback 2 code
-``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 50 Ω to
+``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 53.6 Ω to
                                           ``vdd`` − 0.34 V             ``vdd_out`` a side after
                                                                        calibration, 9 mA switched
 ``vdd_bias`` ... ``vdd_out``    supply    ``vdd``                      one supply a block: ``bias``,
@@ -98,9 +98,15 @@ feedback cells. The sign-off runs it at 2.
 
 The calibration hardware sits beside ``larix_tx``. ``replica`` is a 1:4 copy of one termination
 side with a 1 mA sink mirrored from ``iref``, and its code pins are active low like ``term_c``.
-``strongarm`` compares the replica's drop with that of an off-die 200 Ω precision resistor from
-``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is the logic's
+``strongarm`` compares the replica's drop with that of an off-die 214.4 Ω precision resistor
+from ``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is the logic's
 ``comp_clk`` and its ``outp`` goes to ``comp_up``.
+
+The termination is trimmed to 53.6 Ω a side, a quarter of the reference, and not to 50 Ω,
+because the pulled pad also sees the driving stack in parallel. Each pad then reads 45 to 55 Ω
+with the driver running. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
+the calibration found the same codes at ss and ff in simulation and one code lower at tt, where
+each pad reads 49.80 to 53.82 Ω.
 
 Logic
 ~~~~~
@@ -209,10 +215,11 @@ specification judges the total from the supplies.
 .. include:: datasheet_tables.rst
 
 In the clean-clone sign-off runs of commits 8f36a7c and a75a966 every row but one met its
-limit. The lowest Rout after calibration was 43.8 Ω at ss against 45 Ω. The driving side of the
-CS-CG stack carries the full 9 mA in 0.3 V there, so its sinks sit in triode. The row stands on
-the project's pending list with its three recorded attempts. The energy at tt was 1.05 pJ/bit,
-under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
+limit. The lowest Rout after calibration was 43.8 Ω at ss against 45 Ω, with the termination
+trimmed to 50 Ω. The driving side of the CS-CG stack carries the full 9 mA in 0.3 V there, so
+its sinks sit in triode. With the 53.6 Ω target the blocks bench gives 45.17 Ω at ss, and no
+whole sign-off run has been made with it yet. The energy at tt was 1.05 pJ/bit, under both the
+2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
 
 Bring-up
 --------
@@ -252,7 +259,7 @@ Status code  What failed                           What the host does
              word clocks                           runs, so the logic is suspect. Reset the logic
                                                    and start again. ``TERM`` keeps its value.
 3            the comparator still asked to go on   ``cal_fail`` is set and ``TERM`` keeps its value
-             at code 63 or at code 0               (32 after reset). Check the 200 Ω reference and
+             at code 63 or at code 0               (32 after reset). Check the 214.4 Ω reference and
                                                    ``iref``, then start again. The lane still runs
                                                    at the code in ``TERM``, and its Rout at code 32
                                                    is in the electrical table. The host can also

@@ -108,12 +108,13 @@ its folder.
 The table in ``doc/wireloads.md`` comes from one ``make wireloads`` on the cells of commit
 ba6d731. No row that holds with single loads fails with doubled loads. The doubled loads slow
 the step at the pads by 0.5 to 0.9 ps, take 0.24 to 0.31 dB off the return loss and 2 to 3 mV
-off the far-end eye, and move overshoot by 0.22 percentage points at most. The main path
-gains more delay than the tap, so the tap skew moves 1.4 to 2.5 ps earlier, to −2.6 ps at
-worst, which is still inside the ±6 ps skew budget. Rout does not move, so ``rout_low`` at ss misses with 43.8 Ω
-under both loads. At ss the model still chooses FFE code 3. The doubled loads cost no CPU time
-to speak of: a blocks bench took 11.7 to 13.1 CPU minutes and a lane 4.3 to 5.0 with either
-load, and the twelve runs took about 32 minutes of wall time on the shared machine.
+off the far-end eye, and move overshoot by 0.22 percentage points at most. The main path gains
+more delay than the tap, so the tap skew moves 1.4 to 2.5 ps earlier, to −2.6 ps at worst,
+which is still inside the ±6 ps skew budget. Rout does not move, so with the 50 Ω termination
+target of that commit ``rout_low`` at ss missed with 43.8 Ω under both loads. At ss the model
+still chooses FFE code 3. The doubled loads cost no CPU time to speak of: a blocks bench took
+11.7 to 13.1 CPU minutes and a lane 4.3 to 5.0 with either load, and the twelve runs took about
+32 minutes of wall time on the shared machine.
 
 Signal levels
 -------------
@@ -370,7 +371,10 @@ reset          1     no x or z on any output after reset
 
 With the made-up tables, ``make logic`` gave 46 tests and 0 failures. On the replica's own
 tables, ``signoff sim signoff/larix.toml logic`` on commit f32dbbe gave the same, with the
-comparator turning between codes 26 and 27 at tt, 42 and 43 at ss and 10 and 11 at ff.
+comparator turning between codes 26 and 27 at tt, 42 and 43 at ss and 10 and 11 at ff. That
+run had the 50 Ω termination target. With the 53.6 Ω target the replica's tables turn between
+codes 19 and 20 at tt, 34 and 35 at ss and 4 and 5 at ff, and the logic bench has not been run
+on them yet.
 
 Training trace
 ~~~~~~~~~~~~~~
@@ -385,14 +389,15 @@ comparator tables and the test. The option prints nothing more and changes no te
 bench fails when the trace was asked for and not written.
 
 ``make training`` runs the bench on the replica's own tables with ``--trace tt``
-(``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m larix.training``
-into ``doc/plots/training.png``. The longest stretch in which no signal moves (the wait for
-``bias_ready``, which the testbench raises 100 word clocks after reset) is cut out of the time
-axis. In the committed plot, from ``make training`` with the RTL of commit f32dbbe, the
-host writes FFE code 3 in word clock 5 and starts in word clock 7. Calibration starts in word
-clock 106, takes 7 decisions from code 32 down to 26, where the comparator first asks for more,
-and ends on 27, which the termination register takes in word clock 164. The checker locks 6
-word clocks after the data is turned on, and the sequencer reaches RUN in word clock 171.
+(``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m
+larix.training`` into ``doc/plots/training.png``. The longest stretch in which no signal moves
+(the wait for ``bias_ready``, which the testbench raises 100 word clocks after reset) is cut
+out of the time axis. In the committed plot, from ``make training`` with the RTL of commit
+f32dbbe and the 50 Ω termination target, the host writes FFE code 3 in word clock 5 and starts
+in word clock 7. Calibration starts in word clock 106, takes 7 decisions from code 32 down to
+26, where the comparator first asks for more, and ends on 27, which the termination register
+takes in word clock 164. The checker locks 6 word clocks after the data is turned on, and the
+sequencer reaches RUN in word clock 171.
 
 .. image:: plots/training.png
 
@@ -563,11 +568,14 @@ FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 7    0.766                136.2
 ==== ==================== ====================
 
-Code 3 is chosen at ss, with a model eye of 0.776 UI and 147 mV at 1e-12. The whole
-evaluation took 336 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie
-within 0.002 UI of each other, so the choice can move when the driver changes, and the
-``blocks`` bench at ss prints ``model_choice_moved`` for the project's row
-``model_choice_held``.
+Code 3 is chosen at ss, with a model eye of 0.776 UI and 147 mV at 1e-12. The whole evaluation
+took 336 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie within
+0.002 UI of each other, so the choice can move when the driver changes, and the ``blocks``
+bench at ss prints ``model_choice_moved`` for the project's row ``model_choice_held``. With the
+53.6 Ω termination target the calibration finds code 35 at ss, and ``python3 benches/bench.py
+blocks --corner ss --workers 3`` there still chooses code 3, with codes 3 and 4 now within 0.4
+mUI of each other (0.7736 and 0.7732 UI). ``larix/ffe_code.toml`` was therefore not made again,
+and it still records the run at code 43.
 
 .. image:: plots/bathtub_ss.png
 
@@ -619,12 +627,14 @@ in ``views/ami/larix_tx_fit.toml`` (with its digest, which the header repeats), 
 library and checks the eye below. With ``--reuse`` it fits the pulse runs that an earlier call
 left in ``DIR`` without running ngspice again.
 
-The table comes from ``python3 -m larix.ami fit --run /work/runs/ami --workers 2``, which took
-8 minutes 43 seconds on two ngspice processes, with termination codes 27, 43 and 11 at tt, ss
-and ff. Tap times are from the code-0 edge, and one UI is 62.5 ps. The residual is the rms of
-what the fit leaves over the 14 UI. It is no larger than what the least-squares extraction of
-each pulse leaves by itself (0.85 to 1.03 mV at tt, 3.1 to 3.9 mV at ss and 0.61 to 0.84 mV at
-ff), so the two-impulse form takes in all that the pulse runs can tell apart.
+The table comes from ``python3 -m larix.ami fit --run /work/runs/rout/ami --workers 3`` on
+commit 1ee9e2d with the 53.6 Ω termination target, which took 8 minutes 42 seconds on three
+ngspice processes of the shared machine, with termination codes 20, 35 and 5 at tt, ss and ff.
+Tap times are from the code-0 edge, and one UI is 62.5 ps. The residual is the rms of what the
+fit leaves over the 14 UI. At tt and ss it is no larger than what the least-squares extraction
+of each pulse leaves by itself (0.84 to 1.01 mV at tt and 3.2 to 4.0 mV at ss), so there the
+two-impulse form takes in all that the pulse runs can tell apart. At ff it rises to 1.27 mV at
+code 7, against 0.66 to 0.89 mV for the extraction.
 
 .. list-table::
    :header-rows: 2
@@ -659,107 +669,107 @@ ff), so the two-impulse form takes in all that the pulse runs can tell apart.
      - 0.977
      - −0.048
      - 55.9
-     - 0.53
-     - 0.992
-     - −0.124
+     - 0.54
+     - 0.990
+     - −0.123
      - 56.8
-     - 0.90
+     - 0.92
      - 0.965
      - −0.041
      - 56.8
      - 0.47
    * - 2
-     - 0.952
-     - −0.093
-     - 56.1
-     - 0.90
-     - 0.982
-     - −0.191
-     - 57.4
-     - 1.23
+     - 0.953
+     - −0.092
+     - 56.2
+     - 0.81
+     - 0.978
+     - −0.189
+     - 57.5
+     - 1.18
      - 0.930
      - −0.081
-     - 56.7
+     - 56.6
      - 0.73
    * - 3
      - 0.926
-     - −0.135
+     - −0.134
      - 56.5
      - 1.02
-     - 0.971
-     - −0.232
+     - 0.966
+     - −0.230
      - 57.8
-     - 1.38
+     - 1.40
      - 0.894
-     - −0.120
-     - 56.7
-     - 0.93
+     - −0.119
+     - 56.8
+     - 0.91
    * - 4
      - 0.899
-     - −0.174
-     - 56.7
-     - 1.06
-     - 0.962
-     - −0.261
+     - −0.173
+     - 56.8
+     - 1.05
+     - 0.956
+     - −0.258
      - 58.0
-     - 1.50
+     - 1.51
      - 0.859
-     - −0.158
+     - −0.157
      - 56.9
-     - 1.07
+     - 1.06
    * - 5
      - 0.870
-     - −0.210
+     - −0.208
      - 57.0
-     - 1.05
-     - 0.953
-     - −0.281
-     - 58.2
-     - 1.59
+     - 1.03
+     - 0.946
+     - −0.278
+     - 58.1
+     - 1.60
      - 0.822
-     - −0.195
+     - −0.194
      - 57.0
-     - 1.18
+     - 1.15
    * - 6
      - 0.840
-     - −0.242
-     - 57.1
-     - 1.02
-     - 0.944
-     - −0.297
+     - −0.241
+     - 57.2
+     - 1.00
+     - 0.937
+     - −0.293
      - 58.3
      - 1.67
-     - 0.786
-     - −0.231
+     - 0.785
+     - −0.230
      - 57.2
-     - 1.25
+     - 1.21
    * - 7
      - 0.808
-     - −0.272
-     - 57.3
-     - 1.01
-     - 0.936
-     - −0.309
+     - −0.270
+     - 57.4
+     - 0.98
+     - 0.928
+     - −0.305
      - 58.4
      - 1.73
-     - 0.749
-     - −0.266
-     - 57.3
-     - 1.32
+     - 0.748
+     - −0.265
+     - 57.4
+     - 1.27
 
 Two things stand out. The tap reaches the pads 4.1 to 6.6 ps before one UI at every corner,
 and a tap held at one UI costs about 2 % of eye width (table below). At ss the steps
-are far from equal. Code 1 takes 13 % off the steady level there (m + c = 0.869) against 7 % at
-tt, and a transition at code 7 is 25 % larger than at code 0 (m − c = 1.245), against 8 % at tt
+are far from equal. Code 1 takes 13 % off the steady level there (m + c = 0.867) against 7 % at
+tt, and a transition at code 7 is 23 % larger than at code 0 (m − c = 1.233), against 8 % at tt
 and 1 % at ff. This is the pad current rising with the code at ss (see "Tap units on the higher
 tail carry more" in the design notes).
 
 Corners
 ~~~~~~~
 
-The spread over the corners is too large for one filter. The code-3 weights move by 0.077
-(main) and 0.113 (tap) from corner to corner, and one filter fitted over all three corners
-leaves up to 10.6 mV rms at ss. The library therefore carries each corner's own fit and takes
+The spread over the corners is too large for one filter. The code-3 weights move by 0.072
+(main) and 0.111 (tap) from corner to corner, and one filter fitted over all three corners
+leaves up to 10.3 mV rms at ss. The library therefore carries each corner's own fit and takes
 the corner as a parameter of Format Corner, so that a tool picks it with the IBIS corner:
 typical is tt, minimum (slow) is ss and maximum (fast) is ff. The IBIS file must use the same
 mapping for its own typ, min and max columns.
@@ -836,12 +846,12 @@ but the tap at exactly one UI, or with the planned weights (1 − Ip/I, −Ip/I 
 ============================== ======================= ======================= =======================
 Code 3                         tt                      ss                      ff
 ============================== ======================= ======================= =======================
-Model eye, code-3 pulse        201.2 mV, 0.892 UI      174.4 mV, 0.926 UI      198.2 mV, 0.898 UI
-AMI eye, stand-in step         202.4 mV, 0.897 UI      172.4 mV, 0.917 UI      199.3 mV, 0.903 UI
-Error, height and width        0.6 %, 0.6 %            1.2 %, 1.0 %            0.6 %, 0.6 %
-One filter for all corners     3.2 %, 1.7 %            11.3 %, 4.2 %           8.5 %, 2.1 %
-Tap at exactly one UI          2.1 %, 2.0 %            0.2 %, 2.2 %            1.7 %, 1.8 %
-Planned weights                5.5 %, 0.3 %            19.0 %, 5.6 %           0.7 %, 1.0 %
+Model eye, code-3 pulse        202.9 mV, 0.886 UI      177.8 mV, 0.926 UI      201.4 mV, 0.892 UI
+AMI eye, stand-in step         204.1 mV, 0.891 UI      175.4 mV, 0.916 UI      202.5 mV, 0.898 UI
+Error, height and width        0.6 %, 0.5 %            1.3 %, 1.1 %            0.5 %, 0.6 %
+One filter for all corners     3.1 %, 1.7 %            12.2 %, 4.8 %           8.4 %, 2.2 %
+Tap at exactly one UI          2.2 %, 2.0 %            0.1 %, 2.3 %            1.7 %, 1.9 %
+Planned weights                5.4 %, 0.3 %            19.6 %, 6.3 %           0.7 %, 1.0 %
 ============================== ======================= ======================= =======================
 
 At code 0 the AMI eye is the model eye, which ``tests/test_ami.py`` checks on an ideal pulse.
@@ -852,7 +862,10 @@ measures the eye of the lane's own PRBS7 bits with the same code as the transist
 prints ``ami_height_mv``, ``ami_width_ui`` and the two errors that the rows
 ``ami_height_agreement`` and ``ami_width_agreement`` judge at ss. One ``signoff sim`` of the
 lane at ss (on commit 5e93ab3) gave 179.0 mVppd and 0.928 UI against the transistor's 164.0
-mVppd and 0.891 UI, errors of 9.1 % and 4.2 %.
+mVppd and 0.891 UI, errors of 9.1 % and 4.2 %. With the 53.6 Ω termination target and the views
+made again, ``signoff sim signoff/larix.toml lane --corner ss`` on commit 1ee9e2d gave 182.7
+mVppd and 0.928 UI against the transistor's 168.2 mVppd and 0.890 UI, errors of 8.6 % and
+4.2 %.
 
 IBIS view
 ---------
@@ -901,7 +914,7 @@ driver released (voltage column Vcc − Vpad) and ``[Pulldown]`` the current wit
 pulling. A simulator switches between them with its Ku and Kd factors, so each steady state
 gets the termination once. There are no clamp tables, because the termination and the
 junctions are already in both, and a clamp table would count them twice. Note that at ss the
-released pad still takes 0.58 mA at Vcc, because the output stage does not switch fully there.
+released pad still takes 0.59 mA at Vcc, because the output stage does not switch fully there.
 
 Below ground the output stage conducts backwards and pulls the other pad down with it, and
 above Vcc the junctions of the termination switches conduct. These parts of the tables matter
@@ -974,23 +987,34 @@ both fixtures and compares it with its own V-t tables, and runs the channel step
 Results
 ~~~~~~~
 
-The figures below come from ``python3 -m larix.ibis write --run /work/runs/ibis/gen --workers 2``
-and ``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2``, which print them.
-Levels and swing into 100 Ω are where the two V-I tables meet a 100 Ω load across the pads.
+The figures below come from ``python3 -m larix.ibis write --run /work/runs/rout/ibis --workers 3``
+on commit 1ee9e2d with the 53.6 Ω termination target, which prints them. Levels and swing into
+100 Ω are where the two V-I tables meet a 100 Ω load across the pads.
 
 =========================================================== ============ ============ ============
 Figure                                                      typ (tt)     min (ss)     max (ff)
 =========================================================== ============ ============ ============
-Termination code                                            27           43           11
-C_comp (fF)                                                 305.6        315.0        301.5
-C of the pulled and the released pad (fF)                   315.0, 296.2 318.6, 311.3 313.0, 290.0
-High and low pad into 100 Ω across (V)                      0.593, 0.379 0.548, 0.372 0.628, 0.412
-Launched swing into 100 Ω (mVppd)                           430          353          431
-Rising edge into 50 Ω to ground, 20–80 % (ps)               15.7         17.9         15.1
-Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 13.0         17.5         9.6
-Ramp, rising and falling (V/ns)                             6.55, 10.07  4.45, 6.18   7.55, 13.58
-Clocked hold less DC sweep, pulled and released (µA)        4.5, −0.2    279, −240    0.3, 0.2
-V-t start and end levels against V-I crossings, worst (mV)  0.61         3.53         0.57
+Termination code                                            20           35           5
+C_comp (fF)                                                 318.3        326.1        311.8
+C of the pulled and the released pad (fF)                   329.6, 306.9 330.6, 321.7 325.8, 297.9
+High and low pad into 100 Ω across (V)                      0.582, 0.361 0.537, 0.356 0.616, 0.393
+Launched swing into 100 Ω (mVppd)                           443          362          446
+Rising edge into 50 Ω to ground, 20–80 % (ps)               16.7         18.5         16.1
+Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 13.7         18.0         10.1
+Ramp, rising and falling (V/ns)                             6.12, 9.89   4.27, 6.20   7.09, 13.27
+Clocked hold less DC sweep, pulled and released (µA)        4.5, −0.2    279, −241    0.3, 0.2
+V-t start and end levels against V-I crossings, worst (mV)  0.84         3.97         0.82
+=========================================================== ============ ============ ============
+
+Against the file made with the 50 Ω target (codes 27, 43 and 11), C_comp is 10 to 13 fF
+larger at every corner, on the pulled and the released pad alike, and at ss it leaves 3.9 fF
+under the 330 fF budget. The cause has not been looked into yet. The rows below come from
+``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2`` on that earlier file.
+``check`` has not been run on the present file.
+
+=========================================================== ============ ============ ============
+Figure, earlier file with the 50 Ω target                   typ (tt)     min (ss)     max (ff)
+=========================================================== ============ ============ ============
 Buffer against its own V-t tables, worst rms (mV)           0.33         0.24         0.54
 Buffer against its own V-t tables, worst point (mV)         2.79         1.69         5.07
 Buffer's steady levels against V-I crossings, worst (mV)    0.50         4.79         0.57
@@ -1008,14 +1032,15 @@ own physics: monotonic V-I tables, C_comp above the pad and under the 330 fF bud
 the min column slowest and the max column fastest in both ramps, and every V-t table within
 5 mV of its V-I crossings. A test that typ lies between min and max in the V-I tables stands as
 a listed miss. Calibration trims the termination at every corner and each column has its own
-Vcc, so at one table voltage the corners do not bracket typ: from 0.22 to 1.25 V the typ
-current of ``[Pulldown]`` lies above both (at 0.514 V typ 5.01 mA, min 4.79 mA, max 4.24 mA).
+Vcc, so at one table voltage the corners do not bracket typ: from 0.22 to 1.32 V the typ
+current of ``[Pulldown]`` lies above both (at 0.514 V typ 5.26 mA, min 4.98 mA, max 4.55 mA).
 
 Calibration hardware
 --------------------
 
 The replica and the StrongARM comparator tell the calibration loop whether the termination
-sits above or below 50 Ω. Both are idle in mission mode, because the bench (and later the
+sits above or below its target of 53.6 Ω a side (``TERMINATION_TARGET_OHM`` in
+``larix/calibration.py``). Both are idle in mission mode, because the bench (and later the
 sequencer) only sources ``iref`` and clocks the comparator during calibration.
 
 ``replica`` is one ``term`` side scaled 1:4. Every resistor is four times its ``term`` value
@@ -1024,11 +1049,11 @@ pad sides in series resistance, and it follows process, temperature and ``rfac``
 does. Its code pins are active low, like ``term``'s. A sink mirrored from ``iref`` pulls 1 mA
 through it.
 
-The reference is not on the die. The bench places a 200 Ω precision resistor (four times
-50 Ω, which does not move with ``rfac``) from ``vdd`` to a 200 fF pad, and a copy of the sink,
-matched to the replica's and gated from the same ``iref`` net, pulls 1 mA through it. At the
-trip point both sides drop 200 mV, so the comparator's inputs sit at ``vdd`` − 0.2 V (0.465 V
-at ss, 0.535 V at ff).
+The reference is not on the die. The bench places a 214.4 Ω precision resistor (four times
+the target, which does not move with ``rfac``) from ``vdd`` to a 200 fF pad, and a copy of the
+sink, matched to the replica's and gated from the same ``iref`` net, pulls 1 mA through it. At
+the trip point both sides drop about 214 mV, so the comparator's inputs sit at ``vdd`` − 0.214 V
+(0.451 V at ss, 0.521 V at ff).
 
 ============= ============================================ =====================================
 Cell          Ports                                        Note
@@ -1038,6 +1063,40 @@ Cell          Ports                                        Note
 ``strongarm`` ``inp inn clk outp outn vdd vss``            ``inp`` on the reference pad,
                                                            ``inn`` on ``vrep``
 ============= ============================================ =====================================
+
+Termination target
+~~~~~~~~~~~~~~~~~~
+
+The replica copies the termination alone, but the pad does not see it alone. The pulled pad
+sees the termination in parallel with the driving CS-CG stack, whose own resistance at ss is
+only about 260 to 410 Ω, because its sinks sit in triode with 9 mA in 0.3 V. The released
+pad sees it beside a stack that is nearly off. With the termination trimmed to 50 Ω the pulled
+pad read 43.8 Ω at ss, under the specification's 45 Ω. The target is therefore 53.6 Ω, which
+puts the two sides of every corner inside the 45 to 55 Ω window. It was chosen from a scan of
+Rout against the term code at tt, ss and ff (see "Output resistance with the full current at
+ss" in the design notes). The window is narrow at the slow and fast corners, because a larger
+termination also lowers the pulled pad and so the stack's resistance. Targets from 53.4 to
+53.8 Ω land on the same codes at ss and ff.
+
+The table comes from ``python3 benches/bench.py blocks --corner NAME --workers 3`` at each
+corner, on the cells of commit 1ee9e2d with the driver wire loads doubled. Rout is the lowest
+and highest of both pads in both data states.
+
+====== ========== ================ ================= ===============================
+Corner Term code  Rout lowest (Ω)  Rout highest (Ω)  Return loss to 8 GHz, worst (dB)
+====== ========== ================ ================= ===============================
+tt     20         49.45            53.25             8.63
+ss     35         45.17            52.34             8.40
+ff     5          52.76            54.74             8.85
+====== ========== ================ ================= ===============================
+
+The margins are 0.17 Ω at ss and 0.26 Ω at ff, less than one code step. The comparator's 3σ
+shift of the calibrated resistance is 3.8 %, so a part whose comparator lands one code lower at
+ff, or two codes higher at ss, misses the window. The return loss is 0.35 to 0.42 dB lower
+than with the 50 Ω target. At 8 GHz the pad capacitance favours a resistance under 50 Ω, and
+C_comp also came out 10 to 13 fF larger (see "Results" under "IBIS view"). At ff the code lies
+five codes from the end of the range, which still keeps DR4's four spare codes, but a seed of
+the mismatch bench that lands more than five codes low there would raise ``cal_fail``.
 
 Mirrors
 ~~~~~~~
@@ -1057,14 +1116,14 @@ Comparator
 ``strongarm`` evaluates while ``clk`` is high and precharges while it is low. A NAND SR latch
 holds the decision through the precharge half, and an inverter on each side drives the
 synchroniser's flop. ``outp`` high means that the reference drop is the smaller one, so the
-replica is still above 50 Ω a side and the loop must raise the code. We run it at 250 MHz,
+replica is still above the target and the loop must raise the code. We run it at 250 MHz,
 and the code changes at the falling edge, half a period before the next decision.
 
 =============================== ======= ================================================
 Devices                         Fins    Why
 =============================== ======= ================================================
 tail (``clk``)                  96      a switch, under 50 mV while the pair integrates
-input pair                      400     3σ offset 6.4 mV, 3.2 % of the 200 mV drop
+input pair                      400     3σ offset 6.4 mV, 3.0 % of the 214 mV drop
 latch NMOS                      256     3σ moves the trip 1.8 mV a device
 latch PMOS                      32      0.3 mV at the input for 3σ
 precharge of x, y / of p, q     16 / 32
@@ -1084,7 +1143,7 @@ Replica table
 ``larix.calibration.replica_table`` runs two decks at a corner. A DC sweep of the register
 value, each code pin driven through 1 kΩ, gives ``difference_v`` (the reference drop minus the
 replica drop, the comparator's input) and the replica's resistance divided by four
-(``resistance_ohm``, one pad side at a 200 mV drop). A transient then steps the code once a
+(``resistance_ohm``, one pad side at the replica's own drop, about 214 mV near the trip). A transient then steps the code once a
 250 MHz clock from 0 to 63 and reads ``outp`` and ``outn`` at 95 % of each period, which gives
 ``up``. A table whose input does not rise with the code, whose resistance does not fall, or
 whose decisions are not up at low codes and down above one code raises an error.
@@ -1132,6 +1191,8 @@ The real RTL search is not in these figures yet. The tt run was made before the 
 the starting point were added, and ``signoff sim signoff/larix.toml mismatch --corner tt``
 with the final code gave the same no-mismatch table to eight digits (that run was stopped
 after its first two seeds). The calibrated resistance is large-signal at the 200 mV drop.
+Every run in the table was made with the earlier 50 Ω target (a 200 Ω reference), and the
+mismatch bench has not been run with the 53.6 Ω target yet.
 
 .. list-table::
    :header-rows: 1

@@ -148,6 +148,274 @@ earlier tap_dac sizes, did not reach DR11's 2 kΩ:
    ``pbias`` and the replica's midpoint as new ``cscg`` ports, and its effect on the edges was
    not simulated, so it is not in the lane.
 
+The fourth attempt leaves the stack alone and moves the calibration target, and it is in the
+lane. The replica copies the termination alone, so trimming it to 50 Ω leaves the pulled pad
+at the termination in parallel with the driving stack and the released pad at the termination
+with a stiff stack. A target above 50 Ω centres the two sides on the 45 to 55 Ω window.
+
+The scan below holds Rout of both pads in both data states (``rout_held`` of the blocks bench,
+driver wire loads ×2, FFE code 3) against the term code, from each corner's 50 Ω code
+downwards, beside the replica's own resistance a side from ``larix.calibration.replica_table``.
+Each code is one pair of ``rout_held`` runs at the corner. At ss the lowest side rises only
+about 0.15 Ω a code, against 0.45 Ω for the highest. A larger termination drops the pulled pad
+further and pushes the sinks deeper into triode, so the stack's own resistance, read as the
+pulled side against the released one, falls from about 410 Ω at code 43 to 260 Ω at code 28.
+The lowest side at ss therefore never reaches 46 Ω before the highest passes 55 Ω, and ss alone
+would be best at code 31 (45.66 and 54.17 Ω). At ff the pulled pad reads above the termination,
+so the highest side limits there, and code 4 already gives 55.35 Ω.
+
+.. list-table::
+   :header-rows: 2
+
+   * - Step
+     - ss
+     -
+     -
+     -
+     - tt
+     -
+     -
+     -
+     - ff
+     -
+     -
+     -
+   * -
+     - code
+     - replica
+     - lowest
+     - highest
+     - code
+     - replica
+     - lowest
+     - highest
+     - code
+     - replica
+     - lowest
+     - highest
+   * - 0
+     - 43
+     - 49.80
+     - 43.82
+     - 49.03
+     - 27
+     - 49.46
+     - 47.03
+     - 49.70
+     - 11
+     - 49.53
+     - 49.36
+     - 51.11
+   * - 1
+     - 42
+     - 50.21
+     - 44.00
+     - 49.42
+     - 26
+     - 49.93
+     - 47.37
+     - 50.18
+     - 10
+     - 50.10
+     - 49.92
+     - 51.65
+   * - 2
+     - 41
+     - 50.62
+     - 44.19
+     - 49.82
+     - 25
+     - 50.42
+     - 47.73
+     - 50.68
+     - 9
+     - 50.69
+     - 49.73
+     - 52.27
+   * - 3
+     - 40
+     - 51.05
+     - 44.36
+     - 50.22
+     - 24
+     - 50.92
+     - 48.07
+     - 51.17
+     - 8
+     - 51.28
+     - 51.00
+     - 52.82
+   * - 4
+     - 39
+     - 51.47
+     - 44.55
+     - 50.64
+     - 23
+     - 51.42
+     - 48.43
+     - 51.68
+     - 7
+     - 51.91
+     - 51.57
+     - 53.55
+   * - 5
+     - 38
+     - 51.91
+     - 44.70
+     - 51.05
+     - 22
+     - 51.94
+     - 48.77
+     - 52.19
+     - 6
+     - 52.54
+     - 52.17
+     - 54.06
+   * - 6
+     - 37
+     - 52.36
+     - 44.87
+     - 51.48
+     - 21
+     - 52.47
+     - 49.12
+     - 52.72
+     - 5
+     - 53.18
+     - 52.76
+     - 54.74
+   * - 7
+     - 36
+     - 52.81
+     - 45.01
+     - 51.90
+     - 20
+     - 53.00
+     - 49.45
+     - 53.25
+     - 4
+     - 53.84
+     - 53.31
+     - 55.35
+   * - 8
+     - 35
+     - 53.27
+     - 45.17
+     - 52.34
+     - 19
+     - 53.55
+     - 49.80
+     - 53.82
+     - 3
+     - 54.52
+     - 53.92
+     - 55.94
+   * - 9
+     - 34
+     - 53.74
+     - 45.29
+     - 52.78
+     - 18
+     - 54.11
+     - 50.11
+     - 54.36
+     - 2
+     - 55.22
+     - 54.55
+     - 56.60
+   * - 10
+     - 33
+     - 54.21
+     - 45.43
+     - 53.24
+     - 17
+     - 54.69
+     - 50.46
+     - 54.95
+     - 1
+     - 55.93
+     - 55.16
+     - 57.27
+   * - 11
+     - 32
+     - 54.70
+     - 45.52
+     - 53.69
+     - 16
+     - 55.27
+     - 50.74
+     - 55.52
+     - 0
+     - 56.67
+     - 55.77
+     - 57.95
+   * - 12
+     - 31
+     - 55.19
+     - 45.66
+     - 54.17
+     - 15
+     - 55.87
+     - 51.08
+     - 56.13
+     -
+     -
+     -
+     -
+   * - 13
+     - 30
+     - 55.69
+     - 45.73
+     - 54.63
+     - 14
+     - 56.48
+     - 51.35
+     - 56.73
+     -
+     -
+     -
+     -
+   * - 14
+     - 29
+     - 56.21
+     - 45.82
+     - 55.12
+     - 13
+     - 57.10
+     - 51.64
+     - 57.35
+     -
+     -
+     -
+     -
+   * - 15
+     - 28
+     - 56.73
+     - 45.87
+     - 55.61
+     - 12
+     - 57.74
+     - 51.88
+     - 58.00
+     -
+     -
+     -
+     -
+
+Step counts the codes below the one that the 50 Ω target found. At ss the window holds from
+code 36 down (replica 52.81 Ω and above) and at ff from code 5 up (53.18 Ω and below), so the
+codes that calibration finds must fall in that narrow band at both corners at once. Targets of
+53.4, 53.6, 53.75 and 53.8 Ω all land on code 35 at ss and 5 at ff, and on 20 or 19 at tt
+(``larix.calibration.calibrate`` at each corner). We took 53.6 Ω (``TERMINATION_TARGET_OHM``, a
+214.4 Ω reference). There the comparator input at the codes either side of the trip is −0.54
+and +1.31 mV at ss and −0.96 and +1.66 mV at ff, each at least 0.5 mV from the offset that the
+comparator showed with the 50 Ω target (−0.01 mV at ss, 0.72 mV at ff). The blocks bench
+(``python3 benches/bench.py blocks --corner NAME --workers 3``) then gives 45.17 to 52.34 Ω at
+ss, 49.45 to 53.25 Ω at tt and 52.76 to 54.74 Ω at ff. The margins are 0.17 Ω at ss and 0.26 Ω
+at ff, less than one code step and far less than the comparator's 3σ shift of the calibrated
+resistance (3.8 %), so only the nominal trip meets the window. A comparator offset that lands
+one code lower at ff, or two codes higher at ss, misses it.
+
 FFE path
 --------
 

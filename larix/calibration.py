@@ -12,8 +12,11 @@ from larix import spice, waveform
 CODES = 64
 RATIO = 4
 
+# The pad sees the termination in parallel with the driving stack, so it is trimmed above 50 ohm.
+TERMINATION_TARGET_OHM = 53.6
+
 # The external precision resistor is four pad sides and does not move with rfac.
-REFERENCE_OHM = 50.0 * RATIO
+REFERENCE_OHM = TERMINATION_TARGET_OHM * RATIO
 REFERENCE_CURRENT = 100e-6
 REFERENCE_PAD_F = 200e-15
 

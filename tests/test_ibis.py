@@ -351,7 +351,7 @@ def test_vi_tables_are_monotonic(view, column):
 
 # Listed miss: calibration trims the termination at every corner and each column has its own
 # Vcc, so at one table voltage the corners do not bracket typ. In [Pulldown] typ lies above
-# both min and max from 0.22 to 1.25 V (at 0.514 V typ 5.01 mA, min 4.79 mA, max 4.24 mA).
+# both min and max from 0.22 to 1.32 V (at 0.514 V typ 5.26 mA, min 4.98 mA, max 4.55 mA).
 @pytest.mark.xfail(strict=True, reason="V-I currents are not ordered by corner after calibration")
 @pytest.mark.parametrize("name", ["pulldown", "pullup"])
 def test_typ_lies_between_min_and_max(view, name):

@@ -71,9 +71,13 @@ feedback codes are the register defaults.
 | Comparator input offset, 3σ (mV) | 6.9 | 6.7 | 6.6 | | mismatch |
 | Logic tests failing, of 46 | 0 | | | 0 | logic |
 
-The one row that is not met is `rout_low` at ss,
+In that run the one row not met was `rout_low` at ss,
 where the driving side of the CS-CG stack carries the full 9 mA in 0.3 V and its sinks sit
-in triode. It stands on `signoff/pending` with its three recorded attempts.
+in triode. Calibration has since trimmed the termination to 53.6 Ω instead of 50 Ω, because
+the pulled pad sees the stack in parallel. With it the blocks bench gives 49.45 to 53.25 Ω at
+tt, 45.17 to 52.34 Ω at ss and 52.76 to 54.74 Ω at ff, with every other blocks row met, and
+the lane at ss still has no bit in error. The table above has not been made again with the
+new target (see "Output resistance with the full current at ss" in the design notes).
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
