@@ -344,7 +344,8 @@ Plots
 .. figure:: plots/training.png
 
    One bring-up of ``larix_top`` at tt on the comparator table of the replica and StrongARM
-   simulated at tt, from ``make training`` with the RTL of f32dbbe.
+   simulated at tt, from ``make training`` on commit 6b58f79 with the 53.6 Ω termination
+   target. Calibration takes 14 decisions from code 32 and loads code 20.
 
 .. figure:: plots/layout.png
 

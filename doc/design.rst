@@ -377,8 +377,8 @@ With the made-up tables, ``make logic`` gave 46 tests and 0 failures. On the rep
 tables, ``signoff sim signoff/larix.toml logic`` on commit f32dbbe gave the same, with the
 comparator turning between codes 26 and 27 at tt, 42 and 43 at ss and 10 and 11 at ff. That
 run had the 50 Ω termination target. With the 53.6 Ω target the replica's tables turn between
-codes 19 and 20 at tt, 34 and 35 at ss and 4 and 5 at ff, and the logic bench has not been run
-on them yet.
+codes 19 and 20 at tt, 34 and 35 at ss and 4 and 5 at ff, and ``make training`` on commit
+6b58f79 ran the whole logic bench on them with 46 tests and 0 failures.
 
 Training trace
 ~~~~~~~~~~~~~~
@@ -396,12 +396,12 @@ bench fails when the trace was asked for and not written.
 (``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m
 larix.training`` into ``doc/plots/training.png``. The longest stretch in which no signal moves
 (the wait for ``bias_ready``, which the testbench raises 100 word clocks after reset) is cut
-out of the time axis. In the committed plot, from ``make training`` with the RTL of commit
-f32dbbe and the 50 Ω termination target, the host writes FFE code 3 in word clock 5 and starts
-in word clock 7. Calibration starts in word clock 106, takes 7 decisions from code 32 down to
-26, where the comparator first asks for more, and ends on 27, which the termination register
-takes in word clock 164. The checker locks 6 word clocks after the data is turned on, and the
-sequencer reaches RUN in word clock 171.
+out of the time axis. In the committed plot, from ``make training`` on commit 6b58f79 with the
+53.6 Ω termination target, the host writes FFE code 3 in word clock 5 and starts in word clock
+7. Calibration starts in word clock 106, takes 14 decisions from code 32 down to 19, where the
+comparator first asks for more, and ends on 20, which the termination register takes in word
+clock 220. The checker locks 6 word clocks after the data is turned on, and the sequencer
+reaches RUN in word clock 227.
 
 .. image:: plots/training.png
 
