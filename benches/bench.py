@@ -23,24 +23,7 @@ def analyse(bits, data):
     first = FIRST_PHASE + LEAD_BITS * UI
     sent = bits[LEAD_BITS:LEAD_BITS + CHECKED_BITS]
 
-    # latency scan over 64 phases a UI
-    offsets = []
-    for phase in np.arange(64) / 64:
-        received = measure.recover_bits(time, vfar, UI, first + phase * UI, CHECKED_BITS + MAX_LATENCY - 1)
-        found = measure.align(sent, received, MAX_LATENCY)
-        offsets.append((found.latency + phase, found.errors))
-    fewest = min(errors for _, errors in offsets)
-    passing = sorted(offset for offset, errors in offsets if errors == fewest)
-
-    # middle of the run of best phases that holds the most of them
-    runs = [[passing[0]]]
-    for offset in passing[1:]:
-        if offset - runs[-1][-1] <= 1.5 / 64:
-            runs[-1].append(offset)
-        else:
-            runs.append([offset])
-    run = max(runs, key=len)
-    middle = 0.5 * (run[0] + run[-1])
+    fewest, middle = measure.best_sampling(time, vfar, UI, first, sent, MAX_LATENCY)
     center = first + middle * UI
 
     result = measure.eye(time, vfar, UI, center, sent)

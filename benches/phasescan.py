@@ -82,22 +82,7 @@ def check_bits(time_s, vpad, bits, first, checked=CHECKED_BITS, max_latency=MAX_
     the first sampling instant there.
     """
     sent = np.asarray(bits[LEAD_BITS:LEAD_BITS + checked])
-    found = []
-    for phase in np.arange(phases) / phases:
-        received = measure.recover_bits(time_s, vpad, UI, first + phase * UI, checked + max_latency - 1)
-        result = measure.align(sent, received, max_latency)
-        found.append((result.latency + phase, result.errors))
-    fewest = min(errors for _, errors in found)
-    best = sorted(offset for offset, errors in found if errors == fewest)
-
-    runs = [[best[0]]]
-    for offset in best[1:]:
-        if offset - runs[-1][-1] <= 1.5 / phases:
-            runs[-1].append(offset)
-        else:
-            runs.append([offset])
-    longest = max(runs, key=len)
-    middle = 0.5 * (longest[0] + longest[-1])
+    fewest, middle = measure.best_sampling(time_s, vpad, UI, first, sent, max_latency, phases)
     return fewest, middle, first + middle * UI
 
 

@@ -162,6 +162,28 @@ def align(sent, received, max_latency):
     return Alignment(int(candidates[0]), best)
 
 
+def best_sampling(time, vdiff, ui, first_center, sent, max_latency, phases=64):
+    """Fewest errors over sampling phases a UI, each at its own best latency, and the latency
+    in UI of the middle of the longest run of phases that give them."""
+    phases = _count(phases, "phases")
+    found = []
+    for phase in np.arange(phases) / phases:
+        received = recover_bits(time, vdiff, ui, first_center + phase * ui, len(sent) + max_latency - 1)
+        result = align(sent, received, max_latency)
+        found.append((result.latency + phase, result.errors))
+    fewest = min(errors for _, errors in found)
+    best = sorted(offset for offset, errors in found if errors == fewest)
+
+    runs = [[best[0]]]
+    for offset in best[1:]:
+        if offset - runs[-1][-1] <= 1.5 / phases:
+            runs[-1].append(offset)
+        else:
+            runs.append([offset])
+    longest = max(runs, key=len)
+    return fewest, 0.5 * (longest[0] + longest[-1])
+
+
 # Eye
 
 def _runs(flags):
