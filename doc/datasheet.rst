@@ -34,9 +34,9 @@ Normal operation
 The host supplies each block's ``vdd`` pin, sources 100 µA into ``iref``, runs the four 2 GHz
 phases and the 8 GHz clock, and gives the logic its 500 MHz word clock ``clk`` and the 2 GHz
 phase ``c90``. It then releases ``rst_n`` away from a rising edge of ``clk``. The registers come
-out of reset with the lane's codes (FFE 3, both feedback codes 4, termination 32), so a host
-that keeps the chosen FFE code only writes ``START``. A host that needs another FFE or feedback
-code writes it before the start.
+out of reset with FFE code 3, both feedback codes 4 and termination code 32. The lane runs at
+FFE code 4, so the host writes it into ``FFE`` before the start, as the bring-up test does. A
+host that needs another FFE or feedback code writes that one instead.
 
 The start pulse runs the bring-up sequence. The sequencer waits for ``bias_ready``, lets
 ``larix_cal`` search the termination code against the replica and its comparator, loads the
@@ -50,7 +50,7 @@ bit on the line. The gearbox sends serial bit n on lane n mod 8, and the two 4:1
 2:1 mux put the lanes back in order, so lane 0 goes out first.
 
 The FFE code steers unit currents from the main tail to the tap, so the pads carry 9 mA at every
-code and de-emphasis rises with the code to about 6 dB at code 7. The lane runs at code 3,
+code and de-emphasis rises with the code to about 6 dB at code 7. The lane runs at code 4,
 which the statistical-eye model chose at ss. The feedback codes set the tail currents of the two
 feedback transconductors, and the lane runs at their reset value.
 
@@ -294,7 +294,7 @@ are not valid (``Ignore_Bits`` 2).
 ============ ===== ======= =================== ===================================================
 Parameter    Usage Type    Values              Meaning
 ============ ===== ======= =================== ===================================================
-``ffe_code`` In    Integer 0 to 7, default 3   FFE code, as in the ``FFE`` register
+``ffe_code`` In    Integer 0 to 7, default 4   FFE code, as in the ``FFE`` register
 ``corner``   In    String  tt, ss, ff          whose fit to apply, tt for typ, ss for min and ff
                                                for max
 ============ ===== ======= =================== ===================================================
@@ -302,7 +302,7 @@ Parameter    Usage Type    Values              Meaning
 A board team keeps ``larix.ibs``, ``larix_tx_x86_64.so`` and ``larix_tx.ami`` in one folder,
 loads ``larix.ibs`` in its channel tool and selects component ``larix_tx``, pin ``padp`` and
 model ``larix_tx``, with ``padn`` as the inverting pin. The tool passes the parameters as
-``(larix_tx (ffe_code 3) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
+``(larix_tx (ffe_code 4) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
 Python, pyibis-ami 10.1.0 reads the file:
 
 .. code-block:: python
@@ -320,7 +320,7 @@ the library's message when it refuses a parameter:
 
    from larix import ami
 
-   model, filtered = ami.initialize(impulse, sample_interval, code=3, corner="ss")
+   model, filtered = ami.initialize(impulse, sample_interval, code=4, corner="ss")
 
 Plots
 -----
@@ -337,9 +337,9 @@ Plots
 
 .. figure:: plots/bathtub_ss.png
 
-   Model bathtub at ss, an estimate, with the chosen FFE code 3 against the other codes, from
-   ``python3 -m larix.model choose --corner ss --run build/choose_ss --workers 4 --plot
-   doc/plots/bathtub_ss.png`` on the cells of ba6d731.
+   Model bathtub at ss, an estimate, with the chosen FFE code 4 against the other codes, from
+   ``python3 -m larix.model choose --corner ss --run DIR --workers 8 --plot
+   doc/plots/bathtub_ss.png`` on commit be562c3.
 
 .. figure:: plots/training.png
 

@@ -754,32 +754,31 @@ which holds the code and the widths and heights it was chosen from. ``evaluate``
 model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``) at any
 corner, so the model rows use the same tap as the transistor lane.
 
-The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 4 --plot
-doc/plots/bathtub_ss.png`` on the cells of commit ba6d731, with the driver wire loads doubled,
-a 2 ps largest time step, the termination at code 43, which the calibration RTL found on the replica at ss, and both
-feedback codes at 4.
+The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 8 --plot
+doc/plots/bathtub_ss.png`` on commit be562c3, with the driver wire loads doubled, a 2 ps
+largest time step, the 8 GHz clock 81 ps after ``c0``, the termination at code 35, which the
+calibration RTL found on the replica at ss for the 53.6 Ω target, and both feedback codes at 4.
 
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.620                96.8
-1    0.709                130.3
-2    0.757                148.2
-3    0.776                147.0
-4    0.774                143.4
-5    0.771                140.6
-6    0.768                138.2
-7    0.766                136.2
+0    0.610                96.6
+1    0.703                131.1
+2    0.753                149.9
+3    0.777                151.1
+4    0.778                147.7
+5    0.775                144.7
+6    0.773                142.2
+7    0.771                140.0
 ==== ==================== ====================
 
-Code 3 is chosen at ss, with a model eye of 0.776 UI and 147 mV at 1e-12. The whole evaluation
-took 336 CPU seconds, nearly all of it in the eight ngspice runs. Codes 3 and 4 lie within
-0.002 UI of each other, so the choice can move when the driver changes, and the ``blocks``
-bench at ss prints ``model_choice_moved`` for the project's row ``model_choice_held``. With the
-53.6 Ω termination target the calibration finds code 35 at ss, and ``python3 benches/bench.py
-blocks --corner ss --workers 3`` there still chooses code 3, with codes 3 and 4 now within 0.4
-mUI of each other (0.7736 and 0.7732 UI). ``larix/ffe_code.toml`` was therefore not made again,
-and it still records the run at code 43.
+Code 4 is chosen at ss, with a model eye of 0.778 UI and 148 mV at 1e-12. Codes 3 and 4 lie
+within 1.2 mUI of each other, just outside the tie rule, so the choice moves with small changes
+of the driver. Until commit 66a345d the lane ran at code 3, chosen on the cells of ba6d731 with
+the 50 Ω target and the clock at 90 ps (0.776 UI against 0.774 UI for code 4). The release run
+on 66a345d, with the 53.6 Ω target and the clock at 81 ps, found code 4 ahead by 1.2 mUI, and
+the project's row ``model_choice_held`` failed, so we chose the code again and the lane now runs
+at code 4. The ``blocks`` bench at ss prints ``model_choice_moved`` for that row.
 
 .. image:: plots/bathtub_ss.png
 
@@ -987,12 +986,12 @@ GetWave_Exists both True, and Ignore_Bits 2, because the filter starts from a ze
 ============ ===== ======= =================== ============================================
 Parameter    Usage Type    Format              Meaning
 ============ ===== ======= =================== ============================================
-``ffe_code`` In    Integer Range 3, 0 to 7     FFE code, default 3, the code kept in
+``ffe_code`` In    Integer Range 4, 0 to 7     FFE code, default 4, the code kept in
                                                ``larix/ffe_code.toml``
 ``corner``   In    String  Corner tt, ss, ff   which corner's fit to apply, by IBIS corner
 ============ ===== ======= =================== ============================================
 
-A tool passes them as ``(larix_tx (ffe_code 3) (corner "ss"))``. Either may be left out (code 3,
+A tool passes them as ``(larix_tx (ffe_code 4) (corner "ss"))``. Either may be left out (code 4,
 corner tt). AMI_Init returns 0 and says why in its message for a wrong root, an unknown
 parameter, a code outside 0 to 7 or not an integer, a corner other than tt, ss or ff, a
 parameter given twice, a malformed string, a bit time more than 1 % from 62.5 ps, or a sample

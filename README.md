@@ -115,7 +115,7 @@ The AMI library is C++, built by `make ami`. It applies only what the IBIS buffe
 FFE tap of the chosen code with the timing and weights fitted to the transistor pulses of
 each corner (`python3 -m larix.ami fit`). Code 0 is the IBIS buffer alone, so the swing is
 never applied twice. A board team keeps the three files in one folder, loads `larix.ibs` in
-its channel tool, and sets `ffe_code` (0 to 7, default 3). The `corner` parameter follows the
+its channel tool, and sets `ffe_code` (0 to 7, default 4). The `corner` parameter follows the
 tool's IBIS corner (typ, min, max), which picks the fit of tt, ss or ff. `doc/design.rst` describes both views and how their tables are meant.
 
 ## Wire loads
