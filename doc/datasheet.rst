@@ -344,8 +344,9 @@ Plots
 .. figure:: plots/training.png
 
    One bring-up of ``larix_top`` at tt on the comparator table of the replica and StrongARM
-   simulated at tt, from ``make training`` on commit 6b58f79 with the 53.6 Ω termination
-   target. Calibration takes 14 decisions from code 32 and loads code 20.
+   simulated at tt, from ``make training`` on commit 9538ade with the 53.6 Ω termination
+   target. The host writes FFE code 4, and calibration takes 14 decisions from code 32 and
+   loads code 20.
 
 .. figure:: plots/layout.png
 

@@ -396,8 +396,8 @@ bench fails when the trace was asked for and not written.
 (``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m
 larix.training`` into ``doc/plots/training.png``. The longest stretch in which no signal moves
 (the wait for ``bias_ready``, which the testbench raises 100 word clocks after reset) is cut
-out of the time axis. In the committed plot, from ``make training`` on commit 6b58f79 with the
-53.6 Ω termination target, the host writes FFE code 3 in word clock 5 and starts in word clock
+out of the time axis. In the committed plot, from ``make training`` on commit 9538ade with the
+53.6 Ω termination target, the host writes FFE code 4 in word clock 5 and starts in word clock
 7. Calibration starts in word clock 106, takes 14 decisions from code 32 down to 19, where the
 comparator first asks for more, and ends on 20, which the termination register takes in word
 clock 220. The checker locks 6 word clocks after the data is turned on, and the sequencer
