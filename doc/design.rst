@@ -830,14 +830,14 @@ in ``views/ami/larix_tx_fit.toml`` (with its digest, which the header repeats), 
 library and checks the eye below. With ``--reuse`` it fits the pulse runs that an earlier call
 left in ``DIR`` without running ngspice again.
 
-The table comes from ``python3 -m larix.ami fit --run /work/runs/rout/ami --workers 3`` on
-commit 1ee9e2d with the 53.6 Ω termination target, which took 8 minutes 42 seconds on three
-ngspice processes of the shared machine, with termination codes 20, 35 and 5 at tt, ss and ff.
+The table comes from ``python3 -m larix.ami fit --run /work/runs/main/ami --workers 8`` on
+commit be562c3 with FFE code 4 as the default, the 53.6 Ω termination target and the clock at
+81 ps, on eight ngspice processes, with termination codes 20, 35 and 5 at tt, ss and ff.
 Tap times are from the code-0 edge, and one UI is 62.5 ps. The residual is the rms of what the
 fit leaves over the 14 UI. At tt and ss it is no larger than what the least-squares extraction
-of each pulse leaves by itself (0.84 to 1.01 mV at tt and 3.2 to 4.0 mV at ss), so there the
-two-impulse form takes in all that the pulse runs can tell apart. At ff it rises to 1.27 mV at
-code 7, against 0.66 to 0.89 mV for the extraction.
+of each pulse leaves by itself (0.88 to 1.20 mV at tt and 3.2 to 4.2 mV at ss), so there the
+two-impulse form takes in all that the pulse runs can tell apart. At ff it rises to 1.38 mV at
+code 7, against 0.64 to 0.85 mV for the extraction.
 
 .. list-table::
    :header-rows: 2
@@ -871,107 +871,107 @@ code 7, against 0.66 to 0.89 mV for the extraction.
    * - 1
      - 0.977
      - −0.048
-     - 55.9
-     - 0.54
+     - 56.0
+     - 0.55
      - 0.990
-     - −0.123
-     - 56.8
-     - 0.92
+     - −0.122
+     - 57.1
+     - 0.80
      - 0.965
      - −0.041
      - 56.8
-     - 0.47
+     - 0.49
    * - 2
-     - 0.953
+     - 0.952
      - −0.092
-     - 56.2
-     - 0.81
-     - 0.978
-     - −0.189
-     - 57.5
-     - 1.18
+     - 56.3
+     - 0.83
+     - 0.977
+     - −0.188
+     - 57.8
+     - 1.10
      - 0.930
      - −0.081
      - 56.6
-     - 0.73
+     - 0.77
    * - 3
      - 0.926
      - −0.134
-     - 56.5
-     - 1.02
-     - 0.966
-     - −0.230
-     - 57.8
-     - 1.40
+     - 56.6
+     - 0.97
+     - 0.965
+     - −0.228
+     - 58.2
+     - 1.28
      - 0.894
      - −0.119
      - 56.8
-     - 0.91
+     - 0.95
    * - 4
      - 0.899
      - −0.173
-     - 56.8
-     - 1.05
-     - 0.956
-     - −0.258
-     - 58.0
-     - 1.51
+     - 56.9
+     - 1.01
+     - 0.955
+     - −0.256
+     - 58.4
+     - 1.40
      - 0.859
      - −0.157
      - 56.9
-     - 1.06
+     - 1.11
    * - 5
-     - 0.870
+     - 0.871
      - −0.208
-     - 57.0
-     - 1.03
-     - 0.946
-     - −0.278
-     - 58.1
-     - 1.60
+     - 57.1
+     - 1.02
+     - 0.945
+     - −0.276
+     - 58.6
+     - 1.50
      - 0.822
      - −0.194
      - 57.0
-     - 1.15
+     - 1.22
    * - 6
      - 0.840
      - −0.241
-     - 57.2
+     - 57.3
      - 1.00
-     - 0.937
-     - −0.293
-     - 58.3
-     - 1.67
-     - 0.785
+     - 0.935
+     - −0.291
+     - 58.7
+     - 1.57
+     - 0.786
      - −0.230
      - 57.2
-     - 1.21
+     - 1.30
    * - 7
-     - 0.808
+     - 0.809
      - −0.270
-     - 57.4
-     - 0.98
-     - 0.928
-     - −0.305
-     - 58.4
-     - 1.73
+     - 57.5
+     - 1.00
+     - 0.927
+     - −0.303
+     - 58.7
+     - 1.63
      - 0.748
      - −0.265
-     - 57.4
-     - 1.27
+     - 57.3
+     - 1.38
 
-Two things stand out. The tap reaches the pads 4.1 to 6.6 ps before one UI at every corner,
+Two things stand out. The tap reaches the pads 3.8 to 6.5 ps before one UI at every corner,
 and a tap held at one UI costs about 2 % of eye width (table below). At ss the steps
 are far from equal. Code 1 takes 13 % off the steady level there (m + c = 0.867) against 7 % at
-tt, and a transition at code 7 is 23 % larger than at code 0 (m − c = 1.233), against 8 % at tt
+tt, and a transition at code 7 is 23 % larger than at code 0 (m − c = 1.230), against 8 % at tt
 and 1 % at ff. This is the pad current rising with the code at ss (see "Tap units on the higher
 tail carry more" in the design notes).
 
 Corners
 ~~~~~~~
 
-The spread over the corners is too large for one filter. The code-3 weights move by 0.072
-(main) and 0.111 (tap) from corner to corner, and one filter fitted over all three corners
+The spread over the corners is too large for one filter. The code-3 weights move by 0.071
+(main) and 0.109 (tap) from corner to corner, and one filter fitted over all three corners
 leaves up to 10.3 mV rms at ss. The library therefore carries each corner's own fit and takes
 the corner as a parameter of Format Corner, so that a tool picks it with the IBIS corner:
 typical is tt, minimum (slow) is ss and maximum (fast) is ff. The IBIS file must use the same
@@ -1041,20 +1041,20 @@ the mid level is taken from its last sample.
 
 The IBIS buffer's own step is not joined yet, so the path was checked with a stand-in: the
 code-0 transistor pulse through the channel fit (``larix.model.far_end``, 512 UI) summed into a
-step. The AMI eye of that step at code 3 is compared with the model eye of the code-3 pulse
+step. The AMI eye of that step at code 4 is compared with the model eye of the code-4 pulse
 itself, jitter and noise off. Both come from the same ``fit`` run as the table above. The other
 rows show what the model would miss with one filter for every corner, with the fitted weights
 but the tap at exactly one UI, or with the planned weights (1 − Ip/I, −Ip/I at one UI).
 
 ============================== ======================= ======================= =======================
-Code 3                         tt                      ss                      ff
+Code 4                         tt                      ss                      ff
 ============================== ======================= ======================= =======================
-Model eye, code-3 pulse        202.9 mV, 0.886 UI      177.8 mV, 0.926 UI      201.4 mV, 0.892 UI
-AMI eye, stand-in step         204.1 mV, 0.891 UI      175.4 mV, 0.916 UI      202.5 mV, 0.898 UI
-Error, height and width        0.6 %, 0.5 %            1.3 %, 1.1 %            0.5 %, 0.6 %
-One filter for all corners     3.1 %, 1.7 %            12.2 %, 4.8 %           8.4 %, 2.2 %
-Tap at exactly one UI          2.2 %, 2.0 %            0.1 %, 2.3 %            1.7 %, 1.9 %
-Planned weights                5.4 %, 0.3 %            19.6 %, 6.3 %           0.7 %, 1.0 %
+Model eye, code-4 pulse        211.6 mV, 0.911 UI      175.2 mV, 0.922 UI      208.4 mV, 0.916 UI
+AMI eye, stand-in step         212.9 mV, 0.917 UI      173.1 mV, 0.911 UI      209.6 mV, 0.922 UI
+Error, height and width        0.6 %, 0.6 %            1.2 %, 1.2 %            0.5 %, 0.6 %
+One filter for all corners     1.2 %, 1.5 %            7.2 %, 1.2 %            5.9 %, 1.9 %
+Tap at exactly one UI          2.1 %, 2.3 %            0.6 %, 2.3 %            2.0 %, 2.2 %
+Planned weights                6.2 %, 0.7 %            15.0 %, 2.1 %           0.6 %, 1.2 %
 ============================== ======================= ======================= =======================
 
 At code 0 the AMI eye is the model eye, which ``tests/test_ami.py`` checks on an ideal pulse.

@@ -650,7 +650,7 @@ higher tail (see "Tap units on the higher tail carry more"). A filter fitted ove
 corners left up to 10.6 mV rms at ss and moved the code-3 eye there by 11 % in height. The
 library now takes the corner as a parameter and carries each corner's own fit.
 
-**Tap early at the pads.** The fitted tap reaches the pads 4.1 to 6.6 ps before one UI, at
+**Tap early at the pads.** The fitted tap reaches the pads 3.8 to 6.5 ps before one UI, at
 every corner and code, while ``tap_skew_ps`` of the blocks bench read −1.15 to +0.50 ps in the
 sign-off run. That
 figure is taken at the gates of ``cscg`` and ``ffe_leg``, so it leaves out the CS-CG's own delay

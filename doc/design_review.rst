@@ -92,7 +92,7 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        The model takes a transistor pulse for every FFE code, so the tap's real timing is in
        each model eye, and ``lane`` prints the model's agreement with the transistor eye
        (6.3 % in height and 3.9 % in width at ss). The AMI filter carries the tap time fitted
-       at the pads, 55.9 to 58.4 ps after the main edge, and ``lane`` prints the AMI
+       at the pads, 56.0 to 58.7 ps after the main edge, and ``lane`` prints the AMI
        agreement (rows ``ami_height_agreement`` and ``ami_width_agreement``).
        The AMI agreement rows are pending.
    * - DR9
