@@ -103,8 +103,9 @@ from ``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is t
 ``comp_clk`` and its ``outp`` goes to ``comp_up``.
 
 The termination is trimmed to 53.6 Ω a side, a quarter of the reference, and not to 50 Ω,
-because the pulled pad also sees the driving stack in parallel. Each pad then reads 45 to 55 Ω
-with the driver running. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
+because the pulled pad also sees the driving stack in parallel. With the driver running each
+pad then reads 49.9 to 53.2 Ω at tt, 44.9 to 52.1 Ω at ss and 52.9 to 54.7 Ω at ff (tables
+below), so the pulled pad at ss is 0.14 Ω under the specification's 45 Ω. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
 the calibration found the same codes at ss and ff in simulation and one code lower at tt, where
 each pad reads 49.80 to 53.82 Ω.
 
@@ -219,12 +220,12 @@ specification judges the total from the supplies.
 
 .. include:: datasheet_tables.rst
 
-In the clean-clone sign-off runs of commits 8f36a7c and a75a966 every row but one met its
-limit. The lowest Rout after calibration was 43.8 Ω at ss against 45 Ω, with the termination
-trimmed to 50 Ω. The driving side of the CS-CG stack carries the full 9 mA in 0.3 V there, so
-its sinks sit in triode. With the 53.6 Ω target the blocks bench gives 45.17 Ω at ss, and no
-whole sign-off run has been made with it yet. The energy at tt was 1.05 pJ/bit, under both the
-2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
+In that run every row but one met its limit. The lowest Rout after calibration was 44.86 Ω at
+ss against 45 Ω, on the pulled pad at term code 35 and FFE code 4. The driving side of the CS-CG
+stack carries the full 9 mA in 0.3 V there, so its sinks sit in triode and the pulled pad sees
+the termination in parallel with only a few hundred ohms. The termination is trimmed to 53.6 Ω
+for that reason, which raised the lowest Rout at ss from 43.8 Ω with a 50 Ω target. The energy
+at tt was 1.06 pJ/bit, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
 
 Bring-up
 --------

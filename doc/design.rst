@@ -1275,7 +1275,7 @@ sees the termination in parallel with the driving CS-CG stack, whose own resista
 only about 260 to 410 Ω, because its sinks sit in triode with 9 mA in 0.3 V. The released
 pad sees it beside a stack that is nearly off. With the termination trimmed to 50 Ω the pulled
 pad read 43.8 Ω at ss, under the specification's 45 Ω. The target is therefore 53.6 Ω, which
-puts the two sides of every corner inside the 45 to 55 Ω window. It was chosen from a scan of
+put the two sides of every corner inside the 45 to 55 Ω window at FFE code 3. It was chosen from a scan of
 Rout against the term code at tt, ss and ff (see "Output resistance with the full current at
 ss" in the design notes). The window is narrow at the slow and fast corners, because a larger
 termination also lowers the pulled pad and so the stack's resistance. Targets from 53.4 to
@@ -1299,7 +1299,15 @@ ff, or two codes higher at ss, misses the window. The return loss is 0.35 to 0.4
 than with the 50 Ω target. At 8 GHz the pad capacitance favours a resistance under 50 Ω, and
 C_comp also came out 10 to 13 fF larger (see "Results" under "IBIS view"). At ff the code lies
 five codes from the end of the range, which still keeps DR4's four spare codes, but a seed of
-the mismatch bench that lands more than five codes low there would raise ``cal_fail``.
+the mismatch bench that lands more than five codes low there would raise ``cal_fail``. In the
+mismatch bench of the release run below the 30 seeds land on codes 4 to 7 at ff.
+
+The model then chose FFE code 4 at ss (see "Choice of the FFE code"), which leaves less
+current in the main tail. In ``signoff run signoff/larix.toml --release`` on commit 9c75db4 the
+pads read 49.89 to 53.23 Ω at tt, 44.86 to 52.09 Ω at ss and 52.88 to 54.69 Ω at ff, with return
+loss of 8.61, 8.38 and 8.84 dB. The pulled pad at ss is 0.14 Ω under 45 Ω, so ``rout_low``
+stands on the pending list with four recorded attempts. Every target from 53.4 to 53.8 Ω lands
+on the same codes at ss and ff, and the fast corner holds 55 Ω only at code 5 and above.
 
 Mirrors
 ~~~~~~~

@@ -427,6 +427,14 @@ at ff, less than one code step and far less than the comparator's 3σ shift of t
 resistance (3.8 %), so only the nominal trip meets the window. A comparator offset that lands
 one code lower at ff, or two codes higher at ss, misses it.
 
+That was at FFE code 3. The model then chose code 4 at ss, and ``signoff run signoff/larix.toml
+--release`` on commit 9c75db4 gave 44.86 Ω at ss on the pulled pad at code 35, 0.14 Ω under the
+row. The fourth attempt therefore raised the lowest Rout from 43.8 Ω to 44.86 Ω but did not
+meet ``rout_low``, which stays on the pending list. We kept the 53.6 Ω target, because it
+leaves every pad closer to the window than the 50 Ω target did. What would meet the row with
+margin is a stack whose resistance does not collapse at ss, which the third attempt showed
+needs new ``cscg`` bias ports.
+
 FFE path
 --------
 

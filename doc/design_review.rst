@@ -114,7 +114,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - cscg and ffe_leg output resistance above 2 kΩ a side.
      - ``blocks``, ``rout_min_ohm`` and ``rout_max_ohm`` at the pad with the driver biased,
        both sides in both data states, by current injection with the lanes held (rows
-       ``rout_low`` and ``rout_high``). Met with the 53.6 Ω termination target, see LR3.
+       ``rout_low`` and ``rout_high``). ``rout_low`` is missed by 0.14 Ω at ss with the 53.6 Ω
+       termination target and FFE code 4, see LR3.
    * - DR12
      - A PMOS-input fb2 left 80 to 108 mV for two saturated devices, and the fb codes moved
        the DC current in the loads.
@@ -201,13 +202,17 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - rout_low
      - The stack's resistance is not raised. A gain-boosted CG was tried on a static deck (see
        the design notes), but it needs new bias ports on ``cscg`` and was not carried into the
-       lane. Calibration now trims the termination to 53.6 Ω instead of 50 Ω, so that the
-       calibrated code holds both sides inside 45 to 55 Ω at every corner.
+       lane. Calibration now trims the termination to 53.6 Ω instead of 50 Ω, to centre the two
+       sides in the 45 to 55 Ω window, which brings the pulled pad at ss to within 0.14 Ω of
+       45 Ω.
      - ``blocks`` prints ``rout_min_ohm`` and ``rout_max_ohm`` after calibration at every
        corner. With the 50 Ω target the lowest was 47.0 Ω at tt, 43.8 Ω at ss and 49.4 Ω at ff
        (sign-off run of the README). With the 53.6 Ω target
-       ``python3 benches/bench.py blocks --workers 3`` gives 49.45 to 53.25 Ω at tt, 45.17 to
-       52.34 Ω at ss and 52.76 to 54.74 Ω at ff.
+       ``python3 benches/bench.py blocks --workers 3`` gave 49.45 to 53.25 Ω at tt, 45.17 to
+       52.34 Ω at ss and 52.76 to 54.74 Ω at ff at FFE code 3. At the FFE code 4 that the
+       model then chose, ``signoff run signoff/larix.toml --release`` on commit 9c75db4 gives
+       49.89 to 53.23 Ω at tt, 44.86 to 52.09 Ω at ss and 52.88 to 54.69 Ω at ff, so
+       ``rout_low`` stays on the pending list.
    * - LR4
      - ``fb_gm`` draws its tails through the ``gm_stage`` loads, so the feedback's energy
        read as 0.0000015 pJ/bit and was charged to the Gm stages.
