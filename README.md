@@ -26,64 +26,73 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 ## Results
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
-model rows, which are estimates. They come from the `signoff run signoff/larix.toml` that
-`.ci/run` made on a clean clone of commit 8f36a7c (16 min 44 s on 8 cores, SIGNOFF OPEN with
-only the rows of `signoff/pending` open, and the three planted faults caught). The same run
-on a clean clone of commit a75a966 gave the same figures in 16 min 13 s. Each lane
-figure comes from a transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count
-and not an error rate.
+model rows, which are estimates, and the flow rows, which are from the routed logic. They come
+from `signoff run signoff/larix.toml --release` on a clean clone of commit 9c75db4, with an
+empty HOME, which took 23 min 4 s on 8 cores with the set-up. Each lane figure comes from a
+transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count and not an error rate.
+
+**Release verdict: SIGNOFF FAIL.** 25 of the 26 specification rows were met and the four
+planted faults were caught. The one row missed is `rout_low`, the lowest output resistance
+after calibration, at 44.86 Ω at ss against 45 Ω. It stands on `signoff/pending` with four
+recorded attempts, so the ordinary `signoff run` that CI makes ends in SIGNOFF OPEN. The
+release bar admits no open row, so Larix is not signed off. An earlier release run on commit
+66a345d also failed, on the project's row `model_choice_held`, because the model had come to
+prefer FFE code 4. We chose the code again before the run above.
 
 The lane and the blocks bench train themselves before they measure. Each simulates the
 replica and the StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in
-Icarus) against the comparator's answers, and uses the code it finds. The FFE code is the
-one that the model chose at ss, kept in `larix/ffe_code.toml` with its generator. The
-feedback codes are the register defaults.
+Icarus) against the comparator's answers, and uses the code it finds. The termination is
+trimmed to 53.6 Ω rather than 50 Ω, because the pulled pad sees the driving stack in
+parallel. The FFE code is the one that the model chose at ss, kept in `larix/ffe_code.toml`
+with its generator. The feedback codes are the register defaults.
 
 | Code | tt | ss | ff | Where it comes from |
 |---|---|---|---|---|
-| Termination, 6 bits | 27 | 43 | 11 | calibration RTL on the replica at the corner |
-| FFE, 3 bits | 3 | 3 | 3 | model at ss, `python3 -m larix.model choose --corner ss` |
+| Termination, 6 bits | 20 | 35 | 5 | calibration RTL on the replica at the corner |
+| FFE, 3 bits | 4 | 4 | 4 | model at ss, `python3 -m larix.model choose --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 201 | 164 | 198 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.91 | 0.89 | 0.91 | ≥ 0.55 at ss | lane |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.05 | 0.91 | 1.26 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Pad current at the lane's codes (mA) | 9.01 | 9.86 | 8.70 | 9.0 planned | lane |
-| Model eye height error (%) | 0.2 | 6.3 | 0.2 | ≤ 20 at ss | lane |
-| Model eye width error (%) | 2.4 | 3.9 | 1.8 | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 202, 0.3 | 179, 9.1 | 196, 1.0 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.895, 2.1 | 0.928, 4.2 | 0.893, 2.3 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.06 | 0.49 | 0.38 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 13.5 | 17.8 | 11.1 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 47.0 | **43.8** | 49.4 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 49.7 | 49.0 | 51.1 | ≤ 55 | blocks |
-| Rout at the reset code 32, lowest / highest (Ω) | 45.3 / 47.4 | 45.5 / 53.7 | 40.0 / 41.4 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 9.04 | 8.75 | 9.27 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.74 | 6.42 | 6.08 | ≥ 4.5 | blocks |
+| Far-end eye height (mVppd) | 212 | 162 | 209 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.93 | 0.90 | 0.93 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.92 | 1.27 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Pad current at the lane's codes (mA) | 9.11 | 10.06 | 8.72 | 9.0 planned | lane |
+| Model eye height error (%) | 0.1 | 7.9 | 0.1 | ≤ 20 at ss | lane |
+| Model eye width error (%) | 2.3 | 2.9 | 1.6 | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 212, 0.2 | 178, 9.9 | 206, 1.3 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.912, 2.2 | 0.921, 2.7 | 0.910, 2.2 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.01 | 0.41 | 0.26 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 14.2 | 17.4 | 11.7 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 49.9 | **44.86** | 52.9 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 53.2 | 52.1 | 54.7 | ≤ 55 | blocks |
+| Rout at the reset code 32, lowest / highest (Ω) | 45.5 / 47.4 | 45.2 / 53.4 | 40.0 / 41.4 | 45 / 55 (stretch) | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.61 | 8.38 | 8.84 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.56 | 6.26 | 5.95 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
 | Tap skew at the output gates (ps) | −2.36 | −1.92 | −2.50 | ±6 planned | blocks |
-| Model eye width at 1e-12, FFE code 3 (UI) | 0.759 | 0.776 | 0.765 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 3 (mV) | 176 | 147 | 173 | | blocks |
-| Calibrated R moved by the comparator's 3σ (%) | 3.53 | 3.84 | 3.73 | ≤ 5 | mismatch, 30 seeds |
-| Comparator input offset, 3σ (mV) | 6.9 | 6.7 | 6.6 | | mismatch |
+| Model eye width at 1e-12, FFE code 4 (UI) | 0.779 | 0.778 | 0.784 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 4 (mV) | 187 | 148 | 185 | | blocks |
+| Calibrated R moved by the comparator's 3σ (%) | 3.28 | 3.43 | 3.39 | ≤ 5 | mismatch, 30 seeds |
+| Comparator input offset, 3σ (mV) | 6.5 | 6.8 | 6.3 | | mismatch |
 | Logic tests failing, of 46 | 0 | | | 0 | logic |
+| Routed logic, worst setup / hold slack (ns) | 0.0156 / 0.0211 | | | ≥ 0 at slow and fast | flow |
+| Routed logic, router DRC markers | 0 | | | 0 | flow |
 
-In that run the one row not met was `rout_low` at ss,
-where the driving side of the CS-CG stack carries the full 9 mA in 0.3 V and its sinks sit
-in triode. Calibration has since trimmed the termination to 53.6 Ω instead of 50 Ω, because
-the pulled pad sees the stack in parallel. With it the blocks bench gives 49.45 to 53.25 Ω at
-tt, 45.17 to 52.34 Ω at ss and 52.76 to 54.74 Ω at ff, with every other blocks row met, and
-the lane at ss still has no bit in error. The table above has not been made again with the
-new target (see "Output resistance with the full current at ss" in the design notes).
+The missed row, `rout_low`, comes from the driving side of the CS-CG stack, which carries the
+full 9 mA in 0.3 V at ss, so its sinks sit in triode and the pulled pad sees the termination
+in parallel with a few hundred ohms. Trimming the termination to 53.6 Ω raised the pulled pad
+at ss from 43.8 Ω to 44.86 Ω, and met the row at FFE code 3 (45.17 Ω), but not at code 4
+(see "Output resistance with the full current at ss" in the design notes). The datasheet,
+`doc/datasheet.rst`, carries these figures with energy block by block, generated from the same
+run.
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
 random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of the same
 127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
-filter at FFE code 3, with jitter and noise off.
+filter at FFE code 4, with jitter and noise off.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
