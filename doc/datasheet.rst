@@ -334,7 +334,8 @@ Plots
 .. figure:: plots/eye_tt.png
 
    Far-end eye at tt over 127 PRBS7 bits on the transistor lane with the driver wire loads
-   doubled, from ``make lane`` on commit 71cb051 (201.5 mVppd, 0.916 UI, no bit in error).
+   doubled, from ``make lane`` on commit 11076ba at FFE code 4 (211.9 mVppd, 0.933 UI, no bit
+   in error).
 
 .. figure:: plots/bathtub_ss.png
 
