@@ -902,3 +902,33 @@ All four lanes ran PRBS7 without an error. What misses, or stops working, at the
 * ``driver_tb.sp`` at ff_high_rc: 7.93 dB of return loss with the untrimmed code 19, which puts
   61 Ω on the pad. ff_hot_low reads 41.9 Ω on the pulled side for the same reason. Both move
   with calibration, which the block decks do not run yet.
+
+**The blocks bench at the crossings with the final codes.** Once the termination target was
+53.6 Ω, the clock 81 ps after ``c0`` and the FFE code 4, we ran the whole blocks bench, which
+calibrates itself, at each crossing (``python3 benches/bench.py blocks --corner CROSSING --run
+DIR`` on commit 2dda9e6, after the clean-clone CI run). Rout is the lowest and highest of both
+pads in both data states after calibration.
+
+============ ========== ============== =============== ======== ========= =========== ===============
+Crossing     Term code  Rout low (Ω)   Rout high (Ω)   RL (dB)  Rise (ps) Overshoot   De-emphasis at
+                                                                          (%)         code 7 (dB)
+============ ========== ============== =============== ======== ========= =========== ===============
+ff_high_rc   33         53.13          **55.32**       8.16     12.9      0.06        5.93
+ff_hot_low   5          47.57          53.05           8.74     14.7      0.19        5.56
+ss_cold      34         45.10          52.56           8.45     16.3      0.03        5.06
+ss_low_rc    5          stopped        stopped
+============ ========== ============== =============== ======== ========= =========== ===============
+
+* ff_high_rc misses ``rout_high`` by 0.32 Ω. The stack is stiff there, so both pads read
+  close to the termination, which calibration leaves at 55.32 Ω on the higher side against the
+  53.6 Ω target. With the 50 Ω target the untrimmed and trimmed figures at ff stayed far under
+  55 Ω, so the fourth attempt at ``rout_low`` traded a 1.2 Ω miss at ss for a 0.14 Ω miss at
+  ss and this 0.32 Ω miss at a crossing. If both figures scale with the target, no target
+  holds at ss and at ff_high_rc at once, and the one that splits the two misses is about
+  53.5 Ω. That estimate has not been run. It is listed as ``crossing_rout_high``.
+* ss_low_rc stopped in the tap-skew measurement at FFE code 7: the tap output crosses 0 V
+  three times within 10 ps near some edges, so no single tap crossing follows the main one.
+  This is the same weak post path that ``serializer_tb.sp`` showed at this crossing. The
+  bench printed only its calibration (code 5, no ``cal_fail``). It is listed as
+  ``crossing_ss_low_rc_tap``.
+* ss_cold holds ``rout_low`` with 45.10 Ω, and ff_hot_low holds every row above.
