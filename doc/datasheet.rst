@@ -104,10 +104,12 @@ from ``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is t
 
 The termination is trimmed to 53.6 Ω a side, a quarter of the reference, and not to 50 Ω,
 because the pulled pad also sees the driving stack in parallel. With the driver running each
-pad then reads 49.9 to 53.2 Ω at tt, 44.9 to 52.1 Ω at ss and 52.9 to 54.7 Ω at ff (tables
-below), so the pulled pad at ss is 0.14 Ω under the specification's 45 Ω. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
-the calibration found the same codes at ss and ff in simulation and one code lower at tt, where
-each pad reads 49.80 to 53.82 Ω.
+pad then reads 49.9 to 53.2 Ω at tt, 44.9 to 52.1 Ω at ss and 52.9 to 54.7 Ω at ff in the
+release run of commit 9c75db4 (tables below), so the pulled pad at ss is 0.14 Ω under the
+specification's 45 Ω. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
+``larix.calibration.calibrate`` found the same codes at ss and ff and one code lower at tt,
+where the Rout scan of the design notes ("Output resistance with the full current at ss", FFE
+code 3, rout_held runs on the cells of commit 1ee9e2d) reads 49.80 to 53.82 Ω.
 
 Logic
 ~~~~~
@@ -224,7 +226,8 @@ In that run every row but one met its limit. The lowest Rout after calibration w
 ss against 45 Ω, on the pulled pad at term code 35 and FFE code 4. The driving side of the CS-CG
 stack carries the full 9 mA in 0.3 V there, so its sinks sit in triode and the pulled pad sees
 the termination in parallel with only a few hundred ohms. The termination is trimmed to 53.6 Ω
-for that reason, which raised the lowest Rout at ss from 43.8 Ω with a 50 Ω target. The energy
+for that reason, which raised the lowest Rout at ss from 43.8 Ω with a 50 Ω target (clean-clone
+sign-off of commit a75a966). The energy
 at tt was 1.06 pJ/bit, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
 
 Bring-up

@@ -164,8 +164,8 @@ lane. The replica copies the termination alone, so trimming it to 50 Ω leaves t
 at the termination in parallel with the driving stack and the released pad at the termination
 with a stiff stack. A target above 50 Ω centres the two sides on the 45 to 55 Ω window.
 
-The scan below holds Rout of both pads in both data states (``rout_held`` of the blocks bench,
-driver wire loads ×2, FFE code 3) against the term code, from each corner's 50 Ω code
+The scan below holds Rout of both pads in both data states (``rout_held`` of the blocks bench
+on the cells of commit 1ee9e2d, with the clock at 90 ps, driver wire loads ×2, FFE code 3) against the term code, from each corner's 50 Ω code
 downwards, beside the replica's own resistance a side from ``larix.calibration.replica_table``.
 Each code is one pair of ``rout_held`` runs at the corner. At ss the lowest side rises only
 about 0.15 Ω a code, against 0.45 Ω for the highest. A larger termination drops the pulled pad
@@ -556,8 +556,9 @@ the slow corner.
 the fast corner and misses it by 107 ps at the slow corner. Between the corners it would land
 on the edge of ``seen``, which has no synchroniser behind it. The RTL tests pass at that phase
 because the RTL has no gate delays. The flow times the two clocks rising together, where the flag
-has 37 ps of hold slack and 268 ps of setup slack, and the design description now states the
-phase that the host must deliver.
+has 37 ps of hold slack and 268 ps of setup slack, and the design description and the
+datasheet now require ``clk`` to be ``c90`` divided by four by a divider clocked on ``c90``,
+which puts ``c90`` inside that range. The RTL is unchanged.
 
 Blocks bench
 ------------
@@ -601,6 +602,15 @@ Model
 -----
 
 Runs: ``python3 -m larix.model choose`` and the model's agreement check, at tt and ss.
+
+**Chosen code no longer the model's choice.** The first release run, ``signoff run
+signoff/larix.toml --release`` on commit 66a345d, failed the project's row
+``model_choice_held``: at ss the model preferred FFE code 4 (0.7780 UI at 1e-12) to the
+committed code 3 (0.7768 UI). The two codes had always lain within 2 mUI of each other, and
+the 53.6 Ω termination target and the clock at 81 ps moved code 4 just past the 1 mUI tie
+rule. We ran ``python3 -m larix.model choose --corner ss`` again (commit be562c3), which wrote
+code 4 into ``larix/ffe_code.toml``, fitted the AMI model again with code 4 as its default,
+and the release run on commit 9c75db4 held the row.
 
 **Pulse runs too long.** The first pattern had three PRBS7 words of lead-in and a 40-bit
 stretch, and the run went 90 UI. A pulse run costs about 2 CPU seconds a UI on a loaded

@@ -60,8 +60,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - return loss at ss
      - 330 fF in all on each pad at ss with 51.5 Ω, 100 fF besides the pad at tt.
      - ``blocks``, ``rl_min_db`` at the calibrated code at every corner (row ``return_loss``),
-       with the driver wire loads doubled since the sign-off runs them that way: 9.04, 8.75 and
-       9.27 dB at tt, ss and ff in the sign-off run of the README. ``make wireloads`` records
+       with the driver wire loads doubled since the sign-off runs them that way: 8.61, 8.38 and
+       8.84 dB at tt, ss and ff in the release run of commit 9c75db4 (README). ``make wireloads`` records
        the shift from single loads (0.24 to 0.31 dB).
    * - DR6
      - A single pole at 8.8 GHz rises in exactly 25 ps, so the plan's bandwidth failed the
@@ -88,19 +88,19 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - eye at ss, AMI agreement
      - ``cml_dly`` delays the post-cursor data by the main path's latency, skew ±6 ps.
      - ``blocks`` prints ``tap_skew_ps`` at every corner: −2.36 ps at tt, −1.92 ps at ss and
-       −2.50 ps at ff in the sign-off run of the README, with the driver wire loads doubled.
+       −2.50 ps at ff in the release run of commit 9c75db4 (README), with the driver wire loads doubled.
        The model takes a transistor pulse for every FFE code, so the tap's real timing is in
        each model eye, and ``lane`` prints the model's agreement with the transistor eye
-       (6.3 % in height and 3.9 % in width at ss). The AMI filter carries the tap time fitted
-       at the pads, 56.0 to 58.7 ps after the main edge, and ``lane`` prints the AMI
-       agreement (rows ``ami_height_agreement`` and ``ami_width_agreement``).
-       The AMI agreement rows are pending.
+       (7.9 % in height and 2.9 % in width at ss in the same run). The AMI filter carries the
+       tap time fitted at the pads, 56.0 to 58.7 ps after the main edge (AMI fit on commit
+       be562c3), and ``lane`` prints the AMI agreement (rows ``ami_height_agreement`` and
+       ``ami_width_agreement``, 9.9 % and 2.7 % at ss in the same run).
    * - DR9
      - A 28 ps jitter budget left the model eye at 0.37 UI at 1e-12, under 0.40 UI.
      - model eye width
      - Deterministic jitter and duty error within 24 ps at ss.
-     - ``blocks`` at ss gives a model eye of 0.773 UI at 1e-12 at the chosen code 3, and
-       ``lane`` at ss a transistor eye of 0.89 UI (sign-off run of the README).
+     - ``blocks`` at ss gives a model eye of 0.778 UI at 1e-12 at the chosen code 4, and
+       ``lane`` at ss a transistor eye of 0.90 UI (the release run of commit 9c75db4 (README)).
    * - DR10
      - The CS-CG midpoint sits near 0.23 V at ss, too low for an NMOS-input fb2.
      - overshoot and rise at ss
@@ -164,6 +164,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        change 125 ps after ``c0``, and ``gearbox.lanes_change_on_lane_clock_only`` and
        ``gearbox.lane_zero_carries_bits_0_8_16_24`` check its edge and order. ``flow`` holds the
        routed lanes to the window with output delays on ``c90`` at its slow and fast corners.
+       In the release run of commit 9c75db4 (README) the lane had no bit in error at tt, ss and ff, and the routed logic had 15.6 ps
+       of setup slack (on a lane output) and 21.1 ps of hold slack.
    * - SR2
      - The IBIS buffer and the AMI filter would both apply the driver's response, which
        doubles the edge and can scale the swing twice.
@@ -173,8 +175,8 @@ built yet, it names the bench that will cover it, and the item stands on the pen
      - The IBIS buffer holds the tap-off edge and swing, and the AMI filter maps the code-0
        launched response onto each code's, so code 0 is the identity and the swing is applied
        once. ``lane`` forms the AMI eye from the IBIS buffer's own step through the channel
-       (``larix.ibis.channel_step``) and prints its agreement with the transistor eye: 9.1 %
-       in height and 4.2 % in width at ss in the sign-off run of the README.
+       (``larix.ibis.channel_step``) and prints its agreement with the transistor eye: 9.9 %
+       in height and 2.7 % in width at ss in the release run of commit 9c75db4 (README).
    * - LR1
      - The output stage carried 6.55 mA at ss, 8.97 mA at tt and 11.15 mA at ff, because the
        tap_dac sinks took a diode-referenced gate while they sit in their knee at 0.06 to
@@ -207,7 +209,7 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        45 Ω.
      - ``blocks`` prints ``rout_min_ohm`` and ``rout_max_ohm`` after calibration at every
        corner. With the 50 Ω target the lowest was 47.0 Ω at tt, 43.8 Ω at ss and 49.4 Ω at ff
-       (sign-off run of the README). With the 53.6 Ω target
+       (clean-clone sign-off of commit a75a966). With the 53.6 Ω target
        ``python3 benches/bench.py blocks --workers 3`` gave 49.45 to 53.25 Ω at tt, 45.17 to
        52.34 Ω at ss and 52.76 to 54.74 Ω at ff at FFE code 3. At the FFE code 4 that the
        model then chose, ``signoff run signoff/larix.toml --release`` on commit 9c75db4 gives
