@@ -107,13 +107,8 @@ def data_offset(time_s, data, clock, period=CLOCK_PERIOD):
 
 def crossings(time_s, value, sense=0):
     """Interpolated 0 V crossings, rising only for sense 1 and falling only for sense -1."""
-    above = value > 0
-    edges = np.flatnonzero(above[:-1] != above[1:])
-    if sense:
-        edges = edges[above[edges + 1] == (sense > 0)]
-    t0, t1 = time_s[edges], time_s[edges + 1]
-    v0, v1 = value[edges], value[edges + 1]
-    return t0 - v0 * (t1 - t0) / (v1 - v0)
+    times, senses = measure.crossings(time_s, value)
+    return times if not sense else times[senses == sense]
 
 
 # Margins

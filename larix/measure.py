@@ -432,7 +432,7 @@ class Deemphasis(NamedTuple):
     steady_v: float
 
 
-def _crossings(time, value, level=0.0):
+def crossings(time, value, level=0.0):
     """Times of every crossing of level, linearly interpolated, and their sense (+1 rising)."""
     above = value > level
     index = np.flatnonzero(above[:-1] != above[1:])
@@ -453,7 +453,7 @@ def bit_centres(time, vdiff, bits, ui):
 
     # The run may start and end with crossings of its own (settling, a repeating tail), so
     # every place where the transitions fit the crossings is tried, and exactly one must fit.
-    times, found = _crossings(time, vdiff)
+    times, found = crossings(time, vdiff)
     fits = []
     for offset in range(times.size - changes.size + 1):
         if not np.array_equal(found[offset:offset + changes.size], senses):
@@ -517,8 +517,8 @@ def tap_skew(time, main, tap, ui, start, stop):
     stop = _finite(stop, "stop")
     _inside(time, start, stop, "window")
 
-    main_times, main_senses = _crossings(time, main)
-    tap_times, tap_senses = _crossings(time, tap)
+    main_times, main_senses = crossings(time, main)
+    tap_times, tap_senses = crossings(time, tap)
     keep = (main_times >= start) & (main_times <= stop - 1.5 * ui)
     if not keep.any():
         raise ValueError(f"the main path does not cross 0 V between {start:g} and {stop:g} s")
