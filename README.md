@@ -36,7 +36,7 @@ planted faults were caught. The one row missed is `rout_low`, the lowest output 
 after calibration, at 44.86 Ω at ss against 45 Ω. It stands on `signoff/pending` with four
 recorded attempts, so the ordinary `signoff run` that CI makes ends in SIGNOFF OPEN. The
 release bar admits no open row, so Larix is not signed off. `.ci/run` on a clean clone of commit
-16a1f3f, with an empty HOME, passed in 21 min 23 s with the same figures and SIGNOFF OPEN, and
+20d6d72, with an empty HOME, passed in 20 min 21 s with the same figures and SIGNOFF OPEN, and
 `faults` caught 4 of 4. An earlier release run on commit
 66a345d also failed, on the project's row `model_choice_held`, because the model had come to
 prefer FFE code 4. We chose the code again before the run above.
