@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, TOP, UI, deck_head, transmitter  # noqa: E402
+from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, REFERENCE_CURRENT, TOP, UI, deck_head,
+                        transmitter)  # noqa: E402
 
 RESET_CODE = 32
 FFE_CODES = range(8)
@@ -41,7 +42,7 @@ GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
 # headroom come from that one state, and Rout is read in a transient with the clocks running
 # and the lanes held, once in each data state.
 CLEAN_STATE_V = 0.05
-TILT_A = 20e-6
+TILT_A = 60e-6
 
 
 def deck(setup, title, bits, settings, control, extra=""):
@@ -105,32 +106,161 @@ def step(setup, settings):
     }
 
 
-def code7(setup, settings):
-    """Tap skew at the output gates and the stack headroom over a PRBS7 stretch at FFE code 7."""
+UNIT_PROBES = [f"v(xtx.xdac.unit{index})" for index in range(1, 8)]
+CURRENT_PROBES = ["i(vss_dac)"]
+
+
+def stack_drops(data):
+    """Drain-source voltage of every current source and stack device under the pads, by name."""
+    padp, padn = data["v(padp)"], data["v(padn)"]
+    mtail, ftail = data["v(xtx.mtail)"], data["v(xtx.ftail)"]
+    midp, midn = data["v(xtx.midp)"], data["v(xtx.midn)"]
+    return {
+        "pad": {"padp": (padp, 0.0), "padn": (padn, 0.0)},
+        "main_sink": {"mtail": (mtail, 0.0)},
+        "unit_sink": {probe: (data[probe], 0.0) for probe in UNIT_PROBES},
+        "tap_tail": {"ftail": (ftail, 0.0)},
+        "cs": {"p": (midp, mtail), "n": (midn, mtail)},
+        "cg": {"p": (padp, midp), "n": (padn, midn)},
+        "tap_pair": {"p": (padp, ftail), "n": (padn, ftail)},
+    }
+
+
+def stack_run(setup, settings, code):
+    """The stack under the pads over a PRBS7 stretch at one FFE code: the drop across each device
+    at the bit centres, where the pulled side holds its steady state, and its lowest anywhere,
+    which includes the edges; the pad current; at code 7 also the tap skew at the output gates."""
     bits = [0] * LEAD_BITS + [int(bit) for bit in prbs.prbs7(PRBS_BITS)]
-    data = run_transient(setup, "code7", bits, dict(settings, ffe=7), PAD_PROBES + STACK_PROBES + GATE_PROBES)
+    probes = PAD_PROBES + STACK_PROBES + GATE_PROBES + UNIT_PROBES + CURRENT_PROBES + MUX_PROBES
+    data = run_transient(setup, f"code{code}", bits, dict(settings, ffe=code), probes)
     time = data["time"]
     pad = data["v(padp)"] - data["v(padn)"]
     centres = measure.bit_centres(time, pad, bits, UI)
     start, stop = centres[LEAD_BITS] - UI / 2, centres[-1] + UI / 2
 
-    main = data["v(xtx.g3p)"] - data["v(xtx.g3n)"]
-    tap = data["v(xtx.tapp)"] - data["v(xtx.tapn)"]
-    figures = {"tap_skew_ps": measure.tap_skew(time, main, tap, UI, start - UI, stop) * 1e12}
+    figures = {}
+    if code == 7:
+        main = data["v(xtx.g3p)"] - data["v(xtx.g3n)"]
+        tap = data["v(xtx.tapp)"] - data["v(xtx.tapn)"]
+        figures["tap_skew_ps"] = measure.tap_skew(time, main, tap, UI, start - UI, stop) * 1e12
 
-    padp, padn = data["v(padp)"], data["v(padn)"]
-    mtail, ftail = data["v(xtx.mtail)"], data["v(xtx.ftail)"]
-    midp, midn = data["v(xtx.midp)"], data["v(xtx.midn)"]
-    groups = {
-        "pad_low_v": {"padp": (padp, 0.0), "padn": (padn, 0.0)},
-        "main_tail_low_v": {"mtail": (mtail, 0.0)},
-        "tap_tail_low_v": {"ftail": (ftail, 0.0)},
-        "cs_vds_low_v": {"p": (midp, mtail), "n": (midn, mtail)},
-        "cg_vds_low_v": {"p": (padp, midp), "n": (padn, midn)},
-    }
-    for name, pairs in groups.items():
-        figures[name] = measure.lowest_drop(pairs, time, start, stop)[0]
+    inside = (time >= start) & (time <= stop)
+    for node, tag in (("g3", "g3"), ("tap", "tap")):
+        both = np.concatenate([data[f"v(xtx.{node}p)"][inside], data[f"v(xtx.{node}n)"][inside]])
+        figures[f"{tag}_high_v"], figures[f"{tag}_low_v"] = np.percentile(both, 90), np.percentile(both, 10)
+
+    drops = stack_drops(data)
+    if code == 0:
+        # the tap pair and its tail carry no current at code 0
+        del drops["tap_tail"], drops["tap_pair"]
+        figures["mux_amplitude_v"] = mux_amplitude(time, data["v(xtx.mainp)"], data["v(xtx.mainn)"], start, stop)
+    for group, pairs in drops.items():
+        figures[f"{group}_edge_low_v_code{code}"] = measure.lowest_drop(pairs, time, start, stop)[0]
+    figures[f"pad_current_ma_code{code}"] = measure.window_mean(time, data["i(vss_dac)"], start, stop) * 1e3
     return figures
+
+
+# The stack on its own at its static worst: the CS gates held at the gm3 levels that the code-0
+# run saw, every unit on the pulled pad, the tap pair driving the same pad at code 7 as it does
+# on a transition bit, and the pad current at its design value and 10 % over. The reference is
+# scaled until the pads carry the 10 % over, because the sinks do not follow it exactly.
+STATIC_SOURCE_OHM = 100
+DESIGN_PAD_MA = 7.5
+OVER_CURRENT = 1.1
+STATIC_NODES = ["padp", "padn", "midp", "midn", "mtail", "ftail", "cgate"] + [f"xdac.unit{index}" for index in range(1, 8)]
+
+
+def static_stack_deck(setup, settings, levels, code, scale):
+    vdd = setup.vdd
+    gate_high, gate_low, tap_high, tap_low = levels
+    bits = dict(settings, ffe=code)
+    pins = "".join(f"Vcode_{pin} {pin} 0 {vdd * bit}\n" for pin, bit in codes.code_nodes(bits)
+                   if pin.startswith(("term", "ffe")))
+    term = " ".join(f"term_c{bit}" for bit in range(6))
+    control = ["op"]
+    control += [f'echo "{node.replace(".", "_")}_v = $&v({node})"' for node in STATIC_NODES]
+    control += ['echo "pad_current_ma = $&i(vdacret)"' ]
+    control += ["ac lin 1 1meg 1meg", "let rstack = -real(v(padn) / (i(vprobecgn) + i(vprobelegn)))",
+                'echo "stack_rout_ohm = $&rstack"']
+    return f"""* Larix blocks, static stack at FFE code {code}, reference x{scale:g}
+{setup.header}
+.param wireload=1
+.options rshunt=1e9
+{setup.cells}
+.include {CHANNEL[1]}
+Vdd vdd 0 {vdd}
+Vdacret dacret 0 0
+Iref vdd iref {REFERENCE_CURRENT * scale:g}
+Xbias iref nbias pbias nswing vdd 0 bias
+{pins}
+* CS gates at the gm3 levels, so padn is the pulled side; the tap pulls padn too
+Vinp inp_src 0 {gate_high:.5f}
+Rinp inp_src inp {STATIC_SOURCE_OHM}
+Vinn inn_src 0 {gate_low:.5f}
+Rinn inn_src inn {STATIC_SOURCE_OHM}
+Vtapp tapp_src 0 {tap_low:.5f}
+Rtapp tapp_src tapp {STATIC_SOURCE_OHM}
+Vtapn tapn_src 0 {tap_high:.5f}
+Rtapn tapn_src tapn {STATIC_SOURCE_OHM}
+Xcscg inp inn midp midn cgp cgn mtail cgate nbias pbias vdd 0 cscg wiring={setup.wiring}
+Vprobecgp cgp padp 0
+Vprobecgn cgn padn 0
+Xleg tapp tapn legp legn ftail vdd 0 ffe_leg wiring={setup.wiring}
+Vprobelegp legp padp 0
+Vprobelegn legn padn 0
+Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd dacret tap_dac wiring={setup.wiring}
+Xtermp padp {term} vdd term wiring={setup.wiring}
+Xtermn padn {term} vdd term wiring={setup.wiring}
+Cpadp padp 0 {{200f*cfac}}
+Cpadn padn 0 {{200f*cfac}}
+Xreceiver padp padn 0 receiver_input
+Iinj 0 padn dc 0 ac 1
+.control
+{chr(10).join(control)}
+echo "larix run complete"
+.endc
+.end
+"""
+
+
+def static_stack(setup, settings, levels, code, scale):
+    name = f"static_code{code}_x{scale:g}"
+    folder = setup.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.sp"
+    path.write_text(static_stack_deck(setup, settings, levels, code, scale))
+    values = spice.read_figures(spice.run(path, folder))
+    node = {name: values[f"{name.replace('.', '_')}_v"] for name in STATIC_NODES}
+    drops = {
+        "pad": {"padn": (node["padn"], 0.0)},
+        "main_sink": {"mtail": (node["mtail"], 0.0)},
+        "unit_sink": {f"unit{index}": (node[f"xdac.unit{index}"], 0.0) for index in range(1, 8)},
+        "cs": {"n": (node["midn"], node["mtail"])},
+        "cg": {"n": (node["padn"], node["midn"])},
+    }
+    if code:
+        drops.update(tap_tail={"ftail": (node["ftail"], 0.0)}, tap_pair={"n": (node["padn"], node["ftail"])})
+    tag = f"code{code}" + ("" if scale == 1 else "_over")
+    figures = {f"{group}_low_v_{tag}": measure.lowest_drop(pairs)[0] for group, pairs in drops.items()}
+    figures[f"pad_current_ma_{tag}"] = values["pad_current_ma"] * 1e3
+    figures[f"stack_rout_ohm_{tag}"] = values["stack_rout_ohm"]
+    if scale != 1:
+        figures[f"reference_scale_{tag}"] = scale
+    return figures
+
+
+def static_over(setup, settings, levels, code):
+    """The static stack with the reference raised until the pads carry 10 % over the design
+    current, from the pad current that a first run at 10 % over gives."""
+    first = static_stack(setup, settings, levels, code, OVER_CURRENT)
+    scale = OVER_CURRENT * OVER_CURRENT * DESIGN_PAD_MA / first[f"pad_current_ma_code{code}_over"]
+    return static_stack(setup, settings, levels, code, scale)
+
+
+def static_levels(code0, code7):
+    """The gm3 output and the tap gate levels seen in the PRBS runs: high and low, from the
+    outer tenths of each, so the edges do not count."""
+    return (code0["g3_high_v"], code0["g3_low_v"], code7["tap_high_v"], code7["tap_low_v"])
 
 
 # Rout by injection: the lanes held, a small current into one pad and then the other, each
@@ -191,13 +321,23 @@ FEEDBACK_NODES = ["g1p", "g1n", "g2p", "g2n", "xfb1.sp", "xfb1.sn", "xfb1.sd", "
                   "shiftp", "shiftn"]
 
 
+# Tail nodes of the resistor-loaded and CML stages, each a current source to vss
+TAIL_NODES = {
+    "gm1": "xgm1.source", "gm2": "xgm2.source", "gm3": "xgm3.source",
+    "cmos2cml_even": "xtoe.source", "cmos2cml_odd": "xtoo.source", "ckbuf": "xck.source",
+    "latch_er": "xer.tail", "latch_or": "xor.tail", "latch_e2": "xe2.tail", "latch_o2": "xo2.tail",
+    "mux2_main": "xmain.tail", "mux2_post": "xpost.tail",
+    "dly1": "xdly.tail1", "dly2": "xdly.tail2", "dly3": "xdly.tail3",
+}
+
+
 def operating_deck(setup, settings, term_codes, fb_codes):
     """Return loss at each term code, then the fb operating points, with the clocks standing still."""
     vdd = setup.vdd
     injection = "Iinjp 0 padp dc 0 ac 0\nIinjn 0 padn dc 0 ac 0\n"
     # A holding latch with equal inputs has a balanced solution too, and the operating point
-    # can land on it. A small current into one output of each latch tips it into the zero
-    # state that the lanes hold, and moves that output by about 7 mV.
+    # can land on it. A current into one output of each latch tips it into a data state and
+    # moves that output by about 20 mV.
     injection += "".join(f"Itilt_{latch} 0 xtx.{latch}n {TILT_A}\n" for latch in ("er", "or", "e2", "o2"))
 
     def levels(changes, prefix):
@@ -217,6 +357,7 @@ def operating_deck(setup, settings, term_codes, fb_codes):
     for fb in fb_codes:
         lines += [levels({"fb1": fb, "fb2": fb}, "fb"), "op"]
         lines += [f'echo "fb{fb}_{node.replace(".", "_")}_v = $&v(xtx.{node})"' for node in FEEDBACK_NODES]
+    lines += [f'echo "tail_{name}_v = $&v(xtx.{node})"' for name, node in TAIL_NODES.items()]
     return deck(setup, "operating points", [0] * 8, settings, "\n".join(lines), extra=injection)
 
 
@@ -243,6 +384,7 @@ def operating_points(setup, settings, term_codes, fb_codes):
         result["z"][term] = (freq, z)
     for fb in fb_codes:
         result["feedback"][fb] = {node: figures[f"fb{fb}_{node.replace('.', '_')}_v"] for node in FEEDBACK_NODES}
+    result["tails"] = {name: figures[f"tail_{name}_v"] for name in TAIL_NODES}
     return result
 
 
@@ -264,6 +406,87 @@ def feedback_headroom(by_code, vdd):
             pairs["fb_shift"][f"follower_{side}_code{fb}"] = (node[f"shift{side}"], 0.0)
             pairs["fb_shift"][f"source_{side}_code{fb}"] = (vdd, node[f"shift{side}"])
     return {f"{cell}_vds_low_v": measure.lowest_drop(group)[0] for cell, group in pairs.items()}
+
+
+# DC transfer from the main mux to the pads. A current drawn out of mainn and into mainp walks
+# the mux's own output from one state to the other at a constant common mode, because the
+# mux's on-device is a current source into its 330 ohm loads. The sweep runs both ways from
+# no drive, because the operating point of the held mux may land in either state.
+TRANSFER_STEPS = 120
+TRANSFER_FULL_A = 1.2e-3
+MUX_PROBES = ["v(xtx.mainp)", "v(xtx.mainn)"]
+
+
+def transfer_deck(setup, settings):
+    injection = "Idrive xtx.mainn xtx.mainp dc 0\n"
+    injection += "".join(f"Itilt_{latch} 0 xtx.{latch}n {TILT_A}\n" for latch in ("er", "or", "e2", "o2"))
+    control = f"""set wr_singlescale
+set wr_vecnames
+option numdgt=7
+dc Idrive {-TRANSFER_FULL_A:g} {TRANSFER_FULL_A:g} {2 * TRANSFER_FULL_A / TRANSFER_STEPS:g}
+let vin = v(xtx.mainp) - v(xtx.mainn)
+let vout = v(padp) - v(padn)
+wrdata transfer.dat vin vout"""
+    return deck(setup, "DC transfer from the main mux to the pads", [0] * 8, dict(settings, ffe=0), control,
+                extra=injection)
+
+
+def transfer_levels(vin, vout, amplitude):
+    """Pad levels at the inputs -A, -A/3, A/3 and A, from a monotonic DC sweep."""
+    vin, vout = np.asarray(vin, dtype=float), np.asarray(vout, dtype=float)
+    order = np.argsort(vin)
+    vin, vout = vin[order], vout[order]
+    if np.any(np.diff(vin) <= 0):
+        raise ValueError("the DC sweep of the mux output is not monotonic")
+    targets = amplitude * np.array([-1.0, -1 / 3, 1 / 3, 1.0])
+    if targets[0] < vin[0] or targets[-1] > vin[-1]:
+        raise ValueError(f"the sweep spans {vin[0]:.3f} to {vin[-1]:.3f} V, short of +-{amplitude:.3f} V")
+    return np.interp(targets, vin, vout)
+
+
+def transfer_sweep(setup, settings):
+    folder = setup.folder / "transfer"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "transfer.sp"
+    path.write_text(transfer_deck(setup, settings))
+    spice.run(path, folder)
+    data = waveform.read_wrdata(folder / "transfer.dat", ["vin", "vout"])
+    return data["vin"], data["vout"]
+
+
+def mux_amplitude(time, mainp, mainn, start, stop):
+    """Settled differential output of the main mux while it carries data: the 90th percentile
+    of its magnitude, which the edges do not reach."""
+    inside = (np.asarray(time) >= start) & (np.asarray(time) <= stop)
+    if not inside.any():
+        raise ValueError("no samples of the main mux inside the window")
+    return float(np.percentile(np.abs(np.asarray(mainp) - np.asarray(mainn))[inside], 90))
+
+
+def dc_transfer(vin, vout, amplitude):
+    """Four static pad levels at the mux's own NRZ amplitude and its thirds, and their compression."""
+    levels = transfer_levels(vin, vout, amplitude)
+    result = measure.outer_compression(levels)
+    figures = {f"transfer_level{index}_mv": level * 1e3 for index, level in enumerate(levels)}
+    figures.update(transfer_input_mv=amplitude * 1e3, transfer_compression_pct=result.worst_pct)
+    figures.update(linear_range(vin, vout, amplitude, levels[3]))
+    return figures
+
+
+LINEAR_LIMIT_PCT = 5.0
+
+
+def linear_range(vin, vout, amplitude, full_level):
+    """Largest drive whose outer levels stay within 5 % of the line through the inner ones, and
+    its outer pad level as a fraction of the full NRZ level."""
+    fitting = [scale for scale in np.linspace(0.02, 1.0, 50)
+               if abs(measure.outer_compression(transfer_levels(vin, vout, scale * amplitude)).worst_pct)
+               <= LINEAR_LIMIT_PCT]
+    if not fitting:
+        raise ValueError("no drive keeps the outer levels within 5 % of the line")
+    scale = max(fitting)
+    outer = transfer_levels(vin, vout, scale * amplitude)[3]
+    return {"linear_input_mv": scale * amplitude * 1e3, "linear_outer_fraction": float(outer / full_level)}
 
 
 def deemphasis(pulses):
@@ -304,8 +527,10 @@ def run_blocks(setup, workers, figures):
                       for code in FFE_CODES}
         jobs = {
             "step": pool.submit(step, setup, settings),
-            "code7": pool.submit(code7, setup, settings),
+            "code0": pool.submit(stack_run, setup, settings, 0),
+            "code7": pool.submit(stack_run, setup, settings, 7),
             "operating": pool.submit(operating_points, setup, settings, [settings["term"]], (0, 7)),
+            "transfer": pool.submit(transfer_sweep, setup, settings),
         }
         jobs.update({case: pool.submit(rout_held, setup, settings, case[1], case[2]) for case in held})
         results = {name: job.result() for name, job in jobs.items()}
@@ -322,11 +547,32 @@ def run_blocks(setup, workers, figures):
     loss = measure.return_loss_db(freq, measure.differential_impedance(z))
     figures.update(rl_min_db=loss.db, rl_worst_ghz=loss.freq / 1e9)
 
-    figures.update(results["code7"])
+    levels = static_levels(results["code0"], results["code7"])
+    for code in (0, 7):
+        figures.update({name: value for name, value in results[f"code{code}"].items()
+                        if not name.startswith(("g3_", "tap_high", "tap_low"))})
+
+    # the stack on its own at both codes, at the design current and 10 % over
+    with ThreadPoolExecutor(min(workers, 4)) as pool:
+        static = [pool.submit(static_stack, setup, settings, levels, code, 1) for code in (0, 7)]
+        static += [pool.submit(static_over, setup, settings, levels, code) for code in (0, 7)]
+        for job in static:
+            figures.update(job.result())
+    figures.update(dict(zip(("g3_high_v", "g3_low_v", "tap_high_v", "tap_low_v"), levels)))
+    for group in ("pad", "main_sink", "unit_sink", "tap_tail", "cs", "cg", "tap_pair"):
+        figures[f"{group}_low_v"] = min(value for name, value in figures.items()
+                                        if name.startswith(f"{group}_low_v_code") and name.endswith("_over"))
+    figures["stack_rout_ohm"] = figures["stack_rout_ohm_code0"]
     figures.update(feedback_headroom(points["feedback"], setup.vdd))
+    tails = points["tails"]
+    figures.update({f"tail_{name}_vds_v": value for name, value in tails.items()})
+    figures["stage_tail_vds_low_v"] = measure.lowest_drop({name: (value, 0.0) for name, value in tails.items()})[0]
 
     # FFE codes on the model's pulse runs, then the model on the same runs
     figures.update(deemphasis(pulses))
+    ratios = measure.step_ratios([figures[f"deemph_code{code}_db"] for code in FFE_CODES])
+    figures.update(ffe_step_largest_ratio=ratios.largest, ffe_step_smallest_ratio=ratios.smallest)
+    figures.update(dc_transfer(*results["transfer"], figures.pop("mux_amplitude_v")))
     result = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
     eye_figures = {"model_eye_width_ui": result.model_eye_width_ui, "model_eye_height_mv": result.model_eye_height_mv}
     for name, value in eye_figures.items():

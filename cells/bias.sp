@@ -3,22 +3,31 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * output-stage replica
-* The reference current flows down a 1:90 copy of the driver stack (CG, CS on, sink), and
-* iref is both its input and the gate of every tap_dac sink. The sink then sets its gate at
-* the drain voltage the real tails sit at, about 0.1 V at tt and under 0.05 V at ss.
-Nrcg iref cggate rmid vss nmos_lvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_perimeter} pdej={13*fin_perimeter} $ 1/90 of a cscg CG side
-Nrcs rmid csgate rtail vss nmos_rvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 1/90 of a cscg CS side, held on
-Nrsink rtail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 1/90 of the tap_dac sinks at code 0
-Rcgtop vdd cggate {20k*rfac}
-Rcgbottom cggate vss {80k*rfac}
-Rcstop vdd csgate {1.8k*rfac}
-Rcsbottom csgate vss {40k*rfac}
+* The reference current flows through a cascode into a 1:75 copy of the tap_dac sinks, and
+* iref is both its input and the gate of every tap_dac sink. An amplifier moves the cascode's
+* gate until the copy's drain sits at the cscg's tail target, so the sinks carry 75 times the
+* reference at the drain voltage they really see.
+Nrcas iref rcgate rtail vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 1/75 of a cscg CG side
+Nrsink rtail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 1/75 of the tap_dac sinks
 
-* second replica into the pmos diode
+* replica drain loop, a copy of the cscg's
+Rtarget1 vdd rtarget {5.68k*rfac}
+Rtarget2 rtarget vss {1.32k*rfac}
+Nself vss rtail rsense vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as the cscg sense follower
+Nsels rsense pbias vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as its source
+Nreff vss rtarget rref vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ matches Nself
+Nrefs rref pbias vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ matches Nsels
+Nampa rcgate rsense racommon vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ as the cscg amplifier
+Nampb ramirror rref racommon vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches Nampa
+Nampt racommon nbias vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 40 uA
+Nloada ramirror ramirror vdd vdd pmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ as the cscg amplifier load
+Nloadb rcgate ramirror vdd vdd pmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Nloada
+Crcgate rcgate vss {0.2p*cfac}
+
+* second copy into the pmos diode
 * A plain copy of iref would sit 0.3 V higher in drain voltage than the replica sink and carry
-* 10 to 20 % more, so pbias is fed through the same stack.
-Nccg pbias cggate cmid vss nmos_lvt l=20n nfin=13 asej={13*fin_area} adej={13*fin_area} psej={13*fin_perimeter} pdej={13*fin_perimeter} $ matches Nrcg
-Nccs cmid csgate ctail vss nmos_rvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ matches Nrcs
+* 10 to 20 % more, so pbias is fed through a cascode on the same gate.
+Nccas pbias rcgate ctail vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches Nrcas
 Ncsink ctail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ matches Nrsink
 Npdiode pbias pbias vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ pbias reference, 10 uA a fin
 
@@ -32,7 +41,13 @@ Nndiode nbias nbias vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*f
 Rdtop vdd sref {9k*rfac}
 Rdbottom sref vss {16.2k*rfac}
 Rvr vdd sense {2.5k*rfac}
-Npull sense nswing vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 100 uA at tt, so nswing equals nbias there
+* The swing tails sit at 0.15 to 0.3 V of drain, so the device that sets nswing sits under a
+* cascode at about 0.2 V too. At 0.43 V it carried up to 30 % more than the tails at hot slow
+* corners with low resistors.
+Ncasc sense cascgate pull vss nmos_slvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 10 uA a fin, 0.28 V gate-source at ss
+Npull pull nswing vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ 100 uA at tt
+Rcasctop vdd cascgate {8k*rfac}
+Rcascbottom cascgate vss {20k*rfac}
 
 * error amplifier
 Natail acommon nbias vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 40 uA
@@ -53,14 +68,18 @@ Cwn nbias vss {3f*cfac*wireload}
 Cwp pbias vss {3f*cfac*wireload}
 Cwi iref vss {3f*cfac*wireload}
 Cws nswing vss {3f*cfac*wireload}
-Cwcg cggate vss {0.15f*cfac*wireload}
-Cwcs csgate vss {0.15f*cfac*wireload}
-Cwrm rmid vss {0.15f*cfac*wireload}
+Cwrg rcgate vss {0.15f*cfac*wireload}
+Cwtg rtarget vss {0.15f*cfac*wireload}
+Cwrs rsense vss {0.15f*cfac*wireload}
+Cwrr rref vss {0.15f*cfac*wireload}
+Cwra racommon vss {0.15f*cfac*wireload}
+Cwram ramirror vss {0.15f*cfac*wireload}
 Cwrt rtail vss {0.15f*cfac*wireload}
-Cwcm cmid vss {0.15f*cfac*wireload}
 Cwct ctail vss {0.15f*cfac*wireload}
 Cwse sense vss {0.15f*cfac*wireload}
 Cwsr sref vss {0.15f*cfac*wireload}
+Cwcp pull vss {0.15f*cfac*wireload}
+Cwcg cascgate vss {0.15f*cfac*wireload}
 Cwa acommon vss {0.15f*cfac*wireload}
 Cwd adiode vss {0.15f*cfac*wireload}
 .ends

@@ -9,8 +9,8 @@ Rp top outp {180*rfac}
 Rn top outn {180*rfac}
 
 * input pair and tail
-Nip outn inp source vss nmos_slvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter} $ 2 mA with the clock low near 0.35 V
-Nin outp inn source vss nmos_slvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter} $ matches Nip
+Nip outn inp source vss nmos_slvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ 2 mA with the clock low near 0.35 V
+Nin outp inn source vss nmos_slvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ matches Nip
 Ntail source nbias vss vss nmos_lvt l=20n nfin=210 asej={210*fin_area} adej={210*fin_area} psej={210*fin_perimeter} pdej={210*fin_perimeter} $ 2 mA at about 0.2 V of drain
 
 * wire loads

@@ -5,21 +5,21 @@
 * the gates of its tail units between nbias and vss, and its complement does the same for
 * the matching dummy units, so no switch sits in the current path and the current into the
 * loads does not move with the code. The dummy quad carries no differential signal.
-.subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f wiring=1
+.subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f dummy=16 wiring=1
 
 * input pair
-Npp outp inp sp vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 5 uA a fin at code 7, 0.34 V gate-source
-Npn outn inn sn vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ 5 uA a fin at code 7, 0.34 V gate-source
+Npp outp inp sp vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
+Npn outn inn sn vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
 
 * degeneration, zero between the second and third poles of the loop (fb1 29 GHz, fb2 39 GHz)
 Rdege sp sn {rdege*rfac}
 Cdege sp sn {cdege*cfac}
 
 * dummy quad
-Ndpp outp inp sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device, so sd tracks sp and sn
-Ndpn outn inp sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
-Ndnp outp inn sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
-Ndnn outn inn sd vss nmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fin_area} psej={30*fin_perimeter} pdej={30*fin_perimeter} $ half of a signal device
+Ndpp outp inp sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dummy*fin_area} psej={dummy*fin_perimeter} pdej={dummy*fin_perimeter} $ sized per instance, so the quad keeps 0.1 V at code 0 under its own input levels
+Ndpn outn inp sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dummy*fin_area} psej={dummy*fin_perimeter} pdej={dummy*fin_perimeter} $ sized per instance, so the quad keeps 0.1 V at code 0 under its own input levels
+Ndnp outp inn sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dummy*fin_area} psej={dummy*fin_perimeter} pdej={dummy*fin_perimeter} $ sized per instance, so the quad keeps 0.1 V at code 0 under its own input levels
+Ndnn outn inn sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dummy*fin_area} psej={dummy*fin_perimeter} pdej={dummy*fin_perimeter} $ sized per instance, so the quad keeps 0.1 V at code 0 under its own input levels
 
 * signal tail units, 43 uA a side for the LSB
 Nt0p sp g0 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 8.6 uA a fin at 0.16 V

@@ -7,8 +7,8 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * post-cursor pair
-Npost1 outp dp tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ 7 uA a fin at code 7, near subthreshold for 2.8 kOhm of output resistance
-Npost2 outn dn tail vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter} $ matches Npost1
+Npost1 outp dp tail vss nmos_lvt l=20n nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} $ 3.9 uA a fin at code 7, so its tail sits as high as the main tail and the unit sinks keep 0.1 V
+Npost2 outn dn tail vss nmos_lvt l=20n nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} $ matches Npost1
 
 * wire loads
 Cwp outp vss {3f*cfac*wireload*wiring}

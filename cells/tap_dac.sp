@@ -15,31 +15,31 @@ Ninvn2 t2b t2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} 
 
 * fixed main tail
 * The gate comes from the replica stack in bias, which holds the sinks at the drain voltage the
-* cscg leaves them. At ss that is under 0.05 V, so the sinks run at half the usual fin current.
-Nmain mtail nbias vss vss nmos_lvt l=20n nfin=1250 asej={1250*fin_area} adej={1250*fin_area} psej={1250*fin_perimeter} pdej={1250*fin_perimeter} $ 6.75 mA at code 7, 5.4 uA a fin
+* cscg leaves them, about 0.12 V at ss.
+Nmain mtail nbias vss vss nmos_lvt l=20n nfin=1122 asej={1122*fin_area} adej={1122*fin_area} psej={1122*fin_perimeter} pdej={1122*fin_perimeter} $ 5.61 mA at code 7, 5 uA a fin like the replica sink
 
 * unit sinks, one for t0, two for t1, four for t2
-Nunit1 unit1 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf1 ftail t0 unit1 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm1 mtail t0b unit1 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit2 unit2 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf2 ftail t1 unit2 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm2 mtail t1b unit2 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit3 unit3 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf3 ftail t1 unit3 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm3 mtail t1b unit3 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit4 unit4 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf4 ftail t2 unit4 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm4 mtail t2b unit4 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit5 unit5 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf5 ftail t2 unit5 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm5 mtail t2b unit5 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit6 unit6 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf6 ftail t2 unit6 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm6 mtail t2b unit6 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
-Nunit7 unit7 nbias vss vss nmos_lvt l=20n nfin=65 asej={65*fin_area} adej={65*fin_area} psej={65*fin_perimeter} pdej={65*fin_perimeter} $ 0.32 mA, in the ratio of the main tail
-Nsteerf7 ftail t2 unit7 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ 38 ohm at tt, seven in parallel under 8 ohm at ss
-Nsteerm7 mtail t2b unit7 vss nmos_lvt l=20n nfin=150 asej={150*fin_area} adej={150*fin_area} psej={150*fin_perimeter} pdej={150*fin_perimeter} $ same drop as the ftail switch
+Nunit1 unit1 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf1 ftail t0 unit1 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm1 mtail t0b unit1 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit2 unit2 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf2 ftail t1 unit2 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm2 mtail t1b unit2 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit3 unit3 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf3 ftail t1 unit3 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm3 mtail t1b unit3 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit4 unit4 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf4 ftail t2 unit4 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm4 mtail t2b unit4 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit5 unit5 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf5 ftail t2 unit5 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm5 mtail t2b unit5 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit6 unit6 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf6 ftail t2 unit6 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm6 mtail t2b unit6 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+Nunit7 unit7 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf7 ftail t2 unit7 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm7 mtail t2b unit7 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
 
 * wire loads
 Cwm mtail vss {3f*cfac*wireload*wiring}

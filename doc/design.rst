@@ -31,13 +31,13 @@ Net          What it is                             Blocks that take it
 ============ ====================================== ===========================================
 
 The output stage drives the calibrated 50 Ω, so its current sets the launched swing and must
-follow the external reference. The reference current flows down a 1:90 replica of the driver
-stack inside ``bias`` (a 13-fin CG with its gate at 0.8·vdd, a 10-fin ``nmos_rvt`` CS held on
-at 0.957·vdd and a 20-fin sink), and ``iref`` is both the top of that stack and the gate of
-every ``tap_dac`` sink. The sinks therefore get their gate at the drain voltage they really
-see, about 0.10 V at tt and under 0.05 V at ss, where a plain diode mirror at 0.4 V would
-carry 25 % too little. ``pbias`` is fed through a second copy of the same stack for the same
-reason, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
+follow the external reference. The reference current flows through a cascode into a 20-fin
+copy of the ``tap_dac`` sinks inside ``bias`` (1:75), and ``iref`` is both the top of that
+copy and the gate of every ``tap_dac`` sink. A small amplifier moves the cascode's gate until
+the copy's drain sits at 0.189·vdd, the voltage at which the boost loop of ``cscg`` holds the
+real sinks (see "Output stack" below), so the sinks carry 75 times the reference at the drain
+voltage they really see. ``pbias`` is fed through a second cascode on the same gate into
+another copy of the sink, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
 
 A resistor-loaded stage must hold its swing (I·R) instead. Its load moves with ``rfac`` by
 ±15 %, so its tail must move the other way. An error amplifier in ``bias`` holds 0.357·vdd
@@ -49,9 +49,11 @@ scales with vdd alone, by design. The price is that their currents move with the
 swing of the CS pair. The feedback cells keep ``nbias``, because their codes are currents that
 set the loop gains.
 
-Tails sit at 0.10 to 0.15 V of drain voltage, well under the reference's own drain voltage,
-and ASAP7 devices have a low output resistance (about 2 V of Early voltage), so each tail is
-sized for its current at its real drain voltage rather than by the ratio alone.
+Tails sit at 0.10 to 0.30 V of drain voltage, and ASAP7 devices have a low output resistance
+(an Early voltage of 0.3 to 0.8 V at these drain voltages), so the device that sets ``nswing``
+sits under a cascode at about 0.2 V of drain, like the tails it serves. Without the cascode it
+sat at 0.43 V and carried up to 30 % more than the tails at hot slow corners with low
+resistors (see "Swing tails short at hot slow corners" in the design notes).
 
 The lane deck gives each block its own ground return (``vss_NAME``, and ``vss_dac`` for
 ``tap_dac``), and energy by block is vdd times the mean current of that return. Supply

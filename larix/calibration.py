@@ -13,7 +13,7 @@ CODES = 64
 RATIO = 4
 
 # The pad sees the termination in parallel with the driving stack, so it is trimmed above 50 ohm.
-TERMINATION_TARGET_OHM = 53.6
+TERMINATION_TARGET_OHM = 51.0
 
 # The external precision resistor is four pad sides and does not move with rfac.
 REFERENCE_OHM = TERMINATION_TARGET_OHM * RATIO

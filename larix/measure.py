@@ -508,6 +508,48 @@ def monotonic_count(values):
     return count
 
 
+class StepRatios(NamedTuple):
+    largest: float
+    smallest: float
+    mean_step: float
+
+
+def step_ratios(values):
+    """Largest and smallest step between neighbouring values, each over the mean step."""
+    values = [_finite(value, "value") for value in values]
+    if len(values) < 3:
+        raise ValueError("step ratios need three values at least")
+    steps = np.diff(values)
+    mean = float(steps.mean())
+    if not mean > 0:
+        raise ValueError(f"the mean step is {mean:g}, so the values do not rise")
+    return StepRatios(float(steps.max() / mean), float(steps.min() / mean), mean)
+
+
+class Compression(NamedTuple):
+    worst_pct: float
+    low_pct: float
+    high_pct: float
+
+
+def outer_compression(levels):
+    """Outer levels against the straight line through the two inner ones.
+
+    Each outer level's spacing from its inner neighbour is compared with the inner spacing,
+    so 0 % is a straight transfer and a positive figure is a compressed outer level. The worst
+    is the one furthest from the line, either way.
+    """
+    levels = [_finite(value, "level") for value in levels]
+    if len(levels) != 4:
+        raise ValueError(f"four levels are needed, not {len(levels)}")
+    inner = levels[2] - levels[1]
+    if inner == 0:
+        raise ValueError("the inner levels are equal")
+    low = 100.0 * (1.0 - (levels[1] - levels[0]) / inner)
+    high = 100.0 * (1.0 - (levels[3] - levels[2]) / inner)
+    return Compression(low if abs(low) >= abs(high) else high, low, high)
+
+
 def tap_skew(time, main, tap, ui, start, stop):
     """Mean delay from each main crossing to the tap's crossing one UI later, less the UI."""
     time, main = check_trace(time, main, "main")

@@ -26,13 +26,16 @@ class SimulationError(RuntimeError):
     pass
 
 
-# Crossings of the specification's ranges that the locked corners do not sample. Benches take
-# them by name for runs outside the sign-off.
+# Crossings of the specification's ranges that the locked corners do not sample, two of them
+# with resistors and capacitors moving apart. Benches take them by name for runs outside the
+# sign-off.
 CROSSINGS = [
     {"name": "ss_cold", "process": "ss", "vdd": 0.665, "temp": -40, "params": {"rfac": 1.15, "cfac": 1.10}},
     {"name": "ff_hot_low", "process": "ff", "vdd": 0.665, "temp": 105, "params": {"rfac": 0.85, "cfac": 0.90}},
     {"name": "ss_low_rc", "process": "ss", "vdd": 0.665, "temp": 105, "params": {"rfac": 0.85, "cfac": 0.90}},
     {"name": "ff_high_rc", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"rfac": 1.15, "cfac": 1.10}},
+    {"name": "ss_low_r", "process": "ss", "vdd": 0.665, "temp": 105, "params": {"rfac": 0.85, "cfac": 1.10}},
+    {"name": "ff_high_r", "process": "ff", "vdd": 0.735, "temp": -40, "params": {"rfac": 1.15, "cfac": 0.90}},
 ]
 
 

@@ -295,3 +295,92 @@ def test_feedback_headroom_needs_every_node():
     with pytest.raises(KeyError):
         blocks.feedback_headroom({0: node, 7: feedback_point()}, 0.70)
 
+
+
+# Stack headroom
+
+def test_stack_drops_name_each_device():
+    blocks = load_bench()
+    names = ["v(padp)", "v(padn)", "v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
+    values = [0.60, 0.35, 0.12, 0.14, 0.45, 0.23]
+    data = {name: np.full(3, value) for name, value in zip(names, values)}
+    data.update({probe: np.full(3, 0.11 + index * 1e-3) for index, probe in enumerate(blocks.UNIT_PROBES)})
+    drops = blocks.stack_drops(data)
+    worst = {group: lowest_drop(pairs)[0] for group, pairs in drops.items()}
+    assert worst["pad"] == pytest.approx(0.35)
+    assert worst["main_sink"] == pytest.approx(0.12)
+    assert worst["unit_sink"] == pytest.approx(0.11)
+    assert worst["cs"] == pytest.approx(0.23 - 0.12)
+    assert worst["cg"] == pytest.approx(0.35 - 0.23)
+    assert worst["tap_pair"] == pytest.approx(0.35 - 0.14)
+
+
+def test_stack_drops_need_every_probe():
+    blocks = load_bench()
+    with pytest.raises(KeyError):
+        blocks.stack_drops({"v(padp)": np.zeros(3)})
+
+
+# DC transfer
+
+def test_transfer_levels_of_a_straight_line():
+    blocks = load_bench()
+    vin = np.linspace(-0.3, 0.3, 61)
+    levels = blocks.transfer_levels(vin, 0.8 * vin, 0.24)
+    assert levels == pytest.approx(0.8 * np.array([-0.24, -0.08, 0.08, 0.24]))
+
+
+def test_transfer_levels_take_a_falling_sweep():
+    blocks = load_bench()
+    vin = np.linspace(0.3, -0.3, 61)
+    levels = blocks.transfer_levels(vin, 2 * vin, 0.3)
+    assert levels == pytest.approx([-0.6, -0.2, 0.2, 0.6])
+
+
+def test_transfer_levels_refuse_a_short_or_folded_sweep():
+    blocks = load_bench()
+    vin = np.linspace(-0.2, 0.2, 41)
+    with pytest.raises(ValueError):
+        blocks.transfer_levels(vin, vin, 0.25)
+    folded = np.concatenate([vin, vin[-2::-1]])
+    with pytest.raises(ValueError):
+        blocks.transfer_levels(folded, folded, 0.1)
+
+
+def test_linear_range_of_a_clipped_line():
+    # Slope 1 clipped at 0.1 V: with outer input A past the clip, the compression is
+    # 1.5 - 0.15 / A, which reaches 5 % at A = 0.1034 V, so 0.34 of a 0.3 V drive is the
+    # largest step of the 0.02 grid inside it.
+    blocks = load_bench()
+    vin = np.linspace(-0.4, 0.4, 4001)
+    vout = np.clip(vin, -0.1, 0.1)
+    found = blocks.linear_range(vin, vout, 0.3, 0.1)
+    assert found["linear_input_mv"] == pytest.approx(102.0)
+    assert found["linear_outer_fraction"] == pytest.approx(1.0)
+
+
+def test_linear_range_fails_when_nothing_is_straight():
+    blocks = load_bench()
+    vin = np.linspace(-0.4, 0.4, 4001)
+    vout = np.sign(vin) * np.sqrt(np.abs(vin))
+    with pytest.raises(ValueError):
+        blocks.linear_range(vin, vout, 0.3, float(vout[-1]))
+
+
+def test_mux_amplitude_ignores_the_edges():
+    blocks = load_bench()
+    time = np.linspace(0.0, 8 * UI, 801)
+    bits = np.array([0, 1, 1, 0, 1, 0, 0, 1])
+    level = 0.25 * (2 * bits[np.minimum((time / UI).astype(int), 7)] - 1)
+    assert blocks.mux_amplitude(time, 0.5 + level / 2, 0.5 - level / 2, 0.0, 8 * UI) == pytest.approx(0.25)
+
+
+def test_dc_transfer_of_a_straight_chain():
+    blocks = load_bench()
+    vin = np.linspace(-0.4, 0.4, 801)
+    found = blocks.dc_transfer(vin, 0.5 * vin, 0.3)
+    assert found["transfer_level3_mv"] == pytest.approx(150.0)
+    assert found["transfer_level1_mv"] == pytest.approx(-50.0)
+    assert found["transfer_compression_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert found["linear_input_mv"] == pytest.approx(300.0)
+    assert found["linear_outer_fraction"] == pytest.approx(1.0)

@@ -6,6 +6,7 @@ import pytest
 from larix.measure import (align, compare_bits, deemphasis_db, energy_pj_per_bit, eye,
                            plot_eye, recover_bits, return_loss_db, rise_time_20_80,
                            sampling_center, step_overshoot_pct)
+from larix import measure
 from larix.prbs import prbs7
 
 UI = 62.5e-12
@@ -434,3 +435,65 @@ def test_plot_eye(tmp_path):
         plot_eye(time, v, UI, first, tmp_path / "untitled.png", "")
     with pytest.raises(ValueError):
         plot_eye(time, v, UI, time[-1], tmp_path / "late.png", "late")
+
+
+# FFE step ratios
+
+def test_step_ratios_known_steps():
+    result = measure.step_ratios([0.0, 1.0, 2.0, 4.0, 5.0])
+    assert result.mean_step == pytest.approx(1.25)
+    assert result.largest == pytest.approx(2.0 / 1.25)
+    assert result.smallest == pytest.approx(1.0 / 1.25)
+
+
+def test_step_ratios_take_the_extremes_in_either_order():
+    rising = measure.step_ratios([0.0, 0.5, 2.0, 3.0])
+    falling = measure.step_ratios([0.0, 1.5, 2.0, 3.0])
+    assert rising.largest == pytest.approx(falling.largest) == pytest.approx(1.5)
+    assert rising.smallest == pytest.approx(falling.smallest) == pytest.approx(0.5)
+
+
+def test_step_ratios_of_the_ideal_ffe_codes():
+    # With a constant total, code k gives 20 log10(28 / (28 - 2k)) dB
+    values = [20 * np.log10(28 / (28 - 2 * code)) for code in range(8)]
+    result = measure.step_ratios(values)
+    assert result.smallest == pytest.approx(0.6438 / 0.8600, abs=2e-3)
+    assert result.largest == pytest.approx(1.1598 / 0.8600, abs=2e-3)
+
+
+@pytest.mark.parametrize("values", [[], [1.0, 2.0], [0.0, float("nan"), 2.0], [3.0, 2.0, 1.0], ["a", 1, 2]])
+def test_step_ratios_refuse_bad_input(values):
+    with pytest.raises((ValueError, TypeError)):
+        measure.step_ratios(values)
+
+
+# Outer-level compression
+
+def test_outer_compression_straight_line_is_zero():
+    result = measure.outer_compression([-0.3, -0.1, 0.1, 0.3])
+    assert result.worst_pct == pytest.approx(0.0, abs=1e-12)
+
+
+def test_outer_compression_known_answer():
+    # inner spacing 0.2, outer spacings 0.15 (25 % compressed) and 0.19 (5 %)
+    result = measure.outer_compression([-0.25, -0.1, 0.1, 0.29])
+    assert result.low_pct == pytest.approx(25.0)
+    assert result.high_pct == pytest.approx(5.0)
+    assert result.worst_pct == pytest.approx(25.0)
+
+
+def test_outer_compression_worst_in_either_order():
+    one = measure.outer_compression([-0.25, -0.1, 0.1, 0.29])
+    other = measure.outer_compression([-0.29, -0.1, 0.1, 0.25])
+    assert one.worst_pct == pytest.approx(other.worst_pct) == pytest.approx(25.0)
+
+
+def test_outer_compression_keeps_the_sign_of_an_expansion():
+    result = measure.outer_compression([-0.32, -0.1, 0.1, 0.3])
+    assert result.worst_pct == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("levels", [[0.1, 0.2, 0.3], [0.0, 0.1, 0.1, 0.3], [0.0, 0.1, float("inf"), 0.3]])
+def test_outer_compression_refuses_bad_input(levels):
+    with pytest.raises(ValueError):
+        measure.outer_compression(levels)

@@ -37,15 +37,15 @@ Xmain erp ern orp orn ckp ckn mainp mainn nswing vdd_mux2 vss_mux2 cml_mux2
 Xpost o2p o2n e2p e2n ckp ckn postp postn nswing vdd_mux2 vss_mux2 cml_mux2
 
 * predriver with both IFVF loops
-Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=92 load=375 wiring={wiring}
-Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=188 load=238 wiring={wiring}
-Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=282 load=209 wiring={wiring}
-Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm wiring={wiring}
+Xgm1 mainp mainn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=76 load=375 wiring={wiring}
+Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=168 load=238 wiring={wiring}
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=252 load=209 wiring={wiring}
+Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm dummy=14 wiring={wiring}
 Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift wiring={wiring}
 Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f wiring={wiring}
 
 * main driver, tap and termination
-Xcscg g3p g3n midp midn padp padn mtail vdd_out vss_out cscg wiring={wiring}
+Xcscg g3p g3n midp midn padp padn mtail cgate nbias pbias vdd_out vss_out cscg wiring={wiring}
 Xdly postp postn tapp tapn nswing vdd_dly vss_dly cml_dly
 Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg wiring={wiring}
 Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd_out vss_dac tap_dac wiring={wiring}

@@ -56,7 +56,7 @@ Xshift midp midn shp shn pbias vshift 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vfb2 0 fb_gm cdege=10f
 
 * main driver and its tail DAC at FFE code 0, every unit on the main tail
-Xcscg a3p a3n midp midn padp padn tail vcscg 0 cscg
+Xcscg a3p a3n midp midn padp padn tail cgate nbias pbias vcscg 0 cscg
 Xdac tapoff tapoff tapoff tail tail iref vcscg dacret tap_dac
 Vtapoff tapoff 0 0
 Vdacret dacret 0 0

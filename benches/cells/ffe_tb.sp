@@ -84,7 +84,7 @@ Xgm3 a2p a2n a3p a3n nswing vdd_main 0 gm_stage pair=240 tail=282 load=209
 Xfb1 a3p a3n a1p a1n f1b0 f1b1 f1b2 nbias vdd_main 0 fb_gm
 Xshift midp midn shp shn pbias vdd_main 0 fb_shift
 Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vdd_main 0 fb_gm
-Xcscg a3p a3n midp midn mainp_out mainn_out maintail vdd_main 0 cscg
+Xcscg a3p a3n midp midn mainp_out mainn_out maintail cgate nbias pbias vdd_main 0 cscg
 Vmainoutp mainp_out padp 0
 Vmainoutn mainn_out padn 0
 Vmaintail maintail mtail 0

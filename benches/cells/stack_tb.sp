@@ -1,6 +1,7 @@
 driver stack testbench: bias, cscg, tap_dac and termination at their operating point
 .param wireload=1
-.param termcode=19
+.param termcode=27
+.options rshunt=1e9
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -9,8 +10,8 @@ Vdacret dacret 0 0
 Iref vdd iref 100u
 Xbias iref nbias pbias nswing vdd 0 bias
 
-* CS gates held at the gm3 levels, so outn is the pulled side
-Vinp inp 0 {vdd*0.957}
+* CS gates held at the gm3 levels at ss, the lowest high level, so outn is the pulled side
+Vinp inp 0 {vdd*0.865}
 Vinn inn 0 {vdd-0.35}
 
 * FFE code 0 and the termination code, a low term bit turns its segment on
@@ -23,7 +24,7 @@ Vc4 c4 0 {vdd*(1-(floor(termcode/16)-2*floor(termcode/32)))}
 Vc5 c5 0 {vdd*(1-(floor(termcode/32)-2*floor(termcode/64)))}
 
 * driver, with a probe between each CG drain and its pad
-Xcscg inp inn midp midn cgp cgn mtail vout 0 cscg
+Xcscg inp inn midp midn cgp cgn mtail cgate nbias pbias vout 0 cscg
 Vprobep cgp padp 0
 Vproben cgn padn 0
 Xdac tapoff tapoff tapoff mtail mtail iref vdd dacret tap_dac
@@ -45,9 +46,11 @@ echo "tail_v = $&v(mtail)"
 echo "replica_tail_v = $&v(xbias.rtail)"
 echo "replica_error_v = $&replica_error_v"
 echo "iref_v = $&v(iref)"
+echo "cgate_v = $&v(cgate)"
+echo "released_mid_v = $&v(midp)"
 
-* driving side's own output resistance, and the pad's, at 100 MHz
-ac lin 1 100meg 100meg
+* driving side's own output resistance, and the pad's, at 1 MHz, inside the boost loop's band
+ac lin 1 1meg 1meg
 let driver_rout = -real(v(padn)/i(vproben))
 let pad_rout = real(v(padn))
 echo "driver_rout_ohm = $&driver_rout"
