@@ -156,7 +156,7 @@ def stack_run(setup, settings, code):
         figures["mux_amplitude_v"] = mux_amplitude(time, data["v(xtx.mainp)"], data["v(xtx.mainn)"], start, stop)
     for group, pairs in drops.items():
         figures[f"{group}_edge_low_v_code{code}"] = measure.lowest_drop(pairs, time, start, stop)[0]
-    figures[f"pad_current_ma_code{code}"] = measure.window_mean(time, data["i(vss_dac)"], start, stop) * 1e3
+    figures[f"pad_current_ma_prbs_code{code}"] = measure.window_mean(time, data["i(vss_dac)"], start, stop) * 1e3
     return figures
 
 
