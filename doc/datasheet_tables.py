@@ -51,7 +51,7 @@ ELECTRICAL = [
     Row("Far-end eye width (UI)", "lane", "eye_width_ui", 2, SCHEMATIC, ("eye_width",)),
     Row("Energy, 4:1 muxes to pad (pJ/bit)", "lane", "energy_pj_per_bit", 2, SCHEMATIC,
         ("energy", "energy_stretch")),
-    Row("Pad current at the lane's codes (mA)", "lane", "pad_current_ma", 2, SCHEMATIC, planned="9.0 planned"),
+    Row("Pad current at the lane's codes (mA)", "lane", "pad_current_ma", 2, SCHEMATIC, planned="7.5 planned"),
     Row("Step overshoot, tap off (%)", "blocks", "overshoot_pct", 2, SCHEMATIC, ("overshoot",)),
     Row("Rise time 20–80 %, tap off (ps)", "blocks", "rise_ps", 1, SCHEMATIC, ("rise_time",)),
     Row("Rout after calibration, lowest (Ω)", "blocks", "rout_min_ohm", 1, SCHEMATIC, ("rout_low",)),

@@ -133,11 +133,76 @@ CML            high at ``vdd``, low at ``vdd`` − 0.25 V, so 0.5 Vppd and a com
                ``benches/cells/serializer_tb.sp``) to leave the clock pairs of the latches
                enough drain voltage.
 Driver         the levels inside the Gm chain are the driver's own. The pads sit between
-               ``vdd`` and ``vdd`` − 37.5 Ω × 9 mA. The ``ffe_leg`` gates sit at 0.49 V high
-               (the ``cml_dly`` output). ``ftail`` then sits above ``mtail`` at the low codes,
-               and a ``tap_dac`` unit in its knee carries more current on the higher tail, so
-               the pad current rises with the FFE code (see ``benches/cells/ffe_tb.sp``).
+               ``vdd`` and ``vdd`` − 37.5 Ω × 7.5 mA. The ``ffe_leg`` gates sit at 0.47 V high
+               (the ``cml_dly`` output), which puts ``ftail`` 0.01 to 0.03 V above
+               ``mtail``, so a unit carries nearly the same current on either tail.
 ============== ==================================================================================
+
+Output stack
+------------
+
+The pulled pad carries the whole pad current through three devices in series: a ``tap_dac``
+sink, the on side of the CS pair and its CG. At ss with 10 % over the design current the pad
+sits near 0.36 V, and every one of those devices needs 0.1 V to stay out of triode, with the
+steering switch's drop on top. The first lane ran 9 mA (10.06 mA at ss) and left the sinks at
+0.04 V, so the stack's own resistance fell to a few hundred ohms and the FFE steps were unequal.
+
+We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted CG:
+
+* ``cscg`` carries a small amplifier that compares the common tail (``mtail``) with 0.189·vdd,
+  each lifted by a PMOS follower, and drives the CG pair's shared gate (``cgate``). The loop
+  holds every sink at the same drain voltage whatever the pad, the FFE code or the CS gate
+  level do, so the pad current cannot follow the pad voltage and the pulled side's resistance
+  is multiplied by the loop gain.
+* ``bias`` holds its 20-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
+  own, so the sinks mirror 75 times the reference at the drain voltage they really see.
+* The gate carries 2 pF, which puts the loop's bandwidth far below the data rate. The gate
+  does not move with the data, and the loop sees only the average of the tail's dip at each
+  crossing.
+* The CS pair is 850 ``nmos_lvt`` fins. Its gate is the gm3 output, whose high level is 0.58 V
+  at ss, 0.67 V at tt and 0.73 V at ff, so the CS takes what that level leaves it. At ss it
+  takes 0.11 V at FFE code 0, which leaves the CG its 0.1 V with 10 % over current.
+* The CG pair is 1200 ``nmos_slvt`` fins, the smallest that keeps ``cgate`` under vdd − 0.1 V
+  at ss, where the amplifier can still drive it.
+
+The table gives the static stack of the blocks bench at ss (``static_code*`` runs, see
+"Blocks bench"), with the CS gates at the gm3 levels of the PRBS runs, every unit on the
+pulled pad and, at code 7, the tap pulling the same pad as on a transition bit. The 10 % over
+case raises the reference until the pads carry 8.1 to 8.2 mA. It comes from ``python3
+benches/bench.py blocks --corner ss`` on commit b80cbe7.
+
+======================= ============ ============ ============ ============ ==========
+Figure at ss            Code 0       Code 0,      Code 7       Code 7,      Budget
+                                     10 % over                 10 % over
+======================= ============ ============ ============ ============ ==========
+Pad current (mA)        7.20         8.11         7.33         8.21
+Pulled pad (V)          0.397        0.364        0.392        0.360
+Main sink (V)           0.121        0.113        0.127        0.124        0.1
+Unit sinks (V)          0.111        0.102        0.114        0.105        0.1
+CS pair (V)             0.114        0.131        **0.081**    **0.094**    0.1
+CG (V)                  0.162        0.120        0.185        0.142        0.1
+Tap tail, tap pair (V)                            0.124, 0.269 0.116, 0.244
+Stack (kΩ)              1.61         0.35         2.59         1.07         1.0
+======================= ============ ============ ============ ============ ==========
+
+At code 7 the CS pair carries a quarter less than at code 0 and keeps only 0.081 V, because its
+gate stands at the gm3 high level and the pair is sized to leave the CG its 0.1 V at code 0.
+That miss stands on the pending list. With 10 % over current at code 0 the boost amplifier
+reaches the top of its range (``cgate`` near vdd − 0.1 V), the tail falls 12 mV under its
+target and the stack's resistance drops to 0.35 kΩ. At the design current it is 1.61 kΩ, and
+Rout after calibration at ss stays within 48.6 to 50.4 Ω.
+
+Three other ways were weighed, and their figures are in the design notes ("Output stack at
+the low supply"). Less current alone needs about 6.5 mA and leaves the slow corner's eye near
+its limit. A CS pair without a tail has its current set by the gm3 high level, which moves
+from 0.87·vdd at ss to 1.0·vdd at ff, more than any replica divider can follow. Holding the
+lower midpoint instead of the tail let the CS pair squeeze the sinks at ss, and the pad
+current fell 12.5 % at code 0.
+
+The released side's midpoint rises to about 0.4 V, well above the pulled side's 0.23 V, so
+``fb_shift`` carries a diode clamp on each output. Wide ``pmos_slvt`` followers lift the pulled
+side by 0.18 V at ss, and the clamp takes the source current once the released side passes
+about 0.5 V, so each current source keeps 0.1 V at every corner (PR4).
 
 Codes
 -----
@@ -147,11 +212,11 @@ Every code is a register value, LSB first on its pins, at CMOS levels.
 ============ ====== ================ =============================================================
 Code         Bits   Lane default     Meaning
 ============ ====== ================ =============================================================
-``term``     6      19               termination conductance, 0.75 to 1.35 of nominal in steps
+``term``     6      32               termination conductance, 0.75 to 1.35 of nominal in steps
                                      of about 0.95 %. The pins are active low, because the
                                      segments switch with PMOS devices at ``vdd`` and ``term``
                                      has no ``vss``.
-``ffe``      3      3                units of 0.32 mA steered from the main tail to the tap
+``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
 ============ ====== ================ =============================================================
@@ -600,11 +665,33 @@ Figure                          Definition
                                 cscg) to the crossing of ``tapp − tapn`` (the gates of ``ffe_leg``) one
                                 UI later, less one UI, at FFE code 7 over 40 PRBS7 bits. Positive means
                                 the tap is late. Limit ±6 ps.
-``pad_low_v``                   lowest of ``padp`` and ``padn`` over the same 40 bits at FFE code 7
-``main_tail_low_v``,            lowest ``mtail`` and ``ftail``
-``tap_tail_low_v``
-``cs_vds_low_v``                lowest ``midp − mtail`` and ``midn − mtail``
-``cg_vds_low_v``                lowest ``padp − midp`` and ``padn − midn``
+``pad_low_v``,                  the static stack (``static_code0``, ``static_code7``): ``bias``, ``cscg``,
+``main_sink_low_v``,            ``ffe_leg``, ``tap_dac`` and both ``term`` sides at the calibrated code, the
+``unit_sink_low_v``,            CS gates held at the gm3 high and low levels of the PRBS runs, every unit on
+``tap_tail_low_v``,             the pulled pad and at code 7 the tap pulling the same pad, as on a transition
+``cs_low_v``, ``cg_low_v``,     bit. Each figure is the lowest pad or drain-source voltage at codes 0 and 7
+``tap_pair_low_v``              with the pad current 10 % over its 7.5 mA design value. The same figures at
+                                the design current end in ``_code0`` or ``_code7``, and those with 10 % over
+                                in ``_code0_over`` or ``_code7_over``, beside the reference scale that gave
+                                the 10 % (``reference_scale_*``). The tap's figures count at code 7 alone.
+``stack_rout_ohm``              resistance of the pulled side's CG and ``ffe_leg`` drains alone, without the
+                                termination, at 1 MHz in the static stack at code 0 and the design current.
+                                The same at code 7 and with 10 % over current ends as above.
+``*_edge_low_v_code0``,         the lowest of the same drops anywhere in a 40-bit PRBS7 run of the whole
+``*_edge_low_v_code7``          transmitter at that code, edges included
+``pad_current_ma_prbs_code0``,  mean ``vss_dac`` current over the same runs, the pad current
+``pad_current_ma_prbs_code7``
+``tail_NAME_vds_v``,            drain-source voltage of every Gm and CML tail at the operating point, and
+``stage_tail_vds_low_v``        the lowest of them
+``ffe_step_largest_ratio``,     largest and smallest step between neighbouring ``deemph_code*_db``, each
+``ffe_step_smallest_ratio``     over the mean step. The budget is 0.5 to 2.
+``transfer_level0_mv`` to       DC transfer from the main mux to the pads: a current drawn out of ``mainn``
+``transfer_level3_mv``,         and into ``mainp`` walks the mux output over both states at the operating
+``transfer_input_mv``,          point, FFE code 0. The four pad levels are read at the mux's own NRZ level
+``transfer_compression_pct``    (the 90th percentile of its output in the code-0 run) and its thirds, and the
+                                compression is each outer spacing against the inner one, the worst of the two
+``linear_input_mv``,            largest drive whose outer levels stay within 5 % of the straight line through
+``linear_outer_fraction``       the inner ones, and its outer pad level as a fraction of the full NRZ level
 ``fb1_vds_low_v``,              lowest drain-source voltage of the devices that carry the tail current of
 ``fb2_vds_low_v``               ``fb1`` and ``fb2``, on both sides, from operating points at fb codes 0 (the
                                 dummy quad and its tails) and 7 (the input pair and its tails)

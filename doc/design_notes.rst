@@ -435,6 +435,82 @@ leaves every pad closer to the window than the 50 Ω target did. What would meet
 margin is a stack whose resistance does not collapse at ss, which the third attempt showed
 needs new ``cscg`` bias ports.
 
+Output stack at the low supply
+------------------------------
+
+Block decks: ``benches/cells/stack_tb.sp`` and the blocks bench. Figures at ss unless named.
+
+**Three devices in 0.29 V.** With 9 mA on the pads (10.06 mA at ss) the pulled pad sat at
+0.286 V, the sinks at 0.040 V, the CS pair at 0.106 V and the CG at 0.128 V, so the sinks and
+the CS pair were in triode. We weighed four ways out, and took the last:
+
+#. Less current alone. 7.5 mA with 10 % over leaves 0.105 V a device once the steering switch
+   has its share, and about 6.5 mA is needed for a margin, which scales the slow corner's eye
+   from 162 mVppd to about 105 mVppd. Rejected on that arithmetic. No run.
+#. A CS pair without a tail, its current set by the gm3 high level. The code-0 runs of the
+   blocks bench put that level at 0.575 V at ss, 0.661 V at tt and 0.732 V at ff (0.87, 0.94
+   and 1.0 of vdd), and the gm3 low level at 0.27 to 0.33 V, where a wide ``nmos_lvt`` pair
+   with no tail leaks. Rejected on those figures. No deck was built.
+#. A boost loop holding the lower of the two midpoints at 0.349·vdd, with the CG gate shared
+   into the bias replica. ``stack_tb.sp`` gave 350 Ω for the stack at ss. The pad moved the
+   shared gate, the gate moved the replica, and the replica moved the sink gates, which undid
+   the boost. With the replica on an amplifier of its own the stack gave 1.57 kΩ, but at ss
+   the CS pair took 0.139 V at its real gate level, the sinks sat at 0.093 V and the pad
+   current fell to 6.56 mA at FFE code 0 (blocks bench), 12.5 % under the design value.
+#. The same loop holding the common tail at 0.189·vdd. The sinks then sit where their replica
+   sits at every code, and the CS pair takes what its gate leaves it. This is the design
+   (see "Output stack" in the design description).
+
+**CS pair at FFE code 7.** At code 7 the CS pair carries a quarter less than at code 0, so at
+ss it keeps only 0.081 V (0.094 V with 10 % over current) while its gate sits at the gm3 high
+level of 0.577 V. A smaller pair would keep 0.1 V at code 7, but at code 0 with 10 % over it
+then takes 0.15 V, and the CG is left under 0.1 V. 700 fins gave 0.104 V at code 7 and took
+the CG to 0.127 V at code 0, but the boost amplifier then ran out of range and the tail fell
+below its target. We kept 850 fins, and the miss stands on the pending list.
+
+**Singular matrix at the target divider.** ngspice's gmin stepping reported a singular matrix
+at the target node of the first 25.6 kΩ and 13.75 kΩ divider in a pulse deck at tt, and the
+run checker voids such runs. The dividers are now 5.68 kΩ and 1.32 kΩ, 95 µA each.
+
+**fb_shift with the released midpoint at 0.47 V.** The boost loop lifts both midpoints, and
+the released side's rose to 0.47 V. The old 0.3 V lift put that follower's source at
+``vdd``, and a lift small enough for the released side (0.095 V at ss) left the pulled side's
+output at 0.32 V, where fb2's tail under it kept only 0.076 V. Each output now carries a
+6-fin ``nmos_rvt`` diode that takes the source current once the released side passes about
+0.5 V. ``fb_shift_vds_low_v`` went from 0.087 V to 0.117 V at ss.
+
+**fb_gm under the new levels.** At fb code 0 the dummy quad of fb1 kept 0.078 V at tt and
+0.080 V at ff, and at code 7 the signal tail under fb1's low input kept 0.094 V at ss. The
+input pair went from 60 to 80 fins, and the dummy devices are sized per instance (14 fins in
+fb1, 16 in fb2), because the two cells see different input levels.
+
+**Swing tails short at hot slow corners.** At ss_low_r (ss, 0.665 V, 105 °C, R −15 %, C +10 %)
+the lane's far-end eye was 81.5 mVppd. The main mux gave 0.172 V against 0.205 V at ss, and a
+transition bit at the pads stood no higher than a steady one, so the tap did nothing. The
+device that sets ``nswing`` sat at 0.43 V of drain while the tails sit at 0.15 to 0.3 V, and
+with the resistors low the tails were asked for 18 % more current than at tt. A cascode now
+holds that device near 0.2 V, and the eye at ss_low_r went to 130 mVppd. The Gm tails then
+carried more than before, so their fins went from 92, 188 and 282 to 76, 168 and 252. The
+clock buffer's input pair went from 100 to 200 fins, which raised its swing at ss_low_r from
+0.204 V to 0.256 V.
+
+**Code 0 reads below 0 dB (RR3).** With the tap off the first bit of a run stands under the
+bits after it: 182.5 mV against 190.0 mV at tt in a step into the pads and the 100 Ω alone.
+With the pads at 100 fF instead of 200 fF the first bit gave 186.2 mV, so most of the deficit
+is the pad's own pole (about 37.5 Ω × 280 fF, 10.5 ps, 5 % left at the bit centre). The level
+settles within two bits and does not creep, so this is no long tail, and no loop of the
+driver can remove it. It reads −0.37 dB at tt, +0.09 dB at ss and −0.52 dB at ff in the blocks
+bench.
+
+**Operating point 41 mV from balance at ff.** With the boosted stack the operating point of
+the whole transmitter at ff settled with the pads 41 mV apart, and the blocks bench refused
+it. The current that tips each holding latch went from 20 µA to 60 µA.
+
+**DC transfer from a held mux.** The first DC transfer took the held mux's output as the
+full NRZ level, but at ff the operating point left it 9 mV from balance. The sweep now runs
+both ways from zero drive, and the NRZ level is the 90th percentile of the main mux output in
+the code-0 run.
+
 FFE path
 --------
 

@@ -223,3 +223,81 @@ built yet, it names the bench that will cover it, and the item stands on the pen
        mean return current. The total still comes from the supplies.
      - ``lane`` prints ``energy_NAME_pj_per_bit`` for every block and
        ``energy_returns_total_pj_per_bit`` beside the total.
+
+Review of the release
+---------------------
+
+The release was read again, from a clean-clone sign-off of commit 4cfc864 and from the lane at
+crossings of the ranges run outside the sign-off. The stack section and the PAM4 mode of the
+plan were then read once more (PR1 to PR5). The rows below are the ones that the output stack
+answers. PR1, PR2 and PR5 belong to the PAM4 mode and stand on the pending list with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RR1
+     - At ss the pulled pad sat at 0.286 V with 10.06 mA on the pads, the main sink at
+       0.040 V, the CS pair at 0.106 V and the CG at 0.128 V. The stack's own resistance fell
+       to 146 to 410 Ω and ``rout_low`` read 44.86 Ω.
+     - rout_low
+     - 7.5 mA on the pads, and a gain-boosted CG whose loop holds the common tail at
+       0.189·vdd, with the bias replica held at the same voltage. The termination target went
+       back to 51 Ω.
+     - ``blocks`` static stack at ss, 10 % over current: pad 0.360 V, main sink 0.113 V, unit
+       sinks 0.102 V, CG 0.120 V, stack 1.61 kΩ at the design current. Rout after calibration
+       48.6 to 50.4 Ω at ss (commit b80cbe7, and the release run in the README).
+   * - RR2
+     - FFE steps at ss of 2.23 dB for code 1 and 0.33 dB for code 7, because a unit steered
+       into the ``ffe_leg`` tail carried more than one left in the starved main tail.
+     - deemph_steps
+     - Both tails sit near 0.12 V: the main tail by the boost loop, and ``ftail`` through a
+       480-fin ``ffe_leg`` pair on 0.47 V gates.
+     - ``blocks`` prints ``ffe_step_largest_ratio`` and ``ffe_step_smallest_ratio``: 1.28 and
+       0.80 at tt, 1.14 and 0.92 at ss, 1.31 and 0.80 at ff (commit b80cbe7).
+   * - RR3
+     - With the tap off, code 0 read −0.44 dB at tt and −0.41 dB at ff.
+     - deemph_range
+     - Accounted for, not removed: the first bit of a run stands about 4 % under the rest
+       because of the pad's own pole (200 fF on about 37.5 Ω), and it settles within two bits.
+       Halving the pad capacitance halved the deficit.
+     - Step runs of ``benches/blocks.py`` at tt with 200 fF and 100 fF pads (design notes,
+       "Code 0 reads below 0 dB").
+   * - RR4
+     - At ss, 0.665 V, 105 °C with R −15 % and C +10 % the lane had no error but a far-end
+       eye of 98.3 mVppd and 0.82 UI.
+     - eye at the crossings
+     - The device that sets ``nswing`` sits under a cascode at the tails' own drain voltage,
+       so the CML and Gm tails carry their current at hot slow corners with low resistors.
+       The crossing joined the project's own list as ss_low_r.
+     - ``lane`` at ss_low_r, run by hand: see the crossings' table in the design notes.
+   * - RR5
+     - The current source of ``fb_shift`` kept 1.5 mV at tt and 17.5 mV at ss.
+     - fb2 at every corner
+     - A smaller lift from wide ``pmos_slvt`` followers, and a diode clamp on each output
+       that takes the source current once the released side passes about 0.5 V.
+     - ``blocks`` prints ``fb_shift_vds_low_v``: 0.136 V at tt, 0.119 V at ss and 0.177 V at
+       ff (commit b80cbe7).
+   * - PR3
+     - The pulled-pad budget counted three devices but the steering switch is a fourth, and
+       the pad current may run 10 % over. At 7.5 mA and 10 % over only 0.105 V a device is
+       left.
+     - stack budget
+     - The boost loop fixes how the drop is shared: the tail target sets the sinks' share,
+       the CS pair takes what its gate leaves it, and the CG gets the rest. The steering
+       switches are 220 fins, 10 mV at ss.
+     - ``blocks`` static stack with the reference raised until the pads carry 10 % over
+       (8.1 to 8.2 mA at ss). The CS pair at code 7 keeps 0.081 V and stands on the pending
+       list (commit b80cbe7).
+   * - PR4
+     - With the raised midpoint the released side of ``fb_shift`` rose to 0.59 to 0.61 V at
+       ss and its source kept 0.055 to 0.075 V.
+     - fb_shift headroom
+     - The lift is set from the pulled side (0.18 V at ss) and the released side is clamped,
+       so both midpoint levels fit at ss and ff.
+     - ``blocks`` ``fb_shift_vds_low_v`` and ``fb2_vds_low_v`` at fb codes 0 and 7 (RR5).
