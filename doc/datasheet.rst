@@ -4,7 +4,7 @@ Larix datasheet
 Larix is the line-side NRZ transmitter lane of a retimer. It takes a 32-bit word at 500 MHz,
 serialises it to 16 Gb/s and drives an optical module's modulator-driver chip over a package
 trace into a floating 100 Ω. The driver is a CS-CG stage with segmented back-termination,
-calibrated to 53.6 Ω a side, behind three Gm stages with interleaved frequency-variant feedback,
+calibrated to 51 Ω a side, behind three Gm stages with interleaved frequency-variant feedback,
 and a one-post-cursor FFE leg sums into the pads. The lane is a schematic design on the ASAP7
 predictive FinFET models at 0.7 V ±5 % from −40 to 105 °C, with no layout of the analog
 blocks yet. Every transistor figure below is taken with the wire loads of the driver and
@@ -26,7 +26,7 @@ Block diagram
              └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤                   ↑fb1   ↑fb2 ─ fb_shift │   term ×2
                                                  └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ┘
      p0..p270 ─ qbuf ─ mux4          ckinp, ckinn ─ cml_ckbuf ─ latches and 2:1 muxes
-     iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 9 mA between cscg and ffe_leg
+     iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 7.5 mA between cscg and ffe_leg
 
 Normal operation
 ----------------
@@ -35,7 +35,7 @@ The host supplies each block's ``vdd`` pin, sources 100 µA into ``iref``, runs 
 phases and the 8 GHz clock, and gives the logic its 500 MHz word clock ``clk`` and the 2 GHz
 phase ``c90``. It then releases ``rst_n`` away from a rising edge of ``clk``. The registers come
 out of reset with FFE code 3, both feedback codes 4 and termination code 32. The lane runs at
-FFE code 4, so the host writes it into ``FFE`` before the start, as the bring-up test does. A
+FFE code 5, so the host writes it into ``FFE`` before the start, as the bring-up test does. A
 host that needs another FFE or feedback code writes that one instead.
 
 The start pulse runs the bring-up sequence. The sequencer waits for ``bias_ready``, lets
@@ -49,8 +49,8 @@ checker watches the same word, so the lane carries a test pattern only. Word bit
 bit on the line. The gearbox sends serial bit n on lane n mod 8, and the two 4:1 muxes and the
 2:1 mux put the lanes back in order, so lane 0 goes out first.
 
-The FFE code steers unit currents from the main tail to the tap, so the pads carry 9 mA at every
-code and de-emphasis rises with the code to about 6 dB at code 7. The lane runs at code 4,
+The FFE code steers unit currents from the main tail to the tap, so the pads carry 7.5 mA at every
+code and de-emphasis rises with the code to about 6 dB at code 7. The lane runs at code 5,
 which the statistical-eye model chose at ss. The feedback codes set the tail currents of the two
 feedback transconductors, and the lane runs at their reset value.
 
@@ -80,9 +80,9 @@ Pin                             Direction Level                        Meaning
 ``ffe_t0`` to ``ffe_t2``        in        CMOS                         FFE code
 ``fb1_b0`` to ``fb1_b2``        in        CMOS                         feedback 1 code
 ``fb2_b0`` to ``fb2_b2``        in        CMOS                         feedback 2 code
-``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 53.6 Ω to
-                                          ``vdd`` − 0.34 V             ``vdd_out`` a side after
-                                                                       calibration, 9 mA switched
+``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 51 Ω to
+                                          ``vdd`` − 0.29 V             ``vdd_out`` a side after
+                                                                       calibration, 7.5 mA switched
 ``vdd_bias`` ... ``vdd_out``    supply    ``vdd``                      one supply a block: ``bias``,
 (12 pins)                                                              ``qbuf``, ``mux4``, ``cmos2cml``,
                                                                        ``ckbuf``, ``latch``, ``mux2``,

@@ -1331,7 +1331,7 @@ Calibration hardware
 --------------------
 
 The replica and the StrongARM comparator tell the calibration loop whether the termination
-sits above or below its target of 53.6 Ω a side (``TERMINATION_TARGET_OHM`` in
+sits above or below its target of 51.0 Ω a side (``TERMINATION_TARGET_OHM`` in
 ``larix/calibration.py``). Both are idle in mission mode, because the bench (and later the
 sequencer) only sources ``iref`` and clocks the comparator during calibration.
 
@@ -1341,11 +1341,11 @@ pad sides in series resistance, and it follows process, temperature and ``rfac``
 does. Its code pins are active low, like ``term``'s. A sink mirrored from ``iref`` pulls 1 mA
 through it.
 
-The reference is not on the die. The bench places a 214.4 Ω precision resistor (four times
+The reference is not on the die. The bench places a 204 Ω precision resistor (four times
 the target, which does not move with ``rfac``) from ``vdd`` to a 200 fF pad, and a copy of the
 sink, matched to the replica's and gated from the same ``iref`` net, pulls 1 mA through it. At
-the trip point both sides drop about 214 mV, so the comparator's inputs sit at ``vdd`` − 0.214 V
-(0.451 V at ss, 0.521 V at ff).
+the trip point both sides drop about 204 mV, so the comparator's inputs sit at ``vdd`` − 0.204 V
+(0.461 V at ss, 0.531 V at ff).
 
 ============= ============================================ =====================================
 Cell          Ports                                        Note
@@ -1359,44 +1359,37 @@ Cell          Ports                                        Note
 Termination target
 ~~~~~~~~~~~~~~~~~~
 
-The replica copies the termination alone, but the pad does not see it alone. The pulled pad
-sees the termination in parallel with the driving CS-CG stack, whose own resistance at ss is
-only about 260 to 410 Ω, because its sinks sit in triode with 9 mA in 0.3 V. The released
-pad sees it beside a stack that is nearly off. With the termination trimmed to 50 Ω the pulled
-pad read 43.8 Ω at ss, under the specification's 45 Ω. The target is therefore 53.6 Ω, which
-put the two sides of every corner inside the 45 to 55 Ω window at FFE code 3. It was chosen from a scan of
-Rout against the term code at tt, ss and ff (see "Output resistance with the full current at
-ss" in the design notes). The window is narrow at the slow and fast corners, because a larger
-termination also lowers the pulled pad and so the stack's resistance. Targets from 53.4 to
-53.8 Ω land on the same codes at ss and ff.
+The replica copies the termination alone, but the pad does not see it alone. Each pad also sees
+the stack beside it: the pulled pad the CS-CG side that drives it, and the released pad the
+``ffe_leg`` device that the tap turns on there. With the boosted stack both are above 1.6 kΩ at
+ss at the design current, so the two data states lie within about 2 Ω of each other and the
+target goes back toward the middle of the 45 to 55 Ω window. It is 51.0 Ω
+(``TERMINATION_TARGET_OHM``, a 204 Ω reference).
 
-The table comes from ``python3 benches/bench.py blocks --corner NAME --workers 3`` at each
-corner, on the cells of commit 1ee9e2d with the driver wire loads doubled. Rout is the lowest
-and highest of both pads in both data states.
+We found the margin the window must keep from the mismatch bench and the code step. The
+comparator's 3σ offset moves the calibrated resistance by ``cal_shift_pct`` (3.3 to 3.4 % in the
+release run of the README), and the search ends within half a step of the trip (about 0.5 %), so
+each pad must stay about 3.9 % of 50 Ω, 1.95 Ω, inside the window: 46.95 Ω or more and 53.05 Ω or
+less. With 51.0 Ω the pads sit 0.3 to 2.8 Ω under the target, so the lowest and highest pads of
+the three corners lie in the middle of that range.
+
+The table comes from ``python3 benches/bench.py blocks --corner NAME --workers 3`` on commit
+b80cbe7, with the driver wire loads doubled and FFE code 5. Rout is the lowest and highest of
+both pads in both data states.
 
 ====== ========== ================ ================= ===============================
 Corner Term code  Rout lowest (Ω)  Rout highest (Ω)  Return loss to 8 GHz, worst (dB)
 ====== ========== ================ ================= ===============================
-tt     20         49.45            53.25             8.63
-ss     35         45.17            52.34             8.40
-ff     5          52.76            54.74             8.85
+tt     25         49.76            50.77             8.66
+ss     41         48.62            50.40             8.43
+ff     9          48.17            50.71             8.81
 ====== ========== ================ ================= ===============================
 
-The margins are 0.17 Ω at ss and 0.26 Ω at ff, less than one code step. The comparator's 3σ
-shift of the calibrated resistance is 3.8 %, so a part whose comparator lands one code lower at
-ff, or two codes higher at ss, misses the window. The return loss is 0.35 to 0.42 dB lower
-than with the 50 Ω target. At 8 GHz the pad capacitance favours a resistance under 50 Ω, and
-C_comp also came out 10 to 13 fF larger (see "Results" under "IBIS view"). At ff the code lies
-five codes from the end of the range, which still keeps DR4's four spare codes, but a seed of
-the mismatch bench that lands more than five codes low there would raise ``cal_fail``. In the
-mismatch bench of the release run below the 30 seeds land on codes 4 to 7 at ff.
-
-The model then chose FFE code 4 at ss (see "Choice of the FFE code"), which leaves less
-current in the main tail. In ``signoff run signoff/larix.toml --release`` on commit 9c75db4 the
-pads read 49.89 to 53.23 Ω at tt, 44.86 to 52.09 Ω at ss and 52.88 to 54.69 Ω at ff, with return
-loss of 8.61, 8.38 and 8.84 dB. The pulled pad at ss is 0.14 Ω under 45 Ω, so ``rout_low``
-stands on the pending list with four recorded attempts. Every target from 53.4 to 53.8 Ω lands
-on the same codes at ss and ff, and the fast corner holds 55 Ω only at code 5 and above.
+The lowest pad keeps 3.17 Ω (ff) above 45 Ω and the highest 4.23 Ω (tt) under 55 Ω, both more
+than the 1.95 Ω the comparator and the code step take. At ff the code lies nine codes from the
+end of the range, which keeps DR4's four spare codes. The earlier targets of 50 Ω and 53.6 Ω,
+and the scan behind the second, are in the design notes ("Output resistance with the full
+current at ss").
 
 Mirrors
 ~~~~~~~

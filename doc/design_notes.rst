@@ -1018,3 +1018,40 @@ ss_low_rc    5          stopped        stopped
   bench printed only its calibration (code 5, no ``cal_fail``). It is listed as
   ``crossing_ss_low_rc_tap``.
 * ss_cold holds ``rout_low`` with 45.10 Ω, and ff_hot_low holds every row above.
+
+**The six crossings with the boosted stack.** Two crossings with the resistors and capacitors
+moving apart joined the list in ``larix/spice.py``: ss_low_r (ss, 0.665 V, 105 °C, R −15 %,
+C +10 %) and ff_high_r (ff, 0.735 V, −40 °C, R +15 %, C −10 %). We ran the lane and the blocks
+bench once at each of the six, outside the sign-off, on the cells of commit b80cbe7 with the
+driver wire loads doubled and FFE code 5 (``python3 benches/bench.py lane --corner CROSSING``
+and ``python3 benches/bench.py blocks --corner CROSSING --workers 2``). Every lane carried 127
+PRBS7 bits with no error.
+
+============ ==== ============== ============= ======== ===== ========= ============== =============================
+Crossing     Term Far-end eye    Rout after    RL (dB)  Rise  De-emph.  Pad current    Budget misses of the blocks
+             code (mVppd, UI)    calibration                  at code 7 in the lane    bench
+                                 (Ω)                    (ps)  (dB)      (mA)
+============ ==== ============== ============= ======== ===== ========= ============== =============================
+ss_cold      40   176.6, 0.935   50.4, 56.4    8.39     13.1  4.59      7.72           unit sinks 0.085 V, fb1
+                                                                                       0.083 V, fb_shift 0.091 V,
+                                                                                       gm2 tail 0.073 V
+ff_hot_low   9    153.9, 0.936   49.3, 50.7    8.80     14.2  6.47      7.50           none
+ss_low_rc    10   119.2, 0.871   stopped       stopped                  7.36           stopped at the tap skew
+ff_high_rc   39   161.1, 0.946   48.4, 50.5    8.29     14.5  5.84      7.56           none
+ss_low_r     10   117.3, 0.875   stopped       stopped                  7.36           stopped at the tap skew
+ff_high_r    39   161.8, 0.952   48.3, 50.5    9.36     13.1  5.90      7.56           none
+============ ==== ============== ============= ======== ===== ========= ============== =============================
+
+* The eye of ss_low_r, 98.3 mVppd before, is 117.3 mVppd, after the cascode under the swing
+  reference ("Swing tails short at hot slow corners").
+* ff_high_rc holds ``rout_high`` with 50.5 Ω, so ``crossing_rout_high`` left the pending list.
+* At ss_low_rc and ss_low_r the blocks bench stops in the tap-skew measurement at FFE code 7,
+  as it did at ss_low_rc before: near some edges the tap crosses 0 V more than once within a
+  UI, so no single tap crossing follows the main one. The lanes at both crossings carry their
+  bits with the tap, so this is a glitch of the post path, which ``serializer_tb.sp`` also
+  shows at ss_low_rc (9 of 126 bits in error there). Both stand on the pending list.
+* ss_cold misses ``rout_high`` with 56.4 Ω and keeps four current sources under 0.1 V. At
+  −40 °C the slow devices need more gate voltage, so the Gm tails, the fb1 tail under its low
+  input, the tap tail and the fb_shift sources all lose headroom, and the sides differ by 6 Ω
+  even before trim (53.2 to 59.2 Ω at code 32). We did not find the cause of that spread in
+  this run. It stands on the pending list.
