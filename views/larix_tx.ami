@@ -15,8 +15,8 @@
     )
 
     (Model_Specific
-        (ffe_code (Usage In) (Type Integer) (Range 4 0 7)
-            (Description "FFE code, 0 (tap off) to 7 (6 dB de-emphasis). 4 is the code chosen for the lane."))
+        (ffe_code (Usage In) (Type Integer) (Range 5 0 7)
+            (Description "FFE code, 0 (tap off) to 7 (6 dB de-emphasis). 5 is the code chosen for the lane."))
         (corner (Usage In) (Type String) (Format Corner "tt" "ss" "ff")
             (Description "filter fitted at the process corner that matches the IBIS corner: tt typical, ss minimum, ff maximum"))
     )
