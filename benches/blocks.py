@@ -570,8 +570,6 @@ def run_blocks(setup, workers, figures):
 
     # FFE codes on the model's pulse runs, then the model on the same runs
     figures.update(deemphasis(pulses))
-    ratios = measure.step_ratios([figures[f"deemph_code{code}_db"] for code in FFE_CODES])
-    figures.update(ffe_step_largest_ratio=ratios.largest, ffe_step_smallest_ratio=ratios.smallest)
     figures.update(dc_transfer(*results["transfer"], figures.pop("mux_amplitude_v")))
     result = model.evaluate(setup, setup.folder / "model", settings, workers=workers, pulses=pulses)
     eye_figures = {"model_eye_width_ui": result.model_eye_width_ui, "model_eye_height_mv": result.model_eye_height_mv}
@@ -585,6 +583,14 @@ def run_blocks(setup, workers, figures):
 
     # The code is chosen on the model at ss, where the project's row model_choice_held reads this
     figures["model_choice_moved"] = int(result.choice != settings["ffe"])
+
+    # Step ratios only mean something while de-emphasis rises with the code. A tap of the
+    # wrong sign makes it fall, and deemph_steps then fails on its own figure.
+    steps = [figures[f"deemph_code{code}_db"] for code in FFE_CODES]
+    figures["ffe_step_mean_db"] = (steps[-1] - steps[0]) / (len(steps) - 1)
+    if figures["ffe_step_mean_db"] > 0:
+        ratios = measure.step_ratios(steps)
+        figures.update(ffe_step_largest_ratio=ratios.largest, ffe_step_smallest_ratio=ratios.smallest)
 
 
 def main(argv=None):

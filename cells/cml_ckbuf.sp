@@ -9,7 +9,7 @@ Rp top outp {180*rfac}
 Rn top outn {180*rfac}
 
 * input pair and tail
-Nip outn inp source vss nmos_slvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ 2 mA with the clock low near 0.35 V
+Nip outn inp source vss nmos_slvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ steers the whole 2 mA, and 18 % more with the resistors low, with the bench clock's 0.25 V a side
 Nin outp inn source vss nmos_slvt l=20n nfin=200 asej={200*fin_area} adej={200*fin_area} psej={200*fin_perimeter} pdej={200*fin_perimeter} $ matches Nip
 Ntail source nbias vss vss nmos_lvt l=20n nfin=210 asej={210*fin_area} adej={210*fin_area} psej={210*fin_perimeter} pdej={210*fin_perimeter} $ 2 mA at about 0.2 V of drain
 

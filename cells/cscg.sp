@@ -2,14 +2,14 @@
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * Both CG devices share one gate, which an amplifier moves until the common tail sits at
-* 0.188 vdd. That holds the tap_dac sinks at the drain voltage of their replica in bias, so
+* 0.189 vdd. That holds the tap_dac sinks at the drain voltage of their replica in bias, so
 * the pad current follows the reference whatever the pad, the CS gate level or the FFE code
 * do, and the pulled side's output resistance is multiplied by the loop gain. The loop is
 * slow on purpose (the gate carries 2 pF), so the data does not move the gate.
 .subckt cscg inp inn midp midn outp outn tail cgate nbias pbias vdd vss params: wiring=1
 
 * common-source pair
-Ncsp midn inp tail vss nmos_lvt l=20n nfin=850 asej={850*fin_area} adej={850*fin_area} psej={850*fin_perimeter} pdej={850*fin_perimeter} $ 0.15 V at 8.25 mA with its gate at 0.575 V, the gm3 high level at ss, which leaves the CG its 0.1 V
+Ncsp midn inp tail vss nmos_lvt l=20n nfin=850 asej={850*fin_area} adej={850*fin_area} psej={850*fin_perimeter} pdej={850*fin_perimeter} $ 0.13 V at 8.1 mA with its gate at 0.577 V, the gm3 high level at ss, which leaves the CG its 0.1 V
 Ncsn midp inn tail vss nmos_lvt l=20n nfin=850 asej={850*fin_area} adej={850*fin_area} psej={850*fin_perimeter} pdej={850*fin_perimeter} $ matches Ncsp
 
 * common-gate pair

@@ -98,18 +98,16 @@ feedback cells. The sign-off runs it at 2.
 
 The calibration hardware sits beside ``larix_tx``. ``replica`` is a 1:4 copy of one termination
 side with a 1 mA sink mirrored from ``iref``, and its code pins are active low like ``term_c``.
-``strongarm`` compares the replica's drop with that of an off-die 214.4 Ω precision resistor
+``strongarm`` compares the replica's drop with that of an off-die 204 Ω precision resistor
 from ``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is the logic's
 ``comp_clk`` and its ``outp`` goes to ``comp_up``.
 
-The termination is trimmed to 53.6 Ω a side, a quarter of the reference, and not to 50 Ω,
-because the pulled pad also sees the driving stack in parallel. With the driver running each
-pad then reads 49.9 to 53.2 Ω at tt, 44.9 to 52.1 Ω at ss and 52.9 to 54.7 Ω at ff in the
-release run of commit 9c75db4 (tables below), so the pulled pad at ss is 0.14 Ω under the
-specification's 45 Ω. Note that 214.4 Ω is not an E96 value. With 215 Ω (a 53.75 Ω target)
-``larix.calibration.calibrate`` found the same codes at ss and ff and one code lower at tt,
-where the Rout scan of the design notes ("Output resistance with the full current at ss", FFE
-code 3, rout_held runs on the cells of commit 1ee9e2d) reads 49.80 to 53.82 Ω.
+The termination is trimmed to 51 Ω a side, a quarter of the reference. Each pad also sees the
+stack beside it, the CS-CG side that drives it or the tap device that the FFE turns on there.
+The pulled side's stack is above 1.6 kΩ at ss, and the two data states lie within about 2.5 Ω
+of each other, under the target. With the driver running each pad reads 49.8 to 50.8 Ω at tt, 48.6 to 50.4 Ω
+at ss and 48.2 to 50.7 Ω at ff in the release run (tables below). Note that 204 Ω is not an
+E96 value. The nearest, 205 Ω, gives a 51.25 Ω target, which has not been run.
 
 Logic
 ~~~~~
@@ -268,7 +266,7 @@ Status code  What failed                           What the host does
              word clocks                           runs, so the logic is suspect. Reset the logic
                                                    and start again. ``TERM`` keeps its value.
 3            the comparator still asked to go on   ``cal_fail`` is set and ``TERM`` keeps its value
-             at code 63 or at code 0               (32 after reset). Check the 214.4 Ω reference and
+             at code 63 or at code 0               (32 after reset). Check the 204 Ω reference and
                                                    ``iref``, then start again. The lane still runs
                                                    at the code in ``TERM``, and its Rout at code 32
                                                    is in the electrical table. The host can also
@@ -298,7 +296,7 @@ are not valid (``Ignore_Bits`` 2).
 ============ ===== ======= =================== ===================================================
 Parameter    Usage Type    Values              Meaning
 ============ ===== ======= =================== ===================================================
-``ffe_code`` In    Integer 0 to 7, default 4   FFE code, as in the ``FFE`` register
+``ffe_code`` In    Integer 0 to 7, default 5   FFE code, as in the ``FFE`` register
 ``corner``   In    String  tt, ss, ff          whose fit to apply, tt for typ, ss for min and ff
                                                for max
 ============ ===== ======= =================== ===================================================
@@ -306,7 +304,7 @@ Parameter    Usage Type    Values              Meaning
 A board team keeps ``larix.ibs``, ``larix_tx_x86_64.so`` and ``larix_tx.ami`` in one folder,
 loads ``larix.ibs`` in its channel tool and selects component ``larix_tx``, pin ``padp`` and
 model ``larix_tx``, with ``padn`` as the inverting pin. The tool passes the parameters as
-``(larix_tx (ffe_code 4) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
+``(larix_tx (ffe_code 5) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
 Python, pyibis-ami 10.1.0 reads the file:
 
 .. code-block:: python
@@ -324,7 +322,7 @@ the library's message when it refuses a parameter:
 
    from larix import ami
 
-   model, filtered = ami.initialize(impulse, sample_interval, code=4, corner="ss")
+   model, filtered = ami.initialize(impulse, sample_interval, code=5, corner="ss")
 
 Plots
 -----
@@ -342,16 +340,16 @@ Plots
 
 .. figure:: plots/bathtub_ss.png
 
-   Model bathtub at ss, an estimate, with the chosen FFE code 4 against the other codes, from
+   Model bathtub at ss, an estimate, with the chosen FFE code 5 against the other codes, from
    ``python3 -m larix.model choose --corner ss --run DIR --workers 8 --plot
-   doc/plots/bathtub_ss.png`` on commit be562c3.
+   doc/plots/bathtub_ss.png`` on the cells of commit b80cbe7.
 
 .. figure:: plots/training.png
 
    One bring-up of ``larix_top`` at tt on the comparator table of the replica and StrongARM
-   simulated at tt, from ``make training`` on commit 9538ade with the 53.6 Ω termination
-   target. The host writes FFE code 4, and calibration takes 14 decisions from code 32 and
-   loads code 20.
+   simulated at tt, from ``make training`` on commit 9a25ec3 with the 51 Ω termination
+   target. The host writes FFE code 5, and calibration takes 9 decisions from code 32 and
+   loads code 25.
 
 .. figure:: plots/layout.png
 

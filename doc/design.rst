@@ -463,12 +463,10 @@ bench fails when the trace was asked for and not written.
 (``TRAINING_CORNER`` picks another corner) and draws the trace with ``python3 -m
 larix.training`` into ``doc/plots/training.png``. The longest stretch in which no signal moves
 (the wait for ``bias_ready``, which the testbench raises 100 word clocks after reset) is cut
-out of the time axis. In the committed plot, from ``make training`` on commit 9538ade with the
-53.6 Ω termination target, the host writes FFE code 4 in word clock 5 and starts in word clock
-7. Calibration starts in word clock 106, takes 14 decisions from code 32 down to 19, where the
-comparator first asks for more, and ends on 20, which the termination register takes in word
-clock 220. The checker locks 6 word clocks after the data is turned on, and the sequencer
-reaches RUN in word clock 227.
+out of the time axis. In the committed plot, from ``make training`` on commit 9a25ec3 with the
+51 Ω termination target, the host writes FFE code 5 before the start. Calibration starts in
+word clock 106 and takes 9 comparator decisions from code 32 to code 25, the checker then
+locks, and the sequencer reaches RUN in word clock 187.
 
 .. image:: plots/training.png
 
@@ -683,8 +681,10 @@ Figure                          Definition
 ``pad_current_ma_prbs_code7``
 ``tail_NAME_vds_v``,            drain-source voltage of every Gm and CML tail at the operating point, and
 ``stage_tail_vds_low_v``        the lowest of them
+``ffe_step_mean_db``            mean step of ``deemph_code0_db`` to ``deemph_code7_db``
 ``ffe_step_largest_ratio``,     largest and smallest step between neighbouring ``deemph_code*_db``, each
-``ffe_step_smallest_ratio``     over the mean step. The budget is 0.5 to 2.
+``ffe_step_smallest_ratio``     over the mean step, printed only while the mean step is positive. The
+                                budget is 0.5 to 2.
 ``transfer_level0_mv`` to       DC transfer from the main mux to the pads: a current drawn out of ``mainn``
 ``transfer_level3_mv``,         and into ``mainp`` walks the mux output over both states at the operating
 ``transfer_input_mv``,          point, FFE code 0. The four pad levels are read at the mux's own NRZ level
@@ -844,30 +844,29 @@ model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``
 corner, so the model rows use the same tap as the transistor lane.
 
 The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 8 --plot
-doc/plots/bathtub_ss.png`` on commit be562c3, with the driver wire loads doubled, a 2 ps
-largest time step, the 8 GHz clock 81 ps after ``c0``, the termination at code 35, which the
-calibration RTL found on the replica at ss for the 53.6 Ω target, and both feedback codes at 4.
+doc/plots/bathtub_ss.png`` on the cells of commit b80cbe7, with the driver wire loads doubled,
+a 2 ps largest time step, the 8 GHz clock 81 ps after ``c0``, the termination at code 41, which
+the calibration RTL found on the replica at ss for the 51 Ω target, and both feedback codes at 4.
 
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.610                96.6
-1    0.703                131.1
-2    0.753                149.9
-3    0.777                151.1
-4    0.778                147.7
-5    0.775                144.7
-6    0.773                142.2
-7    0.771                140.0
+0    0.661                107.0
+1    0.691                115.8
+2    0.720                123.8
+3    0.749                131.0
+4    0.776                137.1
+5    0.794                131.6
+6    0.790                122.5
+7    0.781                114.2
 ==== ==================== ====================
 
-Code 4 is chosen at ss, with a model eye of 0.778 UI and 148 mV at 1e-12. Codes 3 and 4 lie
-within 1.2 mUI of each other, just outside the tie rule, so the choice moves with small changes
-of the driver. Until commit 66a345d the lane ran at code 3, chosen on the cells of ba6d731 with
-the 50 Ω target and the clock at 90 ps (0.776 UI against 0.774 UI for code 4). The release run
-on 66a345d, with the 53.6 Ω target and the clock at 81 ps, found code 4 ahead by 1.2 mUI, and
-the project's row ``model_choice_held`` failed, so we chose the code again and the lane now runs
-at code 4. The ``blocks`` bench at ss prints ``model_choice_moved`` for that row.
+Code 5 is chosen at ss, with a model eye of 0.794 UI and 132 mV at 1e-12, 4.7 mUI ahead of
+code 6. On the first output stack the lane ran at code 3 and then code 4 (0.778 UI at ss on
+commit be562c3, 1.2 mUI ahead of code 3). The boosted stack carries 7.5 mA, and its tap units
+carry nearly the same current on either tail, so de-emphasis grows more evenly with the code
+and the widest eye moved up by one code. The ``blocks`` bench at ss prints
+``model_choice_moved`` for the project's row ``model_choice_held``.
 
 .. image:: plots/bathtub_ss.png
 
@@ -919,14 +918,10 @@ in ``views/ami/larix_tx_fit.toml`` (with its digest, which the header repeats), 
 library and checks the eye below. With ``--reuse`` it fits the pulse runs that an earlier call
 left in ``DIR`` without running ngspice again.
 
-The table comes from ``python3 -m larix.ami fit --run /work/runs/main/ami --workers 8`` on
-commit be562c3 with FFE code 4 as the default, the 53.6 Ω termination target and the clock at
-81 ps, on eight ngspice processes, with termination codes 20, 35 and 5 at tt, ss and ff.
-Tap times are from the code-0 edge, and one UI is 62.5 ps. The residual is the rms of what the
-fit leaves over the 14 UI. At tt and ss it is no larger than what the least-squares extraction
-of each pulse leaves by itself (0.88 to 1.20 mV at tt and 3.2 to 4.2 mV at ss), so there the
-two-impulse form takes in all that the pulse runs can tell apart. At ff it rises to 1.38 mV at
-code 7, against 0.64 to 0.85 mV for the extraction.
+The table comes from ``python3 -m larix.ami fit --run /tmp/runs/ami --workers 6`` on the cells
+of commit b80cbe7 with FFE code 5 as the default, the 51 Ω termination target and the clock at
+81 ps, with termination codes 25, 41 and 9 at tt, ss and ff. Tap times are from the code-0
+edge, and one UI is 62.5 ps. The residual is the rms of what the fit leaves over the 14 UI.
 
 .. list-table::
    :header-rows: 2
@@ -957,112 +952,114 @@ code 7, against 0.64 to 0.85 mV for the extraction.
      - c
      - τ_t (ps)
      - res. (mV)
-   * - 1
-     - 0.977
-     - −0.048
-     - 56.0
-     - 0.55
-     - 0.990
-     - −0.122
-     - 57.1
-     - 0.80
-     - 0.965
-     - −0.041
-     - 56.8
-     - 0.49
-   * - 2
-     - 0.952
-     - −0.092
-     - 56.3
-     - 0.83
-     - 0.977
-     - −0.188
-     - 57.8
-     - 1.10
-     - 0.930
-     - −0.081
-     - 56.6
-     - 0.77
-   * - 3
-     - 0.926
-     - −0.134
-     - 56.6
-     - 0.97
-     - 0.965
-     - −0.228
-     - 58.2
-     - 1.28
-     - 0.894
-     - −0.119
-     - 56.8
-     - 0.95
-   * - 4
-     - 0.899
-     - −0.173
-     - 56.9
-     - 1.01
-     - 0.955
-     - −0.256
-     - 58.4
-     - 1.40
-     - 0.859
-     - −0.157
-     - 56.9
-     - 1.11
-   * - 5
-     - 0.871
-     - −0.208
-     - 57.1
-     - 1.02
-     - 0.945
-     - −0.276
-     - 58.6
-     - 1.50
-     - 0.822
-     - −0.194
-     - 57.0
-     - 1.22
-   * - 6
-     - 0.840
-     - −0.241
-     - 57.3
-     - 1.00
-     - 0.935
-     - −0.291
-     - 58.7
-     - 1.57
-     - 0.786
-     - −0.230
-     - 57.2
-     - 1.30
-   * - 7
-     - 0.809
-     - −0.270
-     - 57.5
-     - 1.00
-     - 0.927
-     - −0.303
-     - 58.7
-     - 1.63
-     - 0.748
-     - −0.265
-     - 57.3
-     - 1.38
 
-Two things stand out. The tap reaches the pads 3.8 to 6.5 ps before one UI at every corner,
-and a tap held at one UI costs about 2 % of eye width (table below). At ss the steps
-are far from equal. Code 1 takes 13 % off the steady level there (m + c = 0.867) against 7 % at
-tt, and a transition at code 7 is 23 % larger than at code 0 (m − c = 1.230), against 8 % at tt
-and 1 % at ff. This is the pad current rising with the code at ss (see "Tap units on the higher
-tail carry more" in the design notes).
+   * - 1
+     - 0.959
+     - −0.039
+     - 58.0
+     - 0.64
+     - 0.969
+     - −0.046
+     - 58.7
+     - 0.42
+     - 0.963
+     - −0.041
+     - 56.4
+     - 0.66
+   * - 2
+     - 0.918
+     - −0.077
+     - 57.8
+     - 0.99
+     - 0.937
+     - −0.087
+     - 58.8
+     - 0.61
+     - 0.925
+     - −0.080
+     - 56.3
+     - 1.08
+   * - 3
+     - 0.878
+     - −0.113
+     - 57.9
+     - 1.25
+     - 0.904
+     - −0.125
+     - 59.1
+     - 0.73
+     - 0.888
+     - −0.118
+     - 56.4
+     - 1.43
+   * - 4
+     - 0.839
+     - −0.148
+     - 58.0
+     - 1.44
+     - 0.870
+     - −0.160
+     - 59.3
+     - 0.80
+     - 0.850
+     - −0.155
+     - 56.5
+     - 1.75
+   * - 5
+     - 0.800
+     - −0.182
+     - 58.1
+     - 1.60
+     - 0.835
+     - −0.192
+     - 59.6
+     - 0.88
+     - 0.813
+     - −0.192
+     - 56.6
+     - 1.99
+   * - 6
+     - 0.761
+     - −0.215
+     - 58.2
+     - 1.70
+     - 0.800
+     - −0.221
+     - 59.8
+     - 0.95
+     - 0.776
+     - −0.228
+     - 56.7
+     - 2.21
+   * - 7
+     - 0.723
+     - −0.246
+     - 58.3
+     - 1.80
+     - 0.765
+     - −0.248
+     - 60.0
+     - 1.03
+     - 0.739
+     - −0.264
+     - 56.9
+     - 2.38
+
+The tap reaches the pads 2.5 to 6.2 ps before one UI at every corner, and on the first output
+stack a tap held at one UI cost about 2 % of eye width (table below). The steps are now close to
+equal at every corner. Code 1 takes 7.7 % off the steady level at ss (m + c = 0.923) against
+8.1 % at tt, and a transition at code 7 is 1.4 % larger than at code 0 at ss (m − c = 1.014),
+3.0 % smaller at tt and 0.3 % larger at ff. On the first output stack the same figures at ss
+were 13 % and 23 %, because a unit carried more on the higher tail.
 
 Corners
 ~~~~~~~
 
-The spread over the corners is too large for one filter. The code-3 weights move by 0.071
-(main) and 0.109 (tap) from corner to corner, and one filter fitted over all three corners
-leaves up to 10.3 mV rms at ss. The library therefore carries each corner's own fit and takes
-the corner as a parameter of Format Corner, so that a tool picks it with the IBIS corner:
+The spread over the corners was too large for one filter on the first output stack (commit
+be562c3). The code-3 weights moved by 0.071 (main) and 0.109 (tap) from corner to corner, and
+one filter fitted over all three corners left up to 10.3 mV rms at ss. The library therefore
+carries each corner's own fit and takes the corner as a parameter of Format Corner, so that a
+tool picks it with the IBIS corner:
 typical is tt, minimum (slow) is ss and maximum (fast) is ff. The IBIS file must use the same
 mapping for its own typ, min and max columns.
 
@@ -1080,7 +1077,7 @@ Parameter    Usage Type    Format              Meaning
 ``corner``   In    String  Corner tt, ss, ff   which corner's fit to apply, by IBIS corner
 ============ ===== ======= =================== ============================================
 
-A tool passes them as ``(larix_tx (ffe_code 4) (corner "ss"))``. Either may be left out (code 4,
+A tool passes them as ``(larix_tx (ffe_code 5) (corner "ss"))``. Either may be left out (code 5,
 corner tt). AMI_Init returns 0 and says why in its message for a wrong root, an unknown
 parameter, a code outside 0 to 7 or not an integer, a corner other than tt, ss or ff, a
 parameter given twice, a malformed string, a bit time more than 1 % from 62.5 ps, or a sample
@@ -1128,22 +1125,22 @@ move, and ``larix.measure.eye`` measures the 127 bits after the 48-bit lead-in, 
 ``larix.model.prbs_eye`` centres the model eye. The step must run until it has settled, because
 the mid level is taken from its last sample.
 
-The IBIS buffer's own step is not joined yet, so the path was checked with a stand-in: the
-code-0 transistor pulse through the channel fit (``larix.model.far_end``, 512 UI) summed into a
-step. The AMI eye of that step at code 4 is compared with the model eye of the code-4 pulse
-itself, jitter and noise off. Both come from the same ``fit`` run as the table above. The other
-rows show what the model would miss with one filter for every corner, with the fitted weights
-but the tap at exactly one UI, or with the planned weights (1 − Ip/I, −Ip/I at one UI).
+The fit checks the path with a stand-in for the IBIS buffer's step: the code-0 transistor
+pulse through the channel fit (``larix.model.far_end``, 512 UI) summed into a step. The AMI eye
+of that step at the default code 5 is compared with the model eye of the code-5 pulse itself,
+jitter and noise off. Both come from the same ``fit`` run as the table above. The other rows show what the model would miss with one filter for every
+corner, with the fitted weights but the tap at exactly one UI, or with the planned weights
+(1 − Ip/I, −Ip/I at one UI).
 
 ============================== ======================= ======================= =======================
-Code 4                         tt                      ss                      ff
+Code 5                         tt                      ss                      ff
 ============================== ======================= ======================= =======================
-Model eye, code-4 pulse        211.6 mV, 0.911 UI      175.2 mV, 0.922 UI      208.4 mV, 0.916 UI
-AMI eye, stand-in step         212.9 mV, 0.917 UI      173.1 mV, 0.911 UI      209.6 mV, 0.922 UI
-Error, height and width        0.6 %, 0.6 %            1.2 %, 1.2 %            0.5 %, 0.6 %
-One filter for all corners     1.2 %, 1.5 %            7.2 %, 1.2 %            5.9 %, 1.9 %
-Tap at exactly one UI          2.1 %, 2.3 %            0.6 %, 2.3 %            2.0 %, 2.2 %
-Planned weights                6.2 %, 0.7 %            15.0 %, 2.1 %           0.6 %, 1.2 %
+Model eye, code-5 pulse        163.6 mV, 0.935 UI      153.0 mV, 0.938 UI      162.9 mV, 0.930 UI
+AMI eye, stand-in step         165.6 mV, 0.943 UI      153.7 mV, 0.936 UI      165.2 mV, 0.943 UI
+Error, height and width        1.2 %, 0.9 %            0.5 %, 0.2 %            1.4 %, 1.4 %
+One filter for all corners     2.8 %, 1.0 %            2.6 %, 0.1 %            2.4 %, 1.5 %
+Tap at exactly one UI          2.8 %, 0.7 %            1.4 %, 0.9 %            3.5 %, 1.2 %
+Planned weights                6.1 %, 0.8 %            0.2 %, 0.7 %            5.8 %, 1.4 %
 ============================== ======================= ======================= =======================
 
 At code 0 the AMI eye is the model eye, which ``tests/test_ami.py`` checks on an ideal pulse.
@@ -1279,24 +1276,37 @@ both fixtures and compares it with its own V-t tables, and runs the channel step
 Results
 ~~~~~~~
 
-The figures below come from ``python3 -m larix.ibis write --run /work/runs/rout/ibis --workers 3``
-on commit 1ee9e2d with the 53.6 Ω termination target, which prints them. Levels and swing into
-100 Ω are where the two V-I tables meet a 100 Ω load across the pads.
+The figures below come from ``python3 -m larix.ibis write --run /tmp/runs/ibis3 --workers 8
+--keep-misses`` on the cells of commit b80cbe7, with the 51 Ω termination target, which prints
+them. Levels and swing into 100 Ω are where the two V-I tables meet a 100 Ω load across the
+pads.
 
 =========================================================== ============ ============ ============
 Figure                                                      typ (tt)     min (ss)     max (ff)
 =========================================================== ============ ============ ============
-Termination code                                            20           35           5
-C_comp (fF)                                                 318.3        326.1        311.8
-C of the pulled and the released pad (fF)                   329.6, 306.9 330.6, 321.7 325.8, 297.9
-High and low pad into 100 Ω across (V)                      0.582, 0.361 0.537, 0.356 0.616, 0.393
-Launched swing into 100 Ω (mVppd)                           443          362          446
-Rising edge into 50 Ω to ground, 20–80 % (ps)               16.7         18.5         16.1
-Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 13.7         18.0         10.1
-Ramp, rising and falling (V/ns)                             6.12, 9.89   4.27, 6.20   7.09, 13.27
-Clocked hold less DC sweep, pulled and released (µA)        4.5, −0.2    279, −241    0.3, 0.2
-V-t start and end levels against V-I crossings, worst (mV)  0.84         3.97         0.82
+Termination code                                            25           41           9
+C_comp (fF)                                                 314.0        333.0        306.9
+C of the pulled and the released pad (fF)                   321.2, 306.7 345.1, 320.8 313.1, 300.8
+High and low pad into 100 Ω across (V)                      0.605, 0.416 0.565, 0.395 0.639, 0.451
+Launched swing into 100 Ω (mVppd)                           376          341          377
+Rising edge into 50 Ω to ground, 20–80 % (ps)               16.5         16.2         15.1
+Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 12.2         13.6         13.9
+Ramp, rising and falling (V/ns)                             6.01, 9.41   4.70, 7.63   7.01, 8.15
+Clocked hold less DC sweep, pulled and released (µA)        76.9, −1.0   82.2, −39.2  −1.2, 0.1
+V-t start and end levels against V-I crossings, worst (mV)  4.06         **8.07**     4.82
 =========================================================== ============ ============ ============
+
+Three figures of this file miss what the project holds it to, and each stands on the pending
+list with its test kept as a strict xfail. In the min column the V-t levels into the fixture
+to ground lie 8.1 and 7.7 mV from the V-I crossings, over the generator's 5 mV, so the file
+was written with ``--keep-misses``, which names both misses in its header. The fixture pulls
+the pulled pad to about 0.19 V there, far below the 0.36 to 0.40 V it holds in the lane.
+Holding each state at two pad voltages near its fixture levels moved the misses only to 7.8 and
+7.5 mV, so that change was not kept, and the cause has not been pinned down. C_comp at ss is 333 fF against the 330 fF budget, and the min
+column's rising edge into ground is faster than typ's.
+
+The earlier file, made on commit 1ee9e2d with the 53.6 Ω target (codes 20, 35 and 5), gave a
+C_comp of 318.3, 326.1 and 311.8 fF and V-t levels within 3.97 mV of its V-I crossings.
 
 Against the file made with the 50 Ω target (codes 27, 43 and 11), C_comp is 10 to 13 fF
 larger at every corner, on the pulled and the released pad alike, and at ss it leaves 3.9 fF
@@ -1361,9 +1371,9 @@ Termination target
 
 The replica copies the termination alone, but the pad does not see it alone. Each pad also sees
 the stack beside it: the pulled pad the CS-CG side that drives it, and the released pad the
-``ffe_leg`` device that the tap turns on there. With the boosted stack both are above 1.6 kΩ at
-ss at the design current, so the two data states lie within about 2 Ω of each other and the
-target goes back toward the middle of the 45 to 55 Ω window. It is 51.0 Ω
+``ffe_leg`` device that the tap turns on there. With the boosted stack the pulled side's stack is
+1.61 kΩ at ss at the design current, the two data states lie within about 2.5 Ω of each other,
+and the target goes back toward the middle of the 45 to 55 Ω window. It is 51.0 Ω
 (``TERMINATION_TARGET_OHM``, a 204 Ω reference).
 
 We found the margin the window must keep from the mismatch bench and the code step. The

@@ -94,6 +94,20 @@ def write_spiceinit(folder):
     (folder / ".spiceinit").write_text(f"set num_threads=1\nosdi {OSDI}\n")
 
 
+# ngspice warns of a singular matrix on some step of gmin stepping (the internal nodes of an
+# off device), then steps on and converges. Such a warning inside a pass that completed is a
+# step it recovered from. Anywhere else it still voids the run.
+GMIN_PASS = re.compile(r"Note: Starting dynamic gmin stepping\n(.*?)Note: Dynamic gmin stepping completed",
+                       re.DOTALL)
+RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n", re.MULTILINE)
+
+
+def without_recovered_steps(text):
+    """The log with the singular-matrix warnings of completed gmin-stepping passes taken out."""
+    return GMIN_PASS.sub(lambda found: found.group(0).replace(found.group(1), RECOVERED.sub("", found.group(1))),
+                         text)
+
+
 def run(deck, folder, log_name=None):
     """Run one deck in folder with one thread and fail on any sign of a void run."""
     folder = Path(folder)
@@ -109,7 +123,7 @@ def run(deck, folder, log_name=None):
     text = log.read_text(errors="replace")
     if result.returncode != 0:
         raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
-    bad = FATAL.search(text)
+    bad = FATAL.search(without_recovered_steps(text))
     if bad:
         raise SimulationError(f"ngspice reported '{bad.group(0)}', see {log}")
     if "larix run complete" not in text:

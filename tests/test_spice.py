@@ -74,3 +74,27 @@ def test_header_follows_the_corner():
     assert ".temp 105" in text
     assert ".param vdd=0.665" in text
     assert ".param rfac=1.15" in text
+
+
+# Singular-matrix warnings and gmin stepping
+
+RECOVERED_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes n.xtx.xbias.nreff#t and vss_bias#branch
+
+Note: Dynamic gmin stepping completed
+Doing analysis at TEMP = -40.000000 and TNOM = 27.000000
+"""
+
+
+def test_a_warning_that_gmin_stepping_recovered_from_is_taken_out():
+    assert "singular" not in spice.without_recovered_steps(RECOVERED_LOG)
+    assert "Dynamic gmin stepping completed" in spice.without_recovered_steps(RECOVERED_LOG)
+
+
+def test_a_singular_matrix_outside_a_completed_pass_stays():
+    unfinished = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+    assert spice.FATAL.search(spice.without_recovered_steps(unfinished))
+    alone = "Warning: singular matrix:  check node a\nDoing analysis at TEMP = 27\n"
+    assert spice.FATAL.search(spice.without_recovered_steps(alone))
+    after = RECOVERED_LOG + "Warning: singular matrix:  check node b\n"
+    assert spice.FATAL.search(spice.without_recovered_steps(after))

@@ -12,7 +12,7 @@
 
 * bias
 * iref is also the gate of the tap_dac sinks. Every resistor-loaded stage takes nswing, and
-* the feedback cells take nbias and pbias.
+* the feedback cells and the boost amplifier of cscg take nbias and pbias.
 Xbias iref nbias pbias nswing vdd_bias vss_bias bias
 
 * quarter-rate CMOS muxes

@@ -114,19 +114,23 @@ stand in `signoff/pending`.
 
 ## Views for board teams
 
-`views/larix.ibs` is an IBIS 5.1 file of the pad pair, made by `python3 -m larix.ibis write`
-from ngspice runs of the transistor transmitter at tt, ss and ff, which fill its typ, min and
+`views/larix.ibs` is an IBIS 5.1 file of the pad pair, made by `python3 -m larix.ibis write
+--keep-misses` from ngspice runs of the transistor transmitter at tt, ss and ff, which fill its typ, min and
 max columns. It holds the V-I tables of each pad with the driver held in each state, the V-t
 waveforms of both edges into 50 Ω to ground and to Vcc, C_comp with the on-die pad, and the
 differential pin pair `padp`, `padn`. The tables are taken at the calibrated termination code
 of each corner with the tap off. Its `[Algorithmic Model]` names the AMI library
-`larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it.
+`larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it. In its min
+column the V-t levels into the fixture to ground lie 8.1 and 7.7 mV from the V-I crossings,
+over the 5 mV that the generator allows, so the file was written with `--keep-misses` and names
+both misses in its header. They stand on `signoff/pending` with two more misses of the view:
+C_comp at ss is 333 fF against the plan's 330 fF, and the min rising ramp is faster than typ's.
 
 The AMI library is C++, built by `make ami`. It applies only what the IBIS buffer lacks: the
 FFE tap of the chosen code with the timing and weights fitted to the transistor pulses of
 each corner (`python3 -m larix.ami fit`). Code 0 is the IBIS buffer alone, so the swing is
 never applied twice. A board team keeps the three files in one folder, loads `larix.ibs` in
-its channel tool, and sets `ffe_code` (0 to 7, default 4). The `corner` parameter follows the
+its channel tool, and sets `ffe_code` (0 to 7, default 5). The `corner` parameter follows the
 tool's IBIS corner (typ, min, max), which picks the fit of tt, ss or ff. `doc/design.rst` describes both views and how their tables are meant.
 
 ## Wire loads
@@ -135,8 +139,9 @@ No analog block is drawn, so every wire load of the driver and feedback cells is
 place of extraction, and every transmitter figure of the sign-off is from the schematic with
 the driver wire loads ×2. `make wireloads` runs the lane and the blocks bench at tt, ss and ff
 with single and doubled loads and writes `doc/wireloads.md`. The table below is taken from
-that file, made on commit ba6d731 with a 1 ps largest time step. No row that holds with single
-loads fails with doubled loads.
+that file, made on commit ba6d731, on the first output stack, with a 1 ps largest time step. It
+has not been made again for the boosted stack. No row that held with single loads failed with
+doubled loads.
 
 | Figure | tt single → doubled | ss single → doubled | ff single → doubled |
 |---|---|---|---|
@@ -153,8 +158,10 @@ loads fails with doubled loads.
 The 8 GHz clock rises 81 ps after `c0` in every bench. `make phasescan` moves it over one clock
 period on the whole transistor transmitter and compares 64 PRBS7 bits at the pads at each
 delay. From 81 ps the first bit in error lies 32.5 ps earlier and 29.4 ps later at tt, 19.4 and
-44.4 ps at ss, and 43.1 and 19.4 ps at ff (run on commit f7df778, 42.0 minutes on three ngspice
-runs). The plan's ±31 ps is not held, so `phase_margin` stands on `signoff/pending`.
+44.4 ps at ss, and 43.1 and 19.4 ps at ff (run on commit f7df778, on the first output stack,
+42.0 minutes on three ngspice runs). The scan has not been run again since the swing reference
+gained its cascode, which raised the CML currents at hot slow corners. The plan's ±31 ps is not
+held, so `phase_margin` stands on `signoff/pending`.
 
 ![Bit errors and pad eye against the clock delay](doc/plots/phase_scan.png)
 
@@ -193,7 +200,7 @@ prints `signoff/pending`.
 | Bench | What it runs |
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
-| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes, tap skew, headroom and the model |
+| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads, and the model |
 | `mismatch` | the calibration search on the replica and StrongARM over 30 fixed seeds of threshold mismatch |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
