@@ -127,9 +127,9 @@ def stack_drops(data):
 
 
 def stack_run(setup, settings, code):
-    """The stack under the pads over a PRBS7 stretch at one FFE code: the drop across each device
-    at the bit centres, where the pulled side holds its steady state, and its lowest anywhere,
-    which includes the edges; the pad current; at code 7 also the tap skew at the output gates."""
+    """The stack under the pads over a PRBS7 stretch at one FFE code: the lowest drop across each
+    device anywhere, edges included, and the pad current. Code 0 also gives the gm3 levels and
+    the main mux's amplitude, and code 7 the tap skew at the output gates and the tap levels."""
     bits = [0] * LEAD_BITS + [int(bit) for bit in prbs.prbs7(PRBS_BITS)]
     probes = PAD_PROBES + STACK_PROBES + GATE_PROBES + UNIT_PROBES + CURRENT_PROBES + MUX_PROBES
     data = run_transient(setup, f"code{code}", bits, dict(settings, ffe=code), probes)
@@ -144,10 +144,11 @@ def stack_run(setup, settings, code):
         tap = data["v(xtx.tapp)"] - data["v(xtx.tapn)"]
         figures["tap_skew_ps"] = measure.tap_skew(time, main, tap, UI, start - UI, stop) * 1e12
 
+    # high and low levels from the outer tenths, so the edges do not count
     inside = (time >= start) & (time <= stop)
-    for node, tag in (("g3", "g3"), ("tap", "tap")):
-        both = np.concatenate([data[f"v(xtx.{node}p)"][inside], data[f"v(xtx.{node}n)"][inside]])
-        figures[f"{tag}_high_v"], figures[f"{tag}_low_v"] = np.percentile(both, 90), np.percentile(both, 10)
+    node = "g3" if code == 0 else "tap"
+    both = np.concatenate([data[f"v(xtx.{node}p)"][inside], data[f"v(xtx.{node}n)"][inside]])
+    figures[f"{node}_high_v"], figures[f"{node}_low_v"] = np.percentile(both, 90), np.percentile(both, 10)
 
     drops = stack_drops(data)
     if code == 0:
@@ -255,12 +256,6 @@ def static_over(setup, settings, levels, code):
     first = static_stack(setup, settings, levels, code, OVER_CURRENT)
     scale = OVER_CURRENT * OVER_CURRENT * DESIGN_PAD_MA / first[f"pad_current_ma_code{code}_over"]
     return static_stack(setup, settings, levels, code, scale)
-
-
-def static_levels(code0, code7):
-    """The gm3 output and the tap gate levels seen in the PRBS runs: high and low, from the
-    outer tenths of each, so the edges do not count."""
-    return (code0["g3_high_v"], code0["g3_low_v"], code7["tap_high_v"], code7["tap_low_v"])
 
 
 # Rout by injection: the lanes held, a small current into one pad and then the other, each
@@ -547,10 +542,9 @@ def run_blocks(setup, workers, figures):
     loss = measure.return_loss_db(freq, measure.differential_impedance(z))
     figures.update(rl_min_db=loss.db, rl_worst_ghz=loss.freq / 1e9)
 
-    levels = static_levels(results["code0"], results["code7"])
-    for code in (0, 7):
-        figures.update({name: value for name, value in results[f"code{code}"].items()
-                        if not name.startswith(("g3_", "tap_high", "tap_low"))})
+    figures.update(results["code0"])
+    figures.update(results["code7"])
+    levels = tuple(figures[name] for name in ("g3_high_v", "g3_low_v", "tap_high_v", "tap_low_v"))
 
     # the stack on its own at both codes, at the design current and 10 % over
     with ThreadPoolExecutor(min(workers, 4)) as pool:
@@ -558,7 +552,6 @@ def run_blocks(setup, workers, figures):
         static += [pool.submit(static_over, setup, settings, levels, code) for code in (0, 7)]
         for job in static:
             figures.update(job.result())
-    figures.update(dict(zip(("g3_high_v", "g3_low_v", "tap_high_v", "tap_low_v"), levels)))
     for group in ("pad", "main_sink", "unit_sink", "tap_tail", "cs", "cg", "tap_pair"):
         figures[f"{group}_low_v"] = min(value for name, value in figures.items()
                                         if name.startswith(f"{group}_low_v_code") and name.endswith("_over"))

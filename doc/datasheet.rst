@@ -220,13 +220,10 @@ specification judges the total from the supplies.
 
 .. include:: datasheet_tables.rst
 
-In that run every row but one met its limit. The lowest Rout after calibration was 44.86 Ω at
-ss against 45 Ω, on the pulled pad at term code 35 and FFE code 4. The driving side of the CS-CG
-stack carries the full 9 mA in 0.3 V there, so its sinks sit in triode and the pulled pad sees
-the termination in parallel with only a few hundred ohms. The termination is trimmed to 53.6 Ω
-for that reason, which raised the lowest Rout at ss from 43.8 Ω with a 50 Ω target (clean-clone
-sign-off of commit a75a966). The energy
-at tt was 1.06 pJ/bit, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
+In that run every row of the NRZ specification met its limit at tt, ss and ff. The rows of the
+PAM4 mode stand open, because the mode is not built yet. The lowest Rout after calibration was
+48.2 Ω at ff and the highest 50.8 Ω at tt, each more than 3 Ω inside the window. The energy at
+tt was 1.06 pJ/bit, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
 
 Bring-up
 --------
@@ -335,7 +332,7 @@ Plots
 .. figure:: plots/eye_tt.png
 
    Far-end eye at tt over 127 PRBS7 bits on the transistor lane with the driver wire loads
-   doubled, from ``make lane`` on commit 11076ba at FFE code 4 (211.9 mVppd, 0.933 UI, no bit
+   doubled, from ``make lane`` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI, no bit
    in error).
 
 .. figure:: plots/bathtub_ss.png

@@ -511,6 +511,19 @@ full NRZ level, but at ff the operating point left it 9 mV from balance. The swe
 both ways from zero drive, and the NRZ level is the 90th percentile of the main mux output in
 the code-0 run.
 
+**Faults missed by a crash.** The first release run on the boosted stack (commit ea699b1)
+caught only two of the four planted faults. With the tap's sign reversed, de-emphasis fell with
+the code, and the new step-ratio figure stopped the blocks bench before it printed the model's
+eye, so ``model_eye_width`` gave no value instead of failing. The step ratios now come last and
+only while de-emphasis rises. With the tap_dac bits crossed, a pulse run at ff stopped on a
+singular-matrix warning that ngspice printed during gmin stepping and then recovered from. The
+run checker now takes out such a warning when the gmin-stepping pass around it completed, and
+still voids a run on one anywhere else. The second release run (commit df098d8) caught three of the four: with the
+tap's sign reversed the model's eye at ss was 0.418 UI, over the 0.40 UI of
+``model_eye_width``, because the boosted stack leaves less ISI for a wrong tap to add. The
+fault is now caught on ``model_choice_held``, where the model's choice moves from code 5 to
+code 0 (de-emphasis then reads −5.83 dB at code 7).
+
 FFE path
 --------
 

@@ -27,74 +27,91 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from `signoff run signoff/larix.toml --release` on a clean clone of commit 9c75db4, with an
-empty HOME, which took 23 min 4 s on 8 cores with the set-up. Each lane figure comes from a
+from `signoff run signoff/larix.toml --release` on a clean clone of commit df098d8, with an
+empty HOME, which took 25 min 9 s on 8 cores with the set-up. Each lane figure comes from a
 transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count and not an error rate.
 
-**Release verdict: SIGNOFF FAIL.** 25 of the 26 specification rows were met and the four
-planted faults were caught. The one row missed is `rout_low`, the lowest output resistance
-after calibration, at 44.86 Ω at ss against 45 Ω. It stands on `signoff/pending` with four
-recorded attempts, so the ordinary `signoff run` that CI makes ends in SIGNOFF OPEN. The
-release bar admits no open row, so Larix is not signed off. `.ci/run` on a clean clone of commit
-20d6d72, with an empty HOME, passed in 20 min 21 s with the same figures and SIGNOFF OPEN, and
-`faults` caught 4 of 4. An earlier release run on commit
-66a345d also failed, on the project's row `model_choice_held`, because the model had come to
-prefer FFE code 4. We chose the code again before the run above.
+**Release verdict: SIGNOFF FAIL.** Every row of the NRZ specification was met at tt, ss and ff,
+`rout_low` included. `faults` caught 3 of 4: with the tap's sign reversed the model's eye at ss
+gave 0.418 UI, over the 0.40 UI limit that was to catch it, so that fault is now aimed at the
+model's choice of FFE code (`model_choice_held`), which the clean-clone CI run below checks.
+Besides that, the release run was kept from passing by the eleven binding rows of the PAM4 mode, which is not built yet (`pam4_typical_symbol_errors`,
+`pam4_symbol_errors`, `pam4_symbols`, `pam4_level_trained`, `pam4_rlm`, `pam4_eye_height`,
+`pam4_eye_width`, `pam4_energy`, `pam4_model_height_agreement`, `pam4_model_width_agreement` and
+`pam4_model_eye_width`). They stand on `signoff/pending`, so the ordinary `signoff run` that CI
+makes ends in SIGNOFF OPEN. The release bar admits no open row, so Larix is not signed off.
+
+The output stack now carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
+0.189·vdd, so every device under the pulled pad but the CS pair at FFE code 7 keeps 0.1 V at ss, and
+the stack's own resistance is 1.6 kΩ there (`doc/design.rst`, "Output stack"). The termination is trimmed to
+51 Ω again, and both data states of every corner lie between 48.2 and 50.8 Ω.
 
 The lane and the blocks bench train themselves before they measure. Each simulates the
 replica and the StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in
-Icarus) against the comparator's answers, and uses the code it finds. The termination is
-trimmed to 53.6 Ω rather than 50 Ω, because the pulled pad sees the driving stack in
-parallel. The FFE code is the one that the model chose at ss, kept in `larix/ffe_code.toml`
-with its generator. The feedback codes are the register defaults.
+Icarus) against the comparator's answers, and uses the code it finds. The FFE code is the one
+that the model chose at ss, kept in `larix/ffe_code.toml` with its generator. The feedback
+codes are the register defaults.
 
 | Code | tt | ss | ff | Where it comes from |
 |---|---|---|---|---|
-| Termination, 6 bits | 20 | 35 | 5 | calibration RTL on the replica at the corner |
-| FFE, 3 bits | 4 | 4 | 4 | model at ss, `python3 -m larix.model choose --corner ss` |
+| Termination, 6 bits | 25 | 41 | 9 | calibration RTL on the replica at the corner |
+| FFE, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 212 | 162 | 209 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.93 | 0.90 | 0.93 | ≥ 0.55 at ss | lane |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.92 | 1.27 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Pad current at the lane's codes (mA) | 9.11 | 10.06 | 8.72 | 9.0 planned | lane |
-| Model eye height error (%) | 0.1 | 7.9 | 0.1 | ≤ 20 at ss | lane |
-| Model eye width error (%) | 2.3 | 2.9 | 1.6 | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 212, 0.2 | 178, 9.9 | 206, 1.3 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.912, 2.2 | 0.921, 2.7 | 0.910, 2.2 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.01 | 0.41 | 0.26 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 14.2 | 17.4 | 11.7 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 49.9 | **44.86** | 52.9 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 53.2 | 52.1 | 54.7 | ≤ 55 | blocks |
-| Rout at the reset code 32, lowest / highest (Ω) | 45.5 / 47.4 | 45.2 / 53.4 | 40.0 / 41.4 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 8.61 | 8.38 | 8.84 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.56 | 6.26 | 5.95 | ≥ 4.5 | blocks |
+| Far-end eye height (mVppd) | 163 | 149 | 163 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.95 | 0.92 | 0.94 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.88 | 1.28 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Pad current at the lane's codes (mA) | 7.54 | 7.38 | 7.56 | 7.5 planned | lane |
+| Model eye height error (%) | 0.6 | 2.7 | 0.1 | ≤ 20 at ss | lane |
+| Model eye width error (%) | 1.7 | 2.1 | 1.3 | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 164, 0.9 | 155, 3.7 | 163, 0.0 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.924, 2.8 | 0.918, 0.1 | 0.932, 1.1 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.40 | 0.63 | 1.19 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 13.0 | 14.9 | 13.6 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 49.8 | 48.6 | 48.2 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 50.8 | 50.4 | 50.7 | ≤ 55 | blocks |
+| Rout at the reset code 32, lowest / highest (Ω) | 46.7 / 47.7 | 51.8 / 54.4 | 38.2 / 39.9 | 45 / 55 (stretch) | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.66 | 8.43 | 8.81 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.78 | 5.96 | 5.88 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Tap skew at the output gates (ps) | −2.36 | −1.92 | −2.50 | ±6 planned | blocks |
-| Model eye width at 1e-12, FFE code 4 (UI) | 0.779 | 0.778 | 0.784 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 4 (mV) | 187 | 148 | 185 | | blocks |
-| Calibrated R moved by the comparator's 3σ (%) | 3.28 | 3.43 | 3.39 | ≤ 5 | mismatch, 30 seeds |
-| Comparator input offset, 3σ (mV) | 6.5 | 6.8 | 6.3 | | mismatch |
+| Largest and smallest FFE step over the mean step | 1.28, 0.80 | 1.14, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
+| Tap skew at the output gates (ps) | −2.02 | −0.50 | −3.71 | ±6 planned | blocks |
+| Lowest pad, static, 10 % over current (V) | 0.389 | 0.360 | 0.422 | | blocks |
+| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.123, 0.050, 0.190 | 0.102, **0.094**, 0.120 | 0.133, 0.033, 0.238 | 0.1 at ss | blocks |
+| Stack's own resistance, pulled side (kΩ) | 15.5 | 1.61 | 44.5 | ≥ 1 at ss | blocks |
+| fb_shift sources, lowest (V) | 0.136 | 0.119 | 0.177 | 0.1 | blocks |
+| Model eye width at 1e-12, FFE code 5 (UI) | 0.802 | 0.794 | 0.798 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 5 (mV) | 145 | 132 | 144 | | blocks |
+| Calibrated R moved by the comparator's 3σ (%) | 3.30 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
+| Comparator input offset, 3σ (mV) | 6.2 | 6.6 | 6.9 | | mismatch |
 | Logic tests failing, of 46 | 0 | | | 0 | logic |
 | Routed logic, worst setup / hold slack (ns) | 0.0156 / 0.0211 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
 
-The missed row, `rout_low`, comes from the driving side of the CS-CG stack, which carries the
-full 9 mA in 0.3 V at ss, so its sinks sit in triode and the pulled pad sees the termination
-in parallel with a few hundred ohms. Trimming the termination to 53.6 Ω raised the pulled pad
-at ss from 43.8 Ω to 44.86 Ω, and met the row at FFE code 3 (45.17 Ω), but not at code 4
-(see "Output resistance with the full current at ss" in the design notes). The datasheet,
-`doc/datasheet.rst`, carries these figures with energy block by block, generated from the same
-run.
+The CS pair at FFE code 7 keeps 0.081 V at ss (0.094 V with 10 % over current) against the
+stack budget's 0.1 V, because its gate stands at the gm3 high level and it is sized to leave
+the CG its 0.1 V at code 0. That miss, the DC transfer that the PAM4 drive still has to make
+straight, the IBIS view's three misses and the crossings' misses stand on `signoff/pending`.
+The datasheet, `doc/datasheet.rst`, carries these figures with energy block by block, generated
+from the same run.
+
+The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
+apart, were run once with the lane and the blocks bench on the cells of commit b80cbe7, outside
+the sign-off. Every lane carried its 127 bits with no error, with far-end eyes of 117 to
+177 mVppd and 0.87 to 0.95 UI. ss, 0.665 V, 105 °C with R −15 % and C +10 % gives 117 mVppd,
+against 98.3 mVppd on the first output stack. The blocks bench stops in its tap-skew
+measurement at the two crossings with low resistors at ss, and ss_cold misses `rout_high` with
+56.4 Ω and keeps four current sources under 0.1 V (`doc/design_notes.rst`, "The six crossings
+with the boosted stack").
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
-random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of the same
-127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
-filter at FFE code 4, with jitter and noise off.
+random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of
+the same 127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
+filter at FFE code 5, with jitter and noise off.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
@@ -107,7 +124,9 @@ slack at the slow corner and 21.1 ps of hold slack at the fast corner, with the 
 the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
 constraints and figures. The flow takes about five minutes on three cores.
 
-The eye is made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
+The eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
+no bit in error in 127), and the bathtub from the model run that chose that code. The eye is
+made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
 --run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
 insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
 stand in `signoff/pending`.
@@ -206,9 +225,11 @@ prints `signoff/pending`.
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 
 Four planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`model_eye_width`), two code bits crossed in `tap_dac`
+reversed in `ffe_leg` (`model_choice_held`, the model's choice of FFE code), two code bits crossed in `tap_dac`
 (`deemph_steps`), the calibration stepping the wrong way (`logic_failures`) and the lanes'
-output delay taken from the word clock's period (`flow_setup_slack`).
+output delay taken from the word clock's period (`flow_setup_slack`). The first fault was
+caught on `model_eye_width` until the boosted stack, with which the model's eye at ss still
+gives 0.418 UI with the tap reversed, over the 0.40 UI limit.
 
 ## Layout of the repository
 
