@@ -97,15 +97,17 @@ def write_spiceinit(folder):
 # ngspice warns of a singular matrix on some step of gmin stepping (the internal nodes of an
 # off device), then steps on and converges. Such a warning inside a pass that completed is a
 # step it recovered from. Anywhere else it still voids the run.
-GMIN_PASS = re.compile(r"Note: Starting dynamic gmin stepping\n(.*?)Note: Dynamic gmin stepping completed",
+# A pass that never completed must not borrow the end of a later one, so a pass may not hold
+# another start.
+GMIN_START = "Note: Starting dynamic gmin stepping\n"
+GMIN_PASS = re.compile(rf"({GMIN_START})((?:(?!{GMIN_START}).)*?)(Note: Dynamic gmin stepping completed)",
                        re.DOTALL)
 RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n", re.MULTILINE)
 
 
 def without_recovered_steps(text):
     """The log with the singular-matrix warnings of completed gmin-stepping passes taken out."""
-    return GMIN_PASS.sub(lambda found: found.group(0).replace(found.group(1), RECOVERED.sub("", found.group(1))),
-                         text)
+    return GMIN_PASS.sub(lambda found: found.group(1) + RECOVERED.sub("", found.group(2)) + found.group(3), text)
 
 
 def run(deck, folder, log_name=None):

@@ -98,3 +98,9 @@ def test_a_singular_matrix_outside_a_completed_pass_stays():
     assert spice.FATAL.search(spice.without_recovered_steps(alone))
     after = RECOVERED_LOG + "Warning: singular matrix:  check node b\n"
     assert spice.FATAL.search(spice.without_recovered_steps(after))
+
+
+def test_a_pass_that_never_completed_keeps_its_warning():
+    failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
+    assert spice.FATAL.search(spice.without_recovered_steps(failed + RECOVERED_LOG))
+    assert not spice.FATAL.search(spice.without_recovered_steps(RECOVERED_LOG + RECOVERED_LOG))
