@@ -62,13 +62,10 @@ def mean_current_ma(data, name, window):
     return float(np.trapezoid(data[name][inside], time) / (time[-1] - time[0]) * 1e3)
 
 
-STACK_NODES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
-
-
 def headroom(data, window):
     """Lowest pad and the smallest voltage across each part of the stacks under it."""
     inside = (data["time"] >= window[0]) & (data["time"] <= window[1])
-    pick = {name: data[name][inside] for name in ["v(padp)", "v(padn)"] + STACK_NODES}
+    pick = {name: data[name][inside] for name in ["v(padp)", "v(padn)"] + PROBES}
     if not inside.any():
         raise ValueError("no samples inside the headroom window")
     tail = pick["v(xtx.mtail)"]

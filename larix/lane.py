@@ -47,7 +47,7 @@ SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly",
 RETURNS = SUPPLIES + ["dac"]
 
 # stack nodes under the pads (DR1, DR13)
-PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)", "v(xtx.cgate)"]
+PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
 
 TOP = ROOT / "tx" / "larix_tx.sp"
 CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
