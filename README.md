@@ -39,8 +39,8 @@ Besides that, the release run was kept from passing by the eleven binding rows o
 `pam4_symbol_errors`, `pam4_symbols`, `pam4_level_trained`, `pam4_rlm`, `pam4_eye_height`,
 `pam4_eye_width`, `pam4_energy`, `pam4_model_height_agreement`, `pam4_model_width_agreement` and
 `pam4_model_eye_width`). They stand on `signoff/pending`, so the ordinary `signoff run` that CI
-makes ends in SIGNOFF OPEN. The release bar admits no open row, so Larix is not signed off. `.ci/run` on a clean clone of commit e14eb11, with an empty HOME and a read-only copy of the
-shared files beside it, passed in 25 min 7 s with the same figures, ended in SIGNOFF OPEN, and
+makes ends in SIGNOFF OPEN. The release bar admits no open row, so Larix is not signed off. `.ci/run` on a clean clone of commit 8060ec6, with an empty HOME and a read-only copy of the
+shared files beside it, passed in 23 min 3 s with the same figures, ended in SIGNOFF OPEN, and
 `faults` caught 4 of 4, the reversed tap on `model_choice_held`.
 
 The output stack now carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
