@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, REFERENCE_CURRENT, TOP, UI, deck_head,
-                        transmitter)  # noqa: E402
+from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, MUX4, REFERENCE_CURRENT, TOP, UI,
+                        deck_head, transmitter)  # noqa: E402
 
 RESET_CODE = 32
 FFE_CODES = range(8)
@@ -47,7 +47,7 @@ TILT_A = 60e-6
 
 def deck(setup, title, bits, settings, control, extra=""):
     """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
-    return f"""{deck_head(setup, f"Larix blocks, {title}", [TOP, CHANNEL[1]])}
+    return f"""{deck_head(setup, f"Larix blocks, {title}", [MUX4, TOP, CHANNEL[1]])}
 {transmitter(setup, bits, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}

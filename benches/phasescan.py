@@ -19,8 +19,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, CLOCK_DELAY, CLOCK_PERIOD, FIRST_PHASE, MAX_STEP, TOP, UI, deck_head,  # noqa: E402
-                        transmitter)
+from larix.lane import (CHANNEL, CLOCK_DELAY, CLOCK_PERIOD, FIRST_PHASE, MAX_STEP, MUX4, TOP, UI,  # noqa: E402
+                        deck_head, transmitter)
 
 CORNERS = ("tt", "ss", "ff")
 
@@ -154,7 +154,7 @@ def bisect(judge, passing, failing, steps=BISECTIONS):
 # Runs
 
 def deck(setup, bits, settings, delay, stop):
-    return f"""{deck_head(setup, f"Larix phase scan, 8 GHz clock {delay * 1e12:.3f} ps after c0", [TOP, CHANNEL[1]])}
+    return f"""{deck_head(setup, f"Larix phase scan, 8 GHz clock {delay * 1e12:.3f} ps after c0", [MUX4, TOP, CHANNEL[1]])}
 {transmitter(setup, bits, settings, clock_delay=delay)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}

@@ -247,6 +247,14 @@ and the lane bench drives them so. The phase-to-output delay of ``mux4`` is abou
 with the four windows within 0.5 ps of each other. These timing figures come from
 ``benches/cells/mux4_tb.sp`` at tt.
 
+Each latch of ``mux4`` is a ``cmos_latch``, a static latch that is transparent while ``ck`` is
+high and made of a clocked inverter, an output inverter and a clocked feedback inverter. Its
+``drive`` parameter gives the output pull-up 2 fins where the latch drives a selector.
+``mux4`` is the one cell that is not a leaf, so the sign-off lists ``cmos_latch`` in its place
+and leaves ``mux4`` out of its netlist. Every deck that places ``mux4`` includes
+``cells/mux4.sp`` after the cells, as it includes ``tx/larix_tx.sp``, and a local run takes
+the cells from the sign-off's list (``larix.spice.cell_files``).
+
 E and O change together, and must change in the middle of the low half of ``ck`` at the
 inputs of the retiming latches. ``Er`` is transparent on the low half and ``Or`` on the high
 half. The main mux passes ``Er`` while ``ck`` is high and ``Or`` while it is low, so the even

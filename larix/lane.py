@@ -3,6 +3,7 @@
 from pathlib import Path
 
 from larix import codes, prbs
+from larix.spice import MUX4
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -141,7 +142,7 @@ def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY):
 def lane_deck(setup, bits, settings, stop, wireload=1):
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     currents += " " + " ".join(f"i(vss_{name})" for name in RETURNS)
-    return f"""{deck_head(setup, "Larix lane, PRBS7 through the package channel", [TOP, *CHANNEL], wireload)}
+    return f"""{deck_head(setup, "Larix lane, PRBS7 through the package channel", [MUX4, TOP, *CHANNEL], wireload)}
 {transmitter(setup, bits, settings)}Xchannel padp padn farp farn 0 package_channel
 Xreceiver farp farn 0 receiver_input
 

@@ -15,8 +15,8 @@ import numpy as np
 from scipy.special import ndtri
 
 from larix import channel, codes, measure, prbs, spice, waveform
-from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, TOP, UI, deck_head,
-                        transmitter)
+from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, MUX4, TOP, UI,
+                        deck_head, transmitter)
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "larix" / "ffe_code.toml"
@@ -144,7 +144,7 @@ def symbols(bits, first, count):
 # Deck
 
 def pulse_deck(setup, bits, settings, stop):
-    return f"""{deck_head(setup, f"Larix pulse run, FFE code {settings['ffe']}", [TOP, *CHANNEL])}
+    return f"""{deck_head(setup, f"Larix pulse run, FFE code {settings['ffe']}", [MUX4, TOP, *CHANNEL])}
 {transmitter(setup, bits, settings)}
 * pad currents into the channel
 Vsensep padp nearp 0

@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIG = ROOT / "signoff" / "larix.toml"
 LIMITS = ROOT / "signoff" / "larix.limits.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 OSDI = PDK_ROOT / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
@@ -60,7 +61,15 @@ def header_text(name):
 
 
 def cell_files():
-    return sorted((ROOT / "cells").glob("*.sp"))
+    """The leaf cells, as signoff lists them."""
+    with open(CONFIG, "rb") as handle:
+        names = tomllib.load(handle)["library"]["cells"]
+    return [ROOT / "cells" / f"{name}.sp" for name in names]
+
+
+# mux4 is built of cmos_latch cells, so it is not in the leaf list that signoff's netlist is
+# made from. A deck includes it after the cells, as it includes the transmitter top.
+MUX4 = ROOT / "cells" / "mux4.sp"
 
 
 # The sign-off runs the transmitter with every wire load of the driver and feedback cells
@@ -142,13 +151,13 @@ def read_figures(text):
 
 
 def standalone(deck, corner, folder, extra=()):
-    """A block deck with the corner header and every cell placed in front of it."""
+    """A block deck with the corner header, every cell and mux4 placed in front of it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     body = Path(deck).read_text()
     title, _, rest = body.partition("\n")
     parts = [title, header_text(corner)]
-    parts += [f".include {path}" for path in cell_files()]
+    parts += [f".include {path}" for path in [*cell_files(), MUX4]]
     parts += [f".include {path}" for path in extra]
     parts.append(rest)
     target = folder / Path(deck).name

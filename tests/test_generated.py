@@ -17,19 +17,7 @@ def load(name, path):
     return module
 
 
-mux4_netlist = load("mux4_netlist", ROOT / "cells" / "mux4_netlist.py")
 stimulus = load("stimulus", BENCHES / "stimulus.py")
-
-
-# Generated cell
-
-def test_mux4_matches_its_generator():
-    assert mux4_netlist.CELL_FILE.read_text() == mux4_netlist.netlist()
-
-
-def test_mux4_subckt_comes_first_with_its_ports():
-    subckts = [line for line in mux4_netlist.netlist().splitlines() if line.startswith(".subckt")]
-    assert subckts == [".subckt mux4 d0 d1 d2 d3 c0 c90 c180 c270 q qb vdd vss"]
 
 
 # Bench stimulus

@@ -1,6 +1,9 @@
+import re
+from pathlib import Path
+
 import pytest
 
-from larix import spice
+from larix import codes, lane, prbs, spice
 
 
 def write(tmp_path, body):
@@ -66,6 +69,22 @@ echo "larix run complete"
 """)
     with pytest.raises(spice.SimulationError):
         spice.run(deck, tmp_path)
+
+
+# Cells
+
+def test_every_cell_file_is_a_listed_leaf_or_mux4():
+    assert set((spice.ROOT / "cells").glob("*.sp")) == {*spice.cell_files(), spice.MUX4}
+
+
+def test_a_local_lane_deck_defines_every_subcircuit_once(tmp_path):
+    setup = spice.Setup("tt", tmp_path, from_signoff=False)
+    deck = lane.lane_deck(setup, prbs.prbs7(16), codes.defaults(), 1e-9)
+    included = [Path(path) for path in re.findall(r"^\.include (\S+)$", deck, re.MULTILINE)]
+    text = deck + "".join(path.read_text() for path in included if spice.ROOT in path.parents)
+    names = re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
+    assert {"cmos_latch", "mux4", "larix_tx"} <= set(names)
+    assert len(names) == len(set(names))
 
 
 def test_header_follows_the_corner():
