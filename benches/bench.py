@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (BIT_RATE, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, PROBES,  # noqa: E402
-                        RETURNS, SUPPLIES, UI, lane_deck)
+from larix.lane import (BIT_RATE, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, LSB_SUPPLY, MAX_LATENCY,  # noqa: E402
+                        PROBES, RETURNS, SUPPLIES, UI, lane_deck)
 
 
 def analyse(bits, data):
@@ -43,7 +43,8 @@ def energy(setup, data, window):
     """Total from the supplies, and each block from its own ground return."""
     currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
     volts = {name: setup.vdd for name in SUPPLIES}
-    total = measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)["total"]
+    supplied = measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)
+    total = supplied["total"]
 
     # a return reads positive, so it is negated to read as a supply
     returns = {name: -data[f"i(vss_{name})"] for name in SUPPLIES}
@@ -51,6 +52,10 @@ def energy(setup, data, window):
     by_block = measure.energy_pj_per_bit(data["time"], returns, volts, window[0], window[1], BIT_RATE)
     by_block["returns_total"] = by_block.pop("total")
     by_block["total"] = total
+
+    # In NRZ the LSB serializer of PAM4 has its tails off, and its phase buffer and mux4 still
+    # toggle on the phases, so it is counted in the total and also shown apart
+    by_block["without_lsb"] = total - supplied[LSB_SUPPLY]
     return by_block
 
 
@@ -155,7 +160,7 @@ def run_lane(setup, plot=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=["lane", "blocks"])
+    parser.add_argument("bench", choices=["lane", "blocks", "pam4"])
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="eye plot to write")
@@ -171,7 +176,11 @@ def main(argv=None):
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run, wiring=args.wiring)
     try:
-        figures = run_lane(setup, args.plot)
+        if args.bench == "pam4":
+            import pam4_lane
+            figures = pam4_lane.run_pam4(setup, args.plot)
+        else:
+            figures = run_lane(setup, args.plot)
     except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from larix import codes, measure, prbs, spice, waveform  # noqa: E402
+from larix import codes, measure, pam4, prbs, spice, waveform  # noqa: E402
 from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, MUX4, REFERENCE_CURRENT, TOP, UI,
                         deck_head, transmitter)  # noqa: E402
 
@@ -27,6 +27,9 @@ LEVEL_BITS = 4
 
 # PRBS stretch at code 7 for the skew and the headroom
 PRBS_BITS = 40
+
+# PAM4 symbols for the skew of the MSB and LSB data at pam4_sum
+SKEW_SYMBOLS = 40
 
 # The first bit reaches the pads about 0.5 ns after its launch at tt, so runs end 16 UI
 # after the last launch to leave room for the slower corners.
@@ -45,10 +48,10 @@ CLEAN_STATE_V = 0.05
 TILT_A = 60e-6
 
 
-def deck(setup, title, bits, settings, control, extra=""):
+def deck(setup, title, bits, settings, control, extra="", lsb_bits=None):
     """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
     return f"""{deck_head(setup, f"Larix blocks, {title}", [MUX4, TOP, CHANNEL[1]])}
-{transmitter(setup, bits, settings)}
+{transmitter(setup, bits, settings, lsb_bits=lsb_bits)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -62,21 +65,21 @@ echo "larix run complete"
 """
 
 
-def transient_deck(setup, title, bits, settings, stop, data, probes):
+def transient_deck(setup, title, bits, settings, stop, data, probes, lsb_bits=None):
     control = f"""tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata {data} {" ".join(probes)}"""
-    return deck(setup, title, bits, settings, control)
+    return deck(setup, title, bits, settings, control, lsb_bits=lsb_bits)
 
 
-def run_transient(setup, name, bits, settings, probes):
+def run_transient(setup, name, bits, settings, probes, lsb_bits=None):
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     stop = FIRST_PHASE + LANE_LAUNCH + (len(bits) + TAIL_BITS) * UI
     path = folder / f"{name}.sp"
-    path.write_text(transient_deck(setup, name, bits, settings, stop, f"{name}.dat", probes))
+    path.write_text(transient_deck(setup, name, bits, settings, stop, f"{name}.dat", probes, lsb_bits))
     spice.run(path, folder)
     return waveform.read_wrdata(folder / f"{name}.dat", probes)
 
@@ -106,7 +109,8 @@ def step(setup, settings):
     }
 
 
-UNIT_PROBES = [f"v(xtx.xdac.unit{index})" for index in range(1, 8)]
+# each unit of tap_dac is two sinks, two thirds and one third
+UNIT_PROBES = [f"v(xtx.xdac.{part}{index})" for part in ("unit", "third") for index in range(1, 8)]
 CURRENT_PROBES = ["i(vss_dac)"]
 
 
@@ -161,6 +165,29 @@ def stack_run(setup, settings, code):
     return figures
 
 
+def pam4_skew(setup, settings):
+    """Mean delay from the MSB main mux to the LSB one over a PRBS7 stretch of PAM4 symbols."""
+    import pam4_lane
+
+    symbols = pam4.symbols_from_bits(prbs.prbs7(2 * (LEAD_BITS + SKEW_SYMBOLS)))
+    msb, lsb = pam4.lanes_from_symbols(symbols)
+    data = run_transient(setup, "pam4_skew", msb, dict(settings, mode=codes.MODES["pam4"]), pam4_lane.MUX_PROBES,
+                         lsb_bits=lsb)
+    start = FIRST_PHASE + LANE_LAUNCH + LEAD_BITS * UI
+    return {"msb_lsb_skew_ps": pam4_lane.skew(data, (start, data["time"][-1])) * 1e12}
+
+
+def pam4_levels(setup, settings):
+    """Static pad levels of the four symbols in PAM4 drive, and the trim code that evens them."""
+    import pam4_lane
+
+    trim, levels, saturated = pam4_lane.pick_trim(setup, dict(settings, mode=codes.MODES["pam4"]),
+                                                  setup.folder / "pam4_levels")
+    figures = pam4_lane.dc_figures(levels, trim, prefix="pam4_")
+    figures.update(pam4_trim_code=trim, pam4_trim_saturated=saturated)
+    return figures
+
+
 # The stack on its own at its static worst: the CS gates held at the gm3 levels that the code-0
 # run saw, every unit on the pulled pad, the tap pair driving the same pad at code 7 as it does
 # on a transition bit, and the pad current at its design value and 10 % over. The reference is
@@ -168,7 +195,8 @@ def stack_run(setup, settings, code):
 STATIC_SOURCE_OHM = 100
 DESIGN_PAD_MA = 7.5
 OVER_CURRENT = 1.1
-STATIC_NODES = ["padp", "padn", "midp", "midn", "mtail", "ftail", "cgate"] + [f"xdac.unit{index}" for index in range(1, 8)]
+STATIC_NODES = ["padp", "padn", "midp", "midn", "mtail", "ftail", "cgate"] + [f"xdac.{part}{index}" for part in ("unit", "third")
+                                                                               for index in range(1, 8)]
 
 
 def static_stack_deck(setup, settings, levels, code, scale):
@@ -176,7 +204,7 @@ def static_stack_deck(setup, settings, levels, code, scale):
     gate_high, gate_low, tap_high, tap_low = levels
     bits = dict(settings, ffe=code)
     pins = "".join(f"Vcode_{pin} {pin} 0 {vdd * bit}\n" for pin, bit in codes.code_nodes(bits)
-                   if pin.startswith(("term", "ffe")))
+                   if pin.startswith(("term", "ffe", "mode")))
     term = " ".join(f"term_c{bit}" for bit in range(6))
     control = ["op"]
     control += [f'echo "{node.replace(".", "_")}_v = $&v({node})"' for node in STATIC_NODES]
@@ -209,7 +237,9 @@ Vprobecgn cgn padn 0
 Xleg tapp tapn legp legn ftail vdd 0 ffe_leg wiring={setup.wiring}
 Vprobelegp legp padp 0
 Vprobelegn legn padn 0
-Xdac ffe_t0 ffe_t1 ffe_t2 mtail ftail iref vdd dacret tap_dac wiring={setup.wiring}
+* the LSB leg of PAM4, off in NRZ with its gates at vdd as the idle cml_dly leaves them
+Xlegl vdd vdd padp padn ltail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
+Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ftail ltail iref vdd dacret tap_dac wiring={setup.wiring}
 Xtermp padp {term} vdd term wiring={setup.wiring}
 Xtermn padn {term} vdd term wiring={setup.wiring}
 Cpadp padp 0 {{200f*cfac}}
@@ -235,7 +265,8 @@ def static_stack(setup, settings, levels, code, scale):
     drops = {
         "pad": {"padn": (node["padn"], 0.0)},
         "main_sink": {"mtail": (node["mtail"], 0.0)},
-        "unit_sink": {f"unit{index}": (node[f"xdac.unit{index}"], 0.0) for index in range(1, 8)},
+        "unit_sink": {f"{part}{index}": (node[f"xdac.{part}{index}"], 0.0) for part in ("unit", "third")
+                      for index in range(1, 8)},
         "cs": {"n": (node["midn"], node["mtail"])},
         "cg": {"n": (node["padn"], node["midn"])},
     }
@@ -526,11 +557,15 @@ def run_blocks(setup, workers, figures):
             "code7": pool.submit(stack_run, setup, settings, 7),
             "operating": pool.submit(operating_points, setup, settings, [settings["term"]], (0, 7)),
             "transfer": pool.submit(transfer_sweep, setup, settings),
+            "pam4_skew": pool.submit(pam4_skew, setup, settings),
+            "pam4_levels": pool.submit(pam4_levels, setup, settings),
         }
         jobs.update({case: pool.submit(rout_held, setup, settings, case[1], case[2]) for case in held})
         results = {name: job.result() for name, job in jobs.items()}
         pulses = {code: job.result() for code, job in pulse_jobs.items()}
     figures.update(results["step"])
+    figures.update(results["pam4_skew"])
+    figures.update(results["pam4_levels"])
 
     # Rout of both sides in both data states, before and after trim
     for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"])):

@@ -3,12 +3,14 @@
 * The pair is inverting (dp high pulls outp low), so with the main path non-inverting from
 * the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.49 V, not
 * vdd, so the on-device stays saturated with the pad at its lowest.
-.subckt ffe_leg dp dn outp outn tail vdd vss params: wiring=1
+* The LSB leg of PAM4 has a third of the fins and takes a third of the tap current, so it
+* runs at the current density that the leg has in NRZ.
+.subckt ffe_leg dp dn outp outn tail vdd vss params: fins=480 wiring=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * post-cursor pair
-Npost1 outp dp tail vss nmos_lvt l=20n nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} $ 3.9 uA a fin at code 7, so its tail sits as high as the main tail and the unit sinks keep 0.1 V
-Npost2 outn dn tail vss nmos_lvt l=20n nfin=480 asej={480*fin_area} adej={480*fin_area} psej={480*fin_perimeter} pdej={480*fin_perimeter} $ matches Npost1
+Npost1 outp dp tail vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_perimeter} pdej={fins*fin_perimeter} $ 3.9 uA a fin at code 7, so its tail sits as high as the main tail and the unit sinks keep 0.1 V
+Npost2 outn dn tail vss nmos_lvt l=20n nfin={fins} asej={fins*fin_area} adej={fins*fin_area} psej={fins*fin_perimeter} pdej={fins*fin_perimeter} $ matches Npost1
 
 * wire loads
 Cwp outp vss {3f*cfac*wireload*wiring}

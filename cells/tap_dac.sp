@@ -1,8 +1,9 @@
 * FFE tail DAC: fixed main tail and seven unit sinks steered by the code
 
 * The architecture gives no vdd port. One is added for the inverters that make the code
-* complements, so the cell still takes the plain 3-bit code (1 moves a unit to ftail).
-.subckt tap_dac t0 t1 t2 mtail ftail nbias vdd vss params: wiring=1
+* complements, so the cell still takes the plain 3-bit code (1 moves a unit to ftail). In PAM4
+* (mode high) a third of every steered unit goes to ltail instead, the tail of the LSB leg.
+.subckt tap_dac t0 t1 t2 mode mtail ftail ltail nbias vdd vss params: wiring=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * code complements
@@ -18,28 +19,86 @@ Ninvn2 t2b t2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} 
 * cscg leaves them, about 0.12 V at ss.
 Nmain mtail nbias vss vss nmos_lvt l=20n nfin=1122 asej={1122*fin_area} adej={1122*fin_area} psej={1122*fin_perimeter} pdej={1122*fin_perimeter} $ 5.61 mA at code 7, 5 uA a fin like the replica sink
 
+* mode complement and the steering of each bit's thirds
+Nmodep modeb mode vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nmoden modeb mode vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nnorn0pa norn0 t0b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nnorn0pb t0n mode norn0 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nnorn0na t0n t0b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nnorn0nb t0n mode vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
+Nnorl0pa norl0 t0b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl0pb t0l modeb norl0 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl0na t0l t0b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl0nb t0l modeb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn1pa norn1 t1b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn1pb t1n mode norn1 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn1na t1n t1b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn1nb t1n mode vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl1pa norl1 t1b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl1pb t1l modeb norl1 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl1na t1l t1b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl1nb t1l modeb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn2pa norn2 t2b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn2pb t2n mode norn2 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn2na t2n t2b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorn2nb t2n mode vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl2pa norl2 t2b vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl2pb t2l modeb norl2 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl2na t2l t2b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+Nnorl2nb t2l modeb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the first gate
+
 * unit sinks, one for t0, two for t1, four for t2
-Nunit1 unit1 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf1 ftail t0 unit1 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm1 mtail t0b unit1 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit2 unit2 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf2 ftail t1 unit2 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm2 mtail t1b unit2 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit3 unit3 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf3 ftail t1 unit3 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm3 mtail t1b unit3 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit4 unit4 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf4 ftail t2 unit4 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm4 mtail t2b unit4 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit5 unit5 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf5 ftail t2 unit5 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm5 mtail t2b unit5 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit6 unit6 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf6 ftail t2 unit6 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm6 mtail t2b unit6 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
-Nunit7 unit7 nbias vss vss nmos_lvt l=20n nfin=54 asej={54*fin_area} adej={54*fin_area} psej={54*fin_perimeter} pdej={54*fin_perimeter} $ 0.27 mA, so code 7 steers a quarter of the 7.5 mA
-Nsteerf7 ftail t2 unit7 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
-Nsteerm7 mtail t2b unit7 vss nmos_lvt l=20n nfin=220 asej={220*fin_area} adej={220*fin_area} psej={220*fin_perimeter} pdej={220*fin_perimeter} $ same drop as the ftail switch
+* Each unit is two sinks. Two thirds always follow the bit to ftail, and the last third
+* goes to ftail in NRZ and to ltail in PAM4, so the LSB leg takes a third of the tap.
+Nunit1 unit1 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ 0.18 mA, two thirds of a unit of 0.27 mA, so code 7 steers a quarter of the 7.5 mA
+Nsteerf1 ftail t0 unit1 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ 10 mV at ss, so the unit sinks keep 0.1 V under the tails
+Nsteerm1 mtail t0b unit1 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ same drop as the ftail switch
+Nthird1 third1 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ the last third of the unit
+Nthirdf1 ftail t0n third1 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ same density as the two-thirds switches
+Nthirdl1 ltail t0l third1 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ same density as the two-thirds switches
+Nthirdm1 mtail t0b third1 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ same density as the two-thirds switches
+Nunit2 unit2 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf2 ftail t1 unit2 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm2 mtail t1b unit2 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird2 third2 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf2 ftail t1n third2 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl2 ltail t1l third2 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm2 mtail t1b third2 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nunit3 unit3 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf3 ftail t1 unit3 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm3 mtail t1b unit3 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird3 third3 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf3 ftail t1n third3 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl3 ltail t1l third3 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm3 mtail t1b third3 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nunit4 unit4 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf4 ftail t2 unit4 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm4 mtail t2b unit4 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird4 third4 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf4 ftail t2n third4 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl4 ltail t2l third4 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm4 mtail t2b third4 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nunit5 unit5 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf5 ftail t2 unit5 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm5 mtail t2b unit5 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird5 third5 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf5 ftail t2n third5 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl5 ltail t2l third5 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm5 mtail t2b third5 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nunit6 unit6 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf6 ftail t2 unit6 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm6 mtail t2b unit6 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird6 third6 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf6 ftail t2n third6 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl6 ltail t2l third6 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm6 mtail t2b third6 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nunit7 unit7 nbias vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ as unit 1
+Nsteerf7 ftail t2 unit7 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nsteerm7 mtail t2b unit7 vss nmos_lvt l=20n nfin=147 asej={147*fin_area} adej={147*fin_area} psej={147*fin_perimeter} pdej={147*fin_perimeter} $ as unit 1
+Nthird7 third7 nbias vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ as unit 1
+Nthirdf7 ftail t2n third7 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdl7 ltail t2l third7 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
+Nthirdm7 mtail t2b third7 vss nmos_lvt l=20n nfin=73 asej={73*fin_area} adej={73*fin_area} psej={73*fin_perimeter} pdej={73*fin_perimeter} $ as unit 1
 
 * wire loads
 Cwm mtail vss {3f*cfac*wireload*wiring}
@@ -54,4 +113,18 @@ Cwu4 unit4 vss {0.15f*cfac*wireload*wiring}
 Cwu5 unit5 vss {0.15f*cfac*wireload*wiring}
 Cwu6 unit6 vss {0.15f*cfac*wireload*wiring}
 Cwu7 unit7 vss {0.15f*cfac*wireload*wiring}
+Cwl ltail vss {3f*cfac*wireload*wiring}
+Cwr1 third1 vss {0.15f*cfac*wireload*wiring}
+Cwr2 third2 vss {0.15f*cfac*wireload*wiring}
+Cwr3 third3 vss {0.15f*cfac*wireload*wiring}
+Cwr4 third4 vss {0.15f*cfac*wireload*wiring}
+Cwr5 third5 vss {0.15f*cfac*wireload*wiring}
+Cwr6 third6 vss {0.15f*cfac*wireload*wiring}
+Cwr7 third7 vss {0.15f*cfac*wireload*wiring}
+Cwt0n t0n vss {0.15f*cfac*wireload*wiring}
+Cwt0l t0l vss {0.15f*cfac*wireload*wiring}
+Cwt1n t1n vss {0.15f*cfac*wireload*wiring}
+Cwt1l t1l vss {0.15f*cfac*wireload*wiring}
+Cwt2n t2n vss {0.15f*cfac*wireload*wiring}
+Cwt2l t2l vss {0.15f*cfac*wireload*wiring}
 .ends

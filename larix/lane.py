@@ -41,7 +41,11 @@ CODE_SOURCE_OHM = 1000
 CLOCK_SWING = 0.25
 REFERENCE_CURRENT = 100e-6
 
-SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out"]
+SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "sum", "gm", "fb", "shift", "out",
+            "lsb"]
+
+# The LSB serializer of PAM4, with its own phase and clock buffers, has a supply of its own
+LSB_SUPPLY = "lsb"
 
 # Ground returns, one a block and one for tap_dac, whose current is the pad current. fb_gm
 # draws its tails through the gm_stage loads, so energy by block is taken from the returns.
@@ -68,8 +72,15 @@ def pwl_bits(name, node, bits, start, period, edge, low, high):
     return f"V{name} {node} 0 pwl({text})\n"
 
 
-def lane_sources(bits, vdd):
-    lanes = prbs.lanes_from_serial(bits, 8)
+def lane_sources(bits, vdd, lsb_bits=None):
+    """The eight MSB lanes from bits, and the eight LSB lanes from lsb_bits, held low in NRZ."""
+    lanes = list(prbs.lanes_from_serial(bits, 8))
+    if lsb_bits is None:
+        lanes += [[0] * len(lanes[0])] * 8
+    else:
+        if len(lsb_bits) != len(bits):
+            raise ValueError(f"{len(bits)} MSB bits and {len(lsb_bits)} LSB bits")
+        lanes += list(prbs.lanes_from_serial(lsb_bits, 8))
     text = ""
     for index, lane in enumerate(lanes):
         # The first value holds until the first launch, so the lane starts settled
@@ -125,25 +136,27 @@ def deck_head(setup, title, includes, wireload=1):
 {files}"""
 
 
-def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY):
+def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
     """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
     supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
     supplies += "".join(f"Vss_{name} vss_{name} 0 0\n" for name in RETURNS)
     # The reference current comes from the bias block's own supply, so energy counts it
     reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
-    ports = " ".join(f"l{i}" for i in range(8)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
+    ports = " ".join(f"l{i}" for i in range(16)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
     ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
     ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
-    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}{lane_sources(bits, vdd)}"
+    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}{lane_sources(bits, vdd, lsb_bits)}"
             f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx wiring={setup.wiring}\n")
 
 
-def lane_deck(setup, bits, settings, stop, wireload=1):
+def lane_deck(setup, bits, settings, stop, wireload=1, lsb_bits=None, data="lane.dat", extra_vectors=(),
+              title="Larix lane, PRBS7 through the package channel"):
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     currents += " " + " ".join(f"i(vss_{name})" for name in RETURNS)
-    return f"""{deck_head(setup, "Larix lane, PRBS7 through the package channel", [MUX4, TOP, *CHANNEL], wireload)}
-{transmitter(setup, bits, settings)}Xchannel padp padn farp farn 0 package_channel
+    vectors = " ".join(["vfar", "v(padp)", "v(padn)", *PROBES, *extra_vectors])
+    return f"""{deck_head(setup, title, [MUX4, TOP, *CHANNEL], wireload)}
+{transmitter(setup, bits, settings, lsb_bits=lsb_bits)}Xchannel padp padn farp farn 0 package_channel
 Xreceiver farp farn 0 receiver_input
 
 .control
@@ -152,7 +165,7 @@ let vfar = v(farp) - v(farn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata lane.dat vfar v(padp) v(padn) {" ".join(PROBES)} {currents}
+wrdata {data} {vectors} {currents}
 echo "larix run complete"
 .endc
 .end

@@ -57,7 +57,7 @@ Xfb2 shp shn a2p a2n f2b0 f2b1 f2b2 nbias vfb2 0 fb_gm cdege=10f
 
 * main driver and its tail DAC at FFE code 0, every unit on the main tail
 Xcscg a3p a3n midp midn padp padn tail cgate nbias pbias vcscg 0 cscg
-Xdac tapoff tapoff tapoff tail tail iref vcscg dacret tap_dac
+Xdac tapoff tapoff tapoff 0 tail tail ltail iref vcscg dacret tap_dac
 Vtapoff tapoff 0 0
 Vdacret dacret 0 0
 

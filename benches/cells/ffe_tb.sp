@@ -97,7 +97,7 @@ Vlegn legn padn 0
 Vlegtail legtail ftail 0
 
 * tail DAC
-Xtap t0 t1 t2 mtail ftail iref vdd_tap tapvss tap_dac
+Xtap t0 t1 t2 0 mtail ftail ltail iref vdd_tap tapvss tap_dac
 Vtapvss tapvss 0 0
 
 * termination, pads and far end

@@ -27,7 +27,7 @@ Vc5 c5 0 {vdd*(1-(floor(termcode/32)-2*floor(termcode/64)))}
 Xcscg inp inn midp midn cgp cgn mtail cgate nbias pbias vout 0 cscg
 Vprobep cgp padp 0
 Vproben cgn padn 0
-Xdac tapoff tapoff tapoff mtail mtail iref vdd dacret tap_dac
+Xdac tapoff tapoff tapoff 0 mtail mtail ltail iref vdd dacret tap_dac
 Xtermp padp c0 c1 c2 c3 c4 c5 vout term
 Xtermn padn c0 c1 c2 c3 c4 c5 vout term
 Rfar padp padn 100
