@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from larix import codes, measure, pam4, prbs, spice, waveform  # noqa: E402
+from larix import codes, measure, prbs, spice, waveform  # noqa: E402
 from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, MUX4, REFERENCE_CURRENT, TOP, UI,
                         deck_head, transmitter)  # noqa: E402
 
@@ -28,8 +28,8 @@ LEVEL_BITS = 4
 # PRBS stretch at code 7 for the skew and the headroom
 PRBS_BITS = 40
 
-# PAM4 symbols for the skew of the MSB and LSB data at pam4_sum
-SKEW_SYMBOLS = 40
+# PRBS stretch for the skew of the MSB and LSB data at pam4_sum
+SKEW_BITS = 40
 
 # The first bit reaches the pads about 0.5 ns after its launch at tt, so runs end 16 UI
 # after the last launch to leave room for the slower corners.
@@ -166,13 +166,13 @@ def stack_run(setup, settings, code):
 
 
 def pam4_skew(setup, settings):
-    """Mean delay from the MSB main mux to the LSB one over a PRBS7 stretch of PAM4 symbols."""
+    """Mean delay from the MSB main mux to the LSB one, both serializers sending the same PRBS7
+    stretch in PAM4, so that every crossing has a partner."""
     import pam4_lane
 
-    symbols = pam4.symbols_from_bits(prbs.prbs7(2 * (LEAD_BITS + SKEW_SYMBOLS)))
-    msb, lsb = pam4.lanes_from_symbols(symbols)
-    data = run_transient(setup, "pam4_skew", msb, dict(settings, mode=codes.MODES["pam4"]), pam4_lane.MUX_PROBES,
-                         lsb_bits=lsb)
+    bits = [0] * LEAD_BITS + [int(bit) for bit in prbs.prbs7(SKEW_BITS)]
+    data = run_transient(setup, "pam4_skew", bits, dict(settings, mode=codes.MODES["pam4"]), pam4_lane.MUX_PROBES,
+                         lsb_bits=bits)
     start = FIRST_PHASE + LANE_LAUNCH + LEAD_BITS * UI
     return {"msb_lsb_skew_ps": pam4_lane.skew(data, (start, data["time"][-1])) * 1e12}
 

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, pam4, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, FIRST_PHASE, PROBES, RETURNS, SUPPLIES, TOP, UI, deck_head,  # noqa: E402
+from larix.lane import (CHANNEL, FIRST_PHASE, MUX4, PROBES, RETURNS, SUPPLIES, TOP, UI, deck_head,  # noqa: E402
                         lane_deck, transmitter)
 
 SYMBOL_RATE = 16e9
@@ -60,7 +60,7 @@ def levels_deck(setup, settings, trims):
             steps += ["op", f'echo "level trim {trim} symbol {symbol}"', "print v(padp)-v(padn)"]
     tilts = "".join(f"Itilt_{node} 0 xtx.{node} {TILT_A}\n" for node in MSB_LATCHES + LSB_LATCHES)
     control = "\n".join(steps)
-    return f"""{deck_head(setup, "Larix PAM4 static levels at the pads", [TOP, CHANNEL[1]])}
+    return f"""{deck_head(setup, "Larix PAM4 static levels at the pads", [MUX4, TOP, CHANNEL[1]])}
 {transmitter(setup, [0] * 8, dict(settings, trim=trims[0], ffe=0))}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
