@@ -237,8 +237,8 @@ Vprobecgn cgn padn 0
 Xleg tapp tapn legp legn ftail vdd 0 ffe_leg wiring={setup.wiring}
 Vprobelegp legp padp 0
 Vprobelegn legn padn 0
-* the LSB leg of PAM4, off in NRZ with its gates at vdd as the idle cml_dly leaves them
-Xlegl vdd vdd padp padn ltail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
+* the LSB leg of PAM4, off in NRZ with its gates at ground as lsb_enable holds them
+Xlegl 0 0 padp padn ltail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
 Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ftail ltail iref vdd dacret tap_dac wiring={setup.wiring}
 Xtermp padp {term} vdd term wiring={setup.wiring}
 Xtermn padn {term} vdd term wiring={setup.wiring}

@@ -101,6 +101,18 @@ def static_levels(setup, settings, trims, folder):
     return read_levels((folder / "levels.log").read_text(errors="replace"), trims)
 
 
+def levels_at(setup, settings, trims, folder):
+    """Static levels at each code, one ngspice run a code, run side by side."""
+    levels = {}
+    if not trims:
+        return levels
+    with ThreadPoolExecutor(len(trims)) as pool:
+        runs = [pool.submit(static_levels, setup, settings, [code], Path(folder) / f"code{code}") for code in trims]
+        for run in runs:
+            levels.update(run.result())
+    return levels
+
+
 def spacing_gap(levels):
     """Mean outer spacing less the inner spacing; the trim code that makes it zero equalises them."""
     spacings = np.diff(levels)
@@ -117,19 +129,12 @@ def pick_trim(setup, settings, folder):
     the code is read off the straight line between the ends, and the codes either side are run
     to pick the better one.
     """
-    first = [0, NOMINAL_TRIM, TRIM_CODES - 1]
-    with ThreadPoolExecutor(len(first)) as pool:
-        runs = [pool.submit(static_levels, setup, settings, [code], Path(folder) / f"code{code}") for code in first]
-        levels = {}
-        for run in runs:
-            levels.update(run.result())
+    levels = levels_at(setup, settings, [0, NOMINAL_TRIM, TRIM_CODES - 1], folder)
     low, high = spacing_gap(levels[0]), spacing_gap(levels[TRIM_CODES - 1])
     saturated = int(not low < 0 < high)
     estimate = 0.0 if high == low else float(np.clip(-low * (TRIM_CODES - 1) / (high - low), 0, TRIM_CODES - 1))
-    near = [code for code in sorted({int(np.floor(estimate)), min(int(np.floor(estimate)) + 1, TRIM_CODES - 1)})
-            if code not in levels]
-    if near:
-        levels.update(static_levels(setup, settings, near, Path(folder) / "near"))
+    near = {int(np.floor(estimate)), min(int(np.floor(estimate)) + 1, TRIM_CODES - 1)}
+    levels.update(levels_at(setup, settings, sorted(near - set(levels)), folder))
     candidates = [code for code in levels if abs(code - estimate) <= 1]
     best = min(candidates, key=lambda code: abs(spacing_gap(levels[code])))
     return best, levels, saturated

@@ -1,5 +1,5 @@
-* Swing bias of the LSB serializer, passed in PAM4 and grounded in NRZ
-.subckt lsb_enable mode nswing nswing_lsb vdd vss
+* Swing bias and tap supply of the LSB serializer, on in PAM4 and off in NRZ
+.subckt lsb_enable mode nswing nswing_lsb vdd_dly tapp tapn vdd vss
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * mode complement
@@ -17,7 +17,17 @@ Npull nswing_lsb modeb vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*f
 * The LSB tails kick their gate net as the main ones do, so it has its own decoupling.
 Cnswing nswing_lsb vss {0.5p*cfac}
 
+* LSB tap gates held low in NRZ
+* An idle cml_dly leaves its outputs at vdd. The LSB leg's pair would then conduct from the
+* high pad into its floating tail and on to the low pad, a shunt of under a kilohm across the
+* pads. So the LSB cml_dly runs from a header that opens in NRZ, and its outputs are pulled
+* to ground, where the loads draw no current.
+Nheader vdd_dly modeb vdd vdd pmos_slvt l=20n nfin=600 asej={600*fin_area} adej={600*fin_area} psej={600*fin_perimeter} pdej={600*fin_perimeter} $ 16 ohm at ss, 12 mV under the 0.76 mA of the cml_dly
+Ngroundp tapp modeb vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ carries only the header's leakage
+Ngroundn tapn modeb vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ matches Ngroundp
+
 * wire loads
 Cwm modeb vss {0.15f*cfac*wireload}
 Cws nswing_lsb vss {3f*cfac*wireload}
+Cwd vdd_dly vss {1f*cfac*wireload}
 .ends

@@ -219,6 +219,9 @@ Code         Bits   Lane default     Meaning
 ``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
+``trim``     4      4                LSB tail of ``pam4_sum`` in PAM4, 16 + code fins against the
+                                     18.6 fins of one unit
+``mode``     1      0                0 for NRZ, 1 for PAM4
 ============ ====== ================ =============================================================
 
 The lane uses these defaults until calibration and the model choose the codes.
@@ -263,6 +266,132 @@ bit of each pair goes out first.
 Every bench starts ``ck`` 81 ps after ``c0`` (``larix.lane.CLOCK_DELAY``). Where E and O
 really change against ``ck`` at each corner, and how far the clock can move before a bit goes
 wrong, is measured by the phase scan (see "Phase scan").
+
+PAM4 mode
+---------
+
+Larix also sends PAM4 at 16 GBd (32 Gb/s) through the same clocks, driver and channel. The
+``mode`` pin of ``larix_tx`` selects it, and in NRZ every path that PAM4 adds is off.
+
+Symbols
+~~~~~~~
+
+Each pair of bits (a, b), a first, is one symbol. The levels are Gray coded, so that a slip
+to the next level costs one bit, and the driver's weights are binary (level = 2·msb + lsb):
+
+===== ====== ===== ================= =====================
+a b   Level  MSB   LSB (a xor b)     Static level at tt
+===== ====== ===== ================= =====================
+0 0   0      0     0                 −136 mV
+0 1   1      0     1                 −46 mV
+1 1   2      1     0                 +46 mV
+1 0   3      1     1                 +136 mV
+===== ====== ===== ================= =====================
+
+The static levels are the pad's differential voltage into the far-end 100 Ω with the tap off,
+at trim code 5 (``benches/bench.py pam4 --corner tt`` on the cells of commit 7111aba). The
+eight MSB lanes are the eight lanes of NRZ (``l0`` to ``l7``) and the eight LSB lanes are
+``l8`` to ``l15``, in the same serial order.
+
+Data path
+~~~~~~~~~
+
+The LSB serializer is a copy of the MSB one: ``qbuf``, two ``mux4``, two ``cmos2cml``,
+``cml_ckbuf``, the four retiming latches, the main and post ``cml_mux2`` and its own
+``cml_dly``. It has its own phase and clock buffers, so that the MSB path keeps its loads and
+its timing in both modes, and its own supply pair (``vdd_lsb``, ``vss_lsb``), so that the
+lane bench can show its share of the energy. Its tails take ``nswing_lsb``, which ``lsb_enable``
+passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then rest at
+``vdd``, and the logic holds its lanes low, so only ``qbuf`` and the two ``mux4`` toggle on the
+phases (0.0017 pJ/bit in the lane at tt).
+
+``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
+and an LSB pair of 64 ``nmos_slvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
+switched by the muxes' 0.26 V a side, so the summer is a current DAC and its levels do not
+depend on the mux swing. Its sinks take ``nswing`` like the CML stages, so its swing holds
+over corners.
+
+========================== ================================ ================================
+Sink                       NRZ                              PAM4
+========================== ================================ ================================
+MSB, 37 fins (two units)   MSB pair                         MSB pair
+NRZ, 106 fins              MSB pair                         off
+LSB, 16 + trim code fins   MSB pair                         LSB pair
+Output at the loads        0.26 V a side, as the main mux   ±(2 ± w) × 35 mV differential,
+                           gave gm1 before                  w = (16 + trim) / 18.6
+========================== ================================ ================================
+
+The two modes cannot share one drive (PR2 of the design review). NRZ wants every stage
+fully switched, and PAM4 wants the outer level where the gm chain and the output stack are
+still close to straight. With the 1.6 mA of NRZ in the MSB pair, the chain compresses the outer
+level of a four-level drive by 77 % at tt (blocks bench, ``transfer_compression_pct``). The
+PAM4 outer level at the summer is about 0.11 V, 40 % of the NRZ swing there, which puts the
+pads at about 73 % of the NRZ swing at tt.
+
+The tap follows the symbol. In PAM4, ``tap_dac`` steers the last third of every unit to
+``ltail`` instead of ``ftail``. ``ltail`` is the tail of a second ``ffe_leg`` of 160 fins,
+driven by the LSB post data through the LSB ``cml_dly``, so the tap subtracts the whole
+previous symbol with the weights 2:1 of the main path. The 160 fins carry a third of the tap
+current, the density that the 480-fin leg has in NRZ. In NRZ the third goes to ``ftail``, so
+the tap is as it was.
+
+Trim
+~~~~
+
+The chain still compresses the outer levels in PAM4 drive, by 19 % at tt with no trim (code 3,
+an LSB weight of one unit). The LSB tail is a 4-bit DAC of one-fin steps on a 16-fin base, so
+the LSB weight runs from 0.86 to 1.67 units in steps of 0.054, and a larger weight widens the
+outer spacings. Half a step of error leaves the levels within 2.7 % of even spacing, an RLM of
+0.973, before any other error.
+
+Until the level training exists, the pam4 bench and the blocks bench pick the trim code from
+static levels at their own corner. Each runs operating points of the whole transmitter with the
+clocks still and every latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0,
+3 and 15 and at the two codes either side of where the straight line between the ends puts the
+even spacing, and keeps the code whose outer and inner spacings are closest. The tap is off
+for these points: at the sampling instant every earlier symbol is as likely as its negative,
+so the tap adds nothing to a symbol's mean level, and its share of a static level would only
+bend the pick. A pick at either end of the range is printed as ``trim_saturated``.
+
+Skew
+~~~~
+
+The MSB and LSB data must meet ``pam4_sum`` within ±3 ps, because their skew shows as jitter on
+the transitions between inner levels. The two serializers are the same cells on the same
+phases and clock with the same loads, so they skew only by what the runs show. The blocks bench
+sends the same bits on both and prints the mean delay from each MSB crossing to the LSB one
+(``msb_lsb_skew_ps``), and the pam4 bench prints the same over its symbols.
+
+PAM4 bench
+~~~~~~~~~~
+
+``benches/bench.py pam4`` runs the calibration at its corner, picks the trim code as above,
+and sends PRBS7 bits in pairs, Gray coded, as 200 symbols: a lead-in of 24, the 127 that are
+compared and room for the latency. At the far end it finds the sampling phase and latency
+with the fewest symbol errors, slices each symbol at the three thresholds midway between the
+mean levels, and measures each of the three eyes like the NRZ eye about its own threshold
+(``larix/pam4.py``). Energy is per bit at 32 Gb/s over the 127 symbols, from every supply.
+
+================================ =============================================================
+Figure                           Meaning
+================================ =============================================================
+``symbol_errors``,               symbols in error of those compared
+``symbols_checked``
+``eye0..2_height_mv``,           each eye at its best phase, and the worst of the three
+``eye0..2_width_ui``,
+``eye_height_mv``,
+``eye_width_ui``
+``level0..3_mv``, ``rlm``        far-end mean levels at the sampling instant, and
+                                 RLM = 3·Vmin/Vpp
+``energy_pj_per_bit``            all supplies over the 127 symbols, at 32 Gb/s
+``msb_lsb_skew_ps``              mean delay of the LSB main mux after the MSB one
+``dc_level0..3_mv``, ``dc_rlm``  static pad levels at the picked code, and their RLM
+``dc_compression_pct``           outer levels against the line through the inner ones at code 3
+``trim_code``,                   the picked code, and whether it lies at an end of the range
+``trim_saturated``
+``level_fail``                   1 until the level training exists, because no code was
+                                 trained before the run
+================================ =============================================================
 
 Logic
 -----

@@ -539,6 +539,36 @@ the pad slowed its last stage. Three buffers with a low-resistance last stage no
 capacitors. Stacking sink devices to stiffen the tails was tried and did not help below
 0.15 V of drain voltage.
 
+PAM4 mode
+---------
+
+Benches: ``benches/bench.py pam4`` and the PAM4 parts of the blocks bench, at tt on the cells
+of commit 7111aba unless a note says otherwise.
+
+**LSB leg shunting the pads in NRZ.** In the first NRZ lane with the PAM4 hardware, Rout
+after calibration fell from 49.8 to 46.25 Ω on one side and the far-end eye from 162.6 to
+157.2 mVppd. The idle LSB ``cml_dly`` left the gates of the LSB ``ffe_leg`` at vdd, and with
+its tail floating the pair conducted from the high pad into the tail and on to the low pad, a
+shunt of under a kilohm across the pads. ``lsb_enable`` now feeds the LSB ``cml_dly`` through a
+600-fin header that opens in NRZ and pulls the LSB leg's gates to ground, where the loads
+draw no current. Rout came back to 49.6 to 50.4 Ω and the eye to 161.3 mVppd.
+
+**Static levels picked with the tap on.** The first trim pick ran its operating points at the
+lane's FFE code, so the tap took its share of each static level and the levels came out at
+a third of their size (outer ±68 mV). The mean far-end level of a symbol carries no tap,
+because every earlier symbol is as likely as its negative. The level decks now run with the
+tap off, and the pick at tt gave code 5 with static levels of ±136 and ±46 mV.
+
+**Latches that a DC sweep could not flip.** Taking the four symbols in one DC sweep of the
+latch tilt currents left every latch in its first state, because the sweep starts each point
+from the last one and a holding latch regenerates against 60 µA. Each symbol now gets its own
+operating point, 10 to 14 s of the whole transmitter.
+
+**Skew on independent symbols.** The blocks bench's first skew run sent independent MSB and
+LSB symbols for 40 UI, and only 12 MSB crossings had an LSB crossing in the same UI, under
+the 16 that the measurement asks for. Both serializers now send the same bits there, so every
+crossing has a partner. The pam4 bench keeps independent symbols over its 127 symbols.
+
 Calibration hardware
 --------------------
 

@@ -39,8 +39,9 @@ Xpost o2p o2n e2p e2n ckp ckn postp postn nswing vdd_mux2 vss_mux2 cml_mux2
 * LSB serializer of PAM4
 * A copy of the path above with its own phase and clock buffers, so that the MSB path keeps
 * its loads and timing in both modes. In NRZ its tails are off and its CML outputs rest at
-* vdd. Its lanes are held low then, so only the CMOS part toggles, on the phases alone.
-Xlsben mode nswing nswing_lsb vdd_lsb vss_lsb lsb_enable
+* vdd, but for the LSB cml_dly, whose outputs lsb_enable holds at ground. Its lanes are held
+* low then, so only the CMOS part toggles, on the phases alone.
+Xlsben mode nswing nswing_lsb vdd_dlyl ltapp ltapn vdd_lsb vss_lsb lsb_enable
 Xqbufl p0 p90 p180 p270 lk0 lk90 lk180 lk270 vdd_lsb vss_lsb qbuf
 Xevenl l8 l10 l12 l14 lk0 lk90 lk180 lk270 le leb vdd_lsb vss_lsb mux4
 Xoddl l9 l11 l13 l15 lk0 lk90 lk180 lk270 lo lob vdd_lsb vss_lsb mux4
@@ -53,7 +54,7 @@ Xe2l lerp lern lckp lckn le2p le2n nswing_lsb vdd_lsb vss_lsb cml_latch
 Xo2l lorp lorn lckn lckp lo2p lo2n nswing_lsb vdd_lsb vss_lsb cml_latch
 Xmainl lerp lern lorp lorn lckp lckn lsbp lsbn nswing_lsb vdd_lsb vss_lsb cml_mux2
 Xpostl lo2p lo2n le2p le2n lckp lckn lpostp lpostn nswing_lsb vdd_lsb vss_lsb cml_mux2
-Xdlyl lpostp lpostn ltapp ltapn nswing_lsb vdd_lsb vss_lsb cml_dly
+Xdlyl lpostp lpostn ltapp ltapn nswing_lsb vdd_dlyl vss_lsb cml_dly
 
 * MSB and LSB summed ahead of the predriver
 Xsum mainp mainn lsbp lsbn sump sumn trim_b0 trim_b1 trim_b2 trim_b3 mode nswing vdd_sum vss_sum pam4_sum
