@@ -6,7 +6,7 @@ TRAINING_CORNER ?= tt
 PHASESCAN_RUN ?= $(BUILD)/phasescan
 FLOW_RUN ?= $(BUILD)/flow
 
-.PHONY: setup lane channel logic training flow layout_plot wireloads phasescan ami test signoff clean
+.PHONY: setup lane pam4 channel logic training flow layout_plot wireloads phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -19,6 +19,11 @@ setup: $(BUILD)/setup.stamp
 lane: setup ami
 	$(PYTHON) benches/bench.py lane --corner $(CORNER) --run $(BUILD)/lane/$(CORNER) \
 		--plot doc/plots/eye_$(CORNER).png
+
+# PRBS7 symbols in PAM4 at 16 GBd, with the far-end eye plot
+pam4: setup
+	$(PYTHON) benches/bench.py pam4 --corner $(CORNER) --run $(BUILD)/pam4/$(CORNER) \
+		--plot doc/plots/eye_pam4_$(CORNER).png
 
 channel: setup
 	$(PYTHON) -m larix.channel check $(BUILD)/channel

@@ -13,10 +13,10 @@ Rp vdd outp {165*rfac}
 Rn vdd outn {165*rfac}
 
 * MSB and LSB pairs
-Nmp outn mp msbtail vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ steers the whole 1.6 mA of NRZ on the main mux's 0.26 V a side
-Nmn outp mn msbtail vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ matches Nmp
-Nlp outn lp lsbtail vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ as the MSB pair, so both muxes see the same load and their data meet in step
-Nln outp ln lsbtail vss nmos_slvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ matches Nlp
+Nmp outn mp msbtail vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ lvt at 10 uA a fin in NRZ, so the main mux's 0.24 V at ss leaves the off side near off; slvt leaked a fifth of the tail
+Nmn outp mn msbtail vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ matches Nmp
+Nlp outn lp lsbtail vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ as the MSB pair, so both muxes see the same load and their data meet in step
+Nln outp ln lsbtail vss nmos_lvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter} $ matches Nlp
 
 * mode complement
 Nmodep modeb mode vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size

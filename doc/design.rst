@@ -306,7 +306,7 @@ passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then r
 phases (0.0017 pJ/bit in the lane at tt).
 
 ``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
-and an LSB pair of 64 ``nmos_slvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
+and an LSB pair of 128 ``nmos_lvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
 switched by the muxes' 0.26 V a side, so the summer is a current DAC and its levels do not
 depend on the mux swing. Its sinks take ``nswing`` like the CML stages, so its swing holds
 over corners.

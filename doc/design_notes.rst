@@ -551,7 +551,18 @@ after calibration fell from 49.8 to 46.25 Ω on one side and the far-end eye fro
 its tail floating the pair conducted from the high pad into the tail and on to the low pad, a
 shunt of under a kilohm across the pads. ``lsb_enable`` now feeds the LSB ``cml_dly`` through a
 600-fin header that opens in NRZ and pulls the LSB leg's gates to ground, where the loads
-draw no current. Rout came back to 49.6 to 50.4 Ω and the eye to 161.3 mVppd.
+draw no current. Rout came back to 49.6 to 50.4 Ω and the eye to 161.3 mVppd (commit
+37e9be3).
+
+**Summer pair that did not switch at ss.** With 64-fin ``nmos_slvt`` pairs in ``pam4_sum``,
+the NRZ lane at ss (commit 37e9be3) gave a far-end eye of 121.6 mVppd against 149 mVppd
+before the PAM4 hardware, de-emphasis at code 7 rose from 5.96 to 7.47 dB, and the gm3 swing
+fell from 0.27 to 0.18 V. The main mux's low level (vdd − 0.24 V at ss) left the off side of
+the slvt pair with about 60 mV of gate-source voltage, and it carried a fifth of the tail, so
+the summer gave gm1 0.16 V where the mux had given it 0.24 V. More fins or more current made
+it worse, because the tail node rose with them. 128-fin ``nmos_lvt`` pairs give 0.224 V at ss
+and 0.254 V at tt in an operating point of the summer alone (0.189 and 0.215 V with 128 slvt
+fins).
 
 **Static levels picked with the tap on.** The first trim pick ran its operating points at the
 lane's FFE code, so the tap took its share of each static level and the levels came out at

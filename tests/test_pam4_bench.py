@@ -1,0 +1,82 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from larix import codes, lane
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+spec = importlib.util.spec_from_file_location("pam4_lane", ROOT / "benches" / "pam4_lane.py")
+pam4_lane = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(pam4_lane)
+
+
+def level_log(values):
+    text = ""
+    for (trim, symbol), value in values.items():
+        text += f"level trim {trim} symbol {symbol}\nv(padp)-v(padn) = {value:.6e}\n"
+    return text
+
+
+def test_static_levels_are_read_by_code_and_symbol():
+    values = {(5, symbol): 0.1 * symbol - 0.15 for symbol in range(4)}
+    levels = pam4_lane.read_levels(level_log(values), [5])
+    assert np.allclose(levels[5], [-0.15, -0.05, 0.05, 0.15])
+
+
+def test_a_missing_static_level_fails():
+    values = {(5, symbol): 0.1 * symbol for symbol in (0, 1, 3)}
+    with pytest.raises(ValueError, match="symbol 2 at trim code 5"):
+        pam4_lane.read_levels(level_log(values), [5])
+
+
+def test_a_garbled_static_level_fails():
+    text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3\nv(padp)-v(padn) = nan(x)\n"
+    with pytest.raises(ValueError):
+        pam4_lane.read_levels(text, [2])
+
+
+def test_spacing_gap_is_outer_less_inner():
+    # spacings 40, 50, 60 mV: the outer mean is 50, so the gap is 0
+    assert pam4_lane.spacing_gap(np.array([-0.075, -0.035, 0.015, 0.075])) == pytest.approx(0.0)
+    # compressed outer levels give a negative gap
+    assert pam4_lane.spacing_gap(np.array([-0.12, -0.05, 0.05, 0.12])) == pytest.approx(-0.03)
+
+
+def test_levels_that_do_not_rise_fail():
+    with pytest.raises(ValueError, match="do not rise"):
+        pam4_lane.spacing_gap(np.array([-0.1, 0.02, 0.01, 0.1]))
+
+
+def test_symbol_bits_follow_the_binary_weights():
+    assert [pam4_lane.symbol_bits(symbol) for symbol in range(4)] == [(0, 0), (0, 1), (1, 0), (1, 1)]
+
+
+def test_lsb_lanes_are_held_low_in_nrz():
+    text = lane.lane_sources([1, 0] * 8, 0.7)
+    for index in range(8, 16):
+        assert f"Vlane{index} lane{index}_src 0 pwl(0.000p 0.0000)" in text
+
+
+def test_lsb_lanes_must_match_the_msb_lanes():
+    with pytest.raises(ValueError, match="16 MSB bits and 8 LSB bits"):
+        lane.lane_sources([1, 0] * 8, 0.7, lsb_bits=[1] * 8)
+
+
+def test_mode_is_one_pin_and_trim_four():
+    pins = codes.top_ports().split()
+    assert pins[-5:] == ["trim_b0", "trim_b1", "trim_b2", "trim_b3", "mode"]
+    assert dict(codes.code_nodes(dict(codes.defaults(), mode=1)))["mode"] == 1
+
+
+def test_every_tail_of_the_lsb_serializer_takes_the_switched_bias():
+    top = (ROOT / "tx" / "larix_tx.sp").read_text().splitlines()
+    cml = ("cmos2cml", "cml_ckbuf", "cml_latch", "cml_mux2", "cml_dly")
+    lsb = [line for line in top if line.startswith("X") and line.split()[-1] in cml
+           and ("vdd_lsb" in line.split() or "vdd_dlyl" in line.split())]
+    # two converters, the clock buffer, four latches, two muxes and the delay
+    assert len(lsb) == 10
+    assert all("nswing_lsb" in line.split() for line in lsb)

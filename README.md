@@ -9,11 +9,14 @@ Interleave Frequency Variant Feedback in 90-nm CMOS", IEEE Transactions on Micro
 and Techniques, 2023, Section III.
 
 ```
-8 lanes @ 2 Gb/s ─┬─ mux4 even ─ E ─ cmos2cml ─ Er (CK low) ─┬─ cml_mux2 main ─ gm1 ─ gm2 ─ gm3 ─ cscg ─ pad ─ channel ─ pad ─ 100 Ω
-                  └─ mux4 odd  ─ O ─ cmos2cml ─ Or (CK high) ─┤                   ↑fb1    ↑fb2 ─ fb_shift │ ↑term
-                                                              └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ┘
+8 lanes @ 2 Gb/s ─┬─ mux4 even ─ E ─ cmos2cml ─ Er (CK low) ─┬─ cml_mux2 main ─ pam4_sum ─ gm1 ─ gm2 ─ gm3 ─ cscg ─ pad ─ channel ─ pad ─ 100 Ω
+                  └─ mux4 odd  ─ O ─ cmos2cml ─ Or (CK high) ─┤                             ↑fb1    ↑fb2 ─ fb_shift │ ↑term
+                                                              └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg (480) ┘
+8 LSB lanes (PAM4) ─ a copy of the serializer with its own qbuf and cml_ckbuf ─┬─ cml_mux2 main ─ pam4_sum, LSB pair
+                                                                               └─ cml_mux2 post ─ cml_dly ─ ffe_leg (160) ─ pad
 2 GHz phases ─ qbuf ─ mux4      8 GHz clock ─ cml_ckbuf ─ latches and muxes      tap_dac: FFE code steers tail current
 replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─ FFE code (larix/ffe_code.toml)
+mode ─ lsb_enable: LSB tails and LSB tap off in NRZ        trim code ─ LSB tail of pam4_sum
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_tx.sp`. The
