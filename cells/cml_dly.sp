@@ -15,16 +15,16 @@ Rload1p top1 s1p {1667*rfac}
 Rload1n top1 s1n {1667*rfac}
 
 * second buffer, 0.61 V high, 0.22 V a side
-Npair2p s2n s1p tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ its gate load on the first buffer sets part of the delay
-Npair2n s2p s1n tail2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter} $ matches Npair2p
+Npair2p s2n s1p tail2 vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ its gate load on the first buffer sets part of the delay, matched to the main path through pam4_sum
+Npair2n s2p s1n tail2 vss nmos_lvt l=20n nfin=60 asej={60*fin_area} adej={60*fin_area} psej={60*fin_perimeter} pdej={60*fin_perimeter} $ matches Npair2p
 Ntail2 tail2 nbias vss vss nmos_lvt l=20n nfin=21 asej={21*fin_area} adej={21*fin_area} psej={21*fin_perimeter} pdej={21*fin_perimeter} $ 0.2 mA at 0.29 V of drain
 Rshift2 vdd top2 {450*rfac}
 Rload2p top2 s2p {1100*rfac}
 Rload2n top2 s2n {1100*rfac}
 
 * third buffer, 0.49 V high, 0.18 V a side into the ffe_leg gates
-Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ its gate load on the second buffer sets part of the delay
-Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Npair3p
+Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ its gate load on the second buffer sets part of the delay, matched to the main path through pam4_sum
+Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ matches Npair3p
 Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.57 mA at 0.21 V of drain, low R for the 320-fin leg
 Rshift3 vdd top3 {364*rfac}
 Rload3p top3 outp {330*rfac}

@@ -3,6 +3,7 @@ Larix design
 
 Larix is the line-side NRZ transmitter lane of a retimer. It serialises a 32-bit word at
 500 MHz to 16 Gb/s and drives an optical module's modulator-driver chip over a package trace.
+Its PAM4 mode (see "PAM4 mode" below) sends 32 Gb/s through the same driver.
 It is a schematic design on the ASAP7 predictive FinFET models at 0.7 V ±5 % from -40 to
 105 °C. This page holds the conventions that every cell shares, so that the blocks fit when
 they are joined in ``tx/larix_tx.sp``.
@@ -22,8 +23,9 @@ Net          What it is                             Blocks that take it
 ``iref``     the reference node itself, which is    ``tap_dac``, so the cscg and ffe_leg tails
              also the gate of the output sinks
 ``nswing``   gate of a 10-fin ``nmos_lvt`` whose    ``cmos2cml``, ``cml_ckbuf``, ``cml_latch``,
-             current is 0.357·vdd over an on-die    ``cml_mux2``, ``cml_dly`` and ``gm_stage``
-             2.5 kΩ·rfac, 100 µA at tt
+             current is 0.357·vdd over an on-die    ``cml_mux2``, ``cml_dly``, ``gm_stage`` and
+             2.5 kΩ·rfac, 100 µA at tt              ``pam4_sum``, and through ``lsb_enable`` the
+                                                    LSB serializer of PAM4
 ``nbias``    gate of a diode-connected ``nmos_lvt`` ``fb_gm`` (and the error amplifier in
              at 10 µA a fin                         ``bias``)
 ``pbias``    gate of a diode-connected ``pmos_lvt`` ``fb_shift``

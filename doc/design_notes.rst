@@ -564,6 +564,13 @@ it worse, because the tail node rose with them. 128-fin ``nmos_lvt`` pairs give 
 and 0.254 V at tt in an operating point of the summer alone (0.189 and 0.215 V with 128 slvt
 fins).
 
+**Tap early behind the summer.** ``pam4_sum`` added a stage to the main path, and the tap
+skew at the output gates went from −3.71 to −6.27 ps at ff and from −0.50 to −3.84 ps at ss
+(blocks bench on commit 9249752), past the ±6 ps of the tap budget at ff. The second and third
+buffers of ``cml_dly`` now have 60 and 110 fins (40 and 80 before), whose gate loads add 2.0
+to 2.6 ps over the corners in a deck of ``cml_dly`` driving an ``ffe_leg``. The LSB path has
+the same cell, so the skew between MSB and LSB is unchanged.
+
 **Static levels picked with the tap on.** The first trim pick ran its operating points at the
 lane's FFE code, so the tap took its share of each static level and the levels came out at
 a third of their size (outer ±68 mV). The mean far-end level of a symbol carries no tap,

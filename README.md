@@ -2,7 +2,8 @@
 
 Larix is the line-side NRZ transmitter lane of a retimer. It serialises a 32-bit word at
 500 MHz to 16 Gb/s and drives an optical module's modulator-driver chip over a package
-trace. It is a schematic design on the ASAP7 predictive FinFET models at 0.7 V ±5 % from
+trace. Its second mode sends PAM4 at 16 GBd (32 Gb/s) through the same clocks, driver and
+channel, with a trim of the level spacing. It is a schematic design on the ASAP7 predictive FinFET models at 0.7 V ±5 % from
 -40 to 105 °C. The driver uses interleaved frequency-variant feedback (IFVF), after S. Hong
 and S. S. H. Hsu, "An Inductorless 20-Gbaud Overshoot Suppression Modulator Driver Using
 Interleave Frequency Variant Feedback in 90-nm CMOS", IEEE Transactions on Microwave Theory
