@@ -89,10 +89,13 @@ ENERGY = [
     ("latch", "Retiming latches", "``cml_latch`` ×4"),
     ("mux2", "2:1 muxes, main and post", "``cml_mux2`` ×2"),
     ("dly", "Tap delay", "``cml_dly``"),
+    ("sum", "PAM4 summer, NRZ drive", "``pam4_sum``"),
     ("gm", "Gm stages", "``gm_stage`` ×3"),
     ("fb", "Feedback transconductors", "``fb_gm`` ×2"),
     ("shift", "Midpoint level shift", "``fb_shift``"),
-    ("out", "Output stage and termination", "``cscg``, ``ffe_leg``, ``tap_dac``, ``term`` ×2"),
+    ("out", "Output stage and termination", "``cscg``, ``ffe_leg`` ×2, ``tap_dac``, ``term`` ×2"),
+    ("lsb", "LSB serializer of PAM4, off but for its phase buffer and 4:1 muxes",
+     "``lsb_enable``, ``qbuf``, ``mux4`` ×2, and the CML cells of the copy"),
 ]
 
 CODES = [

@@ -832,7 +832,16 @@ Figure                          Definition
 ``transfer_compression_pct``    (the 90th percentile of its output in the code-0 run) and its thirds, and the
                                 compression is each outer spacing against the inner one, the worst of the two
 ``linear_input_mv``,            largest drive whose outer levels stay within 5 % of the straight line through
-``linear_outer_fraction``       the inner ones, and its outer pad level as a fraction of the full NRZ level
+``linear_outer_fraction``       the inner ones, and its outer pad level as a fraction of the full NRZ level.
+                                These are in NRZ mode, through the summer's NRZ drive.
+``pam4_dc_level0_mv`` to        DC transfer in PAM4 drive: the static pad levels of the four symbols at
+``pam4_dc_level3_mv``,          the trim code that evens them, their RLM, and the compression of the outer
+``pam4_dc_rlm``,                levels against the line through the inner ones with no trim (code 3). See
+``pam4_dc_compression_pct``,    "PAM4 mode", Trim.
+``pam4_trim_code``,
+``pam4_trim_saturated``
+``msb_lsb_skew_ps``             mean delay from each crossing of the MSB main mux to the LSB one, both
+                                serializers sending the same 40 PRBS7 bits in PAM4 mode
 ``fb1_vds_low_v``,              lowest drain-source voltage of the devices that carry the tail current of
 ``fb2_vds_low_v``               ``fb1`` and ``fb2``, on both sides, from operating points at fb codes 0 (the
                                 dummy quad and its tails) and 7 (the input pair and its tails)
