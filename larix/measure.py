@@ -83,8 +83,8 @@ def window_mean(time, value, start, stop):
 
 # Bits
 
-def recover_bits(time, vdiff, ui, first_center, count):
-    """Slice vdiff at 0 V at first_center + k*ui for k below count (1 when above 0 V)."""
+def samples_at(time, vdiff, ui, first_center, count):
+    """vdiff at first_center + k*ui for k below count."""
     time, vdiff = check_trace(time, vdiff, "vdiff")
     ui = _positive(ui, "ui")
     first_center = _finite(first_center, "first_center")
@@ -92,7 +92,12 @@ def recover_bits(time, vdiff, ui, first_center, count):
 
     instants = first_center + ui * np.arange(count)
     _inside(time, instants[0], instants[-1], "sampling")
-    return (np.interp(instants, time, vdiff) > 0).astype(np.uint8)
+    return np.interp(instants, time, vdiff)
+
+
+def recover_bits(time, vdiff, ui, first_center, count):
+    """Slice vdiff at 0 V at first_center + k*ui for k below count (1 when above 0 V)."""
+    return (samples_at(time, vdiff, ui, first_center, count) > 0).astype(np.uint8)
 
 
 def sampling_center(time, vdiff, ui, start, stop):
@@ -137,22 +142,7 @@ def align(sent, received, max_latency):
     received = _bits(received, "received")
     max_latency = _count(max_latency, "max_latency")
 
-    # Every sent bit is checked at every latency, so the counts compare fairly
-    if received.size < sent.size + max_latency - 1:
-        raise ValueError(
-            f"{received.size} received bits are too few to check {sent.size} sent bits at "
-            f"latencies up to {max_latency - 1}")
-
-    # Refuse latencies that a repeating pattern cannot tell apart
-    period = prbs_period(sent)
-    if period is not None and max_latency >= period:
-        raise ValueError(
-            f"sent bits are a PRBS of period {period}, so max_latency must be below {period}")
-    for shift in range(1, min(max_latency, sent.size)):
-        if np.array_equal(sent[shift:], sent[:-shift]):
-            raise ValueError(
-                f"sent bits repeat every {shift} bits, below max_latency {max_latency}")
-
+    check_latencies(sent, prbs_period(sent), received.size, max_latency, "bits")
     windows = sliding_window_view(received, sent.size)[:max_latency]
     errors = np.count_nonzero(windows != sent, axis=1)
     best = int(errors.min())
@@ -160,6 +150,24 @@ def align(sent, received, max_latency):
     if best == 0 and candidates.size > 1:
         raise ValueError(f"latencies {candidates.tolist()} all match without error")
     return Alignment(int(candidates[0]), best)
+
+
+def check_latencies(sent, period, received, max_latency, unit):
+    """Refuse a search over latencies that is unfair or that a repeating pattern cannot decide.
+    sent holds the sent bits or symbols, period is its PRBS period or None, and received is the
+    count of received ones."""
+    # Every sent one is checked at every latency, so the counts compare fairly
+    if received < sent.size + max_latency - 1:
+        raise ValueError(
+            f"{received} received {unit} are too few to check {sent.size} sent {unit} at "
+            f"latencies up to {max_latency - 1}")
+    if period is not None and max_latency >= period:
+        raise ValueError(
+            f"sent {unit} are a PRBS of period {period}, so max_latency must be below {period}")
+    for shift in range(1, min(max_latency, sent.size)):
+        if np.array_equal(sent[shift:], sent[:-shift]):
+            raise ValueError(
+                f"sent {unit} repeat every {shift} {unit}, below max_latency {max_latency}")
 
 
 def best_sampling(time, vdiff, ui, first_center, sent, max_latency, phases=64):
@@ -171,9 +179,15 @@ def best_sampling(time, vdiff, ui, first_center, sent, max_latency, phases=64):
         received = recover_bits(time, vdiff, ui, first_center + phase * ui, len(sent) + max_latency - 1)
         result = align(sent, received, max_latency)
         found.append((result.latency + phase, result.errors))
+    return fewest_errors_middle(found, phases)
+
+
+def fewest_errors_middle(found, phases):
+    """The fewest errors of (offset in UI, errors) pairs taken at phases a UI, and the middle of
+    the longest run of neighbouring offsets that give them. Runs join across the UI boundary,
+    where the latency steps by one."""
     fewest = min(errors for _, errors in found)
     best = sorted(offset for offset, errors in found if errors == fewest)
-
     runs = [[best[0]]]
     for offset in best[1:]:
         if offset - runs[-1][-1] <= 1.5 / phases:
@@ -181,7 +195,7 @@ def best_sampling(time, vdiff, ui, first_center, sent, max_latency, phases=64):
         else:
             runs.append([offset])
     longest = max(runs, key=len)
-    return fewest, 0.5 * (longest[0] + longest[-1])
+    return fewest, float(0.5 * (longest[0] + longest[-1]))
 
 
 # Eye

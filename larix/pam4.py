@@ -5,9 +5,9 @@ from typing import NamedTuple
 import numpy as np
 from numpy.lib.stride_tricks import sliding_window_view
 
-from larix.measure import Eye, _bits, _count, _finite, _inside, _positive, eye
+from larix.measure import (Eye, _bits, _count, _finite, _positive, check_latencies, eye,
+                           fewest_errors_middle, samples_at)
 from larix.prbs import prbs_period
-from larix.waveform import check_trace
 
 LEVELS = 4
 
@@ -152,14 +152,7 @@ def rlm(levels):
 
 def recover(time, vdiff, ui, first_center, count):
     """vdiff at first_center + k*ui for k below count."""
-    time, vdiff = check_trace(time, vdiff, "vdiff")
-    ui = _positive(ui, "ui")
-    first_center = _finite(first_center, "first_center")
-    count = _count(count, "count")
-
-    instants = first_center + ui * np.arange(count)
-    _inside(time, instants[0], instants[-1], "sampling")
-    return np.interp(instants, time, vdiff)
+    return samples_at(time, vdiff, ui, first_center, count)
 
 
 def align_symbols(sent, samples, max_latency):
@@ -170,22 +163,8 @@ def align_symbols(sent, samples, max_latency):
     max_latency = _count(max_latency, "max_latency")
     counts = _every_level(sent, "sent")
 
-    # Every sent symbol is checked at every latency, so the counts compare fairly
-    if samples.size < sent.size + max_latency - 1:
-        raise ValueError(
-            f"{samples.size} samples are too few to check {sent.size} sent symbols at "
-            f"latencies up to {max_latency - 1}")
-
-    # Refuse latencies that a repeating pattern cannot tell apart. A PRBS has an odd
-    # period, so its symbols repeat after as many symbols as its bits do.
-    period = prbs_period(_pairs(sent))
-    if period is not None and max_latency >= period:
-        raise ValueError(
-            f"sent symbols are a PRBS of period {period}, so max_latency must be below {period}")
-    for shift in range(1, min(max_latency, sent.size)):
-        if np.array_equal(sent[shift:], sent[:-shift]):
-            raise ValueError(
-                f"sent symbols repeat every {shift} symbols, below max_latency {max_latency}")
+    # A PRBS has an odd period, so its symbols repeat after as many symbols as its bits do
+    check_latencies(sent, prbs_period(_pairs(sent)), samples.size, max_latency, "symbols")
 
     # Levels, thresholds and slices at every latency
     windows = sliding_window_view(samples, sent.size)[:max_latency]
@@ -221,18 +200,7 @@ def best_sampling(time, vdiff, ui, first_center, sent, max_latency, phases=64):
         samples = recover(time, vdiff, ui, first_center + phase * ui, sent.size + max_latency - 1)
         result = align_symbols(sent, samples, max_latency)
         found.append((result.latency + phase, result.errors))
-    fewest = min(errors for _, errors in found)
-    best = sorted(offset for offset, errors in found if errors == fewest)
-
-    # Runs join across the UI boundary, where the latency steps by one
-    runs = [[best[0]]]
-    for offset in best[1:]:
-        if offset - runs[-1][-1] <= 1.5 / phases:
-            runs[-1].append(offset)
-        else:
-            runs.append([offset])
-    longest = max(runs, key=len)
-    return fewest, float(0.5 * (longest[0] + longest[-1]))
+    return fewest_errors_middle(found, phases)
 
 
 # Eyes
