@@ -182,7 +182,7 @@ def pam4_levels(setup, settings):
     import pam4_lane
 
     trim, levels, saturated = pam4_lane.pick_trim(setup, dict(settings, mode=codes.MODES["pam4"]),
-                                                  setup.folder / "pam4_levels")
+                                                  setup.folder / "pam4_levels", extra=[pam4_lane.NOMINAL_TRIM])
     figures = pam4_lane.dc_figures(levels, trim, prefix="pam4_")
     figures.update(pam4_trim_code=trim, pam4_trim_saturated=saturated)
     return figures

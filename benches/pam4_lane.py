@@ -22,7 +22,7 @@ MUX_PROBES = ["v(xtx.mainp)", "v(xtx.mainn)", "v(xtx.lsbp)", "v(xtx.lsbn)"]
 
 LEAD_SYMBOLS = 24
 CHECKED_SYMBOLS = 127
-MAX_LATENCY = 32
+MAX_LATENCY = 24
 
 TRIM_CODES = 16
 
@@ -121,32 +121,32 @@ def spacing_gap(levels):
     return 0.5 * (spacings[0] + spacings[2]) - spacings[1]
 
 
-def pick_trim(setup, settings, folder):
+def pick_trim(setup, settings, folder, extra=()):
     """The trim code whose static pad levels are most evenly spaced, and the levels at each code run.
 
     The LSB tail is a current DAC, so the gap between outer and inner spacing moves nearly
-    straight with the code. It is found at both ends of the range and at the untrimmed code,
-    the code is read off the straight line between the ends, and the codes either side are run
-    to pick the better one.
+    straight with the code. It is found at both ends of the range, the code is read off the
+    straight line between them, and that code is run for its levels. extra names more codes
+    to run beside the ends.
     """
-    levels = levels_at(setup, settings, [0, NOMINAL_TRIM, TRIM_CODES - 1], folder)
-    low, high = spacing_gap(levels[0]), spacing_gap(levels[TRIM_CODES - 1])
+    ends = [0, TRIM_CODES - 1]
+    levels = levels_at(setup, settings, sorted(set(ends) | set(extra)), folder)
+    low, high = spacing_gap(levels[ends[0]]), spacing_gap(levels[ends[1]])
     saturated = int(not low < 0 < high)
     estimate = 0.0 if high == low else float(np.clip(-low * (TRIM_CODES - 1) / (high - low), 0, TRIM_CODES - 1))
-    near = {int(np.floor(estimate)), min(int(np.floor(estimate)) + 1, TRIM_CODES - 1)}
-    levels.update(levels_at(setup, settings, sorted(near - set(levels)), folder))
-    candidates = [code for code in levels if abs(code - estimate) <= 1]
-    best = min(candidates, key=lambda code: abs(spacing_gap(levels[code])))
+    best = int(round(estimate))
+    levels.update(levels_at(setup, settings, [best] if best not in levels else [], folder))
     return best, levels, saturated
 
 
 def dc_figures(levels, trim, prefix=""):
-    """The four static levels and their RLM at the chosen code, and the compression of the
-    outer levels against the line through the inner ones with no trim."""
+    """The four static levels and their RLM at the chosen code, and, where the untrimmed code
+    was run, the compression of the outer levels against the line through the inner ones."""
     chosen = levels[trim]
     figures = {f"{prefix}dc_level{symbol}_mv": value * 1e3 for symbol, value in enumerate(chosen)}
     figures[f"{prefix}dc_rlm"] = pam4.rlm(chosen)
-    figures[f"{prefix}dc_compression_pct"] = measure.outer_compression(levels[NOMINAL_TRIM]).worst_pct
+    if NOMINAL_TRIM in levels:
+        figures[f"{prefix}dc_compression_pct"] = measure.outer_compression(levels[NOMINAL_TRIM]).worst_pct
     return figures
 
 

@@ -200,7 +200,7 @@ ff     0.735 V  −40 °C      −15 %       −10 %
 ====== ======== =========== =========== ============
 
 The lane bench calibrates at its corner and then sends PRBS7 through the transistor lane, the
-package trace and the receiver's 100 Ω. Its bit count is 127 bits after a 48-bit lead-in, so
+package trace and the receiver's 100 Ω. Its bit count is 127 bits after a 24-bit lead-in, so
 it shows that the lane works and is not an error rate. The eye is measured at the far-end
 pads over the same bits. The blocks bench measures the driver at the pads without the channel.
 The mismatch bench repeats the calibration search over 30 fixed seeds of threshold mismatch

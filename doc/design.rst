@@ -348,9 +348,10 @@ outer spacings. Half a step of error leaves the levels within 2.7 % of even spac
 
 Until the level training exists, the pam4 bench and the blocks bench pick the trim code from
 static levels at their own corner. Each runs operating points of the whole transmitter with the
-clocks still and every latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0,
-3 and 15 and at the two codes either side of where the straight line between the ends puts the
-even spacing, and keeps the code whose outer and inner spacings are closest. The tap is off
+clocks still and every latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0
+and 15, reads the code where the outer and inner spacings meet off the straight line between
+them, and runs that code for its levels. The blocks bench also runs code 3 for the compression
+with no trim. The tap is off
 for these points: at the sampling instant every earlier symbol is as likely as its negative,
 so the tap adds nothing to a symbol's mean level, and its share of a static level would only
 bend the pick. A pick at either end of the range is printed as ``trim_saturated``.
@@ -368,8 +369,8 @@ PAM4 bench
 ~~~~~~~~~~
 
 ``benches/bench.py pam4`` runs the calibration at its corner, picks the trim code as above,
-and sends PRBS7 bits in pairs, Gray coded, as 200 symbols: a lead-in of 24, the 127 that are
-compared and room for the latency. At the far end it finds the sampling phase and latency
+and sends PRBS7 bits in pairs, Gray coded, as 184 symbols: a lead-in of 24, the 127 that are
+compared and room for a latency of up to 24. At the far end it finds the sampling phase and latency
 with the fewest symbol errors, slices each symbol at the three thresholds midway between the
 mean levels, and measures each of the three eyes like the NRZ eye about its own threshold
 (``larix/pam4.py``). Energy is per bit at 32 Gb/s over the 127 symbols, from every supply.
@@ -388,7 +389,6 @@ Figure                           Meaning
 ``energy_pj_per_bit``            all supplies over the 127 symbols, at 32 Gb/s
 ``msb_lsb_skew_ps``              mean delay of the LSB main mux after the MSB one
 ``dc_level0..3_mv``, ``dc_rlm``  static pad levels at the picked code, and their RLM
-``dc_compression_pct``           outer levels against the line through the inner ones at code 3
 ``trim_code``,                   the picked code, and whether it lies at an end of the range
 ``trim_saturated``
 ``level_fail``                   1 until the level training exists, because no code was
@@ -1025,7 +1025,7 @@ Agreement with the transistor lane
 
 The lane bench runs the pulse at its own codes beside the transistor lane and superposes the
 same PRBS7 bits that the lane sends, with jitter and noise off. ``larix.measure.eye`` measures
-both eyes over the same 127 bits after the 48-bit lead-in. An agreement error is
+both eyes over the same 127 bits after the 24-bit lead-in. An agreement error is
 ``|model − transistor| / transistor × 100``, printed as ``model_height_error_pct`` and
 ``model_width_error_pct``. The figures of the sign-off run stand in the README.
 
@@ -1271,7 +1271,7 @@ AMI eye
 channel and the step's steady low level. The step's derivative is the channel impulse that
 AMI_Init filters, on the model's own grid of 256 samples a UI. The filtered single-bit
 response is superposed over the bits with the mid level of the step, which the FFE does not
-move, and ``larix.measure.eye`` measures the 127 bits after the 48-bit lead-in, centred as
+move, and ``larix.measure.eye`` measures the 127 bits after the 24-bit lead-in, centred as
 ``larix.model.prbs_eye`` centres the model eye. The step must run until it has settled, because
 the mid level is taken from its last sample.
 

@@ -33,7 +33,7 @@ Every figure below is from transistor schematics with the driver wire loads ×2,
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
 from `signoff run signoff/larix.toml --release` on a clean clone of commit df098d8, with an
 empty HOME, which took 25 min 9 s on 8 cores with the set-up. Each lane figure comes from a
-transient of 127 PRBS7 bits after a 48-bit lead-in, so it is a bit count and not an error rate.
+transient of 127 PRBS7 bits after a 24-bit lead-in, so it is a bit count and not an error rate.
 
 **Release verdict: SIGNOFF FAIL.** Every row of the NRZ specification was met at tt, ss and ff,
 `rout_low` included. `faults` caught 3 of 4: with the tap's sign reversed the model's eye at ss
