@@ -29,7 +29,7 @@ LEVEL_BITS = 4
 PRBS_BITS = 40
 
 # PRBS stretch for the skew of the MSB and LSB data at pam4_sum
-SKEW_BITS = 40
+SKEW_BITS = 32
 
 # The first bit reaches the pads about 0.5 ns after its launch at tt, so runs end 16 UI
 # after the last launch to leave room for the slower corners.

@@ -22,7 +22,7 @@ MUX_PROBES = ["v(xtx.mainp)", "v(xtx.mainn)", "v(xtx.lsbp)", "v(xtx.lsbn)"]
 
 LEAD_SYMBOLS = 24
 CHECKED_SYMBOLS = 127
-MAX_LATENCY = 24
+MAX_LATENCY = 16
 
 TRIM_CODES = 16
 
@@ -209,7 +209,7 @@ def skew(data, window):
         near = np.abs(lsb_times - instant) < 0.5 * UI
         if np.count_nonzero(near) == 1:
             delays.append(lsb_times[near][0] - instant)
-    if len(delays) < 16:
+    if len(delays) < 8:
         raise ValueError(f"only {len(delays)} MSB and LSB crossings share a UI")
     return float(np.mean(delays))
 

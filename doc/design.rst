@@ -369,8 +369,8 @@ PAM4 bench
 ~~~~~~~~~~
 
 ``benches/bench.py pam4`` runs the calibration at its corner, picks the trim code as above,
-and sends PRBS7 bits in pairs, Gray coded, as 184 symbols: a lead-in of 24, the 127 that are
-compared and room for a latency of up to 24. At the far end it finds the sampling phase and latency
+and sends PRBS7 bits in pairs, Gray coded, as 176 symbols: a lead-in of 24, the 127 that are
+compared and room for a latency of up to 16. At the far end it finds the sampling phase and latency
 with the fewest symbol errors, slices each symbol at the three thresholds midway between the
 mean levels, and measures each of the three eyes like the NRZ eye about its own threshold
 (``larix/pam4.py``). Energy is per bit at 32 Gb/s over the 127 symbols, from every supply.
@@ -841,7 +841,7 @@ Figure                          Definition
 ``pam4_trim_code``,
 ``pam4_trim_saturated``
 ``msb_lsb_skew_ps``             mean delay from each crossing of the MSB main mux to the LSB one, both
-                                serializers sending the same 40 PRBS7 bits in PAM4 mode
+                                serializers sending the same 32 PRBS7 bits in PAM4 mode
 ``fb1_vds_low_v``,              lowest drain-source voltage of the devices that carry the tail current of
 ``fb2_vds_low_v``               ``fb1`` and ``fb2``, on both sides, from operating points at fb codes 0 (the
                                 dummy quad and its tails) and 7 (the input pair and its tails)

@@ -582,6 +582,19 @@ latch tilt currents left every latch in its first state, because the sweep start
 from the last one and a holding latch regenerates against 60 µA. Each symbol now gets its own
 operating point, 10 to 14 s of the whole transmitter.
 
+**Sign-off over its time.** With the PAM4 hardware, the pam4 bench at three corners and the
+PAM4 parts of the blocks bench, the clean-clone CI run of commit e064cde took 40 min 44 s
+against the 30 minutes that CI aims at: 23 min 7 s of benches and 17 min 4 s of faults. The
+LSB serializer made every lane transient heavier, and the crossed tap bits reran the blocks
+bench at every corner through ``deemph_steps``. The lane now runs 24 bits of lead-in (48
+before), the trim pick runs three codes where it ran five, and the tap_dac fault is aimed at
+the model's choice at ss, which that run moved from code 5 to 6 with the fault. That left
+30 min 44 s on commit cbbadc4. The reversed tap is now caught by the pam4 bench at tt, where it
+put 42 of 127 symbols in error on that commit, instead of a second rerun of the blocks bench.
+The lane and the pam4 bench look for a latency of up to 16 UI (40 and 32 before, with the
+latency at 13.3 to 13.5 UI at the three corners), and the blocks bench's skew run sends 32 bits
+where it sent 40.
+
 **Skew on independent symbols.** The blocks bench's first skew run sent independent MSB and
 LSB symbols for 40 UI, and only 12 MSB crossings had an LSB crossing in the same UI, under
 the 16 that the measurement asks for. Both serializers now send the same bits there, so every
