@@ -9,7 +9,8 @@ and a one-post-cursor FFE leg sums into the pads. The lane is a schematic design
 predictive FinFET models at 0.7 V ±5 % from −40 to 105 °C, with no layout of the analog
 blocks yet. Every transistor figure below is taken with the wire loads of the driver and
 feedback cells doubled in place of extraction. The lane ships with an IBIS view of its pads and
-an AMI model of its FFE.
+an AMI model of its FFE. Its transistor part also carries a PAM4 mode at 16 GBd (32 Gb/s)
+through the same driver, whose logic is not in this release (see "PAM4 mode").
 
 Block diagram
 -------------
@@ -22,9 +23,11 @@ Block diagram
      sequencer ─ larix_cal ─ cal_code, comp_clk ─ replica, strongarm ─ comp_up
                                                                             │
    larix_tx (transistors)                                                   ▼
-     l0..l7 ─┬─ mux4 even ─ cmos2cml ─ Er latch ─┬─ cml_mux2 main ─ gm1 ─ gm2 ─ gm3 ─ cscg ─┬─ padp, padn
-             └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤                   ↑fb1   ↑fb2 ─ fb_shift │   term ×2
-                                                 └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ┘
+     l0..l7 ─┬─ mux4 even ─ cmos2cml ─ Er latch ─┬─ cml_mux2 main ─ pam4_sum ─ gm1 ─ gm2 ─ gm3 ─ cscg ─┬─ padp, padn
+             └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤                              ↑fb1   ↑fb2 ─ fb_shift │   term ×2
+                                                 └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ────────┤
+     l8..l15 ─ the same serializer for PAM4, own qbuf and cml_ckbuf ─ main ─ pam4_sum                  │
+                                                              └─ post ─ cml_dly ─ ffe_leg (160 fins) ─┘
      p0..p270 ─ qbuf ─ mux4          ckinp, ckinn ─ cml_ckbuf ─ latches and 2:1 muxes
      iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 7.5 mA between cscg and ffe_leg
 
@@ -69,6 +72,8 @@ Pin                             Direction Level                        Meaning
 ``l0`` to ``l7``                in        CMOS                         the eight 2 Gb/s lanes from the
                                                                        logic's ``lanes``, changing on
                                                                        the rise of ``c90``
+``l8`` to ``l15``               in        CMOS                         the eight LSB lanes of PAM4, in
+                                                                       the same order, held low in NRZ
 ``p0``, ``p90``, ``p180``,      in        CMOS                         the four 2 GHz phases, rising
 ``p270``                                                               125 ps apart
 ``ckinp``, ``ckinn``            in        CML, ``vdd`` and             8 GHz clock, differential
@@ -80,16 +85,19 @@ Pin                             Direction Level                        Meaning
 ``ffe_t0`` to ``ffe_t2``        in        CMOS                         FFE code
 ``fb1_b0`` to ``fb1_b2``        in        CMOS                         feedback 1 code
 ``fb2_b0`` to ``fb2_b2``        in        CMOS                         feedback 2 code
+``trim_b0`` to ``trim_b3``      in        CMOS                         PAM4 LSB trim code, held in NRZ
+``mode``                        in        CMOS                         1 for PAM4, 0 for NRZ
 ``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 51 Ω to
                                           ``vdd`` − 0.29 V             ``vdd_out`` a side after
                                                                        calibration, 7.5 mA switched
-``vdd_bias`` ... ``vdd_out``    supply    ``vdd``                      one supply a block: ``bias``,
-(12 pins)                                                              ``qbuf``, ``mux4``, ``cmos2cml``,
+``vdd_bias`` ... ``vdd_lsb``    supply    ``vdd``                      one supply a block: ``bias``,
+(14 pins)                                                              ``qbuf``, ``mux4``, ``cmos2cml``,
                                                                        ``ckbuf``, ``latch``, ``mux2``,
-                                                                       ``dly``, ``gm``, ``fb``,
-                                                                       ``shift``, ``out``
+                                                                       ``dly``, ``sum``, ``gm``, ``fb``,
+                                                                       ``shift``, ``out`` and ``lsb``,
+                                                                       the LSB serializer of PAM4
 ``vss_bias`` ... ``vss_dac``    ground    0 V                          one ground return a block, the
-(13 pins)                                                              same names and ``vss_dac``, which
+(15 pins)                                                              same names and ``vss_dac``, which
                                                                        carries the pad current
 =============================== ========= ============================ ==================================
 
@@ -105,8 +113,8 @@ from ``vdd`` to a reference pad, pulled by a matched 1 mA sink. Its ``clk`` is t
 The termination is trimmed to 51 Ω a side, a quarter of the reference. Each pad also sees the
 stack beside it, the CS-CG side that drives it or the tap device that the FFE turns on there.
 The pulled side's stack is above 1.6 kΩ at ss, and the two data states lie within about 2.5 Ω
-of each other, under the target. With the driver running each pad reads 49.8 to 50.8 Ω at tt, 48.6 to 50.4 Ω
-at ss and 48.2 to 50.7 Ω at ff in the release run (tables below). Note that 204 Ω is not an
+of each other, under the target. With the driver running each pad reads 49.8 to 50.7 Ω at tt, 48.6 to 50.4 Ω
+at ss and 48.3 to 50.8 Ω at ff in the sign-off run (tables below). Note that 204 Ω is not an
 E96 value. The nearest, 205 Ω, gives a 51.25 Ω target, which has not been run.
 
 Logic
@@ -220,10 +228,39 @@ specification judges the total from the supplies.
 
 .. include:: datasheet_tables.rst
 
-In that run every row of the NRZ specification met its limit at tt, ss and ff. The rows of the
-PAM4 mode stand open, because the mode is not built yet. The lowest Rout after calibration was
-48.2 Ω at ff and the highest 50.8 Ω at tt, each more than 3 Ω inside the window. The energy at
-tt was 1.06 pJ/bit, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal.
+In that run every row of the NRZ specification met its limit at tt, ss and ff, with the PAM4
+hardware present and off. The lowest Rout after calibration was 48.3 Ω at ff and the highest
+50.8 Ω at ff. The energy at tt was 1.133 pJ/bit, under both the 2.0 pJ/bit limit and the
+1.2 pJ/bit stretch goal, and 1.131 pJ/bit without the idle LSB serializer of PAM4.
+
+PAM4 mode
+---------
+
+With ``mode`` high the transistor part sends PAM4 at 16 GBd. Each pair of bits (a, b), a first,
+is one symbol, Gray coded so that levels 0 to 3 carry 00, 01, 11 and 10. Lanes ``l0`` to ``l7``
+carry a and lanes ``l8`` to ``l15`` carry a xor b, in the order of the NRZ lanes. ``pam4_sum``
+weighs the MSB path two units and the LSB path one unit times the trim, and the tap subtracts
+the whole previous symbol through a second, smaller FFE leg. The trim code evens the spacing of
+the four levels. The level training that finds it at bring-up, and the logic that fills the
+sixteen lanes, are not in this release, so the figures below were taken at the code whose
+static levels at the corner are most evenly spaced. In NRZ the LSB serializer is off, its
+lanes are held low and ``trim_b`` is held.
+
+The figures come from the same sign-off run of commit ``2d55f12``, 127 PRBS7 symbols after a
+24-symbol lead-in. The worst eye at ss is under its limit, and the rows of the level training and
+the PAM4 model stand open in that run.
+
+======================================= ======== ======== ======== ============
+Figure                                  tt       ss       ff       Limit
+======================================= ======== ======== ======== ============
+Symbols in error, of 127                0        0        0        0
+Worst far-end eye height (mV)           32.7     21.6     41.3     ≥ 25 at ss
+Worst far-end eye width (UI)            0.543    0.491    0.547    ≥ 0.40 at ss
+RLM at the far end                      0.951    0.986    0.985    ≥ 0.95
+Energy at 32 Gb/s (pJ/bit)              0.751    0.616    0.926    ≤ 1.0 at tt
+Trim code picked                        5        4        4        
+MSB to LSB skew (ps)                    −0.07    −0.09    −0.06    ±3 planned
+======================================= ======== ======== ======== ============
 
 Bring-up
 --------

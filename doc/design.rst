@@ -291,7 +291,7 @@ a b   Level  MSB   LSB (a xor b)     Static level at tt
 ===== ====== ===== ================= =====================
 
 The static levels are the pad's differential voltage into the far-end 100 Ω with the tap off,
-at trim code 5 (``benches/bench.py pam4 --corner tt`` on the cells of commit 7111aba). The
+at trim code 5, from the pam4 bench at tt in the clean-clone CI run of commit 2d55f12. The
 eight MSB lanes are the eight lanes of NRZ (``l0`` to ``l7``) and the eight LSB lanes are
 ``l8`` to ``l15``, in the same serial order.
 
@@ -305,7 +305,7 @@ its timing in both modes, and its own supply pair (``vdd_lsb``, ``vss_lsb``), so
 lane bench can show its share of the energy. Its tails take ``nswing_lsb``, which ``lsb_enable``
 passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then rest at
 ``vdd``, and the logic holds its lanes low, so only ``qbuf`` and the two ``mux4`` toggle on the
-phases (0.0017 pJ/bit in the lane at tt).
+phases (0.0017 pJ/bit in the lane at tt, in the same run).
 
 ``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
 and an LSB pair of 128 ``nmos_lvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
@@ -326,9 +326,9 @@ Output at the loads        0.26 V a side, as the main mux   ±(2 ± w) × 35 mV 
 The two modes cannot share one drive (PR2 of the design review). NRZ wants every stage
 fully switched, and PAM4 wants the outer level where the gm chain and the output stack are
 still close to straight. With the 1.6 mA of NRZ in the MSB pair, the chain compresses the outer
-level of a four-level drive by 77 % at tt (blocks bench, ``transfer_compression_pct``). The
-PAM4 outer level at the summer is about 0.11 V, 40 % of the NRZ swing there, which puts the
-pads at about 73 % of the NRZ swing at tt.
+level of a four-level drive by 94 % at tt (blocks bench, ``transfer_compression_pct``, in the
+same run). The PAM4 outer level at the summer is about 0.11 V, 40 % of the NRZ swing there,
+which puts the pads at 136 mV, 73 % of the 186 mV that the NRZ drive gives at tt.
 
 The tap follows the symbol. In PAM4, ``tap_dac`` steers the last third of every unit to
 ``ltail`` instead of ``ftail``. ``ltail`` is the tail of a second ``ffe_leg`` of 160 fins,
@@ -340,8 +340,9 @@ the tap is as it was.
 Trim
 ~~~~
 
-The chain still compresses the outer levels in PAM4 drive, by 19 % at tt with no trim (code 3,
-an LSB weight of one unit). The LSB tail is a 4-bit DAC of one-fin steps on a 16-fin base, so
+The chain still compresses the outer levels in PAM4 drive, by 19 % at tt, 9 % at ss and 8 % at
+ff with no trim (code 3, an LSB weight of one unit), against the 5 % of the budget, which the
+pending list carries. The LSB tail is a 4-bit DAC of one-fin steps on a 16-fin base, so
 the LSB weight runs from 0.86 to 1.67 units in steps of 0.054, and a larger weight widens the
 outer spacings. Half a step of error leaves the levels within 2.7 % of even spacing, an RLM of
 0.973, before any other error.

@@ -31,78 +31,98 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from `signoff run signoff/larix.toml --release` on a clean clone of commit df098d8, with an
-empty HOME, which took 25 min 9 s on 8 cores with the set-up. Each lane figure comes from a
-transient of 127 PRBS7 bits after a 24-bit lead-in, so it is a bit count and not an error rate.
+from the clean-clone CI run of commit 2d55f12: `.ci/run`, which ends in `signoff run
+signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
+which passed in 28 min 26 s on 8 cores. Each lane figure comes from a transient of 127 PRBS7 bits
+after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
+so they are counts and not error rates.
 
-**Release verdict: SIGNOFF FAIL.** Every row of the NRZ specification was met at tt, ss and ff,
-`rout_low` included. `faults` caught 3 of 4: with the tap's sign reversed the model's eye at ss
-gave 0.418 UI, over the 0.40 UI limit that was to catch it, so that fault is now aimed at the
-model's choice of FFE code (`model_choice_held`), which the clean-clone CI run below checks.
-Besides that, the release run was kept from passing by the eleven binding rows of the PAM4 mode, which is not built yet (`pam4_typical_symbol_errors`,
-`pam4_symbol_errors`, `pam4_symbols`, `pam4_level_trained`, `pam4_rlm`, `pam4_eye_height`,
-`pam4_eye_width`, `pam4_energy`, `pam4_model_height_agreement`, `pam4_model_width_agreement` and
-`pam4_model_eye_width`). They stand on `signoff/pending`, so the ordinary `signoff run` that CI
-makes ends in SIGNOFF OPEN. The release bar admits no open row, so Larix is not signed off. `.ci/run` on a clean clone of commit 8060ec6, with an empty HOME and a read-only copy of the
-shared files beside it, passed in 23 min 3 s with the same figures, ended in SIGNOFF OPEN, and
-`faults` caught 4 of 4, the reversed tap on `model_choice_held`.
+**Verdict of that run: SIGNOFF OPEN.** Every row of the NRZ specification is met at tt, ss and
+ff with the PAM4 hardware present and off. Of the PAM4 rows, `pam4_typical_symbol_errors`,
+`pam4_symbol_errors`, `pam4_symbols`, `pam4_rlm`, `pam4_eye_width` and `pam4_energy` are met.
+`pam4_eye_height` is missed at ss, `pam4_level_trained` fails because the level training is not
+built yet, and the three rows of the PAM4 model have no figure yet. These five stand on
+`signoff/pending`. `faults` caught 4 of 4. The last release run (`signoff run
+signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended in SIGNOFF FAIL,
+with every NRZ row met and the eleven PAM4 rows not built, so Larix is not signed off.
 
-The output stack now carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
-0.189·vdd, so every device under the pulled pad but the CS pair at FFE code 7 keeps 0.1 V at ss, and
-the stack's own resistance is 1.6 kΩ there (`doc/design.rst`, "Output stack"). The termination is trimmed to
-51 Ω again, and both data states of every corner lie between 48.2 and 50.8 Ω.
+The output stack carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
+0.189·vdd, so every device under the pulled pad but the CS pair at FFE code 7 keeps 0.1 V at
+ss (`doc/design.rst`, "Output stack"). The PAM4 mode adds an LSB copy of the serializer,
+`pam4_sum` ahead of gm1 and a second, smaller `ffe_leg` for the LSB tap (`doc/design.rst`,
+"PAM4 mode"). In NRZ the summer gives gm1 the drive that the main mux gave it, and the LSB path
+is off.
 
-The lane and the blocks bench train themselves before they measure. Each simulates the
-replica and the StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in
-Icarus) against the comparator's answers, and uses the code it finds. The FFE code is the one
-that the model chose at ss, kept in `larix/ffe_code.toml` with its generator. The feedback
-codes are the register defaults.
+The benches train themselves before they measure. Each simulates the replica and the
+StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in Icarus) against
+the comparator's answers, and uses the code it finds. The FFE code is the one that the model
+chose at ss, kept in `larix/ffe_code.toml` with its generator. The feedback codes are the
+register defaults. Until the level training exists, the PAM4 trim code is the one whose static
+levels at the corner are most evenly spaced, found by the bench.
 
 | Code | tt | ss | ff | Where it comes from |
 |---|---|---|---|---|
 | Termination, 6 bits | 25 | 41 | 9 | calibration RTL on the replica at the corner |
 | FFE, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
+| PAM4 LSB trim, 4 bits | 5 | 4 | 4 | static levels at the corner, until the level training exists |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 163 | 149 | 163 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.95 | 0.92 | 0.94 | ≥ 0.55 at ss | lane |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.88 | 1.28 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Pad current at the lane's codes (mA) | 7.54 | 7.38 | 7.56 | 7.5 planned | lane |
-| Model eye height error (%) | 0.6 | 2.7 | 0.1 | ≤ 20 at ss | lane |
-| Model eye width error (%) | 1.7 | 2.1 | 1.3 | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 164, 0.9 | 155, 3.7 | 163, 0.0 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.924, 2.8 | 0.918, 0.1 | 0.932, 1.1 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.40 | 0.63 | 1.19 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 13.0 | 14.9 | 13.6 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 49.8 | 48.6 | 48.2 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 50.8 | 50.4 | 50.7 | ≤ 55 | blocks |
-| Rout at the reset code 32, lowest / highest (Ω) | 46.7 / 47.7 | 51.8 / 54.4 | 38.2 / 39.9 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 8.66 | 8.43 | 8.81 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.78 | 5.96 | 5.88 | ≥ 4.5 | blocks |
+| Far-end eye height (mVppd) | 162 | 148 | 162 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.95 | 0.91 | 0.94 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.13 | 0.94 | 1.38 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Energy without the idle LSB serializer (pJ/bit) | 1.131 | 0.935 | 1.377 |  | lane |
+| Pad current at the lane's codes (mA) | 7.53 | 7.34 | 7.54 | 7.5 planned | lane |
+| Model eye height error (%) | 0.6 | 0.7 | 0.0 | ≤ 20 at ss | lane |
+| Model eye width error (%) | 2.1 | 2.2 | 1.8 | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 163.8, 1.2 | 150.4, 1.3 | 162.3, 0.2 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.926, 2.7 | 0.924, 1.7 | 0.931, 1.3 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.35 | 0.71 | 1.08 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 13.3 | 15.0 | 14.0 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 49.8 | 48.6 | 48.3 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 50.7 | 50.4 | 50.8 | ≤ 55 | blocks |
+| Rout at the reset code 32, lowest / highest (Ω) | 46.7 / 47.6 | 51.8 / 54.4 | 38.3 / 40.0 | 45 / 55 (stretch) | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.37 | 8.16 | 8.52 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.73 | 6.00 | 5.83 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Largest and smallest FFE step over the mean step | 1.28, 0.80 | 1.14, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
-| Tap skew at the output gates (ps) | −2.02 | −0.50 | −3.71 | ±6 planned | blocks |
-| Lowest pad, static, 10 % over current (V) | 0.389 | 0.360 | 0.422 | | blocks |
-| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.123, 0.050, 0.190 | 0.102, **0.094**, 0.120 | 0.133, 0.033, 0.238 | 0.1 at ss | blocks |
-| Stack's own resistance, pulled side (kΩ) | 15.5 | 1.61 | 44.5 | ≥ 1 at ss | blocks |
+| Largest and smallest FFE step over the mean step | 1.28, 0.80 | 1.13, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
+| Tap skew at the output gates (ps) | −2.65 | −1.28 | −4.31 | ±6 planned | blocks |
+| Lowest pad, static, 10 % over current (V) | 0.389 | 0.361 | 0.422 |  | blocks |
+| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.122, 0.050, 0.189 | 0.100, 0.098, 0.119 | 0.133, 0.033, 0.238 | 0.1 at ss | blocks |
+| Stack's own resistance, pulled side (kΩ) | 15.4 | 1.5 | 44.6 | ≥ 1 at ss | blocks |
 | fb_shift sources, lowest (V) | 0.136 | 0.119 | 0.177 | 0.1 | blocks |
-| Model eye width at 1e-12, FFE code 5 (UI) | 0.802 | 0.794 | 0.798 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 5 (mV) | 145 | 132 | 144 | | blocks |
-| Calibrated R moved by the comparator's 3σ (%) | 3.30 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
-| Comparator input offset, 3σ (mV) | 6.2 | 6.6 | 6.9 | | mismatch |
+| Model eye width at 1e-12, FFE code 5 (UI) | 0.798 | 0.795 | 0.795 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 5 (mV) | 144 | 130 | 143 |  | blocks |
+| Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
 | Logic tests failing, of 46 | 0 | | | 0 | logic |
 | Routed logic, worst setup / hold slack (ns) | 0.0156 / 0.0211 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
 
-The CS pair at FFE code 7 keeps 0.081 V at ss (0.094 V with 10 % over current) against the
+| PAM4 figure | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Symbols in error, of 127 | 0 | 0 | 0 | 0 (at tt first) | pam4 |
+| Worst far-end eye height (mV) | 32.7 | **21.6** | 41.3 | ≥ 25 at ss | pam4 |
+| Worst far-end eye width (UI) | 0.543 | 0.491 | 0.547 | ≥ 0.40 at ss | pam4 |
+| Eye heights, low, middle, high (mV) | 33.7, 32.7, 34.5 | 22.5, 21.6, 23.9 | 43.5, 43.2, 41.3 | | pam4 |
+| RLM at the far end | 0.951 | 0.986 | 0.985 | ≥ 0.95 | pam4 |
+| Energy at 32 Gb/s (pJ/bit) | 0.751 | 0.616 | 0.926 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
+| Static outer and inner level at the picked code (mV) | 136, 46 | 101, 34 | 171, 56 |  | pam4 |
+| Static RLM at the picked code | 0.996 | 0.997 | 0.985 |  | pam4 |
+| Static compression with no trim (%) | 18.8 | 8.9 | 7.6 | 5 planned | blocks |
+| MSB to LSB skew at pam4_sum (ps) | −0.07 | −0.09 | −0.06 | ±3 planned | blocks |
+| Level training failed or absent | **1** | **1** | **1** | 0 | pam4 |
+
+The CS pair at FFE code 7 keeps 0.083 V at ss (0.098 V with 10 % over current) against the
 stack budget's 0.1 V, because its gate stands at the gm3 high level and it is sized to leave
-the CG its 0.1 V at code 0. That miss, the DC transfer that the PAM4 drive still has to make
-straight, the IBIS view's three misses and the crossings' misses stand on `signoff/pending`.
-The datasheet, `doc/datasheet.rst`, carries these figures with energy block by block, generated
-from the same run.
+the CG its 0.1 V at code 0. The PAM4 eye at ss is 21.6 mV against 25 mV. Its outer level is set
+where the ff chain is still short of clipping (171 of 189 mV at the pads), and that leaves ss
+at 60 % of its NRZ level, so the drive of each corner is still open. With no trim the static
+outer levels lie 19 % inside the line through the inner ones at tt, against the 5 % of the
+budget, and the trim code evens them to an RLM of 0.996. These misses, the IBIS view's four
+misses and the crossings' misses stand on `signoff/pending`. The datasheet, `doc/datasheet.rst`,
+carries these figures with energy block by block, generated from the same run.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
 apart, were run once with the lane and the blocks bench on the cells of commit b80cbe7, outside
@@ -120,6 +140,7 @@ the same 127 PRBS7 bits, formed from the IBIS buffer's own step through the chan
 filter at FFE code 5, with jitter and noise off.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
+![Far-end PAM4 eye at tt](doc/plots/eye_pam4_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 ![Routed logic](doc/plots/layout.png)
@@ -130,8 +151,11 @@ slack at the slow corner and 21.1 ps of hold slack at the fast corner, with the 
 the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
 constraints and figures. The flow takes about five minutes on three cores.
 
-The eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
-no bit in error in 127), and the bathtub from the model run that chose that code. The eye is
+The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
+no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `benches/bench.py pam4
+--corner tt` with `--plot`, as `make pam4` runs it, on commit 4d19829 at trim code 5 (32.7 mV
+and 0.543 UI for the worst of the three eyes, no symbol in error in 127). The bathtub comes from
+the model run that chose FFE code 5. The eye is
 made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
 --run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
 insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
@@ -146,10 +170,11 @@ waveforms of both edges into 50 Ω to ground and to Vcc, C_comp with the on-die 
 differential pin pair `padp`, `padn`. The tables are taken at the calibrated termination code
 of each corner with the tap off. Its `[Algorithmic Model]` names the AMI library
 `larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it. In its min
-column the V-t levels into the fixture to ground lie 8.1 and 7.7 mV from the V-I crossings,
+column the V-t levels into the fixture to ground lie 9.2 and 8.8 mV from the V-I crossings,
 over the 5 mV that the generator allows, so the file was written with `--keep-misses` and names
 both misses in its header. They stand on `signoff/pending` with two more misses of the view:
-C_comp at ss is 333 fF against the plan's 330 fF, and the min rising ramp is faster than typ's.
+C_comp at ss is 345 fF against the plan's 330 fF, with the LSB tap pair of the PAM4 mode on the
+pads, and the min rising ramp is faster than typ's.
 
 The AMI library is C++, built by `make ami`. It applies only what the IBIS buffer lacks: the
 FFE tap of the chosen code with the timing and weights fitted to the transistor pulses of
@@ -203,6 +228,7 @@ These commands do all the set-up on a fresh machine:
 
 ```
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
+make pam4     # the typical PAM4 lane, with its eye plot in doc/plots/eye_pam4_tt.png
 make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
 make training # one bring-up from the logic bench on the replica's tables, plotted in doc/plots/training.png
 make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
@@ -225,17 +251,19 @@ prints `signoff/pending`.
 | Bench | What it runs |
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
-| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads, and the model |
+| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive with the trim code that evens it, the MSB to LSB skew at `pam4_sum`, and the model |
+| `pam4` | calibration at the corner, the trim code from static levels, then 127 PRBS7 symbols at 16 GBd through the channel on the whole transistor deck, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s and the MSB to LSB skew |
 | `mismatch` | the calibration search on the replica and StrongARM over 30 fixed seeds of threshold mismatch |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 
 Four planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`model_choice_held`, the model's choice of FFE code), two code bits crossed in `tap_dac`
-(`deemph_steps`), the calibration stepping the wrong way (`logic_failures`) and the lanes'
-output delay taken from the word clock's period (`flow_setup_slack`). The first fault was
-caught on `model_eye_width` until the boosted stack, with which the model's eye at ss still
-gives 0.418 UI with the tap reversed, over the 0.40 UI limit.
+reversed in `ffe_leg` (`pam4_typical_symbol_errors`, 42 of 127 symbols in error at tt), two code
+bits crossed in `tap_dac` (`model_choice_held`, where the model's choice at ss moves from code
+5 to 6), the calibration stepping the wrong way (`logic_failures`) and the lanes' output delay
+taken from the word clock's period (`flow_setup_slack`). Both circuit faults were first caught
+on rows of the blocks bench, which each fault reruns in full, and were moved to keep CI within
+its 30 minutes (`doc/design_notes.rst`, "Sign-off over its time").
 
 ## Layout of the repository
 
@@ -245,8 +273,8 @@ gives 0.418 UI with the tap reversed, over the 0.40 UI limit.
 | `tx/` | the transmitter top |
 | `channel/` | the package trace (generated by `larix/channel.py`), pads and receiver input |
 | `rtl/` | the logic, one module a file, and the calibration harness in `rtl/sim/` |
-| `benches/` | the lane, blocks, mismatch and logic benches, and the block decks in `benches/cells/` |
-| `larix/` | measurement, PRBS, waveform reading, channel fit, calibration, the model, the IBIS and AMI generators and ngspice running |
+| `benches/` | the lane, blocks, pam4, mismatch and logic benches, and the block decks in `benches/cells/` |
+| `larix/` | measurement (NRZ and PAM4), PRBS, waveform reading, channel fit, calibration, the model, the IBIS and AMI generators and ngspice running |
 | `views/` | the IBIS file, the AMI parameter file, and the AMI library's source in `views/ami/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, the cocotb testbenches in `tests/logic/`, the planted faults in `tests/faults/` and the cases |
