@@ -230,7 +230,8 @@ Review of the release
 The release was read again, from a clean-clone sign-off of commit 4cfc864 and from the lane at
 crossings of the ranges run outside the sign-off. The stack section and the PAM4 mode of the
 plan were then read once more (PR1 to PR5). The rows below are the ones that the output stack
-answers. PR1, PR2 and PR5 belong to the PAM4 mode and stand on the pending list with it.
+answers, with PR2, which the PAM4 data path answers. PR1 and PR5 need the level training and
+stand on the pending list with it.
 
 .. list-table::
    :header-rows: 1
@@ -301,3 +302,11 @@ answers. PR1, PR2 and PR5 belong to the PAM4 mode and stand on the pending list 
      - The lift is set from the pulled side (0.18 V at ss) and the released side is clamped,
        so both midpoint levels fit at ss and ff.
      - ``blocks`` ``fb_shift_vds_low_v`` and ``fb2_vds_low_v`` at fb codes 0 and 7 (RR5).
+   * - PR2
+     - One drive for both modes either left the NRZ eye near 75 mV at ss or compressed the
+       PAM4 outer level by 27 %.
+     - PAM4 drive
+     - ``pam4_sum`` gives NRZ its own sink, and PAM4 an outer level of about 40 % of the NRZ
+       swing, with a 4-bit trim whose codes at tt, ss and ff are 5, 4 and 4.
+     - ``lane`` eye at ss 148 mVppd, ``pam4`` RLM 0.951 to 0.986, ``blocks``
+       ``pam4_dc_compression_pct``, in the clean-clone CI run of commit 2d55f12.
