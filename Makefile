@@ -6,7 +6,7 @@ TRAINING_CORNER ?= tt
 PHASESCAN_RUN ?= $(BUILD)/phasescan
 FLOW_RUN ?= $(BUILD)/flow
 
-.PHONY: setup lane pam4 channel logic training flow layout_plot wireloads phasescan ami test signoff clean
+.PHONY: setup lane pam4 channel logic training training_pam4 flow layout_plot wireloads phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -41,6 +41,11 @@ logic: setup
 training: setup
 	$(PYTHON) benches/logic.py --run $(BUILD)/training --trace $(TRAINING_CORNER)
 	$(PYTHON) -m larix.training $(BUILD)/training/training.csv doc/plots/training.png
+
+# one PAM4 bring-up of larix_top from the logic bench, on the replica's tables and the committed level tables
+training_pam4: setup
+	$(PYTHON) benches/logic.py --run $(BUILD)/training_pam4 --pam4-trace $(TRAINING_CORNER)
+	$(PYTHON) -m larix.training --pam4 $(BUILD)/training_pam4/training_pam4.csv doc/plots/training_pam4.png
 
 # larix_top through the stock OpenROAD flow on asap7, then its slacks at both corners and DRC
 flow:

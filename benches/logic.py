@@ -3,6 +3,7 @@
 
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -17,7 +18,10 @@ sys.path[:0] = [str(ROOT), str(TESTS)]
 from larix.rtl import tool  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
+TRIM_CODES = 32
+LEVEL_TABLES = ROOT / "tests" / "cases" / "level_tables.json"
 TRACE_FILE = "training.csv"
+PAM4_TRACE_FILE = "training_pam4.csv"
 RESET_TEST = TESTS / "larix_reset_tb.sv"
 RESET_PASS = re.compile(r"reset test passed, (\d+) word clocks checked")
 RESET_FAIL = re.compile(r"reset test failed at \d+ ps: .+")
@@ -28,8 +32,9 @@ BENCHES = [
     ("prbs_chk", "larix_prbs_chk", "prbs_chk_bench", {}),
     ("gearbox", "larix_gearbox", "gearbox_bench", {}),
     ("regs", "larix_regs", "regs_bench", {}),
-    ("seq", "larix_seq", "seq_bench", {"BIAS_TIMEOUT": 40, "CAL_TIMEOUT": 60, "LOCK_TIMEOUT": 20}),
+    ("seq", "larix_seq", "seq_bench", {"BIAS_TIMEOUT": 40, "CAL_TIMEOUT": 60, "LEVEL_TIMEOUT": 80, "LOCK_TIMEOUT": 20}),
     ("cal", "larix_cal", "cal_bench", {}),
+    ("level_cal", "larix_level_cal", "level_cal_bench", {}),
     ("top", "larix_top", "top_bench", {}),
 ]
 
@@ -72,6 +77,39 @@ def write_tables(folder, given=None):
     path = folder / "tables.json"
     path.write_text(json.dumps(tables, indent=1) + "\n")
     return path, tables.get("source", str(given))
+
+
+def write_level_tables(folder, given=None):
+    """The static pad levels at each trim code and corner, checked and copied into the run folder."""
+    given = Path(given) if given else LEVEL_TABLES
+    if not given.is_file():
+        raise BenchError(f"no level tables at {given}")
+    try:
+        tables = json.loads(given.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"level tables {given} are not JSON: {error}") from error
+    generator = tables.get("generator") if isinstance(tables, dict) else None
+    if not isinstance(generator, str) or not generator.strip():
+        raise BenchError(f"level tables {given} name no generator")
+    if tables.get("codes") != TRIM_CODES:
+        raise BenchError(f"level tables must hold {TRIM_CODES} codes, got {tables.get('codes')!r}")
+    corners = tables.get("corners")
+    if not isinstance(corners, dict) or sorted(corners) != sorted(CORNERS):
+        raise BenchError(f"level tables must cover {CORNERS}, got {sorted(corners or {})}")
+    for corner, table in corners.items():
+        rows = table.get("levels_mv") if isinstance(table, dict) else None
+        if not isinstance(rows, list) or len(rows) != TRIM_CODES:
+            raise BenchError(f"level table of {corner} is not {TRIM_CODES} rows")
+        for code, row in enumerate(rows):
+            if (not isinstance(row, list) or len(row) != 4
+                    or any(isinstance(level, bool) or not isinstance(level, (int, float)) or not math.isfinite(level)
+                           for level in row)):
+                raise BenchError(f"level table of {corner} at code {code} is not four numbers: {row!r}")
+            if not row[0] < row[1] < row[2] < row[3]:
+                raise BenchError(f"levels of {corner} at code {code} do not rise: {row}")
+    path = folder / "level_tables.json"
+    path.write_text(json.dumps(tables, indent=1) + "\n")
+    return path, generator
 
 
 # cocotb results
@@ -156,8 +194,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--tables", help="comparator tables (JSON) in place of the replica runs")
+    parser.add_argument("--level-tables", help="static PAM4 levels (JSON) in place of tests/cases/level_tables.json")
     parser.add_argument("--trace", choices=CORNERS,
                         help=f"write the top bench's bring-up at this corner to {TRACE_FILE} in the run folder")
+    parser.add_argument("--pam4-trace", choices=CORNERS,
+                        help=f"write the top bench's PAM4 bring-up at this corner to {PAM4_TRACE_FILE} in the run folder")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
@@ -166,19 +207,30 @@ def main(argv=None):
 
     try:
         tables, source = write_tables(folder, args.tables)
-        environment = {}
+        levels, generator = write_level_tables(folder, args.level_tables)
+        environment = {"LARIX_LEVEL_TABLES": str(levels)}
+        traces = []
         if args.trace:
             trace = folder / TRACE_FILE
+            environment.update(LARIX_TRACE=str(trace), LARIX_TRACE_CORNER=args.trace, LARIX_TABLE_SOURCE=source)
+            traces.append((trace, f"the bring-up at {args.trace}"))
+        if args.pam4_trace:
+            trace = folder / PAM4_TRACE_FILE
+            environment.update(LARIX_PAM4_TRACE=str(trace), LARIX_PAM4_TRACE_CORNER=args.pam4_trace,
+                               LARIX_TABLE_SOURCE=source, LARIX_LEVEL_SOURCE=generator)
+            traces.append((trace, f"the PAM4 bring-up at {args.pam4_trace}"))
+        for trace, _ in traces:
             trace.unlink(missing_ok=True)
-            environment = {"LARIX_TRACE": str(trace), "LARIX_TRACE_CORNER": args.trace, "LARIX_TABLE_SOURCE": source}
         results = run_cocotb(folder, tables, environment) + run_reset(folder)
-        if args.trace and not trace.is_file():
-            raise BenchError(f"the bring-up at {args.trace} wrote no trace to {trace}")
+        for trace, name in traces:
+            if not trace.is_file():
+                raise BenchError(f"{name} wrote no trace to {trace}")
     except Exception as error:  # noqa: BLE001 - every way the bench can't run ends here
         print(f"error: {type(error).__name__}: {error}", file=sys.stderr)
         return 1
 
     print(f"comparator tables from {source}")
+    print(f"level tables from {generator}")
     for name, passed in results:
         print(f"{'passed' if passed else 'FAILED'} {name}")
     print(f"failures = {sum(not passed for _, passed in results)}")

@@ -33,8 +33,8 @@ set output_load 2.0
 
 set clock_ports [get_ports {clk c90}]
 set lane_ports [get_ports {lanes[*]}]
-set word_inputs [get_ports {rst_n addr[*] wdata[*] write bias_ready comp_up}]
-set word_outputs [get_ports {rdata[*] comp_clk cal_code[*] cal_fail term[*] ffe[*] fb1[*] fb2[*]}]
+set word_inputs [get_ports {rst_n addr[*] wdata[*] write bias_ready comp_up level_high}]
+set word_outputs [get_ports {rdata[*] comp_clk cal_code[*] cal_fail level_clk level_swap term[*] ffe[*] fb1[*] fb2[*] mode trim[*]}]
 
 set_driving_cell -lib_cell $clock_driver -pin Y $clock_ports
 set_driving_cell -lib_cell $data_driver -pin Y $word_inputs

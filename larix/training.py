@@ -1,4 +1,4 @@
-"""Training trace of larix_top from the logic bench, and its plot."""
+"""Training traces of larix_top from the logic bench, NRZ and PAM4, and their plots."""
 
 import argparse
 import csv
@@ -11,9 +11,15 @@ import numpy as np
 COLUMNS = ["cycle", "rst_n", "state", "status_code", "bias_ready", "write", "addr", "cal_busy", "comp_clk",
            "comp_up", "decision", "cal_code", "cal_fail", "term", "ffe", "data_enable", "locked"]
 NOTES = ["corner", "tables", "test"]
-STATES = ["IDLE", "BIAS", "CALIBRATE", "LOCK", "RUN", "FAIL"]
+PAM4_COLUMNS = ["cycle", "rst_n", "state", "status_code", "bias_ready", "write", "addr", "mode", "cal_busy", "cal_code",
+                "term", "level_busy", "level_clk", "level_swap", "level_high", "search", "decision", "trim",
+                "first_code", "second_code", "level_fail", "data_enable", "locked"]
+PAM4_NOTES = ["corner", "tables", "level_tables", "test"]
+STATES = ["IDLE", "BIAS", "CALIBRATE", "LOCK", "RUN", "FAIL", "LEVEL", "SWITCH"]
 DIGITAL = ["bias_ready", "comp_clk", "comp_up", "data_enable", "locked"]
-CONTROL, FFE = 0, 2
+PAM4_DIGITAL = ["bias_ready", "mode", "cal_busy", "level_busy", "level_clk", "level_swap", "level_high", "data_enable",
+                "locked"]
+CONTROL, FFE, MODE = 0, 2, 7
 WORD_NS = 2.0
 
 
@@ -52,8 +58,16 @@ def _integer(text, name, line):
         raise TraceError(f"line {line}: {name} is {text!r}, not an integer") from None
 
 
-def read_trace(path):
-    """The trace that benches/logic.py --trace wrote; anything it does not expect fails."""
+@dataclass
+class Pam4Trace(Trace):
+    def decisions(self):
+        """(cycle, search, trim code, answer) for every comparator answer that the training acted on."""
+        s = self.signals
+        picked = np.flatnonzero(s["decision"] >= 0)
+        return [(int(i), int(s["search"][i]), int(s["trim"][i]), bool(s["decision"][i])) for i in picked]
+
+
+def _read(path, columns, expected_notes):
     path = Path(path)
     if not path.is_file():
         raise TraceError(f"no trace at {path}")
@@ -64,21 +78,21 @@ def read_trace(path):
         if not colon or not key.strip() or not text.strip():
             raise TraceError(f"{path}: unreadable note {key!r}")
         notes[key.strip()] = text.strip()
-    missing = [key for key in NOTES if key not in notes]
+    missing = [key for key in expected_notes if key not in notes]
     if missing:
         raise TraceError(f"{path}: notes {missing} missing")
 
     rows = list(csv.reader(lines))
-    if not rows or rows[0] != COLUMNS:
-        raise TraceError(f"{path}: header is not {','.join(COLUMNS)}")
+    if not rows or rows[0] != columns:
+        raise TraceError(f"{path}: header is not {','.join(columns)}")
     if len(rows) < 2:
         raise TraceError(f"{path}: no word clock recorded")
-    first = len(NOTES) + 2
-    values = {name: [] for name in COLUMNS}
+    first = len(notes) + 2
+    values = {name: [] for name in columns}
     for number, row in enumerate(rows[1:], start=first):
-        if len(row) != len(COLUMNS):
-            raise TraceError(f"line {number}: {len(row)} fields, expected {len(COLUMNS)}")
-        for name, text in zip(COLUMNS, row):
+        if len(row) != len(columns):
+            raise TraceError(f"line {number}: {len(row)} fields, expected {len(columns)}")
+        for name, text in zip(columns, row):
             if name == "decision" and text == "":
                 values[name].append(-1)
             else:
@@ -91,14 +105,37 @@ def read_trace(path):
         raise TraceError(f"{path}: sequencer state outside 0 to {len(STATES) - 1}")
     if not np.isin(signals["decision"], [-1, 0, 1]).all():
         raise TraceError(f"{path}: comparator decision other than 0 or 1")
-    for name, top in [("cal_code", 63), ("term", 63), ("ffe", 7), ("addr", 15)]:
+    return notes, signals
+
+
+def _check(path, signals, ranges, flags):
+    for name, top in ranges:
         if signals[name].min() < 0 or signals[name].max() > top:
             raise TraceError(f"{path}: {name} outside 0 to {top}")
-    for name in ["rst_n", "bias_ready", "write", "cal_busy", "comp_clk", "comp_up", "cal_fail", "data_enable",
-                 "locked"]:
+    for name in flags:
         if not np.isin(signals[name], [0, 1]).all():
             raise TraceError(f"{path}: {name} is not 0 or 1")
+
+
+def read_trace(path):
+    """The trace that benches/logic.py --trace wrote; anything it does not expect fails."""
+    notes, signals = _read(path, COLUMNS, NOTES)
+    _check(path, signals, [("cal_code", 63), ("term", 63), ("ffe", 7), ("addr", 15)],
+           ["rst_n", "bias_ready", "write", "cal_busy", "comp_clk", "comp_up", "cal_fail", "data_enable", "locked"])
     return Trace(notes, signals)
+
+
+def read_pam4_trace(path):
+    """The trace that benches/logic.py --pam4-trace wrote; anything it does not expect fails."""
+    notes, signals = _read(path, PAM4_COLUMNS, PAM4_NOTES)
+    _check(path, signals, [("cal_code", 63), ("term", 63), ("addr", 15), ("search", 2), ("trim", 31),
+                           ("first_code", 31), ("second_code", 31)],
+           ["rst_n", "bias_ready", "write", "mode", "cal_busy", "level_busy", "level_clk", "level_swap", "level_high",
+            "level_fail", "data_enable", "locked"])
+    deciding = signals["decision"] >= 0
+    if np.any(deciding & (signals["search"] == 0)):
+        raise TraceError(f"{path}: a comparator decision outside both searches")
+    return Pam4Trace(notes, signals)
 
 
 # Plot
@@ -228,21 +265,101 @@ def plot(trace, path):
     return Path(path)
 
 
+def _pam4_draw(axes, trace):
+    s = trace.signals
+    cycles = s["cycle"]
+
+    # sequencer
+    ax = axes[0]
+    ax.step(cycles, s["state"], where="post", color="black")
+    ax.set_yticks(range(len(STATES)), STATES)
+    ax.set_ylim(-0.5, len(STATES) - 0.3)
+    for cycle, state in trace.entries()[1:]:
+        near_end = cycle > 0.85 * len(trace)
+        ax.annotate(f"{state} at {cycle}", (cycle, s["state"][cycle]), xytext=(-3 if near_end else 3, 4),
+                    textcoords="offset points", fontsize=8, ha="right" if near_end else "left")
+
+    # trim code and the answers the two searches acted on
+    ax = axes[1]
+    ax.step(cycles, s["trim"], where="post", color="tab:blue", label="trim (pins)")
+    decisions = trace.decisions()
+    swapped = bool(np.any(s["level_swap"][s["search"] == 2]))
+    second = "search 2, 3, 1, 1, 1 swapped" if swapped else "search 2, 0, 2, 2, 2"
+    for search, color, name in [(1, "tab:green", "search 1, 3, 1, 1, 1"), (2, "tab:red", second)]:
+        for lower, marker, verb in [(True, "v", "lower"), (False, "^", "higher")]:
+            # the second search inverts the answer, so a 0 asks for a lower code there
+            picked = [(cycle, code) for cycle, number, code, answer in decisions
+                      if number == search and (answer != (search == 2)) == lower]
+            if picked:
+                ax.plot(*zip(*picked), linestyle="none", marker=marker, color=color, markersize=7,
+                        label=f"{name}: asks for a {verb} code")
+    done = [int(i) for i in np.flatnonzero(np.diff(s["level_busy"]) < 0) + 1]
+    for cycle in done:
+        ax.annotate(f"searches {s['first_code'][cycle]} and {s['second_code'][cycle]}, trim {s['trim'][cycle]}",
+                    (cycle, s["trim"][cycle]), xytext=(6, 10), textcoords="offset points", fontsize=8)
+    codes = list(s["trim"]) + [code for _, _, code, _ in decisions]
+    ax.set_ylim(max(min(codes) - 3, -1), min(max(codes) + 3, 32))
+    ax.legend(loc="upper left", fontsize=7, ncols=2)
+
+    # handshakes
+    ax = axes[2]
+    for index, name in enumerate(PAM4_DIGITAL):
+        ax.step(cycles, 1.5 * (len(PAM4_DIGITAL) - 1 - index) + s[name], where="post", color="black", linewidth=1)
+    ax.set_yticks([1.5 * (len(PAM4_DIGITAL) - 1 - index) + 0.5 for index in range(len(PAM4_DIGITAL))], PAM4_DIGITAL)
+    ax.set_ylim(-0.3, 1.5 * len(PAM4_DIGITAL))
+
+    for ax in axes:
+        ax.grid(True, alpha=0.3)
+        for cycle in trace.writes(CONTROL):
+            ax.axvline(cycle, color="tab:orange", linewidth=0.8)
+        for cycle in trace.writes(MODE):
+            ax.axvline(cycle, color="tab:purple", linewidth=0.8, linestyle="--")
+    for cycle in trace.writes(CONTROL):
+        axes[0].annotate("start", (cycle, len(STATES) - 1), xytext=(3, 0), textcoords="offset points",
+                         color="tab:orange", fontsize=8, va="center")
+
+
+def plot_pam4(trace, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(3, 1, sharex=True, figsize=(11, 8), layout="constrained",
+                                gridspec_kw={"height_ratios": [1.3, 2.4, 2.2]})
+    _pam4_draw(axes, trace)
+    axes[-1].set_xlim(0, len(trace))
+    for ax, label in zip(axes, ["sequencer", "trim code", ""]):
+        ax.set_ylabel(label)
+    figure.supxlabel(f"word clock ({WORD_NS:g} ns)", fontsize=10)
+    corner = trace.notes["corner"]
+    figure.suptitle(f"PAM4 bring-up of larix_top at {corner}, benches/logic.py --pam4-trace {corner} "
+                    f"({trace.notes['test']})\ncomparator table from {trace.notes['tables']}\n"
+                    f"levels from {trace.notes['level_tables']}", fontsize=9)
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+    return Path(path)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("trace", help="training.csv from benches/logic.py --trace")
+    parser.add_argument("trace", help="training.csv from benches/logic.py --trace, or training_pam4.csv with --pam4")
     parser.add_argument("plot", help="PNG to write")
+    parser.add_argument("--pam4", action="store_true", help="the trace is a PAM4 bring-up from --pam4-trace")
     args = parser.parse_args(argv)
     try:
-        trace = read_trace(args.trace)
+        trace = read_pam4_trace(args.trace) if args.pam4 else read_trace(args.trace)
     except TraceError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    plot(trace, args.plot)
+    (plot_pam4 if args.pam4 else plot)(trace, args.plot)
     for cycle, state in trace.entries():
         print(f"{cycle:4d} {state}")
-    print(f"{len(trace.decisions())} comparator decisions, term {trace.signals['term'][-1]}, "
-          f"ffe {trace.signals['ffe'][-1]}")
+    s = trace.signals
+    if args.pam4:
+        print(f"{len(trace.decisions())} comparator decisions, searches {s['first_code'][-1]} and "
+              f"{s['second_code'][-1]}, trim {s['trim'][-1]}")
+    else:
+        print(f"{len(trace.decisions())} comparator decisions, term {s['term'][-1]}, ffe {s['ffe'][-1]}")
     return 0
 
 

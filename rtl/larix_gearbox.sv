@@ -1,20 +1,37 @@
-// Splits each 32-bit word into four 8-bit lane groups on the 2 GHz lane clock, serial bit n on
-// lane n mod 8, so lane 0 carries word bits 0, 8, 16 and 24 in turn. The word side flips a flag
-// with every word, and the lane side takes the new word one lane edge after it sees the flag
-// change, which lines the two clocks up without a reset relation between them.
+// Splits each word into four 16-lane groups on the 2 GHz lane clock. In NRZ mode (mode low)
+// serial bit n of the 32-bit word goes to lane n mod 8, so lane 0 carries word bits 0, 8, 16 and
+// 24 in turn, and lanes 15 to 8 stay low. In PAM4 mode the 64-bit word holds 32 symbols, symbol n
+// being bits 2n (sent first) and 2n + 1, and symbol n goes to MSB lane n mod 8 as its first bit
+// and to LSB lane 8 + n mod 8 as the xor of its two bits. The word side flips a flag with every
+// word, and the lane side takes the new word one lane edge after it sees the flag change, which
+// lines the two clocks up without a reset relation between them.
 module larix_gearbox (
     input  logic        clk,
     input  logic        lane_clk,
     input  logic        rst_n,
-    input  logic [31:0] word,
-    output logic [7:0]  lanes
+    input  logic        mode,
+    input  logic [63:0] word,
+    output logic [15:0] lanes
 );
 
-  logic [31:0] held;
+  logic [63:0] groups;
+  logic [63:0] held;
   logic        toggle;
-  logic [31:0] staged;
+  logic [63:0] staged;
   logic        seen, seen_before;
   logic [1:0]  group;
+
+  // lane groups, MSB lanes in the lower byte of each
+  always_comb
+    for (int index = 0; index < 4; index++)
+      for (int lane = 0; lane < 8; lane++)
+        if (mode) begin
+          groups[16*index+lane]   = word[2*(8*index+lane)];
+          groups[16*index+8+lane] = word[2*(8*index+lane)] ^ word[2*(8*index+lane)+1];
+        end else begin
+          groups[16*index+lane]   = word[8*index+lane];
+          groups[16*index+8+lane] = 1'b0;
+        end
 
   // word clock side
   always_ff @(posedge clk or negedge rst_n)
@@ -22,7 +39,7 @@ module larix_gearbox (
       held   <= '0;
       toggle <= 1'b0;
     end else begin
-      held   <= word;
+      held   <= groups;
       toggle <= ~toggle;
     end
 
@@ -46,10 +63,10 @@ module larix_gearbox (
       lanes  <= '0;
     end else if (seen != seen_before) begin
       staged <= held;
-      lanes  <= held[7:0];
+      lanes  <= held[15:0];
       group  <= 2'd1;
     end else begin
-      lanes <= staged[8*group+:8];
+      lanes <= staged[16*group+:16];
       group <= group + 2'd1;
     end
 

@@ -91,3 +91,119 @@ def test_parse_reads_trace_and_result():
 def test_parse_rejects_garbled_output(text):
     with pytest.raises(rtl.RtlError):
         rtl.parse(text)
+
+
+# Level training
+
+def above(code_at):
+    """Comparator answers 1 from code_at upward, as with the pattern 3, 1, 1, 1."""
+    return [code >= code_at for code in range(32)]
+
+
+def below(code_at):
+    """Comparator answers 1 below code_at, as with the pattern 0, 2, 2, 2."""
+    return [code < code_at for code in range(32)]
+
+
+def test_level_training_searches_twice_and_takes_the_mean(tmp_path):
+    result = rtl.level_train(above(12), below(14), tmp_path)
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (12, False, 12, 14, 8)
+    assert result.trace == [(1, 8, False), (1, 9, False), (1, 10, False), (1, 11, False), (1, 12, True),
+                            (2, 12, True), (2, 13, True), (2, 14, False)]
+
+
+def test_level_training_rounds_a_tie_down(tmp_path):
+    # crossings at 11.5 and 14.5 meet at 13, at 11.5 and 13.5 they tie between 12 and 13
+    assert rtl.level_train(above(12), below(15), tmp_path / "odd").code == 13
+    assert rtl.level_train(above(12), below(14), tmp_path / "even").code == 12
+
+
+def test_level_training_from_above(tmp_path):
+    result = rtl.level_train(above(5), below(7), tmp_path, start_code=20)
+    assert (result.code, result.first_code, result.second_code) == (5, 5, 7)
+    assert result.trace[0] == (1, 20, True) and result.trace[-1] == (2, 7, False)
+
+
+def test_first_search_saturating_keeps_the_start_code(tmp_path):
+    result = rtl.level_train([True] * 32, below(14), tmp_path, start_code=9)
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (9, True, 0, None, 10)
+
+
+def test_second_search_saturating_raises_level_fail(tmp_path):
+    result = rtl.level_train(above(12), [True] * 32, tmp_path)
+    assert (result.code, result.level_fail, result.first_code, result.second_code) == (8, True, 12, 31)
+    assert result.trace[-1] == (2, 31, True)
+
+
+def offset_tables(ideal, offset):
+    """Answers of a comparator with an offset on a signal that crosses zero at ideal, rising with code."""
+    signal = [code - ideal for code in range(32)]
+    return {"high_a": [value + offset > 0 for value in signal],
+            "high_b": [-value + offset > 0 for value in signal],
+            "swapped_a": [-value + offset > 0 for value in signal]}
+
+
+@pytest.mark.parametrize("offset", [-4.0, 4.0])
+def test_planted_offset_cancels_in_both_methods(tmp_path, offset):
+    tables = offset_tables(12.3, offset)
+    complement = rtl.level_train(tables["high_a"], tables["high_b"], tmp_path / "complement")
+    chopped = rtl.level_search(tables["high_a"], tables["high_b"], tmp_path / "chop", chop=True,
+                               swapped_a=tables["swapped_a"])
+    assert complement.code == chopped.code == 12
+    assert abs(complement.first_code - complement.second_code) == 8
+
+
+def test_chopping_without_swapped_tables_sees_no_offset_to_cancel(tmp_path):
+    tables = offset_tables(12.3, 4.0)
+    result = rtl.level_search(tables["high_a"], tables["high_b"], tmp_path, chop=True)
+    assert result.first_code == result.second_code == 9
+
+
+def test_hung_level_training_fails(tmp_path):
+    with pytest.raises(rtl.RtlError):
+        rtl.level_train(above(30), below(30), tmp_path, limit=200)
+
+
+@pytest.mark.parametrize("high_a, high_b", [
+    ([True] * 31, below(12)),
+    (above(12), [True] * 33),
+    (above(12), [1] * 16 + [0.0] * 16),
+    ([None] * 32, below(12)),
+])
+def test_bad_level_tables_fail(tmp_path, high_a, high_b):
+    with pytest.raises(ValueError):
+        rtl.level_train(high_a, high_b, tmp_path)
+
+
+@pytest.mark.parametrize("arguments", [{"start_code": 32}, {"start_code": -1}, {"start_code": 8.0},
+                                       {"chop": 1.0}, {"swapped_a": [True] * 31}])
+def test_bad_level_arguments_fail(tmp_path, arguments):
+    with pytest.raises(ValueError):
+        rtl.level_search(above(12), below(14), tmp_path, **arguments)
+
+
+def test_parse_level_reads_trace_and_result():
+    text = ("step 1 search 1 code 8 high 0\nstep 2 search 1 code 9 high 1\nstep 3 search 2 code 9 high 0\n"
+            "step 4 search 2 code 8 high 1\nresult code 8 level_fail 0 first 9 second 9 steps 4\n")
+    result = rtl.parse_level(text)
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (8, False, 9, 9, 4)
+    assert result.trace == [(1, 8, False), (1, 9, True), (2, 9, False), (2, 8, True)]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "step 1 search 1 code 8 high 1\n",
+    "step 1 search 1 code 8 high 1\ntimeout clocks 4096\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2\n",
+    "step 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
+    "step 1 search 2 code 8 high 1\nstep 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2\n",
+    "step 1 search 1 code 32 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
+    "step 1 search 3 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 0 first 7 second 0 steps 1\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 5 steps 1\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\nwarning: x\n",
+    "error word 0000000000000000 is neither pattern\n",
+])
+def test_parse_level_rejects_garbled_output(text):
+    with pytest.raises(rtl.RtlError):
+        rtl.parse_level(text)

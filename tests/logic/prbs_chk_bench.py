@@ -1,4 +1,4 @@
-"""larix_prbs_chk on words made by larix.prbs."""
+"""larix_prbs_chk on words made by larix.prbs, in NRZ and PAM4 mode."""
 
 import cocotb
 import numpy as np
@@ -8,10 +8,11 @@ from larix import prbs
 from support import reset, start_clocks, value, words_from_bits
 
 
-async def started(dut, prbs15):
+async def started(dut, prbs15, mode=0):
     await start_clocks(dut)
     dut.enable.value = 0
     dut.prbs15.value = prbs15
+    dut.mode.value = mode
     dut.clear.value = 0
     dut.word.value = 0
     await reset(dut)
@@ -28,23 +29,24 @@ async def send(dut, words):
     return locks
 
 
-def pattern(prbs15, words, offset=0):
+def pattern(prbs15, words, offset=0, width=32):
     make = prbs.prbs15 if prbs15 else prbs.prbs7
-    bits = make(32 * (words + offset))[32 * offset:]
+    bits = make(width * (words + offset))[width * offset:]
     return bits
 
 
-async def count_flips(dut, prbs15, flips):
-    await started(dut, prbs15)
-    bits = pattern(prbs15, 40, offset=3)
-    locks = await send(dut, words_from_bits(bits[:32 * 8]))
+async def count_flips(dut, prbs15, flips, mode=0):
+    width = 64 if mode else 32
+    await started(dut, prbs15, mode)
+    bits = pattern(prbs15, 40, offset=3, width=width)
+    locks = await send(dut, words_from_bits(bits[:width * 8], width))
     assert locks[-1] == 1, f"no lock after 8 words: {locks}"
     assert value(dut.errors) == 0, "errors counted before any flip"
 
-    sent = bits[32 * 8:].copy()
+    sent = bits[width * 8:].copy()
     for position in flips:
         sent[position] ^= 1
-    locks = await send(dut, words_from_bits(sent))
+    locks = await send(dut, words_from_bits(sent, width))
     assert all(locks), "lock lost on single-bit errors"
     assert value(dut.errors) == len(flips), f"counted {value(dut.errors)} errors for {len(flips)} flips"
 
@@ -61,6 +63,16 @@ async def prbs7_errors_counted_exactly(dut):
 @cocotb.test()
 async def prbs15_errors_counted_exactly(dut):
     await count_flips(dut, 1, FLIPS)
+
+
+# bit 0 of a word, both bits of one symbol, neighbouring bits across a word boundary, the last bit of a word
+PAM4_FLIPS = [0, 64, 200, 201, 511, 512, 513, 1000, 2047]
+
+
+@cocotb.test()
+@cocotb.parametrize(polynomial=["prbs7", "prbs15"])
+async def pam4_errors_counted_exactly(dut, polynomial):
+    await count_flips(dut, int(polynomial == "prbs15"), PAM4_FLIPS, mode=1)
 
 
 @cocotb.test()

@@ -3,24 +3,38 @@
 import csv
 import json
 import os
+from collections import deque
+from typing import NamedTuple
 
 import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import ClockCycles, FallingEdge, RisingEdge, Timer
 
+from larix import pam4
+
 WORD_PS = 2000
 LANE_PS = 500
 C90_DELAY_PS = 125
 RESET_CODE = 32
+TRIM_RESET = 8
+TRIM_CODES = 32
 
 # register map
-CONTROL, FEEDBACK, FFE, TERM, STATUS, ERRORS, CALIBRATION = range(7)
+CONTROL, FEEDBACK, FFE, TERM, STATUS, ERRORS, CALIBRATION, MODE, TRIM, LEVEL, LEVEL_CODES = range(11)
 START, PRBS15, DATA_ON, INSERT_ERROR, CLEAR_ERRORS = 1, 2, 4, 8, 16
+PAM4, LEVEL_CHOP = 1, 2
 
 # sequencer states and status codes
-IDLE, BIAS, CALIBRATE, LOCK, RUN, FAIL = range(6)
-NO_ERROR, BIAS_TIMED_OUT, CAL_TIMED_OUT, CAL_OUT_OF_RANGE, LOCK_TIMED_OUT = range(5)
+IDLE, BIAS, CALIBRATE, LOCK, RUN, FAIL, LEVEL_TRAIN, SWITCH = range(8)
+NO_ERROR, BIAS_TIMED_OUT, CAL_TIMED_OUT, CAL_OUT_OF_RANGE, LOCK_TIMED_OUT, LEVEL_TIMED_OUT, LEVEL_OUT_OF_RANGE = \
+    range(7)
+
+# level training
+PATTERN_3111 = [3, 1, 1, 1] * 8
+PATTERN_0222 = [0, 2, 2, 2] * 8
+OFFSET_MV = 6.8
+NRZ_MV = 250.0
 
 
 def replica_tables():
@@ -34,6 +48,83 @@ def replica_tables():
         if len(up) != 64 or any(not isinstance(value, bool) for value in up):
             raise ValueError(f"table of {corner} is not 64 bools")
     return corners
+
+
+def level_tables():
+    """Static pad levels (mV, levels 0 to 3) at each of the 32 trim codes by corner, and the file's
+    generator, from the file that benches/logic.py names in LARIX_LEVEL_TABLES."""
+    path = os.environ.get("LARIX_LEVEL_TABLES")
+    if not path:
+        raise RuntimeError("LARIX_LEVEL_TABLES is not set")
+    with open(path) as handle:
+        given = json.load(handle)
+    corners = {}
+    for corner, table in given["corners"].items():
+        levels = np.array(table["levels_mv"], dtype=float)
+        if levels.shape != (TRIM_CODES, 4) or not np.all(np.isfinite(levels)):
+            raise ValueError(f"level table of {corner} is not {TRIM_CODES} rows of four levels")
+        corners[corner] = levels
+    return corners, given["generator"]
+
+
+def word_symbols(word):
+    """The 32 symbols of a 64-bit PAM4 word, symbol 0 first."""
+    return pam4.symbols_from_bits([(word >> bit) & 1 for bit in range(64)])
+
+
+def symbols_word(symbols):
+    bits = np.column_stack(pam4.lanes_from_symbols(symbols))
+    bits[:, 1] ^= bits[:, 0]
+    return int(sum(int(bit) << index for index, bit in enumerate(bits.reshape(-1))))
+
+
+def pad_mean(row, symbols):
+    """Low-passed differential pad voltage for symbols sent at one trim code's static levels."""
+    return float(np.mean(np.asarray(row)[np.asarray(symbols)]))
+
+
+def level_answer(row, symbols, swap, offset):
+    """level_sense: 1 when the input, negated by swap, plus the offset is above zero."""
+    signal = pad_mean(row, symbols)
+    return (-signal if swap else signal) + offset > 0
+
+
+class Training(NamedTuple):
+    code: int  # the trim register afterwards
+    level_fail: bool
+    first: int
+    second: int | None
+    steps: int
+
+
+def expected_training(levels, offset=0.0, chop=False, start=TRIM_RESET):
+    """The training's result, searching as larix_cal does and taking the mean rounded down."""
+    decisions = []
+
+    def search(code, high):
+        rising = not high(code)
+        while True:
+            decisions.append(code)
+            if high(code) == rising:
+                return (code if rising else code + 1), False
+            if code == (TRIM_CODES - 1 if rising else 0):
+                return code, True
+            code += 1 if rising else -1
+
+    first, failed = search(start, lambda code: level_answer(levels[code], PATTERN_3111, False, offset))
+    if failed:
+        return Training(start, True, first, None, len(decisions))
+    if chop:
+        second, failed = search(first, lambda code: not level_answer(levels[code], PATTERN_3111, True, offset))
+    else:
+        second, failed = search(first, lambda code: not level_answer(levels[code], PATTERN_0222, False, offset))
+    if failed:
+        return Training(start, True, first, second, len(decisions))
+    return Training((first + second - 1) // 2, False, first, second, len(decisions))
+
+
+def rlm(row):
+    return pam4.rlm(row)
 
 
 def expected_code(up, start=RESET_CODE):
@@ -53,12 +144,8 @@ def value(signal):
     return int(signal.value)
 
 
-def word_bits(word):
-    return [(word >> bit) & 1 for bit in range(32)]
-
-
-def words_from_bits(bits):
-    bits = np.asarray(bits).reshape(-1, 32)
+def words_from_bits(bits, width=32):
+    bits = np.asarray(bits).reshape(-1, width)
     return [int(sum(int(bit) << index for index, bit in enumerate(row))) for row in bits]
 
 
@@ -112,6 +199,42 @@ async def comparator(dut, up, code, delay_ps=1000):
         dut.comp_up.value = 0
 
 
+class Pads:
+    """Mean differential pad voltage of the last 128 symbols on larix_top's lanes, at the static
+    levels of the code on the trim pins in PAM4 mode and at +-NRZ_MV in NRZ mode."""
+
+    def __init__(self, dut, levels):
+        self.dut = dut
+        self.levels = levels
+        self.recent = deque(maxlen=16)
+        self.task = cocotb.start_soon(self.record())
+
+    async def record(self):
+        while True:
+            await FallingEdge(self.dut.c90)
+            self.recent.append(value(self.dut.lanes))
+
+    def mean(self):
+        lanes = np.array([[(word >> lane) & 1 for lane in range(16)] for word in self.recent])
+        if value(self.dut.mode):
+            return pad_mean(self.levels[value(self.dut.trim)], (2 * lanes[:, :8] + lanes[:, 8:]).reshape(-1))
+        return float(np.mean(np.where(lanes[:, :8], NRZ_MV, -NRZ_MV)))
+
+
+async def level_sense(dut, pads, offset=0.0, delay_ps=1000):
+    """level_sense on larix_top's pads: decides on the rising level_clk, resets while it is low."""
+    dut.level_high.value = 0
+    while True:
+        await RisingEdge(dut.level_clk)
+        signal = pads.mean()
+        answer = (-signal if value(dut.level_swap) else signal) + offset > 0
+        await Timer(delay_ps, unit="ps")
+        dut.level_high.value = int(answer)
+        await FallingEdge(dut.level_clk)
+        await Timer(200, unit="ps")
+        dut.level_high.value = 0
+
+
 async def wait_for(dut, condition, limit):
     """Word clocks until condition holds, sampled on the falling edge; None past limit."""
     for count in range(limit):
@@ -128,11 +251,13 @@ TRACE_COLUMNS = ["cycle", "rst_n", "state", "status_code", "bias_ready", "write"
 
 
 class Trace:
-    """larix_top's bring-up at every falling edge of the word clock, for the training plot.
+    """larix_top's NRZ bring-up at every falling edge of the word clock, for the training plot.
 
     decision is the synchronised comparator answer in the word clock where larix_cal acts on
     it, and is left empty in every other word clock.
     """
+
+    columns = TRACE_COLUMNS
 
     def __init__(self, dut, path, notes):
         self.dut = dut
@@ -161,9 +286,51 @@ class Trace:
         with open(self.path, "w", newline="") as handle:
             for key, text in self.notes.items():
                 handle.write(f"# {key}: {text}\n")
-            writer = csv.DictWriter(handle, TRACE_COLUMNS, lineterminator="\n")
+            writer = csv.DictWriter(handle, self.columns, lineterminator="\n")
             writer.writeheader()
             writer.writerows(self.rows)
+
+
+PAM4_TRACE_COLUMNS = ["cycle", "rst_n", "state", "status_code", "bias_ready", "write", "addr", "mode", "cal_busy",
+                      "cal_code", "term", "level_busy", "level_clk", "level_swap", "level_high", "search", "decision",
+                      "trim", "first_code", "second_code", "level_fail", "data_enable", "locked"]
+
+
+class Pam4Trace(Trace):
+    """larix_top's PAM4 bring-up at every falling edge of the word clock.
+
+    search is 1 or 2 while the level training runs and 0 otherwise. decision is the synchronised
+    comparator answer, before the second search inverts it, in the word clock where
+    larix_level_cal acts on it, and is left empty in every other word clock.
+    """
+
+    columns = PAM4_TRACE_COLUMNS
+
+    def sample(self):
+        dut = self.dut
+        busy = value(dut.level_busy) == 1
+        row = {name: value(getattr(dut, name)) for name in
+               ["rst_n", "bias_ready", "write", "addr", "mode", "cal_busy", "cal_code", "term", "level_busy",
+                "level_clk", "level_swap", "level_high", "trim", "level_fail", "data_enable", "locked",
+                "status_code"]}
+        row.update(cycle=len(self.rows), state=value(dut.seq_state), first_code=value(dut.level_first),
+                   second_code=value(dut.level_second),
+                   search=value(dut.level.second) + 1 if busy else 0,
+                   decision=value(dut.level.sync2) if busy and value(dut.level.deciding) else "")
+        return row
+
+
+def pam4_trace_for(dut, corner):
+    """A Pam4Trace when benches/logic.py asked for one of this corner, else None."""
+    path = os.environ.get("LARIX_PAM4_TRACE")
+    if not path or os.environ.get("LARIX_PAM4_TRACE_CORNER") != corner:
+        return None
+    sources = [os.environ.get(name) for name in ("LARIX_TABLE_SOURCE", "LARIX_LEVEL_SOURCE")]
+    if not all(sources):
+        raise RuntimeError("LARIX_PAM4_TRACE is set without LARIX_TABLE_SOURCE and LARIX_LEVEL_SOURCE")
+    notes = {"corner": corner, "tables": sources[0], "level_tables": sources[1],
+             "test": f"top.pam4_bring_up_with_level_tables/corner={corner}"}
+    return Pam4Trace(dut, path, notes)
 
 
 def trace_for(dut, corner):

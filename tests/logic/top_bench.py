@@ -1,22 +1,26 @@
-"""larix_top through its register bus: bring-up, calibration, loopback and lanes."""
+"""larix_top through its register bus: bring-up in both modes, calibration, level training, loopback and lanes."""
 
 import cocotb
 import numpy as np
 from cocotb.triggers import FallingEdge
 
-from larix import prbs
+from larix import pam4, prbs
 from larix.model import read_code_file
 from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FAIL, FFE,
-                     INSERT_ERROR, NO_ERROR, PRBS15, RESET_CODE, RUN, START, STATUS, TERM, Bus, comparator,
-                     expected_code, replica_tables, reset, start_clocks, trace_for, value)
+                     INSERT_ERROR, LEVEL, LEVEL_CHOP, LEVEL_CODES, LEVEL_OUT_OF_RANGE, LEVEL_TRAIN, MODE, NO_ERROR,
+                     OFFSET_MV, PAM4, PRBS15, RESET_CODE, RUN, START, STATUS, SWITCH, TERM, TRIM, TRIM_RESET, Bus,
+                     Pads, comparator, expected_code, expected_training, level_sense, level_tables,
+                     pam4_trace_for, replica_tables, reset, rlm, start_clocks, trace_for, value)
 
 TABLES = replica_tables()
+LEVELS, _ = level_tables()
 FFE_CODE = read_code_file()
 
 
 async def started(dut, up=None, bias_after=100):
     dut.bias_ready.value = 0
     dut.comp_up.value = 0
+    dut.level_high.value = 0
     bus = Bus(dut)
     await start_clocks(dut, dut.c90)
     await reset(dut)
@@ -45,6 +49,24 @@ async def settle(bus, limit):
 def fields(status):
     return {"state": status & 7, "status_code": (status >> 4) & 7, "cal_fail": (status >> 8) & 1,
             "locked": (status >> 9) & 1}
+
+
+async def level_status(bus):
+    level, codes = await bus.read(LEVEL), await bus.read(LEVEL_CODES)
+    return {"busy": level & 1, "level_fail": (level >> 1) & 1, "first": codes & 31, "second": (codes >> 8) & 31}
+
+
+async def pam4_started(dut, corner, offset=0.0, levels=None, bias_after=100):
+    """larix_top with the termination comparator of the corner and level_sense on its lanes."""
+    bus = await started(dut, TABLES[corner], bias_after)
+    pads = Pads(dut, LEVELS[corner] if levels is None else levels)
+    cocotb.start_soon(level_sense(dut, pads, offset))
+    return bus
+
+
+async def run_state(bus, limit=3000):
+    """STATUS fields once the sequencer stops in RUN or FAIL."""
+    return fields(await settle(bus, limit))
 
 
 @cocotb.test()
@@ -139,3 +161,168 @@ async def lanes_carry_prbs7_from_the_seed(dut):
     assert first % 8 == 0, f"first bit on lane {first % 8}, expected lane 0"
     sent = serial[first:first + 32 * 40]
     assert np.array_equal(sent, prbs.prbs7(sent.size)), "lanes do not carry PRBS7 from the seed, lane 0 first"
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=["tt", "ss", "ff"])
+async def pam4_bring_up_with_level_tables(dut, corner):
+    levels = LEVELS[corner]
+    expected = expected_training(levels)
+    trace = pam4_trace_for(dut, corner)
+    pins = []
+
+    async def watch_trim():
+        while True:
+            await dut.trim.value_change
+            pins.append(value(dut.trim))
+
+    try:
+        bus = await pam4_started(dut, corner)
+        cocotb.start_soon(watch_trim())
+        await bus.write(FFE, FFE_CODE)
+        await bus.write(MODE, PAM4)
+        await bus.write(CONTROL, START)
+        status = await run_state(bus)
+        assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"{corner}: {status}"
+        trim = await bus.read(TRIM)
+        assert trim == value(dut.trim) == expected.code, f"{corner}: trim {trim}, expected {expected}"
+        assert rlm(levels[trim]) >= 0.95, f"{corner}: trim {trim} gives RLM {rlm(levels[trim]):.4f}"
+        level = await level_status(bus)
+        assert level == {"busy": 0, "level_fail": 0, "first": expected.first, "second": expected.second}, level
+        assert await bus.read(TERM) == expected_code(TABLES[corner])[0]
+        assert await bus.read(ERRORS) == 0
+
+        # the pins step by one code a decision and then once to the result, with no glitch between
+        steps = [after - before for before, after in zip([TRIM_RESET] + pins, pins)]
+        assert all(abs(step) == 1 for step in steps[:-1]) and pins[-1] == expected.code, f"trim pins went {pins}"
+    finally:
+        if trace:
+            trace.write()
+
+
+# PR1 through the register bus, one case a method
+@cocotb.test()
+@cocotb.parametrize(method=["complement", "chop"])
+async def pam4_planted_offset(dut, method):
+    levels = LEVELS["ss"]
+    chop = method == "chop"
+    expected = expected_training(levels, OFFSET_MV, chop)
+    bus = await pam4_started(dut, "ss", OFFSET_MV)
+    await bus.write(MODE, PAM4 | (LEVEL_CHOP if chop else 0))
+    await bus.write(CONTROL, START)
+    status = await run_state(bus)
+    assert status["state"] == RUN, status
+    trim = await bus.read(TRIM)
+    assert rlm(levels[trim]) >= 0.95, f"{method}: trim {trim} gives RLM {rlm(levels[trim]):.4f}"
+    assert trim == expected.code, f"{method}: trim {trim}, expected {expected}"
+
+
+@cocotb.test()
+async def unreachable_trim_sets_level_fail_and_status(dut):
+    flat = LEVELS["tt"] * 0 + [-150.0, -50.0, 50.0, 150.0]
+    flat[:, 3] += 100.0
+    bus = await pam4_started(dut, "tt", levels=flat)
+    await bus.write(MODE, PAM4)
+    await bus.write(CONTROL, START)
+    status = await run_state(bus)
+    assert status == {"state": FAIL, "status_code": LEVEL_OUT_OF_RANGE, "cal_fail": 0, "locked": 0}, status
+    level = await level_status(bus)
+    assert level["level_fail"] == 1 and level["first"] == 0, level
+    assert await bus.read(TRIM) == TRIM_RESET, "a failed training loaded the trim code"
+    lanes = set()
+    for _ in range(40):
+        await FallingEdge(dut.c90)
+        lanes.add(value(dut.lanes))
+    assert lanes == {0}, "data on after a failed level training"
+
+
+# PR5: after PAM4, NRZ holds the trim code and never trains, and PAM4 trains again
+@cocotb.test()
+async def pam4_nrz_pam4_without_false_failure(dut):
+    levels = LEVELS["tt"]
+    expected = expected_training(levels)
+    bus = await pam4_started(dut, "tt")
+    states = []
+
+    async def watch():
+        while True:
+            await FallingEdge(dut.clk)
+            states.append((value(dut.seq_state), value(dut.mode), value(dut.level_busy)))
+
+    cocotb.start_soon(watch())
+    await bus.write(MODE, PAM4)
+    await bus.write(CONTROL, START)
+    assert (await run_state(bus))["state"] == RUN
+    assert await bus.read(TRIM) == expected.code
+
+    await bus.write(MODE, 0)
+    for _ in range(30):
+        await FallingEdge(dut.clk)
+    status = await run_state(bus)
+    assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"NRZ: {status}"
+    assert await bus.read(TRIM) == expected.code, "NRZ moved the trim code"
+    assert (await level_status(bus))["level_fail"] == 0
+
+    await bus.write(MODE, PAM4)
+    for _ in range(30):
+        await FallingEdge(dut.clk)
+    status = await run_state(bus)
+    assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"PAM4 again: {status}"
+    assert await bus.read(TRIM) == expected.code
+
+    # data off for the change to NRZ, two trainings, none in NRZ
+    seen = [state for state, _, _ in states]
+    entries = sum(1 for before, after in zip(seen, seen[1:]) if after == LEVEL_TRAIN != before)
+    assert SWITCH in seen, "the change to NRZ did not turn the data off"
+    assert FAIL not in seen and entries == 2, f"{entries} trainings"
+    assert not any(busy for _, mode, busy in states if mode == 0), "the level training ran in NRZ"
+
+
+@cocotb.test()
+@cocotb.parametrize(polynomial=["prbs7", "prbs15"])
+async def pam4_generator_against_checker(dut, polynomial):
+    select = PRBS15 if polynomial == "prbs15" else 0
+    bus = await started(dut, bias_after=None)
+    await bus.write(MODE, PAM4)
+    await bus.write(CONTROL, DATA_ON | select)
+    for _ in range(20):
+        if fields(await bus.read(STATUS))["locked"]:
+            break
+    assert fields(await bus.read(STATUS))["locked"], "checker did not lock on the looped-back PAM4 pattern"
+    assert await bus.read(ERRORS) == 0
+
+    for inserted in range(1, 8):
+        await bus.write(CONTROL, DATA_ON | select | INSERT_ERROR)
+        for _ in range(inserted):
+            await FallingEdge(dut.clk)
+    for _ in range(4):
+        await FallingEdge(dut.clk)
+    count = await bus.read(ERRORS)
+    assert count == 7, f"{polynomial}: checker counted {count} of 7 inserted errors"
+    assert fields(await bus.read(STATUS))["locked"]
+
+
+@cocotb.test()
+async def pam4_lanes_carry_prbs7_symbols_from_the_seed(dut):
+    bus = await started(dut, bias_after=None)
+    gathered = []
+
+    async def gather():
+        while True:
+            await FallingEdge(dut.c90)
+            gathered.append([(value(dut.lanes) >> lane) & 1 for lane in range(16)])
+
+    task = cocotb.start_soon(gather())
+    await bus.write(MODE, PAM4)
+    await bus.write(CONTROL, DATA_ON)
+    for _ in range(60):
+        await FallingEdge(dut.clk)
+    task.cancel()
+
+    lanes = np.array(gathered, dtype=np.uint8).T
+    symbols = pam4.symbols_from_lanes(prbs.serial_from_lanes(lanes[:8]), prbs.serial_from_lanes(lanes[8:]))
+    first = int(np.flatnonzero(symbols)[0])
+    assert first % 8 == 0, f"first symbol on lane {first % 8}, expected lane 0"
+    sent = symbols[first:first + 32 * 40]
+    expected = pam4.symbols_from_bits(prbs.prbs7(2 * sent.size))
+    assert np.array_equal(sent, expected), "lanes do not carry PRBS7 symbols from the seed, lane 0 first"
