@@ -17,9 +17,8 @@ module larix_gearbox (
   logic [63:0] groups;
   logic [63:0] held;
   logic        toggle;
-  logic [63:0] staged;
+  logic [47:0] staged;
   logic        seen, seen_before;
-  logic [1:0]  group;
 
   // lane groups, MSB lanes in the lower byte of each
   always_comb
@@ -56,18 +55,18 @@ module larix_gearbox (
 
   // The lane register runs on c90 at the top level. mux4 accepts lanes that change from 127 ps
   // before to 364 ps after a rise of c0 at tt, and c90 puts the change 125 ps after it.
+  // The three later groups wait in a shift register rather than behind a group counter, which
+  // keeps the lane side to 66 flops and each lane to a 2:1 mux.
   always_ff @(posedge lane_clk or negedge rst_n)
     if (!rst_n) begin
       staged <= '0;
-      group  <= '0;
       lanes  <= '0;
     end else if (seen != seen_before) begin
-      staged <= held;
+      staged <= held[63:16];
       lanes  <= held[15:0];
-      group  <= 2'd1;
     end else begin
-      lanes <= staged[16*group+:16];
-      group <= group + 2'd1;
+      staged <= {16'd0, staged[47:16]};
+      lanes  <= staged[15:0];
     end
 
 endmodule

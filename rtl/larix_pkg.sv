@@ -16,11 +16,13 @@ package larix_pkg;
     return bits;
   endfunction
 
+  // Pairwise sums, so the adder depth grows with log2 of the word and not with its width
   function automatic logic [6:0] ones(input logic [63:0] bits);
-    logic [6:0] count;
-    count = '0;
-    for (int n = 0; n < 64; n++) count = count + 7'(bits[n]);
-    return count;
+    logic [6:0] sums[64];
+    for (int n = 0; n < 64; n++) sums[n] = 7'(bits[n]);
+    for (int width = 64; width > 1; width = width / 2)
+      for (int n = 0; n < width / 2; n++) sums[n] = sums[2*n] + sums[2*n+1];
+    return sums[0];
   endfunction
 
 endpackage

@@ -36,15 +36,18 @@ def pattern(prbs15, words, offset=0, width=32):
 
 
 async def count_flips(dut, prbs15, flips, mode=0):
+    """Lock on 8 words, send 32 with flips at the given bits, then one clean word so the count of the
+    last word has come in."""
     width = 64 if mode else 32
     await started(dut, prbs15, mode)
-    bits = pattern(prbs15, 40, offset=3, width=width)
+    bits = pattern(prbs15, 41, offset=3, width=width)
     locks = await send(dut, words_from_bits(bits[:width * 8], width))
     assert locks[-1] == 1, f"no lock after 8 words: {locks}"
     assert value(dut.errors) == 0, "errors counted before any flip"
 
     sent = bits[width * 8:].copy()
     for position in flips:
+        assert position < 32 * width
         sent[position] ^= 1
     locks = await send(dut, words_from_bits(sent, width))
     assert all(locks), "lock lost on single-bit errors"
