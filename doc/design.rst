@@ -402,20 +402,27 @@ Logic
 The lane logic is synthesisable SystemVerilog in ``rtl/``, one module a file, joined in
 ``larix_top``. It runs on the 500 MHz word clock ``clk``, except for the lane side of the
 gearbox, which runs on ``c90``. Every flop has an asynchronous active-low reset ``rst_n``,
-which the host must release away from a rising edge of ``clk``.
+which the host must release away from a rising edge of ``clk``. The ``MODE`` register selects
+NRZ or PAM4 for the source, the checker and the gearbox, and drives the ``mode`` pin of the
+transmitter.
 
-================== ===========================================================================
-Module             Job
-================== ===========================================================================
-``larix_pkg``      PRBS extension and bit counting shared by the source and the checker
-``larix_prbs_gen`` PRBS7 or PRBS15 source, 32 bits a word clock, with error insertion
-``larix_prbs_chk`` self-synchronising checker with lock and a 16-bit error count
-``larix_gearbox``  32 bits at 500 MHz to eight lanes at 2 GHz
-``larix_regs``     register bank on a small bus
-``larix_seq``      bring-up sequencer with a time-out on every wait
-``larix_cal``      6-bit termination search against the replica comparator
-``larix_top``      joins them
-================== ===========================================================================
+=================== ==========================================================================
+Module              Job
+=================== ==========================================================================
+``larix_pkg``       PRBS extension and bit counting shared by the source and the checker
+``larix_prbs_gen``  PRBS7 or PRBS15 source, 32 bits a word clock in NRZ and 64 in PAM4, with
+                    error insertion
+``larix_prbs_chk``  self-synchronising checker with lock and a 16-bit error count, in both
+                    modes
+``larix_gearbox``   32 bits, or 32 Gray-coded symbols in PAM4, at 500 MHz to sixteen lanes at
+                    2 GHz
+``larix_regs``      register bank on a small bus
+``larix_seq``       bring-up sequencer with a time-out on every wait, and the level training on
+                    every entry into PAM4
+``larix_cal``       6-bit termination search against the replica comparator
+``larix_level_cal`` 5-bit search of the PAM4 LSB trim against the level comparator
+``larix_top``       joins them
+=================== ==========================================================================
 
 Ports of larix_top
 ~~~~~~~~~~~~~~~~~~
@@ -435,12 +442,20 @@ Port           Direction Bits Meaning
 ``comp_clk``   out       1    comparator clock, running only while calibration is busy
 ``cal_code``   out       6    code for the replica
 ``cal_fail``   out       1    calibration could not reach the reference
+``level_high`` in        1    level comparator answer, 1 when the low-passed padp − padn is above
+                              its trip
+``level_clk``  out       1    level comparator clock, running only while the level training is busy
+``level_swap`` out       1    exchanges the level comparator's inputs
 ``term``       out       6    termination code from the register (the cell's pins take its complement)
 ``ffe``        out       3    FFE code
 ``fb1``        out       3    feedback 1 code
 ``fb2``        out       3    feedback 2 code
-``lanes``      out       8    lane j feeds input d(j/2), rounded down, of the even mux for even j
-                              and of the odd mux for odd j
+``mode``       out       1    1 selects PAM4
+``trim``       out       5    LSB trim code from the register, or the search's code while the level
+                              training runs
+``lanes``      out       16   lane j < 8 feeds input d(j/2), rounded down, of the even mux for even j
+                              and of the odd mux for odd j, and lane 8 + j does the same for the
+                              LSB serializer (held low in NRZ)
 ============== ========= ==== ==========================================================================
 
 Bit order and the gearbox
@@ -450,9 +465,18 @@ Word bit 0 is the first bit on the line. Serial bit n goes to lane n mod 8, as
 ``larix.prbs.lanes_from_serial`` splits it, so lane 0 carries word bits 0, 8, 16 and 24 in four
 lane-clock cycles, then bit 0 of the next word.
 
+In PAM4 mode the word holds 32 symbols. Symbol n is word bits 2n and 2n + 1, the first sent
+first, and it goes to MSB lane n mod 8 as its first bit and to LSB lane 8 + n mod 8 as the xor
+of its two bits, so the level 2·msb + lsb follows the Gray map of "Symbols" above, as
+``larix.pam4.lanes_from_symbols`` splits it. For example, word bits 0 and 1 at 1 and 0 are level 3
+and raise lanes 0 and 8 for one lane cycle. The word side forms the four groups of sixteen lanes
+before its register, so the mode adds nothing to the lane side.
+
 The word side registers each word and flips a flag. The lane side copies the flag on every
-rising edge of ``c90`` and, one lane edge after it sees the flag change, takes the word and
-sends bits 7 to 0 first. The only path that crosses in one lane cycle is the flag itself. The
+rising edge of ``c90`` and, one lane edge after it sees the flag change, takes the word, sends
+its first group and keeps the three later ones in a shift register, which holds the lane
+side to 66 flops and each lane to a 2:1 mux. The only path that crosses in one lane cycle is
+the flag itself. The
 held word is read a lane edge later, so the paths from the word register into the lane side
 are two-cycle paths on the lane clock and must be timed as such. Because the lane side aligns
 itself to the flag, it needs no reset relation between the two clocks.
@@ -467,14 +491,19 @@ PRBS source and checker
 The source sends PRBS7 (x^7 + x^6 + 1) or PRBS15 (x^15 + x^14 + 1), bit for bit the same as
 ``larix.prbs.prbs7`` and ``larix.prbs.prbs15``. While it is disabled it holds the all-ones seed
 and sends zeros, so the first bits after enable are the seed. An error request flips bit 0 of
-the next word and nothing else, and the pattern runs on.
+the next word and nothing else, and the pattern runs on. In PAM4 mode both run on 64 bits a word
+clock, the same sequence continued, and in NRZ the upper half of the word is zero and the
+checker ignores it.
 
 The checker sits on the source's own word (a loopback inside the logic). Until it locks, it
 seeds its prediction from the last 7 or 15 bits of every word it receives, and it locks after
 four words in a row that match the prediction made from the word before. An all-zero word
 never counts towards lock. Once locked it runs on its own prediction, so one flipped bit on
 the line counts exactly once. Four words in a row with more than 8 wrong bits drop the lock.
-The error count saturates at 65535 and counts only while locked. The PRBS select should be
+The error count saturates at 65535 and counts only while locked.
+The wrong bits of a word are counted one word clock after it, because the popcount of 64 bits
+and the count's adder do not fit behind the compare in one word clock, so the count lags the
+line by a word. A clear drops the words of its own clock and of the one before. The PRBS select should be
 changed with the data off, because a change while locked costs four words of errors before
 the checker seeds again.
 
@@ -497,6 +526,13 @@ Address Name           Reset     Fields
                                  status code, bit 8 cal_fail, bit 9 checker lock
 0x5     ERRORS         read only bits 15:0 error count
 0x6     CALIBRATION    read only bits 5:0 replica code, bits 14:8 comparator decisions taken
+0x7     MODE           0x0000    bit 0 PAM4, bit 1 ``level_chop`` (the second level search on
+                                 swapped comparator inputs)
+0x8     TRIM           0x0008    bits 4:0 LSB trim code (8), loaded by a successful level
+                                 training in PAM4, a bus write in the same clock wins
+0x9     LEVEL          read only bit 0 level training busy, bit 1 ``level_fail`` (reads 0 in
+                                 NRZ), bits 14:8 comparator decisions of both searches
+0xA     LEVEL_CODES    read only bits 4:0 code of the first search, bits 12:8 of the second
 ======= ============== ========= ============================================================
 
 "Data on" sends the pattern whether or not the sequencer has reached it, which is useful when
@@ -505,10 +541,11 @@ the lane is run without a bring-up.
 Bring-up sequence
 ~~~~~~~~~~~~~~~~~
 
-A start pulse takes the sequencer from IDLE, RUN or FAIL through the states below. Every wait
-has its own time-out, counted in word clocks from the entry to the state and set by a parameter
-of ``larix_top``. A time-out or a failed calibration stops in FAIL with the data off, and its
-status code stays until the next start.
+A start pulse takes the sequencer from IDLE, RUN or FAIL through the states below. After
+CALIBRATE it goes to LEVEL in PAM4 mode and straight to LOCK in NRZ. Every wait has its own
+time-out, counted in word clocks from the entry to the state and set by a parameter of
+``larix_top``. A time-out or a failed search stops in FAIL with the data off, and its status
+code stays until the next start.
 
 ======= ========= ================================== ============== ==========================
 State   Name      Waits for                          Time-out       Status code on failure
@@ -520,10 +557,20 @@ State   Name      Waits for                          Time-out       Status code 
 3       LOCK      checker lock, with the data on     64 (128 ns)    4, lock time-out
 4       RUN       start (runs the bring-up again)
 5       FAIL      start
+6       LEVEL     ``larix_level_cal`` done           4096 (8.2 µs)  5, level time-out,
+                                                                    6, out of range
+7       SWITCH    one word clock with the data off
 ======= ========= ================================== ============== ==========================
 
-Status code 0 means no failure. The longest search takes 33 steps of 8 word clocks, well inside
-its time-out.
+Status code 0 means no failure. A calibration takes at most 33 steps of 8 word clocks and a
+level training at most 64 decisions in 2496 word clocks, both well inside their time-outs.
+
+The sequencer keeps the mode that the lane was last brought up in. When the ``MODE`` register
+differs from it in LOCK or RUN, the data goes off, and a change to PAM4 trains in LEVEL while a
+change to NRZ spends one word clock in SWITCH, which restarts the source and the checker. Both
+then go on through LOCK to RUN. NRZ never enters LEVEL, so it holds the trim code and a
+``level_fail`` left from PAM4 cannot stop it (PR5 of the design review). A training that ends
+after the mode has gone back to NRZ fails nothing and goes on to LOCK, which then switches.
 
 Calibration
 ~~~~~~~~~~~
@@ -547,6 +594,71 @@ the result only when calibration succeeds, so a failure leaves it at its previou
 ``larix.rtl.calibrate`` runs this module in Icarus with a harness (``rtl/sim/``) that models
 the comparator from a 64-entry table, and returns the code, ``cal_fail``, the number of
 decisions and the code and answer of each decision.
+
+Level training
+~~~~~~~~~~~~~~
+
+``larix_level_cal`` sets the LSB weight of ``pam4_sum`` so that the four levels are evenly
+spaced. While it is busy, its word goes to the gearbox in place of the PRBS word and its code
+to the ``trim`` pins. The pattern 3, 1, 1, 1 repeats every four symbols, so every word is the
+same (0xA9 in each byte), lanes 0 and 4 carry level 3 and the others level 1. The mean pad
+voltage (V3 + 3·V1)/4 rises with the trim code and crosses zero where the outer spacings equal
+the inner one, so an answer of 1 from the comparator means that the LSB weight is too large.
+
+A step holds the code for ``SETTLE`` word clocks (32, 64 ns), then raises ``level_clk`` for
+4 word clocks and takes the answer, through a two-flop synchroniser, in the last of them, as
+``larix_cal`` does. The pads reach the comparator through a low-pass of about 10 ns (up to
+19 ns at the corners), so a one-code step has settled for more than three time constants. The
+first step of each search waits ``FIRST_SETTLE`` word clocks (128, 256 ns) instead, because
+the pattern has just started or changed and the low-pass starts from the mean of what was sent
+before. Both are parameters of ``larix_top``.
+
+Each search moves the code by one a decision, down on an answer of 1, and ends like
+``larix_cal`` at the first answer that differs from the first one, on the upper code of the
+pair, which is the lowest code that answers 1. The first search starts from the ``TRIM``
+register (8 after reset) and the second from the first search's code. The second search makes
+one inversion of the signal against the comparator's offset and inverts the answer, so a 1
+still lowers the code:
+
+============== ==================================== =====================================
+``level_chop`` Second search                        Comparator input
+============== ==================================== =====================================
+0              0, 2, 2, 2, inputs as they are       (V0 + 3·V2)/4, which is −(V3 + 3·V1)/4
+                                                    for odd-symmetric levels
+1              3, 1, 1, 1, ``level_swap`` high      −(V3 + 3·V1)/4
+============== ==================================== =====================================
+
+With an offset v, the first search ends where the signal is −v and the second where it is +v,
+so their codes lie equally far either side of the true crossing and the offset cancels in
+their mean. Both inversions in one search would hand the comparator the input of the first
+search again and keep the whole offset (PR1). The complementary pattern also cancels an offset
+of the levels themselves, because it finds the code where the means of the two patterns are
+equal, which is even spacing, where the chopped search finds the code where the mean of
+3, 1, 1, 1 is zero.
+
+Each crossing lies half a code below its search's code, so the trained code is
+(first + second − 1) / 2, rounded down. That is the code nearest the midpoint of the two
+crossings, with a tie going to the lower code, because RLM falls faster above the ideal code
+than below it. For example, searches ending on 12 and 15 give 13, and 12 and 14 give 12. The
+``TRIM`` register takes the result when both searches succeed in PAM4 mode, and the ``trim``
+pins hold it through the word clock before the register has it. When a search would have to
+pass 0 or 31 it stops there, raises ``level_fail`` and leaves ``TRIM`` as it was.
+
+``larix.rtl.level_train(high_a, high_b, folder, start_code=8, limit=4096)`` runs this module in
+Icarus with ``rtl/sim/larix_level_cal_harness.sv``, with ``level_chop`` low as the sequencer
+runs it. ``high_a[code]`` is the comparator's answer with 3, 1, 1, 1 at that code and
+``high_b[code]`` with 0, 2, 2, 2, both on inputs that are not swapped, 32 bools each. The
+harness picks the table from the word that the logic sends and stops on any other word. The
+result holds ``code`` (the trim register afterwards, so the start code on ``level_fail``),
+``level_fail``, ``first_code``, ``second_code`` (None when the first search failed),
+``steps`` and ``trace``, a list of ``(search, code, answer)`` with the search as 1 or 2 and
+the comparator's answer before any inversion. ``limit`` is the number of word clocks before
+the run counts as hung, and any output line that the parser does not know fails the run.
+
+``larix.rtl.level_search`` also runs the chopped method and takes the swapped comparator's own
+tables. Without them the harness answers the inverse of the table when ``level_swap`` is high,
+which is what a comparator without offset does. To plant an offset v, every table is built as
+``signal + v > 0`` from the mean of its pattern, and the swapped tables as ``−signal + v > 0``.
 
 Verification
 ~~~~~~~~~~~~

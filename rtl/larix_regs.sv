@@ -1,7 +1,7 @@
 // Register bank on a simple bus: the write lands on the clock edge while write is high, and
 // rdata follows addr without a clock. Start, error insertion and error clear are pulses that
 // last one word clock and read back as 0. The termination code is written by the bus or loaded
-// from calibration when it finishes, and the trim code likewise from level training; a bus
+// from calibration when it finishes, and the trim code likewise from the level training. A bus
 // write in the same clock wins.
 module larix_regs (
     input  logic        clk,
@@ -98,7 +98,7 @@ module larix_regs (
         endcase
     end
 
-  // reads; a level_fail left from PAM4 reads 0 in NRZ
+  // reads, with a level_fail left from PAM4 hidden in NRZ
   always_comb
     case (addr)
       CONTROL:     rdata = {13'd0, data_on, prbs15, 1'b0};

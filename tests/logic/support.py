@@ -98,7 +98,8 @@ class Training(NamedTuple):
 
 
 def expected_training(levels, offset=0.0, chop=False, start=TRIM_RESET):
-    """The training's result, searching as larix_cal does and taking the mean rounded down."""
+    """The training's result: two searches that end like larix_cal's, and the midpoint of their
+    crossings rounded down."""
     decisions = []
 
     def search(code, high):

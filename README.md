@@ -229,8 +229,9 @@ These commands do all the set-up on a fresh machine:
 ```
 make lane     # the typical lane, with its eye plot in doc/plots/eye_tt.png
 make pam4     # the typical PAM4 lane, with its eye plot in doc/plots/eye_pam4_tt.png
-make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables
+make logic    # synthesis check of rtl/ in Yosys, then the logic bench on made-up comparator tables and the level tables
 make training # one bring-up from the logic bench on the replica's tables, plotted in doc/plots/training.png
+make training_pam4 # one PAM4 bring-up with the level training, plotted in doc/plots/training_pam4.png
 make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
 make ami      # the AMI library views/larix_tx_x86_64.so
 make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 30 minutes
