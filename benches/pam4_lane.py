@@ -24,10 +24,10 @@ LEAD_SYMBOLS = 24
 CHECKED_SYMBOLS = 127
 MAX_LATENCY = 16
 
-TRIM_CODES = 16
+TRIM_CODES = 32
 
-# The LSB weight is one unit at code 2.6, so code 3 is the drive with no trim
-NOMINAL_TRIM = 3
+# The LSB weight is one unit near code 5, so code 5 is the drive with no trim
+NOMINAL_TRIM = 5
 
 # The static levels come from operating points with the clocks standing still. Each latch
 # then holds a state of either sign, so a small current into one side of every latch output

@@ -1,6 +1,6 @@
 """Register codes that the lane runs with, and the top-level pins they drive."""
 
-WIDTHS = {"term": 6, "ffe": 3, "fb1": 3, "fb2": 3, "trim": 4, "mode": 1}
+WIDTHS = {"term": 6, "ffe": 3, "fb1": 3, "fb2": 3, "trim": 5, "mode": 1}
 PIN_PREFIX = {"term": "term_c", "ffe": "ffe_t", "fb1": "fb1_b", "fb2": "fb2_b", "trim": "trim_b", "mode": "mode"}
 
 # mode is 1 for PAM4 and 0 for NRZ
@@ -9,7 +9,7 @@ MODES = {"nrz": 0, "pam4": 1}
 # Reset values of the register block. The lane and the blocks bench replace term with the code
 # that calibration finds at their corner and ffe with the code that the model chose at ss, and
 # keep the feedback codes.
-DEFAULTS = {"term": 32, "ffe": 3, "fb1": 4, "fb2": 4, "trim": 4, "mode": 0}
+DEFAULTS = {"term": 32, "ffe": 3, "fb1": 4, "fb2": 4, "trim": 8, "mode": 0}
 
 # The termination's segments switch with PMOS devices at vdd and the cell has no vss, so its
 # pins are driven low to turn a segment on.

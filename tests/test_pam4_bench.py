@@ -66,9 +66,9 @@ def test_lsb_lanes_must_match_the_msb_lanes():
         lane.lane_sources([1, 0] * 8, 0.7, lsb_bits=[1] * 8)
 
 
-def test_mode_is_one_pin_and_trim_four():
+def test_mode_is_one_pin_and_trim_five():
     pins = codes.top_ports().split()
-    assert pins[-5:] == ["trim_b0", "trim_b1", "trim_b2", "trim_b3", "mode"]
+    assert pins[-6:] == ["trim_b0", "trim_b1", "trim_b2", "trim_b3", "trim_b4", "mode"]
     assert dict(codes.code_nodes(dict(codes.defaults(), mode=1)))["mode"] == 1
 
 

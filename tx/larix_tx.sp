@@ -1,7 +1,7 @@
 * Larix transmitter lane, from the sixteen 2 Gb/s lanes to the pads
 .subckt larix_tx l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15 p0 p90 p180 p270 ckinp ckinn iref
 + term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 ffe_t0 ffe_t1 ffe_t2
-+ fb1_b0 fb1_b1 fb1_b2 fb2_b0 fb2_b1 fb2_b2 trim_b0 trim_b1 trim_b2 trim_b3 mode padp padn
++ fb1_b0 fb1_b1 fb1_b2 fb2_b0 fb2_b1 fb2_b2 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 mode padp padn
 + vdd_bias vdd_qbuf vdd_mux4 vdd_cmos2cml vdd_ckbuf vdd_latch vdd_mux2 vdd_dly vdd_sum vdd_gm vdd_fb
 + vdd_shift vdd_out vdd_lsb
 + vss_bias vss_qbuf vss_mux4 vss_cmos2cml vss_ckbuf vss_latch vss_mux2 vss_dly vss_sum vss_gm vss_fb
@@ -57,7 +57,7 @@ Xpostl lo2p lo2n le2p le2n lckp lckn lpostp lpostn nswing_lsb vdd_lsb vss_lsb cm
 Xdlyl lpostp lpostn ltapp ltapn nswing_lsb vdd_dlyl vss_lsb cml_dly
 
 * MSB and LSB summed ahead of the predriver
-Xsum mainp mainn lsbp lsbn sump sumn trim_b0 trim_b1 trim_b2 trim_b3 mode nswing vdd_sum vss_sum pam4_sum
+Xsum mainp mainn lsbp lsbn sump sumn trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 mode nswing vdd_sum vss_sum pam4_sum
 
 * predriver with both IFVF loops
 Xgm1 sump sumn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=76 load=375 wiring={wiring}
