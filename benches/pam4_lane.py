@@ -4,6 +4,7 @@ import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -26,8 +27,12 @@ MAX_LATENCY = 16
 
 TRIM_CODES = 32
 
-# The LSB weight is one unit near code 5, so code 5 is the drive with no trim
-NOMINAL_TRIM = 5
+# the level training's symbol patterns
+PATTERN_A = (3, 1, 1, 1)
+PATTERN_B = (0, 2, 2, 2)
+
+# The LSB weight is one unit near code 9, so code 9 is the drive with no trim
+NOMINAL_TRIM = 9
 
 # The static levels come from operating points with the clocks standing still. Each latch
 # then holds a state of either sign, so a small current into one side of every latch output
@@ -42,26 +47,27 @@ def symbol_bits(symbol):
     return symbol >> 1, symbol & 1
 
 
-def levels_deck(setup, settings, trims):
+def levels_deck(setup, settings, trims, tilt=TILT_A):
     """Operating points of the transmitter into the far-end 100 ohm, each symbol at each trim code.
 
-    The tap is off. At the sampling instant every earlier symbol is as likely as its negative,
-    so the mean level of a symbol is the main path's alone, and the static levels must leave the
-    tap's share out too.
+    Every latch, the tap's too, holds the symbol, so the tap subtracts it as it does when the
+    level training sends a symbol pattern. Its two legs are switched pairs weighted 2 to 1, so
+    its share of the four levels is evenly spaced and moves neither the pattern means' zero nor
+    the RLM.
     """
     steps = []
     for trim in trims:
-        chosen = dict(settings, trim=trim, ffe=0)
+        chosen = dict(settings, trim=trim)
         for symbol in range(4):
             msb, lsb = symbol_bits(symbol)
             steps += [f"alter vcode_{node} = {setup.vdd * bit}" for node, bit in codes.code_nodes(chosen)]
-            steps += [f"alter itilt_{node} = {TILT_A if msb == 0 else -TILT_A}" for node in MSB_LATCHES]
-            steps += [f"alter itilt_{node} = {TILT_A if lsb == 0 else -TILT_A}" for node in LSB_LATCHES]
-            steps += ["op", f'echo "level trim {trim} symbol {symbol}"', "print v(padp)-v(padn)"]
-    tilts = "".join(f"Itilt_{node} 0 xtx.{node} {TILT_A}\n" for node in MSB_LATCHES + LSB_LATCHES)
+            steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in MSB_LATCHES]
+            steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in LSB_LATCHES]
+            steps += ["op", f'echo "level trim {trim} symbol {symbol}"', "print v(padp)-v(padn)", "print v(padp)+v(padn)"]
+    tilts = "".join(f"Itilt_{node} 0 xtx.{node} {tilt}\n" for node in MSB_LATCHES + LSB_LATCHES)
     control = "\n".join(steps)
     return f"""{deck_head(setup, "Larix PAM4 static levels at the pads", [MUX4, TOP, CHANNEL[1]])}
-{transmitter(setup, [0] * 8, dict(settings, trim=trims[0], ffe=0))}
+{transmitter(setup, [0] * 8, dict(settings, trim=trims[0]))}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -75,39 +81,70 @@ echo "larix run complete"
 """
 
 
-LEVEL_LINE = re.compile(r"^level trim (\d+) symbol (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)", re.MULTILINE)
+LEVEL_LINE = re.compile(r"^level trim (\d+) symbol (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)\s*\n"
+                        r"\s*v\(padp\)\+v\(padn\) = (\S+)", re.MULTILINE)
 
 
-def read_levels(text, trims):
-    """The four pad levels at each trim code, from the operating points' log."""
+def read_levels(text, trims, sums=None):
+    """The four pad levels at each trim code, from the operating points' log.
+
+    sums, where given, takes the sum of the two pad voltages of each level, from which the
+    level comparator's common mode follows.
+    """
     found = {}
     for match in LEVEL_LINE.finditer(text):
-        found[(int(match.group(1)), int(match.group(2)))] = float(match.group(3))
+        found[(int(match.group(1)), int(match.group(2)))] = (float(match.group(3)), float(match.group(4)))
     levels = {}
     for trim in trims:
         missing = [symbol for symbol in range(4) if (trim, symbol) not in found]
         if missing:
             raise ValueError(f"no pad level for symbol {missing[0]} at trim code {trim}")
-        levels[trim] = np.array([found[(trim, symbol)] for symbol in range(4)])
+        values = np.array([found[(trim, symbol)] for symbol in range(4)])
+        if not np.all(np.isfinite(values)):
+            raise ValueError(f"a pad level at trim code {trim} is not a number")
+        levels[trim] = values[:, 0]
+        if sums is not None:
+            sums[trim] = values[:, 1]
     return levels
 
 
-def static_levels(setup, settings, trims, folder):
+def held_states(levels):
+    """Whether the four levels rise and lie nearly odd about zero, as they do when every latch
+    holds the symbol it was tilted to."""
+    outer = levels[3] - levels[0]
+    return bool(np.all(np.diff(levels) > 0) and abs(levels[0] + levels[3]) < 0.1 * outer
+                and abs(levels[1] + levels[2]) < 0.1 * outer)
+
+
+def static_levels(setup, settings, trims, folder, sums=None):
+    """Static levels at the codes trims. An operating point that needs source stepping can land
+    with a latch in the other state (seen at ss, code 28, symbol 0), so a code whose levels do
+    not hold their states runs once more with three times the tilt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "levels.sp"
-    path.write_text(levels_deck(setup, settings, trims))
-    spice.run(path, folder)
-    return read_levels((folder / "levels.log").read_text(errors="replace"), trims)
+    for attempt, tilt in enumerate((TILT_A, 3 * TILT_A)):
+        path = folder / ("levels.sp" if attempt == 0 else "levels_tilted.sp")
+        path.write_text(levels_deck(setup, settings, trims, tilt))
+        spice.run(path, folder)
+        found = {}
+        levels = read_levels(path.with_suffix(".log").read_text(errors="replace"), trims, found)
+        if all(held_states(values) for values in levels.values()):
+            if sums is not None:
+                sums.update(found)
+            return levels
+    bad = [code for code, values in levels.items() if not held_states(values)]
+    raise ValueError(f"static levels at trim code {bad[0]} do not hold their states: "
+                     f"{np.round(levels[bad[0]] * 1e3, 1).tolist()} mV")
 
 
-def levels_at(setup, settings, trims, folder):
+def levels_at(setup, settings, trims, folder, sums=None):
     """Static levels at each code, one ngspice run a code, run side by side."""
     levels = {}
     if not trims:
         return levels
     with ThreadPoolExecutor(len(trims)) as pool:
-        runs = [pool.submit(static_levels, setup, settings, [code], Path(folder) / f"code{code}") for code in trims]
+        runs = [pool.submit(static_levels, setup, settings, [code], Path(folder) / f"code{code}", sums)
+                for code in trims]
         for run in runs:
             levels.update(run.result())
     return levels
@@ -121,22 +158,84 @@ def spacing_gap(levels):
     return 0.5 * (spacings[0] + spacings[2]) - spacings[1]
 
 
-def pick_trim(setup, settings, folder, extra=()):
-    """The trim code whose static pad levels are most evenly spaced, and the levels at each code run.
+# Level training
 
-    The LSB tail is a current DAC, so the gap between outer and inner spacing moves nearly
-    straight with the code. It is found at both ends of the range, the code is read off the
-    straight line between them, and that code is run for its levels. extra names more codes
-    to run beside the ends.
+class Training(NamedTuple):
+    logic: object
+    levels: dict
+    table: np.ndarray
+    trip_v: float
+    common_mode_v: float
+
+
+def pattern_mean(levels, pattern):
+    """Mean pad voltage of a repeating symbol pattern, which the level comparator's low-pass takes."""
+    return float(np.mean([levels[symbol] for symbol in pattern]))
+
+
+def interpolate_levels(levels):
+    """The four levels at every trim code, straight between the codes that were run.
+
+    The LSB tail is a current DAC, so each level moves smoothly with the code, and the codes
+    run around the training's crossing carry the answers that decide it.
     """
-    ends = [0, TRIM_CODES - 1]
-    levels = levels_at(setup, settings, sorted(set(ends) | set(extra)), folder)
-    low, high = spacing_gap(levels[ends[0]]), spacing_gap(levels[ends[1]])
-    saturated = int(not low < 0 < high)
-    estimate = 0.0 if high == low else float(np.clip(-low * (TRIM_CODES - 1) / (high - low), 0, TRIM_CODES - 1))
-    best = int(round(estimate))
-    levels.update(levels_at(setup, settings, [best] if best not in levels else [], folder))
-    return best, levels, saturated
+    run = sorted(levels)
+    if not run or run[0] != 0 or run[-1] != TRIM_CODES - 1:
+        raise ValueError(f"the static levels must include codes 0 and {TRIM_CODES - 1}, got {run}")
+    table = np.array([levels[code] for code in run])
+    return np.column_stack([np.interp(np.arange(TRIM_CODES), run, table[:, symbol]) for symbol in range(4)])
+
+
+def comparator_tables(table, trip_v):
+    """The level comparator's answer at each code for both patterns, from the mean at its input.
+
+    trip_v is its input-referred trip, the difference at which it turns high.
+    """
+    high_a = [pattern_mean(row, PATTERN_A) > trip_v for row in table]
+    high_b = [pattern_mean(row, PATTERN_B) > trip_v for row in table]
+    return high_a, high_b
+
+
+def crossing(low, high, low_code, high_code, trip_v):
+    """Code at which the first pattern's mean meets the trip, on the straight line between two codes."""
+    below, above = pattern_mean(low, PATTERN_A) - trip_v, pattern_mean(high, PATTERN_A) - trip_v
+    if above == below:
+        return float(low_code)
+    return low_code + (high_code - low_code) * below / (below - above)
+
+
+def end_levels(setup, settings, folder, sums):
+    return levels_at(setup, settings, [0, TRIM_CODES - 1], folder, sums)
+
+
+def training_levels(setup, settings, folder, trip_v, ends, sums, extra=()):
+    """The static levels at both ends of the trim range (ends) and at the codes around the
+    crossing, which this runs. Between them the levels are taken straight (interpolate_levels).
+    extra names more codes to run."""
+    low, high = 0, TRIM_CODES - 1
+    estimate = crossing(ends[low], ends[high], low, high, trip_v)
+    start = int(np.floor(np.clip(estimate, low, high)))
+    near = {code for code in range(start - 1, start + 3) if low <= code <= high}
+    levels = dict(ends)
+    levels.update(levels_at(setup, settings, sorted((near | set(extra)) - set(levels)), folder, sums))
+    return levels
+
+
+def train(setup, settings, folder, extra=()):
+    """The level comparator's trip at the pads' common mode, the static levels, and
+    larix_level_cal run on the comparator's answers."""
+    from larix import level_sense, rtl
+
+    folder = Path(folder)
+    sums = {}
+    ends = end_levels(setup, settings, folder / "levels", sums)
+    common_mode = float(np.mean(np.concatenate(list(sums.values())))) / 2
+    trip = level_sense.trip_v(setup, folder / "trip", common_mode)
+    levels = training_levels(setup, settings, folder / "levels", trip, ends, sums, extra)
+    table = interpolate_levels(levels)
+    high_a, high_b = comparator_tables(table, trip)
+    found = rtl.level_train(high_a, high_b, folder / "logic", start_code=codes.DEFAULTS["trim"])
+    return Training(found, levels, table, trip, common_mode)
 
 
 def dc_figures(levels, trim, prefix=""):
@@ -216,7 +315,12 @@ def skew(data, window):
 
 def run_pam4(setup, plot=None):
     settings, cal_fail = transmitter_codes(setup)
-    trim, levels, saturated = pick_trim(setup, settings, setup.folder / "levels")
+    training = train(setup, settings, setup.folder / "training", extra=[NOMINAL_TRIM])
+    found = training.logic
+    trim = found.code
+    levels = dict(training.levels)
+    if trim not in levels:
+        levels.update(levels_at(setup, settings, [trim], setup.folder / "training" / "levels"))
     settings["trim"] = trim
 
     symbols = symbol_stream()
@@ -230,19 +334,65 @@ def run_pam4(setup, plot=None):
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + MUX_PROBES
     names += [f"i(vdd_{name})" for name in SUPPLIES] + [f"i(vss_{name})" for name in RETURNS]
     data = waveform.read_wrdata(setup.folder / "pam4.dat", names)
-    figures, found = analyse(symbols, data)
+    figures, found_eyes = analyse(symbols, data)
     start = FIRST_PHASE + LEAD_SYMBOLS * UI
     window = (start, start + CHECKED_SYMBOLS * UI)
     figures["energy_pj_per_bit"] = energy(setup, data, window)
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
     figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail,
-                   trim_saturated=saturated)
-    # No level training exists yet, so no code was trained before the run
-    figures["level_fail"] = 1
+                   level_fail=int(found.level_fail), trim_first_code=found.first_code,
+                   trim_second_code=found.second_code, level_steps=found.steps,
+                   level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
     if plot:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
                          f"Far-end PAM4 eye, benches/bench.py pam4 at {setup.corner}\n{CHECKED_SYMBOLS} PRBS7 "
-                         f"symbols at 16 GBd, trim code {trim}, schematic, driver wire loads x{setup.wiring:g}",
+                         f"symbols at 16 GBd, trained trim code {trim}, schematic, driver wire loads x{setup.wiring:g}",
                          count=CHECKED_SYMBOLS)
     return figures
+
+
+# Level tables of the logic bench
+
+TABLE_CODES = sorted(set(range(0, TRIM_CODES, 4)) | {TRIM_CODES - 1})
+TABLE_COMMAND = "python3 benches/pam4_lane.py tables"
+
+
+def level_tables(corners, run, workers):
+    """Static levels at every fourth trim code and the last, at each corner, straight between."""
+    def one(corner):
+        setup = spice.Setup(corner, Path(run) / corner, from_signoff=False)
+        settings, cal_fail = transmitter_codes(setup)
+        if cal_fail:
+            raise RuntimeError(f"calibration failed at {corner}")
+        levels = {}
+        for index in range(0, len(TABLE_CODES), workers):
+            levels.update(levels_at(setup, settings, TABLE_CODES[index:index + workers], setup.folder / "levels"))
+        table = interpolate_levels(levels)
+        return {"term_code": settings["term"], "ffe_code": settings["ffe"], "run_codes": TABLE_CODES,
+                "levels_mv": [[round(value * 1e3, 3) for value in row] for row in table]}
+
+    return {corner: one(corner) for corner in corners}
+
+
+def main(argv=None):
+    import argparse
+    import json
+
+    parser = argparse.ArgumentParser(description="level tables of the logic bench from static transistor levels")
+    commands = parser.add_subparsers(dest="command", required=True)
+    tables = commands.add_parser("tables")
+    tables.add_argument("--run", required=True)
+    tables.add_argument("--out", default=str(ROOT / "tests" / "cases" / "level_tables.json"))
+    tables.add_argument("--workers", type=int, default=2)
+    args = parser.parse_args(argv)
+    corners = level_tables(["tt", "ss", "ff"], args.run, args.workers)
+    document = {"generator": f"{TABLE_COMMAND} (static levels of the schematic at codes "
+                             f"{', '.join(map(str, TABLE_CODES))}, straight between)",
+                "codes": TRIM_CODES, "corners": corners}
+    Path(args.out).write_text(json.dumps(document, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

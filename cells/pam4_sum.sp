@@ -29,13 +29,13 @@ Nnrz nrz nbias vss vss nmos_lvt l=20n nfin=106 asej={106*fin_area} adej={106*fin
 Nnrzsw msbtail modeb nrz vss nmos_lvt l=20n nfin=212 asej={212*fin_area} adej={212*fin_area} psej={212*fin_perimeter} pdej={212*fin_perimeter} $ twice the sink, so its drop stays near 20 mV
 
 * LSB sinks, base and trim
-Nbase lsbsum nbias vss vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 0.86 unit at code 0, below the weight that any corner needs
+Nbase lsbsum nbias vss vss nmos_lvt l=20n nfin=14 asej={14*fin_area} adej={14*fin_area} psej={14*fin_perimeter} pdej={14*fin_perimeter} $ 0.75 unit at code 0, so ff trains near code 8 and every corner keeps four codes spare at each end
 Ntrim0 trim0 nbias stack0 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ two fins in series give about half a fin, one step
 Nstack0 stack0 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ lower half of the stacked step, same gate so it tracks the sinks
 Ntrim1 trim1 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ two steps, 0.054 unit
 Ntrim2 trim2 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ four steps
 Ntrim3 trim3 nbias vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ eight steps
-Ntrim4 trim4 nbias vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sixteen steps, so code 31 gives about 1.67 units
+Ntrim4 trim4 nbias vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ sixteen steps, so code 31 gives about 1.58 units
 Nsw0 lsbsum t0 trim0 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as the one-fin step's switch
 Nsw1 lsbsum t1 trim1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ twice its sink, as every trim switch
 Nsw2 lsbsum t2 trim2 vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ twice its sink

@@ -17,7 +17,7 @@ spec.loader.exec_module(pam4_lane)
 def level_log(values):
     text = ""
     for (trim, symbol), value in values.items():
-        text += f"level trim {trim} symbol {symbol}\nv(padp)-v(padn) = {value:.6e}\n"
+        text += f"level trim {trim} symbol {symbol}\nv(padp)-v(padn) = {value:.6e}\nv(padp)+v(padn) = 9.5e-01\n"
     return text
 
 
@@ -34,9 +34,39 @@ def test_a_missing_static_level_fails():
 
 
 def test_a_garbled_static_level_fails():
-    text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3\nv(padp)-v(padn) = nan(x)\n"
+    text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3\nv(padp)-v(padn) = nan(x)\nv(padp)+v(padn) = 9.5e-01\n"
     with pytest.raises(ValueError):
         pam4_lane.read_levels(text, [2])
+
+
+def test_common_mode_sums_are_read_beside_the_levels():
+    sums = {}
+    pam4_lane.read_levels(level_log({(4, symbol): 0.1 * symbol - 0.15 for symbol in range(4)}), [4], sums)
+    assert np.allclose(sums[4], [0.95] * 4)
+
+
+def test_a_latch_in_the_other_state_is_seen():
+    assert pam4_lane.held_states(np.array([-0.05, -0.023, 0.024, 0.0501]))
+    # symbol 0 landed above symbol 1, as at ss code 28 before the retry
+    assert not pam4_lane.held_states(np.array([0.017, -0.0024, 0.0032, 0.0668]))
+    # rising but far from odd
+    assert not pam4_lane.held_states(np.array([-0.02, 0.0, 0.03, 0.05]))
+
+
+def test_interpolated_levels_need_both_ends():
+    with pytest.raises(ValueError, match="codes 0 and 31"):
+        pam4_lane.interpolate_levels({0: np.array([-3.0, -1.0, 1.0, 3.0])})
+
+
+def test_comparator_answers_follow_the_pattern_means():
+    rows = {0: np.array([-0.09, -0.04, 0.04, 0.09]), 31: np.array([-0.12, -0.01, 0.01, 0.12])}
+    table = pam4_lane.interpolate_levels(rows)
+    high_a, high_b = pam4_lane.comparator_tables(table, 0.0)
+    # the first pattern's mean rises with the code and the second's falls
+    assert high_a[0] is False and high_a[31] is True
+    assert high_b[0] is True and high_b[31] is False
+    first = high_a.index(True)
+    assert pam4_lane.crossing(rows[0], rows[31], 0, 31, 0.0) == pytest.approx(first - 0.5, abs=0.6)
 
 
 def test_spacing_gap_is_outer_less_inner():
