@@ -209,13 +209,13 @@ def end_levels(setup, settings, folder, sums):
 
 
 def training_levels(setup, settings, folder, trip_v, ends, sums, extra=()):
-    """The static levels at both ends of the trim range (ends) and at the codes around the
-    crossing, which this runs. Between them the levels are taken straight (interpolate_levels).
-    extra names more codes to run."""
+    """The static levels at both ends of the trim range (ends) and at the two codes either side
+    of the crossing, which this runs. Between them the levels are taken straight
+    (interpolate_levels). extra names more codes to run."""
     low, high = 0, TRIM_CODES - 1
     estimate = crossing(ends[low], ends[high], low, high, trip_v)
     start = int(np.floor(np.clip(estimate, low, high)))
-    near = {code for code in range(start - 1, start + 3) if low <= code <= high}
+    near = {code for code in range(start, start + 2) if low <= code <= high}
     levels = dict(ends)
     levels.update(levels_at(setup, settings, sorted((near | set(extra)) - set(levels)), folder, sums))
     return levels
