@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Larix mismatch bench: the calibration search on the replica and StrongARM over fixed seeds."""
+"""Larix mismatch bench: the calibration search and the level comparator over fixed seeds."""
 
 import argparse
 import os
@@ -12,11 +12,14 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from larix import calibration, spice  # noqa: E402
+from larix import calibration, level_sense, spice  # noqa: E402
 
 SEEDS = (11, 23, 37, 41, 53, 67, 79, 83, 97, 101, 113, 127, 131, 149, 151,
          163, 173, 181, 191, 197, 211, 223, 233, 241, 257, 263, 271, 283, 293, 307)
 RESET_CODE = 32
+
+# The pads of the level training sit near vdd - 0.2 V.
+LEVEL_BELOW_VDD = 0.2
 
 
 class CalibrationFailed(RuntimeError):
@@ -75,6 +78,35 @@ def run_mismatch(setup, workers):
     }
 
 
+def run_level(setup, workers):
+    """Trip of level_sense with no mismatch and at each seed, from the comparator's own draws."""
+    folder = setup.folder / "level"
+    common_mode = setup.vdd - LEVEL_BELOW_VDD
+    nominal = level_sense.trip_v(setup, folder / "nominal", common_mode)
+    after_high = level_sense.trip_v(setup, folder / "nominal", common_mode, after_high=True)
+
+    def one_seed(seed):
+        offsets = level_sense.draw_offsets(seed, setup.cells)
+        return level_sense.trip_v(setup, folder / f"seed{seed}", common_mode, offsets)
+
+    with ThreadPoolExecutor(workers) as pool:
+        trips = list(pool.map(one_seed, SEEDS))
+    return nominal, after_high, trips
+
+
+def level_figures(nominal, after_high, trips):
+    # Figures of the level training that rest on these trips, such as the RLM at the 3 sigma
+    # offset, belong beside these and take the same list of trips.
+    deviations = [trip - nominal for trip in trips]
+    return {
+        "level_offset_3sigma_mv": 1e3 * calibration.three_sigma(deviations),
+        "level_nominal_offset_mv": 1e3 * nominal,
+        "level_offset_max_mv": 1e3 * float(np.max(np.abs(deviations))),
+        "level_seeds": len(trips),
+        "level_hysteresis_mv": 1e3 * (nominal - after_high) / 2,
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -86,6 +118,7 @@ def main(argv=None):
     setup = spice.Setup(args.corner, args.run)
     try:
         figures = run_mismatch(setup, args.workers)
+        figures.update(level_figures(*run_level(setup, args.workers)))
     except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
