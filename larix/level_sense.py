@@ -1,7 +1,9 @@
 """The level comparator on transistors: its trip at the pads through the low-pass, and its own mismatch."""
 
+import argparse
 import math
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -322,3 +324,48 @@ def staircase_trip_v(setup, folder, common_mode_v, levels, period, offsets=None,
     return _attempts(folder, name,
                      lambda ceiling: staircase_deck(setup, cells, common_mode_v, levels, period, ceiling, after_high),
                      lambda text: read_staircase(text, setup.vdd, levels))
+
+
+# Trips at one corner
+
+STAIRCASE_STEP_V = 20e-6
+STAIRCASE_STEPS = 10
+LOGIC_STEP = 64e-9
+FAST_CLOCK = 4e-9
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="trips of level_sense at one corner")
+    parser.add_argument("--corner", default="tt", choices=sorted(spice.corners()))
+    parser.add_argument("--run", required=True, help="run folder")
+    args = parser.parse_args(argv)
+    setup = spice.Setup(args.corner, args.run, from_signoff=False)
+    folder = Path(args.run)
+    common_mode = setup.vdd - 0.2
+    try:
+        figures = {}
+        for name, shift in (("low", -0.05), ("", 0.0), ("high", 0.05)):
+            figures[f"trip{'_cm_' + name if name else ''}_mv"] = 1e3 * trip_v(
+                setup, folder / f"cm{1e3 * (common_mode + shift):.0f}", common_mode + shift)
+        trip = figures["trip_mv"] / 1e3
+        figures["trip_after_high_mv"] = 1e3 * trip_v(setup, folder / "after_high", common_mode, after_high=True)
+        swapped = trip_v(setup, folder / "swap", common_mode, swap=True)
+        figures["trip_swap_mv"] = 1e3 * swapped
+        figures["chopped_mv"] = 1e3 * (trip + swapped) / 2
+
+        # the logic's step against a clock sixteen times faster, on the same staircase
+        levels = [trip + STAIRCASE_STEP_V * step for step in range(-STAIRCASE_STEPS, STAIRCASE_STEPS + 1)]
+        for period in (LOGIC_STEP, FAST_CLOCK):
+            figures[f"trip_staircase_{period * 1e9:g}ns_mv"] = 1e3 * staircase_trip_v(
+                setup, folder / f"staircase_{period * 1e9:g}ns", common_mode, levels, period)
+    except (spice.SimulationError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"common_mode_v = {common_mode:g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
