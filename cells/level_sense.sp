@@ -9,7 +9,7 @@
 * low-pass
 R1p padp ap {40k*rfac} $ 25 uS at the pad, 0.13 % of the 20 mS termination
 R1n padn an {40k*rfac} $ matched to R1p
-C1p ap vss {60f*cfac} $ second pole near 150 MHz, ripple at 4 GHz under 300 ppm
+C1p ap vss {60f*cfac} $ second pole near 180 MHz, ripple at 4 GHz about 220 ppm
 C1n an vss {60f*cfac} $ matched to C1p
 R2p ap fp {30k*rfac} $ with the switch's 2.6 kohm, corner at 19.6 MHz at tt
 R2n an fn {30k*rfac} $ matched to R2p

@@ -1,6 +1,7 @@
 import math
 import re
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -94,6 +95,38 @@ def test_a_level_sense_without_its_comparator_fails():
     cells = CELLS.replace("Xcomparator inp inn clk outp outn vdd vss strongarm", "")
     with pytest.raises(ValueError, match="0 times"):
         level_sense.level_cells(cells)
+
+
+def instance(line):
+    return [word for word in line.split()[1:] if "=" not in word][-1]
+
+
+def test_no_bench_lists_a_cell_beside_one_that_instantiates_it():
+    # signoff writes a listed parent's children into its netlist, so a child listed beside it
+    # would be defined twice
+    with open(spice.CONFIG, "rb") as handle:
+        benches = tomllib.load(handle)["bench"]
+    for bench in benches:
+        listed = set(bench.get("cell", []))
+        for cell in listed:
+            text = (ROOT / "cells" / f"{cell}.sp").read_text()
+            children = {instance(line) for line in text.splitlines() if line[:1].upper() == "X"}
+            assert not children & listed, f"{bench['name']} lists {cell} and {children & listed}"
+
+
+def test_the_mismatch_netlist_holds_both_comparators_once():
+    # each listed cell with the cells it instantiates in front of it, as signoff writes them
+    with open(spice.CONFIG, "rb") as handle:
+        bench = next(entry for entry in tomllib.load(handle)["bench"] if entry["name"] == "mismatch")
+    parts = []
+    for cell in bench["cell"]:
+        text = (ROOT / "cells" / f"{cell}.sp").read_text()
+        children = [instance(line) for line in text.splitlines() if line[:1].upper() == "X"]
+        parts += [(ROOT / "cells" / f"{child}.sp").read_text() for child in children] + [text]
+    netlist = "\n".join(parts)
+    names = re.findall(r"^\.subckt (\S+)", netlist, re.MULTILINE)
+    assert sorted(names) == ["level_sense", "replica", "strongarm"]
+    assert calibration.draw_offsets(11, netlist) and level_sense.draw_offsets(11, netlist)
 
 
 # Draws
