@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from larix import calibration, level_sense, spice  # noqa: E402
 
@@ -95,8 +95,6 @@ def run_level(setup, workers):
 
 
 def level_figures(nominal, after_high, trips):
-    # Figures of the level training that rest on these trips, such as the RLM at the 3 sigma
-    # offset, belong beside these and take the same list of trips.
     deviations = [trip - nominal for trip in trips]
     return {
         "level_offset_3sigma_mv": 1e3 * calibration.three_sigma(deviations),
@@ -105,6 +103,29 @@ def level_figures(nominal, after_high, trips):
         "level_seeds": len(trips),
         "level_hysteresis_mv": 1e3 * (nominal - after_high) / 2,
     }
+
+
+def trained_rlm(setup, term, nominal, three_sigma):
+    """Lowest RLM of the static levels at the codes that larix_level_cal trains to with the
+    level comparator's trip 3 sigma either side of its nominal."""
+    import pam4_lane
+    from larix import pam4
+
+    folder = setup.folder / "training"
+    settings = pam4_lane.pam4_settings(term)
+    sums = {}
+    ends = pam4_lane.end_levels(setup, settings, folder / "levels", sums)
+    levels = pam4_lane.training_levels(setup, settings, folder / "levels", nominal, ends, sums)
+    table = pam4_lane.interpolate_levels(levels)
+    figures = {}
+    for sign, name in ((1, "high"), (-1, "low")):
+        found = pam4_lane.trained_code(table, nominal + sign * three_sigma, folder / f"logic_{name}")
+        if found.level_fail:
+            raise RuntimeError(f"the level training failed with the trip 3 sigma {name}")
+        figures[f"level_code_3sigma_{name}"] = found.code
+        figures[f"level_rlm_3sigma_{name}"] = pam4.rlm(table[found.code])
+    figures["level_rlm_at_3sigma"] = min(figures["level_rlm_3sigma_high"], figures["level_rlm_3sigma_low"])
+    return figures
 
 
 def main(argv=None):
@@ -118,7 +139,10 @@ def main(argv=None):
     setup = spice.Setup(args.corner, args.run)
     try:
         figures = run_mismatch(setup, args.workers)
-        figures.update(level_figures(*run_level(setup, args.workers)))
+        nominal, after_high, trips = run_level(setup, args.workers)
+        figures.update(level_figures(nominal, after_high, trips))
+        three_sigma = figures["level_offset_3sigma_mv"] * 1e-3
+        figures.update(trained_rlm(setup, int(figures["cal_code"]), nominal, three_sigma))
     except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -221,10 +221,18 @@ def training_levels(setup, settings, folder, trip_v, ends, sums, extra=()):
     return levels
 
 
+def trained_code(table, trip_v, folder):
+    """larix_level_cal on the comparator answers that table and trip_v give."""
+    from larix import rtl
+
+    high_a, high_b = comparator_tables(table, trip_v)
+    return rtl.level_train(high_a, high_b, folder, start_code=codes.DEFAULTS["trim"])
+
+
 def train(setup, settings, folder, extra=()):
     """The level comparator's trip at the pads' common mode, the static levels, and
     larix_level_cal run on the comparator's answers."""
-    from larix import level_sense, rtl
+    from larix import level_sense
 
     folder = Path(folder)
     sums = {}
@@ -233,9 +241,7 @@ def train(setup, settings, folder, extra=()):
     trip = level_sense.trip_v(setup, folder / "trip", common_mode)
     levels = training_levels(setup, settings, folder / "levels", trip, ends, sums, extra)
     table = interpolate_levels(levels)
-    high_a, high_b = comparator_tables(table, trip)
-    found = rtl.level_train(high_a, high_b, folder / "logic", start_code=codes.DEFAULTS["trim"])
-    return Training(found, levels, table, trip, common_mode)
+    return Training(trained_code(table, trip, folder / "logic"), levels, table, trip, common_mode)
 
 
 def dc_figures(levels, trim, prefix=""):
@@ -252,11 +258,16 @@ def dc_figures(levels, trim, prefix=""):
 def transmitter_codes(setup):
     """The termination code that calibration finds at this corner and the FFE code that the
     model chose at ss, with the register defaults of the feedback codes."""
-    from larix import calibration, model
+    from larix import calibration
 
     _, found = calibration.calibrate(setup, setup.folder / "calibration")
-    settings = dict(codes.defaults(), term=found.code, ffe=model.read_code_file(), mode=codes.MODES["pam4"])
-    return settings, int(found.cal_fail)
+    return pam4_settings(found.code), int(found.cal_fail)
+
+
+def pam4_settings(term):
+    from larix import model
+
+    return dict(codes.defaults(), term=term, ffe=model.read_code_file(), mode=codes.MODES["pam4"])
 
 
 def symbol_stream():

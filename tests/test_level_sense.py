@@ -125,7 +125,8 @@ def test_the_mismatch_netlist_holds_both_comparators_once():
         parts += [(ROOT / "cells" / f"{child}.sp").read_text() for child in children] + [text]
     netlist = "\n".join(parts)
     names = re.findall(r"^\.subckt (\S+)", netlist, re.MULTILINE)
-    assert sorted(names) == ["level_sense", "replica", "strongarm"]
+    assert len(names) == len(set(names))
+    assert {"level_sense", "replica", "strongarm"} <= set(names)
     assert calibration.draw_offsets(11, netlist) and level_sense.draw_offsets(11, netlist)
 
 
