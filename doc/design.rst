@@ -666,33 +666,87 @@ Verification
 ``benches/logic.py`` runs the cocotb testbenches in ``tests/logic/`` on Icarus and the reset
 test ``tests/logic/larix_reset_tb.sv``, and prints ``failures`` and ``tests``. The calibration
 and bring-up tests take their comparator tables from ``larix.calibration.replica_table`` at
-tt, ss and ff, or from a file given with ``--tables``. The reset test checks that every output
-of ``larix_top`` is 0 or 1 at both edges of ``clk`` and ``c90`` for 3000 word clocks from the
-first clock in reset, through a bring-up, the pattern and reads of every address.
+tt, ss and ff, or from a file given with ``--tables``. The level training tests take the
+static pad levels at each trim code and corner from ``tests/cases/level_tables.json``, which
+the pam4 bench writes from its schematic runs, or from a file given with ``--level-tables``.
+The bench cannot run without them. The reset test checks that every output of ``larix_top`` is
+0 or 1 at both edges of ``clk`` and ``c90`` for 6000 word clocks from the first clock in reset,
+through an NRZ bring-up, the pattern, a change to PAM4 with its training, a PAM4 bring-up on
+the chopped comparator, a change back to NRZ and reads of every address.
+
+The testbenches model ``level_sense`` from the level tables. Its input is the mean of the
+static levels of the symbols sent, at the code on the trim pins, negated when ``level_swap`` is
+high, and it answers 1 when that input plus its offset is above zero. ``level_cal`` takes the
+symbols from the word that ``larix_level_cal`` sends, and ``top`` from the last 128 symbols on
+the lanes, where NRZ lanes count as ±250 mV, so a training in NRZ would saturate. A trained
+code must give an RLM of 0.95 or more, 3·Vmin/Vpp of its four static levels, and must equal
+the code of a Python model of the two searches (``tests/logic/support.py``).
 
 ``make logic`` synthesises ``larix_top`` with Yosys (``read_slang``, ``synth``, no latch
 allowed) and runs the bench on made-up monotonic tables in
-``tests/cases/made_up_replica_tables.json``, which are not replica results.
+``tests/cases/made_up_replica_tables.json``, which are not replica results, and on the
+committed level tables.
 
 ============== ===== ==========================================================================
 Testbench      Tests What they check
 ============== ===== ==========================================================================
-``prbs_gen``   4     PRBS7 and PRBS15 against ``larix.prbs``, one flipped bit, restart from seed
-``prbs_chk``   5     errors counted exactly on both polynomials, no lock on zeros, noise or the
-                     wrong polynomial, lock lost and regained, clear
-``gearbox``    4     order against ``lanes_from_serial`` at two clock phases, lane 0 carries
-                     bits 0, 8, 16 and 24, lanes change only on the lane clock
-``regs``       5     reset values, write and read back, pulses, calibration load, status fields
-``seq``        7     bring-up order, each time-out and its status code, restart
+``prbs_gen``   7     PRBS7 and PRBS15 against ``larix.prbs`` in 32-bit words and in 64-bit PAM4
+                     words, one flipped bit in each mode, restart from seed
+``prbs_chk``   7     errors counted exactly on both polynomials in both modes, no lock on
+                     zeros, noise or the wrong polynomial, lock lost and regained, clear
+``gearbox``    9     NRZ order against ``lanes_from_serial`` at two clock phases with the LSB
+                     lanes low, lane 0 carries bits 0, 8, 16 and 24, lanes change only on the
+                     lane clock, the PAM4 Gray map against ``larix.pam4`` at two phases on both
+                     polynomials, four levels on lanes 0 and 8
+``regs``       7     reset values, write and read back of every field, pulses, the calibration
+                     and level training loads with the bus winning, status fields, level status
+                     with ``level_fail`` hidden in NRZ
+``seq``        13    bring-up order, each time-out and its status code, restart, a PAM4
+                     bring-up through LEVEL, the level time-out and out of range, NRZ never
+                     training and ignoring ``level_fail``, mode changes in RUN, a change to NRZ
+                     during a training
 ``cal``        12    replica table at each corner, the final-code rule, ``cal_fail`` at both
                      ends, a slow comparator, 8 ns of settling before each comparator edge
-``top``        8     bring-up at each corner with the committed FFE code written first,
+``level_cal``  23    the level tables of each corner with both methods, a planted offset of
+                     +6.8 mV and −6.8 mV at each corner with both methods (PR1), the pattern and
+                     swap of each search, ``level_fail`` on answers that never change and on an
+                     offset past the range, the second search saturating, the settling before
+                     each comparator edge
+``top``        18    NRZ bring-up at each corner with the committed FFE code written first,
                      unreachable reference, bias time-out, source against checker on both
-                     polynomials, PRBS7 on the lanes
+                     polynomials, PRBS7 on the lanes, PAM4 bring-up at each corner with the
+                     trim pins stepping without a glitch, a planted offset through the
+                     registers with both methods, a trim that cannot be reached, PAM4 to NRZ
+                     to PAM4 with no false failure (PR5), source against checker in PAM4 on
+                     both polynomials, PRBS7 symbols on the lanes
 reset          1     no x or z on any output after reset
 ============== ===== ==========================================================================
 
-With the made-up tables, ``make logic`` gave 46 tests and 0 failures. On the replica's own
+On commit 688f14c, ``python3 benches/logic.py`` with the replica's own tables and the level
+tables of commit b62480a gave 97 tests and 0 failures, and so did ``make logic``. The trained
+codes were these (the searches' codes in brackets):
+
+====== ======================== ======================== ========================
+Corner No offset                +6.8 mV                  −6.8 mV
+====== ======================== ======================== ========================
+tt     12 (13, 13), RLM 0.977   13 (6, 21), RLM 0.996    13 (21, 6), RLM 0.996
+ss     12 (12, 13), RLM 0.980   11 (2, 22), RLM 0.982    11 (21, 3), RLM 0.982
+ff     8 (9, 9), RLM 0.995      8 (3, 15), RLM 0.995     8 (15, 3), RLM 0.995
+====== ======================== ======================== ========================
+
+The chopped method gave the same codes except at ss, where it gave 11 with no offset and the
+searches (2, 21) and (21, 2) with the offset. The levels at ss are not quite odd-symmetric
+(the means of the two patterns differ from opposites by 0.5 to 0.7 mV), which the
+complementary pattern cancels and the chopped one does not.
+
+The planted fault ``level_search_inputs_swapped`` (``tests/faults/``) makes the second search
+of the complementary method swap the inputs as well and take the answer as it comes. On a
+copy of commit 688f14c with its patch applied, the bench gave 8 failures of 97: the six
+planted-offset cases of that method in ``level_cal``, with RLM from 0.56 to 0.84, its pattern
+case, and ``top``'s planted offset with that method.
+
+Before the PAM4 logic the bench had 46 tests, and with the made-up tables ``make logic`` gave 0
+failures. On the replica's own
 tables, ``signoff sim signoff/larix.toml logic`` on commit f32dbbe gave the same, with the
 comparator turning between codes 26 and 27 at tt, 42 and 43 at ss and 10 and 11 at ff. That
 run had the 50 Ω termination target. With the 53.6 Ω target the replica's tables turn between
@@ -723,6 +777,25 @@ word clock 106 and takes 9 comparator decisions from code 32 to code 25, the che
 locks, and the sequencer reaches RUN in word clock 187.
 
 .. image:: plots/training.png
+
+``python3 benches/logic.py --run DIR --pam4-trace CORNER`` likewise writes the PAM4 bring-up
+test of ``top`` at that corner to ``DIR/training_pam4.csv``: the sequencer state and status
+code, the bus strobe and address, the mode, the calibration's busy flag and codes, the level
+training's busy flag, comparator clock, swap and answer, the search (1 or 2, 0 outside the
+training), the answer that ``larix_level_cal`` acts on, before the second search inverts it, the
+trim pins, both search codes, ``level_fail``, ``data_enable`` and the checker's lock. Its first
+lines also name the source of the level tables. ``make training_pam4`` runs it at tt
+(``TRAINING_CORNER`` picks another corner) and draws it with ``python3 -m larix.training
+--pam4`` into ``doc/plots/training_pam4.png``, with no stretch cut out.
+
+In the committed plot, from the commands of ``make training_pam4`` on commit 688f14c, the host
+writes ``MODE`` and then the start. Calibration starts in word clock 106, and the level
+training in word clock 180. The first search climbs from code 8 to code 13 in six decisions,
+the first of them in word clock 312, after the long first settling. The second, on 0, 2, 2, 2,
+takes two decisions, at 13 and 12, and ends on 13, so the trim code is 12. The sequencer
+reaches RUN in word clock 669.
+
+.. image:: plots/training_pam4.png
 
 Layout of the logic
 -------------------
