@@ -94,8 +94,9 @@ async def patterns_and_swap(dut, method):
         if not sent or sent[-1] != (word, swap):
             sent.append((word, swap))
     second = (WORD_3111, 1) if chop else (WORD_0222, 0)
+    shown = [(hex(word), swap) for word, swap in sent]
     assert sent == [(WORD_3111, 0), second], \
-        f"{method}: sent {[(hex(word), swap) for word, swap in sent]}, expected 3111 unswapped, then {hex(second[0]), second[1]}"
+        f"{method}: sent {shown}, expected {hex(WORD_3111)} unswapped, then {hex(second[0])} with swap {second[1]}"
 
 
 @cocotb.test()
