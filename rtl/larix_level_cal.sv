@@ -1,10 +1,10 @@
 // PAM4 level training of the 5-bit LSB trim code. It sends the pattern 3, 1, 1, 1 in place of
-// the data word and steps the code from start_code, one code a comparator decision and down on
-// an answer of 1, until the answer turns, ending like larix_cal on the lowest code that answers 1.
-// A second search from that code repeats this with one inversion of the signal against the
-// comparator's offset (the pattern 0, 2, 2, 2 with chop low, the comparator's inputs swapped with
-// chop high) and the answer inverted, so the offset cancels in the mean of the two codes.
-// level_fail is raised when a search would have to pass 0 or 31.
+// the data word and walks the code up from 0, one code a comparator decision, until the
+// comparator first answers 1. A second search walks down from 31 with one inversion of the
+// signal against the comparator's offset (the pattern 0, 2, 2, 2 with chop low, the comparator's
+// inputs swapped with chop high) until it too first answers 1, and the mean of the two codes is
+// loaded, so the offset cancels. level_fail is raised when a search answers 1 at its first code
+// or reaches the far end without one, and the code then returns to start_code.
 module larix_level_cal #(
     parameter int SETTLE       = 32,
     parameter int FIRST_SETTLE = 128
@@ -39,29 +39,22 @@ module larix_level_cal #(
   logic                  first;
   logic                  second;
   logic                  chopping;
-  logic                  direction;
   logic                  sync1, sync2;
-  logic                  raise;
   logic                  deciding;
   logic                  settled;
-  logic [4:0]            found;
   logic [5:0]            sum;
 
-  assign word  = second && !chopping ? PATTERN_0222 : PATTERN_3111;
-  assign swap  = second && chopping;
+  assign word = second && !chopping ? PATTERN_0222 : PATTERN_3111;
+  assign swap = second && chopping;
 
-  // the second search inverts the answer either way, so a 1 still lowers the code
-  assign raise    = !(sync2 ^ second);
   assign deciding = count == COUNT_BITS'((first ? FIRST_SETTLE : SETTLE) + HIGH - 1);
   assign settled  = count >= COUNT_BITS'((first ? FIRST_SETTLE : SETTLE) - 1);
 
-  // upper code of the pair whose answers differ
-  assign found = raise ? code + 5'd1 : code;
-
-  // Each crossing lies half a code below its search's code, so their midpoint is
-  // (first + second - 1) / 2. A tie goes to the lower code, because RLM falls faster above the
-  // ideal code than below it, the inner spacing shrinking faster than the outer one grows.
-  assign sum   = {1'b0, first_code} + {1'b0, found} - 6'd1;
+  // The first crossing lies half a code below its code and the second half a code above, so
+  // their midpoint is the mean of the two codes. A tie goes to the lower code, because RLM falls
+  // faster above the ideal code than below it, the inner spacing shrinking faster than the outer
+  // one grows.
+  assign sum = {1'b0, first_code} + {1'b0, code};
 
   // comparator answer into the word clock domain
   always_ff @(posedge clk or negedge rst_n)
@@ -73,15 +66,16 @@ module larix_level_cal #(
       sync2 <= sync1;
     end
 
-  // searches
+  // Both searches walk toward the crossing from the end where the comparator answers 0 and stop
+  // on its first 1. The StrongARM's SR latch moves its trip by about 1 mV with the last answer,
+  // so each search's deciding answer must follow a 0 for that shift to cancel in the mean too.
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
       count       <= '0;
       first       <= 1'b1;
       second      <= 1'b0;
       chopping    <= 1'b0;
-      direction   <= 1'b0;
-      code        <= 5'd8;
+      code        <= 5'd12;
       busy        <= 1'b0;
       done        <= 1'b0;
       level_fail  <= 1'b0;
@@ -97,7 +91,7 @@ module larix_level_cal #(
         first       <= 1'b1;
         second      <= 1'b0;
         chopping    <= chop;
-        code        <= start_code;
+        code        <= 5'd0;
         busy        <= 1'b1;
         level_fail  <= 1'b0;
         first_code  <= '0;
@@ -111,29 +105,29 @@ module larix_level_cal #(
         if (deciding) begin
           count <= '0;
           first <= 1'b0;
-          if (first) direction <= raise;
           if (steps != 7'h7f) steps <= steps + 7'd1;
 
-          if (!first && raise != direction) begin
+          if (sync2 && first || !sync2 && code == (second ? 5'd0 : 5'd31)) begin
+            if (second) second_code <= code;
+            else first_code <= code;
+            code       <= start_code;
+            busy       <= 1'b0;
+            done       <= 1'b1;
+            level_fail <= 1'b1;
+          end else if (sync2) begin
             if (!second) begin
-              first_code <= found;
-              code       <= found;
+              first_code <= code;
+              code       <= 5'd31;
               second     <= 1'b1;
               first      <= 1'b1;
             end else begin
-              second_code <= found;
+              second_code <= code;
               code        <= sum[5:1];
               busy        <= 1'b0;
               done        <= 1'b1;
             end
-          end else if (raise && code == 5'd31 || !raise && code == 5'd0) begin
-            if (second) second_code <= code;
-            else first_code <= code;
-            busy       <= 1'b0;
-            done       <= 1'b1;
-            level_fail <= 1'b1;
           end else begin
-            code <= raise ? code + 5'd1 : code - 5'd1;
+            code <= second ? code - 5'd1 : code + 5'd1;
           end
         end
       end

@@ -107,9 +107,9 @@ def below(code_at):
 
 def test_level_training_searches_twice_and_takes_the_mean(tmp_path):
     result = rtl.level_train(above(12), below(14), tmp_path)
-    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (12, False, 12, 14, 8)
-    assert result.trace == [(1, 8, False), (1, 9, False), (1, 10, False), (1, 11, False), (1, 12, True),
-                            (2, 12, True), (2, 13, True), (2, 14, False)]
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (12, False, 12, 13, 32)
+    assert result.trace == ([(1, code, code >= 12) for code in range(13)]
+                            + [(2, code, code < 14) for code in range(31, 12, -1)])
 
 
 def test_level_training_rounds_a_tie_down(tmp_path):
@@ -118,20 +118,25 @@ def test_level_training_rounds_a_tie_down(tmp_path):
     assert rtl.level_train(above(12), below(14), tmp_path / "even").code == 12
 
 
-def test_level_training_from_above(tmp_path):
+def test_searches_start_at_the_ends_whatever_the_start_code(tmp_path):
     result = rtl.level_train(above(5), below(7), tmp_path, start_code=20)
-    assert (result.code, result.first_code, result.second_code) == (5, 5, 7)
-    assert result.trace[0] == (1, 20, True) and result.trace[-1] == (2, 7, False)
+    assert (result.code, result.first_code, result.second_code) == (5, 5, 6)
+    assert result.trace[0] == (1, 0, False) and result.trace[-1] == (2, 6, True)
 
 
 def test_first_search_saturating_keeps_the_start_code(tmp_path):
     result = rtl.level_train([True] * 32, below(14), tmp_path, start_code=9)
-    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (9, True, 0, None, 10)
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (9, True, 0, None, 1)
+
+
+def test_first_search_reaching_the_top_fails(tmp_path):
+    result = rtl.level_train([False] * 32, below(14), tmp_path, start_code=9)
+    assert (result.code, result.level_fail, result.first_code, result.steps) == (9, True, 31, 32)
 
 
 def test_second_search_saturating_raises_level_fail(tmp_path):
     result = rtl.level_train(above(12), [True] * 32, tmp_path)
-    assert (result.code, result.level_fail, result.first_code, result.second_code) == (8, True, 12, 31)
+    assert (result.code, result.level_fail, result.first_code, result.second_code) == (rtl.TRIM_RESET, True, 12, 31)
     assert result.trace[-1] == (2, 31, True)
 
 
@@ -150,13 +155,15 @@ def test_planted_offset_cancels_in_both_methods(tmp_path, offset):
     chopped = rtl.level_search(tables["high_a"], tables["high_b"], tmp_path / "chop", chop=True,
                                swapped_a=tables["swapped_a"])
     assert complement.code == chopped.code == 12
-    assert abs(complement.first_code - complement.second_code) == 8
+    # each search ends on the first code past its crossing, 8.3 or 16.3
+    expected = (17, 8) if offset < 0 else (9, 16)
+    assert (complement.first_code, complement.second_code) == expected
 
 
 def test_chopping_without_swapped_tables_sees_no_offset_to_cancel(tmp_path):
     tables = offset_tables(12.3, 4.0)
     result = rtl.level_search(tables["high_a"], tables["high_b"], tmp_path, chop=True)
-    assert result.first_code == result.second_code == 9
+    assert (result.first_code, result.second_code) == (9, 8)
 
 
 def test_hung_level_training_fails(tmp_path):

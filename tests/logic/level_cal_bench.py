@@ -4,8 +4,8 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from support import (OFFSET_MV, PATTERN_0222, PATTERN_3111, TRIM_RESET, expected_training, level_answer,
-                     level_tables, reset, rlm, start_clocks, symbols_word, value, wait_for, word_symbols)
+from support import (OFFSET_MV, PATTERN_0222, PATTERN_3111, TRIM_RESET, LevelComparator, expected_training,
+                     level_tables, pad_mean, reset, rlm, start_clocks, symbols_word, value, wait_for, word_symbols)
 
 TABLES, _ = level_tables()
 CORNERS = ["tt", "ss", "ff"]
@@ -16,11 +16,12 @@ WORD_0222 = symbols_word(PATTERN_0222)
 
 async def level_sense(dut, levels, offset, seen, delay_ps=1000):
     """Decides on the rising comp_clk from the word, trim code and swap, resets while it is low."""
+    comparator = LevelComparator(offset)
     dut.level_high.value = 0
     while True:
         await RisingEdge(dut.comp_clk)
         word, code, swap = value(dut.word), value(dut.code), value(dut.swap)
-        answer = level_answer(levels[code], word_symbols(word), swap, offset)
+        answer = comparator.decide(pad_mean(levels[code], word_symbols(word)), swap)
         seen.append((word, swap, code, answer))
         await Timer(delay_ps, unit="ps")
         dut.level_high.value = int(answer)
@@ -106,7 +107,7 @@ async def unreachable_trim_raises_level_fail(dut):
     # answers that never change, either way
     always_high = levels * 0 + [-100.0, 100.0, 100.0, 100.0]
     (_, fail, first, _, steps), _ = await train(dut, always_high)
-    assert (fail, first, steps) == (1, 0, TRIM_RESET + 1), f"fail {fail}, first {first}, {steps} steps"
+    assert (fail, first, steps) == (1, 0, 1), f"fail {fail}, first {first}, {steps} steps"
     always_low = levels * 0 + [-100.0, -100.0, -100.0, 100.0]
     (_, fail, first, _, _), _ = await train(dut, always_low, restart=False)
     assert (fail, first) == (1, 31), f"fail {fail}, first {first}"

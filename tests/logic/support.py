@@ -17,7 +17,7 @@ WORD_PS = 2000
 LANE_PS = 500
 C90_DELAY_PS = 125
 RESET_CODE = 32
-TRIM_RESET = 8
+TRIM_RESET = 12
 TRIM_CODES = 32
 
 # register map
@@ -83,10 +83,24 @@ def pad_mean(row, symbols):
     return float(np.mean(np.asarray(row)[np.asarray(symbols)]))
 
 
-def level_answer(row, symbols, swap, offset):
-    """level_sense: 1 when the input, negated by swap, plus the offset is above zero."""
-    signal = pad_mean(row, symbols)
-    return (-signal if swap else signal) + offset > 0
+# level_sense's SR latch moves the trip by its last answer, 0.90 mV either way in the nominal
+# run of the mismatch bench at tt
+HYSTERESIS_MV = 0.9
+
+
+class LevelComparator:
+    """level_sense: 1 when the input, negated by swap, plus the offset is above the trip, which
+    lies HYSTERESIS_MV above zero after a 0 and as far below it after a 1."""
+
+    def __init__(self, offset=0.0, hysteresis=HYSTERESIS_MV):
+        self.offset = offset
+        self.hysteresis = hysteresis
+        self.last = False
+
+    def decide(self, signal, swap):
+        trip = -self.hysteresis if self.last else self.hysteresis
+        self.last = (-signal if swap else signal) + self.offset > trip
+        return self.last
 
 
 class Training(NamedTuple):
@@ -97,31 +111,37 @@ class Training(NamedTuple):
     steps: int
 
 
-def expected_training(levels, offset=0.0, chop=False, start=TRIM_RESET):
-    """The training's result: two searches that end like larix_cal's, and the midpoint of their
-    crossings rounded down."""
-    decisions = []
+def expected_training(levels, offset=0.0, chop=False, start=TRIM_RESET, hysteresis=HYSTERESIS_MV):
+    """The training's result: a search up from 0 and one down from 31, each ending on the
+    comparator's first 1, and the mean of their codes rounded down."""
+    comparator = LevelComparator(offset, hysteresis)
+    decisions = 0
 
-    def search(code, high):
-        rising = not high(code)
+    def search(code, step, answer):
+        nonlocal decisions
+        first = True
         while True:
-            decisions.append(code)
-            if high(code) == rising:
-                return (code if rising else code + 1), False
-            if code == (TRIM_CODES - 1 if rising else 0):
+            decisions += 1
+            high = answer(code)
+            if high and first or not high and code == (0 if step < 0 else TRIM_CODES - 1):
                 return code, True
-            code += 1 if rising else -1
+            if high:
+                return code, False
+            code += step
+            first = False
 
-    first, failed = search(start, lambda code: level_answer(levels[code], PATTERN_3111, False, offset))
+    first, failed = search(0, 1, lambda code: comparator.decide(pad_mean(levels[code], PATTERN_3111), False))
     if failed:
-        return Training(start, True, first, None, len(decisions))
+        return Training(start, True, first, None, decisions)
     if chop:
-        second, failed = search(first, lambda code: not level_answer(levels[code], PATTERN_3111, True, offset))
+        second, failed = search(TRIM_CODES - 1, -1,
+                                lambda code: comparator.decide(pad_mean(levels[code], PATTERN_3111), True))
     else:
-        second, failed = search(first, lambda code: not level_answer(levels[code], PATTERN_0222, False, offset))
+        second, failed = search(TRIM_CODES - 1, -1,
+                                lambda code: comparator.decide(pad_mean(levels[code], PATTERN_0222), False))
     if failed:
-        return Training(start, True, first, second, len(decisions))
-    return Training((first + second - 1) // 2, False, first, second, len(decisions))
+        return Training(start, True, first, second, decisions)
+    return Training((first + second) // 2, False, first, second, decisions)
 
 
 def rlm(row):
@@ -224,11 +244,11 @@ class Pads:
 
 async def level_sense(dut, pads, offset=0.0, delay_ps=1000):
     """level_sense on larix_top's pads: decides on the rising level_clk, resets while it is low."""
+    comparator = LevelComparator(offset)
     dut.level_high.value = 0
     while True:
         await RisingEdge(dut.level_clk)
-        signal = pads.mean()
-        answer = (-signal if value(dut.level_swap) else signal) + offset > 0
+        answer = comparator.decide(pads.mean(), value(dut.level_swap))
         await Timer(delay_ps, unit="ps")
         dut.level_high.value = int(answer)
         await FallingEdge(dut.level_clk)

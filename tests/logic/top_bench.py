@@ -192,9 +192,12 @@ async def pam4_bring_up_with_level_tables(dut, corner):
         assert await bus.read(TERM) == expected_code(TABLES[corner])[0]
         assert await bus.read(ERRORS) == 0
 
-        # the pins step by one code a decision and then once to the result, with no glitch between
-        steps = [after - before for before, after in zip([TRIM_RESET] + pins, pins)]
-        assert all(abs(step) == 1 for step in steps[:-1]) and pins[-1] == expected.code, f"trim pins went {pins}"
+        # the pins walk up from 0 and down from 31 a code a decision, then go once to the result,
+        # with no glitch between
+        up = list(range(0, expected.first + 1))
+        down = list(range(31, expected.second - 1, -1))
+        walked = up + down + ([expected.code] if expected.code != expected.second else [])
+        assert pins == walked, f"trim pins went {pins}"
     finally:
         if trace:
             trace.write()
