@@ -28,8 +28,8 @@ LEVEL_BITS = 4
 # PRBS stretch at code 7 for the skew and the headroom
 PRBS_BITS = 40
 
-# PRBS stretch for the skew of the MSB and LSB data at pam4_sum
-SKEW_BITS = 32
+# The PAM4 FFE code is chosen on the model at ss, so only ss runs the eight PAM4 pulses
+PAM4_MODEL_CORNERS = ("ss",)
 
 # The first bit reaches the pads about 0.5 ns after its launch at tt, so runs end 16 UI
 # after the last launch to leave room for the slower corners.
@@ -48,10 +48,10 @@ CLEAN_STATE_V = 0.05
 TILT_A = 60e-6
 
 
-def deck(setup, title, bits, settings, control, extra="", lsb_bits=None):
+def deck(setup, title, bits, settings, control, extra=""):
     """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
     return f"""{deck_head(setup, f"Larix blocks, {title}", [MUX4, TOP, CHANNEL[1]])}
-{transmitter(setup, bits, settings, lsb_bits=lsb_bits)}
+{transmitter(setup, bits, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -65,21 +65,21 @@ echo "larix run complete"
 """
 
 
-def transient_deck(setup, title, bits, settings, stop, data, probes, lsb_bits=None):
+def transient_deck(setup, title, bits, settings, stop, data, probes):
     control = f"""tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata {data} {" ".join(probes)}"""
-    return deck(setup, title, bits, settings, control, lsb_bits=lsb_bits)
+    return deck(setup, title, bits, settings, control)
 
 
-def run_transient(setup, name, bits, settings, probes, lsb_bits=None):
+def run_transient(setup, name, bits, settings, probes):
     folder = setup.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     stop = FIRST_PHASE + LANE_LAUNCH + (len(bits) + TAIL_BITS) * UI
     path = folder / f"{name}.sp"
-    path.write_text(transient_deck(setup, name, bits, settings, stop, f"{name}.dat", probes, lsb_bits))
+    path.write_text(transient_deck(setup, name, bits, settings, stop, f"{name}.dat", probes))
     spice.run(path, folder)
     return waveform.read_wrdata(folder / f"{name}.dat", probes)
 
@@ -162,29 +162,6 @@ def stack_run(setup, settings, code):
     for group, pairs in drops.items():
         figures[f"{group}_edge_low_v_code{code}"] = measure.lowest_drop(pairs, time, start, stop)[0]
     figures[f"pad_current_ma_prbs_code{code}"] = measure.window_mean(time, data["i(vss_dac)"], start, stop) * 1e3
-    return figures
-
-
-def pam4_skew(setup, settings):
-    """Mean delay from the MSB main mux to the LSB one, both serializers sending the same PRBS7
-    stretch in PAM4, so that every crossing has a partner."""
-    import pam4_lane
-
-    bits = [0] * LEAD_BITS + [int(bit) for bit in prbs.prbs7(SKEW_BITS)]
-    data = run_transient(setup, "pam4_skew", bits, dict(settings, mode=codes.MODES["pam4"]), pam4_lane.MUX_PROBES,
-                         lsb_bits=bits)
-    start = FIRST_PHASE + LANE_LAUNCH + LEAD_BITS * UI
-    return {"msb_lsb_skew_ps": pam4_lane.skew(data, (start, data["time"][-1])) * 1e12}
-
-
-def pam4_levels(setup, settings):
-    """Static pad levels of the four symbols in PAM4 drive, and the trim code that evens them."""
-    import pam4_lane
-
-    trim, levels, saturated = pam4_lane.pick_trim(setup, dict(settings, mode=codes.MODES["pam4"]),
-                                                  setup.folder / "pam4_levels", extra=[pam4_lane.NOMINAL_TRIM])
-    figures = pam4_lane.dc_figures(levels, trim, prefix="pam4_")
-    figures.update(pam4_trim_code=trim, pam4_trim_saturated=saturated)
     return figures
 
 
@@ -534,6 +511,23 @@ def deemphasis(pulses):
     return figures
 
 
+def pam4_model_figures(result, committed):
+    """The PAM4 model's worst eye at the committed code, each code's, and the choice."""
+    if committed not in result.eyes:
+        raise ValueError(f"committed PAM4 FFE code {committed} was not run")
+    eye = result.eyes[committed]
+    figures = {"pam4_model_eye_width_ui": eye.width, "pam4_model_eye_height_mv": eye.height * 1e3}
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise ValueError(f"the model gives {name} = {value}")
+    for code, found in sorted(result.eyes.items()):
+        figures[f"pam4_model_width_code{code}_ui"] = found.width
+        figures[f"pam4_model_height_code{code}_mv"] = found.height * 1e3
+    figures.update(pam4_model_choice=result.choice, pam4_model_committed_code=committed,
+                   pam4_model_choice_moved=int(result.choice != committed))
+    return figures
+
+
 def run_blocks(setup, workers, figures):
     from larix import calibration, model
 
@@ -548,24 +542,25 @@ def run_blocks(setup, workers, figures):
     held = [(label, term, state) for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"]))
             for state in (0, 1)]
     # The model's pulse runs share one pool with the block runs, longest first
+    pam4_codes = FFE_CODES if setup.corner in PAM4_MODEL_CORNERS else ()
     with ThreadPoolExecutor(workers) as pool:
         pulse_jobs = {code: pool.submit(model.run_pulse, setup, setup.folder / "pulses" / f"ffe{code}", settings, code)
                       for code in FFE_CODES}
+        pam4_jobs = {code: pool.submit(model.run_pulse, setup, setup.folder / "pam4_pulses" / f"ffe{code}", settings,
+                                       code, "pam4")
+                     for code in pam4_codes}
         jobs = {
             "step": pool.submit(step, setup, settings),
             "code0": pool.submit(stack_run, setup, settings, 0),
             "code7": pool.submit(stack_run, setup, settings, 7),
             "operating": pool.submit(operating_points, setup, settings, [settings["term"]], (0, 7)),
             "transfer": pool.submit(transfer_sweep, setup, settings),
-            "pam4_skew": pool.submit(pam4_skew, setup, settings),
-            "pam4_levels": pool.submit(pam4_levels, setup, settings),
         }
         jobs.update({case: pool.submit(rout_held, setup, settings, case[1], case[2]) for case in held})
         results = {name: job.result() for name, job in jobs.items()}
         pulses = {code: job.result() for code, job in pulse_jobs.items()}
+        pam4_pulses = {code: job.result() for code, job in pam4_jobs.items()}
     figures.update(results["step"])
-    figures.update(results["pam4_skew"])
-    figures.update(results["pam4_levels"])
 
     # Rout of both sides in both data states, before and after trim
     for label, term in (("rout_untrimmed", RESET_CODE), ("rout", settings["term"])):
@@ -619,6 +614,12 @@ def run_blocks(setup, workers, figures):
     if figures["ffe_step_mean_db"] > 0:
         ratios = measure.step_ratios(steps)
         figures.update(ffe_step_largest_ratio=ratios.largest, ffe_step_smallest_ratio=ratios.smallest)
+
+    # PAM4 eyes on the PAM4 pulses, at the register default of the trim code
+    if pam4_pulses:
+        pam4_result = model.evaluate_pam4(setup, setup.folder / "pam4_model", settings, pulses=pam4_pulses,
+                                          fit=result.fit)
+        figures.update(pam4_model_figures(pam4_result, model.read_pam4_code_file()))
 
 
 def main(argv=None):

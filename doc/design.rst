@@ -347,13 +347,11 @@ the LSB weight runs from 0.86 to 1.67 units in steps of 0.054, and a larger weig
 outer spacings. Half a step of error leaves the levels within 2.7 % of even spacing, an RLM of
 0.973, before any other error.
 
-Until the level training exists, the pam4 bench and the blocks bench pick the trim code from
-static levels at their own corner. Each runs operating points of the whole transmitter with the
-clocks still and every latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0
-and 15, reads the code where the outer and inner spacings meet off the straight line between
-them, and runs that code for its levels. The blocks bench also runs code 3 for the compression
-with no trim. The tap is off
-for these points: at the sampling instant every earlier symbol is as likely as its negative,
+Until the level training exists, the pam4 bench picks the trim code from static levels at its
+own corner. It runs operating points of the whole transmitter with the clocks still and every
+latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0 and 15, reads the
+code where the outer and inner spacings meet off the straight line between them, and runs that
+code for its levels. The tap is off for these points: at the sampling instant every earlier symbol is as likely as its negative,
 so the tap adds nothing to a symbol's mean level, and its share of a static level would only
 bend the pick. A pick at either end of the range is printed as ``trim_saturated``.
 
@@ -362,9 +360,9 @@ Skew
 
 The MSB and LSB data must meet ``pam4_sum`` within ±3 ps, because their skew shows as jitter on
 the transitions between inner levels. The two serializers are the same cells on the same
-phases and clock with the same loads, so they skew only by what the runs show. The blocks bench
-sends the same bits on both and prints the mean delay from each MSB crossing to the LSB one
-(``msb_lsb_skew_ps``), and the pam4 bench prints the same over its symbols.
+phases and clock with the same loads, so they skew only by what the runs show. The pam4 bench
+prints the mean delay from each MSB crossing to the LSB one over its symbols
+(``msb_lsb_skew_ps``).
 
 PAM4 bench
 ~~~~~~~~~~
@@ -767,9 +765,10 @@ RTL search from code 32) and uses the code found for every figure after it. When
 ``cal_fail`` is raised, the code the search stopped at is used, so the rows that follow fail
 on their own figures. The feedback codes are the register defaults and the FFE code is the
 committed one in ``larix/ffe_code.toml``, except where a figure names its own code. After the
-calibration's own runs, eight block runs (step, code 7, operating points and four held-lane
-Rout runs) and the eight pulse runs of the model, one for each FFE code, share one pool of
-eight ngspice runs. Every transistor transient of the benches takes a 2 ps largest time step
+calibration's own runs, the block runs (step, codes 0 and 7, operating points, DC transfer and
+four held-lane Rout runs) and the eight pulse runs of the model, one for each FFE code, share
+one pool of ngspice runs. At ss the pool also takes the eight PAM4 pulse runs of the model.
+Every transistor transient of the benches takes a 2 ps largest time step
 (``larix.lane.MAX_STEP``). Against 1 ps on the same pulse run at tt it moved the far-end eye by
 0.2 mV, the step's rise time by 0.02 ps and de-emphasis by 0.003 dB, and it saves about 40 %
 of the run time.
@@ -835,14 +834,6 @@ Figure                          Definition
 ``linear_input_mv``,            largest drive whose outer levels stay within 5 % of the straight line through
 ``linear_outer_fraction``       the inner ones, and its outer pad level as a fraction of the full NRZ level.
                                 These are in NRZ mode, through the summer's NRZ drive.
-``pam4_dc_level0_mv`` to        DC transfer in PAM4 drive: the static pad levels of the four symbols at
-``pam4_dc_level3_mv``,          the trim code that evens them, their RLM, and the compression of the outer
-``pam4_dc_rlm``,                levels against the line through the inner ones with no trim (code 3). See
-``pam4_dc_compression_pct``,    "PAM4 mode", Trim.
-``pam4_trim_code``,
-``pam4_trim_saturated``
-``msb_lsb_skew_ps``             mean delay from each crossing of the MSB main mux to the LSB one, both
-                                serializers sending the same 32 PRBS7 bits in PAM4 mode
 ``fb1_vds_low_v``,              lowest drain-source voltage of the devices that carry the tail current of
 ``fb2_vds_low_v``               ``fb1`` and ``fb2``, on both sides, from operating points at fb codes 0 (the
                                 dummy quad and its tails) and 7 (the input pair and its tails)
@@ -852,6 +843,14 @@ Figure                          Definition
 ``model_eye_height_mv``         runs
 ``model_choice``,               the code the model chooses at this corner, and 1 when it differs from the
 ``model_choice_moved``          committed code. The row ``model_choice_held`` judges it at ss.
+``pam4_model_eye_width_ui``,    ss only: the model's worst PAM4 eye at a symbol error ratio of 1e-6 at the
+``pam4_model_eye_height_mv``    committed PAM4 FFE code in ``larix/pam4_ffe_code.toml``, from eight pulse
+                                runs in PAM4 drive at the trim code's reset value (see "PAM4 eye")
+``pam4_model_width_code*_ui``,  ss only: the same for each FFE code
+``pam4_model_height_code*_mv``
+``pam4_model_choice``,          ss only: the PAM4 code the model chooses, the committed one, and 1 when
+``pam4_model_committed_code``,  they differ
+``pam4_model_choice_moved``
 =============================== ==========================================================================
 
 The operating points are taken with the clocks standing still. The latches that hold at that
@@ -1034,6 +1033,86 @@ Within a pulse run the far end superposed through the fit differs from the trans
 by about 1 mV rms (``far_superposition_rms_mv``). Waveforms built by superposition start from
 the operating point and carry 512 UI of the far-end pulse, because the trace's series
 resistance gives the channel a slow tail.
+
+PAM4 eye
+~~~~~~~~
+
+The PAM4 eye comes from the same pulses, run in PAM4 drive. A PAM4 pulse run is the NRZ pulse
+run with ``mode`` at 1 and the eight LSB lanes carrying the same bits as the MSB lanes, so every
+bit is symbol 3 or symbol 0 and the extracted response is a full outer step, with both
+``ffe_leg`` taps at their real timing. The trim code stays at its reset value of 8. The four
+symbols are taken as equally likely, and they weigh the outer step by −3/6, −1/6, 1/6 and 3/6,
+so neighbouring levels lie a third of the outer step apart. Each cursor h then contributes
+(cos(π f h) + cos(π f h / 3)) / 2 to the characteristic function of the ISI.
+
+Eye k (0 lower, 1 middle, 2 upper) parts the symbols above level k from those at or below it,
+as ``larix.pam4`` slices them. At a sampling phase and a threshold v its symbol error ratio is
+a quarter of the sum of P(sample < v) over the symbols above level k and P(sample > v) over the
+others. Jitter and noise are those of the NRZ eye, and each eye is read at a symbol error ratio
+of 1e-6:
+
+- The height of an eye is the span of thresholds at or below 1e-6 at that eye's own best phase.
+- The three thresholds sit midway between the mean levels at the phase where the worst of the
+  three heights is largest, as a receiver with one sampling clock would place them.
+- The width of an eye is its widest run of phases at or below 1e-6 at its own threshold.
+
+The model's PAM4 figures are those of the worst eye. A rectangular outer step of swing A
+without ISI checks the code. Each level carries a quarter of the symbols, so every height is
+A/3 − 2 · 4.47 · 1 mV. A jittered edge samples the neighbouring symbol, which lies across the
+middle threshold half the time and across an outer one 3/8 of the time, so the middle eye is the
+narrowest, at 1 − 2 · 4.61 · 0.01 = 0.908 UI. With the ISI of the real pulses it is the other
+way round, and the outer eyes are the narrower ones at every code that opens.
+
+Choice of the PAM4 FFE code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each PAM4 eye holds a third of the swing, and at ss the transistor eye misses its height row
+while its width has room, so we choose on height. Only codes whose worst eye is at least
+0.25 UI wide at 1e-6 take part, the limit of ``pam4_model_eye_width``. Worst heights within
+1 mV of the highest count as equal, because 1 mV is the rms noise that the model assumes and
+a smaller difference says little, and the widest of those codes is chosen. Heights are compared
+to 0.1 mV and widths to 1 mUI, and ties go to the higher eye, then to the lower code.
+``python3 -m larix.model choose-pam4 --corner ss --run DIR`` runs the calibration, the eight
+PAM4 pulses and their eyes, and writes ``larix/pam4_ffe_code.toml`` with the code, the rule's
+two numbers and every code's eye.
+
+The table comes from ``python3 -m larix.model choose-pam4 --corner ss --run DIR --workers 3
+--plot doc/plots/bathtub_pam4_ss.png`` on the cells of commit e0dfc25, with the termination at
+code 41 and the driver wire loads doubled. It took 10.7 CPU minutes. Heights and widths are at
+a symbol error ratio of 1e-6.
+
+==== ============= ============= ============= ============= ============= =============
+FFE  Worst width   Worst height  Lower eye     Middle eye    Upper eye     Middle eye
+     (UI)          (mV)          width (UI)    width (UI)    width (UI)    height (mV)
+==== ============= ============= ============= ============= ============= =============
+0    0             0             0             0             0             0
+1    0.207         3.8           0.207         0.233         0.207         3.8
+2    0.392         15.7          0.392         0.463         0.392         15.7
+3    0.455         19.3          0.455         0.504         0.455         19.4
+4    0.371         19.5          0.371         0.485         0.371         20.1
+5    0.198         14.8          0.198         0.411         0.198         15.6
+6    0.078         7.6           0.078         0.206         0.078         8.6
+7    0             0             0             0.009         0             0.7
+==== ============= ============= ============= ============= ============= =============
+
+Code 3 is chosen. Code 4 is 0.2 mV higher, well inside the 1 mV band, and 84 mUI narrower.
+The PAM4 eye peaks two codes below the NRZ eye (code 5), and from code 4 up its outer eyes
+close much faster than the middle one. A second run of the command into a fresh folder gave
+the same figures to the last digit printed. The ``blocks`` bench at ss runs the same eight
+pulses and prints ``pam4_model_choice_moved``.
+
+.. image:: plots/bathtub_pam4_ss.png
+
+PAM4 agreement
+~~~~~~~~~~~~~~
+
+``larix.model.pam4_agreement`` runs one PAM4 pulse at the pam4 bench's own codes (its trim
+code and FFE code) and superposes the symbols that the bench sent, with jitter and noise off.
+It then searches the sampling phase and latency over 16 UI from the start of the first checked
+symbol at the pads, and measures the three eyes over the same 127 symbols with
+``larix.pam4.eyes``, as the bench does with the transistor wave. It returns
+``model_height_mv``, ``model_width_ui``, their errors against the transistor figures, and
+``model_symbol_errors`` and ``model_pulse_residual_mv``.
 
 AMI model
 ---------

@@ -14,7 +14,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.special import ndtri
 
-from larix import channel, codes, measure, prbs, spice, waveform
+from larix import channel, codes, measure, pam4, prbs, spice, waveform
 from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, MUX4, TOP, UI,
                         deck_head, transmitter)
 
@@ -22,11 +22,25 @@ ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "larix" / "ffe_code.toml"
 PLOT_FILE = ROOT / "doc" / "plots" / "bathtub_ss.png"
 COMMAND = "python3 -m larix.model choose"
+PAM4_CODE_FILE = ROOT / "larix" / "pam4_ffe_code.toml"
+PAM4_PLOT_FILE = ROOT / "doc" / "plots" / "bathtub_pam4_ss.png"
+PAM4_COMMAND = "python3 -m larix.model choose-pam4"
 
 # Assumptions of the statistical eye
 JITTER_UI = 0.01
 NOISE_V = 1e-3
 TARGET_BER = 1e-12
+
+# PAM4 links carry forward error correction, so their eyes are judged at a symbol error ratio
+# of 1e-6. A pulse in PAM4 drive is a full outer step, and the four symbols weigh it by
+# -3, -1, 1 and 3 sixths.
+TARGET_SER = 1e-6
+PAM4_WEIGHTS = (2 * np.arange(4) - 3) / 6
+
+# The PAM4 FFE code must keep the worst eye this wide at 1e-6, the model row's limit. Heights
+# within the model's rms noise of the highest are taken as equal, and the widest of them wins.
+PAM4_WIDTH_FLOOR_UI = 0.25
+PAM4_HEIGHT_BAND_V = NOISE_V
 
 # Pulse extraction
 SAMPLES_PER_UI = 32
@@ -60,7 +74,8 @@ class PulseResponse:
     A wave is modelled as offset + sum_k (bits[k] - 1/2) * response(t - bit_times[k]), so a
     response is the full swing of one bit. ``response`` is the wave launched into the channel,
     (v + 100 ohm * i) / 2 at the pads, and ``pad_response`` the pad voltage itself. Bit k
-    occupies bit_times[k] to bit_times[k] + ui at the pads.
+    occupies bit_times[k] to bit_times[k] + ui at the pads. In a PAM4 run the LSB lanes carry
+    the same bits as the MSB lanes, so a bit is symbol 3 or 0 and a response is the outer step.
     """
 
     code: int
@@ -77,6 +92,7 @@ class PulseResponse:
     pad_response: np.ndarray
     pad_offset: float
     residual_v: float
+    mode: str = "nrz"
 
 
 class StatisticalEye(NamedTuple):
@@ -106,6 +122,16 @@ class ModelResult:
     def __post_init__(self):
         self.widths = {code: eye.width for code, eye in self.eyes.items()}
         self.heights = {code: eye.height * 1e3 for code, eye in self.eyes.items()}
+
+
+@dataclass
+class Pam4ModelResult:
+    corner: str
+    eyes: dict
+    choice: int
+    pulses: dict
+    fit: channel.ChannelFit
+    cpu_s: float
 
 
 # Pattern
@@ -143,9 +169,10 @@ def symbols(bits, first, count):
 
 # Deck
 
-def pulse_deck(setup, bits, settings, stop):
-    return f"""{deck_head(setup, f"Larix pulse run, FFE code {settings['ffe']}", [MUX4, TOP, *CHANNEL])}
-{transmitter(setup, bits, settings)}
+def pulse_deck(setup, bits, settings, stop, lsb_bits=None):
+    title = f"Larix {'PAM4 ' if lsb_bits is not None else ''}pulse run, FFE code {settings['ffe']}"
+    return f"""{deck_head(setup, title, [MUX4, TOP, *CHANNEL])}
+{transmitter(setup, bits, settings, lsb_bits=lsb_bits)}
 * pad currents into the channel
 Vsensep padp nearp 0
 Vsensen padn nearn 0
@@ -282,21 +309,27 @@ def extract_pulse(code, bits, time, vpad, ipad, vfar, ui=UI, first_bit=FIRST_PHA
 
 # Transistor runs
 
-def run_pulse(setup, folder, settings, code):
+def run_pulse(setup, folder, settings, code, mode="nrz"):
+    """One pulse run at an FFE code, in NRZ or, with the LSB lanes on the MSB bits, in PAM4 drive."""
     folder = Path(folder)
-    settings = dict(settings, ffe=int(code))
+    if mode not in codes.MODES:
+        raise ValueError(f"mode {mode!r} is none of {', '.join(codes.MODES)}")
+    pam4_drive = mode == "pam4"
+    settings = dict(settings, ffe=int(code), mode=codes.MODES[mode])
     codes.check(settings)
     bits = pulse_pattern()
     stop = FIRST_PHASE + RUN_UI * UI
     deck = folder / "pulse.sp"
     folder.mkdir(parents=True, exist_ok=True)
-    deck.write_text(pulse_deck(setup, bits, settings, stop))
+    deck.write_text(pulse_deck(setup, bits, settings, stop, lsb_bits=bits if pam4_drive else None))
     spice.run(deck, folder)
     data = waveform.read_wrdata(folder / "pulse.dat", ["vpad", "ipad", "vfar"])
-    return extract_pulse(int(code), bits, data["time"], data["vpad"], data["ipad"], data["vfar"])
+    pulse = extract_pulse(int(code), bits, data["time"], data["vpad"], data["ipad"], data["vfar"])
+    pulse.mode = mode
+    return pulse
 
 
-def run_pulses(setup, folder, settings, codes=range(8), workers=4):
+def run_pulses(setup, folder, settings, codes=range(8), workers=4, mode="nrz"):
     """One transistor run a code, each in its own folder, at most workers at once."""
     folder = Path(folder)
     codes = [int(code) for code in codes]
@@ -305,7 +338,7 @@ def run_pulses(setup, folder, settings, codes=range(8), workers=4):
     if isinstance(workers, bool) or not isinstance(workers, int) or workers < 1:
         raise ValueError(f"workers must be a positive integer, got {workers!r}")
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        jobs = {code: pool.submit(run_pulse, setup, folder / f"ffe{code}", settings, code) for code in codes}
+        jobs = {code: pool.submit(run_pulse, setup, folder / f"ffe{code}", settings, code, mode) for code in codes}
         return {code: job.result() for code, job in jobs.items()}
 
 
@@ -351,66 +384,87 @@ def characteristic_function(cursors, noise_v, freq):
     return result
 
 
-def statistical_eye(far_pulse, ui, jitter_ui=JITTER_UI, noise_v=NOISE_V, ber=TARGET_BER, offset=0.0):
-    """Eye of far_pulse at the BER ber, with Gaussian jitter (UI rms) and noise (V rms).
-
-    BER(phase, v) = 1/2 P(sample of a 1 < v) + 1/2 P(sample of a 0 > v), and the jitter moves
-    the sampling instant of every cursor together. Phases are in UI from the pulse peak.
-    """
+def _check_eye_inputs(far_pulse, ui, jitter_ui, noise_v, rate, offset):
+    """Validated inputs of a statistical eye and the far-end pulse's samples a UI."""
     time, value = waveform.check_trace(far_pulse.time, far_pulse.value, "far-end pulse")
     ui = measure._positive(ui, "ui")
     noise_v = measure._positive(noise_v, "noise_v")
-    ber = measure._positive(ber, "ber")
+    rate = measure._positive(rate, "error ratio")
     offset = measure._finite(offset, "offset")
     jitter_ui = measure._finite(jitter_ui, "jitter_ui")
-    if jitter_ui < 0 or ber >= 0.5:
-        raise ValueError("jitter must not be negative and the BER must be under 0.5")
+    if jitter_ui < 0 or rate >= 0.5:
+        raise ValueError("jitter must not be negative and the error ratio must be under 0.5")
     step = time[1] - time[0]
     per_ui = int(round(ui / step))
     if per_ui < 16 or abs(per_ui * step - ui) > 1e-6 * ui or np.ptp(np.diff(time)) > 1e-6 * step:
         raise ValueError("the far-end pulse must lie on a uniform grid of at least 16 samples a UI")
-    peak = int(np.argmax(value))
-    if not value[peak] > 0:
+    if not value.max() > 0:
         raise ValueError("the far-end pulse has no positive peak")
+    return value, per_ui, noise_v, rate, offset, jitter_ui
 
-    # Cursors at every phase within one UI of the peak and the jitter's reach beyond it
-    reach = int(math.ceil(9 * jitter_ui * per_ui))
+
+def cursor_samples(value, per_ui, reach):
+    """Main cursor and ISI cursors at every phase within one UI of the peak and reach beyond it."""
+    peak = int(np.argmax(value))
     shifts = np.arange(-per_ui - reach, per_ui + reach + 1)
     before = (peak + per_ui + reach) // per_ui + 1
     after = (value.size - peak + per_ui + reach) // per_ui + 1
     padded = np.concatenate([np.zeros((before + 1) * per_ui), value, np.zeros((after + 1) * per_ui)])
     index = (before + 1) * per_ui + peak + shifts[:, None] + per_ui * np.arange(-before, after + 1)[None, :]
     samples = padded[index]
-    main = samples[:, before]
-    isi = np.delete(samples, before, axis=1)
+    return samples[:, before], np.delete(samples, before, axis=1)
 
-    # Distribution of ISI and noise from its characteristic function
+
+def isi_distribution(isi, noise_v, characteristic):
+    """CDF of ISI and noise at each phase on a grid x, from the characteristic function of the
+    symbols, and the largest reach of the ISI and noise."""
     dv = noise_v / 10
     span = np.abs(isi).sum(axis=1).max() / 2 + 12 * noise_v
     bins = 1 << int(math.ceil(math.log2(2 * span / dv)))
     # bin i holds the mass from x[i] - dv/2 to x[i] + dv/2, so its CDF is placed at the upper end
     x = dv * (np.arange(bins) - bins // 2) + dv / 2
     freq = np.fft.fftfreq(bins, dv)
-    cdf = np.empty((shifts.size, bins))
-    for chunk in range(0, shifts.size, 64):
+    cdf = np.empty((isi.shape[0], bins))
+    for chunk in range(0, isi.shape[0], 64):
         part = slice(chunk, chunk + 64)
-        spectrum = characteristic_function(isi[part], noise_v, freq)
+        spectrum = characteristic(isi[part], noise_v, freq)
         pdf = np.fft.fftshift(np.real(np.fft.ifft(spectrum, axis=1)), axes=1)
         cdf[part] = np.cumsum(np.clip(pdf, 0, None), axis=1)
     cdf /= cdf[:, -1:]
+    return x, cdf, span
+
+
+def mix_jitter(error, jitter_ui, per_ui, reach):
+    """Error against phase and voltage averaged over the Gaussian jitter, rows -1 to 1 UI."""
+    weights = jitter_weights(jitter_ui * per_ui, reach)
+    mixed = np.zeros((2 * per_ui + 1, error.shape[1]))
+    for k, weight in zip(range(-reach, reach + 1), weights):
+        mixed += weight * error[reach + k:reach + k + 2 * per_ui + 1]
+    return mixed
+
+
+def statistical_eye(far_pulse, ui, jitter_ui=JITTER_UI, noise_v=NOISE_V, ber=TARGET_BER, offset=0.0):
+    """Eye of far_pulse at the BER ber, with Gaussian jitter (UI rms) and noise (V rms).
+
+    BER(phase, v) = 1/2 P(sample of a 1 < v) + 1/2 P(sample of a 0 > v), and the jitter moves
+    the sampling instant of every cursor together. Phases are in UI from the pulse peak.
+    """
+    value, per_ui, noise_v, ber, offset, jitter_ui = _check_eye_inputs(far_pulse, ui, jitter_ui, noise_v, ber,
+                                                                        offset)
+    reach = int(math.ceil(9 * jitter_ui * per_ui))
+    main, isi = cursor_samples(value, per_ui, reach)
+    x, cdf, span = isi_distribution(isi, noise_v, characteristic_function)
+    dv = noise_v / 10
 
     # BER without jitter on a voltage grid, then mixed over the jitter
     reach_v = main.max() / 2 + abs(offset) + span
     volts = dv * np.arange(-int(reach_v / dv), int(reach_v / dv) + 1)
-    error = np.empty((shifts.size, volts.size))
-    for row in range(shifts.size):
+    error = np.empty((main.size, volts.size))
+    for row in range(main.size):
         ones = np.interp(volts - main[row] / 2 - offset, x, cdf[row], left=0.0, right=1.0)
         zeros = np.interp(-volts - main[row] / 2 + offset, x, cdf[row], left=0.0, right=1.0)
         error[row] = 0.5 * (ones + zeros)
-    weights = jitter_weights(jitter_ui * per_ui, reach)
-    mixed = np.zeros((2 * per_ui + 1, volts.size))
-    for k, weight in zip(range(-reach, reach + 1), weights):
-        mixed += weight * error[reach + k:reach + k + 2 * per_ui + 1]
+    mixed = mix_jitter(error, jitter_ui, per_ui, reach)
     phases = np.arange(-per_ui, per_ui + 1) / per_ui
 
     # Height at the best phase, width at 0 V around it
@@ -489,17 +543,102 @@ def rectangle_eye_known_answer(swing, jitter_ui=JITTER_UI, noise_v=NOISE_V, ber=
     return 1 - 2 * x * jitter_ui, swing - 2 * x * noise_v
 
 
+# PAM4 statistical eye
+
+class Pam4Eye(NamedTuple):
+    height: float
+    width: float
+    sampling_phase: float
+    thresholds: np.ndarray
+    eyes: tuple
+
+
+def pam4_characteristic_function(cursors, noise_v, freq):
+    """As characteristic_function for symbols of -3, -1, 1 and 3 sixths: each cursor gives
+    (cos(pi f c) + cos(pi f c / 3)) / 2."""
+    result = np.exp(-2 * (np.pi * freq * noise_v) ** 2) * np.ones((cursors.shape[0], 1))
+    for column in cursors.T:
+        angle = np.pi * column[:, None] * freq[None, :]
+        result *= 0.5 * (np.cos(angle) + np.cos(angle / 3))
+    return result
+
+
+def widest_open(axis, error, rate):
+    """open_span of the widest run of axis where error <= rate."""
+    best = (0.0, math.nan, math.nan)
+    for first, last in measure._runs(np.asarray(error) <= rate):
+        found = open_span(axis, error, rate, around=int(first))
+        if found[0] > best[0]:
+            best = found
+    return best
+
+
+def pam4_statistical_eye(far_pulse, ui, jitter_ui=JITTER_UI, noise_v=NOISE_V, ser=TARGET_SER, offset=0.0):
+    """The three PAM4 eyes of far_pulse, an outer step, at the symbol error ratio ser.
+
+    Eye k parts the symbols above level k from those at or below it. At a phase and a
+    threshold v its error ratio is 1/4 of the sum over symbols s > k of P(sample of s < v) and
+    over s <= k of P(sample of s > v). The heights are taken at each eye's own best phase. The
+    thresholds sit midway between the mean levels at the phase where the worst height is
+    largest, and each width is the widest run of phases open at its own threshold.
+    """
+    value, per_ui, noise_v, ser, offset, jitter_ui = _check_eye_inputs(far_pulse, ui, jitter_ui, noise_v, ser,
+                                                                        offset)
+    reach = int(math.ceil(9 * jitter_ui * per_ui))
+    main, isi = cursor_samples(value, per_ui, reach)
+    x, cdf, span = isi_distribution(isi, noise_v, pam4_characteristic_function)
+    dv = noise_v / 10
+
+    # Error of each eye without jitter, the ISI and noise being symmetric about zero
+    reach_v = main.max() / 2 + abs(offset) + span
+    volts = dv * np.arange(-int(reach_v / dv), int(reach_v / dv) + 1)
+    error = np.zeros((3, main.size, volts.size))
+    for row in range(main.size):
+        levels = PAM4_WEIGHTS * main[row] + offset
+        below = [np.interp(volts - level, x, cdf[row], left=0.0, right=1.0) for level in levels]
+        above = [np.interp(level - volts, x, cdf[row], left=0.0, right=1.0) for level in levels]
+        for k in range(3):
+            error[k, row] = 0.25 * (sum(below[k + 1:]) + sum(above[:k + 1]))
+    mixed = [mix_jitter(error[k], jitter_ui, per_ui, reach) for k in range(3)]
+    phases = np.arange(-per_ui, per_ui + 1) / per_ui
+
+    # Common sampling phase and the thresholds between the mean levels there
+    heights = np.array([[open_span(volts, row, ser)[0] for row in eye] for eye in mixed])
+    sampling = middle_of_plateau(heights.min(axis=0))
+    middles = 0.5 * (PAM4_WEIGHTS[:-1] + PAM4_WEIGHTS[1:])
+    thresholds = middles * main[reach + sampling] + offset
+
+    eyes = []
+    for k in range(3):
+        best = middle_of_plateau(heights[k])
+        bathtub = np.array([np.interp(thresholds[k], volts, row) for row in mixed[k]])
+        width, left, right = widest_open(phases, bathtub, ser)
+        if heights[k, best] > 0 and (left <= phases[0] or right >= phases[-1]):
+            raise ValueError(f"PAM4 eye {k} reaches the edge of its 2 UI window")
+        eyes.append(StatisticalEye(float(heights[k, best]), float(width), float(phases[best]), float(left),
+                                   float(right), phases, bathtub))
+    return Pam4Eye(min(eye.height for eye in eyes), min(eye.width for eye in eyes), float(phases[sampling]),
+                   thresholds, tuple(eyes))
+
+
+def pam4_rectangle_known_answer(swing, jitter_ui=JITTER_UI, noise_v=NOISE_V, ser=TARGET_SER):
+    """Worst width and height of the PAM4 eyes of a 1 UI rectangular outer step without ISI.
+
+    Each level carries a quarter of the symbols, so a height edge sits where 1/4 Q(x) = ser.
+    A jittered edge samples the neighbour, which lies across the middle threshold half the
+    time and across an outer one 3/8 of the time, so the middle eye is the narrowest, with
+    its edges where 1/2 Q(x) = ser.
+    """
+    height = swing / 3 + 2 * ndtri(4 * ser) * noise_v
+    width = 1 + 2 * ndtri(2 * ser) * jitter_ui
+    return width, height
+
+
 # Choice of the FFE code
 
 def choose_ffe(eyes):
     """Widest eye at the BER, ties (to 1 mUI) to the larger height (to 0.1 mV), then to the lower code."""
-    if not eyes:
-        raise ValueError("no eyes to choose from")
-    for code, eye in eyes.items():
-        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 8:
-            raise ValueError(f"FFE code {code!r} is not 0 to 7")
-        if not (math.isfinite(eye.width) and math.isfinite(eye.height)) or eye.width < 0:
-            raise ValueError(f"eye of code {code} has no valid width and height")
+    _check_eyes(eyes)
     return int(max(eyes, key=lambda code: (round(eyes[code].width, 3), round(eyes[code].height, 4), -code)))
 
 
@@ -527,6 +666,48 @@ def write_code_file(corner, eyes, code, term, wiring, path=CODE_FILE):
     return Path(path)
 
 
+def _check_eyes(eyes):
+    if not eyes:
+        raise ValueError("no eyes to choose from")
+    for code, eye in eyes.items():
+        if isinstance(code, bool) or not isinstance(code, (int, np.integer)) or not 0 <= code < 8:
+            raise ValueError(f"FFE code {code!r} is not 0 to 7")
+        if not (math.isfinite(eye.width) and math.isfinite(eye.height)) or eye.width < 0:
+            raise ValueError(f"eye of code {code} has no valid width and height")
+
+
+def choose_pam4_ffe(eyes, floor_ui=PAM4_WIDTH_FLOOR_UI, band_v=PAM4_HEIGHT_BAND_V):
+    """Widest worst eye among the codes whose worst height lies within band_v of the highest.
+
+    Only codes whose worst eye is floor_ui wide or more take part, unless none is. Heights
+    count to 0.1 mV and widths to 1 mUI, and ties go to the higher eye, then to the lower code.
+    """
+    _check_eyes(eyes)
+    heights = {code: round(eye.height, 4) for code, eye in eyes.items()}
+    widths = {code: round(eye.width, 3) for code, eye in eyes.items()}
+    wide = [code for code in eyes if widths[code] >= floor_ui] or list(eyes)
+    top = max(heights[code] for code in wide)
+    near = [code for code in wide if heights[code] >= round(top - band_v, 4)]
+    return int(max(near, key=lambda code: (widths[code], heights[code], -code)))
+
+
+def read_pam4_code_file(path=PAM4_CODE_FILE):
+    return read_code_file(path)
+
+
+def write_pam4_code_file(corner, eyes, code, term, trim, wiring, path=PAM4_CODE_FILE):
+    lines = [f"# Generated by {PAM4_COMMAND} --corner {corner}; do not edit by hand.",
+             f'corner = "{corner}"', f"ffe = {code}", f"term = {term}", f"trim = {trim}",
+             f"driver_wiring = {wiring:g}", f"ser = {TARGET_SER:g}", f"jitter_ui = {JITTER_UI:g}",
+             f"noise_v = {NOISE_V:g}", f"width_floor_ui = {PAM4_WIDTH_FLOOR_UI:g}",
+             f"height_band_mv = {PAM4_HEIGHT_BAND_V * 1e3:g}", "", "[width_ui]"]
+    lines += [f'"{k}" = {eyes[k].width:.4f}' for k in sorted(eyes)]
+    lines += ["", "[height_mv]"]
+    lines += [f'"{k}" = {eyes[k].height * 1e3:.2f}' for k in sorted(eyes)]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
 # Eye of the lane's own bits
 
 def lane_bits():
@@ -536,10 +717,14 @@ def lane_bits():
     return prbs.prbs7(total)
 
 
-def superpose(far, offset, ui, bits, count):
-    """offset + sum_k (b_k - 1/2) far(t - k ui) for k below count, from the operating point on.
+NRZ_WEIGHTS = (-0.5, 0.5)
 
-    Time is from the start of bit 0 at the pads.
+
+def superpose(far, offset, ui, bits, count, weights=NRZ_WEIGHTS):
+    """offset + sum_k w(b_k) far(t - k ui) for k below count, from the operating point on.
+
+    w is (b_k - 1/2) for bits and PAM4_WEIGHTS for symbols. Time is from the start of bit 0 at
+    the pads.
     """
     step = far.time[1] - far.time[0]
     per_ui = int(round(ui / step))
@@ -547,7 +732,7 @@ def superpose(far, offset, ui, bits, count):
     wave = np.full((count - first) * per_ui + far.value.size, offset)
     for k in range(first, count):
         start = (k - first) * per_ui
-        wave[start:start + far.value.size] += (extended_bit(bits, k) - 0.5) * far.value
+        wave[start:start + far.value.size] += weights[extended_bit(bits, k)] * far.value
     keep = slice(HISTORY_UI * per_ui, (count - first) * per_ui)
     time = far.time[0] + ui * (first + np.arange(wave.size) / per_ui)
     return Waveform(time[keep], wave[keep])
@@ -602,6 +787,52 @@ def error_pct(model, transistor):
     return abs(measure._finite(model, "model figure") - transistor) / transistor * 100
 
 
+def pam4_prbs_eye(pulse, fit, symbols, first, count):
+    """The PAM4 bench's symbols by superposition of the outer-step pulse, jitter and noise off,
+    sampled, sliced and measured by larix.pam4 as the bench measures the transistor far end.
+
+    Time is from the start of symbol 0 at the pads, so the latency search starts at the
+    start of symbol first there. Returns the eyes, the symbol errors, the wave and the centre
+    of the first checked symbol.
+    """
+    symbols = pam4._symbols(symbols, "symbols")
+    first = int(first)
+    count = measure._count(count, "count")
+    if first < 0 or first + count > symbols.size:
+        raise ValueError(f"symbols {first} to {first + count - 1} are not all among the {symbols.size} sent")
+    if pulse.mode != "pam4":
+        raise ValueError(f"the pulse of FFE code {pulse.code} was run in NRZ, not in PAM4 drive")
+    far, offset = far_end(pulse, fit, cursors=HISTORY_UI)
+
+    # The lanes hold their last word after the stream, so the latency search can run past its end
+    wave = superpose(far, offset, pulse.ui, symbols, symbols.size + MAX_LATENCY, weights=PAM4_WEIGHTS)
+    start = first * pulse.ui
+    sent = symbols[first:first + count]
+    errors, latency_ui = pam4.best_sampling(wave.time, wave.value, pulse.ui, start, sent, MAX_LATENCY)
+    center = start + latency_ui * pulse.ui
+    samples = pam4.recover(wave.time, wave.value, pulse.ui, center, count)
+    levels = pam4.mean_levels(samples, sent)
+    found = pam4.eyes(wave.time, wave.value, pulse.ui, center, sent, levels)
+    return found, errors, wave, center
+
+
+def pam4_agreement(setup, folder, settings, symbols, first, count, height_mv, width_ui, pulse=None):
+    """Model eye of the PAM4 bench's own symbols at the bench's codes, against the transistor eye."""
+    if pulse is None:
+        code = settings["ffe"]
+        pulse = run_pulses(setup, folder, settings, [code], 1, "pam4")[code]
+    fit = channel_fit(corner_cfac(setup))
+    found, errors, _, _ = pam4_prbs_eye(pulse, fit, symbols, first, count)
+    return {
+        "model_height_mv": found.height * 1e3,
+        "model_width_ui": found.width,
+        "model_height_error_pct": error_pct(found.height * 1e3, height_mv),
+        "model_width_error_pct": error_pct(found.width, width_ui),
+        "model_symbol_errors": errors,
+        "model_pulse_residual_mv": pulse.residual_v * 1e3,
+    }
+
+
 # Whole evaluation
 
 def evaluate(setup, folder, settings, workers=4, codes=range(8), pulses=None):
@@ -621,6 +852,24 @@ def evaluate(setup, folder, settings, workers=4, codes=range(8), pulses=None):
     cpu = cpu_seconds() - started
     return ModelResult(setup.corner, eyes, choice, committed, eyes[committed].width,
                        eyes[committed].height * 1e3, pulses, fit, cpu)
+
+
+def evaluate_pam4(setup, folder, settings, workers=4, codes=range(8), pulses=None, fit=None):
+    """PAM4 eyes of every code run in PAM4 drive and the code they choose. Pulses already run
+    and the corner's channel fit may be given."""
+    started = cpu_seconds()
+    if pulses is None:
+        pulses = run_pulses(setup, folder, settings, codes, workers, "pam4")
+    for code, pulse in pulses.items():
+        if pulse.mode != "pam4":
+            raise ValueError(f"the pulse of FFE code {code} was run in {pulse.mode}, not in PAM4 drive")
+    if fit is None:
+        fit = channel_fit(corner_cfac(setup))
+    eyes = {}
+    for code, pulse in pulses.items():
+        far, offset = far_end(pulse, fit)
+        eyes[code] = pam4_statistical_eye(far, pulse.ui, offset=offset)
+    return Pam4ModelResult(setup.corner, eyes, choose_pam4_ffe(eyes), pulses, fit, cpu_seconds() - started)
 
 
 def plot_bathtub(result, code, path, title):
@@ -655,6 +904,67 @@ def plot_bathtub(result, code, path, title):
     return Path(path)
 
 
+def plot_pam4_bathtub(result, code, path, title):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    floor = 1e-15
+    found = result.eyes[code]
+    figure = Figure(figsize=(6, 4), dpi=100)
+    FigureCanvasAgg(figure)
+    axes = figure.add_subplot()
+    # the outer eyes of a linear model are mirror images, so the upper one is dashed over the lower
+    styles = (("lower", "tab:green", "-"), ("middle", "tab:blue", "-"), ("upper", "tab:orange", "--"))
+    for (name, colour, line), eye in zip(styles, found.eyes):
+        axes.semilogy(eye.phases - found.sampling_phase, np.clip(eye.bathtub, floor, 1), color=colour,
+                      linestyle=line, linewidth=1.2,
+                      label=f"{name} eye, width {eye.width:.3f} UI, height {eye.height * 1e3:.1f} mV")
+    axes.axhline(TARGET_SER, color="tab:red", linewidth=0.8, linestyle="--")
+    axes.set_ylim(floor, 1)
+    axes.set_xlim(-0.75, 0.75)
+    axes.set_xlabel("sampling phase from the common sampling instant (UI)")
+    axes.set_ylabel("SER at each eye's threshold, model estimate")
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=8, loc="lower right")
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=100)
+    return Path(path)
+
+
+def choose_pam4(args):
+    setup = spice.Setup(args.corner, args.run)
+    try:
+        from larix import calibration
+
+        _, found = calibration.calibrate(setup, setup.folder / "calibration")
+        settings = dict(codes.defaults(), term=found.code)
+        result = evaluate_pam4(setup, setup.folder / "pam4_pulses", settings, args.workers)
+    except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"term_code = {found.code}")
+    print(f"cal_fail = {int(found.cal_fail)}")
+    print(f"trim_code = {settings['trim']}")
+    write_pam4_code_file(args.corner, result.eyes, result.choice, found.code, settings["trim"], setup.wiring)
+    for code in sorted(result.eyes):
+        eye = result.eyes[code]
+        print(f"pam4_width_ui_ffe{code} = {eye.width:.4f}")
+        print(f"pam4_height_mv_ffe{code} = {eye.height * 1e3:.2f}")
+        for index, part in enumerate(eye.eyes):
+            print(f"pam4_eye{index}_width_ui_ffe{code} = {part.width:.4f}")
+            print(f"pam4_eye{index}_height_mv_ffe{code} = {part.height * 1e3:.2f}")
+        print(f"residual_mv_ffe{code} = {result.pulses[code].residual_v * 1e3:.3f}")
+    print(f"pam4_ffe_choice = {result.choice}")
+    print(f"model_cpu_s = {result.cpu_s:.1f}")
+    if args.plot:
+        title = (f"PAM4 bathtubs at SER 1e-6, FFE code {result.choice}\n{PAM4_COMMAND} --corner {args.corner} "
+                 "(model estimate)")
+        plot_pam4_bathtub(result, result.choice, args.plot, title)
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="statistical-eye model of the lane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -663,7 +973,14 @@ def main(argv=None):
     choose.add_argument("--run", required=True)
     choose.add_argument("--workers", type=int, default=2)
     choose.add_argument("--plot", help=f"bathtub plot to write, such as {PLOT_FILE.relative_to(ROOT)}")
+    pam4_choose = commands.add_parser("choose-pam4", help="run the PAM4 pulses, choose the PAM4 FFE code and write it")
+    pam4_choose.add_argument("--corner", default="ss")
+    pam4_choose.add_argument("--run", required=True)
+    pam4_choose.add_argument("--workers", type=int, default=2)
+    pam4_choose.add_argument("--plot", help=f"bathtub plot to write, such as {PAM4_PLOT_FILE.relative_to(ROOT)}")
     args = parser.parse_args(argv)
+    if args.command == "choose-pam4":
+        return choose_pam4(args)
 
     setup = spice.Setup(args.corner, args.run)
     try:

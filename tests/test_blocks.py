@@ -384,3 +384,45 @@ def test_dc_transfer_of_a_straight_chain():
     assert found["transfer_compression_pct"] == pytest.approx(0.0, abs=1e-9)
     assert found["linear_input_mv"] == pytest.approx(300.0)
     assert found["linear_outer_fraction"] == pytest.approx(1.0)
+
+
+# PAM4 model figures
+
+class Pam4Result:
+    def __init__(self, choice):
+        from larix import model
+        self.choice = choice
+        self.eyes = {code: model.Pam4Eye(0.02 + 0.001 * code, 0.30 - 0.01 * code, 0.0, np.zeros(3), ())
+                     for code in range(8)}
+
+
+def test_pam4_model_figures_of_the_committed_code():
+    blocks = load_bench()
+    figures = blocks.pam4_model_figures(Pam4Result(choice=3), 3)
+    assert figures["pam4_model_eye_width_ui"] == pytest.approx(0.27)
+    assert figures["pam4_model_eye_height_mv"] == pytest.approx(23.0)
+    assert figures["pam4_model_width_code7_ui"] == pytest.approx(0.23)
+    assert figures["pam4_model_height_code0_mv"] == pytest.approx(20.0)
+    assert figures["pam4_model_choice"] == 3
+    assert figures["pam4_model_committed_code"] == 3
+    assert figures["pam4_model_choice_moved"] == 0
+    moved = blocks.pam4_model_figures(Pam4Result(choice=5), 3)
+    assert moved["pam4_model_choice_moved"] == 1
+    assert moved["pam4_model_eye_height_mv"] == pytest.approx(23.0)
+
+
+def test_pam4_model_figures_need_the_committed_code_and_finite_eyes():
+    blocks = load_bench()
+    result = Pam4Result(choice=3)
+    del result.eyes[4]
+    with pytest.raises(ValueError, match="committed PAM4 FFE code 4"):
+        blocks.pam4_model_figures(result, 4)
+    result.eyes[2] = result.eyes[2]._replace(height=float("nan"))
+    with pytest.raises(ValueError):
+        blocks.pam4_model_figures(result, 2)
+
+
+def test_pam4_pulses_run_at_ss_alone():
+    blocks = load_bench()
+    assert blocks.PAM4_MODEL_CORNERS == ("ss",)
+    assert not hasattr(blocks, "pam4_levels") and not hasattr(blocks, "pam4_skew")

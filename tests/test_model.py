@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -329,3 +330,273 @@ def test_code_file_round_trip(tmp_path):
     eyes = {code: eye(0.4 + 0.01 * code, 0.1) for code in range(8)}
     path = model.write_code_file("ss", eyes, 7, 40, 2, tmp_path / "ffe.toml")
     assert model.read_code_file(path) == 7
+
+
+# PAM4 statistical eye
+
+def test_pam4_known_answer_constants():
+    width, height = model.pam4_rectangle_known_answer(0.3)
+    # 1/2 Q(x) = 1e-6 at x = 4.611 and 1/4 Q(x) = 1e-6 at x = 4.465
+    assert width == pytest.approx(1 - 2 * 4.611 * 0.01, abs=1e-4)
+    assert height == pytest.approx(0.1 - 2 * 4.465e-3, abs=1e-6)
+
+
+def test_pam4_characteristic_function_enumerates_the_symbols():
+    cursors = np.array([[0.04, -0.013], [0.0, 0.02]])
+    freq = np.linspace(-300.0, 300.0, 7)
+    found = model.pam4_characteristic_function(cursors, 1e-3, freq)
+    weights = model.PAM4_WEIGHTS
+    for row, (first, second) in enumerate(cursors):
+        expected = np.zeros(freq.size, dtype=complex)
+        for a in weights:
+            for b in weights:
+                expected += np.exp(-2j * np.pi * freq * (a * first + b * second)) / 16
+        expected *= np.exp(-2 * (np.pi * freq * 1e-3) ** 2)
+        assert np.allclose(found[row], expected.real, atol=1e-12)
+        assert np.allclose(expected.imag, 0.0, atol=1e-12)
+
+
+def test_pam4_rectangle_without_isi():
+    found = model.pam4_statistical_eye(rectangles([0.3]), UI)
+    width, height = model.pam4_rectangle_known_answer(0.3)
+    assert found.width == pytest.approx(width, abs=0.002)
+    assert found.height * 1e3 == pytest.approx(height * 1e3, abs=0.05)
+    assert found.thresholds == pytest.approx([-0.1, 0.0, 0.1], abs=1e-4)
+    assert found.sampling_phase == pytest.approx(0.5, abs=0.01)
+    for eye in found.eyes:
+        assert eye.height * 1e3 == pytest.approx(height * 1e3, abs=0.05)
+    # the neighbour lies across an outer threshold 3/8 of the time
+    outer = 1 + 2 * ndtri(8e-6 / 3) * 0.01
+    assert found.eyes[0].width == pytest.approx(outer, abs=0.002)
+    assert found.eyes[2].width == pytest.approx(outer, abs=0.002)
+    assert found.eyes[1].width == pytest.approx(found.width)
+
+
+def test_pam4_post_cursor_closes_every_eye_by_its_size():
+    # The worst level of each edge comes with the farthest previous symbol, a sixteenth of
+    # the symbols, so 1/16 Q(x) = 1e-6.
+    x = -ndtri(16e-6)
+    for post in (0.06, -0.06):
+        found = model.pam4_statistical_eye(rectangles([0.3, post]), UI)
+        for eye in found.eyes:
+            assert eye.height * 1e3 == pytest.approx(100 - 60 - 2 * x, abs=0.05)
+
+
+def test_pam4_offset_moves_thresholds_not_heights():
+    plain = model.pam4_statistical_eye(rectangles([0.3]), UI)
+    shifted = model.pam4_statistical_eye(rectangles([0.3]), UI, offset=0.02)
+    assert shifted.thresholds == pytest.approx(plain.thresholds + 0.02, abs=1e-6)
+    assert shifted.height == pytest.approx(plain.height, abs=1e-4)
+    assert shifted.width == pytest.approx(plain.width, abs=0.002)
+
+
+def test_pam4_closed_eye_has_no_width():
+    found = model.pam4_statistical_eye(rectangles([0.3, 0.12]), UI)
+    assert found.height == 0 and found.width == 0
+
+
+def test_pam4_bathtubs_hold_the_target_at_their_edges():
+    found = model.pam4_statistical_eye(rectangles([0.3]), UI)
+    for eye in found.eyes:
+        inside = (eye.phases > eye.left + 0.01) & (eye.phases < eye.right - 0.01)
+        assert np.all(eye.bathtub[inside] < 1e-6)
+        assert eye.bathtub[np.argmin(np.abs(eye.phases - (eye.right + 0.02)))] > 1e-6
+
+
+def test_pam4_eye_refuses_inverted_pulse_and_zero_noise():
+    pulse = rectangles([0.3])
+    with pytest.raises(ValueError, match="positive peak"):
+        model.pam4_statistical_eye(model.Waveform(pulse.time, -pulse.value), UI)
+    with pytest.raises(ValueError):
+        model.pam4_statistical_eye(pulse, UI, noise_v=0)
+    with pytest.raises(ValueError):
+        model.pam4_statistical_eye(pulse, UI, ser=0.6)
+
+
+def test_widest_open_takes_the_widest_run():
+    axis = np.arange(10.0)
+    error = np.array([1, 0, 1, 1, 0, 0, 0, 1, 0, 1], dtype=float) + 1e-9
+    width, start, stop = model.widest_open(axis, error, 1e-6)
+    assert 3 < start < 4 and 6 < stop < 7
+    assert model.widest_open(axis, np.ones(10), 1e-6)[0] == 0.0
+
+
+# PAM4 pulse runs
+
+class FakeSetup:
+    corner = "ss"
+    header = "* ss\n.param vdd=0.7 rfac=1 cfac=1\n"
+    cells = ""
+    vdd = 0.7
+    wiring = 2
+
+
+def lane_levels(deck, lane):
+    found = re.search(rf"^Vlane{lane} \S+ 0 pwl\((.*)\)$", deck, re.MULTILINE)
+    return found.group(1)
+
+
+def test_pam4_pulse_deck_drives_the_lsb_lanes_with_the_msb_bits():
+    bits = model.pulse_pattern()
+    settings = dict(model.codes.defaults(), ffe=4, mode=1)
+    deck = model.pulse_deck(FakeSetup, bits, settings, 3e-9, lsb_bits=bits)
+    assert deck.startswith("* Larix PAM4 pulse run, FFE code 4")
+    for lane in range(8):
+        assert lane_levels(deck, lane + 8) == lane_levels(deck, lane)
+    assert "Vcode_mode mode_src 0 0.7" in deck
+    nrz = model.pulse_deck(FakeSetup, bits, dict(settings, mode=0), 3e-9)
+    assert nrz.startswith("* Larix pulse run, FFE code 4")
+    assert set(lane_levels(nrz, 8).split()) <= {"0.000p", "0.0000"}
+
+
+def test_pulse_run_refuses_an_unknown_mode(tmp_path):
+    with pytest.raises(ValueError, match="mode"):
+        model.run_pulse(FakeSetup, tmp_path, model.codes.defaults(), 3, "pam8")
+
+
+def test_pam4_superposition_levels():
+    far = rectangles([0.3], lead=0, tail=0)
+    symbols = np.array([0, 1, 2, 3, 3, 1, 0, 2] * 3, dtype=np.uint8)
+    wave = model.superpose(far, 0.01, UI, symbols, symbols.size, weights=model.PAM4_WEIGHTS)
+    centres = np.interp((np.arange(symbols.size) + 0.5) * UI, wave.time, wave.value)
+    assert np.allclose(centres, 0.01 + 0.3 * (2 * symbols.astype(float) - 3) / 6, atol=1e-9)
+
+
+# PAM4 agreement
+
+def pam4_pulse(levels, mode="pam4", per_ui=32, lead=1):
+    """An outer-step pulse of one flat level a UI, as a PAM4 pulse run would give it."""
+    response = np.concatenate([np.zeros(lead * per_ui), np.repeat(levels, per_ui), np.zeros(4 * per_ui)])
+    bits = model.pulse_pattern()
+    return model.PulseResponse(
+        code=5, ui=UI, bits=bits, bit_times=UI * np.arange(bits.size), time=np.array([0.0, 1.0]),
+        pad_v=np.zeros(2), launched_v=np.zeros(2), far_v=np.zeros(2),
+        response_time=(np.arange(response.size) - lead * per_ui) * UI / per_ui, response=response,
+        offset=0.0, pad_response=np.zeros(response.size), pad_offset=0.0, residual_v=2e-4, mode=mode)
+
+
+def load_pam4_bench():
+    import importlib.util
+    import sys
+
+    benches = Path(__file__).resolve().parent.parent / "benches"
+    sys.path.insert(0, str(benches))
+    spec = importlib.util.spec_from_file_location("pam4_lane", benches / "pam4_lane.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_pam4_eye_of_an_ideal_pulse():
+    bench = load_pam4_bench()
+    symbols = bench.symbol_stream()
+    found, errors, _, _ = model.pam4_prbs_eye(pam4_pulse([0.3]), flat_fit(), symbols, bench.LEAD_SYMBOLS,
+                                              bench.CHECKED_SYMBOLS)
+    assert errors == 0
+    assert found.levels == pytest.approx([-0.15, -0.05, 0.05, 0.15], abs=1e-6)
+    assert found.height == pytest.approx(0.1, abs=1e-4)
+    # linear interpolation of the 32-sample pulse gives each edge 1/32 UI
+    assert 1 - 1 / 32 - 0.005 < found.width <= 1.0
+
+
+def test_pam4_eye_of_a_post_cursor():
+    # Every pair of neighbouring symbols occurs in the 127 checked, so each eye loses the
+    # post-cursor's whole size.
+    bench = load_pam4_bench()
+    symbols = bench.symbol_stream()
+    # a delay of a whole number of samples, so the FFT adds no ringing to the edges
+    found, errors, _, _ = model.pam4_prbs_eye(pam4_pulse([0.3, 0.03]), flat_fit(delay=1.5 * UI), symbols,
+                                              bench.LEAD_SYMBOLS, bench.CHECKED_SYMBOLS)
+    assert errors == 0
+    for eye in found.eyes:
+        assert eye.height == pytest.approx(0.07, abs=1e-4)
+    closed, _, _, _ = model.pam4_prbs_eye(pam4_pulse([0.3]), flat_fit(corner_hz=3e9), symbols,
+                                          bench.LEAD_SYMBOLS, bench.CHECKED_SYMBOLS)
+    assert closed.height < 0.8 * found.height
+
+
+def test_pam4_agreement_against_the_transistor_figures(monkeypatch):
+    bench = load_pam4_bench()
+    monkeypatch.setattr(model, "channel_fit", lambda cfac: flat_fit())
+    found = model.pam4_agreement(FakeSetup, None, None, bench.symbol_stream(), bench.LEAD_SYMBOLS,
+                                 bench.CHECKED_SYMBOLS, 80.0, 0.8, pulse=pam4_pulse([0.3]))
+    assert found["model_height_mv"] == pytest.approx(100.0, abs=0.1)
+    assert found["model_height_error_pct"] == pytest.approx(25.0, abs=0.2)
+    assert found["model_width_error_pct"] == pytest.approx((found["model_width_ui"] - 0.8) / 0.8 * 100)
+    assert 1 - 1 / 32 - 0.005 < found["model_width_ui"] <= 1.0
+    assert found["model_symbol_errors"] == 0
+    assert found["model_pulse_residual_mv"] == pytest.approx(0.2)
+    with pytest.raises(ValueError):
+        model.pam4_agreement(FakeSetup, None, None, bench.symbol_stream(), bench.LEAD_SYMBOLS,
+                             bench.CHECKED_SYMBOLS, 0.0, 0.8, pulse=pam4_pulse([0.3]))
+
+
+def test_pam4_eye_refuses_an_nrz_pulse_or_a_short_stream():
+    bench = load_pam4_bench()
+    symbols = bench.symbol_stream()
+    with pytest.raises(ValueError, match="NRZ"):
+        model.pam4_prbs_eye(pam4_pulse([0.3], mode="nrz"), flat_fit(), symbols, 24, 127)
+    with pytest.raises(ValueError):
+        model.pam4_prbs_eye(pam4_pulse([0.3]), flat_fit(), symbols[:100], 24, 127)
+    with pytest.raises(ValueError):
+        model.pam4_prbs_eye(pam4_pulse([0.3]), flat_fit(), symbols + 4, 24, 127)
+
+
+def test_pam4_bench_searches_the_same_latencies():
+    assert load_pam4_bench().MAX_LATENCY == model.MAX_LATENCY
+
+
+# Choice of the PAM4 FFE code
+
+def pam4_eye(width, height):
+    return model.Pam4Eye(height, width, 0.0, np.zeros(3), ())
+
+
+def test_pam4_choice_takes_the_highest_wide_enough_eye():
+    eyes = {2: pam4_eye(0.30, 0.020), 4: pam4_eye(0.27, 0.024), 6: pam4_eye(0.24, 0.030)}
+    assert model.choose_pam4_ffe(eyes) == 4
+    assert model.choose_pam4_ffe(dict(reversed(list(eyes.items())))) == 4
+    assert model.choose_pam4_ffe(eyes, floor_ui=0.2) == 6
+
+
+def test_pam4_choice_takes_the_widest_of_the_heights_within_the_noise():
+    assert model.choose_pam4_ffe({3: pam4_eye(0.45, 0.0193), 4: pam4_eye(0.37, 0.0195)}) == 3
+    assert model.choose_pam4_ffe({3: pam4_eye(0.45, 0.0180), 4: pam4_eye(0.37, 0.0195)}) == 4
+    assert model.choose_pam4_ffe({3: pam4_eye(0.45, 0.0180), 4: pam4_eye(0.37, 0.0195)}, band_v=2e-3) == 3
+
+
+def test_pam4_choice_ties_go_to_width_then_lower_code():
+    assert model.choose_pam4_ffe({1: pam4_eye(0.30, 0.02), 3: pam4_eye(0.32, 0.02)}) == 3
+    assert model.choose_pam4_ffe({5: pam4_eye(0.30, 0.02), 3: pam4_eye(0.30, 0.02)}) == 3
+    assert model.choose_pam4_ffe({5: pam4_eye(0.30, 0.0205), 3: pam4_eye(0.30, 0.02)}) == 5
+
+
+def test_pam4_choice_without_a_wide_enough_eye_takes_the_highest():
+    assert model.choose_pam4_ffe({1: pam4_eye(0.20, 0.010), 3: pam4_eye(0.10, 0.015)}) == 3
+
+
+@pytest.mark.parametrize("eyes", [{}, {8: pam4_eye(0.3, 0.02)}, {1: pam4_eye(0.3, math.nan)}])
+def test_pam4_choice_refuses_garbled_eyes(eyes):
+    with pytest.raises(ValueError):
+        model.choose_pam4_ffe(eyes)
+
+
+def test_committed_pam4_choice_is_generated_and_consistent():
+    text = model.PAM4_CODE_FILE.read_text()
+    assert text.splitlines()[0].startswith(f"# Generated by {model.PAM4_COMMAND}")
+    table = model.tomllib.loads(text)
+    assert table["corner"] == "ss"
+    assert table["trim"] == model.codes.DEFAULTS["trim"]
+    assert table["ser"] == model.TARGET_SER
+    eyes = {int(k): pam4_eye(table["width_ui"][k], table["height_mv"][k] / 1e3) for k in table["width_ui"]}
+    assert sorted(eyes) == list(range(8))
+    chosen = model.choose_pam4_ffe(eyes, table["width_floor_ui"], table["height_band_mv"] / 1e3)
+    assert chosen == model.read_pam4_code_file()
+
+
+def test_pam4_code_file_round_trip(tmp_path):
+    eyes = {code: pam4_eye(0.3, 0.02 + 0.001 * code) for code in range(8)}
+    path = model.write_pam4_code_file("ss", eyes, 7, 41, 8, 2, tmp_path / "pam4.toml")
+    assert model.read_pam4_code_file(path) == 7
+    with pytest.raises(ValueError):
+        model.read_pam4_code_file(tmp_path / "no_such_file.toml")
