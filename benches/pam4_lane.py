@@ -27,6 +27,9 @@ MAX_LATENCY = 16
 
 TRIM_CODES = 32
 
+# the model is held to the transistor eye at the slow corner
+AGREEMENT_CORNERS = ("ss",)
+
 # the level training's symbol patterns
 PATTERN_A = (3, 1, 1, 1)
 PATTERN_B = (0, 2, 2, 2)
@@ -256,7 +259,7 @@ def dc_figures(levels, trim, prefix=""):
 
 
 def transmitter_codes(setup):
-    """The termination code that calibration finds at this corner and the FFE code that the
+    """The termination code that calibration finds at this corner and the PAM4 FFE code that the
     model chose at ss, with the register defaults of the feedback codes."""
     from larix import calibration
 
@@ -267,7 +270,7 @@ def transmitter_codes(setup):
 def pam4_settings(term):
     from larix import model
 
-    return dict(codes.defaults(), term=term, ffe=model.read_code_file(), mode=codes.MODES["pam4"])
+    return dict(codes.defaults(), term=term, ffe=model.read_pam4_code_file(), mode=codes.MODES["pam4"])
 
 
 def symbol_stream():
@@ -325,6 +328,8 @@ def skew(data, window):
 
 
 def run_pam4(setup, plot=None):
+    from larix import model
+
     settings, cal_fail = transmitter_codes(setup)
     training = train(setup, settings, setup.folder / "training", extra=[NOMINAL_TRIM])
     found = training.logic
@@ -340,7 +345,15 @@ def run_pam4(setup, plot=None):
     deck = setup.folder / "pam4.sp"
     deck.write_text(lane_deck(setup, msb, settings, stop, lsb_bits=lsb, data="pam4.dat", extra_vectors=MUX_PROBES,
                               title="Larix PAM4, PRBS7 symbols through the package channel"))
-    spice.run(deck, setup.folder)
+    # The model's pulse run for the agreement rows goes beside the lane, which takes longer
+    with ThreadPoolExecutor(2) as pool:
+        lane_run = pool.submit(spice.run, deck, setup.folder)
+        pulse_run = None
+        if setup.corner in AGREEMENT_CORNERS:
+            pulse_run = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1,
+                                    "pam4")
+        lane_run.result()
+        pulses = pulse_run.result() if pulse_run else None
 
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + MUX_PROBES
     names += [f"i(vdd_{name})" for name in SUPPLIES] + [f"i(vss_{name})" for name in RETURNS]
@@ -351,6 +364,10 @@ def run_pam4(setup, plot=None):
     figures["energy_pj_per_bit"] = energy(setup, data, window)
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
+    if pulses:
+        figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
+                                            CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
+                                            pulse=pulses[settings["ffe"]]))
     figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail,
                    level_fail=int(found.level_fail), trim_first_code=found.first_code,
                    trim_second_code=found.second_code, level_steps=found.steps,

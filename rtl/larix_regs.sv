@@ -54,6 +54,12 @@ module larix_regs (
   localparam logic [3:0] LEVEL = 4'h9;
   localparam logic [3:0] LEVEL_CODES = 4'hA;
 
+  // Each mode keeps its own FFE code, because the model chooses them apart and a mode change
+  // must not wait for the host.
+  logic [2:0] ffe_nrz, ffe_pam4;
+
+  assign ffe = mode ? ffe_pam4 : ffe_nrz;
+
   // writes
   always_ff @(posedge clk or negedge rst_n)
     if (!rst_n) begin
@@ -64,7 +70,8 @@ module larix_regs (
       clear_errors <= 1'b0;
       fb1          <= 3'd4;
       fb2          <= 3'd4;
-      ffe          <= 3'd3;
+      ffe_nrz      <= 3'd3;
+      ffe_pam4     <= 3'd3;
       term         <= 6'd32;
       mode         <= 1'b0;
       level_chop   <= 1'b0;
@@ -87,7 +94,10 @@ module larix_regs (
             fb1 <= wdata[2:0];
             fb2 <= wdata[6:4];
           end
-          FFE:  ffe <= wdata[2:0];
+          FFE: begin
+            ffe_nrz  <= wdata[2:0];
+            ffe_pam4 <= wdata[6:4];
+          end
           TERM: term <= wdata[5:0];
           MODE: begin
             mode       <= wdata[0];
@@ -103,7 +113,7 @@ module larix_regs (
     case (addr)
       CONTROL:     rdata = {13'd0, data_on, prbs15, 1'b0};
       FEEDBACK:    rdata = {9'd0, fb2, 1'b0, fb1};
-      FFE:         rdata = {13'd0, ffe};
+      FFE:         rdata = {9'd0, ffe_pam4, 1'b0, ffe_nrz};
       TERM:        rdata = {10'd0, term};
       STATUS:      rdata = {6'd0, locked, cal_fail, 1'b0, status_code, cal_busy, seq_state};
       ERRORS:      rdata = errors;

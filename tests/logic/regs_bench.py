@@ -4,7 +4,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 
 from support import (CALIBRATION, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FEEDBACK, FFE, INSERT_ERROR, LEVEL,
-                     LEVEL_CHOP, LEVEL_CODES, MODE, PAM4, PRBS15, START, STATUS, TERM, TRIM, Bus, reset,
+                     LEVEL_CHOP, LEVEL_CODES, MODE, PAM4, PRBS15, START, STATUS, TERM, TRIM, TRIM_RESET, Bus, reset,
                      start_clocks, value)
 
 PULSES = {"start": START, "insert_error": INSERT_ERROR, "clear_errors": CLEAR_ERRORS}
@@ -25,15 +25,15 @@ async def started(dut):
 @cocotb.test()
 async def reset_values(dut):
     bus = await started(dut)
-    expected = {CONTROL: 0, FEEDBACK: 0x44, FFE: 3, TERM: 32, STATUS: 0, ERRORS: 0, CALIBRATION: 0, MODE: 0,
-                TRIM: 8, LEVEL: 0, LEVEL_CODES: 0}
+    expected = {CONTROL: 0, FEEDBACK: 0x44, FFE: 0x33, TERM: 32, STATUS: 0, ERRORS: 0, CALIBRATION: 0, MODE: 0,
+                TRIM: TRIM_RESET, LEVEL: 0, LEVEL_CODES: 0}
     for address, reset_value in expected.items():
         read = await bus.read(address)
         assert read == reset_value, f"register {address} reads {read:#x} after reset, expected {reset_value:#x}"
     names = ["fb1", "fb2", "ffe", "term", "prbs15", "data_on", "mode", "level_chop", "trim"]
     pins = {name: value(getattr(dut, name)) for name in names}
     assert pins == {"fb1": 4, "fb2": 4, "ffe": 3, "term": 32, "prbs15": 0, "data_on": 0, "mode": 0, "level_chop": 0,
-                    "trim": 8}, pins
+                    "trim": TRIM_RESET}, pins
     for address in range(11, 16):
         assert await bus.read(address) == 0, f"unmapped address {address} reads non-zero"
 
@@ -44,7 +44,7 @@ async def write_and_read_back(dut):
     cases = [
         (FEEDBACK, 0x0073, 0x73, {"fb1": 3, "fb2": 7}),
         (FEEDBACK, 0xFF8C, 0x04, {"fb1": 4, "fb2": 0}),
-        (FFE, 0xFFF5, 0x5, {"ffe": 5}),
+        (FFE, 0xFFF5, 0x75, {"ffe": 5}),
         (TERM, 0xFFD9, 0x19, {"term": 25}),
         (TERM, 0x002A, 0x2A, {"term": 42}),
         (CONTROL, PRBS15 | DATA_ON, PRBS15 | DATA_ON, {"prbs15": 1, "data_on": 1}),
@@ -64,6 +64,17 @@ async def write_and_read_back(dut):
     for address in (STATUS, ERRORS, CALIBRATION, LEVEL, LEVEL_CODES):
         await bus.write(address, 0xFFFF)
         assert await bus.read(address) == 0, f"read-only register {address} took a write"
+
+
+@cocotb.test()
+async def ffe_code_follows_the_mode(dut):
+    bus = await started(dut)
+    await bus.write(FFE, 0x35)
+    assert value(dut.ffe) == 5, f"NRZ ffe {value(dut.ffe)}, expected 5"
+    await bus.write(MODE, PAM4)
+    assert value(dut.ffe) == 3, f"PAM4 ffe {value(dut.ffe)}, expected 3"
+    await bus.write(MODE, 0)
+    assert value(dut.ffe) == 5, f"NRZ ffe {value(dut.ffe)} after PAM4, expected 5"
 
 
 @cocotb.test()

@@ -5,7 +5,7 @@ import numpy as np
 from cocotb.triggers import FallingEdge
 
 from larix import pam4, prbs
-from larix.model import read_code_file
+from larix.model import read_code_file, read_pam4_code_file
 from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FAIL, FFE,
                      INSERT_ERROR, LEVEL, LEVEL_CHOP, LEVEL_CODES, LEVEL_OUT_OF_RANGE, LEVEL_TRAIN, MODE, NO_ERROR,
                      OFFSET_MV, PAM4, PRBS15, RESET_CODE, RUN, START, STATUS, SWITCH, TERM, TRIM, TRIM_RESET, Bus,
@@ -15,6 +15,8 @@ from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DA
 TABLES = replica_tables()
 LEVELS, _ = level_tables()
 FFE_CODE = read_code_file()
+PAM4_FFE_CODE = read_pam4_code_file()
+FFE_CODES = PAM4_FFE_CODE << 4 | FFE_CODE
 
 
 async def started(dut, up=None, bias_after=100):
@@ -77,7 +79,7 @@ async def bring_up_with_replica_table(dut, corner):
     trace = trace_for(dut, corner)
     try:
         bus = await started(dut, up)
-        await bus.write(FFE, FFE_CODE)
+        await bus.write(FFE, FFE_CODES)
         await bus.write(CONTROL, START)
         status = fields(await settle(bus, 3000))
         assert status == {"state": RUN, "status_code": NO_ERROR, "cal_fail": 0, "locked": 1}, f"{corner}: {status}"
@@ -179,7 +181,7 @@ async def pam4_bring_up_with_level_tables(dut, corner):
     try:
         bus = await pam4_started(dut, corner)
         cocotb.start_soon(watch_trim())
-        await bus.write(FFE, FFE_CODE)
+        await bus.write(FFE, FFE_CODES)
         await bus.write(MODE, PAM4)
         await bus.write(CONTROL, START)
         status = await run_state(bus)
@@ -191,6 +193,7 @@ async def pam4_bring_up_with_level_tables(dut, corner):
         assert level == {"busy": 0, "level_fail": 0, "first": expected.first, "second": expected.second}, level
         assert await bus.read(TERM) == expected_code(TABLES[corner])[0]
         assert await bus.read(ERRORS) == 0
+        assert value(dut.ffe) == PAM4_FFE_CODE, f"{corner}: ffe {value(dut.ffe)} in PAM4, expected {PAM4_FFE_CODE}"
 
         # the pins walk up from 0 and down from 31 a code a decision, then go once to the result,
         # with no glitch between
