@@ -112,11 +112,10 @@ def read_levels(text, trims, sums=None):
 
 
 def held_states(levels):
-    """Whether the four levels rise and lie nearly odd about zero, as they do when every latch
-    holds the symbol it was tilted to."""
-    outer = levels[3] - levels[0]
-    return bool(np.all(np.diff(levels) > 0) and abs(levels[0] + levels[3]) < 0.1 * outer
-                and abs(levels[1] + levels[2]) < 0.1 * outer)
+    """Whether the four levels lie nearly odd about zero, as they do when every latch holds the
+    symbol it was tilted to. They need not rise, since a faulty summer may put them out of order."""
+    span = float(np.ptp(levels))
+    return bool(span > 0 and abs(levels[0] + levels[3]) < 0.1 * span and abs(levels[1] + levels[2]) < 0.1 * span)
 
 
 def static_levels(setup, settings, trims, folder, sums=None):
@@ -252,8 +251,9 @@ def dc_figures(levels, trim, prefix=""):
     was run, the compression of the outer levels against the line through the inner ones."""
     chosen = levels[trim]
     figures = {f"{prefix}dc_level{symbol}_mv": value * 1e3 for symbol, value in enumerate(chosen)}
-    figures[f"{prefix}dc_rlm"] = pam4.rlm(chosen)
-    if NOMINAL_TRIM in levels:
+    if np.all(np.diff(chosen) > 0):
+        figures[f"{prefix}dc_rlm"] = pam4.rlm(chosen)
+    if NOMINAL_TRIM in levels and np.all(np.diff(levels[NOMINAL_TRIM]) > 0):
         figures[f"{prefix}dc_compression_pct"] = measure.outer_compression(levels[NOMINAL_TRIM]).worst_pct
     return figures
 
@@ -287,16 +287,21 @@ def analyse(symbols, data):
     center = first + offset * UI
     samples = pam4.recover(time, vfar, UI, center, CHECKED_SYMBOLS)
     levels = pam4.mean_levels(samples, sent)
-    found = pam4.eyes(time, vfar, UI, center, sent, levels)
     figures = {
         "symbol_errors": errors,
         "symbols_checked": len(sent),
         "latency_ui": offset,
         "center_s": center,
+    }
+    # Levels out of order have no eyes, and the rows that read them then fail for want of a figure
+    if not np.all(np.diff(levels) > 0):
+        return figures, None
+    found = pam4.eyes(time, vfar, UI, center, sent, levels)
+    figures.update({
         "rlm": found.rlm,
         "eye_height_mv": found.height * 1e3,
         "eye_width_ui": found.width,
-    }
+    })
     for index, result in enumerate(found.eyes):
         figures[f"eye{index}_height_mv"] = result.height * 1e3
         figures[f"eye{index}_width_ui"] = result.width
@@ -364,7 +369,7 @@ def run_pam4(setup, plot=None):
     figures["energy_pj_per_bit"] = energy(setup, data, window)
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
-    if pulses:
+    if pulses and found_eyes:
         figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
                                             CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
                                             pulse=pulses[settings["ffe"]]))
@@ -372,7 +377,7 @@ def run_pam4(setup, plot=None):
                    level_fail=int(found.level_fail), trim_first_code=found.first_code,
                    trim_second_code=found.second_code, level_steps=found.steps,
                    level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
-    if plot:
+    if plot and found_eyes:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
                          f"Far-end PAM4 eye, benches/bench.py pam4 at {setup.corner}\n{CHECKED_SYMBOLS} PRBS7 "
                          f"symbols at 16 GBd, trained trim code {trim}, schematic, driver wire loads x{setup.wiring:g}",
