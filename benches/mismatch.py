@@ -113,13 +113,13 @@ def trained_rlm(setup, term, nominal, three_sigma):
 
     folder = setup.folder / "training"
     settings = pam4_lane.pam4_settings(term)
-    sums = {}
-    ends = pam4_lane.end_levels(setup, settings, folder / "levels", sums)
-    levels = pam4_lane.training_levels(setup, settings, folder / "levels", nominal, ends, sums)
-    table = pam4_lane.interpolate_levels(levels)
+    ends = pam4_lane.end_states(setup, settings, folder / "levels")
+    states = pam4_lane.training_states(setup, settings, folder / "levels", nominal, ends)
+    means = pam4_lane.means_table(states)
+    table = pam4_lane.interpolate_levels(pam4_lane.held_levels(states))
     figures = {}
     for sign, name in ((1, "high"), (-1, "low")):
-        found = pam4_lane.trained_code(table, nominal + sign * three_sigma, folder / f"logic_{name}")
+        found = pam4_lane.trained_code(means, nominal + sign * three_sigma, folder / f"logic_{name}")
         if found.level_fail:
             raise RuntimeError(f"the level training failed with the trip 3 sigma {name}")
         figures[f"level_code_3sigma_{name}"] = found.code

@@ -41,8 +41,16 @@ NOMINAL_TRIM = 9
 # then holds a state of either sign, so a small current into one side of every latch output
 # picks it, as in the blocks bench.
 TILT_A = 60e-6
-MSB_LATCHES = ["ern", "orn", "e2n", "o2n"]
-LSB_LATCHES = ["lern", "lorn", "le2n", "lo2n"]
+MAIN_LATCHES = {"msb": ["ern", "orn"], "lsb": ["lern", "lorn"]}
+POST_LATCHES = {"msb": ["e2n", "o2n"], "lsb": ["le2n", "lo2n"]}
+LATCHES = [node for group in (MAIN_LATCHES, POST_LATCHES) for nodes in group.values() for node in nodes]
+
+# A state is the symbol on the main path and the one before it on the tap. The held states give
+# the static levels, and the training patterns' four UIs are (3|1), (1|3), (1|1), (1|1) and
+# (0|2), (2|0), (2|2), (2|2).
+HELD = tuple((symbol, symbol) for symbol in range(4))
+PATTERN_STATES = ((3, 1), (1, 3), (1, 1), (0, 2), (2, 0), (2, 2))
+STATES = tuple(sorted(set(HELD) | set(PATTERN_STATES)))
 
 
 def symbol_bits(symbol):
@@ -50,24 +58,21 @@ def symbol_bits(symbol):
     return symbol >> 1, symbol & 1
 
 
-def levels_deck(setup, settings, trims, tilt=TILT_A):
-    """Operating points of the transmitter into the far-end 100 ohm, each symbol at each trim code.
-
-    Every latch, the tap's too, holds the symbol, so the tap subtracts it as it does when the
-    level training sends a symbol pattern. Its two legs are switched pairs weighted 2 to 1, so
-    its share of the four levels is evenly spaced and moves neither the pattern means' zero nor
-    the RLM.
-    """
+def levels_deck(setup, settings, trims, tilt=TILT_A, states=STATES):
+    """Operating points of the transmitter into the far-end 100 ohm, each state at each trim code,
+    with the clocks still and every latch tilted to the sign that its state asks for."""
     steps = []
     for trim in trims:
         chosen = dict(settings, trim=trim)
-        for symbol in range(4):
-            msb, lsb = symbol_bits(symbol)
+        for symbol, previous in states:
             steps += [f"alter vcode_{node} = {setup.vdd * bit}" for node, bit in codes.code_nodes(chosen)]
-            steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in MSB_LATCHES]
-            steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in LSB_LATCHES]
-            steps += ["op", f'echo "level trim {trim} symbol {symbol}"', "print v(padp)-v(padn)", "print v(padp)+v(padn)"]
-    tilts = "".join(f"Itilt_{node} 0 xtx.{node} {tilt}\n" for node in MSB_LATCHES + LSB_LATCHES)
+            for latches, held in ((MAIN_LATCHES, symbol), (POST_LATCHES, previous)):
+                msb, lsb = symbol_bits(held)
+                steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in latches["msb"]]
+                steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in latches["lsb"]]
+            steps += ["op", f'echo "level trim {trim} symbol {symbol} after {previous}"', "print v(padp)-v(padn)",
+                      "print v(padp)+v(padn)"]
+    tilts = "".join(f"Itilt_{node} 0 xtx.{node} {tilt}\n" for node in LATCHES)
     control = "\n".join(steps)
     return f"""{deck_head(setup, "Larix PAM4 static levels at the pads", [MUX4, TOP, CHANNEL[1]])}
 {transmitter(setup, [0] * 8, dict(settings, trim=trims[0]))}
@@ -84,166 +89,193 @@ echo "larix run complete"
 """
 
 
-LEVEL_LINE = re.compile(r"^level trim (\d+) symbol (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)\s*\n"
+LEVEL_LINE = re.compile(r"^level trim (\d+) symbol (\d) after (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)\s*\n"
                         r"\s*v\(padp\)\+v\(padn\) = (\S+)", re.MULTILINE)
 
 
-def read_levels(text, trims, sums=None):
-    """The four pad levels at each trim code, from the operating points' log.
-
-    sums, where given, takes the sum of the two pad voltages of each level, from which the
-    level comparator's common mode follows.
-    """
+def read_states(text, trims, states=STATES):
+    """Pad difference and sum of every state at each trim code, from the operating points' log."""
     found = {}
     for match in LEVEL_LINE.finditer(text):
-        found[(int(match.group(1)), int(match.group(2)))] = (float(match.group(3)), float(match.group(4)))
-    levels = {}
+        trim, symbol, previous = (int(group) for group in match.groups()[:3])
+        found[(trim, symbol, previous)] = (float(match.group(4)), float(match.group(5)))
+    values = {}
     for trim in trims:
-        missing = [symbol for symbol in range(4) if (trim, symbol) not in found]
-        if missing:
-            raise ValueError(f"no pad level for symbol {missing[0]} at trim code {trim}")
-        values = np.array([found[(trim, symbol)] for symbol in range(4)])
-        if not np.all(np.isfinite(values)):
-            raise ValueError(f"a pad level at trim code {trim} is not a number")
-        levels[trim] = values[:, 0]
+        for symbol, previous in states:
+            if (trim, symbol, previous) not in found:
+                raise ValueError(f"no pad level for symbol {symbol} after {previous} at trim code {trim}")
+            pair = found[(trim, symbol, previous)]
+            if not all(np.isfinite(pair)):
+                raise ValueError(f"the pad level of symbol {symbol} after {previous} at trim code {trim} is not a number")
+        values[trim] = {state: found[(trim, *state)] for state in states}
+    return values
+
+
+def read_levels(text, trims, sums=None):
+    """The four held levels at each trim code. sums, where given, takes the sum of the two pad
+    voltages of each level, from which the level comparator's common mode follows."""
+    values = read_states(text, trims, HELD)
+    levels = {}
+    for trim, states in values.items():
+        levels[trim] = np.array([states[state][0] for state in HELD])
         if sums is not None:
-            sums[trim] = values[:, 1]
+            sums[trim] = np.array([states[state][1] for state in HELD])
     return levels
 
 
-def held_states(levels):
-    """Whether the four levels lie nearly odd about zero, as they do when every latch holds the
-    symbol it was tilted to. They need not rise, since a faulty summer may put them out of order."""
-    span = float(np.ptp(levels))
-    return bool(span > 0 and abs(levels[0] + levels[3]) < 0.1 * span and abs(levels[1] + levels[2]) < 0.1 * span)
+def held_states(values):
+    """Whether every state's pad difference is nearly the negative of its complement's, as it is
+    when every latch holds the sign it was tilted to. The levels need not rise, since a faulty
+    summer may put them out of order."""
+    differences = {state: pair[0] for state, pair in values.items()}
+    span = max(differences.values()) - min(differences.values())
+    return span > 0 and all(abs(value + differences[(3 - state[0], 3 - state[1])]) < 0.1 * span
+                            for state, value in differences.items())
 
 
-def static_levels(setup, settings, trims, folder, sums=None):
-    """Static levels at the codes trims. An operating point that needs source stepping can land
-    with a latch in the other state (seen at ss, code 28, symbol 0), so a code whose levels do
-    not hold their states runs once more with three times the tilt."""
+def static_states(setup, settings, trims, folder, states=STATES):
+    """Every state at the codes trims. An operating point that needs source stepping can land
+    with a latch in the other state (seen at ss, code 28, symbol 0), so a code whose states are
+    not odd about zero runs once more with three times the tilt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for attempt, tilt in enumerate((TILT_A, 3 * TILT_A)):
         path = folder / ("levels.sp" if attempt == 0 else "levels_tilted.sp")
-        path.write_text(levels_deck(setup, settings, trims, tilt))
+        path.write_text(levels_deck(setup, settings, trims, tilt, states))
         spice.run(path, folder)
-        found = {}
-        levels = read_levels(path.with_suffix(".log").read_text(errors="replace"), trims, found)
-        if all(held_states(values) for values in levels.values()):
-            if sums is not None:
-                sums.update(found)
-            return levels
-    bad = [code for code, values in levels.items() if not held_states(values)]
-    raise ValueError(f"static levels at trim code {bad[0]} do not hold their states: "
-                     f"{np.round(levels[bad[0]] * 1e3, 1).tolist()} mV")
+        values = read_states(path.with_suffix(".log").read_text(errors="replace"), trims, states)
+        if all(held_states(found) for found in values.values()):
+            return values
+    bad = next(code for code, found in values.items() if not held_states(found))
+    shown = {f"{symbol}|{previous}": round(pair[0] * 1e3, 1) for (symbol, previous), pair in values[bad].items()}
+    raise ValueError(f"static levels at trim code {bad} do not hold their states: {shown} mV")
 
 
-def levels_at(setup, settings, trims, folder, sums=None):
-    """Static levels at each code, one ngspice run a code, run side by side."""
-    levels = {}
+def states_at(setup, settings, trims, folder, states=STATES):
+    """Every state at each code, one ngspice run a code, run side by side."""
+    values = {}
     if not trims:
-        return levels
+        return values
     with ThreadPoolExecutor(len(trims)) as pool:
-        runs = [pool.submit(static_levels, setup, settings, [code], Path(folder) / f"code{code}", sums)
+        runs = [pool.submit(static_states, setup, settings, [code], Path(folder) / f"code{code}", states)
                 for code in trims]
         for run in runs:
-            levels.update(run.result())
-    return levels
+            values.update(run.result())
+    return values
 
 
-def spacing_gap(levels):
-    """Mean outer spacing less the inner spacing; the trim code that makes it zero equalises them."""
-    spacings = np.diff(levels)
-    if not np.all(spacings > 0):
-        raise ValueError(f"the static levels {np.round(levels * 1e3, 1).tolist()} mV do not rise with the symbol")
-    return 0.5 * (spacings[0] + spacings[2]) - spacings[1]
+def held_levels(values):
+    """The four held levels of each code, level 0 first."""
+    return {code: np.array([found[state][0] for state in HELD]) for code, found in values.items()}
+
+
+def levels_at(setup, settings, trims, folder):
+    """The four held levels at each code."""
+    return held_levels(states_at(setup, settings, trims, folder, HELD))
 
 
 # Level training
 
 class Training(NamedTuple):
     logic: object
+    states: dict
+    means: np.ndarray
     levels: dict
-    table: np.ndarray
     trip_v: float
     common_mode_v: float
 
 
 def pattern_mean(levels, pattern):
-    """Mean pad voltage of a repeating symbol pattern, which the level comparator's low-pass takes."""
+    """Mean of a repeating symbol pattern over held levels, as the logic bench models it."""
     return float(np.mean([levels[symbol] for symbol in pattern]))
 
 
-def interpolate_levels(levels):
-    """The four levels at every trim code, straight between the codes that were run.
+def pattern_means(found):
+    """The low-passed pad difference of each training pattern, the mean of its four UIs. Each UI
+    is the state of its symbol after the one before, because the tap subtracts that one."""
+    difference = {state: pair[0] for state, pair in found.items()}
+    first = (difference[(3, 1)] + difference[(1, 3)] + 2 * difference[(1, 1)]) / 4
+    second = (difference[(0, 2)] + difference[(2, 0)] + 2 * difference[(2, 2)]) / 4
+    return np.array([first, second])
 
-    The LSB tail is a current DAC, so each level moves smoothly with the code, and the codes
+
+def interpolate_rows(rows):
+    """A row of values at every trim code, straight between the codes that were run.
+
+    The LSB tail is a current DAC, so every level moves smoothly with the code, and the codes
     run around the training's crossing carry the answers that decide it.
     """
-    run = sorted(levels)
+    run = sorted(rows)
     if not run or run[0] != 0 or run[-1] != TRIM_CODES - 1:
         raise ValueError(f"the static levels must include codes 0 and {TRIM_CODES - 1}, got {run}")
-    table = np.array([levels[code] for code in run])
-    return np.column_stack([np.interp(np.arange(TRIM_CODES), run, table[:, symbol]) for symbol in range(4)])
+    table = np.array([rows[code] for code in run])
+    return np.column_stack([np.interp(np.arange(TRIM_CODES), run, table[:, column])
+                            for column in range(table.shape[1])])
 
 
-def comparator_tables(table, trip_v):
-    """The level comparator's answer at each code for both patterns, from the mean at its input.
+def interpolate_levels(levels):
+    return interpolate_rows(levels)
 
-    trip_v is its input-referred trip, the difference at which it turns high.
-    """
-    high_a = [pattern_mean(row, PATTERN_A) > trip_v for row in table]
-    high_b = [pattern_mean(row, PATTERN_B) > trip_v for row in table]
+
+def comparator_tables(means, trip_v):
+    """The level comparator's answer at each code for both patterns, from the mean at its input
+    (one row a code, the first pattern's mean and the second's). trip_v is its input-referred
+    trip, the difference at which it turns high."""
+    high_a = [bool(row[0] > trip_v) for row in means]
+    high_b = [bool(row[1] > trip_v) for row in means]
     return high_a, high_b
 
 
 def crossing(low, high, low_code, high_code, trip_v):
-    """Code at which the first pattern's mean meets the trip, on the straight line between two codes."""
-    below, above = pattern_mean(low, PATTERN_A) - trip_v, pattern_mean(high, PATTERN_A) - trip_v
+    """Code at which the first pattern's mean meets the trip, on the straight line between two
+    codes whose pattern means are low and high."""
+    below, above = low[0] - trip_v, high[0] - trip_v
     if above == below:
         return float(low_code)
     return low_code + (high_code - low_code) * below / (below - above)
 
 
-def end_levels(setup, settings, folder, sums):
-    return levels_at(setup, settings, [0, TRIM_CODES - 1], folder, sums)
+def end_states(setup, settings, folder):
+    return states_at(setup, settings, [0, TRIM_CODES - 1], folder)
 
 
-def training_levels(setup, settings, folder, trip_v, ends, sums, extra=()):
-    """The static levels at both ends of the trim range (ends) and at the two codes either side
-    of the crossing, which this runs. Between them the levels are taken straight
-    (interpolate_levels). extra names more codes to run."""
+def training_states(setup, settings, folder, trip_v, ends):
+    """Every state at both ends of the trim range (ends) and at the two codes either side of the
+    crossing, which this runs."""
     low, high = 0, TRIM_CODES - 1
-    estimate = crossing(ends[low], ends[high], low, high, trip_v)
+    estimate = crossing(pattern_means(ends[low]), pattern_means(ends[high]), low, high, trip_v)
     start = int(np.floor(np.clip(estimate, low, high)))
     near = {code for code in range(start, start + 2) if low <= code <= high}
-    levels = dict(ends)
-    levels.update(levels_at(setup, settings, sorted((near | set(extra)) - set(levels)), folder, sums))
-    return levels
+    found = dict(ends)
+    found.update(states_at(setup, settings, sorted(near - set(found)), folder))
+    return found
 
 
-def trained_code(table, trip_v, folder):
-    """larix_level_cal on the comparator answers that table and trip_v give."""
+def means_table(states):
+    return interpolate_rows({code: pattern_means(found) for code, found in states.items()})
+
+
+def trained_code(means, trip_v, folder):
+    """larix_level_cal on the comparator answers that the pattern means and trip_v give."""
     from larix import rtl
 
-    high_a, high_b = comparator_tables(table, trip_v)
+    high_a, high_b = comparator_tables(means, trip_v)
     return rtl.level_train(high_a, high_b, folder, start_code=codes.DEFAULTS["trim"])
 
 
-def train(setup, settings, folder, extra=()):
-    """The level comparator's trip at the pads' common mode, the static levels, and
+def train(setup, settings, folder):
+    """The level comparator's trip at the pads' common mode, the pattern means, and
     larix_level_cal run on the comparator's answers."""
     from larix import level_sense
 
     folder = Path(folder)
-    sums = {}
-    ends = end_levels(setup, settings, folder / "levels", sums)
-    common_mode = float(np.mean(np.concatenate(list(sums.values())))) / 2
+    ends = end_states(setup, settings, folder / "levels")
+    common_mode = float(np.mean([pair[1] for found in ends.values() for pair in found.values()])) / 2
     trip = level_sense.trip_v(setup, folder / "trip", common_mode)
-    levels = training_levels(setup, settings, folder / "levels", trip, ends, sums, extra)
-    table = interpolate_levels(levels)
-    return Training(trained_code(table, trip, folder / "logic"), levels, table, trip, common_mode)
+    states = training_states(setup, settings, folder / "levels", trip, ends)
+    means = means_table(states)
+    return Training(trained_code(means, trip, folder / "logic"), states, means, held_levels(states), trip,
+                    common_mode)
 
 
 def dc_figures(levels, trim, prefix=""):
@@ -336,12 +368,12 @@ def run_pam4(setup, plot=None):
     from larix import model
 
     settings, cal_fail = transmitter_codes(setup)
-    training = train(setup, settings, setup.folder / "training", extra=[NOMINAL_TRIM])
+    training = train(setup, settings, setup.folder / "training")
     found = training.logic
     trim = found.code
     levels = dict(training.levels)
-    if trim not in levels:
-        levels.update(levels_at(setup, settings, [trim], setup.folder / "training" / "levels"))
+    levels.update(levels_at(setup, settings, sorted({trim, NOMINAL_TRIM} - set(levels)),
+                            setup.folder / "training" / "held"))
     settings["trim"] = trim
 
     symbols = symbol_stream()

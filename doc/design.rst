@@ -340,20 +340,42 @@ the tap is as it was.
 Trim
 ~~~~
 
-The chain still compresses the outer levels in PAM4 drive, by 19 % at tt, 9 % at ss and 8 % at
-ff with no trim (code 3, an LSB weight of one unit), against the 5 % of the budget, which the
-pending list carries. The LSB tail is a 4-bit DAC of one-fin steps on a 16-fin base, so
-the LSB weight runs from 0.86 to 1.67 units in steps of 0.054, and a larger weight widens the
-outer spacings. Half a step of error leaves the levels within 2.7 % of even spacing, an RLM of
-0.973, before any other error.
+The chain still compresses the outer levels in PAM4 drive, so the LSB weight must be set
+above one unit, by an amount that moves with the corner. The LSB tail is a 5-bit DAC on a
+14-fin base. Its lowest bit is two one-fin sinks in series, about half a fin, and the others
+are 1, 2, 4 and 8 fins, so the LSB weight runs from 0.75 to 1.58 units in steps of about
+0.03. Code 9 is a weight of one unit, the drive with no trim, and code 12 is the reset value,
+whose 20 fins also join the MSB pair in NRZ.
 
-Until the level training exists, the pam4 bench picks the trim code from static levels at its
-own corner. It runs operating points of the whole transmitter with the clocks still and every
-latch tilted by 60 µA to the wanted sign, one for each symbol, at codes 0 and 15, reads the
-code where the outer and inner spacings meet off the straight line between them, and runs that
-code for its levels. The tap is off for these points: at the sampling instant every earlier symbol is as likely as its negative,
-so the tap adds nothing to a symbol's mean level, and its share of a static level would only
-bend the pick. A pick at either end of the range is printed as ``trim_saturated``.
+Level sense
+~~~~~~~~~~~
+
+The trim code is found at bring-up by ``larix_level_cal`` (see "Level training" under Logic)
+on the answers of ``level_sense``, a second ``strongarm`` behind a low-pass of the pad pair.
+
+``level_sense`` takes each pad through two RC sections, 40 kΩ and 60 fF, then 30 kΩ and 80 fF,
+the second capacitor on the comparator's gates behind a chopper of four 4-fin PMOS switches.
+The low-pass has a time constant of 8.0 ns at tt (6.1 to 10.1 ns over the R and C spread), far
+above the 250 ps of the 4-symbol pattern, and its ripple at 4 GHz is about 20 µV. The pads see
+25 µS (0.125 % of the termination) and 0.15 fF. The comparator's kick lands on the second
+capacitor as common mode. With ``clk`` held low the cell draws only leakage (17.6 nA at tt).
+Over the mismatch bench's 30 seeds at tt, the 3σ of its trip is 7.18 mV. The SR latch of
+``strongarm`` moves the trip by ±0.90 mV with the last answer, so both searches end on a 1
+that follows a 0.
+
+The pam4 bench runs the training at its own corner before the transistor lane. The low-pass
+takes the mean of the pad difference over the pattern, and each UI of the pattern holds a
+symbol on the main path with the one before it on the tap. So the bench runs operating points
+of the whole transmitter with the clocks still and every latch tilted by 60 µA, one for each
+of the six states of the two patterns, (3|1), (1|3), (1|1) and (0|2), (2|0), (2|2), and
+averages them as the pattern does. This stands in for a short transient a code, and it leaves
+out the edges. It runs codes 0 and 31, estimates the crossing from them, and runs the two
+codes either side of it, and takes the means straight between. ``level_sense`` gives its trip at
+the pads' common mode, and the comparator's answer at each code is whether a pattern's mean is
+above it. ``larix.rtl.level_train`` then runs ``larix_level_cal`` in Icarus on those answers,
+and the lane runs on the code that it loads. The held states, with the tap on the same symbol,
+give the static levels (``dc_level0..3_mv``, ``dc_rlm``). The whole training takes about four
+CPU minutes a corner.
 
 Skew
 ~~~~
@@ -367,12 +389,15 @@ prints the mean delay from each MSB crossing to the LSB one over its symbols
 PAM4 bench
 ~~~~~~~~~~
 
-``benches/bench.py pam4`` runs the calibration at its corner, picks the trim code as above,
-and sends PRBS7 bits in pairs, Gray coded, as 176 symbols: a lead-in of 24, the 127 that are
-compared and room for a latency of up to 16. At the far end it finds the sampling phase and latency
-with the fewest symbol errors, slices each symbol at the three thresholds midway between the
-mean levels, and measures each of the three eyes like the NRZ eye about its own threshold
-(``larix/pam4.py``). Energy is per bit at 32 Gb/s over the 127 symbols, from every supply.
+``benches/bench.py pam4`` runs the calibration at its corner, then the level training as
+above, and sends PRBS7 bits in pairs, Gray coded, as 176 symbols on the trained trim code and
+the PAM4 FFE code: a lead-in of 24, the 127 that are compared and room for a latency of up to
+16. At the far end it finds the sampling phase and latency with the fewest symbol errors,
+slices each symbol at the three thresholds midway between the mean levels, and measures each
+of the three eyes like the NRZ eye about its own threshold (``larix/pam4.py``). Energy is per
+bit at 32 Gb/s over the 127 symbols, from every supply. At ss it also runs the PAM4 pulse of
+its FFE code beside the lane and compares the model's eye of the same symbols with the
+transistor eye (see "PAM4 agreement").
 
 ================================ =============================================================
 Figure                           Meaning
@@ -387,11 +412,20 @@ Figure                           Meaning
                                  RLM = 3·Vmin/Vpp
 ``energy_pj_per_bit``            all supplies over the 127 symbols, at 32 Gb/s
 ``msb_lsb_skew_ps``              mean delay of the LSB main mux after the MSB one
-``dc_level0..3_mv``, ``dc_rlm``  static pad levels at the picked code, and their RLM
-``trim_code``,                   the picked code, and whether it lies at an end of the range
-``trim_saturated``
-``level_fail``                   1 until the level training exists, because no code was
-                                 trained before the run
+``dc_level0..3_mv``, ``dc_rlm``  static pad levels (held states) at the trained code, and their
+                                 RLM
+``dc_compression_pct``           how far the outer static levels lie inside the line through
+                                 the inner ones at code 9, the drive with no trim
+``trim_code``,                   the trained code, the codes that the two searches ended on,
+``trim_first_code``,             and the comparator decisions that they took
+``trim_second_code``,
+``level_steps``
+``level_fail``                   1 when a search saturated, and the lane then runs on the
+                                 register's code
+``level_trip_mv``,               the level comparator's trip and the pads' common mode that
+``level_common_mode_v``          it was taken at
+``model_height_error_pct``,      ss only: the model's eye of the same symbols against the
+``model_width_error_pct``        transistor eye
 ================================ =============================================================
 
 Logic
@@ -517,7 +551,8 @@ Address Name           Reset     Fields
 0x0     CONTROL        0x0000    bit 0 start (pulse), bit 1 PRBS15 select, bit 2 data on, bit 3
                                  insert error (pulse), bit 4 clear error count (pulse)
 0x1     FEEDBACK       0x0044    bits 2:0 fb1, bits 6:4 fb2
-0x2     FFE            0x0003    bits 2:0 FFE code
+0x2     FFE            0x0033    bits 2:0 FFE code in NRZ, bits 6:4 FFE code in PAM4, so that
+                                 a mode change takes its own code without the host
 0x3     TERM           0x0020    bits 5:0 termination code (32), loaded by a successful
                                  calibration, a bus write in the same clock wins
 0x4     STATUS         read only bits 2:0 sequencer state, bit 3 calibration busy, bits 6:4
@@ -526,7 +561,7 @@ Address Name           Reset     Fields
 0x6     CALIBRATION    read only bits 5:0 replica code, bits 14:8 comparator decisions taken
 0x7     MODE           0x0000    bit 0 PAM4, bit 1 ``level_chop`` (the second level search on
                                  swapped comparator inputs)
-0x8     TRIM           0x0008    bits 4:0 LSB trim code (8), loaded by a successful level
+0x8     TRIM           0x000C    bits 4:0 LSB trim code (12), loaded by a successful level
                                  training in PAM4, a bus write in the same clock wins
 0x9     LEVEL          read only bit 0 level training busy, bit 1 ``level_fail`` (reads 0 in
                                  NRZ), bits 14:8 comparator decisions of both searches
@@ -611,12 +646,10 @@ first step of each search waits ``FIRST_SETTLE`` word clocks (128, 256 ns) inste
 the pattern has just started or changed and the low-pass starts from the mean of what was sent
 before. Both are parameters of ``larix_top``.
 
-Each search moves the code by one a decision, down on an answer of 1, and ends like
-``larix_cal`` at the first answer that differs from the first one, on the upper code of the
-pair, which is the lowest code that answers 1. The first search starts from the ``TRIM``
-register (8 after reset) and the second from the first search's code. The second search makes
-one inversion of the signal against the comparator's offset and inverts the answer, so a 1
-still lowers the code:
+The first search starts at code 0, where the mean is well below zero, and raises the code by
+one a decision until the comparator first answers 1. The second search makes one inversion of
+the signal against the comparator's offset, so its input falls with the code. It starts at
+code 31 and lowers the code until the comparator first answers 1:
 
 ============== ==================================== =====================================
 ``level_chop`` Second search                        Comparator input
@@ -626,6 +659,12 @@ still lowers the code:
 1              3, 1, 1, 1, ``level_swap`` high      −(V3 + 3·V1)/4
 ============== ==================================== =====================================
 
+Walking in from both ends has a reason beyond the offset. The StrongARM's SR latch moves the
+trip by its last answer, +0.90 mV after a 0 and −0.90 mV after a 1 at tt (``level_sense``
+with no mismatch, in the mismatch bench). Each search's deciding answer is a 1 that follows
+a 0, so both see the same trip and that shift cancels in the mean as well. A search started
+from the register's code could come at its crossing from either side.
+
 With an offset v, the first search ends where the signal is −v and the second where it is +v,
 so their codes lie equally far either side of the true crossing and the offset cancels in
 their mean. Both inversions in one search would hand the comparator the input of the first
@@ -634,20 +673,21 @@ of the levels themselves, because it finds the code where the means of the two p
 equal, which is even spacing, where the chopped search finds the code where the mean of
 3, 1, 1, 1 is zero.
 
-Each crossing lies half a code below its search's code, so the trained code is
-(first + second − 1) / 2, rounded down. That is the code nearest the midpoint of the two
-crossings, with a tie going to the lower code, because RLM falls faster above the ideal code
-than below it. For example, searches ending on 12 and 15 give 13, and 12 and 14 give 12. The
+The first crossing lies half a code below the first search's code and the second half a
+code above the second search's code, so the trained code is the mean of the two codes,
+rounded down. A tie goes to the lower code, because RLM falls faster above the ideal code than
+below it. For example, searches ending on 12 and 14 give 13, and 12 and 13 give 12. The
 ``TRIM`` register takes the result when both searches succeed in PAM4 mode, and the ``trim``
-pins hold it through the word clock before the register has it. When a search would have to
-pass 0 or 31 it stops there, raises ``level_fail`` and leaves ``TRIM`` as it was.
+pins hold it through the word clock before the register has it. A search fails when its first
+answer is already 1 or when it reaches the far end without a 1. It then raises ``level_fail``,
+the ``trim`` pins go back to the ``TRIM`` register and the register keeps its code.
 
-``larix.rtl.level_train(high_a, high_b, folder, start_code=8, limit=4096)`` runs this module in
+``larix.rtl.level_train(high_a, high_b, folder, start_code=12, limit=4096)`` runs this module in
 Icarus with ``rtl/sim/larix_level_cal_harness.sv``, with ``level_chop`` low as the sequencer
 runs it. ``high_a[code]`` is the comparator's answer with 3, 1, 1, 1 at that code and
 ``high_b[code]`` with 0, 2, 2, 2, both on inputs that are not swapped, 32 bools each. The
 harness picks the table from the word that the logic sends and stops on any other word. The
-result holds ``code`` (the trim register afterwards, so the start code on ``level_fail``),
+result holds ``code`` (the trim register afterwards, so ``start_code`` on ``level_fail``),
 ``level_fail``, ``first_code``, ``second_code`` (None when the first search failed),
 ``steps`` and ``trace``, a list of ``(search, code, answer)`` with the search as 1 or 2 and
 the comparator's answer before any inversion. ``limit`` is the number of word clocks before
@@ -1225,7 +1265,7 @@ PAM4 eye
 The PAM4 eye comes from the same pulses, run in PAM4 drive. A PAM4 pulse run is the NRZ pulse
 run with ``mode`` at 1 and the eight LSB lanes carrying the same bits as the MSB lanes, so every
 bit is symbol 3 or symbol 0 and the extracted response is a full outer step, with both
-``ffe_leg`` taps at their real timing. The trim code stays at its reset value of 8. The four
+``ffe_leg`` taps at their real timing. The trim code stays at its reset value of 12. The four
 symbols are taken as equally likely, and they weigh the outer step by −3/6, −1/6, 1/6 and 3/6,
 so neighbouring levels lie a third of the outer step apart. Each cursor h then contributes
 (cos(π f h) + cos(π f h / 3)) / 2 to the characteristic function of the ISI.

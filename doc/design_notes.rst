@@ -600,6 +600,45 @@ LSB symbols for 40 UI, and only 12 MSB crossings had an LSB crossing in the same
 the 16 that the measurement asks for. Both serializers now send the same bits there, so every
 crossing has a partner. The pam4 bench keeps independent symbols over its 127 symbols.
 
+Level training
+--------------
+
+Benches: ``benches/bench.py pam4`` at tt, ss and ff, its level tables
+(``python3 benches/pam4_lane.py tables``), the mismatch bench at tt and the logic bench.
+
+**Trim step too coarse for a trained mean.** The first trim was a 4-bit DAC of one-fin steps.
+The static pick on the cells of commit 2d55f12 at ff gave an RLM of 0.985 at code 4 and 0.918
+at code 5, about 0.07 a code. The training loads the mean of two searched codes, and the
+rounding of each search and of the mean can leave it nearly a code from the crossing, which
+would have put ff under 0.95. The lowest trim bit is now two one-fin sinks in series, about
+half a fin, and the code has 5 bits. In the level tables the static RLM moves by 0.025 to
+0.05 a code.
+
+**Trim range off centre.** With the 16-fin base of the first trim, the level tables of commit
+e0dfc25 put the crossing at ff near code 4 of 31, with few codes left below it for a crossed
+corner. The base is now 14 fins, and the tables of commit b62480a put the crossings near
+codes 13, 11.5 and 8 at tt, ss and ff, with at least 8 codes spare at each end.
+
+**A latch in the other state.** In the first level tables at ss, symbol 0 at code 28 came out
+at +17.0 mV where its neighbours were near −64 mV. The log showed that gmin stepping had
+failed and source stepping had found a solution with a latch in the other state. The bench
+now checks that each code's four levels lie nearly odd about zero, and reruns a code that
+fails with three times the tilt current.
+
+**Comparator answers that depend on the last answer.** ``level_sense`` trips at +0.90 mV after
+a 0 and −0.90 mV after a 1 at tt, through the SR latch of ``strongarm``. The first
+``larix_level_cal`` started both searches from the ``TRIM`` register, so the two deciding
+answers could follow answers of either sign, and that 1.8 mV would not always cancel. Both
+searches now walk in from the ends of the range, each stopping on its first 1 after a 0.
+
+**PAM4 eye at ss on the NRZ FFE code.** With the FFE code of NRZ (5), the worst PAM4 eye at ss
+was 21.6 mV (clean-clone CI run of commit 2d55f12). Scratch runs of the pam4 bench's transient
+at ss, on the cells of commit b62480a at the static pick of the trim code, gave 21.6 mV at
+code 5, 27.0 mV at code 4 and 28.3 mV at code 3. A drive 15 % larger (MSB sink 43 fins, LSB
+base 16, NRZ sink 98) gave 28.4 mV at code 5 and 30.0 mV at code 4, but at ff with code 4 its
+far-end RLM fell to 0.929, so the drive stayed as it was. The model now chooses a PAM4 FFE
+code of its own at ss (3), and the ``FFE`` register holds one code for each mode.
+
 Calibration hardware
 --------------------
 

@@ -17,7 +17,7 @@ spec.loader.exec_module(pam4_lane)
 def level_log(values):
     text = ""
     for (trim, symbol), value in values.items():
-        text += f"level trim {trim} symbol {symbol}\nv(padp)-v(padn) = {value:.6e}\nv(padp)+v(padn) = 9.5e-01\n"
+        text += f"level trim {trim} symbol {symbol} after {symbol}\nv(padp)-v(padn) = {value:.6e}\nv(padp)+v(padn) = 9.5e-01\n"
     return text
 
 
@@ -29,12 +29,12 @@ def test_static_levels_are_read_by_code_and_symbol():
 
 def test_a_missing_static_level_fails():
     values = {(5, symbol): 0.1 * symbol for symbol in (0, 1, 3)}
-    with pytest.raises(ValueError, match="symbol 2 at trim code 5"):
+    with pytest.raises(ValueError, match="symbol 2 after 2 at trim code 5"):
         pam4_lane.read_levels(level_log(values), [5])
 
 
 def test_a_garbled_static_level_fails():
-    text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3\nv(padp)-v(padn) = nan(x)\nv(padp)+v(padn) = 9.5e-01\n"
+    text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3 after 3\nv(padp)-v(padn) = nan(x)\nv(padp)+v(padn) = 9.5e-01\n"
     with pytest.raises(ValueError):
         pam4_lane.read_levels(text, [2])
 
@@ -45,12 +45,42 @@ def test_common_mode_sums_are_read_beside_the_levels():
     assert np.allclose(sums[4], [0.95] * 4)
 
 
+def held(values):
+    return {(symbol, symbol): (value, 0.95) for symbol, value in enumerate(values)}
+
+
 def test_a_latch_in_the_other_state_is_seen():
-    assert pam4_lane.held_states(np.array([-0.05, -0.023, 0.024, 0.0501]))
+    assert pam4_lane.held_states(held([-0.05, -0.023, 0.024, 0.0501]))
     # symbol 0 landed above symbol 1, as at ss code 28 before the retry
-    assert not pam4_lane.held_states(np.array([0.017, -0.0024, 0.0032, 0.0668]))
-    # rising but far from odd
-    assert not pam4_lane.held_states(np.array([-0.02, 0.0, 0.03, 0.05]))
+    assert not pam4_lane.held_states(held([0.017, -0.0024, 0.0032, 0.0668]))
+    # far from odd
+    assert not pam4_lane.held_states(held([-0.02, 0.0, 0.03, 0.05]))
+    # out of order but odd, as a summer with its LSB pair swapped gives
+    assert pam4_lane.held_states(held([-0.03, -0.09, 0.09, 0.03]))
+
+
+def test_every_state_has_its_complement():
+    for symbol, previous in pam4_lane.STATES:
+        assert (3 - symbol, 3 - previous) in pam4_lane.STATES
+    assert set(pam4_lane.HELD) <= set(pam4_lane.STATES)
+    assert set(pam4_lane.PATTERN_STATES) <= set(pam4_lane.STATES)
+
+
+def test_the_deck_tilts_main_and_tap_latches_apart(tmp_path):
+    from larix import spice
+
+    setup = spice.Setup("tt", tmp_path, from_signoff=False)
+    deck = pam4_lane.levels_deck(setup, dict(codes.defaults(), mode=1), [4], states=[(3, 1)])
+    # symbol 3 is msb 1, lsb 1 on the main latches, and symbol 1 is msb 0, lsb 1 on the tap's
+    assert "alter itilt_ern = -6e-05" in deck and "alter itilt_lern = -6e-05" in deck
+    assert "alter itilt_e2n = 6e-05" in deck and "alter itilt_le2n = -6e-05" in deck
+    assert 'echo "level trim 4 symbol 3 after 1"' in deck
+
+
+def test_pattern_means_take_each_ui_after_its_previous_symbol():
+    found = {(3, 1): (0.09, 0.9), (1, 3): (-0.05, 0.9), (1, 1): (-0.02, 0.9),
+             (0, 2): (-0.09, 0.9), (2, 0): (0.05, 0.9), (2, 2): (0.02, 0.9)}
+    assert np.allclose(pam4_lane.pattern_means(found), [0.0, 0.0])
 
 
 def test_interpolated_levels_need_both_ends():
@@ -59,26 +89,13 @@ def test_interpolated_levels_need_both_ends():
 
 
 def test_comparator_answers_follow_the_pattern_means():
-    rows = {0: np.array([-0.09, -0.04, 0.04, 0.09]), 31: np.array([-0.12, -0.01, 0.01, 0.12])}
-    table = pam4_lane.interpolate_levels(rows)
-    high_a, high_b = pam4_lane.comparator_tables(table, 0.0)
+    means = pam4_lane.interpolate_rows({0: np.array([-0.0075, 0.0075]), 31: np.array([0.0225, -0.0225])})
+    high_a, high_b = pam4_lane.comparator_tables(means, 0.0)
     # the first pattern's mean rises with the code and the second's falls
     assert high_a[0] is False and high_a[31] is True
     assert high_b[0] is True and high_b[31] is False
     first = high_a.index(True)
-    assert pam4_lane.crossing(rows[0], rows[31], 0, 31, 0.0) == pytest.approx(first - 0.5, abs=0.6)
-
-
-def test_spacing_gap_is_outer_less_inner():
-    # spacings 40, 50, 60 mV: the outer mean is 50, so the gap is 0
-    assert pam4_lane.spacing_gap(np.array([-0.075, -0.035, 0.015, 0.075])) == pytest.approx(0.0)
-    # compressed outer levels give a negative gap
-    assert pam4_lane.spacing_gap(np.array([-0.12, -0.05, 0.05, 0.12])) == pytest.approx(-0.03)
-
-
-def test_levels_that_do_not_rise_fail():
-    with pytest.raises(ValueError, match="do not rise"):
-        pam4_lane.spacing_gap(np.array([-0.1, 0.02, 0.01, 0.1]))
+    assert pam4_lane.crossing(means[0], means[31], 0, 31, 0.0) == pytest.approx(first - 0.5, abs=0.6)
 
 
 def test_symbol_bits_follow_the_binary_weights():
