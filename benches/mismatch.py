@@ -113,8 +113,8 @@ def trained_rlm(setup, term, nominal, three_sigma):
 
     folder = setup.folder / "training"
     settings = pam4_lane.pam4_settings(term)
-    ends = pam4_lane.end_states(setup, settings, folder / "levels")
-    states = pam4_lane.training_states(setup, settings, folder / "levels", nominal, ends)
+    first = pam4_lane.first_states(setup, settings, folder / "levels", pam4_lane.STATES)
+    states = pam4_lane.training_states(setup, settings, folder / "levels", nominal, first, pam4_lane.STATES)
     means = pam4_lane.means_table(states)
     table = pam4_lane.interpolate_levels(pam4_lane.held_levels(states))
     figures = {}

@@ -180,7 +180,6 @@ class Training(NamedTuple):
     logic: object
     states: dict
     means: np.ndarray
-    levels: dict
     trip_v: float
     common_mode_v: float
 
@@ -200,17 +199,28 @@ def pattern_means(found):
 
 
 def interpolate_rows(rows):
-    """A row of values at every trim code, straight between the codes that were run.
+    """A row of values at every trim code, straight between the codes that were run and along
+    the outer segments beyond them.
 
-    The LSB tail is a current DAC, so every level moves smoothly with the code, and the codes
-    run around the training's crossing carry the answers that decide it.
+    The LSB tail is a current DAC, so every level moves nearly straight with the code (the
+    level tables' first pattern's mean steps by 0.91 ± 0.02 mV a code at tt), and far from the
+    crossing only the sign of an answer matters.
     """
     run = sorted(rows)
-    if not run or run[0] != 0 or run[-1] != TRIM_CODES - 1:
-        raise ValueError(f"the static levels must include codes 0 and {TRIM_CODES - 1}, got {run}")
-    table = np.array([rows[code] for code in run])
-    return np.column_stack([np.interp(np.arange(TRIM_CODES), run, table[:, column])
-                            for column in range(table.shape[1])])
+    if len(run) < 2:
+        raise ValueError(f"the static levels need two codes at least, got {run}")
+    table = np.array([rows[code] for code in run], dtype=float)
+    codes_all = np.arange(TRIM_CODES)
+    columns = []
+    for column in range(table.shape[1]):
+        values = np.interp(codes_all, run, table[:, column])
+        for side, (first, second) in (("low", (0, 1)), ("high", (-2, -1))):
+            slope = (table[second, column] - table[first, column]) / (run[second] - run[first])
+            beyond = codes_all < run[0] if side == "low" else codes_all > run[-1]
+            anchor = 0 if side == "low" else -1
+            values[beyond] = table[anchor, column] + slope * (codes_all[beyond] - run[anchor])
+        columns.append(values)
+    return np.column_stack(columns)
 
 
 def interpolate_levels(levels):
@@ -235,19 +245,30 @@ def crossing(low, high, low_code, high_code, trip_v):
     return low_code + (high_code - low_code) * below / (below - above)
 
 
-def end_states(setup, settings, folder):
-    return states_at(setup, settings, [0, TRIM_CODES - 1], folder)
+# The training runs operating points at two codes around the crossings seen over the corners,
+# and one more where the crossing falls more than two codes outside them.
+TRAINING_CODES = (6, 16)
 
 
-def training_states(setup, settings, folder, trip_v, ends):
-    """Every state at both ends of the trim range (ends) and at the two codes either side of the
-    crossing, which this runs."""
-    low, high = 0, TRIM_CODES - 1
-    estimate = crossing(pattern_means(ends[low]), pattern_means(ends[high]), low, high, trip_v)
-    start = int(np.floor(np.clip(estimate, low, high)))
-    near = {code for code in range(start, start + 2) if low <= code <= high}
-    found = dict(ends)
-    found.update(states_at(setup, settings, sorted(near - set(found)), folder))
+def first_states(setup, settings, folder, states=PATTERN_STATES):
+    return states_at(setup, settings, list(TRAINING_CODES), folder, states)
+
+
+def estimate_crossing(found, trip_v):
+    """Code at which the first pattern's mean meets the trip, on the line through the codes run."""
+    means = means_table(found)
+    low, high = TRAINING_CODES
+    return crossing(means[low], means[high], low, high, trip_v)
+
+
+def training_states(setup, settings, folder, trip_v, first, states=PATTERN_STATES):
+    """The states at the training codes (first), and at the nearest code to the crossing when it
+    falls more than two codes outside them."""
+    found = dict(first)
+    estimate = float(np.clip(estimate_crossing(first, trip_v), 0, TRIM_CODES - 1))
+    low, high = TRAINING_CODES
+    if not low - 2 <= estimate <= high + 2:
+        found.update(states_at(setup, settings, [int(round(estimate))], folder, states))
     return found
 
 
@@ -269,13 +290,12 @@ def train(setup, settings, folder):
     from larix import level_sense
 
     folder = Path(folder)
-    ends = end_states(setup, settings, folder / "levels")
-    common_mode = float(np.mean([pair[1] for found in ends.values() for pair in found.values()])) / 2
+    first = first_states(setup, settings, folder / "levels")
+    common_mode = float(np.mean([pair[1] for found in first.values() for pair in found.values()])) / 2
     trip = level_sense.trip_v(setup, folder / "trip", common_mode)
-    states = training_states(setup, settings, folder / "levels", trip, ends)
+    states = training_states(setup, settings, folder / "levels", trip, first)
     means = means_table(states)
-    return Training(trained_code(means, trip, folder / "logic"), states, means, held_levels(states), trip,
-                    common_mode)
+    return Training(trained_code(means, trip, folder / "logic"), states, means, trip, common_mode)
 
 
 def dc_figures(levels, trim, prefix=""):
@@ -371,9 +391,7 @@ def run_pam4(setup, plot=None):
     training = train(setup, settings, setup.folder / "training")
     found = training.logic
     trim = found.code
-    levels = dict(training.levels)
-    levels.update(levels_at(setup, settings, sorted({trim, NOMINAL_TRIM} - set(levels)),
-                            setup.folder / "training" / "held"))
+    levels = levels_at(setup, settings, sorted({trim, NOMINAL_TRIM}), setup.folder / "training" / "held")
     settings["trim"] = trim
 
     symbols = symbol_stream()

@@ -9,8 +9,8 @@ and a one-post-cursor FFE leg sums into the pads. The lane is a schematic design
 predictive FinFET models at 0.7 V ±5 % from −40 to 105 °C, with no layout of the analog
 blocks yet. Every transistor figure below is taken with the wire loads of the driver and
 feedback cells doubled in place of extraction. The lane ships with an IBIS view of its pads and
-an AMI model of its FFE. Its transistor part also carries a PAM4 mode at 16 GBd (32 Gb/s)
-through the same driver, whose logic is not in this release (see "PAM4 mode").
+an AMI model of its FFE. It also carries a PAM4 mode at 16 GBd (32 Gb/s) through the same
+driver, which trains its level spacing at bring-up (see "PAM4 mode").
 
 Block diagram
 -------------
@@ -37,9 +37,10 @@ Normal operation
 The host supplies each block's ``vdd`` pin, sources 100 µA into ``iref``, runs the four 2 GHz
 phases and the 8 GHz clock, and gives the logic its 500 MHz word clock ``clk`` and the 2 GHz
 phase ``c90``. It then releases ``rst_n`` away from a rising edge of ``clk``. The registers come
-out of reset with FFE code 3, both feedback codes 4 and termination code 32. The lane runs at
-FFE code 5, so the host writes it into ``FFE`` before the start, as the bring-up test does. A
-host that needs another FFE or feedback code writes that one instead.
+out of reset with FFE code 3 in both modes, both feedback codes 4, termination code 32 and
+trim code 12. The lane runs at FFE code 5 in NRZ and 3 in PAM4, so the host writes 0x35 into
+``FFE`` before the start, as the bring-up test does. A host that needs another FFE or feedback
+code writes that one instead.
 
 The start pulse runs the bring-up sequence. The sequencer waits for ``bias_ready``, lets
 ``larix_cal`` search the termination code against the replica and its comparator, loads the
@@ -85,7 +86,7 @@ Pin                             Direction Level                        Meaning
 ``ffe_t0`` to ``ffe_t2``        in        CMOS                         FFE code
 ``fb1_b0`` to ``fb1_b2``        in        CMOS                         feedback 1 code
 ``fb2_b0`` to ``fb2_b2``        in        CMOS                         feedback 2 code
-``trim_b0`` to ``trim_b3``      in        CMOS                         PAM4 LSB trim code, held in NRZ
+``trim_b0`` to ``trim_b4``      in        CMOS                         PAM4 LSB trim code, held in NRZ
 ``mode``                        in        CMOS                         1 for PAM4, 0 for NRZ
 ``padp``, ``padn``              out       ``vdd`` down to about        the differential output, 51 Ω to
                                           ``vdd`` − 0.29 V             ``vdd_out`` a side after
@@ -146,10 +147,17 @@ Port           Direction Width Meaning
 ``cal_code``   out       6     replica code
 ``cal_fail``   out       1     the last calibration could not reach the reference
 ``term``       out       6     termination code (``term_c`` takes its complement)
-``ffe``        out       3     FFE code
+``level_high`` in        1     level comparator answer, 1 when the low-passed ``padp`` −
+                               ``padn`` is above its trip
+``level_clk``  out       1     level comparator clock, running only while the level training
+                               runs
+``level_swap`` out       1     exchanges the level comparator's inputs
+``ffe``        out       3     FFE code of the mode
 ``fb1``        out       3     feedback 1 code
 ``fb2``        out       3     feedback 2 code
-``lanes``      out       8     lane j drives ``l``\ j of ``larix_tx``
+``mode``       out       1     1 for PAM4, drives ``mode`` of ``larix_tx``
+``trim``       out       5     LSB trim code, drives ``trim_b`` of ``larix_tx``
+``lanes``      out       16    lane j drives ``l``\ j of ``larix_tx``, the LSB lanes low in NRZ
 ============== ========= ===== ==============================================================
 
 The time-outs and the start code of the search are parameters of ``larix_top``:
@@ -174,11 +182,12 @@ Address Register    Field            Bits  Reset   Access Meaning
 0x0     CONTROL     ``clear_errors`` 4     0       W      clears the error count (pulse)
 0x1     FEEDBACK    ``fb1``          2:0   4       RW     feedback 1 code
 0x1     FEEDBACK    ``fb2``          6:4   4       RW     feedback 2 code
-0x2     FFE         ``ffe``          2:0   3       RW     FFE code
+0x2     FFE         ``ffe``          2:0   3       RW     FFE code in NRZ
+0x2     FFE         ``ffe_pam4``     6:4   3       RW     FFE code in PAM4
 0x3     TERM        ``term``         5:0   32      RW     termination code, loaded by a calibration that
                                                           succeeds (a bus write in the same clock wins)
 0x4     STATUS      ``state``        2:0   0       R      sequencer state (0 IDLE, 1 BIAS, 2 CALIBRATE,
-                                                          3 LOCK, 4 RUN, 5 FAIL)
+                                                          3 LOCK, 4 RUN, 5 FAIL, 6 LEVEL, 7 SWITCH)
 0x4     STATUS      ``cal_busy``     3     0       R      calibration is running
 0x4     STATUS      ``status_code``  6:4   0       R      why the last bring-up failed, 0 for none
 0x4     STATUS      ``cal_fail``     8     0       R      the last calibration could not reach the
@@ -187,6 +196,17 @@ Address Register    Field            Bits  Reset   Access Meaning
 0x5     ERRORS      ``errors``       15:0  0       R      bits in error while locked, held at 65535
 0x6     CALIBRATION ``cal_code``     5:0   32      R      replica code
 0x6     CALIBRATION ``steps``        14:8  0       R      comparator decisions of the last search
+0x7     MODE        ``pam4``         0     0       RW     PAM4 in place of NRZ
+0x7     MODE        ``level_chop``   1     0       RW     the second level search chops the comparator's
+                                                          inputs in place of the complementary pattern
+0x8     TRIM        ``trim``         4:0   12      RW     LSB trim code, loaded by a level training that
+                                                          succeeds (a bus write in the same clock wins)
+0x9     LEVEL       ``busy``         0     0       R      level training is running
+0x9     LEVEL       ``level_fail``   1     0       R      the last level search saturated, read as 0 in
+                                                          NRZ
+0x9     LEVEL       ``steps``        14:8  0       R      level comparator decisions of both searches
+0xA     LEVEL_CODES ``first``        4:0   0       R      code of the first search
+0xA     LEVEL_CODES ``second``       12:8  0       R      code of the second search
 ======= =========== ================ ===== ======= ====== =================================================
 
 The checker locks after four words in a row that match its prediction, and it drops the lock
@@ -281,7 +301,15 @@ State   Name      Waits for                                Time-out       Status
 3       LOCK      the checker's lock, with the data on     64 (128 ns)    4, lock time-out
 4       RUN       a start, which runs the bring-up again
 5       FAIL      a start
+6       LEVEL     the end of the level training, in PAM4   4096 (8.2 µs)  5, level time-out, or
+                  only                                                    6, out of range
+7       SWITCH    one word clock with the data off, on a
+                  change to NRZ
 ======= ========= ======================================== ============== ======================
+
+A change of ``MODE`` while the lane runs turns the data off, trains in LEVEL on a change to
+PAM4 and passes through SWITCH on a change to NRZ, and then goes on through LOCK to RUN. NRZ
+never trains, holds the trim code and reads ``level_fail`` as 0.
 
 The search starts from code 32 and takes one comparator decision every 8 word clocks (16 ns).
 Each answer moves the code by one toward it, and the search ends at the first answer that
@@ -309,6 +337,13 @@ Status code  What failed                           What the host does
              word clocks of the data going on      the logic is suspect. Make sure the PRBS select
                                                    did not change during the bring-up, then start
                                                    again.
+5            the level training did not end within The training cannot take this long when its
+             4096 word clocks                      clock runs, so the logic is suspect. Reset the
+                                                   logic and start again. ``TRIM`` keeps its value.
+6            a level search reached an end of the  ``level_fail`` is set and ``TRIM`` keeps its
+             trim range                            value (12 after reset). Check ``mode`` and the
+                                                   LSB lanes, then start again, or write a known
+                                                   code to ``TRIM`` and bring the lane up in NRZ.
 ============ ===================================== =================================================
 
 Views

@@ -17,7 +17,7 @@ RUN = ROOT / "build" / "signoff" / "larix"
 COMMAND = "signoff run signoff/larix.toml"
 
 CORNERS = ("tt", "ss", "ff")
-BENCH_CORNERS = {"lane": CORNERS, "blocks": CORNERS, "mismatch": CORNERS, "logic": ("tt",)}
+BENCH_CORNERS = {"lane": CORNERS, "blocks": CORNERS, "mismatch": CORNERS, "pam4": CORNERS, "logic": ("tt",)}
 VERDICTS = ("PASS", "OPEN", "FAIL")
 FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 
@@ -42,6 +42,7 @@ class Row:
     source: str
     rows: tuple = ()  # [[spec]] rows whose limits apply
     planned: str = ""  # a plan's figure where no row of the specification applies
+    corners: tuple = CORNERS  # where the bench prints it
 
 
 ELECTRICAL = [
@@ -79,6 +80,28 @@ ELECTRICAL = [
     Row("IBIS-AMI eye width error (%)", "lane", "ami_width_error_pct", 1, VIEWS_AGREEMENT, ("ami_width_agreement",)),
 ]
 
+PAM4 = [
+    Row("Symbols compared", "pam4", "symbols_checked", 0, SCHEMATIC, ("pam4_symbols",)),
+    Row("Symbols in error", "pam4", "symbol_errors", 0, SCHEMATIC, ("pam4_symbol_errors",)),
+    Row("Worst far-end eye height (mV)", "pam4", "eye_height_mv", 1, SCHEMATIC, ("pam4_eye_height",)),
+    Row("Worst far-end eye width (UI)", "pam4", "eye_width_ui", 3, SCHEMATIC, ("pam4_eye_width",)),
+    Row("RLM at the far end", "pam4", "rlm", 3, SCHEMATIC, ("pam4_rlm",)),
+    Row("Energy at 32 Gb/s (pJ/bit)", "pam4", "energy_pj_per_bit", 3, SCHEMATIC,
+        ("pam4_energy", "pam4_energy_stretch")),
+    Row("Level training failed", "pam4", "level_fail", 0, SCHEMATIC, ("pam4_level_trained",)),
+    Row("Trained LSB trim code", "pam4", "trim_code", 0, SCHEMATIC, planned="5 bits"),
+    Row("Static RLM at the trained code", "pam4", "dc_rlm", 3, SCHEMATIC),
+    Row("MSB to LSB skew at pam4_sum (ps)", "pam4", "msb_lsb_skew_ps", 2, SCHEMATIC, planned="±3 planned"),
+    Row("Level comparator offset, 3σ (mV)", "mismatch", "level_offset_3sigma_mv", 2, MISMATCH),
+    Row("Static RLM trained with the comparator's 3σ offset", "mismatch", "level_rlm_at_3sigma", 3, MISMATCH),
+    Row("Model worst eye width at 1e-6 (UI)", "blocks", "pam4_model_eye_width_ui", 3, MODEL,
+        ("pam4_model_eye_width", "pam4_model_eye_width_stretch"), corners=("ss",)),
+    Row("Model eye height error (%)", "pam4", "model_height_error_pct", 1, AGREEMENT,
+        ("pam4_model_height_agreement",), corners=("ss",)),
+    Row("Model eye width error (%)", "pam4", "model_width_error_pct", 1, AGREEMENT,
+        ("pam4_model_width_agreement",), corners=("ss",)),
+]
+
 # ground return, block and the cells it holds
 ENERGY = [
     ("bias", "Bias, with the 100 µA reference", "``bias``"),
@@ -104,6 +127,8 @@ CODES = [
     ("Feedback 1, 3 bits", "lane", "fb1_code", "register default"),
     ("Feedback 2, 3 bits", "lane", "fb2_code", "register default"),
     ("FFE code the model would choose", "blocks", "model_choice", "the model at the corner, in the blocks bench"),
+    ("PAM4 FFE, 3 bits", "pam4", "ffe_code", "the model's choice at ss, ``larix/pam4_ffe_code.toml``"),
+    ("PAM4 LSB trim, 5 bits", "pam4", "trim_code", "level training, ``larix_level_cal`` on ``level_sense``"),
 ]
 
 
@@ -216,6 +241,12 @@ def tables(figures, spec):
         values = [number(figure(figures, row.bench, row.figure, corner), row.decimals) for corner in CORNERS]
         electrical.append([row.label, *values, limit(row, spec), row.source])
 
+    pam4_rows = []
+    for row in PAM4:
+        values = [number(figure(figures, row.bench, row.figure, corner), row.decimals) if corner in row.corners
+                  else "not run" for corner in CORNERS]
+        pam4_rows.append([row.label, *values, limit(row, spec), row.source])
+
     energy = []
     for name, block, cells in ENERGY:
         values = [number(figure(figures, "lane", f"energy_{name}_pj_per_bit", corner), 3) for corner in CORNERS]
@@ -228,11 +259,11 @@ def tables(figures, spec):
     codes = []
     for label, bench, name, source in CODES:
         codes.append([label, *[number(figure(figures, bench, name, corner), 0) for corner in CORNERS], source])
-    return electrical, energy, codes
+    return electrical, pam4_rows, energy, codes
 
 
 def render(run, commit, command, verdict, figures, spec):
-    electrical, energy, codes = tables(figures, spec)
+    electrical, pam4_rows, energy, codes = tables(figures, spec)
     failures = number(figure(figures, "logic", "failures", "tt"), 0)
     tests = number(figure(figures, "logic", "tests", "tt"), 0)
     calibration_failed = [corner for corner in CORNERS if figure(figures, "lane", "cal_fail", corner) != 0]
@@ -246,6 +277,8 @@ def render(run, commit, command, verdict, figures, spec):
                       f"{failures} failed.", 100, break_on_hyphens=False, break_long_words=False),
         "",
         list_table("Electrical characteristics", ["Figure", "tt", "ss", "ff", "Limit", "From"], electrical,
+                   [34, 8, 8, 8, 20, 22]),
+        list_table("PAM4 at 16 GBd", ["Figure", "tt", "ss", "ff", "Limit", "From"], pam4_rows,
                    [34, 8, 8, 8, 20, 22]),
         list_table("Energy by block (pJ/bit)", ["Block", "Cells", "tt", "ss", "ff"], energy, [30, 34, 8, 8, 8]),
         list_table("Codes at each corner", ["Code", "tt", "ss", "ff", "Where it comes from"], codes,

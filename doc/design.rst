@@ -368,23 +368,19 @@ takes the mean of the pad difference over the pattern, and each UI of the patter
 symbol on the main path with the one before it on the tap. So the bench runs operating points
 of the whole transmitter with the clocks still and every latch tilted by 60 µA, one for each
 of the six states of the two patterns, (3|1), (1|3), (1|1) and (0|2), (2|0), (2|2), and
-averages them as the pattern does. This stands in for a short transient a code, and it leaves
-out the edges. It runs codes 0 and 31, estimates the crossing from them, and runs the two
-codes either side of it, and takes the means straight between. ``level_sense`` gives its trip at
-the pads' common mode, and the comparator's answer at each code is whether a pattern's mean is
-above it. ``larix.rtl.level_train`` then runs ``larix_level_cal`` in Icarus on those answers,
-and the lane runs on the code that it loads. The held states, with the tap on the same symbol,
-give the static levels (``dc_level0..3_mv``, ``dc_rlm``). The whole training takes about four
-CPU minutes a corner.
+averages them as the pattern does. It runs them at codes 6 and 16, which bracket the crossings
+of the three corners, and takes the means along the straight line through them, which in the
+level tables steps by 0.91 ± 0.02 mV a code at tt. Where the crossing falls more than two codes
+outside them it runs the nearest code as well. This stands in for a short transient at every
+code. It leaves out the edges, whose share of the pattern means is small at tt and ss but not
+at ff (see the design notes, "Far-end RLM at ff on a code trained from operating points").
 
-Skew
-~~~~
-
-The MSB and LSB data must meet ``pam4_sum`` within ±3 ps, because their skew shows as jitter on
-the transitions between inner levels. The two serializers are the same cells on the same
-phases and clock with the same loads, so they skew only by what the runs show. The pam4 bench
-prints the mean delay from each MSB crossing to the LSB one over its symbols
-(``msb_lsb_skew_ps``).
+``level_sense`` gives its trip at the pads' common mode, and the comparator's answer at each
+code is whether a pattern's mean is above it. ``larix.rtl.level_train`` then runs
+``larix_level_cal`` in Icarus on those answers, and the lane runs on the code that it loads.
+The held states, with the tap on the same symbol, give the static levels at the trained code
+(``dc_level0..3_mv``, ``dc_rlm``). The mismatch bench trains the same way with its trip 3σ
+either side.
 
 PAM4 bench
 ~~~~~~~~~~

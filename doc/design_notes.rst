@@ -631,6 +631,25 @@ a 0 and −0.90 mV after a 1 at tt, through the SR latch of ``strongarm``. The f
 answers could follow answers of either sign, and that 1.8 mV would not always cancel. Both
 searches now walk in from the ends of the range, each stopping on its first 1 after a 0.
 
+**Far-end RLM at ff on a code trained from operating points.** The training takes the
+pattern means from operating points. On commit 5b5e875, with PAM4 FFE code 3, the pam4 bench
+at ff trained to code 9 and gave a far-end RLM of 0.917, though the static RLM at that code
+was 0.986 and the pad levels at their best sampling phase gave 0.987. We made three attempts.
+FFE code 4 gave 0.928 on the same cells. Averaging the six states of the two patterns in
+place of the held levels moved nothing (commit a77ccd6, code 9 again). A short transient of
+each pattern at the code nearest the crossing, added to the operating points' means, moved
+ff to code 14 and 0.957, but ss to code 13 and 0.946 and tt to code 16 and 0.906, where the
+operating points alone give 0.980 and 0.975. Its window began 11 UI after each pattern reached
+the pads, and a longer scratch run at tt at code 13, with its window 19 UI after, gave shifts
+of −1.2 and +0.4 mV where that attempt saw −5.3 and −0.3 mV, so its tt figure may carry the
+lane's start-up. A scratch transient at ff at code 9 had given
+pattern means of −3.0 and +5.9 mV against −0.8 and +0.8 mV from the operating points, and
+the lane at code 12 gave 0.966, so the edges between outer and inner levels take a share of
+the mean that the operating points miss at ff. But the code where the pads' pattern means
+balance is not the code where the far-end levels at the sampling instant are most even, and
+the transient moved tt and ss past it. The bench keeps the operating points, and the row
+stands on the pending list.
+
 **PAM4 eye at ss on the NRZ FFE code.** With the FFE code of NRZ (5), the worst PAM4 eye at ss
 was 21.6 mV (clean-clone CI run of commit 2d55f12). Scratch runs of the pam4 bench's transient
 at ss, on the cells of commit b62480a at the static pick of the trim code, gave 21.6 mV at

@@ -230,8 +230,8 @@ Review of the release
 The release was read again, from a clean-clone sign-off of commit 4cfc864 and from the lane at
 crossings of the ranges run outside the sign-off. The stack section and the PAM4 mode of the
 plan were then read once more (PR1 to PR5). The rows below are the ones that the output stack
-answers, with PR2, which the PAM4 data path answers. PR1 and PR5 need the level training and
-stand on the pending list with it.
+answers (PR3, PR4), with PR2, which the PAM4 data path answers, and PR1 and PR5, which the
+level training answers.
 
 .. list-table::
    :header-rows: 1
@@ -307,6 +307,29 @@ stand on the pending list with it.
        PAM4 outer level by 27 %.
      - PAM4 drive
      - ``pam4_sum`` gives NRZ its own sink, and PAM4 an outer level of about 40 % of the NRZ
-       swing, with a 4-bit trim whose codes at tt, ss and ff are 5, 4 and 4.
-     - ``lane`` eye at ss 148 mVppd, ``pam4`` RLM 0.951 to 0.986, ``blocks``
-       ``pam4_dc_compression_pct``, in the clean-clone CI run of commit 2d55f12.
+       swing, with a 5-bit trim of half-fin steps that the level training sets at each
+       corner.
+     - ``lane`` eye at ss and ``pam4`` RLM and trim codes at tt, ss and ff in the README's
+       results.
+   * - PR1
+     - The complementary pattern 0, 2, 2, 2 with the comparator's inputs also swapped hands
+       the comparator the input of the first search, so a 6.8 mV offset stays whole. With
+       that slip planted, the logic bench's planted-offset cases trained to codes with a
+       static RLM of 0.52 to 0.90 on the level tables.
+     - pam4_rlm
+     - ``larix_level_cal`` makes one inversion only: the complementary pattern with the
+       inputs as they are (``level_chop`` low), or the same pattern with the chopper of
+       ``level_sense`` swapped (``level_chop`` high), and inverts the answer in either. Both
+       searches walk in from the ends of the range, so the comparator's ±0.9 mV of hysteresis
+       cancels too.
+     - Logic bench ``level_cal.planted_offset`` and ``top.pam4_planted_offset`` with ±6.8 mV
+       at every corner and both methods; the fault ``level_search_inputs_swapped`` makes
+       them fail. The mismatch bench prints ``level_rlm_at_3sigma`` from the 30 seeds of the
+       level comparator.
+   * - PR5
+     - After a change from PAM4 to NRZ the training pattern reaches the pads as 1, 0, 0, 0,
+       both searches saturate and ``level_fail`` stops NRZ bring-up.
+     - NRZ bring-up after a mode change
+     - ``larix_seq`` trains only on entry into PAM4. NRZ holds the trim code, never trains, and
+       reads ``level_fail`` as 0.
+     - Logic bench ``top.pam4_nrz_pam4_without_false_failure``.

@@ -63,10 +63,19 @@ def test_header_names_the_generator_the_commit_the_command_and_the_verdict(table
 
 def test_every_table_and_row_is_there(tables):
     _, found = tables
-    assert sorted(found) == ["Codes at each corner", "Electrical characteristics", "Energy by block (pJ/bit)"]
+    assert sorted(found) == ["Codes at each corner", "Electrical characteristics", "Energy by block (pJ/bit)",
+                             "PAM4 at 16 GBd"]
     assert len(found["Electrical characteristics"]) == len(datasheet.ELECTRICAL) + 1
+    assert len(found["PAM4 at 16 GBd"]) == len(datasheet.PAM4) + 1
     assert len(found["Energy by block (pJ/bit)"]) == len(datasheet.ENERGY) + 3
     assert found["Electrical characteristics"][0] == ["Figure", "tt", "ss", "ff", "Limit", "From"]
+
+
+def test_pam4_rows_of_one_corner_say_where_they_were_not_run(tables):
+    _, found = tables
+    pam4 = found["PAM4 at 16 GBd"]
+    assert row(pam4, "Model eye height error (%)")[1:4] == ["not run", "3.8", "not run"]
+    assert row(pam4, "RLM at the far end")[1:5] == ["0.975", "0.980", "0.917", "≥ 0.95"]
 
 
 def test_corners_stay_in_their_columns(tables):

@@ -83,9 +83,17 @@ def test_pattern_means_take_each_ui_after_its_previous_symbol():
     assert np.allclose(pam4_lane.pattern_means(found), [0.0, 0.0])
 
 
-def test_interpolated_levels_need_both_ends():
-    with pytest.raises(ValueError, match="codes 0 and 31"):
+def test_interpolated_levels_need_two_codes():
+    with pytest.raises(ValueError, match="two codes"):
         pam4_lane.interpolate_levels({0: np.array([-3.0, -1.0, 1.0, 3.0])})
+
+
+def test_levels_run_straight_beyond_the_codes_run():
+    table = pam4_lane.interpolate_rows({6: np.array([1.0, -2.0]), 16: np.array([3.0, -4.0]),
+                                        20: np.array([4.0, -4.0])})
+    assert table[0] == pytest.approx([-0.2, -0.8])
+    assert table[11] == pytest.approx([2.0, -3.0])
+    assert table[31] == pytest.approx([6.75, -4.0])
 
 
 def test_comparator_answers_follow_the_pattern_means():
@@ -127,3 +135,16 @@ def test_every_tail_of_the_lsb_serializer_takes_the_switched_bias():
     # two converters, the clock buffer, four latches, two muxes and the delay
     assert len(lsb) == 10
     assert all("nswing_lsb" in line.split() for line in lsb)
+
+
+def states_with_means(first, second):
+    """States whose two pattern means are first and second."""
+    return {(3, 1): (first, 0.9), (1, 3): (first, 0.9), (1, 1): (first, 0.9),
+            (0, 2): (second, 0.9), (2, 0): (second, 0.9), (2, 2): (second, 0.9)}
+
+
+def test_the_crossing_is_read_off_the_training_codes():
+    low, high = pam4_lane.TRAINING_CODES
+    first = {low: states_with_means(-0.004, 0.004), high: states_with_means(0.006, -0.006)}
+    # the first pattern's mean runs from -4 to +6 mV over the two codes
+    assert pam4_lane.estimate_crossing(first, 0.0) == pytest.approx(low + 0.4 * (high - low))
