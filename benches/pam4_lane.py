@@ -419,13 +419,15 @@ def run_pam4(setup, plot=None):
     figures["energy_pj_per_bit"] = energy(setup, data, window)
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
+    # a first search that fails leaves no second
+    if found.second_code is not None:
+        figures["trim_second_code"] = found.second_code
     if pulses and found_eyes:
         figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
                                             CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
                                             pulse=pulses[settings["ffe"]]))
     figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail,
-                   level_fail=int(found.level_fail), trim_first_code=found.first_code,
-                   trim_second_code=found.second_code, level_steps=found.steps,
+                   level_fail=int(found.level_fail), trim_first_code=found.first_code, level_steps=found.steps,
                    level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
     if plot and found_eyes:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
