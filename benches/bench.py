@@ -96,6 +96,10 @@ def lane_codes(setup):
     return settings, figures
 
 
+# the model is held to the transistor eye at the slow corner
+AGREEMENT_CORNERS = ("ss",)
+
+
 def ami_agreement(setup, settings, height_mv, width_ui):
     """Far-end eye of the lane's bits from the IBIS buffer's step through the channel and the AMI
     filter at the lane's FFE code, against the transistor eye."""
@@ -123,11 +127,14 @@ def run_lane(setup, plot=None):
     deck = setup.folder / "lane.sp"
     deck.write_text(lane_deck(setup, bits, settings, stop))
 
-    # The model's pulse at the lane's codes runs beside the lane
+    # The model's pulse at the lane's codes runs beside the lane, at the corner where the
+    # model is held to the transistor eye
     with ThreadPoolExecutor(2) as pool:
-        pulse = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1)
+        pulse = None
+        if setup.corner in AGREEMENT_CORNERS:
+            pulse = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1)
         pool.submit(spice.run, deck, setup.folder).result()
-        pulse = pulse.result()[settings["ffe"]]
+        pulse = pulse.result()[settings["ffe"]] if pulse else None
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + [f"i(vdd_{name})" for name in SUPPLIES]
     names += [f"i(vss_{name})" for name in RETURNS]
     data = waveform.read_wrdata(setup.folder / "lane.dat", names)
@@ -143,8 +150,9 @@ def run_lane(setup, plot=None):
     figures["predriver_current_ma"] = mean_current_ma(data, "i(vss_gm)", window)
     figures["feedback_current_ma"] = mean_current_ma(data, "i(vss_fb)", window)
     figures.update(headroom(data, (start, start + CHECKED_BITS * UI)))
-    figures.update(model.lane_agreement(setup, setup.folder / "model", settings, figures["eye_height_mv"],
-                                        figures["eye_width_ui"], pulse=pulse))
+    if pulse is not None:
+        figures.update(model.lane_agreement(setup, setup.folder / "model", settings, figures["eye_height_mv"],
+                                            figures["eye_width_ui"], pulse=pulse))
 
     # The views carry the locked corners alone, so a crossing has no AMI figures
     if setup.corner in ami.IBIS_CORNERS:

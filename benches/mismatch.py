@@ -105,25 +105,34 @@ def level_figures(nominal, after_high, trips):
     }
 
 
-def trained_rlm(setup, term, nominal, three_sigma):
+LEVEL_TABLES = ROOT / "tests" / "cases" / "level_tables.json"
+
+
+def trained_rlm(corner, nominal, three_sigma, folder, tables=LEVEL_TABLES):
     """Lowest RLM of the static levels at the codes that larix_level_cal trains to with the
-    level comparator's trip 3 sigma either side of its nominal."""
+    level comparator's trip 3 sigma either side of its nominal.
+
+    The static levels of each trim code come from the level tables that the pam4 bench's
+    generator wrote, so this bench runs no operating point of the whole transmitter.
+    """
+    import json
+
     import pam4_lane
     from larix import pam4
 
-    folder = setup.folder / "training"
-    settings = pam4_lane.pam4_settings(term)
-    first = pam4_lane.first_states(setup, settings, folder / "levels", pam4_lane.STATES)
-    states = pam4_lane.training_states(setup, settings, folder / "levels", nominal, first, pam4_lane.STATES)
-    means = pam4_lane.means_table(states)
-    table = pam4_lane.interpolate_levels(pam4_lane.held_levels(states))
+    document = json.loads(Path(tables).read_text())
+    levels = np.asarray(document["corners"][corner]["levels_mv"], dtype=float) * 1e-3
+    if levels.shape != (pam4_lane.TRIM_CODES, 4) or not np.all(np.isfinite(levels)):
+        raise ValueError(f"the level table of {corner} in {tables} is not {pam4_lane.TRIM_CODES} rows of four levels")
+    means = np.array([[pam4_lane.pattern_mean(row, pam4_lane.PATTERN_A), pam4_lane.pattern_mean(row, pam4_lane.PATTERN_B)]
+                      for row in levels])
     figures = {}
     for sign, name in ((1, "high"), (-1, "low")):
-        found = pam4_lane.trained_code(means, nominal + sign * three_sigma, folder / f"logic_{name}")
+        found = pam4_lane.trained_code(means, nominal + sign * three_sigma, Path(folder) / f"logic_{name}")
         if found.level_fail:
             raise RuntimeError(f"the level training failed with the trip 3 sigma {name}")
         figures[f"level_code_3sigma_{name}"] = found.code
-        figures[f"level_rlm_3sigma_{name}"] = pam4.rlm(table[found.code])
+        figures[f"level_rlm_3sigma_{name}"] = pam4.rlm(levels[found.code])
     figures["level_rlm_at_3sigma"] = min(figures["level_rlm_3sigma_high"], figures["level_rlm_3sigma_low"])
     return figures
 
@@ -142,7 +151,7 @@ def main(argv=None):
         nominal, after_high, trips = run_level(setup, args.workers)
         figures.update(level_figures(nominal, after_high, trips))
         three_sigma = figures["level_offset_3sigma_mv"] * 1e-3
-        figures.update(trained_rlm(setup, int(figures["cal_code"]), nominal, three_sigma))
+        figures.update(trained_rlm(setup.corner, nominal, three_sigma, setup.folder / "training"))
     except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

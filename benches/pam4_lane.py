@@ -290,10 +290,10 @@ def train(setup, settings, folder):
     from larix import level_sense
 
     folder = Path(folder)
-    first = first_states(setup, settings, folder / "levels")
+    first = first_states(setup, settings, folder / "levels", STATES)
     common_mode = float(np.mean([pair[1] for found in first.values() for pair in found.values()])) / 2
     trip = level_sense.trip_v(setup, folder / "trip", common_mode)
-    states = training_states(setup, settings, folder / "levels", trip, first)
+    states = training_states(setup, settings, folder / "levels", trip, first, STATES)
     means = means_table(states)
     return Training(trained_code(means, trip, folder / "logic"), states, means, trip, common_mode)
 
@@ -391,7 +391,9 @@ def run_pam4(setup, plot=None):
     training = train(setup, settings, setup.folder / "training")
     found = training.logic
     trim = found.code
-    levels = levels_at(setup, settings, sorted({trim, NOMINAL_TRIM}), setup.folder / "training" / "held")
+    # the held states of the training's codes give the static levels, straight between them
+    table = interpolate_levels(held_levels(training.states))
+    levels = {code: table[code] for code in (trim, NOMINAL_TRIM)}
     settings["trim"] = trim
 
     symbols = symbol_stream()

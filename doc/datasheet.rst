@@ -250,37 +250,34 @@ specification judges the total from the supplies.
 
 In that run every row of the NRZ specification met its limit at tt, ss and ff, with the PAM4
 hardware present and off. The lowest Rout after calibration was 48.3 Ω at ff and the highest
-50.8 Ω at ff. The energy at tt was 1.133 pJ/bit, under both the 2.0 pJ/bit limit and the
-1.2 pJ/bit stretch goal, and 1.131 pJ/bit without the idle LSB serializer of PAM4.
+50.7 Ω at ff. The energy at tt was 1.133 pJ/bit, under both the 2.0 pJ/bit limit and the
+1.2 pJ/bit stretch goal, of which the idle LSB serializer of PAM4 took 0.0017 pJ/bit.
 
 PAM4 mode
 ---------
 
-With ``mode`` high the transistor part sends PAM4 at 16 GBd. Each pair of bits (a, b), a first,
-is one symbol, Gray coded so that levels 0 to 3 carry 00, 01, 11 and 10. Lanes ``l0`` to ``l7``
-carry a and lanes ``l8`` to ``l15`` carry a xor b, in the order of the NRZ lanes. ``pam4_sum``
-weighs the MSB path two units and the LSB path one unit times the trim, and the tap subtracts
-the whole previous symbol through a second, smaller FFE leg. The trim code evens the spacing of
-the four levels. The level training that finds it at bring-up, and the logic that fills the
-sixteen lanes, are not in this release, so the figures below were taken at the code whose
-static levels at the corner are most evenly spaced. In NRZ the LSB serializer is off, its
-lanes are held low and ``trim_b`` is held.
+With ``mode`` high the lane sends PAM4 at 16 GBd. Each pair of bits (a, b), a first, is one
+symbol, Gray coded so that levels 0 to 3 carry 00, 01, 11 and 10. The logic takes a 64-bit
+word at 500 MHz and fills sixteen lanes, ``l0`` to ``l7`` with a and ``l8`` to ``l15`` with
+a xor b, in the order of the NRZ lanes. ``pam4_sum`` weighs the MSB path two units and the LSB
+path one unit times the trim, and the tap subtracts the whole previous symbol through a
+second, smaller FFE leg. In NRZ the LSB serializer is off, its lanes are held low and
+``trim_b`` is held.
 
-The figures come from the same sign-off run of commit ``2d55f12``, 127 PRBS7 symbols after a
-24-symbol lead-in. The worst eye at ss is under its limit, and the rows of the level training and
-the PAM4 model stand open in that run.
+The trim code evens the spacing of the four levels, and the bring-up finds it. After the
+termination calibration, and on every entry into PAM4, the sequencer runs the level training:
+the logic sends the symbol pattern 3, 1, 1, 1 and walks the trim code up from 0 until
+``level_sense``, a low-pass of the pads into a second StrongARM, first finds the mean pad
+voltage above its trip, then sends 0, 2, 2, 2 and walks down from 31 with the comparator's
+answer inverted, and loads the mean of the two codes, so the comparator's offset cancels.
+The training takes at most 2496 word clocks. ``level_fail`` is raised when a search reaches an
+end of the range, and the bring-up then stops in FAIL with status code 6. The host must not
+swap the comparator's inputs and send the complementary pattern in one search, which the logic
+never does.
 
-======================================= ======== ======== ======== ============
-Figure                                  tt       ss       ff       Limit
-======================================= ======== ======== ======== ============
-Symbols in error, of 127                0        0        0        0
-Worst far-end eye height (mV)           32.7     21.6     41.3     ≥ 25 at ss
-Worst far-end eye width (UI)            0.543    0.491    0.547    ≥ 0.40 at ss
-RLM at the far end                      0.951    0.986    0.985    ≥ 0.95
-Energy at 32 Gb/s (pJ/bit)              0.751    0.616    0.926    ≤ 1.0 at tt
-Trim code picked                        5        4        4        
-MSB to LSB skew (ps)                    −0.07    −0.09    −0.06    ±3 planned
-======================================= ======== ======== ======== ============
+The PAM4 table above comes from the same sign-off run. In it every PAM4 row was met but the
+far-end RLM at ff, 0.917 against 0.95, although the static levels at the trained code give
+0.986 there. The mismatch rows come from the level comparator's 30 seeds at each corner.
 
 Bring-up
 --------

@@ -72,8 +72,10 @@ ELECTRICAL = [
     Row("Model eye width at 1e-12 (UI)", "blocks", "model_eye_width_ui", 3, MODEL,
         ("model_eye_width", "model_eye_width_stretch")),
     Row("Model eye height at 1e-12 (mV)", "blocks", "model_eye_height_mv", 0, MODEL),
-    Row("Model eye height error (%)", "lane", "model_height_error_pct", 1, AGREEMENT, ("model_height_agreement",)),
-    Row("Model eye width error (%)", "lane", "model_width_error_pct", 1, AGREEMENT, ("model_width_agreement",)),
+    Row("Model eye height error (%)", "lane", "model_height_error_pct", 1, AGREEMENT, ("model_height_agreement",),
+        corners=("ss",)),
+    Row("Model eye width error (%)", "lane", "model_width_error_pct", 1, AGREEMENT, ("model_width_agreement",),
+        corners=("ss",)),
     Row("IBIS-AMI eye height (mVppd)", "lane", "ami_height_mv", 0, VIEWS),
     Row("IBIS-AMI eye width (UI)", "lane", "ami_width_ui", 3, VIEWS),
     Row("IBIS-AMI eye height error (%)", "lane", "ami_height_error_pct", 1, VIEWS_AGREEMENT, ("ami_height_agreement",)),
@@ -238,7 +240,8 @@ def list_table(title, header, rows, widths):
 def tables(figures, spec):
     electrical = []
     for row in ELECTRICAL:
-        values = [number(figure(figures, row.bench, row.figure, corner), row.decimals) for corner in CORNERS]
+        values = [number(figure(figures, row.bench, row.figure, corner), row.decimals) if corner in row.corners
+                  else "not run" for corner in CORNERS]
         electrical.append([row.label, *values, limit(row, spec), row.source])
 
     pam4_rows = []

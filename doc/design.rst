@@ -221,8 +221,8 @@ Code         Bits   Lane default     Meaning
 ``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
-``trim``     4      4                LSB tail of ``pam4_sum`` in PAM4, 16 + code fins against the
-                                     18.6 fins of one unit
+``trim``     5      12               LSB tail of ``pam4_sum`` in PAM4, 14 fins and about half a
+                                     fin a code against the 18.6 fins of one unit
 ``mode``     1      0                0 for NRZ, 1 for PAM4
 ============ ====== ================ =============================================================
 
@@ -284,14 +284,15 @@ to the next level costs one bit, and the driver's weights are binary (level = 2�
 ===== ====== ===== ================= =====================
 a b   Level  MSB   LSB (a xor b)     Static level at tt
 ===== ====== ===== ================= =====================
-0 0   0      0     0                 −136 mV
-0 1   1      0     1                 −46 mV
-1 1   2      1     0                 +46 mV
-1 0   3      1     1                 +136 mV
+0 0   0      0     0                 −98.6 mV
+0 1   1      0     1                 −33.8 mV
+1 1   2      1     0                 +33.9 mV
+1 0   3      1     1                 +98.7 mV
 ===== ====== ===== ================= =====================
 
-The static levels are the pad's differential voltage into the far-end 100 Ω with the tap off,
-at trim code 5, from the pam4 bench at tt in the clean-clone CI run of commit 2d55f12. The
+The static levels are the pad's differential voltage into the far-end 100 Ω with every latch,
+the tap's too, holding the symbol, at the trained trim code 13 and PAM4 FFE code 3, from the
+pam4 bench at tt in the clean-clone CI run of commit 535d618, so the tap takes its share. The
 eight MSB lanes are the eight lanes of NRZ (``l0`` to ``l7``) and the eight LSB lanes are
 ``l8`` to ``l15``, in the same serial order.
 
@@ -305,7 +306,7 @@ its timing in both modes, and its own supply pair (``vdd_lsb``, ``vss_lsb``), so
 lane bench can show its share of the energy. Its tails take ``nswing_lsb``, which ``lsb_enable``
 passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then rest at
 ``vdd``, and the logic holds its lanes low, so only ``qbuf`` and the two ``mux4`` toggle on the
-phases (0.0017 pJ/bit in the lane at tt, in the same run).
+phases (0.0017 pJ/bit in the lane at tt, in the same run of commit 535d618).
 
 ``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
 and an LSB pair of 128 ``nmos_lvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
@@ -318,9 +319,9 @@ Sink                       NRZ                              PAM4
 ========================== ================================ ================================
 MSB, 37 fins (two units)   MSB pair                         MSB pair
 NRZ, 106 fins              MSB pair                         off
-LSB, 16 + trim code fins   MSB pair                         LSB pair
+LSB, 14 fins + trim        MSB pair                         LSB pair
 Output at the loads        0.26 V a side, as the main mux   ±(2 ± w) × 35 mV differential,
-                           gave gm1 before                  w = (16 + trim) / 18.6
+                           gave gm1 before                  w ≈ (14 + trim / 2) / 18.6
 ========================== ================================ ================================
 
 The two modes cannot share one drive (PR2 of the design review). NRZ wants every stage
@@ -328,7 +329,8 @@ fully switched, and PAM4 wants the outer level where the gm chain and the output
 still close to straight. With the 1.6 mA of NRZ in the MSB pair, the chain compresses the outer
 level of a four-level drive by 94 % at tt (blocks bench, ``transfer_compression_pct``, in the
 same run). The PAM4 outer level at the summer is about 0.11 V, 40 % of the NRZ swing there,
-which puts the pads at 136 mV, 73 % of the 186 mV that the NRZ drive gives at tt.
+which put the pads at 136 mV with the tap off, 73 % of the 186 mV that the NRZ drive gives at
+tt (pam4 bench in the clean-clone CI run of commit 2d55f12).
 
 The tap follows the symbol. In PAM4, ``tap_dac`` steers the last third of every unit to
 ``ltail`` instead of ``ftail``. ``ltail`` is the tail of a second ``ffe_leg`` of 160 fins,
@@ -756,28 +758,29 @@ Testbench      Tests What they check
 reset          1     no x or z on any output after reset
 ============== ===== ==========================================================================
 
-On commit 688f14c, ``python3 benches/logic.py`` with the replica's own tables and the level
-tables of commit b62480a gave 97 tests and 0 failures, and so did ``make logic``. The trained
-codes were these (the searches' codes in brackets):
+``python3 benches/logic.py`` with the replica's own tables and the level tables now committed,
+which the generator wrote on the cells of commit 535d618 at PAM4 FFE code 3, gave 98 tests and
+0 failures. Every trained code equals the bench's Python model of the searches, which gives
+these (the searches' codes in brackets, RLM of the static levels):
 
 ====== ======================== ======================== ========================
 Corner No offset                +6.8 mV                  −6.8 mV
 ====== ======================== ======================== ========================
-tt     12 (13, 13), RLM 0.977   13 (6, 21), RLM 0.996    13 (21, 6), RLM 0.996
-ss     12 (12, 13), RLM 0.980   11 (2, 22), RLM 0.982    11 (21, 3), RLM 0.982
-ff     8 (9, 9), RLM 0.995      8 (3, 15), RLM 0.995     8 (15, 3), RLM 0.995
+tt     13 (15, 12), RLM 0.984   13 (8, 19), RLM 0.984    14 (22, 6), RLM 0.991
+ss     12 (13, 11), RLM 0.998   12 (4, 20), RLM 0.998    12 (22, 2), RLM 0.998
+ff     9 (11, 8), RLM 0.986     10 (6, 14), RLM 0.987    9 (16, 3), RLM 0.986
 ====== ======================== ======================== ========================
 
-The chopped method gave the same codes except at ss, where it gave 11 with no offset and the
-searches (2, 21) and (21, 2) with the offset. The levels at ss are not quite odd-symmetric
-(the means of the two patterns differ from opposites by 0.5 to 0.7 mV), which the
-complementary pattern cancels and the chopped one does not.
+The chopped method gave the same codes except at ss, where it gave 11 in every case, with the
+searches (13, 10), (4, 19) and (22, 1). The levels at ss are not quite odd-symmetric (the
+means of the two patterns differ from opposites by about 0.6 mV), which the complementary
+pattern cancels and the chopped one does not.
 
 The planted fault ``level_search_inputs_swapped`` (``tests/faults/``) makes the second search
-of the complementary method swap the inputs as well and take the answer as it comes. On a
-copy of commit 688f14c with its patch applied, the bench gave 8 failures of 97: the six
-planted-offset cases of that method in ``level_cal``, with RLM from 0.56 to 0.84, its pattern
-case, and ``top``'s planted offset with that method.
+of the complementary method swap the inputs as well and walk up from code 0 as the first
+does, taking the answer as it comes. On a copy of the tree with its patch applied, the bench
+gave 16 failures of 98: every case of ``level_cal`` and ``top`` that trains by the
+complementary method, the planted offsets among them with static RLMs down to 0.62.
 
 Before the PAM4 logic the bench had 46 tests, and with the made-up tables ``make logic`` gave 0
 failures. On the replica's own
@@ -822,12 +825,13 @@ lines also name the source of the level tables. ``make training_pam4`` runs it a
 (``TRAINING_CORNER`` picks another corner) and draws it with ``python3 -m larix.training
 --pam4`` into ``doc/plots/training_pam4.png``, with no stretch cut out.
 
-In the committed plot, from the commands of ``make training_pam4`` on commit 688f14c, the host
-writes ``MODE`` and then the start. Calibration starts in word clock 106, and the level
-training in word clock 180. The first search climbs from code 8 to code 13 in six decisions,
-the first of them in word clock 312, after the long first settling. The second, on 0, 2, 2, 2,
-takes two decisions, at 13 and 12, and ends on 13, so the trim code is 12. The sequencer
-reaches RUN in word clock 669.
+In the committed plot, from the commands of ``make training_pam4`` on commit 535d618 with the
+level tables now committed, the host writes ``MODE`` and then the start. Calibration starts in
+word clock 106, and the level training in word clock 180. The first search climbs from code 0
+and answers 1 at code 15 in its sixteenth decision, the first of them in word clock 309, after
+the long first settling. The second, on 0, 2, 2, 2, starts at code 31 in word clock 981 and
+answers 1 at code 12 in its twentieth decision, so the trim code is 13. The sequencer reaches
+RUN in word clock 1677.
 
 .. image:: plots/training_pam4.png
 
@@ -1298,9 +1302,9 @@ PAM4 pulses and their eyes, and writes ``larix/pam4_ffe_code.toml`` with the cod
 two numbers and every code's eye.
 
 The table comes from ``python3 -m larix.model choose-pam4 --corner ss --run DIR --workers 3
---plot doc/plots/bathtub_pam4_ss.png`` on the cells of commit e0dfc25, with the termination at
-code 41 and the driver wire loads doubled. It took 10.7 CPU minutes. Heights and widths are at
-a symbol error ratio of 1e-6.
+--plot doc/plots/bathtub_pam4_ss.png`` on commit 5b5e875, with the termination at code 41, the
+trim at its reset code 12 and the driver wire loads doubled. It took 10.4 CPU minutes. Heights
+and widths are at a symbol error ratio of 1e-6.
 
 ==== ============= ============= ============= ============= ============= =============
 FFE  Worst width   Worst height  Lower eye     Middle eye    Upper eye     Middle eye
@@ -1320,7 +1324,9 @@ Code 3 is chosen. Code 4 is 0.2 mV higher, well inside the 1 mV band, and 84 mUI
 The PAM4 eye peaks two codes below the NRZ eye (code 5), and from code 4 up its outer eyes
 close much faster than the middle one. A second run of the command into a fresh folder gave
 the same figures to the last digit printed. The ``blocks`` bench at ss runs the same eight
-pulses and prints ``pam4_model_choice_moved``.
+pulses and prints ``pam4_model_choice_moved``. On transistors the order holds: scratch runs of
+the pam4 bench's transient at ss, at the static pick of the trim code on the cells of commit
+b62480a, gave a worst eye of 28.3 mV at code 3, 27.0 mV at code 4 and 21.6 mV at code 5.
 
 .. image:: plots/bathtub_pam4_ss.png
 

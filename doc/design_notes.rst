@@ -658,6 +658,15 @@ base 16, NRZ sink 98) gave 28.4 mV at code 5 and 30.0 mV at code 4, but at ff wi
 far-end RLM fell to 0.929, so the drive stayed as it was. The model now chooses a PAM4 FFE
 code of its own at ss (3), and the ``FFE`` register holds one code for each mode.
 
+**Sign-off over its time again.** The clean-clone CI run of commit 535d618, with the level
+training, the level comparator's seeds and the PAM4 model, took 45 min 18 s: 28.8 minutes of
+benches and 15.6 minutes of faults. The mismatch bench then ran operating points of the whole
+transmitter at two codes and eight states to train with its trip 3σ either side, which held
+its slot at tt for 18 minutes, and the pam4 bench, whose rows come last in the specification,
+could only start once three earlier runs had ended. The mismatch bench now trains on the
+committed level tables, the pam4 bench takes its static levels from its training runs, and the
+lane runs the model's pulse at ss alone, where the model's rows are judged.
+
 Calibration hardware
 --------------------
 

@@ -315,7 +315,7 @@ level training answers.
      - The complementary pattern 0, 2, 2, 2 with the comparator's inputs also swapped hands
        the comparator the input of the first search, so a 6.8 mV offset stays whole. With
        that slip planted, the logic bench's planted-offset cases trained to codes with a
-       static RLM of 0.52 to 0.90 on the level tables.
+       static RLM down to 0.62 on the level tables.
      - pam4_rlm
      - ``larix_level_cal`` makes one inversion only: the complementary pattern with the
        inputs as they are (``level_chop`` low), or the same pattern with the chopper of

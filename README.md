@@ -16,8 +16,8 @@ and Techniques, 2023, Section III.
 8 LSB lanes (PAM4) ─ a copy of the serializer with its own qbuf and cml_ckbuf ─┬─ cml_mux2 main ─ pam4_sum, LSB pair
                                                                                └─ cml_mux2 post ─ cml_dly ─ ffe_leg (160) ─ pad
 2 GHz phases ─ qbuf ─ mux4      8 GHz clock ─ cml_ckbuf ─ latches and muxes      tap_dac: FFE code steers tail current
-replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─ FFE code (larix/ffe_code.toml)
-mode ─ lsb_enable: LSB tails and LSB tap off in NRZ        trim code ─ LSB tail of pam4_sum
+replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─ FFE codes (larix/ffe_code.toml, larix/pam4_ffe_code.toml)
+pads ─ level_sense ─ larix_level_cal (RTL) ─ trim code ─ LSB tail of pam4_sum        mode ─ lsb_enable: LSB path off in NRZ
 ```
 
 Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_tx.sp`. The
@@ -31,41 +31,43 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit 2d55f12: `.ci/run`, which ends in `signoff run
+from the clean-clone CI run of commit 535d618: `.ci/run`, which ends in `signoff run
 signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
-which passed in 28 min 26 s on 8 cores. Each lane figure comes from a transient of 127 PRBS7 bits
+which passed in 45 min 18 s on 8 cores, over the 30 minutes that CI aims at (the `ci_time` row of
+`signoff/pending`). Each lane figure comes from a transient of 127 PRBS7 bits
 after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
 so they are counts and not error rates.
 
 **Verdict of that run: SIGNOFF OPEN.** Every row of the NRZ specification is met at tt, ss and
-ff with the PAM4 hardware present and off. Of the PAM4 rows, `pam4_typical_symbol_errors`,
-`pam4_symbol_errors`, `pam4_symbols`, `pam4_rlm`, `pam4_eye_width` and `pam4_energy` are met.
-`pam4_eye_height` is missed at ss, `pam4_level_trained` fails because the level training is not
-built yet, and the three rows of the PAM4 model have no figure yet. These five stand on
-`signoff/pending`. `faults` caught 4 of 4. The last release run (`signoff run
+ff with the PAM4 hardware present and off. Every PAM4 row is met but `pam4_rlm`, whose far-end
+RLM at ff is 0.917 against 0.95, and it stands on `signoff/pending` with its three attempts.
+`spec` passed 37 of 38 items and `faults` caught 6 of 6. The last release run (`signoff run
 signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended in SIGNOFF FAIL,
 with every NRZ row met and the eleven PAM4 rows not built, so Larix is not signed off.
 
 The output stack carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
 0.189·vdd, so every device under the pulled pad but the CS pair at FFE code 7 keeps 0.1 V at
 ss (`doc/design.rst`, "Output stack"). The PAM4 mode adds an LSB copy of the serializer,
-`pam4_sum` ahead of gm1 and a second, smaller `ffe_leg` for the LSB tap (`doc/design.rst`,
-"PAM4 mode"). In NRZ the summer gives gm1 the drive that the main mux gave it, and the LSB path
-is off.
+`pam4_sum` ahead of gm1, a second, smaller `ffe_leg` for the LSB tap and `level_sense`, a
+low-pass of the pads into a second StrongARM (`doc/design.rst`, "PAM4 mode"). In NRZ the summer
+gives gm1 the drive that the main mux gave it, and the LSB path is off.
 
 The benches train themselves before they measure. Each simulates the replica and the
 StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in Icarus) against
-the comparator's answers, and uses the code it finds. The FFE code is the one that the model
-chose at ss, kept in `larix/ffe_code.toml` with its generator. The feedback codes are the
-register defaults. Until the level training exists, the PAM4 trim code is the one whose static
-levels at the corner are most evenly spaced, found by the bench.
+the comparator's answers, and uses the code it finds. The pam4 bench then trains the LSB trim
+the same way: it takes the level comparator's trip and the means of the two training patterns
+from operating points of the whole transmitter at its corner, runs `larix_level_cal` in Icarus
+on the comparator's answers, and sends its symbols on the code that the logic loads. The FFE
+codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_code.toml` and
+`larix/pam4_ffe_code.toml` with their generator. The feedback codes are the register defaults.
 
 | Code | tt | ss | ff | Where it comes from |
 |---|---|---|---|---|
 | Termination, 6 bits | 25 | 41 | 9 | calibration RTL on the replica at the corner |
-| FFE, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
+| FFE in NRZ, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
+| FFE in PAM4, 3 bits | 3 | 3 | 3 | model at ss, `python3 -m larix.model choose-pam4 --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
-| PAM4 LSB trim, 4 bits | 5 | 4 | 4 | static levels at the corner, until the level training exists |
+| PAM4 LSB trim, 5 bits | 13 | 12 | 9 | level training RTL on `level_sense` at the corner |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -73,16 +75,15 @@ levels at the corner are most evenly spaced, found by the bench.
 | Far-end eye height (mVppd) | 162 | 148 | 162 | ≥ 100 at ss | lane |
 | Far-end eye width (UI) | 0.95 | 0.91 | 0.94 | ≥ 0.55 at ss | lane |
 | Energy, 4:1 muxes to pad (pJ/bit) | 1.13 | 0.94 | 1.38 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Energy without the idle LSB serializer (pJ/bit) | 1.131 | 0.935 | 1.377 |  | lane |
+| Energy of the idle LSB serializer (pJ/bit) | 0.0017 | 0.0020 | 0.0020 |  | lane |
 | Pad current at the lane's codes (mA) | 7.53 | 7.34 | 7.54 | 7.5 planned | lane |
-| Model eye height error (%) | 0.6 | 0.7 | 0.0 | ≤ 20 at ss | lane |
-| Model eye width error (%) | 2.1 | 2.2 | 1.8 | ≤ 20 at ss | lane |
+| Model eye height and width error (%) | | 0.7, 2.2 | | ≤ 20 at ss | lane |
 | IBIS-AMI eye height (mVppd) and error (%) | 163.8, 1.2 | 150.4, 1.3 | 162.3, 0.2 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.926, 2.7 | 0.924, 1.7 | 0.931, 1.3 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.926, 2.6 | 0.924, 1.7 | 0.931, 1.3 | ≤ 20 % at ss | lane |
 | Step overshoot, tap off (%) | 0.35 | 0.71 | 1.08 | ≤ 10 | blocks |
 | Rise time 20–80 %, tap off (ps) | 13.3 | 15.0 | 14.0 | ≤ 25 | blocks |
 | Rout after calibration, lowest (Ω) | 49.8 | 48.6 | 48.3 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 50.7 | 50.4 | 50.8 | ≤ 55 | blocks |
+| Rout after calibration, highest (Ω) | 50.7 | 50.4 | 50.7 | ≤ 55 | blocks |
 | Rout at the reset code 32, lowest / highest (Ω) | 46.7 / 47.6 | 51.8 / 54.4 | 38.3 / 40.0 | 45 / 55 (stretch) | blocks |
 | Return loss to 8 GHz, worst (dB) | 8.37 | 8.16 | 8.52 | ≥ 8 | blocks |
 | De-emphasis at FFE code 7 (dB) | 5.73 | 6.00 | 5.83 | ≥ 4.5 | blocks |
@@ -96,33 +97,42 @@ levels at the corner are most evenly spaced, found by the bench.
 | Model eye width at 1e-12, FFE code 5 (UI) | 0.798 | 0.795 | 0.795 | ≥ 0.40 at ss (stretch 0.50) | blocks |
 | Model eye height at 1e-12, FFE code 5 (mV) | 144 | 130 | 143 |  | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
-| Logic tests failing, of 46 | 0 | | | 0 | logic |
-| Routed logic, worst setup / hold slack (ns) | 0.0156 / 0.0211 | | | ≥ 0 at slow and fast | flow |
+| Logic tests failing, of 98 | 0 | | | 0 | logic |
+| Routed logic, worst setup / hold slack (ns) | 0.0037 / 0.0188 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
 
 | PAM4 figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Symbols in error, of 127 | 0 | 0 | 0 | 0 (at tt first) | pam4 |
-| Worst far-end eye height (mV) | 32.7 | **21.6** | 41.3 | ≥ 25 at ss | pam4 |
-| Worst far-end eye width (UI) | 0.543 | 0.491 | 0.547 | ≥ 0.40 at ss | pam4 |
-| Eye heights, low, middle, high (mV) | 33.7, 32.7, 34.5 | 22.5, 21.6, 23.9 | 43.5, 43.2, 41.3 | | pam4 |
-| RLM at the far end | 0.951 | 0.986 | 0.985 | ≥ 0.95 | pam4 |
-| Energy at 32 Gb/s (pJ/bit) | 0.751 | 0.616 | 0.926 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
-| Static outer and inner level at the picked code (mV) | 136, 46 | 101, 34 | 171, 56 |  | pam4 |
-| Static RLM at the picked code | 0.996 | 0.997 | 0.985 |  | pam4 |
-| Static compression with no trim (%) | 18.8 | 8.9 | 7.6 | 5 planned | blocks |
-| MSB to LSB skew at pam4_sum (ps) | −0.07 | −0.09 | −0.06 | ±3 planned | blocks |
-| Level training failed or absent | **1** | **1** | **1** | 0 | pam4 |
+| Worst far-end eye height (mV) | 34.6 | 28.3 | 38.2 | ≥ 25 at ss | pam4 |
+| Worst far-end eye width (UI) | 0.563 | 0.533 | 0.483 | ≥ 0.40 at ss | pam4 |
+| Eye heights, low, middle, high (mV) | 40.8, 38.8, 34.6 | 28.3, 29.4, 29.2 | 45.2, 54.9, 38.2 | | pam4 |
+| RLM at the far end | 0.975 | 0.980 | **0.917** | ≥ 0.95 | pam4 |
+| Energy at 32 Gb/s (pJ/bit) | 0.750 | 0.614 | 0.925 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
+| Level training failed | 0 | 0 | 0 | 0 | pam4 |
+| Trained trim code, and the codes of the two searches | 13 (15, 12) | 12 (13, 11) | 9 (11, 8) | 5 bits | pam4 |
+| Level comparator's trip (mV) | 0.93 | 0.82 | 1.19 |  | pam4 |
+| Static outer and inner level at the trained code (mV) | 98.7, 33.9 | 72.9, 24.3 | 127.9, 43.8 |  | pam4 |
+| Static RLM at the trained code | 0.985 | 0.998 | 0.986 |  | pam4 |
+| Static compression with no trim, code 9 (%) | 24.9 | 16.9 | 4.0 | 5 planned | pam4 |
+| MSB to LSB skew at pam4_sum (ps) | −0.10 | −0.17 | −0.10 | ±3 planned | pam4 |
+| Model eye height and width error (%) | | 3.8, 0.7 | | ≤ 20 at ss | pam4 |
+| Model worst eye width at 1e-6, PAM4 FFE code 3 (UI) | | 0.455 | | ≥ 0.25 at ss (stretch 0.35) | blocks |
+| Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
+| Static RLM trained with that offset either way | 0.984 | 0.998 | 0.989 |  | mismatch, 30 seeds |
 
 The CS pair at FFE code 7 keeps 0.083 V at ss (0.098 V with 10 % over current) against the
 stack budget's 0.1 V, because its gate stands at the gm3 high level and it is sized to leave
-the CG its 0.1 V at code 0. The PAM4 eye at ss is 21.6 mV against 25 mV. Its outer level is set
-where the ff chain is still short of clipping (171 of 189 mV at the pads), and that leaves ss
-at 60 % of its NRZ level, so the drive of each corner is still open. With no trim the static
-outer levels lie 19 % inside the line through the inner ones at tt, against the 5 % of the
-budget, and the trim code evens them to an RLM of 0.996. These misses, the IBIS view's four
-misses and the crossings' misses stand on `signoff/pending`. The datasheet, `doc/datasheet.rst`,
-carries these figures with energy block by block, generated from the same run.
+the CG its 0.1 V at code 0. The far-end RLM of PAM4 at ff is 0.917, although the static levels
+at the trained code give 0.986 and the pad levels at their best sampling phase give 0.987: at ff
+the edges between outer and inner levels take a share of the pattern means that the training's
+operating points miss, and the code where the pads' means balance is not the code where the
+far-end levels are most even (`doc/design_notes.rst`, "Far-end RLM at ff on a code trained from
+operating points"). With no trim the static outer levels lie 25 % inside the line through the
+inner ones at tt, against the 5 % of the budget, and the trained code evens them to a static
+RLM of 0.985. These misses, the IBIS view's four misses and the crossings' misses stand on
+`signoff/pending`. The datasheet, `doc/datasheet.rst`, carries these figures with energy block
+by block, generated from the same run.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
 apart, were run once with the lane and the blocks bench on the cells of commit b80cbe7, outside
@@ -142,20 +152,25 @@ filter at FFE code 5, with jitter and noise off.
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Far-end PAM4 eye at tt](doc/plots/eye_pam4_tt.png)
 ![Bathtub at ss](doc/plots/bathtub_ss.png)
+![PAM4 bathtub at ss](doc/plots/bathtub_pam4_ss.png)
+![PAM4 bring-up at tt](doc/plots/training_pam4.png)
 ![Channel insertion loss](doc/plots/channel_loss.png)
 ![Routed logic](doc/plots/layout.png)
 
-The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In
-`signoff sim signoff/larix.toml flow` on commit dfa9061 the routed layout had 15.6 ps of setup
-slack at the slow corner and 21.1 ps of hold slack at the fast corner, with the 5 % derate and
-the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
+The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the CI run above the
+routed layout of the logic with its PAM4 word path and level training, 3491 cells, had 3.7 ps
+of setup slack at the slow corner and 18.8 ps of hold slack at the fast corner, with the 5 %
+derate and the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
 constraints and figures. The flow takes about five minutes on three cores.
 
 The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
 no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `benches/bench.py pam4
 --corner tt` with `--plot`, as `make pam4` runs it, on commit 4d19829 at trim code 5 (32.7 mV
 and 0.543 UI for the worst of the three eyes, no symbol in error in 127). The bathtub comes from
-the model run that chose FFE code 5. The eye is
+the model run that chose FFE code 5, and the PAM4 bathtub from `python3 -m larix.model
+choose-pam4 --corner ss --run DIR --workers 2 --plot doc/plots/bathtub_pam4_ss.png` on commit
+5b5e875, the run that chose PAM4 FFE code 3. The PAM4 bring-up comes from `make training_pam4`
+on commit 535d618 with the level tables now committed. The eye is
 made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
 --run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
 insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
@@ -252,17 +267,20 @@ prints `signoff/pending`.
 | Bench | What it runs |
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
-| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive with the trim code that evens it, the MSB to LSB skew at `pam4_sum`, and the model |
-| `pam4` | calibration at the corner, the trim code from static levels, then 127 PRBS7 symbols at 16 GBd through the channel on the whole transistor deck, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s and the MSB to LSB skew |
-| `mismatch` | the calibration search on the replica and StrongARM over 30 fixed seeds of threshold mismatch |
+| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive, and the model, with its PAM4 eye and its choice of the PAM4 FFE code at ss |
+| `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the MSB to LSB skew and, at ss, the model's eye of the same symbols |
+| `mismatch` | the calibration search on the replica and StrongARM, and the trip of the level comparator, over 30 fixed seeds of threshold mismatch, and the RLM that the level training reaches with the level comparator's trip 3σ either side |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 
-Four planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`pam4_typical_symbol_errors`, 42 of 127 symbols in error at tt), two code
-bits crossed in `tap_dac` (`model_choice_held`, where the model's choice at ss moves from code
-5 to 6), the calibration stepping the wrong way (`logic_failures`) and the lanes' output delay
-taken from the word clock's period (`flow_setup_slack`). Both circuit faults were first caught
+Six planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
+reversed in `ffe_leg` (`pam4_typical_symbol_errors`, 42 of 127 symbols in error at tt), the LSB
+pair's gates swapped in `pam4_sum` (`pam4_typical_symbol_errors`, every symbol in error and the
+level training saturated), two code bits crossed in `tap_dac` (`model_choice_held`, where the
+model's choice at ss moves from code 5 to 6), the calibration stepping the wrong way
+(`logic_failures`), the second level search with both inversions, which keeps the level
+comparator's offset (`logic_failures`, through the planted-offset cases), and the lanes' output
+delay taken from the word clock's period (`flow_setup_slack`). Both circuit faults were first caught
 on rows of the blocks bench, which each fault reruns in full, and were moved to keep CI within
 its 30 minutes (`doc/design_notes.rst`, "Sign-off over its time").
 
@@ -273,7 +291,7 @@ its 30 minutes (`doc/design_notes.rst`, "Sign-off over its time").
 | `cells/` | one subcircuit a file, all of them leaves except `mux4`, which is built of `cmos_latch` |
 | `tx/` | the transmitter top |
 | `channel/` | the package trace (generated by `larix/channel.py`), pads and receiver input |
-| `rtl/` | the logic, one module a file, and the calibration harness in `rtl/sim/` |
+| `rtl/` | the logic, one module a file, and the calibration and level training harnesses in `rtl/sim/` |
 | `benches/` | the lane, blocks, pam4, mismatch and logic benches, and the block decks in `benches/cells/` |
 | `larix/` | measurement (NRZ and PAM4), PRBS, waveform reading, channel fit, calibration, the model, the IBIS and AMI generators and ngspice running |
 | `views/` | the IBIS file, the AMI parameter file, and the AMI library's source in `views/ami/` |
