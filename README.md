@@ -164,9 +164,10 @@ derate and the flow's extracted parasitics, and no router DRC marker. `doc/desig
 constraints and figures. The flow takes about five minutes on three cores.
 
 The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
-no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `benches/bench.py pam4
---corner tt` with `--plot`, as `make pam4` runs it, on commit 4d19829 at trim code 5 (32.7 mV
-and 0.543 UI for the worst of the three eyes, no symbol in error in 127). The bathtub comes from
+no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `make pam4` (`benches/bench.py pam4
+--corner tt` with `--plot`) on commit 535d618 with the level tables now committed, at the
+trained trim code 13 and PAM4 FFE code 3 (34.6 mV and 0.563 UI for the worst of the three eyes,
+no symbol in error in 127). The bathtub comes from
 the model run that chose FFE code 5, and the PAM4 bathtub from `python3 -m larix.model
 choose-pam4 --corner ss --run DIR --workers 2 --plot doc/plots/bathtub_pam4_ss.png` on commit
 5b5e875, the run that chose PAM4 FFE code 3. The PAM4 bring-up comes from `make training_pam4`
