@@ -825,8 +825,8 @@ lines also name the source of the level tables. ``make training_pam4`` runs it a
 (``TRAINING_CORNER`` picks another corner) and draws it with ``python3 -m larix.training
 --pam4`` into ``doc/plots/training_pam4.png``, with no stretch cut out.
 
-In the committed plot, from the commands of ``make training_pam4`` on commit 535d618 with the
-level tables now committed, the host writes ``MODE`` and then the start. Calibration starts in
+In the committed plot, from the commands of ``make training_pam4`` on commit 281032f, the host
+writes ``MODE`` and then the start. Calibration starts in
 word clock 106, and the level training in word clock 180. The first search climbs from code 0
 and answers 1 at code 15 in its sixteenth decision, the first of them in word clock 309, after
 the long first settling. The second, on 0, 2, 2, 2, starts at code 31 in word clock 981 and

@@ -165,13 +165,13 @@ constraints and figures. The flow takes about five minutes on three cores.
 
 The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
 no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `make pam4` (`benches/bench.py pam4
---corner tt` with `--plot`) on commit 535d618 with the level tables now committed, at the
+--corner tt` with `--plot`) on commit 281032f, at the
 trained trim code 13 and PAM4 FFE code 3 (34.6 mV and 0.563 UI for the worst of the three eyes,
 no symbol in error in 127). The bathtub comes from
 the model run that chose FFE code 5, and the PAM4 bathtub from `python3 -m larix.model
 choose-pam4 --corner ss --run DIR --workers 2 --plot doc/plots/bathtub_pam4_ss.png` on commit
 5b5e875, the run that chose PAM4 FFE code 3. The PAM4 bring-up comes from `make training_pam4`
-on commit 535d618 with the level tables now committed. The eye is
+on commit 281032f. The eye is
 made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
 --run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
 insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
