@@ -277,7 +277,7 @@ never does.
 
 The PAM4 table above comes from the same sign-off run. In it every PAM4 row was met but the
 far-end RLM at ff, 0.917 against 0.95, although the static levels at the trained code give
-0.986 there. The mismatch rows come from the level comparator's 30 seeds at each corner.
+0.985 there. The mismatch rows come from the level comparator's 30 seeds at each corner.
 
 Bring-up
 --------

@@ -285,14 +285,14 @@ to the next level costs one bit, and the driver's weights are binary (level = 2�
 a b   Level  MSB   LSB (a xor b)     Static level at tt
 ===== ====== ===== ================= =====================
 0 0   0      0     0                 −98.6 mV
-0 1   1      0     1                 −33.8 mV
+0 1   1      0     1                 −33.9 mV
 1 1   2      1     0                 +33.9 mV
-1 0   3      1     1                 +98.7 mV
+1 0   3      1     1                 +98.6 mV
 ===== ====== ===== ================= =====================
 
 The static levels are the pad's differential voltage into the far-end 100 Ω with every latch,
 the tap's too, holding the symbol, at the trained trim code 13 and PAM4 FFE code 3, from the
-pam4 bench at tt in the clean-clone CI run of commit 535d618, so the tap takes its share. The
+pam4 bench at tt in the clean-clone CI run of commit 6a1b2b1, so the tap takes its share. The
 eight MSB lanes are the eight lanes of NRZ (``l0`` to ``l7``) and the eight LSB lanes are
 ``l8`` to ``l15``, in the same serial order.
 
@@ -306,7 +306,7 @@ its timing in both modes, and its own supply pair (``vdd_lsb``, ``vss_lsb``), so
 lane bench can show its share of the energy. Its tails take ``nswing_lsb``, which ``lsb_enable``
 passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then rest at
 ``vdd``, and the logic holds its lanes low, so only ``qbuf`` and the two ``mux4`` toggle on the
-phases (0.0017 pJ/bit in the lane at tt, in the same run of commit 535d618).
+phases (0.0017 pJ/bit in the lane at tt, in the same run of commit 6a1b2b1).
 
 ``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
 and an LSB pair of 128 ``nmos_lvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
@@ -734,9 +734,9 @@ Testbench      Tests What they check
                      lanes low, lane 0 carries bits 0, 8, 16 and 24, lanes change only on the
                      lane clock, the PAM4 Gray map against ``larix.pam4`` at two phases on both
                      polynomials, four levels on lanes 0 and 8
-``regs``       7     reset values, write and read back of every field, pulses, the calibration
-                     and level training loads with the bus winning, status fields, level status
-                     with ``level_fail`` hidden in NRZ
+``regs``       8     reset values, write and read back of every field, the FFE code of each
+                     mode, pulses, the calibration and level training loads with the bus
+                     winning, status fields, level status with ``level_fail`` hidden in NRZ
 ``seq``        13    bring-up order, each time-out and its status code, restart, a PAM4
                      bring-up through LEVEL, the level time-out and out of range, NRZ never
                      training and ignoring ``level_fail``, mode changes in RUN, a change to NRZ

@@ -665,7 +665,10 @@ transmitter at two codes and eight states to train with its trip 3σ either side
 its slot at tt for 18 minutes, and the pam4 bench, whose rows come last in the specification,
 could only start once three earlier runs had ended. The mismatch bench now trains on the
 committed level tables, the pam4 bench takes its static levels from its training runs, and the
-lane runs the model's pulse at ss alone, where the model's rows are judged.
+lane runs the model's pulse at ss alone, where the model's rows are judged. The clean-clone CI
+run of commit 6a1b2b1 still took 45 min 35 s, with 29.3 minutes of benches, because the pam4
+bench's three runs still started 15 to 19 minutes in and took about 11 minutes each on the
+loaded machine. The time stands on the pending list.
 
 Calibration hardware
 --------------------

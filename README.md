@@ -31,9 +31,9 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit 535d618: `.ci/run`, which ends in `signoff run
+from the clean-clone CI run of commit 6a1b2b1: `.ci/run`, which ends in `signoff run
 signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
-which passed in 45 min 18 s on 8 cores, over the 30 minutes that CI aims at (the `ci_time` row of
+which passed in 45 min 35 s on 8 cores, over the 30 minutes that CI aims at (the `ci_time` row of
 `signoff/pending`). Each lane figure comes from a transient of 127 PRBS7 bits
 after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
 so they are counts and not error rates.
@@ -112,25 +112,25 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | Level training failed | 0 | 0 | 0 | 0 | pam4 |
 | Trained trim code, and the codes of the two searches | 13 (15, 12) | 12 (13, 11) | 9 (11, 8) | 5 bits | pam4 |
 | Level comparator's trip (mV) | 0.93 | 0.82 | 1.19 |  | pam4 |
-| Static outer and inner level at the trained code (mV) | 98.7, 33.9 | 72.9, 24.3 | 127.9, 43.8 |  | pam4 |
-| Static RLM at the trained code | 0.985 | 0.998 | 0.986 |  | pam4 |
-| Static compression with no trim, code 9 (%) | 24.9 | 16.9 | 4.0 | 5 planned | pam4 |
+| Static outer and inner level at the trained code (mV) | 98.6, 33.9 | 73.1, 24.6 | 127.7, 43.8 |  | pam4 |
+| Static RLM at the trained code | 0.984 | 0.998 | 0.985 |  | pam4 |
+| Static compression with no trim, code 9 (%) | 25.1 | 17.3 | 4.3 | 5 planned | pam4 |
 | MSB to LSB skew at pam4_sum (ps) | −0.10 | −0.17 | −0.10 | ±3 planned | pam4 |
 | Model eye height and width error (%) | | 3.8, 0.7 | | ≤ 20 at ss | pam4 |
 | Model worst eye width at 1e-6, PAM4 FFE code 3 (UI) | | 0.455 | | ≥ 0.25 at ss (stretch 0.35) | blocks |
 | Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
-| Static RLM trained with that offset either way | 0.984 | 0.998 | 0.989 |  | mismatch, 30 seeds |
+| Static RLM trained with that offset either way | 0.984 | 0.998 | 0.987 |  | mismatch, 30 seeds |
 
 The CS pair at FFE code 7 keeps 0.083 V at ss (0.098 V with 10 % over current) against the
 stack budget's 0.1 V, because its gate stands at the gm3 high level and it is sized to leave
 the CG its 0.1 V at code 0. The far-end RLM of PAM4 at ff is 0.917, although the static levels
-at the trained code give 0.986 and the pad levels at their best sampling phase give 0.987: at ff
+at the trained code give 0.985 and the pad levels at their best sampling phase give 0.987: at ff
 the edges between outer and inner levels take a share of the pattern means that the training's
 operating points miss, and the code where the pads' means balance is not the code where the
 far-end levels are most even (`doc/design_notes.rst`, "Far-end RLM at ff on a code trained from
 operating points"). With no trim the static outer levels lie 25 % inside the line through the
 inner ones at tt, against the 5 % of the budget, and the trained code evens them to a static
-RLM of 0.985. These misses, the IBIS view's four misses and the crossings' misses stand on
+RLM of 0.984. These misses, the IBIS view's four misses and the crossings' misses stand on
 `signoff/pending`. The datasheet, `doc/datasheet.rst`, carries these figures with energy block
 by block, generated from the same run.
 
