@@ -111,18 +111,6 @@ def read_states(text, trims, states=STATES):
     return values
 
 
-def read_levels(text, trims, sums=None):
-    """The four held levels at each trim code. sums, where given, takes the sum of the two pad
-    voltages of each level, from which the level comparator's common mode follows."""
-    values = read_states(text, trims, HELD)
-    levels = {}
-    for trim, states in values.items():
-        levels[trim] = np.array([states[state][0] for state in HELD])
-        if sums is not None:
-            sums[trim] = np.array([states[state][1] for state in HELD])
-    return levels
-
-
 def held_states(values):
     """Whether every state's pad difference is nearly the negative of its complement's, as it is
     when every latch holds the sign it was tilted to. The levels need not rise, since a faulty

@@ -891,10 +891,15 @@ def plot_bathtub(result, code, path, title):
     axes.semilogy(eye.phases - eye.best_phase, np.clip(eye.bathtub, floor, 1), color="tab:blue", linewidth=1.5,
                   label=f"FFE code {code}, width {eye.width:.3f} UI, height {eye.height * 1e3:.1f} mV")
     axes.axhline(TARGET_BER, color="tab:red", linewidth=0.8, linestyle="--")
+    return finish_bathtub(figure, axes, floor, "sampling phase from the eye centre (UI)", "BER at 0 V, model estimate",
+                          title, path)
+
+
+def finish_bathtub(figure, axes, floor, xlabel, ylabel, title, path):
     axes.set_ylim(floor, 1)
     axes.set_xlim(-0.75, 0.75)
-    axes.set_xlabel("sampling phase from the eye centre (UI)")
-    axes.set_ylabel("BER at 0 V, model estimate")
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
     axes.set_title(title, fontsize=9)
     axes.legend(fontsize=8, loc="lower right")
     axes.grid(True, linewidth=0.3)
@@ -920,17 +925,8 @@ def plot_pam4_bathtub(result, code, path, title):
                       linestyle=line, linewidth=1.2,
                       label=f"{name} eye, width {eye.width:.3f} UI, height {eye.height * 1e3:.1f} mV")
     axes.axhline(TARGET_SER, color="tab:red", linewidth=0.8, linestyle="--")
-    axes.set_ylim(floor, 1)
-    axes.set_xlim(-0.75, 0.75)
-    axes.set_xlabel("sampling phase from the common sampling instant (UI)")
-    axes.set_ylabel("SER at each eye's threshold, model estimate")
-    axes.set_title(title, fontsize=9)
-    axes.legend(fontsize=8, loc="lower right")
-    axes.grid(True, linewidth=0.3)
-    figure.tight_layout()
-    Path(path).parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(path, dpi=100)
-    return Path(path)
+    return finish_bathtub(figure, axes, floor, "sampling phase from the common sampling instant (UI)",
+                          "SER at each eye's threshold, model estimate", title, path)
 
 
 def choose_pam4(args):

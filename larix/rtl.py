@@ -93,6 +93,22 @@ def parse(text):
     return result
 
 
+def run_harness(top, sources, folder, arguments, parameters=()):
+    """Compile a harness with Icarus, run it in folder with its plusargs, and return what it
+    printed; the log is kept beside it."""
+    name = top.removesuffix("_harness")
+    image = folder / f"{name}.vvp"
+    compile_run = subprocess.run([tool("iverilog"), "-g2012", "-s", top, *parameters, "-o", str(image)]
+                                 + [str(path) for path in sources], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise RtlError(f"iverilog failed: {compile_run.stderr.strip()}")
+    run = subprocess.run([tool("vvp"), "-n", str(image), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or run.stderr.strip():
+        raise RtlError(f"vvp failed ({run.returncode}): {run.stderr.strip()}")
+    return run.stdout
+
+
 def calibrate(up, folder, reset_code=32, limit=1024):
     """Run larix_cal from reset_code against up (64 bools, True asks for a higher code).
 
@@ -106,20 +122,9 @@ def calibrate(up, folder, reset_code=32, limit=1024):
 
     table = folder / "comparator.mem"
     table.write_text("".join(f"{int(value)}\n" for value in up))
-    image = folder / "larix_cal.vvp"
-    compile_run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", "larix_cal_harness", f"-Plarix_cal_harness.RESET_CODE={reset_code}",
-         "-o", str(image)] + [str(path) for path in CAL_SOURCES],
-        capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise RtlError(f"iverilog failed: {compile_run.stderr.strip()}")
-
-    run = subprocess.run([tool("vvp"), "-n", str(image), f"+table={table}", f"+limit={limit}"],
-                         capture_output=True, text=True, cwd=folder)
-    (folder / "larix_cal.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or run.stderr.strip():
-        raise RtlError(f"vvp failed ({run.returncode}): {run.stderr.strip()}")
-    return parse(run.stdout)
+    text = run_harness("larix_cal_harness", CAL_SOURCES, folder, [f"+table={table}", f"+limit={limit}"],
+                       [f"-Plarix_cal_harness.RESET_CODE={reset_code}"])
+    return parse(text)
 
 
 def parse_level(text):
@@ -189,19 +194,8 @@ def level_search(high_a, high_b, folder, start_code=TRIM_RESET, chop=False, swap
         path = folder / f"{name}.mem"
         path.write_text("".join(f"{int(value)}\n" for value in table))
         arguments.append(f"+{name}={path}")
-    image = folder / "larix_level_cal.vvp"
-    compile_run = subprocess.run(
-        [tool("iverilog"), "-g2012", "-s", "larix_level_cal_harness", "-o", str(image)]
-        + [str(path) for path in LEVEL_SOURCES],
-        capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise RtlError(f"iverilog failed: {compile_run.stderr.strip()}")
-
-    run = subprocess.run([tool("vvp"), "-n", str(image)] + arguments, capture_output=True, text=True, cwd=folder)
-    (folder / "larix_level_cal.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or run.stderr.strip():
-        raise RtlError(f"vvp failed ({run.returncode}): {run.stderr.strip()}")
-    result = parse_level(run.stdout)
+    text = run_harness("larix_level_cal_harness", LEVEL_SOURCES, folder, arguments)
+    result = parse_level(text)
     if result.level_fail and result.code != start_code:
         raise RtlError(f"a failed training left the trim register at {result.code}, not {start_code}")
     return result

@@ -23,26 +23,26 @@ def level_log(values):
 
 def test_static_levels_are_read_by_code_and_symbol():
     values = {(5, symbol): 0.1 * symbol - 0.15 for symbol in range(4)}
-    levels = pam4_lane.read_levels(level_log(values), [5])
+    levels = pam4_lane.held_levels(pam4_lane.read_states(level_log(values), [5], pam4_lane.HELD))
     assert np.allclose(levels[5], [-0.15, -0.05, 0.05, 0.15])
 
 
 def test_a_missing_static_level_fails():
     values = {(5, symbol): 0.1 * symbol for symbol in (0, 1, 3)}
     with pytest.raises(ValueError, match="symbol 2 after 2 at trim code 5"):
-        pam4_lane.read_levels(level_log(values), [5])
+        pam4_lane.read_states(level_log(values), [5], pam4_lane.HELD)
 
 
 def test_a_garbled_static_level_fails():
     text = level_log({(2, 0): -0.1, (2, 1): 0.0, (2, 2): 0.1}) + "level trim 2 symbol 3 after 3\nv(padp)-v(padn) = nan(x)\nv(padp)+v(padn) = 9.5e-01\n"
     with pytest.raises(ValueError):
-        pam4_lane.read_levels(text, [2])
+        pam4_lane.read_states(text, [2], pam4_lane.HELD)
 
 
 def test_common_mode_sums_are_read_beside_the_levels():
-    sums = {}
-    pam4_lane.read_levels(level_log({(4, symbol): 0.1 * symbol - 0.15 for symbol in range(4)}), [4], sums)
-    assert np.allclose(sums[4], [0.95] * 4)
+    found = pam4_lane.read_states(level_log({(4, symbol): 0.1 * symbol - 0.15 for symbol in range(4)}), [4],
+                                  pam4_lane.HELD)
+    assert np.allclose([pair[1] for pair in found[4].values()], [0.95] * 4)
 
 
 def held(values):
