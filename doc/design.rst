@@ -361,7 +361,10 @@ The low-pass has a time constant of 8.0 ns at tt (6.1 to 10.1 ns over the R and 
 above the 250 ps of the 4-symbol pattern, and its ripple at 4 GHz is about 20 µV. The pads see
 25 µS (0.125 % of the termination) and 0.15 fF. The comparator's kick lands on the second
 capacitor as common mode. With ``clk`` held low the cell draws only leakage (17.6 nA at tt).
-Over the mismatch bench's 30 seeds at tt, the 3σ of its trip is 7.18 mV. The SR latch of
+These figures come from ``python3 -m larix.spice benches/cells/level_sense_tb.sp --corner tt``
+on commit 3f8434e, the time constants at the corners computed from the tt response. Over the
+mismatch bench's 30 seeds the 3σ of its trip is 7.18 mV at tt (7.36 at ss, 7.09 at ff) in the
+clean-clone CI run of commit 6a1b2b1. The SR latch of
 ``strongarm`` moves the trip by ±0.90 mV with the last answer, so both searches end on a 1
 that follows a 0.
 

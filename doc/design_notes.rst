@@ -606,6 +606,12 @@ Level training
 Benches: ``benches/bench.py pam4`` at tt, ss and ff, its level tables
 (``python3 benches/pam4_lane.py tables``), the mismatch bench at tt and the logic bench.
 
+**Kick through the chopper.** The first ``level_sense`` had its second capacitor ahead of the
+chopper switches, so the StrongARM's kick on each clock edge passed through them, and a 3σ
+threshold shift on one 8-fin switch moved the trip by 11.1 mV (cell decks at tt with 40 kΩ,
+100 fF, 40 kΩ, 100 fF). The capacitor now sits on the comparator's gates behind the switches,
+where the same shift moves the trip by less than the 12 µV resolution of the search.
+
 **Trim step too coarse for a trained mean.** The first trim was a 4-bit DAC of one-fin steps.
 The static pick on the cells of commit 2d55f12 at ff gave an RLM of 0.985 at code 4 and 0.918
 at code 5, about 0.07 a code. The training loads the mean of two searched codes, and the
@@ -624,6 +630,13 @@ at +17.0 mV where its neighbours were near −64 mV. The log showed that gmin st
 failed and source stepping had found a solution with a latch in the other state. The bench
 now checks that each code's four levels lie nearly odd about zero, and reruns a code that
 fails with three times the tilt current.
+
+**Checker path at the word clock's edge.** With the 64-bit PAM4 word, the checker's compare
+and popcount of a whole word in one clock gave 1954 ps of the 2000 ps word clock in an
+OpenSTA estimate of the unplaced netlist at the slow corner. The checker now keeps its
+prediction in a register and counts a word's errors one clock later (1607 ps), so the error
+count lags the line by one word. The routed flow in the clean-clone CI run of commit 6a1b2b1
+left 3.7 ps of setup slack.
 
 **Comparator answers that depend on the last answer.** ``level_sense`` trips at +0.90 mV after
 a 0 and −0.90 mV after a 1 at tt, through the SR latch of ``strongarm``. The first

@@ -309,8 +309,8 @@ level training answers.
      - ``pam4_sum`` gives NRZ its own sink, and PAM4 an outer level of about 40 % of the NRZ
        swing, with a 5-bit trim of half-fin steps that the level training sets at each
        corner.
-     - ``lane`` eye at ss and ``pam4`` RLM and trim codes at tt, ss and ff in the README's
-       results.
+     - ``lane`` eye at ss and ``pam4`` RLM and trained trim codes at tt, ss and ff in the
+       clean-clone CI run of commit 6a1b2b1 (README, Results).
    * - PR1
      - The complementary pattern 0, 2, 2, 2 with the comparator's inputs also swapped hands
        the comparator the input of the first search, so a 6.8 mV offset stays whole. With
@@ -323,13 +323,15 @@ level training answers.
        searches walk in from the ends of the range, so the comparator's ±0.9 mV of hysteresis
        cancels too.
      - Logic bench ``level_cal.planted_offset`` and ``top.pam4_planted_offset`` with ±6.8 mV
-       at every corner and both methods; the fault ``level_search_inputs_swapped`` makes
-       them fail. The mismatch bench prints ``level_rlm_at_3sigma`` from the 30 seeds of the
-       level comparator.
+       at every corner and both methods, and the fault ``level_search_inputs_swapped``, which
+       makes them fail, both in the clean-clone CI run of commit 6a1b2b1. In that run the
+       mismatch bench's ``level_rlm_at_3sigma`` from the 30 seeds of the level comparator was
+       0.984, 0.998 and 0.987 at tt, ss and ff.
    * - PR5
      - After a change from PAM4 to NRZ the training pattern reaches the pads as 1, 0, 0, 0,
        both searches saturate and ``level_fail`` stops NRZ bring-up.
      - NRZ bring-up after a mode change
      - ``larix_seq`` trains only on entry into PAM4. NRZ holds the trim code, never trains, and
        reads ``level_fail`` as 0.
-     - Logic bench ``top.pam4_nrz_pam4_without_false_failure``.
+     - Logic bench ``top.pam4_nrz_pam4_without_false_failure``, in the clean-clone CI run of
+       commit 6a1b2b1.
