@@ -73,14 +73,13 @@ def headroom(data, window):
     pick = {name: data[name][inside] for name in ["v(padp)", "v(padn)"] + PROBES}
     if not inside.any():
         raise ValueError("no samples inside the headroom window")
-    tail = pick["v(xtx.mtail)"]
+    mtail, ftail, midp, midn = (pick[probe] for probe in PROBES)
     return {
         "pad_low_v": float(min(pick["v(padp)"].min(), pick["v(padn)"].min())),
-        "main_tail_low_v": float(tail.min()),
-        "tap_tail_low_v": float(pick["v(xtx.ftail)"].min()),
-        "cs_vds_low_v": float(min((pick["v(xtx.midp)"] - tail).min(), (pick["v(xtx.midn)"] - tail).min())),
-        "cg_vds_low_v": float(min((pick["v(padp)"] - pick["v(xtx.midp)"]).min(),
-                                  (pick["v(padn)"] - pick["v(xtx.midn)"]).min())),
+        "main_tail_low_v": float(mtail.min()),
+        "tap_tail_low_v": float(ftail.min()),
+        "cs_vds_low_v": float(min((midp - mtail).min(), (midn - mtail).min())),
+        "cg_vds_low_v": float(min((pick["v(padp)"] - midp).min(), (pick["v(padn)"] - midn).min())),
     }
 
 
@@ -183,18 +182,10 @@ def main(argv=None):
     if not args.run:
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run, wiring=args.wiring)
-    try:
-        if args.bench == "pam4":
-            import pam4_lane
-            figures = pam4_lane.run_pam4(setup, args.plot)
-        else:
-            figures = run_lane(setup, args.plot)
-    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    if args.bench == "pam4":
+        import pam4_lane
+        return spice.print_figures(lambda: pam4_lane.run_pam4(setup, args.plot), setup.folder)
+    return spice.print_figures(lambda: run_lane(setup, args.plot), setup.folder)
 
 
 if __name__ == "__main__":

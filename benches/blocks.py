@@ -13,8 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, MUX4, REFERENCE_CURRENT, TOP, UI,
-                        deck_head, transmitter)  # noqa: E402
+from larix.lane import (CHANNEL, DRIVER_FILES, FIRST_PHASE, LANE_LAUNCH, MAX_STEP, REFERENCE_CURRENT, UI,
+                        deck_head, driver)  # noqa: E402
 
 RESET_CODE = 32
 FFE_CODES = range(8)
@@ -49,9 +49,9 @@ TILT_A = 60e-6
 
 
 def deck(setup, title, bits, settings, control, extra=""):
-    """The transmitter on its lane sources, driving the pads into the far-end 100 ohm."""
-    return f"""{deck_head(setup, f"Larix blocks, {title}", [MUX4, TOP, CHANNEL[1]])}
-{transmitter(setup, bits, settings)}
+    """The driver on E and O sources, driving the pads into the far-end 100 ohm."""
+    return f"""{deck_head(setup, f"Larix blocks, {title}", [*DRIVER_FILES, CHANNEL[1]])}
+{driver(setup, bits, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -636,8 +636,9 @@ def main(argv=None):
     figures, problem = {}, None
     try:
         run_blocks(setup, args.workers, figures)
-    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
+    except spice.BENCH_ERRORS as error:
         problem = str(error)
+    figures.update(spice.cpu_figures(setup.folder))
 
     # Figures found before a failure are printed too, to help find its cause
     for name, value in figures.items():

@@ -4,6 +4,7 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -33,6 +34,13 @@ MARKER_LINES = [
 
 class BenchError(RuntimeError):
     pass
+
+
+def cpu_seconds():
+    """CPU time of this bench and of every tool it has waited for, the flow's too."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 # Reports
@@ -189,20 +197,24 @@ def drc_violations(variables):
     return markers
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"),
-                        help="work folder of the flow (ORFS WORK_HOME)")
-    parser.add_argument("--timing-only", action="store_true",
-                        help="read the flow already in --run instead of running it again")
+def work_folder(argv, description, what, again):
+    """The work folder (ORFS WORK_HOME) from --run or the sign-off, and whether to time what is there."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"), help=f"work folder of the {what} (ORFS WORK_HOME)")
+    parser.add_argument("--timing-only", action="store_true", help=f"time what is already in --run instead of {again}")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")
     work = Path(args.run).resolve()
     work.mkdir(parents=True, exist_ok=True)
+    return work, args.timing_only
+
+
+def main(argv=None):
+    work, timing_only = work_folder(argv, __doc__, "flow", "running the flow again")
 
     try:
-        wall = None if args.timing_only else run_flow(work)
+        wall = None if timing_only else run_flow(work)
         variables = flow_variables(work)
         figures = worst_over_corners({corner: time_corner(corner, variables, work) for corner in CORNERS})
         figures["drc_violations"] = drc_violations(variables)
@@ -221,6 +233,7 @@ def main(argv=None):
     print(f"lane_period_ns = {figures['period_c90_ns']:.4f}")
     if wall is not None:
         print(f"flow_wall_s = {wall}")
+    print(f"cpu_seconds = {cpu_seconds():.6g}")
     return 0
 
 

@@ -16,6 +16,7 @@ TESTS = ROOT / "tests" / "logic"
 sys.path[:0] = [str(ROOT), str(TESTS)]
 
 from larix.rtl import tool  # noqa: E402
+from larix.spice import cpu_seconds  # noqa: E402
 
 CORNERS = ["tt", "ss", "ff"]
 TRIM_CODES = 32
@@ -235,6 +236,7 @@ def main(argv=None):
         print(f"{'passed' if passed else 'FAILED'} {name}")
     print(f"failures = {sum(not passed for _, passed in results)}")
     print(f"tests = {len(results)}")
+    print(f"cpu_seconds = {cpu_seconds():.6g}")
     return 0
 
 

@@ -146,18 +146,16 @@ def main(argv=None):
     if not args.run:
         parser.error("--run is needed outside signoff")
     setup = spice.Setup(args.corner, args.run)
-    try:
+
+    def measure():
         figures = run_mismatch(setup, args.workers)
         nominal, after_high, trips = run_level(setup, args.workers)
         figures.update(level_figures(nominal, after_high, trips))
         three_sigma = figures["level_offset_3sigma_mv"] * 1e-3
         figures.update(trained_rlm(setup.corner, nominal, three_sigma, setup.folder / "training"))
-    except (spice.SimulationError, ValueError, KeyError, OSError, RuntimeError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+        return figures
+
+    return spice.print_figures(measure, setup.folder)
 
 
 if __name__ == "__main__":

@@ -12,14 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, pam4, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, FIRST_PHASE, MUX4, PROBES, RETURNS, SUPPLIES, TOP, UI, deck_head,  # noqa: E402
-                        lane_deck, transmitter)
+from larix.lane import (CHANNEL, DRIVER_FILES, DRIVER_PATH, FIRST_PHASE, PROBES, RETURNS, SUPPLIES, UI,  # noqa: E402
+                        deck_head, driver, lane_deck)
 
 SYMBOL_RATE = 16e9
 BIT_RATE = 2 * SYMBOL_RATE
 
 # the MSB and LSB main muxes, where their data meet pam4_sum
-MUX_PROBES = ["v(xtx.mainp)", "v(xtx.mainn)", "v(xtx.lsbp)", "v(xtx.lsbn)"]
+MUX_PROBES = [f"v({DRIVER_PATH}.{node})" for node in ("mainp", "mainn", "lsbp", "lsbn")]
 
 LEAD_SYMBOLS = 24
 CHECKED_SYMBOLS = 127
@@ -58,24 +58,24 @@ def symbol_bits(symbol):
     return symbol >> 1, symbol & 1
 
 
-def levels_deck(setup, settings, trims, tilt=TILT_A, states=STATES):
-    """Operating points of the transmitter into the far-end 100 ohm, each state at each trim code,
-    with the clocks still and every latch tilted to the sign that its state asks for."""
-    steps = []
-    for trim in trims:
-        chosen = dict(settings, trim=trim)
-        for symbol, previous in states:
-            steps += [f"alter vcode_{node} = {setup.vdd * bit}" for node, bit in codes.code_nodes(chosen)]
-            for latches, held in ((MAIN_LATCHES, symbol), (POST_LATCHES, previous)):
-                msb, lsb = symbol_bits(held)
-                steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in latches["msb"]]
-                steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in latches["lsb"]]
-            steps += ["op", f'echo "level trim {trim} symbol {symbol} after {previous}"', "print v(padp)-v(padn)",
-                      "print v(padp)+v(padn)"]
+def held_steps(setup, settings, symbol, previous, tilt, label):
+    """Control lines of one operating point at the codes of settings, with the main latches
+    tilted to symbol and the post latches to previous, then its label and pad levels."""
+    steps = [f"alter vcode_{node} = {setup.vdd * bit}" for node, bit in codes.code_nodes(settings)]
+    for latches, held in ((MAIN_LATCHES, symbol), (POST_LATCHES, previous)):
+        msb, lsb = symbol_bits(held)
+        steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in latches["msb"]]
+        steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in latches["lsb"]]
+    return steps + ["op", f'echo "{label}"', "print v(padp)-v(padn)", "print v(padp)+v(padn)"]
+
+
+def held_deck(setup, settings, steps, title, tilt=TILT_A):
+    """The driver into the far-end 100 ohm with the clocks still and every latch tilted, and the
+    operating points that steps hold."""
     tilts = "".join(f"Itilt_{node} 0 xtx.{node} {tilt}\n" for node in LATCHES)
     control = "\n".join(steps)
-    return f"""{deck_head(setup, "Larix PAM4 static levels at the pads", [MUX4, TOP, CHANNEL[1]])}
-{transmitter(setup, [0] * 8, dict(settings, trim=trims[0]))}
+    return f"""{deck_head(setup, title, [*DRIVER_FILES, CHANNEL[1]])}
+{driver(setup, [0] * 8, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -89,24 +89,38 @@ echo "larix run complete"
 """
 
 
-LEVEL_LINE = re.compile(r"^level trim (\d+) symbol (\d) after (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)\s*\n"
-                        r"\s*v\(padp\)\+v\(padn\) = (\S+)", re.MULTILINE)
+def levels_deck(setup, settings, trims, tilt=TILT_A, states=STATES, name="trim"):
+    """Operating points of the driver into the far-end 100 ohm, each state at each trim code (or
+    each code of the register that name gives), with the clocks still and every latch tilted to
+    the sign that its state asks for."""
+    steps = []
+    for code in trims:
+        for symbol, previous in states:
+            steps += held_steps(setup, dict(settings, **{name: code}), symbol, previous, tilt,
+                                f"level {name} {code} symbol {symbol} after {previous}")
+    return held_deck(setup, dict(settings, **{name: trims[0]}), steps, "Larix static levels at the pads", tilt)
 
 
-def read_states(text, trims, states=STATES):
-    """Pad difference and sum of every state at each trim code, from the operating points' log."""
+LEVEL_LINE = (r"^level {name} (\d+) symbol (\d) after (\d)\s*\n\s*v\(padp\)-v\(padn\) = (\S+)\s*\n"
+              r"\s*v\(padp\)\+v\(padn\) = (\S+)")
+
+
+def read_states(text, trims, states=STATES, name="trim"):
+    """Pad difference and sum of every state at each code (a trim code, or the code that name
+    labels), from the operating points' log."""
     found = {}
-    for match in LEVEL_LINE.finditer(text):
+    for match in re.finditer(LEVEL_LINE.format(name=name), text, re.MULTILINE):
         trim, symbol, previous = (int(group) for group in match.groups()[:3])
         found[(trim, symbol, previous)] = (float(match.group(4)), float(match.group(5)))
     values = {}
     for trim in trims:
         for symbol, previous in states:
             if (trim, symbol, previous) not in found:
-                raise ValueError(f"no pad level for symbol {symbol} after {previous} at trim code {trim}")
+                raise ValueError(f"no pad level for symbol {symbol} after {previous} at {name} code {trim}")
             pair = found[(trim, symbol, previous)]
             if not all(np.isfinite(pair)):
-                raise ValueError(f"the pad level of symbol {symbol} after {previous} at trim code {trim} is not a number")
+                raise ValueError(f"the pad level of symbol {symbol} after {previous} at {name} code {trim} "
+                                 "is not a number")
         values[trim] = {state: found[(trim, *state)] for state in states}
     return values
 
@@ -117,26 +131,30 @@ def held_states(values):
     summer may put them out of order."""
     differences = {state: pair[0] for state, pair in values.items()}
     span = max(differences.values()) - min(differences.values())
-    return span > 0 and all(abs(value + differences[(3 - state[0], 3 - state[1])]) < 0.1 * span
+
+    # NRZ states use symbols 0 and 2 alone, so a state's complement is about the highest symbol
+    top = max(max(state) for state in differences)
+    return span > 0 and all(abs(value + differences[(top - state[0], top - state[1])]) < 0.1 * span
                             for state, value in differences.items())
 
 
-def static_states(setup, settings, trims, folder, states=STATES):
-    """Every state at the codes trims. An operating point that needs source stepping can land
-    with a latch in the other state (seen at ss, code 28, symbol 0), so a code whose states are
-    not odd about zero runs once more with three times the tilt."""
+def static_states(setup, settings, trims, folder, states=STATES, name="trim", tilts=(TILT_A, 3 * TILT_A)):
+    """Every state at the codes trims (or at the codes of the register that name gives). An
+    operating point that needs source stepping can land with a latch in the other state (seen at
+    ss, code 28, symbol 0), so a code whose states are not odd about zero runs once more with
+    the second, larger tilt."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for attempt, tilt in enumerate((TILT_A, 3 * TILT_A)):
+    for attempt, tilt in enumerate(tilts):
         path = folder / ("levels.sp" if attempt == 0 else "levels_tilted.sp")
-        path.write_text(levels_deck(setup, settings, trims, tilt, states))
+        path.write_text(levels_deck(setup, settings, trims, tilt, states, name))
         spice.run(path, folder)
-        values = read_states(path.with_suffix(".log").read_text(errors="replace"), trims, states)
+        values = read_states(path.with_suffix(".log").read_text(errors="replace"), trims, states, name)
         if all(held_states(found) for found in values.values()):
             return values
     bad = next(code for code, found in values.items() if not held_states(found))
     shown = {f"{symbol}|{previous}": round(pair[0] * 1e3, 1) for (symbol, previous), pair in values[bad].items()}
-    raise ValueError(f"static levels at trim code {bad} do not hold their states: {shown} mV")
+    raise ValueError(f"static levels at {name} code {bad} do not hold their states: {shown} mV")
 
 
 def states_at(setup, settings, trims, folder, states=STATES):
@@ -360,8 +378,9 @@ def skew(data, window):
     """Mean time from each main-mux crossing to the LSB-mux crossing in the same UI."""
     time = data["time"]
     inside = (time >= window[0]) & (time <= window[1])
-    msb_times, _ = measure.crossings(time[inside], (data["v(xtx.mainp)"] - data["v(xtx.mainn)"])[inside])
-    lsb_times, _ = measure.crossings(time[inside], (data["v(xtx.lsbp)"] - data["v(xtx.lsbn)"])[inside])
+    mainp, mainn, lsbp, lsbn = (data[probe] for probe in MUX_PROBES)
+    msb_times, _ = measure.crossings(time[inside], (mainp - mainn)[inside])
+    lsb_times, _ = measure.crossings(time[inside], (lsbp - lsbn)[inside])
     delays = []
     for instant in msb_times:
         near = np.abs(lsb_times - instant) < 0.5 * UI

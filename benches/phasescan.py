@@ -19,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from larix import codes, measure, prbs, spice, waveform  # noqa: E402
-from larix.lane import (CHANNEL, CLOCK_DELAY, CLOCK_PERIOD, FIRST_PHASE, MAX_STEP, MUX4, TOP, UI,  # noqa: E402
+from larix.lane import (CHANNEL, CLOCK_DELAY, CLOCK_PERIOD, DRIVER_PATH, FIRST_PHASE, MAX_STEP, TOP_FILES, UI,  # noqa: E402
                         deck_head, transmitter)
 
 CORNERS = ("tt", "ss", "ff")
@@ -154,7 +154,7 @@ def bisect(judge, passing, failing, steps=BISECTIONS):
 # Runs
 
 def deck(setup, bits, settings, delay, stop):
-    return f"""{deck_head(setup, f"Larix phase scan, 8 GHz clock {delay * 1e12:.3f} ps after c0", [MUX4, TOP, CHANNEL[1]])}
+    return f"""{deck_head(setup, f"Larix phase scan, 8 GHz clock {delay * 1e12:.3f} ps after c0", [*TOP_FILES, CHANNEL[1]])}
 {transmitter(setup, bits, settings, clock_delay=delay)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
@@ -164,9 +164,9 @@ Xreceiver padp padn 0 receiver_input
 .control
 tran 1p {stop * 1e12:.1f}p 0 {MAX_STEP * 1e12:g}p
 let vpad = v(padp) - v(padn)
-let edata = v(xtx.ep) - v(xtx.en)
-let odata = v(xtx.op) - v(xtx.on)
-let clock = v(xtx.ckp) - v(xtx.ckn)
+let edata = v({DRIVER_PATH}.ep) - v({DRIVER_PATH}.en)
+let odata = v({DRIVER_PATH}.op) - v({DRIVER_PATH}.on)
+let clock = v({DRIVER_PATH}.ckp) - v({DRIVER_PATH}.ckn)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

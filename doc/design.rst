@@ -6,7 +6,15 @@ Larix is the line-side NRZ transmitter lane of a retimer. It serialises a 32-bit
 Its PAM4 mode (see "PAM4 mode" below) sends 32 Gb/s through the same driver.
 It is a schematic design on the ASAP7 predictive FinFET models at 0.7 V ±5 % from -40 to
 105 °C. This page holds the conventions that every cell shares, so that the blocks fit when
-they are joined in ``tx/larix_tx.sp``.
+they are joined in the top.
+
+The top is two subcircuits. ``larix_driver`` (``tx/larix_driver.sp``) holds everything from
+the quarter-rate muxes' CMOS outputs ``E`` and ``O`` (and the LSB path's ``LE`` and ``LO``) to
+the pads: bias, converters, clock buffers, CML latches and muxes, the Gm chain with its
+feedback, the output stack, the taps and the termination. ``larix_tx`` (``tx/larix_tx.sp``)
+places the two serializers' ``qbuf`` and ``mux4`` cells in front of it, so it is the whole lane
+from the sixteen 2 Gb/s lanes to the pads. Inside ``larix_tx`` the driver's nets are reached
+as ``xtx.xdriver.NET``.
 
 Supplies and bias
 -----------------
@@ -982,13 +990,27 @@ On a copy of commit dfa9061 with its patch applied, ``python3 benches/flow.py --
 gave a setup slack of −1.4847 ns at the slow corner and −1.3793 ns at the fast corner, so
 ``flow_setup_slack`` fails. That run took 298 s in the flow and 5 min 5 s in all.
 
+Synthesis timing
+~~~~~~~~~~~~~~~~
+
+``benches/sta.py`` runs the flow's synthesis alone (``make ... synth`` with one core) and times
+the synthesised netlist at the slow Liberty corner in one OpenSTA session (``flow/sta.tcl``),
+with the committed SDC, ideal clocks and no wires. Recovery and removal are left to the flow
+bench, because the reset reaches 479 flop pins straight from its port until the flow buffers it
+after placement. The bench prints the worst setup slack and, for the row ``sta_setup_slack``,
+the worst setup slack of the paths into the lanes, which the ``mux4`` window sets. It takes
+about 40 CPU seconds against about 40 CPU minutes for the whole flow, most of them in detailed
+routing, so it is the target of the planted fault ``lane_window_from_word_clock``. On the
+logic of this commit it gave 0.0318 ns over every path and 0.1088 ns into the lanes, and with
+the fault's patch applied −1.3912 ns (``python3 benches/sta.py --run DIR``).
+
 Blocks bench
 ------------
 
 ``benches/bench.py blocks`` measures the transmitter's block figures at one corner. It places
-the whole of ``tx/larix_tx.sp`` on the lane bench's sources (phases, 8 GHz clock, lanes and
-code pins) and loads each pad with its 200 fF × ``cfac`` and the receiving chip's floating
-100 Ω, with no channel. It first runs the calibration at the corner (replica table, then the
+the driver alone, ``larix_driver``, on the lane bench's 8 GHz clock and code sources, with
+``E`` and ``O`` driven as the ``mux4`` cells drive them (see "Driver decks" below), and loads
+each pad with its 200 fF × ``cfac`` and the receiving chip's floating 100 Ω, with no channel. It first runs the calibration at the corner (replica table, then the
 RTL search from code 32) and uses the code found for every figure after it. When
 ``cal_fail`` is raised, the code the search stopped at is used, so the rows that follow fail
 on their own figures. The feedback codes are the register defaults and the FFE code is the
@@ -1081,6 +1103,31 @@ Figure                          Definition
 ``pam4_model_choice_moved``
 =============================== ==========================================================================
 
+Driver decks
+~~~~~~~~~~~~
+
+The four ``mux4`` cells are 680 of the lane's 1090 transistors, and in a pulse run they took
+two thirds of the CPU time (139 s at tt with them, 46 s without). Every figure of the blocks
+bench, the model's pulse runs, the held levels of the pam4 bench's training and of the static
+bench, and the IBIS tables therefore come from ``larix_driver`` with sources in place of the
+serializers (``larix.lane.driver``). Each of ``e``, ``eb``, ``o``, ``ob`` and the LSB path's
+four is a PWL source through 100 Ω that holds a bit for one 8 GHz clock period, ramps in
+10 ps (6 ps from 20 to 80 %, as the ``mux4`` output at tt) and crosses vdd/2 50 ps after a
+phase edge, as ``mux4`` does at tt. The source sends word 0 once before bit 0 and repeats the
+last word after the pattern, which is what the lanes and ``mux4`` do. The retiming latches take
+``E`` and ``O`` on the 8 GHz clock, so the pads follow the clock and not the source's timing.
+
+On the pulse pattern at tt (FFE code 5, term code 25) the driver deck's pads lay within 1.1 mV
+rms and 2.2 mV at worst of the whole transmitter's after the first 0.5 ns, on a 240 mVppd
+swing. The difference is a slow start-up of the whole transmitter, whose swing settles about
+1 % from above with a time constant near 4 ns, while the driver deck starts settled. The
+blocks bench at tt moved by no more than that against the whole transmitter (commit 0d1975f
+against this one, ``signoff sim signoff/larix.toml blocks --corner tt``), except the figures
+that the start-up reaches: the step's overshoot went from 0.35 to 0.24 %, its rise time from
+13.3 to 13.9 ps and the mean pad current of the code-0 run from 7.61 to 7.42 mA, which is the
+static stack's 7.41 mA. The lane and the pam4 bench still run the whole ``larix_tx``, so the
+bits, the eye and the energy are those of every block.
+
 The operating points are taken with the clocks standing still. The latches that hold at that
 instant keep a state of either sign, and the operating point of the whole transmitter needs
 gmin stepping, which drops every nodeset, so a 20 µA current into one output of each holding
@@ -1088,6 +1135,41 @@ latch tips the point into the zero state. The return loss and the feedback headr
 that one state. Every cell is a mirror image from p to n, so the other data state is the same
 point with ``padp`` and ``padn`` swapped. Rout is read in both data states from the held-lane
 transients, so a slip that breaks the symmetry of one side is seen there.
+
+Static bench
+------------
+
+``benches/static.py`` holds the driver's levels at the pads from operating points, with the
+clocks standing still and every latch tilted to the bit it must hold (the pam4 bench's
+``static_states``, 180 µA a latch output and 360 µA when a state slips back). It runs at tt, at
+the register's reset codes with the termination at code 32, because the figures it judges are
+an order and a sign that no corner changes. In NRZ each FFE code is held in four states, a 1
+and a 0 each after a 1 and after a 0, and its static de-emphasis is the transition swing
+against the steady swing. In PAM4 the four symbols are held at the PAM4 FFE code and the
+trim's reset code. The three ngspice runs take about 80 CPU seconds, so the bench is the short
+target of the planted circuit faults.
+
+=========================== ==================================================================
+Figure                      Meaning
+=========================== ==================================================================
+``deemph_code0_db`` to      20·log10 of (V(1 after 0) − V(0 after 1)) over (V(1 after 1) −
+``deemph_code7_db``         V(0 after 0)) at the pads, held, at each FFE code
+``deemph_rising_codes``     codes from 0 up while each static de-emphasis is strictly above
+                            the one before (row ``static_deemph_steps``, 8)
+``pam4_level0_mv`` to       the four held PAM4 levels at the pads
+``pam4_level3_mv``
+``pam4_rising_levels``      steps between neighbouring levels that rise with the symbol (row
+                            ``static_pam4_level_order``, 3)
+``pam4_static_rlm``         RLM of the held levels, printed only when they are in order
+=========================== ==================================================================
+
+In ``signoff sim signoff/larix.toml static --corner tt`` on this commit's cells the static
+de-emphasis rose from 0.00 to 6.14 dB over the eight codes and the PAM4 levels were −94.7,
+−33.9, 33.9 and 94.7 mV (static RLM 0.963 at trim code 12). With the tap's sign reversed in
+``ffe_leg`` every code read the negative of that, so one code counts. With bits 0 and 1 of
+``tap_dac`` crossed, code 1 read 1.47 dB and code 2 0.72 dB, so two codes count. With the LSB
+pair of ``pam4_sum`` swapped, one step of the four levels rises. Each was one run of
+``python3 benches/static.py --corner tt`` on a copy with the fault's patch applied.
 
 Phase scan
 ----------
@@ -1152,9 +1234,10 @@ The statistical-eye model in ``larix/model.py`` estimates the far-end eye at a B
 and chooses the FFE code. It is built from transistor runs, one for each FFE code, at the
 corner being judged, so the real timing and shape of the tap come through.
 
-Each pulse run is the whole transmitter (``larix_tx`` with every block as transistors),
-driven by the lane deck's own phase, clock, lane and code sources through their source
-impedances, and loaded by the package channel and the receiver input exactly as in the lane.
+Each pulse run is the driver (``larix_driver`` with every block as transistors), driven by the
+lane deck's own clock and code sources and by ``E`` and ``O`` sources in place of the
+serializers (see "Driver decks"), and loaded by the package channel and the receiver input
+exactly as in the lane.
 The lanes carry 32 bits: one PRBS7 word (``11111110``), then six zeros, an isolated 1, six
 zeros, six ones, an isolated 0 and four ones. After that the lanes hold their last word, so
 the isolated 0 has seven ones after it. The run stops 46 UI after the first phase edge.
@@ -1908,9 +1991,16 @@ Replica table
 ``larix.calibration.replica_table`` runs two decks at a corner. A DC sweep of the register
 value, each code pin driven through 1 kΩ, gives ``difference_v`` (the reference drop minus the
 replica drop, the comparator's input) and the replica's resistance divided by four
-(``resistance_ohm``, one pad side at the replica's own drop, about 214 mV near the trip). A transient then steps the code once a
-250 MHz clock from 0 to 63 and reads ``outp`` and ``outn`` at 95 % of each period, which gives
-``up``. A table whose input does not rise with the code, whose resistance does not fall, or
+(``resistance_ohm``, one pad side at the replica's own drop, about 214 mV near the trip). A
+transient then steps the code once a 250 MHz clock and reads ``outp`` and ``outn`` at 95 % of
+each period, which gives ``up``. It steps only through a window around the code where the DC
+difference turns positive: every code whose difference lies within ±12 mV, the first code
+beyond on each side and two more, 18 or 19 codes at tt. The comparator's trip lies within
+2 mV of zero and its 3σ mismatch moves it by 6 to 7 mV, so 12 mV covers more than 4σ. Outside
+the window ``up`` is the sign of the DC difference, and the table fails when a window end that
+borders those codes disagrees with it. A difference that never changes sign runs all 64 codes.
+The window cut the mismatch bench at tt from 789 to 340 CPU seconds with every decision the
+same. A table whose input does not rise with the code, whose resistance does not fall, or
 whose decisions are not up at low codes and down above one code raises an error.
 ``benches/cells/replica_tb.sp`` holds the replica against a ``term`` side at the same 200 mV
 drop. At tt, ss and ff the two agree within 0.023 % at every code, so ``resistance_ohm`` is the

@@ -683,6 +683,48 @@ run of commit 6a1b2b1 still took 45 min 35 s, with 29.3 minutes of benches, beca
 bench's three runs still started 15 to 19 minutes in and took about 11 minutes each on the
 loaded machine. The time stands on the pending list.
 
+Sign-off time
+-------------
+
+Runs: each bench once with ``signoff sim signoff/larix.toml BENCH --corner tt`` on commit
+0d1975f, four of them sharing the machine, with every ngspice run's CPU time logged by
+``larix.spice.run`` into the bench's ``cpu.tsv``. The flow bench ran beside them.
+
+**Where the CPU went.** The clean-clone CI run of commit 6a1b2b1 took 45 min 35 s on 8 cores.
+The table gives the CPU seconds of each bench at tt and the heaviest decks inside it.
+
+============ ========== ==============================================================================
+Bench at tt  CPU (s)    Heaviest decks (CPU s)
+============ ========== ==============================================================================
+blocks       2144       eight pulse runs 1122, code-0 and code-7 runs 354, four Rout runs 380, step 123
+flow         2405       detailed routing 1856, global routing 216
+pam4         1042       PAM4 transient 506, four held-level decks 508
+mismatch     792        31 replica transients 689, 32 level-comparator trips 90
+lane         517        lane transient 483, replica transient 25
+logic        120        three replica tables and the cocotb benches
+============ ========== ==============================================================================
+
+Scaled to three corners, with the eight PAM4 pulse runs at ss and the faults, these figures
+come to about 420 CPU minutes. The 45-minute run had at most 365 on its 8 cores, so the tt
+figures, taken on a loaded machine, overstate the other corners somewhat. More than half of
+it fell in three places. Every transient of
+the whole transmitter spent two thirds of its time in the four ``mux4`` cells (680 of its 1090
+transistors; a pulse run at tt took 139 CPU s with them and 46 s without), and the blocks bench
+ran 25 such decks at every corner. Four faults reran a whole bench: the crossed ``tap_dac``
+bits the blocks bench at ss (about 55 CPU minutes), the reversed tap and the swapped LSB pair
+the pam4 bench at tt twice, and the lanes' window the whole flow. And every replica table
+stepped its comparator through all 64 codes, 22 CPU s at tt, 93 times in the mismatch bench
+alone.
+
+**What we cut.** The blocks bench, the model's pulse runs and the held levels now run the
+driver without its serializers, on sources that drive ``E`` and ``O`` as ``mux4`` does (design
+text, "Driver decks"). The blocks bench at tt fell from 2144 to 651 CPU s with its figures
+within the start-up difference that the design text gives. The circuit faults are caught by
+the static bench at tt (about 80 CPU s), and the lanes' window by the synthesis timing bench
+(about 40 CPU s), each with a row of its own. The replica transient steps only through the
+codes near the trip, which took the mismatch bench at tt from 792 to 342 CPU s with the same
+decisions. No row lost a corner, a bit or a symbol, and every fault is still caught.
+
 Calibration hardware
 --------------------
 
@@ -718,7 +760,8 @@ reported a singular matrix on a code pin, a switch's thermal node or the replica
 branch, although gmin stepping then converged. No starting point we tried removed it for every
 seed (pins at the supply, 5 mV under it, a stronger pin driver). The sweep and the transient
 therefore each have three attempts with different starting values, and the table fails only
-when all three stop. The transient also starts from the DC run's own node values at code 0.
+when all three stop. The transient also starts from the DC run's own node values at the first
+code of its window.
 
 **Transient stopping on a clock edge.** With trapezoidal integration the latch nodes rang and
 the run stopped with "timestep too small", and with gear at the default reltol it still
@@ -726,9 +769,10 @@ stopped on the clock edge of the code nearest the trip in about one seed of thre
 latch starts almost balanced. The transient now runs gear with reltol 1e-4, and the later
 attempts use step ceilings of 23 ps and 11 ps.
 
-**Run time.** A seed costs about 15 s of CPU (one DC sweep of 64 codes and a 256 ns transient
-of 69 devices), so the bench takes about 10 CPU minutes a corner with its 31 tables, more than
-we aimed for. The twelve-high mirror stacks are about half the devices.
+**Run time.** A seed cost about 22 s of CPU at tt (one DC sweep of 64 codes and a 256 ns
+transient of 69 devices), so the bench took about 13 CPU minutes a corner with its 31 tables.
+The twelve-high mirror stacks are about half the devices. The transient now steps only through
+the 18 or 19 codes around the trip, about 7 s a seed.
 
 Channel and measurement
 -----------------------

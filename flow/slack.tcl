@@ -1,15 +1,8 @@
 # Times the routed larix_top at one Liberty corner, with the flow's extracted parasitics
 
-foreach name {LARIX_LIBERTY LARIX_ODB LARIX_SPEF LARIX_SDC LARIX_REPORT} {
-  if {![info exists ::env($name)] || $::env($name) eq ""} {
-    error "$name is not set"
-  }
-}
-
-foreach library $::env(LARIX_LIBERTY) {
-  read_liberty $library
-}
-read_db $::env(LARIX_ODB)
+source [file join [file dirname [info script]] session.tcl]
+need_environment {LARIX_LIBERTY LARIX_ODB LARIX_SPEF LARIX_SDC LARIX_REPORT}
+load_design
 
 # The tree is built, so the port budgets follow its mean arrival
 set ::clock_tree_built 1
@@ -19,14 +12,6 @@ read_spef $::env(LARIX_SPEF)
 
 # Every driver that reaches a load must carry the extracted parasitics. Unused inputs, tie
 # cells and the tree's dummy loads drive nothing, and the SPEF has no net for them.
-proc quiet_text {command} {
-  sta::redirect_string_begin
-  set failed [catch {uplevel 1 $command} message]
-  set text [sta::redirect_string_end]
-  if {$failed} { error $message }
-  return $text
-}
-
 set unannotated 0
 foreach line [split [quiet_text {report_parasitic_annotation -report_unannotated}] "\n"] {
   if {![regexp {^ (\S+)$} $line -> driver]} continue

@@ -27,6 +27,13 @@ CMOS_EDGE = 20e-12
 CMOS_SOURCE_OHM = 100
 CODE_SOURCE_OHM = 1000
 
+# The kickback through the vrep capacitor leaves the trip within 2 mV of zero, and mismatch moves
+# it by 6 to 7 mV at 3 sigma, so a 12 mV margin holds it to beyond 4 sigma. The transient runs
+# every code whose DC difference lies inside the margin, the first code outside it on each side
+# and two spare codes beyond, and the codes further out take the sign of the DC difference.
+TRIP_MARGIN_V = 0.012
+SPARE_CODES = 2
+
 # Mismatch: threshold sigma of 30 mV over the root of the fin count
 SIGMA_VT = 0.030
 MISMATCH_CELLS = ("replica", "strongarm")
@@ -53,6 +60,7 @@ class ReplicaTable:
     replica_current_a: list = field(default_factory=list)
     reference_current_a: list = field(default_factory=list)
     corner: str = ""
+    window: tuple = ()
 
 
 def _device(name, drain, gate, source, bulk, model, fins):
@@ -167,17 +175,20 @@ def _replica_nodes():
     return nodes
 
 
-def _nodesets(vdd, comparator, start=None, pin_drop=0.005):
+def _nodesets(vdd, comparator, start=None, pin_drop=0.005, code=0):
     """Starting guesses for the operating point.
 
     From all nodes at zero the operating point of the twelve-high stacks only converged by gmin
     stepping, which now and then reported a singular matrix on the first iterations, so every
-    stack node starts at its share of the drain voltage and the code pins near code 0. The
-    transient starts from the DC run's own values at code 0 instead, where they are given.
+    stack node starts at its share of the drain voltage and the code pins near their levels at
+    the first code. The transient starts from the DC run's own values at that code instead,
+    where they are given.
     """
     top = vdd - 0.2
+    pins = [_pin_level(code, bit, vdd) for bit in range(6)]
     lines = [".nodeset " + " ".join(f"v({supply})={vdd}" for supply in ("vddrep", "vddref", "vddcmp", "vddbias")),
-             ".nodeset " + " ".join(f"v(c{bit})={vdd - pin_drop:.4f}" for bit in range(6))]
+             ".nodeset " + " ".join(f"v(c{bit})={level - pin_drop if level else pin_drop:.4f}"
+                                    for bit, level in enumerate(pins))]
     if start:
         lines += [f".nodeset v({node})={value:.6f}" for node, value in start.items()]
     else:
@@ -195,7 +206,7 @@ def _nodesets(vdd, comparator, start=None, pin_drop=0.005):
     return lines
 
 
-def _circuit(setup, cells, offsets, comparator=True, start=None, pin_drop=0.005):
+def _circuit(setup, cells, offsets, comparator=True, start=None, pin_drop=0.005, code=0):
     reference = reference_copy()
     if offsets:
         reference = [line + f" delvtrand={offsets[('bench', line.split()[0])]:.6e}"
@@ -226,7 +237,7 @@ def _circuit(setup, cells, offsets, comparator=True, start=None, pin_drop=0.005)
         *reference,
         "",
         *(_comparator() if comparator else []),
-        *_nodesets(setup.vdd, comparator, start, pin_drop),
+        *_nodesets(setup.vdd, comparator, start, pin_drop, code),
         "",
     ]) + "\n"
 
@@ -275,21 +286,24 @@ def dc_deck(setup, cells, offsets=None, pin_drop=0.005):
     return text
 
 
-def _code_pwl(bit, vdd):
-    points = [(0.0, _pin_level(0, bit, vdd))]
-    for code in range(1, CODES):
+def _code_pwl(bit, vdd, window=(0, CODES - 1)):
+    first, last = window
+    points = [(0.0, _pin_level(first, bit, vdd))]
+    for code in range(first + 1, last + 1):
         before, after = _pin_level(code - 1, bit, vdd), _pin_level(code, bit, vdd)
         if before != after:
-            start = code * CLOCK_PERIOD
+            start = (code - first) * CLOCK_PERIOD
             points += [(start, before), (start + CMOS_EDGE, after)]
     return " ".join(f"{time * 1e9:.4f}n {level:.4f}" for time, level in points)
 
 
-def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None, pin_drop=0.005):
+def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None, pin_drop=0.005, window=(0, CODES - 1)):
     vdd = setup.vdd
+    first, last = window
     half = CLOCK_PERIOD / 2
-    stop = CODES * CLOCK_PERIOD
-    text = "* StrongARM decisions with the code stepped once a clock\n" + _circuit(setup, cells, offsets, start=start, pin_drop=pin_drop)
+    stop = (last - first + 1) * CLOCK_PERIOD
+    text = ("* StrongARM decisions with the code stepped once a clock\n"
+            + _circuit(setup, cells, offsets, start=start, pin_drop=pin_drop, code=first))
     # Trapezoidal integration rang on the latch nodes. With gear and the default reltol the run
     # still stopped on the clock edge of the code nearest the trip in about one seed of three.
     text += ".options method=gear reltol=1e-4\n"
@@ -299,10 +313,10 @@ def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None, pin_d
              f"{(half - CMOS_EDGE) * 1e9:.4f}n {CLOCK_PERIOD * 1e9:.4f}n)\n"
              f"Rclk clksrc clk {CMOS_SOURCE_OHM}\n")
     for bit in range(6):
-        text += f"Vc{bit} c{bit}src 0 pwl({_code_pwl(bit, vdd)})\nRc{bit} c{bit}src c{bit} {CODE_SOURCE_OHM}\n"
+        text += f"Vc{bit} c{bit}src 0 pwl({_code_pwl(bit, vdd, window)})\nRc{bit} c{bit}src c{bit} {CODE_SOURCE_OHM}\n"
     text += f".control\ntran 2p {stop * 1e9:.4f}n 0 {ceiling * 1e12:.0f}p\n"
-    for code in range(CODES):
-        at = (code + SAMPLE_AT) * CLOCK_PERIOD
+    for code in range(first, last + 1):
+        at = (code - first + SAMPLE_AT) * CLOCK_PERIOD
         text += (f"meas tran outp_{code} find v(outp) at={at * 1e9:.4f}n\n"
                  f"meas tran outn_{code} find v(outn) at={at * 1e9:.4f}n\n")
     text += "echo \"larix run complete\"\n.endc\n.end\n"
@@ -311,19 +325,22 @@ def transient_deck(setup, cells, offsets=None, ceiling=50e-12, start=None, pin_d
 
 # Reading the runs
 
-def _series(figures, name):
+def _series(figures, name, codes=range(CODES)):
     try:
-        return [figures[f"{name}_{code}"] for code in range(CODES)]
+        return [figures[f"{name}_{code}"] for code in codes]
     except KeyError as error:
         raise spice.SimulationError(f"the run printed no {error.args[0]}") from None
 
 
-def decisions(outp, outn, vdd):
-    """True where outp is high and outn low, False for the reverse; anything else fails."""
+def decisions(outp, outn, vdd, first=0):
+    """True where outp is high and outn low, False for the reverse; anything else fails.
+
+    The readings are of consecutive codes from first.
+    """
     if len(outp) != len(outn):
         raise TableError("outp and outn differ in length")
     up = []
-    for code, (high, low) in enumerate(zip(outp, outn)):
+    for code, (high, low) in enumerate(zip(outp, outn), first):
         if high > 0.9 * vdd and low < 0.1 * vdd:
             up.append(True)
         elif low > 0.9 * vdd and high < 0.1 * vdd:
@@ -331,6 +348,59 @@ def decisions(outp, outn, vdd):
         else:
             raise TableError(f"comparator undecided at code {code}: outp {high:.3f} V, outn {low:.3f} V")
     return up
+
+
+# The transient's window
+
+def decision_window(difference):
+    """First and last code of the transient, around the code at which the DC difference turns
+    positive; the whole range when it never changes sign."""
+    difference = np.asarray(difference, dtype=float)
+    if difference.size != CODES:
+        raise TableError(f"difference_v has {difference.size} entries, not {CODES}")
+    if not np.all(np.diff(difference) > 0):
+        raise TableError("the DC difference does not rise with the code")
+    above_zero = np.flatnonzero(difference > 0)
+    if above_zero.size == 0 or above_zero[0] == 0:
+        return 0, CODES - 1
+    crossing = int(above_zero[0])
+
+    far_below = np.flatnonzero(difference[:crossing] <= -TRIP_MARGIN_V)
+    far_above = np.flatnonzero(difference[crossing:] >= TRIP_MARGIN_V)
+    first = int(far_below[-1]) - SPARE_CODES if far_below.size else 0
+    last = crossing + int(far_above[0]) + SPARE_CODES if far_above.size else CODES - 1
+    return max(first, 0), min(last, CODES - 1)
+
+
+def _named(up):
+    return "up" if up else "down"
+
+
+def merge_decisions(difference, window, decided):
+    """up at every code, the transient's decisions inside the window and the DC sign outside it.
+
+    A window end that borders codes taken from the DC sign must agree with that sign, and the
+    decisions inside the window must be up, then down, with one flip at most.
+    """
+    first, last = window
+    if not 0 <= first <= last < CODES:
+        raise TableError(f"window {first} to {last} lies outside codes 0 to {CODES - 1}")
+    decided = [bool(value) for value in decided]
+    if len(decided) != last - first + 1:
+        raise TableError(f"{len(decided)} decisions for the {last - first + 1} codes {first} to {last}")
+    sign = [value < 0 for value in difference]
+
+    for code, bounded in ((first, first > 0), (last, last < CODES - 1)):
+        if bounded and decided[code - first] != sign[code]:
+            raise TableError(
+                f"the comparator decided {_named(decided[code - first])} at code {code}, the end of its "
+                f"window {first} to {last}, where the DC difference of {1e3 * difference[code]:+.2f} mV "
+                f"says {_named(sign[code])}, so the trip lies outside the window")
+
+    flips = [first + index for index in range(1, len(decided)) if decided[index] != decided[index - 1]]
+    if len(flips) > 1 or (flips and decided[flips[0] - first]):
+        raise TableError(f"the decisions in the window {first} to {last} are not up, then down: flips at {flips}")
+    return sign[:first] + decided + sign[last + 1:]
 
 
 # BSIM-CMG now and then stops the transient with "timestep too small" on a clock edge, and the
@@ -363,11 +433,12 @@ def _sweep_run(setup, cells, offsets, folder):
     raise spice.SimulationError("every attempt stopped: " + "; ".join(stops))
 
 
-def _decisions_run(setup, cells, offsets, folder, start):
+def _decisions_run(setup, cells, offsets, folder, start, window):
     stops = []
     for attempt, (ceiling, begin, pin_drop) in enumerate(ATTEMPTS):
         tran = folder / f"replica_tran{attempt or ''}.sp"
-        tran.write_text(transient_deck(setup, cells, offsets, ceiling, start if begin == "dc" else None, pin_drop))
+        tran.write_text(transient_deck(setup, cells, offsets, ceiling, start if begin == "dc" else None, pin_drop,
+                                       window))
         try:
             return spice.read_figures(spice.run(tran, folder))
         except spice.SimulationError as error:
@@ -389,21 +460,32 @@ def replica_table(setup, folder, offsets=None):
     difference, replica, reference, drop = (
         [float(value) for value in sweep[name]] for name in ("difference", "replica", "reference", "drop"))
 
-    nodes = _replica_nodes()
-    start = waveform.read_wrdata(folder / "replica_nodes.dat", [f"v({node})" for node in nodes])
-    start = {node: float(start[f"v({node})"][0]) for node in nodes}
-    figures = _decisions_run(setup, cells, offsets, folder, start)
-    up = decisions(_series(figures, "outp"), _series(figures, "outn"), setup.vdd)
-
+    # DC columns, checked before the transient
     table = ReplicaTable(
         codes=list(range(CODES)),
         difference_v=difference,
-        up=up,
+        up=[True] * CODES,
         resistance_ohm=[volts / amps / RATIO for volts, amps in zip(drop, replica)],
         replica_current_a=replica,
         reference_current_a=reference,
         corner=setup.corner,
     )
+    check_table(table)
+    window = decision_window(difference)
+    first, last = window
+
+    # start at the window's first code
+    nodes = _replica_nodes()
+    start = waveform.read_wrdata(folder / "replica_nodes.dat", [f"v({node})" for node in nodes])
+    if not np.allclose(start["v-sweep"], np.arange(CODES)):
+        raise spice.SimulationError(f"the node sweep in {folder} does not hold codes 0 to {CODES - 1}")
+    start = {node: float(start[f"v({node})"][first]) for node in nodes}
+
+    figures = _decisions_run(setup, cells, offsets, folder, start, window)
+    codes = range(first, last + 1)
+    decided = decisions(_series(figures, "outp", codes), _series(figures, "outn", codes), setup.vdd, first)
+    table.up = merge_decisions(difference, window, decided)
+    table.window = window
     check_table(table)
     return table
 
@@ -484,8 +566,11 @@ def calibrated_shift(resistance_ohm, code, nominal_code):
 # Tables as text
 
 def write_table(table, path, source=""):
-    lines = [f"# Written by larix.calibration.write_table{' from ' + source if source else ''}, corner {table.corner or 'unknown'}",
-             "# code difference_v up resistance_ohm replica_current_a reference_current_a"]
+    lines = [f"# Written by larix.calibration.write_table{' from ' + source if source else ''}, corner {table.corner or 'unknown'}"]
+    if table.window:
+        lines.append(f"# up from the transient at codes {table.window[0]} to {table.window[1]}, "
+                     "from the sign of difference_v elsewhere")
+    lines.append("# code difference_v up resistance_ohm replica_current_a reference_current_a")
     for code in table.codes:
         lines.append(f"{code} {table.difference_v[code]:.9e} {int(table.up[code])} "
                      f"{table.resistance_ohm[code]:.9e} {table.replica_current_a[code]:.9e} "

@@ -15,7 +15,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from larix import calibration, codes, measure, spice, waveform
-from larix.lane import FIRST_PHASE, LANE_LAUNCH, MUX4, TOP, UI, deck_head, transmitter
+from larix.lane import DRIVER_FILES, FIRST_PHASE, LANE_LAUNCH, UI, deck_head, driver
 from larix.model import Waveform
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,7 +24,7 @@ COMMAND = "python3 -m larix.ibis write"
 
 # A view written with --keep-misses names each of its misses in a header line that starts so
 MISS_PREFIX = "Not met:"
-SOURCE_PATTERNS = ("cells/*.sp", "tx/larix_tx.sp", "channel/*.sp")
+SOURCE_PATTERNS = ("cells/*.sp", "tx/*.sp", "channel/*.sp")
 
 # IBIS columns and the corners behind them
 COLUMNS = {"typ": "tt", "min": "ss", "max": "ff"}
@@ -287,8 +287,8 @@ def sweep_deck(setup, settings, low_v, high_v):
     forcing = "".join(f"Vforce{side} force{side} 0 dc {rest:.6g}\nRforce{side} force{side} pad{side} {OPEN_OHM:g}\n"
                       for side in "pn")
     control = "\n".join(lines)
-    return f"""{deck_head(setup, "Larix IBIS V-I sweeps, driver held, clocks standing still", [MUX4, TOP])}
-{transmitter(setup, [0] * 8, settings)}
+    return f"""{deck_head(setup, "Larix IBIS V-I sweeps, driver held, clocks standing still", DRIVER_FILES)}
+{driver(setup, [0] * 8, settings)}
 {_pads()}
 {_tilt()}{forcing}
 .control
@@ -389,8 +389,8 @@ def anchored(sweep, pad_v, held_a, held_at):
 
 
 def hold_deck(setup, settings, state, pad_v, stop):
-    return f"""{deck_head(setup, f"Larix IBIS hold, lanes at {state}, padp at {pad_v:g} V", [MUX4, TOP])}
-{transmitter(setup, _held_bits(state, stop), settings)}
+    return f"""{deck_head(setup, f"Larix IBIS hold, lanes at {state}, padp at {pad_v:g} V", DRIVER_FILES)}
+{driver(setup, _held_bits(state, stop), settings)}
 {_pads()}
 Vhold padp 0 {pad_v:.6g}
 
@@ -424,8 +424,8 @@ def run_hold(setup, folder, settings, state, pad_v):
 
 
 def fixture_deck(setup, settings, fixture_v, bits, stop):
-    return f"""{deck_head(setup, f"Larix IBIS V-t run, both pads 50 ohm to {fixture_v:g} V", [MUX4, TOP])}
-{transmitter(setup, bits, settings)}
+    return f"""{deck_head(setup, f"Larix IBIS V-t run, both pads 50 ohm to {fixture_v:g} V", DRIVER_FILES)}
+{driver(setup, bits, settings)}
 {_pads()}
 Rfixturep padp fixture {FIXTURE_OHM:g}
 Rfixturen padn fixture {FIXTURE_OHM:g}
@@ -461,8 +461,8 @@ def run_fixture(setup, folder, settings, fixture_v):
 
 def ac_deck(setup, settings):
     sweep = f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}"
-    return f"""{deck_head(setup, "Larix IBIS pad admittance, driver held", [MUX4, TOP])}
-{transmitter(setup, [0] * 8, settings)}
+    return f"""{deck_head(setup, "Larix IBIS pad admittance, driver held", DRIVER_FILES)}
+{driver(setup, [0] * 8, settings)}
 {_pads()}
 * the far-end load holds the pads at their lane levels and is taken out of the admittance
 Rload padp padn {LOAD_OHM:g}

@@ -2,6 +2,8 @@
 
 from pathlib import Path
 
+import numpy as np
+
 from larix import codes, prbs
 from larix.spice import MUX4
 
@@ -51,11 +53,35 @@ LSB_SUPPLY = "lsb"
 # draws its tails through the gm_stage loads, so energy by block is taken from the returns.
 RETURNS = SUPPLIES + ["dac"]
 
-# stack nodes under the pads (DR1, DR13)
-PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
-
 TOP = ROOT / "tx" / "larix_tx.sp"
+DRIVER = ROOT / "tx" / "larix_driver.sp"
+
+# The whole transmitter's decks reach the driver's nodes through its instance
+DRIVER_PATH = "xtx.xdriver"
+
+# stack nodes under the pads (DR1, DR13)
+STACK_NODES = ["mtail", "ftail", "midp", "midn"]
+PROBES = [f"v({DRIVER_PATH}.{node})" for node in STACK_NODES]
+
+# The driver alone has no quarter-rate muxes and no phase buffers
+DRIVER_SUPPLIES = [name for name in SUPPLIES if name not in ("qbuf", "mux4")]
+DRIVER_RETURNS = DRIVER_SUPPLIES + ["dac"]
+
+# E and O as the mux4 cells send them at tt, where each bit holds for one 8 GHz clock period and
+# crosses vdd/2 about 50 ps after a phase edge, 6 ps from 20 to 80 %. The retiming latches take
+# them on the 8 GHz clock, so the pads do not follow this timing.
+SERIAL_DELAY = 45e-12
+SERIAL_EDGE = 10e-12
+
+# The lanes hold word 0 until the first launch, so the serializer sends it once before bit 0,
+# and it repeats the last word after the pattern, as the lanes hold it.
+LEAD_WORDS = 1
+TAIL_WORDS = 32
 CHANNEL = [ROOT / "channel" / "package_trace.sp", ROOT / "channel" / "pads.sp"]
+
+# what a deck includes for the whole transmitter and for the driver alone
+TOP_FILES = [MUX4, DRIVER, TOP]
+DRIVER_FILES = [DRIVER]
 
 
 def pwl_bits(name, node, bits, start, period, edge, low, high):
@@ -87,6 +113,28 @@ def lane_sources(bits, vdd, lsb_bits=None):
         text += pwl_bits(f"lane{index}", f"lane{index}_src", lane, FIRST_PHASE + LANE_LAUNCH, LANE_PERIOD,
                          CMOS_EDGE, 0.0, vdd)
         text += f"Rlane{index} lane{index}_src l{index} {CMOS_SOURCE_OHM}\n"
+    return text
+
+
+def serial_sources(bits, vdd, lsb_bits=None):
+    """E and O of the MSB path from bits and of the LSB path from lsb_bits, held low in NRZ,
+    in place of the quarter-rate muxes."""
+    bits = np.asarray(bits, dtype=int)
+    if bits.ndim != 1 or bits.size == 0 or bits.size % 8:
+        raise ValueError(f"{bits.size} serial bits do not fill whole words")
+    if lsb_bits is None:
+        lsb_bits = np.zeros_like(bits)
+    lsb_bits = np.asarray(lsb_bits, dtype=int)
+    if lsb_bits.shape != bits.shape:
+        raise ValueError(f"{bits.size} MSB bits and {lsb_bits.size} LSB bits")
+    text = ""
+    for (even, odd), stream in ((("e", "o"), bits), (("le", "lo"), lsb_bits)):
+        sent = np.concatenate([np.tile(stream[:8], LEAD_WORDS), stream, np.tile(stream[-8:], TAIL_WORDS)])
+        for node, half in ((even, sent[0::2]), (odd, sent[1::2])):
+            for name, low, high in ((node, 0.0, vdd), (f"{node}b", vdd, 0.0)):
+                text += pwl_bits(f"serial_{name}", f"{name}_src", half, FIRST_PHASE + SERIAL_DELAY, CLOCK_PERIOD,
+                                 SERIAL_EDGE, low, high)
+                text += f"Rserial_{name} {name}_src {name} {CMOS_SOURCE_OHM}\n"
     return text
 
 
@@ -136,18 +184,37 @@ def deck_head(setup, title, includes, wireload=1):
 {files}"""
 
 
+def supply_sources(vdd, supplies, returns):
+    text = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in supplies)
+    text += "".join(f"Vss_{name} vss_{name} 0 0\n" for name in returns)
+    # The reference current comes from the bias block's own supply, so energy counts it
+    text += f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
+    return text
+
+
+def supply_ports(supplies, returns):
+    return " ".join(f"vdd_{name}" for name in supplies) + " " + " ".join(f"vss_{name}" for name in returns)
+
+
 def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
     """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
-    supplies = "".join(f"Vdd_{name} vdd_{name} 0 {vdd}\n" for name in SUPPLIES)
-    supplies += "".join(f"Vss_{name} vss_{name} 0 0\n" for name in RETURNS)
-    # The reference current comes from the bias block's own supply, so energy counts it
-    reference = f"Iref vdd_bias iref {REFERENCE_CURRENT}\nRref vdd_bias iref 1meg\n"
     ports = " ".join(f"l{i}" for i in range(16)) + " p0 p90 p180 p270 ckinp ckinn iref " + codes.top_ports()
-    ports += " padp padn " + " ".join(f"vdd_{name}" for name in SUPPLIES)
-    ports += " " + " ".join(f"vss_{name}" for name in RETURNS)
-    return (f"{supplies}{reference}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}{lane_sources(bits, vdd, lsb_bits)}"
-            f"{code_sources(settings, vdd)}\nXtx {ports} larix_tx wiring={setup.wiring}\n")
+    ports += " padp padn " + supply_ports(SUPPLIES, RETURNS)
+    return (f"{supply_sources(vdd, SUPPLIES, RETURNS)}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}"
+            f"{lane_sources(bits, vdd, lsb_bits)}{code_sources(settings, vdd)}\n"
+            f"Xtx {ports} larix_tx wiring={setup.wiring}\n")
+
+
+def driver(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
+    """The driver alone, from E and O to the pads, on the same clock and code sources as the
+    transmitter. Its instance is named as the transmitter's, so its nodes are xtx.NODE."""
+    vdd = setup.vdd
+    ports = "e eb o ob le leb lo lob ckinp ckinn iref " + codes.top_ports()
+    ports += " padp padn " + supply_ports(DRIVER_SUPPLIES, DRIVER_RETURNS)
+    return (f"{supply_sources(vdd, DRIVER_SUPPLIES, DRIVER_RETURNS)}\n{clock_sources(vdd, clock_delay)}"
+            f"{serial_sources(bits, vdd, lsb_bits)}{code_sources(settings, vdd)}\n"
+            f"Xtx {ports} larix_driver wiring={setup.wiring}\n")
 
 
 def lane_deck(setup, bits, settings, stop, wireload=1, lsb_bits=None, data="lane.dat", extra_vectors=(),
@@ -155,7 +222,7 @@ def lane_deck(setup, bits, settings, stop, wireload=1, lsb_bits=None, data="lane
     currents = " ".join(f"i(vdd_{name})" for name in SUPPLIES)
     currents += " " + " ".join(f"i(vss_{name})" for name in RETURNS)
     vectors = " ".join(["vfar", "v(padp)", "v(padn)", *PROBES, *extra_vectors])
-    return f"""{deck_head(setup, title, [MUX4, TOP, *CHANNEL], wireload)}
+    return f"""{deck_head(setup, title, [*TOP_FILES, *CHANNEL], wireload)}
 {transmitter(setup, bits, settings, lsb_bits=lsb_bits)}Xchannel padp padn farp farn 0 package_channel
 Xreceiver farp farn 0 receiver_input
 

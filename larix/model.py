@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import resource
 import sys
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -15,8 +14,8 @@ import numpy as np
 from scipy.special import ndtri
 
 from larix import channel, codes, measure, pam4, prbs, spice, waveform
-from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, MUX4, TOP, UI,
-                        deck_head, transmitter)
+from larix.lane import (CHANNEL, CHECKED_BITS, FIRST_PHASE, LEAD_BITS, MAX_LATENCY, MAX_STEP, UI,
+                        DRIVER_FILES, deck_head, driver)
 
 ROOT = Path(__file__).resolve().parent.parent
 CODE_FILE = ROOT / "larix" / "ffe_code.toml"
@@ -171,8 +170,8 @@ def symbols(bits, first, count):
 
 def pulse_deck(setup, bits, settings, stop, lsb_bits=None):
     title = f"Larix {'PAM4 ' if lsb_bits is not None else ''}pulse run, FFE code {settings['ffe']}"
-    return f"""{deck_head(setup, title, [MUX4, TOP, *CHANNEL])}
-{transmitter(setup, bits, settings, lsb_bits=lsb_bits)}
+    return f"""{deck_head(setup, title, [*DRIVER_FILES, *CHANNEL])}
+{driver(setup, bits, settings, lsb_bits=lsb_bits)}
 * pad currents into the channel
 Vsensep padp nearp 0
 Vsensen padn nearn 0
@@ -194,11 +193,7 @@ echo "larix run complete"
 """
 
 
-def cpu_seconds():
-    """CPU time of this process and of every ngspice run it has waited for."""
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+cpu_seconds = spice.cpu_seconds
 
 
 # Extraction

@@ -3,8 +3,11 @@
 import argparse
 import os
 import re
+import resource
 import subprocess
 import sys
+import threading
+import time
 import tomllib
 from pathlib import Path
 
@@ -119,21 +122,77 @@ def without_recovered_steps(text):
     return GMIN_PASS.sub(lambda found: found.group(1) + RECOVERED.sub("", found.group(2)) + found.group(3), text)
 
 
+# CPU and wall seconds of every ngspice run of this process, by deck
+LEDGER = []
+LEDGER_LOCK = threading.Lock()
+
+
+def account(deck, cpu, wall):
+    with LEDGER_LOCK:
+        LEDGER.append((Path(deck).stem, cpu, wall))
+
+
+def write_ledger(path):
+    """One line a run, deck, CPU seconds and wall seconds, in the order the runs ended."""
+    with LEDGER_LOCK:
+        rows = list(LEDGER)
+    Path(path).write_text("deck\tcpu_s\twall_s\n" + "".join(f"{deck}\t{cpu:.2f}\t{wall:.2f}\n"
+                                                          for deck, cpu, wall in rows))
+    return rows
+
+
+def cpu_seconds():
+    """CPU time of this process and of every child it has waited for, ngspice and Icarus runs too."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def cpu_figures(folder):
+    """The bench's CPU time, with its ngspice runs apart, and their ledger written in folder."""
+    rows = write_ledger(Path(folder) / "cpu.tsv")
+    return {"cpu_seconds": cpu_seconds(), "ngspice_cpu_seconds": sum(row[1] for row in rows),
+            "ngspice_runs": len(rows)}
+
+
+# what a bench's measurement may raise when a run cannot give its figures
+BENCH_ERRORS = (SimulationError, ValueError, KeyError, OSError, RuntimeError)
+
+
+def print_figures(measure, folder):
+    """Every figure that measure() returns, then the bench's CPU time, as name = number lines.
+    An error is printed instead, and the exit status is then 1."""
+    try:
+        figures = measure()
+    except BENCH_ERRORS as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    figures.update(cpu_figures(folder))
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 def run(deck, folder, log_name=None):
     """Run one deck in folder with one thread and fail on any sign of a void run."""
     folder = Path(folder)
     write_spiceinit(folder)
     deck = Path(deck)
     log = folder / (log_name or deck.with_suffix(".log").name)
+    started = time.monotonic()
     with open(log, "w") as handle:
-        result = subprocess.run(
+        process = subprocess.Popen(
             ["ngspice", "-b", str(deck.resolve())],
             cwd=folder, stdout=handle, stderr=subprocess.STDOUT,
             env={**os.environ, "OMP_NUM_THREADS": "1"},
         )
+        # wait4 gives this run's own CPU time, where RUSAGE_CHILDREN would mix the runs of a pool
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    account(deck, usage.ru_utime + usage.ru_stime, time.monotonic() - started)
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode}, see {log}")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited {process.returncode}, see {log}")
     bad = FATAL.search(without_recovered_steps(text))
     if bad:
         raise SimulationError(f"ngspice reported '{bad.group(0)}', see {log}")

@@ -201,3 +201,122 @@ def test_the_typical_table_from_a_run():
     assert calibration.comparator_offset_v(typical) == pytest.approx(1.2104e-3, abs=1e-6)
     assert typical.resistance_ohm[27] == pytest.approx(49.457, abs=1e-3)
     assert typical.replica_current_a[27] == pytest.approx(1.0029e-3, rel=1e-3)
+
+
+# The transient's window
+
+def slope(crossing_code, step_v=2e-3):
+    """DC difference rising by step_v a code, turning positive at crossing_code."""
+    return [(code - crossing_code + 0.5) * step_v for code in range(64)]
+
+
+def test_the_window_around_a_typical_crossing():
+    # -13 mV at code 18 is the first code out below and +13 mV at code 31 the first above,
+    # and two spare codes go on each side
+    assert calibration.decision_window(slope(25)) == (16, 33)
+    # at 1.5 mV a code the margin takes more codes
+    assert calibration.decision_window(slope(41, 1.5e-3)) == (30, 51)
+
+
+def test_a_window_near_either_end_of_the_range_stops_there():
+    assert calibration.decision_window(slope(5)) == (0, 13)
+    assert calibration.decision_window(slope(59)) == (50, 63)
+
+
+def test_without_a_crossing_the_whole_range_runs():
+    assert calibration.decision_window(slope(70)) == (0, 63)
+    assert calibration.decision_window(slope(-3)) == (0, 63)
+    assert calibration.decision_window(slope(0)) == (0, 63)
+
+
+def test_a_window_needs_a_rising_difference():
+    bent = slope(25)
+    bent[40] = bent[39]
+    with pytest.raises(TableError, match="does not rise"):
+        calibration.decision_window(bent)
+    with pytest.raises(TableError, match="63 entries"):
+        calibration.decision_window(slope(25)[:63])
+
+
+def test_decisions_outside_the_window_follow_the_dc_sign():
+    difference = slope(25)
+    decided = [code < 27 for code in range(16, 34)]
+    up = calibration.merge_decisions(difference, (16, 33), decided)
+    assert up == [code < 27 for code in range(64)]
+    merged = table(difference, up)
+    # the flip and both codes around it (+3 mV and +5 mV) come from the transient
+    assert calibration.trip_index(merged) == 27
+    assert calibration.comparator_offset_v(merged) == pytest.approx(4.0e-3, abs=1e-9)
+
+
+def test_a_window_end_that_disagrees_with_the_dc_sign_fails():
+    difference = slope(25)
+    with pytest.raises(TableError, match=r"decided down at code 16, the end of its window 16 to 33.*-17.00 mV says up"):
+        calibration.merge_decisions(difference, (16, 33), [False] * 18)
+    with pytest.raises(TableError, match=r"decided up at code 33.*\+17.00 mV says down"):
+        calibration.merge_decisions(difference, (16, 33), [True] * 18)
+
+
+def test_window_decisions_that_flip_twice_or_the_wrong_way_fail():
+    difference = slope(25)
+    twice = [code < 27 or code == 30 for code in range(16, 34)]
+    with pytest.raises(TableError, match=r"window 16 to 33 are not up, then down: flips at \[27, 30, 31\]"):
+        calibration.merge_decisions(difference, (16, 33), twice)
+    with pytest.raises(TableError, match=r"not up, then down: flips at \[20\]"):
+        calibration.merge_decisions(slope(70), (0, 63), [code >= 20 for code in range(64)])
+
+
+def test_an_end_at_the_edge_of_the_range_is_not_held_to_the_dc_sign():
+    # no code lies beyond code 0, so its decision is the transient's alone, as in a full run
+    assert calibration.merge_decisions(slope(5), (0, 13), [False] * 14) == [False] * 64
+    assert calibration.merge_decisions(slope(70), (0, 63), [True] * 64) == [True] * 64
+
+
+def test_a_window_and_its_decisions_must_fit():
+    with pytest.raises(TableError, match="17 decisions for the 18 codes 16 to 33"):
+        calibration.merge_decisions(slope(25), (16, 33), [True] * 17)
+    with pytest.raises(TableError, match="outside codes 0 to 63"):
+        calibration.merge_decisions(slope(25), (16, 64), [True] * 49)
+
+
+def test_decisions_name_the_code_of_a_window():
+    with pytest.raises(TableError, match="undecided at code 17"):
+        calibration.decisions([0.69, 0.35], [0.0, 0.35], 0.7, first=16)
+
+
+class DeckSetup:
+    header = "* tt\n.param vdd=0.7\n"
+    cells = ".subckt replica a\n.ends\n.subckt strongarm a\n.ends\n"
+    vdd = 0.7
+
+
+def test_a_windowed_deck_starts_at_its_first_code():
+    start = {"vrep": 0.5123, "xreplica.s0": 0.6}
+    deck = calibration.transient_deck(DeckSetup(), DeckSetup.cells, start=start, window=(16, 33))
+    # code 16 drives c4 low, and its pin starts 5 mV above ground
+    assert "v(c0)=0.6950 v(c1)=0.6950 v(c2)=0.6950 v(c3)=0.6950 v(c4)=0.0050 v(c5)=0.6950" in deck
+    assert ".nodeset v(vrep)=0.512300" in deck
+    assert "Vc4 c4src 0 pwl(0.0000n 0.0000 " in deck
+    assert "Vc0 c0src 0 pwl(0.0000n 0.7000 4.0000n 0.7000 4.0200n 0.0000 " in deck
+    assert "tran 2p 72.0000n 0 50p" in deck
+    assert "meas tran outp_16 find v(outp) at=3.8000n" in deck
+    assert "meas tran outn_33 find v(outn) at=71.8000n" in deck
+    assert "outp_15 " not in deck and "outp_34 " not in deck
+
+
+def test_the_whole_range_deck_is_unchanged():
+    deck = calibration.transient_deck(DeckSetup(), DeckSetup.cells)
+    assert " ".join(f"v(c{bit})=0.6950" for bit in range(6)) in deck
+    assert "tran 2p 256.0000n 0 50p" in deck
+    assert deck.count("meas tran outp_") == 64
+    assert "meas tran outp_63 find v(outp) at=255.8000n" in deck
+
+
+def test_a_written_table_names_its_window(tmp_path):
+    known = ramp(-4.7e-3)
+    known.replica_current_a = [1e-3] * 64
+    known.reference_current_a = [1.001e-3] * 64
+    known.window = (8, 25)
+    calibration.write_table(known, tmp_path / "table.txt")
+    assert "# up from the transient at codes 8 to 25" in (tmp_path / "table.txt").read_text()
+    assert calibration.read_table(tmp_path / "table.txt").up == known.up

@@ -187,7 +187,7 @@ def test_the_trace_is_asked_of_the_named_corner_with_the_table_source(tmp_path, 
     assert Path(asked["LARIX_TRACE"]) == (tmp_path / "run" / "training.csv").resolve()
     assert "LARIX_PAM4_TRACE" not in asked
     assert Path(asked["LARIX_LEVEL_TABLES"]) == (tmp_path / "run" / "level_tables.json").resolve()
-    assert capsys.readouterr().out.splitlines()[-2:] == ["failures = 0", "tests = 2"]
+    assert capsys.readouterr().out.splitlines()[-3:-1] == ["failures = 0", "tests = 2"]
 
 
 def test_the_pam4_trace_is_asked_of_the_named_corner_with_both_sources(tmp_path, monkeypatch, capsys):

@@ -431,22 +431,23 @@ class FakeSetup:
     wiring = 2
 
 
-def lane_levels(deck, lane):
-    found = re.search(rf"^Vlane{lane} \S+ 0 pwl\((.*)\)$", deck, re.MULTILINE)
+def serial_levels(deck, node):
+    found = re.search(rf"^Vserial_{node} \S+ 0 pwl\((.*)\)$", deck, re.MULTILINE)
     return found.group(1)
 
 
-def test_pam4_pulse_deck_drives_the_lsb_lanes_with_the_msb_bits():
+def test_pam4_pulse_deck_drives_the_lsb_path_with_the_msb_bits():
     bits = model.pulse_pattern()
     settings = dict(model.codes.defaults(), ffe=4, mode=1)
     deck = model.pulse_deck(FakeSetup, bits, settings, 3e-9, lsb_bits=bits)
     assert deck.startswith("* Larix PAM4 pulse run, FFE code 4")
-    for lane in range(8):
-        assert lane_levels(deck, lane + 8) == lane_levels(deck, lane)
+    assert "larix_driver" in deck and "larix_tx" not in deck
+    for node in ("e", "eb", "o", "ob"):
+        assert serial_levels(deck, f"l{node}") == serial_levels(deck, node)
     assert "Vcode_mode mode_src 0 0.7" in deck
     nrz = model.pulse_deck(FakeSetup, bits, dict(settings, mode=0), 3e-9)
     assert nrz.startswith("* Larix pulse run, FFE code 4")
-    assert set(lane_levels(nrz, 8).split()) <= {"0.000p", "0.0000"}
+    assert set(serial_levels(nrz, "le").split()) <= {"0.000p", "0.0000"}
 
 
 def test_pulse_run_refuses_an_unknown_mode(tmp_path):

@@ -128,7 +128,7 @@ def test_mode_is_one_pin_and_trim_five():
 
 
 def test_every_tail_of_the_lsb_serializer_takes_the_switched_bias():
-    top = (ROOT / "tx" / "larix_tx.sp").read_text().splitlines()
+    top = (ROOT / "tx" / "larix_driver.sp").read_text().splitlines()
     cml = ("cmos2cml", "cml_ckbuf", "cml_latch", "cml_mux2", "cml_dly")
     lsb = [line for line in top if line.startswith("X") and line.split()[-1] in cml
            and ("vdd_lsb" in line.split() or "vdd_dlyl" in line.split())]

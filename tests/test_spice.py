@@ -29,6 +29,45 @@ echo "larix run complete"
     assert figures["divider"] == pytest.approx(0.75)
 
 
+def test_every_run_is_counted_in_the_ledger(tmp_path):
+    deck = write(tmp_path, """* divider
+V1 a 0 1
+R1 a 0 1k
+.control
+op
+echo "larix run complete"
+.endc
+.end
+""")
+    before = len(spice.LEDGER)
+    spice.run(deck, tmp_path)
+    figures = spice.cpu_figures(tmp_path)
+    assert len(spice.LEDGER) == before + 1
+    name, cpu, wall = spice.LEDGER[-1]
+    assert name == "deck" and 0 <= cpu and 0 < wall
+    assert figures["ngspice_runs"] == len(spice.LEDGER)
+    assert figures["cpu_seconds"] >= figures["ngspice_cpu_seconds"] >= cpu
+    rows = (tmp_path / "cpu.tsv").read_text().splitlines()
+    assert rows[0] == "deck\tcpu_s\twall_s"
+    assert rows[-1].startswith("deck\t") and len(rows) == len(spice.LEDGER) + 1
+
+
+def test_a_bench_prints_its_figures_then_its_cpu_time(tmp_path, capsys):
+    assert spice.print_figures(lambda: {"eye_height_mv": 148.25}, tmp_path) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "eye_height_mv = 148.25"
+    assert [line.split(" = ")[0] for line in lines[1:]] == ["cpu_seconds", "ngspice_cpu_seconds", "ngspice_runs"]
+
+
+def test_a_bench_that_cannot_measure_prints_no_figure(tmp_path, capsys):
+    def broken():
+        raise spice.SimulationError("ngspice exited 1")
+
+    assert spice.print_figures(broken, tmp_path) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err.strip() == "error: ngspice exited 1"
+
+
 def test_a_deck_that_stops_short_fails(tmp_path):
     deck = write(tmp_path, """* no end marker
 V1 a 0 1
@@ -85,6 +124,24 @@ def test_a_local_lane_deck_defines_every_subcircuit_once(tmp_path):
     names = re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
     assert {"cmos_latch", "mux4", "larix_tx"} <= set(names)
     assert len(names) == len(set(names))
+
+
+def test_a_driver_deck_holds_no_quarter_rate_mux(tmp_path):
+    setup = spice.Setup("tt", tmp_path, from_signoff=False)
+    deck = lane.deck_head(setup, "driver", lane.DRIVER_FILES) + lane.driver(setup, prbs.prbs7(16), codes.defaults())
+    included = [Path(path) for path in re.findall(r"^\.include (\S+)$", deck, re.MULTILINE)]
+    text = deck + "".join(path.read_text() for path in included if spice.ROOT in path.parents)
+    names = re.findall(r"^\.subckt (\S+)", text, re.MULTILINE)
+    assert "larix_driver" in names and "mux4" not in names and "larix_tx" not in names
+    assert len(names) == len(set(names))
+    assert re.search(r"^Xtx e eb o ob le leb lo lob ckinp ckinn iref .* larix_driver wiring=2$", deck, re.MULTILINE)
+
+
+def test_the_transmitter_is_its_serializers_and_the_driver():
+    top = lane.TOP.read_text()
+    instances = [line.split()[0] for line in top.splitlines() if line.startswith("X")]
+    assert instances == ["Xqbuf", "Xeven", "Xodd", "Xqbufl", "Xevenl", "Xoddl", "Xdriver"]
+    assert lane.DRIVER_PATH == "xtx.xdriver"
 
 
 def test_header_follows_the_corner():

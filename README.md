@@ -20,7 +20,9 @@ replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─
 pads ─ level_sense ─ larix_level_cal (RTL) ─ trim code ─ LSB tail of pam4_sum        mode ─ lsb_enable: LSB path off in NRZ
 ```
 
-Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_tx.sp`. The
+Every block is a hand-written SPICE subcircuit in `cells/`, joined in `tx/larix_driver.sp`
+(from the quarter-rate muxes' outputs to the pads) and `tx/larix_tx.sp` (the serializers in front
+of it). The
 logic is SystemVerilog in `rtl/`. `doc/design.rst` gives the conventions the cells share (bias,
 levels, codes, clocking), the logic, the model and the calibration hardware,
 `doc/design_review.rst` the review of the plan and of the first lane, and
@@ -268,29 +270,31 @@ prints `signoff/pending`.
 | Bench | What it runs |
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
-| `blocks` | calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive, and the model, with its PAM4 eye and its choice of the PAM4 FFE code at ss |
+| `blocks` | on the driver alone, with sources in place of the quarter-rate muxes: calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive, and the model, with its PAM4 eye and its choice of the PAM4 FFE code at ss |
 | `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the MSB to LSB skew and, at ss, the model's eye of the same symbols |
 | `mismatch` | the calibration search on the replica and StrongARM, and the trip of the level comparator, over 30 fixed seeds of threshold mismatch, and the RLM that the level training reaches with the level comparator's trip 3σ either side |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
+| `sta` | `larix_top` through the flow's synthesis alone, then the setup slack at the slow Liberty corner with ideal clocks, over every path and into the lanes |
+| `static` | at tt, the driver's held levels from operating points: the static de-emphasis of the eight FFE codes in NRZ and the four PAM4 levels |
 
 Six planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`pam4_typical_symbol_errors`, 42 of 127 symbols in error at tt), the LSB
-pair's gates swapped in `pam4_sum` (`pam4_typical_symbol_errors`, every symbol in error and the
-level training saturated), two code bits crossed in `tap_dac` (`model_choice_held`, where the
-model's choice at ss moves from code 5 to 6), the calibration stepping the wrong way
+reversed in `ffe_leg` (`static_deemph_steps`, one code rising), the LSB pair's gates swapped in
+`pam4_sum` (`static_pam4_level_order`, one of three level steps rising), two code bits crossed
+in `tap_dac` (`static_deemph_steps`, two codes rising), the calibration stepping the wrong way
 (`logic_failures`), the second level search with both inversions, which keeps the level
 comparator's offset (`logic_failures`, through the planted-offset cases), and the lanes' output
-delay taken from the word clock's period (`flow_setup_slack`). Both circuit faults were first caught
-on rows of the blocks bench, which each fault reruns in full, and were moved to keep CI within
-its 30 minutes (`doc/design_notes.rst`, "Sign-off over its time").
+delay taken from the word clock's period (`sta_setup_slack`, −1.39 ns). A fault reruns its row's
+bench, so each is aimed at the shortest bench that sees it. The three circuit faults were
+caught on the pam4 and blocks benches before, and the lanes' window on the whole flow
+(`doc/design_notes.rst`, "Sign-off time").
 
 ## Layout of the repository
 
 | Folder | What it holds |
 |---|---|
 | `cells/` | one subcircuit a file, all of them leaves except `mux4`, which is built of `cmos_latch` |
-| `tx/` | the transmitter top |
+| `tx/` | the transmitter top and the driver under it |
 | `channel/` | the package trace (generated by `larix/channel.py`), pads and receiver input |
 | `rtl/` | the logic, one module a file, and the calibration and level training harnesses in `rtl/sim/` |
 | `benches/` | the lane, blocks, pam4, mismatch and logic benches, and the block decks in `benches/cells/` |
