@@ -64,7 +64,8 @@ Pins
 Transmitter
 ~~~~~~~~~~~
 
-The transistor part is the subcircuit ``larix_tx`` in ``tx/larix_tx.sp``. Its code pins are
+The transistor part is the subcircuit ``larix_tx`` in ``tx/larix_tx.sp``, which places the
+serializers in front of ``larix_driver`` in ``tx/larix_driver.sp``. Its code pins are
 static CMOS levels, LSB first. ``vdd`` is 0.70 V at tt, 0.665 V at ss and 0.735 V at ff.
 
 =============================== ========= ============================ ==================================
@@ -347,7 +348,7 @@ Views
 -----
 
 ``views/larix.ibs`` is an IBIS 5.1 file of the pad pair. Its typ, min and max columns come from
-ngspice runs of the transistor transmitter at tt, ss and ff, each at the termination code that
+ngspice runs of the transistor driver at tt, ss and ff, each at the termination code that
 calibration finds there, with the tap off and both feedback codes at 4. It holds the V-I tables
 of each pad with the driver held in each state, the V-t waveforms of both edges into 50 Ω to
 ground and to Vcc, C_comp with the 200 fF pad, and the differential pin pair ``padp`` and

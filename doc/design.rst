@@ -100,7 +100,7 @@ Wire loads
 No analog block is drawn, so we stand in for extraction by doubling every wire load of the
 driver and feedback cells: ``gm_stage``, ``fb_gm``, ``fb_shift``, ``cscg``, ``ffe_leg``,
 ``tap_dac`` and ``term``. Each of them takes a subcircuit parameter ``wiring`` that multiplies
-its wire-load capacitors, and ``larix_tx`` hands its own ``wiring`` down to them. ``wireload``
+its wire-load capacitors, and ``larix_tx`` hands its own ``wiring`` down through ``larix_driver`` to them. ``wireload``
 stays at 1 in every deck. The lane and blocks benches take ``--wiring``, which defaults to 2
 (``larix.spice.DRIVER_WIRING``), so every transistor figure of the sign-off is taken with the
 doubled loads. The other cells, the replica and the comparator keep their single loads.
@@ -265,7 +265,7 @@ high and made of a clocked inverter, an output inverter and a clocked feedback i
 ``drive`` parameter gives the output pull-up 2 fins where the latch drives a selector.
 ``mux4`` is the one cell that is not a leaf, so the sign-off lists ``cmos_latch`` in its place
 and leaves ``mux4`` out of its netlist. Every deck that places ``mux4`` includes
-``cells/mux4.sp`` after the cells, as it includes ``tx/larix_tx.sp``, and a local run takes
+``cells/mux4.sp`` after the cells, as it includes ``tx/larix_driver.sp`` and ``tx/larix_tx.sp``, and a local run takes
 the cells from the sign-off's list (``larix.spice.cell_files``).
 
 E and O change together, and must change in the middle of the low half of ``ck`` at the
@@ -379,7 +379,7 @@ that follows a 0.
 The pam4 bench runs the training at its own corner before the transistor lane. The low-pass
 takes the mean of the pad difference over the pattern, and each UI of the pattern holds a
 symbol on the main path with the one before it on the tap. So the bench runs operating points
-of the whole transmitter with the clocks still and every latch tilted by 60 µA, one for each
+of the driver (see "Driver decks") with the clocks still and every latch tilted by 60 µA, one for each
 of the six states of the two patterns, (3|1), (1|3), (1|1) and (0|2), (2|0), (2|2), and
 averages them as the pattern does. It runs them at codes 6 and 16, which bracket the crossings
 of the three corners, and takes the means along the straight line through them, which in the
@@ -1066,8 +1066,8 @@ Figure                          Definition
 ``stack_rout_ohm``              resistance of the pulled side's CG and ``ffe_leg`` drains alone, without the
                                 termination, at 1 MHz in the static stack at code 0 and the design current.
                                 The same at code 7 and with 10 % over current ends as above.
-``*_edge_low_v_code0``,         the lowest of the same drops anywhere in a 40-bit PRBS7 run of the whole
-``*_edge_low_v_code7``          transmitter at that code, edges included
+``*_edge_low_v_code0``,         the lowest of the same drops anywhere in a 40-bit PRBS7 run of the driver
+``*_edge_low_v_code7``          at that code, edges included
 ``pad_current_ma_prbs_code0``,  mean ``vss_dac`` current over the same runs, the pad current
 ``pad_current_ma_prbs_code7``
 ``tail_NAME_vds_v``,            drain-source voltage of every Gm and CML tail at the operating point, and
@@ -1706,7 +1706,7 @@ IBIS view
 
 ``views/larix.ibs`` describes the pad for board and package teams. It carries one component,
 ``larix_tx``, whose pins ``padp`` and ``padn`` form a differential pair on one model,
-``larix_tx``. The tables come from the whole transistor transmitter in ngspice at tt, ss and
+``larix_tx``. The tables come from the transistor driver (``larix_driver``, see "Driver decks") in ngspice at tt, ss and
 ff, which fill the typ, min and max columns. Every run uses the driver wire loads doubled, the
 termination code that calibration finds at its corner, the FFE tap off (code 0) and both
 feedback codes at their register defaults (4). The file is made by ::
@@ -1714,7 +1714,7 @@ feedback codes at their register defaults (4). The file is made by ::
    python3 -m larix.ibis write --run /work/runs/ibis/gen --workers 2
 
 and its first lines give that command, the corners, the codes, "schematic, driver wire loads
-x2" and a sha256 of ``cells/*.sp``, ``tx/larix_tx.sp`` and ``channel/*.sp``.
+x2" and a sha256 of ``cells/*.sp``, ``tx/*.sp`` and ``channel/*.sp``.
 ``tests/test_ibis.py`` compares that digest with the sources, so a cell that changes after
 the file was made fails the tests until the file is made again.
 

@@ -335,3 +335,30 @@ level training answers.
        reads ``level_fail`` as 0.
      - Logic bench ``top.pam4_nrz_pam4_without_false_failure``, in the clean-clone CI run of
        commit 6a1b2b1.
+
+Review of the PAM4 lane
+-----------------------
+
+The PAM4 lane was read again from the clean-clone CI run of commit 0d1975f, and the runs of the
+sign-off were timed from its run folders. RV4 below is the sign-off's own time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV4
+     - CI took 45.6 minutes against the 30 minutes it aims at. The pam4 runs started 20
+       minutes in, last in the rows' order, behind a load of 35 to 43 on 8 cores, and moving
+       the PAM4 rows first only moved the tail, so the CPU time itself had to fall.
+     - CI time
+     - The blocks bench, the model's pulse runs and the held levels run the driver without its
+       four ``mux4`` cells, which took two thirds of every transient. The circuit faults are
+       aimed at the static bench at tt and the lanes' window at the synthesis timing bench, in
+       place of whole pam4, blocks and flow runs. The replica transient steps only through the
+       codes near the trip. Every bench prints its CPU time.
+     - ``.ci/run`` on a clean clone of commit CIRUN (design notes, "Sign-off time").

@@ -58,7 +58,7 @@ The benches train themselves before they measure. Each simulates the replica and
 StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in Icarus) against
 the comparator's answers, and uses the code it finds. The pam4 bench then trains the LSB trim
 the same way: it takes the level comparator's trip and the means of the two training patterns
-from operating points of the whole transmitter at its corner, runs `larix_level_cal` in Icarus
+from operating points of the driver at its corner, runs `larix_level_cal` in Icarus
 on the comparator's answers, and sends its symbols on the code that the logic loads. The FFE
 codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_code.toml` and
 `larix/pam4_ffe_code.toml` with their generator. The feedback codes are the register defaults.
@@ -182,13 +182,13 @@ stand in `signoff/pending`.
 ## Views for board teams
 
 `views/larix.ibs` is an IBIS 5.1 file of the pad pair, made by `python3 -m larix.ibis write
---keep-misses` from ngspice runs of the transistor transmitter at tt, ss and ff, which fill its typ, min and
+--keep-misses` from ngspice runs of the transistor driver at tt, ss and ff, which fill its typ, min and
 max columns. It holds the V-I tables of each pad with the driver held in each state, the V-t
 waveforms of both edges into 50 Ω to ground and to Vcc, C_comp with the on-die pad, and the
 differential pin pair `padp`, `padn`. The tables are taken at the calibrated termination code
 of each corner with the tap off. Its `[Algorithmic Model]` names the AMI library
 `larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it. In its min
-column the V-t levels into the fixture to ground lie 9.2 and 8.8 mV from the V-I crossings,
+column the V-t levels into the fixture to ground lie 9.1 and 10.1 mV from the V-I crossings,
 over the 5 mV that the generator allows, so the file was written with `--keep-misses` and names
 both misses in its header. They stand on `signoff/pending` with two more misses of the view:
 C_comp at ss is 345 fF against the plan's 330 fF, with the LSB tap pair of the PAM4 mode on the
