@@ -977,7 +977,9 @@ Standard cells                   1775
 Core area (µm²)                  541.68
 ================================ ============== ==============
 
-The flow itself took 305 s, and the bench with its two timing sessions 5 min 13 s.
+The flow itself took 305 s, and the bench with its two timing sessions 5 min 13 s. The larger
+logic of the PAM4 mode (3491 cells) took the bench 16.2 minutes of wall time and 2003 CPU seconds
+in the clean-clone CI run of commit ab44b7b, 1477 of them in detailed routing.
 
 The worst setup path at the slow corner runs from the lane register to ``lanes[3]`` against
 the ``mux4`` window, and the worst hold path at the fast corner ends on the second flop of the

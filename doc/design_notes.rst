@@ -725,6 +725,33 @@ the static bench at tt (about 80 CPU s), and the lanes' window by the synthesis 
 codes near the trip, which took the mismatch bench at tt from 792 to 342 CPU s with the same
 decisions. No row lost a corner, a bit or a symbol, and every fault is still caught.
 
+**The sign-off after the cut.** ``.ci/run`` on a clean clone of commit ab44b7b, with an empty
+HOME and a read-only copy of the shared files beside it, passed in 26 min 29 s on 8 cores, of
+which pytest took about 2 minutes. The table comes from ``python3 -m larix.cputime`` on that
+run's folder. A run starts with the first file in its folder and ends with the last, and its CPU
+time is the one that the bench prints (``cpu_seconds``, the bench with every tool it waited for).
+
+================================= ============= ========== ========
+Run                               Started (min) Wall (min) CPU (s)
+================================= ============= ========== ========
+lane at tt, ss, ff                0.0           13.0–13.6  441, 457, 457
+blocks at tt, ss, ff              0.0           7.8–9.4    625, 949, 658
+mismatch at tt, ss                0.0           5.0, 4.1   349, 329
+mismatch at ff                    4.1           3.3        357
+logic                             5.1           2.5        54
+flow                              7.4           16.2       2003
+pam4 at tt, ss, ff                7.5–7.9       7.4–8.7    537, 462, 537
+static                            9.4           0.6        71
+sta                               10.0          0.6        36
+six faults, side by side          23.6          0.8–1.0    38 to 85 each, 389 in all
+================================= ============= ========== ========
+
+The benches took 138.7 CPU minutes and the faults 6.5, 145.2 in all, and the last run ended
+24.6 minutes after the first began. The flow is now the longest run and the heaviest, with
+detailed routing at about three quarters of it. The blocks bench at ss still spends 626 of its
+949 CPU s in the sixteen pulse runs of the model, eight in NRZ and eight in PAM4 drive. On a
+machine of 2 cores the same 145 CPU minutes would take at least 73 minutes.
+
 Calibration hardware
 --------------------
 

@@ -361,4 +361,4 @@ sign-off were timed from its run folders. RV4 below is the sign-off's own time.
        aimed at the static bench at tt and the lanes' window at the synthesis timing bench, in
        place of whole pam4, blocks and flow runs. The replica transient steps only through the
        codes near the trip. Every bench prints its CPU time.
-     - ``.ci/run`` on a clean clone of commit CIRUN (design notes, "Sign-off time").
+     - ``.ci/run`` on a clean clone of commit ab44b7b, 26 min 29 s and 145 CPU minutes (design notes, "Sign-off time").

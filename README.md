@@ -33,17 +33,19 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit 6a1b2b1: `.ci/run`, which ends in `signoff run
+from the clean-clone CI run of commit ab44b7b: `.ci/run`, which ends in `signoff run
 signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
-which passed in 45 min 35 s on 8 cores, over the 30 minutes that CI aims at (the `ci_time` row of
-`signoff/pending`). Each lane figure comes from a transient of 127 PRBS7 bits
+which passed in 26 min 29 s on 8 cores. Its bench and fault runs took 145 CPU minutes in all
+(`doc/design_notes.rst`, "Sign-off time"), so a machine of 2 cores needs about 75 minutes of
+CI's 120. Each lane figure comes from a transient of 127 PRBS7 bits
 after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
 so they are counts and not error rates.
 
 **Verdict of that run: SIGNOFF OPEN.** Every row of the NRZ specification is met at tt, ss and
 ff with the PAM4 hardware present and off. Every PAM4 row is met but `pam4_rlm`, whose far-end
 RLM at ff is 0.917 against 0.95, and it stands on `signoff/pending` with its three attempts.
-`spec` passed 37 of 38 items and `faults` caught 6 of 6. The last release run (`signoff run
+The two rows of the PAM4 eye in the IBIS-AMI view are not built yet and stand there too.
+`spec` passed 40 of 43 items and `faults` caught 6 of 6. The last release run (`signoff run
 signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended in SIGNOFF FAIL,
 with every NRZ row met and the eleven PAM4 rows not built, so Larix is not signed off.
 
@@ -79,47 +81,49 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | Energy, 4:1 muxes to pad (pJ/bit) | 1.13 | 0.94 | 1.38 | ≤ 2.0 at tt (stretch 1.2) | lane |
 | Energy of the idle LSB serializer (pJ/bit) | 0.0017 | 0.0020 | 0.0020 |  | lane |
 | Pad current at the lane's codes (mA) | 7.53 | 7.34 | 7.54 | 7.5 planned | lane |
-| Model eye height and width error (%) | | 0.7, 2.2 | | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 163.8, 1.2 | 150.4, 1.3 | 162.3, 0.2 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.926, 2.6 | 0.924, 1.7 | 0.931, 1.3 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.35 | 0.71 | 1.08 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 13.3 | 15.0 | 14.0 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 49.8 | 48.6 | 48.3 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 50.7 | 50.4 | 50.7 | ≤ 55 | blocks |
-| Rout at the reset code 32, lowest / highest (Ω) | 46.7 / 47.6 | 51.8 / 54.4 | 38.3 / 40.0 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 8.37 | 8.16 | 8.52 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.73 | 6.00 | 5.83 | ≥ 4.5 | blocks |
+| Model eye height and width error (%) | | 0.3, 2.4 | | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 160.5, 0.8 | 148.0, 0.3 | 163.7, 1.0 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye width (UI) and error (%) | 0.927, 2.5 | 0.938, 3.3 | 0.929, 1.5 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.24 | 0.74 | 1.07 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 13.9 | 15.2 | 13.9 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 49.5 | 48.6 | 50.0 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 50.3 | 50.4 | 50.7 | ≤ 55 | blocks |
+| Rout at the reset code 32, lowest / highest (Ω) | 46.4 / 47.1 | 51.8 / 54.4 | 39.6 / 39.9 | 45 / 55 (stretch) | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.37 | 8.15 | 8.52 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.73 | 6.03 | 5.78 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Largest and smallest FFE step over the mean step | 1.28, 0.80 | 1.13, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
-| Tap skew at the output gates (ps) | −2.65 | −1.28 | −4.31 | ±6 planned | blocks |
+| Largest and smallest FFE step over the mean step | 1.25, 0.82 | 1.13, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
+| Tap skew at the output gates (ps) | −2.65 | −1.33 | −4.26 | ±6 planned | blocks |
 | Lowest pad, static, 10 % over current (V) | 0.389 | 0.361 | 0.422 |  | blocks |
 | Sinks, CS pair and CG, lowest at 10 % over (V) | 0.122, 0.050, 0.189 | 0.100, 0.098, 0.119 | 0.133, 0.033, 0.238 | 0.1 at ss | blocks |
-| Stack's own resistance, pulled side (kΩ) | 15.4 | 1.5 | 44.6 | ≥ 1 at ss | blocks |
+| Stack's own resistance, pulled side (kΩ) | 15.3 | 1.5 | 44.6 | ≥ 1 at ss | blocks |
 | fb_shift sources, lowest (V) | 0.136 | 0.119 | 0.177 | 0.1 | blocks |
-| Model eye width at 1e-12, FFE code 5 (UI) | 0.798 | 0.795 | 0.795 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 5 (mV) | 144 | 130 | 143 |  | blocks |
+| Model eye width at 1e-12, FFE code 5 (UI) | 0.799 | 0.796 | 0.795 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Model eye height at 1e-12, FFE code 5 (mV) | 143 | 129 | 144 |  | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
 | Logic tests failing, of 98 | 0 | | | 0 | logic |
 | Routed logic, worst setup / hold slack (ns) | 0.0037 / 0.0188 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
+| Synthesised logic, setup slack into the lanes (ns) | 0.1088 | | | ≥ 0 at slow | sta |
+| FFE codes whose static de-emphasis rises, and the four held PAM4 levels in order | 8, 3 of 3 steps | | | 8, 3 | static |
 
 | PAM4 figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Symbols in error, of 127 | 0 | 0 | 0 | 0 (at tt first) | pam4 |
-| Worst far-end eye height (mV) | 34.6 | 28.3 | 38.2 | ≥ 25 at ss | pam4 |
+| Worst far-end eye height (mV) | 34.6 | 28.3 | 38.3 | ≥ 25 at ss | pam4 |
 | Worst far-end eye width (UI) | 0.563 | 0.533 | 0.483 | ≥ 0.40 at ss | pam4 |
-| Eye heights, low, middle, high (mV) | 40.8, 38.8, 34.6 | 28.3, 29.4, 29.2 | 45.2, 54.9, 38.2 | | pam4 |
+| Eye heights, low, middle, high (mV) | 40.8, 38.8, 34.6 | 28.3, 29.4, 29.2 | 45.3, 54.8, 38.3 | | pam4 |
 | RLM at the far end | 0.975 | 0.980 | **0.917** | ≥ 0.95 | pam4 |
 | Energy at 32 Gb/s (pJ/bit) | 0.750 | 0.614 | 0.925 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
 | Level training failed | 0 | 0 | 0 | 0 | pam4 |
-| Trained trim code, and the codes of the two searches | 13 (15, 12) | 12 (13, 11) | 9 (11, 8) | 5 bits | pam4 |
+| Trained trim code, and the codes of the two searches | 13 (15, 12) | 12 (14, 10) | 9 (11, 8) | 5 bits | pam4 |
 | Level comparator's trip (mV) | 0.93 | 0.82 | 1.19 |  | pam4 |
-| Static outer and inner level at the trained code (mV) | 98.6, 33.9 | 73.1, 24.6 | 127.7, 43.8 |  | pam4 |
+| Static outer and inner level at the trained code (mV) | 98.6, 33.9 | 72.5, 23.9 | 127.7, 43.8 |  | pam4 |
 | Static RLM at the trained code | 0.984 | 0.998 | 0.985 |  | pam4 |
-| Static compression with no trim, code 9 (%) | 25.1 | 17.3 | 4.3 | 5 planned | pam4 |
+| Static compression with no trim, code 9 (%) | 25.0 | 17.2 | 4.3 | 5 planned | pam4 |
 | MSB to LSB skew at pam4_sum (ps) | −0.10 | −0.17 | −0.10 | ±3 planned | pam4 |
-| Model eye height and width error (%) | | 3.8, 0.7 | | ≤ 20 at ss | pam4 |
-| Model worst eye width at 1e-6, PAM4 FFE code 3 (UI) | | 0.455 | | ≥ 0.25 at ss (stretch 0.35) | blocks |
+| Model eye height and width error (%) | | 1.3, 2.5 | | ≤ 20 at ss | pam4 |
+| Model worst eye width at 1e-6, PAM4 FFE code 3 (UI) | | 0.463 | | ≥ 0.25 at ss (stretch 0.35) | blocks |
 | Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
 | Static RLM trained with that offset either way | 0.984 | 0.998 | 0.987 |  | mismatch, 30 seeds |
 
@@ -163,7 +167,8 @@ The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the CI
 routed layout of the logic with its PAM4 word path and level training, 3491 cells, had 3.7 ps
 of setup slack at the slow corner and 18.8 ps of hold slack at the fast corner, with the 5 %
 derate and the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
-constraints and figures. The flow takes about five minutes on three cores.
+constraints and figures. In the CI run above the flow bench took 16.2 minutes on three cores
+beside the other benches, and 33 CPU minutes, three quarters of them in detailed routing.
 
 The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
 no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `make pam4` (`benches/bench.py pam4
