@@ -725,6 +725,29 @@ the static bench at tt (about 80 CPU s), and the lanes' window by the synthesis 
 codes near the trip, which took the mismatch bench at tt from 792 to 342 CPU s with the same
 decisions. No row lost a corner, a bit or a symbol, and every fault is still caught.
 
+**Driver deck a word late.** The first ``E`` and ``O`` sources sent word 0 twice before bit 0,
+from a first reading of ``E`` in the whole transmitter, and the pads of a pulse run then stood
+up to 306 mV from the whole transmitter's. The lanes hold word 0 until the first launch, so
+``mux4`` sends it once before bit 0. With one word the pads agreed within 2.2 mV (pulse pattern
+at tt, FFE code 5, term code 25).
+
+**Static levels on the first tilt.** With the pam4 bench's 60 µA tilt, every deck of the first
+static bench slipped a post latch back to the main latch's sign in the transition states and
+ran again at three times the tilt, 160 CPU s at tt in all. The pam4 bench's training does the
+same at both of its codes at tt. The static bench now starts at 180 µA and retries at 360 µA,
+which took it to 82 CPU s with the same levels to 0.1 mV.
+
+**Lane slack read in the wrong unit.** The first synthesis timing session took the slack of the
+worst lane path from ``get_property``, which gives it in the SDC's picoseconds, and refused
+108.8 as an untimed path in seconds. It is converted with ``sta::time_ui_sta`` now, as the
+clock periods are.
+
+**Routing at a lower utilisation.** A copy of ``flow/config.mk`` with ``CORE_UTILIZATION`` 30
+and ``PLACE_DENSITY`` 0.45, run by ``benches/flow.py`` in a scratch folder and stopped after the
+second iteration of detailed routing, spent 9:08 and 7:44 CPU minutes in the first two
+iterations against 9:12 and 8:45 at 40 and 0.55. The routing time does not come from a crowded
+core, so the floorplan stayed as it was.
+
 **The sign-off after the cut.** ``.ci/run`` on a clean clone of commit ab44b7b, with an empty
 HOME and a read-only copy of the shared files beside it, passed in 26 min 29 s on 8 cores, of
 which pytest took about 2 minutes. The table comes from ``python3 -m larix.cputime`` on that
