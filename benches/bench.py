@@ -171,7 +171,7 @@ def main(argv=None):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--plot", help="eye plot to write")
-    parser.add_argument("--workers", type=int, default=8, help="ngspice runs at once (blocks)")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS, help="ngspice runs at once (blocks)")
     parser.add_argument("--wiring", type=float, default=spice.DRIVER_WIRING,
                         help="scale of the driver and feedback cells' wire loads")
     args = parser.parse_args(argv)

@@ -141,7 +141,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--run", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--workers", type=int, default=8, help="seeds run at once")
+    parser.add_argument("--workers", type=int, default=spice.WORKERS, help="seeds run at once")
     args = parser.parse_args(argv)
     if not args.run:
         parser.error("--run is needed outside signoff")

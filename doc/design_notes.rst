@@ -773,7 +773,10 @@ The benches took 138.7 CPU minutes and the faults 6.5, 145.2 in all, and the las
 24.6 minutes after the first began. The flow is now the longest run and the heaviest, with
 detailed routing at about three quarters of it. The blocks bench at ss still spends 626 of its
 949 CPU s in the sixteen pulse runs of the model, eight in NRZ and eight in PAM4 drive. On a
-machine of 2 cores the same 145 CPU minutes would take at least 73 minutes.
+machine of 2 cores the same 145 CPU minutes would take at least 73 minutes. The sign-off starts
+one bench run a core, two at once there, so the blocks and mismatch benches start as many ngspice runs as the
+machine has cores, up to eight (``larix.spice.WORKERS``), and the flow bench, which would share
+one of the two cores for its 33 CPU minutes, may take 60 minutes.
 
 Calibration hardware
 --------------------

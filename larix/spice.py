@@ -75,6 +75,11 @@ def cell_files():
 MUX4 = ROOT / "cells" / "mux4.sp"
 
 
+# ngspice runs that one bench starts at once: eight, or the machine's cores where it has fewer,
+# because the sign-off already runs one bench a core
+WORKERS = min(8, os.cpu_count() or 1)
+
+
 # The sign-off runs the transmitter with every wire load of the driver and feedback cells
 # doubled, which stands in for extraction because no analog block is drawn.
 DRIVER_WIRING = 2
