@@ -772,7 +772,10 @@ six faults, side by side          23.6          0.8–1.0    38 to 85 each, 389 
 The benches took 138.7 CPU minutes and the faults 6.5, 145.2 in all, and the last run ended
 24.6 minutes after the first began. The flow is now the longest run and the heaviest, with
 detailed routing at about three quarters of it. The blocks bench at ss still spends 626 of its
-949 CPU s in the sixteen pulse runs of the model, eight in NRZ and eight in PAM4 drive. On a
+949 CPU s in the sixteen pulse runs of the model, eight in NRZ and eight in PAM4 drive. A
+second clean-clone run, of commit ae526a2, passed in 25 min 1 s with 132.1 CPU minutes (127.8
+of benches, 4.4 of faults), so the same runs moved by about 10 % in CPU time with the load on
+the machine. On a
 machine of 2 cores the same 145 CPU minutes would take at least 73 minutes. The sign-off starts
 one bench run a core, two at once there, so the blocks and mismatch benches start as many ngspice runs as the
 machine has cores, up to eight (``larix.spice.WORKERS``), and the flow bench, which would share

@@ -37,7 +37,8 @@ from the clean-clone CI run of commit ab44b7b: `.ci/run`, which ends in `signoff
 signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
 which passed in 26 min 29 s on 8 cores. Its bench and fault runs took 145 CPU minutes in all
 (`doc/design_notes.rst`, "Sign-off time"), so a machine of 2 cores needs about 75 minutes of
-CI's 120. Each lane figure comes from a transient of 127 PRBS7 bits
+CI's 120. A second clean-clone run, of commit ae526a2, passed in 25 min 1 s with 132 CPU minutes
+and the same verdict. Each lane figure comes from a transient of 127 PRBS7 bits
 after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
 so they are counts and not error rates.
 
