@@ -1002,9 +1002,10 @@ bench, because the reset reaches 479 flop pins straight from its port until the 
 after placement. The bench prints the worst setup slack and, for the row ``sta_setup_slack``,
 the worst setup slack of the paths into the lanes, which the ``mux4`` window sets. It takes
 about 40 CPU seconds against about 40 CPU minutes for the whole flow, most of them in detailed
-routing, so it is the target of the planted fault ``lane_window_from_word_clock``. On the
-logic of this commit it gave 0.0318 ns over every path and 0.1088 ns into the lanes, and with
-the fault's patch applied −1.3912 ns (``python3 benches/sta.py --run DIR``).
+routing, so it is the target of the planted fault ``lane_window_from_word_clock``. In the
+clean-clone CI run of commit ab44b7b it gave 0.0318 ns over every path and 0.1088 ns into the
+lanes. With the fault's patch applied to a copy of the tree of commit f4a65cc,
+``python3 benches/sta.py --run DIR`` gave −1.3912 ns into the lanes.
 
 Blocks bench
 ------------
@@ -1109,7 +1110,9 @@ Driver decks
 ~~~~~~~~~~~~
 
 The four ``mux4`` cells are 680 of the lane's 1090 transistors, and in a pulse run they took
-two thirds of the CPU time (139 s at tt with them, 46 s without). Every figure of the blocks
+two thirds of the CPU time: the blocks bench's pulse deck of FFE code 3 at tt took 139 CPU s on
+commit 0d1975f, and a copy of it with the four ``mux4`` instances taken out and ``E`` and ``O``
+held took 46 s over the same time points. Every figure of the blocks
 bench, the model's pulse runs, the held levels of the pam4 bench's training and of the static
 bench, and the IBIS tables therefore come from ``larix_driver`` with sources in place of the
 serializers (``larix.lane.driver``). Each of ``e``, ``eb``, ``o``, ``ob`` and the LSB path's
@@ -1119,12 +1122,13 @@ phase edge, as ``mux4`` does at tt. The source sends word 0 once before bit 0 an
 last word after the pattern, which is what the lanes and ``mux4`` do. The retiming latches take
 ``E`` and ``O`` on the 8 GHz clock, so the pads follow the clock and not the source's timing.
 
-On the pulse pattern at tt (FFE code 5, term code 25) the driver deck's pads lay within 1.1 mV
-rms and 2.2 mV at worst of the whole transmitter's after the first 0.5 ns, on a 240 mVppd
-swing. The difference is a slow start-up of the whole transmitter, whose swing settles about
+We ran the pulse pattern at tt (FFE code 5, term code 25) once through the whole transmitter and
+once through the driver deck, both with the blocks bench's transient writer on the tree of
+commit f4a65cc. The driver deck's pads lay within 1.1 mV rms and 2.2 mV at worst of the whole
+transmitter's after the first 0.5 ns, on a 240 mVppd swing. The difference is a slow start-up of the whole transmitter, whose swing settles about
 1 % from above with a time constant near 4 ns, while the driver deck starts settled. The
 blocks bench at tt moved by no more than that against the whole transmitter (commit 0d1975f
-against this one, ``signoff sim signoff/larix.toml blocks --corner tt``), except the figures
+against the tree of commit f4a65cc, ``signoff sim signoff/larix.toml blocks --corner tt``), except the figures
 that the start-up reaches: the step's overshoot went from 0.35 to 0.24 %, its rise time from
 13.3 to 13.9 ps and the mean pad current of the code-0 run from 7.61 to 7.42 mA, which is the
 static stack's 7.41 mA. The lane and the pam4 bench still run the whole ``larix_tx``, so the
@@ -1165,13 +1169,14 @@ Figure                      Meaning
 ``pam4_static_rlm``         RLM of the held levels, printed only when they are in order
 =========================== ==================================================================
 
-In ``signoff sim signoff/larix.toml static --corner tt`` on this commit's cells the static
+In the clean-clone CI run of commit ab44b7b the static
 de-emphasis rose from 0.00 to 6.14 dB over the eight codes and the PAM4 levels were −94.7,
 −33.9, 33.9 and 94.7 mV (static RLM 0.963 at trim code 12). With the tap's sign reversed in
 ``ffe_leg`` every code read the negative of that, so one code counts. With bits 0 and 1 of
 ``tap_dac`` crossed, code 1 read 1.47 dB and code 2 0.72 dB, so two codes count. With the LSB
 pair of ``pam4_sum`` swapped, one step of the four levels rises. Each was one run of
-``python3 benches/static.py --corner tt`` on a copy with the fault's patch applied.
+``python3 benches/static.py --corner tt`` on a copy of the tree of commit f4a65cc with the
+fault's patch applied, and the faults check of the CI run caught all three.
 
 Phase scan
 ----------
