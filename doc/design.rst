@@ -2006,8 +2006,9 @@ beyond on each side and two more, 18 or 19 codes at tt. The comparator's trip li
 2 mV of zero and its 3σ mismatch moves it by 6 to 7 mV, so 12 mV covers more than 4σ. Outside
 the window ``up`` is the sign of the DC difference, and the table fails when a window end that
 borders those codes disagrees with it. A difference that never changes sign runs all 64 codes.
-The window cut the mismatch bench at tt from 789 to 340 CPU seconds with every decision the
-same. A table whose input does not rise with the code, whose resistance does not fall, or
+The window cut the ngspice time of the mismatch bench at tt from 789 to 340 CPU seconds with
+every decision the same (``signoff sim signoff/larix.toml mismatch --corner tt`` on commit
+0d1975f and on the tree of commit f4a65cc). A table whose input does not rise with the code, whose resistance does not fall, or
 whose decisions are not up at low codes and down above one code raises an error.
 ``benches/cells/replica_tb.sp`` holds the replica against a ``term`` side at the same 200 mV
 drop. At tt, ss and ff the two agree within 0.023 % at every code, so ``resistance_ohm`` is the

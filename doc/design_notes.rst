@@ -718,12 +718,12 @@ alone.
 
 **What we cut.** The blocks bench, the model's pulse runs and the held levels now run the
 driver without its serializers, on sources that drive ``E`` and ``O`` as ``mux4`` does (design
-text, "Driver decks"). The blocks bench at tt fell from 2144 to 651 CPU s with its figures
-within the start-up difference that the design text gives. The circuit faults are caught by
+text, "Driver decks"). The blocks bench at tt fell from 2144 to 651 CPU s (``signoff sim`` on the tree of commit
+f4a65cc) with its figures within the start-up difference that the design text gives. The circuit faults are caught by
 the static bench at tt (about 80 CPU s), and the lanes' window by the synthesis timing bench
 (about 40 CPU s), each with a row of its own. The replica transient steps only through the
 codes near the trip, which took the mismatch bench at tt from 792 to 342 CPU s with the same
-decisions. No row lost a corner, a bit or a symbol, and every fault is still caught.
+decisions (the same kind of run). No row lost a corner, a bit or a symbol, and every fault is still caught.
 
 **Driver deck a word late.** The first ``E`` and ``O`` sources sent word 0 twice before bit 0,
 from a first reading of ``E`` in the whole transmitter, and the pads of a pulse run then stood
