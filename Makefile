@@ -4,9 +4,10 @@ BUILD := build
 WIRELOADS_RUN ?= $(BUILD)/wireloads
 TRAINING_CORNER ?= tt
 PHASESCAN_RUN ?= $(BUILD)/phasescan
+CROSSINGS_RUN ?= $(BUILD)/crossings
 FLOW_RUN ?= $(BUILD)/flow
 
-.PHONY: setup lane pam4 channel logic training training_pam4 flow layout_plot wireloads phasescan ami test signoff clean
+.PHONY: setup lane pam4 channel logic training training_pam4 flow layout_plot wireloads crossings phasescan ami test signoff clean
 
 # pinned Python packages, installed once a machine
 $(BUILD)/setup.stamp: requirements.txt
@@ -61,6 +62,10 @@ layout_plot:
 # lane and blocks at tt, ss and ff with single and doubled driver wire loads
 wireloads: setup
 	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
+
+# lane, blocks and pam4 at the six crossings, and the PAM4 lane trained at 25 C run cold and hot
+crossings: setup ami
+	$(PYTHON) benches/crossings.py --run $(CROSSINGS_RUN) doc/crossings.md
 
 # 8 GHz clock delay over one period at tt, ss and ff, four ngspice runs at once
 phasescan: setup

@@ -73,13 +73,14 @@ def headroom(data, window):
     pick = {name: data[name][inside] for name in ["v(padp)", "v(padn)"] + PROBES}
     if not inside.any():
         raise ValueError("no samples inside the headroom window")
-    mtail, ftail, midp, midn = (pick[probe] for probe in PROBES)
+    padp, padn = pick["v(padp)"], pick["v(padn)"]
+    stacks = [[pick[probe] for probe in PROBES[first:first + 4]] for first in (0, 4)]
     return {
-        "pad_low_v": float(min(pick["v(padp)"].min(), pick["v(padn)"].min())),
-        "main_tail_low_v": float(mtail.min()),
-        "tap_tail_low_v": float(ftail.min()),
-        "cs_vds_low_v": float(min((midp - mtail).min(), (midn - mtail).min())),
-        "cg_vds_low_v": float(min((pick["v(padp)"] - midp).min(), (pick["v(padn)"] - midn).min())),
+        "pad_low_v": float(min(padp.min(), padn.min())),
+        "main_tail_low_v": float(min(tail.min() for tail, _, _, _ in stacks)),
+        "tap_tail_low_v": float(min(tap.min() for _, tap, _, _ in stacks)),
+        "cs_vds_low_v": float(min(min((midp - tail).min(), (midn - tail).min()) for tail, _, midp, midn in stacks)),
+        "cg_vds_low_v": float(min(min((padp - midp).min(), (padn - midn).min()) for _, _, midp, midn in stacks)),
     }
 
 
@@ -174,7 +175,16 @@ def main(argv=None):
     parser.add_argument("--workers", type=int, default=spice.WORKERS, help="ngspice runs at once (blocks)")
     parser.add_argument("--wiring", type=float, default=spice.DRIVER_WIRING,
                         help="scale of the driver and feedback cells' wire loads")
+    parser.add_argument("--term-code", type=int, help="pam4: run on this term code, not the one calibrated here")
+    parser.add_argument("--trim-code", type=int, help="pam4: run on this trim code, not the one trained here")
     args = parser.parse_args(argv)
+    held = None
+    if (args.term_code is None) != (args.trim_code is None):
+        parser.error("--term-code and --trim-code go together")
+    if args.term_code is not None:
+        if args.bench != "pam4":
+            parser.error("held codes are for the pam4 bench")
+        held = {"term": args.term_code, "trim": args.trim_code}
     if args.bench == "blocks":
         import blocks
         return blocks.main(["--corner", args.corner, "--run", args.run or "", "--workers", str(args.workers),
@@ -184,7 +194,7 @@ def main(argv=None):
     setup = spice.Setup(args.corner, args.run, wiring=args.wiring)
     if args.bench == "pam4":
         import pam4_lane
-        return spice.print_figures(lambda: pam4_lane.run_pam4(setup, args.plot), setup.folder)
+        return spice.print_figures(lambda: pam4_lane.run_pam4(setup, args.plot, held), setup.folder)
     return spice.print_figures(lambda: run_lane(setup, args.plot), setup.folder)
 
 

@@ -36,8 +36,8 @@ PAM4_MODEL_CORNERS = ("ss",)
 TAIL_BITS = 16
 
 PAD_PROBES = ["v(padp)", "v(padn)"]
-STACK_PROBES = ["v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
-GATE_PROBES = ["v(xtx.g3p)", "v(xtx.g3n)", "v(xtx.tapp)", "v(xtx.tapn)"]
+STACK_PROBES = [f"v(xtx.{node})" for node in ("mtail", "ftail", "midp", "midn", "ltail", "lftail", "lmidp", "lmidn")]
+GATE_PROBES = [f"v(xtx.{node})" for node in ("g3p", "g3n", "tapp", "tapn", "lg3p", "lg3n")]
 
 # The operating point lands in one data state whatever the lanes hold, because the latches
 # that hold while the clocks stand still keep a state of either sign, and the gmin stepping
@@ -117,16 +117,17 @@ CURRENT_PROBES = ["i(vss_dac)"]
 def stack_drops(data):
     """Drain-source voltage of every current source and stack device under the pads, by name."""
     padp, padn = data["v(padp)"], data["v(padn)"]
-    mtail, ftail = data["v(xtx.mtail)"], data["v(xtx.ftail)"]
-    midp, midn = data["v(xtx.midp)"], data["v(xtx.midn)"]
+    node = {name: data[f"v(xtx.{name})"] for name in ("mtail", "ftail", "midp", "midn", "ltail", "lmidp", "lmidn")}
     return {
         "pad": {"padp": (padp, 0.0), "padn": (padn, 0.0)},
-        "main_sink": {"mtail": (mtail, 0.0)},
+        "main_sink": {"mtail": (node["mtail"], 0.0), "ltail": (node["ltail"], 0.0)},
         "unit_sink": {probe: (data[probe], 0.0) for probe in UNIT_PROBES},
-        "tap_tail": {"ftail": (ftail, 0.0)},
-        "cs": {"p": (midp, mtail), "n": (midn, mtail)},
-        "cg": {"p": (padp, midp), "n": (padn, midn)},
-        "tap_pair": {"p": (padp, ftail), "n": (padn, ftail)},
+        "tap_tail": {"ftail": (node["ftail"], 0.0)},
+        "cs": {"p": (node["midp"], node["mtail"]), "n": (node["midn"], node["mtail"]),
+               "lsb_p": (node["lmidp"], node["ltail"]), "lsb_n": (node["lmidn"], node["ltail"])},
+        "cg": {"p": (padp, node["midp"]), "n": (padn, node["midn"]),
+               "lsb_p": (padp, node["lmidp"]), "lsb_n": (padn, node["lmidn"])},
+        "tap_pair": {"p": (padp, node["ftail"]), "n": (padn, node["ftail"])},
     }
 
 
@@ -143,10 +144,14 @@ def stack_run(setup, settings, code):
     start, stop = centres[LEAD_BITS] - UI / 2, centres[-1] + UI / 2
 
     figures = {}
+    main = data["v(xtx.g3p)"] - data["v(xtx.g3n)"]
     if code == 7:
-        main = data["v(xtx.g3p)"] - data["v(xtx.g3n)"]
         tap = data["v(xtx.tapp)"] - data["v(xtx.tapn)"]
         figures["tap_skew_ps"] = measure.tap_skew(time, main, tap, UI, start - UI, stop) * 1e12
+    else:
+        # In NRZ both segments carry the main mux's bit, so their gm3 outputs cross together
+        lsb = data["v(xtx.lg3p)"] - data["v(xtx.lg3n)"]
+        figures["nrz_segment_skew_ps"] = measure.crossing_delay(time, main, lsb, UI, start, stop) * 1e12
 
     # high and low levels from the outer tenths, so the edges do not count
     inside = (time >= start) & (time <= stop)
@@ -172,7 +177,7 @@ def stack_run(setup, settings, code):
 STATIC_SOURCE_OHM = 100
 DESIGN_PAD_MA = 7.5
 OVER_CURRENT = 1.1
-STATIC_NODES = ["padp", "padn", "midp", "midn", "mtail", "ftail", "cgate"] + [f"xdac.{part}{index}" for part in ("unit", "third")
+STATIC_NODES = ["padp", "padn", "midp", "midn", "mtail", "ftail", "cgate", "lmidp", "lmidn", "ltail", "lcgate"] + [f"xdac.{part}{index}" for part in ("unit", "third")
                                                                                for index in range(1, 8)]
 
 
@@ -181,7 +186,7 @@ def static_stack_deck(setup, settings, levels, code, scale):
     gate_high, gate_low, tap_high, tap_low = levels
     bits = dict(settings, ffe=code)
     pins = "".join(f"Vcode_{pin} {pin} 0 {vdd * bit}\n" for pin, bit in codes.code_nodes(bits)
-                   if pin.startswith(("term", "ffe", "mode")))
+                   if pin.startswith(("term", "ffe", "mode", "trim")))
     term = " ".join(f"term_c{bit}" for bit in range(6))
     control = ["op"]
     control += [f'echo "{node.replace(".", "_")}_v = $&v({node})"' for node in STATIC_NODES]
@@ -199,7 +204,7 @@ Vdacret dacret 0 0
 Iref vdd iref {REFERENCE_CURRENT * scale:g}
 Xbias iref nbias pbias nswing vdd 0 bias
 {pins}
-* CS gates at the gm3 levels, so padn is the pulled side; the tap pulls padn too
+* CS gates of both stacks at the MSB gm3 levels, so padn is the pulled side; the tap pulls padn too
 Vinp inp_src 0 {gate_high:.5f}
 Rinp inp_src inp {STATIC_SOURCE_OHM}
 Vinn inn_src 0 {gate_low:.5f}
@@ -208,15 +213,16 @@ Vtapp tapp_src 0 {tap_low:.5f}
 Rtapp tapp_src tapp {STATIC_SOURCE_OHM}
 Vtapn tapn_src 0 {tap_high:.5f}
 Rtapn tapn_src tapn {STATIC_SOURCE_OHM}
-Xcscg inp inn midp midn cgp cgn mtail cgate nbias pbias vdd 0 cscg wiring={setup.wiring}
+Xcscg inp inn inp inn midp midn lmidp lmidn cgp cgn mtail ltail cgate lcgate nbias pbias vdd 0 cscg wiring={setup.wiring}
 Vprobecgp cgp padp 0
 Vprobecgn cgn padn 0
 Xleg tapp tapn legp legn ftail vdd 0 ffe_leg wiring={setup.wiring}
 Vprobelegp legp padp 0
 Vprobelegn legn padn 0
 * the LSB leg of PAM4, off in NRZ with its gates at ground as lsb_enable holds them
-Xlegl 0 0 padp padn ltail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
-Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ftail ltail iref vdd dacret tap_dac wiring={setup.wiring}
+Xlegl 0 0 padp padn lftail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
+Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ltail ftail lftail iref vdd dacret tap_dac wiring={setup.wiring}
+Xtrim trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ltail iref dacret lsb_trim wiring={setup.wiring}
 Xtermp padp {term} vdd term wiring={setup.wiring}
 Xtermn padn {term} vdd term wiring={setup.wiring}
 Cpadp padp 0 {{200f*cfac}}
@@ -241,11 +247,11 @@ def static_stack(setup, settings, levels, code, scale):
     node = {name: values[f"{name.replace('.', '_')}_v"] for name in STATIC_NODES}
     drops = {
         "pad": {"padn": (node["padn"], 0.0)},
-        "main_sink": {"mtail": (node["mtail"], 0.0)},
+        "main_sink": {"mtail": (node["mtail"], 0.0), "ltail": (node["ltail"], 0.0)},
         "unit_sink": {f"{part}{index}": (node[f"xdac.{part}{index}"], 0.0) for part in ("unit", "third")
                       for index in range(1, 8)},
-        "cs": {"n": (node["midn"], node["mtail"])},
-        "cg": {"n": (node["padn"], node["midn"])},
+        "cs": {"n": (node["midn"], node["mtail"]), "lsb_n": (node["lmidn"], node["ltail"])},
+        "cg": {"n": (node["padn"], node["midn"]), "lsb_n": (node["padn"], node["lmidn"])},
     }
     if code:
         drops.update(tap_tail={"ftail": (node["ftail"], 0.0)}, tap_pair={"n": (node["padn"], node["ftail"])})
@@ -320,13 +326,17 @@ wrdata {name}.dat {" ".join(PAD_PROBES)}"""
 
 
 # Nodes read at the operating points of the feedback cells
-FEEDBACK_NODES = ["g1p", "g1n", "g2p", "g2n", "xfb1.sp", "xfb1.sn", "xfb1.sd", "xfb2.sp", "xfb2.sn", "xfb2.sd",
-                  "shiftp", "shiftn"]
+# Nodes read at the operating points of the feedback cells, the MSB segment's and the LSB's
+SEGMENTS = {"": "msb", "l": "lsb"}
+FEEDBACK_NODES = [f"{prefix}{node}" for prefix in SEGMENTS
+                  for node in ("g1p", "g1n", "g2p", "g2n", "shiftp", "shiftn")]
+FEEDBACK_NODES += [f"xfb{stage}{prefix}.{node}" for prefix in SEGMENTS for stage in (1, 2) for node in ("sp", "sn", "sd")]
 
 
 # Tail nodes of the resistor-loaded and CML stages, each a current source to vss
 TAIL_NODES = {
     "gm1": "xgm1.source", "gm2": "xgm2.source", "gm3": "xgm3.source",
+    "gm1_lsb": "xgm1l.source", "gm2_lsb": "xgm2l.source", "gm3_lsb": "xgm3l.source",
     "cmos2cml_even": "xtoe.source", "cmos2cml_odd": "xtoo.source", "ckbuf": "xck.source",
     "latch_er": "xer.tail", "latch_or": "xor.tail", "latch_e2": "xe2.tail", "latch_o2": "xo2.tail",
     "mux2_main": "xmain.tail", "mux2_post": "xpost.tail",
@@ -392,22 +402,27 @@ def operating_points(setup, settings, term_codes, fb_codes):
 
 
 def feedback_headroom(by_code, vdd):
-    """Lowest drain-source voltage of the fb devices that carry current at each code, both sides."""
+    """Lowest drain-source voltage of the fb devices that carry current at each code, both sides
+    and both segments."""
     pairs = {"fb1": {}, "fb2": {}, "fb_shift": {}}
     for fb, node in by_code.items():
-        for cell, outputs in (("fb1", ("g1p", "g1n")), ("fb2", ("g2p", "g2n"))):
-            tag = f"{cell}_code{fb}"
-            # code 0 sends the whole tail through the dummy quad, code 7 through the pair
-            if fb == 0:
-                pairs[cell][f"{tag}_dummy"] = (min(node[outputs[0]], node[outputs[1]]), node[f"x{cell}.sd"])
-                pairs[cell][f"{tag}_dummy_tail"] = (node[f"x{cell}.sd"], 0.0)
-            else:
-                for output, side in zip(outputs, "pn"):
-                    pairs[cell][f"{tag}_pair_{side}"] = (node[output], node[f"x{cell}.s{side}"])
-                    pairs[cell][f"{tag}_tail_{side}"] = (node[f"x{cell}.s{side}"], 0.0)
-        for side in "pn":
-            pairs["fb_shift"][f"follower_{side}_code{fb}"] = (node[f"shift{side}"], 0.0)
-            pairs["fb_shift"][f"source_{side}_code{fb}"] = (vdd, node[f"shift{side}"])
+        for prefix, segment in SEGMENTS.items():
+            for cell, outputs in (("fb1", ("g1p", "g1n")), ("fb2", ("g2p", "g2n"))):
+                tag = f"{cell}_{segment}_code{fb}"
+                instance = f"x{cell}{prefix}"
+                low = min(node[prefix + outputs[0]], node[prefix + outputs[1]])
+                # code 0 sends the whole tail through the dummy quad, code 7 through the pair
+                if fb == 0:
+                    pairs[cell][f"{tag}_dummy"] = (low, node[f"{instance}.sd"])
+                    pairs[cell][f"{tag}_dummy_tail"] = (node[f"{instance}.sd"], 0.0)
+                else:
+                    for output, side in zip(outputs, "pn"):
+                        pairs[cell][f"{tag}_pair_{side}"] = (node[prefix + output], node[f"{instance}.s{side}"])
+                        pairs[cell][f"{tag}_tail_{side}"] = (node[f"{instance}.s{side}"], 0.0)
+            for side in "pn":
+                shift = node[f"{prefix}shift{side}"]
+                pairs["fb_shift"][f"follower_{segment}_{side}_code{fb}"] = (shift, 0.0)
+                pairs["fb_shift"][f"source_{segment}_{side}_code{fb}"] = (vdd, shift)
     return {f"{cell}_vds_low_v": measure.lowest_drop(group)[0] for cell, group in pairs.items()}
 
 

@@ -18,7 +18,7 @@ from larix.lane import (CHANNEL, DRIVER_FILES, DRIVER_PATH, FIRST_PHASE, PROBES,
 SYMBOL_RATE = 16e9
 BIT_RATE = 2 * SYMBOL_RATE
 
-# the MSB and LSB main muxes, where their data meet pam4_sum
+# the MSB and LSB main muxes, whose data enter the two segments' gm1
 MUX_PROBES = [f"v({DRIVER_PATH}.{node})" for node in ("mainp", "mainn", "lsbp", "lsbn")]
 
 LEAD_SYMBOLS = 24
@@ -34,8 +34,9 @@ AGREEMENT_CORNERS = ("ss",)
 PATTERN_A = (3, 1, 1, 1)
 PATTERN_B = (0, 2, 2, 2)
 
-# The LSB weight is one unit near code 9, so code 9 is the drive with no trim
-NOMINAL_TRIM = 9
+# Code 15 gives the LSB stack its third of the tail current, a weight of one, so it is the
+# drive with no trim and the register's reset code
+NOMINAL_TRIM = 15
 
 # The static levels come from operating points with the clocks standing still. Each latch
 # then holds a state of either sign, so a small current into one side of every latch output
@@ -128,13 +129,17 @@ def read_states(text, trims, states=STATES, name="trim"):
 def held_states(values):
     """Whether every state's pad difference is nearly the negative of its complement's, as it is
     when every latch holds the sign it was tilted to. The levels need not rise, since a faulty
-    summer may put them out of order."""
+    segment may put them out of order.
+
+    A post latch on the wrong side moves its state by the MSB tap, 8 to 9 % of the span at PAM4
+    FFE code 3, while held states agree with their complements within 1.3 %, so the bound is 3 %.
+    """
     differences = {state: pair[0] for state, pair in values.items()}
     span = max(differences.values()) - min(differences.values())
 
     # NRZ states use symbols 0 and 2 alone, so a state's complement is about the highest symbol
     top = max(max(state) for state in differences)
-    return span > 0 and all(abs(value + differences[(top - state[0], top - state[1])]) < 0.1 * span
+    return span > 0 and all(abs(value + differences[(top - state[0], top - state[1])]) < 0.03 * span
                             for state, value in differences.items())
 
 
@@ -209,8 +214,8 @@ def interpolate_rows(rows):
     the outer segments beyond them.
 
     The LSB tail is a current DAC, so every level moves nearly straight with the code (the
-    level tables' first pattern's mean steps by 0.91 ± 0.02 mV a code at tt), and far from the
-    crossing only the sign of an answer matters.
+    level tables' first pattern's mean steps by 1.23 mV a code at tt and by 1.13 to 1.19 mV at
+    ss), and far from the crossing only the sign of an answer matters.
     """
     run = sorted(rows)
     if len(run) < 2:
@@ -253,7 +258,7 @@ def crossing(low, high, low_code, high_code, trip_v):
 
 # The training runs operating points at two codes around the crossings seen over the corners,
 # and one more where the crossing falls more than two codes outside them.
-TRAINING_CODES = (6, 16)
+TRAINING_CODES = (12, 20)
 
 
 def first_states(setup, settings, folder, states=PATTERN_STATES):
@@ -368,6 +373,39 @@ def analyse(symbols, data):
     return figures, found
 
 
+# Levels set by currents into the termination: the tap_dac sinks give 7.5 mA at FFE code 0 and
+# each FFE unit moves 0.27 mA from the main tails to the legs, so a held symbol carries 0.54 mA
+# less a code. Into 50 ohm a side and the far-end 100 ohm the outer level is 25 ohm times that.
+DESIGN_PAD_MA = 7.5
+UNIT_MA = 0.27
+LEVEL_OHM = 25.0
+
+
+def design_outer_level_v(ffe_code):
+    return LEVEL_OHM * (DESIGN_PAD_MA - 2 * UNIT_MA * ffe_code) * 1e-3
+
+
+def level_figures(levels, trim, ffe_code):
+    """Outer level at the pads against its design value, and the static RLM with no trim."""
+    chosen = levels[trim]
+    outer = (chosen[3] - chosen[0]) / 2
+    design = design_outer_level_v(ffe_code)
+    figures = {"outer_level_mv": outer * 1e3, "outer_level_design_mv": design * 1e3,
+               "outer_level_error_pct": 100 * (outer / design - 1)}
+    untrimmed = levels[NOMINAL_TRIM]
+    if np.all(np.diff(untrimmed) > 0):
+        figures["untrimmed_rlm"] = pam4.rlm(untrimmed)
+    return figures
+
+
+def segment_run(setup, settings):
+    from larix import model
+
+    found = model.segment_figures(model.run_segment_pulses(setup, setup.folder / "segments", settings,
+                                                           min(3, spice.WORKERS)))
+    return {"superposition_error_pct": found.superposition_error_pct, "segment_skew_ps": found.skew_s * 1e12}
+
+
 def energy(setup, data, window):
     currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
     volts = {name: setup.vdd for name in SUPPLIES}
@@ -391,16 +429,23 @@ def skew(data, window):
     return float(np.mean(delays))
 
 
-def run_pam4(setup, plot=None):
+def run_pam4(setup, plot=None, held=None):
+    """The PAM4 lane at one corner, calibrated and trained there, or on the term and trim codes
+    that held gives, as a lane trained at another temperature would run."""
     from larix import model
 
-    settings, cal_fail = transmitter_codes(setup)
-    training = train(setup, settings, setup.folder / "training")
-    found = training.logic
-    trim = found.code
-    # the held states of the training's codes give the static levels, straight between them
-    table = interpolate_levels(held_levels(training.states))
-    levels = {code: table[code] for code in (trim, NOMINAL_TRIM)}
+    if held:
+        settings, cal_fail, training = pam4_settings(held["term"]), 0, None
+        trim = held["trim"]
+        codes_run = sorted({trim, NOMINAL_TRIM})
+        levels = levels_at(setup, dict(settings, trim=trim), codes_run, setup.folder / "levels")
+    else:
+        settings, cal_fail = transmitter_codes(setup)
+        training = train(setup, settings, setup.folder / "training")
+        trim = training.logic.code
+        # the held states of the training's codes give the static levels, straight between them
+        table = interpolate_levels(held_levels(training.states))
+        levels = {code: table[code] for code in (trim, NOMINAL_TRIM)}
     settings["trim"] = trim
 
     symbols = symbol_stream()
@@ -412,11 +457,13 @@ def run_pam4(setup, plot=None):
     # The model's pulse run for the agreement rows goes beside the lane, which takes longer
     with ThreadPoolExecutor(2) as pool:
         lane_run = pool.submit(spice.run, deck, setup.folder)
+        segments = pool.submit(segment_run, setup, settings)
         pulse_run = None
         if setup.corner in AGREEMENT_CORNERS:
             pulse_run = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1,
                                     "pam4")
         lane_run.result()
+        segment_figures = segments.result()
         pulses = pulse_run.result() if pulse_run else None
 
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + MUX_PROBES
@@ -428,16 +475,20 @@ def run_pam4(setup, plot=None):
     figures["energy_pj_per_bit"] = energy(setup, data, window)
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
-    # a first search that fails leaves no second
-    if found.second_code is not None:
-        figures["trim_second_code"] = found.second_code
+    figures.update(level_figures(levels, trim, settings["ffe"]))
+    figures.update(segment_figures)
+    if training:
+        found = training.logic
+        # a first search that fails leaves no second
+        if found.second_code is not None:
+            figures["trim_second_code"] = found.second_code
+        figures.update(level_fail=int(found.level_fail), trim_first_code=found.first_code, level_steps=found.steps,
+                       level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
     if pulses and found_eyes:
         figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
                                             CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
                                             pulse=pulses[settings["ffe"]]))
-    figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail,
-                   level_fail=int(found.level_fail), trim_first_code=found.first_code, level_steps=found.steps,
-                   level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
+    figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail)
     if plot and found_eyes:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
                          f"Far-end PAM4 eye, benches/bench.py pam4 at {setup.corner}\n{CHECKED_SYMBOLS} PRBS7 "

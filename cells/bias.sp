@@ -10,17 +10,19 @@
 Nrcas iref rcgate rtail vss nmos_slvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ 1/75 of a cscg CG side
 Nrsink rtail iref vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 1/75 of the tap_dac sinks
 
-* replica drain loop, a copy of the cscg's
+* replica drain loop
+* Its offset moves every sink alike, so it sets the pad current to a few percent and leaves the
+* PAM4 levels' ratio alone. A follower amplifier, the first cscg loop's, is enough for that.
 Rtarget1 vdd rtarget {5.68k*rfac}
 Rtarget2 rtarget vss {1.32k*rfac}
-Nself vss rtail rsense vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ as the cscg sense follower
+Nself vss rtail rsense vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 0.35 V lift into the amplifier's input range
 Nsels rsense pbias vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as its source
 Nreff vss rtarget rref vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ matches Nself
 Nrefs rref pbias vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ matches Nsels
-Nampa rcgate rsense racommon vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ as the cscg amplifier
+Nampa rcgate rsense racommon vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ a rising drain pulls the cascode gate down
 Nampb ramirror rref racommon vss nmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ matches Nampa
 Nampt racommon nbias vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 40 uA
-Nloada ramirror ramirror vdd vdd pmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ as the cscg amplifier load
+Nloada ramirror ramirror vdd vdd pmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ low source-gate voltage, so the balanced output sits near the cascode gate's level
 Nloadb rcgate ramirror vdd vdd pmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Nloada
 Crcgate rcgate vss {0.2p*cfac}
 

@@ -1,15 +1,20 @@
 * RC-degenerated feedback transconductor with a 3-bit tail
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
+* Each segment of the driver takes a half-size copy (pair=40, units of 3, 5 and 10 fins and
+* dummy units of 5, 9 and 18). Its bit 0 is then 20 % over half, and bits 1 and 2 are exact,
+* so the register's codes 4 and 6 give half the full cell's current.
+
 * The drain of the inp device is outp, so the cell inverts port to port. A code bit switches
 * the gates of its tail units between nbias and vss, and its complement does the same for
 * the matching dummy units, so no switch sits in the current path and the current into the
 * loads does not move with the code. The dummy quad carries no differential signal.
 .subckt fb_gm inp inn outp outn b0 b1 b2 nbias vdd vss params: rdege=400 cdege=14f dummy=16 wiring=1
++ pair=80 unit0=5 unit1=10 unit2=20 dummy0=9 dummy1=18 dummy2=36
 
 * input pair
-Npp outp inp sp vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
-Npn outn inn sn vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
+Npp outp inp sp vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
+Npn outn inn sn vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ 3.8 uA a fin at code 7, so the tail under the low input keeps 0.1 V
 
 * degeneration, zero between the second and third poles of the loop (fb1 29 GHz, fb2 39 GHz)
 Rdege sp sn {rdege*rfac}
@@ -22,19 +27,19 @@ Ndnp outp inn sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dum
 Ndnn outn inn sd vss nmos_lvt l=20n nfin={dummy} asej={dummy*fin_area} adej={dummy*fin_area} psej={dummy*fin_perimeter} pdej={dummy*fin_perimeter} $ sized per instance, so the quad keeps 0.1 V at code 0 under its own input levels
 
 * signal tail units, 43 uA a side for the LSB
-Nt0p sp g0 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 8.6 uA a fin at 0.16 V
-Nt0n sn g0 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} $ 8.6 uA a fin at 0.16 V
-Nt1p sp g1 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ two units
-Nt1n sn g1 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter} $ two units
-Nt2p sp g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ four units
-Nt2n sn g2 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ four units
+Nt0p sp g0 vss vss nmos_lvt l=20n nfin={unit0} asej={unit0*fin_area} adej={unit0*fin_area} psej={unit0*fin_perimeter} pdej={unit0*fin_perimeter} $ 8.6 uA a fin at 0.16 V
+Nt0n sn g0 vss vss nmos_lvt l=20n nfin={unit0} asej={unit0*fin_area} adej={unit0*fin_area} psej={unit0*fin_perimeter} pdej={unit0*fin_perimeter} $ 8.6 uA a fin at 0.16 V
+Nt1p sp g1 vss vss nmos_lvt l=20n nfin={unit1} asej={unit1*fin_area} adej={unit1*fin_area} psej={unit1*fin_perimeter} pdej={unit1*fin_perimeter} $ two units
+Nt1n sn g1 vss vss nmos_lvt l=20n nfin={unit1} asej={unit1*fin_area} adej={unit1*fin_area} psej={unit1*fin_perimeter} pdej={unit1*fin_perimeter} $ two units
+Nt2p sp g2 vss vss nmos_lvt l=20n nfin={unit2} asej={unit2*fin_area} adej={unit2*fin_area} psej={unit2*fin_perimeter} pdej={unit2*fin_perimeter} $ four units
+Nt2n sn g2 vss vss nmos_lvt l=20n nfin={unit2} asej={unit2*fin_area} adej={unit2*fin_area} psej={unit2*fin_perimeter} pdej={unit2*fin_perimeter} $ four units
 
 * dummy tail units
 * The dummy tails sit about 0.13 V higher than the signal tails, and the short-channel
 * output conductance makes that worth 10 % of current, so each is 10 % smaller.
-Nd0 sd h0 vss vss nmos_lvt l=20n nfin=9 asej={9*fin_area} adej={9*fin_area} psej={9*fin_perimeter} pdej={9*fin_perimeter} $ both sides of the LSB, 10 % less for its higher drain voltage
-Nd1 sd h1 vss vss nmos_lvt l=20n nfin=18 asej={18*fin_area} adej={18*fin_area} psej={18*fin_perimeter} pdej={18*fin_perimeter} $ both sides of bit 1, 10 % less
-Nd2 sd h2 vss vss nmos_lvt l=20n nfin=36 asej={36*fin_area} adej={36*fin_area} psej={36*fin_perimeter} pdej={36*fin_perimeter} $ both sides of bit 2, 10 % less
+Nd0 sd h0 vss vss nmos_lvt l=20n nfin={dummy0} asej={dummy0*fin_area} adej={dummy0*fin_area} psej={dummy0*fin_perimeter} pdej={dummy0*fin_perimeter} $ both sides of the LSB, 10 % less for its higher drain voltage
+Nd1 sd h1 vss vss nmos_lvt l=20n nfin={dummy1} asej={dummy1*fin_area} adej={dummy1*fin_area} psej={dummy1*fin_perimeter} pdej={dummy1*fin_perimeter} $ both sides of bit 1, 10 % less
+Nd2 sd h2 vss vss nmos_lvt l=20n nfin={dummy2} asej={dummy2*fin_area} adej={dummy2*fin_area} psej={dummy2*fin_perimeter} pdej={dummy2*fin_perimeter} $ both sides of bit 2, 10 % less
 
 * code inverters
 Ni0p b0n b0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static, minimum

@@ -1,24 +1,26 @@
 * PMOS source-follower level shift for fb2
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
-.subckt fb_shift inp inn outp outn pbias vdd vss params: wiring=1
+.subckt fb_shift inp inn outp outn pbias vdd vss params: scale=1 wiring=1
 
 * The pulled side's midpoint sits near 0.23 V and the released side's rises to about 0.47 V,
 * more than the input range of fb2 and more than a follower can lift with its source kept
 * 0.1 V under vdd. So each output carries a diode clamp, which takes the source current once
 * the released side passes about 0.5 V and leaves the pulled side's lift alone.
 
-* current sources, 0.1 mA a side
-Nsrcp outp pbias vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ 5 uA a fin at about 0.12 V source-drain
-Nsrcn outn pbias vdd vdd pmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} $ matches Nsrcp
+* Each segment of the driver takes a half-size copy (scale=0.5), at 50 uA a side.
+
+* current sources, 0.1 mA a side at scale 1
+Nsrcp outp pbias vdd vdd pmos_lvt l=20n nfin={20*scale} asej={20*scale*fin_area} adej={20*scale*fin_area} psej={20*scale*fin_perimeter} pdej={20*scale*fin_perimeter} $ 5 uA a fin at about 0.12 V source-drain
+Nsrcn outn pbias vdd vdd pmos_lvt l=20n nfin={20*scale} asej={20*scale*fin_area} adej={20*scale*fin_area} psej={20*scale*fin_perimeter} pdej={20*scale*fin_perimeter} $ matches Nsrcp
 
 * followers
-Nfolp vss inp outp vdd pmos_slvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter} $ 1 uA a fin, 0.18 V lift at ss
-Nfoln vss inn outn vdd pmos_slvt l=20n nfin=100 asej={100*fin_area} adej={100*fin_area} psej={100*fin_perimeter} pdej={100*fin_perimeter} $ matches Nfolp
+Nfolp vss inp outp vdd pmos_slvt l=20n nfin={100*scale} asej={100*scale*fin_area} adej={100*scale*fin_area} psej={100*scale*fin_perimeter} pdej={100*scale*fin_perimeter} $ 1 uA a fin, 0.18 V lift at ss
+Nfoln vss inn outn vdd pmos_slvt l=20n nfin={100*scale} asej={100*scale*fin_area} adej={100*scale*fin_area} psej={100*scale*fin_perimeter} pdej={100*scale*fin_perimeter} $ matches Nfolp
 
 * clamps
-Nclp outp outp vss vss nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 0.1 mA at 0.55 V at ss, 30 uA at the pulled side's 0.41 V
-Ncln outn outn vss vss nmos_rvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} $ 0.1 mA at 0.55 V at ss, 30 uA at the pulled side's 0.41 V
+Nclp outp outp vss vss nmos_rvt l=20n nfin={6*scale} asej={6*scale*fin_area} adej={6*scale*fin_area} psej={6*scale*fin_perimeter} pdej={6*scale*fin_perimeter} $ 0.1 mA at 0.55 V at ss, 30 uA at the pulled side's 0.41 V
+Ncln outn outn vss vss nmos_rvt l=20n nfin={6*scale} asej={6*scale*fin_area} adej={6*scale*fin_area} psej={6*scale*fin_perimeter} pdej={6*scale*fin_perimeter} $ 0.1 mA at 0.55 V at ss, 30 uA at the pulled side's 0.41 V
 
 * wire
 Cwp outp vss {3f*cfac*wireload*wiring}

@@ -28,11 +28,11 @@ bias nets. Each block takes the one that matches what its current must hold:
 ============ ====================================== ===========================================
 Net          What it is                             Blocks that take it
 ============ ====================================== ===========================================
-``iref``     the reference node itself, which is    ``tap_dac``, so the cscg and ffe_leg tails
-             also the gate of the output sinks
+``iref``     the reference node itself, which is    ``tap_dac`` and ``lsb_trim``, so the cscg
+             also the gate of the output sinks      and ffe_leg tails
 ``nswing``   gate of a 10-fin ``nmos_lvt`` whose    ``cmos2cml``, ``cml_ckbuf``, ``cml_latch``,
              current is 0.357·vdd over an on-die    ``cml_mux2``, ``cml_dly``, ``gm_stage`` and
-             2.5 kΩ·rfac, 100 µA at tt              ``pam4_sum``, and through ``lsb_enable`` the
+             2.5 kΩ·rfac, 100 µA at tt              ``gm_select``, and through ``lsb_enable`` the
                                                     LSB serializer of PAM4
 ``nbias``    gate of a diode-connected ``nmos_lvt`` ``fb_gm`` (and the error amplifier in
              at 10 µA a fin                         ``bias``)
@@ -229,8 +229,8 @@ Code         Bits   Lane default     Meaning
 ``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
-``trim``     5      12               LSB tail of ``pam4_sum`` in PAM4, 14 fins and about half a
-                                     fin a code against the 18.6 fins of one unit
+``trim``     5      15               ``lsb_trim`` on the LSB stack's tail, 10 fins (2 % of a
+                                     unit) a code, code 15 a weight of one
 ``mode``     1      0                0 for NRZ, 1 for PAM4
 ============ ====== ================ =============================================================
 
@@ -314,48 +314,72 @@ its timing in both modes, and its own supply pair (``vdd_lsb``, ``vss_lsb``), so
 lane bench can show its share of the energy. Its tails take ``nswing_lsb``, which ``lsb_enable``
 passes from ``nswing`` in PAM4 and grounds in NRZ. In NRZ its CML outputs then rest at
 ``vdd``, and the logic holds its lanes low, so only ``qbuf`` and the two ``mux4`` toggle on the
-phases (0.0017 pJ/bit in the lane at tt, in the same run of commit 6a1b2b1).
+phases.
 
-``pam4_sum`` takes the place of the direct link from the main mux to gm1. It holds an MSB pair
-and an LSB pair of 128 ``nmos_lvt`` fins each on one pair of 165 Ω loads. Both pairs are fully
-switched by the muxes' 0.26 V a side, so the summer is a current DAC and its levels do not
-depend on the mux swing. Its sinks take ``nswing`` like the CML stages, so its swing holds
-over corners.
+The driver is built as two segments on the same pads, and each segment switches fully, as the
+NRZ driver does. The four levels are then made as NRZ makes its two, by currents into the
+calibrated termination, and they follow the reference current and the termination, not the
+gain of a chain.
 
-========================== ================================ ================================
-Sink                       NRZ                              PAM4
-========================== ================================ ================================
-MSB, 37 fins (two units)   MSB pair                         MSB pair
-NRZ, 106 fins              MSB pair                         off
-LSB, 14 fins + trim        MSB pair                         LSB pair
-Output at the loads        0.26 V a side, as the main mux   ±(2 ± w) × 35 mV differential,
-                           gave gm1 before                  w ≈ (14 + trim / 2) / 18.6
-========================== ================================ ================================
+.. code-block:: text
 
-The two modes cannot share one drive (PR2 of the design review). NRZ wants every stage
-fully switched, and PAM4 wants the outer level where the gm chain and the output stack are
-still close to straight. With the 1.6 mA of NRZ in the MSB pair, the chain compresses the outer
-level of a four-level drive by 94 % at tt (blocks bench, ``transfer_compression_pct``, in the
-same run). The PAM4 outer level at the summer is about 0.11 V, 40 % of the NRZ swing there,
-which put the pads at 136 mV with the tap off, 73 % of the 186 mV that the NRZ drive gives at
-tt (pam4 bench in the clean-clone CI run of commit 2d55f12).
+   MSB main mux ─ gm1 ─ gm2 ─ gm3 (2/3) ─┐ cscg: MSB stack (2/3 of the tail)
+   LSB main mux ─ gm1 ─ gm2 ─ gm3 (1/3) ─┘ and LSB stack (1/3, with lsb_trim) on one pad net
+                each segment with its own fb1, fb2 and fb_shift
 
-The tap follows the symbol. In PAM4, ``tap_dac`` steers the last third of every unit to
-``ltail`` instead of ``ftail``. ``ltail`` is the tail of a second ``ffe_leg`` of 160 fins,
-driven by the LSB post data through the LSB ``cml_dly``, so the tap subtracts the whole
-previous symbol with the weights 2:1 of the main path. The 160 fins carry a third of the tap
-current, the density that the 480-fin leg has in NRZ. In NRZ the third goes to ``ftail``, so
-the tap is as it was.
+A scaled copy of a resistor-loaded stage keeps its swing (fins and current times s, resistors
+over s), but it keeps its time constants only where its own devices' capacitance dominates,
+because every net also carries a fixed wire load. So gm1, gm2 and the feedback cells are the
+same half-size copies in both segments, and only gm3 and the stacks split 2:1, where the CS
+gates dominate the load. Taken together the segments keep the stage currents of the NRZ chain.
+
+=============== ================================== ==================================
+Cell            MSB segment                        LSB segment
+=============== ================================== ==================================
+gm1             ``gm_select``, 24-fin pairs,       the same, select on ``mode``
+                38-fin tails, 750 Ω, select tied
+                high
+gm2             80-fin pair, 84-fin tail, 476 Ω    the same
+gm3             160-fin pair, 168-fin tail, 314 Ω  80-fin pair, 84-fin tail, 627 Ω
+fb1, fb2        ``fb_gm`` with a 40-fin pair and   the same
+                units of 3, 5 and 10 fins
+fb_shift        ``scale=0.5``, 50 µA a side        the same
+Stack in cscg   CS 567 fins, CG 800 fins           CS 283 fins, CG 400 fins
+Tail            748-fin sink and two thirds of     224-fin sink, a third of each unit
+                each unit left in the main path    and ``lsb_trim``
+=============== ================================== ==================================
+
+Each stack in ``cscg`` has its own boost loop. The MSB loop holds ``mtail`` at 0.189·vdd, as
+the single loop did, and the LSB loop holds ``ltail`` at ``mtail``. A loop's offset moves its
+tail and, through the sinks' output conductance, the stack's current, so only the LSB loop's
+offset enters the LSB weight. Both loops are two-stage amplifiers whose PMOS input pairs read
+the tails directly, with no follower, on stacked devices of large area (see the design notes,
+"Boost loops of two stacks"). The mismatch bench runs the output cell and the bias cell with
+30 seeded draws (see "Mismatch bench").
+
+In NRZ both segments carry the same bit. The LSB segment's gm1 (``gm_select``) has a second
+input pair on the MSB main mux, and ``mode`` switches the tails of its two pairs. The MSB
+segment's gm1 is the same cell with its select tied high, so each main mux drives two pairs and
+each gm1 output carries two pairs' drains, and the segments' delays match in both modes. The
+NRZ levels are those of the single chain.
+
+The tap follows the symbol. ``tap_dac`` splits the main tail and every FFE unit 2:1 between
+the stacks. A unit that its bit steers to the tap goes to ``ftail``, the tail of the 480-fin
+``ffe_leg``, in NRZ. In PAM4 its last third goes to ``lftail`` instead, the tail of a second
+``ffe_leg`` of 160 fins, driven by the LSB post data through the LSB ``cml_dly``, so the tap
+subtracts the whole previous symbol with the weights 2:1 of the main path.
 
 Trim
 ~~~~
 
-The chain still compresses the outer levels in PAM4 drive, so the LSB weight must be set
-above one unit, by an amount that moves with the corner. The LSB tail is a 5-bit DAC on a
-14-fin base. Its lowest bit is two one-fin sinks in series, about half a fin, and the others
-are 1, 2, 4 and 8 fins, so the LSB weight runs from 0.75 to 1.58 units in steps of about
-0.03. Code 9 is a weight of one unit, the drive with no trim, and code 12 is the reset value,
-whose 20 fins also join the MSB pair in NRZ.
+The segments switch fully, so the levels are straight without a trim. The trim corrects only
+what the currents do not: the termination's and the stack's dependence on the pad voltage, the
+mismatch of the two tails and the loops' offsets. ``lsb_trim`` adds five binary sinks of 10,
+20, 40, 80 and 160 fins to the LSB stack's 224-fin main sink, 50 µA or 2 % of a 2.5 mA unit a
+step, so codes 0 to 31 span the LSB weight from about 0.7 to 1.3 and code 15 is a weight of
+one. The register's reset code is 15. The range is set by the level comparator's 3σ trip over
+the step and the loops' offsets, with two codes to spare at each end of either search, not by
+what the trim corrects.
 
 Level sense
 ~~~~~~~~~~~
@@ -381,9 +405,9 @@ takes the mean of the pad difference over the pattern, and each UI of the patter
 symbol on the main path with the one before it on the tap. So the bench runs operating points
 of the driver (see "Driver decks") with the clocks still and every latch tilted by 60 µA, one for each
 of the six states of the two patterns, (3|1), (1|3), (1|1) and (0|2), (2|0), (2|2), and
-averages them as the pattern does. It runs them at codes 6 and 16, which bracket the crossings
-of the three corners, and takes the means along the straight line through them, which in the
-level tables steps by 0.91 ± 0.02 mV a code at tt. Where the crossing falls more than two codes
+averages them as the pattern does. It runs them at codes 12 and 20, which bracket the crossings
+of the three corners, and takes the means along the straight line through them, because the
+trim is a current DAC and every level moves nearly straight with the code. Where the crossing falls more than two codes
 outside them it runs the nearest code as well. This stands in for a short transient at every
 code. It leaves out the edges, whose share of the pattern means is small at tt and ss but not
 at ff (see the design notes, "Far-end RLM at ff on a code trained from operating points").
@@ -406,7 +430,12 @@ slices each symbol at the three thresholds midway between the mean levels, and m
 of the three eyes like the NRZ eye about its own threshold (``larix/pam4.py``). Energy is per
 bit at 32 Gb/s over the 127 symbols, from every supply. At ss it also runs the PAM4 pulse of
 its FFE code beside the lane and compares the model's eye of the same symbols with the
-transistor eye (see "PAM4 agreement").
+transistor eye (see "PAM4 agreement"). Beside the lane it runs three pulse runs of the driver
+in PAM4 drive on the trained codes, with the pulse pattern on the MSB lanes alone, on the LSB
+lanes alone and on both, and reads the segments' skew and superposition from them
+(``larix.model.segment_figures``). With ``--term-code`` and ``--trim-code`` it skips the
+calibration and the training and runs on those codes, as a lane trained at another
+temperature would.
 
 ================================ =============================================================
 Figure                           Meaning
@@ -421,10 +450,20 @@ Figure                           Meaning
                                  RLM = 3·Vmin/Vpp
 ``energy_pj_per_bit``            all supplies over the 127 symbols, at 32 Gb/s
 ``msb_lsb_skew_ps``              mean delay of the LSB main mux after the MSB one
+``segment_skew_ps``              delay of the LSB segment's pad step after the MSB segment's,
+                                 from pulse runs of each segment alone (row
+                                 ``pam4_segment_skew``, ±3 ps)
+``superposition_error_pct``      (MSB + LSB) / both − 1 of the incident pulse responses at the
+                                 MSB's peak, from pulse runs of one segment, the other and both
+                                 (row ``pam4_superposition``, ±3 %)
 ``dc_level0..3_mv``, ``dc_rlm``  static pad levels (held states) at the trained code, and their
                                  RLM
-``dc_compression_pct``           how far the outer static levels lie inside the line through
-                                 the inner ones at code 9, the drive with no trim
+``outer_level_mv``,              the held outer level, half of level 3 less level 0, against
+``outer_level_error_pct``        25 Ω times the design pad current at the PAM4 FFE code (row
+                                 ``pam4_outer_level``, ±15 %)
+``untrimmed_rlm``,               RLM of the held levels at code 15, the drive with no trim (row
+``dc_compression_pct``           ``pam4_untrimmed_rlm``, 0.95), and how far their outer levels
+                                 lie inside the line through the inner ones
 ``trim_code``,                   the trained code, the codes that the two searches ended on,
 ``trim_first_code``,             and the comparator decisions that they took
 ``trim_second_code``,
@@ -640,8 +679,8 @@ decisions and the code and answer of each decision.
 Level training
 ~~~~~~~~~~~~~~
 
-``larix_level_cal`` sets the LSB weight of ``pam4_sum`` so that the four levels are evenly
-spaced. While it is busy, its word goes to the gearbox in place of the PRBS word and its code
+``larix_level_cal`` sets the LSB weight of the driver's LSB segment so that the four levels
+are evenly spaced. While it is busy, its word goes to the gearbox in place of the PRBS word and its code
 to the ``trim`` pins. The pattern 3, 1, 1, 1 repeats every four symbols, so every word is the
 same (0xA9 in each byte), lanes 0 and 4 carry level 3 and the others level 1. The mean pad
 voltage (V3 + 3·V1)/4 rises with the trim code and crosses zero where the outer spacings equal

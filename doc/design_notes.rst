@@ -683,6 +683,74 @@ run of commit 6a1b2b1 still took 45 min 35 s, with 29.3 minutes of benches, beca
 bench's three runs still started 15 to 19 minutes in and took about 11 minutes each on the
 loaded machine. The time stands on the pending list.
 
+Two segments of the driver
+--------------------------
+
+Runs: ``python3 -m larix.model segments``, the mismatch bench, the pam4 bench and the blocks
+bench at tt, each named in its note, on the cells of commit COMMIT_SEGMENTS unless the note says
+otherwise.
+
+**A chain that compressed its transitions.** The first PAM4 drive summed the MSB and LSB data
+ahead of gm1 and sent four levels through one chain. Its DC transfer was straight once trimmed,
+but the peak of a 0 to 3 transition fell 6 %, 14 % and 21 % short of the MSB and LSB responses
+summed at ss, tt and ff, so the far-end RLM read 0.917 at ff with a static RLM of 0.985, and
+the outer level moved from 128 to 49 mV between −40 and 105 °C at one crossing. The chain's
+gain is set by its transistors, so no trained drive ahead of it could hold the levels. The
+driver is now two fully switched segments whose stacks share the pads. On the first cut of the
+segments, with the trim at code 12 and PAM4 FFE code 3, ``python3 -m larix.model segments``
+gave a superposition error of −0.24, −0.46 and −0.18 % and a segment skew of 0.61, 0.77 and
+0.33 ps at tt, ss and ff.
+
+**Follower loops too far apart.** With two copies of the single stack's boost loop, the
+seeded run of the output cell gave the LSB weight a 3σ error of 24.5 % at tt and 50 % at ss.
+The follower, its source, the amplifier pair and the mirror loads each passed their offset to
+the tail at about one to one, and the loads could not grow, because their fin count set the
+amplifier's output level. Each loop is now a two-stage amplifier with a PMOS input pair on
+the tail itself, stacked devices of large area in the pair and its mirror, and a Miller
+capacitor for its dominant pole. The LSB loop holds ``ltail`` at ``mtail``, so only its own
+offset enters the weight. The mismatch bench at tt gave ``loop_weight_error_pct`` 0.90 %
+(``signoff sim signoff/larix.toml mismatch --corner tt``), and scratch runs of the same deck
+gave 2.35 % at ss and 0.48 % at ff.
+
+**A singular matrix on one seed.** Seed 181 of the loop deck stopped on a singular matrix in
+the plain Newton start, before ngspice fell back to gmin stepping. The deck now starts the
+operating point with gmin stepping (``.options noopiter``).
+
+**The MSB loop's offset moved the weight at ss.** With the follower amplifier kept in the MSB
+loop, a seed whose offset moved both tails by 51 mV changed the weight by 4 % at ss, through
+the sinks' entry into triode and the leakage of the released CS device. The MSB loop now has
+the low-offset amplifier too.
+
+**CG squeezed at over-current.** The high-gain loops held the tail at its target at ss with
+the pad current 10 % over and left the MSB CG 0.079 V. A clamp now holds ``cgate`` near
+vdd − 0.07 V, so the sinks give way there, as they did with the single loop. The static stack
+at ss with 10 % over then kept 0.110, 0.133 and 0.105 V on the sink, CS and CG.
+
+**Trim step too fine for the slow corner.** Steps of 7 fins (1.4 % of a unit) could not keep
+two codes spare at ss: with the level comparator's trip ±3σ (7.36 mV) and ±5 % of loop residue
+the searches need LSB tails from 274 to 479 fins, 29.4 codes of 7 fins. The step is now 10
+fins (2 %) on a 224-fin base, so code 15 is a weight of one, and every search at the three
+corners keeps at least four codes spare. One code then moves the static RLM by about 0.01 to
+0.03.
+
+**States held with a post latch on the wrong side.** The first pam4 run at tt on the new trim
+trained to code 18 (searches 16 and 20) and read a far-end RLM of 0.929. At code 20 the state
+(0|2) read −150.98 mV, the value of (0|0), because a post latch had settled on the wrong side.
+That moves a state by the MSB tap, 8.3 to 9.1 % of the span of the levels, and the check of
+held states allowed 10 %. It now allows 3 % (held states agree within 1.3 %), and the rerun
+with three times the tilt finds the right states. The same training then gave 16, 14 and 15,
+and the lane at code 15 an RLM of 0.962.
+
+**Pad current spread by the bias replica.** With the bias cell's draws added to the loop deck,
+the held outer level moved by 33.5 % at 3σ over the 30 seeds at tt. One draw a device at a
+time gives the cause: the 20-fin replica sink in ``bias``, which sets the sinks' 75 to 1
+mirror, moves the outer level by 8.2 % a sigma, and the follower drain loop of the replica by
+5.4 % a sigma in all. This spread was there with the single stack too, and it is larger than
+the ±15 % outer-level budget, which counts the loops' offsets. The mismatch bench now prints it
+(``loop_outer_level_error_pct``) and the row ``pad_current_offset`` stands on the pending list.
+A larger replica needs a larger reference current or a mirror of its own, and neither has been
+tried.
+
 Sign-off time
 -------------
 

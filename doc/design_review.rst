@@ -362,3 +362,111 @@ sign-off were timed from its run folders. RV4 below is the sign-off's own time.
        place of whole pam4, blocks and flow runs. The replica transient steps only through the
        codes near the trip. Every bench prints its CPU time.
      - ``.ci/run`` on a clean clone of commit ab44b7b, 26 min 29 s and 145 CPU minutes (design notes, "Sign-off time").
+
+Review of the PAM4 lane's swing and linearity
+---------------------------------------------
+
+The landed PAM4 lane was run outside the sign-off with its MSB and LSB paths apart and at
+crossings of the ranges (RV1 to RV3), a first amendment that kept one chain and trained its
+drive against a reference was read by a reviewer (AR1 to AR5), and the plan that replaced it,
+two fully switched segments of the driver, was read once more (SR1 to SR5). No limit was eased.
+The runs that cover the fixes are the clean-clone CI run of commit COMMIT_CI and ``make
+crossings`` on the same cells (``doc/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - Far-end RLM 0.917 at ff and 0.906 at a cold fast crossing, with a static RLM of 0.98 to
+       0.998 at the trained code.
+     - ``pam4_rlm``
+     - The levels are made by currents in two fully switched segments of the driver, so the
+       transitions add and the static levels predict the far end.
+     - Row ``pam4_rlm`` at every corner, and the pam4 bench at the six crossings.
+   * - RV2
+     - The 0 to 3 transition peaked 6 %, 14 % and 21 % short of the MSB and LSB responses
+       summed at ss, tt and ff, growing with the swing.
+     - linearity
+     - As RV1.
+     - ``superposition_error_pct`` of the pam4 bench at every corner, row
+       ``pam4_superposition`` (±3 %).
+   * - RV3
+     - Static outer level 73, 99 and 128 mV at ss, tt and ff, and 49 mV at a hot fast
+       crossing, where the worst eye fell to 19.6 mV.
+     - PAM4 eye
+     - As RV1. The levels follow the reference current and the calibrated termination.
+     - ``outer_level_error_pct`` at every corner and crossing, row ``pam4_outer_level``
+       (±15 %, SR5).
+   * - AR1
+     - A reference of the fixed reference current through a load-kind resistor moves ±15 %
+       with the resistors while the pad level it sets does not.
+     - amendment
+     - Superseded: there is no amplitude loop.
+     - RV3's runs.
+   * - AR2
+     - The superposition error grows with the square of the level, so no trained drive ahead
+       of the chain meets both the eye row and the linearity budget.
+     - amendment
+     - Superseded: fully switched segments have no such trade.
+     - RV2's figure.
+   * - AR3
+     - At one crossing the outer level fell from 128 to 49 mV between −40 and 105 °C, so a
+       code trained at bring-up drifts as the lane warms.
+     - PAM4 eye over temperature
+     - Superseded: the segments' levels do not follow the chains' gain.
+     - The pam4 bench at ff with R −15 % and C −10 %, trained at 25 °C and run at −40 and
+       105 °C on the codes found there (``make crossings``).
+   * - AR4
+     - A constant-level pattern puts the transmitter's own offset into a trained amplitude.
+     - amendment
+     - Superseded with the amplitude loop. The trim training keeps its complementary pattern,
+       which cancels level offsets.
+     - Logic bench planted-offset cases.
+   * - AR5
+     - At a lower, linear level the trim signal stepped 0.5 to 0.6 mV a code, so the
+       comparator's 3σ trip moved each search 12 to 14 codes.
+     - training range
+     - The trim is sized from each corner's crossing, the 3σ trip over the step at the real
+       level and the loops' residue, with two codes spare at each end. Its step is 10 fins, 2 %
+       of a unit.
+     - ``level_rlm_at_3sigma`` of the mismatch bench at every corner, and the logic bench.
+   * - SR1
+     - A 1/3 copy of the chain triples its resistors but not the fixed wire loads, about 13 ps
+       of skew over the chain.
+     - inner-eye jitter
+     - gm1, gm2 and the feedback cells are the same half-size copies in both segments, and
+       only gm3 and the stacks split 2:1.
+     - ``segment_skew_ps`` of the pam4 bench at every corner with doubled wire loads, row
+       ``pam4_segment_skew`` (±3 ps), and ``nrz_segment_skew_ps`` of the blocks bench.
+   * - SR2
+     - Each stack's boost loop holds its own tail, so a 24 mV σ loop offset moves the LSB
+       weight by 4 to 13 % σ.
+     - training range
+     - Two-stage loops with PMOS inputs on the tails and large stacked devices, the LSB loop
+       held to the MSB tail.
+     - ``loop_weight_error_pct`` of the mismatch bench at every corner, row
+       ``loop_weight_offset`` (5 %).
+   * - SR3
+     - A ±8 % trim spans ±4.5 mV against the comparator's 3σ of 7.2 mV.
+     - training range
+     - 5 bits of 2 % a step, about ±30 %.
+     - Mismatch bench training at the trip ±3σ, logic bench planted-offset cases.
+   * - SR4
+     - A second stack cell adds its own wire loads to each pad and lowers the return loss.
+     - return loss
+     - Both stacks sit in one ``cscg`` on one pad net with one set of wire loads, the full
+       cell's width split 2:1.
+     - Row ``return_loss``, and C_comp of the IBIS view.
+   * - SR5
+     - A ±5 % outer level is tighter than the pad current's 10 % and Rout's 45 to 55 Ω it
+       rests on.
+     - budget
+     - ±15 %, with the loops' offsets counted.
+     - Row ``pam4_outer_level`` at every corner and crossing, and ``pad_current_offset`` for
+       the offsets.

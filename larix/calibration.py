@@ -123,6 +123,15 @@ def _subcircuit_body(cells, name):
     raise ValueError(f"subcircuit {name} has no .ends")
 
 
+def cell_offsets(generator, cells, names):
+    """delvtrand for every device of the named cells, drawn from generator in file order."""
+    offsets = {}
+    for cell in names:
+        for device, fins in subcircuit_devices(cells, cell):
+            offsets[(cell, device)] = float(generator.normal(0.0, SIGMA_VT / math.sqrt(fins)))
+    return offsets
+
+
 def draw_offsets(seed, cells):
     """delvtrand for every device of the mismatch cells and of the bench's reference copy.
 
@@ -130,10 +139,7 @@ def draw_offsets(seed, cells):
     in NMOS and PMOS alike; the sign does not matter for a symmetric draw.
     """
     generator = np.random.default_rng(seed)
-    offsets = {}
-    for cell in MISMATCH_CELLS:
-        for device, fins in subcircuit_devices(cells, cell):
-            offsets[(cell, device)] = float(generator.normal(0.0, SIGMA_VT / math.sqrt(fins)))
+    offsets = cell_offsets(generator, cells, MISMATCH_CELLS)
     for index in range(SINK_STACK):
         offsets[("bench", f"Nref{index + 1}")] = float(generator.normal(0.0, SIGMA_VT / math.sqrt(SINK_FINS)))
     return offsets

@@ -9,7 +9,7 @@ MODES = {"nrz": 0, "pam4": 1}
 # Reset values of the register block. The lane and the blocks bench replace term with the code
 # that calibration finds at their corner and ffe with the code that the model chose at ss, and
 # keep the feedback codes.
-DEFAULTS = {"term": 32, "ffe": 3, "fb1": 4, "fb2": 4, "trim": 12, "mode": 0}
+DEFAULTS = {"term": 32, "ffe": 3, "fb1": 4, "fb2": 4, "trim": 15, "mode": 0}
 
 # The termination's segments switch with PMOS devices at vdd and the cell has no vss, so its
 # pins are driven low to turn a segment on.

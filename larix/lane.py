@@ -43,7 +43,7 @@ CODE_SOURCE_OHM = 1000
 CLOCK_SWING = 0.25
 REFERENCE_CURRENT = 100e-6
 
-SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "sum", "gm", "fb", "shift", "out",
+SUPPLIES = ["bias", "qbuf", "mux4", "cmos2cml", "ckbuf", "latch", "mux2", "dly", "gm", "fb", "shift", "out",
             "lsb"]
 
 # The LSB serializer of PAM4, with its own phase and clock buffers, has a supply of its own
@@ -59,8 +59,8 @@ DRIVER = ROOT / "tx" / "larix_driver.sp"
 # The whole transmitter's decks reach the driver's nodes through its instance
 DRIVER_PATH = "xtx.xdriver"
 
-# stack nodes under the pads (DR1, DR13)
-STACK_NODES = ["mtail", "ftail", "midp", "midn"]
+# stack nodes under the pads (DR1, DR13), the MSB stack's and then the LSB stack's
+STACK_NODES = ["mtail", "ftail", "midp", "midn", "ltail", "lftail", "lmidp", "lmidn"]
 PROBES = [f"v({DRIVER_PATH}.{node})" for node in STACK_NODES]
 
 # The driver alone has no quarter-rate muxes and no phase buffers

@@ -587,6 +587,30 @@ def tap_skew(time, main, tap, ui, start, stop):
     return float(np.mean(delays) - ui)
 
 
+def crossing_delay(time, first, second, ui, start, stop):
+    """Mean delay from each crossing of first to the crossing of second of the same sense within
+    half a UI, two copies of one bit stream."""
+    time, first = check_trace(time, first, "first")
+    time, second = check_trace(time, second, "second")
+    ui = _positive(ui, "ui")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    _inside(time, start, stop, "window")
+
+    first_times, first_senses = crossings(time, first)
+    second_times, second_senses = crossings(time, second)
+    keep = (first_times >= start) & (first_times <= stop - ui)
+    if not keep.any():
+        raise ValueError(f"the first wave does not cross 0 V between {start:g} and {stop:g} s")
+    delays = []
+    for instant, sense in zip(first_times[keep], first_senses[keep]):
+        near = (second_senses == sense) & (np.abs(second_times - instant) < 0.5 * ui)
+        if np.count_nonzero(near) != 1:
+            raise ValueError(f"no single crossing of the same sense within half a UI of {instant:g} s")
+        delays.append(second_times[near][0] - instant)
+    return float(np.mean(delays))
+
+
 # Headroom
 
 def lowest_drop(pairs, time=None, start=None, stop=None):

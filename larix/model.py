@@ -337,6 +337,69 @@ def run_pulses(setup, folder, settings, codes=range(8), workers=4, mode="nrz"):
         return {code: job.result() for code, job in jobs.items()}
 
 
+# Segments of the PAM4 drive
+
+# Which lanes carry the pulse pattern in each run; the others hold 0, so "msb" sends levels 0
+# and 2, "lsb" levels 0 and 1 and "both" levels 0 and 3.
+SEGMENT_LANES = {"msb": (True, False), "lsb": (False, True), "both": (True, True)}
+
+
+class SegmentFigures(NamedTuple):
+    superposition_error_pct: float
+    skew_s: float
+    peaks_v: dict
+
+
+def run_segment_pulse(setup, folder, settings, segment):
+    """One pulse run in PAM4 drive with the pattern on the MSB lanes, the LSB lanes or both."""
+    folder = Path(folder)
+    settings = dict(settings, mode=codes.MODES["pam4"])
+    codes.check(settings)
+    bits = pulse_pattern()
+    quiet = np.zeros_like(bits)
+    msb, lsb = SEGMENT_LANES[segment]
+    stop = FIRST_PHASE + RUN_UI * UI
+    deck = folder / "pulse.sp"
+    folder.mkdir(parents=True, exist_ok=True)
+    deck.write_text(pulse_deck(setup, bits if msb else quiet, settings, stop, lsb_bits=bits if lsb else quiet))
+    spice.run(deck, folder)
+    data = waveform.read_wrdata(folder / "pulse.dat", ["vpad", "ipad", "vfar"])
+    pulse = extract_pulse(int(settings["ffe"]), bits, data["time"], data["vpad"], data["ipad"], data["vfar"])
+    pulse.mode = "pam4"
+    return pulse
+
+
+def run_segment_pulses(setup, folder, settings, workers=3):
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        jobs = {segment: pool.submit(run_segment_pulse, setup, Path(folder) / segment, settings, segment)
+                for segment in SEGMENT_LANES}
+        return {segment: job.result() for segment, job in jobs.items()}
+
+
+def absolute_response(pulse):
+    """Response against time from the first bit's clock, so that runs can be laid on one axis."""
+    return pulse.response_time + (pulse.bit_times[0] - FIRST_PHASE), pulse.response
+
+
+def segment_figures(pulses):
+    """Superposition error of the two segments at the peak of the MSB's incident response,
+    (MSB + LSB) / both - 1, and the skew of the LSB's pad step after the MSB's."""
+    time, msb = absolute_response(pulses["msb"])
+    peak = int(np.argmax(msb))
+    instant = time[peak]
+    values = {"msb": float(msb[peak])}
+    for segment in ("lsb", "both"):
+        other_time, other = absolute_response(pulses[segment])
+        if not other_time[0] <= instant <= other_time[-1]:
+            raise ValueError(f"the {segment} response does not cover the MSB's peak")
+        values[segment] = float(np.interp(instant, other_time, other))
+    if not values["both"] > 0:
+        raise ValueError("the response of both segments is not positive at the MSB's peak")
+    error = (values["msb"] + values["lsb"]) / values["both"] - 1.0
+    skew = float(pulses["lsb"].bit_times[0] - pulses["msb"].bit_times[0])
+    return SegmentFigures(100.0 * error, skew, values)
+
+
 # Channel
 
 def corner_cfac(setup):
@@ -956,6 +1019,26 @@ def choose_pam4(args):
     return 0
 
 
+def print_segments(args):
+    setup = spice.Setup(args.corner, args.run)
+    try:
+        from larix import calibration
+
+        _, found = calibration.calibrate(setup, setup.folder / "calibration")
+        settings = dict(codes.defaults(), term=found.code, ffe=read_pam4_code_file())
+        found_figures = segment_figures(run_segment_pulses(setup, setup.folder / "segments", settings, args.workers))
+    except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"term_code = {found.code}")
+    print(f"superposition_error_pct = {found_figures.superposition_error_pct:.3f}")
+    print(f"segment_skew_ps = {found_figures.skew_s * 1e12:.3f}")
+    for segment, value in found_figures.peaks_v.items():
+        print(f"{segment}_at_msb_peak_mv = {value * 1e3:.2f}")
+    print(f"cpu_seconds = {spice.cpu_seconds():.1f}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="statistical-eye model of the lane")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -969,9 +1052,15 @@ def main(argv=None):
     pam4_choose.add_argument("--run", required=True)
     pam4_choose.add_argument("--workers", type=int, default=2)
     pam4_choose.add_argument("--plot", help=f"bathtub plot to write, such as {PAM4_PLOT_FILE.relative_to(ROOT)}")
+    segments = commands.add_parser("segments", help="PAM4 pulse runs of each segment, their skew and superposition")
+    segments.add_argument("--corner", default="tt")
+    segments.add_argument("--run", required=True)
+    segments.add_argument("--workers", type=int, default=3)
     args = parser.parse_args(argv)
     if args.command == "choose-pam4":
         return choose_pam4(args)
+    if args.command == "segments":
+        return print_segments(args)
 
     setup = spice.Setup(args.corner, args.run)
     try:

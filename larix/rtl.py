@@ -11,7 +11,7 @@ CAL_SOURCES = [ROOT / "rtl" / "larix_cal.sv", ROOT / "rtl" / "sim" / "larix_cal_
 LEVEL_SOURCES = [ROOT / "rtl" / "larix_level_cal.sv", ROOT / "rtl" / "sim" / "larix_level_cal_harness.sv"]
 CODES = 64
 TRIM_CODES = 32
-TRIM_RESET = 12
+TRIM_RESET = 15
 LEVEL_LIMIT = 4096
 
 STEP = re.compile(r"step (\d+) code (\d+) up ([01])")

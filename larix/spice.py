@@ -43,11 +43,19 @@ CROSSINGS = [
 ]
 
 
+# The ff corner's supply and passives at three temperatures, for a PAM4 lane trained at 25 C and
+# then run cold and hot on the codes it found there
+TEMPERATURE_POINTS = [
+    {"name": f"ff_{label}", "process": "ff", "vdd": 0.735, "temp": temp, "params": {"rfac": 0.85, "cfac": 0.90}}
+    for label, temp in (("room", 25), ("cold", -40), ("hot", 105))
+]
+
+
 def corners():
-    """The locked corners, then the crossings."""
+    """The locked corners, then the crossings and the temperature points."""
     with open(LIMITS, "rb") as handle:
         table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"] + CROSSINGS}
+    return {entry["name"]: entry for entry in table["corner"] + CROSSINGS + TEMPERATURE_POINTS}
 
 
 def header_text(name):

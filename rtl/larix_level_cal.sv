@@ -75,7 +75,7 @@ module larix_level_cal #(
       first       <= 1'b1;
       second      <= 1'b0;
       chopping    <= 1'b0;
-      code        <= 5'd12;
+      code        <= 5'd15;
       busy        <= 1'b0;
       done        <= 1'b0;
       level_fail  <= 1'b0;

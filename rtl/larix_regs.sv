@@ -75,7 +75,7 @@ module larix_regs (
       term         <= 6'd32;
       mode         <= 1'b0;
       level_chop   <= 1'b0;
-      trim         <= 5'd12;
+      trim         <= 5'd15;
     end else begin
       start        <= write && addr == CONTROL && wdata[0];
       insert_error <= write && addr == CONTROL && wdata[3];

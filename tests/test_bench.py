@@ -82,6 +82,8 @@ def test_headroom_takes_the_worst_side_inside_the_window():
         "v(padp)": np.full(11, 0.45), "v(padn)": np.full(11, 0.40),
         "v(xtx.xdriver.mtail)": np.full(11, 0.10), "v(xtx.xdriver.ftail)": np.full(11, 0.12),
         "v(xtx.xdriver.midp)": np.full(11, 0.30), "v(xtx.xdriver.midn)": np.full(11, 0.25),
+        "v(xtx.xdriver.ltail)": np.full(11, 0.10), "v(xtx.xdriver.lftail)": np.full(11, 0.13),
+        "v(xtx.xdriver.lmidp)": np.full(11, 0.29), "v(xtx.xdriver.lmidn)": np.full(11, 0.25),
     }
     data["v(padn)"][0] = 0.20  # outside the window, so never the worst
     figures = bench.headroom(data, (1e-9, 9e-9))
@@ -89,6 +91,10 @@ def test_headroom_takes_the_worst_side_inside_the_window():
     assert figures["cs_vds_low_v"] == pytest.approx(0.15)
     assert figures["cg_vds_low_v"] == pytest.approx(0.15)
     assert figures["tap_tail_low_v"] == pytest.approx(0.12)
+    assert figures["main_tail_low_v"] == pytest.approx(0.10)
+    data["v(xtx.xdriver.lmidn)"] = np.full(11, 0.18)
+    assert bench.headroom(data, (1e-9, 9e-9))["cs_vds_low_v"] == pytest.approx(0.08)
+    data["v(xtx.xdriver.lmidn)"] = np.full(11, 0.25)
     data["v(padp)"], data["v(padn)"] = data["v(padn)"], data["v(padp)"]
     data["v(xtx.xdriver.midp)"], data["v(xtx.xdriver.midn)"] = data["v(xtx.xdriver.midn)"], data["v(xtx.xdriver.midp)"]
     assert bench.headroom(data, (1e-9, 9e-9))["cs_vds_low_v"] == pytest.approx(0.15)

@@ -198,6 +198,25 @@ def test_tap_skew_signed(skew):
     assert found * 1e12 == pytest.approx(skew, abs=0.01)
 
 
+@pytest.mark.parametrize("skew", [2.5, -1.0, 0.0])
+def test_crossing_delay_of_two_copies_of_one_stream(skew):
+    from larix.measure import crossing_delay
+    bits = [0, 0] + [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0] + [0, 0]
+    time, first = edges(bits, delay=0.1)
+    _, second = edges(bits, delay=0.1 + skew * 1e-12 / UI)
+    assert crossing_delay(time, first, second, UI, 0.0, time[-1]) * 1e12 == pytest.approx(skew, abs=0.01)
+
+
+def test_crossing_delay_rejects_an_inverted_or_flat_copy():
+    from larix.measure import crossing_delay
+    bits = [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    time, first = edges(bits)
+    with pytest.raises(ValueError):
+        crossing_delay(time, first, -first, UI, 0.0, time[-1])
+    with pytest.raises(ValueError):
+        crossing_delay(time, first, np.full(time.size, 0.1), UI, 0.0, time[-1])
+
+
 def test_tap_skew_rejects_an_inverted_or_missing_tap():
     bits = [0, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
     time, main = edges(bits)
@@ -260,8 +279,13 @@ def load_bench():
 
 
 def feedback_point(**changes):
-    node = {"g1p": 0.58, "g1n": 0.37, "g2p": 0.60, "g2n": 0.35, "xfb1.sp": 0.23, "xfb1.sn": 0.13,
-            "xfb1.sd": 0.27, "xfb2.sp": 0.31, "xfb2.sn": 0.28, "xfb2.sd": 0.30, "shiftp": 0.62, "shiftn": 0.55}
+    segment = {"g1p": 0.58, "g1n": 0.37, "g2p": 0.60, "g2n": 0.35, "shiftp": 0.62, "shiftn": 0.55}
+    cells = {"sp": (0.23, 0.31), "sn": (0.13, 0.28), "sd": (0.27, 0.30)}
+    node = {}
+    for prefix in ("", "l"):
+        node.update({prefix + name: value for name, value in segment.items()})
+        node.update({f"xfb{stage}{prefix}.{name}": values[stage - 1] for name, values in cells.items()
+                     for stage in (1, 2)})
     node.update(changes)
     return node
 
@@ -288,6 +312,14 @@ def test_feedback_headroom_worst_in_either_code():
     assert blocks.feedback_headroom(low_dummy, 0.70)["fb2_vds_low_v"] == pytest.approx(0.01)
 
 
+def test_feedback_headroom_reads_the_lsb_segment_too():
+    blocks = load_bench()
+    low_lsb = {0: feedback_point(), 7: feedback_point(**{"xfb1l.sp": 0.03})}
+    assert blocks.feedback_headroom(low_lsb, 0.70)["fb1_vds_low_v"] == pytest.approx(0.03)
+    low_shift = {0: feedback_point(lshiftn=0.66), 7: feedback_point()}
+    assert blocks.feedback_headroom(low_shift, 0.70)["fb_shift_vds_low_v"] == pytest.approx(0.04)
+
+
 def test_feedback_headroom_needs_every_node():
     blocks = load_bench()
     node = feedback_point()
@@ -301,18 +333,23 @@ def test_feedback_headroom_needs_every_node():
 
 def test_stack_drops_name_each_device():
     blocks = load_bench()
-    names = ["v(padp)", "v(padn)", "v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)"]
-    values = [0.60, 0.35, 0.12, 0.14, 0.45, 0.23]
+    names = ["v(padp)", "v(padn)", "v(xtx.mtail)", "v(xtx.ftail)", "v(xtx.midp)", "v(xtx.midn)",
+             "v(xtx.ltail)", "v(xtx.lmidp)", "v(xtx.lmidn)"]
+    values = [0.60, 0.35, 0.12, 0.14, 0.45, 0.23, 0.115, 0.46, 0.228]
     data = {name: np.full(3, value) for name, value in zip(names, values)}
     data.update({probe: np.full(3, 0.11 + index * 1e-3) for index, probe in enumerate(blocks.UNIT_PROBES)})
     drops = blocks.stack_drops(data)
     worst = {group: lowest_drop(pairs)[0] for group, pairs in drops.items()}
     assert worst["pad"] == pytest.approx(0.35)
-    assert worst["main_sink"] == pytest.approx(0.12)
+    assert worst["main_sink"] == pytest.approx(0.115)
     assert worst["unit_sink"] == pytest.approx(0.11)
     assert worst["cs"] == pytest.approx(0.23 - 0.12)
     assert worst["cg"] == pytest.approx(0.35 - 0.23)
     assert worst["tap_pair"] == pytest.approx(0.35 - 0.14)
+    data["v(xtx.lmidn)"] = np.full(3, 0.20)
+    worst = {group: lowest_drop(pairs)[0] for group, pairs in blocks.stack_drops(data).items()}
+    assert worst["cs"] == pytest.approx(0.20 - 0.115)
+    assert worst["cg"] == pytest.approx(0.35 - 0.23)
 
 
 def test_stack_drops_need_every_probe():

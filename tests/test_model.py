@@ -601,3 +601,47 @@ def test_pam4_code_file_round_trip(tmp_path):
     assert model.read_pam4_code_file(path) == 7
     with pytest.raises(ValueError):
         model.read_pam4_code_file(tmp_path / "no_such_file.toml")
+
+
+# Segments of the PAM4 drive
+
+class SegmentPulse:
+    def __init__(self, peak, begin, start=-50e-12, step=1e-12, width=20e-12):
+        self.response_time = np.arange(start, 400e-12, step)
+        self.response = peak * np.exp(-0.5 * ((self.response_time - 30e-12) / width) ** 2)
+        self.bit_times = model.FIRST_PHASE + begin + model.UI * np.arange(4)
+
+
+def test_segments_that_add_have_no_superposition_error():
+    pulses = {"msb": SegmentPulse(0.2, 500e-12), "lsb": SegmentPulse(0.1, 500e-12), "both": SegmentPulse(0.3, 500e-12)}
+    found = model.segment_figures(pulses)
+    assert found.superposition_error_pct == pytest.approx(0.0, abs=1e-9)
+    assert found.skew_s == pytest.approx(0.0)
+    assert found.peaks_v["both"] == pytest.approx(0.3)
+
+
+def test_a_compressed_sum_reads_as_a_positive_error():
+    # the tt row: 193.9 + 104.2 against 263.3 at the MSB's peak is 1.132
+    pulses = {"msb": SegmentPulse(0.1939, 500e-12), "lsb": SegmentPulse(0.1042, 500e-12),
+              "both": SegmentPulse(0.2633, 500e-12)}
+    assert model.segment_figures(pulses).superposition_error_pct == pytest.approx(100 * (0.2981 / 0.2633 - 1))
+
+
+def test_a_late_lsb_segment_reads_as_positive_skew_and_is_compared_on_one_time_axis():
+    late = SegmentPulse(0.1, 505e-12)
+    pulses = {"msb": SegmentPulse(0.2, 500e-12), "lsb": late, "both": SegmentPulse(0.3, 500e-12)}
+    found = model.segment_figures(pulses)
+    assert found.skew_s == pytest.approx(5e-12)
+    # the LSB response is read 5 ps before its own peak
+    expected = 0.1 * math.exp(-0.5 * (5e-12 / 20e-12) ** 2)
+    assert found.peaks_v["lsb"] == pytest.approx(expected, rel=1e-3)
+
+
+def test_segment_figures_refuse_a_response_that_misses_the_peak():
+    pulses = {"msb": SegmentPulse(0.2, 500e-12), "lsb": SegmentPulse(0.1, 500e-12),
+              "both": SegmentPulse(0.3, 500e-12, start=100e-12)}
+    with pytest.raises(ValueError):
+        model.segment_figures(pulses)
+    pulses["both"] = SegmentPulse(-0.3, 500e-12)
+    with pytest.raises(ValueError):
+        model.segment_figures(pulses)

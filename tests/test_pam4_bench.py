@@ -148,3 +148,26 @@ def test_the_crossing_is_read_off_the_training_codes():
     first = {low: states_with_means(-0.004, 0.004), high: states_with_means(0.006, -0.006)}
     # the first pattern's mean runs from -4 to +6 mV over the two codes
     assert pam4_lane.estimate_crossing(first, 0.0) == pytest.approx(low + 0.4 * (high - low))
+
+
+def test_design_outer_level_follows_the_tap_units():
+    # 7.5 mA less two 0.27 mA units a code, into 25 ohm
+    assert pam4_lane.design_outer_level_v(0) == pytest.approx(0.1875)
+    assert pam4_lane.design_outer_level_v(3) == pytest.approx(0.147)
+
+
+def test_level_figures_of_ideal_levels():
+    outer = pam4_lane.design_outer_level_v(3)
+    ideal = np.array([-1, -1 / 3, 1 / 3, 1]) * outer
+    levels = {5: ideal * 1.1, pam4_lane.NOMINAL_TRIM: np.array([-1, -0.3, 0.3, 1]) * outer}
+    figures = pam4_lane.level_figures(levels, 5, 3)
+    assert figures["outer_level_mv"] == pytest.approx(1.1 * outer * 1e3)
+    assert figures["outer_level_error_pct"] == pytest.approx(10.0)
+    # spacings 0.7, 0.6, 0.7 of the outer: RLM 3 * 0.6 / 2
+    assert figures["untrimmed_rlm"] == pytest.approx(0.9)
+
+
+def test_level_figures_leave_out_the_rlm_of_levels_out_of_order():
+    outer = pam4_lane.design_outer_level_v(3)
+    levels = {5: np.array([-1, -1 / 3, 1 / 3, 1]) * outer, pam4_lane.NOMINAL_TRIM: np.array([-1, 0.4, 0.3, 1]) * outer}
+    assert "untrimmed_rlm" not in pam4_lane.level_figures(levels, 5, 3)

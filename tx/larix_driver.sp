@@ -2,8 +2,8 @@
 .subckt larix_driver e eb o ob le leb lo lob ckinp ckinn iref
 + term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 ffe_t0 ffe_t1 ffe_t2
 + fb1_b0 fb1_b1 fb1_b2 fb2_b0 fb2_b1 fb2_b2 trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 mode padp padn
-+ vdd_bias vdd_cmos2cml vdd_ckbuf vdd_latch vdd_mux2 vdd_dly vdd_sum vdd_gm vdd_fb vdd_shift vdd_out vdd_lsb
-+ vss_bias vss_cmos2cml vss_ckbuf vss_latch vss_mux2 vss_dly vss_sum vss_gm vss_fb vss_shift vss_out vss_lsb
++ vdd_bias vdd_cmos2cml vdd_ckbuf vdd_latch vdd_mux2 vdd_dly vdd_gm vdd_fb vdd_shift vdd_out vdd_lsb
++ vss_bias vss_cmos2cml vss_ckbuf vss_latch vss_mux2 vss_dly vss_gm vss_fb vss_shift vss_out vss_lsb
 + vss_dac params: wiring=1
 
 * wiring=2 doubles every wire load of the driver and feedback cells, which stands in for
@@ -48,24 +48,33 @@ Xmainl lerp lern lorp lorn lckp lckn lsbp lsbn nswing_lsb vdd_lsb vss_lsb cml_mu
 Xpostl lo2p lo2n le2p le2n lckp lckn lpostp lpostn nswing_lsb vdd_lsb vss_lsb cml_mux2
 Xdlyl lpostp lpostn ltapp ltapn nswing_lsb vdd_dlyl vss_lsb cml_dly
 
-* MSB and LSB summed ahead of the predriver
-Xsum mainp mainn lsbp lsbn sump sumn trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 mode nswing vdd_sum vss_sum pam4_sum
+* two segments of the predriver, each with both IFVF loops
+* gm1, gm2 and the feedback cells are the same half-size copies in both segments, so that each
+* net's R and C, its fixed wire load included, match between the two. Only gm3 and the stacks
+* split 2:1, where the CS gates' own capacitance dominates. In NRZ the LSB gm1 takes the MSB
+* main mux, and the MSB gm1 is its twin with the select tied high.
+Xgm1 mainp mainn lsbp lsbn g1p g1n vdd_gm nswing vdd_gm vss_gm gm_select pair=24 tail=38 load=750 wiring={wiring}
+Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=476 wiring={wiring}
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=160 tail=168 load=314 wiring={wiring}
+Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift scale=0.5 wiring={wiring}
+Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=8 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
 
-* predriver with both IFVF loops
-Xgm1 sump sumn g1p g1n nswing vdd_gm vss_gm gm_stage pair=48 tail=76 load=375 wiring={wiring}
-Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=160 tail=168 load=238 wiring={wiring}
-Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=240 tail=252 load=209 wiring={wiring}
-Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm dummy=14 wiring={wiring}
-Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift wiring={wiring}
-Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm cdege=10f wiring={wiring}
+Xgm1l lsbp lsbn mainp mainn lg1p lg1n mode nswing vdd_gm vss_gm gm_select pair=24 tail=38 load=750 wiring={wiring}
+Xgm2l lg1p lg1n lg2p lg2n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=476 wiring={wiring}
+Xgm3l lg2p lg2n lg3p lg3n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=627 wiring={wiring}
+Xfb1l lg3p lg3n lg1p lg1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xshiftl lmidp lmidn lshiftp lshiftn pbias vdd_shift vss_shift fb_shift scale=0.5 wiring={wiring}
+Xfb2l lshiftp lshiftn lg2p lg2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=8 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
 
-* main driver, tap and termination
+* output stacks, tap and termination
 * The LSB leg takes the LSB post data, so in PAM4 the tap subtracts the whole previous symbol.
-Xcscg g3p g3n midp midn padp padn mtail cgate nbias pbias vdd_out vss_out cscg wiring={wiring}
+Xcscg g3p g3n lg3p lg3n midp midn lmidp lmidn padp padn mtail ltail cgate lcgate nbias pbias vdd_out vss_out cscg wiring={wiring}
 Xdly postp postn tapp tapn nswing vdd_dly vss_dly cml_dly
 Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg wiring={wiring}
-Xlegl ltapp ltapn padp padn ltail vdd_out vss_out ffe_leg fins=160 wiring={wiring}
-Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ftail ltail iref vdd_out vss_dac tap_dac wiring={wiring}
+Xlegl ltapp ltapn padp padn lftail vdd_out vss_out ffe_leg fins=160 wiring={wiring}
+Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ltail ftail lftail iref vdd_out vss_dac tap_dac wiring={wiring}
+Xtrim trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ltail iref vss_dac lsb_trim wiring={wiring}
 Xtermp padp term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term wiring={wiring}
 Xtermn padn term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term wiring={wiring}
 .ends larix_driver

@@ -87,7 +87,7 @@ module larix_level_cal_harness;
         $finish(0);
       end
 
-    if (!$value$plusargs("start=%d", value)) value = 12;
+    if (!$value$plusargs("start=%d", value)) value = 15;
     trim = 5'(value);
     if ($value$plusargs("chop=%d", value)) chop = value[0];
     if (!$value$plusargs("limit=%d", limit)) limit = 4096;

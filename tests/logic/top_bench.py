@@ -8,8 +8,8 @@ from larix import pam4, prbs
 from larix.model import read_code_file, read_pam4_code_file
 from support import (BIAS_TIMED_OUT, CAL_OUT_OF_RANGE, CLEAR_ERRORS, CONTROL, DATA_ON, ERRORS, FAIL, FFE,
                      INSERT_ERROR, LEVEL, LEVEL_CHOP, LEVEL_CODES, LEVEL_OUT_OF_RANGE, LEVEL_TRAIN, MODE, NO_ERROR,
-                     OFFSET_MV, PAM4, PRBS15, RESET_CODE, RUN, START, STATUS, SWITCH, TERM, TRIM, TRIM_RESET, Bus,
-                     Pads, comparator, expected_code, expected_training, level_sense, level_tables,
+                     OFFSET_MV, PAM4, PRBS15, RESET_CODE, RUN, START, STATUS, SWITCH, TERM, TRIM, TRIM_CODES,
+                     TRIM_RESET, Bus, Pads, comparator, expected_code, expected_training, level_sense, level_tables,
                      pam4_trace_for, replica_tables, reset, rlm, start_clocks, trace_for, value)
 
 TABLES = replica_tables()
@@ -242,12 +242,15 @@ async def unreachable_trim_sets_level_fail_and_status(dut):
     assert lanes == {0}, "data on after a failed level training"
 
 
-# PR5: after PAM4, NRZ holds the trim code and never trains, and PAM4 trains again
+# PR5: after PAM4, NRZ holds the trim code and never trains, and PAM4 trains again. The reset
+# code is where the training lands on the tt levels, so the crossing moves four codes down here,
+# or an NRZ that fell back to the reset code would go unseen.
 @cocotb.test()
 async def pam4_nrz_pam4_without_false_failure(dut):
-    levels = LEVELS["tt"]
+    levels = LEVELS["tt"][np.minimum(np.arange(TRIM_CODES) + 4, TRIM_CODES - 1)]
     expected = expected_training(levels)
-    bus = await pam4_started(dut, "tt")
+    assert expected.code != TRIM_RESET, f"the training lands on the reset code {TRIM_RESET}"
+    bus = await pam4_started(dut, "tt", levels=levels)
     states = []
 
     async def watch():
