@@ -23,10 +23,10 @@ Block diagram
      sequencer ─ larix_cal ─ cal_code, comp_clk ─ replica, strongarm ─ comp_up
                                                                             │
    larix_tx (transistors)                                                   ▼
-     l0..l7 ─┬─ mux4 even ─ cmos2cml ─ Er latch ─┬─ cml_mux2 main ─ pam4_sum ─ gm1 ─ gm2 ─ gm3 ─ cscg ─┬─ padp, padn
-             └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤                              ↑fb1   ↑fb2 ─ fb_shift │   term ×2
-                                                 └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ────────┤
-     l8..l15 ─ the same serializer for PAM4, own qbuf and cml_ckbuf ─ main ─ pam4_sum                  │
+     l0..l7 ─┬─ mux4 even ─ cmos2cml ─ Er latch ─┬─ cml_mux2 main ─ MSB segment: gm1 ─ gm2 ─ gm3 ─┬─ cscg ─┬─ padp, padn
+             └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤   (and the LSB segment in NRZ)  ↑fb1 ↑fb2     │        │   term ×2
+                                                 └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ────────────┤
+     l8..l15 ─ the same serializer for PAM4, own qbuf and cml_ckbuf ─ main ─ LSB segment ──────┘        │
                                                               └─ post ─ cml_dly ─ ffe_leg (160 fins) ─┘
      p0..p270 ─ qbuf ─ mux4          ckinp, ckinn ─ cml_ckbuf ─ latches and 2:1 muxes
      iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 7.5 mA between cscg and ffe_leg
@@ -38,8 +38,8 @@ The host supplies each block's ``vdd`` pin, sources 100 µA into ``iref``, runs 
 phases and the 8 GHz clock, and gives the logic its 500 MHz word clock ``clk`` and the 2 GHz
 phase ``c90``. It then releases ``rst_n`` away from a rising edge of ``clk``. The registers come
 out of reset with FFE code 3 in both modes, both feedback codes 4, termination code 32 and
-trim code 12. The lane runs at FFE code 5 in NRZ and 3 in PAM4, so the host writes 0x35 into
-``FFE`` before the start, as the bring-up test does. A host that needs another FFE or feedback
+trim code 15. The lane runs at FFE code 5 in both modes, so the host writes 0x55 into ``FFE``
+before the start. A host that needs another FFE or feedback
 code writes that one instead.
 
 The start pulse runs the bring-up sequence. The sequencer waits for ``bias_ready``, lets
@@ -200,7 +200,7 @@ Address Register    Field            Bits  Reset   Access Meaning
 0x7     MODE        ``pam4``         0     0       RW     PAM4 in place of NRZ
 0x7     MODE        ``level_chop``   1     0       RW     the second level search chops the comparator's
                                                           inputs in place of the complementary pattern
-0x8     TRIM        ``trim``         4:0   12      RW     LSB trim code, loaded by a level training that
+0x8     TRIM        ``trim``         4:0   15      RW     LSB trim code, loaded by a level training that
                                                           succeeds (a bus write in the same clock wins)
 0x9     LEVEL       ``busy``         0     0       R      level training is running
 0x9     LEVEL       ``level_fail``   1     0       R      the last level search saturated, read as 0 in
@@ -260,9 +260,10 @@ PAM4 mode
 With ``mode`` high the lane sends PAM4 at 16 GBd. Each pair of bits (a, b), a first, is one
 symbol, Gray coded so that levels 0 to 3 carry 00, 01, 11 and 10. The logic takes a 64-bit
 word at 500 MHz and fills sixteen lanes, ``l0`` to ``l7`` with a and ``l8`` to ``l15`` with
-a xor b, in the order of the NRZ lanes. ``pam4_sum`` weighs the MSB path two units and the LSB
-path one unit times the trim, and the tap subtracts the whole previous symbol through a
-second, smaller FFE leg. In NRZ the LSB serializer is off, its lanes are held low and
+a xor b, in the order of the NRZ lanes. The driver has two segments on the pads, each fully
+switched: the MSB segment carries two units of the pad current and the LSB segment one unit
+times the trim, and the tap subtracts the whole previous symbol through a second, smaller FFE
+leg. In NRZ both segments carry the same bit. In NRZ the LSB serializer is off, its lanes are held low and
 ``trim_b`` is held.
 
 The trim code evens the spacing of the four levels, and the bring-up finds it. After the
@@ -339,7 +340,7 @@ Status code  What failed                           What the host does
              4096 word clocks                      clock runs, so the logic is suspect. Reset the
                                                    logic and start again. ``TRIM`` keeps its value.
 6            a level search reached an end of the  ``level_fail`` is set and ``TRIM`` keeps its
-             trim range                            value (12 after reset). Check ``mode`` and the
+             trim range                            value (15 after reset). Check ``mode`` and the
                                                    LSB lanes, then start again, or write a known
                                                    code to ``TRIM`` and bring the lane up in NRZ.
 ============ ===================================== =================================================

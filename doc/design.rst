@@ -609,7 +609,7 @@ Address Name           Reset     Fields
 0x6     CALIBRATION    read only bits 5:0 replica code, bits 14:8 comparator decisions taken
 0x7     MODE           0x0000    bit 0 PAM4, bit 1 ``level_chop`` (the second level search on
                                  swapped comparator inputs)
-0x8     TRIM           0x000C    bits 4:0 LSB trim code (12), loaded by a successful level
+0x8     TRIM           0x000F    bits 4:0 LSB trim code (15), loaded by a successful level
                                  training in PAM4, a bus write in the same clock wins
 0x9     LEVEL          read only bit 0 level training busy, bit 1 ``level_fail`` (reads 0 in
                                  NRZ), bits 14:8 comparator decisions of both searches
@@ -875,13 +875,12 @@ lines also name the source of the level tables. ``make training_pam4`` runs it a
 (``TRAINING_CORNER`` picks another corner) and draws it with ``python3 -m larix.training
 --pam4`` into ``doc/plots/training_pam4.png``, with no stretch cut out.
 
-In the committed plot, from the commands of ``make training_pam4`` on commit 281032f, the host
-writes ``MODE`` and then the start. Calibration starts in
-word clock 106, and the level training in word clock 180. The first search climbs from code 0
-and answers 1 at code 15 in its sixteenth decision, the first of them in word clock 309, after
-the long first settling. The second, on 0, 2, 2, 2, starts at code 31 in word clock 981 and
-answers 1 at code 12 in its twentieth decision, so the trim code is 13. The sequencer reaches
-RUN in word clock 1677.
+In the committed plot, from the commands of ``make training_pam4`` on commit 2dccc7d, the host
+writes ``MODE`` and then the start. Calibration starts in word clock 106, and the level
+training in word clock 180. The first search climbs from code 0 and answers 1 at code 16 in its
+seventeenth decision, the first of them in word clock 312, after the long first settling. The
+second, on 0, 2, 2, 2, starts at code 31 in word clock 1020 and answers 1 at code 14 in its
+eighteenth decision, so the trim code is 15. The sequencer reaches RUN in word clock 1641.
 
 .. image:: plots/training_pam4.png
 
@@ -1350,29 +1349,29 @@ which holds the code and the widths and heights it was chosen from. ``evaluate``
 model eye at the committed code (``model_eye_width_ui``, ``model_eye_height_mv``) at any
 corner, so the model rows use the same tap as the transistor lane.
 
-The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 8 --plot
-doc/plots/bathtub_ss.png`` on the cells of commit b80cbe7, with the driver wire loads doubled,
+The table comes from ``python3 -m larix.model choose --corner ss --run DIR --workers 2 --plot
+doc/plots/bathtub_ss.png`` on the cells of commit 2dccc7d, with the driver wire loads doubled,
 a 2 ps largest time step, the 8 GHz clock 81 ps after ``c0``, the termination at code 41, which
-the calibration RTL found on the replica at ss for the 51 Ω target, and both feedback codes at 4.
+the calibration RTL found on the replica at ss, both feedback codes at 4 and the trim at 15.
 
 ==== ==================== ====================
 FFE  Width at 1e-12 (UI)  Height at 1e-12 (mV)
 ==== ==================== ====================
-0    0.661                107.0
-1    0.691                115.8
-2    0.720                123.8
-3    0.749                131.0
-4    0.776                137.1
-5    0.794                131.6
-6    0.790                122.5
-7    0.781                114.2
+0    0.665                104.8
+1    0.695                113.1
+2    0.723                120.5
+3    0.752                127.2
+4    0.780                127.7
+5    0.788                119.0
+6    0.780                110.1
+7    0.769                102.1
 ==== ==================== ====================
 
-Code 5 is chosen at ss, with a model eye of 0.794 UI and 132 mV at 1e-12, 4.7 mUI ahead of
-code 6. On the first output stack the lane ran at code 3 and then code 4 (0.778 UI at ss on
-commit be562c3, 1.2 mUI ahead of code 3). The boosted stack carries 7.5 mA, and its tap units
-carry nearly the same current on either tail, so de-emphasis grows more evenly with the code
-and the widest eye moved up by one code. The ``blocks`` bench at ss prints
+Code 5 is chosen at ss, with a model eye of 0.788 UI and 119 mV at 1e-12, 8.7 mUI ahead of
+codes 4 and 6. On the first output stack the lane ran at code 3 and then code 4. The boosted
+stack carries 7.5 mA, and its tap units carry nearly the same current on either tail, so
+de-emphasis grows evenly with the code and the widest eye sits at code 5, as it did on the
+single chain (0.794 UI on the cells of commit b80cbe7). The ``blocks`` bench at ss prints
 ``model_choice_moved`` for the project's row ``model_choice_held``.
 
 .. image:: plots/bathtub_ss.png
@@ -1397,7 +1396,7 @@ PAM4 eye
 The PAM4 eye comes from the same pulses, run in PAM4 drive. A PAM4 pulse run is the NRZ pulse
 run with ``mode`` at 1 and the eight LSB lanes carrying the same bits as the MSB lanes, so every
 bit is symbol 3 or symbol 0 and the extracted response is a full outer step, with both
-``ffe_leg`` taps at their real timing. The trim code stays at its reset value of 12. The four
+``ffe_leg`` taps at their real timing. The trim code stays at its reset value of 15. The four
 symbols are taken as equally likely, and they weigh the outer step by −3/6, −1/6, 1/6 and 3/6,
 so neighbouring levels lie a third of the outer step apart. Each cursor h then contributes
 (cos(π f h) + cos(π f h / 3)) / 2 to the characteristic function of the ISI.
@@ -1433,32 +1432,30 @@ to 0.1 mV and widths to 1 mUI, and ties go to the higher eye, then to the lower 
 PAM4 pulses and their eyes, and writes ``larix/pam4_ffe_code.toml`` with the code, the rule's
 two numbers and every code's eye.
 
-The table comes from ``python3 -m larix.model choose-pam4 --corner ss --run DIR --workers 3
---plot doc/plots/bathtub_pam4_ss.png`` on commit 5b5e875, with the termination at code 41, the
-trim at its reset code 12 and the driver wire loads doubled. It took 10.4 CPU minutes. Heights
-and widths are at a symbol error ratio of 1e-6.
+The table comes from ``python3 -m larix.model choose-pam4 --corner ss --run DIR --workers 2
+--plot doc/plots/bathtub_pam4_ss.png`` on the cells of commit 2dccc7d, with the termination at
+code 41, the trim at its reset code 15 and the driver wire loads doubled. It took
+8.9 CPU minutes. Heights and widths are at a symbol error ratio of 1e-6.
 
 ==== ============= ============= ============= ============= ============= =============
 FFE  Worst width   Worst height  Lower eye     Middle eye    Upper eye     Middle eye
      (UI)          (mV)          width (UI)    width (UI)    width (UI)    height (mV)
 ==== ============= ============= ============= ============= ============= =============
 0    0             0             0             0             0             0
-1    0.207         3.8           0.207         0.233         0.207         3.8
-2    0.392         15.7          0.392         0.463         0.392         15.7
-3    0.455         19.3          0.455         0.504         0.455         19.4
-4    0.371         19.5          0.371         0.485         0.371         20.1
-5    0.198         14.8          0.198         0.411         0.198         15.6
-6    0.078         7.6           0.078         0.206         0.078         8.6
-7    0             0             0             0.009         0             0.7
+1    0             0             0             0             0             0
+2    0.163         6.5           0.163         0.190         0.163         6.5
+3    0.271         17.8          0.271         0.331         0.271         17.8
+4    0.332         27.0          0.332         0.413         0.332         27.1
+5    0.382         28.0          0.382         0.444         0.382         28.3
+6    0.360         27.1          0.360         0.459         0.360         27.7
+7    0.264         26.4          0.264         0.439         0.264         27.4
 ==== ============= ============= ============= ============= ============= =============
 
-Code 3 is chosen. Code 4 is 0.2 mV higher, well inside the 1 mV band, and 84 mUI narrower.
-The PAM4 eye peaks two codes below the NRZ eye (code 5), and from code 4 up its outer eyes
-close much faster than the middle one. A second run of the command into a fresh folder gave
-the same figures to the last digit printed. The ``blocks`` bench at ss runs the same eight
-pulses and prints ``pam4_model_choice_moved``. On transistors the order holds: scratch runs of
-the pam4 bench's transient at ss, at the static pick of the trim code on the cells of commit
-b62480a, gave a worst eye of 28.3 mV at code 3, 27.0 mV at code 4 and 21.6 mV at code 5.
+Code 5 is chosen. Codes 4, 5 and 6 lie within the 1 mV band, and code 5 is the widest of them.
+On the single chain the PAM4 eye peaked at code 3, two codes below the NRZ eye, because the
+chain compressed the large transitions that a stronger tap makes. The two segments switch
+fully, as the NRZ driver does, so the PAM4 eye now wants the NRZ eye's tap. The ``blocks``
+bench at ss runs the same eight pulses and prints ``pam4_model_choice_moved``.
 
 .. image:: plots/bathtub_pam4_ss.png
 

@@ -687,7 +687,7 @@ Two segments of the driver
 --------------------------
 
 Runs: ``python3 -m larix.model segments``, the mismatch bench, the pam4 bench and the blocks
-bench at tt, each named in its note, on the cells of commit COMMIT_SEGMENTS unless the note says
+bench at tt, each named in its note, on the cells of commit 2dccc7d unless the note says
 otherwise.
 
 **A chain that compressed its transitions.** The first PAM4 drive summed the MSB and LSB data
