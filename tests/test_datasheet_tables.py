@@ -81,7 +81,8 @@ def test_pam4_rows_of_one_corner_say_where_they_were_not_run(tables):
 def test_corners_stay_in_their_columns(tables):
     _, found = tables
     electrical, energy = found["Electrical characteristics"], found["Energy by block (pJ/bit)"]
-    assert row(energy, "Gm stages") == ["Gm stages", "gm_stage ×3", "0.101", "0.102", "0.103"]
+    assert row(energy, "Gm stages of both segments") == ["Gm stages of both segments", "gm_select ×2, gm_stage ×4",
+                                                         "0.101", "0.102", "0.103"]
     assert row(energy, "Total from the supplies")[2:] == ["1.051", "0.912", "1.263"]
     assert row(electrical, "Calibrated R moved by the comparator's 3σ (%)") == [
         "Calibrated R moved by the comparator's 3σ (%)", "3.53", "3.84", "3.73", "≤ 5", datasheet.MISMATCH]
