@@ -125,11 +125,13 @@ def held_codes(run):
     return {"term": int(figures["term_code"]), "trim": int(figures["trim_code"])}
 
 
-def run_all(run_folder):
-    cases = [(bench, corner) for corner in CROSSINGS for bench in ("blocks", "pam4", "lane")]
-    with ThreadPoolExecutor(RUNS_AT_ONCE) as pool:
-        trained = pool.submit(run_bench, "pam4", TRAINED_AT, run_folder)
+def run_all(run_folder, benches=BENCHES, at_once=RUNS_AT_ONCE):
+    cases = [(bench, corner) for corner in CROSSINGS for bench in ("blocks", "pam4", "lane") if bench in benches]
+    with ThreadPoolExecutor(at_once) as pool:
+        trained = pool.submit(run_bench, "pam4", TRAINED_AT, run_folder) if "pam4" in benches else None
         jobs = [pool.submit(run_bench, bench, corner, run_folder) for bench, corner in cases]
+        if trained is None:
+            return [job.result() for job in jobs]
         room = trained.result()
         held = held_codes(room)
         jobs += [pool.submit(run_bench, "pam4", corner, run_folder, held) for corner in HELD_AT]
@@ -208,8 +210,8 @@ def table_text(runs, rows, command):
     lines += ["## Misses", ""]
     lines += [f"- {escape(item)}" for item in misses] or ["- none"]
     lines += ["", "## Bench runs", "",
-              f"Wall and CPU time of each run, the CPU time including its ngspice and Icarus children. {RUNS_AT_ONCE} "
-              f"runs went at once, the blocks bench with `--workers {BLOCKS_WORKERS}`.", "",
+              "Wall and CPU time of each run, the CPU time including its ngspice and Icarus children. Up to "
+              f"{RUNS_AT_ONCE} runs went at once, the blocks bench with `--workers {BLOCKS_WORKERS}`.", "",
               "| Bench | Corner | Held codes | Result | Wall (min) | CPU (min) |", "|---|---|---|---|---|---|"]
     for run in runs:
         failure = outcome(run)[1]
@@ -237,15 +239,24 @@ def main(argv=None):
     parser.add_argument("--run", default=str(ROOT / "build" / "crossings"), help="run folder")
     parser.add_argument("--table-only", action="store_true",
                         help="write the table from the runs already recorded in the run folder")
+    parser.add_argument("--only", action="append", choices=BENCHES,
+                        help="run these benches again and keep the other benches' runs recorded in the run folder")
+    parser.add_argument("--at-once", type=int, default=RUNS_AT_ONCE, help="bench runs at once")
     args = parser.parse_args(argv)
     record = Path(args.run) / "runs.json"
     command = shlex.join(["python3", "benches/crossings.py", *(argv if argv is not None else sys.argv[1:])])
     try:
         if args.table_only:
             command, runs = load_runs(record)
+        elif args.only:
+            earlier_command, earlier = load_runs(record)
+            kept = [run for run in earlier if run.bench not in args.only]
+            runs = kept + run_all(args.run, args.only, args.at_once)
+            command = f"{earlier_command}, then {command}"
+            save_runs(runs, command, record)
         else:
             Path(args.run).mkdir(parents=True, exist_ok=True)
-            runs = run_all(args.run)
+            runs = run_all(args.run, BENCHES, args.at_once)
             save_runs(runs, command, record)
         text = table_text(runs, spec_rows(), command)
     except (OSError, ValueError, TypeError, KeyError) as error:

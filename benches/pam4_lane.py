@@ -132,15 +132,19 @@ def held_states(values):
     segment may put them out of order.
 
     A post latch on the wrong side moves its state by the MSB tap, 8 to 9 % of the span at PAM4
-    FFE code 3, while held states agree with their complements within 1.3 %, so the bound is 3 %.
+    FFE code 3, while held states agree with their complements within 1.3 % once the offset
+    that every state shares is taken out, so the bound is 3 % about that common offset. The
+    common offset itself is 1 to 7 mV at the slow corners with the clocks standing still, and
+    one past 10 % of the span is taken as a driver that is not odd.
     """
     differences = {state: pair[0] for state, pair in values.items()}
     span = max(differences.values()) - min(differences.values())
 
     # NRZ states use symbols 0 and 2 alone, so a state's complement is about the highest symbol
     top = max(max(state) for state in differences)
-    return span > 0 and all(abs(value + differences[(top - state[0], top - state[1])]) < 0.03 * span
-                            for state, value in differences.items())
+    sums = [value + differences[(top - state[0], top - state[1])] for state, value in differences.items()]
+    common = float(np.median(sums))
+    return span > 0 and abs(common) < 0.1 * span and all(abs(value - common) < 0.03 * span for value in sums)
 
 
 def static_states(setup, settings, trims, folder, states=STATES, name="trim", tilts=(TILT_A, 3 * TILT_A)):
@@ -503,6 +507,18 @@ TABLE_CODES = sorted(set(range(0, TRIM_CODES, 4)) | {TRIM_CODES - 1})
 TABLE_COMMAND = "python3 benches/pam4_lane.py tables"
 
 
+def odd_part(table):
+    """Each row's levels made odd about zero, level k as (level k - level 3-k) / 2.
+
+    With the clocks standing still the held levels at ss carry a common offset of about 1.3 mV
+    that the clocked driver does not show (0.2 mV in the incident wave of the segments' pulse
+    runs), and the logic bench's chopped search would read it as a level error. The tables keep
+    the odd part, which the held states of both patterns share with the clocked lane.
+    """
+    table = np.asarray(table, dtype=float)
+    return (table - table[:, ::-1]) / 2
+
+
 def level_tables(corners, run, workers):
     """Static levels at every fourth trim code and the last, at each corner, straight between."""
     def one(corner):
@@ -513,7 +529,7 @@ def level_tables(corners, run, workers):
         levels = {}
         for index in range(0, len(TABLE_CODES), workers):
             levels.update(levels_at(setup, settings, TABLE_CODES[index:index + workers], setup.folder / "levels"))
-        table = interpolate_levels(levels)
+        table = odd_part(interpolate_levels(levels))
         return {"term_code": settings["term"], "ffe_code": settings["ffe"], "run_codes": TABLE_CODES,
                 "levels_mv": [[round(value * 1e3, 3) for value in row] for row in table]}
 
@@ -533,7 +549,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     corners = level_tables(["tt", "ss", "ff"], args.run, args.workers)
     document = {"generator": f"{TABLE_COMMAND} (static levels of the schematic at codes "
-                             f"{', '.join(map(str, TABLE_CODES))}, straight between)",
+                             f"{', '.join(map(str, TABLE_CODES))}, straight between, their odd part)",
                 "codes": TRIM_CODES, "corners": corners}
     Path(args.out).write_text(json.dumps(document, indent=1) + "\n")
     return 0

@@ -98,8 +98,8 @@ Wire loads
 ~~~~~~~~~~
 
 No analog block is drawn, so we stand in for extraction by doubling every wire load of the
-driver and feedback cells: ``gm_stage``, ``fb_gm``, ``fb_shift``, ``cscg``, ``ffe_leg``,
-``tap_dac`` and ``term``. Each of them takes a subcircuit parameter ``wiring`` that multiplies
+driver and feedback cells: ``gm_stage``, ``gm_select``, ``fb_gm``, ``fb_shift``, ``cscg``,
+``ffe_leg``, ``tap_dac``, ``lsb_trim`` and ``term``. Each of them takes a subcircuit parameter ``wiring`` that multiplies
 its wire-load capacitors, and ``larix_tx`` hands its own ``wiring`` down through ``larix_driver`` to them. ``wireload``
 stays at 1 in every deck. The lane and blocks benches take ``--wiring``, which defaults to 2
 (``larix.spice.DRIVER_WIRING``), so every transistor figure of the sign-off is taken with the
@@ -159,21 +159,23 @@ steering switch's drop on top. The first lane ran 9 mA (10.06 mA at ss) and left
 
 We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted CG:
 
-* ``cscg`` carries a small amplifier that compares the common tail (``mtail``) with 0.189·vdd,
-  each lifted by a PMOS follower, and drives the CG pair's shared gate (``cgate``). The loop
-  holds every sink at the same drain voltage whatever the pad, the FFE code or the CS gate
-  level do, so the pad current cannot follow the pad voltage and the pulled side's resistance
-  is multiplied by the loop gain.
+* ``cscg`` carries an amplifier that compares the MSB stack's common tail (``mtail``) with
+  0.189·vdd and drives the CG pair's shared gate (``cgate``). The loop holds every sink at the
+  same drain voltage whatever the pad, the FFE code or the CS gate level do, so the pad current
+  cannot follow the pad voltage and the pulled side's resistance is multiplied by the loop gain.
+  The LSB stack has a loop of its own that holds ``ltail`` at ``mtail`` (see "PAM4 mode").
 * ``bias`` holds its 20-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
   own, so the sinks mirror 75 times the reference at the drain voltage they really see.
-* The gate carries 2 pF, which puts the loop's bandwidth far below the data rate. The gate
-  does not move with the data, and the loop sees only the average of the tail's dip at each
-  crossing.
-* The CS pair is 850 ``nmos_lvt`` fins. Its gate is the gm3 output, whose high level is 0.58 V
-  at ss, 0.67 V at tt and 0.73 V at ff, so the CS takes what that level leaves it. At ss it
-  takes 0.11 V at FFE code 0, which leaves the CG its 0.1 V with 10 % over current.
-* The CG pair is 1200 ``nmos_slvt`` fins, the smallest that keeps ``cgate`` under vdd − 0.1 V
-  at ss, where the amplifier can still drive it.
+* The gates carry 2 pF and 1 pF, and each amplifier has a Miller capacitor, which puts the
+  loops' unity gain near 14 MHz at tt, far below the data rate. The gates do not move with the
+  data, and the loops see only the average of the tails' dip at each crossing. At ss with the
+  pad current 10 % over, a clamp holds ``cgate`` near vdd − 0.07 V, so the sinks give way
+  there and the CG keeps its drop.
+* The CS pairs are 567 and 283 ``nmos_lvt`` fins (850 in all). Their gates are the gm3
+  outputs, whose high level is 0.57 V at ss, 0.63 V at tt and 0.73 V at ff, so the CS takes
+  what that level leaves it.
+* The CG pairs are 800 and 400 ``nmos_slvt`` fins (1200 in all), the smallest that keeps
+  ``cgate`` where the amplifier can drive it at ss.
 
 The table gives the static stack of the blocks bench at ss (``static_code*`` runs, see
 "Blocks bench"), with the CS gates at the gm3 levels of the PRBS runs, every unit on the
@@ -229,7 +231,7 @@ Code         Bits   Lane default     Meaning
 ``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
-``trim``     5      15               ``lsb_trim`` on the LSB stack's tail, 10 fins (2 % of a
+``trim``     5      15               ``lsb_trim`` on the LSB stack's tail, 8 fins (1.6 % of a
                                      unit) a code, code 15 a weight of one
 ``mode``     1      0                0 for NRZ, 1 for PAM4
 ============ ====== ================ =============================================================
@@ -345,7 +347,7 @@ fb1, fb2        ``fb_gm`` with a 40-fin pair and   the same
                 units of 3, 5 and 10 fins
 fb_shift        ``scale=0.5``, 50 µA a side        the same
 Stack in cscg   CS 567 fins, CG 800 fins           CS 283 fins, CG 400 fins
-Tail            748-fin sink and two thirds of     224-fin sink, a third of each unit
+Tail            748-fin sink and two thirds of     254-fin sink, a third of each unit
                 each unit left in the main path    and ``lsb_trim``
 =============== ================================== ==================================
 
@@ -374,10 +376,10 @@ Trim
 
 The segments switch fully, so the levels are straight without a trim. The trim corrects only
 what the currents do not: the termination's and the stack's dependence on the pad voltage, the
-mismatch of the two tails and the loops' offsets. ``lsb_trim`` adds five binary sinks of 10,
-20, 40, 80 and 160 fins to the LSB stack's 224-fin main sink, 50 µA or 2 % of a 2.5 mA unit a
-step, so codes 0 to 31 span the LSB weight from about 0.7 to 1.3 and code 15 is a weight of
-one. The register's reset code is 15. The range is set by the level comparator's 3σ trip over
+mismatch of the two tails and the loops' offsets. ``lsb_trim`` adds five binary sinks of 8,
+16, 32, 64 and 128 fins to the LSB stack's 254-fin main sink, 40 µA or 1.6 % of a 2.5 mA unit a
+step, so codes 0 to 31 span the LSB weight from about 0.6 to 1.4 at PAM4 FFE code 5 and code
+15 is a weight of one at every FFE code. The register's reset code is 15. The range is set by the level comparator's 3σ trip over
 the step and the loops' offsets, with two codes to spare at each end of either search, not by
 what the trim corrects.
 
@@ -723,8 +725,10 @@ equal, which is even spacing, where the chopped search finds the code where the 
 
 The first crossing lies half a code below the first search's code and the second half a
 code above the second search's code, so the trained code is the mean of the two codes,
-rounded down. A tie goes to the lower code, because RLM falls faster above the ideal code than
-below it. For example, searches ending on 12 and 14 give 13, and 12 and 13 give 12. The
+rounded up. A tie goes to the upper code, because the far end wants a little more LSB weight
+than the held levels balance: at ss, searches ending on 17 and 12 gave code 14 with a tie
+going down, and the lane's far-end RLM was 0.944 (clean-clone CI run of commit 84005f0, with
+10-fin trim steps). For example, searches ending on 12 and 14 give 13, and 12 and 13 give 13. The
 ``TRIM`` register takes the result when both searches succeed in PAM4 mode, and the ``trim``
 pins hold it through the word clock before the register has it. A search fails when its first
 answer is already 1 or when it reaches the far end without a 1. It then raises ``level_fail``,
@@ -2079,6 +2083,27 @@ Figure                       Meaning
 
 The 3σ figures are taken about the no-mismatch value, so a common shift counts as well as the
 spread.
+
+The same 30 seeds then draw ``delvtrand`` for every device of ``cscg`` and ``bias`` (a draw of
+its own for each seed, apart from the calibration's) into a static deck of the output cell: the
+bias cell, ``cscg``, ``tap_dac``, ``lsb_trim`` at its reset code, both ``ffe_leg``, both
+``term`` at the calibrated code and the far-end 100 Ω, with the CS and tap gates held by
+sources at the gm3 and tap levels of the blocks bench, PAM4 FFE code 3 and ``mode`` high. Two
+operating points give the pad difference with both segments driving one way (V_pp) and with
+the LSB segment reversed (V_pm), so the LSB weight is w = 2·(V_pp − V_pm)/(V_pp + V_pm).
+
+=============================== ==============================================================
+Figure                          Meaning
+=============================== ==============================================================
+``loop_weight_error_pct``       3 × rms over the seeds of w against its no-mismatch value (row
+                                ``loop_weight_offset``, 5 %)
+``loop_weight_error_max_pct``,  the largest of those errors, the seeds, and w with no
+``loop_seeds``,                 mismatch
+``loop_weight_nominal``
+``loop_outer_level_error_pct``  3 × rms of V_pp against its no-mismatch value, the outer
+                                level's spread from the bias replica and the loops (row
+                                ``pad_current_offset``, 15 %)
+=============================== ==============================================================
 
 Results
 ~~~~~~~

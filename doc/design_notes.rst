@@ -726,12 +726,32 @@ the pad current 10 % over and left the MSB CG 0.079 V. A clamp now holds ``cgate
 vdd − 0.07 V, so the sinks give way there, as they did with the single loop. The static stack
 at ss with 10 % over then kept 0.110, 0.133 and 0.105 V on the sink, CS and CG.
 
-**Trim step too fine for the slow corner.** Steps of 7 fins (1.4 % of a unit) could not keep
-two codes spare at ss: with the level comparator's trip ±3σ (7.36 mV) and ±5 % of loop residue
-the searches need LSB tails from 274 to 479 fins, 29.4 codes of 7 fins. The step is now 10
-fins (2 %) on a 224-fin base, so code 15 is a weight of one, and every search at the three
-corners keeps at least four codes spare. One code then moves the static RLM by about 0.01 to
-0.03.
+**Trim step too fine for the slow corner, then too coarse.** Steps of 7 fins (1.4 % of a unit)
+left too few codes spare at ss with the level comparator's trip ±3σ (7.36 mV) and the ±5 % of
+loop residue that the plan allows, so the first trim had steps of 10 fins (2 %) on a 224-fin
+base. In the clean-clone CI run of commit 84005f0, with PAM4 FFE code 5, one such code was
+3.1 % of the LSB weight. At ss the searches ended on 17 and 12, the mean rounded down to code
+14, whose DC weight was 0.970, and the far-end RLM read 0.944. The logic bench's chopped
+searches at ss landed a code high, where the static RLM of the level tables fell to 0.946. The
+steps are now 8 fins (1.6 % of a unit, 2.5 % of the weight at FFE code 5) on a 254-fin base, so
+code 15 is still a weight of one. With the boost loops' measured residue (3.7 % at ss at 3σ
+with the bias cell's draws) every search still keeps two codes spare.
+
+**The mean rounded down.** ``larix_level_cal`` took the lower code of a tie, because the held
+levels' RLM falls faster above the ideal code than below it. The far end wants the other way:
+a superposition of the ss segments' pulse runs of that CI run over the lane's 127 symbols gave
+a far-end RLM of 0.951 at the trained code 14, 0.970 one code up and 0.978 two codes up. The
+far-end levels of the 127 PRBS7 symbols are not odd (at tt −90.1, −28.1, +34.3 and +93.2 mV
+in that run), so the far end wants a slightly larger LSB weight than the held levels balance.
+A tie now goes to the upper code.
+
+**A common offset in the held levels at ss.** With the clocks standing still, every held level
+at ss carried about −1.3 mV (−6.5 mV at ss_low_rc), where the segments' pulse runs with the
+clocks running show 0.2 mV in the incident wave. A balanced tilt, half into each output of a
+latch, left it as it was, so it is not the tilt. We have not found its cause. It made the
+logic bench's chopped searches at ss land high, so the level tables keep the odd part of the
+levels (``odd_part`` in ``benches/pam4_lane.py``), and the check of held states now measures
+each state against the offset that all of them share.
 
 **States held with a post latch on the wrong side.** The first pam4 run at tt on the new trim
 trained to code 18 (searches 16 and 20) and read a far-end RLM of 0.929. At code 20 the state

@@ -433,7 +433,7 @@ crossings`` on the same cells (``doc/crossings.md``).
        comparator's 3σ trip moved each search 12 to 14 codes.
      - training range
      - The trim is sized from each corner's crossing, the 3σ trip over the step at the real
-       level and the loops' residue, with two codes spare at each end. Its step is 10 fins, 2 %
+       level and the loops' residue, with two codes spare at each end. Its step is 8 fins, 1.6 %
        of a unit.
      - ``level_rlm_at_3sigma`` of the mismatch bench at every corner, and the logic bench.
    * - SR1
@@ -455,7 +455,7 @@ crossings`` on the same cells (``doc/crossings.md``).
    * - SR3
      - A ±8 % trim spans ±4.5 mV against the comparator's 3σ of 7.2 mV.
      - training range
-     - 5 bits of 2 % a step, about ±30 %.
+     - 5 bits of 1.6 % of a unit a step, about ±24 % of a unit.
      - Mismatch bench training at the trip ±3σ, logic bench planted-offset cases.
    * - SR4
      - A second stack cell adds its own wire loads to each pad and lowers the return loss.

@@ -51,10 +51,11 @@ module larix_level_cal #(
   assign settled  = count >= COUNT_BITS'((first ? FIRST_SETTLE : SETTLE) - 1);
 
   // The first crossing lies half a code below its code and the second half a code above, so
-  // their midpoint is the mean of the two codes. A tie goes to the lower code, because RLM falls
-  // faster above the ideal code than below it, the inner spacing shrinking faster than the outer
-  // one grows.
-  assign sum = {1'b0, first_code} + {1'b0, code};
+  // their midpoint is the mean of the two codes. A tie goes to the upper code, because the far
+  // end wants a little more LSB weight than the held levels balance. At ss the lower code of a
+  // tie gave the lane a far-end RLM of 0.944, and a superposition of the two segments' pulses
+  // puts the upper one near 0.97.
+  assign sum = {1'b0, first_code} + {1'b0, code} + 6'd1;
 
   // comparator answer into the word clock domain
   always_ff @(posedge clk or negedge rst_n)

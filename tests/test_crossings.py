@@ -65,3 +65,14 @@ def test_runs_are_recorded_and_read_back(tmp_path):
     (tmp_path / "empty.json").write_text("{}")
     with pytest.raises(ValueError):
         crossings.load_runs(tmp_path / "empty.json")
+
+
+def test_only_some_benches_run_again_and_the_others_are_kept(tmp_path, monkeypatch):
+    earlier = [run("lane", "ss_cold", "bit_errors = 0\n"), run("pam4", "ss_cold", "rlm = 0.90\n")]
+    crossings.save_runs(earlier, "first command", tmp_path / "runs.json")
+    again = [run("pam4", "ss_cold", "rlm = 0.97\n")]
+    monkeypatch.setattr(crossings, "run_all", lambda folder, benches, at_once: again)
+    assert crossings.main([str(tmp_path / "table.md"), "--run", str(tmp_path), "--only", "pam4"]) == 0
+    command, runs = crossings.load_runs(tmp_path / "runs.json")
+    assert command.startswith("first command, then ")
+    assert [(entry.bench, entry.stdout) for entry in runs] == [("lane", "bit_errors = 0\n"), ("pam4", "rlm = 0.97\n")]

@@ -59,6 +59,13 @@ def test_a_latch_in_the_other_state_is_seen():
     assert pam4_lane.held_states(held([-0.03, -0.09, 0.09, 0.03]))
 
 
+def test_an_offset_that_every_state_shares_is_not_a_latch_in_the_other_state():
+    # ss_low_rc: about -6.5 mV on every held level, 4.6 % of the span
+    assert pam4_lane.held_states(held([-0.1004, -0.0417, 0.0288, 0.0873]))
+    # the MSB tap on one state, 29 mV, on top of the same offset
+    assert not pam4_lane.held_states(held([-0.1004 + 0.029, -0.0417, 0.0288, 0.0873]))
+
+
 def test_every_state_has_its_complement():
     for symbol, previous in pam4_lane.STATES:
         assert (3 - symbol, 3 - previous) in pam4_lane.STATES
@@ -171,3 +178,10 @@ def test_level_figures_leave_out_the_rlm_of_levels_out_of_order():
     outer = pam4_lane.design_outer_level_v(3)
     levels = {5: np.array([-1, -1 / 3, 1 / 3, 1]) * outer, pam4_lane.NOMINAL_TRIM: np.array([-1, 0.4, 0.3, 1]) * outer}
     assert "untrimmed_rlm" not in pam4_lane.level_figures(levels, 5, 3)
+
+
+def test_tables_keep_the_odd_part_of_the_levels():
+    table = np.array([[-110.0, -37.0, 34.0, 107.0], [-3.0, -1.0, 1.0, 3.0]])
+    odd = pam4_lane.odd_part(table)
+    assert odd[0] == pytest.approx([-108.5, -35.5, 35.5, 108.5])
+    assert odd[1] == pytest.approx(table[1])

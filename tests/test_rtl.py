@@ -107,20 +107,20 @@ def below(code_at):
 
 def test_level_training_searches_twice_and_takes_the_mean(tmp_path):
     result = rtl.level_train(above(12), below(14), tmp_path)
-    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (12, False, 12, 13, 32)
+    assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (13, False, 12, 13, 32)
     assert result.trace == ([(1, code, code >= 12) for code in range(13)]
                             + [(2, code, code < 14) for code in range(31, 12, -1)])
 
 
-def test_level_training_rounds_a_tie_down(tmp_path):
+def test_level_training_rounds_a_tie_up(tmp_path):
     # crossings at 11.5 and 14.5 meet at 13, at 11.5 and 13.5 they tie between 12 and 13
     assert rtl.level_train(above(12), below(15), tmp_path / "odd").code == 13
-    assert rtl.level_train(above(12), below(14), tmp_path / "even").code == 12
+    assert rtl.level_train(above(12), below(14), tmp_path / "even").code == 13
 
 
 def test_searches_start_at_the_ends_whatever_the_start_code(tmp_path):
     result = rtl.level_train(above(5), below(7), tmp_path, start_code=20)
-    assert (result.code, result.first_code, result.second_code) == (5, 5, 6)
+    assert (result.code, result.first_code, result.second_code) == (6, 5, 6)
     assert result.trace[0] == (1, 0, False) and result.trace[-1] == (2, 6, True)
 
 
@@ -154,7 +154,8 @@ def test_planted_offset_cancels_in_both_methods(tmp_path, offset):
     complement = rtl.level_train(tables["high_a"], tables["high_b"], tmp_path / "complement")
     chopped = rtl.level_search(tables["high_a"], tables["high_b"], tmp_path / "chop", chop=True,
                                swapped_a=tables["swapped_a"])
-    assert complement.code == chopped.code == 12
+    # the searches' mean is 12.5 either way, and a tie goes to the upper code
+    assert complement.code == chopped.code == 13
     # each search ends on the first code past its crossing, 8.3 or 16.3
     expected = (17, 8) if offset < 0 else (9, 16)
     assert (complement.first_code, complement.second_code) == expected

@@ -141,7 +141,7 @@ def expected_training(levels, offset=0.0, chop=False, start=TRIM_RESET, hysteres
                                 lambda code: comparator.decide(pad_mean(levels[code], PATTERN_0222), False))
     if failed:
         return Training(start, True, first, second, decisions)
-    return Training((first + second) // 2, False, first, second, decisions)
+    return Training((first + second + 1) // 2, False, first, second, decisions)
 
 
 def rlm(row):
