@@ -1211,14 +1211,12 @@ Figure                      Meaning
 ``pam4_static_rlm``         RLM of the held levels, printed only when they are in order
 =========================== ==================================================================
 
-In the clean-clone CI run of commit ab44b7b the static
-de-emphasis rose from 0.00 to 6.14 dB over the eight codes and the PAM4 levels were −94.7,
-−33.9, 33.9 and 94.7 mV (static RLM 0.963 at trim code 12). With the tap's sign reversed in
-``ffe_leg`` every code read the negative of that, so one code counts. With bits 0 and 1 of
-``tap_dac`` crossed, code 1 read 1.47 dB and code 2 0.72 dB, so two codes count. With the LSB
-pair of ``pam4_sum`` swapped, one step of the four levels rises. Each was one run of
-``python3 benches/static.py --corner tt`` on a copy of the tree of commit f4a65cc with the
-fault's patch applied, and the faults check of the CI run caught all three.
+In the clean-clone CI run of commit d34bfa5 the static de-emphasis rose from 0.00 to 6.25 dB
+over the eight codes and the PAM4 levels were −113.6, −37.7, 37.6 and 113.5 mV (static RLM
+0.995 at trim code 15). In the faults check of the same run, with the tap's sign reversed in
+``ffe_leg`` one code counted, with bits 0 and 1 of ``tap_dac`` crossed two codes counted, and
+with the LSB main mux's outputs swapped into the LSB segment's gm1 the levels read −15.3,
+−135.9, 135.9 and 15.3 mV, so one step of the four rose.
 
 Phase scan
 ----------

@@ -370,7 +370,7 @@ The landed PAM4 lane was run outside the sign-off with its MSB and LSB paths apa
 crossings of the ranges (RV1 to RV3), a first amendment that kept one chain and trained its
 drive against a reference was read by a reviewer (AR1 to AR5), and the plan that replaced it,
 two fully switched segments of the driver, was read once more (SR1 to SR5). No limit was eased.
-The runs that cover the fixes are the clean-clone CI run of commit COMMIT_CI and ``make
+The runs that cover the fixes are the clean-clone CI run of commit d34bfa5 and ``make
 crossings`` on the same cells (``doc/crossings.md``).
 
 .. list-table::

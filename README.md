@@ -33,29 +33,30 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit ab44b7b: `.ci/run`, which ends in `signoff run
-signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it,
-which passed in 26 min 29 s on 8 cores. Its bench and fault runs took 145 CPU minutes in all
-(`doc/design_notes.rst`, "Sign-off time"), so a machine of 2 cores needs about 75 minutes of
-CI's 120. A second clean-clone run, of commit ae526a2, passed in 25 min 1 s with 132 CPU minutes
-and the same verdict. Each lane figure comes from a transient of 127 PRBS7 bits
-after a 24-bit lead-in and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in,
-so they are counts and not error rates.
+from the clean-clone CI run of commit d34bfa5: `.ci/run`, which ends in `signoff run
+signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it. It
+took 24 min 17 s on 8 cores, and its bench and fault runs took 155 CPU minutes in all
+(`python3 -m larix.cputime` on its run folder), so a machine of 2 cores needs about 80 minutes
+of CI's 120. Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in
+and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and
+not error rates.
 
-**Verdict of that run: SIGNOFF OPEN.** Every row of the NRZ specification is met at tt, ss and
-ff with the PAM4 hardware present and off. Every PAM4 row is met but `pam4_rlm`, whose far-end
-RLM at ff is 0.917 against 0.95, and it stands on `signoff/pending` with its three attempts.
-The two rows of the PAM4 eye in the IBIS-AMI view are not built yet and stand there too.
-`spec` passed 40 of 43 items and `faults` caught 6 of 6. The last release run (`signoff run
-signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended in SIGNOFF FAIL,
-with every NRZ row met and the eleven PAM4 rows not built, so Larix is not signed off.
+**Verdict of that run: SIGNOFF FAIL**, for one reason only: the pending list still held the row
+of `pam4_rlm`, which that run met at every corner, and a pending row under which nothing fails
+is itself a failure. The row is gone, and every other item that failed stands on
+`signoff/pending`. `spec` passed 46 of 50 items and `faults` caught 6 of 6. Every row of the NRZ
+specification and every PAM4 row is met at tt, ss and ff but the two rows of the PAM4 eye in the
+IBIS-AMI view, which are not built yet, and the project's own row `pad_current_offset`. The last
+release run (`signoff run signoff/larix.toml --release` on commit df098d8, before the PAM4
+mode) ended in SIGNOFF FAIL, so Larix is not signed off.
 
-The output stack carries 7.5 mA, and a gain-boosted common gate holds the sinks' drain at
-0.189·vdd, so every device under the pulled pad but the CS pair at FFE code 7 keeps 0.1 V at
-ss (`doc/design.rst`, "Output stack"). The PAM4 mode adds an LSB copy of the serializer,
-`pam4_sum` ahead of gm1, a second, smaller `ffe_leg` for the LSB tap and `level_sense`, a
-low-pass of the pads into a second StrongARM (`doc/design.rst`, "PAM4 mode"). In NRZ the summer
-gives gm1 the drive that the main mux gave it, and the LSB path is off.
+The driver is two fully switched segments on the same pads. The MSB segment carries two thirds
+of the pad current and the LSB segment one third, each through its own half-size gm1 and gm2,
+feedback cells and gm3, into one `cscg` with two stacks, so the four PAM4 levels are made by
+currents into the calibrated termination as the two NRZ levels are (`doc/design.rst`, "PAM4
+mode"). In NRZ both segments carry the same bit. The output stack carries 7.5 mA, and
+gain-boosted common gates hold the sinks' drain at 0.189·vdd, the LSB stack's loop holding its
+tail at the MSB stack's.
 
 The benches train themselves before they measure. Each simulates the replica and the
 StrongARM comparator at its corner, runs the calibration RTL (`larix_cal`, in Icarus) against
@@ -70,40 +71,36 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 |---|---|---|---|---|
 | Termination, 6 bits | 25 | 41 | 9 | calibration RTL on the replica at the corner |
 | FFE in NRZ, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
-| FFE in PAM4, 3 bits | 3 | 3 | 3 | model at ss, `python3 -m larix.model choose-pam4 --corner ss` |
+| FFE in PAM4, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose-pam4 --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
-| PAM4 LSB trim, 5 bits | 13 | 12 | 9 | level training RTL on `level_sense` at the corner |
+| PAM4 LSB trim, 5 bits | 15 | 15 | 15 | level training RTL on `level_sense` at the corner |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 162 | 148 | 162 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.95 | 0.91 | 0.94 | ≥ 0.55 at ss | lane |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.13 | 0.94 | 1.38 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Energy of the idle LSB serializer (pJ/bit) | 0.0017 | 0.0020 | 0.0020 |  | lane |
-| Pad current at the lane's codes (mA) | 7.53 | 7.34 | 7.54 | 7.5 planned | lane |
-| Model eye height and width error (%) | | 0.3, 2.4 | | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 160.5, 0.8 | 148.0, 0.3 | 163.7, 1.0 | ≤ 20 % at ss | lane |
-| IBIS-AMI eye width (UI) and error (%) | 0.927, 2.5 | 0.938, 3.3 | 0.929, 1.5 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.24 | 0.74 | 1.07 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 13.9 | 15.2 | 13.9 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 49.5 | 48.6 | 50.0 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 50.3 | 50.4 | 50.7 | ≤ 55 | blocks |
-| Rout at the reset code 32, lowest / highest (Ω) | 46.4 / 47.1 | 51.8 / 54.4 | 39.6 / 39.9 | 45 / 55 (stretch) | blocks |
-| Return loss to 8 GHz, worst (dB) | 8.37 | 8.15 | 8.52 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.73 | 6.03 | 5.78 | ≥ 4.5 | blocks |
+| Far-end eye height (mVppd) | 159 | 135 | 161 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.94 | 0.92 | 0.94 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.88 | 1.28 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Pad current at the lane's codes (mA) | 7.48 | 7.32 | 7.54 | 7.5 planned | lane |
+| Model eye height and width error (%) |  | 3.1, 0.7 |  | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 161.8, 1.5 | 136.6, 1.0 | 164.1, 1.8 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.65 | 2.44 | 0.77 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 14.2 | 17.1 | 14.1 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 49.4 | 48.7 | 50.1 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 50.3 | 50.3 | 50.7 | ≤ 55 | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.37 | 8.16 | 8.51 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 5.94 | 6.77 | 5.82 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Largest and smallest FFE step over the mean step | 1.25, 0.82 | 1.13, 0.92 | 1.31, 0.80 | 0.5 to 2 planned | blocks |
-| Tap skew at the output gates (ps) | −2.65 | −1.33 | −4.26 | ±6 planned | blocks |
-| Lowest pad, static, 10 % over current (V) | 0.389 | 0.361 | 0.422 |  | blocks |
-| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.122, 0.050, 0.189 | 0.100, 0.098, 0.119 | 0.133, 0.033, 0.238 | 0.1 at ss | blocks |
-| Stack's own resistance, pulled side (kΩ) | 15.3 | 1.5 | 44.6 | ≥ 1 at ss | blocks |
-| fb_shift sources, lowest (V) | 0.136 | 0.119 | 0.177 | 0.1 | blocks |
-| Model eye width at 1e-12, FFE code 5 (UI) | 0.799 | 0.796 | 0.795 | ≥ 0.40 at ss (stretch 0.50) | blocks |
-| Model eye height at 1e-12, FFE code 5 (mV) | 143 | 129 | 144 |  | blocks |
+| Tap skew at the output gates (ps) | −1.59 | −1.75 | −3.16 | ±6 planned | blocks |
+| Skew of the LSB segment's gm3 in NRZ (ps) | 0.16 | 0.32 | 0.08 | ±3 planned | blocks |
+| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.132, 0.055, 0.180 | 0.111, 0.105, 0.118 | 0.139, 0.033, 0.238 | 0.1 at ss | blocks |
+| Stage tails, lowest (V) | 0.107 | 0.099 | 0.126 | 0.1 planned | blocks |
+| Model eye width at 1e-12, FFE code 5 (UI) | 0.806 | 0.788 | 0.799 | ≥ 0.40 at ss (stretch 0.50) | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
+| LSB weight moved by the boost loops, 3σ (%) | 0.96 | 3.56 | 0.52 | ≤ 5 | mismatch, 30 seeds |
+| Held outer level moved by bias and loops, 3σ (%) | 33.5 | 35.0 | 35.4 | ≤ 15 planned | mismatch, 30 seeds |
 | Logic tests failing, of 98 | 0 | | | 0 | logic |
-| Routed logic, worst setup / hold slack (ns) | 0.0037 / 0.0188 | | | ≥ 0 at slow and fast | flow |
+| Routed logic, worst setup / hold slack (ns) | 0.0047 / 0.0203 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
 | Synthesised logic, setup slack into the lanes (ns) | 0.1088 | | | ≥ 0 at slow | sta |
 | FFE codes whose static de-emphasis rises, and the four held PAM4 levels in order | 8, 3 of 3 steps | | | 8, 3 | static |
@@ -111,44 +108,41 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | PAM4 figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Symbols in error, of 127 | 0 | 0 | 0 | 0 (at tt first) | pam4 |
-| Worst far-end eye height (mV) | 34.6 | 28.3 | 38.3 | ≥ 25 at ss | pam4 |
-| Worst far-end eye width (UI) | 0.563 | 0.533 | 0.483 | ≥ 0.40 at ss | pam4 |
-| Eye heights, low, middle, high (mV) | 40.8, 38.8, 34.6 | 28.3, 29.4, 29.2 | 45.3, 54.8, 38.3 | | pam4 |
-| RLM at the far end | 0.975 | 0.980 | **0.917** | ≥ 0.95 | pam4 |
-| Energy at 32 Gb/s (pJ/bit) | 0.750 | 0.614 | 0.925 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
+| Worst far-end eye height (mV) | 42.2 | 36.0 | 41.1 | ≥ 25 at ss | pam4 |
+| Worst far-end eye width (UI) | 0.493 | 0.478 | 0.495 | ≥ 0.40 at ss | pam4 |
+| RLM at the far end | 0.965 | 0.962 | 0.962 | ≥ 0.95 | pam4 |
+| Energy at 32 Gb/s (pJ/bit) | 0.739 | 0.607 | 0.910 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
 | Level training failed | 0 | 0 | 0 | 0 | pam4 |
-| Trained trim code, and the codes of the two searches | 13 (15, 12) | 12 (14, 10) | 9 (11, 8) | 5 bits | pam4 |
-| Level comparator's trip (mV) | 0.93 | 0.82 | 1.19 |  | pam4 |
-| Static outer and inner level at the trained code (mV) | 98.6, 33.9 | 72.5, 23.9 | 127.7, 43.8 |  | pam4 |
-| Static RLM at the trained code | 0.984 | 0.998 | 0.985 |  | pam4 |
-| Static compression with no trim, code 9 (%) | 25.0 | 17.2 | 4.3 | 5 planned | pam4 |
-| MSB to LSB skew at pam4_sum (ps) | −0.10 | −0.17 | −0.10 | ±3 planned | pam4 |
-| Model eye height and width error (%) | | 1.3, 2.5 | | ≤ 20 at ss | pam4 |
-| Model worst eye width at 1e-6, PAM4 FFE code 3 (UI) | | 0.463 | | ≥ 0.25 at ss (stretch 0.35) | blocks |
+| Trained trim code, and the codes of the two searches | 15 (16, 13) | 15 (17, 12) | 15 (17, 13) | 5 bits | pam4 |
+| Held outer level at the trained code (mV) | 117.4 | 107.9 | 118.7 |  | pam4 |
+| Held outer level against 25 Ω × the design current (%) | −2.2 | −10.1 | −1.1 | ±15 | pam4 |
+| Static RLM at the trained code | 0.994 | 0.984 | 0.997 |  | pam4 |
+| Static RLM with no trim, code 15 | 0.994 | 0.984 | 0.997 | ≥ 0.95 | pam4 |
+| Superposition error of the segments (%) | −0.23 | −0.44 | −0.13 | ±3 | pam4 |
+| Skew of the LSB segment after the MSB (ps) | 0.60 | 0.91 | 0.29 | ±3 | pam4 |
+| Model eye height and width error (%) |  | 13.3, 1.4 |  | ≤ 20 at ss | pam4 |
+| Model worst eye width at 1e-6, PAM4 FFE code 5 (UI) |  | 0.380 |  | ≥ 0.25 at ss (stretch 0.35) | blocks |
 | Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
-| Static RLM trained with that offset either way | 0.984 | 0.998 | 0.987 |  | mismatch, 30 seeds |
+| Static RLM trained with that offset either way | 0.995 | 0.984 | 0.997 |  | mismatch, 30 seeds |
 
-The CS pair at FFE code 7 keeps 0.083 V at ss (0.098 V with 10 % over current) against the
-stack budget's 0.1 V, because its gate stands at the gm3 high level and it is sized to leave
-the CG its 0.1 V at code 0. The far-end RLM of PAM4 at ff is 0.917, although the static levels
-at the trained code give 0.985 and the pad levels at their best sampling phase give 0.987: at ff
-the edges between outer and inner levels take a share of the pattern means that the training's
-operating points miss, and the code where the pads' means balance is not the code where the
-far-end levels are most even (`doc/design_notes.rst`, "Far-end RLM at ff on a code trained from
-operating points"). With no trim the static outer levels lie 25 % inside the line through the
-inner ones at tt, against the 5 % of the budget, and the trained code evens them to a static
-RLM of 0.984. These misses, the IBIS view's four misses and the crossings' misses stand on
-`signoff/pending`. The datasheet, `doc/datasheet.rst`, carries these figures with energy block
-by block, generated from the same run.
+The CS pair at FFE code 7 keeps 0.085 V at ss (0.105 V with 10 % over current) against the
+stack budget's 0.1 V, because its gate stands at the gm3 high level. The mismatch bench shows
+that the held outer level moves by 33 to 35 % at 3σ over its 30 seeds, mostly through the
+20-fin replica sink in `bias` that sets the sinks' current, against the plan's 15 %
+(`doc/design_notes.rst`, "Pad current spread by the bias replica"). These misses, the IBIS
+view's four misses and the crossings' misses stand on `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, carries these figures with energy block by block, generated from the same
+run.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
-apart, were run once with the lane and the blocks bench on the cells of commit b80cbe7, outside
-the sign-off. Every lane carried its 127 bits with no error, with far-end eyes of 117 to
-177 mVppd and 0.87 to 0.95 UI. ss, 0.665 V, 105 °C with R −15 % and C +10 % gives 117 mVppd,
-against 98.3 mVppd on the first output stack. The blocks bench stops in its tap-skew
-measurement at the two crossings with low resistors at ss, and ss_cold misses `rout_high` with
-56.4 Ω and keeps four current sources under 0.1 V (`doc/design_notes.rst`, "The six crossings
-with the boosted stack").
+apart, were run once with the lane, blocks and pam4 benches by `make crossings`, outside the
+sign-off, and `doc/crossings.md` holds the table. Every lane carried its 127 bits and every
+PAM4 lane its 127 symbols with no error, and the level training found code 15 at every
+crossing. At ss, 0.665 V, 105 °C with R −15 % the PAM4 eye falls to 21.4 to 23.5 mV, its RLM to
+0.941 to 0.943 and its held outer level to 18.9 % under its design value, and at ff, −40 °C
+with R +15 % and C +10 % the return loss is 7.99 dB. A PAM4 lane trained at 25 °C at ff with R
+−15 % and C −10 % kept its RLM at −40 and 105 °C on the codes found there (0.962 and 0.968
+against 0.965).
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
@@ -194,11 +188,11 @@ waveforms of both edges into 50 Ω to ground and to Vcc, C_comp with the on-die 
 differential pin pair `padp`, `padn`. The tables are taken at the calibrated termination code
 of each corner with the tap off. Its `[Algorithmic Model]` names the AMI library
 `larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it. In its min
-column the V-t levels into the fixture to ground lie 9.1 and 10.1 mV from the V-I crossings,
+column the V-t levels into the fixture to ground lie 12.3 and 13.7 mV from the V-I crossings,
 over the 5 mV that the generator allows, so the file was written with `--keep-misses` and names
 both misses in its header. They stand on `signoff/pending` with two more misses of the view:
-C_comp at ss is 345 fF against the plan's 330 fF, with the LSB tap pair of the PAM4 mode on the
-pads, and the min rising ramp is faster than typ's.
+C_comp at ss is 351 fF against the plan's 330 fF, with the LSB tap pair of the PAM4 mode on the
+pads, and the max rising ramp is slower than typ's.
 
 The AMI library is C++, built by `make ami`. It applies only what the IBIS buffer lacks: the
 FFE tap of the chosen code with the timing and weights fitted to the transistor pulses of
@@ -259,6 +253,7 @@ make training_pam4 # one PAM4 bring-up with the level training, plotted in doc/p
 make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
 make ami      # the AMI library views/larix_tx_x86_64.so
 make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 30 minutes
+make crossings # lane, blocks and pam4 at the six crossings, and a PAM4 lane trained at 25 C run cold and hot
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
 
@@ -277,16 +272,16 @@ prints `signoff/pending`.
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
 | `blocks` | on the driver alone, with sources in place of the quarter-rate muxes: calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive, and the model, with its PAM4 eye and its choice of the PAM4 FFE code at ss |
-| `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the MSB to LSB skew and, at ss, the model's eye of the same symbols |
-| `mismatch` | the calibration search on the replica and StrongARM, and the trip of the level comparator, over 30 fixed seeds of threshold mismatch, and the RLM that the level training reaches with the level comparator's trip 3σ either side |
+| `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the held outer level and the static RLM with no trim, pulse runs of each segment for their skew and superposition and, at ss, the model's eye of the same symbols |
+| `mismatch` | the calibration search on the replica and StrongARM, the trip of the level comparator, and the output cell with the bias cell (the LSB weight and the outer level), over 30 fixed seeds of threshold mismatch, and the RLM that the level training reaches with the level comparator's trip 3σ either side |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 | `sta` | `larix_top` through the flow's synthesis alone, then the setup slack at the slow Liberty corner with ideal clocks, over every path and into the lanes |
 | `static` | at tt, the driver's held levels from operating points: the static de-emphasis of the eight FFE codes in NRZ and the four PAM4 levels |
 
 Six planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`static_deemph_steps`, one code rising), the LSB pair's gates swapped in
-`pam4_sum` (`static_pam4_level_order`, one of three level steps rising), two code bits crossed
+reversed in `ffe_leg` (`static_deemph_steps`, one code rising), the LSB main mux's outputs
+swapped into the LSB segment's gm1 (`static_pam4_level_order`, one of three level steps rising), two code bits crossed
 in `tap_dac` (`static_deemph_steps`, two codes rising), the calibration stepping the wrong way
 (`logic_failures`), the second level search with both inversions, which keeps the level
 comparator's offset (`logic_failures`, through the planted-offset cases), and the lanes' output
