@@ -250,8 +250,8 @@ specification judges the total from the supplies.
 .. include:: datasheet_tables.rst
 
 In that run every row of the NRZ specification met its limit at tt, ss and ff, with the PAM4
-hardware present and off. The lowest Rout after calibration was 48.3 Ω at ff and the highest
-50.7 Ω at ff. The energy at tt was 1.133 pJ/bit, under both the 2.0 pJ/bit limit and the
+hardware present and off. The lowest Rout after calibration was 48.7 Ω at ss and the highest
+50.7 Ω at ff. The energy at tt was 1.056 pJ/bit, under both the 2.0 pJ/bit limit and the
 1.2 pJ/bit stretch goal, of which the idle LSB serializer of PAM4 took 0.0017 pJ/bit.
 
 PAM4 mode
@@ -263,8 +263,8 @@ word at 500 MHz and fills sixteen lanes, ``l0`` to ``l7`` with a and ``l8`` to `
 a xor b, in the order of the NRZ lanes. The driver has two segments on the pads, each fully
 switched: the MSB segment carries two units of the pad current and the LSB segment one unit
 times the trim, and the tap subtracts the whole previous symbol through a second, smaller FFE
-leg. In NRZ both segments carry the same bit. In NRZ the LSB serializer is off, its lanes are held low and
-``trim_b`` is held.
+leg. In NRZ both segments carry the same bit, the LSB serializer is off, its lanes are held
+low and ``trim_b`` is held.
 
 The trim code evens the spacing of the four levels, and the bring-up finds it. After the
 termination calibration, and on every entry into PAM4, the sequencer runs the level training:
@@ -277,9 +277,10 @@ end of the range, and the bring-up then stops in FAIL with status code 6. The ho
 swap the comparator's inputs and send the complementary pattern in one search, which the logic
 never does.
 
-The PAM4 table above comes from the same sign-off run. In it every PAM4 row was met but the
-far-end RLM at ff, 0.917 against 0.95, although the static levels at the trained code give
-0.985 there. The mismatch rows come from the level comparator's 30 seeds at each corner.
+The PAM4 table above comes from the same sign-off run. In it every PAM4 row of the transistor
+lane was met at tt, ss and ff, with the far-end RLM at 0.962 to 0.965 and the trim trained to
+code 15 at every corner. The mean of the two searches rounds a tie up. The mismatch rows come
+from the level comparator's 30 seeds at each corner.
 
 Bring-up
 --------

@@ -294,15 +294,15 @@ to the next level costs one bit, and the driver's weights are binary (level = 2�
 ===== ====== ===== ================= =====================
 a b   Level  MSB   LSB (a xor b)     Static level at tt
 ===== ====== ===== ================= =====================
-0 0   0      0     0                 −98.6 mV
-0 1   1      0     1                 −33.9 mV
-1 1   2      1     0                 +33.9 mV
-1 0   3      1     1                 +98.6 mV
+0 0   0      0     0                 −117.4 mV
+0 1   1      0     1                 −38.9 mV
+1 1   2      1     0                 +38.9 mV
+1 0   3      1     1                 +117.4 mV
 ===== ====== ===== ================= =====================
 
 The static levels are the pad's differential voltage into the far-end 100 Ω with every latch,
-the tap's too, holding the symbol, at the trained trim code 13 and PAM4 FFE code 3, from the
-pam4 bench at tt in the clean-clone CI run of commit 6a1b2b1, so the tap takes its share. The
+the tap's too, holding the symbol, at the trained trim code 15 and PAM4 FFE code 5, from the
+pam4 bench at tt in the clean-clone CI run of commit d34bfa5, so the tap takes its share. The
 eight MSB lanes are the eight lanes of NRZ (``l0`` to ``l7``) and the eight LSB lanes are
 ``l8`` to ``l15``, in the same serial order.
 

@@ -771,6 +771,46 @@ the ±15 % outer-level budget, which counts the loops' offsets. The mismatch ben
 A larger replica needs a larger reference current or a mirror of its own, and neither has been
 tried.
 
+Crossings and temperature of the two-segment driver
+---------------------------------------------------
+
+Runs: ``make crossings`` (``benches/crossings.py``), whose table is ``doc/crossings.md``. The
+lane and blocks benches ran on the cells of commit 2dccc7d, whose LSB stack carries the same
+current at the reset trim code as those of commit d34bfa5, and the pam4 runs ran again on the
+cells of commit d34bfa5 (``--only pam4``). Every run calibrated and, in PAM4, trained at its
+own crossing.
+
+Every lane carried its 127 bits and every PAM4 lane its 127 symbols with no error, and the
+level training found code 15 at each crossing. At ss_cold Rout after calibration is now 49.5
+to 50.4 Ω, where the single stack of commit b80cbe7 gave 56.4 Ω, but four current sources still
+keep under 0.1 V there. The misses that remain are these, each on the pending list:
+
+* At ss_low_rc and ss_low_r (ss, 0.665 V, 105 °C, R −15 %) the held outer PAM4 level is 97.3 mV,
+  18.9 % under its design value, the worst eye 23.5 and 21.4 mV and the far-end RLM 0.943 and
+  0.941. We have not looked into why the outer level falls there.
+* At ff_high_rc the return loss is 7.99 dB, where the single stack gave 8.29 dB. The pads carry
+  about 5 fF more with two stacks (C_comp 350.9 fF at ss, 345.3 fF before).
+* At ss_low_rc and ss_low_r the blocks bench still stops in its tap-skew measurement.
+
+The CS pairs keep 0.03 to 0.07 V at the fast crossings and at ss_cold. The stack budget's
+0.1 V holds for the CS pair at ss only, because its gate stands at the gm3 high level, which
+rises with the corner.
+
+**Temperature.** The pam4 bench trained at ff, 0.735 V, 25 °C with R −15 % and C −10 % on term
+code 9 and trim code 15, then ran at −40 and 105 °C on those codes (AR3):
+
+=============== ========= ========= =========
+Figure          −40 °C    25 °C     105 °C
+=============== ========= ========= =========
+Outer level     118.7 mV  116.9 mV  107.6 mV
+Far-end RLM     0.962     0.965     0.968
+Worst eye       41.1 mV   41.5 mV   37.8 mV
+Static RLM      0.997     0.997     0.994
+=============== ========= ========= =========
+
+The single chain's outer level fell from 128 to 49 mV over the same span at this crossing. The
+segments' outer level falls 9 % from −40 to 105 °C, and the trained code holds the RLM.
+
 Sign-off time
 -------------
 
