@@ -33,22 +33,21 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 Every figure below is from transistor schematics with the driver wire loads ×2, except the
 model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit d34bfa5: `.ci/run`, which ends in `signoff run
+from the clean-clone CI run of commit 6f93e43: `.ci/run`, which ends in `signoff run
 signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it. It
-took 24 min 17 s on 8 cores, and its bench and fault runs took 155 CPU minutes in all
-(`python3 -m larix.cputime` on its run folder), so a machine of 2 cores needs about 80 minutes
-of CI's 120. Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in
-and each PAM4 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and
-not error rates.
+passed in 26 min 23 s on 8 cores, beside three runs of `make crossings` at the lowest priority,
+and its bench and fault runs took 166 CPU minutes in all (`python3 -m larix.cputime` on its run
+folder), so a machine of 2 cores needs about 85 minutes of CI's 120. The run before it, of
+commit d34bfa5 on the same cells, gave the same figures in 24 min 17 s and 155 CPU minutes.
+Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
+figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
 
-**Verdict of that run: SIGNOFF FAIL**, for one reason only: the pending list still held the row
-of `pam4_rlm`, which that run met at every corner, and a pending row under which nothing fails
-is itself a failure. The row is gone, and every other item that failed stands on
-`signoff/pending`. `spec` passed 46 of 50 items and `faults` caught 6 of 6. Every row of the NRZ
-specification and every PAM4 row is met at tt, ss and ff but the two rows of the PAM4 eye in the
-IBIS-AMI view, which are not built yet, and the project's own row `pad_current_offset`. The last
-release run (`signoff run signoff/larix.toml --release` on commit df098d8, before the PAM4
-mode) ended in SIGNOFF FAIL, so Larix is not signed off.
+**Verdict of that run: SIGNOFF OPEN.** `spec` passed 46 of 49 items and `faults` caught 6 of 6.
+Every row of the NRZ specification and every PAM4 row of the transistor lane is met at tt, ss
+and ff. The two rows of the PAM4 eye in the IBIS-AMI view are not built yet, and the project's
+own row `pad_current_offset` is missed; all three stand on `signoff/pending`. The last release
+run (`signoff run signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended
+in SIGNOFF FAIL, so Larix is not signed off.
 
 The driver is two fully switched segments on the same pads. The MSB segment carries two thirds
 of the pad current and the LSB segment one third, each through its own half-size gm1 and gm2,
