@@ -164,19 +164,16 @@ derate and the flow's extracted parasitics, and no router DRC marker. `doc/desig
 constraints and figures. In the CI run above the flow bench took 16.2 minutes on three cores
 beside the other benches, and 33 CPU minutes, three quarters of them in detailed routing.
 
-The NRZ eye above comes from `make lane` on commit df098d8 at FFE code 5 (162.6 mVppd, 0.951 UI,
-no bit in error in 127), before the PAM4 mode. The PAM4 eye comes from `make pam4` (`benches/bench.py pam4
---corner tt` with `--plot`) on commit 281032f, at the
-trained trim code 13 and PAM4 FFE code 3 (34.6 mV and 0.563 UI for the worst of the three eyes,
-no symbol in error in 127). The bathtub comes from
-the model run that chose FFE code 5, and the PAM4 bathtub from `python3 -m larix.model
-choose-pam4 --corner ss --run DIR --workers 2 --plot doc/plots/bathtub_pam4_ss.png` on commit
-5b5e875, the run that chose PAM4 FFE code 3. The PAM4 bring-up comes from `make training_pam4`
-on commit 281032f. The eye is
-made by `make lane`, the bathtub by `python3 -m larix.model choose --corner ss
---run build/choose_ss --workers 4 --plot doc/plots/bathtub_ss.png` and the channel's
-insertion loss by `make channel` and the routed logic by `make layout_plot` after `make flow`. The rows that are not met yet, and the parts not built yet,
-stand in `signoff/pending`.
+The NRZ eye above comes from `make lane` on commit b5df672, on the cells of the CI run, at FFE
+code 5 (159.4 mVppd, 0.942 UI, no bit in error in 127). The PAM4 eye comes from `make pam4`
+(`benches/bench.py pam4 --corner tt` with `--plot`) on the same commit, at the trained trim
+code 15 and PAM4 FFE code 5 (42.2 mV and 0.493 UI for the worst of the three eyes, RLM 0.965,
+no symbol in error in 127). The bathtub and the PAM4 bathtub come from `python3 -m larix.model
+choose --corner ss` and `choose-pam4 --corner ss` with `--workers 2 --plot` on commit 2dccc7d,
+the runs that chose FFE code 5 in both modes. The PAM4 bring-up comes from `make
+training_pam4` on commit 2dccc7d. The channel's insertion loss comes from `make channel` and
+the routed logic from `make layout_plot` after `make flow`. The rows that are not met yet, and
+the parts not built yet, stand in `signoff/pending`.
 
 ## Views for board teams
 
