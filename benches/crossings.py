@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 
 from larix import spice  # noqa: E402
-from wireloads import escape, limits_at, meets, minutes, outcome, spec_rows  # noqa: E402
+from wireloads import child_environment, escape, limits_at, meets, minutes, number, outcome, spec_rows  # noqa: E402
 
 BENCH = ROOT / "benches" / "bench.py"
 CROSSINGS = [entry["name"] for entry in spice.CROSSINGS]
@@ -90,12 +90,6 @@ class CrossingRun:
         return f"{self.bench}_{self.corner}"
 
 
-def child_environment():
-    # A bench reads the sign-off's header and netlist when they are set, so they are dropped
-    # to make it take our own corners and cells.
-    return {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-
-
 def run_bench(bench, corner, run_folder, held=None):
     folder = Path(run_folder) / f"{bench}_{corner}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -139,10 +133,6 @@ def run_all(run_folder, benches=BENCHES, at_once=RUNS_AT_ONCE):
 
 
 # Table
-
-def number(value, decimals):
-    return f"{value:.{decimals}f}" if math.isfinite(value) else str(value)
-
 
 def binding_rows(rows, bench, figure):
     """Rows of the figure that gate, at whatever locked corner they name, because a crossing is

@@ -167,13 +167,15 @@ We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted 
 * ``bias`` holds its 20-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
   own, so the sinks mirror 75 times the reference at the drain voltage they really see.
 * The gates carry 2 pF and 1 pF, and each amplifier has a Miller capacitor, which puts the
-  loops' unity gain near 14 MHz at tt, far below the data rate. The gates do not move with the
+  loops' unity gain near 14 MHz at tt (scratch AC runs of the output cell's loops on the cells
+  of commit 2dccc7d), far below the data rate. The gates do not move with the
   data, and the loops see only the average of the tails' dip at each crossing. At ss with the
   pad current 10 % over, a clamp holds ``cgate`` near vdd − 0.07 V, so the sinks give way
   there and the CG keeps its drop.
 * The CS pairs are 567 and 283 ``nmos_lvt`` fins (850 in all). Their gates are the gm3
-  outputs, whose high level is 0.57 V at ss, 0.63 V at tt and 0.73 V at ff, so the CS takes
-  what that level leaves it.
+  outputs, whose high level is 0.56 V at ss, 0.63 V at tt and 0.72 V at ff (blocks bench,
+  ``g3_high_v``, in the clean-clone CI run of commit 6f93e43), so the CS takes what that level
+  leaves it.
 * The CG pairs are 800 and 400 ``nmos_slvt`` fins (1200 in all), the smallest that keeps
   ``cgate`` where the amplifier can drive it at ss.
 

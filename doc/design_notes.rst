@@ -761,6 +761,24 @@ held states allowed 10 %. It now allows 3 % (held states agree within 1.3 %), an
 with three times the tilt finds the right states. The same training then gave 16, 14 and 15,
 and the lane at code 15 an RLM of 0.962.
 
+**A fault patch that crossed nothing.** The first ``tap_dac_bits_crossed`` patch for the new
+``tap_dac`` moved unit 1 to bit 1 and unit 2 to bit 0 only, so code 1 still steered one unit and
+code 2 two, and the static de-emphasis rose at every code. The faults check of the clean-clone CI
+run of commit 84005f0 reported it uncaught. The patch now also moves unit 3 to bit 0, as the
+earlier one did, so code 1 steers two units, and the run of commit 6f93e43 caught it with two
+codes rising.
+
+**A pending row left after its row was met.** The clean-clone CI run of commit d34bfa5 met
+``pam4_rlm`` at every corner, and ``signoff`` ended in SIGNOFF FAIL because ``signoff/pending``
+still held the row. The row was taken out, and the run of commit 6f93e43 ended in SIGNOFF OPEN.
+
+**The held-state check at the hot slow crossings.** The first pam4 runs at ss_low_rc and
+ss_low_r stopped in the check of held states, because every state there carried about −6.5 mV
+of common offset, 4.6 % of the span, over the 3 % that the check then allowed for each state on
+its own. The check now measures each state against the offset that they all share and allows
+that offset up to 10 % of the span, and both runs trained to code 15 (``make crossings
+--only pam4`` on the cells of commit d34bfa5).
+
 **Pad current spread by the bias replica.** With the bias cell's draws added to the loop deck,
 the held outer level moved by 33.5 % at 3σ over the 30 seeds at tt. One draw a device at a
 time gives the cause: the 20-fin replica sink in ``bias``, which sets the sinks' 75 to 1
