@@ -132,7 +132,7 @@ def held_states(values):
     segment may put them out of order.
 
     A post latch on the wrong side moves its state by the MSB tap, 8 to 9 % of the span at PAM4
-    FFE code 3, while held states agree with their complements within 1.3 % once the offset
+    FFE code 3 and more at higher codes, while held states agree with their complements within 1.3 % once the offset
     that every state shares is taken out, so the bound is 3 % about that common offset. The
     common offset itself is 1 to 7 mV at the slow corners with the clocks standing still, and
     one past 10 % of the span is taken as a driver that is not odd.
@@ -218,8 +218,8 @@ def interpolate_rows(rows):
     the outer segments beyond them.
 
     The LSB tail is a current DAC, so every level moves nearly straight with the code (the
-    level tables' first pattern's mean steps by 1.23 mV a code at tt and by 1.13 to 1.19 mV at
-    ss), and far from the crossing only the sign of an answer matters.
+    level tables' first pattern's mean steps by about 1 mV a code), and far from the crossing
+    only the sign of an answer matters.
     """
     run = sorted(rows)
     if len(run) < 2:
@@ -403,11 +403,14 @@ def level_figures(levels, trim, ffe_code):
 
 
 def segment_run(setup, settings):
+    """The segments' figures, and the pulse of both segments, which is the model's PAM4 pulse at
+    the lane's codes."""
     from larix import model
 
-    found = model.segment_figures(model.run_segment_pulses(setup, setup.folder / "segments", settings,
-                                                           min(3, spice.WORKERS)))
-    return {"superposition_error_pct": found.superposition_error_pct, "segment_skew_ps": found.skew_s * 1e12}
+    pulses = model.run_segment_pulses(setup, setup.folder / "segments", settings, min(3, spice.WORKERS))
+    found = model.segment_figures(pulses)
+    figures = {"superposition_error_pct": found.superposition_error_pct, "segment_skew_ps": found.skew_s * 1e12}
+    return figures, pulses["both"]
 
 
 def energy(setup, data, window):
@@ -458,17 +461,13 @@ def run_pam4(setup, plot=None, held=None):
     deck = setup.folder / "pam4.sp"
     deck.write_text(lane_deck(setup, msb, settings, stop, lsb_bits=lsb, data="pam4.dat", extra_vectors=MUX_PROBES,
                               title="Larix PAM4, PRBS7 symbols through the package channel"))
-    # The model's pulse run for the agreement rows goes beside the lane, which takes longer
+    # The segments' pulse runs go beside the lane, which takes longer. The run of both segments
+    # is the model's PAM4 pulse at the lane's codes, so the agreement rows take it too.
     with ThreadPoolExecutor(2) as pool:
         lane_run = pool.submit(spice.run, deck, setup.folder)
         segments = pool.submit(segment_run, setup, settings)
-        pulse_run = None
-        if setup.corner in AGREEMENT_CORNERS:
-            pulse_run = pool.submit(model.run_pulses, setup, setup.folder / "model", settings, [settings["ffe"]], 1,
-                                    "pam4")
         lane_run.result()
-        segment_figures = segments.result()
-        pulses = pulse_run.result() if pulse_run else None
+        segment_figures, both_pulse = segments.result()
 
     names = ["vfar", "v(padp)", "v(padn)"] + PROBES + MUX_PROBES
     names += [f"i(vdd_{name})" for name in SUPPLIES] + [f"i(vss_{name})" for name in RETURNS]
@@ -488,10 +487,10 @@ def run_pam4(setup, plot=None, held=None):
             figures["trim_second_code"] = found.second_code
         figures.update(level_fail=int(found.level_fail), trim_first_code=found.first_code, level_steps=found.steps,
                        level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
-    if pulses and found_eyes:
+    if setup.corner in AGREEMENT_CORNERS and found_eyes:
         figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
                                             CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
-                                            pulse=pulses[settings["ffe"]]))
+                                            pulse=both_pulse))
     figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail)
     if plot and found_eyes:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
