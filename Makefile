@@ -71,13 +71,13 @@ crossings: setup ami
 phasescan: setup
 	$(PYTHON) benches/phasescan.py --run $(PHASESCAN_RUN) --doc doc/phase_scan.md --plot doc/plots/phase_scan.png
 
-# IBIS-AMI library, built from the fitted tap header (python3 -m larix.ami fit writes it)
+# IBIS-AMI library, built from the fitted headers (python3 -m larix.ami fit and python3 benches/pam4_lane.py ami-fit write them)
 CXX = g++
 AMI_LIBRARY = views/larix_tx_x86_64.so
 
 ami: $(AMI_LIBRARY)
 
-$(AMI_LIBRARY): views/ami/larix_tx_ami.cpp views/ami/larix_tx_taps.h
+$(AMI_LIBRARY): views/ami/larix_tx_ami.cpp views/ami/larix_tx_taps.h views/ami/larix_tx_pam4.h
 	$(CXX) -std=c++17 -O2 -fPIC -shared -Wall -Wextra -o $@ views/ami/larix_tx_ami.cpp
 
 test: setup ami

@@ -41,17 +41,8 @@ def analyse(bits, data):
 
 def energy(setup, data, window):
     """Total from the supplies, and each block from its own ground return."""
-    currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
-    volts = {name: setup.vdd for name in SUPPLIES}
-    supplied = measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)
-    total = supplied["total"]
-
-    # a return reads positive, so it is negated to read as a supply
-    returns = {name: -data[f"i(vss_{name})"] for name in SUPPLIES}
-    returns["out"] = returns["out"] - data["i(vss_dac)"]
-    by_block = measure.energy_pj_per_bit(data["time"], returns, volts, window[0], window[1], BIT_RATE)
-    by_block["returns_total"] = by_block.pop("total")
-    by_block["total"] = total
+    supplied, by_block = measure.block_energy(data, SUPPLIES, setup.vdd, window[0], window[1], BIT_RATE)
+    total = by_block["total"] = supplied["total"]
 
     # In NRZ the LSB serializer of PAM4 has its tails off, and its phase buffer and mux4 still
     # toggle on the phases, so it is counted in the total and also shown apart

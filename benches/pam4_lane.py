@@ -17,6 +17,7 @@ from larix.lane import (CHANNEL, DRIVER_FILES, DRIVER_PATH, FIRST_PHASE, PROBES,
 
 SYMBOL_RATE = 16e9
 BIT_RATE = 2 * SYMBOL_RATE
+WORD_CLOCK_S = 2e-9
 
 # the MSB and LSB main muxes, whose data enter the two segments' gm1
 MUX_PROBES = [f"v({DRIVER_PATH}.{node})" for node in ("mainp", "mainn", "lsbp", "lsbn")]
@@ -413,10 +414,30 @@ def segment_run(setup, settings):
     return figures, pulses["both"]
 
 
+def ami_agreement(setup, settings, symbols, height_mv, width_ui):
+    """Far-end eye of the bench's symbols from the IBIS buffer's step through the channel and the
+    AMI library at the bench's codes, against the transistor eye."""
+    from larix import ami, ibis, model
+
+    found = ibis.channel_step(ibis.VIEW_FILE, ami.IBIS_CORNERS[setup.corner], setup, setup.folder / "ibis")
+    eyes, errors, _, _ = ami.pam4_ami_eye(found.step.time, found.step.value, found.low_v, symbols, LEAD_SYMBOLS,
+                                          CHECKED_SYMBOLS, settings["ffe"], settings["trim"], setup.corner)
+    return {
+        "ami_height_mv": eyes.height * 1e3,
+        "ami_width_ui": eyes.width,
+        "ami_rlm": eyes.rlm,
+        "ami_symbol_errors": errors,
+        "ami_height_error_pct": model.error_pct(eyes.height * 1e3, height_mv),
+        "ami_width_error_pct": model.error_pct(eyes.width, width_ui),
+    }
+
+
 def energy(setup, data, window):
-    currents = {name: data[f"i(vdd_{name})"] for name in SUPPLIES}
-    volts = {name: setup.vdd for name in SUPPLIES}
-    return measure.energy_pj_per_bit(data["time"], currents, volts, window[0], window[1], BIT_RATE)["total"]
+    """Total from the supplies, and each block from its own ground return, a bit at 32 Gb/s."""
+    supplied, by_block = measure.block_energy(data, SUPPLIES, setup.vdd, window[0], window[1], BIT_RATE)
+    figures = {"energy_pj_per_bit": supplied["total"]}
+    figures.update({f"energy_{name}_pj_per_bit": value for name, value in by_block.items()})
+    return figures
 
 
 def skew(data, window):
@@ -439,7 +460,7 @@ def skew(data, window):
 def run_pam4(setup, plot=None, held=None):
     """The PAM4 lane at one corner, calibrated and trained there, or on the term and trim codes
     that held gives, as a lane trained at another temperature would run."""
-    from larix import model
+    from larix import ami, model
 
     if held:
         settings, cal_fail, training = pam4_settings(held["term"]), 0, None
@@ -475,7 +496,7 @@ def run_pam4(setup, plot=None, held=None):
     figures, found_eyes = analyse(symbols, data)
     start = FIRST_PHASE + LEAD_SYMBOLS * UI
     window = (start, start + CHECKED_SYMBOLS * UI)
-    figures["energy_pj_per_bit"] = energy(setup, data, window)
+    figures.update(energy(setup, data, window))
     figures["msb_lsb_skew_ps"] = skew(data, window) * 1e12
     figures.update(dc_figures(levels, trim))
     figures.update(level_figures(levels, trim, settings["ffe"]))
@@ -486,11 +507,16 @@ def run_pam4(setup, plot=None, held=None):
         if found.second_code is not None:
             figures["trim_second_code"] = found.second_code
         figures.update(level_fail=int(found.level_fail), trim_first_code=found.first_code, level_steps=found.steps,
+                       level_training_us=found.word_clocks * WORD_CLOCK_S * 1e6,
                        level_trip_mv=training.trip_v * 1e3, level_common_mode_v=training.common_mode_v)
     if setup.corner in AGREEMENT_CORNERS and found_eyes:
         figures.update(model.pam4_agreement(setup, setup.folder / "model", settings, symbols, LEAD_SYMBOLS,
                                             CHECKED_SYMBOLS, figures["eye_height_mv"], figures["eye_width_ui"],
                                             pulse=both_pulse))
+
+    # The views carry the locked corners alone, so a crossing has no AMI figures
+    if setup.corner in ami.IBIS_CORNERS and found_eyes:
+        figures.update(ami_agreement(setup, settings, symbols, figures["eye_height_mv"], figures["eye_width_ui"]))
     figures.update(term_code=settings["term"], ffe_code=settings["ffe"], trim_code=trim, cal_fail=cal_fail)
     if plot and found_eyes:
         measure.plot_eye(data["time"], data["vfar"], UI, figures["center_s"], plot,
@@ -518,6 +544,14 @@ def odd_part(table):
     return (table - table[:, ::-1]) / 2
 
 
+def corner_levels(setup, settings, workers):
+    """Held levels at the table's codes, a few codes at a time, straight between, their odd part."""
+    levels = {}
+    for index in range(0, len(TABLE_CODES), workers):
+        levels.update(levels_at(setup, settings, TABLE_CODES[index:index + workers], setup.folder / "levels"))
+    return odd_part(interpolate_levels(levels))
+
+
 def level_tables(corners, run, workers):
     """Static levels at every fourth trim code and the last, at each corner, straight between."""
     def one(corner):
@@ -525,27 +559,78 @@ def level_tables(corners, run, workers):
         settings, cal_fail = transmitter_codes(setup)
         if cal_fail:
             raise RuntimeError(f"calibration failed at {corner}")
-        levels = {}
-        for index in range(0, len(TABLE_CODES), workers):
-            levels.update(levels_at(setup, settings, TABLE_CODES[index:index + workers], setup.folder / "levels"))
-        table = odd_part(interpolate_levels(levels))
+        table = corner_levels(setup, settings, workers)
         return {"term_code": settings["term"], "ffe_code": settings["ffe"], "run_codes": TABLE_CODES,
                 "levels_mv": [[round(value * 1e3, 3) for value in row] for row in table]}
 
     return {corner: one(corner) for corner in corners}
 
 
+# PAM4 fit of the AMI model
+
+AMI_FIT_COMMAND = "python3 benches/pam4_lane.py ami-fit"
+
+
+def ami_corner(corner, run, workers):
+    """One corner's PAM4 fit: the calibrated lane's held levels at the table's codes, the pulse
+    runs of both segments in PAM4 drive at every FFE code, and the NRZ code-0 run that the IBIS
+    buffer stands for."""
+    from larix import ami, model
+
+    setup = spice.Setup(corner, Path(run) / corner, from_signoff=False)
+    settings, cal_fail = transmitter_codes(setup)
+    if cal_fail:
+        raise RuntimeError(f"calibration failed at {corner}")
+    settings["trim"] = model.read_pam4_trim()
+    table = corner_levels(setup, settings, workers)
+    pulses = model.run_pulses(setup, setup.folder / "pam4_pulses", settings, ami.FFE_CODES, workers, "pam4")
+    reference = model.run_pulses(setup, setup.folder / "nrz_pulse", settings, [0], 1, "nrz")[0]
+    fits = ami.fit_pam4_codes(reference, pulses)
+    return ami.Pam4Corner(corner, settings["term"], setup.wiring, fits, table,
+                          ami.level_placement(table, settings["trim"]), float(reference.response.max()))
+
+
+def ami_fit(run, workers):
+    from larix import ami, model
+
+    command = f"{AMI_FIT_COMMAND} --run {run} --workers {workers}"
+    corners = {corner: ami_corner(corner, run, workers) for corner in ami.CORNERS}
+    default_code, default_trim = model.read_pam4_code_file(), model.read_pam4_trim()
+    filters, levels = ami.pam4_header_values(corners)
+    ami.PAM4_HEADER.write_text(ami.pam4_header_text(filters, levels, default_code, default_trim, command))
+    ami.PAM4_FIT_FILE.write_text(ami.pam4_fit_record(corners, default_code, default_trim, TABLE_CODES, command))
+    ami.build_library()
+    for name, found in corners.items():
+        print(f"term_code_{name} = {found.term}")
+        for code, fit in found.fits.items():
+            print(f"{name} code {code}: main {fit.main_weight:.4f} at {fit.main_time * 1e12:.2f} ps, "
+                  f"tap {fit.tap_weight:+.4f} at {fit.tap_time * 1e12:.2f} ps, residual {fit.residual_v[0] * 1e3:.2f} mV")
+        placed = found.levels[default_trim]
+        print(f"{name} trim {default_trim} levels {' '.join(f'{value:+.4f}' for value in placed)}, "
+              f"rlm {pam4.rlm(placed):.4f}")
+    return 0
+
+
 def main(argv=None):
     import argparse
     import json
 
-    parser = argparse.ArgumentParser(description="level tables of the logic bench from static transistor levels")
+    parser = argparse.ArgumentParser(description="generators from the static and pulse runs of the PAM4 drive")
     commands = parser.add_subparsers(dest="command", required=True)
-    tables = commands.add_parser("tables")
+    tables = commands.add_parser("tables", help="level tables of the logic bench")
     tables.add_argument("--run", required=True)
     tables.add_argument("--out", default=str(ROOT / "tests" / "cases" / "level_tables.json"))
     tables.add_argument("--workers", type=int, default=2)
+    fit = commands.add_parser("ami-fit", help="PAM4 filters and level placement of the AMI model")
+    fit.add_argument("--run", required=True)
+    fit.add_argument("--workers", type=int, default=2)
     args = parser.parse_args(argv)
+    if args.command == "ami-fit":
+        try:
+            return ami_fit(args.run, args.workers)
+        except (spice.SimulationError, ValueError, OSError, RuntimeError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     corners = level_tables(["tt", "ss", "ff"], args.run, args.workers)
     document = {"generator": f"{TABLE_COMMAND} (static levels of the schematic at codes "
                              f"{', '.join(map(str, TABLE_CODES))}, straight between, their odd part)",

@@ -92,6 +92,12 @@ PAM4 = [
         ("pam4_energy", "pam4_energy_stretch")),
     Row("Level training failed", "pam4", "level_fail", 0, SCHEMATIC, ("pam4_level_trained",)),
     Row("Trained LSB trim code", "pam4", "trim_code", 0, SCHEMATIC, planned="5 bits"),
+    Row("Level comparator decisions, both searches", "pam4", "level_steps", 0, SCHEMATIC),
+    Row("Level training time (µs)", "pam4", "level_training_us", 2, SCHEMATIC),
+    Row("Held level of symbol 0 at the pads (mV)", "pam4", "dc_level0_mv", 1, SCHEMATIC),
+    Row("Held level of symbol 1 at the pads (mV)", "pam4", "dc_level1_mv", 1, SCHEMATIC),
+    Row("Held level of symbol 2 at the pads (mV)", "pam4", "dc_level2_mv", 1, SCHEMATIC),
+    Row("Held level of symbol 3 at the pads (mV)", "pam4", "dc_level3_mv", 1, SCHEMATIC),
     Row("Static RLM at the trained code", "pam4", "dc_rlm", 3, SCHEMATIC),
     Row("Static RLM with no trim, code 15", "pam4", "untrimmed_rlm", 3, SCHEMATIC, ("pam4_untrimmed_rlm",)),
     Row("Held outer level at the pads (mV)", "pam4", "outer_level_mv", 1, SCHEMATIC),
@@ -108,6 +114,13 @@ PAM4 = [
         ("pam4_model_height_agreement",), corners=("ss",)),
     Row("Model eye width error (%)", "pam4", "model_width_error_pct", 1, AGREEMENT,
         ("pam4_model_width_agreement",), corners=("ss",)),
+    Row("IBIS-AMI worst eye height (mV)", "pam4", "ami_height_mv", 1, VIEWS),
+    Row("IBIS-AMI worst eye width (UI)", "pam4", "ami_width_ui", 3, VIEWS),
+    Row("IBIS-AMI RLM at the far end", "pam4", "ami_rlm", 3, VIEWS),
+    Row("IBIS-AMI eye height error (%)", "pam4", "ami_height_error_pct", 1, VIEWS_AGREEMENT,
+        ("pam4_ami_height_agreement",)),
+    Row("IBIS-AMI eye width error (%)", "pam4", "ami_width_error_pct", 1, VIEWS_AGREEMENT,
+        ("pam4_ami_width_agreement",)),
 ]
 
 # ground return, block and the cells it holds
@@ -124,9 +137,12 @@ ENERGY = [
     ("fb", "Feedback transconductors", "``fb_gm`` ×4"),
     ("shift", "Midpoint level shifts", "``fb_shift`` ×2"),
     ("out", "Output stage and termination", "``cscg``, ``ffe_leg`` ×2, ``tap_dac``, ``lsb_trim``, ``term`` ×2"),
-    ("lsb", "LSB serializer of PAM4, off but for its phase buffer and 4:1 muxes",
+    ("lsb", "LSB serializer of PAM4, in NRZ off but for its phase buffer and 4:1 muxes",
      "``lsb_enable``, ``qbuf``, ``mux4`` ×2, and the CML cells of the copy"),
 ]
+
+# the two modes' benches and their bit rates' names
+MODES = (("lane", "NRZ"), ("pam4", "PAM4"))
 
 CODES = [
     ("Termination, 6 bits", "lane", "term_code", "calibration RTL on the replica at the corner"),
@@ -255,14 +271,15 @@ def tables(figures, spec):
                   else "not run" for corner in CORNERS]
         pam4_rows.append([row.label, *values, limit(row, spec), row.source])
 
+    def both_modes(name):
+        return [number(figure(figures, bench, name, corner), 3) for bench, _ in MODES for corner in CORNERS]
+
     energy = []
     for name, block, cells in ENERGY:
-        values = [number(figure(figures, "lane", f"energy_{name}_pj_per_bit", corner), 3) for corner in CORNERS]
-        energy.append([block, cells, *values])
+        energy.append([block, cells, *both_modes(f"energy_{name}_pj_per_bit")])
     for label, name in [("Sum of the ground returns", "energy_returns_total_pj_per_bit"),
                         ("Total from the supplies", "energy_pj_per_bit")]:
-        values = [number(figure(figures, "lane", name, corner), 3) for corner in CORNERS]
-        energy.append([label, "every block above", *values])
+        energy.append([label, "every block above", *both_modes(name)])
 
     codes = []
     for label, bench, name, source in CODES:
@@ -288,7 +305,9 @@ def render(run, commit, command, verdict, figures, spec):
                    [34, 8, 8, 8, 20, 22]),
         list_table("PAM4 at 16 GBd", ["Figure", "tt", "ss", "ff", "Limit", "From"], pam4_rows,
                    [34, 8, 8, 8, 20, 22]),
-        list_table("Energy by block (pJ/bit)", ["Block", "Cells", "tt", "ss", "ff"], energy, [30, 34, 8, 8, 8]),
+        list_table("Energy by block (pJ/bit)",
+                   ["Block", "Cells"] + [f"{mode} {corner}" for _, mode in MODES for corner in CORNERS], energy,
+                   [24, 28, 6, 6, 6, 6, 6, 6]),
         list_table("Codes at each corner", ["Code", "tt", "ss", "ff", "Where it comes from"], codes,
                    [30, 6, 6, 6, 40]),
     ]

@@ -681,3 +681,21 @@ def plot_eye(time, vdiff, ui, first_center, path, title, count=None, result=None
     figure.tight_layout()
     figure.savefig(path, dpi=100)
     return path
+
+
+def block_energy(data, supplies, vdd, start, stop, bit_rate):
+    """Energy a bit from every supply in all, and of each block from its own ground return.
+
+    data holds the time and each block's i(vdd_NAME) and i(vss_NAME), and i(vss_dac), the pad
+    current, which the output block's return carries besides its own.
+    """
+    volts = {name: vdd for name in supplies}
+    supplied = energy_pj_per_bit(data["time"], {name: data[f"i(vdd_{name})"] for name in supplies}, volts,
+                                 start, stop, bit_rate)
+
+    # a return reads positive, so it is negated to read as a supply
+    returns = {name: -data[f"i(vss_{name})"] for name in supplies}
+    returns["out"] = returns["out"] - data["i(vss_dac)"]
+    by_block = energy_pj_per_bit(data["time"], returns, volts, start, stop, bit_rate)
+    by_block["returns_total"] = by_block.pop("total")
+    return supplied, by_block

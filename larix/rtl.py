@@ -17,7 +17,7 @@ LEVEL_LIMIT = 4096
 STEP = re.compile(r"step (\d+) code (\d+) up ([01])")
 RESULT = re.compile(r"result code (\d+) cal_fail ([01]) steps (\d+)")
 LEVEL_STEP = re.compile(r"step (\d+) search ([12]) code (\d+) high ([01])")
-LEVEL_RESULT = re.compile(r"result code (\d+) level_fail ([01]) first (\d+) second (\d+) steps (\d+)")
+LEVEL_RESULT = re.compile(r"result code (\d+) level_fail ([01]) first (\d+) second (\d+) steps (\d+) clocks (\d+)")
 
 
 class RtlError(RuntimeError):
@@ -39,6 +39,7 @@ class LevelTraining:
     first_code: int
     second_code: int | None  # None when the first search failed and the second never ran
     steps: int
+    word_clocks: int  # from the start pulse to done
     trace: list = field(default_factory=list)  # (search, code, comparator answer) at every decision
 
 
@@ -144,10 +145,10 @@ def parse_level(text):
                 raise RtlError(f"level training step out of order: {line!r}")
             trace.append((search, code, bool(high)))
         elif final and result is None:
-            code, fail, first, second, steps = (int(group) for group in final.groups())
+            code, fail, first, second, steps, clocks = (int(group) for group in final.groups())
             if max(code, first, second) >= TRIM_CODES:
                 raise RtlError(f"level training code out of range: {line!r}")
-            result = LevelTraining(code, bool(fail), first, second, steps, trace)
+            result = LevelTraining(code, bool(fail), first, second, steps, clocks, trace)
         else:
             raise RtlError(f"unexpected level training output: {line!r}")
     if result is None:

@@ -181,6 +181,11 @@ def test_parameter_strings(library, text, expected):
         _, code, _, corner = expected.split()
         assert session.status == 1, session.message
         assert session.parameters_out == f'(larix_tx (ffe_code {code}) (corner "{corner}"))'
+    elif expected.startswith("pam4 "):
+        _, _, code, _, trim, _, corner = expected.split()
+        assert session.status == 1, session.message
+        assert session.parameters_out == (f'(larix_tx (mode "pam4") (pam4_ffe_code {code}) (trim_code {trim}) '
+                                          f'(corner "{corner}"))')
     else:
         assert session.status == 0
         assert session.message.startswith("larix_tx refused: ")
@@ -218,7 +223,8 @@ def test_pyibis_ami_reads_the_parameter_file():
     setup = ami.configurator()
     assert setup.ami_parsing_errors == []
     assert setup.root_name == ami.ROOT_NAME
-    assert setup.input_ami_params == {"root_name": "larix_tx", "ffe_code": model.read_code_file(), "corner": "tt"}
+    assert setup.input_ami_params["ffe_code"] == model.read_code_file()
+    assert setup.input_ami_params["corner"] == "tt" and setup.input_ami_params["mode"] == "nrz"
     code = setup.model_specific_dict["ffe_code"]
     assert (code.pusage, code.ptype, code.pformat, code.pmin, code.pmax) == ("In", "Integer", "Range", 0, 7)
     corner = setup.model_specific_dict["corner"]
@@ -234,7 +240,7 @@ def test_pyibis_ami_reads_the_parameter_file():
 def test_pyibis_ami_loads_the_library(library, values, corner):
     impulse = one_impulse(256, 4) * 32 / UI
     loaded, out = ami.initialize(impulse, UI / 32, 3, corner, library=library)
-    assert loaded.ami_params_in == f'(larix_tx (ffe_code 3)(corner "{corner}"))'.encode()
+    assert b"(ffe_code 3)" in loaded.ami_params_in and f'(corner "{corner}")'.encode() in loaded.ami_params_in
     assert f"ffe_code 3 at corner {corner}".encode() in loaded.msg
     assert out.sum() * UI / 32 == pytest.approx(sum(weight for _, weight in values[corner][3]), abs=1e-9)
     wave, _, _ = loaded.getWave(np.repeat([-0.5, 0.5, 0.5, -0.5], 32), 2)

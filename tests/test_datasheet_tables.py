@@ -68,6 +68,8 @@ def test_every_table_and_row_is_there(tables):
     assert len(found["Electrical characteristics"]) == len(datasheet.ELECTRICAL) + 1
     assert len(found["PAM4 at 16 GBd"]) == len(datasheet.PAM4) + 1
     assert len(found["Energy by block (pJ/bit)"]) == len(datasheet.ENERGY) + 3
+    assert found["Energy by block (pJ/bit)"][0] == ["Block", "Cells", "NRZ tt", "NRZ ss", "NRZ ff", "PAM4 tt",
+                                                    "PAM4 ss", "PAM4 ff"]
     assert found["Electrical characteristics"][0] == ["Figure", "tt", "ss", "ff", "Limit", "From"]
 
 
@@ -82,8 +84,10 @@ def test_corners_stay_in_their_columns(tables):
     _, found = tables
     electrical, energy = found["Electrical characteristics"], found["Energy by block (pJ/bit)"]
     assert row(energy, "Gm stages of both segments") == ["Gm stages of both segments", "gm_select ×2, gm_stage ×4",
-                                                         "0.101", "0.102", "0.103"]
-    assert row(energy, "Total from the supplies")[2:] == ["1.051", "0.912", "1.263"]
+                                                         "0.101", "0.102", "0.103", "0.044", "0.045", "0.046"]
+    assert row(energy, "Total from the supplies")[2:] == ["1.051", "0.912", "1.263", "0.750", "0.614", "0.925"]
+    assert row(found["PAM4 at 16 GBd"], "IBIS-AMI eye height error (%)")[1:5] == ["4.2", "5.2", "6.2", "≤ 20 at ss"]
+    assert row(found["PAM4 at 16 GBd"], "Level training time (µs)")[1:4] == ["2.77", "2.84", "2.91"]
     assert row(electrical, "Calibrated R moved by the comparator's 3σ (%)") == [
         "Calibrated R moved by the comparator's 3σ (%)", "3.53", "3.84", "3.73", "≤ 5", datasheet.MISMATCH]
     assert row(found["Codes at each corner"], "FFE code the model would choose")[1:4] == ["3", "3", "4"]
@@ -153,6 +157,8 @@ def test_missing_corner_fails(run, tmp_path, capsys):
 
 @pytest.mark.parametrize("bench, corner, name", [
     ("lane", "ff", "energy_gm_pj_per_bit"),
+    ("pam4", "ss", "energy_out_pj_per_bit"),
+    ("pam4", "tt", "ami_width_error_pct"),
     ("blocks", "tt", "tap_skew_ps"),
     ("mismatch", "ss", "cal_shift_pct"),
     ("logic", "tt", "tests"),

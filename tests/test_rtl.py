@@ -108,6 +108,10 @@ def below(code_at):
 def test_level_training_searches_twice_and_takes_the_mean(tmp_path):
     result = rtl.level_train(above(12), below(14), tmp_path)
     assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (13, False, 12, 13, 32)
+
+    # each search's first decision waits FIRST_SETTLE, every other one SETTLE, and each holds
+    # level_clk high for 4 word clocks, and done comes one word clock after the last answer
+    assert result.word_clocks == 2 * (128 + 4) + 30 * (32 + 4) + 1
     assert result.trace == ([(1, code, code >= 12) for code in range(13)]
                             + [(2, code, code < 14) for code in range(31, 12, -1)])
 
@@ -192,7 +196,7 @@ def test_bad_level_arguments_fail(tmp_path, arguments):
 
 def test_parse_level_reads_trace_and_result():
     text = ("step 1 search 1 code 8 high 0\nstep 2 search 1 code 9 high 1\nstep 3 search 2 code 9 high 0\n"
-            "step 4 search 2 code 8 high 1\nresult code 8 level_fail 0 first 9 second 9 steps 4\n")
+            "step 4 search 2 code 8 high 1\nresult code 8 level_fail 0 first 9 second 9 steps 4 clocks 1380\n")
     result = rtl.parse_level(text)
     assert (result.code, result.level_fail, result.first_code, result.second_code, result.steps) == (8, False, 9, 9, 4)
     assert result.trace == [(1, 8, False), (1, 9, True), (2, 9, False), (2, 8, True)]
@@ -202,14 +206,14 @@ def test_parse_level_reads_trace_and_result():
     "",
     "step 1 search 1 code 8 high 1\n",
     "step 1 search 1 code 8 high 1\ntimeout clocks 4096\n",
-    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2\n",
-    "step 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
-    "step 1 search 2 code 8 high 1\nstep 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2\n",
-    "step 1 search 1 code 32 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
-    "step 1 search 3 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\n",
-    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 0 first 7 second 0 steps 1\n",
-    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 5 steps 1\n",
-    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1\nwarning: x\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2 clocks 1380\n",
+    "step 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1 clocks 1380\n",
+    "step 1 search 2 code 8 high 1\nstep 2 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 2 clocks 1380\n",
+    "step 1 search 1 code 32 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1 clocks 1380\n",
+    "step 1 search 3 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1 clocks 1380\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 0 first 7 second 0 steps 1 clocks 1380\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 5 steps 1 clocks 1380\n",
+    "step 1 search 1 code 8 high 1\nresult code 8 level_fail 1 first 7 second 0 steps 1 clocks 1380\nwarning: x\n",
     "error word 0000000000000000 is neither pattern\n",
 ])
 def test_parse_level_rejects_garbled_output(text):

@@ -107,8 +107,8 @@ module larix_level_cal_harness;
     end while (!done && clocks < limit);
     if (done) begin
       @(negedge clk);
-      $display("result code %0d level_fail %0d first %0d second %0d steps %0d", trim, level_fail, first_code,
-               second_code, steps);
+      $display("result code %0d level_fail %0d first %0d second %0d steps %0d clocks %0d", trim, level_fail,
+               first_code, second_code, steps, clocks);
     end else $display("timeout clocks %0d", clocks);
     $finish(0);
   end

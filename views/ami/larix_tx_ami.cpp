@@ -1,4 +1,4 @@
-// IBIS-AMI library of the Larix transmitter: the fitted FFE filter of each code and corner.
+// IBIS-AMI library of the Larix transmitter: the fitted FFE filter of each code and corner, in NRZ and PAM4.
 
 #include <algorithm>
 #include <cctype>
@@ -9,6 +9,7 @@
 #include <string>
 #include <vector>
 
+#include "larix_tx_pam4.h"
 #include "larix_tx_taps.h"
 
 namespace {
@@ -16,10 +17,17 @@ namespace {
 const char kRootName[] = "larix_tx";
 const char kCodeName[] = "ffe_code";
 const char kCornerName[] = "corner";
+const char kModeName[] = "mode";
+const char kModulationName[] = "Modulation";
+const char kPam4CodeName[] = "pam4_ffe_code";
+const char kTrimName[] = "trim_code";
+
+enum class Mode { nrz, pam4 };
 
 // Every impulse must lie at or after the buffer's own edge, so that the filter is causal
-constexpr bool causal() {
-    for (const auto& corner : larix_tx_taps::kFilter) {
+template <typename Filter>
+constexpr bool causal(const Filter& filter) {
+    for (const auto& corner : filter) {
         for (const auto& code : corner) {
             for (const auto& impulse : code) {
                 if (impulse.time < 0.0) {
@@ -30,7 +38,31 @@ constexpr bool causal() {
     }
     return true;
 }
-static_assert(causal(), "an impulse of the fitted filter lies before time 0");
+static_assert(causal(larix_tx_taps::kFilter), "an impulse of the fitted NRZ filter lies before time 0");
+static_assert(causal(larix_tx_pam4::kFilter), "an impulse of the fitted PAM4 filter lies before time 0");
+
+// The PAM4 fit must be of the same corners, in the same order, as the NRZ fit
+constexpr bool same_corners() {
+    if (larix_tx_pam4::kCorners != larix_tx_taps::kCorners) {
+        return false;
+    }
+    for (int corner = 0; corner < larix_tx_taps::kCorners; ++corner) {
+        const char* first = larix_tx_pam4::kCornerNames[corner];
+        const char* second = larix_tx_taps::kCornerNames[corner];
+        while (*first != '\0' && *first == *second) {
+            ++first;
+            ++second;
+        }
+        if (*first != *second) {
+            return false;
+        }
+    }
+    return true;
+}
+static_assert(same_corners(), "the PAM4 and NRZ fits name different corners");
+
+// Stimulus levels of symbols 0 to 3 that an EDA tool sends in PAM4
+const double kStimulusLevels[larix_tx_pam4::kSymbols] = {-0.5, -1.0 / 6.0, 1.0 / 6.0, 0.5};
 
 // The tap's delay is one bit of the serializer at 16 Gb/s, so another bit time is refused
 const double kBitTimeTolerance = 0.01;
@@ -38,9 +70,19 @@ const double kBitTimeTolerance = 0.01;
 // A finer sample interval would make the filter longer than a tool's impulse rows
 const double kFinestSamplesPerUi = 4096.0;
 
-struct Model {
+struct Settings {
+    Mode mode = Mode::nrz;
+    bool mode_seen = false;
+    bool modulation_seen = false;
+    Mode modulation = Mode::nrz;
     int code = larix_tx_taps::kDefaultCode;
+    int pam4_code = larix_tx_pam4::kDefaultCode;
+    int trim = larix_tx_pam4::kDefaultTrim;
     int corner = larix_tx_taps::kDefaultCorner;
+};
+
+struct Model {
+    Settings settings;
     std::vector<double> filter;
     std::vector<double> history;
     std::vector<double> buffer;
@@ -107,17 +149,17 @@ std::string unquoted(const std::string& text) {
     return text;
 }
 
-bool parse_code(const std::string& value, int& code, std::string& error) {
+bool parse_bounded(const char* name, const std::string& value, int count, int& result, std::string& error) {
     long number = 0;
     if (!parse_integer(value, number)) {
-        error = std::string(kCodeName) + " value '" + value + "' is not an integer";
+        error = std::string(name) + " value '" + value + "' is not an integer";
         return false;
     }
-    if (number < 0 || number >= larix_tx_taps::kCodes) {
-        error = std::string(kCodeName) + " " + value + " is outside 0 to " + std::to_string(larix_tx_taps::kCodes - 1);
+    if (number < 0 || number >= count) {
+        error = std::string(name) + " " + value + " is outside 0 to " + std::to_string(count - 1);
         return false;
     }
-    code = static_cast<int>(number);
+    result = static_cast<int>(number);
     return true;
 }
 
@@ -136,7 +178,49 @@ bool parse_corner(const std::string& value, int& corner, std::string& error) {
     return false;
 }
 
-bool parse_parameters(const char* text, int& code, int& corner, std::string& error) {
+// mode takes nrz or pam4, and Modulation the IBIS names NRZ or PAM4
+bool parse_mode(const char* name, const std::string& value, const char* nrz, const char* pam4, Mode& mode,
+                std::string& error) {
+    const std::string word = unquoted(value);
+    if (word == nrz) {
+        mode = Mode::nrz;
+        return true;
+    }
+    if (word == pam4) {
+        mode = Mode::pam4;
+        return true;
+    }
+    error = std::string(name) + " value '" + value + "' is not " + nrz + " or " + pam4;
+    return false;
+}
+
+struct Parameter {
+    const char* name;
+    bool seen;
+};
+
+bool parse_value(const std::string& name, const std::string& value, Settings& settings, std::string& error) {
+    if (name == kCodeName) {
+        return parse_bounded(kCodeName, value, larix_tx_taps::kCodes, settings.code, error);
+    }
+    if (name == kPam4CodeName) {
+        return parse_bounded(kPam4CodeName, value, larix_tx_pam4::kCodes, settings.pam4_code, error);
+    }
+    if (name == kTrimName) {
+        return parse_bounded(kTrimName, value, larix_tx_pam4::kTrimCodes, settings.trim, error);
+    }
+    if (name == kCornerName) {
+        return parse_corner(value, settings.corner, error);
+    }
+    if (name == kModeName) {
+        settings.mode_seen = true;
+        return parse_mode(kModeName, value, "nrz", "pam4", settings.mode, error);
+    }
+    settings.modulation_seen = true;
+    return parse_mode(kModulationName, value, "NRZ", "PAM4", settings.modulation, error);
+}
+
+bool parse_parameters(const char* text, Settings& settings, std::string& error) {
     if (text == nullptr) {
         error = "no parameter string was given";
         return false;
@@ -156,8 +240,8 @@ bool parse_parameters(const char* text, int& code, int& corner, std::string& err
         return false;
     }
 
-    bool code_seen = false;
-    bool corner_seen = false;
+    Parameter known[] = {{kCodeName, false}, {kCornerName, false}, {kModeName, false},
+                         {kModulationName, false}, {kPam4CodeName, false}, {kTrimName, false}};
     for (;;) {
         char next = reader.peek();
         if (next == ')') {
@@ -178,16 +262,24 @@ bool parse_parameters(const char* text, int& code, int& corner, std::string& err
             error = "a parameter has no name";
             return false;
         }
-        bool* seen = name == kCodeName ? &code_seen : name == kCornerName ? &corner_seen : nullptr;
-        if (seen == nullptr) {
-            error = "unknown parameter '" + name + "', the known ones are " + kCodeName + " and " + kCornerName;
+        Parameter* parameter = nullptr;
+        for (auto& candidate : known) {
+            if (name == candidate.name) {
+                parameter = &candidate;
+            }
+        }
+        if (parameter == nullptr) {
+            error = "unknown parameter '" + name + "', the known ones are";
+            for (const auto& candidate : known) {
+                error += std::string(" ") + candidate.name;
+            }
             return false;
         }
-        if (*seen) {
+        if (parameter->seen) {
             error = name + " is given twice";
             return false;
         }
-        *seen = true;
+        parameter->seen = true;
         if (reader.peek() == '(') {
             error = name + " takes a value, not a branch";
             return false;
@@ -197,8 +289,7 @@ bool parse_parameters(const char* text, int& code, int& corner, std::string& err
             error = name + " has no value";
             return false;
         }
-        bool good = name == kCodeName ? parse_code(value, code, error) : parse_corner(value, corner, error);
-        if (!good) {
+        if (!parse_value(name, value, settings, error)) {
             return false;
         }
         char close = reader.peek();
@@ -216,6 +307,16 @@ bool parse_parameters(const char* text, int& code, int& corner, std::string& err
         error = "text follows the closing parenthesis of " + std::string(kRootName);
         return false;
     }
+
+    // The tool forms its stimulus from Modulation, so a mode that disagrees with it is refused
+    if (settings.modulation_seen && settings.mode_seen && settings.modulation != settings.mode) {
+        error = std::string(kModeName) + " " + (settings.mode == Mode::pam4 ? "pam4" : "nrz") + " disagrees with " +
+                kModulationName + " " + (settings.modulation == Mode::pam4 ? "PAM4" : "NRZ");
+        return false;
+    }
+    if (!settings.mode_seen && settings.modulation_seen) {
+        settings.mode = settings.modulation;
+    }
     return true;
 }
 
@@ -223,9 +324,10 @@ bool parse_parameters(const char* text, int& code, int& corner, std::string& err
 
 // Each impulse lies at a fractional time and is split between its two neighbouring samples,
 // which keeps both the sum of the weights and their first moment at any sample interval.
-std::vector<double> resample(int corner, int code, double sample_interval) {
+template <typename Impulses>
+std::vector<double> resample(const Impulses& impulses, double gain, double sample_interval) {
     std::vector<double> filter;
-    for (const auto& impulse : larix_tx_taps::kFilter[corner][code]) {
+    for (const auto& impulse : impulses) {
         if (impulse.weight == 0.0) {
             continue;
         }
@@ -235,13 +337,43 @@ std::vector<double> resample(int corner, int code, double sample_interval) {
         if (filter.size() < index + 2) {
             filter.resize(index + 2, 0.0);
         }
-        filter[index] += impulse.weight * (1.0 - fraction);
-        filter[index + 1] += impulse.weight * fraction;
+        filter[index] += gain * impulse.weight * (1.0 - fraction);
+        filter[index + 1] += gain * impulse.weight * fraction;
     }
     while (filter.size() > 1 && filter.back() == 0.0) {
         filter.pop_back();
     }
     return filter;
+}
+
+const double* pam4_levels(const Settings& settings) {
+    return larix_tx_pam4::kLevels[settings.corner][settings.trim];
+}
+
+// In PAM4 the filter carries the outer span of the trim code, the one part of the level
+// placement that a linear filter can hold
+std::vector<double> model_filter(const Settings& settings, double sample_interval) {
+    if (settings.mode == Mode::nrz) {
+        return resample(larix_tx_taps::kFilter[settings.corner][settings.code], 1.0, sample_interval);
+    }
+    const double* levels = pam4_levels(settings);
+    const double span = levels[larix_tx_pam4::kSymbols - 1] - levels[0];
+    return resample(larix_tx_pam4::kFilter[settings.corner][settings.pam4_code], span, sample_interval);
+}
+
+// Stimulus to drive level, straight between the four symbols' points and along the outer
+// segments beyond them, so that the tool's exact levels land on the transistor's held ones.
+// The filter then scales the outer span, so the levels are taken relative to it.
+double placed(double stimulus, const double* levels) {
+    const double span = levels[larix_tx_pam4::kSymbols - 1] - levels[0];
+    int segment = 0;
+    while (segment < larix_tx_pam4::kSymbols - 2 && stimulus > kStimulusLevels[segment + 1]) {
+        ++segment;
+    }
+    const double low = kStimulusLevels[segment];
+    const double high = kStimulusLevels[segment + 1];
+    const double fraction = (stimulus - low) / (high - low);
+    return (levels[segment] + fraction * (levels[segment + 1] - levels[segment])) / span;
 }
 
 // Causal and in place: each sample is written after every sample below it has been read
@@ -257,10 +389,29 @@ void filter_row(double* row, long size, const std::vector<double>& filter) {
     }
 }
 
+std::string corner_text(const Settings& settings) {
+    return std::string("(") + kCornerName + " \"" + larix_tx_taps::kCornerNames[settings.corner] + "\")";
+}
+
+std::string parameters_text(const Settings& settings) {
+    if (settings.mode == Mode::nrz) {
+        return std::string("(") + kRootName + " (" + kCodeName + " " + std::to_string(settings.code) + ") " +
+               corner_text(settings) + ")";
+    }
+    return std::string("(") + kRootName + " (" + kModeName + " \"pam4\") (" + kPam4CodeName + " " +
+           std::to_string(settings.pam4_code) + ") (" + kTrimName + " " + std::to_string(settings.trim) + ") " +
+           corner_text(settings) + ")";
+}
+
 std::string describe(const Model& model, double sample_interval) {
-    return "larix_tx: ffe_code " + std::to_string(model.code) + " at corner " +
-           larix_tx_taps::kCornerNames[model.corner] + ", " + std::to_string(model.filter.size()) +
-           " filter samples at " + std::to_string(sample_interval * 1e12) + " ps";
+    const Settings& settings = model.settings;
+    std::string drive = settings.mode == Mode::nrz
+                            ? std::string(kCodeName) + " " + std::to_string(settings.code)
+                            : std::string("PAM4, ") + kPam4CodeName + " " + std::to_string(settings.pam4_code) +
+                                  " and " + kTrimName + " " + std::to_string(settings.trim);
+    return "larix_tx: " + drive + " at corner " + larix_tx_taps::kCornerNames[settings.corner] + ", " +
+           std::to_string(model.filter.size()) + " filter samples at " + std::to_string(sample_interval * 1e12) +
+           " ps";
 }
 
 }  // namespace
@@ -288,21 +439,19 @@ __attribute__((visibility("default"))) long AMI_Init(
         error = "sample_interval " + std::to_string(sample_interval * 1e12) + " ps is outside 1/" +
                 std::to_string(static_cast<int>(kFinestSamplesPerUi)) + " UI to one UI";
     } else if (!(std::fabs(bit_time - unit_interval) <= kBitTimeTolerance * unit_interval)) {
-        error = "bit_time " + std::to_string(bit_time * 1e12) + " ps is not the 62.5 ps (16 Gb/s) "
+        error = "bit_time " + std::to_string(bit_time * 1e12) + " ps is not the 62.5 ps (16 Gb/s, 16 GBd) "
                 "that the filter was fitted at";
     } else if (row_size < 1 || aggressors < 0) {
         error = "row_size must be positive and aggressors not negative";
     } else if (impulse_matrix == nullptr) {
         error = "no impulse matrix was given";
-    } else if (parse_parameters(AMI_parameters_in, model->code, model->corner, error)) {
-        model->filter = resample(model->corner, model->code, sample_interval);
+    } else if (parse_parameters(AMI_parameters_in, model->settings, error)) {
+        model->filter = model_filter(model->settings, sample_interval);
         model->history.assign(model->filter.size() - 1, 0.0);
         for (long row = 0; row <= aggressors; ++row) {
             filter_row(impulse_matrix + row * row_size, row_size, model->filter);
         }
-        model->parameters_out = std::string("(") + kRootName + " (" + kCodeName + " " +
-                                std::to_string(model->code) + ") (" + kCornerName + " \"" +
-                                larix_tx_taps::kCornerNames[model->corner] + "\"))";
+        model->parameters_out = parameters_text(model->settings);
         if (AMI_parameters_out != nullptr) {
             *AMI_parameters_out = &model->parameters_out[0];
         }
@@ -332,7 +481,14 @@ __attribute__((visibility("default"))) long AMI_GetWave(
     const std::size_t size = static_cast<std::size_t>(wave_size);
     model->buffer.resize(held + size);
     std::copy(model->history.begin(), model->history.end(), model->buffer.begin());
-    std::copy(wave, wave + size, model->buffer.begin() + held);
+    if (model->settings.mode == Mode::pam4) {
+        const double* levels = pam4_levels(model->settings);
+        for (std::size_t n = 0; n < size; ++n) {
+            model->buffer[held + n] = placed(wave[n], levels);
+        }
+    } else {
+        std::copy(wave, wave + size, model->buffer.begin() + held);
+    }
     const std::vector<double>& filter = model->filter;
     for (std::size_t n = 0; n < size; ++n) {
         double sum = 0.0;
