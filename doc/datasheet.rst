@@ -357,23 +357,40 @@ ground and to Vcc, C_comp with the 200 fF pad, and the differential pin pair ``p
 ``padn``. Note that its min column holds the largest C_comp, because min is the ss corner.
 
 The AMI model adds the FFE tap that the IBIS buffer lacks, with the timing and weights fitted to
-the transistor pulses of each corner. Code 0 is the IBIS buffer alone, so the swing is never
-applied twice. ``make ami`` builds the library ``views/larix_tx_x86_64.so`` from its C++ source
-with g++. ``views/larix_tx.ami`` holds its parameters, and the first two bits out of the filter
-are not valid (``Ignore_Bits`` 2).
+the transistor pulses of each corner. Code 0 is the IBIS buffer alone in NRZ, so the swing is
+never applied twice. In PAM4 the model also applies the PAM4 tap and the outer step of both
+segments, and ``AMI_GetWave`` moves each symbol to the level at which the transistor driver
+holds it at the trim code, so the inner levels are the transistor's and not exact thirds.
+``AMI_Init`` can only filter, so a statistical PAM4 eye sees the inner levels at exact thirds.
+``make ami`` builds the library ``views/larix_tx_x86_64.so`` from its C++ source with g++.
+``views/larix_tx.ami`` holds its parameters, and the first two bits or symbols out of the
+filter are not valid (``Ignore_Bits`` 2).
 
-============ ===== ======= =================== ===================================================
-Parameter    Usage Type    Values              Meaning
-============ ===== ======= =================== ===================================================
-``ffe_code`` In    Integer 0 to 7, default 5   FFE code, as in the ``FFE`` register
-``corner``   In    String  tt, ss, ff          whose fit to apply, tt for typ, ss for min and ff
-                                               for max
-============ ===== ======= =================== ===================================================
+================== ===== ======= ===================== ===============================================
+Parameter          Usage Type    Values                Meaning
+================== ===== ======= ===================== ===============================================
+``Modulation``     In    String  NRZ, PAM4             IBIS 7 modulation, default NRZ. The stimulus
+                                                       levels of PAM4 are −0.5, −1/6, 1/6 and 0.5.
+``mode``           In    String  nrz, pam4             the ``MODE`` register, which must agree with
+                                                       ``Modulation``
+``ffe_code``       In    Integer 0 to 7, default 5     NRZ FFE code, as in ``FFE``
+``pam4_ffe_code``  In    Integer 0 to 7, default 5     PAM4 FFE code, as in ``ffe_pam4`` of ``FFE``
+``trim_code``      In    Integer 0 to 31, default 15   LSB trim code in PAM4, as in ``TRIM``
+``corner``         In    String  tt, ss, ff            whose fit to apply, tt for typ, ss for min and
+                                                       ff for max
+================== ===== ======= ===================== ===============================================
+
+``PAM4_Mapping`` is ``"0132"``, the Gray code above, and the PAM4 thresholds of the file lie
+halfway between the stimulus levels, in the stimulus's own units. The receiver's thresholds
+take precedence at the far end.
 
 A board team keeps ``larix.ibs``, ``larix_tx_x86_64.so`` and ``larix_tx.ami`` in one folder,
 loads ``larix.ibs`` in its channel tool and selects component ``larix_tx``, pin ``padp`` and
 model ``larix_tx``, with ``padn`` as the inverting pin. The tool passes the parameters as
-``(larix_tx (ffe_code 5) (corner "ss"))`` and should set ``corner`` with its IBIS corner. From
+``(larix_tx (ffe_code 5) (corner "ss"))`` and should set ``corner`` with its IBIS corner. For
+PAM4 the team sets ``Modulation`` to PAM4 and ``mode`` to pam4, and the tool then passes
+``(larix_tx (mode "pam4") (pam4_ffe_code 5) (trim_code 15) (corner "ss") (Modulation "PAM4"))``.
+A trim code other than the trained one models a lane whose training was overridden. From
 Python, pyibis-ami 10.1.0 reads the file:
 
 .. code-block:: python
@@ -392,6 +409,7 @@ the library's message when it refuses a parameter:
    from larix import ami
 
    model, filtered = ami.initialize(impulse, sample_interval, code=5, corner="ss")
+   model, filtered = ami.initialize(impulse, sample_interval, code=5, corner="ss", mode="pam4", trim=15)
 
 Plots
 -----

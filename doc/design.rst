@@ -1657,21 +1657,34 @@ Parameters
 ~~~~~~~~~~
 
 ``views/larix_tx.ami`` has root ``larix_tx``, AMI_Version 7.1, Init_Returns_Impulse and
-GetWave_Exists both True, and Ignore_Bits 2, because the filter starts from a zero history.
+GetWave_Exists both True, and Ignore_Bits 2, because the filter starts from a zero history. It
+declares the modulation as IBIS 7 does. ``Modulation`` is In, NRZ or PAM4, and ``PAM4_Mapping``
+is ``"0132"``, the Gray code of "Symbols". The three PAM4 thresholds are Info and lie halfway
+between the stimulus levels (−1/3, 0 and 1/3 in the stimulus's own units), because a receiver
+model brings its own thresholds at the far end.
 
-============ ===== ======= =================== ============================================
-Parameter    Usage Type    Format              Meaning
-============ ===== ======= =================== ============================================
-``ffe_code`` In    Integer Range 4, 0 to 7     FFE code, default 4, the code kept in
-                                               ``larix/ffe_code.toml``
-``corner``   In    String  Corner tt, ss, ff   which corner's fit to apply, by IBIS corner
-============ ===== ======= =================== ============================================
+================== ===== ======= =================== ==========================================
+Parameter          Usage Type    Format              Meaning
+================== ===== ======= =================== ==========================================
+``mode``           In    String  List nrz, pam4      the ``MODE`` register, default nrz. It must
+                                                     agree with ``Modulation``.
+``ffe_code``       In    Integer Range 5, 0 to 7     NRZ FFE code, default the code kept in
+                                                     ``larix/ffe_code.toml``
+``pam4_ffe_code``  In    Integer Range 5, 0 to 7     PAM4 FFE code, default the code kept in
+                                                     ``larix/pam4_ffe_code.toml``
+``trim_code``      In    Integer Range 15, 0 to 31   LSB trim code in PAM4, default the reset
+                                                     code, which the training finds at every
+                                                     locked corner
+``corner``         In    String  Corner tt, ss, ff   which corner's fit to apply, by IBIS corner
+================== ===== ======= =================== ==========================================
 
-A tool passes them as ``(larix_tx (ffe_code 5) (corner "ss"))``. Either may be left out (code 5,
-corner tt). AMI_Init returns 0 and says why in its message for a wrong root, an unknown
-parameter, a code outside 0 to 7 or not an integer, a corner other than tt, ss or ff, a
-parameter given twice, a malformed string, a bit time more than 1 % from 62.5 ps, or a sample
-interval outside 1/4096 UI to one UI.
+A tool passes them as ``(larix_tx (ffe_code 5) (corner "ss"))`` in NRZ, or as
+``(larix_tx (mode "pam4") (pam4_ffe_code 5) (trim_code 15) (corner "ss") (Modulation "PAM4"))``
+in PAM4. Any of them may be left out, and the mode then follows ``Modulation`` where it is given.
+AMI_Init returns 0 and says why in its message for a wrong root, an unknown parameter, a code
+outside its range or not an integer, a corner other than tt, ss or ff, a mode that disagrees
+with ``Modulation``, a parameter given twice, a malformed string, a bit time more than 1 % from
+62.5 ps, or a sample interval outside 1/4096 UI to one UI. NRZ ignores the PAM4 codes.
 
 Library
 ~~~~~~~
@@ -1747,6 +1760,64 @@ mVppd and 0.928 UI against the transistor's 168.2 mVppd and 0.890 UI, errors of 
 4.2 %. On the boosted stack, with the 51 Ω target, FFE code 5 and both views made again, the
 release run of the README gives 154.5 mVppd and 0.918 UI at ss against the transistor's 149.0
 mVppd and 0.918 UI, errors of 3.7 % and 0.1 %.
+
+PAM4 in the AMI model
+~~~~~~~~~~~~~~~~~~~~~
+
+In PAM4 a tool forms its stimulus with the levels −0.5, −1/6, 1/6 and 0.5 for symbols 0 to 3,
+and the same IBIS buffer stands for the driver with its NRZ code-0 edge and swing. The library
+adds two things on top of it.
+
+* **The PAM4 tap.** Its filter at PAM4 FFE code k has the form of g_k above and maps the NRZ
+  code-0 response onto the response of both segments in PAM4 drive at code k and the default
+  trim code. Code 0 is fitted too, because the outer step of the PAM4 drive is not exactly the
+  NRZ one. At ss it is 5 % larger.
+* **The level placement.** AMI_GetWave first moves each stimulus sample to the level at which
+  the transistor driver holds that symbol at the trim code, on straight lines between the four
+  symbols' points, and then filters it. The levels are the held states of the pam4 bench (see
+  "PAM4 bench") at every fourth trim code and the last, straight between, and their odd part,
+  as in the level tables. They are kept in units of the outer span at the default trim code, so
+  at code 15 the outer levels stay at ±0.5 and only the inner ones move, and another trim code
+  also scales the outer span.
+
+AMI_Init can only filter, so in PAM4 it applies the tap scaled by the outer span of the trim
+code, and a statistical PAM4 eye in a tool sees the inner levels at exact thirds. The
+time-domain eye through AMI_GetWave has the placed levels.
+
+``python3 benches/pam4_lane.py ami-fit --run DIR --workers 2`` makes the fit corner by corner at
+tt, ss and ff. It calibrates, runs the held states at the trim codes of the level tables, the
+eight pulse runs of both segments in PAM4 drive (``larix.model.run_pulses`` in pam4 mode) and
+the NRZ code-0 run, and fits each code with ``larix.ami.fit_code``. It writes the generated
+header ``views/ami/larix_tx_pam4.h`` and the record ``views/ami/larix_tx_pam4_fit.toml`` with
+the held levels in volts, and builds the library. The table comes from
+``python3 benches/pam4_lane.py ami-fit --run /work/runs/s27/ami/fit1 --workers 2`` on the cells
+of commit 3958a49, with termination codes 25, 41 and 9.
+
+================================== ======================= ======================= =======================
+PAM4 fit                           tt                      ss                      ff
+================================== ======================= ======================= =======================
+Code 0, m and c                    1.001, +0.010           1.053, +0.027           1.000, +0.002
+Code 5, m and c                    0.818, −0.187           0.866, −0.190           0.814, −0.192
+Code 5, τ_m and τ_t (ps)           3.2, 58.5               1.9, 59.2               2.6, 57.3
+Code 5, residual (mV rms)          1.69                    1.93                    2.04
+Inner levels at trim 15            ±0.1658                 ±0.1640                 ±0.1661
+RLM of the held levels, trim 15    0.995                   0.984                   0.997
+================================== ======================= ======================= =======================
+
+``larix.ami.pam4_ami_eye`` forms the far-end PAM4 eye of given symbols. It differentiates the
+IBIS buffer's far-end step into the channel impulse, loads the library through pyibis-ami in
+PAM4, hands AMI_GetWave the stimulus of the symbols in blocks of 64, convolves what comes back
+with the impulse, adds the step's mid level, and then searches the sampling phase and latency
+and measures the three eyes with ``larix.pam4`` as the pam4 bench does. The pam4 bench runs it
+at every locked corner on its own 127 symbols, trained trim code and PAM4 FFE code, and prints
+``ami_height_mv``, ``ami_width_ui``, ``ami_rlm`` and the two errors that the rows
+``pam4_ami_height_agreement`` and ``pam4_ami_width_agreement`` judge at ss. On the tree of commit
+b1b7371, ``signoff sim signoff/larix.toml pam4 --corner ss`` gave an AMI eye of 39.9 mV by
+0.472 UI against the transistor's 36.0 mV by 0.478 UI, errors of 11.0 % and 1.3 %. The AMI eye is
+taller because its far-end RLM is 0.984, the RLM of the held levels, where the transistor's is
+0.962. The transistor's far-end levels (−83.2, −26.3, 31.9 and 86.3 mV) are about 2 mV high
+on average and the inner ones more, an even part that the held levels do not show and the odd
+placement leaves out.
 
 IBIS view
 ---------
