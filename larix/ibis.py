@@ -47,7 +47,7 @@ FIXTURE_OHM = 50.0
 RAMP_LOAD_OHM = 50.0
 CLOCK_PERIOD = 2 * UI
 
-# V-I tables from DC sweeps with the clocks standing still, moved onto a hold of each state
+# V-I tables from DC sweeps with the clocks standing still, moved onto a hold of both states
 # with the clocks running
 TABLE_STEPS = 60
 SWEEP_STEP_V = 5e-3
@@ -55,9 +55,8 @@ FORCE_OHM = 1e-3
 OPEN_OHM = 1e12
 TILT_A = 50e-6
 CLEAN_STATE_V = 0.05
-STATE_SPLIT_V = 0.15
 HOLD_S = 10e-9
-HOLD_AT = {0: 0.5, 1: 0.85}
+HOLD_FIXTURE = 0.75
 SETTLED_V = 5e-3
 
 # V-t runs: a lead of zeros, a run of ones, a run of zeros
@@ -259,12 +258,12 @@ def _pwl(points):
     return " ".join(f"{t * 1e12:.3f}p {v:.6g}" for t, v in points)
 
 
-def pad_is_pulled(level, vdd, where):
-    """Whether a pad at level is the pulled one; a pad near neither state fails."""
-    split = vdd - STATE_SPLIT_V
-    if abs(level - split) < CLEAN_STATE_V:
-        raise IbisError(f"{where}: a pad sits at {level:.3f} V, in no clean data state")
-    return level < split
+def pad_is_pulled(level, reference, where):
+    """Whether a pad at level is the pulled one against a reference between the states; a pad
+    near the reference is in neither state and fails."""
+    if abs(level - reference) < CLEAN_STATE_V:
+        raise IbisError(f"{where}: a pad sits at {level:.3f} V against {reference:.3f} V, in no clean data state")
+    return level < reference
 
 
 def _tilt():
@@ -273,19 +272,34 @@ def _tilt():
     return "".join(f"Itilt_{latch} 0 xtx.{latch}n {TILT_A}\n" for latch in ("er", "or", "e2", "o2"))
 
 
+def _other(side):
+    return "n" if side == "p" else "p"
+
+
 def sweep_deck(setup, settings, low_v, high_v):
-    """Each pad forced in turn from half of vdd up to high_v and down to low_v, the other pad open."""
+    """Each pad forced in turn from half of vdd up to high_v and down to low_v, the other pad in
+    the fixture that the forced pad would share with it."""
     rest = 0.5 * setup.vdd
     lines = ["set wr_singlescale", "set wr_vecnames", "option numdgt=7", "op",
              'echo "padp_v = $&v(padp)"', 'echo "padn_v = $&v(padn)"']
     for side in "pn":
-        lines.append(f"alter rforce{side} = {FORCE_OHM:g}")
+        lines += [f"alter rforce{side} = {FORCE_OHM:g}", f"alter rfixture{_other(side)} = {FIXTURE_OHM:g}"]
         for name, stop, step in (("up", high_v, SWEEP_STEP_V), ("down", low_v, -SWEEP_STEP_V)):
             lines += [f"dc vforce{side} {rest:.6g} {stop:.6g} {step:g}",
                       f"wrdata sweep_{side}_{name}.dat v(padp) v(padn) i(vforce{side}) i(vss_dac)"]
-        lines.append(f"alter rforce{side} = {OPEN_OHM:g}")
-    forcing = "".join(f"Vforce{side} force{side} 0 dc {rest:.6g}\nRforce{side} force{side} pad{side} {OPEN_OHM:g}\n"
-                      for side in "pn")
+        lines += [f"alter rforce{side} = {OPEN_OHM:g}", f"alter rfixture{_other(side)} = {OPEN_OHM:g}"]
+
+    # Both pads in one 50 ohm fixture would put the forced pad where it is at the fixture voltage
+    # v(pad) + 50 ohm times the current into it, so the other pad is loaded by 50 ohm to that
+    # voltage. It is held between ground and vdd, so beyond the fixtures of the V-t tables the
+    # other pad stays at its own level in them and never follows the forced pad far outside.
+    forcing = ""
+    for side in "pn":
+        other = _other(side)
+        follow = f"v(pad{other}) - {FIXTURE_OHM:g} * i(vforce{other})"
+        forcing += (f"Vforce{side} force{side} 0 dc {rest:.6g}\nRforce{side} force{side} pad{side} {OPEN_OHM:g}\n"
+                    f"Rfixture{side} pad{side} follow{side} {OPEN_OHM:g}\n"
+                    f"Bfollow{side} follow{side} 0 v = min(max({follow}, 0), {setup.vdd:g})\n")
     control = "\n".join(lines)
     return f"""{deck_head(setup, "Larix IBIS V-I sweeps, driver held, clocks standing still", DRIVER_FILES)}
 {driver(setup, [0] * 8, settings)}
@@ -344,7 +358,6 @@ def run_sweeps(setup, folder, settings, low_v, high_v):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vcc = setup.vdd
     deck = folder / "sweep.sp"
     deck.write_text(sweep_deck(setup, settings, low_v, high_v))
     figures = spice.read_figures(spice.run(deck, folder))
@@ -360,10 +373,10 @@ def run_sweeps(setup, folder, settings, low_v, high_v):
                             [f"v(pad{side})", f"v(pad{other})", f"i(vforce{side})", "i(vss_dac)"])
                  for name in ("up", "down")]
 
-        # the other pad at the start of each sweep tells that the state held
+        # the other pad against the forced one at the start of each sweep tells that the state held
         for part in parts:
             level = part[f"v(pad{other})"][0]
-            if pad_is_pulled(level, vcc, folder) != (side != pulled):
+            if pad_is_pulled(level, part[f"v(pad{side})"][0], folder) != (side != pulled):
                 raise IbisError(f"{folder}: pad{other} sits at {level:.3f} V while pad{side} is swept, "
                                 "so the data state changed between the sweeps")
         pad_v = np.concatenate([part[f"v(pad{side})"] for part in parts])
@@ -388,39 +401,61 @@ def anchored(sweep, pad_v, held_a, held_at):
     return current + (held_a - current_held) * tail / tail_held
 
 
-def hold_deck(setup, settings, state, pad_v, stop):
-    return f"""{deck_head(setup, f"Larix IBIS hold, lanes at {state}, padp at {pad_v:g} V", DRIVER_FILES)}
-{driver(setup, _held_bits(state, stop), settings)}
+def hold_deck(setup, settings, fixture_v, stop):
+    return f"""{deck_head(setup, f"Larix IBIS hold, lanes at 0, both pads 50 ohm to {fixture_v:g} V", DRIVER_FILES)}
+{driver(setup, _held_bits(0, stop), settings)}
 {_pads()}
-Vhold padp 0 {pad_v:.6g}
+Rfixturep padp fixture {FIXTURE_OHM:g}
+Rfixturen padn fixture {FIXTURE_OHM:g}
+Vfixture fixture 0 {fixture_v:.6g}
 
 .control
 tran 1p {stop * 1e12:.1f}p 0 1p
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata hold.dat v(padn) i(vhold)
+wrdata hold.dat v(padp) v(padn)
 echo "larix run complete"
 .endc
 .end
 """
 
 
-def run_hold(setup, folder, settings, state, pad_v):
-    """Current into padp held at pad_v with the clocks running, over the last clock period of the run."""
+class Hold(NamedTuple):
+    """Pad voltage and current into the pin over the last clock period of a hold, and how far
+    the current moved over the period before."""
+
+    pad_v: float
+    current: float
+    drift: float
+
+
+def run_hold(setup, folder, settings):
+    """Both states with the clocks running: the lanes at 0 and both pads in one fixture near the
+    lane's common mode, so padp holds the pulled state and padn the released one."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    fixture_v = HOLD_FIXTURE * setup.vdd
     deck = folder / "hold.sp"
-    deck.write_text(hold_deck(setup, settings, state, pad_v, HOLD_S))
+    deck.write_text(hold_deck(setup, settings, fixture_v, HOLD_S))
     spice.run(deck, folder)
-    data = waveform.read_wrdata(folder / "hold.dat", ["v(padn)", "i(vhold)"])
+    data = waveform.read_wrdata(folder / "hold.dat", ["v(padp)", "v(padn)"])
     time = data["time"]
-    other = measure.window_mean(time, data["v(padn)"], HOLD_S - CLOCK_PERIOD, HOLD_S)
-    if pad_is_pulled(other, setup.vdd, folder) != bool(state):
-        raise IbisError(f"{folder}: padn sits at {other:.3f} V, which is not the state {state} of the lanes")
-    last = measure.window_mean(time, -data["i(vhold)"], HOLD_S - CLOCK_PERIOD, HOLD_S)
-    before = measure.window_mean(time, -data["i(vhold)"], HOLD_S - 2 * CLOCK_PERIOD, HOLD_S - CLOCK_PERIOD)
-    return last, last - before
+
+    def mean(values, periods_back):
+        end = HOLD_S - periods_back * CLOCK_PERIOD
+        return measure.window_mean(time, values, end - CLOCK_PERIOD, end)
+
+    levels = {side: mean(data[f"v(pad{side})"], 0) for side in "pn"}
+    if not pad_is_pulled(levels["p"], levels["n"], folder):
+        raise IbisError(f"{folder}: padp sits at {levels['p']:.3f} V and padn at {levels['n']:.3f} V, "
+                        "which is not the state 0 of the lanes")
+    holds = {}
+    for state, side in ((0, "p"), (1, "n")):
+        into = (fixture_v - data[f"v(pad{side})"]) / FIXTURE_OHM
+        last = mean(into, 0)
+        holds[state] = Hold(levels[side], last, last - mean(into, 1))
+    return holds
 
 
 def fixture_deck(setup, settings, fixture_v, bits, stop):
@@ -559,9 +594,7 @@ def characterise(setups, folder, workers, grid):
             low_v = min(grid[0], setup.vdd - grid[-1]) - 2 * SWEEP_STEP_V
             high_v = max(grid[-1], setup.vdd - grid[0]) + 2 * SWEEP_STEP_V
             jobs[column, "sweeps"] = pool.submit(run_sweeps, setup, base / "sweeps", settings, low_v, high_v)
-            for state in (0, 1):
-                jobs[column, "hold", state] = pool.submit(run_hold, setup, base / f"hold_{state}", settings, state,
-                                                         HOLD_AT[state] * setup.vdd)
+            jobs[column, "hold"] = pool.submit(run_hold, setup, base / "hold", settings)
             for name, fixture_v in (("gnd", 0.0), ("vcc", setup.vdd)):
                 jobs[column, "fixture", fixture_v] = pool.submit(run_fixture, setup, base / f"fixture_{name}",
                                                                 settings, fixture_v)
@@ -582,7 +615,7 @@ def characterise(setups, folder, workers, grid):
             term=terms[column], sweeps=done[column, "sweeps"],
             fixtures={fixture_v: done[column, "fixture", fixture_v] for fixture_v in (0.0, setup.vdd)},
             capacitance=done[column, "ac"],
-            holds={state: done[column, "hold", state] for state in (0, 1)},
+            holds=done[column, "hold"],
         )
     return runs
 
@@ -611,8 +644,8 @@ def build_view(setups, runs, grid, wiring):
     tables = {}
     for state, pad_of in ((0, lambda column: grid), (1, lambda column: vcc[column] - grid)):
         tables[state] = IvTable(grid.copy(), {
-            column: anchored(runs[column].sweeps[state], pad_of(column), runs[column].holds[state][0],
-                             HOLD_AT[state] * vcc[column])
+            column: anchored(runs[column].sweeps[state], pad_of(column), runs[column].holds[state].current,
+                             runs[column].holds[state].pad_v)
             for column in columns})
     pulldown, pullup = tables[0], tables[1]
     c_comp = {column: 0.5 * (runs[column].capacitance["pulled"][0] + runs[column].capacitance["released"][0])
@@ -642,7 +675,7 @@ def build_view(setups, runs, grid, wiring):
                  "falling": {column: ramp_of(view.waveform("falling", vcc["typ"]), column) for column in columns}}
     view.digest = source_digest()
     view.header = provenance(setups, runs, wiring)
-    view.notes = NOTES
+    view.notes = notes_for(view)
     return view
 
 
@@ -660,29 +693,88 @@ def provenance(setups, runs, wiring):
     ]
 
 
-NOTES = [
-    "padp and padn use the same model, driven in opposite states.",
-    "",
-    "The [Pullup] table holds the whole pad current with the driver",
-    "released (pad high), and [Pulldown] the whole pad current with the",
-    "driver pulling (pad low). Both include the on-die 50 ohm termination,",
-    "the output stage and its junctions, so there are no clamp tables and",
-    "nothing is counted twice. Each table is a DC sweep of one pad with",
-    "the driver held and the clocks standing still, the other pad left on",
-    "its own termination, moved onto a 10 ns hold of the same state with",
-    "the clocks running (the difference scaled with the tail current).",
-    "",
-    "The waveforms are padp with both pads in the same fixture. Time zero",
-    "of every table lies the same delay after the data step, so the rising",
-    "and falling tables line up. The pads carry some 8 GHz clock ripple.",
-    "",
-    "C_comp is the die capacitance at the pad, the 200 fF pad included,",
-    "the mean of the pulled and released pad fitted from 1 to 8 GHz. Its",
-    "min column is the ss corner, so it holds the largest value.",
-    "",
-    "The package trace belongs to the channel model, so [Package] is zero.",
-    "The AMI library and its parameter file lie beside this file.",
-]
+# pad voltage at which the notes compare the columns, between the lane levels at every corner
+NOTE_PAD_V = 0.5
+
+
+def notes_for(view):
+    """The notes of a view, with the columns compared at NOTE_PAD_V from its own tables."""
+    def at(state, column):
+        return float(pad_current(view, column, state, NOTE_PAD_V)) * 1e3
+
+    def listed(values, digits):
+        text = [f"{value:.{digits}f}" for value in values]
+        return f"{text[0]}, {text[1]} and {text[2]}"
+
+    order = ("min", "typ", "max")
+    switched = listed([at(0, column) - at(1, column) for column in order], 2)
+    released = listed([at(1, column) for column in order], 2)
+    swing = listed([2e3 * np.subtract(*differential_levels(view, column)) for column in order], 0)
+
+    edges = ""
+    times = {edge: [view.ramp[edge][column][1] * 1e12 for column in order] for edge in EDGES}
+    if not all(time[0] > time[1] > time[2] for time in times.values()):
+        edges = (" The edges are those of the circuit at each corner. From 20 to 80 % the rising edge into "
+                 f"50 ohm to ground takes {listed(times['rising'], 2)} ps and the falling edge into 50 ohm to "
+                 f"Vcc {listed(times['falling'], 2)} ps in min, typ and max, so the max column does not hold "
+                 "the fastest edges. At ff the predriver settles without the peaking it has at tt and ss, and "
+                 "into 50 ohm to ground the pulled side of the output stage works in triode. Take edge timing "
+                 "from the waveform tables of the column and fixture closest to your load.")
+
+    crossing = ""
+    for table in (view.pulldown, view.pullup):
+        low = np.minimum(table.current["min"], table.current["max"])
+        high = np.maximum(table.current["min"], table.current["max"])
+        if np.any((table.current["typ"] < low) | (table.current["typ"] > high)):
+            crossing = (" Along a row of the Pulldown table the two move the columns in opposite directions, "
+                        "so typ does not lie between min and max in every row.")
+
+    paragraphs = [
+        "padp and padn use the same model, driven in opposite states.",
+
+        "The [Pullup] table holds the whole pad current with the driver released (pad high), and "
+        "[Pulldown] the whole pad current with the driver pulling (pad low). Both include the on-die "
+        "50 ohm termination, the output stage and its junctions, so there are no clamp tables and "
+        "nothing is counted twice.",
+
+        "Each table is a DC sweep of one pad with the driver held and the clocks standing still. The "
+        "other pad holds the opposite state behind 50 ohm on the voltage of the fixture that both pads "
+        "would share at that point, kept between 0 V and Vcc. The tables therefore give the driver's "
+        "own levels in any load of 50 ohm from each pad to one node, such as the V-t fixtures or "
+        "100 ohm across the pads. Each table is then moved onto a 10 ns hold with the clocks running "
+        f"and both pads in 50 ohm to {HOLD_FIXTURE:g} Vcc, the difference scaled with the tail current.",
+
+        "The columns are the tt, ss and ff corners, each with its own Vcc, temperature and calibrated "
+        "termination code. Calibration trims the termination to the same target at every corner, so "
+        "the columns differ mainly in the switched current of the driver and in the Vcc that the "
+        f"termination pulls up to. At a pad voltage of {NOTE_PAD_V:g} V the switched current "
+        f"(the Pulldown table less the Pullup table) is {switched} mA in min, typ and max, and the "
+        f"current into the released pad, mostly through its termination, is {released} mA." + crossing +
+        " Simulate each column at its own Vcc, and compare corners by their levels and swing into the load "
+        "rather than by the currents of one row. Into 100 ohm across the pads the swing is "
+        f"{swing} mVppd in min, typ and max.",
+
+        "The waveforms are padp with both pads in the same fixture. Time zero of every table lies the "
+        "same delay after the data step, so the rising and falling tables line up. The pads carry "
+        "some 8 GHz clock ripple." + edges,
+
+        "C_comp is the die capacitance at the pad, the 200 fF pad included, the mean of the pulled and "
+        "released pad fitted from 1 to 8 GHz. Its min column is the ss corner, so it holds the "
+        "largest value.",
+
+        "The package trace belongs to the channel model, so [Package] is zero. The AMI library and "
+        "its parameter file lie beside this file.",
+
+        "Runs at each corner, on the driver deck that the header names: calibration of the "
+        "termination, a DC sweep of each pad, one clocked hold of 10 ns, a V-t run into each fixture "
+        "and an AC run of the pads.",
+    ]
+    lines = []
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, 70) + [""]
+    if any(line.startswith("[") for line in lines):
+        raise IbisError("a line of the notes would start a keyword")
+    return lines[:-1]
 
 
 # Writing
@@ -1135,18 +1227,19 @@ def generate(folder, workers, wiring=spice.DRIVER_WIRING):
     view = build_view(setups, runs, grid, wiring)
     figures = view_figures(view)
     misses = []
-    for column, setup in setups.items():
+    for column in setups:
         figures[f"{column}_term_code"] = runs[column].term
         for label, (capacitance, spread) in runs[column].capacitance.items():
             figures[f"{column}_c_{label}_ff"] = capacitance * 1e15
             figures[f"{column}_c_{label}_spread_pct"] = spread * 100
 
-        # how far the clocked holds moved the swept tables
-        for state, (held, drift) in runs[column].holds.items():
-            swept, _ = runs[column].sweeps[state].at(HOLD_AT[state] * setup.vdd)
-            figures[f"{column}_hold{state}_ma"] = held * 1e3
-            figures[f"{column}_hold{state}_moved_ua"] = (held - swept) * 1e6
-            figures[f"{column}_hold{state}_drift_ua"] = drift * 1e6
+        # how far the clocked hold moved the swept tables
+        for state, hold in runs[column].holds.items():
+            swept, _ = runs[column].sweeps[state].at(hold.pad_v)
+            figures[f"{column}_hold{state}_v"] = hold.pad_v
+            figures[f"{column}_hold{state}_ma"] = hold.current * 1e3
+            figures[f"{column}_hold{state}_moved_ua"] = (hold.current - swept) * 1e6
+            figures[f"{column}_hold{state}_drift_ua"] = hold.drift * 1e6
 
         # the fixture levels of the clocked V-t runs against the V-I crossings
         for table in view.waveforms:

@@ -242,14 +242,25 @@ def test_sweep_file_with_a_bad_value_fails(tmp_path):
     np.testing.assert_allclose(ibis.read_sweep(path, ["v(padp)"])["v(padp)"], [0.35, 0.30])
 
 
+def test_the_swept_pad_shares_its_fixture_with_the_other(tmp_path):
+    setup = spice.Setup("tt", tmp_path, from_signoff=False)
+    deck = ibis.sweep_deck(setup, ibis._settings(25), -0.75, 1.5)
+    assert "Bfollown follown 0 v = min(max(v(padp) - 50 * i(vforcep), 0), 0.7)" in deck
+    assert "Bfollowp followp 0 v = min(max(v(padn) - 50 * i(vforcen), 0), 0.7)" in deck
+    # padn is loaded only while padp is forced, and the other way round
+    control = deck.split(".control")[1]
+    assert control.index("alter rfixturen = 50") < control.index("dc vforcep") < control.index("alter rfixturen = 1e+12")
+    assert control.index("alter rfixturep = 50") < control.index("dc vforcen") < control.index("alter rfixturep = 1e+12")
+
+
 @pytest.mark.parametrize("level, pulled", [(0.30, True), (0.69, False)])
 def test_pad_states(level, pulled):
-    assert ibis.pad_is_pulled(level, 0.7, "here") is pulled
+    assert ibis.pad_is_pulled(level, 0.5, "here") is pulled
 
 
 def test_a_pad_between_states_fails():
     with pytest.raises(IbisError, match="no clean data state"):
-        ibis.pad_is_pulled(0.56, 0.7, "here")
+        ibis.pad_is_pulled(0.53, 0.5, "here")
 
 
 # Ku and Kd from two fixtures
@@ -349,10 +360,15 @@ def test_vi_tables_are_monotonic(view, column):
     assert np.all(np.diff(view.pullup.current[column]) < 0)
 
 
-# Listed miss: calibration trims the termination at every corner and each column has its own
-# Vcc, so at one table voltage the corners do not bracket typ. In [Pulldown] typ lies above
-# both min and max from 0.22 to 1.32 V (at 0.514 V typ 5.26 mA, min 4.98 mA, max 4.55 mA).
-@pytest.mark.xfail(strict=True, reason="V-I currents are not ordered by corner after calibration")
+# Listed miss: each column has its own Vcc and its own calibrated termination. The switched
+# current, [Pulldown] less [Pullup] at one pad voltage, is ordered from ground up (at 0.5 V min
+# 6.44, typ 7.34, max 7.47 mA), but each termination pulls up to its own Vcc and moves a row of
+# [Pulldown] the other way (released pad -2.80, -3.92, -4.63 mA). So typ lies outside min and
+# max at 0.22, 0.33, 1.10, 1.25 and -0.735 V in [Pulldown], and in [Pullup] from 1.36 V up, with
+# the pad more than 0.6 V under ground. The file's notes tell board teams to compare corners by
+# levels and swing instead (run /work/runs/s27/ibis/final2).
+@pytest.mark.xfail(strict=True, reason="each column's termination pulls up to its own Vcc, so typ is not "
+                                       "between min and max in every V-I row")
 @pytest.mark.parametrize("name", ["pulldown", "pullup"])
 def test_typ_lies_between_min_and_max(view, name):
     table = getattr(view, name)
@@ -370,9 +386,13 @@ def test_c_comp_is_ordered_by_corner(view):
     assert view.c_comp["min"] > view.c_comp["typ"] > view.c_comp["max"]
 
 
-# Listed miss: with the boosted stack the min column's rising edge into 50 ohm to ground takes
-# 16.16 ps from 20 to 80 %, under the 16.46 ps of typ. Its cause has not been looked into.
-@pytest.mark.xfail(strict=True, reason="the min rising ramp into ground is faster than typ")
+# Listed miss: the max column's rising edge into 50 ohm to ground takes 17.39 ps from 20 to 80 %,
+# over the 16.84 ps of typ, and its falling edge into 50 ohm to Vcc 14.39 ps against 13.46 ps. At
+# ff the predriver settles without the peaking it has at tt and ss, so the last 15 % of the output
+# current comes over some 40 ps, and into ground the pulled stack keeps only 66 mV across its CS and
+# CG pairs (88 mV at tt). The circuit does this, so board teams take edge timing from the waveform
+# tables (runs /work/runs/s27/ibis/final2 and /work/runs/s27/ibis/edges).
+@pytest.mark.xfail(strict=True, reason="the max column's edges are slower than typ's in both [Ramp] fixtures")
 def test_edges_are_ordered_by_corner(view):
     for edge in ibis.EDGES:
         times = {column: view.ramp[edge][column][1] for column in COLUMNS}
@@ -384,10 +404,12 @@ def test_c_comp_holds_the_pad(view):
         assert view.c_comp[column] > 200e-15 * (1.1 if column == "min" else 0.9 if column == "max" else 1.0)
 
 
-# Listed miss: the plan budgets 330 fF in all on each pad at ss for 8 dB of return loss, and
-# the boosted stack's 1200-fin CG and the 480-fin tap pair bring C_comp to 333 fF at ss. The
-# return-loss row itself holds (8.43 dB at ss in the blocks bench).
-@pytest.mark.xfail(strict=True, reason="C_comp at ss is 333 fF against the 330 fF budget")
+# Listed miss: the budget is 330 fF in all on each pad at ss for 8 dB of return loss, and C_comp
+# at ss is 350.88 fF. Of its mean over the pulled and released pad, the pad takes 220.0 fF, the
+# 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap pairs 16.4 and 5.5 fF, the
+# termination's off segments through their resistors 27.9 fF and the wire loads 19.8 fF (runs
+# /work/runs/s27/ibis/final2 and /work/runs/s27/ibis/ccomp/ss).
+@pytest.mark.xfail(strict=True, reason="C_comp at ss is 350.88 fF against the 330 fF budget")
 def test_c_comp_keeps_to_its_budget(view):
     assert view.c_comp["min"] < 330e-15
 
@@ -399,12 +421,7 @@ def test_ramps_are_those_of_the_waveforms(view):
             assert view.ramp[edge][column] == pytest.approx(ibis.ramp_of(table, column), rel=1e-4)
 
 
-# Listed miss: in the min column the V-t levels into the 50 ohm fixture to ground lie about
-# 8 mV from the V-I crossings, so the view was written with --keep-misses and names the misses
-# in its header.
-@pytest.mark.parametrize("column", [
-    "typ", pytest.param("min", marks=pytest.mark.xfail(strict=True, reason="min V-t into ground misses V-I by 8 mV")),
-    "max"])
+@pytest.mark.parametrize("column", COLUMNS)
 def test_waveforms_settle_on_the_vi_crossings(view, column):
     for table in view.waveforms:
         states = (0, 1) if table.edge == "rising" else (1, 0)
