@@ -782,12 +782,31 @@ that offset up to 10 % of the span, and both runs trained to code 15 (``make cro
 **Pad current spread by the bias replica.** With the bias cell's draws added to the loop deck,
 the held outer level moved by 33.5 % at 3σ over the 30 seeds at tt. One draw a device at a
 time gives the cause: the 20-fin replica sink in ``bias``, which sets the sinks' 75 to 1
-mirror, moves the outer level by 8.2 % a sigma, and the follower drain loop of the replica by
-5.4 % a sigma in all. This spread was there with the single stack too, and it is larger than
-the ±15 % outer-level budget, which counts the loops' offsets. The mismatch bench now prints it
-(``loop_outer_level_error_pct``) and the row ``pad_current_offset`` stands on the pending list.
-A larger replica needs a larger reference current or a mirror of its own, and neither has been
-tried.
+mirror, moved the outer level by 8.2 % a sigma, and the follower drain loop of the replica by
+5.4 % a sigma in all. This is more than the ±15 % outer-level budget, which counts the loops'
+offsets. The replica now carries five times the reference on 100 fins. Resistors of 1 kΩ and
+250 Ω set the ratio, and a copy loop with 5120-fin input stacks adds only about 0.6 mV of
+offset against their 0.1 V drop. The drain loop is the two-stage amplifier of the boost loops,
+on 1280-fin stacks. ``python3 benches/mismatch.py --corner tt --run /work/runs/s27/bias/bench_tt
+--workers 3`` on the new cell gives 10.85 % at 3σ, and one draw a device at a time gives 3.67 %
+a sigma from the replica sink, 0.47 % from the copy loop's pair, 0.45 % from its load and 0.34 %
+from the drain loop (``/work/runs/s27/bias/final/sens_final``). The cell draws about 300 µA more
+than before, 0.86 mA at tt.
+
+**Copy loop limit cycle.** The first copy loop had a Miller zero resistor of 1.5 kΩ, far below
+1/gm of its degenerated second stage, which left a loop gain above one from 10 to 300 MHz, and
+the loop oscillated after power-up at ss. A 10 kΩ zero resistor and 250 Ω under the push device
+fixed it, with 85° of phase margin at tt, ss and ff.
+
+**Gmin stepping at ss.** With 0.1 V across the copy loop's load resistors and a 20 µA second
+stage, gmin stepping failed in 40 % of the operating points at ss in scratch decks, and some
+runs were lost. With 0.05 V and 10 µA, 270 operating points at tt, ss and ff had no failure. We
+found this setting by trial and have not pinned down the cause.
+
+**Pad current low at ss.** The old follower loop's finite gain held the replica's drain 3.9,
+5.2 and 4.0 mV over its target at tt, ss and ff, and each millivolt there cut the sinks' current
+by 0.2 to 0.3 %. The new loop holds it within 0.04 mV, so the pad current rose by 0.73, 1.39 and
+0.51 % at tt, ss and ff, closer to the 7.5 mA of the plan.
 
 Crossings and temperature of the two-segment driver
 ---------------------------------------------------
@@ -1202,6 +1221,34 @@ in.
 0.1 GHz and 356 fF at 7.3 GHz. The admittance run now holds the pads at their lane levels with
 the far-end 100 Ω, takes it out of the admittance matrix, and fits from 1 GHz. The bias loop
 still adds susceptance below 1 GHz (580 fF at 0.1 GHz).
+
+**Other pad left open in the V-I sweeps.** The min column's V-t levels into 50 Ω to ground
+lay 12.3 and 13.7 mV from its V-I crossings. The sweeps left the other pad on its own
+termination, where at ss the pulled pad sat at 0.318 V, while in the fixture to ground it sits
+at 0.199 V. There the squeezed pulled stack hands part of the tail to the released pad. With
+the released pad at 0.31 V it carried −6.76 mA with the other pad open and −6.28 mA with the
+other pad in the fixture, and those 0.48 mA on the fixture's 25 Ω are the 12 mV. The other pad
+is now loaded by 50 Ω to the voltage of the fixture that both pads would share at that point,
+kept between 0 V and Vcc, and one clocked hold puts both pads in 50 Ω to 0.75·Vcc. The V-t
+levels then lie within 3.2 mV of their crossings at every corner, and the tables give the
+levels into 100 Ω across the pads exactly (probe decks in ``/work/runs/s27/ibis`` on the cells
+of commit 3958a49).
+
+**Corners do not bracket typ.** Calibration trims every termination to the same target, so the
+columns differ in the switched current, which is ordered by corner, and in the Vcc that the
+termination pulls up to, which moves each row of the tables the other way. At 0.5 V the
+switched current is 6.44, 7.34 and 7.47 mA in min, typ and max, and the released pad takes
+−2.80, −3.92 and −4.63 mA. No assignment of corners to columns orders every row while the
+tables hold the whole pad and the columns keep the locked corners' supplies, so the file's
+notes tell board teams to compare columns by their levels and swing, which are ordered.
+
+**Max edges slower than typ.** The max column's rising edge into 50 Ω to ground takes 17.39 ps
+against 16.84 ps for typ, and its falling edge into Vcc 14.39 ps against 13.46 ps. The
+measurement is not the cause: from levels settled over a whole clock period the times move by
+about 0.1 ps. At ff gm3 settles without the peaking it has at tt and ss (0.94 of its swing
+10 ps after the edge, against 1.06 and 1.07), and into ground the pulled stack keeps only 66 mV
+across its CS and CG pairs, against 88 mV at tt, so the last 15 % of the current comes over
+about 40 ps. This is the circuit, and the file's notes say so.
 
 **Platform field.** pyibis-ami 10.1.0 does not parse ``Linux_gcc_x86_64``, because it reads
 the last field of the platform as the word size (32 or 64). The file says ``Linux_gcc_64``,

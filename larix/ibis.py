@@ -30,8 +30,9 @@ SOURCE_PATTERNS = ("cells/*.sp", "tx/*.sp", "channel/*.sp")
 COLUMNS = {"typ": "tt", "min": "ss", "max": "ff"}
 EDGES = ("rising", "falling")
 
-# pyibis-ami reads the [Algorithmic Model] of 5.0 and later
-IBIS_VERSION = "5.1"
+# The parameter file declares its modulation with the reserved parameters of IBIS 7, so the
+# file is 7.1, which pyibis-ami also reads
+IBIS_VERSION = "7.1"
 FILE_REVISION = "1.0"
 COMPONENT = "larix_tx"
 MANUFACTURER = "Larix project"
@@ -763,7 +764,9 @@ def notes_for(view):
         "largest value.",
 
         "The package trace belongs to the channel model, so [Package] is zero. The AMI library and "
-        "its parameter file lie beside this file.",
+        "its parameter file lie beside this file. The buffer is the driver in NRZ at FFE code 0, and "
+        "the library adds the FFE tap in NRZ, and in PAM4 (Modulation PAM4, mode pam4) the PAM4 tap "
+        "and the four levels at the trim code. C_comp and the tables hold in both modes.",
 
         "Runs at each corner, on the driver deck that the header names: calibration of the "
         "termination, a DC sweep of each pad, one clocked hold of 10 ns, a V-t run into each fixture "
