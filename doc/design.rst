@@ -41,18 +41,13 @@ Net          What it is                             Blocks that take it
 ============ ====================================== ===========================================
 
 The output stage drives the calibrated 50 Ω, so its current sets the launched swing and must
-follow the external reference. Inside ``bias`` a 100-fin replica of the ``tap_dac`` and
-``lsb_trim`` sinks (1:15) carries five times the reference, and ``iref`` is the gate of the
-replica and of every sink. The reference comes in through a 1 kΩ resistor, and a copy loop adds
-four times as much through a 250 Ω resistor by holding the far end of that resistor at
-``iref``, so the ratio is set by the resistors and by the offset of the loop's 5120-fin input
-pair, about 0.6 mV against the 0.1 V drop. A second amplifier, of the two-stage kind that the
-boost loops of ``cscg`` use, moves the replica's cascode gate until its drain sits at
-0.189·vdd, the voltage at which the boost loop of ``cscg`` holds the real sinks (see "Output
-stack" below), so the sinks carry 75 times the reference at the drain voltage they really
-see. The replica's own threshold offset is still 98 % of the pad current's spread, 3.7 % a
-sigma. ``pbias`` is fed through a second cascode on the same gate into another copy of the
-sink, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
+follow the external reference. The reference current flows through a cascode into a 20-fin
+copy of the ``tap_dac`` sinks inside ``bias`` (1:75), and ``iref`` is both the top of that
+copy and the gate of every ``tap_dac`` sink. A small amplifier moves the cascode's gate until
+the copy's drain sits at 0.189·vdd, the voltage at which the boost loop of ``cscg`` holds the
+real sinks (see "Output stack" below), so the sinks carry 75 times the reference at the drain
+voltage they really see. ``pbias`` is fed through a second cascode on the same gate into
+another copy of the sink, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
 
 A resistor-loaded stage must hold its swing (I·R) instead. Its load moves with ``rfac`` by
 ±15 %, so its tail must move the other way. An error amplifier in ``bias`` holds 0.357·vdd
@@ -169,8 +164,8 @@ We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted 
   same drain voltage whatever the pad, the FFE code or the CS gate level do, so the pad current
   cannot follow the pad voltage and the pulled side's resistance is multiplied by the loop gain.
   The LSB stack has a loop of its own that holds ``ltail`` at ``mtail`` (see "PAM4 mode").
-* ``bias`` holds its 100-fin replica of the sinks at the same 0.189·vdd with an amplifier of
-  its own, so the sinks mirror 75 times the reference at the drain voltage they really see.
+* ``bias`` holds its 20-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
+  own, so the sinks mirror 75 times the reference at the drain voltage they really see.
 * The gates carry 2 pF and 1 pF, and each amplifier has a Miller capacitor, which puts the
   loops' unity gain near 14 MHz at tt (scratch AC runs of the output cell's loops on the cells
   of commit 2dccc7d), far below the data rate. The gates do not move with the

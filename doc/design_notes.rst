@@ -782,31 +782,37 @@ that offset up to 10 % of the span, and both runs trained to code 15 (``make cro
 **Pad current spread by the bias replica.** With the bias cell's draws added to the loop deck,
 the held outer level moved by 33.5 % at 3σ over the 30 seeds at tt. One draw a device at a
 time gives the cause: the 20-fin replica sink in ``bias``, which sets the sinks' 75 to 1
-mirror, moved the outer level by 8.2 % a sigma, and the follower drain loop of the replica by
+mirror, moves the outer level by 8.2 % a sigma, and the follower drain loop of the replica by
 5.4 % a sigma in all. This is more than the ±15 % outer-level budget, which counts the loops'
-offsets. The replica now carries five times the reference on 100 fins. Resistors of 1 kΩ and
-250 Ω set the ratio, and a copy loop with 5120-fin input stacks adds only about 0.6 mV of
-offset against their 0.1 V drop. The drain loop is the two-stage amplifier of the boost loops,
-on 1280-fin stacks. ``python3 benches/mismatch.py --corner tt --run /work/runs/s27/bias/bench_tt
---workers 3`` on the new cell gives 10.85 % at 3σ, and one draw a device at a time gives 3.67 %
-a sigma from the replica sink, 0.47 % from the copy loop's pair, 0.45 % from its load and 0.34 %
-from the drain loop (``/work/runs/s27/bias/final/sens_final``). The cell draws about 300 µA more
-than before, 0.86 mA at tt.
+offsets, and the row ``pad_current_offset`` stands on the pending list. Three attempts were
+made on a branch, and none is in the cells:
 
-**Copy loop limit cycle.** The first copy loop had a Miller zero resistor of 1.5 kΩ, far below
-1/gm of its degenerated second stage, which left a loop gain above one from 10 to 300 MHz, and
-the loop oscillated after power-up at ss. A 10 kΩ zero resistor and 250 Ω under the push device
-fixed it, with 85° of phase margin at tt, ss and ff.
+1. A 100-fin replica at five times the reference, fed by a copy loop that adds four times the
+   reference through a 250 Ω resistor beside the reference's 1 kΩ, and the two-stage amplifier
+   of the boost loops as the drain loop. The loop deck gave 11.41 % over 29 seeds, because one
+   seed's operating point was lost to a singular matrix. The copy loop's offset was 1.7 % a
+   sigma and ``pbias`` moved by −2.1 % at ss.
+2. Wider copy-loop inputs on stacks of 8 × 640 fins, 0.1 V of source resistance under its load,
+   and a 96-fin cascode that keeps ``pbias`` where it was. The first version oscillated after
+   power-up at ss, because its 1.5 kΩ Miller zero resistor, far below 1/gm of the degenerated
+   second stage, left a loop gain over one from 10 to 300 MHz. A 10 kΩ zero resistor and 250 Ω
+   under the push device fixed that. It gave 10.79 %, but gmin stepping failed at ss in 12 to
+   20 of 30 operating points of scratch decks.
+3. The same with 0.05 V under the load and a 10 µA second stage, found by trial. The mismatch
+   bench gave 10.85 % at tt (``/work/runs/s27/bias/bench_final_tt``) and 14.02 % at ff
+   (``signoff sim signoff/larix.toml mismatch --corner ff`` on commit a5c56af), with 0.92 % and
+   0.49 % of LSB weight error, 85° and 70° of phase margin in the two loops, and 300 µA more
+   supply. The replica sink still gave 3.67 % a sigma of the 3.74 %. In the pam4 bench's static
+   level decks, however, the driver's operating points at ss then failed dynamic and true gmin
+   stepping, and source stepping left the latches in the state of the first symbol: at trim code
+   0 the four held levels read −97.0, −73.3, −32.8 and −9.6 mV, against −95.4, −50.6, 47.9 and
+   92.7 mV with the old cell (``/work/runs/s27/conv``, the same deck with either cell). The
+   level tables, the PAM4 fit of the AMI model and the training of the pam4 bench all run those
+   decks, so the cell went back to the 20-fin replica.
 
-**Gmin stepping at ss.** With 0.1 V across the copy loop's load resistors and a 20 µA second
-stage, gmin stepping failed in 40 % of the operating points at ss in scratch decks, and some
-runs were lost. With 0.05 V and 10 µA, 270 operating points at tt, ss and ff had no failure. We
-found this setting by trial and have not pinned down the cause.
-
-**Pad current low at ss.** The old follower loop's finite gain held the replica's drain 3.9,
-5.2 and 4.0 mV over its target at tt, ss and ff, and each millivolt there cut the sinks' current
-by 0.2 to 0.3 %. The new loop holds it within 0.04 mV, so the pad current rose by 0.73, 1.39 and
-0.51 % at tt, ss and ff, closer to the 7.5 mA of the plan.
+The next attempt should keep the replica's 100 fins and five times the reference but take the
+ratio from a plain mirror of large devices at low gm/Id instead of a loop, so that the cell adds
+no high-gain node that the operating point must find.
 
 Crossings and temperature of the two-segment driver
 ---------------------------------------------------

@@ -89,7 +89,7 @@ echo "cg_vds_v = $&cg_vds"
 echo "mid_low_v = $&v(midp)"
 echo "iref_v = $&v(iref)"
 echo "replica_tail_v = $&v(xbias.rtail)"
-echo "replica_cs_gate_v = $&v(xbias.csgate)"
+echo "replica_cascode_gate_v = $&v(xbias.rcgate)"
 echo "shift_out_low_v = $&v(shp)"
 echo "mid_high_v = $&v(midn)"
 echo "shift_out_high_v = $&v(shn)"
