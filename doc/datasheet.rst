@@ -349,7 +349,7 @@ Status code  What failed                           What the host does
 Views
 -----
 
-``views/larix.ibs`` is an IBIS 5.1 file of the pad pair. Its typ, min and max columns come from
+``views/larix.ibs`` is an IBIS 7.1 file of the pad pair. Its typ, min and max columns come from
 ngspice runs of the transistor driver at tt, ss and ff, each at the termination code that
 calibration finds there, with the tap off and both feedback codes at 4. It holds the V-I tables
 of each pad with the driver held in each state, the V-t waveforms of both edges into 50 Ω to

@@ -1839,8 +1839,8 @@ the file was made fails the tests until the file is made again.
 ============================== ========================================================================
 Keyword                        What it holds
 ============================== ========================================================================
-``[IBIS Ver]``                 5.1, which has ``[Algorithmic Model]`` (5.0 and later) and which
-                               pyibis-ami reads
+``[IBIS Ver]``                 7.1, whose reserved parameters the AMI file uses for its
+                               modulation, and which pyibis-ami reads
 ``[Component]``                ``padp`` (signal ``txp``) and ``padn`` (``txn``) on model ``larix_tx``,
                                ``vdd`` as POWER and ``vss`` as GND
 ``[Diff Pin]``                 ``padp`` with ``padn`` as its inverting pin
@@ -1873,18 +1873,22 @@ above Vcc the junctions of the termination switches conduct. These parts of the 
 only for reflections well outside the pad's working range.
 
 Each V-I table is a DC sweep of one pad in 5 mV steps with the driver held and the clocks
-standing still, the other pad left on its own termination. 50 µA into one output of each
-holding latch keeps the operating point in a data state, and the lower pad is taken as the
-pulled one. A frozen clock is not quite the running lane, because the retiming latch that is
-transparent then holds whatever bit its ``mux4`` landed on, and the main mux leaks a little of
-its unselected input. The generator therefore also holds each state for 10 ns with the clocks
-running (``padp`` at Vcc/2 when pulled and at 0.85·Vcc when released), and moves each table
-onto that hold, the difference scaled with the driver's tail current at each pad voltage. The
-move is under 5 µA at tt and ff and about 250 µA at ss. The file is written only when every
-V-t table starts and ends within 5 mV of the V-I crossing of its fixture, which checks the
-tables against clocked levels that the hold did not set. A transient sweep of the pad with
-the clocks running would be the direct way, but the pad current settles with a time constant
-of about 1.5 ns after every move of the pad, so neither steps nor ramps gave clean tables (see "IBIS view" in the design notes).
+standing still. 50 µA into one output of each holding latch keeps the operating point in a data
+state. The other pad holds the opposite state behind 50 Ω on the voltage of the fixture that
+both pads would share at that point, v(pad) + 50 Ω × the pad's current, kept between 0 V and
+Vcc, so the tables give the driver's own levels in any load of 50 Ω from each pad to one node,
+such as the V-t fixtures or 100 Ω across the pads. A frozen clock is not quite the running
+lane, because the retiming latch that is transparent then holds whatever bit its ``mux4``
+landed on, and the main mux leaks a little of its unselected input. The generator therefore
+also holds both states for 10 ns with the clocks running, both pads in 50 Ω to 0.75·Vcc, which
+pulls ``padp`` and releases ``padn``, and moves each table onto that hold, the difference
+scaled with the driver's tail current at each pad voltage. The move is about 2 µA at tt, 25 to
+31 µA at ss and under 0.1 µA at ff. The file is written only when every V-t table starts and
+ends within 5 mV of the V-I crossing of its fixture, which checks the tables against clocked
+levels that the hold did not set. A transient sweep of the pad with the clocks running would be
+the direct way, but the pad current settles with a time constant of about 1.5 ns after every
+move of the pad, so neither steps nor ramps gave clean tables (see "IBIS view" in the design
+notes).
 
 The waveforms are ``padp`` with both pads in the same fixture, through 16 zeros, 16 ones and
 16 zeros. Time zero of each table lies 20 ps before the earliest 10 % crossing of either edge
@@ -1939,8 +1943,8 @@ both fixtures and compares it with its own V-t tables, and runs the channel step
 Results
 ~~~~~~~
 
-The figures below come from ``python3 -m larix.ibis write --run /tmp/runs/ibis3 --workers 8
---keep-misses`` on the cells of commit b80cbe7, with the 51 Ω termination target, which prints
+The figures below come from ``python3 -m larix.ibis write --run /work/runs/s27/ibis/final2
+--workers 3`` on the cells of commit 3958a49, which are the cells released, and which prints
 them. Levels and swing into 100 Ω are where the two V-I tables meet a 100 Ω load across the
 pads.
 
@@ -1948,34 +1952,31 @@ pads.
 Figure                                                      typ (tt)     min (ss)     max (ff)
 =========================================================== ============ ============ ============
 Termination code                                            25           41           9
-C_comp (fF)                                                 314.0        333.0        306.9
-C of the pulled and the released pad (fF)                   321.2, 306.7 345.1, 320.8 313.1, 300.8
-High and low pad into 100 Ω across (V)                      0.605, 0.416 0.565, 0.395 0.639, 0.451
-Launched swing into 100 Ω (mVppd)                           376          341          377
-Rising edge into 50 Ω to ground, 20–80 % (ps)               16.5         16.2         15.1
-Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 12.2         13.6         13.9
-Ramp, rising and falling (V/ns)                             6.01, 9.41   4.70, 7.63   7.01, 8.15
-Clocked hold less DC sweep, pulled and released (µA)        76.9, −1.0   82.2, −39.2  −1.2, 0.1
-V-t start and end levels against V-I crossings, worst (mV)  4.06         **8.07**     4.82
+C_comp (fF)                                                 326.4        **350.9**    318.5
+C of the pulled and the released pad (fF)                   334.0, 318.7 367.7, 334.0 325.2, 311.9
+High and low pad into 100 Ω across (V)                      0.605, 0.421 0.563, 0.400 0.640, 0.452
+Launched swing into 100 Ω (mVppd)                           369          325          376
+Rising edge into 50 Ω to ground, 20–80 % (ps)               16.84        17.15        **17.39**
+Falling edge into 50 Ω to Vcc, 20–80 % (ps)                 13.46        15.43        **14.39**
+V-t start and end levels against V-I crossings, worst (mV)  1.05         3.15         0.39
 =========================================================== ============ ============ ============
 
 Three figures of this file miss what the project holds it to, and each stands on the pending
-list with its test kept as a strict xfail. In the min column the V-t levels into the fixture
-to ground lie 8.1 and 7.7 mV from the V-I crossings, over the generator's 5 mV, so the file
-was written with ``--keep-misses``, which names both misses in its header. The fixture pulls
-the pulled pad to about 0.19 V there, far below the 0.36 to 0.40 V it holds in the lane.
-Holding each state at two pad voltages near its fixture levels moved the misses only to 7.8 and
-7.5 mV, so that change was not kept, and the cause has not been pinned down. C_comp at ss is 333 fF against the 330 fF budget, and the min
-column's rising edge into ground is faster than typ's.
+list with its test kept as a strict xfail, and with a paragraph in the file's notes that tells
+board teams what to do about it. C_comp at ss is 350.9 fF against the 330 fF budget. Of it the
+pad takes 220.0 fF, the 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap
+pairs 16.4 and 5.5 fF, the termination's off segments 27.9 fF and the wire loads 19.8 fF (AC
+probe decks in ``/work/runs/s27/ibis/ccomp/ss``), so the devices take 130.9 fF of the 110 fF
+that the budget leaves beside the pad. The max column's edges are slower than typ's, which the
+circuit does (see "Max edges slower than typ" in the design notes), and typ does not lie
+between min and max in every row of the V-I tables (below).
 
 The earlier file, made on commit 1ee9e2d with the 53.6 Ω target (codes 20, 35 and 5), gave a
 C_comp of 318.3, 326.1 and 311.8 fF and V-t levels within 3.97 mV of its V-I crossings.
 
-Against the file made with the 50 Ω target (codes 27, 43 and 11), C_comp is 10 to 13 fF
-larger at every corner, on the pulled and the released pad alike, and at ss it leaves 3.9 fF
-under the 330 fF budget. The cause has not been looked into yet. The rows below come from
-``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2`` on that earlier file.
-``check`` has not been run on the present file.
+The rows below come from ``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2``
+on an earlier file, made with the 50 Ω target (codes 27, 43 and 11) before the output stack
+of two segments. ``check`` has not been run on the present file.
 
 =========================================================== ============ ============ ============
 Figure, earlier file with the 50 Ω target                   typ (tt)     min (ss)     max (ff)
@@ -1996,9 +1997,13 @@ of the fastest edge (the falling edge into Vcc at ff), where the 2 ps table step
 own physics: monotonic V-I tables, C_comp above the pad and under the 330 fF budget at ss,
 the min column slowest and the max column fastest in both ramps, and every V-t table within
 5 mV of its V-I crossings. A test that typ lies between min and max in the V-I tables stands as
-a listed miss. Calibration trims the termination at every corner and each column has its own
-Vcc, so at one table voltage the corners do not bracket typ: from 0.22 to 1.32 V the typ
-current of ``[Pulldown]`` lies above both (at 0.514 V typ 5.26 mA, min 4.98 mA, max 4.55 mA).
+a listed miss. Calibration trims the termination to the same target at every corner, so the
+columns differ in the switched current of the driver, which is ordered by corner (at 0.5 V
+min 6.44, typ 7.34 and max 7.47 mA), and in the Vcc that the released pad's termination pulls
+up to, which moves a row the other way (the released pad takes −2.80, −3.92 and −4.63 mA). So
+typ lies outside min and max at 0.22, 0.33, 1.10, 1.25 and −0.735 V in ``[Pulldown]`` and from
+1.36 V up in ``[Pullup]``. The levels and the swing into 100 Ω are ordered, and the file's
+notes tell board teams to compare columns by those.
 
 Calibration hardware
 --------------------

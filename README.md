@@ -177,25 +177,30 @@ the parts not built yet, stand in `signoff/pending`.
 
 ## Views for board teams
 
-`views/larix.ibs` is an IBIS 5.1 file of the pad pair, made by `python3 -m larix.ibis write
---keep-misses` from ngspice runs of the transistor driver at tt, ss and ff, which fill its typ, min and
-max columns. It holds the V-I tables of each pad with the driver held in each state, the V-t
+`views/larix.ibs` is an IBIS 7.1 file of the pad pair, made by `python3 -m larix.ibis write`
+from ngspice runs of the transistor driver at tt, ss and ff, which fill its typ, min and max
+columns. It holds the V-I tables of each pad with the driver held in each state, the V-t
 waveforms of both edges into 50 Ω to ground and to Vcc, C_comp with the on-die pad, and the
 differential pin pair `padp`, `padn`. The tables are taken at the calibrated termination code
-of each corner with the tap off. Its `[Algorithmic Model]` names the AMI library
-`larix_tx_x86_64.so` and its parameter file `larix_tx.ami`, which lie beside it. In its min
-column the V-t levels into the fixture to ground lie 12.3 and 13.7 mV from the V-I crossings,
-over the 5 mV that the generator allows, so the file was written with `--keep-misses` and names
-both misses in its header. They stand on `signoff/pending` with two more misses of the view:
-C_comp at ss is 351 fF against the plan's 330 fF, with the LSB tap pair of the PAM4 mode on the
-pads, and the max rising ramp is slower than typ's.
+of each corner with the tap off, and every V-t table now starts and ends within 3.2 mV of its
+V-I crossing. Its `[Algorithmic Model]` names the AMI library `larix_tx_x86_64.so` and its
+parameter file `larix_tx.ami`, which lie beside it. Three figures of the file stand on
+`signoff/pending`, each with a paragraph in the file's notes that says what a board team should
+do: C_comp at ss is 351 fF against the plan's 330 fF, the max column's edges are slower than
+typ's, and typ does not lie between min and max in every row of the V-I tables, because every
+column's termination is calibrated to the same target and pulls up to its own Vcc.
 
-The AMI library is C++, built by `make ami`. It applies only what the IBIS buffer lacks: the
-FFE tap of the chosen code with the timing and weights fitted to the transistor pulses of
-each corner (`python3 -m larix.ami fit`). Code 0 is the IBIS buffer alone, so the swing is
-never applied twice. A board team keeps the three files in one folder, loads `larix.ibs` in
-its channel tool, and sets `ffe_code` (0 to 7, default 5). The `corner` parameter follows the
-tool's IBIS corner (typ, min, max), which picks the fit of tt, ss or ff. `doc/design.rst` describes both views and how their tables are meant.
+The AMI library is C++, built by `make ami`, and carries both modes. In NRZ it applies only
+what the IBIS buffer lacks, the FFE tap of the chosen code with the timing and weights fitted to
+the transistor pulses of each corner (`python3 -m larix.ami fit`), so code 0 is the IBIS buffer
+alone. In PAM4 (`Modulation` PAM4, `mode` pam4) it applies the PAM4 tap of both segments and
+places the four levels where the transistor driver holds them at the trim code, both fitted
+from the pam4 bench's runs (`python3 benches/pam4_lane.py ami-fit`). A board team keeps the
+three files in one folder, loads `larix.ibs` in its channel tool, and sets `ffe_code` or
+`pam4_ffe_code` (0 to 7, default 5) and `trim_code` (0 to 31, default 15). The `corner`
+parameter follows the tool's IBIS corner (typ, min, max), which picks the fit of tt, ss or ff.
+`doc/datasheet.rst` gives the parameters and `doc/design.rst` describes both views and how
+their tables are meant.
 
 ## Wire loads
 
