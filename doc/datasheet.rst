@@ -249,10 +249,16 @@ specification judges the total from the supplies.
 
 .. include:: datasheet_tables.rst
 
-In that run every row of the NRZ specification met its limit at tt, ss and ff, with the PAM4
-hardware present and off. The lowest Rout after calibration was 48.7 Ω at ss and the highest
-50.7 Ω at ff. The energy at tt was 1.056 pJ/bit, under both the 2.0 pJ/bit limit and the
-1.2 pJ/bit stretch goal, of which the idle LSB serializer of PAM4 took 0.0017 pJ/bit.
+The run is the release run of the README, ``signoff run signoff/larix.toml --release`` on a
+clean clone of commit 15469ee, which ended in SIGNOFF FAIL, so this release of Larix is not
+signed off. One row kept it from passing, the project's row ``pad_current_offset``. The held
+outer PAM4 level moves by 33.5 to 35.4 % at 3σ over the mismatch bench's seeds against the
+plan's 15 %, mostly through the 20-fin replica sink in ``bias`` that sets the pad current (see
+the pending list). Every other row of both modes met its limit at tt, ss and ff. The lowest
+Rout after calibration was 48.7 Ω at ss and the highest 50.7 Ω at ff. The energy at tt was
+1.056 pJ/bit in NRZ, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal, of which
+the idle LSB serializer of PAM4 took 0.0017 pJ/bit, and 0.739 pJ/bit in PAM4 at 32 Gb/s, under
+both the 1.0 pJ/bit limit and the 0.75 pJ/bit stretch goal.
 
 PAM4 mode
 ---------
@@ -277,10 +283,21 @@ end of the range, and the bring-up then stops in FAIL with status code 6. The ho
 swap the comparator's inputs and send the complementary pattern in one search, which the logic
 never does.
 
-The PAM4 table above comes from the same sign-off run. In it every PAM4 row of the transistor
-lane was met at tt, ss and ff, with the far-end RLM at 0.962 to 0.965 and the trim trained to
-code 15 at every corner. The mean of the two searches rounds a tie up. The mismatch rows come
-from the level comparator's 30 seeds at each corner.
+The PAM4 table above comes from the same run. Every PAM4 row of the transistor lane was met
+at tt, ss and ff, with the far-end RLM at 0.962 to 0.965 and the trim trained to code 15 at
+every corner, in 36 to 38 comparator decisions and 3.0 to 3.1 µs. The mean of the two searches
+rounds a tie up. The held levels at the pads lie within 2.2 % of their design value at tt and
+ff and 10.1 % under it at ss, and their static RLM is 0.984 to 0.997. The worst far-end eye
+is the upper one, 36.0 mV by 0.478 UI at ss. The mismatch rows come from 30 seeds at each
+corner. In PAM4 the LSB serializer is on and takes 0.210 pJ/bit at tt, and each block's share of
+a bit is about half its NRZ share, because the same clocks and tails carry twice the bits.
+
+The IBIS-AMI view in PAM4 gives a far-end eye of 40.7 mV by 0.473 UI at ss against the
+transistor's 36.0 mV by 0.478 UI, 13.3 % taller and 1.0 % narrower, within the 20 % of its
+rows. Its far-end RLM is 0.984, the RLM of the held levels that the model places, where the
+transistor's is 0.962, because the transistor's far-end levels also carry a small even part
+that the model leaves out. Board teams should expect the view to show the upper eye about a
+tenth taller than the lane gives.
 
 Bring-up
 --------

@@ -106,6 +106,10 @@ PAM4 = [
     Row("Superposition error of the segments (%)", "pam4", "superposition_error_pct", 2, SCHEMATIC,
         ("pam4_superposition",)),
     Row("Skew of the LSB segment after the MSB (ps)", "pam4", "segment_skew_ps", 2, SCHEMATIC, ("pam4_segment_skew",)),
+    Row("LSB weight moved by the boost loops, 3σ (%)", "mismatch", "loop_weight_error_pct", 2, MISMATCH,
+        ("loop_weight_offset",)),
+    Row("Held outer level moved by the bias replica and the loops, 3σ (%)", "mismatch",
+        "loop_outer_level_error_pct", 1, MISMATCH, ("pad_current_offset",)),
     Row("Level comparator offset, 3σ (mV)", "mismatch", "level_offset_3sigma_mv", 2, MISMATCH),
     Row("Static RLM trained with the comparator's 3σ offset", "mismatch", "level_rlm_at_3sigma", 3, MISMATCH),
     Row("Model worst eye width at 1e-6 (UI)", "blocks", "pam4_model_eye_width_ui", 3, MODEL,
@@ -239,7 +243,11 @@ def limit(row, spec):
         found = spec[name]
         if found.get("figure") != f"{row.bench}.{row.figure}":
             raise TableError(f"[[spec]] row {name} judges {found.get('figure')}, not {row.bench}.{row.figure}")
-        text = f"≥ {found['min']}" if "min" in found else f"≤ {found['max']}"
+        if "min" in found and "max" in found:
+            text = (f"±{found['max']}" if found["min"] == -found["max"]
+                    else f"{number(found['min'], 2)} to {number(found['max'], 2)}")
+        else:
+            text = f"≥ {found['min']}" if "min" in found else f"≤ {found['max']}"
         corners = found.get("corners", CORNERS)
         if tuple(corners) != CORNERS:
             text += " at " + ", ".join(corners)

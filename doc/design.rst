@@ -1813,7 +1813,9 @@ at every locked corner on its own 127 symbols, trained trim code and PAM4 FFE co
 ``ami_height_mv``, ``ami_width_ui``, ``ami_rlm`` and the two errors that the rows
 ``pam4_ami_height_agreement`` and ``pam4_ami_width_agreement`` judge at ss. On the tree of commit
 b1b7371, ``signoff sim signoff/larix.toml pam4 --corner ss`` gave an AMI eye of 39.9 mV by
-0.472 UI against the transistor's 36.0 mV by 0.478 UI, errors of 11.0 % and 1.3 %. The AMI eye is
+0.472 UI against the transistor's 36.0 mV by 0.478 UI, errors of 11.0 % and 1.3 %. With the IBIS
+view written again from its new sweeps, the release run of the README gave 40.7 mV by 0.473 UI,
+errors of 13.3 % and 1.0 %, and 7.3 % and 11.1 % in height at tt and ff. The AMI eye is
 taller because its far-end RLM is 0.984, the RLM of the held levels, where the transistor's is
 0.962. The transistor's far-end levels (−83.2, −26.3, 31.9 and 86.3 mV) are about 2 mV high
 on average and the inner ones more, an even part that the held levels do not show and the odd

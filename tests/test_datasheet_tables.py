@@ -88,6 +88,8 @@ def test_corners_stay_in_their_columns(tables):
     assert row(energy, "Total from the supplies")[2:] == ["1.051", "0.912", "1.263", "0.750", "0.614", "0.925"]
     assert row(found["PAM4 at 16 GBd"], "IBIS-AMI eye height error (%)")[1:5] == ["4.2", "5.2", "6.2", "≤ 20 at ss"]
     assert row(found["PAM4 at 16 GBd"], "Level training time (µs)")[1:4] == ["2.77", "2.84", "2.91"]
+    assert row(found["PAM4 at 16 GBd"], "Held outer level moved by the bias replica and the loops, 3σ (%)")[1:5] == [
+        "30.5", "31.5", "32.5", "≤ 15"]
     assert row(electrical, "Calibrated R moved by the comparator's 3σ (%)") == [
         "Calibrated R moved by the comparator's 3σ (%)", "3.53", "3.84", "3.73", "≤ 5", datasheet.MISMATCH]
     assert row(found["Codes at each corner"], "FFE code the model would choose")[1:4] == ["3", "3", "4"]
@@ -101,6 +103,14 @@ def test_limits_come_from_the_specification_rows(tables):
     assert row(electrical, "Rout after calibration, lowest (Ω)")[1:5] == ["47.0", "43.8", "49.4", "≥ 45"]
     assert row(electrical, "Model eye width at 1e-12 (UI)")[1:] == [
         "0.759", "0.776", "0.765", "≥ 0.4 at ss, stretch ≥ 0.5 at ss", datasheet.MODEL]
+
+
+def test_a_row_with_both_bounds_shows_both(tables):
+    _, found = tables
+    assert row(found["PAM4 at 16 GBd"], "Held outer level against its design value (%)")[4] == "±15"
+    spec = {"band": {"name": "band", "figure": "pam4.rlm", "min": 0.9, "max": 1.05}}
+    band = datasheet.Row("RLM at the far end", "pam4", "rlm", 3, datasheet.SCHEMATIC, ("band",))
+    assert datasheet.limit(band, spec) == "0.90 to 1.05"
 
 
 def test_negative_figures_take_a_minus_sign(tables):
