@@ -230,14 +230,21 @@ def header_text(values, default_code, command=COMMAND):
         "// main, then tap, of each code",
         "inline constexpr Impulse kFilter[kCorners][kCodes][2] = {",
     ]
-    for corner in corners:
+    lines += filter_rows(values)
+    lines += ["};", "", "}  // namespace larix_tx_taps", "", "#endif", ""]
+    return "\n".join(lines)
+
+
+def filter_rows(values):
+    """Header rows of the main and tap impulses of every corner and code."""
+    lines = []
+    for corner in values:
         lines.append(f"    {{  // {corner}")
         for code, impulses in enumerate(values[corner]):
             pair = ", ".join(f"{{{time!r}, {weight!r}}}" for time, weight in impulses)
             lines.append(f"        {{{pair}}},  // {corner} code {code}")
         lines.append("    },")
-    lines += ["};", "", "}  // namespace larix_tx_taps", "", "#endif", ""]
-    return "\n".join(lines)
+    return lines
 
 
 HEADER_ROW = re.compile(r"^\s*\{\{([^,]+), ([^}]+)\}, \{([^,]+), ([^}]+)\}\},\s*// (\w+) code (\d+)$", re.MULTILINE)
@@ -278,12 +285,7 @@ def fit_record(runs, sets, standin, command=COMMAND):
         lines += [f"[run.{corner}]", f"term = {run.term}", f"wiring = {run.wiring:g}",
                   f"code0_peak_v = {float(run.pulses[0].response.max())!r}", f"pulse_residual_v = [{residuals}]", ""]
     for name, fits in sets.items():
-        for code in FFE_CODES:
-            found = fits[code]
-            lines += [f'[fit.{name}.{code}]',
-                      f"main_time = {found.main_time!r}", f"main_weight = {found.main_weight!r}",
-                      f"tap_time = {found.tap_time!r}", f"tap_weight = {found.tap_weight!r}",
-                      f"residual_v = [{', '.join(repr(value) for value in found.residual_v)}]", ""]
+        lines += fit_lines(name, fits)
     for name, figures in standin.items():
         lines += [f"[standin.{name}]"] + [f"{key} = {value!r}" for key, value in figures.items()] + [""]
     return "\n".join(lines)
@@ -291,20 +293,38 @@ def fit_record(runs, sets, standin, command=COMMAND):
 
 def read_fit_file(path=FIT_FILE):
     """The record and the filter values, by corner, that it says the header carries."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no fit record at {path}")
-    with open(path, "rb") as handle:
-        record = tomllib.load(handle)
+    record = load_record(path, "fit record")
     try:
-        values = {}
-        for corner in record["corners"]:
-            fits = record["fit"][corner]
-            values[corner] = [[(fits[str(code)]["main_time"], fits[str(code)]["main_weight"]),
-                               (fits[str(code)]["tap_time"], fits[str(code)]["tap_weight"])] for code in FFE_CODES]
+        values = {corner: record_filter(record["fit"][corner]) for corner in record["corners"]}
     except KeyError as error:
         raise ValueError(f"{path} lacks {error}") from None
     return record, values
+
+
+def fit_lines(name, fits):
+    """Record lines of every code's fit under one name."""
+    lines = []
+    for code in FFE_CODES:
+        found = fits[code]
+        lines += [f"[fit.{name}.{code}]",
+                  f"main_time = {found.main_time!r}", f"main_weight = {found.main_weight!r}",
+                  f"tap_time = {found.tap_time!r}", f"tap_weight = {found.tap_weight!r}",
+                  f"residual_v = [{', '.join(repr(value) for value in found.residual_v)}]", ""]
+    return lines
+
+
+def record_filter(fits):
+    """The main and tap impulses of every code from one name's fits in a record."""
+    return [[(fits[str(code)]["main_time"], fits[str(code)]["main_weight"]),
+             (fits[str(code)]["tap_time"], fits[str(code)]["tap_weight"])] for code in FFE_CODES]
+
+
+def load_record(path, what):
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"no {what} at {path}")
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
 
 
 # PAM4 fit
@@ -398,12 +418,7 @@ def pam4_header_text(filters, levels, default_code, default_trim, command=PAM4_C
         "// main, then tap, of each PAM4 FFE code",
         "inline constexpr larix_tx_taps::Impulse kFilter[kCorners][kCodes][2] = {",
     ]
-    for corner in corners:
-        lines.append(f"    {{  // {corner}")
-        for code, impulses in enumerate(filters[corner]):
-            pair = ", ".join(f"{{{time!r}, {weight!r}}}" for time, weight in impulses)
-            lines.append(f"        {{{pair}}},  // {corner} code {code}")
-        lines.append("    },")
+    lines += filter_rows(filters)
     lines += ["};", "", "// held levels of symbols 0 to 3, in units of the outer span at the default trim code",
               "inline constexpr double kLevels[kCorners][kTrimCodes][kSymbols] = {"]
     for corner in corners:
@@ -470,27 +485,17 @@ def pam4_fit_record(corners, default_code, default_trim, level_codes, command=PA
                       "[" + ", ".join(repr(round(float(value), 7)) for value in row) + "]" for row in found.table_v) + "]",
                   "placement = [" + ", ".join(
                       "[" + ", ".join(repr(float(value)) for value in row) + "]" for row in levels[name]) + "]", ""]
-        for code in FFE_CODES:
-            fit = found.fits[code]
-            lines += [f"[fit.{name}.{code}]", f"main_time = {fit.main_time!r}", f"main_weight = {fit.main_weight!r}",
-                      f"tap_time = {fit.tap_time!r}", f"tap_weight = {fit.tap_weight!r}",
-                      f"residual_v = [{', '.join(repr(value) for value in fit.residual_v)}]", ""]
+        lines += fit_lines(name, found.fits)
     return "\n".join(lines)
 
 
 def read_pam4_fit_file(path=PAM4_FIT_FILE):
     """The record, and the filters and placements, by corner, that it says the header carries."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"no PAM4 fit record at {path}")
-    with open(path, "rb") as handle:
-        record = tomllib.load(handle)
+    record = load_record(path, "PAM4 fit record")
     try:
         filters, levels = {}, {}
         for corner in record["corners"]:
-            fits = record["fit"][corner]
-            filters[corner] = [[(fits[str(code)]["main_time"], fits[str(code)]["main_weight"]),
-                                (fits[str(code)]["tap_time"], fits[str(code)]["tap_weight"])] for code in FFE_CODES]
+            filters[corner] = record_filter(record["fit"][corner])
             levels[corner] = np.array(record["run"][corner]["placement"], dtype=float)
     except KeyError as error:
         raise ValueError(f"{path} lacks {error}") from None
@@ -636,6 +641,21 @@ def initialize(impulse, sample_interval, code, corner="tt", bit_time=UI, library
 
 # Eye
 
+def channel_impulse(step_time, step_v, low_v, per_ui):
+    """The far-end step on a grid of per_ui samples a UI, its low level, and its derivative, the
+    channel impulse in V/s as a tool hands it to AMI_Init."""
+    time, value = waveform.check_trace(step_time, step_v, "far-end step")
+    low = measure._finite(low_v, "low level")
+    if time[-1] - time[0] < 2 * UI:
+        raise ValueError("the step is shorter than 2 UI")
+    sample = UI / per_ui
+    grid = time[0] + sample * np.arange(int(math.floor((time[-1] - time[0]) / sample)) + 1)
+    step = np.interp(grid, time, value)
+    if not step[-1] > low:
+        raise ValueError("the step does not rise above its low level")
+    return grid, step, low, np.diff(step, prepend=low) / sample
+
+
 def ami_eye(step_time, step_v, low_v, code, corner, bits=None, lead=LEAD_BITS, count=CHECKED_BITS,
             per_ui=EYE_SAMPLES_PER_UI, library=LIBRARY, ami_file=AMI_FILE, impulses=None):
     """Far-end eye of the lane's bits through the AMI model at one FFE code, jitter and noise off.
@@ -647,21 +667,11 @@ def ami_eye(step_time, step_v, low_v, code, corner, bits=None, lead=LEAD_BITS, c
     response, and it is measured as model.prbs_eye measures the model eye. Impulses other than
     the library's, such as a fit that the header does not carry, may be given as (time, weight).
     """
-    time, value = waveform.check_trace(step_time, step_v, "far-end step")
-    low = measure._finite(low_v, "low level")
     bits = model.lane_bits() if bits is None else np.asarray(bits)
     if bits.ndim != 1 or bits.size < lead + count + 4:
         raise ValueError(f"{bits.size} bits are too few for a lead-in of {lead} and {count} checked bits")
-    if time[-1] - time[0] < 2 * UI:
-        raise ValueError("the step is shorter than 2 UI")
+    grid, step, low, impulse = channel_impulse(step_time, step_v, low_v, per_ui)
     sample = UI / per_ui
-    grid = time[0] + sample * np.arange(int(math.floor((time[-1] - time[0]) / sample)) + 1)
-    step = np.interp(grid, time, value)
-    if not step[-1] > low:
-        raise ValueError("the step does not rise above its low level")
-
-    # Channel impulse in V/s, as a tool hands it to AMI_Init
-    impulse = np.diff(step, prepend=low) / sample
     if impulses is None:
         _, filtered = initialize(impulse, sample, code, corner, library=library, ami_file=ami_file)
     else:
@@ -699,21 +709,13 @@ def pam4_ami_eye(step_time, step_v, low_v, symbols, first, count, code, trim, co
     """
     from scipy.signal import fftconvolve
 
-    time, value = waveform.check_trace(step_time, step_v, "far-end step")
-    low = measure._finite(low_v, "low level")
     symbols = pam4._symbols(symbols, "symbols")
     first = int(first)
     count = measure._count(count, "count")
     if first < 0 or first + count > symbols.size:
         raise ValueError(f"symbols {first} to {first + count - 1} are not all among the {symbols.size} sent")
-    if time[-1] - time[0] < 2 * UI:
-        raise ValueError("the step is shorter than 2 UI")
+    _, step, low, impulse = channel_impulse(step_time, step_v, low_v, per_ui)
     sample = UI / per_ui
-    grid = time[0] + sample * np.arange(int(math.floor((time[-1] - time[0]) / sample)) + 1)
-    step = np.interp(grid, time, value)
-    if not step[-1] > low:
-        raise ValueError("the step does not rise above its low level")
-    impulse = np.diff(step, prepend=low) / sample
 
     loaded, _ = initialize(impulse, sample, code, corner, library=library, ami_file=ami_file, mode="pam4", trim=trim)
 

@@ -1,5 +1,4 @@
 import math
-import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -9,16 +8,6 @@ from larix import ami, channel, model
 
 CASES = Path(__file__).parent / "cases"
 UI = model.UI
-
-
-@pytest.fixture(scope="session")
-def library(tmp_path_factory):
-    """The library built from the committed source and header into a folder of its own."""
-    target = tmp_path_factory.mktemp("ami") / "larix_tx_x86_64.so"
-    built = subprocess.run(["make", "-s", "-C", str(ami.ROOT), "ami", f"AMI_LIBRARY={target}"],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return target
 
 
 @pytest.fixture(scope="session")

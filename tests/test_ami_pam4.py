@@ -1,32 +1,15 @@
-import subprocess
-
 import numpy as np
 import pytest
 
 from larix import ami, model, pam4, prbs
+from test_ami import one_impulse
 
 UI = model.UI
 
 
 @pytest.fixture(scope="session")
-def library(tmp_path_factory):
-    """The library built from the committed source and headers into a folder of its own."""
-    target = tmp_path_factory.mktemp("ami_pam4") / "larix_tx_x86_64.so"
-    built = subprocess.run(["make", "-s", "-C", str(ami.ROOT), "ami", f"AMI_LIBRARY={target}"],
-                           capture_output=True, text=True)
-    assert built.returncode == 0, built.stdout + built.stderr
-    return target
-
-
-@pytest.fixture(scope="session")
 def header():
     return ami.read_pam4_header()
-
-
-def one_impulse(size, at):
-    row = np.zeros(size)
-    row[at] = 1.0
-    return row
 
 
 def session(library, row, text, sample_interval=UI / 32):

@@ -31,23 +31,25 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 ## Results
 
-Every figure below is from transistor schematics with the driver wire loads ×2, except the
-model rows, which are estimates, and the flow rows, which are from the routed logic. They come
-from the clean-clone CI run of commit 6f93e43: `.ci/run`, which ends in `signoff run
-signoff/larix.toml`, with an empty HOME and a read-only copy of the shared files beside it. It
-passed in 26 min 23 s on 8 cores, beside three runs of `make crossings` at the lowest priority,
-and its bench and fault runs took 166 CPU minutes in all (`python3 -m larix.cputime` on its run
-folder), so a machine of 2 cores needs about 85 minutes of CI's 120. The run before it, of
-commit d34bfa5 on the same cells, gave the same figures in 24 min 17 s and 155 CPU minutes.
+**Release.** `signoff run signoff/larix.toml --release` ran once on a clean clone of commit
+15469ee on 2026-12-21, with an empty HOME and a read-only copy of the shared files beside it,
+and ended in **SIGNOFF FAIL**, so this release of Larix is not signed off. One row kept it from
+passing: the project's own row `pad_current_offset`, which holds the held outer PAM4 level's
+spread over the mismatch bench's 30 seeds to the plan's 15 % at 3σ. The level moves by 33.5 to
+35.4 %, mostly through the 20-fin replica sink in `bias` that sets the pad current. Three
+attempts with a larger replica met the figure (10.85 % at tt and 14.02 % at ff at best) but
+made the driver's static operating points at ss fail, so the cells keep the 20-fin replica,
+and the row stands on `signoff/pending` with the attempts (`doc/design_notes.rst`, "Pad current
+spread by the bias replica"). In that run `spec` passed 48 of 49 items, `faults` caught 6 of 6,
+and every row of the specification in both modes, the IBIS-AMI rows of PAM4 among them, was met
+at tt, ss and ff. Its benches and faults took 188.5 CPU minutes (`python3 -m larix.cputime` on
+its run folder) in 32 minutes beside other runs.
+
+Every figure below is from that run, on transistor schematics with the driver wire loads ×2,
+except the model rows, which are estimates, and the flow rows, which are from the routed logic.
+CI_LINE
 Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
-
-**Verdict of that run: SIGNOFF OPEN.** `spec` passed 46 of 49 items and `faults` caught 6 of 6.
-Every row of the NRZ specification and every PAM4 row of the transistor lane is met at tt, ss
-and ff. The two rows of the PAM4 eye in the IBIS-AMI view are not built yet, and the project's
-own row `pad_current_offset` is missed; all three stand on `signoff/pending`. The last release
-run (`signoff run signoff/larix.toml --release` on commit df098d8, before the PAM4 mode) ended
-in SIGNOFF FAIL, so Larix is not signed off.
 
 The driver is two fully switched segments on the same pads. The MSB segment carries two thirds
 of the pad current and the LSB segment one third, each through its own half-size gm1 and gm2,
@@ -82,7 +84,7 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.88 | 1.28 | ≤ 2.0 at tt (stretch 1.2) | lane |
 | Pad current at the lane's codes (mA) | 7.48 | 7.32 | 7.54 | 7.5 planned | lane |
 | Model eye height and width error (%) |  | 3.1, 0.7 |  | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 161.8, 1.5 | 136.6, 1.0 | 164.1, 1.8 | ≤ 20 % at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 161.7, 1.4 | 138.5, 2.4 | 164.1, 1.8 | ≤ 20 % at ss | lane |
 | Step overshoot, tap off (%) | 0.65 | 2.44 | 0.77 | ≤ 10 | blocks |
 | Rise time 20–80 %, tap off (ps) | 14.2 | 17.1 | 14.1 | ≤ 25 | blocks |
 | Rout after calibration, lowest (Ω) | 49.4 | 48.7 | 50.1 | ≥ 45 | blocks |
@@ -97,7 +99,7 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | Model eye width at 1e-12, FFE code 5 (UI) | 0.806 | 0.788 | 0.799 | ≥ 0.40 at ss (stretch 0.50) | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
 | LSB weight moved by the boost loops, 3σ (%) | 0.96 | 3.56 | 0.52 | ≤ 5 | mismatch, 30 seeds |
-| Held outer level moved by bias and loops, 3σ (%) | 33.5 | 35.0 | 35.4 | ≤ 15 planned | mismatch, 30 seeds |
+| Held outer level moved by bias and loops, 3σ (%) | 33.5 | 35.0 | 35.4 | ≤ 15 | mismatch, 30 seeds |
 | Logic tests failing, of 98 | 0 | | | 0 | logic |
 | Routed logic, worst setup / hold slack (ns) | 0.0047 / 0.0203 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
@@ -120,18 +122,18 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 | Superposition error of the segments (%) | −0.23 | −0.44 | −0.13 | ±3 | pam4 |
 | Skew of the LSB segment after the MSB (ps) | 0.60 | 0.91 | 0.29 | ±3 | pam4 |
 | Model eye height and width error (%) |  | 13.3, 1.4 |  | ≤ 20 at ss | pam4 |
+| IBIS-AMI worst eye height (mV) and error (%) | 45.2, 7.3 | 40.7, 13.3 | 45.7, 11.1 | ≤ 20 % at ss | pam4 |
+| IBIS-AMI worst eye width (UI) and error (%) | 0.491, 0.4 | 0.473, 1.0 | 0.494, 0.3 | ≤ 20 % at ss | pam4 |
+| Level training time (µs) | 2.98 | 3.12 | 3.05 |  | pam4 |
 | Model worst eye width at 1e-6, PAM4 FFE code 5 (UI) |  | 0.380 |  | ≥ 0.25 at ss (stretch 0.35) | blocks |
 | Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
 | Static RLM trained with that offset either way | 0.995 | 0.984 | 0.997 |  | mismatch, 30 seeds |
 
 The CS pair at FFE code 7 keeps 0.085 V at ss (0.105 V with 10 % over current) against the
-stack budget's 0.1 V, because its gate stands at the gm3 high level. The mismatch bench shows
-that the held outer level moves by 33 to 35 % at 3σ over its 30 seeds, mostly through the
-20-fin replica sink in `bias` that sets the sinks' current, against the plan's 15 %
-(`doc/design_notes.rst`, "Pad current spread by the bias replica"). These misses, the IBIS
-view's four misses and the crossings' misses stand on `signoff/pending`. The datasheet,
-`doc/datasheet.rst`, carries these figures with energy block by block, generated from the same
-run.
+stack budget's 0.1 V, because its gate stands at the gm3 high level. These misses, the IBIS
+view's three misses and the crossings' misses stand on `signoff/pending`. The datasheet,
+`doc/datasheet.rst`, carries these figures for both modes with energy block by block, generated
+from the release run.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
 apart, were run once with the lane, blocks and pam4 benches by `make crossings`, outside the
@@ -147,7 +149,11 @@ The model's eye rows are estimates. The model superposes the transistor single-b
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
 random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of
 the same 127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
-filter at FFE code 5, with jitter and noise off.
+filter at FFE code 5, with jitter and noise off. In PAM4 it is the far-end eye of the pam4
+bench's own 127 symbols through AMI_GetWave at the trained trim code and PAM4 FFE code 5. It is
+13.3 % taller than the transistor eye at ss, because the model places the levels where the
+driver holds them (RLM 0.984), while the transistor's far-end levels also carry a small even
+part (RLM 0.962).
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Far-end PAM4 eye at tt](doc/plots/eye_pam4_tt.png)
@@ -157,14 +163,14 @@ filter at FFE code 5, with jitter and noise off.
 ![Channel insertion loss](doc/plots/channel_loss.png)
 ![Routed logic](doc/plots/layout.png)
 
-The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the CI run above the
-routed layout of the logic with its PAM4 word path and level training, 3491 cells, had 3.7 ps
-of setup slack at the slow corner and 18.8 ps of hold slack at the fast corner, with the 5 %
-derate and the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives its
-constraints and figures. In the CI run above the flow bench took 16.2 minutes on three cores
-beside the other benches, and 33 CPU minutes, three quarters of them in detailed routing.
+The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the release run above
+the routed layout of the logic with its PAM4 word path and level training, 3470 cells, had
+4.7 ps of setup slack at the slow corner and 20.3 ps of hold slack at the fast corner, with the
+5 % derate and the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives
+its constraints and figures. In that run the flow bench took 20.5 minutes on three cores beside
+the other benches, and 31 CPU minutes.
 
-The NRZ eye above comes from `make lane` on commit b5df672, on the cells of the CI run, at FFE
+The NRZ eye above comes from `make lane` on commit b5df672, on the cells of the release run, at FFE
 code 5 (159.4 mVppd, 0.942 UI, no bit in error in 127). The PAM4 eye comes from `make pam4`
 (`benches/bench.py pam4 --corner tt` with `--plot`) on the same commit, at the trained trim
 code 15 and PAM4 FFE code 5 (42.2 mV and 0.493 UI for the worst of the three eyes, RLM 0.965,
@@ -261,6 +267,8 @@ make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 `make channel` redraws the channel plot, `make wireloads` the wire-load table and `make layout_plot`
 the plot of the layout that `make flow` left. `make phasescan` moves the 8 GHz clock over
 one period against the 2 GHz phases at tt, ss and ff and writes `doc/phase_scan.md` and its plot.
+`python3 -m larix.ami fit` and `python3 benches/pam4_lane.py ami-fit` write the AMI library's NRZ and PAM4
+headers from transistor runs at tt, ss and ff, and `python3 -m larix.ibis write` the IBIS file.
 `python3 doc/datasheet_tables.py build/signoff/larix --commit HASH` writes the datasheet's
 tables, `doc/datasheet_tables.rst`, from the folder of a whole `signoff run` made on commit HASH.
 It reads the verdict from `report.json` and every figure from the bench logs under `spec/`, and it
@@ -273,7 +281,7 @@ prints `signoff/pending`.
 |---|---|
 | `lane` | calibration at the corner, then PRBS7 through the channel on the whole transistor deck, with the eye, errors, energy by block, and the agreement of the model and of the IBIS-AMI views with the transistor eye |
 | `blocks` | on the driver alone, with sources in place of the quarter-rate muxes: calibration at the corner, then the step, Rout in both data states, return loss, the eight FFE codes and their step ratios, tap skew, the output stack on its own at FFE codes 0 and 7 with the design current and 10 % over, the tails of every stage, the DC transfer from the main mux to the pads in NRZ and in PAM4 drive, and the model, with its PAM4 eye and its choice of the PAM4 FFE code at ss |
-| `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the held outer level and the static RLM with no trim, pulse runs of each segment for their skew and superposition and, at ss, the model's eye of the same symbols |
+| `pam4` | calibration at the corner, then the level training (the level comparator's trip, operating points of the training patterns and `larix_level_cal` in Icarus on the comparator's answers), then 127 PRBS7 symbols at 16 GBd through the channel on the trained code, with the symbol errors, the three eyes, RLM, energy at 32 Gb/s, the held outer level and the static RLM with no trim, pulse runs of each segment for their skew and superposition, energy by block, at ss the model's eye of the same symbols, and at tt, ss and ff the IBIS-AMI eye of the same symbols through the library in PAM4 |
 | `mismatch` | the calibration search on the replica and StrongARM, the trip of the level comparator, and the output cell with the bias cell (the LSB weight and the outer level), over 30 fixed seeds of threshold mismatch, and the RLM that the level training reaches with the level comparator's trip 3σ either side |
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
