@@ -818,10 +818,9 @@ Crossings and temperature of the two-segment driver
 ---------------------------------------------------
 
 Runs: ``make crossings`` (``benches/crossings.py``), whose table is ``doc/crossings.md``. The
-lane and blocks benches ran on the cells of commit 2dccc7d, whose LSB stack carries the same
-current at the reset trim code as those of commit d34bfa5, and the pam4 runs ran again on the
-cells of commit d34bfa5 (``--only pam4``). Every run calibrated and, in PAM4, trained at its
-own crossing.
+pam4 runs ran on the cells of commit d34bfa5 (``--only pam4``) and the lane and blocks runs
+again on those of commit 3958a49 (``--only lane --only blocks``), which are the same cells and
+the ones released. Every run calibrated and, in PAM4, trained at its own crossing.
 
 Every lane carried its 127 bits and every PAM4 lane its 127 symbols with no error, and the
 level training found code 15 at each crossing. At ss_cold Rout after calibration is now 49.5
@@ -831,8 +830,9 @@ keep under 0.1 V there. The misses that remain are these, each on the pending li
 * At ss_low_rc and ss_low_r (ss, 0.665 V, 105 °C, R −15 %) the held outer PAM4 level is 97.3 mV,
   18.9 % under its design value, the worst eye 23.5 and 21.4 mV and the far-end RLM 0.943 and
   0.941. We have not looked into why the outer level falls there.
-* At ff_high_rc the return loss is 7.99 dB, where the single stack gave 8.29 dB. The pads carry
-  about 5 fF more with two stacks (C_comp 350.9 fF at ss, 345.3 fF before).
+* At ff_high_rc the return loss was 7.99 dB on the cells of commit 2dccc7d, where the single
+  stack gave 8.29 dB, because the pads carry about 5 fF more with two stacks (C_comp 350.9 fF at
+  ss, 345.3 fF before). On the cells released it is 8.001 dB, which meets the 8 dB by 0.001 dB.
 * At ss_low_rc and ss_low_r the blocks bench still stops in its tap-skew measurement.
 
 The CS pairs keep 0.03 to 0.07 V at the fast crossings and at ss_cold. The stack budget's

@@ -136,14 +136,15 @@ view's three misses and the crossings' misses stand on `signoff/pending`. The da
 from the release run.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
-apart, were run once with the lane, blocks and pam4 benches by `make crossings`, outside the
-sign-off, and `doc/crossings.md` holds the table. Every lane carried its 127 bits and every
-PAM4 lane its 127 symbols with no error, and the level training found code 15 at every
-crossing. At ss, 0.665 V, 105 °C with R −15 % the PAM4 eye falls to 21.4 to 23.5 mV, its RLM to
-0.941 to 0.943 and its held outer level to 18.9 % under its design value, and at ff, −40 °C
-with R +15 % and C +10 % the return loss is 7.99 dB. A PAM4 lane trained at 25 °C at ff with R
-−15 % and C −10 % kept its RLM at −40 and 105 °C on the codes found there (0.962 and 0.968
-against 0.965).
+apart, were run with the lane, blocks and pam4 benches by `make crossings`, outside the
+sign-off, on the cells released, and `doc/crossings.md` holds the table. Every lane carried its
+127 bits and every PAM4 lane its 127 symbols with no error, and the level training found code 15
+at every crossing. At ss, 0.665 V, 105 °C with R −15 % the PAM4 eye falls to 21.4 to 23.5 mV,
+its RLM to 0.941 to 0.943 and its held outer level to 18.9 % under its design value, and the
+blocks bench stops there in its tap-skew measurement. At ss_cold several current sources keep
+under 0.1 V. At ff, −40 °C with R +15 % and C +10 % the return loss is 8.001 dB, 0.001 dB over
+its 8 dB. A PAM4 lane trained at 25 °C at ff with R −15 % and C −10 % kept its RLM at −40 and
+105 °C on the codes found there (0.962 and 0.968 against 0.965).
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
