@@ -41,13 +41,22 @@ attempts with a larger replica met the figure (10.85 % at tt and 14.02 % at ff a
 made the driver's static operating points at ss fail, so the cells keep the 20-fin replica,
 and the row stands on `signoff/pending` with the attempts (`doc/design_notes.rst`, "Pad current
 spread by the bias replica"). In that run `spec` passed 48 of 49 items, `faults` caught 6 of 6,
-and every row of the specification in both modes, the IBIS-AMI rows of PAM4 among them, was met
-at tt, ss and ff. Its benches and faults took 188.5 CPU minutes (`python3 -m larix.cputime` on
+and every binding row of the specification in both modes, the IBIS-AMI rows of PAM4 among them,
+was met at tt, ss and ff. The stretch row `rout_untrimmed_low`, which gates nothing, reads
+39.6 Ω at ff at the reset code. Its benches and faults took 188.5 CPU minutes (`python3 -m larix.cputime` on
 its run folder) in 32 minutes beside other runs.
 
 Every figure below is from that run, on transistor schematics with the driver wire loads ×2,
 except the model rows, which are estimates, and the flow rows, which are from the routed logic.
-CI_LINE
+The final CI run, `.ci/run` on a clean clone of commit 9f63e57 with an empty HOME and a
+read-only copy of the shared files beside it, passed (exit 0, SIGNOFF OPEN with that one row on
+the pending list, `spec` 48 of 49 and `faults` 6 of 6) in 32 min 29 s on 8 cores, while `make
+phasescan` ran four ngspice runs beside it. Its benches and faults took 189.9 CPU minutes, so a
+machine of 2 cores needs about 95 minutes of CI's 120, and on 8 cores with nothing beside them
+they need at least 24 minutes. Between the release run and that CI run the commits changed only
+the layout of the AMI code and the documents, and both runs printed the same AMI eyes to the
+last digit.
+
 Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
 
