@@ -1248,31 +1248,31 @@ the middle of the low half of ``ck`` at their clock pins.
 The first scan, on commit b4102ab with the clock at 90 ps, found that working point late. The
 three corners shared only 62.5 to 99.4 ps without a bit in error, and from 90 ps the first bit
 in error lay only 10.0 ps later at ff. We moved the clock to 81 ps, the middle of that shared
-range, and scanned again. The table comes from that second scan,
-``python3 benches/phasescan.py --run /work/runs/main/phasescan81 --workers 3`` on commit
-f7df778, which ran 93 transients, three at a time, in 42.0 minutes of wall time and 124 CPU
-minutes. ``doc/phase_scan.md`` holds every point, and ``doc/plots/phase_scan.png`` plots them.
+range. The table comes from the scan of the cells released,
+``python3 benches/phasescan.py --run /work/runs/s27/phasescan/run3 --workers 4`` on commit
+75c09b8, which ran 93 transients, four at a time, in 161.4 minutes of wall time and 445.6 CPU
+minutes, beside the sign-off runs. A point of the two-segment driver costs about 3.6 times the
+CPU time of one on the first output stack. The termination codes of the scan are those of the 50 Ω target (27, 43 and
+11), two codes from the calibrated ones. ``doc/phase_scan.md`` holds every point, and
+``doc/plots/phase_scan.png`` plots them.
 
 ====== ======================== =========== =========== ====================== ==================
 Corner No bit in error (ps)     Earlier     Later       Data offset at 81 ps   Pad eye at 81 ps
                                 margin (ps) margin (ps) (ps)
 ====== ======================== =========== =========== ====================== ==================
-tt     49.1 to 109.8            32.5        29.4        −2.1                   341 mV, 0.985 UI
-ss     62.3 to 124.8            19.4        44.4        +13.9                  231 mV, 0.926 UI
-ff     38.5 to 99.8             43.1        19.4        −13.0                  336 mV, 0.993 UI
+tt     49.8 to 110.4            31.88       30.00       −1.9                   230 mVppd, 0.965 UI
+ss     64.8 to 126.6            16.88       46.25       14.4                   188 mVppd, 0.937 UI
+ff     39.1 to 99.8             42.50       19.38       −12.9                  234 mVppd, 0.981 UI
 ====== ======================== =========== =========== ====================== ==================
 
-At every corner the range without a bit in error spans data offsets from about +30 ps to
-−31 ps, so the retiming latches take E and O to within about 2 ps of either clock edge.
-What one fixed clock phase cannot follow is the data path. E and O cross at the latches 41.0,
-52.5 and 68.9 ps after a phase edge at ff, tt and ss, while ``cml_ckbuf`` stays within 4.4 to
-5.2 ps. That spread of 28 ps leaves about 19 ps on the short side at ss and ff whatever the
-clock's delay, so no corner but tt can hold the plan's ±31 ps, and tt misses it by 1.6 ps on the
-later side. Both margins at ss are above the ±15 ps that the plan gives ss.
-
-Near an edge the last delay without a bit in error can carry a nearly closed pad eye (0.33 UI at
-62.25 ps and 0.08 UI at 124.75 ps at ss, 0.14 UI at 99.75 ps at ff), because a latch that closes
-while its input moves passes the bit late. The margins above are therefore the outer limit.
+The earlier scan on commit f7df778, on the first output stack, gave margins of 32.5 and 29.4 ps
+at tt, 19.4 and 44.4 ps at ss and 43.1 and 19.4 ps at ff. What one fixed clock phase cannot
+follow is the data path, whose delay to the retiming latches moves by about 28 ps from ff to ss
+while ``cml_ckbuf`` stays within a few ps, so no one delay holds the plan's ±31 ps at every
+corner, and tt itself misses it by 1.0 ps on the later side. Both margins at ss are above the
+±15 ps that the plan gives ss. Near an edge the last delay without a bit in error can carry a nearly closed pad eye,
+because a latch that closes while its input moves passes the bit late, so the margins are the
+outer limit.
 
 .. image:: plots/phase_scan.png
 

@@ -242,11 +242,9 @@ doubled loads.
 
 The 8 GHz clock rises 81 ps after `c0` in every bench. `make phasescan` moves it over one clock
 period on the whole transistor transmitter and compares 64 PRBS7 bits at the pads at each
-delay. From 81 ps the first bit in error lies 32.5 ps earlier and 29.4 ps later at tt, 19.4 and
-44.4 ps at ss, and 43.1 and 19.4 ps at ff (run on commit f7df778, on the first output stack,
-42.0 minutes on three ngspice runs). The scan has not been run again since the swing reference
-gained its cascode, which raised the CML currents at hot slow corners. The plan's ±31 ps is not
-held, so `phase_margin` stands on `signoff/pending`.
+delay. On the cells released (commit 75c09b8, 161.4 minutes on four ngspice runs) the first bit
+in error lies 31.88 and 30.00 ps at tt, 16.88 and 46.25 ps at ss and 42.50 and 19.38 ps at ff earlier and later from 81 ps. The plan's ±31 ps is not held, so
+`phase_margin` stands on `signoff/pending`.
 
 ![Bit errors and pad eye against the clock delay](doc/plots/phase_scan.png)
 
@@ -269,7 +267,7 @@ make training # one bring-up from the logic bench on the replica's tables, plott
 make training_pam4 # one PAM4 bring-up with the level training, plotted in doc/plots/training_pam4.png
 make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
 make ami      # the AMI library views/larix_tx_x86_64.so
-make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 30 minutes
+make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 1.5 hours
 make crossings # lane, blocks and pam4 at the six crossings, and a PAM4 lane trained at 25 C run cold and hot
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
