@@ -22,7 +22,7 @@ Ninvn2 t2b t2 vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} 
 * cscg leaves them, about 0.12 V at ss. The LSB stack's main tail is its third less 15 trim
 * steps, which lsb_trim adds back at code 15.
 Nmain mtail nbias vss vss nmos_lvt l=20n nfin=748 asej={748*fin_area} adej={748*fin_area} psej={748*fin_perimeter} pdej={748*fin_perimeter} $ two thirds of 5.61 mA at code 7, 5 uA a fin like the replica sink
-Nlmain ltail nbias vss vss nmos_lvt l=20n nfin=254 asej={254*fin_area} adej={254*fin_area} psej={254*fin_perimeter} pdej={254*fin_perimeter} $ a third of 5.61 mA less 120 fins, lsb_trim's 15 steps of 8 fins
+Nlmain ltail nbias vss vss nmos_lvt l=20n nfin=239 asej={239*fin_area} adej={239*fin_area} psej={239*fin_perimeter} pdej={239*fin_perimeter} $ a third of 5.61 mA less 135 fins, lsb_trim's 15 steps of 9 fins
 
 * mode complement and the steering of each bit's thirds
 Nmodep modeb mode vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ static line, smallest size
