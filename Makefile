@@ -63,7 +63,7 @@ layout_plot:
 wireloads: setup
 	$(PYTHON) benches/wireloads.py --run $(WIRELOADS_RUN) doc/wireloads.md
 
-# lane, blocks and pam4 at the six crossings, and the PAM4 lane trained at 25 C run cold and hot
+# lane, blocks, pam4 and static at the six crossings, and the PAM4 lane trained at 25 C run cold and hot
 crossings: setup ami
 	$(PYTHON) benches/crossings.py --run $(CROSSINGS_RUN) doc/crossings.md
 

@@ -15,6 +15,7 @@ ROWS = [
     {"name": "pam4_rlm", "figure": "pam4.rlm", "min": 0.95},
     {"name": "pam4_eye_stretch", "figure": "pam4.eye_height_mv", "min": 40, "stretch": True},
     {"name": "rout_high", "figure": "blocks.rout_max_ohm", "max": 55, "corners": ["ss"]},
+    {"name": "switched_fraction", "figure": "static.switched_fraction_min", "min": 0.98, "corners": ["tt", "ss", "ff"]},
 ]
 
 
@@ -46,6 +47,15 @@ def test_a_failed_bench_and_low_headroom_are_listed():
     assert "lane at ss_low_r: bench failed, exit code 1: error: the lane stalled" in text
     assert "blocks at ss_cold: cs_low_v = 0.081 V, under the 0.1 V budget" in text
     assert "blocks at ss_cold: fb1_vds_low_v not printed" in text
+
+
+def test_the_static_bench_is_held_to_its_rows_at_every_crossing():
+    runs = [run("static", "ss_low_r", "switched_fraction_min = 0.8301\npad_current_min_ma = 7.246\n"),
+            run("static", "ss_cold", "switched_fraction_min = 0.9999\n")]
+    text = crossings.table_text(runs, ROWS, "made-up command")
+    assert "**0.8301**" in text and "| 7.246 |" in text
+    assert "static at ss_low_r: switched_fraction_min = 0.8301 (switched_fraction)" in text
+    assert "static at ss_cold: switched_fraction_min" not in text
 
 
 def test_held_codes_come_from_a_trained_run_only():

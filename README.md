@@ -268,7 +268,7 @@ make training_pam4 # one PAM4 bring-up with the level training, plotted in doc/p
 make flow     # larix_top through the stock OpenROAD flow on asap7 into build/flow, with its slacks and DRC
 make ami      # the AMI library views/larix_tx_x86_64.so
 make phasescan # the 8 GHz clock's delay after c0 over one period at tt, ss and ff, about 1.5 hours
-make crossings # lane, blocks and pam4 at the six crossings, and a PAM4 lane trained at 25 C run cold and hot
+make crossings # lane, blocks, pam4 and static at the six crossings, and a PAM4 lane trained at 25 C run cold and hot
 make test     # the AMI library, pytest, then signoff run signoff/larix.toml
 ```
 
