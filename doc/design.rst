@@ -233,7 +233,7 @@ Code         Bits   Lane default     Meaning
 ``ffe``      3      3                units of 0.27 mA steered from the main tail to the tap
 ``fb1``      3      4                tail of the first feedback cell, 43 µA a side a unit
 ``fb2``      3      4                tail of the second feedback cell
-``trim``     5      15               ``lsb_trim`` on the LSB stack's tail, 8 fins (1.6 % of a
+``trim``     5      15               ``lsb_trim`` on the LSB stack's tail, 9 fins (1.8 % of a
                                      unit) a code, code 15 a weight of one
 ``mode``     1      0                0 for NRZ, 1 for PAM4
 ============ ====== ================ =============================================================
@@ -349,7 +349,7 @@ fb1, fb2        ``fb_gm`` with a 40-fin pair and   the same
                 units of 3, 5 and 10 fins
 fb_shift        ``scale=0.5``, 50 µA a side        the same
 Stack in cscg   CS 567 fins, CG 800 fins           CS 283 fins, CG 400 fins
-Tail            748-fin sink and two thirds of     254-fin sink, a third of each unit
+Tail            748-fin sink and two thirds of     239-fin sink, a third of each unit
                 each unit left in the main path    and ``lsb_trim``
 =============== ================================== ==================================
 
@@ -378,12 +378,14 @@ Trim
 
 The segments switch fully, so the levels are straight without a trim. The trim corrects only
 what the currents do not: the termination's and the stack's dependence on the pad voltage, the
-mismatch of the two tails and the loops' offsets. ``lsb_trim`` adds five binary sinks of 8,
-16, 32, 64 and 128 fins to the LSB stack's 254-fin main sink, 40 µA or 1.6 % of a 2.5 mA unit a
-step, so codes 0 to 31 span the LSB weight from about 0.6 to 1.4 at PAM4 FFE code 5 and code
-15 is a weight of one at every FFE code. The register's reset code is 15. The range is set by the level comparator's 3σ trip over
-the step and the loops' offsets, with two codes to spare at each end of either search, not by
-what the trim corrects.
+mismatch of the two tails and the loops' offsets. ``lsb_trim`` adds five binary sinks of 9,
+18, 36, 72 and 144 fins to the LSB stack's 239-fin main sink, 45 µA or 1.8 % of a 2.5 mA unit a
+step, so codes 0 to 31 span −27 % to +28.8 % of a unit, and code 15 is a weight of one at every
+FFE code. The register's reset code is 15. The range is set by the level comparator's 3σ trip
+over the step, the loops' offsets and the spread of the crossings, with two codes to spare at
+each end of either search, not by what the trim corrects. The step is smallest against the
+trip where the outer level is lowest, so the range is sized there, at the low end of the outer
+level's band (see "Levels held" in the design notes).
 
 Level sense
 ~~~~~~~~~~~
