@@ -60,15 +60,16 @@ def symbol_bits(symbol):
     return symbol >> 1, symbol & 1
 
 
-def held_steps(setup, settings, symbol, previous, tilt, label):
+def held_steps(setup, settings, symbol, previous, tilt, label, extra=()):
     """Control lines of one operating point at the codes of settings, with the main latches
-    tilted to symbol and the post latches to previous, then its label and pad levels."""
+    tilted to symbol and the post latches to previous, then its label, pad levels and the lines
+    of extra."""
     steps = [f"alter vcode_{node} = {setup.vdd * bit}" for node, bit in codes.code_nodes(settings)]
     for latches, held in ((MAIN_LATCHES, symbol), (POST_LATCHES, previous)):
         msb, lsb = symbol_bits(held)
         steps += [f"alter itilt_{node} = {tilt if msb == 0 else -tilt}" for node in latches["msb"]]
         steps += [f"alter itilt_{node} = {tilt if lsb == 0 else -tilt}" for node in latches["lsb"]]
-    return steps + ["op", f'echo "{label}"', "print v(padp)-v(padn)", "print v(padp)+v(padn)"]
+    return steps + ["op", f'echo "{label}"', "print v(padp)-v(padn)", "print v(padp)+v(padn)", *extra]
 
 
 def held_deck(setup, settings, steps, title, tilt=TILT_A):
@@ -91,15 +92,15 @@ echo "larix run complete"
 """
 
 
-def levels_deck(setup, settings, trims, tilt=TILT_A, states=STATES, name="trim"):
+def levels_deck(setup, settings, trims, tilt=TILT_A, states=STATES, name="trim", extra=()):
     """Operating points of the driver into the far-end 100 ohm, each state at each trim code (or
     each code of the register that name gives), with the clocks still and every latch tilted to
-    the sign that its state asks for."""
+    the sign that its state asks for. The lines of extra follow the pad levels of every state."""
     steps = []
     for code in trims:
         for symbol, previous in states:
             steps += held_steps(setup, dict(settings, **{name: code}), symbol, previous, tilt,
-                                f"level {name} {code} symbol {symbol} after {previous}")
+                                f"level {name} {code} symbol {symbol} after {previous}", extra)
     return held_deck(setup, dict(settings, **{name: trims[0]}), steps, "Larix static levels at the pads", tilt)
 
 
@@ -148,20 +149,28 @@ def held_states(values):
     return span > 0 and abs(common) < 0.1 * span and all(abs(value - common) < 0.03 * span for value in sums)
 
 
-def static_states(setup, settings, trims, folder, states=STATES, name="trim", tilts=(TILT_A, 3 * TILT_A)):
+def static_states(setup, settings, trims, folder, states=STATES, name="trim", tilts=(TILT_A, 3 * TILT_A),
+                  extra=()):
     """Every state at the codes trims (or at the codes of the register that name gives). An
     operating point that needs source stepping can land with a latch in the other state (seen at
     ss, code 28, symbol 0), so a code whose states are not odd about zero runs once more with
     the second, larger tilt."""
+    return static_run(setup, settings, trims, folder, states, name, tilts, extra)[0]
+
+
+def static_run(setup, settings, trims, folder, states=STATES, name="trim", tilts=(TILT_A, 3 * TILT_A), extra=()):
+    """static_states, with the log of the run whose states held, which also holds the lines that
+    extra printed for every state."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for attempt, tilt in enumerate(tilts):
         path = folder / ("levels.sp" if attempt == 0 else "levels_tilted.sp")
-        path.write_text(levels_deck(setup, settings, trims, tilt, states, name))
+        path.write_text(levels_deck(setup, settings, trims, tilt, states, name, extra))
         spice.run(path, folder)
-        values = read_states(path.with_suffix(".log").read_text(errors="replace"), trims, states, name)
+        text = path.with_suffix(".log").read_text(errors="replace")
+        values = read_states(text, trims, states, name)
         if all(held_states(found) for found in values.values()):
-            return values
+            return values, text
     bad = next(code for code, found in values.items() if not held_states(found))
     shown = {f"{symbol}|{previous}": round(pair[0] * 1e3, 1) for (symbol, previous), pair in values[bad].items()}
     raise ValueError(f"static levels at {name} code {bad} do not hold their states: {shown} mV")

@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: bits, eye, energy, step, return loss, FFE, Rout, skew and headroom."""
+"""Measurements on simulated waveforms: bits, eye, energy, step, return loss, FFE, Rout, skew, steering and headroom."""
 
 import math
 from typing import NamedTuple
@@ -609,6 +609,35 @@ def crossing_delay(time, first, second, ui, start, stop):
             raise ValueError(f"no single crossing of the same sense within half a UI of {instant:g} s")
         delays.append(second_times[near][0] - instant)
     return float(np.mean(delays))
+
+
+# Steering of the output pairs
+
+def switched_fraction(current_p, current_n):
+    """|I_p - I_n| / (I_p + I_n) of a pair's two drain currents, 1 where either side carries the
+    whole tail."""
+    current_p = _finite(current_p, "the p side's drain current")
+    current_n = _finite(current_n, "the n side's drain current")
+    if current_p < 0 or current_n < 0:
+        raise ValueError(f"a drain current is negative ({current_p:g} and {current_n:g} A)")
+    total = current_p + current_n
+    if not total > 0:
+        raise ValueError("the pair carries no current")
+    return abs(current_p - current_n) / total
+
+
+def lowest_fraction(fractions):
+    """Smallest of named switched fractions, and its name."""
+    if not fractions:
+        raise ValueError("no switched fractions given")
+    checked = {}
+    for name, value in fractions.items():
+        value = _finite(value, name)
+        if not 0 <= value <= 1:
+            raise ValueError(f"switched fraction {name} is {value:g}, outside 0 to 1")
+        checked[name] = value
+    name = min(checked, key=checked.get)
+    return checked[name], name
 
 
 # Headroom

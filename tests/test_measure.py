@@ -497,3 +497,38 @@ def test_outer_compression_keeps_the_sign_of_an_expansion():
 def test_outer_compression_refuses_bad_input(levels):
     with pytest.raises(ValueError):
         measure.outer_compression(levels)
+
+
+# Switched fraction
+
+@pytest.mark.parametrize("current_p, current_n, expected", [
+    (4.975e-3, 0.025e-3, 0.99), (0.025e-3, 4.975e-3, 0.99),
+    (3.75e-3, 1.25e-3, 0.5), (1.25e-3, 3.75e-3, 0.5),
+    (5e-3, 0.0, 1.0), (2.5e-3, 2.5e-3, 0.0),
+])
+def test_switched_fraction_known_answer_either_side(current_p, current_n, expected):
+    assert measure.switched_fraction(current_p, current_n) == pytest.approx(expected)
+
+
+def test_lowest_fraction_in_either_order():
+    values = {"msb_cg": 0.997, "msb_tap": 0.94, "lsb_cg": 0.995}
+    assert measure.lowest_fraction(values) == (pytest.approx(0.94), "msb_tap")
+    assert measure.lowest_fraction(dict(reversed(values.items()))) == (pytest.approx(0.94), "msb_tap")
+
+
+@pytest.mark.parametrize("current_p, current_n", [
+    (None, 1e-3), (1e-3, None), (float("nan"), 1e-3), (1e-3, float("inf")), (-1e-9, 5e-3), (5e-3, -1e-9),
+    (0.0, 0.0), ("a", 1e-3),
+])
+def test_switched_fraction_refuses_bad_input(current_p, current_n):
+    with pytest.raises(ValueError):
+        measure.switched_fraction(current_p, current_n)
+
+
+@pytest.mark.parametrize("values", [
+    {}, {"msb_cg": None}, {"msb_cg": 0.99, "lsb_cg": float("nan")}, {"msb_cg": -0.01},
+    {"msb_cg": 0.99, "lsb_cg": 1.001},
+])
+def test_lowest_fraction_refuses_bad_input(values):
+    with pytest.raises(ValueError):
+        measure.lowest_fraction(values)
