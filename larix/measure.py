@@ -564,25 +564,66 @@ def outer_compression(levels):
     return Compression(low if abs(low) >= abs(high) else high, low, high)
 
 
-def tap_skew(time, main, tap, ui, start, stop):
-    """Mean delay from each main crossing to the tap's crossing one UI later, less the UI."""
+def banded_crossings(time, value, band):
+    """Times and senses of the crossings of 0 V, as crossings() gives them, where a crossing is a
+    pass from below -band to above +band or back. A pass may cross 0 V more than once where the
+    edge rings, and its time is then the mean of those crossings. Ringing that turns back inside
+    the band is no crossing."""
+    side = np.where(value > band, 1, np.where(value < -band, -1, 0))
+    outside = np.flatnonzero(side)
+    turns = np.flatnonzero(side[outside[:-1]] != side[outside[1:]])
+    times = np.empty(turns.size)
+    for index, turn in enumerate(turns):
+        first, last = outside[turn], outside[turn + 1] + 1
+        times[index] = np.mean(crossings(time[first:last], value[first:last])[0])
+    return times, side[outside[turns + 1]]
+
+
+def swing(time, value, start, stop, what):
+    """Half the spread of value between its 5th and 95th percentiles from start to stop."""
+    inside = value[(time >= start) & (time <= stop)]
+    if inside.size == 0:
+        raise ValueError(f"{what} has no sample between {start:g} and {stop:g} s")
+    low, high = np.percentile(inside, [5, 95])
+    if not high > low:
+        raise ValueError(f"{what} does not swing between {start:g} and {stop:g} s")
+    return float(high - low) / 2
+
+
+# Near some edges at the hot slow crossings the tap crosses 0 V more than once within a UI, so the
+# tap skew counts only passes through a band of a quarter of each signal's swing about 0 V.
+SKEW_BAND = 0.25
+
+
+def tap_skew(time, main, tap, ui, start, stop, band=SKEW_BAND):
+    """Mean delay from each main crossing to the tap's crossing one UI later, less the UI. A
+    crossing must pass through band times the signal's own swing either side of 0 V."""
     time, main = check_trace(time, main, "main")
     time, tap = check_trace(time, tap, "tap")
     ui = _positive(ui, "ui")
     start = _finite(start, "start")
     stop = _finite(stop, "stop")
+    band = _positive(band, "band")
     _inside(time, start, stop, "window")
 
-    main_times, main_senses = crossings(time, main)
-    tap_times, tap_senses = crossings(time, tap)
+    main_band = band * swing(time, main, start, stop, "the main path")
+    tap_band = band * swing(time, tap, start, stop, "the tap")
+    main_times, main_senses = banded_crossings(time, main, main_band)
+    tap_times, tap_senses = banded_crossings(time, tap, tap_band)
     keep = (main_times >= start) & (main_times <= stop - 1.5 * ui)
     if not keep.any():
-        raise ValueError(f"the main path does not cross 0 V between {start:g} and {stop:g} s")
+        raise ValueError(f"the main path does not cross {main_band * 1e3:.1f} mV either side of 0 V "
+                         f"between {start:g} and {stop:g} s")
     delays = []
     for instant, sense in zip(main_times[keep], main_senses[keep]):
         near = (tap_senses == sense) & (np.abs(tap_times - instant - ui) < 0.5 * ui)
-        if np.count_nonzero(near) != 1:
-            raise ValueError(f"no single tap crossing of the same sense one UI after {instant:g} s")
+        count = np.count_nonzero(near)
+        if count == 0:
+            raise ValueError(f"no tap crossing of the same sense one UI after {instant:g} s, "
+                             f"{tap_band * 1e3:.1f} mV either side of 0 V")
+        if count > 1:
+            raise ValueError(f"{count} tap crossings of the same sense one UI after {instant:g} s, each through "
+                             f"{tap_band * 1e3:.1f} mV either side of 0 V, so the tap does not follow the main path")
         delays.append(tap_times[near][0] - instant)
     return float(np.mean(delays) - ui)
 

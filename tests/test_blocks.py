@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from larix.measure import (bit_centres, deemphasis_of_bits, differential_impedance, lowest_drop,
+from larix.measure import (bit_centres, crossings, deemphasis_of_bits, differential_impedance, lowest_drop,
                            monotonic_count, output_resistance, return_loss_db, tap_skew)
 
 UI = 62.5e-12
@@ -189,13 +189,62 @@ def test_monotonic_count_rejects_bad_input(values):
 
 # Tap skew
 
+SKEW_BITS = [0, 0] + [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0] + [0, 0]
+
+
 @pytest.mark.parametrize("skew", [4.0, -3.0, 0.0, 5.5])
 def test_tap_skew_signed(skew):
-    bits = [0, 0] + [1, 0, 0, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 0] + [0, 0]
-    time, main = edges(bits, delay=0.1)
-    _, tap = edges([0] + bits[:-1], delay=0.1 + skew * 1e-12 / UI)
+    time, main = edges(SKEW_BITS, delay=0.1)
+    _, tap = edges([0] + SKEW_BITS[:-1], delay=0.1 + skew * 1e-12 / UI)
     found = tap_skew(time, main, tap, UI, 0.0, time[-1])
     assert found * 1e12 == pytest.approx(skew, abs=0.01)
+
+
+def ringing_tap(skew, ripple=0.0, ring_back=0.0):
+    """The tap of SKEW_BITS one UI late and skew ps later still, with an odd ripple of ripple V
+    about each 0 V crossing, or a dip of ring_back V back towards the old level after each
+    edge has settled."""
+    bits = [0] + SKEW_BITS[:-1]
+    time, tap = edges(bits, delay=0.1 + skew * 1e-12 / UI)
+    for k in range(1, len(bits)):
+        sense = bits[k] - bits[k - 1]
+        if not sense:
+            continue
+        centre = (k + 0.1) * UI + skew * 1e-12
+        near = np.abs(time - centre) < 0.1 * UI
+        tap[near] -= sense * ripple * np.sin(2 * np.pi * (time[near] - centre) / (0.2 * UI))
+        after = (time > centre + 0.25 * UI) & (time < centre + 0.45 * UI)
+        tap[after] -= sense * ring_back * (1 - np.cos(2 * np.pi * (time[after] - centre - 0.25 * UI) / (0.2 * UI))) / 2
+    return time, tap
+
+
+@pytest.mark.parametrize("skew", [4.0, -3.0, 0.0])
+@pytest.mark.parametrize("ripple, ring_back", [(0.06, 0.0), (0.0, 0.22)])
+def test_tap_skew_through_a_ringing_edge(skew, ripple, ring_back):
+    # The ripple makes each edge cross 0 V three times, symmetric about its crossing, and the
+    # ring back takes the settled tap to -0.02 V, inside the band, so neither moves the figure.
+    time, main = edges(SKEW_BITS, delay=0.1)
+    _, tap = ringing_tap(skew, ripple, ring_back)
+    _, senses = crossings(time, tap)
+    assert senses.size > 2 * np.count_nonzero(np.diff(SKEW_BITS))
+    assert tap_skew(time, main, tap, UI, 0.0, time[-1]) * 1e12 == pytest.approx(skew, abs=0.02)
+
+
+def test_tap_skew_fails_where_the_edge_rings_through_the_band():
+    time, main = edges(SKEW_BITS, delay=0.1)
+    _, tap = ringing_tap(0.0, ring_back=0.3)
+    with pytest.raises(ValueError, match="2 tap crossings of the same sense"):
+        tap_skew(time, main, tap, UI, 0.0, time[-1])
+
+
+def test_tap_skew_rejects_a_garbled_tap():
+    time, main = edges(SKEW_BITS, delay=0.1)
+    noise = 0.2 * np.random.default_rng(5).standard_normal(time.size)
+    with pytest.raises(ValueError, match="tap crossings of the same sense"):
+        tap_skew(time, main, noise, UI, 0.0, time[-1])
+    _, other = edges([0, 0] + [1, 1, 0, 1, 0, 0, 1, 1, 1, 0, 0, 0, 1, 0] + [0, 0], delay=1.1)
+    with pytest.raises(ValueError, match="no tap crossing"):
+        tap_skew(time, main, other, UI, 0.0, time[-1])
 
 
 @pytest.mark.parametrize("skew", [2.5, -1.0, 0.0])
