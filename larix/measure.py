@@ -596,8 +596,9 @@ SKEW_BAND = 0.25
 
 
 def tap_skew(time, main, tap, ui, start, stop, band=SKEW_BAND):
-    """Mean delay from each main crossing to the tap's crossing one UI later, less the UI. A
-    crossing must pass through band times the signal's own swing either side of 0 V."""
+    """Mean delay from each main crossing between two runs of two bits or more to the tap's
+    crossing one UI later, less the UI. A crossing must pass through band times the signal's own
+    swing either side of 0 V."""
     time, main = check_trace(time, main, "main")
     time, tap = check_trace(time, tap, "tap")
     ui = _positive(ui, "ui")
@@ -614,6 +615,17 @@ def tap_skew(time, main, tap, ui, start, stop, band=SKEW_BAND):
     if not keep.any():
         raise ValueError(f"the main path does not cross {main_band * 1e3:.1f} mV either side of 0 V "
                          f"between {start:g} and {stop:g} s")
+
+    # Only an edge from a run of two bits or more into another is timed. At the hot slow
+    # crossings the tap's one-bit pulses stay inside the band (+21 mV of a 196 mV swing at ss,
+    # 0.665 V, 105 C, R -15 %), while its edges between longer runs pass it cleanly.
+    gaps = np.diff(main_times)
+    before = np.concatenate([[np.inf], gaps]) >= 1.5 * ui
+    after = np.concatenate([gaps, [np.inf]]) >= 1.5 * ui
+    keep &= before & after
+    if not keep.any():
+        raise ValueError(f"the main path has no edge between two runs of two bits or more between {start:g} and "
+                         f"{stop:g} s")
     delays = []
     for instant, sense in zip(main_times[keep], main_senses[keep]):
         near = (tap_senses == sense) & (np.abs(tap_times - instant - ui) < 0.5 * ui)

@@ -230,6 +230,28 @@ def test_tap_skew_through_a_ringing_edge(skew, ripple, ring_back):
     assert tap_skew(time, main, tap, UI, 0.0, time[-1]) * 1e12 == pytest.approx(skew, abs=0.02)
 
 
+def test_tap_skew_times_the_edges_between_longer_runs_when_one_bit_pulses_fall_short():
+    # The tap's one-bit pulses peak at a tenth of its swing, inside the band, as at the hot slow
+    # crossings, and its other edges are 3 ps late.
+    bits = [0] + SKEW_BITS[:-1]
+    flat = [bits[k - 1] if 0 < k < len(bits) - 1 and bits[k - 1] == bits[k + 1] != bits[k] else bit
+            for k, bit in enumerate(bits)]
+    time, main = edges(SKEW_BITS, delay=0.1)
+    _, full = edges(bits, delay=0.1 + 3e-12 / UI)
+    _, without = edges(flat, delay=0.1 + 3e-12 / UI)
+    tap = without + 0.55 * (full - without)
+    assert tap.max() == pytest.approx(0.2) and np.count_nonzero(np.array(flat) != np.array(bits)) == 3
+    assert tap_skew(time, main, tap, UI, 0.0, time[-1]) * 1e12 == pytest.approx(3.0, abs=0.02)
+
+
+def test_tap_skew_needs_an_edge_between_two_longer_runs():
+    bits = [0, 0, 1, 0, 1, 0, 1, 0, 1, 0, 0]
+    time, main = edges(bits, delay=0.1)
+    _, tap = edges([0] + bits[:-1], delay=0.1)
+    with pytest.raises(ValueError, match="no edge between two runs"):
+        tap_skew(time, main, tap, UI, 0.0, time[-1])
+
+
 def test_tap_skew_fails_where_the_edge_rings_through_the_band():
     time, main = edges(SKEW_BITS, delay=0.1)
     _, tap = ringing_tap(0.0, ring_back=0.3)
