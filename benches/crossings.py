@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import os
-import shlex
 import subprocess
 import sys
 import time
@@ -246,7 +245,7 @@ def main(argv=None):
     parser.add_argument("--at-once", type=int, default=RUNS_AT_ONCE, help="bench runs at once")
     args = parser.parse_args(argv)
     record = Path(args.run) / "runs.json"
-    command = shlex.join(["python3", "benches/crossings.py", *(argv if argv is not None else sys.argv[1:])])
+    command = spice.recorded_command(["python3", "benches/crossings.py", *(argv if argv is not None else sys.argv[1:])])
     try:
         if args.table_only:
             command, runs = load_runs(record)

@@ -602,7 +602,7 @@ def ami_corner(corner, run, workers):
 def ami_fit(run, workers):
     from larix import ami, model
 
-    command = f"{AMI_FIT_COMMAND} --run {run} --workers {workers}"
+    command = f"{AMI_FIT_COMMAND} --run {spice.shown_folder(run)} --workers {workers}"
     corners = {corner: ami_corner(corner, run, workers) for corner in ami.CORNERS}
     default_code, default_trim = model.read_pam4_code_file(), model.read_pam4_trim()
     filters, levels = ami.pam4_header_values(corners)

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import resource
-import shlex
 import subprocess
 import sys
 import time
@@ -437,8 +436,8 @@ def main(argv=None):
         if args.doc_only:
             points, record = load(record_path)
         else:
-            record = {"command": shlex.join(["python3", "benches/phasescan.py",
-                                             *(argv if argv is not None else sys.argv[1:])]),
+            record = {"command": spice.recorded_command(["python3", "benches/phasescan.py",
+                                                         *(argv if argv is not None else sys.argv[1:])]),
                       "commit": commit_name(), "corners": args.corners, "workers": args.workers,
                       "run": str(args.run)}
             Path(args.run).mkdir(parents=True, exist_ok=True)

@@ -6,7 +6,6 @@ import json
 import math
 import os
 import re
-import shlex
 import subprocess
 import sys
 import time
@@ -16,6 +15,10 @@ from dataclasses import asdict, dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from larix import spice  # noqa: E402
+
 BENCH = ROOT / "benches" / "bench.py"
 CONFIGURATION = ROOT / "signoff" / "larix.toml"
 
@@ -307,7 +310,7 @@ def main(argv=None):
                         help="write the table from the runs already recorded in the run folder")
     args = parser.parse_args(argv)
     record = Path(args.run) / "runs.json"
-    command = shlex.join(["python3", "benches/wireloads.py", *(argv if argv is not None else sys.argv[1:])])
+    command = spice.recorded_command(["python3", "benches/wireloads.py", *(argv if argv is not None else sys.argv[1:])])
     try:
         if args.table_only:
             command, runs = load_runs(record)

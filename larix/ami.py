@@ -816,7 +816,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     run = Path(args.run)
-    command = f"{COMMAND} --run {args.run} --workers {args.workers}" + (" --reuse" if args.reuse else "")
+    command = f"{COMMAND} --run {spice.shown_folder(args.run)} --workers {args.workers}" + (" --reuse" if args.reuse else "")
     try:
         runs = {}
         for corner in CORNERS:

@@ -4,6 +4,7 @@ import argparse
 import os
 import re
 import resource
+import shlex
 import subprocess
 import sys
 import threading
@@ -28,6 +29,28 @@ FATAL = re.compile(
 
 class SimulationError(RuntimeError):
     pass
+
+
+def shown_folder(folder):
+    """A run folder as a generated file records it: inside the project, relative to it, and
+    elsewhere as RUN, so that no file names a folder of the machine it ran on."""
+    path = Path(folder).resolve()
+    try:
+        return str(path.relative_to(ROOT))
+    except ValueError:
+        return "RUN"
+
+
+def recorded_command(words):
+    """A command line with the folder after each --run shown as shown_folder() gives it."""
+    shown = []
+    for index, word in enumerate(words):
+        if index and words[index - 1] == "--run":
+            word = shown_folder(word)
+        elif word.startswith("--run="):
+            word = "--run=" + shown_folder(word.partition("=")[2])
+        shown.append(word)
+    return " ".join(shlex.quote(word) for word in shown)
 
 
 # Crossings of the specification's ranges that the locked corners do not sample, two of them

@@ -180,3 +180,11 @@ def test_a_pass_that_never_completed_keeps_its_warning():
     failed = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n"
     assert spice.FATAL.search(spice.without_recovered_steps(failed + RECOVERED_LOG))
     assert not spice.FATAL.search(spice.without_recovered_steps(RECOVERED_LOG + RECOVERED_LOG))
+
+
+def test_a_recorded_command_names_no_folder_of_the_machine(tmp_path):
+    inside = spice.ROOT / "build" / "crossings"
+    words = ["python3", "benches/crossings.py", "--run", str(tmp_path / "run"), "doc/crossings.md"]
+    assert spice.recorded_command(words) == "python3 benches/crossings.py --run RUN doc/crossings.md"
+    assert spice.recorded_command(["python3", "x.py", f"--run={inside}"]) == "python3 x.py --run=build/crossings"
+    assert spice.shown_folder(inside) == "build/crossings"
