@@ -348,7 +348,7 @@ def document(points, record):
 
     lines += [f"The scan ran {len(points)} transients, at most {record['workers']} at once, in "
               f"{record['wall_s'] / 60:.1f} minutes of wall time and {record['cpu_s'] / 60:.1f} CPU minutes, "
-              f"ngspice included. Run folder `{record['run']}`."]
+              f"ngspice included."]
     return "\n".join(lines) + "\n"
 
 

@@ -464,5 +464,5 @@ Plots
 .. figure:: plots/phase_scan.png
 
    Bits in error and pad eye width against the 8 GHz clock's delay after ``c0`` at tt, ss and
-   ff, from ``python3 benches/phasescan.py --run /work/runs/main/phasescan81 --workers 3`` on
+   ff, from ``python3 benches/phasescan.py --run RUN --workers 3`` on
    f7df778, with the working point at 81 ps.

@@ -1251,7 +1251,7 @@ The first scan, on commit b4102ab with the clock at 90 ps, found that working po
 three corners shared only 62.5 to 99.4 ps without a bit in error, and from 90 ps the first bit
 in error lay only 10.0 ps later at ff. We moved the clock to 81 ps, the middle of that shared
 range. The table comes from the scan of the cells released,
-``python3 benches/phasescan.py --run /work/runs/s27/phasescan/run3 --workers 4`` on commit
+``python3 benches/phasescan.py --run RUN --workers 4`` on commit
 75c09b8, which ran 93 transients, four at a time, in 161.4 minutes of wall time and 445.6 CPU
 minutes, beside the sign-off runs. A point of the two-segment driver costs about 3.6 times the
 CPU time of one on the first output stack. The termination codes of the scan are those of the 50 Ω target (27, 43 and
@@ -1510,7 +1510,7 @@ in ``views/ami/larix_tx_fit.toml`` (with its digest, which the header repeats), 
 library and checks the eye below. With ``--reuse`` it fits the pulse runs that an earlier call
 left in ``DIR`` without running ngspice again.
 
-The table comes from ``python3 -m larix.ami fit --run /tmp/runs/ami --workers 6`` on the cells
+The table comes from ``python3 -m larix.ami fit --run RUN --workers 6`` on the cells
 of commit b80cbe7 with FFE code 5 as the default, the 51 Ω termination target and the clock at
 81 ps, with termination codes 25, 41 and 9 at tt, ss and ff. Tap times are from the code-0
 edge, and one UI is 62.5 ps. The residual is the rms of what the fit leaves over the 14 UI.
@@ -1792,7 +1792,7 @@ eight pulse runs of both segments in PAM4 drive (``larix.model.run_pulses`` in p
 the NRZ code-0 run, and fits each code with ``larix.ami.fit_code``. It writes the generated
 header ``views/ami/larix_tx_pam4.h`` and the record ``views/ami/larix_tx_pam4_fit.toml`` with
 the held levels in volts, and builds the library. The table comes from
-``python3 benches/pam4_lane.py ami-fit --run /work/runs/s27/ami/fit1 --workers 2`` on the cells
+``python3 benches/pam4_lane.py ami-fit --run RUN --workers 2`` on the cells
 of commit 3958a49, with termination codes 25, 41 and 9.
 
 ================================== ======================= ======================= =======================
@@ -1833,7 +1833,7 @@ ff, which fill the typ, min and max columns. Every run uses the driver wire load
 termination code that calibration finds at its corner, the FFE tap off (code 0) and both
 feedback codes at their register defaults (4). The file is made by ::
 
-   python3 -m larix.ibis write --run /work/runs/ibis/gen --workers 2
+   python3 -m larix.ibis write --run RUN --workers 2
 
 and its first lines give that command, the corners, the codes, "schematic, driver wire loads
 x2" and a sha256 of ``cells/*.sp``, ``tx/*.sp`` and ``channel/*.sp``.
@@ -1947,7 +1947,7 @@ both fixtures and compares it with its own V-t tables, and runs the channel step
 Results
 ~~~~~~~
 
-The figures below come from ``python3 -m larix.ibis write --run /work/runs/s27/ibis/final2
+The figures below come from ``python3 -m larix.ibis write --run RUN
 --workers 3`` on the cells of commit 3958a49, which are the cells released, and which prints
 them. Levels and swing into 100 Ω are where the two V-I tables meet a 100 Ω load across the
 pads.
@@ -1970,7 +1970,7 @@ list with its test kept as a strict xfail, and with a paragraph in the file's no
 board teams what to do about it. C_comp at ss is 350.9 fF against the 330 fF budget. Of it the
 pad takes 220.0 fF, the 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap
 pairs 16.4 and 5.5 fF, the termination's off segments 27.9 fF and the wire loads 19.8 fF (AC
-probe decks in ``/work/runs/s27/ibis/ccomp/ss``), so the devices take 130.9 fF of the 110 fF
+probe decks at ss on the same cells), so the devices take 130.9 fF of the 110 fF
 that the budget leaves beside the pad. The max column's edges are slower than typ's, which the
 circuit does (see "Max edges slower than typ" in the design notes), and typ does not lie
 between min and max in every row of the V-I tables (below).
@@ -1978,7 +1978,7 @@ between min and max in every row of the V-I tables (below).
 The earlier file, made on commit 1ee9e2d with the 53.6 Ω target (codes 20, 35 and 5), gave a
 C_comp of 318.3, 326.1 and 311.8 fF and V-t levels within 3.97 mV of its V-I crossings.
 
-The rows below come from ``python3 -m larix.ibis check --run /work/runs/ibis/check --workers 2``
+The rows below come from ``python3 -m larix.ibis check --run RUN --workers 2``
 on an earlier file, made with the 50 Ω target (codes 27, 43 and 11) before the output stack
 of two segments. ``check`` has not been run on the present file.
 

@@ -799,14 +799,14 @@ made on a branch, and none is in the cells:
    under the push device fixed that. It gave 10.79 %, but gmin stepping failed at ss in 12 to
    20 of 30 operating points of scratch decks.
 3. The same with 0.05 V under the load and a 10 µA second stage, found by trial. The mismatch
-   bench gave 10.85 % at tt (``/work/runs/s27/bias/bench_final_tt``) and 14.02 % at ff
+   bench gave 10.85 % at tt (a scratch run of the bench on the uncommitted change) and 14.02 % at ff
    (``signoff sim signoff/larix.toml mismatch --corner ff`` on commit a5c56af), with 0.92 % and
    0.49 % of LSB weight error, 85° and 70° of phase margin in the two loops, and 300 µA more
    supply. The replica sink still gave 3.67 % a sigma of the 3.74 %. In the pam4 bench's static
    level decks, however, the driver's operating points at ss then failed dynamic and true gmin
    stepping, and source stepping left the latches in the state of the first symbol: at trim code
    0 the four held levels read −97.0, −73.3, −32.8 and −9.6 mV, against −95.4, −50.6, 47.9 and
-   92.7 mV with the old cell (``/work/runs/s27/conv``, the same deck with either cell). The
+   92.7 mV with the old cell (the same deck with either cell). The
    level tables, the PAM4 fit of the AMI model and the training of the pam4 bench all run those
    decks, so the cell went back to the 20-fin replica.
 
@@ -1163,7 +1163,7 @@ launched wave).
 AMI model
 ---------
 
-Runs: ``python3 -m larix.ami fit --run /work/runs/ami --workers 2`` at tt, ss and ff.
+Runs: ``python3 -m larix.ami fit --run RUN --workers 2`` at tt, ss and ff.
 
 **One filter for every corner.** The first plan was one filter a code for all corners. The FFE
 steps are near equal at tt and ff, but at ss code 1 takes 13 % off the steady level and a
@@ -1237,7 +1237,7 @@ other pad in the fixture, and those 0.48 mA on the fixture's 25 Ω are the 12 mV
 is now loaded by 50 Ω to the voltage of the fixture that both pads would share at that point,
 kept between 0 V and Vcc, and one clocked hold puts both pads in 50 Ω to 0.75·Vcc. The V-t
 levels then lie within 3.2 mV of their crossings at every corner, and the tables give the
-levels into 100 Ω across the pads exactly (probe decks in ``/work/runs/s27/ibis`` on the cells
+levels into 100 Ω across the pads exactly (probe decks on the cells
 of commit 3958a49).
 
 **Corners do not bracket typ.** Calibration trims every termination to the same target, so the

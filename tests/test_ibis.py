@@ -366,7 +366,7 @@ def test_vi_tables_are_monotonic(view, column):
 # [Pulldown] the other way (released pad -2.80, -3.92, -4.63 mA). So typ lies outside min and
 # max at 0.22, 0.33, 1.10, 1.25 and -0.735 V in [Pulldown], and in [Pullup] from 1.36 V up, with
 # the pad more than 0.6 V under ground. The file's notes tell board teams to compare corners by
-# levels and swing instead (run /work/runs/s27/ibis/final2).
+# levels and swing instead (python3 -m larix.ibis write on commit 3958a49).
 @pytest.mark.xfail(strict=True, reason="each column's termination pulls up to its own Vcc, so typ is not "
                                        "between min and max in every V-I row")
 @pytest.mark.parametrize("name", ["pulldown", "pullup"])
@@ -391,7 +391,7 @@ def test_c_comp_is_ordered_by_corner(view):
 # ff the predriver settles without the peaking it has at tt and ss, so the last 15 % of the output
 # current comes over some 40 ps, and into ground the pulled stack keeps only 66 mV across its CS and
 # CG pairs (88 mV at tt). The circuit does this, so board teams take edge timing from the waveform
-# tables (runs /work/runs/s27/ibis/final2 and /work/runs/s27/ibis/edges).
+# tables (python3 -m larix.ibis write and probe decks on commit 3958a49).
 @pytest.mark.xfail(strict=True, reason="the max column's edges are slower than typ's in both [Ramp] fixtures")
 def test_edges_are_ordered_by_corner(view):
     for edge in ibis.EDGES:
@@ -407,8 +407,8 @@ def test_c_comp_holds_the_pad(view):
 # Listed miss: the budget is 330 fF in all on each pad at ss for 8 dB of return loss, and C_comp
 # at ss is 350.88 fF. Of its mean over the pulled and released pad, the pad takes 220.0 fF, the
 # 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap pairs 16.4 and 5.5 fF, the
-# termination's off segments through their resistors 27.9 fF and the wire loads 19.8 fF (runs
-# /work/runs/s27/ibis/final2 and /work/runs/s27/ibis/ccomp/ss).
+# termination's off segments through their resistors 27.9 fF and the wire loads 19.8 fF (python3 -m larix.ibis write and AC
+# probe decks on commit 3958a49).
 @pytest.mark.xfail(strict=True, reason="C_comp at ss is 350.88 fF against the 330 fF budget")
 def test_c_comp_keeps_to_its_budget(view):
     assert view.c_comp["min"] < 330e-15
