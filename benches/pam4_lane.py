@@ -78,6 +78,10 @@ def held_deck(setup, settings, steps, title, tilt=TILT_A):
     tilts = "".join(f"Itilt_{node} 0 xtx.{node} {tilt}\n" for node in LATCHES)
     control = "\n".join(steps)
     return f"""{deck_head(setup, title, [*DRIVER_FILES, CHANNEL[1]])}
+* The first operating point at ss, 0.665 V, 105 C with R -15 % failed the plain Newton start, both
+* kinds of gmin stepping and source stepping, while a start in gmin stepping converges, so every
+* held deck starts there.
+.options noopiter
 {driver(setup, [0] * 8, settings)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
