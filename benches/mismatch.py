@@ -155,9 +155,9 @@ LOOP_FFE_CODE = 3
 # gm3 high and low, then tap high and low, from the blocks bench's PRBS runs. At ss the released
 # CS device leaks, so there the figure grows with the gm3 low level, by about half for 30 mV.
 GATE_LEVELS = {
-    "tt": (0.629, 0.288, 0.468, 0.260),
-    "ss": (0.569, 0.317, 0.441, 0.246),
-    "ff": (0.732, 0.225, 0.495, 0.275),
+    "tt": (0.541, 0.161, 0.500, 0.287),
+    "ss": (0.612, 0.224, 0.470, 0.270),
+    "ff": (0.514, 0.140, 0.528, 0.305),
 }
 
 LOOP_STATES = ("pp", "pm")

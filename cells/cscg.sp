@@ -15,11 +15,18 @@
 * so the offset between the two tails is an error of the LSB weight, about 0.28 % a mV at tt,
 * 0.64 % at ss and 0.15 % at ff. The MSB loop's own offset moves both tails alike and leaves the
 * weight alone.
+* With the tail held, the CS drop is whatever its gate level leaves between the tail and the
+* midpoint, and the right level moves with process and with the CS current far more than gm3's
+* own levels do. A third loop therefore sets the CS gate level. It holds cgate at the gate of a CG
+* replica standing on a divider at 0.43 vdd, so the pulled midpoint sits where the replica puts
+* it whatever the corner, the FFE code or the pad current, and the CS keeps about 0.1 V at ss.
+* It acts by drawing a common current out of both outputs of each gm3 through their loads. It
+* can only lower the gm3 levels, so gm3 is sized to rise above what the CS needs.
 .subckt cscg inp inn linp linn midp midn lmidp lmidn outp outn tail ltail cgate lcgate nbias pbias vdd vss
 + params: wiring=1
 
 * MSB common-source pair
-Ncsp midn inp tail vss nmos_lvt l=20n nfin=567 asej={567*fin_area} adej={567*fin_area} psej={567*fin_perimeter} pdej={567*fin_perimeter} $ two thirds of 850 fins, 0.13 V at 5.4 mA with its gate at 0.577 V, the gm3 high level at ss, which leaves the CG its 0.1 V
+Ncsp midn inp tail vss nmos_lvt l=20n nfin=567 asej={567*fin_area} adej={567*fin_area} psej={567*fin_perimeter} pdej={567*fin_perimeter} $ two thirds of 850 fins, about 0.1 V at 4.9 mA with the gate where the level loop puts it
 Ncsn midp inn tail vss nmos_lvt l=20n nfin=567 asej={567*fin_area} adej={567*fin_area} psej={567*fin_perimeter} pdej={567*fin_perimeter} $ matches Ncsp
 
 * MSB common-gate pair
@@ -73,13 +80,39 @@ Rzero azero ax {1.5k*rfac} $ moves the Miller capacitor's zero into the left hal
 Cgate cgate vss {2p*cfac} $ second pole with Nout, and holds the gate still against the edges
 
 * clamp of the MSB gate
-* At ss with the current 10 % over, a tail held at its target would leave the CG under 0.1 V,
-* so the gate is clamped near vdd - 0.07 V and the sinks give way instead. The LSB loop needs
-* no clamp, because it follows the MSB tail down.
-Nclamp vss cref cgate vdd pmos_lvt l=20n nfin=16 asej={16*fin_area} adej={16*fin_area} psej={16*fin_perimeter} pdej={16*fin_perimeter} $ takes the second stage's 20 uA as cgate nears vdd - 0.07 V at ss, which leaves sink, CS and CG over 0.1 V at 10 % over current
-Ncref cref cref vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ 10 uA, with Nclamp's fins it sets the clamp level
-Ncsink1 cref nbias crs1 vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 10 uA from nbias, two in series as Nampt1
-Ncsink2 crs1 nbias vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ as Ncsink1
+* At 10 % over current a tail held at its target would leave the CG under 0.1 V, so the gate is
+* clamped and the sinks give way instead. The clamp is a diode-connected copy of the CG on a
+* divider, so the pulled midpoint can rise no further than that divider at the slow and the fast
+* corners alike, where a clamp at a fixed distance under vdd sat about 30 mV too high at ff_hot. The
+* LSB loop needs no clamp, because it follows the MSB tail down.
+Nclamp cgate cgate limit vss nmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ takes the second stage's 20 uA near the CG's density, 8 to 11 uA at the design current
+Rlimit1 vdd limit {2.24k*rfac} $ limit at 0.44 vdd and rbase at 0.43 vdd, 1 kohm seen from each
+Rlimit2 limit rbase {40*rfac}
+Rlimit3 rbase vss {1.72k*rfac}
+
+* CS gate level loop
+* The replica's gate is the target for cgate. The amplifier pulls levelout down when cgate sits
+* under it, which opens the push device and the common sinks on the CS gates. Clevel is the
+* dominant pole. The loop is fastest at ff_hot, where the CS runs saturated and the gate level
+* moves cgate most: a step of FFE code there settles in about 250 ns with some overshoot, and in
+* 430 ns with none at ss.
+Nrepsource cgref pbias vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ about 6 uA from pbias
+Nreplica cgref cgref rbase vss nmos_slvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ CG flavour, its Vgs sets the target over rbase
+Nlevela leveldiode cgate levelcommon vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ weak inversion at 0.6 uA
+Nlevelb levelout cgref levelcommon vss nmos_lvt l=20n nfin=12 asej={12*fin_area} adej={12*fin_area} psej={12*fin_perimeter} pdej={12*fin_perimeter} $ matches Nlevela
+Nleveltail1 levelcommon nbias levelt1 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ four in series for about 1.3 uA, a low gm against Clevel
+Nleveltail2 levelt1 nbias levelt2 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as Nleveltail1
+Nleveltail3 levelt2 nbias levelt3 vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as Nleveltail1
+Nleveltail4 levelt3 nbias vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter} $ as Nleveltail1
+Nleveldiode leveldiode leveldiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ mirror load
+Nlevelmirror levelout leveldiode vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} $ matches Nleveldiode
+Clevel levelout vdd {10p*cfac}
+Nlevelpush levelgate levelout vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} $ up to 30 uA at ff_hot, where the sinks draw the most
+Nlevelgate levelgate levelgate vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ 1:32 into the MSB sinks
+Nshiftp inp levelgate vss vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ 0.1 mA at ss to 0.8 mA at ff_hot through the 283-ohm gm3 load
+Nshiftn inn levelgate vss vss nmos_lvt l=20n nfin=64 asej={64*fin_area} adej={64*fin_area} psej={64*fin_perimeter} pdej={64*fin_perimeter} $ matches Nshiftp
+Nlshiftp linp levelgate vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ half, for the LSB gm3's double load, so both segments move alike
+Nlshiftn linn levelgate vss vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter} $ matches Nlshiftp
 
 * LSB loop, held to the MSB tail
 Nlampt1 lacommon pbias lat1 vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} $ about 9 uA, two in series for more area, because this current against the second stage's sets the balance
@@ -135,7 +168,13 @@ Cwon outn vss {3f*cfac*wireload*wiring}
 Cwg cgate vss {3f*cfac*wireload*wiring}
 Cwlg lcgate vss {3f*cfac*wireload*wiring}
 Cwt target vss {0.15f*cfac*wireload*wiring}
-Cwc cref vss {0.15f*cfac*wireload*wiring}
+Cwc limit vss {0.15f*cfac*wireload*wiring}
+Cwrb rbase vss {0.15f*cfac*wireload*wiring}
+Cwcr cgref vss {0.15f*cfac*wireload*wiring}
+Cwlevc levelcommon vss {0.15f*cfac*wireload*wiring}
+Cwlevd leveldiode vss {0.15f*cfac*wireload*wiring}
+Cwlevo levelout vss {0.15f*cfac*wireload*wiring}
+Cwlevg levelgate vss {0.15f*cfac*wireload*wiring}
 Cwms msense vss {0.15f*cfac*wireload*wiring}
 Cwls lsense vss {0.15f*cfac*wireload*wiring}
 Cwa acommon vss {0.15f*cfac*wireload*wiring}

@@ -3,7 +3,9 @@
 
 * Each segment of the driver takes a half-size copy (pair=40, units of 3, 5 and 10 fins and
 * dummy units of 5, 9 and 18). Its bit 0 is then 20 % over half, and bits 1 and 2 are exact,
-* so the register's codes 4 and 6 give half the full cell's current.
+* so the register's codes 4 and 6 give half the full cell's current. fb1 takes units of 1, 2
+* and 4 fins (dummies of 2, 4 and 7), because at the larger current gm3 did not steer its whole
+* tail at ss_low_r.
 
 * The drain of the inp device is outp, so the cell inverts port to port. A code bit switches
 * the gates of its tail units between nbias and vss, and its complement does the same for

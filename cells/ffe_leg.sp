@@ -1,11 +1,13 @@
 * Post-cursor pair on the pads
 
 * The pair is inverting (dp high pulls outp low), so with the main path non-inverting from
-* the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.49 V, not
+* the mux to the pads it subtracts d[n-1] when wired p to p. Its gates sit near 0.50 V, not
 * vdd, so the on-device stays saturated with the pad at its lowest.
 * The LSB leg of PAM4 has a third of the fins and takes a third of the tap current, so it
 * runs at the current density that the leg has in NRZ.
-.subckt ffe_leg dp dn outp outn tail vdd vss params: fins=480 wiring=1
+* The leg has 400 fins, down from 480, to keep 2.7 fF off each pad, and cml_dly sits 30 mV
+* higher so that the tail still stays near the main tail.
+.subckt ffe_leg dp dn outp outn tail vdd vss params: fins=400 wiring=1
 .param fin_area=7.3e-16 fin_perimeter=5.4e-8
 
 * post-cursor pair

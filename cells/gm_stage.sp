@@ -7,8 +7,8 @@
 .subckt gm_stage inp inn outp outn nbias vdd vss params: pair=48 tail=90 load=300 wiring=1
 
 * input pair
-Ninp outn inp source vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ near 8 uA a fin balanced, to keep the tail above 0.12 V
-Ninn outp inn source vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ near 8 uA a fin balanced, to keep the tail above 0.12 V
+Ninp outn inp source vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ about 5 uA a fin balanced in gm2 and 2.3 uA in gm3 at tt, which keeps each tail above 0.1 V
+Ninn outp inn source vss nmos_lvt l=20n nfin={pair} asej={pair*fin_area} adej={pair*fin_area} psej={pair*fin_perimeter} pdej={pair*fin_perimeter} $ about 5 uA a fin balanced in gm2 and 2.3 uA in gm3 at tt, which keeps each tail above 0.1 V
 
 * tail
 Ntail source nbias vss vss nmos_lvt l=20n nfin={tail} asej={tail*fin_area} adej={tail*fin_area} psej={tail*fin_perimeter} pdej={tail*fin_perimeter} $ about 10 uA a fin on nswing

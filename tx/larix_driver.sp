@@ -53,26 +53,30 @@ Xdlyl lpostp lpostn ltapp ltapn nswing_lsb vdd_dlyl vss_lsb cml_dly
 * net's R and C, its fixed wire load included, match between the two. Only gm3 and the stacks
 * split 2:1, where the CS gates' own capacitance dominates. In NRZ the LSB gm1 takes the MSB
 * main mux, and the MSB gm1 is its twin with the select tied high.
+* gm3 must steer its whole tail at every corner, ss_low_r included, so it has twice the first
+* cut's pair, near weak inversion where its gain holds at low R, and fb1 runs at 0.4 of the
+* first cut's current. The output cell's level loop then pulls both gm3 outputs down to the
+* level the CS pairs need.
 Xgm1 mainp mainn lsbp lsbn g1p g1n vdd_gm nswing vdd_gm vss_gm gm_select pair=24 tail=38 load=750 wiring={wiring}
 Xgm2 g1p g1n g2p g2n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=476 wiring={wiring}
-Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=160 tail=168 load=314 wiring={wiring}
-Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xgm3 g2p g2n g3p g3n nswing vdd_gm vss_gm gm_stage pair=320 tail=168 load=283 wiring={wiring}
+Xfb1 g3p g3n g1p g1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=1 unit1=2 unit2=4 dummy0=2 dummy1=4 dummy2=7 wiring={wiring}
 Xshift midp midn shiftp shiftn pbias vdd_shift vss_shift fb_shift scale=0.5 wiring={wiring}
-Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=8 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xfb2 shiftp shiftn g2p g2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=12 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
 
 Xgm1l lsbp lsbn mainp mainn lg1p lg1n mode nswing vdd_gm vss_gm gm_select pair=24 tail=38 load=750 wiring={wiring}
 Xgm2l lg1p lg1n lg2p lg2n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=476 wiring={wiring}
-Xgm3l lg2p lg2n lg3p lg3n nswing vdd_gm vss_gm gm_stage pair=80 tail=84 load=627 wiring={wiring}
-Xfb1l lg3p lg3n lg1p lg1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xgm3l lg2p lg2n lg3p lg3n nswing vdd_gm vss_gm gm_stage pair=160 tail=84 load=565 wiring={wiring}
+Xfb1l lg3p lg3n lg1p lg1n fb1_b0 fb1_b1 fb1_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=7f dummy=7 pair=40 unit0=1 unit1=2 unit2=4 dummy0=2 dummy1=4 dummy2=7 wiring={wiring}
 Xshiftl lmidp lmidn lshiftp lshiftn pbias vdd_shift vss_shift fb_shift scale=0.5 wiring={wiring}
-Xfb2l lshiftp lshiftn lg2p lg2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=8 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
+Xfb2l lshiftp lshiftn lg2p lg2n fb2_b0 fb2_b1 fb2_b2 nbias vdd_fb vss_fb fb_gm rdege=800 cdege=5f dummy=12 pair=40 unit0=3 unit1=5 unit2=10 dummy0=5 dummy1=9 dummy2=18 wiring={wiring}
 
 * output stacks, tap and termination
 * The LSB leg takes the LSB post data, so in PAM4 the tap subtracts the whole previous symbol.
 Xcscg g3p g3n lg3p lg3n midp midn lmidp lmidn padp padn mtail ltail cgate lcgate nbias pbias vdd_out vss_out cscg wiring={wiring}
 Xdly postp postn tapp tapn nswing vdd_dly vss_dly cml_dly
 Xleg tapp tapn padp padn ftail vdd_out vss_out ffe_leg wiring={wiring}
-Xlegl ltapp ltapn padp padn lftail vdd_out vss_out ffe_leg fins=160 wiring={wiring}
+Xlegl ltapp ltapn padp padn lftail vdd_out vss_out ffe_leg fins=133 wiring={wiring}
 Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ltail ftail lftail iref vdd_out vss_dac tap_dac wiring={wiring}
 Xtrim trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ltail iref vss_dac lsb_trim wiring={wiring}
 Xtermp padp term_c0 term_c1 term_c2 term_c3 term_c4 term_c5 vdd_out term wiring={wiring}
