@@ -48,10 +48,11 @@ CLEAN_STATE_V = 0.05
 TILT_A = 60e-6
 
 
-def deck(setup, title, bits, settings, control, extra=""):
-    """The driver on E and O sources, driving the pads into the far-end 100 ohm."""
+def deck(setup, title, bits, settings, control, extra="", start_tilt=True):
+    """The driver on E and O sources, driving the pads into the far-end 100 ohm. A deck that
+    tilts the latches in extra takes no start tilt."""
     return f"""{deck_head(setup, f"Larix blocks, {title}", [*DRIVER_FILES, CHANNEL[1]])}
-{driver(setup, bits, settings)}
+{driver(setup, bits, settings, start_tilt=start_tilt)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}
@@ -371,7 +372,7 @@ def operating_deck(setup, settings, term_codes, fb_codes):
         lines += [levels({"fb1": fb, "fb2": fb}, "fb"), "op"]
         lines += [f'echo "fb{fb}_{node.replace(".", "_")}_v = $&v(xtx.{node})"' for node in FEEDBACK_NODES]
     lines += [f'echo "tail_{name}_v = $&v(xtx.{node})"' for name, node in TAIL_NODES.items()]
-    return deck(setup, "operating points", [0] * 8, settings, "\n".join(lines), extra=injection)
+    return deck(setup, "operating points", [0] * 8, settings, "\n".join(lines), extra=injection, start_tilt=False)
 
 
 def operating_points(setup, settings, term_codes, fb_codes):
@@ -446,7 +447,7 @@ let vin = v(xtx.mainp) - v(xtx.mainn)
 let vout = v(padp) - v(padn)
 wrdata transfer.dat vin vout"""
     return deck(setup, "DC transfer from the main mux to the pads", [0] * 8, dict(settings, ffe=0), control,
-                extra=injection)
+                extra=injection, start_tilt=False)
 
 
 def transfer_levels(vin, vout, amplitude):

@@ -82,7 +82,7 @@ def held_deck(setup, settings, steps, title, tilt=TILT_A):
 * kinds of gmin stepping and source stepping, while a start in gmin stepping converges, so every
 * held deck starts there.
 .options noopiter
-{driver(setup, [0] * 8, settings)}
+{driver(setup, [0] * 8, settings, start_tilt=False)}
 * pads and the receiving chip's input, no channel
 Cpadp padp 0 {{200f*cfac}}
 Cpadn padn 0 {{200f*cfac}}

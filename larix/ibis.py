@@ -303,7 +303,7 @@ def sweep_deck(setup, settings, low_v, high_v):
                     f"Bfollow{side} follow{side} 0 v = min(max({follow}, 0), {setup.vdd:g})\n")
     control = "\n".join(lines)
     return f"""{deck_head(setup, "Larix IBIS V-I sweeps, driver held, clocks standing still", DRIVER_FILES)}
-{driver(setup, [0] * 8, settings)}
+{driver(setup, [0] * 8, settings, start_tilt=False)}
 {_pads()}
 {_tilt()}{forcing}
 .control
@@ -498,7 +498,7 @@ def run_fixture(setup, folder, settings, fixture_v):
 def ac_deck(setup, settings):
     sweep = f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}"
     return f"""{deck_head(setup, "Larix IBIS pad admittance, driver held", DRIVER_FILES)}
-{driver(setup, [0] * 8, settings)}
+{driver(setup, [0] * 8, settings, start_tilt=False)}
 {_pads()}
 * the far-end load holds the pads at their lane levels and is taken out of the admittance
 Rload padp padn {LOAD_OHM:g}

@@ -196,6 +196,18 @@ def supply_ports(supplies, returns):
     return " ".join(f"vdd_{name}" for name in supplies) + " " + " ".join(f"vss_{name}" for name in returns)
 
 
+# A current into one output of each CML latch at the operating point, gone 20 ps into the
+# transient. Without it the operating point can land with the latches and the main mux balanced,
+# and the output cell's slow gate-level loop then starts about 0.1 V off and stays there for the
+# whole run (seen at ss_cold and ff_hot_low). Decks that hold states carry their own tilts.
+START_TILT_A = 60e-6
+START_LATCHES = ["ern", "orn", "e2n", "o2n", "lern", "lorn", "le2n", "lo2n"]
+
+
+def start_tilts(path):
+    return "".join(f"Istart_{node} 0 {path}.{node} pwl(0 {START_TILT_A:g} 20p 0)\n" for node in START_LATCHES)
+
+
 def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
     """Supplies, ground returns and reference, the phase, clock, lane and code sources, and the transmitter."""
     vdd = setup.vdd
@@ -203,10 +215,10 @@ def transmitter(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
     ports += " padp padn " + supply_ports(SUPPLIES, RETURNS)
     return (f"{supply_sources(vdd, SUPPLIES, RETURNS)}\n{phase_sources(vdd)}{clock_sources(vdd, clock_delay)}"
             f"{lane_sources(bits, vdd, lsb_bits)}{code_sources(settings, vdd)}\n"
-            f"Xtx {ports} larix_tx wiring={setup.wiring}\n")
+            f"Xtx {ports} larix_tx wiring={setup.wiring}\n{start_tilts(DRIVER_PATH)}")
 
 
-def driver(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
+def driver(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None, start_tilt=True):
     """The driver alone, from E and O to the pads, on the same clock and code sources as the
     transmitter. Its instance is named as the transmitter's, so its nodes are xtx.NODE."""
     vdd = setup.vdd
@@ -214,7 +226,7 @@ def driver(setup, bits, settings, clock_delay=CLOCK_DELAY, lsb_bits=None):
     ports += " padp padn " + supply_ports(DRIVER_SUPPLIES, DRIVER_RETURNS)
     return (f"{supply_sources(vdd, DRIVER_SUPPLIES, DRIVER_RETURNS)}\n{clock_sources(vdd, clock_delay)}"
             f"{serial_sources(bits, vdd, lsb_bits)}{code_sources(settings, vdd)}\n"
-            f"Xtx {ports} larix_driver wiring={setup.wiring}\n")
+            f"Xtx {ports} larix_driver wiring={setup.wiring}\n{start_tilts('xtx') if start_tilt else ''}")
 
 
 def lane_deck(setup, bits, settings, stop, wireload=1, lsb_bits=None, data="lane.dat", extra_vectors=(),
