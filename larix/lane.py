@@ -199,8 +199,10 @@ def supply_ports(supplies, returns):
 # A current into one output of each CML latch at the operating point, gone 20 ps into the
 # transient. Without it the operating point can land with the latches and the main mux balanced,
 # and the output cell's slow gate-level loop then starts about 0.1 V off and stays there for the
-# whole run (seen at ss_cold and ff_hot_low). Decks that hold states carry their own tilts.
-START_TILT_A = 60e-6
+# whole run (seen at ss_cold and ff_hot_low). 60 uA still left three of eight pulse runs at ff in
+# that state, with the pads 15 % high to the end of the run. Decks that hold states carry their
+# own tilts.
+START_TILT_A = 300e-6
 START_LATCHES = ["ern", "orn", "e2n", "o2n", "lern", "lorn", "le2n", "lo2n"]
 
 
