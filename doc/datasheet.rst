@@ -391,7 +391,7 @@ Parameter          Usage Type    Values                Meaning
 ``mode``           In    String  nrz, pam4             the ``MODE`` register, which must agree with
                                                        ``Modulation``
 ``ffe_code``       In    Integer 0 to 7, default 5     NRZ FFE code, as in ``FFE``
-``pam4_ffe_code``  In    Integer 0 to 7, default 5     PAM4 FFE code, as in ``ffe_pam4`` of ``FFE``
+``pam4_ffe_code``  In    Integer 0 to 7, default 6     PAM4 FFE code, as in ``ffe_pam4`` of ``FFE``
 ``trim_code``      In    Integer 0 to 31, default 15   LSB trim code in PAM4, as in ``TRIM``
 ``corner``         In    String  tt, ss, ff            whose fit to apply, tt for typ, ss for min and
                                                        ff for max
@@ -406,7 +406,7 @@ loads ``larix.ibs`` in its channel tool and selects component ``larix_tx``, pin 
 model ``larix_tx``, with ``padn`` as the inverting pin. The tool passes the parameters as
 ``(larix_tx (ffe_code 5) (corner "ss"))`` and should set ``corner`` with its IBIS corner. For
 PAM4 the team sets ``Modulation`` to PAM4 and ``mode`` to pam4, and the tool then passes
-``(larix_tx (mode "pam4") (pam4_ffe_code 5) (trim_code 15) (corner "ss") (Modulation "PAM4"))``.
+``(larix_tx (mode "pam4") (pam4_ffe_code 6) (trim_code 15) (corner "ss") (Modulation "PAM4"))``.
 A trim code other than the trained one models a lane whose training was overridden. From
 Python, pyibis-ami 10.1.0 reads the file:
 

@@ -41,13 +41,19 @@ Net          What it is                             Blocks that take it
 ============ ====================================== ===========================================
 
 The output stage drives the calibrated 50 Ω, so its current sets the launched swing and must
-follow the external reference. The reference current flows through a cascode into a 20-fin
-copy of the ``tap_dac`` sinks inside ``bias`` (1:75), and ``iref`` is both the top of that
-copy and the gate of every ``tap_dac`` sink. A small amplifier moves the cascode's gate until
-the copy's drain sits at 0.189·vdd, the voltage at which the boost loop of ``cscg`` holds the
-real sinks (see "Output stack" below), so the sinks carry 75 times the reference at the drain
-voltage they really see. ``pbias`` is fed through a second cascode on the same gate into
-another copy of the sink, and ``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
+follow the external reference. ``iref`` is the gate of every ``tap_dac`` and ``lsb_trim`` sink
+and of a 397-fin replica of them inside ``bias``, which sits under a cascode. A two-stage
+amplifier moves the cascode's gate until the replica's drain sits at 0.189·vdd, the voltage at
+which the boost loop of ``cscg`` holds the real sinks (see "Output stack" below). The replica's
+current comes from four PMOS feed stacks, and a copy stack carries a twentieth of it into two
+NMOS stacks that take the reference out of ``iref``. So ``iref`` settles where the replica
+carries twenty references (2 mA), and the sinks carry that ratio at the drain voltage they really
+see. Every device of that path is a long stack of large devices on 0.1 to 0.15 V of resistor,
+so over the mismatch bench's seeds the held outer PAM4 level moves about 6 to 7 % at 3σ, where
+the first 20-fin replica with a follower loop moved it 33.5 %. The replica ratio is centred so
+that the pad current at FFE code 0 lies within 7.37 and 7.60 mA at every corner and crossing.
+``pbias`` is fed through a second cascode on the same gate into another copy of the sink, and
+``nbias`` is a PMOS copy of ``pbias`` into a 10-fin diode.
 
 A resistor-loaded stage must hold its swing (I·R) instead. Its load moves with ``rfac`` by
 ±15 %, so its tail must move the other way. An error amplifier in ``bias`` holds 0.357·vdd
@@ -164,18 +170,25 @@ We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted 
   same drain voltage whatever the pad, the FFE code or the CS gate level do, so the pad current
   cannot follow the pad voltage and the pulled side's resistance is multiplied by the loop gain.
   The LSB stack has a loop of its own that holds ``ltail`` at ``mtail`` (see "PAM4 mode").
-* ``bias`` holds its 20-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
-  own, so the sinks mirror 75 times the reference at the drain voltage they really see.
+* ``bias`` holds its 397-fin copy of the sinks at the same 0.189·vdd with an amplifier of its
+  own, so the sinks mirror the reference at the drain voltage they really see (see "Bias" below).
 * The gates carry 2 pF and 1 pF, and each amplifier has a Miller capacitor, which puts the
   loops' unity gain near 14 MHz at tt (scratch AC runs of the output cell's loops on the cells
   of commit 2dccc7d), far below the data rate. The gates do not move with the
   data, and the loops see only the average of the tails' dip at each crossing. At ss with the
-  pad current 10 % over, a clamp holds ``cgate`` near vdd − 0.07 V, so the sinks give way
-  there and the CG keeps its drop.
-* The CS pairs are 567 and 283 ``nmos_lvt`` fins (850 in all). Their gates are the gm3
-  outputs, whose high level is 0.56 V at ss, 0.63 V at tt and 0.72 V at ff (blocks bench,
-  ``g3_high_v``, in the clean-clone CI run of commit 6f93e43), so the CS takes what that level
-  leaves it.
+  pad current 10 % over, a clamp holds ``cgate`` at a diode-connected copy of the CG on a
+  divider at 0.44·vdd, so the sinks give way there and the CG keeps its drop. A clamp at a fixed
+  distance under vdd sat about 30 mV too high at ff with 105 °C.
+* A third loop sets the CS gate level. With the tail held, the CS keeps whatever its gate level
+  leaves between the tail and the midpoint, and the right level moves by about 80 mV against
+  vdd between ss and ff at 105 °C and with the FFE code. The loop holds ``cgate`` at the gate of a
+  CG replica on a divider at 0.43·vdd by drawing a common current out of both outputs of each
+  gm3 through their loads, so it can only lower the gm3 levels, and gm3 is sized to rise above
+  what the CS needs. It settles in about 430 ns at ss after a step of the FFE code.
+* The CS pairs are 567 and 283 ``nmos_lvt`` fins (850 in all). gm3 has pairs of 320 and 160
+  fins with loads of 283 and 565 Ω, twice the first cut's pairs, so it steers its whole tail at
+  every corner and the CS gates swing about 0.39 V at ss and 0.36 V at ss with 0.665 V, 105 °C
+  and R −15 %. The CS pairs then steer 0.98 of their tail or more (see "Switched fraction").
 * The CG pairs are 800 and 400 ``nmos_slvt`` fins (1200 in all), the smallest that keeps
   ``cgate`` where the amplifier can drive it at ss.
 
@@ -1672,7 +1685,7 @@ Parameter          Usage Type    Format              Meaning
                                                      agree with ``Modulation``.
 ``ffe_code``       In    Integer Range 5, 0 to 7     NRZ FFE code, default the code kept in
                                                      ``larix/ffe_code.toml``
-``pam4_ffe_code``  In    Integer Range 5, 0 to 7     PAM4 FFE code, default the code kept in
+``pam4_ffe_code``  In    Integer Range 6, 0 to 7     PAM4 FFE code, default the code kept in
                                                      ``larix/pam4_ffe_code.toml``
 ``trim_code``      In    Integer Range 15, 0 to 31   LSB trim code in PAM4, default the reset
                                                      code, which the training finds at every

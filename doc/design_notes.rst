@@ -814,6 +814,111 @@ The next attempt should keep the replica's 100 fins and five times the reference
 ratio from a plain mirror of large devices at low gm/Id instead of a loop, so that the cell adds
 no high-gain node that the operating point must find.
 
+Levels held
+-----------
+
+Runs: the probe decks and scratch benches named in each note, on the cells of the commits named
+there. The bias cell is that of commit ddb2502, the output cell and the predriver those of commit
+1376637, and the trim that of commit b3dacae.
+
+**Switching lost at the hot corners.** With symbols 3 and 0 held at each corner's calibrated
+termination code, the MSB CS pair steered 0.9975 of its tail at tt but 0.942 at ss, 0.950 at
+ff with 105 °C and R −15 %, and 0.830 at ss, 0.665 V, 105 °C with R −15 % (ss_low_r). gm3's
+swing at the CS gates was 407, 262, 366 and 190 mV there. At 105 °C a pair in weak inversion
+needs about n·Vt·ln 99, near 195 mV, just to reach 0.98, and gm3 itself steered only part of its
+tail at the hot corners, so its high level stood under vdd and moved with the corner. The tap
+pairs steered 0.988 or more everywhere.
+
+**No fixed CS gate level serves the stack.** With the tail held by the boost loop, the CS keeps
+what its gate level leaves between the tail and the midpoint. Static stacks with the CS gates
+held at swept levels showed that at ss FFE code 0 with 10 % over current needs the gate at
+0.575 V or more for the unit sinks, while FFE code 7 at the design current needs it at 0.547 V
+or less for the CS pair, with 850, 1700 or 2550 CS fins alike. Between ss and ff at 105 °C the
+right level moves by about 80 mV against vdd. So the gate level is now set by a loop in ``cscg``
+that holds ``cgate`` at the gate of a CG replica on a 0.43·vdd divider, drawing a common current
+out of both gm3 outputs. The first transistor version of it drove the sinks straight from a
+five-transistor amplifier whose output could not fall below the tail, so the sinks stayed on
+and the tail collapsed. A PMOS push device into a diode that mirrors into the sinks fixed that.
+
+**gm3 too weak, then the feedback too strong.** Halving fb1's units alone raised gm3's swing at
+ss to 375 mV (0.984) but left ss_low_r at 0.920 and moved the model's choice of FFE code.
+fb1 at 0.3 of its current or a gm3 pair of 240 fins reached 0.963 and 0.980 at ss_low_r. A gm2
+pair of 160 fins reached 0.993 but left fb2 0.085 V at ff, −40 °C with R +15 % (ff_high_rc).
+The cells keep gm3 pairs of 320 and 160 fins with 283 and 565 Ω loads, fb1 at 0.4 of its first
+current (units of 1, 2 and 4 fins), wider ``fb_shift`` followers and a 12-fin fb2 dummy quad.
+
+**Return loss and the tap.** The level loop's sinks on the CS gates cost about 0.03 dB of return
+loss at ff_high_rc (7.96 dB in a scratch run), so the tap legs went from 480 and 160 fins to 400
+and 133, which gave back 0.14 dB. The narrower tap pairs run at a higher density, so the last
+``cml_dly`` buffer sits 30 mV higher (``Rshift3`` 310 Ω). The wider gm3 slowed the main path,
+and 10 fF a side on the first ``cml_dly`` buffer brought the tap skew at ss from −9.0 ps back to
++4.4 ps.
+
+**The model chose another PAM4 code.** Once the CS pairs switched fully at ss, code 0's
+de-emphasis there went from +0.59 to −0.50 dB, as it already was at tt and ff, and the model's
+PAM4 choice at ss moved from code 5 to code 6 at every tap delay tried (5, 8 and 10 fF). The
+code file was written again by its generator (``python3 -m larix.model choose-pam4 --corner
+ss``).
+
+**Operating points that land balanced.** A transient deck starts from an operating point with
+no latch tilted, and with the new slow gate-level loop that point could land with the main mux
+balanced. The loop then started about 116 mV off and stayed there for the whole run (a scratch
+FFE code 7 run at tt with the tail at 0.215 V and 8.0 mA on the pads). Which decks landed
+balanced flipped with small changes of the loop's amplifier. Every transient deck now injects
+60 µA into one output of each CML latch at its operating point and releases it within 20 ps,
+before the first clock edge, and the decks that hold states keep their own tilts.
+
+**A held deck that found no operating point.** With the new bias and output cells, the first
+operating point of the static bench's NRZ deck at ss_low_r failed the plain Newton start, both
+kinds of gmin stepping, source stepping and the transient start. Started in gmin stepping
+(``.options noopiter``), as the mismatch bench's loop deck already was, the same deck converged
+with the same levels, so every held deck starts there.
+
+**The bias replica by area.** The 20-fin replica and its follower drain loop moved the pad
+current 33.5 % at 3σ. The replica is now 397 fins at the sinks' density, carrying twenty
+references (2 mA), held at the sinks' drain voltage by a two-stage loop of 4 × 320-fin devices.
+Four PMOS feed stacks of eight 4000-fin devices, each on its own 200 Ω, carry the replica's
+current, a copy stack of eight 800-fin devices on 1 kΩ takes a twentieth of it, and two NMOS
+stacks turn it round and take the reference out of ``iref``, so ``iref`` settles where the
+replica carries twenty references with no high-gain node in that path. The mismatch bench at tt
+gave ``loop_outer_level_error_pct`` 5.92 % and the loop deck alone 6.61 % at ss and 7.18 % at
+ff (``python3 benches/mismatch.py --corner tt`` and the bench's loop deck alone at ss and ff,
+on commit ddb2502). Eight attempts led there:
+
+1. Undegenerated stacks of twelve with a 300-fin replica spread only 2 % over the corners, but
+   the operating points failed at ff and its crossings. The first step of gmin stepping drove an
+   inner node loaded only by gmin to tens of volts, and the models returned NaN.
+2. The feed split into parallel stacks converged on its own, but the loop deck still failed at
+   ff, because gmin leakage in the stacks' inner nodes starved the amplifier stacks.
+3. Degenerated single devices converged everywhere, but the pad current spread from 7.09 to
+   7.70 mA through the drain-voltage mismatch of short devices.
+4. An amplifier load on ``pbias`` closed a positive loop through the second copy's cascode, and
+   gmin stepping failed at every corner. Its bias now comes from the turn stacks.
+5. Long stacks on resistors with a 300-fin replica gave 7.95 % at ss and 9.03 % at ff.
+6. A 400-fin replica, recentred to 397 fins, gave under 8 % at ss and ff.
+7. A start-up resistor could not lift the cascode gate against leakage when the reference came
+   late at ff, so a start-up device replaces it. An rvt device failed a 100 ns supply ramp and
+   an lvt device passed.
+8. Amplifier stacks of two devices saved devices but left up to 1.6 mV of drain offset, so they
+   went back to four.
+
+The extra supply of the bias cell is 1.98 mA at tt. The pad current at FFE code 0 lies within
+7.37 and 7.60 mA at every corner and crossing, against the plan's 7.275 to 7.725 mA.
+
+**Trim range at the low end.** The level training at ss_low_r, where the outer level is lowest,
+moved its two searches to 24 and 5 and to 8 and 21 with the level comparator's trip 7.36 mV
+either side of its nominal, on 8-fin steps and the cells of commit b79917e, so the low search
+kept 5 codes against the loops' residue of about 2.3 codes. The steps are now 9 fins (1.8 % of
+a unit), which spans −27 % to +28.8 % of a unit, and the same training gave 23 and 6 and 8 and
+21, with code 15 and no ``level_fail`` in all three (scratch runs of ``benches/pam4_lane.py``'s
+training functions at ss_low_r on commit b3dacae).
+
+**Tap skew on one-bit pulses.** The blocks bench stopped at ss_low_rc in its tap-skew
+measurement. The tap there rings about 0 V near some edges, and its one-bit pulses reach only
++21 mV of a 196 mV swing, so no crossing one UI after the main one passes a band about 0 V. The
+skew is now taken with a band of a quarter of each signal's swing, on edges between runs of two
+bits or more, and that run's trace gave −7.8 ps on the cells of commit b79917e.
+
 Crossings and temperature of the two-segment driver
 ---------------------------------------------------
 

@@ -470,3 +470,86 @@ crossings`` on the same cells (``doc/crossings.md``).
      - ±15 %, with the loops' offsets counted.
      - Row ``pam4_outer_level`` at every corner and crossing, and ``pad_current_offset`` for
        the offsets.
+
+Review of the two-segment driver
+--------------------------------
+
+The released two-segment driver was run outside the sign-off with symbols 3 and 0 held at four
+corners, and with one 3σ draw on the bias replica at ss, and the phase scan's tables were read
+(RV5 to RV7). The changed plan was then read once more (RV8 to RV12). No limit was eased. The
+runs that cover the fixes are the clean-clone CI run of this change's final commit, named in the
+README, and ``make crossings`` on the same cells (``doc/crossings.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV5
+     - With symbols held, the CS pairs steered 1.01, 0.95, 0.96 and 0.84 of the pad current
+       at tt, ss, ff with 105 °C and R −15 %, and ss with 0.665 V, 105 °C and R −15 %, while
+       the pad current held within 4 %, so the outer level's −10 % and −18.9 % were switching
+       losses.
+     - levels, NRZ eye at hot corners
+     - gm3 pairs of twice the fins and fb1 at 0.4 of its current, so gm3 steers its whole tail
+       and the CS gates swing about 0.36 to 0.4 V at the hot slow corners. The tap legs are 400
+       and 133 fins on a ``cml_dly`` output 30 mV higher.
+     - Rows ``switched_fraction`` (0.98) of the static bench at tt, ss and ff, with each pair's
+       figure, and the static bench at the six crossings (``make crossings``).
+   * - RV6
+     - The 20-fin bias replica and its 16-fin drain loop moved the pad current 33.5 to 35.4 %
+       at 3σ, and one 3σ draw took the NRZ eye at ss from 135 to 115 mVppd.
+     - ``pad_current_offset``, NRZ eye
+     - A 397-fin replica at twenty references, its ratio set by long stacks of large devices
+       on resistors, its drain held by a two-stage loop of 1280-fin sides.
+     - Row ``pad_current_offset`` at tt, ss and ff (mismatch bench, 30 seeds), and the static
+       decks of every bench at every corner with no node set.
+   * - RV7
+     - The half-rate window of ±31 ps is the whole half period and left no room for the data
+       path's shift with the corner.
+     - eye width, PRBS at the corners
+     - One c0-to-CK delay with ±15 ps each side at every corner and crossing.
+     - Not built yet: short transients at the delay and ±15 ps at every corner and crossing,
+       and ``make phasescan``. ``phase_margin`` stands on the pending list.
+   * - RV8
+     - Raising a linear gm3's swing moves the CS on-side gate by 35 to 75 mV against about
+       15 mV of room in the stack at ss, and no one fixed gate level serves FFE codes 0 and 7
+       at ss with or without 10 % over current.
+     - stack headroom, ``stack_cs_code7``
+     - A loop in ``cscg`` holds the CS gate level at a CG replica on a 0.43·vdd divider by
+       drawing a common current out of gm3's outputs, and the CG clamp is a CG copy on a
+       0.44·vdd divider.
+     - The blocks bench's stack and tail figures at tt, ss and ff and at the six crossings, and
+       the switched fraction of the static bench.
+   * - RV9
+     - 7.18 mA, an 8 % 3σ draw and a 0.97 fraction give −14.6 % to −19.1 % of outer level,
+       outside ±15 %.
+     - ``pam4_outer_level``
+     - Pad current recentred (397 fins under 1500), switched fraction 0.98, the band split into
+       ±7 % systematic and 8 % mismatch.
+     - Rows ``pad_current_low`` and ``pad_current_high`` (7.275 to 7.725 mA) of the static bench,
+       ``pam4_outer_level`` and ``pad_current_offset``, and the crossings.
+   * - RV10
+     - At an outer level 15 % low the comparator's 3σ trip takes about 15 % of weight, and
+       with the loops' residue and spare codes the search passes ±22.4 %.
+     - ``pam4_level_trained``
+     - Trim steps of 9 fins, −27 % to +28.8 % of a unit.
+     - The level training at ss with 0.665 V, 105 °C and R −15 % with the trip 3σ either side
+       (design notes, "Levels held"), and ``level_rlm_at_3sigma`` of the mismatch bench.
+   * - RV11
+     - A plain mirror's replica drain sits a Vgs above the sinks' 0.13 V, and at the knee the
+       copy moves 10 % or more before any mismatch.
+     - pad current
+     - The replica keeps a loop that holds its drain at the sinks' drain voltage.
+     - As RV6 and RV9.
+   * - RV12
+     - The corner runs carry no mismatch, so the serializer copies' own timing spread is not
+       in the measured window.
+     - eye width
+     - The window less the copies' 3σ timing spread from a seeded run.
+     - Not built yet: a seeded mismatch run of the serializer cells at ss. It stands on the
+       pending list.

@@ -29,8 +29,8 @@
             (Description "the lane's MODE register, nrz or pam4. It must agree with Modulation, or AMI_Init refuses the parameters."))
         (ffe_code (Usage In) (Type Integer) (Range 5 0 7)
             (Description "NRZ FFE code, 0 (tap off) to 7 (6 dB de-emphasis). 5 is the code chosen for the lane."))
-        (pam4_ffe_code (Usage In) (Type Integer) (Range 5 0 7)
-            (Description "PAM4 FFE code, 0 to 7. 5 is the code chosen for the PAM4 lane."))
+        (pam4_ffe_code (Usage In) (Type Integer) (Range 6 0 7)
+            (Description "PAM4 FFE code, 0 to 7. 6 is the code chosen for the PAM4 lane."))
         (trim_code (Usage In) (Type Integer) (Range 15 0 31)
             (Description "LSB trim code in PAM4. 15 is the reset code and the code that the level training found at tt, ss and ff."))
         (corner (Usage In) (Type String) (Format Corner "tt" "ss" "ff")

@@ -213,7 +213,7 @@ alone. In PAM4 (`Modulation` PAM4, `mode` pam4) it applies the PAM4 tap of both 
 places the four levels where the transistor driver holds them at the trim code, both fitted
 from the pam4 bench's runs (`python3 benches/pam4_lane.py ami-fit`). A board team keeps the
 three files in one folder, loads `larix.ibs` in its channel tool, and sets `ffe_code` or
-`pam4_ffe_code` (0 to 7, default 5) and `trim_code` (0 to 31, default 15). The `corner`
+`pam4_ffe_code` (0 to 7, default 6) and `trim_code` (0 to 31, default 15). The `corner`
 parameter follows the tool's IBIS corner (typ, min, max), which picks the fit of tt, ss or ff.
 `doc/datasheet.rst` gives the parameters and `doc/design.rst` describes both views and how
 their tables are meant.
@@ -294,10 +294,12 @@ prints `signoff/pending`.
 | `logic` | the cocotb testbenches of every logic block and the Icarus reset test |
 | `flow` | `larix_top` through the stock OpenROAD flow on asap7, then the worst setup and hold slack at the slow and fast Liberty corners, each timed on its own with the extracted parasitics, and the router's DRC markers |
 | `sta` | `larix_top` through the flow's synthesis alone, then the setup slack at the slow Liberty corner with ideal clocks, over every path and into the lanes |
-| `static` | at tt, the driver's held levels from operating points: the static de-emphasis of the eight FFE codes in NRZ and the four PAM4 levels |
+| `static` | the driver's held levels from operating points at the register's reset codes: the static de-emphasis of the eight FFE codes in NRZ and the four PAM4 levels at tt, and at tt, ss and ff the switched fraction of the CG and tap pairs and the pad current in the held steady states |
 
-Six planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
-reversed in `ffe_leg` (`static_deemph_steps`, one code rising), the LSB main mux's outputs
+Seven planted faults in `tests/faults/` must each be caught by the sign-off: the tap's sign
+reversed in `ffe_leg` (`static_deemph_steps`, one code rising), the MSB gm3 loads at half their
+value (`switched_fraction`, 0.974 at tt and 0.765 at ss in scratch runs of the static bench on the patched cells),
+the LSB main mux's outputs
 swapped into the LSB segment's gm1 (`static_pam4_level_order`, one of three level steps rising), two code bits crossed
 in `tap_dac` (`static_deemph_steps`, two codes rising), the calibration stepping the wrong way
 (`logic_failures`), the second level search with both inversions, which keeps the level
