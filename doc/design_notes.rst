@@ -865,8 +865,12 @@ no latch tilted, and with the new slow gate-level loop that point could land wit
 balanced. The loop then started about 116 mV off and stayed there for the whole run (a scratch
 FFE code 7 run at tt with the tail at 0.215 V and 8.0 mA on the pads). Which decks landed
 balanced flipped with small changes of the loop's amplifier. Every transient deck now injects
-60 µA into one output of each CML latch at its operating point and releases it within 20 ps,
-before the first clock edge, and the decks that hold states keep their own tilts.
+a current into one output of each CML latch at its operating point and releases it within 20 ps,
+before the first clock edge, and the decks that hold states keep their own tilts. With 60 µA,
+three of the eight NRZ pulse runs at ff of ``python3 -m larix.ami fit`` still started in that
+state, with the pads about 15 % high to the end of the run, and the fitted main weights at ff
+no longer fell with the code. With 300 µA the same deck started as its neighbours did, so the
+tilt is 300 µA.
 
 **A held deck that found no operating point.** With the new bias and output cells, the first
 operating point of the static bench's NRZ deck at ss_low_r failed the plain Newton start, both
