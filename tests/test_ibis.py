@@ -386,13 +386,6 @@ def test_c_comp_is_ordered_by_corner(view):
     assert view.c_comp["min"] > view.c_comp["typ"] > view.c_comp["max"]
 
 
-# Listed miss: the max column's rising edge into 50 ohm to ground takes 17.39 ps from 20 to 80 %,
-# over the 16.84 ps of typ, and its falling edge into 50 ohm to Vcc 14.39 ps against 13.46 ps. At
-# ff the predriver settles without the peaking it has at tt and ss, so the last 15 % of the output
-# current comes over some 40 ps, and into ground the pulled stack keeps only 66 mV across its CS and
-# CG pairs (88 mV at tt). The circuit does this, so board teams take edge timing from the waveform
-# tables (python3 -m larix.ibis write and probe decks on commit 3958a49).
-@pytest.mark.xfail(strict=True, reason="the max column's edges are slower than typ's in both [Ramp] fixtures")
 def test_edges_are_ordered_by_corner(view):
     for edge in ibis.EDGES:
         times = {column: view.ramp[edge][column][1] for column in COLUMNS}
@@ -405,11 +398,11 @@ def test_c_comp_holds_the_pad(view):
 
 
 # Listed miss: the budget is 330 fF in all on each pad at ss for 8 dB of return loss, and C_comp
-# at ss is 350.88 fF. Of its mean over the pulled and released pad, the pad takes 220.0 fF, the
-# 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap pairs 16.4 and 5.5 fF, the
-# termination's off segments through their resistors 27.9 fF and the wire loads 19.8 fF (python3 -m larix.ibis write and AC
-# probe decks on commit 3958a49).
-@pytest.mark.xfail(strict=True, reason="C_comp at ss is 350.88 fF against the 330 fF budget")
+# at ss is 347.73 fF (python3 -m larix.ibis write on the cells with 400- and 133-fin tap legs, the
+# commit that the README's CI run names). On the cells of commit 3958a49 it was 350.88 fF, of which
+# the pad took 220.0 fF, the 800- and 400-fin CG pairs 40.1 and 21.2 fF, the 480- and 160-fin tap
+# pairs 16.4 and 5.5 fF, the termination's off segments 27.9 fF and the wire loads 19.8 fF.
+@pytest.mark.xfail(strict=True, reason="C_comp at ss is 347.73 fF against the 330 fF budget")
 def test_c_comp_keeps_to_its_budget(view):
     assert view.c_comp["min"] < 330e-15
 
