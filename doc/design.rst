@@ -1206,13 +1206,25 @@ Static bench
 
 ``benches/static.py`` holds the driver's levels at the pads from operating points, with the
 clocks standing still and every latch tilted to the bit it must hold (the pam4 bench's
-``static_states``, 180 µA a latch output and 360 µA when a state slips back). It runs at tt, at
-the register's reset codes with the termination at code 32, because the figures it judges are
-an order and a sign that no corner changes. In NRZ each FFE code is held in four states, a 1
-and a 0 each after a 1 and after a 0, and its static de-emphasis is the transition swing
-against the steady swing. In PAM4 the four symbols are held at the PAM4 FFE code and the
-trim's reset code. The three ngspice runs take about 80 CPU seconds, so the bench is the short
-target of the planted circuit faults.
+``static_states``, 180 µA a latch output and 360 µA when a state slips back). It runs at the
+register's reset codes with the termination at code 32. In NRZ each FFE code is held in four
+states, a 1 and a 0 each after a 1 and after a 0, and its static de-emphasis is the transition
+swing against the steady swing. In PAM4 the four symbols are held at the PAM4 FFE code and the
+trim's reset code, and the steady states 3 after 3 and 0 after 0 once more at FFE code 0. The
+order of the codes and levels does not change with the corner, so those rows stand at tt, and
+the bench is the short target of the planted circuit faults.
+
+Switched fraction
+~~~~~~~~~~~~~~~~~
+
+The levels are currents into the termination only where the output pairs steer their whole
+tail. In every held steady state (2 after 2 and 0 after 0 in NRZ, 3 after 3 and 0 after 0 in
+PAM4) the bench reads the drain currents of the MSB and LSB CG pairs and of the MSB and LSB tap
+pairs, at FFE code 0 and at each mode's FFE code, and gives each pair's switched fraction
+(I_p − I_n)/(I_p + I_n) in magnitude. A tap pair counts only at a code that steers current to
+its tail, and the LSB tap pair only in PAM4, because in NRZ every steered unit goes to the MSB
+leg. The sum of the four pairs' drain currents is the pad current of the state. These rows hold
+at tt, ss and ff.
 
 =========================== ==================================================================
 Figure                      Meaning
@@ -1226,6 +1238,11 @@ Figure                      Meaning
 ``pam4_rising_levels``      steps between neighbouring levels that rise with the symbol (row
                             ``static_pam4_level_order``, 3)
 ``pam4_static_rlm``         RLM of the held levels, printed only when they are in order
+``switched_fraction_*``     each pair's switched fraction by mode, FFE code and pair (``msb_cg``,
+                            ``lsb_cg``, ``msb_tap``, ``lsb_tap``), the worse of the two states
+``switched_fraction_min``   the lowest of them (row ``switched_fraction``, 0.98)
+``pad_current_min_ma``,     the lowest and highest pad current of the held steady states (rows
+``pad_current_max_ma``      ``pad_current_low`` and ``pad_current_high``, 7.275 and 7.725 mA)
 =========================== ==================================================================
 
 In the clean-clone CI run of commit d34bfa5 the static de-emphasis rose from 0.00 to 6.25 dB
