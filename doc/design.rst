@@ -149,9 +149,10 @@ CML            high at ``vdd``, low at ``vdd`` − 0.25 V, so 0.5 Vppd and a com
                ``benches/cells/serializer_tb.sp``) to leave the clock pairs of the latches
                enough drain voltage.
 Driver         the levels inside the Gm chain are the driver's own. The pads sit between
-               ``vdd`` and ``vdd`` − 37.5 Ω × 7.5 mA. The ``ffe_leg`` gates sit at 0.47 V high
-               (the ``cml_dly`` output), which puts ``ftail`` 0.01 to 0.03 V above
-               ``mtail``, so a unit carries nearly the same current on either tail.
+               ``vdd`` and ``vdd`` − 37.5 Ω × 7.5 mA. The ``ffe_leg`` gates sit at about 0.5 V
+               high (the ``cml_dly`` output, 30 mV higher for the 400-fin legs), which puts
+               ``ftail`` a little above ``mtail``, so a unit carries nearly the same current
+               on either tail.
 ============== ==================================================================================
 
 Output stack
@@ -357,9 +358,10 @@ gm1             ``gm_select``, 24-fin pairs,       the same, select on ``mode``
                 38-fin tails, 750 Ω, select tied
                 high
 gm2             80-fin pair, 84-fin tail, 476 Ω    the same
-gm3             160-fin pair, 168-fin tail, 314 Ω  80-fin pair, 84-fin tail, 627 Ω
-fb1, fb2        ``fb_gm`` with a 40-fin pair and   the same
-                units of 3, 5 and 10 fins
+gm3             320-fin pair, 168-fin tail, 283 Ω  160-fin pair, 84-fin tail, 565 Ω
+fb1, fb2        ``fb_gm`` with a 40-fin pair, fb1  the same
+                on units of 1, 2 and 4 fins, fb2
+                on units of 3, 5 and 10 fins
 fb_shift        ``scale=0.5``, 50 µA a side        the same
 Stack in cscg   CS 567 fins, CG 800 fins           CS 283 fins, CG 400 fins
 Tail            748-fin sink and two thirds of     239-fin sink, a third of each unit
@@ -381,9 +383,9 @@ each gm1 output carries two pairs' drains, and the segments' delays match in bot
 NRZ levels are those of the single chain.
 
 The tap follows the symbol. ``tap_dac`` splits the main tail and every FFE unit 2:1 between
-the stacks. A unit that its bit steers to the tap goes to ``ftail``, the tail of the 480-fin
+the stacks. A unit that its bit steers to the tap goes to ``ftail``, the tail of the 400-fin
 ``ffe_leg``, in NRZ. In PAM4 its last third goes to ``lftail`` instead, the tail of a second
-``ffe_leg`` of 160 fins, driven by the LSB post data through the LSB ``cml_dly``, so the tap
+``ffe_leg`` of 133 fins, driven by the LSB post data through the LSB ``cml_dly``, so the tap
 subtracts the whole previous symbol with the weights 2:1 of the main path.
 
 Trim
