@@ -153,9 +153,21 @@ GMIN_PASS = re.compile(rf"({GMIN_START})((?:(?!{GMIN_START}).)*?)(Note: Dynamic 
 RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n", re.MULTILINE)
 
 
+# A dynamic gmin pass can also fail on such a warning, and true gmin stepping or source stepping
+# then finds the operating point (seen with the 397-fin bias replica's stacks at ff in the loop
+# deck of one mismatch seed). The warnings of that operating point are recovered from as well,
+# but only where the fallback completed.
+FALLBACK = re.compile(rf"({GMIN_START})((?:(?!{GMIN_START}).)*?Warning: Dynamic gmin stepping failed\n"
+                      rf"(?:(?!{GMIN_START}).)*?)(Note: (?:True gmin|Source) stepping completed)", re.DOTALL)
+
+
 def without_recovered_steps(text):
-    """The log with the singular-matrix warnings of completed gmin-stepping passes taken out."""
-    return GMIN_PASS.sub(lambda found: found.group(1) + RECOVERED.sub("", found.group(2)) + found.group(3), text)
+    """The log with the singular-matrix warnings of completed gmin-stepping passes, and of
+    operating points that a fallback found after a failed pass, taken out."""
+    def drop(found):
+        return found.group(1) + RECOVERED.sub("", found.group(2)) + found.group(3)
+
+    return FALLBACK.sub(drop, GMIN_PASS.sub(drop, text))
 
 
 # CPU and wall seconds of every ngspice run of this process, by deck

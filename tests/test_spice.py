@@ -188,3 +188,28 @@ def test_a_recorded_command_names_no_folder_of_the_machine(tmp_path):
     assert spice.recorded_command(words) == "python3 benches/crossings.py --run RUN doc/crossings.md"
     assert spice.recorded_command(["python3", "x.py", f"--run={inside}"]) == "python3 x.py --run=build/crossings"
     assert spice.shown_folder(inside) == "build/crossings"
+
+
+FALLBACK_LOG = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check node n.xbias.nturn7#di
+
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Note: Source stepping completed
+"""
+
+
+def test_a_warning_of_an_operating_point_that_source_stepping_found_is_taken_out():
+    assert not spice.FATAL.search(spice.without_recovered_steps(FALLBACK_LOG))
+    assert not spice.FATAL.search(spice.without_recovered_steps(RECOVERED_LOG + FALLBACK_LOG))
+
+
+def test_a_warning_stays_where_every_fallback_failed():
+    failed = FALLBACK_LOG.replace("Note: Source stepping completed", "Warning: source stepping failed")
+    assert spice.FATAL.search(spice.without_recovered_steps(failed))
+    assert spice.FATAL.search(spice.without_recovered_steps(failed + FALLBACK_LOG))
+    no_failed_pass = "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node a\n" \
+                     "Note: Source stepping completed\n"
+    assert spice.FATAL.search(spice.without_recovered_steps(no_failed_pass))

@@ -31,31 +31,16 @@ for users of the IP, and its tables are generated from a sign-off run by `doc/da
 
 ## Results
 
-**Release.** `signoff run signoff/larix.toml --release` ran once on a clean clone of commit
-15469ee on 2026-12-21, with an empty HOME and a read-only copy of the shared files beside it,
-and ended in **SIGNOFF FAIL**, so this release of Larix is not signed off. One row kept it from
-passing: the project's own row `pad_current_offset`, which holds the held outer PAM4 level's
-spread over the mismatch bench's 30 seeds to the plan's 15 % at 3σ. The level moves by 33.5 to
-35.4 %, mostly through the 20-fin replica sink in `bias` that sets the pad current. Three
-attempts with a larger replica met the figure (10.85 % at tt and 14.02 % at ff at best) but
-made the driver's static operating points at ss fail, so the cells keep the 20-fin replica,
-and the row stands on `signoff/pending` with the attempts (`doc/design_notes.rst`, "Pad current
-spread by the bias replica"). In that run `spec` passed 48 of 49 items, `faults` caught 6 of 6,
-and every binding row of the specification in both modes, the IBIS-AMI rows of PAM4 among them,
-was met at tt, ss and ff. The stretch row `rout_untrimmed_low`, which gates nothing, reads
-39.6 Ω at ff at the reset code. Its benches and faults took 188.5 CPU minutes (`python3 -m larix.cputime` on
-its run folder) in 32 minutes beside other runs.
+**Release.** The last release run, `signoff run signoff/larix.toml --release` on a clean clone
+of commit 15469ee on 2026-12-21, ended in **SIGNOFF FAIL** on the project's row
+`pad_current_offset`, so no release of Larix is signed off. The cells have changed since then.
+The bias cell now sets the pad current by area, the output cell holds its CS gate level with a
+loop, and gm3 steers its whole tail, and no release run has been made of these cells. The
+longer account of each run is in `doc/design_notes.rst`.
 
-Every figure below is from that run, on transistor schematics with the driver wire loads ×2,
-except the model rows, which are estimates, and the flow rows, which are from the routed logic.
-The final CI run, `.ci/run` on a clean clone of commit 9f63e57 with an empty HOME and a
-read-only copy of the shared files beside it, passed (exit 0, SIGNOFF OPEN with that one row on
-the pending list, `spec` 48 of 49 and `faults` 6 of 6) in 32 min 29 s on 8 cores, while `make
-phasescan` ran four ngspice runs beside it. Its benches and faults took 189.9 CPU minutes, so a
-machine of 2 cores needs about 95 minutes of CI's 120, and on 8 cores with nothing beside them
-they need at least 24 minutes. Between the release run and that CI run the commits changed only
-the layout of the AMI code and the documents, and both runs printed the same AMI eyes to the
-last digit.
+Every figure below is from the clean-clone CI run named under the tables, on transistor
+schematics with the driver wire loads ×2, except the model rows, which are estimates, and the
+flow rows, which are from the routed logic.
 
 Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
