@@ -917,6 +917,27 @@ a unit), which spans −27 % to +28.8 % of a unit, and the same training gave 23
 21, with code 15 and no ``level_fail`` in all three (scratch runs of ``benches/pam4_lane.py``'s
 training functions at ss_low_r on commit b3dacae).
 
+**The tap pairs at the new PAM4 code.** With the PAM4 FFE code moved to 6, the LSB tap pair
+carries more current on the 133-fin leg, and at ss it steers 0.976 of it (0.975 at ss_low_r),
+under the 0.98 of the row ``switched_fraction``, while every CS pair steers 0.993 or more at ss
+(``python3 benches/static.py --corner ss`` on commit 01a44e4). The tap gates swing only about
+0.19 V a side from the last ``cml_dly`` buffer. A first attempt added swing on the off side,
+with ``Rload3`` at 420 Ω under the same 310 Ω ``Rshift3``, and the static bench at ss then gave
+0.9925 for the LSB tap pair and 0.9925 or more for every pair (the same command on commit
+7eb8cf7 with that change). It moves the tap's edge, so the model's choice, the tap skew, the
+return loss and the views must be run again on it, and it is not in the cells yet. The row
+stands on the pending list, and so does the gm3 load fault, which the faults check cannot count
+while the row fails at ss without it.
+
+**A singular matrix in one seed's loop deck at ff.** In the clean-clone CI run of commit a252e40
+the mismatch bench at ff stopped on seed 23 of the loop deck. Its second operating point failed
+dynamic gmin stepping on a singular matrix at an inner node of the bias cell's turn stack, and
+source stepping then found it, but the runner voided every run whose log held such a warning
+outside a completed gmin pass. A warning inside a failed pass whose operating point true gmin or
+source stepping then found is now taken out too, and one where every fallback failed still
+voids the run. The bench at ff then gave 7.27 % on 30 seeds (``python3 benches/mismatch.py
+--corner ff`` on commit 99adc6e).
+
 **Tap skew on one-bit pulses.** The blocks bench stopped at ss_low_rc in its tap-skew
 measurement. The tap there rings about 0 V near some edges, and its one-bit pulses reach only
 +21 mV of a 196 mV swing, so no crossing one UI after the main one passes a band about 0 V. The
