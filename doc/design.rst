@@ -196,29 +196,28 @@ We now run 7.5 mA and hold the tail node, not the midpoint, with a gain-boosted 
 The table gives the static stack of the blocks bench at ss (``static_code*`` runs, see
 "Blocks bench"), with the CS gates at the gm3 levels of the PRBS runs, every unit on the
 pulled pad and, at code 7, the tap pulling the same pad as on a transition bit. The 10 % over
-case raises the reference until the pads carry 8.1 to 8.2 mA. It comes from ``python3
-benches/bench.py blocks --corner ss`` on commit b80cbe7.
+case raises the reference until the pads carry 8.2 mA. It comes from the clean-clone CI run of
+commit 99adc6e (``signoff run signoff/larix.toml``, blocks bench at ss).
 
 ======================= ============ ============ ============ ============ ==========
 Figure at ss            Code 0       Code 0,      Code 7       Code 7,      Budget
                                      10 % over                 10 % over
 ======================= ============ ============ ============ ============ ==========
-Pad current (mA)        7.20         8.11         7.33         8.21
-Pulled pad (V)          0.397        0.364        0.392        0.360
-Main sink (V)           0.121        0.113        0.127        0.124        0.1
-Unit sinks (V)          0.111        0.102        0.114        0.105        0.1
-CS pair (V)             0.114        0.131        **0.081**    **0.094**    0.1
-CG (V)                  0.162        0.120        0.185        0.142        0.1
-Tap tail, tap pair (V)                            0.124, 0.269 0.116, 0.244
-Stack (kΩ)              1.61         0.35         2.59         1.07         1.0
+Pad current (mA)        7.49         8.24         7.52         8.25
+Pulled pad (V)          0.382        0.353        0.381        0.354
+Main sink (V)           0.124        0.121        0.125        0.124        0.1
+Unit sinks (V)          0.114        0.110        0.117        0.110        0.1
+CS pair (V)             0.101        0.111        0.101        **0.099**    0.1
+CG (V)                  0.155        0.119        0.153        0.128        0.1
+Tap tail, tap pair (V)                            0.127, 0.253 0.120, 0.233
+Stack (kΩ)              **0.57**     0.24         1.59         0.59         1.0
 ======================= ============ ============ ============ ============ ==========
 
-At code 7 the CS pair carries a quarter less than at code 0 and keeps only 0.081 V, because its
-gate stands at the gm3 high level and the pair is sized to leave the CG its 0.1 V at code 0.
-That miss stands on the pending list. With 10 % over current at code 0 the boost amplifier
-reaches the top of its range (``cgate`` near vdd − 0.1 V), the tail falls 12 mV under its
-target and the stack's resistance drops to 0.35 kΩ. At the design current it is 1.61 kΩ, and
-Rout after calibration at ss stays within 48.6 to 50.4 Ω.
+The gate-level loop now puts the CS pair at 0.101 V at codes 0 and 7 alike, where the first
+output cell left it 0.081 V at code 7, so ``stack_cs_code7`` is met. With 10 % over current at
+code 7 it keeps 0.099 V, and at code 0 the stack's own resistance is 0.57 kΩ against the 1 kΩ
+budget, because the CS pair sits at the edge of saturation there. Rout after calibration at ss
+stays within 48.5 to 50.3 Ω. Both misses stand on the pending list.
 
 Three other ways were weighed, and their figures are in the design notes ("Output stack at
 the low supply"). Less current alone needs about 6.5 mA and leaves the slow corner's eye near
