@@ -249,16 +249,16 @@ specification judges the total from the supplies.
 
 .. include:: datasheet_tables.rst
 
-The run is the release run of the README, ``signoff run signoff/larix.toml --release`` on a
-clean clone of commit 15469ee, which ended in SIGNOFF FAIL, so this release of Larix is not
-signed off. One row kept it from passing, the project's row ``pad_current_offset``. The held
-outer PAM4 level moves by 33.5 to 35.4 % at 3σ over the mismatch bench's seeds against the
-plan's 15 %, mostly through the 20-fin replica sink in ``bias`` that sets the pad current (see
-the pending list). Every other row of both modes met its limit at tt, ss and ff. The lowest
-Rout after calibration was 48.7 Ω at ss and the highest 50.7 Ω at ff. The energy at tt was
-1.056 pJ/bit in NRZ, under both the 2.0 pJ/bit limit and the 1.2 pJ/bit stretch goal, of which
-the idle LSB serializer of PAM4 took 0.0017 pJ/bit, and 0.739 pJ/bit in PAM4 at 32 Gb/s, under
-both the 1.0 pJ/bit limit and the 0.75 pJ/bit stretch goal.
+The run is the clean-clone CI run of the README, ``signoff run signoff/larix.toml`` on commit
+99adc6e, which ended in SIGNOFF OPEN: every binding row of both modes met its limit at tt, ss and
+ff, and the project's row ``switched_fraction`` missed at ss, where the LSB tap pair steers 0.976
+of its tail at PAM4 FFE code 6 against 0.98 (see the pending list). No release of these cells
+has been run, and the last release run, of commit 15469ee, ended in SIGNOFF FAIL, so Larix is
+not signed off. The lowest Rout after calibration was 48.5 Ω at ss and the highest 50.8 Ω at ff.
+The energy at tt was 1.21 pJ/bit in NRZ, under the 2.0 pJ/bit limit and just over the 1.2
+pJ/bit stretch goal, and 0.814 pJ/bit in PAM4 at 32 Gb/s, under the 1.0 pJ/bit limit and over
+the 0.75 pJ/bit stretch goal. The bias cell's replica by area and the output cell's gate-level
+loop added about 2 mA and 1.7 mA of supply current at tt.
 
 PAM4 mode
 ---------

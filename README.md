@@ -38,9 +38,14 @@ The bias cell now sets the pad current by area, the output cell holds its CS gat
 loop, and gm3 steers its whole tail, and no release run has been made of these cells. The
 longer account of each run is in `doc/design_notes.rst`.
 
-Every figure below is from the clean-clone CI run named under the tables, on transistor
-schematics with the driver wire loads ×2, except the model rows, which are estimates, and the
-flow rows, which are from the routed logic.
+Every figure below is from one CI run, `.ci/run` on a clean clone of commit 99adc6e with an
+empty HOME and a read-only copy of the shared files beside it, on transistor schematics with the
+driver wire loads ×2, except the model rows, which are estimates, and the flow rows, which are
+from the routed logic. It passed (exit 0) with SIGNOFF OPEN: `spec` 51 of 52 items and `faults`
+6 of 7, the two misses standing on `signoff/pending`. It took 19 min 23 s on 8 cores, and its
+benches and faults 128.2 CPU minutes (`python3 -m larix.cputime` on its run folder), so a machine
+of 2 cores needs about 64 minutes of CI's 120. The commits after it change only documents and the
+pending list.
 
 Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
@@ -66,89 +71,91 @@ codes of both modes are the ones that the model chose at ss, kept in `larix/ffe_
 |---|---|---|---|---|
 | Termination, 6 bits | 25 | 41 | 9 | calibration RTL on the replica at the corner |
 | FFE in NRZ, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose --corner ss` |
-| FFE in PAM4, 3 bits | 5 | 5 | 5 | model at ss, `python3 -m larix.model choose-pam4 --corner ss` |
+| FFE in PAM4, 3 bits | 6 | 6 | 6 | model at ss, `python3 -m larix.model choose-pam4 --corner ss` |
 | Feedback 1 and 2, 3 bits each | 4, 4 | 4, 4 | 4, 4 | register defaults |
 | PAM4 LSB trim, 5 bits | 15 | 15 | 15 | level training RTL on `level_sense` at the corner |
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | PRBS7 bits in error, of 127 | 0 | 0 | 0 | 0 | lane |
-| Far-end eye height (mVppd) | 159 | 135 | 161 | ≥ 100 at ss | lane |
-| Far-end eye width (UI) | 0.94 | 0.92 | 0.94 | ≥ 0.55 at ss | lane |
-| Energy, 4:1 muxes to pad (pJ/bit) | 1.06 | 0.88 | 1.28 | ≤ 2.0 at tt (stretch 1.2) | lane |
-| Pad current at the lane's codes (mA) | 7.48 | 7.32 | 7.54 | 7.5 planned | lane |
-| Model eye height and width error (%) |  | 3.1, 0.7 |  | ≤ 20 at ss | lane |
-| IBIS-AMI eye height (mVppd) and error (%) | 161.7, 1.4 | 138.5, 2.4 | 164.1, 1.8 | ≤ 20 % at ss | lane |
-| Step overshoot, tap off (%) | 0.65 | 2.44 | 0.77 | ≤ 10 | blocks |
-| Rise time 20–80 %, tap off (ps) | 14.2 | 17.1 | 14.1 | ≤ 25 | blocks |
-| Rout after calibration, lowest (Ω) | 49.4 | 48.7 | 50.1 | ≥ 45 | blocks |
-| Rout after calibration, highest (Ω) | 50.3 | 50.3 | 50.7 | ≤ 55 | blocks |
-| Return loss to 8 GHz, worst (dB) | 8.37 | 8.16 | 8.51 | ≥ 8 | blocks |
-| De-emphasis at FFE code 7 (dB) | 5.94 | 6.77 | 5.82 | ≥ 4.5 | blocks |
+| Far-end eye height (mVppd) | 165 | 161 | 167 | ≥ 100 at ss | lane |
+| Far-end eye width (UI) | 0.92 | 0.90 | 0.93 | ≥ 0.55 at ss | lane |
+| Energy, 4:1 muxes to pad (pJ/bit) | 1.21 | 1.00 | 1.47 | ≤ 2.0 at tt (stretch 1.2) | lane |
+| Pad current at the lane's codes (mA) | 7.21 | 7.27 | 7.25 | 7.5 planned | lane |
+| Model eye height and width error (%) |  | 0.8, 3.5 |  | ≤ 20 at ss | lane |
+| IBIS-AMI eye height (mVppd) and error (%) | 166.4, 0.9 | 162.5, 1.0 | 167.8, 0.3 | ≤ 20 % at ss | lane |
+| Step overshoot, tap off (%) | 0.29 | 0.01 | 0.75 | ≤ 10 | blocks |
+| Rise time 20–80 %, tap off (ps) | 17.8 | 17.2 | 18.4 | ≤ 25 | blocks |
+| Rout after calibration, lowest (Ω) | 50.0 | 48.5 | 50.6 | ≥ 45 | blocks |
+| Rout after calibration, highest (Ω) | 50.3 | 50.3 | 50.8 | ≤ 55 | blocks |
+| Return loss to 8 GHz, worst (dB) | 8.44 | 8.18 | 8.63 | ≥ 8 | blocks |
+| De-emphasis at FFE code 7 (dB) | 6.00 | 5.34 | 6.23 | ≥ 4.5 | blocks |
 | FFE codes rising from code 0 | 8 | 8 | 8 | 8 | blocks |
-| Tap skew at the output gates (ps) | −1.59 | −1.75 | −3.16 | ±6 planned | blocks |
-| Skew of the LSB segment's gm3 in NRZ (ps) | 0.16 | 0.32 | 0.08 | ±3 planned | blocks |
-| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.132, 0.055, 0.180 | 0.111, 0.105, 0.118 | 0.139, 0.033, 0.238 | 0.1 at ss | blocks |
-| Stage tails, lowest (V) | 0.107 | 0.099 | 0.126 | 0.1 planned | blocks |
-| Model eye width at 1e-12, FFE code 5 (UI) | 0.806 | 0.788 | 0.799 | ≥ 0.40 at ss (stretch 0.50) | blocks |
+| Tap skew at the output gates (ps) | 3.47 | 4.28 | 1.81 | ±6 planned | blocks |
+| Skew of the LSB segment's gm3 in NRZ (ps) | −1.01 | −0.70 | −1.39 | ±3 planned | blocks |
+| Sinks, CS pair and CG, lowest at 10 % over (V) | 0.122, 0.144, 0.105 | 0.110, 0.099, 0.119 | 0.128, 0.174, 0.104 | 0.1 at ss | blocks |
+| Stage tails, lowest (V) | 0.116 | 0.131 | 0.109 | 0.1 planned | blocks |
+| Model eye width at 1e-12, FFE code 5 (UI) | 0.799 | 0.800 | 0.802 | ≥ 0.40 at ss (stretch 0.50) | blocks |
 | Calibrated R moved by the comparator's 3σ (%) | 3.29 | 3.30 | 4.06 | ≤ 5 | mismatch, 30 seeds |
-| LSB weight moved by the boost loops, 3σ (%) | 0.96 | 3.56 | 0.52 | ≤ 5 | mismatch, 30 seeds |
-| Held outer level moved by bias and loops, 3σ (%) | 33.5 | 35.0 | 35.4 | ≤ 15 | mismatch, 30 seeds |
+| LSB weight moved by the boost loops, 3σ (%) | 0.68 | 1.19 | 0.44 | ≤ 5 | mismatch, 30 seeds |
+| Held outer level moved by bias and loops, 3σ (%) | 5.82 | 5.37 | 7.27 | ≤ 15 | mismatch, 30 seeds |
 | Logic tests failing, of 98 | 0 | | | 0 | logic |
 | Routed logic, worst setup / hold slack (ns) | 0.0047 / 0.0203 | | | ≥ 0 at slow and fast | flow |
 | Routed logic, router DRC markers | 0 | | | 0 | flow |
 | Synthesised logic, setup slack into the lanes (ns) | 0.1088 | | | ≥ 0 at slow | sta |
 | FFE codes whose static de-emphasis rises, and the four held PAM4 levels in order | 8, 3 of 3 steps | | | 8, 3 | static |
+| Switched fraction of the output pairs, worst held state | 0.9966 | **0.9762** | 0.9998 | ≥ 0.98 | static |
+| Pad current of the held states, lowest and highest (mA) | 7.55, 7.69 | 7.51, 7.66 | 7.57, 7.69 | 7.275 to 7.725 | static |
 
 | PAM4 figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
 | Symbols in error, of 127 | 0 | 0 | 0 | 0 (at tt first) | pam4 |
-| Worst far-end eye height (mV) | 42.2 | 36.0 | 41.1 | ≥ 25 at ss | pam4 |
-| Worst far-end eye width (UI) | 0.493 | 0.478 | 0.495 | ≥ 0.40 at ss | pam4 |
-| RLM at the far end | 0.965 | 0.962 | 0.962 | ≥ 0.95 | pam4 |
-| Energy at 32 Gb/s (pJ/bit) | 0.739 | 0.607 | 0.910 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
+| Worst far-end eye height (mV) | 43.7 | 43.2 | 43.3 | ≥ 25 at ss | pam4 |
+| Worst far-end eye width (UI) | 0.489 | 0.472 | 0.506 | ≥ 0.40 at ss | pam4 |
+| RLM at the far end | 0.979 | 0.983 | 0.956 | ≥ 0.95 | pam4 |
+| Energy at 32 Gb/s (pJ/bit) | 0.814 | 0.669 | 1.005 | ≤ 1.0 at tt (stretch 0.75) | pam4 |
 | Level training failed | 0 | 0 | 0 | 0 | pam4 |
-| Trained trim code, and the codes of the two searches | 15 (16, 13) | 15 (17, 12) | 15 (17, 13) | 5 bits | pam4 |
-| Held outer level at the trained code (mV) | 117.4 | 107.9 | 118.7 |  | pam4 |
-| Held outer level against 25 Ω × the design current (%) | −2.2 | −10.1 | −1.1 | ±15 | pam4 |
-| Static RLM at the trained code | 0.994 | 0.984 | 0.997 |  | pam4 |
-| Static RLM with no trim, code 15 | 0.994 | 0.984 | 0.997 | ≥ 0.95 | pam4 |
-| Superposition error of the segments (%) | −0.23 | −0.44 | −0.13 | ±3 | pam4 |
-| Skew of the LSB segment after the MSB (ps) | 0.60 | 0.91 | 0.29 | ±3 | pam4 |
-| Model eye height and width error (%) |  | 13.3, 1.4 |  | ≤ 20 at ss | pam4 |
-| IBIS-AMI worst eye height (mV) and error (%) | 45.2, 7.3 | 40.7, 13.3 | 45.7, 11.1 | ≤ 20 % at ss | pam4 |
-| IBIS-AMI worst eye width (UI) and error (%) | 0.491, 0.4 | 0.473, 1.0 | 0.494, 0.3 | ≤ 20 % at ss | pam4 |
-| Level training time (µs) | 2.98 | 3.12 | 3.05 |  | pam4 |
-| Model worst eye width at 1e-6, PAM4 FFE code 5 (UI) |  | 0.380 |  | ≥ 0.25 at ss (stretch 0.35) | blocks |
+| Trained trim code, and the codes of the two searches | 15 (16, 13) | 15 (16, 13) | 15 (16, 13) | 5 bits | pam4 |
+| Held outer level at the trained code (mV) | 105.3 | 106.5 | 105.6 |  | pam4 |
+| Held outer level against 25 Ω × the design current (%) | −1.1 | 0.0 | −0.9 | ±15 | pam4 |
+| Static RLM at the trained code | 0.991 | 0.973 | 0.996 |  | pam4 |
+| Static RLM with no trim, code 15 | 0.991 | 0.973 | 0.996 | ≥ 0.95 | pam4 |
+| Superposition error of the segments (%) | 0.28 | 0.05 | 0.13 | ±3 | pam4 |
+| Skew of the LSB segment after the MSB (ps) | −0.20 | 0.10 | −0.45 | ±3 | pam4 |
+| Model eye height and width error (%) |  | 0.9, 0.8 |  | ≤ 20 at ss | pam4 |
+| IBIS-AMI worst eye height (mV) and error (%) | 46.6, 6.7 | 45.4, 5.1 | 47.1, 8.9 | ≤ 20 % at ss | pam4 |
+| IBIS-AMI worst eye width (UI) and error (%) | 0.498, 1.8 | 0.489, 3.5 | 0.511, 0.9 | ≤ 20 % at ss | pam4 |
+| Level training time (µs) | 2.98 | 2.98 | 2.98 |  | pam4 |
+| Model worst eye width at 1e-6, PAM4 FFE code 6 (UI) |  | 0.391 |  | ≥ 0.25 at ss (stretch 0.35) | blocks |
 | Level comparator offset, 3σ (mV) | 7.18 | 7.36 | 7.09 |  | mismatch, 30 seeds |
-| Static RLM trained with that offset either way | 0.995 | 0.984 | 0.997 |  | mismatch, 30 seeds |
+| Static RLM trained with that offset either way | 0.991 | 0.973 | 0.995 |  | mismatch, 30 seeds |
 
-The CS pair at FFE code 7 keeps 0.085 V at ss (0.105 V with 10 % over current) against the
-stack budget's 0.1 V, because its gate stands at the gm3 high level. These misses, the IBIS
-view's three misses and the crossings' misses stand on `signoff/pending`. The datasheet,
-`doc/datasheet.rst`, carries these figures for both modes with energy block by block, generated
-from the release run.
+The output cell's gate-level loop puts the CS pair at 0.101 V at ss at FFE codes 0 and 7 alike
+(0.099 V at code 7 with the pad current 10 % over), and the CS pairs steer 0.993 or more of
+their tail at ss. The worst switched fraction at ss, 0.976, is the LSB tap pair's at PAM4 FFE
+code 6, under the plan's 0.98, so the row `switched_fraction` and the planted gm3 load fault,
+which the faults check cannot count while that row fails, stand on `signoff/pending` with a first
+attempt at the fix. The bias cell's replica by area moves the held outer PAM4 level 5.4 to 7.3 %
+at 3σ, where the 20-fin replica moved it 33.5 to 35.4 %. These misses, the IBIS view's two
+misses and the crossings' misses stand on `signoff/pending`. The datasheet, `doc/datasheet.rst`,
+carries these figures for both modes with energy block by block.
 
 The six crossings of `larix/spice.py`, two of them with the resistors and capacitors moving
-apart, were run with the lane, blocks and pam4 benches by `make crossings`, outside the
-sign-off, on the cells released, and `doc/crossings.md` holds the table. Every lane carried its
-127 bits and every PAM4 lane its 127 symbols with no error, and the level training found code 15
-at every crossing. At ss, 0.665 V, 105 °C with R −15 % the PAM4 eye falls to 21.4 to 23.5 mV,
-its RLM to 0.941 to 0.943 and its held outer level to 18.9 % under its design value, and the
-blocks bench stops there in its tap-skew measurement. At ss_cold several current sources keep
-under 0.1 V. At ff, −40 °C with R +15 % and C +10 % the return loss is 8.001 dB, 0.001 dB over
-its 8 dB. A PAM4 lane trained at 25 °C at ff with R −15 % and C −10 % kept its RLM at −40 and
-105 °C on the codes found there (0.962 and 0.968 against 0.965).
+apart, were last run with the lane, blocks and pam4 benches by `make crossings` on the cells
+before the new bias and output cells (`doc/crossings.md`). `make crossings`, which now runs the
+static bench too, has not been run again on the new cells. Single runs of the static bench at ss
+with 0.665 V, 105 °C and R −15 % give a switched fraction of 0.975 (the LSB tap pair) and a pad
+current of 7.44 to 7.59 mA there, and a scratch run of the blocks bench's operating deck gives a
+return loss of 7.76 dB at the same crossing with C +10 % (`doc/design_notes.rst`, "Levels held").
 
 The model's eye rows are estimates. The model superposes the transistor single-bit response
 of each FFE code through a scikit-rf fit of the channel and assumes 0.01 UI rms Gaussian
 random jitter, 1 mV rms Gaussian noise and no crosstalk. The IBIS-AMI eye is the far-end eye of
 the same 127 PRBS7 bits, formed from the IBIS buffer's own step through the channel and the AMI
 filter at FFE code 5, with jitter and noise off. In PAM4 it is the far-end eye of the pam4
-bench's own 127 symbols through AMI_GetWave at the trained trim code and PAM4 FFE code 5. It is
-13.3 % taller than the transistor eye at ss, because the model places the levels where the
-driver holds them (RLM 0.984), while the transistor's far-end levels also carry a small even
-part (RLM 0.962).
+bench's own 127 symbols through AMI_GetWave at the trained trim code and PAM4 FFE code 6. It is
+5.1 % taller than the transistor eye at ss, with a far-end RLM of 0.974 against the
+transistor's 0.983.
 
 ![Far-end eye at tt](doc/plots/eye_tt.png)
 ![Far-end PAM4 eye at tt](doc/plots/eye_pam4_tt.png)
@@ -158,20 +165,18 @@ part (RLM 0.962).
 ![Channel insertion loss](doc/plots/channel_loss.png)
 ![Routed logic](doc/plots/layout.png)
 
-The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the release run above
+The logic goes through the stock OpenROAD flow on asap7 (`make flow`). In the CI run above
 the routed layout of the logic with its PAM4 word path and level training, 3470 cells, had
 4.7 ps of setup slack at the slow corner and 20.3 ps of hold slack at the fast corner, with the
 5 % derate and the flow's extracted parasitics, and no router DRC marker. `doc/design.rst` gives
-its constraints and figures. In that run the flow bench took 20.5 minutes on three cores beside
-the other benches, and 31 CPU minutes.
+its constraints and figures. In that run the flow bench took 12.9 CPU minutes.
 
-The NRZ eye above comes from `make lane` on commit b5df672, on the cells of the release run, at FFE
-code 5 (159.4 mVppd, 0.942 UI, no bit in error in 127). The PAM4 eye comes from `make pam4`
-(`benches/bench.py pam4 --corner tt` with `--plot`) on the same commit, at the trained trim
-code 15 and PAM4 FFE code 5 (42.2 mV and 0.493 UI for the worst of the three eyes, RLM 0.965,
-no symbol in error in 127). The bathtub and the PAM4 bathtub come from `python3 -m larix.model
-choose --corner ss` and `choose-pam4 --corner ss` with `--workers 2 --plot` on commit 2dccc7d,
-the runs that chose FFE code 5 in both modes. The PAM4 bring-up comes from `make
+The NRZ and PAM4 eyes above come from `make lane` and `make pam4` on commit b5df672, on the
+cells released before the new bias and output cells, and were not drawn again on them (159.4
+mVppd and 0.942 UI at FFE code 5, and 42.2 mV and 0.493 UI for the worst of the three PAM4 eyes
+at PAM4 FFE code 5). The bathtub and the PAM4 bathtub come from `python3 -m larix.model choose
+--corner ss` and `choose-pam4 --corner ss` with `--workers 4 --plot` on commit 5a71f7b, the runs
+that chose FFE code 5 in NRZ and PAM4 FFE code 6. The PAM4 bring-up comes from `make
 training_pam4` on commit 2dccc7d. The channel's insertion loss comes from `make channel` and
 the routed logic from `make layout_plot` after `make flow`. The rows that are not met yet, and
 the parts not built yet, stand in `signoff/pending`.
