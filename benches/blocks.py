@@ -221,7 +221,7 @@ Xleg tapp tapn legp legn ftail vdd 0 ffe_leg wiring={setup.wiring}
 Vprobelegp legp padp 0
 Vprobelegn legn padn 0
 * the LSB leg of PAM4, off in NRZ with its gates at ground as lsb_enable holds them
-Xlegl 0 0 padp padn lftail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
+Xlegl 0 0 padp padn lftail vdd 0 ffe_leg fins=133 wiring={setup.wiring}
 Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ltail ftail lftail iref vdd dacret tap_dac wiring={setup.wiring}
 Xtrim trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ltail iref dacret lsb_trim wiring={setup.wiring}
 Xtermp padp {term} vdd term wiring={setup.wiring}

@@ -221,7 +221,7 @@ Xbias iref nbias pbias nswing vdd 0 bias
 {sources}
 Xcscg inp inn linp linn midp midn lmidp lmidn padp padn mtail ltail cgate lcgate nbias pbias vdd 0 cscg wiring={setup.wiring}
 Xleg tapp tapn padp padn ftail vdd 0 ffe_leg wiring={setup.wiring}
-Xlegl ltapp ltapn padp padn lftail vdd 0 ffe_leg fins=160 wiring={setup.wiring}
+Xlegl ltapp ltapn padp padn lftail vdd 0 ffe_leg fins=133 wiring={setup.wiring}
 Xdac ffe_t0 ffe_t1 ffe_t2 mode mtail ltail ftail lftail iref vdd 0 tap_dac wiring={setup.wiring}
 Xtrim trim_b0 trim_b1 trim_b2 trim_b3 trim_b4 ltail iref 0 lsb_trim wiring={setup.wiring}
 Xtermp padp {term} vdd term wiring={setup.wiring}
