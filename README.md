@@ -44,8 +44,9 @@ driver wire loads ×2, except the model rows, which are estimates, and the flow 
 from the routed logic. It passed (exit 0) with SIGNOFF OPEN: `spec` 51 of 52 items and `faults`
 6 of 7, the two misses standing on `signoff/pending`. It took 19 min 23 s on 8 cores, and its
 benches and faults 128.2 CPU minutes (`python3 -m larix.cputime` on its run folder), so a machine
-of 2 cores needs about 64 minutes of CI's 120. The commits after it change only documents and the
-pending list.
+of 2 cores needs about 64 minutes of CI's 120. The commits after it change documents and the
+pending list, and the last gives the mismatch loop deck and the static stack deck the driver's
+133-fin LSB tap leg, after which single runs of those benches at tt and ss gave the same figures.
 
 Each lane figure comes from a transient of 127 PRBS7 bits after a 24-bit lead-in and each PAM4
 figure from 127 PRBS7 symbols after a 24-symbol lead-in, so they are counts and not error rates.
