@@ -24,13 +24,13 @@ Rshift2 vdd top2 {450*rfac}
 Rload2p top2 s2p {1100*rfac}
 Rload2n top2 s2n {1100*rfac}
 
-* third buffer, 0.50 V high, 0.21 V a side into the ffe_leg gates
+* third buffer, 0.50 V high, 0.24 V a side into the ffe_leg gates
 Npair3p outn s2p tail3 vss nmos_lvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ its gate load on the second buffer sets part of the delay, matched to the main path through pam4_sum
 Npair3n outp s2n tail3 vss nmos_lvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ matches Npair3p
 Ntail3 tail3 nbias vss vss nmos_lvt l=20n nfin=62 asej={62*fin_area} adej={62*fin_area} psej={62*fin_perimeter} pdej={62*fin_perimeter} $ 0.57 mA at 0.21 V of drain, low R for the 320-fin leg
 Rshift3 vdd top3 {310*rfac} $ 30 mV higher than before, for the 400-fin ffe_leg
-Rload3p top3 outp {330*rfac}
-Rload3n top3 outn {330*rfac}
+Rload3p top3 outp {420*rfac} $ the wider swing turns the off side further off, so the LSB tap pair steers 0.99 of its tail at ss
+Rload3n top3 outn {420*rfac}
 
 * wire loads
 Cwtop1 top1 vss {0.15f*cfac*wireload}
