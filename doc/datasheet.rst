@@ -27,7 +27,7 @@ Block diagram
              └─ mux4 odd  ─ cmos2cml ─ Or latch ─┤   (and the LSB segment in NRZ)  ↑fb1 ↑fb2     │        │   term ×2
                                                  └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg ────────────┤
      l8..l15 ─ the same serializer for PAM4, own qbuf and cml_ckbuf ─ main ─ LSB segment ──────┘        │
-                                                              └─ post ─ cml_dly ─ ffe_leg (160 fins) ─┘
+                                                              └─ post ─ cml_dly ─ ffe_leg (133 fins) ─┘
      p0..p270 ─ qbuf ─ mux4          ckinp, ckinn ─ cml_ckbuf ─ latches and 2:1 muxes
      iref ─ bias ─ every tail        ffe_t ─ tap_dac: steers 7.5 mA between cscg and ffe_leg
 

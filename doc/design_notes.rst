@@ -918,16 +918,18 @@ a unit), which spans −27 % to +28.8 % of a unit, and the same training gave 23
 training functions at ss_low_r on commit b3dacae).
 
 **The tap pairs at the new PAM4 code.** With the PAM4 FFE code moved to 6, the LSB tap pair
-carries more current on the 133-fin leg, and at ss it steers 0.976 of it (0.975 at ss_low_r),
-under the 0.98 of the row ``switched_fraction``, while every CS pair steers 0.993 or more at ss
-(``python3 benches/static.py --corner ss`` on commit 01a44e4). The tap gates swing only about
-0.19 V a side from the last ``cml_dly`` buffer. A first attempt added swing on the off side,
-with ``Rload3`` at 420 Ω under the same 310 Ω ``Rshift3``, and the static bench at ss then gave
-0.9925 for the LSB tap pair and 0.9925 or more for every pair (the same command on commit
-7eb8cf7 with that change). It moves the tap's edge, so the model's choice, the tap skew, the
-return loss and the views must be run again on it, and it is not in the cells yet. The row
-stands on the pending list, and so does the gm3 load fault, which the faults check cannot count
-while the row fails at ss without it.
+carries more current on the 133-fin leg, and at ss it steered 0.976 of it (0.975 at ss_low_r),
+under the 0.98 of the row ``switched_fraction``, while every CS pair steered 0.993 or more at ss
+(``python3 benches/static.py --corner ss`` on commit 01a44e4). The tap gates swung only about
+0.19 V a side from the last ``cml_dly`` buffer. ``Rload3`` is now 420 Ω under the same 310 Ω
+``Rshift3``, so the high level and the tap tail stay where they were and the off side falls
+0.05 V further. The static bench then gave 0.9925 for the LSB tap pair at ss and 0.982 for the
+worst pair at ss_low_r, the CS pairs in NRZ at FFE code 0 (``python3 benches/static.py`` at
+both, on commit 77f7c97). The slower buffer moved the tap skew at ss from 4.3 to 5.4 ps, the
+return loss from 8.18 to 8.14 dB and the static de-emphasis at code 7 from 5.34 to 5.52 dB, and
+the model's choices at ss stayed NRZ 5 and PAM4 6 (``python3 benches/bench.py blocks --corner
+ss`` on the same commit). A second try took ``Cdly1`` from 10 to 9 fF, which brought the skew to
+3.9 ps but cost 0.9 mV of the PAM4 model's eye, so ``Cdly1`` stays at 10 fF.
 
 **A singular matrix in one seed's loop deck at ff.** In the clean-clone CI run of commit a252e40
 the mismatch bench at ff stopped on seed 23 of the loop deck. Its second operating point failed

@@ -497,7 +497,7 @@ README, and ``make crossings`` on the same cells (``doc/crossings.md``).
      - levels, NRZ eye at hot corners
      - gm3 pairs of twice the fins and fb1 at 0.4 of its current, so gm3 steers its whole tail
        and the CS gates swing about 0.36 to 0.4 V at the hot slow corners. The tap legs are 400
-       and 133 fins on a ``cml_dly`` output 30 mV higher.
+       and 133 fins on a ``cml_dly`` output 30 mV higher and 0.24 V a side.
      - Rows ``switched_fraction`` (0.98) of the static bench at tt, ss and ff, with each pair's
        figure, and the static bench at the six crossings (``make crossings``).
    * - RV6

@@ -12,9 +12,9 @@ and Techniques, 2023, Section III.
 ```
 8 lanes @ 2 Gb/s ─┬─ mux4 even ─ E ─ cmos2cml ─ Er (CK low) ─┬─ cml_mux2 main ─┬─ MSB segment: gm1 ─ gm2 ─ gm3 (2/3) ─┐ cscg, two stacks ─ pad ─ channel ─ pad ─ 100 Ω
                   └─ mux4 odd  ─ O ─ cmos2cml ─ Or (CK high) ─┤                 └─ LSB segment (NRZ) ┐  ↑fb1 ↑fb2 fb_shift │ ↑term
-                                                              └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg (480) ──────────┤
+                                                              └─ E′, O′ ─ cml_mux2 post ─ cml_dly ─ ffe_leg (400) ──────────┤
 8 LSB lanes (PAM4) ─ a copy of the serializer with its own qbuf and cml_ckbuf ─┬─ cml_mux2 main ─ LSB segment (PAM4): gm1 ─ gm2 ─ gm3 (1/3) ┘
-                                                                               └─ cml_mux2 post ─ cml_dly ─ ffe_leg (160) ─ pad
+                                                                               └─ cml_mux2 post ─ cml_dly ─ ffe_leg (133) ─ pad
 2 GHz phases ─ qbuf ─ mux4      8 GHz clock ─ cml_ckbuf ─ latches and muxes      tap_dac: FFE code steers tail current, 2:1 between the stacks
 replica ─ strongarm ─ larix_cal (RTL) ─ term code          model at ss ─ FFE codes (larix/ffe_code.toml, larix/pam4_ffe_code.toml)
 pads ─ level_sense ─ larix_level_cal (RTL) ─ trim code ─ lsb_trim on the LSB stack's tail      mode ─ lsb_enable: LSB serializer off in NRZ
