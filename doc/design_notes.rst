@@ -931,6 +931,30 @@ the model's choices at ss stayed NRZ 5 and PAM4 6 (``python3 benches/bench.py bl
 ss`` on the same commit). A second try took ``Cdly1`` from 10 to 9 fF, which brought the skew to
 3.9 ps but cost 0.9 mV of the PAM4 model's eye, so ``Cdly1`` stays at 10 fF.
 
+**Retiming latches at low R.** The crossings run on commit 7045a53 (``make crossings``) gave a
+worst PAM4 eye of 13.5 and 13.8 mV and a far-end RLM of 0.947 at ss_low_rc and ss_low_r, though
+the held outer level there was only 2.7 % low, and the blocks bench at ss_low_r stopped in its
+tap-skew measurement. The tap crossed 0 V 29 times where the main path crossed 18 times in the
+same code-7 run at ss_low_rc. Probes on the retiming latches in a copy of that deck showed the
+cause. O changes while Or holds, so Or opens at the clock's rise and passes the new bit about
+4 ps later, at the edge where O′ closes. At ss with R −15 % the hold loop of ``cml_latch`` was
+too weak for that step. Or sagged from 210 to 113 mV when its input flipped during its hold,
+O′ then entered its hold with about 100 mV and flipped, and the post mux passed a wrong bit for
+part of those UIs. In ``benches/cells/serializer_tb.sp`` at ss_low_rc the same fault gave 9 of
+126 bits in error. We made two attempts on copies of the cell, each checked with that bench.
+
+1. Clock pairs of 144 fins in place of 96 left no bit in error at ss_low_rc, but the held O′
+   still fell to −43 mV and the early side of the window shrank to −20.2 ps.
+2. Hold pairs of 110 fins in place of 80 kept O′ at 164 mV or more and Or at 180 mV. No bit was
+   in error at tt, ss, ff, ss_cold, ff_high_rc, ss_low_rc and ss_low_r, the window at
+   ss_low_rc was −29.8 to +30.4 ps, and the main and post delays moved by under 0.05 ps at tt
+   and ff.
+
+The hold pairs are now 110 fins. The bench at ss_low_rc then gave 0 of 126 bits in error and a
+main-mux eye of 178.6 mV (``python3 -m larix.spice benches/cells/serializer_tb.sp --corner
+ss_low_rc`` on commit e1d4fd6), and the blocks bench at ss kept the model's choices, with a tap
+skew of 5.6 ps.
+
 **A singular matrix in one seed's loop deck at ff.** In the clean-clone CI run of commit a252e40
 the mismatch bench at ff stopped on seed 23 of the loop deck. Its second operating point failed
 dynamic gmin stepping on a singular matrix at an inner node of the bias cell's turn stack, and
