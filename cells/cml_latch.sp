@@ -11,8 +11,8 @@ Ntp qn dp track vss nmos_slvt l=20n nfin=72 asej={72*fin_area} adej={72*fin_area
 Ntn qp dn track vss nmos_slvt l=20n nfin=72 asej={72*fin_area} adej={72*fin_area} psej={72*fin_perimeter} pdej={72*fin_perimeter} $ matches Ntp
 
 * hold pair
-Nhp qn qp hold vss nmos_slvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ holds its state against an input step at the start of hold at ss with R -15 %, where 80 fins let O' flip
-Nhn qp qn hold vss nmos_slvt l=20n nfin=110 asej={110*fin_area} adej={110*fin_area} psej={110*fin_perimeter} pdej={110*fin_perimeter} $ matches Nhp
+Nhp qn qp hold vss nmos_slvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ low fin current for a loop gain near 2 in hold
+Nhn qp qn hold vss nmos_slvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter} $ matches Nhp
 
 * clock pair and tail
 Nck track ckp tail vss nmos_slvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter} $ low fin current keeps the tail node near 0.2 V and the off side shut

@@ -937,23 +937,30 @@ the held outer level there was only 2.7 % low, and the blocks bench at ss_low_r 
 tap-skew measurement. The tap crossed 0 V 29 times where the main path crossed 18 times in the
 same code-7 run at ss_low_rc. Probes on the retiming latches in a copy of that deck showed the
 cause. O changes while Or holds, so Or opens at the clock's rise and passes the new bit about
-4 ps later, at the edge where O′ closes. At ss with R −15 % the hold loop of ``cml_latch`` was
+4 ps later, at the edge where O′ closes. At ss with R −15 % the hold loop of ``cml_latch`` is
 too weak for that step. Or sagged from 210 to 113 mV when its input flipped during its hold,
 O′ then entered its hold with about 100 mV and flipped, and the post mux passed a wrong bit for
-part of those UIs. In ``benches/cells/serializer_tb.sp`` at ss_low_rc the same fault gave 9 of
-126 bits in error. We made two attempts on copies of the cell, each checked with that bench.
+part of those UIs. In ``benches/cells/serializer_tb.sp`` at ss_low_rc the same fault gives 9 of
+126 bits in error. We made four attempts on copies of the cell, each checked with that bench.
 
 1. Clock pairs of 144 fins in place of 96 left no bit in error at ss_low_rc, but the held O′
    still fell to −43 mV and the early side of the window shrank to −20.2 ps.
 2. Hold pairs of 110 fins in place of 80 kept O′ at 164 mV or more and Or at 180 mV. No bit was
    in error at tt, ss, ff, ss_cold, ff_high_rc, ss_low_rc and ss_low_r, the window at
    ss_low_rc was −29.8 to +30.4 ps, and the main and post delays moved by under 0.05 ps at tt
-   and ff.
+   and ff. The blocks bench at ss kept the model's choices. But the operating points at ff got
+   fragile. In seven of the PAM4 pulse decks at ff, dynamic and true gmin stepping both failed
+   and source stepping found the point, and in one of them, FFE code 2, source stepping failed
+   too inside the transient, so ``python3 benches/pam4_lane.py ami-fit`` stopped.
+3. Hold pairs of 96 fins left no bit in error at ss_low_rc and ss_low_r (window −27.7 to
+   +31.4 ps), but three of the seven ff decks still needed source stepping.
+4. Hold pairs of 88 fins left two of the seven needing source stepping, where the 80-fin pairs
+   need it in none.
 
-The hold pairs are now 110 fins. The bench at ss_low_rc then gave 0 of 126 bits in error and a
-main-mux eye of 178.6 mV (``python3 -m larix.spice benches/cells/serializer_tb.sp --corner
-ss_low_rc`` on commit e1d4fd6), and the blocks bench at ss kept the model's choices, with a tap
-skew of 5.6 ps.
+The cells keep the 80-fin hold pairs for now. The stronger hold loop has to come with an
+operating point that gmin stepping finds at ff before it can go in, and then the codes, views
+and crossings must be run again on it. The misses at ss_low_rc and ss_low_r stand on the
+pending list with this cause.
 
 **A singular matrix in one seed's loop deck at ff.** In the clean-clone CI run of commit a252e40
 the mismatch bench at ff stopped on seed 23 of the loop deck. Its second operating point failed
